@@ -1,0 +1,80 @@
+"""rtl: the logic's test cases, with no corner (no_corners in signoff/hatch.toml).
+
+Builds tests/rtl/tb_hatch.sv against rtl/*.sv with Verilator (--binary --timing) in
+$SIGNOFF_DIR and runs it; each case prints PASS or FAIL with its name. Two more cases
+check the sources themselves: Verilator lint (-Wall) of hatch_ctrl, and Yosys synthesis
+of hatch_ctrl within the plan's 4000 cells. Prints tests = N and failures = M; a failing
+case is counted, and only a build or run that breaks raises BenchError.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .common import ROOT, BenchError, figure, say
+
+TOP = "hatch_ctrl"
+MAX_CELLS = 4000                      # the plan's budget for the whole logic
+RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+TB = ROOT / "tests" / "rtl" / "tb_hatch.sv"
+
+
+def run(cmd, cwd, minutes):
+    env = dict(os.environ, OBJCACHE="")   # no ccache: nothing written outside the run folder
+    try:
+        return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{cmd[0]} ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise BenchError(f"{cmd[0]} is not installed") from None
+
+
+def case(results, name, ok, detail=""):
+    results.append((name, ok))
+    say(f"{'PASS' if ok else 'FAIL'} {name}" + (f": {detail}" if detail else ""))
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("run through signoff (signoff sim signoff/hatch.toml rtl): SIGNOFF_DIR unset")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    say("no corner: RTL simulation of the logic (Verilator), lint and synthesis")
+    if not RTL:
+        raise BenchError("no rtl/*.sv")
+
+    build = run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--timescale", "1ns/1ps",
+                 "--Mdir", str(work / "obj"), "--top-module", "tb_hatch", "-o", "tb_hatch", *RTL, str(TB)],
+                work, 10)
+    (work / "build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"the testbench did not build; see {work / 'build.log'}")
+
+    sim = run([str(work / "obj" / "tb_hatch")], work, 5)
+    (work / "sim.log").write_text(sim.stdout + sim.stderr)
+    closing = re.search(r"^tests = (\d+)\s*^failures = (\d+)", sim.stdout, re.M)
+    if sim.returncode != 0 or not closing:
+        raise BenchError(f"the testbench did not finish; see {work / 'sim.log'}")
+    results = [(name, status == "PASS") for status, name in re.findall(r"^(PASS|FAIL) ([^\s:]+)", sim.stdout, re.M)]
+    if len(results) != int(closing.group(1)) or sum(not ok for _, ok in results) != int(closing.group(2)):
+        raise BenchError(f"the testbench's count does not match its cases; see {work / 'sim.log'}")
+    for line in sim.stdout.splitlines():
+        if line.startswith(("PASS", "FAIL", "#")):
+            say(line.lstrip("# "))
+
+    lint = run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *RTL], work, 2)
+    (work / "lint.log").write_text(lint.stdout + lint.stderr)
+    warnings = len(re.findall(r"^%(Warning|Error)", lint.stderr, re.M))
+    case(results, "rtl_lint_verilator_wall", lint.returncode == 0 and warnings == 0, f"{warnings} messages")
+
+    synth = run(["yosys", "-p", f"read_slang {' '.join(RTL)} --top {TOP}; synth -top {TOP}; stat"], work, 5)
+    (work / "yosys.log").write_text(synth.stdout + synth.stderr)
+    cells = re.findall(r"^\s+(\d+) cells$", synth.stdout, re.M)
+    if synth.returncode != 0 or not cells:
+        case(results, "rtl_synth_yosys_cells", False, "synthesis failed")
+    else:
+        n = int(cells[-1])
+        case(results, "rtl_synth_yosys_cells", n <= MAX_CELLS, f"{n} generic cells, budget {MAX_CELLS}")
+
+    figure("tests", len(results))
+    figure("failures", sum(not ok for _, ok in results))

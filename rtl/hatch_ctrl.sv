@@ -1,0 +1,75 @@
+// hatch_ctrl: the PLL's logic, top level. REF_CK at 100 MHz; register bus on pclk.
+//
+// Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
+// q is retimed on the falling edge, decoded here with the configuration and dither of
+// that conversion, and the PI filter's fine code is registered at the next rising edge
+// (one cycle of latency). frac_acc picks N for the FB period after next.
+// loop_en and frac_en cross from pclk through two-flop synchronisers; the other
+// registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
+module hatch_ctrl (
+    input  logic        ref_ck,
+    input  logic        rst_n,     // async, active low
+    input  logic        pclk,
+    input  logic        pwrite,
+    input  logic [ 5:0] paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    input  logic [51:0] q,         // TDC comparators, retimed on the ref_ck falling edge
+    input  logic [ 1:0] fbcnt,     // Gray count of FB (band search, not used yet)
+    output logic [ 4:0] cb,
+    output logic [ 7:0] fc,
+    output logic [ 8:0] ds,
+    output logic [ 8:0] df,
+    output logic [ 1:0] dth,
+    output logic        div_sel,
+    output logic        cal_zero,
+    output logic        bias_en,
+    output logic [ 9:0] e_obs,     // e_q of the last conversion, LSB/4, signed
+    output logic        sat_obs    // saturation flag of the last conversion
+);
+  logic        rst_ref_n, rst_bus_n;          // reset released synchronously in each domain
+  logic        loop_en, dither_en, dsm_en, frac_en, nsel;
+  logic [ 1:0] cfg_fixed, cfg, dth_app;
+  logic [15:0] fc_base, norm;
+  logic signed [15:0] integ;                  // INTEG, signed Q8.8
+  logic [ 5:0] kfrac;
+  logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
+  logic signed [4:0] code;
+  logic signed [7:0] e_q;
+  logic        sat;
+
+  sync2 u_rst_ref (.clk(ref_ck), .rst_n, .d(1'b1), .q(rst_ref_n));
+  sync2 u_rst_bus (.clk(pclk),   .rst_n, .d(1'b1), .q(rst_bus_n));
+
+  regs u_regs (
+      .pclk, .rst_n(rst_bus_n), .pwrite, .paddr, .pwdata, .prdata,
+      .loop_en, .dither_en, .dsm_en, .cal_zero, .bias_en, .frac_en, .nsel, .cfg_fixed,
+      .cb, .fc_base, .integ, .ds, .df, .norm, .kfrac);
+
+  sync2 #(.WIDTH(2)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({frac_en, loop_en}),
+                             .q({frac_run, run}));
+
+  dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_en), .dth, .dth_app);
+
+  cfg_dsm u_dsm (.clk(ref_ck), .rst_n(rst_ref_n), .en(dsm_en), .cfg_fixed, .cfg);
+
+  tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
+
+  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .code, .dth(dth_app), .norm, .fc_base, .integ,
+                  .fc);
+
+  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_run), .k(kfrac), .nsel, .div_sel);
+
+  always_ff @(posedge ref_ck or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      e_obs   <= '0;
+      sat_obs <= 1'b0;
+    end else begin
+      e_obs   <= 10'(e_q);
+      sat_obs <= sat;
+    end
+
+  // fbcnt is for the band search, not written yet
+  logic unused_fbcnt;
+  assign unused_fbcnt = ^fbcnt;
+endmodule

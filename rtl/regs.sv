@@ -1,0 +1,97 @@
+// regs: the register block, on the bus clock pclk (map in docs/registers.md).
+//
+// A write happens at a pclk rising edge with pwrite high; prdata is a combinational
+// read of paddr. An illegal write is refused (nothing stored) and sets STATUS.bit0,
+// cleared by writing 1 to it: KFRAC of 0 or >= 64, or any unmapped address.
+// Bits outside a register's fields are ignored on write and read as 0.
+// All fields but loop_en and frac_en are quasi-static: written while the loop is held.
+module regs (
+    input  logic        pclk,
+    input  logic        rst_n,      // async, active low
+    input  logic        pwrite,
+    input  logic [ 5:0] paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    // CTRL
+    output logic        loop_en,
+    output logic        dither_en,
+    output logic        dsm_en,
+    output logic        cal_zero,
+    output logic        bias_en,
+    output logic        frac_en,
+    output logic        nsel,
+    output logic [ 1:0] cfg_fixed,
+    // the others
+    output logic [ 4:0] cb,
+    output logic [15:0] fc_base,
+    output logic signed [15:0] integ,
+    output logic [ 8:0] ds,
+    output logic [ 8:0] df,
+    output logic [15:0] norm,
+    output logic [ 5:0] kfrac
+);
+  localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
+                         A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
+                         A_STATUS = 6'h08;
+  // reset values (docs/registers.md)
+  localparam logic [15:0] R_FC_BASE = 16'h8000;   // 128.0: mid fine range
+  localparam logic [15:0] R_NORM    = 16'h24EC;   // 36.92 = 15 ps x 3.2 GHz x 100 MHz / 130 kHz
+  localparam logic [ 4:0] R_CB      = 5'd16;      // mid coarse band
+  localparam logic [ 5:0] R_KFRAC   = 6'd32;      // N = 31.5 when fractional
+
+  logic [9:0]  ctrl;          // CTRL bits 9:0 (bit 7 unused, reads 0)
+  logic        illegal_seen;  // STATUS.bit0
+  logic        illegal;       // this write is refused
+
+  assign {cfg_fixed, nsel, frac_en, bias_en, cal_zero, dsm_en, dither_en, loop_en} =
+         {ctrl[9:8], ctrl[6:0]};
+
+  always_comb
+    unique case (paddr)
+      A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_NORM, A_STATUS: illegal = 1'b0;
+      A_KFRAC: illegal = (pwdata[5:0] == 6'd0) || (pwdata[15:6] != 10'd0);
+      default: illegal = 1'b1;
+    endcase
+
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n) begin
+      ctrl         <= '0;
+      cb           <= R_CB;
+      fc_base      <= R_FC_BASE;
+      integ        <= '0;
+      ds           <= '0;
+      df           <= '0;
+      norm         <= R_NORM;
+      kfrac        <= R_KFRAC;
+      illegal_seen <= 1'b0;
+    end else if (pwrite) begin
+      if (illegal) illegal_seen <= 1'b1;
+      else
+        unique case (paddr)
+          A_CTRL:    ctrl    <= {pwdata[9:8], 1'b0, pwdata[6:0]};
+          A_CB:      cb      <= pwdata[4:0];
+          A_FC_BASE: fc_base <= pwdata;
+          A_INTEG:   integ   <= pwdata;
+          A_DS:      ds      <= pwdata[8:0];
+          A_DF:      df      <= pwdata[8:0];
+          A_NORM:    norm    <= pwdata;
+          A_KFRAC:   kfrac   <= pwdata[5:0];
+          A_STATUS:  if (pwdata[0]) illegal_seen <= 1'b0;
+          default:   ;
+        endcase
+    end
+
+  always_comb
+    unique case (paddr)
+      A_CTRL:    prdata = {6'd0, ctrl};
+      A_CB:      prdata = {11'd0, cb};
+      A_FC_BASE: prdata = fc_base;
+      A_INTEG:   prdata = integ;
+      A_DS:      prdata = {7'd0, ds};
+      A_DF:      prdata = {7'd0, df};
+      A_NORM:    prdata = norm;
+      A_KFRAC:   prdata = {10'd0, kfrac};
+      A_STATUS:  prdata = {15'd0, illegal_seen};
+      default:   prdata = 16'd0;
+    endcase
+endmodule

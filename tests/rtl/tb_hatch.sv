@@ -1,0 +1,609 @@
+// tb_hatch: the logic's test cases. Each case prints "PASS name" or "FAIL name: why";
+// the closing lines give the count. Run by benches/hatch/rtl.py (Verilator --binary --timing).
+//
+// The model TDC here is independent of tdc_map_pkg: it enumerates the comparators
+// (m, n), m = 0..11, n = 3..10, 5m - 4n in -16..+15, in ascending (m, n), and sets
+// q[i] = 1 when x < 5m - 4n. The closed-loop cases run a discrete-time DCO, divider and
+// TDC: x[k+1] = x[k] + (N / f(fc) - Tref) / LSB with f = f_free - KDCO x fc.
+`timescale 1ns / 1ps
+module tb_hatch;
+  import tdc_map_pkg::*;
+
+  // ---------------------------------------------------------------- plan figures
+  localparam real LSB    = 15e-12;      // s
+  localparam real TREF   = 10e-9;       // s
+  localparam real KDCO   = 130e3;       // Hz per fine code
+  localparam real FDCO   = 3.2e9;       // Hz, N = 32
+  localparam real G      = LSB * FDCO / TREF / KDCO;   // 36.92 fine codes per LSB
+  localparam int  NORM_Q88 = 'h24EC;    // round(G x 256)
+
+  // ---------------------------------------------------------------- bookkeeping
+  int n_tests = 0, n_fail = 0;
+  task automatic report(input string name, input bit ok, input string why);
+    n_tests++;
+    if (ok) $display("PASS %s", name);
+    else begin
+      n_fail++;
+      $display("FAIL %s: %s", name, why);
+    end
+  endtask
+
+  function automatic real fabs(input real v);
+    return v < 0.0 ? -v : v;
+  endfunction
+
+  // ---------------------------------------------------------------- model TDC
+  real thr[52];                         // threshold of q[i], LSB
+  initial begin : build_map
+    automatic int i = 0;
+    for (int m = 0; m < 12; m++)
+      for (int n = 3; n <= 10; n++)
+        if (5 * m - 4 * n >= -16 && 5 * m - 4 * n <= 15) begin
+          if (i < 52) thr[i] = real'(5 * m - 4 * n);
+          i++;
+        end
+    if (i != 52) $fatal(1, "model TDC: %0d comparators, expected 52", i);
+  end
+
+  function automatic logic [51:0] tdc_model(input real x);   // x = t_stop - t_start, LSB
+    logic [51:0] q;
+    for (int i = 0; i < 52; i++) q[i] = (x < thr[i]);
+    return q;
+  endfunction
+
+  // the comparator that configuration c uses for threshold t (from the model, by threshold)
+  function automatic int cmp_of(input int c, input int t);
+    int j = TMIN + NTHR - 1 - t;        // CFGc[j] holds threshold TMAX - j
+    case (c)
+      0: return int'(CFG0[j]);
+      1: return int'(CFG1[j]);
+      2: return int'(CFG2[j]);
+      default: return int'(CFG3[j]);
+    endcase
+  endfunction
+
+  // ---------------------------------------------------------------- unit under test: decoder
+  logic        [51:0] d_q;
+  logic        [ 1:0] d_cfg, d_dth;
+  logic signed [ 4:0] d_code;
+  logic signed [ 7:0] d_eq;
+  logic               d_sat;
+  tdc_decode u_dec (.q(d_q), .cfg(d_cfg), .dth(d_dth), .code(d_code), .e_q(d_eq), .sat(d_sat));
+
+  // ---------------------------------------------------------------- clocks
+  logic ref_ck = 1'b0, pclk = 1'b0;
+  always #5.0 ref_ck = ~ref_ck;         // 100 MHz
+  always #13.7 pclk = ~pclk;            // 36.5 MHz, asynchronous to ref_ck
+
+  // ---------------------------------------------------------------- units: cfg_dsm, frac_acc
+  logic       u_rst_n = 1'b0;
+  logic       s_en = 1'b0;
+  logic [1:0] s_fixed = 2'd0, s_cfg;
+  cfg_dsm u_dsm (.clk(ref_ck), .rst_n(u_rst_n), .en(s_en), .cfg_fixed(s_fixed), .cfg(s_cfg));
+
+  logic       a_en = 1'b0, a_nsel = 1'b0, a_div;
+  logic [5:0] a_k = 6'd1;
+  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .en(a_en), .k(a_k), .nsel(a_nsel), .div_sel(a_div));
+
+  // ---------------------------------------------------------------- top: hatch_ctrl
+  logic        rst_n = 1'b0, pwrite = 1'b0;
+  logic [ 5:0] paddr = '0;
+  logic [15:0] pwdata = '0, prdata;
+  logic [51:0] q = '0;
+  logic [ 4:0] cb;
+  logic [ 7:0] fc;
+  logic [ 8:0] ds, df;
+  logic [ 1:0] dth;
+  logic        div_sel, cal_zero, bias_en, sat_obs;
+  logic [ 9:0] e_obs;
+  hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt(2'b00),
+                  .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs);
+
+  localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
+                         A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
+                         A_STATUS = 6'h08;
+  // CTRL bits
+  localparam int LOOP_EN = 0, DITHER_EN = 1, DSM_EN = 2, CAL_ZERO = 3, BIAS_EN = 4,
+                 FRAC_EN = 5, NSEL = 6;
+
+  task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
+    @(negedge pclk);
+    paddr = a; pwdata = d; pwrite = 1'b1;
+    @(posedge pclk);
+    #1 pwrite = 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [5:0] a, output logic [15:0] d);
+    @(negedge pclk);
+    paddr = a;
+    #1 d = prdata;
+  endtask
+
+  // ---------------------------------------------------------------- model DCO, divider, TDC
+  // At each ref_ck rising edge k (TDC start): x advances by the FB period of the interval
+  // just ended (fine code sampled mid-interval), a pending reference phase step is added,
+  // and the conversion sees x - dth/4 (dth applied at this edge). q is driven at the
+  // falling edge, as the retiming flops do.
+  bit  model_on = 1'b0;                 // x evolves (closed loop); else x held
+  real x = 0.0, x_conv = 0.0, step_pending = 0.0;
+  real f_free = FDCO + KDCO * 128.0;    // fc = 128 gives 3.2 GHz
+  int  fc_mid = 128;
+  int  dth_start = 0;
+  always @(posedge ref_ck) begin
+    if (model_on) x = x + (32.0 / (f_free - KDCO * real'(fc_mid)) - TREF) / LSB;
+    x = x + step_pending;
+    step_pending = 0.0;
+    dth_start = int'(dth);
+    x_conv = x - real'(dth_start) / 4.0;
+  end
+  always @(negedge ref_ck) begin
+    fc_mid = int'(fc);
+    q = tdc_model(x_conv);
+  end
+
+  // dth may change only at a ref_ck falling edge
+  real t_fall = -1.0;
+  bit  dth_watch = 1'b0;
+  int  dth_bad = 0, dth_changes = 0;
+  always @(negedge ref_ck) t_fall = $realtime;
+  always @(dth)
+    if (dth_watch) begin
+      dth_changes++;
+      if ($realtime != t_fall || ref_ck !== 1'b0) dth_bad++;
+    end
+
+  // ================================================================ test cases
+  // DR-1: every code -16..+15 decodes in every configuration, thresholds walked
+  task automatic t_dr1_all_codes();
+    bit ok = 1; string why = "";
+    d_dth = 2'd0;
+    for (int c = 0; c < 4; c++)
+      for (int k = -16; k <= 15; k++)
+        foreach (offs[i]) begin
+          d_cfg = 2'(c);
+          d_q = tdc_model(real'(k) + offs[i]);
+          #1;
+          if (d_code !== 5'(k) || d_eq !== 8'(4 * k + 2)) begin
+            ok = 0; why = $sformatf("cfg %0d x %.2f: code %0d e_q %0d", c, real'(k) + offs[i], d_code, d_eq);
+          end
+        end
+    report("dr1_all_codes_all_configs", ok, why);
+  endtask
+  real offs[3] = '{0.02, 0.5, 0.98};
+
+  // the dither is subtracted: each reading within 1/2 LSB, the four averaged within 1/8
+  task automatic t_dither_subtraction();
+    bit ok = 1; string why = "";
+    for (int c = 0; c < 4; c++)
+      for (real xt = -15.0; xt < 14.99; xt += 0.0625) begin
+        real sum = 0.0;
+        for (int dd = 0; dd < 4; dd++) begin
+          d_cfg = 2'(c); d_dth = 2'(dd);
+          d_q = tdc_model(xt - real'(dd) / 4.0);
+          #1;
+          sum += real'(d_eq) / 4.0;
+          if (real'(d_eq) / 4.0 - xt > 0.5 || xt - real'(d_eq) / 4.0 > 0.5) begin
+            ok = 0; why = $sformatf("cfg %0d x %.4f dth %0d: e %.2f", c, xt, dd, real'(d_eq) / 4.0);
+          end
+        end
+        if (sum / 4.0 - xt > 0.1251 || xt - sum / 4.0 > 0.1251) begin
+          ok = 0; why = $sformatf("cfg %0d x %.4f: mean %.4f", c, xt, sum / 4.0);
+        end
+      end
+    report("tdc_dither_subtraction", ok, why);
+  endtask
+
+  // a flipped comparator moves the code by one at most, and unused ones not at all
+  task automatic t_bubble();
+    bit ok = 1; string why = "";
+    d_dth = 2'd0;
+    for (int c = 0; c < 4; c++)
+      for (int k = -14; k <= 13; k++) begin
+        logic [51:0] base = tdc_model(real'(k) + 0.5);
+        for (int t = k - 2; t <= k + 2; t++) begin   // around the transition (k..k+1)
+          int i = cmp_of(c, t);
+          d_cfg = 2'(c);
+          d_q = base ^ (52'd1 << i);
+          #1;
+          if (int'(d_code) - k > 1 || k - int'(d_code) > 1) begin
+            ok = 0; why = $sformatf("cfg %0d code %0d bubble at threshold %0d: %0d", c, k, t, d_code);
+          end
+        end
+        for (int i = 0; i < 52; i++) begin   // comparators that configuration c does not use
+          bit used = 0;
+          for (int t = -16; t <= 15; t++) if (cmp_of(c, t) == i) used = 1;
+          if (!used) begin
+            d_cfg = 2'(c);
+            d_q = base ^ (52'd1 << i);
+            #1;
+            if (d_code !== 5'(k)) begin
+              ok = 0; why = $sformatf("cfg %0d code %0d: unused q[%0d] moved it", c, k, i);
+            end
+          end
+        end
+      end
+    report("tdc_bubble_tolerance", ok, why);
+  endtask
+
+  // saturation at both ends, none inside
+  task automatic t_saturation();
+    bit ok = 1; string why = "";
+    d_dth = 2'd0;
+    for (int c = 0; c < 4; c++) begin
+      d_cfg = 2'(c);
+      d_q = tdc_model(-25.0); #1;
+      if (d_code !== -5'sd16 || d_sat !== 1'b1) begin ok = 0; why = $sformatf("cfg %0d low end", c); end
+      d_q = tdc_model(25.0); #1;
+      if (d_code !== 5'sd15 || d_sat !== 1'b1) begin ok = 0; why = $sformatf("cfg %0d high end", c); end
+      for (int k = -16; k <= 14; k++) begin
+        d_q = tdc_model(real'(k) + 0.5); #1;
+        if (d_sat !== 1'b0) begin ok = 0; why = $sformatf("cfg %0d code %0d flagged", c, k); end
+      end
+    end
+    report("tdc_saturation_both_ends", ok, why);
+  endtask
+
+  // DR-3: cfg_dsm over 4096 cycles
+  int seq[4096];
+  task automatic t_dsm();
+    int cnt[4] = '{0, 0, 0, 0};
+    int sum = 0, shortest = 0;
+    bit ok;
+    string why;
+    s_en = 1'b1;
+    repeat (8) @(posedge ref_ck);
+    for (int n = 0; n < 4096; n++) begin
+      @(posedge ref_ck); #1;
+      seq[n] = int'(s_cfg);
+      cnt[s_cfg]++;
+      sum += int'(s_cfg);
+    end
+    ok = cnt[0] > 0 && cnt[1] > 0 && cnt[2] > 0 && cnt[3] > 0;
+    report("dsm_all_four_configurations", ok,
+           $sformatf("counts %0d %0d %0d %0d", cnt[0], cnt[1], cnt[2], cnt[3]));
+    $display("# cfg_dsm counts %0d %0d %0d %0d, mean %.4f", cnt[0], cnt[1], cnt[2], cnt[3], real'(sum) / 4096.0);
+    report("dsm_mean_1p5", real'(sum) / 4096.0 > 1.49 && real'(sum) / 4096.0 < 1.51,
+           $sformatf("mean %.4f", real'(sum) / 4096.0));
+    for (int p = 63; p >= 1; p--) begin            // a period p repeats the whole sequence
+      bit periodic = 1;
+      for (int n = 0; n + p < 4096; n++) if (seq[n] != seq[n + p]) begin periodic = 0; break; end
+      if (periodic) shortest = p;
+    end
+    why = $sformatf("period %0d", shortest);
+    report("dsm_no_period_below_64", shortest == 0, why);
+    s_en = 1'b0;
+    ok = 1;
+    for (int c = 0; c < 4; c++) begin
+      s_fixed = 2'(c);
+      repeat (2) @(posedge ref_ck); #1;
+      if (s_cfg !== 2'(c)) ok = 0;
+    end
+    report("dsm_disabled_fixed_configuration", ok, "cfg does not follow cfg_fixed");
+  endtask
+
+  // frac_acc: mean k/64 over 64 cycles, carry to div_sel in one cycle, integer mode
+  task automatic t_frac();
+    int ks[6] = '{1, 3, 17, 32, 45, 63};
+    bit ok = 1, ok_lat = 1, ok_int = 1;
+    string why = "";
+    foreach (ks[i]) begin
+      int ones = 0;
+      a_en = 1'b0; a_k = 6'(ks[i]);
+      repeat (2) @(posedge ref_ck);
+      a_en = 1'b1;
+      repeat (3) @(posedge ref_ck);
+      for (int n = 0; n < 64; n++) begin
+        logic carry_before;
+        #1 carry_before = u_frac.carry;
+        @(posedge ref_ck); #1;
+        if (a_div !== carry_before) ok_lat = 0;
+        ones += int'(a_div);
+      end
+      if (ones != ks[i]) begin ok = 0; why = $sformatf("k %0d: %0d of 64", ks[i], ones); end
+    end
+    report("frac_mean_k_over_64", ok, why);
+    report("frac_carry_latency_one_cycle", ok_lat, "div_sel is not the carry of the cycle before");
+    a_en = 1'b0;
+    for (int s = 0; s < 2; s++) begin
+      a_nsel = 1'(s);
+      repeat (2) @(posedge ref_ck);
+      for (int n = 0; n < 8; n++) begin
+        @(posedge ref_ck); #1;
+        if (a_div !== 1'(s) || u_frac.acc !== 6'd32) ok_int = 0;
+      end
+    end
+    report("frac_integer_mode_nsel", ok_int, "div_sel != nsel or accumulator not held at 32");
+  endtask
+
+  // register block: reset values, read-back, illegal writes
+  task automatic t_regs();
+    logic [15:0] d;
+    bit ok = 1;
+    string why = "";
+    logic [5:0]  addrs[9] = '{A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_NORM, A_KFRAC, A_STATUS};
+    logic [15:0] rst_v[9] = '{16'h0000, 16'h0010, 16'h8000, 16'h0000, 16'h0000, 16'h0000, 16'h24EC, 16'h0020, 16'h0000};
+    logic [15:0] wr_v[8]  = '{16'hFF7A, 16'hFFF5, 16'h5A5A, 16'hA5C3, 16'hFEAD, 16'hF0B7, 16'h1234, 16'h002B};
+    logic [15:0] rd_v[8]  = '{16'h037A, 16'h0015, 16'h5A5A, 16'hA5C3, 16'h00AD, 16'h00B7, 16'h1234, 16'h002B};
+    foreach (addrs[i]) begin
+      bus_read(addrs[i], d);
+      if (d !== rst_v[i]) begin ok = 0; why = $sformatf("0x%02h resets to 0x%04h", addrs[i], d); end
+    end
+    report("regs_reset_values", ok, why);
+    ok = 1;
+    for (int i = 0; i < 8; i++) begin
+      bus_write(addrs[i], wr_v[i]);
+      bus_read(addrs[i], d);
+      if (d !== rd_v[i]) begin ok = 0; why = $sformatf("0x%02h reads 0x%04h", addrs[i], d); end
+    end
+    bus_read(A_STATUS, d);
+    if (d !== 16'h0000) begin ok = 0; why = "legal writes flagged"; end
+    report("regs_write_read_back", ok, why);
+    bus_write(A_CTRL, 16'h0000);
+    // illegal k: 0 and 64 refused and flagged; writing 1 to STATUS.bit0 clears the flag
+    ok = 1;
+    bus_write(A_KFRAC, 16'd21);
+    bus_write(A_KFRAC, 16'd0);
+    bus_read(A_KFRAC, d);  if (d !== 16'd21) begin ok = 0; why = "k = 0 stored"; end
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "k = 0 not flagged"; end
+    bus_write(A_STATUS, 16'h0000);
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "cleared by writing 0"; end
+    bus_write(A_STATUS, 16'h0001);
+    bus_read(A_STATUS, d); if (d[0] !== 1'b0) begin ok = 0; why = "not cleared by writing 1"; end
+    bus_write(A_KFRAC, 16'd64);
+    bus_read(A_KFRAC, d);  if (d !== 16'd21) begin ok = 0; why = "k = 64 stored"; end
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "k = 64 not flagged"; end
+    bus_write(A_STATUS, 16'h0001);
+    bus_write(A_KFRAC, 16'd63);
+    bus_read(A_KFRAC, d);  if (d !== 16'd63) begin ok = 0; why = "k = 63 refused"; end
+    bus_read(A_STATUS, d); if (d[0] !== 1'b0) begin ok = 0; why = "k = 63 flagged"; end
+    report("regs_illegal_k_refused_flagged", ok, why);
+    ok = 1;
+    bus_write(6'h09, 16'h1234);
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "write to 0x09 not flagged"; end
+    bus_read(6'h09, d);    if (d !== 16'h0000) begin ok = 0; why = "0x09 reads non-zero"; end
+    bus_write(A_STATUS, 16'h0001);
+    report("regs_unmapped_write_flagged", ok, why);
+  endtask
+
+  function automatic int fc_expect(input int base_q88, input int integ_q88);
+    int v = (base_q88 + integ_q88 + 128) >>> 8;
+    return v < 0 ? 0 : (v > 255 ? 255 : v);
+  endfunction
+
+  // loop_en = 0: the outputs are the written values at once
+  task automatic t_preload();
+    bit ok = 1;
+    string why = "";
+    int bases[4] = '{'h8000, 'h3C80, 'hF000, 'h0100};
+    int integs[4] = '{0, -'h0A40, 'h7F00, -'h4000};
+    bus_write(A_CTRL, 16'(1 << CAL_ZERO | 1 << BIAS_EN | 1 << NSEL));
+    bus_write(A_CB, 16'd23);
+    bus_write(A_DS, 16'h1A5);
+    bus_write(A_DF, 16'h05A);
+    foreach (bases[i]) begin
+      bus_write(A_FC_BASE, 16'(bases[i]));
+      bus_write(A_INTEG, 16'(integs[i]));   // checked 1 ns after the write's pclk edge
+      if (int'(fc) != fc_expect(bases[i], integs[i])) begin
+        ok = 0; why = $sformatf("fc %0d, expected %0d", fc, fc_expect(bases[i], integs[i]));
+      end
+    end
+    repeat (3) @(posedge ref_ck); #1;
+    if (cb !== 5'd23 || ds !== 9'h1A5 || df !== 9'h05A || cal_zero !== 1'b1 || bias_en !== 1'b1 || div_sel !== 1'b1) begin
+      ok = 0; why = "cb, ds, df, cal_zero, bias_en or div_sel differ from the registers";
+    end
+    bus_write(A_CTRL, 16'h0000);
+    repeat (3) @(posedge ref_ck); #1;
+    if (cal_zero !== 1'b0 || bias_en !== 1'b0 || div_sel !== 1'b0) begin ok = 0; why = "CTRL cleared, outputs not"; end
+    report("preload_outputs_with_loop_held", ok, why);
+  endtask
+
+  // loop_en reaches the loop after exactly two ref_ck rising edges
+  task automatic t_loop_en_sync();
+    int edges = 0;
+    bit ok;
+    bus_write(A_CTRL, 16'h0000);
+    repeat (4) @(posedge ref_ck);
+    #2;                                            // the write lands away from a ref_ck edge
+    @(negedge pclk);
+    while ($realtime - 10.0 * $floor($realtime / 10.0) < 2.0 || $realtime - 10.0 * $floor($realtime / 10.0) > 3.5) #0.5;
+    paddr = A_CTRL; pwdata = 16'(1 << LOOP_EN); pwrite = 1'b1;
+    @(posedge pclk);
+    #0.1 pwrite = 1'b0;
+    while (dut.run !== 1'b1 && edges < 10) begin
+      @(posedge ref_ck); #0.1;
+      edges++;
+    end
+    ok = edges == 2;
+    report("loop_en_synchroniser_two_edges", ok, $sformatf("%0d edges", edges));
+    bus_write(A_CTRL, 16'h0000);
+  endtask
+
+  // dth: changes only at falling edges, takes all four values, 0 when the dither is off
+  task automatic t_dth_edges();
+    int seen[4] = '{0, 0, 0, 0};
+    bit ok;
+    bus_write(A_CTRL, 16'(1 << DITHER_EN));
+    repeat (4) @(posedge ref_ck);
+    dth_bad = 0; dth_changes = 0; dth_watch = 1'b1;
+    for (int n = 0; n < 1000; n++) begin
+      @(posedge ref_ck); #0.5;
+      seen[dth]++;
+    end
+    dth_watch = 1'b0;
+    ok = dth_bad == 0 && dth_changes > 500 && seen[0] > 150 && seen[1] > 150 && seen[2] > 150 && seen[3] > 150;
+    report("dth_changes_on_falling_edges_only", ok,
+           $sformatf("%0d of %0d changes off a falling edge; values %0d %0d %0d %0d",
+                     dth_bad, dth_changes, seen[0], seen[1], seen[2], seen[3]));
+    bus_write(A_CTRL, 16'h0000);
+    repeat (3) @(posedge ref_ck);
+    ok = 1;
+    for (int n = 0; n < 50; n++) begin @(posedge ref_ck); #0.5; if (dth !== 2'd0) ok = 0; end
+    report("dth_zero_when_dither_off", ok, "dth not 0");
+  endtask
+
+  // the top decodes each conversion with the dither applied at its own start edge
+  task automatic t_dither_alignment();
+    bit ok = 1;
+    string why = "";
+    real xs[3] = '{3.3, -7.85, 0.6};
+    bus_write(A_CTRL, 16'(1 << DITHER_EN | 1 << DSM_EN));
+    foreach (xs[i]) begin
+      real sum = 0.0;
+      model_on = 1'b0; x = xs[i];
+      repeat (4) @(posedge ref_ck);
+      for (int n = 0; n < 256; n++) begin
+        int dd, expect_eq;
+        @(posedge ref_ck); #0.2;
+        dd = dth_start;                            // applied at this start edge
+        expect_eq = 4 * int'($floor(xs[i] - real'(dd) / 4.0)) + 2 + dd;
+        @(posedge ref_ck); #0.2;                   // registered at the next rising edge
+        if (int'($signed(e_obs)) != expect_eq) begin
+          ok = 0; why = $sformatf("x %.2f dth %0d: e_obs %0d, expected %0d", xs[i], dd, $signed(e_obs), expect_eq);
+        end
+        sum += real'($signed(e_obs)) / 4.0;
+      end
+      if (sum / 256.0 - xs[i] > 0.2 || xs[i] - sum / 256.0 > 0.2) begin
+        ok = 0; why = $sformatf("x %.2f: mean %.3f", xs[i], sum / 256.0);
+      end
+    end
+    report("top_dither_applied_edge_alignment", ok, why);
+    x = 30.0;
+    repeat (3) @(posedge ref_ck); #0.2;
+    ok = sat_obs === 1'b1;
+    x = 0.3;
+    repeat (3) @(posedge ref_ck); #0.2;
+    ok = ok && sat_obs === 1'b0;
+    report("top_sat_obs", ok, "sat_obs does not follow the range");
+    bus_write(A_CTRL, 16'h0000);
+  endtask
+
+  // sign: FB late (x > 0) lowers fc, FB early raises it
+  task automatic t_pi_sign();
+    bit ok = 1;
+    string why = "";
+    real xs[2] = '{3.0, -3.0};
+    foreach (xs[i]) begin
+      int prev;
+      model_on = 1'b0; x = xs[i];
+      bus_write(A_FC_BASE, 16'h8000);
+      bus_write(A_INTEG, 16'h0000);
+      bus_write(A_NORM, 16'(NORM_Q88));
+      bus_write(A_CTRL, 16'(1 << NSEL));
+      repeat (4) @(posedge ref_ck);
+      bus_write(A_CTRL, 16'(1 << NSEL | 1 << LOOP_EN));
+      repeat (4) @(posedge ref_ck); #0.2;
+      prev = int'(fc);
+      if ((xs[i] > 0.0 && prev >= 128) || (xs[i] < 0.0 && prev <= 128)) begin
+        ok = 0; why = $sformatf("x %.1f: fc %0d", xs[i], prev);
+      end
+      for (int n = 0; n < 20; n++) begin         // the integrator keeps going the same way
+        @(posedge ref_ck); #0.2;
+        if ((xs[i] > 0.0 && int'(fc) > prev) || (xs[i] < 0.0 && int'(fc) < prev)) begin
+          ok = 0; why = $sformatf("x %.1f: fc turned back", xs[i]);
+        end
+        prev = int'(fc);
+      end
+      bus_write(A_CTRL, 16'(1 << NSEL));
+    end
+    report("pi_sign_late_fb_lowers_fc", ok, why);
+  endtask
+
+  // the integrator starts from INTEG: enabling the loop at zero error makes no step in fc
+  task automatic t_integ_preload();
+    bit ok = 1;
+    string why = "";
+    model_on = 1'b0; x = -0.125;                   // mean decoded error 0 through the dither
+    bus_write(A_CTRL, 16'(1 << NSEL | 1 << DITHER_EN));
+    bus_write(A_FC_BASE, 16'h6400);                // 100.0
+    bus_write(A_INTEG, 16'h0A00);                  // +10.0
+    bus_write(A_NORM, 16'(NORM_Q88));
+    repeat (4) @(posedge ref_ck); #0.2;
+    if (int'(fc) != 110) begin ok = 0; why = $sformatf("held fc %0d", fc); end
+    bus_write(A_CTRL, 16'(1 << NSEL | 1 << DITHER_EN | 1 << LOOP_EN));
+    for (int n = 0; n < 40; n++) begin
+      @(posedge ref_ck); #0.2;
+      if (int'(fc) < 109 || int'(fc) > 111) begin ok = 0; why = $sformatf("cycle %0d: fc %0d", n, fc); end
+    end
+    bus_write(A_CTRL, 16'(1 << NSEL));
+    report("pi_integrator_preload_no_step", ok, why);
+  endtask
+
+  // DR-5: the RTL in closed loop with the model DCO, divider and TDC
+  real xr[1200];
+  int  fcr[1200];
+  task automatic closed_loop(input int cycles, input real dphase, input real dfreq);
+    model_on = 1'b0; x = 0.0; f_free = FDCO + KDCO * 128.0;
+    bus_write(A_CTRL, 16'(1 << NSEL | 1 << DITHER_EN | 1 << DSM_EN));
+    bus_write(A_FC_BASE, 16'h8000);
+    bus_write(A_INTEG, 16'h0000);
+    bus_write(A_NORM, 16'(NORM_Q88));
+    repeat (4) @(posedge ref_ck);
+    #1 model_on = 1'b1;
+    bus_write(A_CTRL, 16'(1 << NSEL | 1 << DITHER_EN | 1 << DSM_EN | 1 << LOOP_EN));
+    repeat (300) @(posedge ref_ck);                // settle at lock
+    #1 step_pending = dphase;
+    f_free = f_free + dfreq;
+    for (int n = 0; n < cycles; n++) begin
+      @(posedge ref_ck); #0.2;
+      xr[n] = x;
+      fcr[n] = int'(fc);
+    end
+    model_on = 1'b0;
+    bus_write(A_CTRL, 16'(1 << NSEL));
+  endtask
+
+  task automatic t_phase_step();
+    // linear loop (alpha 0.05, rho alpha^2/4, one cycle latency): undershoot 14 % at cycle 76
+    real step = 10.0, lo = 1e9, late = 0.0, mid = 0.0;
+    bit ok;
+    closed_loop(800, step, 0.0);
+    for (int n = 0; n < 800; n++) if (xr[n] < lo) lo = xr[n];
+    for (int n = 150; n < 400; n++) if (fabs(xr[n]) > mid) mid = fabs(xr[n]);
+    for (int n = 400; n < 800; n++) if (fabs(xr[n]) > late) late = fabs(xr[n]);
+    $display("# phase step %.1f LSB: x[0] %.2f, x[30] %.2f, x[76] %.2f, least %.2f, max |x| 150-400 %.2f, 400-800 %.2f",
+             step, xr[0], xr[30], xr[76], lo, mid, late);
+    ok = xr[0] > 9.0 && fabs(xr[60]) < 0.35 * step && lo > -0.25 * step && late <= mid + 0.3 && late < 1.0;
+    report("pi_closed_loop_phase_step", ok,
+           $sformatf("x[60] %.2f, undershoot %.2f, late %.2f vs mid %.2f", xr[60], lo, late, mid));
+  endtask
+
+  task automatic t_freq_step();
+    // +1.6 MHz (500 ppm) on the free-running DCO: FB drifts 0.33 LSB a cycle early at first
+    real dfreq = 1.6e6, peak = 0.0, mean = 0.0, fcm = 0.0;
+    bit ok;
+    closed_loop(1200, 0.0, dfreq);
+    for (int n = 0; n < 1200; n++) if (fabs(xr[n]) > peak) peak = fabs(xr[n]);
+    for (int n = 1000; n < 1200; n++) begin mean += xr[n] / 200.0; fcm += real'(fcr[n]) / 200.0; end
+    $display("# frequency step %.2f MHz: peak |x| %.2f LSB, mean x (last 200) %.3f LSB, mean fc %.2f (expected %.2f)",
+             dfreq / 1e6, peak, mean, fcm, 128.0 + dfreq / KDCO);
+    ok = peak < 12.0 && fabs(mean) < 0.3 && fabs(fcm - 128.0 - dfreq / KDCO) < 1.0;
+    report("pi_closed_loop_frequency_step", ok,
+           $sformatf("peak %.2f, mean x %.3f, mean fc %.2f", peak, mean, fcm));
+  endtask
+
+  // ================================================================ sequence
+  initial begin
+    d_q = '0; d_cfg = '0; d_dth = '0;
+    #23 u_rst_n = 1'b1; rst_n = 1'b1;
+    repeat (4) @(posedge pclk);
+    t_dr1_all_codes();
+    t_dither_subtraction();
+    t_bubble();
+    t_saturation();
+    t_dsm();
+    t_frac();
+    t_regs();
+    t_preload();
+    t_loop_en_sync();
+    t_dth_edges();
+    t_dither_alignment();
+    t_pi_sign();
+    t_integ_preload();
+    t_phase_step();
+    t_freq_step();
+    $display("tests = %0d", n_tests);
+    $display("failures = %0d", n_fail);
+    $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);
+    $finish;
+  end
+endmodule
