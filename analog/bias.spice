@@ -29,7 +29,10 @@ XMSU s enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 XMS2 s gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XMS1 vbp s gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMSD s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* ---- off state: vbp to vdd (DCO tail off), gn to vss; small, they only hold the nodes
-XMOFP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XMOFN gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* ---- off state: vbp to vdd (DCO tail off), gn to vss. Weak keepers (long L, ~10 uA): they
+* only hold the nodes once disabled, so an enable that arrives a few ns after power-up (or a
+* short glitch) leaves the running loop and the 3.4 pF tail gate on vbp almost untouched;
+* turning off takes ~0.3 us, which nothing needs faster
+XMOFP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XMOFN gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 .ends bias
