@@ -1,0 +1,39 @@
+* saff: sense-amplifier flip-flop comparator of the Vernier TDC (StrongARM + NAND SR latch)
+* Ports: d ck q qb vdd vss
+* ck comes from a slow-line tap, d from a fast-line tap; both rise at their edge.
+* ck low: sb and rb precharge high and the latch holds. ck rises: the StrongARM decides whether d
+* is already high (stop edge leads) and pulls sb low (q = 1) or rb low (q = 0). The reference side
+* is a weaker device with its gate at vdd, so d wins unless it is still low well into the
+* evaluation: alone, with tap-like ramps, q = 1 while d lags ck by up to ~10 ps (tt) or ~34 ps (ss),
+* an offset common to all 52 comparators and left to the offset trim. Diffusions: 0.29 um drains.
+.subckt saff d ck q qb vdd vss
+* tail: 0.5 um; with the two precharge gates it is the ck load (~2 fF), 8 of which sit on each
+* slow tap, so it is kept small: the slow line's speed at ss is set by this load
+XM0 t ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* input: 0.5 um at minimum length, the one d load on the fast tap (~0.8 fF, 7 a tap)
+XM1 x1 d t vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reference: 0.42/0.3, about 0.42x the input's W/L, gate at vdd: balances the input at d near 1 V
+XM2 x2 vdd t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cross-coupled NMOS: 0.84 um, regenerates within about 30 ps of ck at tt
+XM3 sb rb x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM4 rb sb x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* cross-coupled PMOS: 0.84 um, holds the decided side at vdd against the latch's input load
+XM5 sb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM6 rb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* precharge: 0.42 um (minimum) restores sb, rb within the 5 ns low half of ck; small ck load
+XM7 sb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM8 rb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* x1-x2 short: minimum device always on (Nikolic), keeps a DC path so no charge is left from
+* the last decision (no hysteresis between conversions)
+XM9 x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* NAND SR latch: q = nand(sb, qb), qb = nand(rb, q); 0.64 um series NMOS, 0.42 um PMOS,
+* equal on both sides so sb and rb carry the same load
+XM10 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM11 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM12 q sb n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XM13 n1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XM14 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM15 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM16 qb rb n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XM17 n2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+.ends saff
