@@ -2,18 +2,20 @@
 * Ports: d ck q qb vdd vss
 * ck comes from a slow-line tap, d from a fast-line tap; both rise at their edge.
 * ck low: sb and rb precharge high and the latch holds. ck rises: the StrongARM decides whether d
-* is already high (stop edge leads) and pulls sb low (q = 1) or rb low (q = 0). The reference side
-* is a weaker device with its gate at vdd, so d wins unless it is still low well into the
-* evaluation: alone, with tap-like ramps, q = 1 while d lags ck by up to ~10 ps (tt) or ~34 ps (ss),
-* an offset common to all 52 comparators and left to the offset trim. Diffusions: 0.29 um drains.
+* rose before ck (stop edge leads) and pulls sb low (q = 1) or rb low (q = 0): its reference input
+* is ck itself, so the pair is symmetric and its time offset is set by mismatch alone.
+* Diffusions: 0.29 um drains.
 .subckt saff d ck q qb vdd vss
-* tail: 0.5 um; with the two precharge gates it is the ck load (~2 fF), 8 of which sit on each
+* tail: 0.5 um; with the reference and the two precharge gates it is the ck load (~2.8 fF), 8 of which sit on each
 * slow tap, so it is kept small: the slow line's speed at ss is set by this load
 XM0 t ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * input: 0.5 um at minimum length, the one d load on the fast tap (~0.8 fF, 7 a tap)
 XM1 x1 d t vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* reference: 0.42/0.3, about 0.42x the input's W/L, gate at vdd: balances the input at d near 1 V
-XM2 x2 vdd t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reference: the input's twin, its gate on ck itself: the pair compares the d edge with the ck
+* edge, which rises with the tail, so equal edges balance by symmetry (zero offset but mismatch)
+* and whichever gate rose first wins; a gate at a fixed level instead left d to win or lose on
+* its ramp's level during the evaluation (offsets of -60 to +190 ps inside the TDC)
+XM2 x2 ck t vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cross-coupled NMOS: 0.84 um, regenerates within about 30 ps of ck at tt
 XM3 sb rb x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM4 rb sb x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

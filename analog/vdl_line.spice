@@ -1,11 +1,12 @@
 * vdl_line: Vernier delay line of the TDC, 12 unit cells of two current-starved inverters
 * Ports: in out tap0 ... tap11 ds0 ... ds8 vdd vss
 * Used twice: slow line (start edge, tauS = 75 ps, code ds) and fast line (stop edge, tauF = 60 ps,
-* code df). The input buffer is a copy of the unit cell, so every tap, tap0 included, has the same
-* edge and tap k = t(in) + d_buf + k tau. tap k is the input of cell k; out is the output of cell 11.
+* code df). The input buffer has the unit cell's devices but is not starved, so tap k =
+* t(in) + d_buf + k tau with d_buf the same in both lines. tap k is the input of cell k; out is
+* the output of cell 11.
 * Only the rising edge is timed (saff ck and d rise with it): the first inverter of a cell is
 * NMOS-strong, the second PMOS-strong; the other devices are minimum to keep the tap load small.
-* Tuning: a current DAC sets vbn and vbp for the timed side of all 26 inverters. Each code bit = 1
+* Tuning: a current DAC sets vbn and vbp for the timed side of the 24 cell inverters. Each code bit = 1
 * switches its DAC leg OFF, so a larger code gives less current and a LONGER delay:
 *   I_dac = I_u x (16 + 96 x (3 - r) + (127 - f)),  r = 2 ds8 + ds7 (range),  f = ds6..ds0 (fine)
 * Ranges overlap by 31 fine steps. tau spans about 45 to 300 ps at tt with 8 ck loads a tap (scratch
@@ -46,19 +47,17 @@ XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
-* ---- input buffer: the unit cell again (same edge at tap0 as at every other tap)
-* inverter 1: LVT NMOS 3.2 um pulls a down fast (rising tap edge); PMOS 1 um, not starved, resets
-* a for the falling edge (~0.1 ns a cell, so the line settles well within half a REF period)
-XMN1b ab in n1b vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* ---- input buffer: the unit cell's devices, NOT starved, so tap0 = t(in) + d_buf with the same
+* d_buf in the slow and the fast line whatever their codes: a starved copy of the cell put one
+* cell of delay (tauS - tauF = 1 LSB, 14 ps in the tdc bench) between the lines' tap0s, an
+* offset of every threshold
+* inverter 1: LVT NMOS 3.2 um pulls a down fast (rising tap edge); PMOS 1 um resets a
+XMN1b ab in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* inverter 2: PMOS 8 um (nf 2, shared drain) drives the tap's 8 saff loads; LVT NMOS 1 um, not
-* starved, pulls the tap down on the falling edge
+* inverter 2: PMOS 8 um (nf 2, shared drain) drives the tap's 8 saff loads; LVT NMOS 1 um pulls
+* the tap down on the falling edge
 XMN2b tap0 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2b tap0 ab p2b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* starving pair: 16 um NMOS and 40 um PMOS at minimum length on the timed path (twice the
-* minimum cost 20 % of speed the slow corner can't spare)
-XMSN1b n1b vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XMSP2b p2b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XMP2b tap0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 *
 * ---- cell 0: tap0 -> tap1
 * inverter 1: LVT NMOS 3.2 um pulls a down fast (rising tap edge); PMOS 1 um, not starved, resets

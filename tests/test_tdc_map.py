@@ -83,13 +83,41 @@ def main():
     check(not missing, "every configuration 0..3 has exactly one comparator for every code -16..+15 "
           "(threshold 5m - 4n, n in [c+3, c+7])" + (f" (not so: {missing[:6]})" if missing else ""))
 
-    # equal tap loads: saff ck inputs per slow tap, d inputs per fast tap (comparators and dummies)
-    ck = Counter(pins[1] for pins in saffs.values() if pins[1].startswith("ts"))
-    d = Counter(pins[0] for pins in saffs.values() if pins[0].startswith("tf"))
-    ck_ok = all(ck[f"ts{k}"] == gen_tdc.SLOW_LOAD for k in range(12))
-    d_ok = all(d[f"tf{k}"] == gen_tdc.FAST_LOAD for k in range(12))
-    check(ck_ok, f"every slow tap carries {gen_tdc.SLOW_LOAD} saff ck inputs ({dict(sorted(ck.items()))})")
-    check(d_ok, f"every fast tap carries {gen_tdc.FAST_LOAD} saff d inputs ({dict(sorted(d.items()))})")
+    # equal tap loads: the gate width, NMOS and PMOS apart, that each tap drives through the
+    # comparators' inputs and the dummy loads must be that of SLOW_LOAD saff ck inputs on every
+    # slow tap and FAST_LOAD saff d inputs on every fast tap
+    saff_text = (ROOT / "analog" / "saff.spice").read_text().split("\n")
+    saff_ports = next(l.split()[2:] for l in saff_text if l.startswith(".subckt saff"))
+    def gate_width(lines, gate):
+        """{kind: summed W} of the devices in lines whose gate is `gate`."""
+        out = Counter()
+        for f in (l.split() for l in lines):
+            if len(f) > 5 and f[0].upper().startswith("X") and "sky130_fd_pr__" in f[5] and f[2] == gate:
+                w = float(next(x for x in f if x.startswith("w="))[2:])
+                out["n" if "nfet" in f[5] else "p"] += w
+        return out
+    ck_unit, d_unit = gate_width(saff_text, "ck"), gate_width(saff_text, "d")
+    assert saff_ports[:2] == ["d", "ck"], saff_ports
+    def tap_load(tap, pin):
+        unit = ck_unit if pin == 1 else d_unit
+        load = Counter()
+        for pins in saffs.values():
+            if pins[pin] == tap:
+                load.update(unit)
+        load.update(gate_width(body, tap))
+        return {k: round(v, 3) for k, v in load.items()}
+    want_ck = {k: round(v * gen_tdc.SLOW_LOAD, 3) for k, v in ck_unit.items()}
+    want_d = {k: round(v * gen_tdc.FAST_LOAD, 3) for k, v in d_unit.items()}
+    ck = {f"ts{k}": tap_load(f"ts{k}", 1) for k in range(12)}
+    d = {f"tf{k}": tap_load(f"tf{k}", 0) for k in range(1, 12)}
+    check(tap_load("tf0", 0) == want_ck, f"fast tap 0 (no comparator) drives the slow taps' load, {want_ck} um,"
+          " so both input buffers drive the same load")
+    check(all(v == want_ck for v in ck.values()),
+          f"every slow tap drives the gates of {gen_tdc.SLOW_LOAD} saff ck inputs, {want_ck} um" +
+          ("" if all(v == want_ck for v in ck.values()) else f" (not so: {ck})"))
+    check(all(v == want_d for v in d.values()),
+          f"every fast tap but tap 0 drives the gates of {gen_tdc.FAST_LOAD} saff d inputs, {want_d} um" +
+          ("" if all(v == want_d for v in d.values()) else f" (not so: {d})"))
     no_cross = all(not pins[0].startswith("ts") and not pins[1].startswith("tf") for pins in saffs.values())
     check(no_cross, "no saff takes d from a slow tap or ck from a fast tap")
 

@@ -97,14 +97,37 @@ def netlist():
     a("* ---- comparators on the map: q[i] ck = slow tap m_i, d = fast tap n_i")
     for i, (m, n) in enumerate(pairs):
         a(f"XC{i} tf{n} ts{m} sq{i} sqb{i} vdd vss saff  $ m={m} n={n} T={5 * m - 4 * n:+d}")
-    a(f"* ---- dummy saffs: every slow tap carries {SLOW_LOAD} ck inputs and every fast tap {FAST_LOAD} d inputs,")
-    a("* so every cell of a line sees the same load. Slow-tap dummies take d = vss; fast-tap dummies ck = vss.")
+    a(f"* ---- dummy loads: every slow tap carries {SLOW_LOAD} ck inputs and every fast tap {FAST_LOAD} d inputs,")
+    a("* so every cell of a line sees the same load. A slow-tap dummy is a saff's StrongARM core with")
+    a("* d = vss (the devices that ck drives and that kick back on it, sized as in saff; the NAND latch")
+    a("* behind it loads nothing on the tap). A fast-tap dummy is a never-clocked saff's input side:")
+    a("* the input device, its cross-coupled device and the precharge that holds the drain high.")
+    def ck_dummy(t, tap):
+        return [fet(f"DS0_{t}", f"t_{t}", tap, "vss", "n", 0.5),
+                fet(f"DS1_{t}", f"x1_{t}", "vss", f"t_{t}", "n", 0.5),
+                fet(f"DS2_{t}", f"x2_{t}", tap, f"t_{t}", "n", 0.5),
+                fet(f"DS3_{t}", f"sb_{t}", f"rb_{t}", f"x1_{t}", "n", 0.84),
+                fet(f"DS4_{t}", f"rb_{t}", f"sb_{t}", f"x2_{t}", "n", 0.84),
+                fet(f"DS5_{t}", f"sb_{t}", f"rb_{t}", "vdd", "p", 0.84),
+                fet(f"DS6_{t}", f"rb_{t}", f"sb_{t}", "vdd", "p", 0.84),
+                fet(f"DS7_{t}", f"sb_{t}", tap, "vdd", "p", 0.42),
+                fet(f"DS8_{t}", f"rb_{t}", tap, "vdd", "p", 0.42),
+                fet(f"DS9_{t}", f"x1_{t}", "vdd", f"x2_{t}", "n", 0.42)]
     for m in range(12):
         for j in range(SLOW_LOAD - slow_used[m]):
-            a(f"XDS{m}_{j} vss ts{m} dsq{m}_{j} dsqb{m}_{j} vdd vss saff")
-    for n in range(12):
+            ext(ck_dummy(f"s{m}_{j}", f"ts{m}"))
+    a("* fast tap 0 has no comparator: it takes the slow taps' load (ck dummies), so the two lines'")
+    a("* input buffers drive equal loads and tap0 rises at the same time in both at x = 0 (with the")
+    a("* lighter d load it rose 12 ps early in the tdc bench, an offset of every threshold)")
+    for j in range(SLOW_LOAD):
+        ext(ck_dummy(f"f0_{j}", "tf0"))
+    for n in range(1, 12):
         for j in range(FAST_LOAD - fast_used[n]):
-            a(f"XDF{n}_{j} tf{n} vss dfq{n}_{j} dfqb{n}_{j} vdd vss saff")
+            t = f"f{n}_{j}"
+            ext([fet(f"DF1_{t}", f"x1_{t}", f"tf{n}", f"t_{t}", "n", 0.5),
+                 fet(f"DF0_{t}", f"t_{t}", "vss", "vss", "n", 0.5),
+                 fet(f"DF3_{t}", f"sb_{t}", "vdd", f"x1_{t}", "n", 0.84),
+                 fet(f"DF7_{t}", f"sb_{t}", "vss", "vdd", "p", 0.42)])
     a("* ---- retiming clock: rc rises at the falling edge of start. First inverter small (0.42/0.84) to")
     a("* load start lightly; 1.5/3 and 3/6 um stages drive the 52 flops' 208 clock gates (~0.25 pF).")
     a(fet("MR1N", "r1", "start", "vss", "n", 0.42))

@@ -13,6 +13,11 @@ Stages, each its own plain deck in $SIGNOFF_DIR:
 Prints lock_error_ps (largest abs(t_FB - t_REF) at the TDC's inputs over cycles 1 to 5),
 power_mw (every transistor block, averaged over run A) and the per-cycle errors as comments.
 
+Run B (a 1000 ppm reference frequency step) and the model's comparison are not built yet. When
+they are, both runs compare the change that the loop has made since the step (second review,
+SR-6): the model minus the transistor loop, divided by the transistor loop's change at the
+last cycle, so that a model with the wrong loop gain can't pass.
+
 `python3 benches/pll.py loop` with HATCH_LOOP_BEHAVIOURAL=dco,div,tdc swaps those blocks for
 behavioural models (used while closing the loop, and by the settle bench later); the signoff
 bench sets no such variable, so its deck is all transistors.
@@ -200,7 +205,7 @@ def behavioural_tdc(vdd):
     return lines
 
 
-def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step=None):
+def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step=None, with_tdc=True):
     """The whole loop's deck body."""
     vdd = corner.vdd
     h = vdd / 2
@@ -217,6 +222,10 @@ def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run
     lines += analog_core(behavioural, vdd)
     if "tdc" in behavioural:
         lines += behavioural_tdc(vdd)
+    elif not with_tdc:
+        lines += stop_load()
+        lines += [f"Vq{i} q{i} 0 0" for i in range(52)]
+        lines += ["abq [" + " ".join(f"q{i}" for i in range(52)) + "] [" + " ".join(f"d_q{i}" for i in range(52)) + "] a2d"]
     else:
         lines += [f"Xtdc ref_ck fb cal_zero dth0 dth1 {bits('ds', 9)} {bits('df', 9)} {bits('q', 52)} vdd 0 tdc",
                   "abq [" + " ".join(f"q{i}" for i in range(52)) + "] [" + " ".join(f"d_q{i}" for i in range(52)) + "] a2d"]
@@ -238,6 +247,19 @@ def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run
               + [f"cb{i}" for i in range(5)] + [f"fc{i}" for i in range(8)]
               + [f"obs_e{i}" for i in range(10)] + ["obs_sat"]]
     return "\n".join(lines)
+
+
+def stop_load():
+    """Pass 1 leaves the TDC out; FB then drives what the TDC's stop input is: its two input
+    inverters with their (held-off) dither loads, as tools/gen_tdc.py draws them."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tools"))
+    import gen_tdc
+    lines = ["* the TDC's stop input as FB's load (pass 1 only)"]
+    for tag in ("b", "d"):
+        for line in gen_tdc.edge_buffer(tag, "fb", "0", "0"):
+            lines.append(line.replace(" vss ", " 0 ").replace(" vss", " 0"))
+    return lines
 
 
 def bus_names():
@@ -303,18 +325,32 @@ def tank_start(behavioural, bias=None):
     return lines
 
 
-def bias_state(corner):
-    """The running bias's inner nodes at this corner, to start the loop deck with the bias on.
-    The logic's outputs are 0 at the operating point (d_cosim sends nothing before an input
-    changes), so without these the tail would start from its off state and take ~0.15 us."""
-    body = "\n".join(["* bias alone, enabled", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xbias en vbp vdd 0 bias",
-                       ".op", ".control", "run", "print v(vbp) v(xbias.gn)", ".endc"])
-    path = deck(corner, "bias_op", body)
+def ref_start(bias, ref_delay):
+    """The reference pad and the buffer's input at t = 0, on their running waveform (the coupling
+    capacitor passes the sine, so g = its operating point plus the pad's voltage)."""
+    if not bias:
+        return []
+    v0 = 0.4 * math.sin(2 * math.pi * F_REF * (0 - ref_delay))
+    return [f".ic v(refpad)={v0:.6f} v(xrefbuf.g)={bias['xrefbuf.g'] + v0:.6f} v(xrefbuf.x)={bias['xrefbuf.x']:.6f}"]
+
+
+def start_state(corner):
+    """Operating points of the bias (enabled) and of the reference buffer's self-biased input, to
+    start the loop deck with both running. The logic's outputs are 0 at the start (d_cosim sends
+    nothing before an input changes), and the deck starts with uic, so without these the tail
+    would start from its off state (~0.15 us) and the reference buffer's 1.8 pF coupling
+    capacitor would charge through its 300 kohm feedback resistor for hundreds of ns."""
+    body = "\n".join(["* bias (enabled) and reference buffer (input at 0 V) alone", "Vdd vdd 0 {vdd}",
+                       "Ven en 0 {vdd}", "Xbias en vbp vdd 0 bias", "Vpad refpad 0 0",
+                       "Xrefbuf refpad ref_ck vdd 0 refbuf",
+                       ".op", ".control", "run", "print v(vbp) v(xbias.gn) v(xrefbuf.g) v(xrefbuf.x)", ".endc"])
+    path = deck(corner, "start_op", body)
     text = ngspice(path)
-    found = dict(re.findall(r"(?m)^v\((vbp|xbias\.gn)\)\s*=\s*(\S+)", text))
-    if set(found) != {"vbp", "xbias.gn"}:
-        raise BenchError(f"the bias operating point was not printed; see {path.with_suffix('.log')}")
-    return {"vbp": float(found["vbp"]), "xbias.gn": float(found["xbias.gn"])}
+    names = ["vbp", "xbias.gn", "xrefbuf.g", "xrefbuf.x"]
+    found = dict(re.findall(r"(?m)^v\(([\w.]+)\)\s*=\s*(\S+)", text))
+    if not set(names) <= set(found):
+        raise BenchError(f"the start operating point was not printed; see {path.with_suffix('.log')}")
+    return {name: float(found[name]) for name in names}
 
 
 def tune(corner, behavioural):
@@ -343,23 +379,31 @@ def tune(corner, behavioural):
     return cb, fc, kdco, f
 
 
-def ref_edges(corner, ref_delay, t_stop, name):
-    """REF_CK rising edges of the reference source and buffer alone (the TDC's start input as its load)."""
-    vdd = corner.vdd
+def ref_edges(corner, ref_delay, t_stop, name, bias=None):
+    """REF_CK rising edges of the reference source and buffer alone, started as the loop deck is,
+    with the TDC's start input as their load."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tools"))
+    import gen_tdc
+    load = [line.replace(" vss ", " 0 ").replace(" vss", " 0") for tag in ("s", "c")
+            for line in gen_tdc.edge_buffer(tag, "ref_ck", "0", "0")]
+    load += [gen_tdc.fet("MR1N", "r1", "ref_ck", "0", "n", 0.42).replace(" vss ", " 0 "),
+             gen_tdc.fet("MR1P", "r1", "ref_ck", "vdd", "p", 0.84)]
     body = "\n".join([
         "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
-        "* the TDC's start input, as one vdl_line input and the zero-input mux load it",
-        "Cstart ref_ck 0 10f",
-        f".tran {T_REF / 2000:.4g} {t_stop:.4g} 0 {T_REF / 2000:.4g}",
+        "* the TDC's start input: its two input inverters (dither held off) and the retiming clock's",
+        *load, *ref_start(bias, ref_delay),
+        f".tran {T_REF / 2000:.4g} {t_stop:.4g} 0 {T_REF / 2000:.4g}" + (" uic" if bias else ""),
         ".control", "run", f"wrdata {name}.txt v(ref_ck)", ".endc"])
     path = deck(corner, name, body)
     ngspice(path)
     t, v = read_table(corner.dir / f"{name}.txt")[:2]
-    return crossings(t, v, vdd / 2)
+    return crossings(t, v, corner.vdd / 2)
 
 
-def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, loop_on, step=None, bias=None):
+def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, loop_on, step=None, bias=None,
+             with_tdc=True):
     cb, fc, kdco, ds, df = codes
     norm = LSB * F_DCO * F_REF / kdco            # fine codes per LSB of phase error
     ctrl = BIAS_EN | NSEL | DITHER_EN | DSM_EN | (LOOP_EN if loop_on else 0)
@@ -368,18 +412,24 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     writes = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256))]
     vectors = corner.dir / f"bus_{run}.txt"
     _, t_written = bus_vectors(vectors, writes)
-    body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step)
-    body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias))
+    body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc)
+    start = {k: v for k, v in (bias or {}).items() if not k.startswith("xrefbuf")}
+    body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, start)
+                             + ref_start(bias, ref_delay))
     step_max = 1 / F_DCO / 50
+    # uic: the deck starts from its initial conditions (tank, bias) and every other node at 0, as
+    # a powered-up chip whose latches hold any state; an operating point of the TDC's 128
+    # latches took minutes of gmin stepping. KLU: a third faster than Sparse on this deck.
     body += "\n" + "\n".join([
-        f".tran {step_max:.4g} {t_stop:.4g} 0 {step_max:.4g}",
+        ".options klu",
+        f".tran {step_max:.4g} {t_stop:.4g} 0 {step_max:.4g} uic",
         ".control", "run",
         f"wrdata {run}_edges.txt v(ref_ck) v(fb)",
         f"wrdata {run}_obs.txt " + " ".join(f"v(obs_e{i})" for i in range(10)) + " v(fc0) v(fc1) v(fc2) v(fc3) v(fc4) v(fc5) v(fc6) v(fc7)",
         f"meas tran idd avg i(vdd) from=2n to={t_stop:.4g}",
         ".endc",
     ])
-    path = deck(corner, run, body, includes=[] if "tdc" in behavioural else ["tdc"])
+    path = deck(corner, run, body, includes=["tdc"] if with_tdc and "tdc" not in behavioural else [])
     text = ngspice(path, minutes=55)
     idd = measures(text, ["idd"], path)["idd"]
     cols = read_table(corner.dir / f"{run}_edges.txt")
@@ -415,11 +465,11 @@ def main():
         ds, df, tau_s, tau_f = line_codes(corner)[:4]
         say(f"delay lines: ds = {ds}, df = {df}: tauS = {tau_s:.2f} ps, tauF = {tau_f:.2f} ps")
     codes = (cb, fc, kdco, ds, df)
-    bias = None if "dco" in behavioural else bias_state(corner)
+    bias = None if "dco" in behavioural else start_state(corner)
     library, ports = build_cosim(corner)
 
     # the reference buffer's delay: REF_CK edges with the source's zero crossings at k T_REF
-    edges0 = ref_edges(corner, 0.0, 60e-9, "refbuf_delay")
+    edges0 = ref_edges(corner, 0.0, 60e-9, "refbuf_delay", bias)
     if len(edges0) < 3:
         raise BenchError(f"the reference buffer gave {len(edges0)} edges in 60 ns")
     d_buf = edges0[-1] % T_REF
@@ -433,7 +483,7 @@ def main():
     # to meet the last feedback edge, close to cycle 0
     t1 = 42e-9
     _, fb1, _, t_written = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, "pass1", loop_on=False,
-                                   bias=bias)
+                                   bias=bias, with_tdc=False)
     if len(fb1) < 3 or fb1[-1] < 30e-9:
         raise BenchError(f"pass 1 saw {len(fb1)} feedback edges by {t1 * 1e9:.0f} ns")
     period = fb1[-1] - fb1[-2]
@@ -446,7 +496,7 @@ def main():
 
     # run A: loop on. The logic's reset synchroniser takes two REF_CK edges and loop_en's
     # synchroniser two more: cycle 0 is the fourth REF_CK edge, the first at which the loop runs.
-    planned = ref_edges(corner, ref_delay, 80e-9, "refbuf_run_a")
+    planned = ref_edges(corner, ref_delay, 80e-9, "refbuf_run_a", bias)
     if len(planned) < 4:
         raise BenchError(f"the reference buffer gave {len(planned)} edges in 80 ns")
     t0 = planned[3]

@@ -46,16 +46,20 @@ def edge(name, node, t_rise):
 
 def loaded_line(tag, kind, code, t_in):
     """One vdl_line with its tap loads as in the TDC: 8 saff ck inputs (slow) or 7 d inputs (fast),
-    as the saff's input devices (tail and two precharge gates; the input NMOS), merged per tap."""
+    as the saff's input devices (tail, reference and two precharge gates; the input NMOS), merged per tap."""
     taps = " ".join(f"{tag}t{k}" for k in range(12))
     ds = " ".join(f"{tag}c{k}" for k in range(9))
     lines = [edge(f"{tag}in", f"{tag}in", t_in), f"X{tag} {tag}in {tag}out {taps} {ds} vdd 0 vdl_line"]
     lines += code_sources(f"{tag}c", f"{tag}c", code)
     for k in range(12):
         # a tap's saff inputs merged into one device of their summed width (gate and diffusion)
-        if kind == "slow":       # ck: tail NMOS (source at vss) and two precharge PMOS (at vdd)
+        if kind == "slow" or k == 0:   # ck (fast tap 0 carries the same): tail NMOS (source at vss),
+            #                              reference NMOS, two precharge PMOS (at vdd)
             n = SLOW_LOAD
             lines.append(f"X{tag}l{k} 0 {tag}t{k} 0 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
+                         f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
+            # the reference device: its source t is high while ck rises, so it is mostly off
+            lines.append(f"X{tag}r{k} vdd {tag}t{k} vdd 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
                          f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
             lines.append(f"X{tag}p{k} vdd {tag}t{k} vdd vdd sky130_fd_pr__pfet_01v8 w={0.84 * n:g} l=0.15 "
                          f"ad={0.244 * n:g} as={0.244 * n:g} pd={2.84 * n:g} ps={2.84 * n:g}")
@@ -227,6 +231,11 @@ def refbuf_check(corner):
 def main():
     corner = Corner()
     say(corner.describe())
+    if corner.seed:
+        # a mismatch sample is run for the tdc_inl row alone, and INL needs the comparators'
+        # offsets, which this bench does not measure yet: fail at once rather than spend the
+        # sample's minutes on figures that no sampled row reads (the row stands in signoff/pending)
+        raise BenchError("inl_lsb is not measured yet (no comparator-offset stage): mismatch sample not run")
     begin = time.time()
     duty, freq, rb_power = refbuf_check(corner)
     say(f"refbuf from ref_source: REF_CK at {freq:.2f} MHz")
