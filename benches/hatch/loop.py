@@ -27,6 +27,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from .common import (ROOT, BenchError, Corner, crossings, deck, figure, measures, ngspice, read_table, say)
@@ -205,7 +206,8 @@ def behavioural_tdc(vdd):
     return lines
 
 
-def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step=None, with_tdc=True):
+def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step=None, with_tdc=True,
+              i_l=None):
     """The whole loop's deck body."""
     vdd = corner.vdd
     h = vdd / 2
@@ -216,7 +218,7 @@ def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run
         f"* whole loop, run {run}",
         "Vdd vdd 0 {vdd}",
         "* the 100 MHz reference: 0.8 Vpp sine from 50 ohm through a 1 nH bond wire and a 1.5 pF pad",
-        ref_source_lines(ref_delay, step),
+        ref_source_lines(ref_delay, step, i_l),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
     ]
     lines += analog_core(behavioural, vdd)
@@ -267,7 +269,7 @@ def bus_names():
            [f"b_pwdata{i}" for i in range(15, -1, -1)]
 
 
-def ref_source_lines(delay, step=None):
+def ref_source_lines(delay, step=None, i_l=None):
     """Sine source with its 50 ohm, 1 nH and pad; delay shifts its phase; step = (time, seconds) delays it further."""
     phase = f"{F_REF}*(time-{delay})"
     if step:
@@ -276,7 +278,7 @@ def ref_source_lines(delay, step=None):
     return "\n".join([
         f"Bref refsrc 0 V = {{ 0.4*sin(2*pi*({phase})) }}",
         "Rref refsrc refl 50",
-        "Lref refl refpad 1n",
+        "Lref refl refpad 1n" + (f" ic={i_l:.6g}" if i_l is not None else ""),
         "Cpad refpad 0 1.5p",
     ])
 
@@ -325,31 +327,44 @@ def tank_start(behavioural, bias=None):
     return lines
 
 
-def ref_start(bias, ref_delay):
-    """The reference pad and the buffer's input at t = 0, on their running waveform (the coupling
-    capacitor passes the sine, so g = its operating point plus the pad's voltage)."""
-    if not bias:
-        return []
-    v0 = 0.4 * math.sin(2 * math.pi * F_REF * (0 - ref_delay))
-    return [f".ic v(refpad)={v0:.6f} v(xrefbuf.g)={bias['xrefbuf.g'] + v0:.6f} v(xrefbuf.x)={bias['xrefbuf.x']:.6f}"]
+_PSS = {}
+
+
+def ref_start(corner, ref_delay):
+    """The reference pad and the buffer's input at t = 0 on their periodic steady state: the buffer's
+    bias point under the 0.8 Vpp sine settles through its 300 kohm and 1.8 pF (~0.2 us, 7 ps of
+    period error after 60 ns from the DC operating point), so the source and buffer run alone for
+    2 us from their operating point and their state at a whole number of periods starts the deck."""
+    t_end = 200 * T_REF
+    body = "\n".join([
+        "* reference source and buffer alone, to their periodic steady state", "Vdd vdd 0 {vdd}",
+        ref_source_lines(ref_delay), "Xrefbuf refpad ref_ck vdd 0 refbuf",
+        f".tran {T_REF / 400:.4g} {t_end:.4g} 0 {T_REF / 400:.4g}",
+        ".control", "run",
+        *[f"meas tran {name} find v({node}) at={t_end:.6g}" for name, node in
+          (("v_pad", "refpad"), ("v_g", "xrefbuf.g"), ("v_x", "xrefbuf.x"), ("i_l", "lref#branch"))],
+        ".endc"])
+    key = round(ref_delay * 1e15)
+    if key not in _PSS:
+        path = deck(corner, f"ref_pss_{key}", body)
+        _PSS[key] = measures(ngspice(path), ["v_pad", "v_g", "v_x", "i_l"], path)
+    got = _PSS[key]
+    return [f".ic v(refpad)={got['v_pad']:.6f} v(xrefbuf.g)={got['v_g']:.6f} v(xrefbuf.x)={got['v_x']:.6f}",
+            f"* the bond wire's current at t = 0 (ic of Lref): {got['i_l']:.6g} A"], got['i_l']
 
 
 def start_state(corner):
-    """Operating points of the bias (enabled) and of the reference buffer's self-biased input, to
-    start the loop deck with both running. The logic's outputs are 0 at the start (d_cosim sends
-    nothing before an input changes), and the deck starts with uic, so without these the tail
-    would start from its off state (~0.15 us) and the reference buffer's 1.8 pF coupling
-    capacitor would charge through its 300 kohm feedback resistor for hundreds of ns."""
-    body = "\n".join(["* bias (enabled) and reference buffer (input at 0 V) alone", "Vdd vdd 0 {vdd}",
-                       "Ven en 0 {vdd}", "Xbias en vbp vdd 0 bias", "Vpad refpad 0 0",
-                       "Xrefbuf refpad ref_ck vdd 0 refbuf",
-                       ".op", ".control", "run", "print v(vbp) v(xbias.gn) v(xrefbuf.g) v(xrefbuf.x)", ".endc"])
+    """Operating point of the bias, enabled, to start the loop deck with it running. The logic's
+    outputs are 0 at the start (d_cosim sends nothing before an input changes) and the deck
+    starts with uic, so without it the tail would start from its off state (~0.15 us)."""
+    body = "\n".join(["* bias alone, enabled", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xbias en vbp vdd 0 bias",
+                       ".op", ".control", "run", "print v(vbp) v(xbias.gn)", ".endc"])
     path = deck(corner, "start_op", body)
     text = ngspice(path)
-    names = ["vbp", "xbias.gn", "xrefbuf.g", "xrefbuf.x"]
+    names = ["vbp", "xbias.gn"]
     found = dict(re.findall(r"(?m)^v\(([\w.]+)\)\s*=\s*(\S+)", text))
     if not set(names) <= set(found):
-        raise BenchError(f"the start operating point was not printed; see {path.with_suffix('.log')}")
+        raise BenchError(f"the bias operating point was not printed; see {path.with_suffix('.log')}")
     return {name: float(found[name]) for name in names}
 
 
@@ -389,11 +404,12 @@ def ref_edges(corner, ref_delay, t_stop, name, bias=None):
             for line in gen_tdc.edge_buffer(tag, "ref_ck", "0", "0")]
     load += [gen_tdc.fet("MR1N", "r1", "ref_ck", "0", "n", 0.42).replace(" vss ", " 0 "),
              gen_tdc.fet("MR1P", "r1", "ref_ck", "vdd", "p", 0.84)]
+    ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
     body = "\n".join([
-        "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay),
+        "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay, i_l=i_l),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
         "* the TDC's start input: its two input inverters (dither held off) and the retiming clock's",
-        *load, *ref_start(bias, ref_delay),
+        *load, *ics,
         f".tran {T_REF / 2000:.4g} {t_stop:.4g} 0 {T_REF / 2000:.4g}" + (" uic" if bias else ""),
         ".control", "run", f"wrdata {name}.txt v(ref_ck)", ".endc"])
     path = deck(corner, name, body)
@@ -412,10 +428,9 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     writes = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256))]
     vectors = corner.dir / f"bus_{run}.txt"
     _, t_written = bus_vectors(vectors, writes)
-    body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc)
-    start = {k: v for k, v in (bias or {}).items() if not k.startswith("xrefbuf")}
-    body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, start)
-                             + ref_start(bias, ref_delay))
+    ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
+    body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l)
+    body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias) + ics)
     step_max = 1 / F_DCO / 50
     # uic: the deck starts from its initial conditions (tank, bias) and every other node at 0, as
     # a powered-up chip whose latches hold any state; an operating point of the TDC's 128
@@ -423,15 +438,19 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     body += "\n" + "\n".join([
         ".options klu",
         f".tran {step_max:.4g} {t_stop:.4g} 0 {step_max:.4g} uic",
-        ".control", "run",
+        ".control", "run", "rusage totiter traniter tranpoints trantime",
         f"wrdata {run}_edges.txt v(ref_ck) v(fb)",
         f"wrdata {run}_obs.txt " + " ".join(f"v(obs_e{i})" for i in range(10)) + " v(fc0) v(fc1) v(fc2) v(fc3) v(fc4) v(fc5) v(fc6) v(fc7)",
         f"meas tran idd avg i(vdd) from=2n to={t_stop:.4g}",
         ".endc",
     ])
     path = deck(corner, run, body, includes=["tdc"] if with_tdc and "tdc" not in behavioural else [])
+    began = time.time()
     text = ngspice(path, minutes=55)
     idd = measures(text, ["idd"], path)["idd"]
+    points = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
+    say(f"{run}: {t_stop * 1e9:.1f} ns, {points[1] if points else 'an unreported number of'} time points "
+        f"(at most {step_max * 1e12:.2f} ps apart), {time.time() - began:.0f} s on one core")
     cols = read_table(corner.dir / f"{run}_edges.txt")
     t, v_ref, v_fb = cols[0], cols[1], cols[3]
     ref_edges = crossings(t, v_ref, corner.vdd / 2)
