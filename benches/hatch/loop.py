@@ -320,8 +320,10 @@ def behavioural_params(behavioural):
 def tank_start(behavioural, bias=None):
     if "dco" in behavioural:
         return [".ic v(phi)=0"]
-    # 30 mV apart: a larger kick leaves a large current in the coil, which shorts p and n at DC
-    lines = [".ic v(p)={0.42*vdd+0.015} v(n)={0.42*vdd-0.015}"]
+    # 30 mV apart: a larger kick leaves a large current in the coil, which shorts p and n at DC.
+    # The supply's own initial condition: with uic an unset node starts at 0, and a supply that
+    # steps to vdd at t = 0 kicks every node set here through its capacitance to vdd (vbp by 1.4 V)
+    lines = [".ic v(vdd)={vdd} v(p)={0.42*vdd+0.015} v(n)={0.42*vdd-0.015}"]
     if bias:
         lines.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in bias.items()))
     return lines
@@ -409,7 +411,7 @@ def ref_edges(corner, ref_delay, t_stop, name, bias=None):
         "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay, i_l=i_l),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
         "* the TDC's start input: its two input inverters (dither held off) and the retiming clock's",
-        *load, *ics,
+        *load, *ics, *([".ic v(vdd)={vdd}"] if bias else []),
         f".tran {T_REF / 2000:.4g} {t_stop:.4g} 0 {T_REF / 2000:.4g}" + (" uic" if bias else ""),
         ".control", "run", f"wrdata {name}.txt v(ref_ck)", ".endc"])
     path = deck(corner, name, body)
