@@ -37,12 +37,13 @@ XMF6 vbn ds6 vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=20 nf=8 ad=4.872 as=4.872
 XMR7 vbn ds7 vdd vdd sky130_fd_pr__pfet_01v8 w=40.32 l=20 nf=12 ad=6.821 as=6.821 pd=51.1 ps=51.1
 * range bit 8: 192 units
 XMR8 vbn ds8 vdd vdd sky130_fd_pr__pfet_01v8 w=80.64 l=20 nf=22 ad=12.756 as=12.756 pd=94.93 ps=94.93
-* NMOS diode: 3.2 um, 1/5 of the 16 um starving NMOS: a cell draws up to 5x the DAC current, so the
-* DAC and its mirror draw ~0.2 mA (0.37 mW) at the tt slow-line code
-XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* mirror to the PMOS side: same as the diode; PMOS diode 8 um, 1/5 of the 40 um starving PMOS
-XMNM vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* NMOS diode: 2.4 um, 3/20 of the 16 um starving NMOS: a cell draws up to 6.7x the DAC current, so
+* the DAC's fastest code reaches 75 ps at ss with the symmetric saffs' ck load (with 1/5 the slow
+* line stopped at 79 ps there, LSB 18.3 ps); the DAC and its mirror draw ~0.2 mA at tt
+XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* mirror to the PMOS side: same as the diode; PMOS diode 6 um, 3/20 of the 40 um starving PMOS
+XMNM vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bias decoupling: 4 x 4 um gate caps (~0.15 pF) hold vbn, vbp against the cells' gate kick
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -63,10 +63,12 @@ def loaded_line(tag, kind, code, t_in):
                          f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
             lines.append(f"X{tag}p{k} vdd {tag}t{k} vdd vdd sky130_fd_pr__pfet_01v8 w={0.84 * n:g} l=0.15 "
                          f"ad={0.244 * n:g} as={0.244 * n:g} pd={2.84 * n:g} ps={2.84 * n:g}")
-        else:                    # d: input NMOS; near lock about half the saffs have decided (tail on,
-            n = FAST_LOAD / 2    # channel at vss) and half are precharged (source and drain high)
-            lines.append(f"X{tag}l{k} 0 {tag}t{k} 0 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
-                         f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
+        else:                    # d: input NMOS; while the stop edge runs most comparators' tails are
+            n = FAST_LOAD / 4    # on (channel at vss), the rest precharged (source and drain high):
+            #                      3/4 and 1/4 (in the full TDC at tt, half and half read tauF 0.9 ps
+            #                      slow, all on 1.1 ps fast: LSB 13.48 and 15.47 ps)
+            lines.append(f"X{tag}l{k} 0 {tag}t{k} 0 0 sky130_fd_pr__nfet_01v8 w={0.5 * 3 * n:g} l=0.15 "
+                         f"ad={0.145 * 3 * n:g} as={0.145 * 3 * n:g} pd={1.58 * 3 * n:g} ps={1.58 * 3 * n:g}")
             lines.append(f"X{tag}h{k} vdd {tag}t{k} vdd 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
                          f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
     lines += [f".meas tran {tag}_t{k} when v({tag}t{k})='vdd/2' rise=1" for k in range(12)]
