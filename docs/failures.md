@@ -96,4 +96,30 @@ Scratch decks named here lived outside the repository.
     device had its gate at vdd, so whether d won depended on the level its ramp had reached
     during the evaluation, which the taps' slow, loaded edges and kickback move. Fix: the
     reference device is the input's twin with its gate on ck, so the StrongARM compares the
-    two edges and is balanced by symmetry. RESULT-30
+    two edges and is balanced by symmetry. The transfer check at tt then read 0 errors, and 1 (a
+    reading more than 5 ps off its threshold) with the final line codes (CI run).
+31. **The two lines' tap 0 were 12 to 14 ps apart at x = 0.** Causes: the line's input buffer was a
+    starved copy of the unit cell (one cell of delay, tauS - tauF, between the lines), and then,
+    unstarved, it drove 8 ck loads in the slow line against 7 lighter d loads in the fast one.
+    Fix: an unstarved buffer, and fast tap 0 (no comparator on it) loaded as the slow taps: 0.4 ps
+    apart in the tdc bench at tt.
+32. **LSB 18.3 ps at ss** (the first CI rehearsal): with the symmetric saff's heavier ck load the
+    slow line's fastest code gave 79 ps. Fix: the bias mirror of the delay lines at 3/20 in place of
+    1/5, so every code gives a third more current: LSB 14.2 to 14.5 ps over the corners (CI run).
+33. **LSB 13.48 ps at tt** with the final mirror: the tdc bench's load model for the fast taps (half
+    the d inputs on, half precharged) read tauF 0.9 ps slow against the full TDC. Fix: three
+    quarters on, a quarter precharged (all on read 1.1 ps fast): 14.26 ps at tt (CI run).
+34. **The loop deck's operating point took minutes** (gmin stepping through the TDC's 128 latches
+    and 52 flops). Fix: the loop deck starts with uic from its initial conditions; the supply gets
+    its own (an unset supply node stepped to vdd at t = 0 and kicked vbp to 2.4 V), and the
+    reference buffer starts on its periodic steady state (from its DC operating point its
+    period was still 7 ps long after 60 ns).
+35. **Run A's cycle 0 was counted one edge early**: the reference buffer gives an edge 9 ps after
+    the start, before the logic's reset releases, which the bench counted and the logic does not.
+    Fix: both counts start at the reset's release (0.2 ns).
+36. **At ss and ff the loop deck's DCO is off the tuned frequency (open).** The tune decks, at
+    fixed codes from their operating point, put the DCO within 33 ppm of 3.2 GHz, but pass 1
+    of the loop deck (uic start) shows feedback periods of 10.0149 ns at ss and 9.9882 ns at ff
+    after 40 ns (1,500 and 1,200 ppm), against 10.0004 ns at tt. At ss run A then reads 34.3 ps
+    of lock error (CI run; the row judges tt only). Not found yet: the bias's settling from
+    its initial condition at those corners is the first suspect.
