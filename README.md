@@ -38,7 +38,7 @@ Each row of the specification's table, its limit, the figure and the run that ma
 Rows not met, and parts not built, stand in `signoff/pending` with their reasons.
 
 The run behind every figure below is the CI run of `signoff run signoff/hatch.toml` on commit
-3d3ee53 (schematic netlists: no block is drawn yet). "pending" rows stand in `signoff/pending`.
+3d3ee53 (schematic netlists: no block is drawn yet; 70 minutes on 8 cores, verdict SIGNOFF OPEN). "pending" rows stand in `signoff/pending`.
 
 | row | limit | figure | corners | state |
 |---|---|---|---|---|

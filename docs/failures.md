@@ -123,3 +123,7 @@ Scratch decks named here lived outside the repository.
     after 40 ns (1,500 and 1,200 ppm), against 10.0004 ns at tt. At ss run A then reads 34.3 ps
     of lock error (CI run; the row judges tt only). Not found yet: the bias's settling from
     its initial condition at those corners is the first suspect.
+37. **At ff the loop bench ran past signoff's 60-minute limit (open)** in the CI run: run A takes
+    more time points there (pass 1: 12,510 against 8,551 at tt for the same 42 ns). No row reads
+    the loop bench at ff yet (the model rows are pending); the next issue's run B doubles the
+    bench, so its time is the first thing to cut (fewer tune decks, a shorter start).
