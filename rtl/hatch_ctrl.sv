@@ -2,8 +2,9 @@
 //
 // Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
 // q is retimed on the falling edge, decoded here with the configuration and dither of
-// that conversion, and the PI filter's fine code is registered at the next rising edge
-// (one cycle of latency). frac_acc picks N for the FB period after next.
+// that conversion and registered at the next rising edge; the PI filter's fine code is
+// registered at the rise after (two cycles of latency, DR-18), so the decoder has a whole
+// cycle. frac_acc picks N for the FB period after next.
 // loop_en and frac_en cross from pclk through two-flop synchronisers; the other
 // registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
 module hatch_ctrl (
@@ -34,7 +35,6 @@ module hatch_ctrl (
   logic signed [15:0] integ;                  // INTEG, signed Q8.8
   logic [ 5:0] kfrac;
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
-  logic signed [4:0] code;
   logic signed [7:0] e_q;
   logic        sat;
 
@@ -53,10 +53,10 @@ module hatch_ctrl (
 
   cfg_dsm u_dsm (.clk(ref_ck), .rst_n(rst_ref_n), .en(dsm_en), .cfg_fixed, .cfg);
 
+  logic signed [4:0] code;                    // also in e_q
   tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
 
-  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .code, .dth(dth_app), .norm, .fc_base, .integ,
-                  .fc);
+  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e($signed(e_obs)), .norm, .fc_base, .integ, .fc);
 
   frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_run), .k(kfrac), .nsel, .div_sel);
 
@@ -71,5 +71,5 @@ module hatch_ctrl (
 
   // fbcnt is for the band search, not written yet
   logic unused_fbcnt;
-  assign unused_fbcnt = ^fbcnt;
+  assign unused_fbcnt = ^{fbcnt, code};
 endmodule

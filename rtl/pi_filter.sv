@@ -1,18 +1,15 @@
 // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
 //
-//   e   = e_q / 4 = code + (2 + dth) / 4            phase error in LSB (+ = FB late, DCO slow)
+//   e   = e_q / 4                                   phase error in LSB (+ = FB late, DCO slow)
 //   I  <= sat(I - rho G e)                          integrator, fine codes
-//   fc <= sat(round(FC_base + I - alpha G e))       the new I, registered at the next ref_ck rise
-// G = NORM, fine codes per LSB; alpha = 0.05, rho = alpha^2/4: 1.07 MHz, 72 deg with the one
-// cycle of latency. A larger fine code adds capacitance and lowers the frequency, so e > 0
-// lowers fc. While run = 0: I = INTEG and fc = sat(round(FC_base + INTEG)), at once
-// (combinational), so a preloaded state appears at the outputs and the loop starts from it.
-//
-// Timing: code arrives late (q is retimed on the REF falling edge, half a cycle before fc is
-// registered); dth, I and the gains are known from the rising edge. So the sums are split:
-//   fc_q16 = [FC_base + 1/2 + I - (KP + KI) (2 + dth)] - 4 (KP + KI) code
-//   I_q22  = [I + 1/2          - KI (2 + dth)]        - 4 KI code
-// the brackets early, one short signed product and one subtraction late.
+//   fc <= sat(round(FC_base + I - alpha G e))       with the new I
+// G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
+// fall, e_q is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
+// the decoder and this filter each have a whole cycle. alpha = 0.05, rho = alpha^2/4 with
+// the two cycles: 1.14 MHz, 69 deg, 1.4 dB peaking. A larger fine code adds capacitance and
+// lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
+// fc = sat(round(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
+// the outputs and the loop starts from it.
 // Fixed point (fine codes): G to 1/16 (NORM[15:4], 0.17 % of 36.9); per LSB/4 of e_q,
 // KP = G x 3277 / 2^16 (alpha 0.0500) and KI = G x 41 / 2^16 (rho 0.000626, +0.1 %),
 // registered from NORM, which is written while the loop is held. KP + KI in 2^-16 (18 bits);
@@ -22,8 +19,7 @@ module pi_filter (
     input  logic               clk,       // ref_ck
     input  logic               rst_n,     // async, active low
     input  logic               run,       // CTRL.loop_en, synchronised
-    input  logic signed [ 4:0] code,      // TDC code of the last conversion, LSB
-    input  logic        [ 1:0] dth,       // dither applied to it, LSB/4
+    input  logic signed [ 9:0] e,         // registered phase error, LSB/4
     input  logic        [15:0] norm,      // G, Q8.8 fine codes per LSB (bits 3:0 unused)
     input  logic        [15:0] fc_base,   // Q8.8 fine codes
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
@@ -37,19 +33,16 @@ module pi_filter (
   logic        [11:0] g;           // G, Q8.4
   logic        [23:0] kc_full;     // G x (3277 + 41), 2^-22
   logic        [17:0] kc_next, ki_next;
-  logic        [ 2:0] d;           // 2 + dth: the mid-bin and dither part of e_q
-  logic signed [26:0] fc_early;    // FC_base + 1/2 + I - kc d, 2^-16
-  logic signed [31:0] i_early;     // I + 1/2 - ki d, 2^-22
-  logic signed [27:0] fc_q16;
-  logic signed [31:0] i_q22;
+  logic signed [28:0] fc_q16;      // FC_base + 1/2 + I - (KP + KI) e, 2^-16
+  logic signed [31:0] i_q22;       // I + 1/2 - KI e, 2^-22
   logic signed [25:0] i_sum;       // 2^-16, before saturation
   logic signed [24:0] i_reg, i_next;
   logic signed [17:0] hold_q8;     // FC_base + INTEG, 2^-8
   logic        [ 7:0] fc_next, fc_hold, fc_reg;
 
-  function automatic logic [7:0] clip8(input logic signed [11:0] x);   // to 0..255
-    if (x < 12'sd0)        return 8'd0;
-    else if (x > 12'sd255) return 8'd255;
+  function automatic logic [7:0] clip8(input logic signed [12:0] x);   // to 0..255
+    if (x < 13'sd0)        return 8'd0;
+    else if (x > 13'sd255) return 8'd255;
     else                   return x[7:0];
   endfunction
 
@@ -64,18 +57,16 @@ module pi_filter (
   end
 
   always_comb begin
-    d        = 3'd2 + {1'b0, dth};
-    fc_early = $signed({3'b0, fc_base, 8'd0}) + 27'sd32768 + 27'(i_reg) - $signed(27'(kc) * 27'(d));
-    i_early  = $signed({i_reg, 6'd0}) + 32'sd32 - $signed(32'(ki) * 32'(d));
-    fc_q16   = 28'(fc_early) - 28'($signed({1'b0, kc}) * code) * 28'sd4;
-    i_q22    = i_early - 32'($signed({1'b0, ki}) * code) * 32'sd4;
-    i_sum    = 26'(i_q22 >>> 6);
+    fc_q16  = $signed({5'b0, fc_base, 8'd0}) + 29'sd32768 + 29'(i_reg)
+              - 29'($signed({1'b0, kc}) * e);
+    i_q22   = $signed({i_reg, 6'd0}) + 32'sd32 - 32'($signed({1'b0, ki}) * e);
+    i_sum   = 26'(i_q22 >>> 6);
     if (i_sum > 26'(I_MAX))      i_next = I_MAX;
     else if (i_sum < 26'(I_MIN)) i_next = I_MIN;
     else                         i_next = i_sum[24:0];
-    fc_next  = clip8(12'(fc_q16 >>> 16));
-    hold_q8  = $signed({2'b0, fc_base}) + 18'(integ);
-    fc_hold  = clip8(12'((hold_q8 + 18'sd128) >>> 8));
+    fc_next = clip8(13'(fc_q16 >>> 16));
+    hold_q8 = $signed({2'b0, fc_base}) + 18'(integ);
+    fc_hold = clip8(13'((hold_q8 + 18'sd128) >>> 8));
   end
 
   always_ff @(posedge clk or negedge rst_n)

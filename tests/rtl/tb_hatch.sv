@@ -528,6 +528,27 @@ module tb_hatch;
     report("pi_integrator_preload_no_step", ok, why);
   endtask
 
+  // DR-18: a step in the error reaches fc two rising edges after the conversion that saw it
+  task automatic t_latency();
+    int f0, at1, at2;
+    bit ok;
+    model_on = 1'b0; x = -0.5;                     // e = -0.5 LSB, dither off
+    bus_write(A_CTRL, 16'(1 << NSEL));
+    bus_write(A_FC_BASE, 16'h8000);
+    bus_write(A_INTEG, 16'h0000);
+    bus_write(A_NORM, 16'(NORM_Q88));
+    repeat (4) @(posedge ref_ck);
+    bus_write(A_CTRL, 16'(1 << NSEL | 1 << LOOP_EN));
+    repeat (6) @(posedge ref_ck);
+    #1 step_pending = 6.0;                         // converted at the next rising edge n
+    @(posedge ref_ck); #0.2 f0 = int'(fc);     // edge n
+    @(posedge ref_ck); #0.2 at1 = int'(fc);        // edge n + 1: e registered
+    @(posedge ref_ck); #0.2 at2 = int'(fc);        // edge n + 2: fc moves by -alpha G 6 = -11
+    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - at1 <= -9 && at2 - at1 >= -13;
+    report("pi_latency_two_cycles", ok, $sformatf("fc %0d, %0d, %0d at edges n, n+1, n+2", f0, at1, at2));
+    bus_write(A_CTRL, 16'(1 << NSEL));
+  endtask
+
   // DR-5: the RTL in closed loop with the model DCO, divider and TDC
   real xr[1200];
   int  fcr[1200];
@@ -553,7 +574,7 @@ module tb_hatch;
   endtask
 
   task automatic t_phase_step();
-    // linear loop (alpha 0.05, rho alpha^2/4, one cycle latency): undershoot 14 % at cycle 76
+    // alpha 0.05, rho alpha^2/4, two cycles of latency: undershoot 1.6 LSB of 10 near cycle 76 here
     real step = 10.0, lo = 1e9, late = 0.0, mid = 0.0;
     bit ok;
     closed_loop(800, step, 0.0);
@@ -599,6 +620,7 @@ module tb_hatch;
     t_dither_alignment();
     t_pi_sign();
     t_integ_preload();
+    t_latency();
     t_phase_step();
     t_freq_step();
     $display("tests = %0d", n_tests);
