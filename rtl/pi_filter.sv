@@ -10,11 +10,12 @@
 // lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
 // fc = sat(round(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
 // the outputs and the loop starts from it.
-// Fixed point (fine codes): G to 1/16 (NORM[15:4], 0.17 % of 36.9); per LSB/4 of e_q,
-// KP = G x 3277 / 2^16 (alpha 0.0500) and KI = G x 41 / 2^16 (rho 0.000626, +0.1 %),
-// registered from NORM, which is written while the loop is held. KP + KI in 2^-16 (18 bits);
-// KI in 2^-22 (18 bits); the integrator in 2^-16 (Q9.16, -256..+256), so its smallest step,
-// rho x 36.9 x 1/4 = 0.0058, keeps 8 bits.
+// Fixed point (fine codes): G to 1/16 (NORM[15:4], 0.17 % of 36.9); one product
+// p = G e_q in 2^-6 fine codes, then the two gains by shifts and adds:
+//   alpha = 205 / 2^12 = 0.05005 (205 = 256 - 64 + 16 - 4 + 1), alpha p in 2^-18
+//   rho   =  41 / 2^16 = 0.000626 (41 = 32 + 8 + 1; alpha^2/4 + 0.1 %), rho p in 2^-22
+// The integrator is Q9.16 (-256..+256), so its smallest step, rho x 36.9 x 1/4 = 0.0058,
+// keeps 8 bits.
 module pi_filter (
     input  logic               clk,       // ref_ck
     input  logic               rst_n,     // async, active low
@@ -28,15 +29,14 @@ module pi_filter (
   localparam logic signed [24:0] I_MAX = 25'sh0FFFFFF;  // +256 fine codes - 2^-16
   localparam logic signed [24:0] I_MIN = -25'sh1000000; // -256 fine codes
 
-  logic        [17:0] kc;          // (KP + KI) per LSB/4, 2^-16 fine codes
-  logic        [17:0] ki;          // KI per LSB/4, 2^-22 fine codes
   logic        [11:0] g;           // G, Q8.4
-  logic        [23:0] kc_full;     // G x (3277 + 41), 2^-22
-  logic        [17:0] kc_next, ki_next;
-  logic signed [28:0] fc_q16;      // FC_base + 1/2 + I - (KP + KI) e, 2^-16
-  logic signed [31:0] i_q22;       // I + 1/2 - KI e, 2^-22
+  logic signed [ 7:0] e8;          // e_q, -62..+65
+  logic signed [20:0] p;           // G e_q, 2^-6 fine codes
+  logic signed [28:0] a18;         // alpha p, 2^-18
+  logic signed [31:0] i_q22;       // I + 1/2 - rho p, 2^-22
   logic signed [25:0] i_sum;       // 2^-16, before saturation
   logic signed [24:0] i_reg, i_next;
+  logic signed [29:0] fc_q18;      // FC_base + 1/2 + I_new - alpha p, 2^-18
   logic signed [17:0] hold_q8;     // FC_base + INTEG, 2^-8
   logic        [ 7:0] fc_next, fc_hold, fc_reg;
 
@@ -46,38 +46,27 @@ module pi_filter (
     else                   return x[7:0];
   endfunction
 
-  // the gains, by shifts and adds: 3318 = 4096 - 1024 + 256 - 16 + 8 - 2 (alpha 3277 + rho 41),
-  // 41 = 32 + 8 + 1; quasi-static, registered
   always_comb begin
     g       = norm[15:4];
-    kc_full = (24'(g) << 12) - (24'(g) << 10) + (24'(g) << 8) - (24'(g) << 4) + (24'(g) << 3)
-              - (24'(g) << 1);
-    kc_next = 18'((kc_full + 24'd32) >> 6);
-    ki_next = (18'(g) << 5) + (18'(g) << 3) + 18'(g);
-  end
-
-  always_comb begin
-    fc_q16  = $signed({5'b0, fc_base, 8'd0}) + 29'sd32768 + 29'(i_reg)
-              - 29'($signed({1'b0, kc}) * e);
-    i_q22   = $signed({i_reg, 6'd0}) + 32'sd32 - 32'($signed({1'b0, ki}) * e);
+    e8      = e[7:0];
+    p       = $signed({1'b0, g}) * e8;
+    a18     = (29'(p) <<< 8) - (29'(p) <<< 6) + (29'(p) <<< 4) - (29'(p) <<< 2) + 29'(p);
+    i_q22   = $signed({i_reg, 6'd0}) + 32'sd32 - ((32'(p) <<< 5) + (32'(p) <<< 3) + 32'(p));
     i_sum   = 26'(i_q22 >>> 6);
     if (i_sum > 26'(I_MAX))      i_next = I_MAX;
     else if (i_sum < 26'(I_MIN)) i_next = I_MIN;
     else                         i_next = i_sum[24:0];
-    fc_next = clip8(13'(fc_q16 >>> 16));
+    fc_q18  = $signed({4'b0, fc_base, 10'd0}) + 30'sd131072 + (30'(i_next) <<< 2) - 30'(a18);
+    fc_next = clip8(13'(fc_q18 >>> 18));
     hold_q8 = $signed({2'b0, fc_base}) + 18'(integ);
     fc_hold = clip8(13'((hold_q8 + 18'sd128) >>> 8));
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      kc     <= '0;
-      ki     <= '0;
       i_reg  <= '0;
       fc_reg <= '0;
     end else begin
-      kc <= kc_next;
-      ki <= ki_next;
       if (run) begin
         i_reg  <= i_next;
         fc_reg <= fc_next;
@@ -89,6 +78,6 @@ module pi_filter (
 
   assign fc = run ? fc_reg : fc_hold;
 
-  logic unused_norm_lsbs;         // G to 1/16 is enough (see above)
-  assign unused_norm_lsbs = ^norm[3:0];
+  logic unused_bits;               // G to 1/16 is enough; e_q fits 8 bits
+  assign unused_bits = ^{norm[3:0], e[9:8]};
 endmodule

@@ -60,9 +60,9 @@ through a two-flop synchroniser in each domain.
 |---|---|
 | TDC code | signed, -16..+15 LSB; the phase error e_q = 4 code + 2 + dth in LSB/4 (-62..+65) |
 | G (NORM) | Q8.8, used to 1/16 (Q8.4) |
-| alpha G, rho G | registered from G: (alpha + rho) G per LSB/4 in 2^-16 fine codes, rho G in 2^-22; alpha = 3277/2^16 = 0.0500, rho = 41/2^16 = 0.000626 (alpha^2/4 + 0.1 %) |
+| alpha G e, rho G e | one product p = G e_q (2^-6 fine codes), then shifts and adds: alpha = 205/2^12 = 0.05005, rho = 41/2^16 = 0.000626 (alpha^2/4 + 0.1 %) |
 | integrator | signed Q9.16 fine codes, saturating at -256..+256; loaded with INTEG while held |
-| fc | round(FC_BASE + integrator - alpha G e), clipped to 0..255 |
+| fc | round(FC_BASE + integrator - alpha G e), clipped to 0..255, with the integrator's new value; two REF cycles after the conversion (e_q registered at the first rise, fc at the second, DR-18) |
 
 ## Starting the loop (integer mode, first cut)
 
