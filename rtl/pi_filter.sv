@@ -1,44 +1,48 @@
 // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
 //
-//   e   = e_q / 4                                   phase error in LSB (+ = FB late, DCO slow)
-//   I  <= sat(I - rho G e)                          integrator, fine codes
-//   fc <= sat(round(FC_base + I - alpha G e))       with the new I
+//   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
+//   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes
+//   fc <= sat(floor(FC_base + I - alpha G e))       with the new I
 // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
 // fall, e_q is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
 // the decoder and this filter each have a whole cycle. alpha = 0.05, rho = alpha^2/4 with
 // the two cycles: 1.14 MHz, 69 deg, 1.4 dB peaking. A larger fine code adds capacitance and
 // lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
-// fc = sat(round(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
+// fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
 // the outputs and the loop starts from it.
-// Fixed point (fine codes): G to 1/16 (NORM[15:4], 0.17 % of 36.9); one product
-// p = G e_q in 2^-6 fine codes, then the two gains by shifts and adds:
-//   alpha = 205 / 2^12 = 0.05005 (205 = 256 - 64 + 16 - 4 + 1), alpha p in 2^-18
-//   rho   =  41 / 2^16 = 0.000626 (41 = 32 + 8 + 1; alpha^2/4 + 0.1 %), rho p in 2^-22
-// The integrator is Q9.16 (-256..+256), so its smallest step, rho x 36.9 x 1/4 = 0.0058,
-// keeps 8 bits.
+// i_add carries the mode switch's fc step or the band step's preset; in that cycle it
+// takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
+// Fixed point (fine codes): G to 1/16 and below 64 (NORM[13:4]; regs refuses more); one product
+// p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
+//   alpha = 204 / 2^12 = 0.0498 (204/256 = 1 - 1/4 + 1/16 - 1/64), alpha p in 2^-12
+//   rho   =  41 / 2^16 = 0.000626 (41/256 = 1/8 + 1/32 + 1/256; 0.05^2/4 + 0.1 %), in 2^-16
+// The shifted terms are floored: at most 3 x 2^-16 fine codes a cycle into the integrator,
+// which the loop takes up as an error of ~0.001 LSB. fc is floored, not rounded: the
+// integrator takes up the half code, and the held fc = floor(FC_base + INTEG) matches it.
+// The integrator is Q11.16 (-1024..+1024), wider than the fine range so that a mode
+// switch beyond it is kept while cb steps band by band.
 module pi_filter (
     input  logic               clk,       // ref_ck
     input  logic               rst_n,     // async, active low
     input  logic               run,       // CTRL.loop_en, synchronised
-    input  logic signed [ 9:0] e,         // registered phase error, LSB/4
+    input  logic signed [10:0] e,         // registered (cancelled) phase error, LSB/16
+    input  logic               add,       // a step this cycle: I + i_add instead of the update
+    input  logic signed [24:0] i_add,     // fc step, Q16.8
     input  logic        [15:0] norm,      // G, Q8.8 fine codes per LSB (bits 3:0 unused)
     input  logic        [15:0] fc_base,   // Q8.8 fine codes
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
     output logic        [ 7:0] fc         // DCO fine code
 );
-  localparam logic signed [24:0] I_MAX = 25'sh0FFFFFF;  // +256 fine codes - 2^-16
-  localparam logic signed [24:0] I_MIN = -25'sh1000000; // -256 fine codes
+  localparam logic signed [26:0] I_MAX = 27'sh3FFFFFF;  // +1024 fine codes - 2^-16
+  localparam logic signed [26:0] I_MIN = -27'sh4000000; // -1024 fine codes
 
-  logic        [11:0] g;           // G, Q8.4
-  logic signed [ 7:0] e8;          // e_q, -62..+65
-  logic signed [20:0] p;           // G e_q, 2^-6 fine codes
-  logic signed [28:0] a18;         // alpha p, 2^-18
-  logic signed [31:0] i_q22;       // I + 1/2 - rho p, 2^-22
-  logic signed [25:0] i_sum;       // 2^-16, before saturation
-  logic signed [24:0] i_reg, i_next;
-  logic signed [29:0] fc_q18;      // FC_base + 1/2 + I_new - alpha p, 2^-18
-  logic signed [17:0] hold_q8;     // FC_base + INTEG, 2^-8
-  logic        [ 7:0] fc_next, fc_hold, fc_reg;
+  logic        [ 9:0] g;           // G, Q6.4
+  logic signed [20:0] p;           // G e_c, 2^-8 fine codes
+  logic signed [23:0] a12;         // alpha p, 2^-12
+  logic signed [27:0] i_sum;       // I - rho p + i_add, 2^-16, before saturation
+  logic signed [26:0] i_reg, i_next;
+  logic signed [24:0] fc_q12;      // FC_base + I_new - alpha p (or + INTEG held), 2^-12
+  logic        [ 7:0] fc_next, fc_reg;
 
   function automatic logic [7:0] clip8(input logic signed [12:0] x);   // to 0..255
     if (x < 13'sd0)        return 8'd0;
@@ -47,19 +51,17 @@ module pi_filter (
   endfunction
 
   always_comb begin
-    g       = norm[15:4];
-    e8      = e[7:0];
-    p       = $signed({1'b0, g}) * e8;
-    a18     = (29'(p) <<< 8) - (29'(p) <<< 6) + (29'(p) <<< 4) - (29'(p) <<< 2) + 29'(p);
-    i_q22   = $signed({i_reg, 6'd0}) + 32'sd32 - ((32'(p) <<< 5) + (32'(p) <<< 3) + 32'(p));
-    i_sum   = 26'(i_q22 >>> 6);
-    if (i_sum > 26'(I_MAX))      i_next = I_MAX;
-    else if (i_sum < 26'(I_MIN)) i_next = I_MIN;
-    else                         i_next = i_sum[24:0];
-    fc_q18  = $signed({4'b0, fc_base, 10'd0}) + 30'sd131072 + (30'(i_next) <<< 2) - 30'(a18);
-    fc_next = clip8(13'(fc_q18 >>> 18));
-    hold_q8 = $signed({2'b0, fc_base}) + 18'(integ);
-    fc_hold = clip8(13'((hold_q8 + 18'sd128) >>> 8));
+    g       = norm[13:4];
+    p       = $signed({1'b0, g}) * e;
+    a12     = 24'(p) - 24'(p >>> 2) + 24'(p >>> 4) - 24'(p >>> 6);
+    if (add) i_sum = 28'(i_reg) + (28'(i_add) <<< 8);
+    else     i_sum = 28'(i_reg) - 28'(p >>> 3) - 28'(p >>> 5) - 28'(p >>> 8);
+    if (i_sum[27] != i_sum[26]) i_next = i_sum[27] ? I_MIN : I_MAX;   // overflowed
+    else                        i_next = i_sum[26:0];
+    // one adder serves both: FC_base + I_new - alpha p running, FC_base + INTEG held
+    fc_q12  = $signed({5'b0, fc_base, 4'd0}) + (run ? 25'(i_next >>> 4) - 25'(a12)
+                                                    : 25'({integ, 4'd0}));
+    fc_next = clip8(13'(fc_q12 >>> 12));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -71,13 +73,13 @@ module pi_filter (
         i_reg  <= i_next;
         fc_reg <= fc_next;
       end else begin
-        i_reg  <= {integ[15], integ, 8'd0};          // INTEG in 2^-16
-        fc_reg <= fc_hold;
+        i_reg  <= {{3{integ[15]}}, integ, 8'd0};     // INTEG in 2^-16
+        fc_reg <= fc_next;
       end
     end
 
-  assign fc = run ? fc_reg : fc_hold;
+  assign fc = run ? fc_reg : fc_next;
 
-  logic unused_bits;               // G to 1/16 is enough; e_q fits 8 bits
-  assign unused_bits = ^{norm[3:0], e[9:8]};
+  logic unused_bits;               // G to 1/16 is enough; regs keeps it below 64
+  assign unused_bits = ^{norm[15:14], norm[3:0]};
 endmodule

@@ -1,8 +1,9 @@
-// regs: the register block, on the bus clock pclk (map in docs/registers.md).
+// regs: the register block, on the bus clock pclk (map in the register map document).
 //
 // A write happens at a pclk rising edge with pwrite high; prdata is a combinational
 // read of paddr. An illegal write is refused (nothing stored) and sets STATUS.bit0,
-// cleared by writing 1 to it: KFRAC of 0 or >= 64, or any unmapped address.
+// cleared by writing 1 to it: KFRAC of 0 or >= 64, NORM >= 64.0, a read-only or an
+// unmapped address.
 // Bits outside a register's fields are ignored on write and read as 0.
 // All fields but loop_en and frac_en are quasi-static: written while the loop is held.
 module regs (
@@ -28,27 +29,46 @@ module regs (
     output logic [ 8:0] ds,
     output logic [ 8:0] df,
     output logic [15:0] norm,
-    output logic [ 5:0] kfrac
+    output logic [ 5:0] kfrac,
+    output logic        canc_en,
+    output logic        canc_lms,
+    output logic        band_auto,
+    output logic [15:0] kn,
+    output logic [15:0] bstep,
+    output logic [12:0] cg,
+    output logic signed [7:0] offs,
+    // from the ref_ck domain, read only
+    input  logic [ 3:0] flags,      // band_fail lost lock frac_active, not synchronised yet
+    input  logic [12:0] cg_run
 );
   localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
                          A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
-                         A_STATUS = 6'h08;
-  // reset values (docs/registers.md)
+                         A_STATUS = 6'h08, A_KN = 6'h09, A_BSTEP = 6'h0A, A_CG = 6'h0B,
+                         A_OFFS = 6'h0C, A_CG_RUN = 6'h0D;
+  // reset values (register map)
   localparam logic [15:0] R_FC_BASE = 16'h8000;   // 128.0: mid fine range
   localparam logic [15:0] R_NORM    = 16'h24EC;   // 36.92 = 15 ps x 3.2 GHz x 100 MHz / 130 kHz
   localparam logic [ 4:0] R_CB      = 5'd16;      // mid coarse band
   localparam logic [ 5:0] R_KFRAC   = 6'd32;      // N = 31.5 when fractional
+  localparam logic [15:0] R_KN      = 16'h0C05;   // 12.02 = 100 MHz / 64 / 130 kHz
+  localparam logic [15:0] R_BSTEP   = 16'h6BB3;   // 107.7 = 14 MHz / 130 kHz
+  localparam logic [12:0] R_CG      = 13'h14D5;   // 20.83 = 312.5 ps / 15 ps
 
-  logic [9:0]  ctrl;          // CTRL bits 9:0 (bit 7 unused, reads 0)
+  logic [12:0] ctrl;          // CTRL bits 12:0 (bit 7 unused, reads 0)
+  logic [ 3:0] flags_s;       // flags in the pclk domain
   logic        illegal_seen;  // STATUS.bit0
   logic        illegal;       // this write is refused
 
-  assign {cfg_fixed, nsel, frac_en, bias_en, cal_zero, dsm_en, dither_en, loop_en} =
-         {ctrl[9:8], ctrl[6:0]};
+  assign {band_auto, canc_lms, canc_en, cfg_fixed, nsel, frac_en, bias_en, cal_zero, dsm_en,
+          dither_en, loop_en} = {ctrl[12:8], ctrl[6:0]};
+
+  sync2 #(.WIDTH(4)) u_flags (.clk(pclk), .rst_n, .d(flags), .q(flags_s));
 
   always_comb
     unique case (paddr)
-      A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_NORM, A_STATUS: illegal = 1'b0;
+      A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_STATUS, A_KN, A_BSTEP, A_CG,
+      A_OFFS: illegal = 1'b0;
+      A_NORM:  illegal = pwdata[15:14] != 2'd0;                     // G of 64 or more
       A_KFRAC: illegal = (pwdata[5:0] == 6'd0) || (pwdata[15:6] != 10'd0);
       default: illegal = 1'b1;
     endcase
@@ -63,12 +83,16 @@ module regs (
       df           <= '0;
       norm         <= R_NORM;
       kfrac        <= R_KFRAC;
+      kn           <= R_KN;
+      bstep        <= R_BSTEP;
+      cg           <= R_CG;
+      offs         <= '0;
       illegal_seen <= 1'b0;
     end else if (pwrite) begin
       if (illegal) illegal_seen <= 1'b1;
       else
         unique case (paddr)
-          A_CTRL:    ctrl    <= {pwdata[9:8], 1'b0, pwdata[6:0]};
+          A_CTRL:    ctrl    <= {pwdata[12:8], 1'b0, pwdata[6:0]};
           A_CB:      cb      <= pwdata[4:0];
           A_FC_BASE: fc_base <= pwdata;
           A_INTEG:   integ   <= pwdata;
@@ -77,13 +101,17 @@ module regs (
           A_NORM:    norm    <= pwdata;
           A_KFRAC:   kfrac   <= pwdata[5:0];
           A_STATUS:  if (pwdata[0]) illegal_seen <= 1'b0;
+          A_KN:      kn      <= pwdata;
+          A_BSTEP:   bstep   <= pwdata;
+          A_CG:      cg      <= pwdata[12:0];
+          A_OFFS:    offs    <= pwdata[7:0];
           default:   ;
         endcase
     end
 
   always_comb
     unique case (paddr)
-      A_CTRL:    prdata = {6'd0, ctrl};
+      A_CTRL:    prdata = {3'd0, ctrl};
       A_CB:      prdata = {11'd0, cb};
       A_FC_BASE: prdata = fc_base;
       A_INTEG:   prdata = integ;
@@ -91,7 +119,12 @@ module regs (
       A_DF:      prdata = {7'd0, df};
       A_NORM:    prdata = norm;
       A_KFRAC:   prdata = {10'd0, kfrac};
-      A_STATUS:  prdata = {15'd0, illegal_seen};
+      A_STATUS:  prdata = {11'd0, flags_s, illegal_seen};
+      A_KN:      prdata = kn;
+      A_BSTEP:   prdata = bstep;
+      A_CG:      prdata = {3'd0, cg};
+      A_OFFS:    prdata = {{8{offs[7]}}, offs};
+      A_CG_RUN:  prdata = {3'd0, cg_run};
       default:   prdata = 16'd0;
     endcase
 endmodule

@@ -80,6 +80,7 @@ def port_nodes():
                  + [f"g_ds{i}" for i in range(8, -1, -1)] + [f"g_df{i}" for i in range(8, -1, -1)],
         "aux_o": ["g_dth1", "g_dth0", "g_div_sel", "g_cal_zero", "g_bias_en", "g_sat"]
                  + [f"g_e{i}" for i in range(9, -1, -1)],
+        "flg_o": ["g_flag_lock", "g_flag_lost", "g_flag_band_fail", "g_flag_frac_on"],
     }
 
 
@@ -110,9 +111,10 @@ def bus_vectors(path, writes, t0=0.25e-9, period=0.05e-9):
     return names, t
 
 
-# Register map (docs/registers.md)
-CTRL, CB, FC, INTEG, DS, DF, NORM, KFRAC = range(8)
+# Register map (the register map document)
+CTRL, CB, FC, INTEG, DS, DF, NORM, KFRAC, STATUS, KN, BSTEP, CG, OFFS, CG_RUN = range(14)
 LOOP_EN, DITHER_EN, DSM_EN, CAL_ZERO, BIAS_EN, FRAC_EN, NSEL = (1 << b for b in range(7))
+CANC_EN, CANC_LMS, BAND_AUTO = (1 << b for b in range(10, 13))
 
 
 # ---------------------------------------------------------------- the loop's netlist

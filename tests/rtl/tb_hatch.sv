@@ -14,6 +14,7 @@ module tb_hatch;
   localparam real TREF   = 10e-9;       // s
   localparam real KDCO   = 130e3;       // Hz per fine code
   localparam real FDCO   = 3.2e9;       // Hz, N = 32
+  localparam real KCB    = 14e6;        // Hz per coarse band
   localparam real G      = LSB * FDCO / TREF / KDCO;   // 36.92 fine codes per LSB
   localparam int  NORM_Q88 = 'h24EC;    // round(G x 256)
 
@@ -83,7 +84,11 @@ module tb_hatch;
 
   logic       a_en = 1'b0, a_nsel = 1'b0, a_div;
   logic [5:0] a_k = 6'd1;
-  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .en(a_en), .k(a_k), .nsel(a_nsel), .div_sel(a_div));
+  logic       a_active, a_go, a_sw;
+  logic [5:0] a_res;
+  logic signed [7:0] a_dk;
+  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .en(a_en), .k(a_k), .nsel(a_nsel), .ready(1'b1),
+                   .div_sel(a_div), .active(a_active), .res(a_res), .dk(a_dk), .go(a_go), .sw(a_sw));
 
   // ---------------------------------------------------------------- top: hatch_ctrl
   logic        rst_n = 1'b0, pwrite = 1'b0;
@@ -96,15 +101,21 @@ module tb_hatch;
   logic [ 1:0] dth;
   logic        div_sel, cal_zero, bias_en, sat_obs;
   logic [ 9:0] e_obs;
+  logic        lock, lock_lost, band_fail, frac_on;
   hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt(2'b00),
-                  .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs);
+                  .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
+                  .lock, .lock_lost, .band_fail, .frac_on);
 
   localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
                          A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
-                         A_STATUS = 6'h08;
+                         A_STATUS = 6'h08, A_KN = 6'h09, A_BSTEP = 6'h0A, A_CG = 6'h0B,
+                         A_OFFS = 6'h0C, A_CG_RUN = 6'h0D;
+  localparam int KN_Q88    = 'h0C05;     // 12.02 fine codes per 1/64 of N: 100 MHz / 64 / KDCO
+  localparam int BSTEP_Q88 = 'h6BB3;     // 107.7 fine codes per band: KCB / KDCO
+  localparam int CG_Q58    = 'h14D5;     // 20.83: Tdco / LSB at 3.2 GHz
   // CTRL bits
   localparam int LOOP_EN = 0, DITHER_EN = 1, DSM_EN = 2, CAL_ZERO = 3, BIAS_EN = 4,
-                 FRAC_EN = 5, NSEL = 6;
+                 FRAC_EN = 5, NSEL = 6, CANC_EN = 10, CANC_LMS = 11, BAND_AUTO = 12;
 
   task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
     @(negedge pclk);
@@ -125,19 +136,33 @@ module tb_hatch;
   // and the conversion sees x - dth/4 (dth applied at this edge). q is driven at the
   // falling edge, as the retiming flops do.
   bit  model_on = 1'b0;                 // x evolves (closed loop); else x held
+  bit  tdc_noise = 1'b0;                // 1.5 ps rms on each conversion (the plan's TDC noise)
+  // about normal, 0.1 LSB rms: the sum of 12 uniforms on [-0.5, 0.5) has unit variance
+  function automatic real noise();
+    real sum = 0.0;
+    for (int i = 0; i < 12; i++) sum += real'($urandom_range(0, 65535)) / 65536.0 - 0.5;
+    return 0.1 * sum;
+  endfunction
   real x = 0.0, x_conv = 0.0, step_pending = 0.0;
-  real f_free = FDCO + KDCO * 128.0;    // fc = 128 gives 3.2 GHz
-  int  fc_mid = 128;
+  real f_free = FDCO + KDCO * 128.0;    // fc = 128, cb = 16 gives 3.2 GHz
+  int  fc_mid = 128, cb_mid = 16, n_mid = 32;
+  real f_dco = FDCO;                    // frequency of the period just ended
   int  dth_start = 0;
   always @(posedge ref_ck) begin
-    if (model_on) x = x + (32.0 / (f_free - KDCO * real'(fc_mid)) - TREF) / LSB;
+    f_dco = f_free - KDCO * real'(fc_mid) - KCB * real'(cb_mid - 16);
+    if (model_on) x = x + (real'(n_mid) / f_dco - TREF) / LSB;
+    // FB is periodic: the REF edge it is compared with is the nearest one (cycle slips)
+    while (x >= 0.5 * TREF / LSB) x = x - TREF / LSB;
+    while (x < -0.5 * TREF / LSB) x = x + TREF / LSB;
     x = x + step_pending;
     step_pending = 0.0;
     dth_start = int'(dth);
-    x_conv = x - real'(dth_start) / 4.0;
+    x_conv = x - real'(dth_start) / 4.0 + (tdc_noise ? noise() : 0.0);
   end
   always @(negedge ref_ck) begin
     fc_mid = int'(fc);
+    cb_mid = int'(cb);
+    n_mid = 31 + int'(div_sel);         // the counters sample div_sel mid-count (DR-6)
     q = tdc_model(x_conv);
   end
 
@@ -288,7 +313,9 @@ module tb_hatch;
     string why = "";
     foreach (ks[i]) begin
       int ones = 0;
-      a_en = 1'b0; a_k = 6'(ks[i]);
+      a_en = 1'b0;
+      while (a_active) @(posedge ref_ck);        // leaving waits for residue 32 (SR-3)
+      a_k = 6'(ks[i]);
       repeat (2) @(posedge ref_ck);
       a_en = 1'b1;
       repeat (3) @(posedge ref_ck);
@@ -304,6 +331,7 @@ module tb_hatch;
     report("frac_mean_k_over_64", ok, why);
     report("frac_carry_latency_one_cycle", ok_lat, "div_sel is not the carry of the cycle before");
     a_en = 1'b0;
+    while (a_active) @(posedge ref_ck);
     for (int s = 0; s < 2; s++) begin
       a_nsel = 1'(s);
       repeat (2) @(posedge ref_ck);
@@ -323,7 +351,7 @@ module tb_hatch;
     logic [5:0]  addrs[9] = '{A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_NORM, A_KFRAC, A_STATUS};
     logic [15:0] rst_v[9] = '{16'h0000, 16'h0010, 16'h8000, 16'h0000, 16'h0000, 16'h0000, 16'h24EC, 16'h0020, 16'h0000};
     logic [15:0] wr_v[8]  = '{16'hFF7A, 16'hFFF5, 16'h5A5A, 16'hA5C3, 16'hFEAD, 16'hF0B7, 16'h1234, 16'h002B};
-    logic [15:0] rd_v[8]  = '{16'h037A, 16'h0015, 16'h5A5A, 16'hA5C3, 16'h00AD, 16'h00B7, 16'h1234, 16'h002B};
+    logic [15:0] rd_v[8]  = '{16'h1F7A, 16'h0015, 16'h5A5A, 16'hA5C3, 16'h00AD, 16'h00B7, 16'h1234, 16'h002B};
     foreach (addrs[i]) begin
       bus_read(addrs[i], d);
       if (d !== rst_v[i]) begin ok = 0; why = $sformatf("0x%02h resets to 0x%04h", addrs[i], d); end
@@ -336,7 +364,7 @@ module tb_hatch;
       if (d !== rd_v[i]) begin ok = 0; why = $sformatf("0x%02h reads 0x%04h", addrs[i], d); end
     end
     bus_read(A_STATUS, d);
-    if (d !== 16'h0000) begin ok = 0; why = "legal writes flagged"; end
+    if (d[0] !== 1'b0) begin ok = 0; why = "legal writes flagged"; end
     report("regs_write_read_back", ok, why);
     bus_write(A_CTRL, 16'h0000);
     // illegal k: 0 and 64 refused and flagged; writing 1 to STATUS.bit0 clears the flag
@@ -358,15 +386,15 @@ module tb_hatch;
     bus_read(A_STATUS, d); if (d[0] !== 1'b0) begin ok = 0; why = "k = 63 flagged"; end
     report("regs_illegal_k_refused_flagged", ok, why);
     ok = 1;
-    bus_write(6'h09, 16'h1234);
-    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "write to 0x09 not flagged"; end
-    bus_read(6'h09, d);    if (d !== 16'h0000) begin ok = 0; why = "0x09 reads non-zero"; end
+    bus_write(6'h0F, 16'h1234);
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "write to 0x0F not flagged"; end
+    bus_read(6'h0F, d);    if (d !== 16'h0000) begin ok = 0; why = "0x0F reads non-zero"; end
     bus_write(A_STATUS, 16'h0001);
     report("regs_unmapped_write_flagged", ok, why);
   endtask
 
   function automatic int fc_expect(input int base_q88, input int integ_q88);
-    int v = (base_q88 + integ_q88 + 128) >>> 8;
+    int v = (base_q88 + integ_q88) >>> 8;
     return v < 0 ? 0 : (v > 255 ? 255 : v);
   endfunction
 
@@ -554,6 +582,7 @@ module tb_hatch;
   int  fcr[1200];
   task automatic closed_loop(input int cycles, input real dphase, input real dfreq);
     model_on = 1'b0; x = 0.0; f_free = FDCO + KDCO * 128.0;
+    bus_write(A_CB, 16'd16);
     bus_write(A_CTRL, 16'(1 << NSEL | 1 << DITHER_EN | 1 << DSM_EN));
     bus_write(A_FC_BASE, 16'h8000);
     bus_write(A_INTEG, 16'h0000);
@@ -602,6 +631,274 @@ module tb_hatch;
            $sformatf("peak %.2f, mean x %.3f, mean fc %.2f", peak, mean, fcm));
   endtask
 
+
+  // ================================================================ lock, canceller, mode switch
+  // The loop closed on the model, from a locked preload at N = 31 + nsel (cb 16, fc fc0).
+  logic [15:0] ctrl_now;
+  task automatic start_loop(input bit nsel, input int fc0, input real f_at_fc0, input logic [15:0] extra);
+    model_on = 1'b0; x = 0.0; f_free = f_at_fc0 + KDCO * real'(fc0);
+    bus_write(A_CTRL, 16'h0000);
+    bus_write(A_CB, 16'd16);
+    bus_write(A_FC_BASE, 16'(fc0 << 8));
+    bus_write(A_INTEG, 16'h0000);
+    bus_write(A_NORM, 16'(NORM_Q88));
+    bus_write(A_KN, 16'(KN_Q88));
+    bus_write(A_BSTEP, 16'(BSTEP_Q88));
+    bus_write(A_CG, 16'(CG_Q58));
+    bus_write(A_OFFS, 16'h0000);
+    ctrl_now = 16'(int'(nsel) << NSEL | 1 << DITHER_EN | 1 << DSM_EN) | extra;
+    bus_write(A_CTRL, ctrl_now);
+    repeat (4) @(posedge ref_ck);
+    #1 model_on = 1'b1;
+    ctrl_now = ctrl_now | 16'(1 << LOOP_EN);
+    bus_write(A_CTRL, ctrl_now);
+  endtask
+
+  task automatic stop_loop();
+    model_on = 1'b0;
+    ctrl_now = 16'h0000;
+    bus_write(A_CTRL, ctrl_now);
+    repeat (4) @(posedge ref_ck);
+  endtask
+
+  // cycles until lock (or limit)
+  task automatic wait_lock(input int limit, output int n);
+    n = 0;
+    while (lock !== 1'b1 && n < limit) begin @(posedge ref_ck); n++; end
+  endtask
+
+  // peak error after an ideal canceller over n cycles: x + (residue - 1/2) Tdco / LSB, with
+  // the residue of this conversion (acc two edges back, as frac_acc documents)
+  task automatic peak_x(input int n, output real pk);
+    real xc;
+    pk = 0.0;
+    for (int i = 0; i < n; i++) begin
+      @(posedge ref_ck); #0.2;
+      xc = x + (real'(dut.u_acc.res) - 32.0) / 64.0 / f_dco / LSB;
+      if (fabs(xc) > pk) pk = fabs(xc);
+    end
+  endtask
+
+  localparam logic [15:0] CANC = 16'(1 << CANC_EN | 1 << CANC_LMS);
+
+  // DR-11: lock after 64 cycles within 2 LSB; a 40-LSB phase step is a loss within 8 + 2
+  // cycles (saturated codes); the loop then pulls in and locks again with no restart
+  task automatic t_lock_loss();
+    int n_lock, n_loss = 0, n_relock;
+    bit ok;
+    start_loop(1'b1, 128, FDCO, CANC);
+    wait_lock(2000, n_lock);
+    #1 step_pending = 40.0;
+    while (lock === 1'b1 && n_loss < 100) begin @(posedge ref_ck); n_loss++; end
+    wait_lock(5000, n_relock);
+    ok = n_lock >= 64 && n_lock < 600 && n_loss >= 9 && n_loss <= 12 && lock_lost === 1'b1 && lock === 1'b1;
+    $display("# lock: %0d cycles to lock, loss %0d cycles after a 40 LSB step, relock %0d cycles later",
+             n_lock, n_loss, n_relock);
+    report("lock_detect_lock_loss_relock", ok,
+           $sformatf("lock %0d, loss %0d, relock %0d, lost %b", n_lock, n_loss, n_relock, lock_lost));
+    stop_loop();
+  endtask
+
+  // DR-4: into fractional mode (k = 56, fc 128 -> ~224) and back, peak error of each switch
+  task automatic t_mode_switch();
+    real pk_in, pk_out;
+    int n1, n2;
+    bit ok;
+    start_loop(1'b1, 128, FDCO, CANC);
+    bus_write(A_KFRAC, 16'd56);
+    wait_lock(2000, n1);
+    repeat (100) @(posedge ref_ck);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    peak_x(600, pk_in);
+    ok = frac_on === 1'b1 && lock === 1'b1;
+    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    peak_x(600, pk_out);
+    ok = ok && frac_on === 1'b0 && lock === 1'b1 && pk_in <= 4.0 && pk_out <= 4.0;
+    $display("# mode switch N = 32 -> 31 + 56/64: peak |x| %.2f LSB; back: %.2f LSB (limit 4 LSB, 60 ps)", pk_in, pk_out);
+    report("mode_switch_both_ways", ok, $sformatf("peak in %.2f, out %.2f LSB, frac_on %b lock %b",
+                                                  pk_in, pk_out, frac_on, lock));
+    stop_loop();
+  endtask
+
+  // DR-4: the canceller's gain converges from 10 % low to Tdco / LSB within 0.3 %
+  // (k = 57 visits all 64 residues; TDC noise on, as the plan's 1.5 ps)
+  task automatic t_canceller_lms();
+    real truth, got, rms = 0.0;
+    logic [15:0] d;
+    bit ok;
+    tdc_noise = 1'b1;
+    start_loop(1'b1, 128, FDCO, CANC);
+    bus_write(A_KFRAC, 16'd57);
+    bus_write(A_CG, 16'(int'(0.9 * real'(CG_Q58))));
+    repeat (300) @(posedge ref_ck);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    repeat (4000) @(posedge ref_ck);
+    for (int i = 0; i < 1000; i++) begin
+      @(posedge ref_ck); #0.2;
+      rms += real'($signed(dut.e_c)) * real'($signed(dut.e_c)) / 256.0 / 1000.0;
+    end
+    rms = $sqrt(rms);
+    bus_read(A_CG_RUN, d);
+    truth = 1.0 / (100e6 * (31.0 + 57.0 / 64.0) * LSB);
+    got = real'(d) / 256.0;
+    ok = fabs(got / truth - 1.0) <= 0.003 && rms < 1.0;
+    $display("# canceller: gain %.4f against Tdco/LSB %.4f (%.3f %%), cancelled error %.3f LSB rms",
+             got, truth, 100.0 * (got / truth - 1.0), rms);
+    report("canceller_lms_gain", ok, $sformatf("gain %.4f vs %.4f, rms %.3f LSB", got, truth, rms));
+    tdc_noise = 1'b0;
+    stop_loop();
+  endtask
+
+  // SR-3: leaving fractional mode at each of the 64 residues; the switch waits for 32/64
+  task automatic t_sr3_leave_residues();
+    bit hit[64];
+    real pk, worst = 0.0;
+    int n_hit = 0, worst_r = -1, wait_max = 0, tries = 0, nl;
+    bit ok;
+    foreach (hit[i]) hit[i] = 0;
+    start_loop(1'b1, 128, FDCO, CANC);
+    bus_write(A_KFRAC, 16'd57);
+    wait_lock(2000, nl);
+    while (n_hit < 64 && tries < 400) begin
+      int r, w = 0;
+      ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+      bus_write(A_CTRL, ctrl_now);
+      repeat (300) @(posedge ref_ck);
+      while (int'(dut.u_acc.acc) != tries % 64) begin @(posedge ref_ck); #0.2; end
+      tries++;
+      ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+      bus_write(A_CTRL, ctrl_now);
+      while (dut.frac_run !== 1'b0) @(posedge ref_ck);
+      #0.2 r = int'(dut.u_acc.acc);                  // the residue when the request arrives
+      while (frac_on === 1'b1 && w < 200) begin @(posedge ref_ck); #0.2; w++; end
+      if (w > wait_max) wait_max = w;
+      peak_x(300, pk);
+      if (!hit[r]) begin hit[r] = 1; n_hit++; end
+      if (pk > worst) begin worst = pk; worst_r = r; end
+    end
+    ok = n_hit == 64 && worst <= 4.0 && wait_max <= 64;
+    $display("# SR-3: %0d residues in %0d requests, worst peak |x| %.2f LSB at residue %0d, longest wait %0d cycles",
+             n_hit, tries, worst, worst_r, wait_max);
+    report("sr3_leave_at_each_residue", ok, $sformatf("%0d residues, worst %.2f LSB, wait %0d", n_hit, worst, wait_max));
+    stop_loop();
+  endtask
+
+  // SR-5: saturated codes of both signs in fractional mode (k = 16) are a loss, whatever
+  // the prediction makes of them
+  task automatic t_sr5_saturated();
+    int n_up = 0, n_dn = 0, nl;
+    real keep;
+    bit ok;
+    start_loop(1'b0, 224, 3.1e9, CANC);          // N = 31, then 31 + 16/64: fc ~224 -> ~32
+    bus_write(A_KFRAC, 16'd16);
+    wait_lock(2000, nl);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    repeat (200) @(posedge ref_ck);
+    wait_lock(3000, nl);
+    ok = frac_on === 1'b1 && lock === 1'b1;
+    keep = x;
+    model_on = 1'b0; x = 30.0;
+    while (lock === 1'b1 && n_up < 100) begin @(posedge ref_ck); n_up++; end
+    x = keep; model_on = 1'b1;
+    wait_lock(5000, nl);
+    keep = x;
+    model_on = 1'b0; x = -30.0;
+    while (lock === 1'b1 && n_dn < 100) begin @(posedge ref_ck); n_dn++; end
+    x = keep; model_on = 1'b1;
+    ok = ok && n_up <= 12 && n_dn <= 12;
+    $display("# SR-5 (k = 16): loss %0d cycles after saturating high, %0d after saturating low", n_up, n_dn);
+    report("sr5_saturated_codes_both_signs", ok, $sformatf("loss after %0d and %0d cycles, frac %b", n_up, n_dn, frac_on));
+    stop_loop();
+  endtask
+
+  // SR-4: the widest changes, N = 32 -> 31 + 1/64 and back: cb steps one band at a time,
+  // the DCO stays within 3.10..3.20 GHz (1 MHz allowed for the loop's wander), lock returns
+  real f_lo, f_hi;
+  bit  watch_f = 1'b0;
+  always @(posedge ref_ck) if (watch_f) begin
+    if (f_dco < f_lo) f_lo = f_dco;
+    if (f_dco > f_hi) f_hi = f_dco;
+  end
+  task automatic t_sr4_widest();
+    int n1, n2, cb_prev, jumps = 0;
+    bit ok;
+    start_loop(1'b1, 128, FDCO, CANC | 16'(1 << BAND_AUTO));
+    bus_write(A_KFRAC, 16'd1);
+    wait_lock(2000, n1);
+    f_lo = 1e12; f_hi = 0.0; watch_f = 1'b1;
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    cb_prev = int'(cb);
+    for (n1 = 0; n1 < 5000; n1++) begin
+      @(posedge ref_ck); #0.2;
+      if (int'(cb) - cb_prev > 1 || cb_prev - int'(cb) > 1) jumps++;
+      cb_prev = int'(cb);
+    end
+    $display("# SR-4 down: cb %0d, fc %0d, lock %b after %0d cycles", cb, fc, lock, n1);
+    ok = lock === 1'b1 && cb == 5'd23;
+    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    for (n2 = 0; n2 < 5000; n2++) begin
+      @(posedge ref_ck); #0.2;
+      if (int'(cb) - cb_prev > 1 || cb_prev - int'(cb) > 1) jumps++;
+      cb_prev = int'(cb);
+    end
+    watch_f = 1'b0;
+    $display("# SR-4 up: cb %0d, fc %0d, lock %b after %0d cycles; DCO %.4f..%.4f GHz", cb, fc, lock, n2, f_lo / 1e9, f_hi / 1e9);
+    ok = ok && lock === 1'b1 && cb == 5'd16 && jumps == 0 && f_lo >= 3.099e9 && f_hi <= 3.201e9;
+    report("sr4_widest_changes_in_range", ok, $sformatf("DCO %.4f..%.4f GHz, cb jumps %0d, cb %0d lock %b",
+                                                      f_lo / 1e9, f_hi / 1e9, jumps, cb, lock));
+    stop_loop();
+  endtask
+
+  // DR-11: with no band left (cb = 31, fc at its end and the DCO still fast) the loss is
+  // flagged as band_fail
+  task automatic t_band_fail();
+    int n = 0;
+    bit ok;
+    start_loop(1'b1, 128, FDCO, CANC | 16'(1 << BAND_AUTO));
+    bus_write(A_CTRL, 16'h0000);
+    bus_write(A_CB, 16'd31);
+    f_free = FDCO + 2e6 + KDCO * 255.0 + KCB * 15.0;   // 2 MHz fast with every capacitor in
+    ctrl_now = ctrl_now & ~16'(1 << LOOP_EN);
+    bus_write(A_CTRL, ctrl_now);
+    ctrl_now = ctrl_now | 16'(1 << LOOP_EN);
+    bus_write(A_CTRL, ctrl_now);
+    while (band_fail !== 1'b1 && n < 3000) begin @(posedge ref_ck); n++; end
+    ok = band_fail === 1'b1 && lock_lost === 1'b1 && cb == 5'd31;
+    report("band_fail_at_end_of_cb", ok, $sformatf("band_fail %b lost %b cb %0d after %0d cycles", band_fail, lock_lost, cb, n));
+    stop_loop();
+  endtask
+
+  // registers added with the lock detector, canceller and mode switch
+  task automatic t_regs_new();
+    logic [15:0] d;
+    bit ok = 1;
+    string why = "";
+    bus_write(A_STATUS, 16'h0001);
+    bus_read(A_KN, d);    if (d !== 16'h0C05) begin ok = 0; why = $sformatf("KN resets to 0x%04h", d); end
+    bus_read(A_BSTEP, d); if (d !== 16'h6BB3) begin ok = 0; why = $sformatf("BSTEP resets to 0x%04h", d); end
+    bus_read(A_CG, d);    if (d !== 16'h14D5) begin ok = 0; why = $sformatf("CG resets to 0x%04h", d); end
+    bus_read(A_OFFS, d);  if (d !== 16'h0000) begin ok = 0; why = $sformatf("OFFS resets to 0x%04h", d); end
+    bus_write(A_OFFS, 16'h00F3);
+    bus_read(A_OFFS, d);  if (d !== 16'hFFF3) begin ok = 0; why = $sformatf("OFFS -13 reads 0x%04h", d); end
+    bus_write(A_OFFS, 16'h0000);
+    bus_write(A_NORM, 16'h3FF0);
+    bus_write(A_NORM, 16'h4000);                  // G = 64: refused
+    bus_read(A_NORM, d);  if (d !== 16'h3FF0) begin ok = 0; why = "NORM of 64.0 stored"; end
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "NORM of 64.0 not flagged"; end
+    bus_write(A_STATUS, 16'h0001);
+    bus_write(A_CG_RUN, 16'h0123);                // read only
+    bus_read(A_STATUS, d); if (d[0] !== 1'b1) begin ok = 0; why = "write to CG_RUN not flagged"; end
+    bus_write(A_STATUS, 16'h0001);
+    bus_write(A_NORM, 16'(NORM_Q88));
+    report("regs_new_fields_and_refusals", ok, why);
+  endtask
+
   // ================================================================ sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
@@ -623,6 +920,14 @@ module tb_hatch;
     t_latency();
     t_phase_step();
     t_freq_step();
+    t_regs_new();
+    t_lock_loss();
+    t_mode_switch();
+    t_canceller_lms();
+    t_sr3_leave_residues();
+    t_sr5_saturated();
+    t_sr4_widest();
+    t_band_fail();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);

@@ -1,0 +1,98 @@
+module lock_det (
+    input  logic               clk,       // ref_ck
+    input  logic               rst_n,     // async, active low
+    input  logic               run,       // CTRL.loop_en, synchronised
+    input  logic signed [10:0] e_c,       // cancelled error, LSB/16
+    input  logic               sat,       // the same conversion gave a raw end code
+    input  logic        [ 7:0] fc,        // fine code now
+    input  logic               blank,     // a planned switch took effect
+    input  logic               quiet,     // a planned switch takes effect now: no band step
+    input  logic               band_auto, // CTRL.band_auto: step cb at a band-edge fine code
+    input  logic        [ 4:0] cb_reg,    // CB
+    input  logic        [15:0] bstep,     // BSTEP, Q8.8 fine codes per band
+    output logic        [ 4:0] cb,        // coarse band to the DCO
+    output logic signed [16:0] i_add,     // integrator preset with a band step, Q8.8
+    output logic               lock,
+    output logic               lost,      // a loss since the loop was started
+    output logic               band_fail  // a band step was needed past cb = 0 or 31
+);
+  // lock_det: lock and loss of lock on the cancelled error (DR-11, SR-5).
+  // Lock after 64 cycles in a row within +-2 LSB. Loss after 8 cycles in a row beyond
+  // +-12 LSB; a raw end code counts as beyond whatever the prediction (SR-5). A fine code
+  // within 5 % of its end (<= 12 or >= 243) for 8 cycles steps cb by one band and moves the
+  // integrator by BSTEP the other way, without a restart (a larger cb and a larger fc both
+  // lower the frequency); with band_auto = 0, or at the end of cb, it is a loss.
+  // Both counts are blanked for 64 cycles after a planned switch or a band step.
+  // While run = 0, cb = CB at once, and the flags clear.
+  localparam logic signed [10:0] E_LOCK = 11'sd32;    // 2 LSB
+  localparam logic signed [10:0] E_LOSS = 11'sd192;   // 12 LSB
+
+  logic [6:0] n_good, n_blank;
+  logic [3:0] n_bad;
+  logic [4:0] cb_run;
+  logic       good, beyond, hi, lo, bad, step_up, step_dn;
+  logic       up_q, dn_q;         // a band step whose preset reaches fc at the next edge
+
+  always_comb begin
+    good    = !sat && e_c <= E_LOCK && e_c >= -E_LOCK;
+    beyond  = sat || e_c > E_LOSS || e_c < -E_LOSS;
+    hi      = fc >= 8'd243;
+    lo      = fc <= 8'd12;
+    bad     = beyond || hi || lo;
+    step_up = n_bad == 4'd7 && bad && band_auto && hi && cb_run != 5'd31 && !quiet;
+    step_dn = n_bad == 4'd7 && bad && band_auto && lo && cb_run != 5'd0 && !quiet;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cb_run    <= '0;
+      n_good    <= '0;
+      n_bad     <= '0;
+      n_blank   <= '0;
+      lock      <= 1'b0;
+      lost      <= 1'b0;
+      band_fail <= 1'b0;
+      i_add     <= '0;
+      up_q      <= 1'b0;
+      dn_q      <= 1'b0;
+    end else if (!run) begin
+      cb_run    <= cb_reg;
+      n_good    <= '0;
+      n_bad     <= '0;
+      n_blank   <= '0;
+      lock      <= 1'b0;
+      lost      <= 1'b0;
+      band_fail <= 1'b0;
+      i_add     <= '0;
+      up_q      <= 1'b0;
+      dn_q      <= 1'b0;
+    end else begin
+      // cb moves at the edge where the preset reaches fc, so the two change together
+      i_add <= '0;
+      up_q  <= step_up;
+      dn_q  <= step_dn;
+      if (up_q) cb_run <= cb_run + 5'd1;
+      if (dn_q) cb_run <= cb_run - 5'd1;
+      if (blank || step_up || step_dn) begin
+        n_blank <= 7'd64;
+        n_good  <= '0;
+        n_bad   <= '0;
+        if (step_up) i_add <= -$signed({1'b0, bstep});
+        if (step_dn) i_add <=  $signed({1'b0, bstep});
+      end else if (n_blank != 7'd0) begin
+        n_blank <= n_blank - 7'd1;
+      end else begin
+        n_good <= good ? n_good + 7'd1 : 7'd0;        // wraps in lock: harmless
+        if (good && n_good == 7'd63) lock <= 1'b1;
+        n_bad <= bad ? n_bad + 4'd1 : 4'd0;
+        if (bad && n_bad == 4'd7) begin              // eighth cycle: a loss, or a band step above
+          n_bad <= '0;
+          lock  <= 1'b0;
+          lost  <= 1'b1;
+          if (band_auto && (hi || lo)) band_fail <= 1'b1;
+        end
+      end
+    end
+
+  assign cb = run ? cb_run : cb_reg;
+endmodule
