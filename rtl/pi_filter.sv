@@ -14,10 +14,10 @@
 // takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
 // Fixed point (fine codes): G to 1/16 and below 64 (NORM[13:4]; regs refuses more); one product
 // p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
-//   alpha = 204 / 2^12 = 0.0498 (204/256 = 1 - 1/4 + 1/16 - 1/64), alpha p in 2^-12
+//   alpha = 204 / 2^12 = 0.0498 (204/4096 = 1/16 - 1/64 + 1/256 - 1/1024), alpha p in 2^-8
 //   rho   =  41 / 2^16 = 0.000626 (41/256 = 1/8 + 1/32 + 1/256; 0.05^2/4 + 0.1 %), in 2^-16
 // The shifted terms are floored: at most 3 x 2^-16 fine codes a cycle into the integrator,
-// which the loop takes up as an error of ~0.001 LSB. fc is floored, not rounded: the
+// which the loop takes up as an error of ~0.001 LSB, and 6 x 2^-8 in fc before its floor. fc is floored, not rounded: the
 // integrator takes up the half code, and the held fc = floor(FC_base + INTEG) matches it.
 // The integrator is Q11.16 (-1024..+1024), wider than the fine range so that a mode
 // switch beyond it is kept while cb steps band by band.
@@ -38,10 +38,10 @@ module pi_filter (
 
   logic        [ 9:0] g;           // G, Q6.4
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
-  logic signed [23:0] a12;         // alpha p, 2^-12
+  logic signed [16:0] a8;          // alpha p, 2^-8
   logic signed [27:0] i_sum;       // I - rho p + i_add, 2^-16, before saturation
   logic signed [26:0] i_reg, i_next;
-  logic signed [24:0] fc_q12;      // FC_base + I_new - alpha p (or + INTEG held), 2^-12
+  logic signed [20:0] fc_q8;       // FC_base + I_new - alpha p (or + INTEG held), 2^-8
   logic        [ 7:0] fc_next, fc_reg;
 
   function automatic logic [7:0] clip8(input logic signed [12:0] x);   // to 0..255
@@ -53,15 +53,14 @@ module pi_filter (
   always_comb begin
     g       = norm[13:4];
     p       = $signed({1'b0, g}) * e;
-    a12     = 24'(p) - 24'(p >>> 2) + 24'(p >>> 4) - 24'(p >>> 6);
+    a8      = 17'(p >>> 4) - 17'(p >>> 6) + 17'(p >>> 8) - 17'(p >>> 10);
     if (add) i_sum = 28'(i_reg) + (28'(i_add) <<< 8);
     else     i_sum = 28'(i_reg) - 28'(p >>> 3) - 28'(p >>> 5) - 28'(p >>> 8);
     if (i_sum[27] != i_sum[26]) i_next = i_sum[27] ? I_MIN : I_MAX;   // overflowed
     else                        i_next = i_sum[26:0];
     // one adder serves both: FC_base + I_new - alpha p running, FC_base + INTEG held
-    fc_q12  = $signed({5'b0, fc_base, 4'd0}) + (run ? 25'(i_next >>> 4) - 25'(a12)
-                                                    : 25'({integ, 4'd0}));
-    fc_next = clip8(13'(fc_q12 >>> 12));
+    fc_q8   = $signed({5'b0, fc_base}) + (run ? 21'(i_next >>> 8) - 21'(a8) : 21'(integ));
+    fc_next = clip8(13'(fc_q8 >>> 8));
   end
 
   always_ff @(posedge clk or negedge rst_n)

@@ -30,10 +30,10 @@ module tdc_decode
   always_comb begin
     for (int j = 0; j < NTHR; j++)
       unique case (cfg)
-        2'd0: thr[j] = q[CFG0[j]];
-        2'd1: thr[j] = q[CFG1[j]];
-        2'd2: thr[j] = q[CFG2[j]];
-        2'd3: thr[j] = q[CFG3[j]];
+        2'd0: thr[j] = q[CFG0[6*j +: 6]];
+        2'd1: thr[j] = q[CFG1[6*j +: 6]];
+        2'd2: thr[j] = q[CFG2[6*j +: 6]];
+        2'd3: thr[j] = q[CFG3[6*j +: 6]];
       endcase
     for (int i = 0; i < 16; i++) c1[i] = {1'b0, thr[2*i]} + {1'b0, thr[2*i+1]};
     for (int i = 0; i < 8; i++)  c2[i] = {1'b0, c1[2*i]} + {1'b0, c1[2*i+1]};

@@ -5,6 +5,8 @@ $SIGNOFF_DIR and runs it; each case prints PASS or FAIL with its name. Two more 
 check the sources themselves: Verilator lint (-Wall) of hatch_ctrl, and Yosys synthesis
 of hatch_ctrl within the plan's 4000 cells. Prints tests = N and failures = M; a failing
 case is counted, and only a build or run that breaks raises BenchError.
+The reset test, tests/rtl/tb_reset.sv in Icarus (iverilog -g2012), prints
+reset_unknown = the number of unknown output bits seen with reset held and after it.
 """
 import os
 import re
@@ -17,6 +19,8 @@ TOP = "hatch_ctrl"
 MAX_CELLS = 4000                      # the plan's budget for the whole logic
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 TB = ROOT / "tests" / "rtl" / "tb_hatch.sv"
+TB_RESET = ROOT / "tests" / "rtl" / "tb_reset.sv"
+PKG = [p for p in RTL if p.endswith("_pkg.sv")]     # Icarus wants packages first
 
 
 def run(cmd, cwd, minutes):
@@ -32,6 +36,23 @@ def run(cmd, cwd, minutes):
 def case(results, name, ok, detail=""):
     results.append((name, ok))
     say(f"{'PASS' if ok else 'FAIL'} {name}" + (f": {detail}" if detail else ""))
+
+
+def reset_unknown(work):
+    sources = PKG + [p for p in RTL if p not in PKG] + [str(TB_RESET)]
+    build = run(["iverilog", "-g2012", "-o", str(work / "tb_reset.vvp"), *sources], work, 2)
+    (work / "reset_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"the reset test did not build in Icarus; see {work / 'reset_build.log'}")
+    sim = run(["vvp", "-n", str(work / "tb_reset.vvp")], work, 2)
+    (work / "reset.log").write_text(sim.stdout + sim.stderr)
+    found = re.search(r"^reset_unknown = (\d+)$", sim.stdout, re.M)
+    if sim.returncode != 0 or not found:
+        raise BenchError(f"the reset test did not finish; see {work / 'reset.log'}")
+    for line in sim.stdout.splitlines():
+        if line.startswith("#"):
+            say(line.lstrip("# "))
+    figure("reset_unknown", int(found.group(1)))
 
 
 def main():
@@ -76,5 +97,6 @@ def main():
         n = int(cells[-1])
         case(results, "rtl_synth_yosys_cells", n <= MAX_CELLS, f"{n} generic cells, budget {MAX_CELLS}")
 
+    reset_unknown(work)
     figure("tests", len(results))
     figure("failures", sum(not ok for _, ok in results))

@@ -54,12 +54,12 @@ module tb_hatch;
 
   // the comparator that configuration c uses for threshold t (from the model, by threshold)
   function automatic int cmp_of(input int c, input int t);
-    int j = TMIN + NTHR - 1 - t;        // CFGc[j] holds threshold TMAX - j
+    int j = TMIN + NTHR - 1 - t;        // CFGc[6j +: 6] holds threshold TMAX - j
     case (c)
-      0: return int'(CFG0[j]);
-      1: return int'(CFG1[j]);
-      2: return int'(CFG2[j]);
-      default: return int'(CFG3[j]);
+      0: return int'(CFG0[6*j +: 6]);
+      1: return int'(CFG1[6*j +: 6]);
+      2: return int'(CFG2[6*j +: 6]);
+      default: return int'(CFG3[6*j +: 6]);
     endcase
   endfunction
 
@@ -762,22 +762,26 @@ module tb_hatch;
     start_loop(1'b1, 128, FDCO, CANC);
     bus_write(A_KFRAC, 16'd57);
     wait_lock(2000, nl);
-    while (n_hit < 64 && tries < 400) begin
-      int r, w = 0;
+    // the request reaches frac_acc (its synchronised frac_en forced low) at each residue in turn
+    for (int want = 0; want < 64; want++) begin
+      int w = 0;
       ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
       bus_write(A_CTRL, ctrl_now);
       repeat (300) @(posedge ref_ck);
-      while (int'(dut.u_acc.acc) != tries % 64) begin @(posedge ref_ck); #0.2; end
+      #0.2;
+      while (int'(dut.u_acc.acc) != want) begin @(posedge ref_ck); #0.2; end
+      force dut.frac_run = 1'b0;                     // seen at the next edge, with acc = want
       tries++;
-      ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
-      bus_write(A_CTRL, ctrl_now);
-      while (dut.frac_run !== 1'b0) @(posedge ref_ck);
-      #0.2 r = int'(dut.u_acc.acc);                  // the residue when the request arrives
+      @(posedge ref_ck); #0.2;
       while (frac_on === 1'b1 && w < 200) begin @(posedge ref_ck); #0.2; w++; end
       if (w > wait_max) wait_max = w;
       peak_x(300, pk);
-      if (!hit[r]) begin hit[r] = 1; n_hit++; end
-      if (pk > worst) begin worst = pk; worst_r = r; end
+      if (!hit[want]) begin hit[want] = 1; n_hit++; end
+      if (pk > worst) begin worst = pk; worst_r = want; end
+      ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+      bus_write(A_CTRL, ctrl_now);
+      repeat (4) @(posedge ref_ck);
+      release dut.frac_run;
     end
     ok = n_hit == 64 && worst <= 4.0 && wait_max <= 64;
     $display("# SR-3: %0d residues in %0d requests, worst peak |x| %.2f LSB at residue %0d, longest wait %0d cycles",
