@@ -38,12 +38,11 @@ module hatch_ctrl (
   logic [15:0] fc_base, norm;
   logic signed [15:0] integ;                  // INTEG, signed Q8.8
   logic [ 5:0] kfrac, res;
-  logic        canc_en, canc_lms, band_auto, ready, go, sw;
+  logic        canc_en, canc_lms, band_auto, go, sw, sw_up, room_up, room_dn, band_busy;
   logic [15:0] kn, bstep;
   logic [12:0] cg, cg_run;
-  logic signed [ 7:0] offs, dk;
+  logic signed [ 7:0] offs;
   logic signed [10:0] e_c;
-  logic signed [23:0] step;
   logic signed [16:0] band_add;
   logic [ 4:0] cb_reg;
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
@@ -69,19 +68,19 @@ module hatch_ctrl (
   logic signed [4:0] code;                    // also in e_q
   tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
 
-  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_run), .k(kfrac), .nsel, .ready,
-                  .div_sel, .active(frac_on), .res, .dk, .go, .sw);
-
-  fstep u_step (.clk(ref_ck), .rst_n(rst_ref_n), .dk, .kn, .step, .ready);
+  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_run), .k(kfrac), .nsel, .fc,
+                  .hold(band_busy), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
+                  .room_dn);
 
   canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_en), .lms(canc_lms), .res,
                     .cg_seed(cg), .e_q, .offs, .e_c, .cg(cg_run));
 
   pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_c),
                   .add(sw || band_add != 17'sd0),
-                  .i_add(sw ? 25'(step) : 25'(band_add)), .norm, .fc_base, .integ, .fc);
+                  .i_add(sw ? (sw_up ? -25'(kn) : 25'(kn)) : 25'(band_add)), .norm, .fc_base, .integ, .fc);
 
-  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c, .sat(sat_obs), .fc, .blank(sw), .quiet(go),
+  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c, .sat(sat_obs), .fc, .blank(sw), .quiet(go), .room_up, .room_dn,
+                   .busy(band_busy),
                    .band_auto, .cb_reg, .bstep, .cb, .i_add(band_add), .lock, .lost(lock_lost),
                    .band_fail);
 

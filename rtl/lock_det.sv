@@ -7,6 +7,9 @@ module lock_det (
     input  logic        [ 7:0] fc,        // fine code now
     input  logic               blank,     // a planned switch took effect
     input  logic               quiet,     // a planned switch takes effect now: no band step
+    input  logic               room_up,   // a ratio step waits for cb + 1 (fc near its top)
+    input  logic               room_dn,   // a ratio step waits for cb - 1 (fc near its bottom)
+    output logic               busy,      // a band step is under way
     input  logic               band_auto, // CTRL.band_auto: step cb at a band-edge fine code
     input  logic        [ 4:0] cb_reg,    // CB
     input  logic        [15:0] bstep,     // BSTEP, Q8.8 fine codes per band
@@ -22,7 +25,9 @@ module lock_det (
   // within 5 % of its end (<= 12 or >= 243) for 8 cycles steps cb by one band and moves the
   // integrator by BSTEP the other way, without a restart (a larger cb and a larger fc both
   // lower the frequency); with band_auto = 0, or at the end of cb, it is a loss.
-  // Both counts are blanked for 64 cycles after a planned switch or a band step.
+  // A ratio step of the mode switch that lacks room gets its band step at once (SR-4).
+  // Both counts are blanked for 64 cycles after a planned switch or a band step; a band
+  // step clears lock (not lost): the loop is recovering, not lost.
   // While run = 0, cb = CB at once, and the flags clear.
   localparam logic signed [10:0] E_LOCK = 11'sd32;    // 2 LSB
   localparam logic signed [10:0] E_LOSS = 11'sd192;   // 12 LSB
@@ -39,8 +44,11 @@ module lock_det (
     hi      = fc >= 8'd243;
     lo      = fc <= 8'd12;
     bad     = beyond || hi || lo;
-    step_up = n_bad == 4'd7 && bad && band_auto && hi && cb_run != 5'd31 && !quiet;
-    step_dn = n_bad == 4'd7 && bad && band_auto && lo && cb_run != 5'd0 && !quiet;
+    busy    = up_q || dn_q;
+    step_up = band_auto && !quiet && !busy && cb_run != 5'd31
+              && ((n_blank == 7'd0 && n_bad == 4'd7 && bad && hi) || room_up);
+    step_dn = band_auto && !quiet && !busy && cb_run != 5'd0
+              && ((n_blank == 7'd0 && n_bad == 4'd7 && bad && lo) || room_dn);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -77,6 +85,7 @@ module lock_det (
         n_blank <= 7'd64;
         n_good  <= '0;
         n_bad   <= '0;
+        if (step_up || step_dn) lock <= 1'b0;
         if (step_up) i_add <= -$signed({1'b0, bstep});
         if (step_dn) i_add <=  $signed({1'b0, bstep});
       end else if (n_blank != 7'd0) begin
