@@ -1,13 +1,3 @@
-// cfg_dsm: second-order delta-sigma choosing the TDC configuration 0..3 each REF cycle.
-//
-// Error feedback, NTF = (1 - z^-1)^2, values in 1/256:
-//   u = 1.5 + d,  d = (2 r + 1)/256 with r a signed 4-bit LFSR word: +-15/256, mean 0
-//   v = u + 2 e[n-1] - e[n-2]
-//   y = round(v) clipped to 0..3,  e = v - y
-// |e| <= 1/2, so v stays within -0.06..3.06 and y never overloads; the mean of y is 1.5.
-// Without d a constant 1.5 settles into a short cycle (DR-3); the LFSR dither makes
-// all four configurations occur with no idle tone.
-// When en = 0 the configuration is cfg_fixed (CTRL.cfg_fixed).
 module cfg_dsm (
     input  logic       clk,        // ref_ck
     input  logic       rst_n,      // async, active low
@@ -15,6 +5,16 @@ module cfg_dsm (
     input  logic [1:0] cfg_fixed,  // CTRL.cfg_fixed
     output logic [1:0] cfg         // configuration of the next conversion
 );
+  // cfg_dsm: second-order delta-sigma choosing the TDC configuration 0..3 each REF cycle.
+  //
+  // Error feedback, NTF = (1 - z^-1)^2, values in 1/256:
+  //   u = 1.5 + d,  d = (2 r + 1)/256 with r a signed 4-bit LFSR word: +-15/256, mean 0
+  //   v = u + 2 e[n-1] - e[n-2]
+  //   y = round(v) clipped to 0..3,  e = v - y
+  // |e| <= 1/2, so v stays within -0.06..3.06 and y never overloads; the mean of y is 1.5.
+  // Without d a constant 1.5 settles into a short cycle (DR-3); the LFSR dither makes
+  // all four configurations occur with no idle tone.
+  // When en = 0 the configuration is cfg_fixed (CTRL.cfg_fixed).
   localparam logic signed [11:0] U_MEAN = 12'sd384;    // 1.5 x 256
   localparam logic [22:0]        SEED   = 23'h5A3C1F;
 

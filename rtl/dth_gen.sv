@@ -1,10 +1,3 @@
-// dth_gen: the TDC start-edge dither, 0..3 x LSB/4, from a 17-bit LFSR.
-//
-// REF's rising edge is the TDC start, so dth never changes there: the LFSR and
-// the dth register step on the FALLING edge of ref_ck. dth_app keeps the value
-// that was applied at the last rising edge, for tdc_decode to subtract while the
-// next one is already on its way (q is decoded between the falling edge and the
-// next rising edge, after dth has stepped).
 module dth_gen (
     input  logic       ref_ck,
     input  logic       rst_n,     // async, active low (ref_ck domain)
@@ -12,6 +5,13 @@ module dth_gen (
     output logic [1:0] dth,       // to the TDC, changes on falling edges only
     output logic [1:0] dth_app    // dth as it was at the last rising edge
 );
+  // dth_gen: the TDC start-edge dither, 0..3 x LSB/4, from a 17-bit LFSR.
+  //
+  // REF's rising edge is the TDC start, so dth never changes there: the LFSR and
+  // the dth register step on the FALLING edge of ref_ck. dth_app keeps the value
+  // that was applied at the last rising edge, for tdc_decode to subtract while the
+  // next one is already on its way (q is decoded between the falling edge and the
+  // next rising edge, after dth has stepped).
   // x^17 + x^14 + 1, maximal length (131071); two steps a cycle give two new bits
   localparam logic [16:0] SEED = 17'h1B2C5;
   logic [16:0] lfsr, lfsr_next;

@@ -1,12 +1,3 @@
-// hatch_ctrl: the PLL's logic, top level. REF_CK at 100 MHz; register bus on pclk.
-//
-// Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
-// q is retimed on the falling edge, decoded here with the configuration and dither of
-// that conversion and registered at the next rising edge; the PI filter's fine code is
-// registered at the rise after (two cycles of latency, DR-18), so the decoder has a whole
-// cycle. frac_acc picks N for the FB period after next.
-// loop_en and frac_en cross from pclk through two-flop synchronisers; the other
-// registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
 module hatch_ctrl (
     input  logic        ref_ck,
     input  logic        rst_n,     // async, active low
@@ -32,6 +23,15 @@ module hatch_ctrl (
     output logic        band_fail, // a band step was needed past the end of cb
     output logic        frac_on    // the accumulator runs (fractional mode in effect)
 );
+  // hatch_ctrl: the PLL's logic, top level. REF_CK at 100 MHz; register bus on pclk.
+  //
+  // Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
+  // q is retimed on the falling edge, decoded here with the configuration and dither of
+  // that conversion and registered at the next rising edge; the PI filter's fine code is
+  // registered at the rise after (two cycles of latency, DR-18), so the decoder has a whole
+  // cycle. frac_acc picks N for the FB period after next.
+  // loop_en and frac_en cross from pclk through two-flop synchronisers; the other
+  // registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
   logic        rst_ref_n, rst_bus_n;          // reset released synchronously in each domain
   logic        loop_en, dither_en, dsm_en, frac_en, nsel;
   logic [ 1:0] cfg_fixed, cfg, dth_app;

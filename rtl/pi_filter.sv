@@ -1,26 +1,3 @@
-// pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
-//
-//   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
-//   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes
-//   fc <= sat(floor(FC_base + I - alpha G e))       with the new I
-// G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
-// fall, e_q is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
-// the decoder and this filter each have a whole cycle. alpha = 0.05, rho = alpha^2/4 with
-// the two cycles: 1.14 MHz, 69 deg, 1.4 dB peaking. A larger fine code adds capacitance and
-// lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
-// fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
-// the outputs and the loop starts from it.
-// i_add carries the mode switch's fc step or the band step's preset; in that cycle it
-// takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
-// Fixed point (fine codes): G to 1/16 and below 64 (NORM[13:4]; regs refuses more); one product
-// p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
-//   alpha = 204 / 2^12 = 0.0498 (204/4096 = 1/16 - 1/64 + 1/256 - 1/1024), alpha p in 2^-8
-//   rho   =  41 / 2^16 = 0.000626 (41/256 = 1/8 + 1/32 + 1/256; 0.05^2/4 + 0.1 %), in 2^-16
-// The shifted terms are floored: at most 3 x 2^-16 fine codes a cycle into the integrator,
-// which the loop takes up as an error of ~0.001 LSB, and 6 x 2^-8 in fc before its floor. fc is floored, not rounded: the
-// integrator takes up the half code, and the held fc = floor(FC_base + INTEG) matches it.
-// The integrator is Q11.16 (-1024..+1024), wider than the fine range so that a mode
-// switch beyond it is kept while cb steps band by band.
 module pi_filter (
     input  logic               clk,       // ref_ck
     input  logic               rst_n,     // async, active low
@@ -33,6 +10,29 @@ module pi_filter (
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
     output logic        [ 7:0] fc         // DCO fine code
 );
+  // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
+  //
+  //   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
+  //   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes
+  //   fc <= sat(floor(FC_base + I - alpha G e))       with the new I
+  // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
+  // fall, e_q is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
+  // the decoder and this filter each have a whole cycle. alpha = 0.05, rho = alpha^2/4 with
+  // the two cycles: 1.14 MHz, 69 deg, 1.4 dB peaking. A larger fine code adds capacitance and
+  // lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
+  // fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
+  // the outputs and the loop starts from it.
+  // i_add carries the mode switch's fc step or the band step's preset; in that cycle it
+  // takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
+  // Fixed point (fine codes): G to 1/16 and below 64 (NORM[13:4]; regs refuses more); one product
+  // p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
+  //   alpha = 204 / 2^12 = 0.0498 (204/4096 = 1/16 - 1/64 + 1/256 - 1/1024), alpha p in 2^-8
+  //   rho   =  41 / 2^16 = 0.000626 (41/256 = 1/8 + 1/32 + 1/256; 0.05^2/4 + 0.1 %), in 2^-16
+  // The shifted terms are floored: at most 3 x 2^-16 fine codes a cycle into the integrator,
+  // which the loop takes up as an error of ~0.001 LSB, and 6 x 2^-8 in fc before its floor. fc is floored, not rounded: the
+  // integrator takes up the half code, and the held fc = floor(FC_base + INTEG) matches it.
+  // The integrator is Q11.16 (-1024..+1024), wider than the fine range so that a mode
+  // switch beyond it is kept while cb steps band by band.
   localparam logic signed [26:0] I_MAX = 27'sh3FFFFFF;  // +1024 fine codes - 2^-16
   localparam logic signed [26:0] I_MIN = -27'sh4000000; // -1024 fine codes
 

@@ -1,11 +1,3 @@
-// regs: the register block, on the bus clock pclk (map in the register map document).
-//
-// A write happens at a pclk rising edge with pwrite high; prdata is a combinational
-// read of paddr. An illegal write is refused (nothing stored) and sets STATUS.bit0,
-// cleared by writing 1 to it: KFRAC of 0 or >= 64, NORM >= 64.0, a read-only or an
-// unmapped address.
-// Bits outside a register's fields are ignored on write and read as 0.
-// All fields but loop_en and frac_en are quasi-static: written while the loop is held.
 module regs (
     input  logic        pclk,
     input  logic        rst_n,      // async, active low
@@ -41,6 +33,14 @@ module regs (
     input  logic [ 3:0] flags,      // band_fail lost lock frac_active, not synchronised yet
     input  logic [12:0] cg_run
 );
+  // regs: the register block, on the bus clock pclk (map in the register map document).
+  //
+  // A write happens at a pclk rising edge with pwrite high; prdata is a combinational
+  // read of paddr. An illegal write is refused (nothing stored) and sets STATUS.bit0,
+  // cleared by writing 1 to it: KFRAC of 0 or >= 64, NORM >= 64.0, a read-only or an
+  // unmapped address.
+  // Bits outside a register's fields are ignored on write and read as 0.
+  // All fields but loop_en and frac_en are quasi-static: written while the loop is held.
   localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
                          A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
                          A_STATUS = 6'h08, A_KN = 6'h09, A_BSTEP = 6'h0A, A_CG = 6'h0B,

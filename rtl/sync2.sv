@@ -1,6 +1,3 @@
-// sync2: two-flop synchroniser into the clk domain, one per bit of WIDTH.
-// Also serves as a reset synchroniser (d = 1): reset asserts at once and
-// releases two clk edges after rst_n rises.
 module sync2 #(
     parameter int WIDTH = 1
 ) (
@@ -9,6 +6,9 @@ module sync2 #(
     input  logic [WIDTH-1:0] d,       // from another clock domain
     output logic [WIDTH-1:0] q        // d two clk rising edges later
 );
+  // sync2: two-flop synchroniser into the clk domain, one per bit of WIDTH.
+  // Also serves as a reset synchroniser (d = 1): reset asserts at once and
+  // releases two clk edges after rst_n rises.
   logic [WIDTH-1:0] meta;             // first flop: may go metastable, never used
 
   always_ff @(posedge clk or negedge rst_n)

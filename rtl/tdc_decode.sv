@@ -1,15 +1,3 @@
-// tdc_decode: the Vernier TDC's 52 comparators to a signed phase error in LSB/4.
-//
-// q[i] = 1 when x = t_stop - t_start < T_i, with T_i = 5m - 4n LSB (tdc_map_pkg).
-// Configuration cfg uses 32 of the 52, one for each threshold -16..+15.
-// p    = number of them with q = 1 (thresholds not passed); s = 32 - p passed.
-//        Counting, not a priority search: a bubble moves the count by one at most.
-// code = s - 17 = 15 - p, clipped to -16..+15      (x in [code, code+1) LSB)
-//        in five bits 15 - p = 16 + ~p, so code = {p[4], ~p[3:0]}: no adder; p = 32 clips
-// The start edge was delayed by dth x LSB/4, so x_true = x + dth/4 LSB:
-// e_q  = 4 code + 2 + dth                         (phase error in LSB/4, mid-bin)
-// sat  = (p == 0) or (p == 32)                    (x beyond the range at either end)
-// Combinational: q is retimed on the REF falling edge and stable until the next.
 module tdc_decode
   import tdc_map_pkg::*;
 (
@@ -20,6 +8,18 @@ module tdc_decode
     output logic signed [ 7:0] e_q,   // -62..+65 LSB/4
     output logic               sat
 );
+  // tdc_decode: the Vernier TDC's 52 comparators to a signed phase error in LSB/4.
+  //
+  // q[i] = 1 when x = t_stop - t_start < T_i, with T_i = 5m - 4n LSB (tdc_map_pkg).
+  // Configuration cfg uses 32 of the 52, one for each threshold -16..+15.
+  // p    = number of them with q = 1 (thresholds not passed); s = 32 - p passed.
+  //        Counting, not a priority search: a bubble moves the count by one at most.
+  // code = s - 17 = 15 - p, clipped to -16..+15      (x in [code, code+1) LSB)
+  //        in five bits 15 - p = 16 + ~p, so code = {p[4], ~p[3:0]}: no adder; p = 32 clips
+  // The start edge was delayed by dth x LSB/4, so x_true = x + dth/4 LSB:
+  // e_q  = 4 code + 2 + dth                         (phase error in LSB/4, mid-bin)
+  // sat  = (p == 0) or (p == 32)                    (x beyond the range at either end)
+  // Combinational: q is retimed on the REF falling edge and stable until the next.
   logic [NTHR-1:0] thr;      // thr[j]: comparator of threshold TMAX - j, this configuration
   logic [     5:0] p;        // thresholds not passed, 0..32
   logic [     1:0] c1 [16];  // the count as a balanced tree: pairs, ...

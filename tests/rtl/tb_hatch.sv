@@ -1,15 +1,17 @@
-// tb_hatch: the logic's test cases. Each case prints "PASS name" or "FAIL name: why";
-// the closing lines give the count. Run by benches/hatch/rtl.py (Verilator --binary --timing).
-//
-// The model TDC here is independent of tdc_map_pkg: it enumerates the comparators
-// (m, n), m = 0..11, n = 3..10, 5m - 4n in -16..+15, in ascending (m, n), and sets
-// q[i] = 1 when x < 5m - 4n. The closed-loop cases run a discrete-time DCO, divider and
-// TDC: x[k+1] = x[k] + (N / f(fc) - Tref) / LSB with f = f_free - KDCO x fc.
 `timescale 1ns / 1ps
 module tb_hatch;
+  // tb_hatch: the logic's test cases. Each case prints "PASS name" or "FAIL name: why";
+  // the closing lines give the count. Run by benches/hatch/rtl.py (Verilator --binary --timing).
+  //
+  // The model TDC here is independent of tdc_map_pkg: it enumerates the comparators
+  // (m, n), m = 0..11, n = 3..10, 5m - 4n in -16..+15, in ascending (m, n), and sets
+  // q[i] = 1 when x < 5m - 4n. The closed-loop cases run a discrete-time DCO, divider and
+  // TDC: x[k+1] = x[k] + (N / f - Tref) / LSB with f = f_free - KDCO x fc - KCB x (cb - 16),
+  // N = 31 + div_sel, fc and cb sampled mid-cycle, x taken to the nearest REF edge (FB is
+  // periodic); TDC noise of 0.1 LSB rms where a case asks for it.
   import tdc_map_pkg::*;
 
-  // ---------------------------------------------------------------- plan figures
+  // plan figures
   localparam real LSB    = 15e-12;      // s
   localparam real TREF   = 10e-9;       // s
   localparam real KDCO   = 130e3;       // Hz per fine code
@@ -18,7 +20,7 @@ module tb_hatch;
   localparam real G      = LSB * FDCO / TREF / KDCO;   // 36.92 fine codes per LSB
   localparam int  NORM_Q88 = 'h24EC;    // round(G x 256)
 
-  // ---------------------------------------------------------------- bookkeeping
+  // bookkeeping
   int n_tests = 0, n_fail = 0;
   task automatic report(input string name, input bit ok, input string why);
     n_tests++;
@@ -33,7 +35,7 @@ module tb_hatch;
     return v < 0.0 ? -v : v;
   endfunction
 
-  // ---------------------------------------------------------------- model TDC
+  // model TDC
   real thr[52];                         // threshold of q[i], LSB
   initial begin : build_map
     automatic int i = 0;
@@ -63,7 +65,7 @@ module tb_hatch;
     endcase
   endfunction
 
-  // ---------------------------------------------------------------- unit under test: decoder
+  // unit under test: decoder
   logic        [51:0] d_q;
   logic        [ 1:0] d_cfg, d_dth;
   logic signed [ 4:0] d_code;
@@ -71,12 +73,12 @@ module tb_hatch;
   logic               d_sat;
   tdc_decode u_dec (.q(d_q), .cfg(d_cfg), .dth(d_dth), .code(d_code), .e_q(d_eq), .sat(d_sat));
 
-  // ---------------------------------------------------------------- clocks
+  // clocks
   logic ref_ck = 1'b0, pclk = 1'b0;
   always #5.0 ref_ck = ~ref_ck;         // 100 MHz
   always #13.7 pclk = ~pclk;            // 36.5 MHz, asynchronous to ref_ck
 
-  // ---------------------------------------------------------------- units: cfg_dsm, frac_acc
+  // units: cfg_dsm, frac_acc
   logic       u_rst_n = 1'b0;
   logic       s_en = 1'b0;
   logic [1:0] s_fixed = 2'd0, s_cfg;
@@ -90,7 +92,7 @@ module tb_hatch;
                    .hold(1'b0), .div_sel(a_div), .active(a_active), .res(a_res), .go(a_go), .sw(a_sw),
                    .sw_up(a_sw_up), .room_up(a_room_up), .room_dn(a_room_dn));
 
-  // ---------------------------------------------------------------- top: hatch_ctrl
+  // top: hatch_ctrl
   logic        rst_n = 1'b0, pwrite = 1'b0;
   logic [ 5:0] paddr = '0;
   logic [15:0] pwdata = '0, prdata;
@@ -130,7 +132,7 @@ module tb_hatch;
     #1 d = prdata;
   endtask
 
-  // ---------------------------------------------------------------- model DCO, divider, TDC
+  // model DCO, divider, TDC
   // At each ref_ck rising edge k (TDC start): x advances by the FB period of the interval
   // just ended (fine code sampled mid-interval), a pending reference phase step is added,
   // and the conversion sees x - dth/4 (dth applied at this edge). q is driven at the
@@ -177,7 +179,7 @@ module tb_hatch;
       if ($realtime != t_fall || ref_ck !== 1'b0) dth_bad++;
     end
 
-  // ================================================================ test cases
+  // test cases
   // DR-1: every code -16..+15 decodes in every configuration, thresholds walked
   task automatic t_dr1_all_codes();
     bit ok = 1; string why = "";
@@ -633,7 +635,7 @@ module tb_hatch;
   endtask
 
 
-  // ================================================================ lock, canceller, mode switch
+  // lock, canceller, mode switch
   // The loop closed on the model, from a locked preload at N = 31 + nsel (cb 16, fc fc0).
   logic [15:0] ctrl_now;
   task automatic start_loop(input bit nsel, input int fc0, input real f_at_fc0, input logic [15:0] extra);
@@ -908,7 +910,7 @@ module tb_hatch;
     report("regs_new_fields_and_refusals", ok, why);
   endtask
 
-  // ================================================================ sequence
+  // sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
     #23 u_rst_n = 1'b1; rst_n = 1'b1;

@@ -1,0 +1,338 @@
+Register map and ports of the logic
+===================================
+
+The logic's top is ``hatch_ctrl``. Its register block ``regs`` sits on its own bus clock
+``pclk``: a write happens at a ``pclk`` rising edge with ``pwrite`` high, and ``prdata`` is a
+combinational read of ``paddr``. Addresses are word addresses on ``paddr[5:0]``; data are 16
+bits. Bits not listed read as 0 and ignore writes. ``rst_n`` (asynchronous, active low) sets
+the reset values below; it is released through a two-flop synchroniser in each clock domain.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 10 70
+
+   * - port
+     - dir
+     - width
+     - meaning
+   * - ref_ck
+     - in
+     - 1
+     - REF_CK, 100 MHz: the TDC start and the logic's clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - pclk, pwrite, paddr, pwdata
+     - in
+     - 1, 1, 6, 16
+     - register bus
+   * - prdata
+     - out
+     - 16
+     - read data of paddr
+   * - q
+     - in
+     - 52
+     - TDC comparators, retimed on the REF falling edge
+   * - fbcnt
+     - in
+     - 2
+     - Gray count of FB, for band search (not used yet)
+   * - cb
+     - out
+     - 5
+     - coarse band; a bit = 1 switches its capacitor in (lower frequency). CB while the loop
+       is held; the lock detector's band steps while it runs
+   * - fc
+     - out
+     - 8
+     - fine code; a larger code lowers the frequency. With loop_en = 0,
+       fc = floor(FC_BASE + INTEG) clipped to 0..255, at once
+   * - ds, df
+     - out
+     - 9, 9
+     - slow and fast Vernier line controls (DS, DF)
+   * - dth
+     - out
+     - 2
+     - start-edge delay of dth x LSB/4 from an LFSR; changes on the REF falling edge only
+   * - div_sel
+     - out
+     - 1
+     - 1: N = 32 for the FB period sampled next (the counters sample it mid-count)
+   * - cal_zero, bias_en
+     - out
+     - 1, 1
+     - as written in CTRL
+   * - e_obs
+     - out
+     - 10
+     - raw phase error of the last conversion, signed, LSB/4: e_q = 4 code + 2 + dth
+   * - sat_obs
+     - out
+     - 1
+     - the last conversion gave an end code (all or none of the 32 thresholds passed)
+   * - lock
+     - out
+     - 1
+     - lock detector: 64 cycles in a row within +-2 LSB of cancelled error
+   * - lock_lost
+     - out
+     - 1
+     - a loss of lock since the loop was started (cleared while loop_en = 0)
+   * - band_fail
+     - out
+     - 1
+     - a band step was needed past cb = 0 or 31
+   * - frac_on
+     - out
+     - 1
+     - the accumulator runs: fractional mode in effect
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 12 8 50
+
+   * - addr
+     - name
+     - bits
+     - reset
+     - access
+     - meaning
+   * - 0x00
+     - CTRL
+     - 0 loop_en
+     - 0
+     - rw
+     - 1 runs the PI loop; 0 holds fc = FC_BASE + INTEG and the integrator at INTEG
+   * -
+     -
+     - 1 dither_en
+     - 0
+     - rw
+     - TDC start-edge dither from the LFSR; 0: dth = 0
+   * -
+     -
+     - 2 dsm_en
+     - 0
+     - rw
+     - TDC configuration from the delta-sigma modulator; 0: cfg_fixed
+   * -
+     -
+     - 3 cal_zero
+     - 0
+     - rw
+     - drives the TDC's zero-input mux (offset trim)
+   * -
+     -
+     - 4 bias_en
+     - 0
+     - rw
+     - enables the bias generator (DCO tail)
+   * -
+     -
+     - 5 frac_en
+     - 0
+     - rw
+     - 1: fractional mode, N = 31 + KFRAC/64; 0: integer mode (see the mode switch)
+   * -
+     -
+     - 6 nsel
+     - 0
+     - rw
+     - integer mode: 0 gives N = 31, 1 gives N = 32; written with the loop held
+   * -
+     -
+     - 9:8 cfg_fixed
+     - 0
+     - rw
+     - TDC configuration 0..3 when dsm_en = 0
+   * -
+     -
+     - 10 canc_en
+     - 0
+     - rw
+     - ripple canceller on in fractional mode
+   * -
+     -
+     - 11 canc_lms
+     - 0
+     - rw
+     - the canceller's gain adapts by sign-LMS
+   * -
+     -
+     - 12 band_auto
+     - 0
+     - rw
+     - band steps: at a band-edge fine code, and to make room for a ratio step
+   * - 0x01
+     - CB
+     - 4:0
+     - 0x10
+     - rw
+     - coarse band
+   * - 0x02
+     - FC_BASE
+     - 15:0
+     - 0x8000
+     - rw
+     - fine-code base, unsigned Q8.8 fine codes (128.0)
+   * - 0x03
+     - INTEG
+     - 15:0
+     - 0x0000
+     - rw
+     - integrator preload, signed Q8.8 fine codes
+   * - 0x04
+     - DS
+     - 8:0
+     - 0x000
+     - rw
+     - slow Vernier line: 2-bit range and 7 binary bits
+   * - 0x05
+     - DF
+     - 8:0
+     - 0x000
+     - rw
+     - fast Vernier line: 2-bit range and 7 binary bits
+   * - 0x06
+     - NORM
+     - 15:0
+     - 0x24EC
+     - rw
+     - loop gain G, fine codes per TDC LSB, unsigned Q8.8, used to 1/16; 64.0 or more is
+       refused (36.92 = 15 ps x 3.2 GHz x 100 MHz / 130 kHz)
+   * - 0x07
+     - KFRAC
+     - 5:0
+     - 0x20
+     - rw
+     - fractional word k, 1..63; 0 or 64 and above are refused
+   * - 0x08
+     - STATUS
+     - 0 illegal
+     - 0
+     - r, w1c
+     - an illegal write was refused since the last clear; write 1 to clear
+   * -
+     -
+     - 4:1
+     - 0
+     - r
+     - band_fail, lock_lost, lock, frac_on, through a two-flop synchroniser into pclk
+   * - 0x09
+     - KN
+     - 15:0
+     - 0x0C05
+     - rw
+     - fine codes per 1/64 of N, unsigned Q8.8 (12.02 = 100 MHz / 64 / 130 kHz): the fc step
+       of each ratio step
+   * - 0x0A
+     - BSTEP
+     - 15:0
+     - 0x6BB3
+     - rw
+     - fine codes per coarse band, unsigned Q8.8 (107.7 = 14 MHz / 130 kHz): the fc preset
+       of a band step
+   * - 0x0B
+     - CG
+     - 12:0
+     - 0x14D5
+     - rw
+     - canceller gain seed Tdco / LSB_cal, unsigned Q5.8 (20.83 = 312.5 ps / 15 ps); taken
+       while the canceller is off
+   * - 0x0C
+     - OFFS
+     - 7:0
+     - 0x00
+     - rw
+     - TDC offset, signed, LSB/16, subtracted from every error; reads sign-extended
+   * - 0x0D
+     - CG_RUN
+     - 12:0
+     - 0x14D5 after a REF edge
+     - r
+     - the canceller's running gain, Q5.8; read while it is quasi-static (it moves by
+       1/256 LSB a cycle at most)
+
+Illegal writes
+--------------
+
+A write of KFRAC = 0 or >= 64, of NORM >= 64.0, to the read-only CG_RUN, or to an unmapped
+address (0x0E..0x3F) is refused: nothing is stored and STATUS.illegal is set until a write
+of 1 to STATUS bit 0. Unmapped addresses read as 0. Writes held during calibration wait for
+the sequencer, which is not built yet.
+
+Clock domains
+-------------
+
+loop_en and frac_en enter the ``ref_ck`` domain through two-flop synchronisers: a change
+reaches the loop at the second ``ref_ck`` rising edge after the ``pclk`` edge that wrote it.
+All other fields are quasi-static: write them while the loop is held, or, for canc_en,
+canc_lms, band_auto, KN, BSTEP and OFFS, while no mode switch is under way.
+
+Fixed point in the loop
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - quantity
+     - format
+   * - TDC code
+     - signed, -16..+15 LSB; e_q = 4 code + 2 + dth in LSB/4 (-62..+65), registered at the
+       REF rise after the conversion's falling-edge retiming
+   * - cancelled error e_c
+     - 4 e_q + (residue - 32) x CG_RUN / 2^10 (CG_RUN to 1/32 LSB, floored) - OFFS, signed
+       LSB/16, registered with e_q
+   * - G (NORM)
+     - used as Q6.4
+   * - alpha G e, rho G e
+     - one product p = G e_c (2^-8 fine codes), then shifts and adds: alpha = 204/2^12 =
+       0.0498, rho = 41/2^16 = 0.000626
+   * - integrator
+     - signed Q11.16 fine codes, saturating at -1024..+1024; loaded with INTEG while held; a
+       mode-switch fc step (+-KN) or band preset (+-BSTEP) replaces one cycle's update
+   * - fc
+     - floor(FC_BASE + integrator - alpha G e), clipped to 0..255, registered at the REF rise
+       after e_c: two REF cycles from conversion to fc (DR-18)
+
+Lock detection
+--------------
+
+On the cancelled error: lock after 64 cycles in a row within +-2 LSB; loss after 8 cycles in
+a row beyond +-12 LSB, where a raw end code counts as beyond whatever the prediction
+(SR-5). A fine code of 12 or less, or 243 or more, for 8 cycles steps cb by one band with
+the integrator moved by BSTEP the other way (band_auto = 1), or else is a loss; at cb = 0
+or 31 it also sets band_fail. Both counts are blanked for 64 cycles after a ratio step or a
+band step; a band step clears lock but does not set lock_lost.
+
+Mode switch
+-----------
+
+The wanted ratio is KFRAC/64 above 31 with frac_en = 1, or 64 nsel/64 with frac_en = 0. With
+the loop running, the running ratio moves towards it by 1/64 a step, each at a REF edge
+where the accumulator's residue is 32/64, so the canceller's prediction is 0 across it (at
+most 64 cycles of wait a step, SR-3). Each step moves fc by KN at the edge after, when the
+new ratio reaches the counters. A step that would leave fc within 13 codes of an end first
+gets a band step (cb by one, fc preset by BSTEP), so the DCO moves monotonically within
+3.10..3.20 GHz and no trial band is run on the live clock (SR-4). With the loop held the
+ratio is taken at once. frac_on is high while the ratio is fractional.
+
+Starting the loop (preload)
+---------------------------
+
+1. With loop_en = 0: write CB, DS, DF, NORM, FC_BASE, INTEG, then CTRL with bias_en, nsel,
+   dither_en and dsm_en as wanted. fc and cb take the written values at once.
+2. Write CTRL again with loop_en = 1. The integrator starts from INTEG, so a preloaded
+   locked state gives no step.
+3. Fractional mode: write KFRAC, KN and BSTEP; set canc_en and canc_lms, band_auto if the
+   change may pass the fine range; then frac_en = 1.
