@@ -165,7 +165,7 @@ Registers
      - 11 canc_lms
      - 0
      - rw
-     - the canceller's gain adapts by sign-LMS
+     - the canceller's gain adapts by sign-data LMS (mu = 1/64)
    * -
      -
      - 12 band_auto
@@ -259,8 +259,8 @@ Registers
      - 12:0
      - 0x14D5 after a REF edge
      - r
-     - the canceller's running gain, Q5.8; read while it is quasi-static (it moves by
-       1/256 LSB a cycle at most)
+     - the canceller's running gain, Q5.8; read as a quasi-static value (it moves by a
+       few 1/256 LSB a cycle in lock), not synchronised
 
 Illegal writes
 --------------

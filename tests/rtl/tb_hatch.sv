@@ -742,7 +742,7 @@ module tb_hatch;
     for (int i = 0; i < 1000; i++) begin
       @(posedge ref_ck); #0.2;
       rms += real'($signed(dut.e_c)) * real'($signed(dut.e_c)) / 256.0 / 1000.0;
-      got += real'(dut.cg_run) / 256.0 / 1000.0;    // mean gain: sign-LMS walks by 1/256 LSB
+      got += real'(dut.cg_run) / 256.0 / 1000.0;    // mean gain: the LMS update walks about it
     end
     rms = $sqrt(rms);
     bus_read(A_CG_RUN, d);                         // the register reads the gain too
