@@ -17,7 +17,7 @@ module canceller (
   // Sign-data LMS on the gain: a residual error of the prediction's sign means too little gain,
   //   cg += e_c x sign(pred) / 64
   // The error's value is kept, not its sign: in the logic bench (k = 57, 1.5 ps of TDC
-  // noise) a sign-sign update settled 0.44 % high and this one 0.29 %. cg carries 2 bits
+  // noise) a sign-sign update settled 0.44 % high and this one 0.20 %. cg carries 2 bits
   // below Q5.8; the product takes it to 1/32 LSB (0.15 %).
   // Held at CG while en = 0; the prediction is then 0 and only the offset is taken off.
   // The prediction is floored, not rounded: a mean of 1/32 LSB, half the trim's step.

@@ -45,6 +45,7 @@ module hatch_ctrl (
   logic signed [10:0] e_c;
   logic signed [16:0] band_add;
   logic [ 4:0] cb_reg;
+  logic [ 7:0] fc_q;
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
   logic signed [7:0] e_q;
   logic        sat;
@@ -68,7 +69,7 @@ module hatch_ctrl (
   logic signed [4:0] code;                    // also in e_q
   tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
 
-  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_run), .k(kfrac), .nsel, .fc,
+  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_run), .k(kfrac), .nsel, .fc(fc_q),
                   .hold(band_busy), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
                   .room_dn);
 
@@ -77,9 +78,9 @@ module hatch_ctrl (
 
   pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_c),
                   .add(sw || band_add != 17'sd0),
-                  .i_add(sw ? (sw_up ? -25'(kn) : 25'(kn)) : 25'(band_add)), .norm, .fc_base, .integ, .fc);
+                  .i_add(sw ? (sw_up ? -25'(kn) : 25'(kn)) : 25'(band_add)), .norm, .fc_base, .integ, .fc, .fc_q);
 
-  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c, .sat(sat_obs), .fc, .blank(sw), .quiet(go), .room_up, .room_dn,
+  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c, .sat(sat_obs), .fc(fc_q), .blank(sw), .quiet(go), .room_up, .room_dn,
                    .busy(band_busy),
                    .band_auto, .cb_reg, .bstep, .cb, .i_add(band_add), .lock, .lost(lock_lost),
                    .band_fail);

@@ -8,13 +8,14 @@ module pi_filter (
     input  logic        [15:0] norm,      // G, Q8.8 fine codes per LSB (bits 3:0 unused)
     input  logic        [15:0] fc_base,   // Q8.8 fine codes
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
-    output logic        [ 7:0] fc         // DCO fine code
+    output logic        [ 7:0] fc,        // DCO fine code
+    output logic        [ 7:0] fc_q       // fc as registered, for checks inside the logic
 );
   // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
   //
   //   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
-  //   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes
-  //   fc <= sat(floor(FC_base + I - alpha G e))       with the new I
+  //   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes, a cycle later
+  //   fc <= sat(floor(FC_base + I - alpha G e))       I before this cycle's update
   // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
   // fall, e_q is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
   // the decoder and this filter each have a whole cycle. alpha = 0.05, rho = alpha^2/4 with
@@ -38,10 +39,13 @@ module pi_filter (
 
   logic        [ 9:0] g;           // G, Q6.4
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
+  logic signed [20:0] p_q;         // p of the cycle before, for the integrator
   logic signed [16:0] a8;          // alpha p, 2^-8
   logic signed [27:0] i_sum;       // I - rho p + i_add, 2^-16, before saturation
   logic signed [26:0] i_reg, i_next;
-  logic signed [20:0] fc_q8;       // FC_base + I_new - alpha p (or + INTEG held), 2^-8
+  logic signed [20:0] fc_q8;       // FC_base + I - alpha p (or + INTEG held), 2^-8
+  logic signed [27:0] i_step;      // I + i_add, 2^-16
+  logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
   logic        [ 7:0] fc_next, fc_reg;
 
   function automatic logic [7:0] clip8(input logic signed [12:0] x);   // to 0..255
@@ -54,12 +58,17 @@ module pi_filter (
     g       = norm[13:4];
     p       = $signed({1'b0, g}) * e;
     a8      = 17'(p >>> 4) - 17'(p >>> 6) + 17'(p >>> 8) - 17'(p >>> 10);
-    if (add) i_sum = 28'(i_reg) + (28'(i_add) <<< 8);
-    else     i_sum = 28'(i_reg) - 28'(p >>> 3) - 28'(p >>> 5) - 28'(p >>> 8);
+    i_step  = 28'(i_reg) + (28'(i_add) <<< 8);
+    if (add) i_sum = i_step;
+    else     i_sum = 28'(i_reg) - 28'(p_q >>> 3) - 28'(p_q >>> 5) - 28'(p_q >>> 8);
     if (i_sum[27] != i_sum[26]) i_next = i_sum[27] ? I_MIN : I_MAX;   // overflowed
     else                        i_next = i_sum[26:0];
     // one adder serves both: FC_base + I_new - alpha p running, FC_base + INTEG held
-    fc_q8   = $signed({5'b0, fc_base}) + (run ? 21'(i_next >>> 8) - 21'(a8) : 21'(integ));
+    // The integrator takes G e a cycle after the proportional path (p registered), and fc
+    // takes I before that update: the product passes through no sum and saturation of the
+    // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
+    i_fc    = add ? 21'(i_step >>> 8) : 21'(i_reg >>> 8);
+    fc_q8   = $signed({5'b0, fc_base}) + (run ? i_fc - 21'(a8) : 21'(integ));
     fc_next = clip8(13'(fc_q8 >>> 8));
   end
 
@@ -67,7 +76,9 @@ module pi_filter (
     if (!rst_n) begin
       i_reg  <= '0;
       fc_reg <= '0;
+      p_q    <= '0;
     end else begin
+      p_q <= p;
       if (run) begin
         i_reg  <= i_next;
         fc_reg <= fc_next;
@@ -77,7 +88,8 @@ module pi_filter (
       end
     end
 
-  assign fc = run ? fc_reg : fc_next;
+  assign fc   = run ? fc_reg : fc_next;
+  assign fc_q = fc_reg;           // = fc while running; keeps the held path out of the checks
 
   logic unused_bits;               // G to 1/16 is enough; regs keeps it below 64
   assign unused_bits = ^{norm[15:14], norm[3:0]};
