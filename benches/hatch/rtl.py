@@ -46,13 +46,20 @@ def reset_unknown(work):
         raise BenchError(f"the reset test did not build in Icarus; see {work / 'reset_build.log'}")
     sim = run(["vvp", "-n", str(work / "tb_reset.vvp")], work, 2)
     (work / "reset.log").write_text(sim.stdout + sim.stderr)
-    found = re.search(r"^reset_unknown = (\d+)$", sim.stdout, re.M)
-    if sim.returncode != 0 or not found:
-        raise BenchError(f"the reset test did not finish; see {work / 'reset.log'}")
+    n = parse_reset(sim.stdout, sim.returncode, work / "reset.log")
     for line in sim.stdout.splitlines():
         if line.startswith("#"):
             say(line.lstrip("# "))
-    figure("reset_unknown", int(found.group(1)))
+    figure("reset_unknown", n)
+
+
+def parse_reset(stdout, returncode, log):
+    """The count of unknown output bits from the reset test's output; a run that failed or
+    printed no single count line is an error, never a zero."""
+    found = re.findall(r"^reset_unknown = (\d+)$", stdout, re.M)
+    if returncode != 0 or len(found) != 1:
+        raise BenchError(f"the reset test did not finish; see {log}")
+    return int(found[0])
 
 
 def main():
