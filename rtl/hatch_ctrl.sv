@@ -27,9 +27,10 @@ module hatch_ctrl (
   //
   // Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
   // q is retimed on the falling edge, decoded here with the configuration and dither of
-  // that conversion and registered at the next rising edge; the PI filter's fine code is
-  // registered at the rise after (two cycles of latency, DR-18), so the decoder has a whole
-  // cycle. frac_acc picks N for the FB period after next.
+  // that conversion, less the canceller's prediction and the offset, and registered at the
+  // next rising edge; the PI filter's fine code is registered at the rise after (two cycles
+  // of latency, DR-18), so the filter has a whole cycle. frac_acc picks N for the FB period
+  // after next and runs the mode switch; lock_det watches the cancelled error and steps cb.
   // loop_en and frac_en cross from pclk through two-flop synchronisers; the other
   // registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
   logic        rst_ref_n, rst_bus_n;          // reset released synchronously in each domain

@@ -14,13 +14,15 @@ module pi_filter (
   // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
   //
   //   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
-  //   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes, a cycle later
+  //   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes, from p a cycle old
   //   fc <= sat(floor(FC_base + I - alpha G e))       I before this cycle's update
   // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
-  // fall, e_q is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
-  // the decoder and this filter each have a whole cycle. alpha = 0.05, rho = alpha^2/4 with
-  // the two cycles: 1.14 MHz, 69 deg, 1.4 dB peaking. A larger fine code adds capacitance and
-  // lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
+  // fall, e_c is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
+  // the decoder has the half cycle after the fall and this filter a whole cycle. The plan's
+  // alpha = 0.05, rho = alpha^2/4 with two cycles give 1.14 MHz (-3 dB), 69 deg, 1.4 dB
+  // peaking; the linear loop x[n+1] = x[n] + fc[n] / G with this filter's alpha = 0.0498 and
+  // the integral a further two cycles late gives 1.11 MHz, 68.6 deg, 1.44 dB. A larger fine
+  // code adds capacitance and lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
   // fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
   // the outputs and the loop starts from it.
   // i_add carries the mode switch's fc step or the band step's preset; in that cycle it
