@@ -223,10 +223,11 @@ Registers
      - an illegal write was refused since the last clear; write 1 to clear
    * -
      -
-     - 4:1
+     - 5:1
      - 0
      - r
-     - band_fail, lock_lost, lock, frac_on, through a two-flop synchroniser into pclk
+     - pending (a ratio change under way or waiting), band_fail, lock_lost, lock, frac_on,
+       through a two-flop synchroniser into pclk
    * - 0x09
      - KN
      - 15:0
@@ -324,8 +325,10 @@ where the accumulator's residue is 32/64, so the canceller's prediction is 0 acr
 most 64 cycles of wait a step, SR-3). Each step moves fc by KN at the edge after, when the
 new ratio reaches the counters. A step that would leave fc within 13 codes of an end first
 gets a band step (cb by one, fc preset by BSTEP), so the DCO moves monotonically within
-3.10..3.20 GHz and no trial band is run on the live clock (SR-4). With the loop held the
-ratio is taken at once. frac_on is high while the ratio is fractional.
+3.10..3.20 GHz and no trial band is run on the live clock (SR-4). With band_auto = 0 the
+ramp waits at the last ratio that fits, with STATUS.pending set; a band step needed past
+cb = 0 or 31 sets band_fail. With the loop held the ratio is taken at once. frac_on is high
+while the ratio is fractional.
 
 Starting the loop (preload)
 ---------------------------

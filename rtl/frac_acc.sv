@@ -14,7 +14,8 @@ module frac_acc (
     output logic        sw,        // a ratio step took effect at the last edge: step fc now
     output logic        sw_up,     // ... and it raised the ratio (fc steps down by KN)
     output logic        room_up,   // a step is wanted but fc lacks room: cb + 1 first
-    output logic        room_dn    // ... cb - 1 first
+    output logic        room_dn,   // ... cb - 1 first
+    output logic        pending    // the running ratio is not the wanted one yet
 );
   // frac_acc: first-order accumulator of k/64 that picks the divide ratio each REF cycle,
   // and the glitch-free switch between integer and fractional mode (DR-4, SR-3, SR-4).
@@ -53,6 +54,7 @@ module frac_acc (
     go      = change && (!run || (room && !hold)) && acc == 6'd32;
     room_up = run && change && !room && !up;    // fc rises: more capacitance first
     room_dn = run && change && !room && up;
+    pending = change;
   end
 
   always_ff @(posedge clk or negedge rst_n)

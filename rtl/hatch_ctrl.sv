@@ -47,6 +47,7 @@ module hatch_ctrl (
   logic signed [16:0] band_add;
   logic [ 4:0] cb_reg;
   logic [ 7:0] fc_q;
+  logic        pending;           // a ratio change is under way or waiting
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
   logic signed [7:0] e_q;
   logic        sat;
@@ -58,7 +59,7 @@ module hatch_ctrl (
       .pclk, .rst_n(rst_bus_n), .pwrite, .paddr, .pwdata, .prdata,
       .loop_en, .dither_en, .dsm_en, .cal_zero, .bias_en, .frac_en, .nsel, .cfg_fixed,
       .cb(cb_reg), .fc_base, .integ, .ds, .df, .norm, .kfrac, .canc_en, .canc_lms, .band_auto,
-      .kn, .bstep, .cg, .offs, .flags({band_fail, lock_lost, lock, frac_on}), .cg_run);
+      .kn, .bstep, .cg, .offs, .flags({pending, band_fail, lock_lost, lock, frac_on}), .cg_run);
 
   sync2 #(.WIDTH(2)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({frac_en, loop_en}),
                              .q({frac_run, run}));
@@ -72,7 +73,7 @@ module hatch_ctrl (
 
   frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_run), .k(kfrac), .nsel, .fc(fc_q),
                   .hold(band_busy), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
-                  .room_dn);
+                  .room_dn, .pending);
 
   canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_en), .lms(canc_lms), .res,
                     .cg_seed(cg), .e_q, .offs, .e_c, .cg(cg_run));

@@ -100,6 +100,8 @@ module lock_det (
           lost  <= 1'b1;
           if (band_auto && (hi || lo)) band_fail <= 1'b1;
         end
+        // a ratio step that needs a band past the end of cb
+        if ((room_up && cb_run == 5'd31) || (room_dn && cb_run == 5'd0)) band_fail <= 1'b1;
       end
     end
 

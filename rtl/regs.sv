@@ -30,7 +30,7 @@ module regs (
     output logic [12:0] cg,
     output logic signed [7:0] offs,
     // from the ref_ck domain, read only
-    input  logic [ 3:0] flags,      // band_fail lost lock frac_active, not synchronised yet
+    input  logic [ 4:0] flags,      // pending band_fail lost lock frac_active, not synchronised yet
     input  logic [12:0] cg_run
 );
   // regs: the register block, on the bus clock pclk (map in the register map document).
@@ -55,14 +55,14 @@ module regs (
   localparam logic [12:0] R_CG      = 13'h14D5;   // 20.83 = 312.5 ps / 15 ps
 
   logic [12:0] ctrl;          // CTRL bits 12:0 (bit 7 unused, reads 0)
-  logic [ 3:0] flags_s;       // flags in the pclk domain
+  logic [ 4:0] flags_s;       // flags in the pclk domain
   logic        illegal_seen;  // STATUS.bit0
   logic        illegal;       // this write is refused
 
   assign {band_auto, canc_lms, canc_en, cfg_fixed, nsel, frac_en, bias_en, cal_zero, dsm_en,
           dither_en, loop_en} = {ctrl[12:8], ctrl[6:0]};
 
-  sync2 #(.WIDTH(4)) u_flags (.clk(pclk), .rst_n, .d(flags), .q(flags_s));
+  sync2 #(.WIDTH(5)) u_flags (.clk(pclk), .rst_n, .d(flags), .q(flags_s));
 
   always_comb
     unique case (paddr)
@@ -119,7 +119,7 @@ module regs (
       A_DF:      prdata = {7'd0, df};
       A_NORM:    prdata = norm;
       A_KFRAC:   prdata = {10'd0, kfrac};
-      A_STATUS:  prdata = {11'd0, flags_s, illegal_seen};
+      A_STATUS:  prdata = {10'd0, flags_s, illegal_seen};
       A_KN:      prdata = kn;
       A_BSTEP:   prdata = bstep;
       A_CG:      prdata = {3'd0, cg};

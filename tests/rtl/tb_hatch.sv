@@ -90,7 +90,7 @@ module tb_hatch;
   logic [5:0] a_res;
   frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .run(1'b1), .en(a_en), .k(a_k), .nsel(a_nsel), .fc(8'd128),
                    .hold(1'b0), .div_sel(a_div), .active(a_active), .res(a_res), .go(a_go), .sw(a_sw),
-                   .sw_up(a_sw_up), .room_up(a_room_up), .room_dn(a_room_dn));
+                   .sw_up(a_sw_up), .room_up(a_room_up), .room_dn(a_room_dn), .pending());
 
   // top: hatch_ctrl
   logic        rst_n = 1'b0, pwrite = 1'b0;
@@ -885,6 +885,31 @@ module tb_hatch;
     stop_loop();
   endtask
 
+  // a change beyond the fine span with band_auto = 0 waits at the last ratio that fits, in
+  // range and in lock, and says so in STATUS (bit 5, change pending); band_auto then finishes it
+  task automatic t_ramp_waits_for_band_auto();
+    logic [15:0] d;
+    int k_stall;
+    bit ok;
+    start_loop(1'b1, 128, FDCO, CANC);
+    bus_write(A_KFRAC, 16'd1);
+    repeat (300) @(posedge ref_ck);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    repeat (3000) @(posedge ref_ck);
+    k_stall = int'(dut.u_acc.k_run);
+    bus_read(A_STATUS, d);
+    ok = d[5] === 1'b1 && k_stall > 1 && k_stall < 64 && cb == 5'd16 && fc < 8'd243 && lock === 1'b1;
+    ctrl_now = ctrl_now | 16'(1 << BAND_AUTO);
+    bus_write(A_CTRL, ctrl_now);
+    repeat (6000) @(posedge ref_ck);
+    bus_read(A_STATUS, d);
+    ok = ok && d[5] === 1'b0 && dut.u_acc.k_run == 6'd1 && frac_on === 1'b1;
+    report("ramp_waits_without_band_auto", ok, $sformatf("stalled at k %0d (cb %0d fc %0d lock %b), then k %0d, pending %b",
+                                                          k_stall, cb, fc, lock, dut.u_acc.k_run, d[5]));
+    stop_loop();
+  endtask
+
   // registers added with the lock detector, canceller and mode switch
   task automatic t_regs_new();
     logic [15:0] d;
@@ -939,6 +964,7 @@ module tb_hatch;
     t_sr5_saturated();
     t_sr4_widest();
     t_band_fail();
+    t_ramp_waits_for_band_auto();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);
