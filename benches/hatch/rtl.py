@@ -3,11 +3,14 @@
 Builds tests/rtl/tb_hatch.sv against rtl/*.sv with Verilator (--binary --timing) in
 $SIGNOFF_DIR and runs it; each case prints PASS or FAIL with its name. Two more cases
 check the sources themselves: Verilator lint (-Wall) of hatch_ctrl, and Yosys synthesis
-of hatch_ctrl within the plan's 4000 cells. Prints tests = N and failures = M; a failing
+of hatch_ctrl mapped to the kit's sky130_fd_sc_hd cells (tt, 25 C, 1.8 V: dfflibmap and
+abc to the library), within the plan's 4000 library cells; the log also gives the count
+of Yosys's generic cells before mapping. Prints tests = N and failures = M; a failing
 case is counted, and only a build or run that breaks raises BenchError.
 The reset test, tests/rtl/tb_reset.sv in Icarus (iverilog -g2012), prints
 reset_unknown = the number of unknown output bits seen with reset held and after it.
 """
+import json
 import os
 import re
 import subprocess
@@ -16,7 +19,10 @@ from pathlib import Path
 from .common import ROOT, BenchError, figure, say
 
 TOP = "hatch_ctrl"
-MAX_CELLS = 4000                      # the plan's budget for the whole logic
+MAX_CELLS = 4000                      # the plan's budget for the whole logic, in library cells
+LIB_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_PREFIX = "sky130_fd_sc_hd__"
+DONT_USE = "*lpflow*"                 # power-gating cells, not for core logic
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 TB = ROOT / "tests" / "rtl" / "tb_hatch.sv"
 TB_RESET = ROOT / "tests" / "rtl" / "tb_reset.sv"
@@ -62,6 +68,48 @@ def parse_reset(stdout, returncode, log):
     return int(found[0])
 
 
+def parse_cells(text, prefix=None):
+    """The design's cell count from Yosys's stat -json; with prefix, every cell must be a
+    library cell of that name (an unmapped cell is an error). Garbled text is an error."""
+    try:
+        design = json.loads(text)["design"]
+        n = design["num_cells"]
+        by_type = design["num_cells_by_type"]
+    except (ValueError, KeyError, TypeError):
+        raise BenchError("the synthesis statistics are unreadable") from None
+    if not isinstance(n, int) or n < 0 or sum(by_type.values()) != n:
+        raise BenchError("the synthesis statistics do not add up")
+    if prefix is not None:
+        other = sorted(c for c in by_type if not c.startswith(prefix))
+        if other:
+            raise BenchError(f"cells left unmapped: {', '.join(other[:5])}")
+    return n
+
+
+def synth_cells(work, results):
+    name = "rtl_synth_sky130_hd_cells"
+    lib = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / LIB_NAME
+    if not lib.is_file():
+        case(results, name, False, f"no liberty file {lib}")
+        return
+    script = (f"read_slang {' '.join(RTL)} --top {TOP}; synth -top {TOP}; "
+              f"tee -q -o {work / 'stat_generic.json'} stat -json; "
+              f"dfflibmap -dont_use {DONT_USE} -liberty {lib}; abc -dont_use {DONT_USE} -liberty {lib}; opt_clean; "
+              f"tee -q -o {work / 'stat_lib.json'} stat -json -liberty {lib}; write_verilog -noattr {work / 'netlist.v'}")
+    synth = run(["yosys", "-p", script], work, 5)
+    (work / "yosys.log").write_text(synth.stdout + synth.stderr)
+    try:
+        if synth.returncode != 0:
+            raise BenchError("synthesis failed")
+        generic = parse_cells((work / "stat_generic.json").read_text())
+        n = parse_cells((work / "stat_lib.json").read_text(), CELL_PREFIX)
+    except (BenchError, OSError) as err:
+        case(results, name, False, str(err))
+        return
+    case(results, name, n <= MAX_CELLS,
+         f"{n} sky130_fd_sc_hd cells (tt), budget {MAX_CELLS}; {generic} Yosys generic cells before mapping")
+
+
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise BenchError("run through signoff (signoff sim signoff/hatch.toml rtl): SIGNOFF_DIR unset")
@@ -95,14 +143,7 @@ def main():
     warnings = len(re.findall(r"^%(Warning|Error)", lint.stderr, re.M))
     case(results, "rtl_lint_verilator_wall", lint.returncode == 0 and warnings == 0, f"{warnings} messages")
 
-    synth = run(["yosys", "-p", f"read_slang {' '.join(RTL)} --top {TOP}; synth -top {TOP}; stat"], work, 5)
-    (work / "yosys.log").write_text(synth.stdout + synth.stderr)
-    cells = re.findall(r"^\s+(\d+) cells$", synth.stdout, re.M)
-    if synth.returncode != 0 or not cells:
-        case(results, "rtl_synth_yosys_cells", False, "synthesis failed")
-    else:
-        n = int(cells[-1])
-        case(results, "rtl_synth_yosys_cells", n <= MAX_CELLS, f"{n} generic cells, budget {MAX_CELLS}")
+    synth_cells(work, results)
 
     reset_unknown(work)
     figure("tests", len(results))
