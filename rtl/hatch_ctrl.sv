@@ -7,7 +7,7 @@ module hatch_ctrl (
     input  logic [15:0] pwdata,
     output logic [15:0] prdata,
     input  logic [51:0] q,         // TDC comparators, retimed on the ref_ck falling edge
-    input  logic [ 1:0] fbcnt,     // Gray count of FB (band search, not used yet)
+    input  logic [ 1:0] fbcnt,     // Gray count of FB (band search)
     output logic [ 4:0] cb,
     output logic [ 7:0] fc,
     output logic [ 8:0] ds,
@@ -21,7 +21,10 @@ module hatch_ctrl (
     output logic        lock,      // lock detector: in lock
     output logic        lock_lost, // lock detector: a loss since the loop started
     output logic        band_fail, // a band step was needed past the end of cb
-    output logic        frac_on    // the accumulator runs (fractional mode in effect)
+    output logic        frac_on,   // the accumulator runs (fractional mode in effect)
+    output logic        restart,   // band search: prescaler and counters held in their load state
+    output logic        cal_fail,  // delay calibration failed: seed codes, loop running
+    output logic        ready      // start-up done and locked: CLK_ADC valid
 );
   // hatch_ctrl: the PLL's logic, top level. REF_CK at 100 MHz; register bus on pclk.
   //
@@ -33,6 +36,10 @@ module hatch_ctrl (
   // after next and runs the mode switch; lock_det watches the cancelled error and steps cb.
   // loop_en and frac_en cross from pclk through two-flop synchronisers; the other
   // registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
+  // CTRL.seq_en starts seq (cold start): while it is set, the sequencer drives loop_en, the
+  // ratio, bias_en, cb (band search), ds, df (delay calibration), OFFS (trim), KN and NORM
+  // (KDCO measured), forces band_auto and the canceller on in fractional mode, and during
+  // calibration the TDC's configuration 0, the dither and a fixed canceller gain.
   logic        rst_ref_n, rst_bus_n;          // reset released synchronously in each domain
   logic        loop_en, dither_en, dsm_en, frac_en, nsel;
   logic [ 1:0] cfg_fixed, cfg, dth_app;
@@ -50,53 +57,114 @@ module hatch_ctrl (
   logic        pending;           // a ratio change is under way or waiting
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
   logic signed [7:0] e_q;
+  logic signed [4:0] code;                    // also in e_q
   logic        sat;
+  // seq, band search, calibration
+  logic        seq_en, s_go, own, s_run, s_frac, s_nsel, bs_start, bs_done, cd_start, ct_start;
+  logic        calm, trim, trimmed, kn_ok, s_busy, c_zero, c_busy, c_done, c_fail;
+  logic [ 5:0] s_k;
+  logic [15:0] s_kn, s_norm;
+  logic [ 4:0] bs_cb;
+  logic [ 8:0] ds_reg, df_reg, ds_c, df_c;
+  logic signed [7:0] offs_reg, c_offs;
+  logic signed [15:0] i_q88;
+  logic        loop_run, frac_want, nsel_want, cal_zero_reg, bias_reg;
+  logic [ 5:0] k_want;
+  logic        dither_eff, dsm_eff, canc_eff, lms_eff, auto_eff;
+  logic [ 1:0] cfg_eff;
+  logic [15:0] norm_eff, kn_eff, fc_base_eff;
+  logic signed [15:0] integ_eff;
+  logic [ 4:0] cb_in;
+  logic signed [10:0] e_loop;
+  logic        sat_loop, trim_q;
 
   sync2 u_rst_ref (.clk(ref_ck), .rst_n, .d(1'b1), .q(rst_ref_n));
   sync2 u_rst_bus (.clk(pclk),   .rst_n, .d(1'b1), .q(rst_bus_n));
 
   regs u_regs (
       .pclk, .rst_n(rst_bus_n), .pwrite, .paddr, .pwdata, .prdata,
-      .loop_en, .dither_en, .dsm_en, .cal_zero, .bias_en, .frac_en, .nsel, .cfg_fixed,
-      .cb(cb_reg), .fc_base, .integ, .ds, .df, .norm, .kfrac, .canc_en, .canc_lms, .band_auto,
-      .kn, .bstep, .cg, .offs, .flags({pending, band_fail, lock_lost, lock, frac_on}), .cg_run);
+      .loop_en, .dither_en, .dsm_en, .cal_zero(cal_zero_reg), .bias_en(bias_reg), .frac_en, .nsel,
+      .cfg_fixed, .seq_en, .cb(cb_reg), .fc_base, .integ, .ds(ds_reg), .df(df_reg), .norm, .kfrac,
+      .canc_en, .canc_lms, .band_auto, .kn, .bstep, .cg, .offs(offs_reg),
+      .flags({ready, cal_fail, pending, band_fail, lock_lost, lock, frac_on}), .busy(s_busy), .cg_run);
 
-  sync2 #(.WIDTH(2)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({frac_en, loop_en}),
-                             .q({frac_run, run}));
+  sync2 #(.WIDTH(3)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({seq_en, frac_en, loop_en}),
+                             .q({s_go, frac_run, loop_run}));
 
-  dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_en), .dth, .dth_app);
+  // the sequencer's settings while it owns the loop, else the registers'
+  always_comb begin
+    run         = own ? s_run : loop_run;
+    frac_want   = own ? s_frac : frac_run;
+    k_want      = own ? s_k : kfrac;
+    nsel_want   = own ? s_nsel : nsel;
+    dither_eff  = dither_en || calm;
+    dsm_eff     = dsm_en && !calm;
+    cfg_eff     = calm ? 2'd0 : cfg_fixed;
+    canc_eff    = canc_en || own;
+    lms_eff     = canc_lms && !s_busy;
+    auto_eff    = band_auto || own;
+    cb_in       = own ? bs_cb : cb_reg;
+    fc_base_eff = own ? 16'h8000 : fc_base;           // band search at mid fine range
+    integ_eff   = own ? 16'sd0 : integ;
+    norm_eff    = (own && kn_ok) ? s_norm : norm;
+    kn_eff      = (own && kn_ok) ? s_kn : kn;
+    offs        = (own && trimmed) ? c_offs : offs_reg;
+    ds          = own ? ds_c : ds_reg;
+    df          = own ? df_c : df_reg;
+    cal_zero    = cal_zero_reg || c_zero;
+    bias_en     = bias_reg || own;
+    e_loop      = trim ? 11'sd0 : e_c;                // the trim's zero input is no phase error
+    sat_loop    = sat_obs && !trim && !trim_q;
+  end
 
-  cfg_dsm u_dsm (.clk(ref_ck), .rst_n(rst_ref_n), .en(dsm_en), .cfg_fixed, .cfg);
+  dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_eff), .dth, .dth_app);
 
-  logic signed [4:0] code;                    // also in e_q
+  cfg_dsm u_dsm (.clk(ref_ck), .rst_n(rst_ref_n), .en(dsm_eff), .cfg_fixed(cfg_eff), .cfg);
+
+  seq u_seq (.clk(ref_ck), .rst_n(rst_ref_n), .go(s_go),
+             .want(frac_run ? {1'b0, kfrac} : {nsel, 6'd0}), .lock, .pending, .i_fc(i_q88),
+             .bs_done, .cal_done(c_done), .cal_fail(c_fail), .own, .run(s_run), .frac(s_frac),
+             .k(s_k), .nsel(s_nsel), .bs_start, .cal_start_d(cd_start), .cal_start_t(ct_start),
+             .calm, .trim, .trimmed, .kn_ok, .kn(s_kn), .norm(s_norm), .busy(s_busy), .ready,
+             .fail(cal_fail));
+
+  band_search u_band (.clk(ref_ck), .rst_n(rst_ref_n), .start(bs_start), .fbcnt, .code, .sat,
+                      .cb(bs_cb), .restart, .done(bs_done));
+
+  tdc_cal u_cal (.clk(ref_ck), .rst_n(rst_ref_n), .start_d(cd_start), .start_t(ct_start),
+                 .ds_seed(ds_reg), .df_seed(df_reg), .res, .code, .e_q, .e_c, .ds(ds_c), .df(df_c),
+                 .offs(c_offs), .zero(c_zero), .busy(c_busy), .done(c_done), .fail(c_fail));
+
   tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
 
-  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_run), .k(kfrac), .nsel, .fc(fc_q),
+  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_want), .k(k_want), .nsel(nsel_want), .fc(fc_q),
                   .hold(band_busy), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
                   .room_dn, .pending);
 
-  canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_en), .lms(canc_lms), .res,
+  canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_eff), .lms(lms_eff), .res,
                     .cg_seed(cg), .e_q, .offs, .e_c, .cg(cg_run));
 
-  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_c),
+  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_loop),
                   .add(sw || band_add != 17'sd0),
-                  .i_add(sw ? (sw_up ? -25'(kn) : 25'(kn)) : 25'(band_add)), .norm, .fc_base, .integ, .fc, .fc_q);
+                  .i_add(sw ? (sw_up ? -25'(kn_eff) : 25'(kn_eff)) : 25'(band_add)), .norm(norm_eff),
+                  .fc_base(fc_base_eff), .integ(integ_eff), .fc, .fc_q, .i_q88);
 
-  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c, .sat(sat_obs), .fc(fc_q), .blank(sw), .quiet(go), .room_up, .room_dn,
+  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c(e_loop), .sat(sat_loop), .fc(fc_q), .blank(sw), .quiet(go), .room_up, .room_dn,
                    .busy(band_busy),
-                   .band_auto, .cb_reg, .bstep, .cb, .i_add(band_add), .lock, .lost(lock_lost),
+                   .band_auto(auto_eff), .cb_reg(cb_in), .bstep, .cb, .i_add(band_add), .lock, .lost(lock_lost),
                    .band_fail);
 
   always_ff @(posedge ref_ck or negedge rst_ref_n)
     if (!rst_ref_n) begin
       e_obs   <= '0;
       sat_obs <= 1'b0;
+      trim_q   <= 1'b0;
     end else begin
       e_obs   <= 10'(e_q);
       sat_obs <= sat;
+      trim_q   <= trim;                                // the conversion after the trim, too
     end
 
-  // fbcnt is for the band search, not written yet
-  logic unused_fbcnt;
-  assign unused_fbcnt = ^{fbcnt, code};
+  logic unused_cal;
+  assign unused_cal = c_busy;
 endmodule

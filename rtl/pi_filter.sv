@@ -9,7 +9,8 @@ module pi_filter (
     input  logic        [15:0] fc_base,   // Q8.8 fine codes
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
     output logic        [ 7:0] fc,        // DCO fine code
-    output logic        [ 7:0] fc_q       // fc as registered, for checks inside the logic
+    output logic        [ 7:0] fc_q,      // fc as registered, for checks inside the logic
+    output logic signed [15:0] i_q88      // integrator, Q8.8 (saturates at +-128), for KDCO
 );
   // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
   //
@@ -92,6 +93,8 @@ module pi_filter (
 
   assign fc   = run ? fc_reg : fc_next;
   assign fc_q = fc_reg;           // = fc while running; keeps the held path out of the checks
+  assign i_q88 = (i_reg[26:23] == 4'b0000 || i_reg[26:23] == 4'b1111) ? i_reg[23:8]
+                 : (i_reg[26] ? 16'sh8000 : 16'sh7FFF);
 
   logic unused_bits;               // G to 1/16 is enough; regs keeps it below 64
   assign unused_bits = ^{norm[15:14], norm[3:0]};

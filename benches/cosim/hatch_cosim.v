@@ -8,8 +8,8 @@ module hatch_cosim (
     input  [25:0] qlo_i,   // q[25:0]
     input  [25:0] qhi_i,   // q[51:26]
     output [30:0] ana_o,   // cb[4:0] fc[7:0] ds[8:0] df[8:0]
-    output [15:0] aux_o,   // dth[1:0] div_sel cal_zero bias_en sat_obs e_obs[9:0]
-    output [3:0]  flg_o    // lock lock_lost band_fail frac_on
+    output [16:0] aux_o,   // dth[1:0] div_sel cal_zero bias_en sat_obs e_obs[9:0] restart
+    output [5:0]  flg_o    // lock lock_lost band_fail frac_on cal_fail ready
 );
   wire [15:0] prdata;
   wire [4:0] cb;
@@ -18,7 +18,7 @@ module hatch_cosim (
   wire [1:0] dth;
   wire div_sel, cal_zero, bias_en, sat_obs;
   wire [9:0] e_obs;
-  wire lock, lock_lost, band_fail, frac_on;
+  wire lock, lock_lost, band_fail, frac_on, restart, cal_fail, ready;
 
   hatch_ctrl u_ctrl (
       .ref_ck(ctl_i[27]), .rst_n(ctl_i[26]), .pclk(ctl_i[25]), .pwrite(ctl_i[24]),
@@ -26,10 +26,11 @@ module hatch_cosim (
       .q({qhi_i, qlo_i}), .fbcnt(ctl_i[1:0]),
       .cb(cb), .fc(fc), .ds(ds), .df(df), .dth(dth), .div_sel(div_sel),
       .cal_zero(cal_zero), .bias_en(bias_en), .e_obs(e_obs), .sat_obs(sat_obs),
-      .lock(lock), .lock_lost(lock_lost), .band_fail(band_fail), .frac_on(frac_on));
+      .lock(lock), .lock_lost(lock_lost), .band_fail(band_fail), .frac_on(frac_on),
+      .restart(restart), .cal_fail(cal_fail), .ready(ready));
 
   assign ana_o = {cb, fc, ds, df};
-  assign aux_o = {dth, div_sel, cal_zero, bias_en, sat_obs, e_obs};
-  assign flg_o = {lock, lock_lost, band_fail, frac_on};
+  assign aux_o = {dth, div_sel, cal_zero, bias_en, sat_obs, e_obs, restart};
+  assign flg_o = {lock, lock_lost, band_fail, frac_on, cal_fail, ready};
   wire unused_ok = &{1'b0, prdata};
 endmodule

@@ -79,8 +79,8 @@ def port_nodes():
         "ana_o": [f"g_cb{i}" for i in range(4, -1, -1)] + [f"g_fc{i}" for i in range(7, -1, -1)]
                  + [f"g_ds{i}" for i in range(8, -1, -1)] + [f"g_df{i}" for i in range(8, -1, -1)],
         "aux_o": ["g_dth1", "g_dth0", "g_div_sel", "g_cal_zero", "g_bias_en", "g_sat"]
-                 + [f"g_e{i}" for i in range(9, -1, -1)],
-        "flg_o": ["g_flag_lock", "g_flag_lost", "g_flag_band_fail", "g_flag_frac_on"],
+                 + [f"g_e{i}" for i in range(9, -1, -1)] + ["g_restart"],
+        "flg_o": ["g_flag_lock", "g_flag_lost", "g_flag_band_fail", "g_flag_frac_on", "g_flag_cal_fail", "g_flag_ready"],
     }
 
 

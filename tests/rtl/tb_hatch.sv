@@ -9,6 +9,11 @@ module tb_hatch;
   // TDC: x[k+1] = x[k] + (N / f - Tref) / LSB with f = f_free - KDCO x fc - KCB x (cb - 16),
   // N = 31 + div_sel, fc and cb sampled mid-cycle, x taken to the nearest REF edge (FB is
   // periodic); TDC noise of 0.1 LSB rms where a case asks for it.
+  // Start-up cases add: the Vernier lines, tauS = KC TS0 512 / (512 + ds) and tauF the same with
+  // TF0 and df (ps; a starving pair adds current, KC the corner's common scale), each
+  // comparator's threshold m tauS - n tauF plus an offset; cal_zero, which gives the TDC the
+  // offset alone; restart, which holds the counters (no FB) and puts the first FB after its
+  // release at a chosen point x_rel; fbcnt, the Gray count of FB edges before each REF edge.
   import tdc_map_pkg::*;
 
   // plan figures
@@ -37,20 +42,36 @@ module tb_hatch;
 
   // model TDC
   real thr[52];                         // threshold of q[i], LSB
+  int  cm[52], cn[52];                  // its slow and fast tap
   initial begin : build_map
     automatic int i = 0;
     for (int m = 0; m < 12; m++)
       for (int n = 3; n <= 10; n++)
         if (5 * m - 4 * n >= -16 && 5 * m - 4 * n <= 15) begin
-          if (i < 52) thr[i] = real'(5 * m - 4 * n);
+          if (i < 52) begin thr[i] = real'(5 * m - 4 * n); cm[i] = m; cn[i] = n; end
           i++;
         end
     if (i != 52) $fatal(1, "model TDC: %0d comparators, expected 52", i);
   end
 
+  // the lines (off: the ideal thresholds above)
+  bit  line_on = 1'b0;
+  real TS0 = 104.297, TF0 = 89.297, KC = 1.0;   // 75 ps at ds = 200, 60 ps at df = 250 (KC = 1)
+  real tdc_offs = 0.0;                  // LSB
+  int  ds_now = 0, df_now = 0;
+
+  function automatic real tau_s(input int c);
+    return KC * TS0 * 512.0 / (512.0 + real'(c));
+  endfunction
+  function automatic real tau_f(input int c);
+    return KC * TF0 * 512.0 / (512.0 + real'(c));
+  endfunction
+
   function automatic logic [51:0] tdc_model(input real x);   // x = t_stop - t_start, LSB
     logic [51:0] q;
-    for (int i = 0; i < 52; i++) q[i] = (x < thr[i]);
+    real ts = tau_s(ds_now), tf = tau_f(df_now);
+    for (int i = 0; i < 52; i++)
+      q[i] = line_on ? (x * 15.0 < real'(cm[i]) * ts - real'(cn[i]) * tf) : (x < thr[i]);
     return q;
   endfunction
 
@@ -103,10 +124,11 @@ module tb_hatch;
   logic [ 1:0] dth;
   logic        div_sel, cal_zero, bias_en, sat_obs;
   logic [ 9:0] e_obs;
-  logic        lock, lock_lost, band_fail, frac_on;
-  hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt(2'b00),
+  logic        lock, lock_lost, band_fail, frac_on, restart, cal_fail, ready;
+  logic [ 1:0] fbcnt = 2'b00;
+  hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt,
                   .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
-                  .lock, .lock_lost, .band_fail, .frac_on);
+                  .lock, .lock_lost, .band_fail, .frac_on, .restart, .cal_fail, .ready);
 
   localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
                          A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
@@ -117,7 +139,7 @@ module tb_hatch;
   localparam int CG_Q58    = 'h14D5;     // 20.83: Tdco / LSB at 3.2 GHz
   // CTRL bits
   localparam int LOOP_EN = 0, DITHER_EN = 1, DSM_EN = 2, CAL_ZERO = 3, BIAS_EN = 4,
-                 FRAC_EN = 5, NSEL = 6, CANC_EN = 10, CANC_LMS = 11, BAND_AUTO = 12;
+                 FRAC_EN = 5, NSEL = 6, CANC_EN = 10, CANC_LMS = 11, BAND_AUTO = 12, SEQ_EN = 13;
 
   task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
     @(negedge pclk);
@@ -150,9 +172,16 @@ module tb_hatch;
   int  fc_mid = 128, cb_mid = 16, n_mid = 32;
   real f_dco = FDCO;                    // frequency of the period just ended
   int  dth_start = 0;
+  real x_rel = 0.0;                     // first FB after a restart's release, LSB
+  bit  held = 1'b0, held_last = 1'b0;   // restart seen at this edge, at the last
+  int  fb_count = 0;                    // FB edges before this REF edge
+  real fb_next = 0.0;                   // time of the next FB edge from this REF edge, s
   always @(posedge ref_ck) begin
     f_dco = f_free - KDCO * real'(fc_mid) - KCB * real'(cb_mid - 16);
+    held_last = held;
+    held = (restart === 1'b1);
     if (model_on) x = x + (real'(n_mid) / f_dco - TREF) / LSB;
+    if (held_last && !held) x = x_rel;  // the counters start from their load state
     // FB is periodic: the REF edge it is compared with is the nearest one (cycle slips)
     while (x >= 0.5 * TREF / LSB) x = x - TREF / LSB;
     while (x < -0.5 * TREF / LSB) x = x + TREF / LSB;
@@ -160,10 +189,23 @@ module tb_hatch;
     step_pending = 0.0;
     dth_start = int'(dth);
     x_conv = x - real'(dth_start) / 4.0 + (tdc_noise ? noise() : 0.0);
+    if (held) x_conv = 100.0;           // no FB: the stop never comes
+    if (cal_zero === 1'b1) x_conv = tdc_offs - real'(dth_start) / 4.0 + (tdc_noise ? noise() : 0.0);
+    else if (line_on) x_conv = x_conv + tdc_offs;
+    // fbcnt: FB edges counted up to this edge
+    if (held) fb_next = 1.0;
+    else begin
+      if (held_last) fb_next = x_rel * LSB;
+      else fb_next = fb_next - TREF;
+      while (fb_next < 0.0) begin fb_count++; fb_next = fb_next + real'(n_mid) / f_dco; end
+    end
+    fbcnt <= 2'(fb_count) ^ (2'(fb_count) >> 1);
   end
   always @(negedge ref_ck) begin
     fc_mid = int'(fc);
     cb_mid = int'(cb);
+    ds_now = int'(ds);
+    df_now = int'(df);
     n_mid = 31 + int'(div_sel);         // the counters sample div_sel mid-count (DR-6)
     q = tdc_model(x_conv);
   end
@@ -353,7 +395,7 @@ module tb_hatch;
     string why = "";
     logic [5:0]  addrs[9] = '{A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_NORM, A_KFRAC, A_STATUS};
     logic [15:0] rst_v[9] = '{16'h0000, 16'h0010, 16'h8000, 16'h0000, 16'h0000, 16'h0000, 16'h24EC, 16'h0020, 16'h0000};
-    logic [15:0] wr_v[8]  = '{16'hFF7A, 16'hFFF5, 16'h5A5A, 16'hA5C3, 16'hFEAD, 16'hF0B7, 16'h1234, 16'h002B};
+    logic [15:0] wr_v[8]  = '{16'hDF7A, 16'hFFF5, 16'h5A5A, 16'hA5C3, 16'hFEAD, 16'hF0B7, 16'h1234, 16'h002B};
     logic [15:0] rd_v[8]  = '{16'h1F7A, 16'h0015, 16'h5A5A, 16'hA5C3, 16'h00AD, 16'h00B7, 16'h1234, 16'h002B};
     foreach (addrs[i]) begin
       bus_read(addrs[i], d);
@@ -935,6 +977,134 @@ module tb_hatch;
     report("regs_new_fields_and_refusals", ok, why);
   endtask
 
+  // start-up: the sequencer from CTRL.seq_en, on the plant with its lines
+  // The target band at fc = 128 is cb_star (fractional: between two bands); the right band is
+  // the nearest, round(cb_star).
+  task automatic seq_start(input bit nsel, input real cb_star, input int ds0, input int df0);
+    model_on = 1'b0; x = 0.0;
+    bus_write(A_CTRL, 16'h0000);
+    repeat (4) @(posedge ref_ck);
+    f_free = (31.0 + real'(nsel)) * 1e8 + KDCO * 128.0 + KCB * (cb_star - 16.0);
+    bus_write(A_DS, 16'(ds0));
+    bus_write(A_DF, 16'(df0));
+    bus_write(A_NORM, 16'(NORM_Q88));
+    bus_write(A_KN, 16'(KN_Q88));
+    bus_write(A_BSTEP, 16'(BSTEP_Q88));
+    bus_write(A_CG, 16'(CG_Q58));
+    bus_write(A_OFFS, 16'h0000);
+    #1 model_on = 1'b1;
+    ctrl_now = 16'(int'(nsel) << NSEL | 1 << DITHER_EN | 1 << DSM_EN | 1 << SEQ_EN);
+    bus_write(A_CTRL, ctrl_now);
+  endtask
+
+  task automatic wait_band(input int limit, output int n, output int band);
+    n = 0;
+    while (dut.u_band.done !== 1'b1 && n < limit) begin @(posedge ref_ck); n++; end
+    #1 band = int'(dut.u_band.cb);
+  endtask
+
+  // DR-8, DR-16: band search with the target near each end of cb
+  task automatic t_band_ends();
+    real stars[2] = '{1.2, 30.3};
+    bit ok = 1; string why = "";
+    int n, band;
+    x_rel = 0.0;
+    foreach (stars[i]) begin
+      seq_start(1'b1, stars[i], 256, 256);
+      wait_band(2000, n, band);
+      $display("# band search: target band %.1f, found %0d in %0d cycles (%.2f us)", stars[i], band, n, real'(n) / 100.0);
+      if (band != int'($floor(stars[i] + 0.5)) || n >= 2000) begin
+        ok = 0; why = $sformatf("target %.1f: cb %0d after %0d cycles", stars[i], band, n);
+      end
+      stop_loop();
+    end
+    report("band_search_both_ends", ok, why);
+  endtask
+
+  // SR-2, DR-25: the first FB after each release anywhere in one DCO period within the range
+  task automatic t_sr2_any_start();
+    int good = 0, runs = 24, n, band, want;
+    real star;
+    string why = "";
+    for (int r = 0; r < runs; r++) begin
+      star = 2.1 + real'($urandom_range(0, 26)) + 0.1 * real'($urandom_range(0, 3)) + (r % 2 == 1 ? 0.5 : 0.0);
+      x_rel = -12.0 + 20.8 * real'($urandom_range(0, 1000)) / 1000.0;
+      want = int'($floor(star + 0.5));
+      seq_start(1'b1, star, 256, 256);
+      wait_band(2000, n, band);
+      if (band == want) good++;
+      else why = $sformatf("target %.2f (x_rel %.1f LSB): cb %0d", star, x_rel, band);
+      stop_loop();
+    end
+    $display("# SR-2: %0d of %0d band searches found the nearest band", good, runs);
+    report("sr2_band_search_any_fb_start", good >= runs - 2, $sformatf("%0d of %0d; %s", good, runs, why));
+  endtask
+
+  // DR-9, DR-10, DR-16: cold start to ready; delays, offset and KDCO measured on the way
+  task automatic t_cold_start();
+    int n = 0, cb_at_ready;
+    logic [15:0] d, d_busy, k0, k1;
+    bit ok_t, ok_d, ok_o, ok_k, ok_h, ok_4 = 1;
+    real ts, tf, lsb_ps, eps, kn_got, g_got, fmin = 1e12, fmax = 0.0, xsum = 0.0;
+    line_on = 1'b1; tdc_offs = 0.4; x_rel = -3.0; KC = 1.08; TF0 = 89.297 * 1.01;
+    seq_start(1'b1, 12.3, 200, 250);
+    // a write while the sequencer runs is held until it is done
+    bus_read(A_KFRAC, k0);
+    k1 = k0 == 16'd5 ? 16'd7 : 16'd5;
+    repeat (600) @(posedge ref_ck);
+    bus_write(A_KFRAC, k1);
+    bus_read(A_KFRAC, d_busy);
+    n = 600 + 30;
+    while (ready !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+    cb_at_ready = int'(cb);
+    repeat (20) @(posedge pclk);
+    bus_read(A_KFRAC, d);
+    ok_h = d_busy == k0 && d == k1;
+    bus_read(A_CTRL, k0);
+    ok_h = ok_h && k0[SEQ_EN] === 1'b1;
+    for (int i = 0; i < 500; i++) begin
+      @(posedge ref_ck);
+      if (f_dco < fmin) fmin = f_dco;
+      if (f_dco > fmax) fmax = f_dco;
+      xsum += x;
+      if (int'(cb) != cb_at_ready || restart !== 1'b0) ok_4 = 0;
+    end
+    ts = tau_s(int'(ds)); tf = tau_f(int'(df));
+    lsb_ps = ts - tf; eps = 4.0 * ts - 5.0 * tf;
+    kn_got = real'(dut.u_seq.kn) / 256.0; g_got = real'(dut.u_seq.norm) / 256.0;
+    $display("# cold start: ready after %0d REF cycles = %.2f us; cb %0d, ds %0d df %0d: LSB %.2f ps, 4tauS - 5tauF %.2f ps, OFFS %0d/16 LSB (plant offset %.2f/16), mean phase after ready %.2f ps, KN %.3f (plant %.3f), G %.2f (plant %.2f)",
+             n, real'(n) / 100.0, cb, ds, df, lsb_ps, eps, dut.offs, tdc_offs * 16.0, xsum / 500.0 * 15.0, kn_got, 1.5625e6 / KDCO, g_got, G);
+    ok_t = ready === 1'b1 && lock === 1'b1 && cal_fail === 1'b0 && n <= 3000;
+    report("cold_start_to_ready_us", ok_t, $sformatf("%.2f us, ready %b lock %b cal_fail %b", real'(n) / 100.0, ready, lock, cal_fail));
+    ok_d = fabs(lsb_ps - 15.0) < 0.45 && fabs(eps) < 2.0;     // 3 %; half the fold residue budget
+    report("cal_delays_converge", ok_d, $sformatf("LSB %.2f ps, 4tauS - 5tauF %.2f ps", lsb_ps, eps));
+    ok_o = fabs(xsum / 500.0 * 15.0) <= 2.0;                   // the plan's offset after trim
+    report("cal_offset_trim_static_phase", ok_o, $sformatf("mean phase %.2f ps with OFFS %0d/16 (plant offset %.2f/16)",
+           xsum / 500.0 * 15.0, dut.offs, tdc_offs * 16.0));
+    ok_k = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05 && fabs(g_got / G - 1.0) < 0.05;
+    report("kdco_from_two_locked_points", ok_k, $sformatf("KN %.3f, G %.2f", kn_got, g_got));
+    report("regs_writes_held_during_startup", ok_h, $sformatf("KFRAC %0d while busy, %0d after", d_busy, d));
+    report("sr4_no_band_search_after_ready", ok_4 && fmin >= 3.099e9 && fmax <= 3.201e9,
+           $sformatf("DCO %.4f..%.4f GHz, cb held %b", fmin / 1e9, fmax / 1e9, ok_4));
+    stop_loop();
+    line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; TF0 = 89.297;
+  endtask
+
+  // a slow line that cannot reach 75 ps: the calibration flags and holds the seeds, loop running
+  task automatic t_cal_fail();
+    int n = 0;
+    bit ok;
+    line_on = 1'b1; KC = 1.6; x_rel = 0.0;           // the slow line's fastest code: 83 ps
+    seq_start(1'b1, 20.4, 200, 250);
+    while (cal_fail !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+    repeat (300) @(posedge ref_ck);
+    ok = cal_fail === 1'b1 && ready === 1'b0 && ds == 9'd200 && df == 9'd250 && dut.run === 1'b1;
+    $display("# unreachable line: cal_fail after %0d cycles, ds %0d df %0d, loop running %b, lock %b", n, ds, df, dut.run, lock);
+    report("cal_unreachable_flags_and_holds", ok, $sformatf("cal_fail %b ready %b ds %0d df %0d run %b", cal_fail, ready, ds, df, dut.run));
+    stop_loop();
+    line_on = 1'b0; KC = 1.0;
+  endtask
+
   // sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
@@ -965,6 +1135,10 @@ module tb_hatch;
     t_sr4_widest();
     t_band_fail();
     t_ramp_waits_for_band_auto();
+    t_band_ends();
+    t_sr2_any_start();
+    t_cold_start();
+    t_cal_fail();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);

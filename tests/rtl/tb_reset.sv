@@ -12,6 +12,7 @@ module tb_reset;
   logic [ 8:0] ds, df;
   logic [ 1:0] dth;
   logic        div_sel, cal_zero, bias_en, sat_obs, lock, lock_lost, band_fail, frac_on;
+  logic        restart, cal_fail, ready;
   logic [ 9:0] e_obs;
   int          unknown = 0;
 
@@ -20,7 +21,7 @@ module tb_reset;
 
   hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt(2'b00),
                   .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
-                  .lock, .lock_lost, .band_fail, .frac_on);
+                  .lock, .lock_lost, .band_fail, .frac_on, .restart, .cal_fail, .ready);
 
   function automatic int xbits(input logic [127:0] v, input int n);
     int c = 0;
@@ -32,7 +33,8 @@ module tb_reset;
     int n;
     n = xbits(128'(prdata), 16) + xbits(128'(cb), 5) + xbits(128'(fc), 8) + xbits(128'(ds), 9)
       + xbits(128'(df), 9) + xbits(128'(dth), 2) + xbits(128'(e_obs), 10)
-      + xbits(128'({div_sel, cal_zero, bias_en, sat_obs, lock, lock_lost, band_fail, frac_on}), 8);
+      + xbits(128'({div_sel, cal_zero, bias_en, sat_obs, lock, lock_lost, band_fail, frac_on}), 8)
+      + xbits(128'({restart, cal_fail, ready}), 3);
     if (n != 0) $display("# %0d unknown output bits %s", n, when);
     unknown += n;
   endtask
