@@ -41,12 +41,13 @@ Ports
    * - fbcnt
      - in
      - 2
-     - Gray count of FB, for band search (not used yet)
+     - Gray count of FB, for band search; taken through a two-flop synchroniser
    * - cb
      - out
      - 5
      - coarse band; a bit = 1 switches its capacitor in (lower frequency). CB while the loop
-       is held; the lock detector's band steps while it runs
+       is held (the band search's trials and result while the sequencer runs); the lock
+       detector's band steps while it runs
    * - fc
      - out
      - 8
@@ -55,7 +56,8 @@ Ports
    * - ds, df
      - out
      - 9, 9
-     - slow and fast Vernier line controls (DS, DF)
+     - slow and fast Vernier line controls: DS, DF; while the sequencer runs, the delay
+       calibration's trials and result (DS, DF again after a failed calibration)
    * - dth
      - out
      - 2
@@ -67,7 +69,8 @@ Ports
    * - cal_zero, bias_en
      - out
      - 1, 1
-     - as written in CTRL
+     - as written in CTRL, or-ed with the sequencer's (cal_zero during the offset trim,
+       bias_en while it runs)
    * - e_obs
      - out
      - 10
@@ -92,6 +95,21 @@ Ports
      - out
      - 1
      - the accumulator runs: fractional mode in effect
+   * - restart
+     - out
+     - 1
+     - band search: holds the prescaler and counters in their load state; set and cleared at
+       REF rising edges; its release is retimed by a flop on ckd in the counters
+   * - cal_fail
+     - out
+     - 1
+     - the sequencer's delay calibration failed: ds, df are DS, DF, the loop runs, ready
+       stays 0
+   * - ready
+     - out
+     - 1
+     - the sequencer's start-up is done and the loop locked at the wanted ratio: CLK_ADC
+       valid
 
 Registers
 ---------
@@ -172,6 +190,13 @@ Registers
      - 0
      - rw
      - band steps: at a band-edge fine code, and to make room for a ratio step
+   * -
+     -
+     - 13 seq_en
+     - 0
+     - rw
+     - 0 to 1 starts the sequencer (cold start, below); while 1 the sequencer drives the
+       loop; 0 returns every setting to the registers
    * - 0x01
      - CB
      - 4:0
@@ -223,11 +248,11 @@ Registers
      - an illegal write was refused since the last clear; write 1 to clear
    * -
      -
-     - 5:1
+     - 7:1
      - 0
      - r
-     - pending (a ratio change under way or waiting), band_fail, lock_lost, lock, frac_on,
-       through a two-flop synchroniser into pclk
+     - ready, cal_fail, pending (a ratio change under way or waiting), band_fail,
+       lock_lost, lock, frac_on, through a two-flop synchroniser into pclk
    * - 0x09
      - KN
      - 15:0
@@ -268,8 +293,12 @@ Illegal writes
 
 A write of KFRAC = 0 or >= 64, of NORM >= 64.0, to the read-only CG_RUN, or to an unmapped
 address (0x0E..0x3F) is refused: nothing is stored and STATUS.illegal is set until a write
-of 1 to STATUS bit 0. Unmapped addresses read as 0. Writes held during calibration wait for
-the sequencer, which is not built yet.
+of 1 to STATUS bit 0. Unmapped addresses read as 0.
+
+While the sequencer starts up (from CTRL.seq_en = 1 until ready or cal_fail), a write to any
+register but CTRL and STATUS is held, one deep (a later held write replaces it), and made
+when the start-up ends; it is checked for legality then. Reads show the registers, not the
+sequencer's values.
 
 Clock domains
 -------------
@@ -329,6 +358,36 @@ gets a band step (cb by one, fc preset by BSTEP), so the DCO moves monotonically
 ramp waits at the last ratio that fits, with STATUS.pending set; a band step needed past
 cb = 0 or 31 sets band_fail. With the loop held the ratio is taken at once. frac_on is high
 while the ratio is fractional.
+
+Cold start (sequencer)
+----------------------
+
+With CTRL.seq_en going 0 to 1 (ratio from frac_en, nsel, KFRAC as written; DS, DF the seed
+codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
+
+1. bias and DCO: bias_en, 100 cycles (1 us);
+2. band search at the integer N nearest the wanted ratio, loop held, fc = 128 (FC_BASE and
+   INTEG are not used): successive approximation of cb, each trial after a 2-cycle restart;
+   cb[4:3] from 32 FB periods counted on fbcnt (34 or more: fast, 30 or less: slow), else,
+   and for cb[2:0], from the TDC drift over 16 cycles (the first end code decides by its
+   end); then cb and cb + 1 are compared by drift rate and the slower drift kept (~2.8 us);
+3. integer lock (lock, or 1024 cycles);
+4. one ratio step towards the band (k = 63 for N = 32, k = 1 for N = 31), 200 cycles, then
+   KN = the integrator's change, NORM = KN x 3.07 (N = 32) or x 2.98 (N = 31): KDCO
+   measured in closed loop; these replace KN and NORM while the sequencer runs;
+5. the mode switch ramps to the odd k nearest the wanted ratio (band_auto and the
+   canceller forced on);
+6. delay calibration there, with configuration 0, the dither on and the canceller at CG with
+   its LMS off: 8 windows of binary search moving ds and df together from the seeds, then
+   6 windows of sign-LMS, each line by its own sign (~9.6 us); a search that ran out of range
+   or a code at 0 or 511 sets cal_fail and holds the loop with the seeds;
+7. offset trim: cal_zero for 260 cycles, the loop's error held at 0, OFFS = the mean of 256
+   conversions through the dither, in LSB/16; it replaces OFFS while the sequencer runs;
+8. lock again (lock and 64 cycles, or 1024), then the wanted ratio by the mode switch, lock
+   and 200 cycles: ready.
+
+No band search runs after ready (SR-4). In the logic bench's plant the whole start takes
+27.6 us.
 
 Starting the loop (preload)
 ---------------------------
