@@ -77,6 +77,7 @@ module hatch_ctrl (
   logic [ 4:0] cb_in;
   logic signed [10:0] e_loop;
   logic        sat_loop, trim_q;
+  logic        use_kn, use_offs;              // registered selects: off the multiplier's path
 
   sync2 u_rst_ref (.clk(ref_ck), .rst_n, .d(1'b1), .q(rst_ref_n));
   sync2 u_rst_bus (.clk(pclk),   .rst_n, .d(1'b1), .q(rst_bus_n));
@@ -106,9 +107,9 @@ module hatch_ctrl (
     cb_in       = own ? bs_cb : cb_reg;
     fc_base_eff = own ? 16'h8000 : fc_base;           // band search at mid fine range
     integ_eff   = own ? 16'sd0 : integ;
-    norm_eff    = (own && kn_ok) ? s_norm : norm;
-    kn_eff      = (own && kn_ok) ? s_kn : kn;
-    offs        = (own && trimmed) ? c_offs : offs_reg;
+    norm_eff    = use_kn ? s_norm : norm;
+    kn_eff      = use_kn ? s_kn : kn;
+    offs        = use_offs ? c_offs : offs_reg;
     ds          = own ? ds_c : ds_reg;
     df          = own ? df_c : df_reg;
     cal_zero    = cal_zero_reg || c_zero;
@@ -159,7 +160,11 @@ module hatch_ctrl (
       e_obs   <= '0;
       sat_obs <= 1'b0;
       trim_q   <= 1'b0;
+      use_kn   <= 1'b0;
+      use_offs <= 1'b0;
     end else begin
+      use_kn   <= own && kn_ok;                       // a cycle late: both are quasi-static
+      use_offs <= own && trimmed;
       e_obs   <= 10'(e_q);
       sat_obs <= sat;
       trim_q   <= trim;                                // the conversion after the trim, too
