@@ -371,7 +371,7 @@ codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
    cb[4:3] from 32 FB periods counted on fbcnt (34 or more: fast, 30 or less: slow), else,
    and for cb[2:0], from the TDC drift over 16 cycles (the first end code decides by its
    end); then cb and cb + 1 are compared by drift rate and the slower drift kept (~2.8 us);
-3. integer lock (lock, or 1024 cycles);
+3. integer lock (lock and 300 cycles, so the integrator has settled, or 1024 cycles);
 4. one ratio step towards the band (k = 63 for N = 32, k = 1 for N = 31), 200 cycles, then
    KN = the integrator's change, NORM = KN x 3.07 (N = 32) or x 2.98 (N = 31): KDCO
    measured in closed loop; these replace KN and NORM while the sequencer runs;
@@ -386,8 +386,8 @@ codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
 8. lock again (lock and 64 cycles, or 1024), then the wanted ratio by the mode switch, lock
    and 200 cycles: ready.
 
-No band search runs after ready (SR-4). In the logic bench's plant the whole start takes
-27.6 us.
+No band search runs after ready (SR-4). CG must be the target for the wanted N (20.83 at
+N = 32, 21.51 at N = 31).
 
 Starting the loop (preload)
 ---------------------------

@@ -34,7 +34,8 @@ module seq (
   // wanted one (R1 for integer targets) by the mode switch; delay calibration there; offset
   // trim; lock again; then the wanted ratio and lock: ready. Band search runs only here,
   // before ready, so no trial band is run on a valid CLK_ADC (SR-4).
-  // A lock wait gives up after 1024 cycles and goes on; a failed delay calibration holds the
+  // The integer lock waits 300 cycles at least, so the integrator has settled before KN's
+  // first point. A lock wait gives up after 1024 cycles and goes on; a failed delay calibration holds the
   // loop where it is with the seed codes, fail set. go = 0 returns the settings to the registers.
   typedef enum logic [3:0] {IDLE, BIAS, BAND, LOCK1, STEP, RAMP, DCAL, TRIM, LOCK2, FINAL, RUN,
                             HOLD} st_t;
@@ -82,7 +83,7 @@ module seq (
           IDLE: if (!go_q) begin st <= BIAS; n <= '0; end
           BIAS: if (n == 11'd99) begin st <= BAND; bs_start <= 1'b1; end
           BAND: if (bs_done) begin st <= LOCK1; n <= '0; end
-          LOCK1: if (lock || n == 11'd1023) begin st <= STEP; i_a <= i_fc; n <= '0; end
+          LOCK1: if ((lock && n >= 11'd300) || n == 11'd1023) begin st <= STEP; i_a <= i_fc; n <= '0; end
           STEP: if (pending) n <= '0;
                 else if (n == 11'd199) begin
                   // norm = kn x (3 + 1/16 + 1/128) or x (3 - 1/32 + 1/128)

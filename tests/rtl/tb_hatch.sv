@@ -990,7 +990,7 @@ module tb_hatch;
     bus_write(A_NORM, 16'(NORM_Q88));
     bus_write(A_KN, 16'(KN_Q88));
     bus_write(A_BSTEP, 16'(BSTEP_Q88));
-    bus_write(A_CG, 16'(CG_Q58));
+    bus_write(A_CG, nsel ? 16'(CG_Q58) : 16'h1583);   // the target Tdco / 15 ps: 21.51 at 3.1 GHz
     bus_write(A_OFFS, 16'h0000);
     #1 model_on = 1'b1;
     ctrl_now = 16'(int'(nsel) << NSEL | 1 << DITHER_EN | 1 << DSM_EN | 1 << SEQ_EN);
@@ -1040,14 +1040,18 @@ module tb_hatch;
     report("sr2_band_search_any_fb_start", good >= runs - 2, $sformatf("%0d of %0d; %s", good, runs, why));
   endtask
 
-  // DR-9, DR-10, DR-16: cold start to ready; delays, offset and KDCO measured on the way
-  task automatic t_cold_start();
+  // DR-9, DR-10, DR-16: cold start to ready; delays, offset and KDCO measured on the way.
+  // The plant: N = 31 + nsel, the right band cb_star, the lines' common scale kc and the fast
+  // line's own scale mf, the TDC's offset (LSB), the first FB after a restart at xr (LSB).
+  task automatic t_cold_start(input bit nsel, input real cb_star, input real kc, input real mf,
+                              input real offs_lsb, input real xr, input string sfx);
     int n = 0, cb_at_ready;
     logic [15:0] d, d_busy, k0, k1;
     bit ok_t, ok_d, ok_o, ok_k, ok_h, ok_4 = 1;
     real ts, tf, lsb_ps, eps, kn_got, g_got, fmin = 1e12, fmax = 0.0, xsum = 0.0;
-    line_on = 1'b1; tdc_offs = 0.4; x_rel = -3.0; KC = 1.08; TF0 = 89.297 * 1.01;
-    seq_start(1'b1, 12.3, 200, 250);
+    real g_true = G * (31.0 + real'(nsel)) / 32.0;
+    line_on = 1'b1; tdc_offs = offs_lsb; x_rel = xr; KC = kc; TF0 = 89.297 * mf;
+    seq_start(nsel, cb_star, 200, 250);
     // a write while the sequencer runs is held until it is done
     bus_read(A_KFRAC, k0);
     k1 = k0 == 16'd5 ? 16'd7 : 16'd5;
@@ -1072,19 +1076,19 @@ module tb_hatch;
     ts = tau_s(int'(ds)); tf = tau_f(int'(df));
     lsb_ps = ts - tf; eps = 4.0 * ts - 5.0 * tf;
     kn_got = real'(dut.u_seq.kn) / 256.0; g_got = real'(dut.u_seq.norm) / 256.0;
-    $display("# cold start: ready after %0d REF cycles = %.2f us; cb %0d, ds %0d df %0d: LSB %.2f ps, 4tauS - 5tauF %.2f ps, OFFS %0d/16 LSB (plant offset %.2f/16), mean phase after ready %.2f ps, KN %.3f (plant %.3f), G %.2f (plant %.2f)",
-             n, real'(n) / 100.0, cb, ds, df, lsb_ps, eps, dut.offs, tdc_offs * 16.0, xsum / 500.0 * 15.0, kn_got, 1.5625e6 / KDCO, g_got, G);
+    $display("# cold start%s: ready after %0d REF cycles = %.2f us; cb %0d, ds %0d df %0d: LSB %.2f ps, 4tauS - 5tauF %.2f ps, OFFS %0d/16 LSB (plant offset %.2f/16), mean phase after ready %.2f ps, KN %.3f (plant %.3f), G %.2f (plant %.2f)",
+             sfx, n, real'(n) / 100.0, cb, ds, df, lsb_ps, eps, dut.offs, tdc_offs * 16.0, xsum / 500.0 * 15.0, kn_got, 1.5625e6 / KDCO, g_got, g_true);
     ok_t = ready === 1'b1 && lock === 1'b1 && cal_fail === 1'b0 && n <= 3000;
-    report("cold_start_to_ready_us", ok_t, $sformatf("%.2f us, ready %b lock %b cal_fail %b", real'(n) / 100.0, ready, lock, cal_fail));
+    report({"cold_start_to_ready_us", sfx}, ok_t, $sformatf("%.2f us, ready %b lock %b cal_fail %b", real'(n) / 100.0, ready, lock, cal_fail));
     ok_d = fabs(lsb_ps - 15.0) < 0.45 && fabs(eps) < 2.0;     // 3 %; half the fold residue budget
-    report("cal_delays_converge", ok_d, $sformatf("LSB %.2f ps, 4tauS - 5tauF %.2f ps", lsb_ps, eps));
+    report({"cal_delays_converge", sfx}, ok_d, $sformatf("LSB %.2f ps, 4tauS - 5tauF %.2f ps", lsb_ps, eps));
     ok_o = fabs(xsum / 500.0 * 15.0) <= 2.0;                   // the plan's offset after trim
-    report("cal_offset_trim_static_phase", ok_o, $sformatf("mean phase %.2f ps with OFFS %0d/16 (plant offset %.2f/16)",
+    report({"cal_offset_trim_static_phase", sfx}, ok_o, $sformatf("mean phase %.2f ps with OFFS %0d/16 (plant offset %.2f/16)",
            xsum / 500.0 * 15.0, dut.offs, tdc_offs * 16.0));
-    ok_k = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05 && fabs(g_got / G - 1.0) < 0.05;
-    report("kdco_from_two_locked_points", ok_k, $sformatf("KN %.3f, G %.2f", kn_got, g_got));
-    report("regs_writes_held_during_startup", ok_h, $sformatf("KFRAC %0d while busy, %0d after", d_busy, d));
-    report("sr4_no_band_search_after_ready", ok_4 && fmin >= 3.099e9 && fmax <= 3.201e9,
+    ok_k = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05 && fabs(g_got / g_true - 1.0) < 0.05;
+    report({"kdco_from_two_locked_points", sfx}, ok_k, $sformatf("KN %.3f, G %.2f", kn_got, g_got));
+    report({"regs_writes_held_during_startup", sfx}, ok_h, $sformatf("KFRAC %0d while busy, %0d after", d_busy, d));
+    report({"sr4_no_band_search_after_ready", sfx}, ok_4 && fmin >= 3.099e9 && fmax <= 3.201e9,
            $sformatf("DCO %.4f..%.4f GHz, cb held %b", fmin / 1e9, fmax / 1e9, ok_4));
     stop_loop();
     line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; TF0 = 89.297;
@@ -1137,7 +1141,8 @@ module tb_hatch;
     t_ramp_waits_for_band_auto();
     t_band_ends();
     t_sr2_any_start();
-    t_cold_start();
+    t_cold_start(1'b1, 12.3, 1.08, 1.01, 0.4, -3.0, "");       // N = 32, slow corner
+    t_cold_start(1'b0, 7.6, 0.92, 0.99, -0.3, 5.0, "_n31");    // N = 31, fast corner
     t_cal_fail();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
