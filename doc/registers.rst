@@ -379,7 +379,8 @@ codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
    canceller forced on);
 6. delay calibration there, with configuration 0, the dither on and the canceller at CG with
    its LMS off: 8 windows of binary search moving ds and df together from the seeds, then
-   6 windows of sign-LMS, each line by its own sign (~9.6 us); a search that ran out of range
+   12 windows of sign-LMS, each line by its own sign (20 windows of 72 cycles, 14.4 us); a
+   search that ran out of range
    or a code at 0 or 511 sets cal_fail and holds the loop with the seeds;
 7. offset trim: cal_zero for 260 cycles, the loop's error held at 0, OFFS = the mean of 256
    conversions through the dither, in LSB/16; it replaces OFFS while the sequencer runs;

@@ -28,6 +28,9 @@ module tdc_cal (
   // G ~ 89 (dLSB - 0.19 eps) / ps with e_c in LSB/4, and D ~ -0.82 eps / ps, so each line's
   // own error is, summed cycle by cycle,
   //   sS = G + D (slow line), sF = G + 6 D (fast line)              > 0: the line is slow
+  // but in sF the G terms nearly cancel (89 dLSB against 109), leaving G's noise: the fast
+  // line takes sF = D alone, which has the same zero (D = 0 and sS = 0 give G = 0) and keeps
+  // the loop stable (sF falls with df, its cross term from ds is the smaller).
   // and a larger code makes a line faster. These hold near the target only: a fold code
   // more than about an LSB off leaves the TDC non-monotonic and both readings wrong. The
   // spread of the lines is mostly common (process, supply, temperature scale both), so the
@@ -39,13 +42,14 @@ module tdc_cal (
   // Trim: cal_zero for 4 + 256 cycles with the dither running; OFFS = mean e_q x 4, LSB/16.
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
-  logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 5..0
+  logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0
   logic       [ 8:0] n;          // cycles into the window
   logic       [ 8:0] ds_t, df_t;
   logic       [ 7:0] mu;         // this window's step
   logic              up_s, up_f;   // step up: the line is slow
   logic              first_up, one_way;  // the search's first sign, and every sign the same
-  logic signed [15:0] s_s, s_f;  // sS, sF; s_s also the trim's sum of e_q
+  logic signed [15:0] s_s;       // sS; also the trim's sum of e_q
+  logic signed [ 8:0] s_f;       // sF = D
   logic signed [ 8:0] ge;        // this cycle's sign(r) e_c, LSB/4
   logic              r_neg, r_mid, fold, nbr, win_end, rail;
   logic              ok;         // the last delay calibration converged
@@ -60,11 +64,11 @@ module tdc_cal (
     ge   = r_mid ? 9'sd0 : (r_neg ? -9'(e_c >>> 2) : 9'(e_c >>> 2));
     fold = code == -5'sd8 || code == -5'sd3 || code == 5'sd2 || code == 5'sd7;
     nbr  = code == -5'sd9 || code == -5'sd4 || code == 5'sd1 || code == 5'sd6;
-    win_end = st == SAR ? n == 9'd71 : n == 9'd135;
+    win_end = n == 9'd71;
     if (st == SAR) mu = 8'd1 << (step - 4'd1);
-    else           mu = step >= 4'd4 ? 8'd4 : (step >= 4'd2 ? 8'd2 : 8'd1);
+    else           mu = step >= 4'd10 ? 8'd4 : (step >= 4'd6 ? 8'd2 : 8'd1);
     up_s = s_s > 16'sd0;
-    up_f = st == SAR ? up_s : s_f > 16'sd0;
+    up_f = st == SAR ? up_s : s_f > 9'sd0;
     rail = one_way || ds_t == 9'd0 || ds_t == 9'h1FF || df_t == 9'd0 || df_t == 9'h1FF;
   end
 
@@ -112,7 +116,7 @@ module tdc_cal (
           n <= n + 9'd1;
           if (n >= 9'd8) begin                 // settled: measure
             s_s <= s_s + 16'(ge) + ((st == LMS && fold) ? 16'sd1 : ((st == LMS && nbr) ? -16'sd1 : 16'sd0));
-            s_f <= s_f + 16'(ge) + (fold ? 16'sd6 : (nbr ? -16'sd6 : 16'sd0));
+            s_f <= s_f + (fold ? 9'sd1 : (nbr ? -9'sd1 : 9'sd0));
           end
           if (win_end) begin
             n   <= '0;
@@ -127,7 +131,7 @@ module tdc_cal (
               else if (up_s != first_up) one_way <= 1'b0;
               if (step == 4'd1) begin
                 st   <= LMS;
-                step <= 4'd5;
+                step <= 4'd11;
               end
             end else begin
               if (step == 4'd0) begin
