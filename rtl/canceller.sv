@@ -7,6 +7,7 @@ module canceller (
     input  logic        [12:0] cg_seed,  // CG: Tdco / LSB_cal, Q5.8
     input  logic signed [ 7:0] e_q,      // decoded error of this conversion, LSB/4
     input  logic signed [ 7:0] offs,     // OFFS: TDC offset, LSB/16
+    input  logic               zero,     // the offset trim's conversions: e_c = 0
     output logic signed [10:0] e_c,      // cancelled error, LSB/16, registered
     output logic        [12:0] cg        // running gain, Q5.8
 );
@@ -42,7 +43,7 @@ module canceller (
       cg_f   <= '0;
       r_last <= '0;
     end else begin
-      e_c    <= (11'(e_q) <<< 2) - pred16 - 11'(offs);
+      e_c    <= zero ? 11'sd0 : (11'(e_q) <<< 2) - pred16 - 11'(offs);
       r_last <= r;
       if (!en) cg_f <= $signed({1'b0, cg_seed, 2'b0});
       else if (lms && r_last != 6'sd0)

@@ -77,7 +77,9 @@ module hatch_ctrl (
   logic [ 4:0] cb_in;
   logic signed [10:0] e_loop;
   logic        sat_loop, trim_q;
-  logic        use_kn, use_offs;              // registered selects: off the multiplier's path
+  logic        use_offs;                      // registered select
+  logic        own_r, s_run_r, s_frac_r, s_nsel_r, calm_r, trim_r;   // seq's, a cycle late
+  logic [ 5:0] s_k_r;
 
   sync2 u_rst_ref (.clk(ref_ck), .rst_n, .d(1'b1), .q(rst_ref_n));
   sync2 u_rst_bus (.clk(pclk),   .rst_n, .d(1'b1), .q(rst_bus_n));
@@ -94,28 +96,26 @@ module hatch_ctrl (
 
   // the sequencer's settings while it owns the loop, else the registers'
   always_comb begin
-    run         = own ? s_run : loop_run;
-    frac_want   = own ? s_frac : frac_run;
-    k_want      = own ? s_k : kfrac;
-    nsel_want   = own ? s_nsel : nsel;
-    dither_eff  = dither_en || calm;
-    dsm_eff     = dsm_en && !calm;
-    cfg_eff     = calm ? 2'd0 : cfg_fixed;
-    canc_eff    = canc_en || own;
+    run         = own_r ? s_run_r : loop_run;
+    frac_want   = own_r ? s_frac_r : frac_run;
+    k_want      = own_r ? s_k_r : kfrac;
+    nsel_want   = own_r ? s_nsel_r : nsel;
+    dither_eff  = dither_en || calm_r;
+    dsm_eff     = dsm_en && !calm_r;
+    cfg_eff     = calm_r ? 2'd0 : cfg_fixed;
+    canc_eff    = canc_en || own_r;
     lms_eff     = canc_lms && !s_busy;
-    auto_eff    = band_auto || own;
-    cb_in       = own ? bs_cb : cb_reg;
-    fc_base_eff = own ? 16'h8000 : fc_base;           // band search at mid fine range
-    integ_eff   = own ? 16'sd0 : integ;
-    norm_eff    = use_kn ? s_norm : norm;
-    kn_eff      = use_kn ? s_kn : kn;
+    auto_eff    = band_auto || own_r;
+    cb_in       = own_r ? bs_cb : cb_reg;
+    fc_base_eff = own_r ? 16'h8000 : fc_base;         // band search at mid fine range
+    integ_eff   = own_r ? 16'sd0 : integ;
     offs        = use_offs ? c_offs : offs_reg;
     ds          = own ? ds_c : ds_reg;
     df          = own ? df_c : df_reg;
     cal_zero    = cal_zero_reg || c_zero;
     bias_en     = bias_reg || own;
-    e_loop      = trim ? 11'sd0 : e_c;                // the trim's zero input is no phase error
-    sat_loop    = sat_obs && !trim && !trim_q;
+    e_loop      = e_c;                                // 0 for the trim's conversions (canceller)
+    sat_loop    = sat_obs && !trim_r && !trim_q;
   end
 
   dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_eff), .dth, .dth_app);
@@ -143,7 +143,7 @@ module hatch_ctrl (
                   .room_dn, .pending);
 
   canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_eff), .lms(lms_eff), .res,
-                    .cg_seed(cg), .e_q, .offs, .e_c, .cg(cg_run));
+                    .cg_seed(cg), .e_q, .offs, .zero(trim || trim_r), .e_c, .cg(cg_run));
 
   pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_loop),
                   .add(sw || band_add != 17'sd0),
@@ -160,14 +160,32 @@ module hatch_ctrl (
       e_obs   <= '0;
       sat_obs <= 1'b0;
       trim_q   <= 1'b0;
-      use_kn   <= 1'b0;
+      norm_eff <= '0;
+      kn_eff   <= '0;
       use_offs <= 1'b0;
+      own_r    <= 1'b0;
+      s_run_r  <= 1'b0;
+      s_frac_r <= 1'b0;
+      s_nsel_r <= 1'b0;
+      s_k_r    <= '0;
+      calm_r   <= 1'b0;
+      trim_r   <= 1'b0;
     end else begin
-      use_kn   <= own && kn_ok;                       // a cycle late: both are quasi-static
+      // the sequencer's settings a cycle late: its state's decode stays off the loop's paths
+      own_r    <= own;
+      s_run_r  <= s_run;
+      s_frac_r <= s_frac;
+      s_nsel_r <= s_nsel;
+      s_k_r    <= s_k;
+      calm_r   <= calm;
+      trim_r   <= trim;
+      // a cycle late, registered: G goes straight into the filter's multiplier; quasi-static
+      norm_eff <= (own && kn_ok) ? s_norm : norm;
+      kn_eff   <= (own && kn_ok) ? s_kn : kn;
       use_offs <= own && trimmed;
       e_obs   <= 10'(e_q);
       sat_obs <= sat;
-      trim_q   <= trim;                                // the conversion after the trim, too
+      trim_q   <= trim_r;                              // the conversion after the trim, too
     end
 
   logic unused_cal;
