@@ -42,3 +42,5 @@ test: unit rtl-lint signoff
 
 clean:
 	rm -rf build
+
+include model/model.mk

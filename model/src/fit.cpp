@@ -1,0 +1,181 @@
+// The fit file: one field a line, "name = value", '#' to the end of a line is a comment.
+// Every field is required but cmp_offset_ps, and thresholds come either from tau_s_ps and
+// tau_f_ps or from thresholds_ps; a missing, repeated, unknown or garbled field is an error
+// that names it. The fields are listed in model/README.md.
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "hatch/pll.hpp"
+
+namespace hatch {
+
+std::array<Comparator, n_cmp> comparator_map() {
+  // every (m, n) with m = 0..11, n = 3..10 whose threshold 5m - 4n lies in -16..+15 and that
+  // some configuration c uses (n in [c+3, c+7], one representation per code): the union of
+  // the four configurations, in ascending (m, n)
+  std::set<std::pair<int, int>> used;
+  for (int c = 0; c < 4; ++c)
+    for (int t = -16; t <= 15; ++t)
+      for (int n = c + 3; n <= c + 7; ++n)
+        if ((t + 4 * n) % 5 == 0 && (t + 4 * n) / 5 >= 0 && (t + 4 * n) / 5 < 12)
+          used.insert({(t + 4 * n) / 5, n});
+  if (used.size() != n_cmp) throw std::logic_error("comparator map: not 52 comparators");
+  std::array<Comparator, n_cmp> out{};
+  int i = 0;
+  for (const auto& mn : used) out[i++] = {mn.first, mn.second};
+  return out;
+}
+
+namespace {
+
+const std::set<std::string> known = {
+    "corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps", "fb_offset_ps",
+    "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "tau_s_ps", "tau_f_ps",
+    "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload"};
+
+struct Fields {
+  std::string name;
+  std::map<std::string, std::string> value;
+  std::map<std::string, int> line;
+
+  [[noreturn]] void fail(const std::string& field, const std::string& why) const {
+    auto at = line.find(field);
+    throw FitError(name + (at != line.end() ? ":" + std::to_string(at->second) : "") + ": field " +
+                   field + ": " + why);
+  }
+  const std::string& text(const std::string& field) const {
+    auto it = value.find(field);
+    if (it == value.end()) fail(field, "missing");
+    return it->second;
+  }
+  double number(const std::string& field, const std::string& s) const {
+    errno = 0;
+    char* end = nullptr;
+    double v = std::strtod(s.c_str(), &end);
+    if (s.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(v))
+      fail(field, "'" + s + "' is not a finite number");
+    return v;
+  }
+  double real(const std::string& field) const { return number(field, text(field)); }
+  double positive(const std::string& field) const {
+    double v = real(field);
+    if (!(v > 0)) fail(field, "must be above 0");
+    return v;
+  }
+  long integer(const std::string& field, const std::string& s, long lo, long hi) const {
+    errno = 0;
+    char* end = nullptr;
+    long v = std::strtol(s.c_str(), &end, 0);
+    if (s.empty() || *end != '\0' || errno == ERANGE) fail(field, "'" + s + "' is not an integer");
+    if (v < lo || v > hi)
+      fail(field, s + " lies outside " + std::to_string(lo) + ".." + std::to_string(hi));
+    return v;
+  }
+  long integer(const std::string& field, long lo, long hi) const {
+    return integer(field, text(field), lo, hi);
+  }
+  std::vector<std::string> words(const std::string& field) const {
+    std::istringstream in(text(field));
+    std::vector<std::string> out;
+    for (std::string w; in >> w;) out.push_back(w);
+    return out;
+  }
+  std::array<double, n_cmp> list52(const std::string& field) const {
+    auto w = words(field);
+    if (w.size() != n_cmp)
+      fail(field, std::to_string(w.size()) + " values, not " + std::to_string(n_cmp));
+    std::array<double, n_cmp> out{};
+    for (int i = 0; i < n_cmp; ++i) out[i] = number(field, w[i]) * 1e-12;
+    return out;
+  }
+};
+
+std::string trim(const std::string& s) {
+  auto a = s.find_first_not_of(" \t\r");
+  if (a == std::string::npos) return "";
+  auto b = s.find_last_not_of(" \t\r");
+  return s.substr(a, b - a + 1);
+}
+
+}  // namespace
+
+Fit Fit::parse(const std::string& text, const std::string& name) {
+  Fields f;
+  f.name = name;
+  std::istringstream in(text);
+  int n = 0;
+  for (std::string raw; std::getline(in, raw);) {
+    ++n;
+    std::string s = trim(raw.substr(0, raw.find('#')));
+    if (s.empty()) continue;
+    auto eq = s.find('=');
+    if (eq == std::string::npos)
+      throw FitError(name + ":" + std::to_string(n) + ": not 'name = value': " + s);
+    std::string key = trim(s.substr(0, eq)), val = trim(s.substr(eq + 1));
+    if (!known.count(key)) throw FitError(name + ":" + std::to_string(n) + ": unknown field " + key);
+    if (f.value.count(key)) throw FitError(name + ":" + std::to_string(n) + ": field " + key + " repeated");
+    if (val.empty()) throw FitError(name + ":" + std::to_string(n) + ": field " + key + ": no value");
+    f.value[key] = val;
+    f.line[key] = n;
+  }
+
+  Fit fit;
+  fit.corner = f.text("corner");
+  fit.f_ref = f.positive("f_ref_hz");
+  fit.ref_delay = f.real("ref_delay_ps") * 1e-12;
+  fit.refbuf_delay = f.real("refbuf_delay_ps") * 1e-12;
+  fit.div_delay = f.real("div_delay_ps") * 1e-12;
+  fit.fb_offset = f.real("fb_offset_ps") * 1e-12;
+  fit.f_dco = f.positive("f_dco_hz");
+  fit.f_dco_cb = static_cast<int>(f.integer("f_dco_cb", 0, 31));
+  fit.f_dco_fc = static_cast<int>(f.integer("f_dco_fc", 0, 255));
+  fit.kdco_hz = f.positive("kdco_hz");
+  fit.kcb_hz = f.positive("kcb_hz");
+  fit.t_dth = f.real("t_dth_ps") * 1e-12;
+  if (fit.t_dth < 0) f.fail("t_dth_ps", "must not be negative");
+  fit.ds = static_cast<int>(f.integer("ds", 0, 511));
+  fit.df = static_cast<int>(f.integer("df", 0, 511));
+  if (std::fabs(fit.fb_offset) >= 0.5 / fit.f_ref) f.fail("fb_offset_ps", "beyond half a REF period");
+
+  const bool taus = f.value.count("tau_s_ps") || f.value.count("tau_f_ps");
+  const bool table = f.value.count("thresholds_ps");
+  if (taus && table) f.fail("thresholds_ps", "given together with tau_s_ps and tau_f_ps; give one");
+  if (table) {
+    fit.threshold = f.list52("thresholds_ps");
+  } else {
+    // threshold of comparator (m, n): m tauS - n tauF (the plan's TDC arithmetic)
+    const double tau_s = f.positive("tau_s_ps") * 1e-12, tau_f = f.positive("tau_f_ps") * 1e-12;
+    if (!(tau_s > tau_f)) f.fail("tau_f_ps", "not below tau_s_ps");
+    const auto map = comparator_map();
+    for (int i = 0; i < n_cmp; ++i) fit.threshold[i] = map[i].m * tau_s - map[i].n * tau_f;
+  }
+  if (f.value.count("cmp_offset_ps")) {
+    const auto off = f.list52("cmp_offset_ps");
+    for (int i = 0; i < n_cmp; ++i) fit.threshold[i] += off[i];
+  }
+
+  const auto w = f.words("preload");
+  for (const auto& pair : w) {
+    auto colon = pair.find(':');
+    if (colon == std::string::npos) f.fail("preload", "'" + pair + "' is not ADDRESS:DATA");
+    int a = static_cast<int>(f.integer("preload", pair.substr(0, colon), 0, 63));
+    int d = static_cast<int>(f.integer("preload", pair.substr(colon + 1), 0, 0xFFFF));
+    fit.preload.push_back({a, d});
+  }
+  return fit;
+}
+
+Fit Fit::read(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw FitError(path + ": can't read the fit file");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return parse(text.str(), path);
+}
+
+}  // namespace hatch
