@@ -9,7 +9,7 @@ MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 VROOT          := $(shell verilator -V 2>/dev/null | grep -a -m1 'VERILATOR_ROOT' | sed 's/.*= *//;s/ *$$//')
 RTL_SV         := rtl/tdc_map_pkg.sv $(filter-out rtl/tdc_map_pkg.sv,$(wildcard rtl/*.sv))
 VOBJ           := build/vobj
-VLIBS          := $(VOBJ)/libVhatch_ctrl.a $(VOBJ)/libverilated.a
+VLIBS          := $(VOBJ)/libVhatch_model_top.a $(VOBJ)/libverilated.a
 MODEL_INC      := -Imodel/include -isystem $(VOBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 MODEL_OBJ      := build/model/fit.o build/model/pll.o
 
@@ -17,23 +17,23 @@ MODEL_OBJ      := build/model/fit.o build/model/pll.o
 
 model: build/hatch_model build/libhatch.a
 
-$(VOBJ)/Vhatch_ctrl.h: $(RTL_SV)
+$(VOBJ)/Vhatch_model_top.h: $(RTL_SV) model/hatch_model_top.sv
 	@test -n "$(VROOT)" || { echo "verilator not found (VERILATOR_ROOT unknown)"; exit 1; }
 	rm -rf $(VOBJ) && mkdir -p $(VOBJ)
-	verilator --cc -O3 --x-assign fast --x-initial fast -Wno-fatal --top-module hatch_ctrl --Mdir $(VOBJ) $(RTL_SV)
+	verilator --cc -O3 --x-assign fast --x-initial fast -Wno-fatal --top-module hatch_model_top --Mdir $(VOBJ) $(RTL_SV) model/hatch_model_top.sv
 
-$(VLIBS): $(VOBJ)/Vhatch_ctrl.h
-	$(MAKE) -j 2 -C $(VOBJ) -f Vhatch_ctrl.mk CXX=$(MODEL_CXX) OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 \
-	  CFG_CXXFLAGS_STD=-std=c++17 libVhatch_ctrl.a libverilated.a
+$(VLIBS): $(VOBJ)/Vhatch_model_top.h
+	$(MAKE) -j 2 -C $(VOBJ) -f Vhatch_model_top.mk CXX=$(MODEL_CXX) OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 \
+	  CFG_CXXFLAGS_STD=-std=c++17 libVhatch_model_top.a libverilated.a
 
-build/model/%.o: model/src/%.cpp model/include/hatch/pll.hpp $(VOBJ)/Vhatch_ctrl.h
+build/model/%.o: model/src/%.cpp model/include/hatch/pll.hpp $(VOBJ)/Vhatch_model_top.h
 	@mkdir -p build/model
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INC) -c $< -o $@
 
 # libhatch: the model and the Verilated logic in one archive
 build/libhatch.a: $(MODEL_OBJ) $(VLIBS)
 	rm -f $@ && rm -rf build/model/ar && mkdir -p build/model/ar
-	cd build/model/ar && ar x ../../vobj/libVhatch_ctrl.a && ar x ../../vobj/libverilated.a
+	cd build/model/ar && ar x ../../vobj/libVhatch_model_top.a && ar x ../../vobj/libverilated.a
 	ar rcs $@ $(MODEL_OBJ) build/model/ar/*.o
 
 build/hatch_model: build/model/main.o build/libhatch.a

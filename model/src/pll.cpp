@@ -4,15 +4,15 @@
 #include <cstdint>
 #include <limits>
 
-#include "Vhatch_ctrl.h"
-#include "Vhatch_ctrl___024root.h"
+#include "Vhatch_model_top.h"
+#include "Vhatch_model_top___024root.h"
 #include "hatch/pll.hpp"
 #include "verilated.h"
 
 // Verilator's scheduler for one evaluation, without eval_step's per-call bookkeeping (the
 // garbage queue and the message flush, a mutex each, 14 % of a REF cycle): the design has no
 // classes, no $display and no threads, so neither has work.
-void Vhatch_ctrl___024root___eval(Vhatch_ctrl___024root* vlSelf);
+void Vhatch_model_top___024root___eval(Vhatch_model_top___024root* vlSelf);
 
 namespace hatch {
 namespace {
@@ -148,7 +148,7 @@ class Tdc {
 // hatch_ctrl, Verilated; two-state, evaluated at each change of its inputs.
 class Logic {
  public:
-  Logic() : ctx_(new VerilatedContext), top_(new Vhatch_ctrl(ctx_.get(), "hatch_ctrl")) {
+  Logic() : ctx_(new VerilatedContext), top_(new Vhatch_model_top(ctx_.get(), "hatch_model_top")) {
     top_->rst_n = 1;
     top_->eval();                      // the first through eval_step: it runs the initial settle
     top_->rst_n = 0;
@@ -171,7 +171,7 @@ class Logic {
     eval();
   }
   void ref_fall(uint64_t q) {
-    top_->q = q;
+    top_->q_cmp = q;
     top_->ref_ck = 0;
     eval();
   }
@@ -189,9 +189,9 @@ class Logic {
   int e_obs() const { return static_cast<int>((top_->e_obs ^ 0x200u) & 0x3FFu) - 0x200; }  // 10-bit signed
 
  private:
-  void eval() { Vhatch_ctrl___024root___eval(top_->rootp); }
+  void eval() { Vhatch_model_top___024root___eval(top_->rootp); }
   std::unique_ptr<VerilatedContext> ctx_;
-  std::unique_ptr<Vhatch_ctrl> top_;
+  std::unique_ptr<Vhatch_model_top> top_;
 };
 
 struct BusEvent {
