@@ -1,1 +1,283 @@
-int main(){return 0;}
+// The model's tests: the fit file's failures, the open loop's phase ramp, a phase step and a
+// frequency step in closed loop against the linear loop of the logic's PI gains. Run from the
+// project's root (make model-test); prints one line a check and exits 1 on any failure.
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "hatch/pll.hpp"
+
+namespace {
+
+int failures = 0, checks = 0;
+
+void check(bool ok, const std::string& what) {
+  ++checks;
+  std::printf("%s  %s\n", ok ? "ok  " : "FAIL", what.c_str());
+  if (!ok) ++failures;
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::ostringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+// the error message of reading a fit, or "" when it reads
+std::string fit_error(const std::string& path_or_text, bool is_text = false) {
+  try {
+    if (is_text) hatch::Fit::parse(path_or_text, "case");
+    else hatch::Fit::read(path_or_text);
+  } catch (const hatch::FitError& e) {
+    return e.what();
+  }
+  return "";
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::vector<hatch::Cycle> run(const hatch::Fit& fit, const hatch::Stimulus& stim, int cycles) {
+  hatch::Pll pll(fit, stim);
+  std::vector<hatch::Cycle> out;
+  for (int k = 0; k < cycles; ++k) out.push_back(pll.next());
+  return out;
+}
+
+// ---------------------------------------------------------------- fit file
+
+void test_fit_file() {
+  const std::string dir = "tests/cases/";
+  check(fit_error(dir + "fit_nominal.fit").empty(), "fit: the nominal fit reads");
+  check(has(fit_error(dir + "no_such.fit"), "can't read"), "fit: a missing file fails");
+  check(has(fit_error(dir + "fit_empty.fit"), "field corner: missing"), "fit: an empty file fails on its first field");
+  check(has(fit_error(dir + "fit_missing_kdco.fit"), "field kdco_hz: missing"), "fit: a missing field is named");
+  check(has(fit_error(dir + "fit_garbled_f_dco.fit"), "field f_dco_hz: '3.2e9x' is not a finite number"),
+        "fit: a garbled number is named");
+  check(has(fit_error(dir + "fit_no_equals.fit"), "not 'name = value'"), "fit: a line without '=' fails");
+  check(has(fit_error(dir + "fit_truncated.fit"), "not 'name = value'"), "fit: a truncated file fails");
+  check(has(fit_error(dir + "fit_garbled_preload.fit"), "field preload: '0x01-13' is not ADDRESS:DATA"),
+        "fit: a garbled preload write is named");
+
+  // every field of the nominal fit, removed in turn, is named as missing
+  const std::string nominal = slurp(dir + "fit_nominal.fit");
+  const char* required[] = {"corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps",
+                            "fb_offset_ps", "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz",
+                            "tau_s_ps", "tau_f_ps", "t_dth_ps", "ds", "df", "preload"};
+  int named = 0;
+  for (const char* field : required) {
+    std::istringstream in(nominal);
+    std::string text;
+    for (std::string line; std::getline(in, line);)
+      if (line.rfind(std::string(field) + " ", 0) != 0) text += line + "\n";
+    if (has(fit_error(text, true), std::string("field ") + field + ": missing")) ++named;
+    else std::printf("      removing %s gave: '%s'\n", field, fit_error(text, true).c_str());
+  }
+  check(named == 17, "fit: each of the 17 required fields, removed, is named as missing");
+
+  check(has(fit_error(nominal + "kdco_hz = 1e5\n", true), "kdco_hz repeated"), "fit: a repeated field fails");
+  check(has(fit_error(nominal + "kdco = 1e5\n", true), "unknown field kdco"), "fit: an unknown field fails");
+  check(has(fit_error(nominal + "thresholds_ps = 1 2 3\n", true), "give one"),
+        "fit: thresholds_ps with tau_s_ps and tau_f_ps fails");
+  check(has(fit_error(nominal + "cmp_offset_ps = 1 2 3\n", true), "field cmp_offset_ps: 3 values, not 52"),
+        "fit: a short offset list is named");
+  check(has(fit_error(nominal + "cmp_offset_ps = " + std::string(51 * 2, ' ') + "\n", true), "no value"),
+        "fit: an empty offset list fails");
+  {
+    std::string swapped = nominal;
+    swapped.replace(swapped.find("tau_f_ps        = 60"), 20, "tau_f_ps        = 90");
+    check(has(fit_error(swapped, true), "field tau_f_ps: not below tau_s_ps"), "fit: tau_f above tau_s fails");
+  }
+  {
+    std::string neg = nominal;
+    neg.replace(neg.find("kdco_hz         = 130e3"), 23, "kdco_hz         = -130e3");
+    check(has(fit_error(neg, true), "field kdco_hz: must be above 0"), "fit: a negative KDCO fails");
+  }
+  {
+    std::string text;
+    for (int i = 0; i < 52; ++i) text += std::to_string(15 * (i - 16)) + " ";
+    std::string table = nominal;
+    table.replace(table.find("tau_s_ps"), 0, "#");
+    table.replace(table.find("tau_f_ps"), 0, "#");
+    const hatch::Fit fit = hatch::Fit::parse(table + "thresholds_ps = " + text + "\n");
+    check(std::fabs(fit.threshold[51] - 15 * 35 * 1e-12) < 1e-18 && std::fabs(fit.threshold[0] + 240e-12) < 1e-18,
+          "fit: thresholds_ps gives each comparator's threshold in q order");
+  }
+  {
+    const hatch::Fit fit = hatch::Fit::read(dir + "fit_nominal.fit");
+    const auto map = hatch::comparator_map();
+    bool ok = true;
+    for (int i = 0; i < hatch::n_cmp; ++i)
+      ok = ok && std::fabs(fit.threshold[i] - (map[i].m * 75e-12 - map[i].n * 60e-12)) < 1e-18;
+    check(ok, "fit: thresholds are m tauS - n tauF on the comparator map");
+    std::string off;
+    for (int i = 0; i < 52; ++i) off += (i == 7 ? "-2.5 " : "0 ");
+    const hatch::Fit with = hatch::Fit::parse(nominal + "cmp_offset_ps = " + off + "\n");
+    check(std::fabs(with.threshold[7] - fit.threshold[7] + 2.5e-12) < 1e-18 && with.threshold[8] == fit.threshold[8],
+          "fit: cmp_offset_ps adds to its comparator only");
+  }
+  try {
+    run(hatch::Fit::read(dir + "fit_wrong_df.fit"), {}, 1);
+    check(false, "model: a fit whose df the preload does not set fails");
+  } catch (const std::exception& e) {
+    check(has(e.what(), "df = 324; the fit's thresholds hold at ds = 197, df = 300"),
+          "model: a fit whose df the preload does not set fails");
+  }
+}
+
+// ---------------------------------------------------------------- open loop
+
+void test_open_loop() {
+  const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_open_loop.fit");
+  const auto c = run(fit, {}, 60);
+  const double t_ref = 1 / fit.f_ref;
+  const double slope = 32 / fit.f_dco - t_ref;        // x[k+1] - x[k] with the loop held
+  check(std::fabs(slope + 0.99990e-12) < 1e-16, "open loop: the expected ramp is -0.99990 ps a cycle");
+  double worst_x = 0, worst_t = 0, worst_e = 0;
+  bool fc_held = true;
+  for (const auto& cy : c) {
+    worst_x = std::max(worst_x, std::fabs(cy.t_fb_ref - (fit.fb_offset + cy.k * slope)));
+    worst_t = std::max(worst_t, std::fabs(cy.t_ref - (fit.ref_delay + fit.refbuf_delay + (cy.k + 3) * t_ref)));
+    // e_obs is the middle of the LSB/4 bin the dithered conversion found: within LSB/2 of x
+    worst_e = std::max(worst_e, std::fabs(cy.e_obs * 15e-12 / 4 - cy.t_fb_ref));
+    fc_held = fc_held && cy.fc == 128 && cy.f_dco == fit.f_dco;
+  }
+  check(c.front().k == 0 && c.back().k == 59, "open loop: cycles 0 to 59 in order");
+  check(worst_x < 1e-16, "open loop: t_fb - t_ref follows the ramp within 0.0001 ps (worst " +
+                             std::to_string(worst_x * 1e12) + " ps)");
+  check(worst_t < 1e-16, "open loop: t_ref = ref_delay + refbuf_delay + (k + 3) T_ref, cycle 0 the fourth rise");
+  check(worst_e <= 7.5e-12 + 1e-16, "open loop: e_obs within LSB/2 of t_fb - t_ref (worst " +
+                                        std::to_string(worst_e * 1e12) + " ps)");
+  check(fc_held, "open loop: fc and f_dco held at the preload");
+
+  // a reference rise just before the reset release is not counted: cycle 0 moves one period on
+  hatch::Fit early = fit;
+  early.ref_delay = 0.1e-9 - fit.refbuf_delay;      // rises at 0.1 ns + k T_ref
+  const auto e = run(early, {}, 1);
+  check(std::fabs(e[0].t_ref - (0.1e-9 + 4 * t_ref)) < 1e-16, "open loop: a rise before 0.2 ns is not counted");
+}
+
+// ---------------------------------------------------------------- closed loop
+
+// The linear loop of the plan, with no quantisation: e[k] = x[k] / LSB, fc registered `latency`
+// rises after the conversion, fc = FC_base + I - alpha G e with I -= rho G e; the DCO at
+// f(fc) over each REF cycle, x[k+1] = x[k] + N / f - T_ref(k).
+struct Linear {
+  double alpha = 0.05, rho = 0.05 * 0.05 / 4;
+  int latency = 2;
+  double sign = 1;
+
+  std::vector<double> response(const hatch::Fit& fit, const std::vector<double>& t_ref_step, int cycles) const {
+    const double lsb = 15e-12, g = 0x24EC / 256.0;
+    std::vector<double> x(cycles, 0), fc(cycles + latency + 1, fit.f_dco_fc);
+    double integ = 0;
+    for (int k = 0; k + 1 < cycles; ++k) {
+      const double e = sign * x[k] / lsb;
+      integ -= rho * g * e;
+      fc[k + latency] = fit.f_dco_fc + integ - alpha * g * e;
+      const double f = fit.f_dco - fit.kdco_hz * (fc[k] - fit.f_dco_fc);
+      x[k + 1] = x[k] + 32 / f - t_ref_step[k];
+    }
+    return x;
+  }
+};
+
+double worst_gap(const std::vector<hatch::Cycle>& c, const std::vector<double>& lin, int from) {
+  double w = 0;
+  for (size_t k = from; k < c.size(); ++k)
+    w = std::max(w, std::fabs((c[k].t_fb_ref - c[from].t_fb_ref) - (lin[k] - lin[from])));
+  return w;
+}
+
+void test_phase_step() {
+  const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_nominal.fit");
+  const int cycles = 60;
+  for (double step_ps : {60.0, 150.0, -150.0}) {
+    hatch::Stimulus stim;
+    stim.phase_step = step_ps * 1e-12;
+    stim.step_at = 5.25;                             // the loop bench's run A
+    const auto c = run(fit, stim, cycles);
+    std::vector<double> period(cycles);
+    for (int k = 0; k + 1 < cycles; ++k) period[k] = c[k + 1].t_ref - c[k].t_ref;
+    check(std::fabs(period[5] - 10e-9 - step_ps * 1e-12) < 1e-16,
+          "phase step " + std::to_string(int(step_ps)) + " ps: the REF period of cycle 5 is that much longer");
+    // from cycle 5, before the step, the change in t_fb - t_ref against the linear loop's
+    const Linear plan;
+    const double gap = worst_gap(c, plan.response(fit, period, cycles), 5);
+    const std::string tag = "phase step " + std::to_string(int(step_ps)) + " ps: ";
+    const double tol = 0.035 * std::fabs(step_ps) * 1e-12;
+    check(gap < tol, tag + "follows the linear loop, two cycles of latency, within 3.5 % of the step (worst " +
+                         std::to_string(gap * 1e12) + " ps over cycles 5 to 59)");
+    // the same comparison tells a wrong loop apart
+    auto apart = [&](const Linear& wrong, const std::string& what) {
+      const double g = worst_gap(c, wrong.response(fit, period, cycles), 5);
+      check(g > tol, tag + what + " is told apart (" + std::to_string(g * 1e12) + " ps)");
+    };
+    Linear wrong = plan;
+    wrong.alpha = 2 * plan.alpha;
+    wrong.rho = 4 * plan.rho;
+    apart(wrong, "a loop of twice the gain");
+    wrong = plan;
+    wrong.latency = 1;
+    apart(wrong, "a latency of one cycle");
+    wrong.latency = 3;
+    apart(wrong, "a latency of three cycles");
+    wrong = plan;
+    wrong.sign = -1;
+    apart(wrong, "the wrong sign");
+  }
+}
+
+void test_freq_step() {
+  // +1000 ppm on the reference at cycle 2: a type II loop takes the DCO to N f_ref (1 + 1e-3)
+  // and its mean phase error back to about 0
+  const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_nominal.fit");
+  hatch::Stimulus stim;
+  stim.freq_step_ppm = 1000;
+  stim.step_at = 2.25;
+  const auto c = run(fit, stim, 1200);
+  double f_mean = 0, x_mean = 0;
+  for (int k = 1000; k < 1200; ++k) {
+    f_mean += c[k].f_dco / 200;
+    x_mean += c[k].t_fb_ref / 200;
+  }
+  const double df_ppm = (f_mean / 3.2e9 - 1) * 1e6;
+  check(std::fabs(c[4].t_ref - c[3].t_ref - 10e-9 / 1.001) < 1e-16 &&
+            std::fabs(c[3].t_ref - c[2].t_ref - (0.25e-9 * 10 + fit.refbuf_delay) -
+                      (0.75e-9 * 10 - fit.refbuf_delay) / 1.001) < 1e-16,
+        "frequency step: REF periods of T_ref / 1.001 from the step, 2.25 periods after cycle 0's REF_CK rise");
+  check(std::fabs(df_ppm - 1000) < 15, "frequency step: the DCO follows to +1000 ppm within 15 ppm (" +
+                                           std::to_string(df_ppm) + " ppm over cycles 1000 to 1199)");
+  check(std::fabs(x_mean) < 4e-12, "frequency step: mean t_fb - t_ref back within 4 ps (" +
+                                       std::to_string(x_mean * 1e12) + " ps)");
+}
+
+void test_repeatable() {
+  const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_nominal.fit");
+  const auto a = run(fit, {}, 300), b = run(fit, {}, 300);
+  bool same = true, moved = false;
+  for (size_t k = 0; k < a.size(); ++k) {
+    same = same && a[k].e_obs == b[k].e_obs && a[k].t_fb_ref == b[k].t_fb_ref && a[k].fc == b[k].fc;
+    moved = moved || a[k].e_obs != a[0].e_obs;
+  }
+  check(same && moved, "model: two runs give the same cycles (the logic's LFSRs from reset), and the dither moves e_obs");
+}
+
+}  // namespace
+
+int main() {
+  try {
+    test_fit_file();
+    test_open_loop();
+    test_phase_step();
+    test_freq_step();
+    test_repeatable();
+  } catch (const std::exception& e) {
+    check(false, std::string("a test stopped: ") + e.what());
+  }
+  std::printf("%d checks, %d failures\n", checks, failures);
+  return failures ? 1 : 0;
+}
