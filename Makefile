@@ -38,7 +38,7 @@ signoff: tools
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
 
-test: unit rtl-lint signoff
+test: unit rtl-lint model-test signoff
 
 clean:
 	rm -rf build
