@@ -175,7 +175,10 @@ class Logic {
     top_->ref_ck = 0;
     eval();
   }
-  void ref_level(bool v) { top_->ref_ck = v; }
+  void ref_level(bool v) {             // the level at t = 0, set while the reset holds
+    top_->ref_ck = v;
+    eval();
+  }
   void fb(int fbcnt) {
     top_->fbcnt = fbcnt;
     eval();
