@@ -264,6 +264,15 @@ void test_repeatable() {
     moved = moved || a[k].e_obs != a[0].e_obs;
   }
   check(same && moved, "model: two runs give the same cycles (the logic's LFSRs from reset), and the dither moves e_obs");
+
+  // REF_CK high at t = 0 (a fall before the first rise): the logic counts the same rises
+  hatch::Fit high = fit;
+  high.ref_delay = 6e-9;                             // rises at 6.25 ns + k T_ref, falls at 1.25 ns + k T_ref
+  const auto h = run(high, {}, 300);
+  same = std::fabs(h[0].t_ref - (6.25e-9 + 3 * 10e-9)) < 1e-16;
+  for (size_t k = 0; k < a.size(); ++k)
+    same = same && a[k].e_obs == h[k].e_obs && std::fabs(a[k].t_fb_ref - h[k].t_fb_ref) < 1e-16 && a[k].fc == h[k].fc;
+  check(same, "model: REF_CK high at t = 0 gives the same cycles, cycle 0 at the fourth rise");
 }
 
 }  // namespace
