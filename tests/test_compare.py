@@ -70,10 +70,10 @@ class ModelOutput(unittest.TestCase):
     def test_reads_the_run_a_output(self):
         table = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(sorted(table), list(range(11)))
-        self.assertEqual(table[6]["dt_ps"], -60.8125)
+        self.assertEqual(table[6]["dt_ps"], -58.8125)
         self.assertEqual(table[8]["fc"], 135)
         self.assertEqual(table[6]["e_obs"], -16)
-        self.assertEqual(table[10]["f_dco_hz"], 3198830000.0)
+        self.assertEqual(table[10]["f_dco_hz"], 3199090000.0)
 
     def test_garbled_output_fails(self):
         for name in ("model_output_garbled.txt", "model_output_gap.txt"):
@@ -88,7 +88,7 @@ class ModelOutput(unittest.TestCase):
 
 class FitText(unittest.TestCase):
     FIELDS = dict(corner="tt", f_ref_hz=100e6, ref_delay_ps=1500.0, refbuf_delay_ps=250.0, div_delay_ps=350.0,
-                  fb_offset_ps=0.0, f_dco_hz=3.2e9, f_dco_cb=13, f_dco_fc=128, kdco_hz=130e3, kcb_hz=14.6e6,
+                  fb_offset_ps=2.0, f_dco_hz=3.2e9, f_dco_cb=13, f_dco_fc=128, kdco_hz=130e3, kcb_hz=14.6e6,
                   tau_s_ps=75.0, tau_f_ps=60.0, t_dth_ps=3.75, ds=197, df=324,
                   preload=[(0, 0x57), (1, 13), (2, 0x8000), (3, 0), (4, 197), (5, 324), (6, 0x24EC)])
 

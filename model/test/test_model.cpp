@@ -185,35 +185,48 @@ struct Linear {
   }
 };
 
-double worst_gap(const std::vector<hatch::Cycle>& c, const std::vector<double>& lin, int from) {
+// The model's response to a step, t_fb - t_ref from the cycle before the step on, averaged
+// over `runs` steps placed 7 cycles apart (other LFSR states: the dither and the configuration
+// modulator make the quantisation of each run different, and the average follows the loop).
+std::vector<double> mean_response(const hatch::Fit& fit, double step, int runs, int span) {
+  std::vector<double> mean(span, 0);
+  for (int r = 0; r < runs; ++r) {
+    hatch::Stimulus stim;
+    stim.phase_step = step;
+    stim.step_at = 5.25 + 7 * r;                     // run 0: the loop bench's run A
+    const int before = 5 + 7 * r;
+    const auto c = run(fit, stim, before + span);
+    if (std::fabs(c[before + 1].t_ref - c[before].t_ref - 10e-9 - step) > 1e-16)
+      throw std::runtime_error("the step is not in the REF period after cycle " + std::to_string(before));
+    for (int m = 0; m < span; ++m) mean[m] += (c[before + m].t_fb_ref - c[before].t_fb_ref) / runs;
+  }
+  return mean;
+}
+
+double worst_gap(const std::vector<double>& a, const std::vector<double>& b) {
   double w = 0;
-  for (size_t k = from; k < c.size(); ++k)
-    w = std::max(w, std::fabs((c[k].t_fb_ref - c[from].t_fb_ref) - (lin[k] - lin[from])));
+  for (size_t m = 0; m < a.size(); ++m) w = std::max(w, std::fabs(a[m] - b[m]));
   return w;
 }
 
 void test_phase_step() {
   const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_nominal.fit");
-  const int cycles = 60;
+  const int runs = 32, span = 40;
   for (double step_ps : {60.0, 150.0, -150.0}) {
-    hatch::Stimulus stim;
-    stim.phase_step = step_ps * 1e-12;
-    stim.step_at = 5.25;                             // the loop bench's run A
-    const auto c = run(fit, stim, cycles);
-    std::vector<double> period(cycles);
-    for (int k = 0; k + 1 < cycles; ++k) period[k] = c[k + 1].t_ref - c[k].t_ref;
-    check(std::fabs(period[5] - 10e-9 - step_ps * 1e-12) < 1e-16,
-          "phase step " + std::to_string(int(step_ps)) + " ps: the REF period of cycle 5 is that much longer");
-    // from cycle 5, before the step, the change in t_fb - t_ref against the linear loop's
+    const double step = step_ps * 1e-12;
+    const auto model = mean_response(fit, step, runs, span);
+    // the linear loop from 0, the step in the REF period after its first cycle
+    std::vector<double> period(span, 10e-9);
+    period[0] += step;
     const Linear plan;
-    const double gap = worst_gap(c, plan.response(fit, period, cycles), 5);
+    const double gap = worst_gap(model, plan.response(fit, period, span));
     const std::string tag = "phase step " + std::to_string(int(step_ps)) + " ps: ";
-    const double tol = 0.035 * std::fabs(step_ps) * 1e-12;
-    check(gap < tol, tag + "follows the linear loop, two cycles of latency, within 3.5 % of the step (worst " +
-                         std::to_string(gap * 1e12) + " ps over cycles 5 to 59)");
+    const double tol = 0.02 * std::fabs(step);
+    check(gap < tol, tag + "the mean of 32 runs follows the linear loop, two cycles of latency, within 2 % "
+                           "of the step over 40 cycles (worst " + std::to_string(gap * 1e12) + " ps)");
     // the same comparison tells a wrong loop apart
     auto apart = [&](const Linear& wrong, const std::string& what) {
-      const double g = worst_gap(c, wrong.response(fit, period, cycles), 5);
+      const double g = worst_gap(model, wrong.response(fit, period, span));
       check(g > tol, tag + what + " is told apart (" + std::to_string(g * 1e12) + " ps)");
     };
     Linear wrong = plan;
