@@ -22,9 +22,12 @@ $(VOBJ)/Vhatch_model_top.h: $(RTL_SV) model/hatch_model_top.sv
 	rm -rf $(VOBJ) && mkdir -p $(VOBJ)
 	verilator --cc -O3 --x-assign fast --x-initial fast -Wno-fatal --top-module hatch_model_top --Mdir $(VOBJ) $(RTL_SV) model/hatch_model_top.sv
 
-$(VLIBS): $(VOBJ)/Vhatch_model_top.h
-	$(MAKE) -j 2 -C $(VOBJ) -f Vhatch_model_top.mk CXX=$(MODEL_CXX) OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 \
+# both archives from one sub-make (a stamp, so that make -j runs it once)
+$(VLIBS): $(VOBJ)/libs.stamp
+$(VOBJ)/libs.stamp: $(VOBJ)/Vhatch_model_top.h
+	$(MAKE) -C $(VOBJ) -f Vhatch_model_top.mk CXX=$(MODEL_CXX) OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 \
 	  CFG_CXXFLAGS_STD=-std=c++17 libVhatch_model_top.a libverilated.a
+	touch $@
 
 build/model/%.o: model/src/%.cpp model/include/hatch/pll.hpp $(VOBJ)/Vhatch_model_top.h
 	@mkdir -p build/model
