@@ -82,3 +82,19 @@ one from a dict.
 | `preload` | hex | register writes `ADDRESS:DATA`, in bus order (the loop bench's: CTRL, CB, FC_BASE, INTEG, DS, DF, NORM) |
 
 Numbers take C syntax (`3.2e9`, `0x24EC`). Example: `tests/cases/fit_nominal.fit`.
+
+## From the loop bench
+
+What each field is in `benches/hatch/loop.py`'s terms, for a fit written by the bench itself
+(nothing is kept between benches):
+
+| field | loop bench |
+|---|---|
+| `ref_delay_ps`, `refbuf_delay_ps` | `ref_delay` (the source's delay of runs A and B) and `d_buf` |
+| `fb_offset_ps` | the run's t_FB - t_REF at cycle 0 |
+| `f_dco_hz`, `f_dco_cb`, `f_dco_fc`, `kdco_hz` | the tuned codes and KDCO of `tune()`; the frequency at the loop deck's own step, for example 32 over pass 1's last feedback period (DR-23) |
+| `kcb_hz` | the band step from the tune decks' f_mid of adjacent bands, or the dco bench's |
+| `tau_s_ps`, `tau_f_ps`, `ds`, `df` | `line_codes()` of the tdc bench; or `thresholds_ps` per comparator |
+| `t_dth_ps` | the dither step of the transistor TDC; (tau_s - tau_f) / 4 by the plan |
+| `div_delay_ps` | from the tank's zero crossing that ends a count to FB at the TDC (pass 1) |
+| `preload` | `writes` of `loop_run`, in order |
