@@ -243,6 +243,7 @@ struct Pll::Impl {
   double t_fb_pending = never;         // FB reaches the logic
   bool dco_on = false, sampled = false;
   double t_fb_last = -never, t_fb_prev = -never;
+  int n_fb_last = 0, n_fb_prev = 0;    // N of the counts that ended in them
   double t_ref_last = 0;
   int dth_last = 0;
 
@@ -301,17 +302,24 @@ struct Pll::Impl {
   void on_fall(double t) {
     // conversion of the last rise, with the nearest FB edge (the next one as the DCO runs now)
     double best = t_fb_last;
-    for (double c : {t_fb_prev, dco_on ? t_cross + fit.div_delay : never})
-      if (std::fabs(c - t_ref_last) < std::fabs(best - t_ref_last)) best = c;
+    int n_best = n_fb_last;
+    if (std::fabs(t_fb_prev - t_ref_last) < std::fabs(best - t_ref_last)) best = t_fb_prev, n_best = n_fb_prev;
+    if (dco_on && std::fabs(t_cross + fit.div_delay - t_ref_last) < std::fabs(best - t_ref_last))
+      best = t_cross + fit.div_delay, n_best = div.n_now();
     const double x = best - t_ref_last;
     logic.ref_fall(tdc.q(std::isfinite(x) ? x : never, dth_last));
-    if (have_rec && rec.t_ref == t_ref_last) rec.t_fb_ref = x;
+    if (have_rec && rec.t_ref == t_ref_last) {
+      rec.t_fb_ref = x;
+      rec.n_div = n_best;
+    }
     (void)t;
   }
 
   void on_cross(double t) {
     t_fb_prev = t_fb_last;
     t_fb_last = t + fit.div_delay;
+    n_fb_prev = n_fb_last;
+    n_fb_last = div.n_now();
     t_fb_pending = t_fb_last;
     dco.rebase(div.n_now());
     div.count_end();
@@ -359,6 +367,7 @@ struct Pll::Impl {
           rec.t_ref = t;
           rec.fc = logic.fc();
           rec.f_dco = dco.f_dco();
+          rec.div_sel = logic.div_sel();
           rec.t_fb_ref = never;
           have_rec = true;
         }

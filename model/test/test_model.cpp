@@ -160,6 +160,30 @@ void test_open_loop() {
   check(std::fabs(e[0].t_ref - (0.1e-9 + 4 * t_ref)) < 1e-16, "open loop: a rise before 0.2 ns is not counted");
 }
 
+// the divider: N from div_sel, one count late (DR-6)
+void test_divider() {
+  // integer mode, nsel = 0: N = 31, and at 3.1 GHz FB keeps its phase
+  hatch::Fit fit = hatch::Fit::read("tests/cases/fit_open_loop.fit");
+  fit.f_dco = 3.1e9;
+  fit.preload[0].second = 0x0016;                      // CTRL without nsel and loop_en
+  auto c = run(fit, {}, 20);
+  bool held = true;
+  for (const auto& cy : c) held = held && cy.n_div == 31 && std::fabs(cy.t_fb_ref - fit.fb_offset) < 1e-16;
+  check(held, "divider: nsel = 0 divides by 31, FB's phase held at 3.1 GHz");
+
+  // fractional mode, k = 5, loop held: x[k] - x[k-1] = N[k] / f_dco - T_ref, N[k + 2] = 31 + div_sel[k]
+  fit = hatch::Fit::read("tests/cases/fit_frac_open_loop.fit");
+  c = run(fit, {}, 200);
+  double worst = 0;
+  int late = 0, n_sum = 0;
+  for (int k = 1; k < 200; ++k) worst = std::max(worst, std::fabs(c[k].t_fb_ref - c[k - 1].t_fb_ref - (c[k].n_div / fit.f_dco - 10e-9)));
+  for (int k = 0; k + 2 < 200; ++k) late += c[k + 2].n_div == 31 + c[k].div_sel;
+  for (int k = 100; k < 164; ++k) n_sum += c[k].n_div;
+  check(worst < 1e-16, "divider: fractional, each FB period is N / f_dco (worst " + std::to_string(worst * 1e12) + " ps)");
+  check(late == 198, "divider: fractional, N of the count two cycles on follows div_sel (" + std::to_string(late) + " of 198)");
+  check(n_sum == 64 * 31 + 5, "divider: fractional, k = 5: 64 counts hold 64 x 31 + 5 DCO periods");
+}
+
 // ---------------------------------------------------------------- closed loop
 
 // The linear loop of the plan, with no quantisation: e[k] = x[k] / LSB, fc registered `latency`
@@ -294,6 +318,7 @@ int main() {
   try {
     test_fit_file();
     test_open_loop();
+    test_divider();
     test_phase_step();
     test_freq_step();
     test_repeatable();

@@ -64,6 +64,8 @@ struct Cycle {
   int e_obs = 0;                         // the logic's error of this conversion, LSB/4
   int fc = 0;                            // fine code from this rise to the next
   double f_dco = 0;                      // DCO frequency from this rise to the next, Hz
+  int div_sel = 0;                       // the logic's div_sel from this rise to the next
+  int n_div = 0;                         // N of the count whose FB this cycle's conversion used
 };
 
 struct Comparator {

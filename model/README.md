@@ -51,6 +51,9 @@ A comment line starting with `#`, then one line a REF cycle k (REF_CK rise k to 
 - `e_obs`: the logic's error of conversion k, signed LSB/4 (e_obs = 4 code + 2 + dth), as registered at rise k + 1.
 - `fc`, `f_dco_hz`: the fine code and the DCO frequency from rise k to rise k + 1.
 
+The library's `hatch::Cycle` holds the same, plus `div_sel` (from rise k to rise k + 1) and
+`n_div` (N of the count whose FB conversion k used).
+
 `benches/hatch/compare.py` reads this (`read_model`, `run_model`) and compares runs
 (`step_error_pct`): the change since the first cycle after the step (run A: 6; run B: 3), taken
 as the mean of cycles 8 to 10, model minus transistors, over the transistors' change.
