@@ -129,7 +129,9 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
   fit.f_ref = f.positive("f_ref_hz");
   fit.ref_delay = f.real("ref_delay_ps") * 1e-12;
   fit.refbuf_delay = f.real("refbuf_delay_ps") * 1e-12;
+  if (fit.refbuf_delay < 0) f.fail("refbuf_delay_ps", "must not be negative");
   fit.div_delay = f.real("div_delay_ps") * 1e-12;
+  if (fit.div_delay < 0) f.fail("div_delay_ps", "must not be negative");
   fit.fb_offset = f.real("fb_offset_ps") * 1e-12;
   fit.f_dco = f.positive("f_dco_hz");
   fit.f_dco_cb = static_cast<int>(f.integer("f_dco_cb", 0, 31));

@@ -10,8 +10,9 @@
 #include "verilated.h"
 
 // Verilator's scheduler for one evaluation, without eval_step's per-call bookkeeping (the
-// garbage queue and the message flush, a mutex each, 14 % of a REF cycle): the design has no
-// classes, no $display and no threads, so neither has work.
+// garbage queue and the message flush, a mutex each): make bench gave 1.0 to 1.15 M REF cycles
+// a second through eval_step and 1.6 to 1.8 M without, on the same loaded machine. The design
+// has no classes, no $display and no threads, so neither has work.
 void Vhatch_model_top___024root___eval(Vhatch_model_top___024root* vlSelf);
 
 namespace hatch {
@@ -299,7 +300,7 @@ struct Pll::Impl {
     }
   }
 
-  void on_fall(double t) {
+  void on_fall() {
     // conversion of the last rise, with the nearest FB edge (the next one as the DCO runs now)
     double best = t_fb_last;
     int n_best = n_fb_last;
@@ -312,7 +313,6 @@ struct Pll::Impl {
       rec.t_fb_ref = x;
       rec.n_div = n_best;
     }
-    (void)t;
   }
 
   void on_cross(double t) {
@@ -348,7 +348,7 @@ struct Pll::Impl {
         t_fb_pending = never;
         logic.fb(div.fbcnt());
       } else if (t == t_fall) {
-        on_fall(t);
+        on_fall();
         t_fall = ref.t_fall(++kf);
       } else {
         on_rise(t);

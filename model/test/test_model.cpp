@@ -95,6 +95,12 @@ void test_fit_file() {
     std::string neg = nominal;
     neg.replace(neg.find("kdco_hz         = 130e3"), 23, "kdco_hz         = -130e3");
     check(has(fit_error(neg, true), "field kdco_hz: must be above 0"), "fit: a negative KDCO fails");
+    neg = nominal;
+    neg.replace(neg.find("div_delay_ps    = 350"), 21, "div_delay_ps    = -350");
+    check(has(fit_error(neg, true), "field div_delay_ps: must not be negative"), "fit: a negative delay fails");
+    neg = nominal;
+    neg.replace(neg.find("fb_offset_ps    = 2.0"), 21, "fb_offset_ps    = 5000");
+    check(has(fit_error(neg, true), "field fb_offset_ps: beyond half a REF period"), "fit: fb_offset beyond T_ref / 2 fails");
   }
   {
     std::string text;
