@@ -248,6 +248,7 @@ struct Pll::Impl {
   double t_ref_last = 0;
   int dth_last = 0;
 
+  long fb_evals = 0;
   Cycle rec{};                         // the cycle being completed
   bool have_rec = false;
 
@@ -347,6 +348,7 @@ struct Pll::Impl {
       } else if (t == t_fb_pending) {
         t_fb_pending = never;
         logic.fb(div.fbcnt());
+        ++fb_evals;
       } else if (t == t_fall) {
         on_fall();
         t_fall = ref.t_fall(++kf);
@@ -380,5 +382,6 @@ struct Pll::Impl {
 Pll::Pll(const Fit& fit, const Stimulus& stim) : impl_(new Impl(fit, stim)) {}
 Pll::~Pll() = default;
 Cycle Pll::next() { return impl_->next(); }
+long Pll::fb_edges() const { return impl_->fb_evals; }
 
 }  // namespace hatch

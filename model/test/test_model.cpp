@@ -186,6 +186,13 @@ void test_divider() {
   for (int k = 0; k + 2 < 200; ++k) late += c[k + 2].n_div == 31 + c[k].div_sel;
   for (int k = 100; k < 164; ++k) n_sum += c[k].n_div;
   check(worst < 1e-16, "divider: fractional, each FB period is N / f_dco (worst " + std::to_string(worst * 1e12) + " ps)");
+  {
+    hatch::Pll pll(hatch::Fit::read("tests/cases/fit_nominal.fit"), {});
+    for (int k = 0; k < 10; ++k) pll.next();
+    const long before = pll.fb_edges();
+    for (int k = 0; k < 100; ++k) pll.next();
+    check(before > 0 && pll.fb_edges() - before == 100, "divider: the logic is evaluated on each FB edge, 100 over 100 REF cycles in lock (DR-12)");
+  }
   check(late == 198, "divider: fractional, N of the count two cycles on follows div_sel (" + std::to_string(late) + " of 198)");
   check(n_sum == 64 * 31 + 5, "divider: fractional, k = 5: 64 counts hold 64 x 31 + 5 DCO periods");
 }

@@ -83,6 +83,7 @@ class Pll {
   Pll& operator=(const Pll&) = delete;
 
   Cycle next();                          // runs until cycle k is complete, k = 0, 1, ...
+  long fb_edges() const;                 // FB edges the logic has been evaluated on (DR-12)
 
  private:
   struct Impl;
