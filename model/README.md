@@ -34,7 +34,7 @@ cycle 0's rise. The logic's fc changes the DCO at the REF_CK rise that registers
 - `--cycles N`: cycles 0 to N - 1 (default 11: the loop bench's 0 to 10).
 - `--phase-step PS`: from the step on, the reference source is delayed by PS picoseconds (> 0: later REF_CK, t_fb - t_ref falls by PS).
 - `--freq-step PPM`: from the step on, the reference frequency is raised by PPM parts per million.
-- `--step-at T`: the step's time in the source, T REF periods after cycle 0's REF_CK rise (> 0). Run A: `--phase-step 60 --step-at 5.25` (the loop bench's step after cycle 5, at the sine's crest).
+- `--step-at T`: the step's time in the source, T REF periods after cycle 0's REF_CK rise (> 0). Run A: `--phase-step 60 --step-at 5.25` (the loop bench's step after cycle 5, at the sine's crest); run B: `--freq-step 1000 --step-at T` with the bench's own step time (2.25 puts it at the crest after cycle 2's rise, as run A's).
 - `--quiet`: no cycle lines; `--rate`: prints `rate = R` (REF cycles per second of the run on one core) at the end.
 - `--map`: prints `i m n` for each comparator q[i].
 
