@@ -1,9 +1,10 @@
 // The fit file: one field a line, "name = value", '#' to the end of a line is a comment.
-// Every field is required but cmp_offset_ps, and thresholds come either from tau_s_ps and
+// Every field is required but cmp_offset_ps and the noise fields, and thresholds come either from tau_s_ps and
 // tau_f_ps or from thresholds_ps; a missing, repeated, unknown or garbled field is an error
 // that names it. The fields are listed in model/README.md.
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -36,7 +37,8 @@ namespace {
 const std::set<std::string> known = {
     "corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps", "fb_offset_ps",
     "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "tau_s_ps", "tau_f_ps",
-    "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload"};
+    "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload",
+    "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs"};
 
 struct Fields {
   std::string name;
@@ -161,6 +163,27 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
     for (int i = 0; i < n_cmp; ++i) fit.threshold[i] += off[i];
   }
 
+  // noise: a field not given leaves its source out
+  auto optional_rms = [&](const char* field, double unit) {
+    if (!f.value.count(field)) return 0.0;
+    const double v = f.real(field);
+    if (v < 0) f.fail(field, "must not be negative");
+    return v * unit;
+  };
+  fit.ref_jitter = optional_rms("ref_jitter_fs", 1e-15);
+  fit.tdc_noise = optional_rms("tdc_noise_ps", 1e-12);
+  fit.div_jitter = optional_rms("div_jitter_fs", 1e-15);
+  if (f.value.count("dco_pn_1mhz_dbc")) {
+    const double l = f.real("dco_pn_1mhz_dbc");
+    if (!(l < -40)) f.fail("dco_pn_1mhz_dbc", "must be below -40 dBc/Hz");
+    fit.dco_pn_1mhz = std::pow(10.0, l / 10);
+  }
+  if (f.value.count("dco_flicker_corner_hz")) {
+    if (!f.value.count("dco_pn_1mhz_dbc")) f.fail("dco_flicker_corner_hz", "given without dco_pn_1mhz_dbc");
+    fit.dco_flicker_corner = optional_rms("dco_flicker_corner_hz", 1);
+    if (fit.dco_flicker_corner > 50e6) f.fail("dco_flicker_corner_hz", "above 50 MHz");
+  }
+
   const auto w = f.words("preload");
   for (const auto& pair : w) {
     auto colon = pair.find(':');
@@ -170,6 +193,21 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
     fit.preload.push_back({a, d});
   }
   return fit;
+}
+
+std::string noise_summary(const Fit& fit) {
+  char buf[256];
+  std::string out;
+  auto add = [&](const std::string& part) { out += (out.empty() ? "" : "; ") + part; };
+  if (fit.dco_pn_1mhz > 0) {
+    std::snprintf(buf, sizeof buf, "dco %.2f dBc/Hz at 1 MHz, flicker corner %.4g Hz",
+                  10 * std::log10(fit.dco_pn_1mhz), fit.dco_flicker_corner);
+    add(buf);
+  }
+  if (fit.ref_jitter > 0) std::snprintf(buf, sizeof buf, "ref %.4g fs rms", fit.ref_jitter * 1e15), add(buf);
+  if (fit.tdc_noise > 0) std::snprintf(buf, sizeof buf, "tdc %.4g ps rms", fit.tdc_noise * 1e12), add(buf);
+  if (fit.div_jitter > 0) std::snprintf(buf, sizeof buf, "div %.4g fs rms", fit.div_jitter * 1e15), add(buf);
+  return out.empty() ? "none" : out;
 }
 
 Fit Fit::read(const std::string& path) {

@@ -1,5 +1,6 @@
 // hatch_model: runs the model from a fit file and prints one line a REF cycle.
-//   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--quiet] [--rate]
+//   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
+//                   [--phase] [--quiet] [--rate]
 //   hatch_model --map
 // Usage and formats: model/README.md.
 #include <chrono>
@@ -17,7 +18,7 @@ int usage(const char* why) {
   std::fprintf(stderr,
                "hatch_model: %s\n"
                "usage: hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] "
-               "[--quiet] [--rate]\n"
+               "[--seed S] [--phase] [--quiet] [--rate]\n"
                "       hatch_model --map\n",
                why);
   return 2;
@@ -40,7 +41,8 @@ int main(int argc, char** argv) {
   if (argc < 2 || argv[1][0] == '-') return usage("no fit file");
   const std::string fit_path = argv[1];
   long cycles = 11;
-  bool quiet = false, rate = false, step_at_given = false;
+  bool quiet = false, rate = false, step_at_given = false, phase = false;
+  uint64_t seed = 1;
   hatch::Stimulus stim;
   for (int i = 2; i < argc; ++i) {
     const std::string a = argv[i];
@@ -50,6 +52,12 @@ int main(int argc, char** argv) {
       quiet = true;
     } else if (a == "--rate") {
       rate = true;
+    } else if (a == "--phase") {
+      phase = true;
+    } else if (a == "--seed") {
+      if (!has_value || v < 0 || v != std::floor(v) || v > 9e15) return usage("--seed needs a whole number, 0 or above");
+      ++i;
+      seed = static_cast<uint64_t>(v);
     } else if (a == "--cycles" || a == "--phase-step" || a == "--freq-step" || a == "--step-at") {
       if (!has_value) return usage((a + " needs a number").c_str());
       ++i;
@@ -74,15 +82,18 @@ int main(int argc, char** argv) {
 
   try {
     const hatch::Fit fit = hatch::Fit::read(fit_path);
-    hatch::Pll pll(fit, stim);
-    if (!quiet)
-      std::printf("# hatch model, corner %s: cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz\n",
-                  fit.corner.c_str());
+    hatch::Pll pll(fit, stim, seed);
+    if (!quiet) {
+      std::printf("# hatch model, corner %s, f_ref_hz %.10g, noise: %s, seed %llu\n", fit.corner.c_str(), fit.f_ref,
+                  hatch::noise_summary(fit).c_str(), static_cast<unsigned long long>(seed));
+      std::printf(phase ? "# cycle dco_cycles\n" : "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz\n");
+    }
     const auto began = std::chrono::steady_clock::now();
     for (long k = 0; k < cycles; ++k) {
       const hatch::Cycle c = pll.next();
-      if (!quiet)
-        std::printf("%ld %.6f %+.4f %d %d %.3f\n", c.k, c.t_ref * 1e9, c.t_fb_ref * 1e12, c.e_obs, c.fc, c.f_dco);
+      if (quiet) continue;
+      if (phase) std::printf("%ld %.17g\n", c.k, c.dco_cycles);
+      else std::printf("%ld %.6f %+.4f %d %d %.3f\n", c.k, c.t_ref * 1e9, c.t_fb_ref * 1e12, c.e_obs, c.fc, c.f_dco);
     }
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
     if (rate) std::printf("# %ld REF cycles in %.3f s on one core\nrate = %.4g\n", cycles, seconds, cycles / seconds);

@@ -31,14 +31,125 @@ constexpr int cycle0_rise = 3;   // cycle 0: the fourth REF_CK rise after the re
 // 5 DCO cycles into a count, and sets the next count's modulus (DR-6).
 constexpr double phi_sample = 20;
 
+// Random numbers: xoshiro256** seeded through splitmix64 from (seed, stream), one stream a
+// source, so that one source's draws never move another's; Gaussians by Marsaglia's polar method.
+uint64_t splitmix64(uint64_t& s) {
+  uint64_t z = (s += 0x9E3779B97F4A7C15ull);
+  z = (z ^ (z >> 30)) * 0xBF58476D1CE4E5B9ull;
+  z = (z ^ (z >> 27)) * 0x94D049BB133111EBull;
+  return z ^ (z >> 31);
+}
+
+double unit_open(uint64_t r) { return (static_cast<double>(r >> 11) + 0.5) * 0x1.0p-53; }  // (0, 1)
+
+class Rng {
+ public:
+  Rng(uint64_t seed, uint64_t stream) {
+    uint64_t s = seed * 0xD1342543DE82EF95ull + stream;
+    for (auto& w : s_) w = splitmix64(s);
+  }
+  uint64_t next() {
+    const uint64_t out = rotl(s_[1] * 5, 7) * 9, t = s_[1] << 17;
+    s_[2] ^= s_[0], s_[3] ^= s_[1], s_[1] ^= s_[2], s_[0] ^= s_[3], s_[2] ^= t, s_[3] = rotl(s_[3], 45);
+    return out;
+  }
+  double gauss() {
+    if (have_) return have_ = false, spare_;
+    double u, v, s;
+    do {
+      u = 2 * unit_open(next()) - 1, v = 2 * unit_open(next()) - 1, s = u * u + v * v;
+    } while (s >= 1 || s == 0);
+    const double m = std::sqrt(-2 * std::log(s) / s);
+    spare_ = v * m, have_ = true;
+    return u * m;
+  }
+
+ private:
+  static uint64_t rotl(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
+  uint64_t s_[4];
+  double spare_ = 0;
+  bool have_ = false;
+};
+
+// A Gaussian that depends on (seed, stream, k) only: the reference's jitter of edge k is the
+// same however often edge k is asked for.
+double gauss_at(uint64_t seed, uint64_t stream, long k) {
+  uint64_t s = (seed * 0xD1342543DE82EF95ull + stream) ^ (static_cast<uint64_t>(k) * 0x9E3779B97F4A7C15ull);
+  const double u1 = unit_open(splitmix64(s)), u2 = unit_open(splitmix64(s));
+  return std::sqrt(-2 * std::log(u1)) * std::cos(2 * M_PI * u2);
+}
+
+enum Stream : uint64_t { stream_ref = 1, stream_dco = 2, stream_tdc = 3, stream_div = 4 };
+
+// The DCO's free-running phase noise as phase kicks over each interval tau (a REF cycle):
+//   white FM:   S_df = 2 L(1 MHz) (1 MHz)^2  [Hz^2/Hz, one-sided]  ->  var(dphi) = S_df / 2 tau  [cycles^2]
+//   flicker FM: S_df f_c / f, as a sum of Ornstein-Uhlenbeck frequency processes with poles
+//               100 Hz..21.5 MHz, three a decade, each of variance S_df f_c ln(r), r = 10^(1/3)
+//               (the sum is 1/f within 0.2 dB from 1 kHz to 1 MHz, 1.4 dB low at 7 MHz, where
+//               white FM is 10 log10(7 MHz / f_c) above it); dphi += the mean of df over tau, times tau.
+//               The poles up to 100 kHz move every 16 kicks, by the exact step of 16 tau.
+class DcoNoise {
+ public:
+  DcoNoise(const Fit& fit, uint64_t seed) : rng_(seed, stream_dco) {
+    if (!(fit.dco_pn_1mhz > 0)) return;
+    on_ = true;
+    s_df_ = 2 * fit.dco_pn_1mhz * 1e12;
+    if (fit.dco_flicker_corner > 0) {
+      const double r = std::pow(10.0, 1.0 / 3);
+      for (int i = 0; i < n_pole; ++i) {
+        lambda_[i] = 2 * M_PI * 100 * std::pow(r, i);
+        sigma_[i] = std::sqrt(s_df_ * fit.dco_flicker_corner * std::log(r));
+        x_[i] = sigma_[i] * rng_.gauss();          // started in its stationary state
+      }
+      for (int i = 0; i < n_slow; ++i) slow_df_ += x_[i];
+      flicker_ = true;
+    }
+  }
+  bool on() const { return on_; }
+  double kick(double tau) {                        // cycles, over tau
+    double dphi = std::sqrt(0.5 * s_df_ * tau) * rng_.gauss();
+    if (flicker_) {
+      if (std::fabs(tau - tau_) > 1e-3 * tau) {
+        tau_ = tau;
+        for (int i = 0; i < n_pole; ++i) {
+          a_[i] = std::exp(-lambda_[i] * tau * (i < n_slow ? slow_every : 1));
+          b_[i] = sigma_[i] * std::sqrt(1 - a_[i] * a_[i]);
+        }
+      }
+      if (++kicks_ % slow_every == 0) {
+        slow_df_ = 0;
+        for (int i = 0; i < n_slow; ++i) slow_df_ += x_[i] = a_[i] * x_[i] + b_[i] * rng_.gauss();
+      }
+      double df = slow_df_;
+      for (int i = n_slow; i < n_pole; ++i) {
+        const double x = a_[i] * x_[i] + b_[i] * rng_.gauss();
+        df += 0.5 * (x + x_[i]);
+        x_[i] = x;
+      }
+      dphi += df * tau;
+    }
+    return dphi;
+  }
+
+ private:
+  static constexpr int n_pole = 16, n_slow = 10, slow_every = 16;
+  Rng rng_;
+  bool on_ = false, flicker_ = false;
+  double s_df_ = 0, tau_ = 0, slow_df_ = 0;
+  long kicks_ = -1;
+  std::array<double, n_pole> lambda_{}, sigma_{}, x_{}, a_{}, b_{};
+};
+
 // Reference source and buffer.
 //   phi_ref(t) = f_ref (t - ref_delay)                                       t < t_step
 //              = f_ref (t - ref_delay - phase_step) + f_ref dppm (t - t_step)  t >= t_step
-//   t_ref(k)   = (phi_ref = k) + refbuf_delay
+//   t_ref(k)   = (phi_ref = k) + refbuf_delay + j_k,  j_k white, ref_jitter rms
+//   t_ideal(k) = k T_ref + ref_delay + refbuf_delay   (no step, no jitter: the clock's time base)
 class RefSource {
  public:
-  RefSource(const Fit& fit)
-      : f_ref_(fit.f_ref), t_ref_(1 / fit.f_ref), delay_(fit.ref_delay), buf_(fit.refbuf_delay) {}
+  RefSource(const Fit& fit, uint64_t seed)
+      : f_ref_(fit.f_ref), t_ref_(1 / fit.f_ref), delay_(fit.ref_delay), buf_(fit.refbuf_delay),
+        jitter_(fit.ref_jitter), seed_(seed) {}
 
   void step(double t_step, double phase_step, double freq_step_ppm) {
     t_step_ = t_step;
@@ -48,18 +159,20 @@ class RefSource {
   double t_ref(long k) const {
     double t = k * t_ref_ + delay_;
     if (t >= t_step_) t = std::max(t_step_, (t + phase_step_ + dppm_ * t_step_) / (1 + dppm_));
-    return t + buf_;
+    return t + buf_ + (jitter_ > 0 ? jitter_ * gauss_at(seed_, stream_ref, k) : 0);
   }
+  double t_ideal(long k) const { return k * t_ref_ + delay_ + buf_; }
   double t_fall(long k) const { return t_ref(k) + 0.5 * t_ref_; }
   // first k with t_ref(k) > t
   long first_after(double t) const {
-    long k = static_cast<long>(std::floor((t - buf_ - delay_) * f_ref_)) - 1;
+    long k = static_cast<long>(std::floor((t - buf_ - delay_) * f_ref_)) - 2;
     while (t_ref(k) <= t) ++k;
     return k;
   }
 
  private:
-  double f_ref_, t_ref_, delay_, buf_;
+  double f_ref_, t_ref_, delay_, buf_, jitter_;
+  uint64_t seed_;
   double t_step_ = never, phase_step_ = 0, dppm_ = 0;
 };
 
@@ -86,6 +199,7 @@ class Dco {
   double phi(double t) const { return phi0_ + f_dco_ * (t - t0_); }
   double time_at(double phi) const { return t0_ + (phi - phi0_) / f_dco_; }
   void rebase(double dphi) { phi0_ -= dphi; }  // phase counted from the count's start
+  void kick(double dphi) { phi0_ += dphi; }    // phase noise: > 0 advances the DCO
   double f_dco() const { return f_dco_; }
 
  private:
@@ -119,11 +233,12 @@ class Divider {
 
 // Vernier TDC: x = t_fb - t_ref - dth t_dth (the start edge is delayed by the dither);
 // q[i] = 1 when x < threshold[i]; q reaches the logic at the REF_CK fall (retiming flops).
+// Comparator noise: each comparator reads x + n_i, n_i white, tdc_noise rms.
 // The thresholds are kept sorted with the mask of those above each, so a conversion is a
-// binary search.
+// binary search; with noise, only the comparators within 7 sigma of x draw.
 class Tdc {
  public:
-  Tdc(const Fit& fit) : t_dth_(fit.t_dth) {
+  Tdc(const Fit& fit, uint64_t seed) : t_dth_(fit.t_dth), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
     std::array<int, n_cmp> order{};
     for (int i = 0; i < n_cmp; ++i) order[i] = i;
     std::sort(order.begin(), order.end(), [&](int a, int b) { return fit.threshold[a] < fit.threshold[b]; });
@@ -131,19 +246,30 @@ class Tdc {
     for (int j = n_cmp - 1; j >= 0; --j) {
       sorted_[j] = fit.threshold[order[j]];
       above_[j] = above_[j + 1] | uint64_t{1} << order[j];
+      order_[j] = order[j];
     }
   }
-  uint64_t q(double t_fb_ref, int dth) const {
+  uint64_t q(double t_fb_ref, int dth) {
     const double x = t_fb_ref - dth * t_dth_;
-    // first sorted threshold above x: it and all above it read 1
-    const int j = static_cast<int>(std::upper_bound(sorted_.begin(), sorted_.end(), x) - sorted_.begin());
-    return above_[j];
+    if (!(sigma_ > 0)) {
+      // first sorted threshold above x: it and all above it read 1
+      const int j = static_cast<int>(std::upper_bound(sorted_.begin(), sorted_.end(), x) - sorted_.begin());
+      return above_[j];
+    }
+    const int lo = static_cast<int>(std::upper_bound(sorted_.begin(), sorted_.end(), x - 7 * sigma_) - sorted_.begin());
+    const int hi = static_cast<int>(std::upper_bound(sorted_.begin(), sorted_.end(), x + 7 * sigma_) - sorted_.begin());
+    uint64_t q = above_[hi];
+    for (int j = lo; j < hi; ++j)
+      if (x + sigma_ * rng_.gauss() < sorted_[j]) q |= uint64_t{1} << order_[j];
+    return q;
   }
 
  private:
   std::array<double, n_cmp> sorted_{};
   std::array<uint64_t, n_cmp + 1> above_{};
-  double t_dth_;
+  std::array<int, n_cmp> order_{};
+  double t_dth_, sigma_;
+  Rng rng_;
 };
 
 // hatch_ctrl, Verilated; two-state, evaluated at each change of its inputs.
@@ -231,6 +357,8 @@ struct Pll::Impl {
   Divider div;
   Tdc tdc;
   Logic logic;
+  DcoNoise dco_noise;
+  Rng div_rng;
 
   std::vector<BusEvent> bus;
   size_t next_bus = 0;
@@ -247,12 +375,20 @@ struct Pll::Impl {
   int n_fb_last = 0, n_fb_prev = 0;    // N of the counts that ended in them
   double t_ref_last = 0;
   int dth_last = 0;
+  double t_now = 0;
+  double fb_jitter = 0;                // this count's FB jitter
+  double t_kick = 0;                   // the DCO's noise is kicked in up to here
+  int64_t dco_count = 0;               // DCO cycles in the counts ended so far
+  int64_t count_at_rise = 0;           // and the DCO phase at the last ideal rise
+  double phi_at_rise = 0;
 
   long fb_evals = 0;
   Cycle rec{};                         // the cycle being completed
   bool have_rec = false;
 
-  Impl(const Fit& f, const Stimulus& s) : fit(f), ref(f), dco(f), tdc(f), bus(bus_events(f.preload)) {
+  Impl(const Fit& f, const Stimulus& s, uint64_t seed)
+      : fit(f), ref(f, seed), dco(f), tdc(f, seed), dco_noise(f, seed), div_rng(seed, stream_div),
+        bus(bus_events(f.preload)) {
     k_first = ref.first_after(t_reset);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
       if (!(s.step_at > 0)) throw std::runtime_error("the step must come after cycle 0's REF_CK rise");
@@ -282,13 +418,16 @@ struct Pll::Impl {
     if (phi < 0) phi += n;
     dco.start(t, phi, logic.cb(), logic.fc());
     dco_on = true;
+    t_kick = t;
+    fb_jitter = fit.div_jitter > 0 ? fit.div_jitter * div_rng.gauss() : 0;
     sampled = phi >= phi_sample;
     schedule_dco();
   }
 
+  // (a noise kick that takes the phase past a boundary makes that event now)
   void schedule_dco() {
-    t_cross = dco.time_at(div.n_now());
-    t_sample = sampled ? never : dco.time_at(phi_sample);
+    t_cross = std::max(t_now, dco.time_at(div.n_now()));
+    t_sample = sampled ? never : std::max(t_now, dco.time_at(phi_sample));
   }
 
   void on_rise(double t) {
@@ -301,13 +440,23 @@ struct Pll::Impl {
     }
   }
 
+  // DCO cycles from the last ideal rise to ideal rise k (this rise, at t, less the reference's
+  // jitter and step): the DCO's phase against the clock's own time base
+  double dco_cycles_to(long k, double t) {
+    const double phi = dco.phi(t) - dco.f_dco() * (t - ref.t_ideal(k));
+    const double n = static_cast<double>(dco_count - count_at_rise) + (phi - phi_at_rise);
+    count_at_rise = dco_count;
+    phi_at_rise = phi;
+    return n;
+  }
+
   void on_fall() {
     // conversion of the last rise, with the nearest FB edge (the next one as the DCO runs now)
     double best = t_fb_last;
     int n_best = n_fb_last;
     if (std::fabs(t_fb_prev - t_ref_last) < std::fabs(best - t_ref_last)) best = t_fb_prev, n_best = n_fb_prev;
-    if (dco_on && std::fabs(t_cross + fit.div_delay - t_ref_last) < std::fabs(best - t_ref_last))
-      best = t_cross + fit.div_delay, n_best = div.n_now();
+    if (dco_on && std::fabs(t_cross + fit.div_delay + fb_jitter - t_ref_last) < std::fabs(best - t_ref_last))
+      best = t_cross + fit.div_delay + fb_jitter, n_best = div.n_now();
     const double x = best - t_ref_last;
     logic.ref_fall(tdc.q(std::isfinite(x) ? x : never, dth_last));
     if (have_rec && rec.t_ref == t_ref_last) {
@@ -318,10 +467,12 @@ struct Pll::Impl {
 
   void on_cross(double t) {
     t_fb_prev = t_fb_last;
-    t_fb_last = t + fit.div_delay;
+    t_fb_last = t + fit.div_delay + fb_jitter;
     n_fb_prev = n_fb_last;
     n_fb_last = div.n_now();
     t_fb_pending = t_fb_last;
+    if (fit.div_jitter > 0) fb_jitter = fit.div_jitter * div_rng.gauss();
+    dco_count += div.n_now();
     dco.rebase(div.n_now());
     div.count_end();
     sampled = false;
@@ -333,6 +484,7 @@ struct Pll::Impl {
       const double t = std::min(std::min(std::min(t_bus, t_rise), std::min(t_fall, t_cross)),
                                 std::min(t_sample, t_fb_pending));
       if (!std::isfinite(t)) throw std::runtime_error("no event left");
+      t_now = t;
       if (t == t_bus) {
         const BusEvent& b = bus[next_bus++];
         logic.reset(b.rst_n);
@@ -353,14 +505,21 @@ struct Pll::Impl {
         on_fall();
         t_fall = ref.t_fall(++kf);
       } else {
-        on_rise(t);
         const long k = kr - k_first - cycle0_rise;   // cycle of this rise
+        if (dco_on && dco_noise.on()) {              // the DCO's noise up to this rise
+          dco.kick(dco_noise.kick(t - t_kick));
+          t_kick = t;
+          schedule_dco();
+        }
+        const double cycles = dco_on && k >= 0 ? dco_cycles_to(kr, t) : 0;   // before the new codes
+        on_rise(t);
         t_rise = ref.t_ref(++kr);
         Cycle done{};
         const bool complete = have_rec && k == rec.k + 1;
         if (complete) {
           done = rec;
           done.e_obs = logic.e_obs();  // registered at this rise from the last conversion
+          done.dco_cycles = cycles;
         }
         if (k >= 0) {
           if (!dco_on) throw std::runtime_error("cycle 0 comes before the preload is written");
@@ -379,7 +538,7 @@ struct Pll::Impl {
   }
 };
 
-Pll::Pll(const Fit& fit, const Stimulus& stim) : impl_(new Impl(fit, stim)) {}
+Pll::Pll(const Fit& fit, const Stimulus& stim, uint64_t seed) : impl_(new Impl(fit, stim, seed)) {}
 Pll::~Pll() = default;
 Cycle Pll::next() { return impl_->next(); }
 long Pll::fb_edges() const { return impl_->fb_evals; }

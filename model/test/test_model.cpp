@@ -325,6 +325,137 @@ void test_repeatable() {
   check(same, "model: REF_CK high at t = 0 gives the same cycles, cycle 0 at the fourth rise");
 }
 
+
+// ---------------------------------------------------------------- noise
+
+struct Stats {
+  double n = 0, mean = 0, m2 = 0;
+  void add(double x) {
+    n += 1;
+    const double d = x - mean;
+    mean += d / n;
+    m2 += d * (x - mean);
+  }
+  double rms() const { return std::sqrt(m2 / (n - 1)); }
+};
+
+std::string ratio_text(double r) { return std::to_string(r); }
+
+void test_noise() {
+  const hatch::Fit base = hatch::Fit::read("tests/cases/fit_open_loop.fit");
+  const int cycles = 20000;
+
+  // fit fields: read, named when garbled, left out when absent
+  {
+    const std::string nominal = slurp("tests/cases/fit_nominal.fit");
+    const hatch::Fit f = hatch::Fit::parse(nominal + "dco_pn_1mhz_dbc = -110\ndco_flicker_corner_hz = 1e5\n"
+                                           "ref_jitter_fs = 200\ntdc_noise_ps = 1.5\ndiv_jitter_fs = 80\n");
+    check(std::fabs(f.dco_pn_1mhz - 1e-11) < 1e-20 && f.dco_flicker_corner == 1e5 && std::fabs(f.ref_jitter - 200e-15) < 1e-27 &&
+              std::fabs(f.tdc_noise - 1.5e-12) < 1e-24 && std::fabs(f.div_jitter - 80e-15) < 1e-27,
+          "noise: the five noise fields read in their units");
+    check(hatch::noise_summary(base) == "none" && base.dco_pn_1mhz == 0 && base.ref_jitter == 0 && base.tdc_noise == 0,
+          "noise: a fit without noise fields leaves every source out and says none");
+    check(has(fit_error(nominal + "tdc_noise_ps = 1.5x\n", true), "field tdc_noise_ps: '1.5x' is not a finite number"),
+          "noise: a garbled noise field is named");
+    check(has(fit_error(nominal + "ref_jitter_fs = -3\n", true), "field ref_jitter_fs: must not be negative"),
+          "noise: a negative jitter fails");
+    check(has(fit_error(nominal + "dco_flicker_corner_hz = 1e5\n", true), "given without dco_pn_1mhz_dbc"),
+          "noise: a flicker corner without the white level fails");
+    check(has(fit_error(nominal + "dco_pn_1mhz_dbc = -20\n", true), "below -40 dBc/Hz"),
+          "noise: a phase noise level given as a positive or tiny number fails");
+  }
+
+  // white FM of L(1 MHz) = -100 dBc/Hz: DCO cycles in a REF period vary by L (1 MHz)^2 T_ref
+  {
+    hatch::Fit f = base;
+    f.dco_pn_1mhz = 1e-10;
+    hatch::Pll pll(f, {}, 7);
+    Stats s;
+    for (int k = 0; k < cycles; ++k) s.add(pll.next().dco_cycles);
+    const double want = std::sqrt(1e-10 * 1e12 * 10e-9), r = s.rms() / want;
+    check(std::fabs(r - 1) < 0.03, "noise: white FM at -100 dBc/Hz, DCO cycles a REF period vary by 1.000e-3 rms "
+                                   "within 3 % (" + ratio_text(r) + " of it, 20000 cycles)");
+    check(std::fabs(s.mean - f.f_dco * 10e-9) < 1e-4, "noise: and their mean is f_dco T_ref");
+  }
+
+  // reference jitter: REF_CK rises off the grid by ref_jitter rms; DCO cycles unmoved
+  {
+    hatch::Fit f = base;
+    f.ref_jitter = 300e-15;
+    hatch::Pll pll(f, {}, 7);
+    Stats s;
+    double worst_cycles = 0;
+    for (int k = 0; k < cycles; ++k) {
+      const auto c = pll.next();
+      s.add(c.t_ref - (f.ref_delay + f.refbuf_delay + (c.k + 3) * 10e-9));
+      worst_cycles = std::max(worst_cycles, std::fabs(c.dco_cycles - f.f_dco * 10e-9));
+    }
+    const double r = s.rms() / 300e-15;
+    check(std::fabs(r - 1) < 0.03 && std::fabs(s.mean) < 10e-15,
+          "noise: REF_CK rises off k T_ref by 300 fs rms within 3 % (" + ratio_text(r) + " of it)");
+    check(worst_cycles < 1e-9, "noise: the reference's jitter does not enter the DCO's phase against the ideal time base");
+  }
+
+  // divider jitter: t_fb - t_ref off the open loop's ramp by div_jitter rms
+  {
+    hatch::Fit f = base;
+    f.div_jitter = 400e-15;
+    f.f_dco = 3.2e9;
+    hatch::Pll pll(f, {}, 7);
+    Stats s;
+    for (int k = 0; k < cycles; ++k) s.add(pll.next().t_fb_ref - f.fb_offset);
+    const double r = s.rms() / 400e-15;
+    check(std::fabs(r - 1) < 0.03 && std::fabs(s.mean) < 10e-15,
+          "noise: FB off its place by 400 fs rms within 3 % (" + ratio_text(r) + " of it)");
+  }
+
+  // comparator noise: x swept slowly over +-100 ps; the error of e_obs against x grows from
+  // the LSB's LSB^2 / 12 (dithered, uniform) to about LSB^2 / 12 + sigma^2
+  {
+    auto error_rms = [&](double sigma) {
+      hatch::Fit f = base;
+      f.tdc_noise = sigma;
+      f.fb_offset = -100e-12;
+      f.f_dco = 32 / (10e-9 + 0.01e-12);          // x rises 0.01 ps a cycle
+      hatch::Pll pll(f, {}, 7);
+      Stats s;
+      for (int k = 0; k < cycles; ++k) {
+        const auto c = pll.next();
+        if (k > 0) s.add(c.e_obs * 3.75e-12 - c.t_fb_ref);
+      }
+      return s.rms();
+    };
+    const double q = error_rms(0), n = error_rms(6e-12);
+    const double want_q = 15e-12 / std::sqrt(12.0), want_n = std::sqrt(want_q * want_q + 36e-24);
+    check(std::fabs(q / want_q - 1) < 0.05, "noise: no comparator noise, e_obs off x by LSB / sqrt(12) within 5 % (" +
+                                                ratio_text(q / want_q) + " of it)");
+    check(std::fabs(n / want_n - 1) < 0.1, "noise: 6 ps comparator noise, e_obs off x by sqrt(LSB^2 / 12 + 6^2) ps within 10 % (" +
+                                               ratio_text(n / want_n) + " of it)");
+  }
+
+  // seeds: the same seed gives the same run, another seed another
+  {
+    hatch::Fit f = hatch::Fit::read("tests/cases/fit_nominal.fit");
+    f.dco_pn_1mhz = 1e-11, f.dco_flicker_corner = 2e5, f.ref_jitter = 250e-15, f.tdc_noise = 1.5e-12, f.div_jitter = 100e-15;
+    auto trace = [&](uint64_t seed) {
+      hatch::Pll pll(f, {}, seed);
+      std::vector<double> out;
+      for (int k = 0; k < 500; ++k) {
+        const auto c = pll.next();
+        out.push_back(c.dco_cycles), out.push_back(c.t_fb_ref), out.push_back(c.e_obs);
+      }
+      return out;
+    };
+    check(trace(3) == trace(3), "noise: the same seed gives the same run, bit for bit");
+    check(trace(3) != trace(4), "noise: another seed gives another run");
+    // noise off: dco_cycles is exactly f_dco T_ref in open loop
+    hatch::Pll pll(base, {}, 3);
+    double worst = 0;
+    for (int k = 0; k < 100; ++k) worst = std::max(worst, std::fabs(pll.next().dco_cycles - base.f_dco * 10e-9));
+    check(worst < 1e-9, "noise: off, DCO cycles a REF period are f_dco T_ref");
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -335,6 +466,7 @@ int main() {
     test_phase_step();
     test_freq_step();
     test_repeatable();
+    test_noise();
   } catch (const std::exception& e) {
     check(false, std::string("a test stopped: ") + e.what());
   }

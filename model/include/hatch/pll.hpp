@@ -43,9 +43,19 @@ struct Fit {
   int ds = 0, df = 0;                    // delay-line codes at which the thresholds hold
   std::vector<std::pair<int, int>> preload;   // register writes (address, data) in bus order
 
+  // Noise, each optional: a source the fit does not give is left out (0).
+  double dco_pn_1mhz = 0;                // L(1 MHz) of the free-running DCO's white FM part, linear (1/Hz)
+  double dco_flicker_corner = 0;         // Hz where its 1/f^3 part meets the 1/f^2 part
+  double ref_jitter = 0;                 // s rms a REF_CK edge, source and buffer, white
+  double tdc_noise = 0;                  // s rms a comparator and conversion, referred to x
+  double div_jitter = 0;                 // s rms a FB edge, prescaler and counters, white
+
   static Fit read(const std::string& path);        // throws FitError
   static Fit parse(const std::string& text, const std::string& name = "fit");
 };
+
+// "dco -112.0 dBc/Hz at 1 MHz, flicker corner 200 kHz; ref 250 fs; ..." or "none"
+std::string noise_summary(const Fit& fit);
 
 // The reference's step, in source time: from t_step on, the source is delayed by phase_step
 // and its frequency is raised by freq_step_ppm. t_step is given in REF periods after the
@@ -66,6 +76,7 @@ struct Cycle {
   double f_dco = 0;                      // DCO frequency from this rise to the next, Hz
   int div_sel = 0;                       // the logic's div_sel from this rise to the next
   int n_div = 0;                         // N of the count whose FB this cycle's conversion used
+  double dco_cycles = 0;                 // DCO cycles from ideal rise k to ideal rise k + 1
 };
 
 struct Comparator {
@@ -77,7 +88,8 @@ std::array<Comparator, n_cmp> comparator_map();
 
 class Pll {
  public:
-  Pll(const Fit& fit, const Stimulus& stim);
+  // seed: every random source of the run (fixed: the same seed gives the same run)
+  Pll(const Fit& fit, const Stimulus& stim, uint64_t seed = 1);
   ~Pll();
   Pll(const Pll&) = delete;
   Pll& operator=(const Pll&) = delete;
