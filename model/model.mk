@@ -2,7 +2,7 @@
 # model/include/hatch/pll.hpp) and the driver build/hatch_model. g++ -std=c++17 -O2, no -march.
 #   make model        build
 #   make bench        the long run in lock: prints rate = REF cycles/s on one core
-#   make model-test   the model's C++ tests and the comparison's Python tests
+#   make model-test   the model's C++ tests, the comparison's and the noise measurements' Python tests
 
 MODEL_CXX      := g++
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
@@ -56,3 +56,4 @@ model-test: build/hatch_model build/model_tests
 	build/model_tests
 	python3 -m unittest discover -s tests -p 'test_model_*.py'
 	python3 -m unittest discover -s tests -p 'test_compare.py'
+	python3 -m unittest discover -s tests -p 'test_noise.py'
