@@ -40,7 +40,9 @@ class Driver(unittest.TestCase):
     def test_bad_arguments_fail(self):
         fit = CASES / "fit_nominal.fit"
         for args in ((), (fit, "--cycles"), (fit, "--cycles", "ten"), (fit, "--phase-step", "60"),
-                     (fit, "--phase-step", "60", "--freq-step", "1000", "--step-at", "5.25"), (fit, "--fast")):
+                     (fit, "--phase-step", "60", "--freq-step", "1000", "--step-at", "5.25"), (fit, "--fast"),
+                     (fit, "--frac", "0"), (fit, "--frac", "64"), (fit, "--frac", "5.5"), (fit, "--frac"),
+                     (fit, "--seed", "-1"), (fit, "--seed", "x")):
             with self.subTest(args=args):
                 self.assertEqual(model(*args).returncode, 2)
         self.assertEqual(model(fit, "--phase-step", "60", "--step-at", "0").returncode, 1)
@@ -53,6 +55,17 @@ class Driver(unittest.TestCase):
         rate = model(CASES / "fit_nominal.fit", "--cycles", "1000", "--quiet", "--rate")
         self.assertEqual(rate.returncode, 0)
         self.assertRegex(rate.stdout, r"(?m)^rate = [0-9.e+]+$")
+
+    def test_phase_lines_and_header(self):
+        done = model(CASES / "fit_open_loop_pn.fit", "--cycles", "5", "--phase", "--seed", "2")
+        self.assertEqual(done.returncode, 0)
+        head = [l for l in done.stdout.split("\n") if l.startswith("#")]
+        self.assertIn("noise: dco -100.00 dBc/Hz at 1 MHz, flicker corner 2e+05 Hz, seed 2", head[0])
+        rows = [l.split() for l in done.stdout.split("\n") if l.strip() and not l.startswith("#")]
+        self.assertEqual([int(r[0]) for r in rows], list(range(5)))
+        self.assertTrue(all(abs(float(r[1]) - 32.0032) < 0.01 for r in rows))
+        plain = model(CASES / "fit_nominal.fit", "--cycles", "2")
+        self.assertIn("noise: none, seed 1", plain.stdout)
 
 
 if __name__ == "__main__":

@@ -127,6 +127,21 @@ class Spurs(unittest.TestCase):
             noise.spur_dbc(run, 2 ** 13)       # fewer samples than a segment
 
 
+class WorstSpur(unittest.TestCase):
+    def test_worst_over_k_in_both_orders(self):
+        a = [(1.5625e6, -52.0), (3.125e6, -61.0)]
+        b = [(4.6875e6, -47.5), (1.5625e6, -70.0)]
+        self.assertEqual(noise.worst_spur({3: a, 9: b}), (9, -47.5, 4.6875e6))
+        self.assertEqual(noise.worst_spur({9: b, 3: a}), (9, -47.5, 4.6875e6))
+        self.assertEqual(noise.worst_spur({3: b, 9: a}), (3, -47.5, 4.6875e6))
+
+    def test_empty_or_garbled_fails(self):
+        for bad in ({}, {5: []}, {5: [(1.5625e6, float("nan"))]}, {5: [(1.5625e6, None)]}):
+            with self.subTest(bad=bad):
+                with self.assertRaises(noise.NoiseError):
+                    noise.worst_spur(bad)
+
+
 class ModelRun(unittest.TestCase):
     def test_model_dco_noise_end_to_end(self):
         # the model's free-running DCO, -100 dBc/Hz at 1 MHz, corner 200 kHz: at the clock

@@ -324,3 +324,30 @@ def jitter_row(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
     if missing:
         raise NoiseError(f"fit: the jitter row needs {', '.join(missing)}")
     return jitter(run_phase(fit_path, cycles, seed, model=model), fit)
+
+
+def worst_spur(per_k):
+    """(k, dBc, f_hz) of the highest spur in {k: [(f_hz, dBc), ...]}."""
+    if not per_k:
+        raise NoiseError("no fractional runs")
+    best = None
+    for k, spur_list in per_k.items():
+        if not spur_list:
+            raise NoiseError(f"k = {k}: no spurs measured")
+        for f, d in spur_list:
+            if not isinstance(d, (int, float)) or math.isnan(d):
+                raise NoiseError(f"k = {k}: spur at {f} Hz is {d!r}")
+            if best is None or d > best[1]:
+                best = (k, d, f)
+    return best
+
+
+def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, nperseg=2 ** 14, model=MODEL):
+    """The worst fractional spur at the sampling clock over k: one run a k (`hatch_model FIT --frac k`),
+    its first `settle` cycles dropped; {spur_dbc, k, f_hz, per_k: {k: [(f_hz, dBc)]}}."""
+    per_k = {}
+    for k in ks:
+        run = run_phase(fit_path, settle + cycles, seed, extra=("--frac", str(k)), model=model)
+        per_k[k] = spurs(PhaseRun(run.f_ref_hz, run.cycles[settle:], run.header), nperseg)
+    k, dbc, f = worst_spur(per_k)
+    return {"spur_dbc": dbc, "k": k, "f_hz": f, "per_k": per_k}

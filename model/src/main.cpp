@@ -1,6 +1,6 @@
 // hatch_model: runs the model from a fit file and prints one line a REF cycle.
 //   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
-//                   [--phase] [--quiet] [--rate]
+//                   [--frac K] [--phase] [--quiet] [--rate]
 //   hatch_model --map
 // Usage and formats: model/README.md.
 #include <chrono>
@@ -18,7 +18,7 @@ int usage(const char* why) {
   std::fprintf(stderr,
                "hatch_model: %s\n"
                "usage: hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] "
-               "[--seed S] [--phase] [--quiet] [--rate]\n"
+               "[--seed S] [--frac K] [--phase] [--quiet] [--rate]\n"
                "       hatch_model --map\n",
                why);
   return 2;
@@ -54,6 +54,10 @@ int main(int argc, char** argv) {
       rate = true;
     } else if (a == "--phase") {
       phase = true;
+    } else if (a == "--frac") {
+      if (!has_value || v < 1 || v > 63 || v != std::floor(v)) return usage("--frac needs k, 1..63");
+      ++i;
+      stim.frac_k = static_cast<int>(v);
     } else if (a == "--seed") {
       if (!has_value || v < 0 || v != std::floor(v) || v > 9e15) return usage("--seed needs a whole number, 0 or above");
       ++i;

@@ -348,6 +348,30 @@ std::vector<BusEvent> bus_events(const std::vector<std::pair<int, int>>& writes)
   return ev;
 }
 
+// Fractional mode from the start: the preload's writes with frac_en set in CTRL, KFRAC = k
+// appended, and the DCO's codes for N = 31 + k/64 (cb the band nearest to fc = f_dco_fc, fc to
+// 1/256 in FC_BASE, INTEG 0), so that the loop starts near its frequency.
+std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k) {
+  if (k < 1 || k > 63) throw std::runtime_error("fractional k must be 1..63");
+  const double f_target = (31 + k / 64.0) * fit.f_ref;
+  const int cb = fit.f_dco_cb + static_cast<int>(std::lround((fit.f_dco - f_target) / fit.kcb_hz));
+  const double fc = fit.f_dco_fc + (fit.f_dco - fit.kcb_hz * (cb - fit.f_dco_cb) - f_target) / fit.kdco_hz;
+  if (cb < 0 || cb > 31 || fc < 16 || fc > 239)
+    throw std::runtime_error("fractional k = " + std::to_string(k) + ": the fit's DCO needs cb = " + std::to_string(cb) +
+                             ", fc = " + std::to_string(fc) + ", beyond the codes");
+  auto w = fit.preload;
+  bool ctrl = false, cbw = false, fcw = false;
+  for (auto& a : w) {
+    if (a.first == 0x00) a.second |= 0x20, ctrl = true;
+    if (a.first == 0x01) a.second = cb, cbw = true;
+    if (a.first == 0x02) a.second = static_cast<int>(std::lround(fc * 256)), fcw = true;
+    if (a.first == 0x03) a.second = 0;
+  }
+  if (!ctrl || !cbw || !fcw) throw std::runtime_error("fractional mode: the preload must write CTRL, CB and FC_BASE");
+  w.push_back({0x07, k});
+  return w;
+}
+
 }  // namespace
 
 struct Pll::Impl {
@@ -388,7 +412,7 @@ struct Pll::Impl {
 
   Impl(const Fit& f, const Stimulus& s, uint64_t seed)
       : fit(f), ref(f, seed), dco(f), tdc(f, seed), dco_noise(f, seed), div_rng(seed, stream_div),
-        bus(bus_events(f.preload)) {
+        bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k) : f.preload)) {
     k_first = ref.first_after(t_reset);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
       if (!(s.step_at > 0)) throw std::runtime_error("the step must come after cycle 0's REF_CK rise");

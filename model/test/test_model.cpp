@@ -456,6 +456,33 @@ void test_noise() {
   }
 }
 
+
+// fractional mode from the start (--frac): the loop locks to N = 31 + k/64
+void test_fractional() {
+  const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_nominal.fit");
+  for (int k : {1, 5, 63}) {
+    hatch::Stimulus stim;
+    stim.frac_k = k;
+    const auto c = run(fit, stim, 3000);
+    double n_mean = 0;
+    int n_sum = 0;
+    for (int i = 1000; i < 3000; ++i) n_mean += c[i].dco_cycles / 2000;
+    for (int i = 1000; i < 1064; ++i) n_sum += c[i].n_div;
+    const std::string tag = "fractional k = " + std::to_string(k) + ": ";
+    check(n_sum == 64 * 31 + k, tag + "64 counts hold 64 x 31 + k DCO periods");
+    check(std::fabs(n_mean - (31 + k / 64.0)) < 1e-3, tag + "the DCO runs at (31 + k/64) f_ref over cycles 1000 to 2999 (" +
+                                                          std::to_string(n_mean) + " cycles a REF period)");
+  }
+  hatch::Stimulus bad;
+  bad.frac_k = 64;
+  try {
+    run(fit, bad, 1);
+    check(false, "fractional: k = 64 fails");
+  } catch (const std::exception& e) {
+    check(has(e.what(), "1..63"), "fractional: k = 64 fails");
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -467,6 +494,7 @@ int main() {
     test_freq_step();
     test_repeatable();
     test_noise();
+    test_fractional();
   } catch (const std::exception& e) {
     check(false, std::string("a test stopped: ") + e.what());
   }

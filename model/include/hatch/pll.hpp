@@ -64,6 +64,7 @@ struct Stimulus {
   double phase_step = 0;                 // s, > 0 delays the reference
   double freq_step_ppm = 0;              // > 0 raises the reference frequency
   double step_at = 0;                    // REF periods after cycle 0's REF_CK rise
+  int frac_k = 0;                        // 1..63: fractional mode, N = 31 + k/64, from the preload on
 };
 
 // One REF cycle k: REF_CK rise k to rise k + 1.
