@@ -21,12 +21,20 @@ module hatch_model_top (
     output logic        cal_zero,
     output logic        bias_en,
     output logic [ 9:0] e_obs,
-    output logic        sat_obs
+    output logic        sat_obs,
+    output logic        lock,
+    output logic        lock_lost,
+    output logic        band_fail,
+    output logic        frac_on,
+    output logic [10:0] e_c        // the cancelled error the PI filter takes, LSB/16 (model only)
 );
   logic [51:0] q;
 
   always_ff @(negedge ref_ck) q <= q_cmp;   // retime, as the TDC's retime cells
 
   hatch_ctrl u_ctrl (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt,
-                     .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs);
+                     .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
+                     .lock, .lock_lost, .band_fail, .frac_on);
+
+  assign e_c = u_ctrl.e_c;
 endmodule

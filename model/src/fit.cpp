@@ -195,6 +195,18 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
   return fit;
 }
 
+double fit_lsb(const Fit& fit) {
+  const auto map = comparator_map();
+  double sx = 0, sy = 0, sxx = 0, sxy = 0;
+  for (int i = 0; i < n_cmp; ++i) {
+    const double x = 5 * map[i].m - 4 * map[i].n, y = fit.threshold[i];
+    sx += x, sy += y, sxx += x * x, sxy += x * y;
+  }
+  const double lsb = (n_cmp * sxy - sx * sy) / (n_cmp * sxx - sx * sx);
+  if (!(lsb > 0)) throw FitError("the fit's thresholds do not rise with their codes");
+  return lsb;
+}
+
 std::string noise_summary(const Fit& fit) {
   char buf[256];
   std::string out;

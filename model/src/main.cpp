@@ -1,6 +1,6 @@
 // hatch_model: runs the model from a fit file and prints one line a REF cycle.
 //   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
-//                   [--frac K] [--phase] [--quiet] [--rate]
+//                   [--frac K] [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]
 //   hatch_model --map
 // Usage and formats: model/README.md.
 #include <chrono>
@@ -18,7 +18,7 @@ int usage(const char* why) {
   std::fprintf(stderr,
                "hatch_model: %s\n"
                "usage: hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] "
-               "[--seed S] [--frac K] [--phase] [--quiet] [--rate]\n"
+               "[--seed S] [--frac K] [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]\n"
                "       hatch_model --map\n",
                why);
   return 2;
@@ -41,7 +41,7 @@ int main(int argc, char** argv) {
   if (argc < 2 || argv[1][0] == '-') return usage("no fit file");
   const std::string fit_path = argv[1];
   long cycles = 11;
-  bool quiet = false, rate = false, step_at_given = false, phase = false;
+  bool quiet = false, rate = false, step_at_given = false, phase = false, long_lines = false;
   uint64_t seed = 1;
   hatch::Stimulus stim;
   for (int i = 2; i < argc; ++i) {
@@ -54,6 +54,23 @@ int main(int argc, char** argv) {
       rate = true;
     } else if (a == "--phase") {
       phase = true;
+    } else if (a == "--long") {
+      long_lines = true;
+    } else if (a == "--write") {
+      if (i + 1 >= argc) return usage("--write needs CYCLE:ADDR:DATA");
+      const std::string w = argv[++i];
+      char* end = nullptr;
+      const char* p = w.c_str();
+      long f[3];
+      for (int j = 0; j < 3; ++j) {
+        f[j] = std::strtol(p, &end, 0);
+        if (end == p || *end != (j < 2 ? ':' : '\0')) return usage(("--write " + w + " is not CYCLE:ADDR:DATA").c_str());
+        p = end + 1;
+      }
+      if (f[0] < 0 || f[1] < 0 || f[1] > 63 || f[2] < 0 || f[2] > 0xFFFF)
+        return usage(("--write " + w + ": cycle >= 0, address 0..63, data 0..0xFFFF").c_str());
+      if (!stim.writes.empty() && f[0] < stim.writes.back().cycle) return usage("--write: cycles in order");
+      stim.writes.push_back({f[0], static_cast<int>(f[1]), static_cast<int>(f[2])});
     } else if (a == "--frac") {
       if (!has_value || v < 1 || v > 63 || v != std::floor(v)) return usage("--frac needs k, 1..63");
       ++i;
@@ -81,6 +98,7 @@ int main(int argc, char** argv) {
     }
   }
   if (stim.phase_step != 0 && stim.freq_step_ppm != 0) return usage("one step at a time");
+  if (phase && long_lines) return usage("--phase or --long, not both");
   if ((stim.phase_step != 0 || stim.freq_step_ppm != 0) && !step_at_given)
     return usage("a step needs --step-at");
 
@@ -90,13 +108,19 @@ int main(int argc, char** argv) {
     if (!quiet) {
       std::printf("# hatch model, corner %s, f_ref_hz %.10g, noise: %s, seed %llu\n", fit.corner.c_str(), fit.f_ref,
                   hatch::noise_summary(fit).c_str(), static_cast<unsigned long long>(seed));
-      std::printf(phase ? "# cycle dco_cycles\n" : "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz\n");
+      std::printf(phase        ? "# cycle dco_cycles\n"
+                  : long_lines ? "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz e_c_lsb/16 cb lock frac_on "
+                                 "dco_cycles\n"
+                               : "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz\n");
     }
     const auto began = std::chrono::steady_clock::now();
     for (long k = 0; k < cycles; ++k) {
       const hatch::Cycle c = pll.next();
       if (quiet) continue;
       if (phase) std::printf("%ld %.17g\n", c.k, c.dco_cycles);
+      else if (long_lines)
+        std::printf("%ld %.6f %+.4f %d %d %.3f %d %d %d %d %.17g\n", c.k, c.t_ref * 1e9, c.t_fb_ref * 1e12, c.e_obs, c.fc,
+                    c.f_dco, c.e_c, c.cb, c.lock, c.frac_on, c.dco_cycles);
       else std::printf("%ld %.6f %+.4f %d %d %.3f\n", c.k, c.t_ref * 1e9, c.t_fb_ref * 1e12, c.e_obs, c.fc, c.f_dco);
     }
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();

@@ -28,7 +28,7 @@ constexpr double t_pclk = 0.05e-9;
 constexpr int cycle0_rise = 3;   // cycle 0: the fourth REF_CK rise after the reset release
 
 // Divider: div_sel is sampled when the program count reaches 4, four prescaler periods of
-// 5 DCO cycles into a count, and sets the next count's modulus (DR-6).
+// 5 DCO cycles into a count, and sets that count's modulus (the divsel bench's rule, DR-6).
 constexpr double phi_sample = 20;
 
 // Random numbers: xoshiro256** seeded through splitmix64 from (seed, stream), one stream a
@@ -210,24 +210,22 @@ class Dco {
 };
 
 // Prescaler and counters: a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later
-// at the TDC; div_sel is sampled phi_sample cycles into a count for the next one (DR-6).
-// fbcnt is the 2-bit Gray count of FB.
+// at the TDC; div_sel is sampled phi_sample cycles into a count and sets that count's N
+// (DR-6): a carry registered at REF edge m, div_sel from edge m + 1, lengthens the count that
+// ends near edge m + 2. fbcnt is the 2-bit Gray count of FB.
 class Divider {
  public:
-  void start(int n) { n_now_ = n_next_ = n; }
+  void start(int n) { n_now_ = n; }
   int n_now() const { return n_now_; }
-  void sample(bool div_sel) { n_next_ = 31 + (div_sel ? 1 : 0); }
-  void count_end() {
-    n_now_ = n_next_;
-    ++fb_count_;
-  }
+  void sample(bool div_sel) { n_now_ = 31 + (div_sel ? 1 : 0); }
+  void count_end() { ++fb_count_; }
   int fbcnt() const {
     static constexpr int gray[4] = {0, 1, 3, 2};
     return gray[fb_count_ & 3];
   }
 
  private:
-  int n_now_ = 32, n_next_ = 32;
+  int n_now_ = 32;
   unsigned fb_count_ = 0;
 };
 
@@ -317,6 +315,9 @@ class Logic {
   int dth() const { return top_->dth; }
   bool div_sel() const { return top_->div_sel; }
   int e_obs() const { return static_cast<int>((top_->e_obs ^ 0x200u) & 0x3FFu) - 0x200; }  // 10-bit signed
+  int e_c() const { return static_cast<int>((top_->e_c ^ 0x400u) & 0x7FFu) - 0x400; }        // 11-bit signed
+  bool lock() const { return top_->lock; }
+  bool frac_on() const { return top_->frac_on; }
 
  private:
   void eval() { Vhatch_model_top___024root___eval(top_->rootp); }
@@ -348,9 +349,30 @@ std::vector<BusEvent> bus_events(const std::vector<std::pair<int, int>>& writes)
   return ev;
 }
 
-// Fractional mode from the start: the preload's writes with frac_en set in CTRL, KFRAC = k
-// appended, and the DCO's codes for N = 31 + k/64 (cb the band nearest to fc = f_dco_fc, fc to
-// 1/256 in FC_BASE, INTEG 0), so that the loop starts near its frequency.
+// a write during the run at time t: data set up, pclk high a quarter period later, low again
+void bus_write(std::vector<BusEvent>& ev, double t, int addr, int data) {
+  ev.push_back({t, true, false, true, addr, data});
+  ev.push_back({t + t_pclk / 4, true, true, true, addr, data});
+  ev.push_back({t + 3 * t_pclk / 4, true, false, true, addr, data});
+  ev.push_back({t + t_pclk, true, false, false, 0, 0});
+}
+
+// Fractional mode from the start: the preload's writes with frac_en, canc_en and canc_lms set
+// in CTRL, KFRAC = k and the calibrated registers appended, and the DCO's codes for
+// N = 31 + k/64 (cb the band nearest to fc = f_dco_fc, fc to 1/256 in FC_BASE, INTEG 0), so
+// that the loop starts near its frequency; KN = 0, since the DCO starts where the switch
+// into fractional mode would have stepped it.
+// the canceller's and the switch's registers from the fit, as calibration would set them:
+// CG = T_dco / LSB (Q5.8) at N = 31 + k/64, KN = f_ref / 64 / KDCO and BSTEP = KCB / KDCO (Q8.8)
+void calibrated_writes(const Fit& fit, int k, std::vector<std::pair<int, int>>& w) {
+  const double t_dco = 1 / ((31 + k / 64.0) * fit.f_ref);
+  w.push_back({0x0B, static_cast<int>(std::lround(256 * t_dco / fit_lsb(fit)))});
+  w.push_back({0x09, static_cast<int>(std::lround(256 * fit.f_ref / 64 / fit.kdco_hz))});
+  w.push_back({0x0A, static_cast<int>(std::lround(256 * fit.kcb_hz / fit.kdco_hz))});
+  for (auto& a : w)
+    if (a.second < 0 || a.second > 0xFFFF) throw std::runtime_error("a calibrated register is beyond 16 bits");
+}
+
 std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k) {
   if (k < 1 || k > 63) throw std::runtime_error("fractional k must be 1..63");
   const double f_target = (31 + k / 64.0) * fit.f_ref;
@@ -362,13 +384,15 @@ std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k) {
   auto w = fit.preload;
   bool ctrl = false, cbw = false, fcw = false;
   for (auto& a : w) {
-    if (a.first == 0x00) a.second |= 0x20, ctrl = true;
+    if (a.first == 0x00) a.second |= 0x20 | 0x400 | 0x800, ctrl = true;   // frac_en, canc_en, canc_lms
     if (a.first == 0x01) a.second = cb, cbw = true;
     if (a.first == 0x02) a.second = static_cast<int>(std::lround(fc * 256)), fcw = true;
     if (a.first == 0x03) a.second = 0;
   }
   if (!ctrl || !cbw || !fcw) throw std::runtime_error("fractional mode: the preload must write CTRL, CB and FC_BASE");
   w.push_back({0x07, k});
+  calibrated_writes(fit, k, w);
+  w.push_back({0x09, 0});
   return w;
 }
 
@@ -385,7 +409,7 @@ struct Pll::Impl {
   Rng div_rng;
 
   std::vector<BusEvent> bus;
-  size_t next_bus = 0;
+  size_t next_bus = 0, preload_end = 0;
   double t_bus = 0;                    // next register-bus event
 
   long kr = 0, kf = 0;                 // next REF_CK rise and fall
@@ -413,10 +437,20 @@ struct Pll::Impl {
   Impl(const Fit& f, const Stimulus& s, uint64_t seed)
       : fit(f), ref(f, seed), dco(f), tdc(f, seed), dco_noise(f, seed), div_rng(seed, stream_div),
         bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k) : f.preload)) {
+    preload_end = bus.size();
     k_first = ref.first_after(t_reset);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
       if (!(s.step_at > 0)) throw std::runtime_error("the step must come after cycle 0's REF_CK rise");
       ref.step(ref.t_ref(k_first + cycle0_rise) + s.step_at / fit.f_ref, s.phase_step, s.freq_step_ppm);
+    }
+    long last = -1;
+    for (const auto& w : s.writes) {
+      if (w.cycle < 0 || w.cycle < last) throw std::runtime_error("run writes must come in cycle order, from cycle 0");
+      if (w.addr < 0 || w.addr > 63 || w.data < 0 || w.data > 0xFFFF) throw std::runtime_error("a run write is beyond the bus");
+      last = w.cycle;
+      // two writes in one cycle go one pclk period apart
+      const double t = ref.t_ideal(k_first + cycle0_rise + w.cycle) + 2.5e-9;
+      bus_write(bus, std::max(t, bus.back().t + t_pclk / 4), w.addr, w.data);
     }
     t_bus = bus.front().t;
     kr = ref.first_after(0);
@@ -514,13 +548,13 @@ struct Pll::Impl {
         logic.reset(b.rst_n);
         logic.bus(b.pclk, b.pwrite, b.addr, b.data);
         t_bus = next_bus < bus.size() ? bus[next_bus].t : never;
-        if (next_bus == bus.size()) start_dco(t);
+        if (next_bus == preload_end) start_dco(t);
       } else if (t == t_cross) {
         on_cross(t);
       } else if (t == t_sample) {
         div.sample(logic.div_sel());
         sampled = true;
-        t_sample = never;
+        schedule_dco();                 // the count's end, from its N
       } else if (t == t_fb_pending) {
         t_fb_pending = never;
         logic.fb(div.fbcnt());
@@ -544,6 +578,9 @@ struct Pll::Impl {
           done = rec;
           done.e_obs = logic.e_obs();  // registered at this rise from the last conversion
           done.dco_cycles = cycles;
+          done.e_c = logic.e_c();
+          done.lock = logic.lock();
+          done.frac_on = logic.frac_on();
         }
         if (k >= 0) {
           if (!dco_on) throw std::runtime_error("cycle 0 comes before the preload is written");
@@ -553,6 +590,7 @@ struct Pll::Impl {
           rec.fc = logic.fc();
           rec.f_dco = dco.f_dco();
           rec.div_sel = logic.div_sel();
+          rec.cb = logic.cb();
           rec.t_fb_ref = never;
           have_rec = true;
         }

@@ -166,7 +166,7 @@ void test_open_loop() {
   check(std::fabs(e[0].t_ref - (0.1e-9 + 4 * t_ref)) < 1e-16, "open loop: a rise before 0.2 ns is not counted");
 }
 
-// the divider: N from div_sel, one count late (DR-6)
+// the divider: N from div_sel as sampled in the count (DR-6)
 void test_divider() {
   // integer mode, nsel = 0: N = 31, and at 3.1 GHz FB keeps its phase
   hatch::Fit fit = hatch::Fit::read("tests/cases/fit_open_loop.fit");
@@ -177,13 +177,13 @@ void test_divider() {
   for (const auto& cy : c) held = held && cy.n_div == 31 && std::fabs(cy.t_fb_ref - fit.fb_offset) < 1e-16;
   check(held, "divider: nsel = 0 divides by 31, FB's phase held at 3.1 GHz");
 
-  // fractional mode, k = 5, loop held: x[k] - x[k-1] = N[k] / f_dco - T_ref, N[k + 2] = 31 + div_sel[k]
+  // fractional mode, k = 5, loop held: x[k] - x[k-1] = N[k] / f_dco - T_ref, N[k + 1] = 31 + div_sel[k]
   fit = hatch::Fit::read("tests/cases/fit_frac_open_loop.fit");
   c = run(fit, {}, 200);
   double worst = 0;
   int late = 0, n_sum = 0;
   for (int k = 1; k < 200; ++k) worst = std::max(worst, std::fabs(c[k].t_fb_ref - c[k - 1].t_fb_ref - (c[k].n_div / fit.f_dco - 10e-9)));
-  for (int k = 0; k + 2 < 200; ++k) late += c[k + 2].n_div == 31 + c[k].div_sel;
+  for (int k = 0; k + 1 < 200; ++k) late += c[k + 1].n_div == 31 + c[k].div_sel;
   for (int k = 100; k < 164; ++k) n_sum += c[k].n_div;
   check(worst < 1e-16, "divider: fractional, each FB period is N / f_dco (worst " + std::to_string(worst * 1e12) + " ps)");
   {
@@ -193,7 +193,8 @@ void test_divider() {
     for (int k = 0; k < 100; ++k) pll.next();
     check(before > 0 && pll.fb_edges() - before == 100, "divider: the logic is evaluated on each FB edge, 100 over 100 REF cycles in lock (DR-12)");
   }
-  check(late == 198, "divider: fractional, N of the count two cycles on follows div_sel (" + std::to_string(late) + " of 198)");
+  check(late == 199, "divider: fractional, N of the count that ends near the next rise is 31 + div_sel (" +
+                         std::to_string(late) + " of 199)");
   check(n_sum == 64 * 31 + 5, "divider: fractional, k = 5: 64 counts hold 64 x 31 + 5 DCO periods");
 }
 

@@ -65,6 +65,11 @@ struct Stimulus {
   double freq_step_ppm = 0;              // > 0 raises the reference frequency
   double step_at = 0;                    // REF periods after cycle 0's REF_CK rise
   int frac_k = 0;                        // 1..63: fractional mode, N = 31 + k/64, from the preload on
+  struct Write {
+    long cycle;                          // in REF cycle `cycle`, 2.5 ns after its REF_CK rise
+    int addr, data;
+  };
+  std::vector<Write> writes;             // register writes during the run, in cycle order
 };
 
 // One REF cycle k: REF_CK rise k to rise k + 1.
@@ -78,11 +83,18 @@ struct Cycle {
   int div_sel = 0;                       // the logic's div_sel from this rise to the next
   int n_div = 0;                         // N of the count whose FB this cycle's conversion used
   double dco_cycles = 0;                 // DCO cycles from ideal rise k to ideal rise k + 1
+  int e_c = 0;                           // the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1
+  bool lock = false, frac_on = false;    // the lock detector and the accumulator, at rise k + 1
+  int cb = 0;                            // coarse band from this rise to the next
 };
 
 struct Comparator {
   int m, n;                              // slow tap m against fast tap n: threshold m tauS - n tauF
 };
+
+// The fit's TDC LSB: tau_s - tau_f, or with thresholds_ps the least-squares slope of the
+// thresholds against their codes 5m - 4n.
+double fit_lsb(const Fit& fit);
 
 // The spiral map of tools/tdc_map.py: q[i] in ascending (m, n).
 std::array<Comparator, n_cmp> comparator_map();
