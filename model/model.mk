@@ -57,3 +57,4 @@ model-test: build/hatch_model build/model_tests
 	python3 -m unittest discover -s tests -p 'test_model_*.py'
 	python3 -m unittest discover -s tests -p 'test_compare.py'
 	python3 -m unittest discover -s tests -p 'test_noise.py'
+	python3 -m unittest discover -s tests -p 'test_modes.py'

@@ -1,6 +1,7 @@
 // hatch_model: runs the model from a fit file and prints one line a REF cycle.
 //   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
-//                   [--frac K] [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]
+//                   [--frac K | --switch K:IN:OUT] [--write CYCLE:ADDR:DATA]... [--phase | --long]
+//                   [--quiet] [--rate]
 //   hatch_model --map
 // Usage and formats: model/README.md.
 #include <chrono>
@@ -18,7 +19,7 @@ int usage(const char* why) {
   std::fprintf(stderr,
                "hatch_model: %s\n"
                "usage: hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] "
-               "[--seed S] [--frac K] [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]\n"
+               "[--seed S] [--frac K | --switch K:IN:OUT] [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]\n"
                "       hatch_model --map\n",
                why);
   return 2;
@@ -56,6 +57,22 @@ int main(int argc, char** argv) {
       phase = true;
     } else if (a == "--long") {
       long_lines = true;
+    } else if (a == "--switch") {
+      if (i + 1 >= argc) return usage("--switch needs K:IN:OUT");
+      const std::string w = argv[++i];
+      long f[3];
+      const char* p = w.c_str();
+      char* end = nullptr;
+      for (int j = 0; j < 3; ++j) {
+        f[j] = std::strtol(p, &end, 10);
+        if (end == p || *end != (j < 2 ? ':' : '\0')) return usage(("--switch " + w + " is not K:IN:OUT").c_str());
+        p = end + 1;
+      }
+      if (f[0] < 1 || f[0] > 63 || f[1] < 0 || f[2] <= f[1])
+        return usage(("--switch " + w + ": k 1..63, cycles 0 <= IN < OUT").c_str());
+      stim.switch_k = static_cast<int>(f[0]);
+      stim.switch_in = f[1];
+      stim.switch_out = f[2];
     } else if (a == "--write") {
       if (i + 1 >= argc) return usage("--write needs CYCLE:ADDR:DATA");
       const std::string w = argv[++i];
@@ -99,6 +116,7 @@ int main(int argc, char** argv) {
   }
   if (stim.phase_step != 0 && stim.freq_step_ppm != 0) return usage("one step at a time");
   if (phase && long_lines) return usage("--phase or --long, not both");
+  if (stim.frac_k && stim.switch_k) return usage("--frac or --switch, not both");
   if ((stim.phase_step != 0 || stim.freq_step_ppm != 0) && !step_at_given)
     return usage("a step needs --step-at");
 
@@ -106,8 +124,9 @@ int main(int argc, char** argv) {
     const hatch::Fit fit = hatch::Fit::read(fit_path);
     hatch::Pll pll(fit, stim, seed);
     if (!quiet) {
-      std::printf("# hatch model, corner %s, f_ref_hz %.10g, noise: %s, seed %llu\n", fit.corner.c_str(), fit.f_ref,
-                  hatch::noise_summary(fit).c_str(), static_cast<unsigned long long>(seed));
+      std::printf("# hatch model, corner %s, f_ref_hz %.10g, lsb_ps %.6g, noise: %s, seed %llu\n", fit.corner.c_str(),
+                  fit.f_ref, hatch::fit_lsb(fit) * 1e12, hatch::noise_summary(fit).c_str(),
+                  static_cast<unsigned long long>(seed));
       std::printf(phase        ? "# cycle dco_cycles\n"
                   : long_lines ? "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz e_c_lsb/16 cb lock frac_on "
                                  "dco_cycles\n"

@@ -443,8 +443,30 @@ struct Pll::Impl {
       if (!(s.step_at > 0)) throw std::runtime_error("the step must come after cycle 0's REF_CK rise");
       ref.step(ref.t_ref(k_first + cycle0_rise) + s.step_at / fit.f_ref, s.phase_step, s.freq_step_ppm);
     }
+    std::vector<Stimulus::Write> writes = s.writes;
+    if (s.switch_k) {
+      if (s.frac_k) throw std::runtime_error("a mode switch starts from the preload's integer mode, not --frac");
+      if (s.switch_k < 1 || s.switch_k > 63) throw std::runtime_error("the switch's k must be 1..63");
+      if (!(s.switch_in >= 0 && s.switch_out > s.switch_in)) throw std::runtime_error("the switch back must come after the switch in");
+      int ctrl = -1;
+      for (const auto& a : f.preload)
+        if (a.first == 0x00) ctrl = a.second;
+      if (ctrl < 0) throw std::runtime_error("a mode switch needs CTRL in the preload");
+      std::vector<std::pair<int, int>> in;
+      calibrated_writes(f, s.switch_k, in);
+      in.push_back({0x07, s.switch_k});
+      in.push_back({0x00, ctrl | 0x20 | 0x400 | 0x800});
+      std::vector<Stimulus::Write> sw;
+      for (const auto& a : in) sw.push_back({s.switch_in, a.first, a.second});
+      sw.push_back({s.switch_out, 0x00, (ctrl & ~0x20) | 0x400 | 0x800});
+      for (const auto& w : sw) {
+        auto at = std::upper_bound(writes.begin(), writes.end(), w.cycle,
+                                   [](long c, const Stimulus::Write& x) { return c < x.cycle; });
+        writes.insert(at, w);
+      }
+    }
     long last = -1;
-    for (const auto& w : s.writes) {
+    for (const auto& w : writes) {
       if (w.cycle < 0 || w.cycle < last) throw std::runtime_error("run writes must come in cycle order, from cycle 0");
       if (w.addr < 0 || w.addr > 63 || w.data < 0 || w.data > 0xFFFF) throw std::runtime_error("a run write is beyond the bus");
       last = w.cycle;
