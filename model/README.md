@@ -8,17 +8,25 @@ compared cycle by cycle.
 
     make model        # Verilator into build/vobj, then g++ -std=c++17 -O2
     make bench        # 3 M REF cycles in lock: prints rate = REF cycles/s on one core
-    make model-test   # C++ tests (build/model_tests), then tests/test_model_cli.py, tests/test_compare.py
+    make model-test   # C++ tests (build/model_tests), then the Python tests of the driver, the
+                      # comparison, the noise measurements and the mode switch
 
 ## Blocks and equations (`model/src/pll.cpp`)
 
 | block | equation |
 |---|---|
-| `RefSource` | phi_ref(t) = f_ref (t - ref_delay) before t_step; after it, f_ref (t - ref_delay - phase_step) + f_ref dppm (t - t_step); REF_CK rises at phi_ref = k plus refbuf_delay, falls half a period later |
-| `Dco` | f_dco(cb, fc) = f_dco0 - kdco_hz (fc - fc0) - kcb_hz (cb - cb0); phi_dco(t) = phi_dco(t0) + f_dco (t - t0), codes constant between events |
-| `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets the next count (one count of latency, DR-6); fbcnt is the 2-bit Gray count of FB |
-| `Tdc` | x = t_fb - t_ref - dth t_dth (the start edge is delayed by the dither); q[i] = 1 when x < threshold[i], threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py`; t_fb is the FB edge nearest the REF_CK rise |
-| `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change |
+| `RefSource` | phi_ref(t) = f_ref (t - ref_delay) before t_step; after it, f_ref (t - ref_delay - phase_step) + f_ref dppm (t - t_step); REF_CK rises at phi_ref = k plus refbuf_delay plus j_k (white, `ref_jitter_fs` rms), falls half a period later |
+| `Dco` | f_dco(cb, fc) = f_dco0 - kdco_hz (fc - fc0) - kcb_hz (cb - cb0); phi_dco(t) = phi_dco(t0) + f_dco (t - t0), codes constant between events; at each REF_CK rise the phase takes the kick of `DcoNoise` over the cycle |
+| `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
+| `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB |
+| `Tdc` | x = t_fb - t_ref - dth t_dth (the start edge is delayed by the dither); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py`; t_fb is the FB edge nearest the REF_CK rise |
+| `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch |
+
+Every random source has its own generator (xoshiro256** seeded from `--seed` and the source),
+so a run is the same for the same seed, and leaving one source out does not move the others.
+The TDC's and the fine bank's quantisation are there by construction (52 thresholds, integer
+fc). A noise field left out of the fit leaves its source out; the run's header names the
+sources it has.
 
 The register bus repeats the loop bench's vectors: reset released at 0.2 ns, a 20 GHz pclk
 from 0.25 ns, three idle periods, then the preload's writes in order. Cycle 0 is the fourth
@@ -28,13 +36,28 @@ cycle 0's rise. The logic's fc changes the DCO at the REF_CK rise that registers
 
 ## Command line
 
-    hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--quiet] [--rate]
+    hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
+                    [--frac K | --switch K:IN:OUT] [--write CYCLE:ADDR:DATA]... [--phase | --long]
+                    [--quiet] [--rate]
     hatch_model --map
 
 - `--cycles N`: cycles 0 to N - 1 (default 11: the loop bench's 0 to 10).
 - `--phase-step PS`: from the step on, the reference source is delayed by PS picoseconds (> 0: later REF_CK, t_fb - t_ref falls by PS).
 - `--freq-step PPM`: from the step on, the reference frequency is raised by PPM parts per million.
 - `--step-at T`: the step's time in the source, T REF periods after cycle 0's REF_CK rise (> 0). Run A: `--phase-step 60 --step-at 5.25` (the loop bench's step after cycle 5, at the sine's crest); run B: `--freq-step 1000 --step-at T` with the bench's own step time (2.25 puts it at the crest after cycle 2's rise, as run A's).
+- `--seed S`: the seed of every random source (default 1).
+- `--frac K`: fractional mode N = 31 + K/64 (K = 1..63) from the start, canceller and its
+  sign-LMS on, dither and configuration modulator as the preload sets them: the preload with
+  frac_en, canc_en and canc_lms set in CTRL, cb and FC_BASE for (31 + K/64) f_ref from the
+  fit's DCO, INTEG 0, KFRAC = K, CG = T_dco / LSB, BSTEP = kcb_hz / kdco_hz and KN = 0 (the DCO
+  starts where the switch into fractional mode would step it).
+- `--switch K:IN:OUT`: from the preload's integer mode, fractional mode K requested in cycle IN
+  (CG, KN = f_ref / 64 / kdco_hz, BSTEP, KFRAC, then CTRL with frac_en, canc_en, canc_lms) and
+  integer mode requested again in cycle OUT (CTRL without frac_en).
+- `--write CYCLE:ADDR:DATA`: a register write 2.5 ns after cycle CYCLE's REF_CK rise; repeated,
+  in cycle order.
+- `--phase`: cycle lines `k dco_cycles` instead (below); `--long`: the cycle lines with five
+  columns more.
 - `--quiet`: no cycle lines; `--rate`: prints `rate = R` (REF cycles per second of the run on one core) at the end.
 - `--map`: prints `i m n` for each comparator q[i].
 
@@ -43,13 +66,23 @@ field); 2 for a bad argument.
 
 ## Output
 
-A comment line starting with `#`, then one line a REF cycle k (REF_CK rise k to rise k + 1):
+Two comment lines starting with `#` (the first names the corner, `f_ref_hz`, `lsb_ps` the fit's
+LSB, the noise sources or `noise: none`, and the seed), then one line a REF cycle k (REF_CK
+rise k to rise k + 1):
 
-    k t_ref_ns t_fb-t_ref_ps e_obs fc f_dco_hz
+    k t_ref_ns t_fb-t_ref_ps e_obs fc f_dco_hz                                      (default)
+    k dco_cycles                                                                   (--phase)
+    k t_ref_ns t_fb-t_ref_ps e_obs fc f_dco_hz e_c cb lock frac_on dco_cycles     (--long)
 
 - `t_ref_ns`: REF_CK's rise k, ns; `t_fb-t_ref_ps`: t_fb - t_ref with the nearest FB edge, ps.
 - `e_obs`: the logic's error of conversion k, signed LSB/4 (e_obs = 4 code + 2 + dth), as registered at rise k + 1.
 - `fc`, `f_dco_hz`: the fine code and the DCO frequency from rise k to rise k + 1.
+- `dco_cycles`: the DCO cycles from the ideal rise k to the ideal rise k + 1, the ideal rises at
+  k T_ref + ref_delay + refbuf_delay (no jitter, no step): the DCO's phase against the clock's
+  own time base, printed to 17 digits.
+- `e_c`: the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1; `cb`: the
+  coarse band; `lock`, `frac_on`: the lock detector and the accumulator (fractional mode in
+  effect) at rise k + 1.
 
 The library's `hatch::Cycle` holds the same, plus `div_sel` (from rise k to rise k + 1) and
 `n_div` (N of the count whose FB conversion k used).
@@ -57,6 +90,25 @@ The library's `hatch::Cycle` holds the same, plus `div_sel` (from rise k to rise
 `benches/hatch/compare.py` reads this (`read_model`, `run_model`) and compares runs
 (`step_error_pct`): the change since the first cycle after the step (run A: 6; run B: 3), taken
 as the mean of cycles 8 to 10, model minus transistors, over the transistors' change.
+
+## Noise, spurs and the mode switch (`benches/hatch/noise.py`, `benches/hatch/modes.py`)
+
+For a `pll` bench, each from the fit file it writes:
+
+| entry | runs | returns | the fit must hold |
+|---|---|---|---|
+| `noise.jitter_row(fit)` | one run of 2^18 cycles, `--phase` | `jitter_ps` (sampling clock, 10 kHz to 50 MHz), `model_ps`, `dco_fold_ps` | the loop bench's fields and all five noise fields |
+| `noise.spur_row(fit)` | k = 1..63, `--frac k --phase`, 4096 + 65536 cycles each, the first 4096 dropped | `spur_dbc` (worst over k and offsets, sampling clock), `k`, `f_hz`, `per_k` | as above; at ss, `thresholds_ps` (or `cmp_offset_ps`) from the tdc bench; noise fields optional |
+| `modes.switch_row(fit)` | r = 0..63, `--switch 63:1000:3000+r --long`, 1000 cycles after | `switch_error_ps` (peak abs(e_c) LSB / 16 from the request in to the end), `r`, `cycle`, `per_r`, `back` | the loop bench's fields; the preload must write CTRL |
+
+Jitter: the sampling clock's phase theta_k = pi sum (n_j - mean n) from `dco_cycles`; Welch,
+periodic Hann, segments of 2^15 with half overlap, one-sided density. The samples come once a
+REF cycle, so the band's spectrum holds all the clock's noise above 50 MHz folded into it; the
+DCO's free-running part of that is known from the fit (white and flicker FM, both exact for the
+model's random walk) and taken off: jitter^2 = integral of S from 10 kHz to 50 MHz - fold.
+The other sources' noise above 50 MHz stays in, so the figure is an upper bound by that much.
+Spurs: on the grid m f_ref / 64, the power of the tone's bin and its two neighbours, 10 log10(P / 2);
+the noise in those bins counts as spur (an upper bound). The module texts give the equations.
 
 ## Fit file
 
@@ -83,6 +135,11 @@ one from a dict.
 | `t_dth_ps` | ps | start-edge delay of one dither step (LSB/4 by the plan) |
 | `ds`, `df` | code | delay-line codes at which the thresholds hold; the preload must set them |
 | `preload` | hex | register writes `ADDRESS:DATA`, in bus order (the loop bench's: CTRL, CB, FC_BASE, INTEG, DS, DF, NORM) |
+| `dco_pn_1mhz_dbc` | dBc/Hz | optional: the free-running DCO's L(1 MHz) from its carrier, the white-FM (1/f^2) part, from the ISF and .noise; left out, no DCO noise |
+| `dco_flicker_corner_hz` | Hz | optional, only with the above: where its 1/f^3 part meets the 1/f^2 part; left out, no flicker |
+| `ref_jitter_fs` | fs | optional: rms jitter of each REF_CK edge, source and buffer, white; left out, none |
+| `tdc_noise_ps` | ps | optional: rms noise of each comparator at each conversion, referred to x; left out, none |
+| `div_jitter_fs` | fs | optional: rms jitter of each FB edge, prescaler, counters and the FB path, white; left out, none |
 
 Numbers take C syntax (`3.2e9`, `0x24EC`). Example: `tests/cases/fit_nominal.fit`.
 
@@ -101,3 +158,4 @@ What each field is in `benches/hatch/loop.py`'s terms, for a fit written by the 
 | `t_dth_ps` | the dither step of the transistor TDC; (tau_s - tau_f) / 4 by the plan |
 | `div_delay_ps` | from the tank's zero crossing that ends a count to FB at the TDC (pass 1) |
 | `preload` | `writes` of `loop_run`, in order |
+| noise fields | the pll bench's ISF and .noise: L(1 MHz) and flicker corner of the DCO with the bias's noise through the pushing; the refbuf's and the source's jitter; the comparators' noise; the dividers' jitter |
