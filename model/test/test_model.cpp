@@ -474,6 +474,42 @@ void test_fractional() {
     check(std::fabs(n_mean - (31 + k / 64.0)) < 1e-3, tag + "the DCO runs at (31 + k/64) f_ref over cycles 1000 to 2999 (" +
                                                           std::to_string(n_mean) + " cycles a REF period)");
   }
+  // the switch in and back: frac_on from the switch in, off again within 64 cycles and the
+  // synchroniser of the request back, which waits for the residue 32/64
+  {
+    hatch::Stimulus sw;
+    sw.switch_k = 63, sw.switch_in = 200, sw.switch_out = 1200;
+    const auto c = run(fit, sw, 1400);
+    int first_on = -1, first_off = -1, worst = 0;
+    for (int i = 0; i < 1400; ++i) {
+      if (c[i].frac_on && first_on < 0) first_on = i;
+      if (i >= 1200 && !c[i].frac_on && first_off < 0) first_off = i;
+      if (i >= 200) worst = std::max(worst, std::abs(c[i].e_c));
+    }
+    check(first_on > 200 && first_on < 220 && first_off > 1200 && first_off <= 1270,
+          "switch: fractional from cycle " + std::to_string(first_on) + ", integer again from cycle " + std::to_string(first_off));
+    check(worst < 32, "switch: the cancelled error stays within 2 LSB through both switches (peak " +
+                          std::to_string(worst) + " LSB/16)");
+    double n_frac = 0;
+    for (int i = 700; i < 1100; ++i) n_frac += c[i].dco_cycles / 400;
+    check(std::fabs(n_frac - (31 + 63 / 64.0)) < 1e-3, "switch: the DCO runs at (31 + 63/64) f_ref between the switches");
+    hatch::Stimulus late = sw;
+    late.switch_out = 100;
+    try {
+      run(fit, late, 1);
+      check(false, "switch: a switch back before the switch in fails");
+    } catch (const std::exception& e) {
+      check(has(e.what(), "after the switch in"), "switch: a switch back before the switch in fails");
+    }
+    hatch::Stimulus unordered;
+    unordered.writes = {{5, 0x07, 9}, {3, 0x07, 10}};
+    try {
+      run(fit, unordered, 1);
+      check(false, "run writes out of cycle order fail");
+    } catch (const std::exception& e) {
+      check(has(e.what(), "cycle order"), "run writes out of cycle order fail");
+    }
+  }
   hatch::Stimulus bad;
   bad.frac_k = 64;
   try {
