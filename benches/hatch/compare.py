@@ -71,7 +71,7 @@ def fit_text(fields):
     for name, value in fields.items():
         if name == "preload":
             text = " ".join(f"0x{a:02X}:0x{d:04X}" for a, d in value)
-        elif name in ("thresholds_ps", "cmp_offset_ps"):
+        elif name in ("thresholds_ps", "cmp_offset_ps") or (name == "t_dth_ps" and isinstance(value, (list, tuple))):
             text = " ".join(repr(float(v)) for v in value)
         elif isinstance(value, float):
             if not math.isfinite(value):

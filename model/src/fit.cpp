@@ -140,8 +140,20 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
   fit.f_dco_fc = static_cast<int>(f.integer("f_dco_fc", 0, 255));
   fit.kdco_hz = f.positive("kdco_hz");
   fit.kcb_hz = f.positive("kcb_hz");
-  fit.t_dth = f.real("t_dth_ps") * 1e-12;
-  if (fit.t_dth < 0) f.fail("t_dth_ps", "must not be negative");
+  // one step, or the start edge's four delays at dth = 0..3 (the transistor TDC's)
+  const auto dth_words = f.words("t_dth_ps");
+  if (dth_words.size() == 1) {
+    fit.t_dth = f.real("t_dth_ps") * 1e-12;
+    if (fit.t_dth < 0) f.fail("t_dth_ps", "must not be negative");
+    for (int i = 0; i < 4; ++i) fit.dth_delay[i] = i * fit.t_dth;
+  } else if (dth_words.size() == 4) {
+    for (int i = 0; i < 4; ++i) fit.dth_delay[i] = f.number("t_dth_ps", dth_words[i]) * 1e-12;
+    for (int i = 1; i < 4; ++i)
+      if (!(fit.dth_delay[i] >= fit.dth_delay[i - 1])) f.fail("t_dth_ps", "the four delays must not fall with dth");
+    fit.t_dth = (fit.dth_delay[3] - fit.dth_delay[0]) / 3;
+  } else {
+    f.fail("t_dth_ps", std::to_string(dth_words.size()) + " values, not 1 (a step) or 4 (the delays at dth = 0..3)");
+  }
   fit.ds = static_cast<int>(f.integer("ds", 0, 511));
   fit.df = static_cast<int>(f.integer("df", 0, 511));
   if (std::fabs(fit.fb_offset) >= 0.5 / fit.f_ref) f.fail("fb_offset_ps", "beyond half a REF period");

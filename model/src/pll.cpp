@@ -229,14 +229,14 @@ class Divider {
   unsigned fb_count_ = 0;
 };
 
-// Vernier TDC: x = t_fb - t_ref - dth t_dth (the start edge is delayed by the dither);
+// Vernier TDC: x = t_fb - t_ref - dth_delay[dth] (the start edge is delayed by the dither);
 // q[i] = 1 when x < threshold[i]; q reaches the logic at the REF_CK fall (retiming flops).
 // Comparator noise: each comparator reads x + n_i, n_i white, tdc_noise rms.
 // The thresholds are kept sorted with the mask of those above each, so a conversion is a
 // binary search; with noise, only the comparators within 7 sigma of x draw.
 class Tdc {
  public:
-  Tdc(const Fit& fit, uint64_t seed) : t_dth_(fit.t_dth), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
+  Tdc(const Fit& fit, uint64_t seed) : dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
     std::array<int, n_cmp> order{};
     for (int i = 0; i < n_cmp; ++i) order[i] = i;
     std::sort(order.begin(), order.end(), [&](int a, int b) { return fit.threshold[a] < fit.threshold[b]; });
@@ -248,7 +248,7 @@ class Tdc {
     }
   }
   uint64_t q(double t_fb_ref, int dth) {
-    const double x = t_fb_ref - dth * t_dth_;
+    const double x = t_fb_ref - dth_delay_[dth & 3];
     if (!(sigma_ > 0)) {
       // first sorted threshold above x: it and all above it read 1
       const int j = static_cast<int>(std::upper_bound(sorted_.begin(), sorted_.end(), x) - sorted_.begin());
@@ -266,7 +266,8 @@ class Tdc {
   std::array<double, n_cmp> sorted_{};
   std::array<uint64_t, n_cmp + 1> above_{};
   std::array<int, n_cmp> order_{};
-  double t_dth_, sigma_;
+  std::array<double, 4> dth_delay_;
+  double sigma_;
   Rng rng_;
 };
 

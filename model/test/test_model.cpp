@@ -366,6 +366,29 @@ void test_noise() {
           "noise: a phase noise level given as a positive or tiny number fails");
   }
 
+  // the dither's four start-edge delays: i t_dth given as four values is the same run
+  {
+    const std::string nominal = slurp("tests/cases/fit_nominal.fit");
+    std::string four = nominal;
+    four.replace(four.find("t_dth_ps        = 3.75"), 22, "t_dth_ps = 0 3.75 7.5 11.25");
+    const hatch::Fit a = hatch::Fit::parse(nominal), b = hatch::Fit::parse(four);
+    const auto ra = run(a, {}, 300), rb = run(b, {}, 300);
+    bool same = true;
+    for (int k = 0; k < 300; ++k) same = same && ra[k].e_obs == rb[k].e_obs && ra[k].t_fb_ref == rb[k].t_fb_ref;
+    check(same && b.t_dth == 3.75e-12, "dither: four delays 0, 3.75, 7.5, 11.25 ps run as one step of 3.75 ps");
+    std::string skew = nominal;
+    skew.replace(skew.find("t_dth_ps        = 3.75"), 22, "t_dth_ps = 0 3.75 7.5 20");
+    const auto rs = run(hatch::Fit::parse(skew), {}, 300);
+    bool moved = false;
+    for (int k = 0; k < 300; ++k) moved = moved || rs[k].e_obs != ra[k].e_obs;
+    check(moved, "dither: an unequal step moves the conversions");
+    std::string three = nominal, falling = nominal;
+    three.replace(three.find("t_dth_ps        = 3.75"), 22, "t_dth_ps = 0 3.75 7.5");
+    falling.replace(falling.find("t_dth_ps        = 3.75"), 22, "t_dth_ps = 0 3.75 3 11.25");
+    check(has(fit_error(three, true), "field t_dth_ps: 3 values, not 1 (a step) or 4"), "dither: three delays fail");
+    check(has(fit_error(falling, true), "field t_dth_ps: the four delays must not fall"), "dither: falling delays fail");
+  }
+
   // white FM of L(1 MHz) = -100 dBc/Hz: DCO cycles in a REF period vary by L (1 MHz)^2 T_ref
   {
     hatch::Fit f = base;

@@ -4,7 +4,7 @@
 // register writes of the preload. Between events the DCO frequency is constant, so
 //   phi_dco(t) = phi_dco(t0) + f_dco(cb, fc) (t - t0)                 [DCO cycles]
 // and FB comes div_delay after phi_dco crosses the next count boundary (N cycles on).
-// The TDC converts x = t_fb - t_ref - dth t_dth against 52 thresholds; the logic sees q from
+// The TDC converts x = t_fb - t_ref - dth_delay[dth] against 52 thresholds; the logic sees q from
 // the REF_CK fall on, as the retiming flops give it. The fit file's format is in model/README.md.
 #pragma once
 
@@ -39,7 +39,8 @@ struct Fit {
   double kdco_hz = 0;                    // frequency falls by this a fine code
   double kcb_hz = 0;                     // frequency falls by this a coarse code
   std::array<double, n_cmp> threshold{}; // q[i] = 1 when x < threshold[i]
-  double t_dth = 0;                      // start-edge delay of one dither step
+  double t_dth = 0;                      // start-edge delay of one dither step (mean, with four delays)
+  std::array<double, 4> dth_delay{};     // start-edge delay at dth = 0..3: dth t_dth, or the fit's four
   int ds = 0, df = 0;                    // delay-line codes at which the thresholds hold
   std::vector<std::pair<int, int>> preload;   // register writes (address, data) in bus order
 

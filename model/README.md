@@ -19,7 +19,7 @@ compared cycle by cycle.
 | `Dco` | f_dco(cb, fc) = f_dco0 - kdco_hz (fc - fc0) - kcb_hz (cb - cb0); phi_dco(t) = phi_dco(t0) + f_dco (t - t0), codes constant between events; at each REF_CK rise the phase takes the kick of `DcoNoise` over the cycle |
 | `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
 | `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB |
-| `Tdc` | x = t_fb - t_ref - dth t_dth (the start edge is delayed by the dither); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py`; t_fb is the FB edge nearest the REF_CK rise |
+| `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py`; t_fb is the FB edge nearest the REF_CK rise |
 | `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch |
 
 Every random source has its own generator (xoshiro256** seeded from `--seed` and the source),
@@ -132,7 +132,7 @@ one from a dict.
 | `tau_s_ps`, `tau_f_ps` | ps | slow and fast line delays a cell: threshold of (m, n) = m tauS - n tauF |
 | `thresholds_ps` | ps | instead of the two above: 52 thresholds in q order |
 | `cmp_offset_ps` | ps | optional: 52 offsets added to the thresholds, in q order |
-| `t_dth_ps` | ps | start-edge delay of one dither step (LSB/4 by the plan) |
+| `t_dth_ps` | ps | start-edge delay of one dither step (LSB/4 by the plan); or four values, the start edge's delays at dth = 0, 1, 2, 3 (the transistor TDC's, rising) |
 | `ds`, `df` | code | delay-line codes at which the thresholds hold; the preload must set them |
 | `preload` | hex | register writes `ADDRESS:DATA`, in bus order (the loop bench's: CTRL, CB, FC_BASE, INTEG, DS, DF, NORM) |
 | `dco_pn_1mhz_dbc` | dBc/Hz | optional: the free-running DCO's L(1 MHz) from its carrier, the white-FM (1/f^2) part, from the ISF and .noise; left out, no DCO noise |
@@ -155,7 +155,7 @@ What each field is in `benches/hatch/loop.py`'s terms, for a fit written by the 
 | `f_dco_hz`, `f_dco_cb`, `f_dco_fc`, `kdco_hz` | the tuned codes and KDCO of `tune()`; the frequency at the loop deck's own step, for example 32 over pass 1's last feedback period (DR-23) |
 | `kcb_hz` | the band step from the tune decks' f_mid of adjacent bands, or the dco bench's |
 | `tau_s_ps`, `tau_f_ps`, `ds`, `df` | `line_codes()` of the tdc bench; or `thresholds_ps` per comparator |
-| `t_dth_ps` | the dither step of the transistor TDC; (tau_s - tau_f) / 4 by the plan |
+| `t_dth_ps` | the dither step of the transistor TDC, or its four start-edge delays; (tau_s - tau_f) / 4 by the plan |
 | `div_delay_ps` | from the tank's zero crossing that ends a count to FB at the TDC (pass 1) |
 | `preload` | `writes` of `loop_run`, in order |
 | noise fields | the pll bench's ISF and .noise: L(1 MHz) and flicker corner of the DCO with the bias's noise through the pushing; the refbuf's and the source's jitter; the comparators' noise; the dividers' jitter |
