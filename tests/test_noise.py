@@ -181,6 +181,13 @@ class Failures(unittest.TestCase):
         with self.assertRaises(noise.NoiseError):
             noise.jitter(run, {"dco_pn_1mhz_dbc": "-80"}, f_lo=10e6)
 
+    def test_a_run_out_of_lock_fails(self):
+        noise.check_locked(noise.PhaseRun(FS, [32.0, 32.000002, 31.999998]), 32, "case")
+        with self.assertRaises(noise.NoiseError):
+            noise.check_locked(noise.PhaseRun(FS, [32.0, 32.0001, 32.0]), 32, "case")
+        with self.assertRaises(noise.NoiseError):
+            noise.check_locked(noise.PhaseRun(FS, [31.0, 31.0]), 31 + 1 / 64, "case")
+
     def test_bad_runs_fail(self):
         with self.assertRaises(noise.NoiseError):
             noise.PhaseRun(FS, [32.0])

@@ -316,6 +316,14 @@ def spur_dbc(run, nperseg=NPERSEG):
 
 # ---------------------------------------------------------------- for the pll bench
 
+LOCK_TOLERANCE = 1e-5           # DCO cycles a REF period: 1 kHz at 100 MHz
+
+
+def check_locked(run, n_expected, what):
+    """A run whose mean DCO cycles a REF period is not n_expected (a loop out of lock) raises NoiseError."""
+    if abs(run.n_mean - n_expected) > LOCK_TOLERANCE:
+        raise NoiseError(f"{what}: {run.n_mean:.7f} DCO cycles a REF period, not {n_expected:.7f}: not in lock")
+
 def jitter_row(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
     """jitter() of one integer-mode run of `cycles` REF cycles on the fit, which must hold the noise fields."""
     fit = read_fit(fit_path)
@@ -323,7 +331,11 @@ def jitter_row(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
                            "div_jitter_fs") if f not in fit]
     if missing:
         raise NoiseError(f"fit: the jitter row needs {', '.join(missing)}")
-    return jitter(run_phase(fit_path, cycles, seed, model=model), fit)
+    run = run_phase(fit_path, cycles, seed, model=model)
+    check_locked(run, round(run.n_mean), "integer mode")
+    if round(run.n_mean) not in (31, 32):
+        raise NoiseError(f"integer mode at N = {round(run.n_mean)}, not 31 or 32")
+    return jitter(run, fit)
 
 
 def worst_spur(per_k):
@@ -348,6 +360,8 @@ def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, 
     per_k = {}
     for k in ks:
         run = run_phase(fit_path, settle + cycles, seed, extra=("--frac", str(k)), model=model)
-        per_k[k] = spurs(PhaseRun(run.f_ref_hz, run.cycles[settle:], run.header), nperseg)
+        run = PhaseRun(run.f_ref_hz, run.cycles[settle:], run.header)
+        check_locked(run, 31 + k / 64, f"k = {k}")
+        per_k[k] = spurs(run, nperseg)
     k, dbc, f = worst_spur(per_k)
     return {"spur_dbc": dbc, "k": k, "f_hz": f, "per_k": per_k}
