@@ -358,11 +358,6 @@ void bus_write(std::vector<BusEvent>& ev, double t, int addr, int data) {
   ev.push_back({t + t_pclk, true, false, false, 0, 0});
 }
 
-// Fractional mode from the start: the preload's writes with frac_en, canc_en and canc_lms set
-// in CTRL, KFRAC = k and the calibrated registers appended, and the DCO's codes for
-// N = 31 + k/64 (cb the band nearest to fc = f_dco_fc, fc to 1/256 in FC_BASE, INTEG 0), so
-// that the loop starts near its frequency; KN = 0, since the DCO starts where the switch
-// into fractional mode would have stepped it.
 // the canceller's and the switch's registers from the fit, as calibration would set them:
 // CG = T_dco / LSB (Q5.8) at N = 31 + k/64, KN = f_ref / 64 / KDCO and BSTEP = KCB / KDCO (Q8.8)
 void calibrated_writes(const Fit& fit, int k, std::vector<std::pair<int, int>>& w) {
@@ -374,7 +369,12 @@ void calibrated_writes(const Fit& fit, int k, std::vector<std::pair<int, int>>& 
     if (a.second < 0 || a.second > 0xFFFF) throw std::runtime_error("a calibrated register is beyond 16 bits");
 }
 
-std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k) {
+// Fractional mode from the start: the preload's writes with frac_en, canc_en and canc_lms set
+// and loop_en cleared in CTRL, KFRAC = k and the calibrated registers appended, and the DCO's
+// codes for N = 31 + k/64 (cb the band nearest to fc = f_dco_fc, fc to 1/256 in FC_BASE,
+// INTEG 0). The held loop takes the ratio at once; loop_en, when the preload sets it, is
+// written in cycle 0 (`run_ctrl`), so the loop starts at its frequency.
+std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k, int& run_ctrl) {
   if (k < 1 || k > 63) throw std::runtime_error("fractional k must be 1..63");
   const double f_target = (31 + k / 64.0) * fit.f_ref;
   const int cb = fit.f_dco_cb + static_cast<int>(std::lround((fit.f_dco - f_target) / fit.kcb_hz));
@@ -384,8 +384,14 @@ std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k) {
                              ", fc = " + std::to_string(fc) + ", beyond the codes");
   auto w = fit.preload;
   bool ctrl = false, cbw = false, fcw = false;
+  run_ctrl = -1;
   for (auto& a : w) {
-    if (a.first == 0x00) a.second |= 0x20 | 0x400 | 0x800, ctrl = true;   // frac_en, canc_en, canc_lms
+    if (a.first == 0x00) {
+      a.second |= 0x20 | 0x400 | 0x800;           // frac_en, canc_en, canc_lms
+      run_ctrl = a.second & 1 ? a.second : -1;    // loop_en: from cycle 0
+      a.second &= ~1;
+      ctrl = true;
+    }
     if (a.first == 0x01) a.second = cb, cbw = true;
     if (a.first == 0x02) a.second = static_cast<int>(std::lround(fc * 256)), fcw = true;
     if (a.first == 0x03) a.second = 0;
@@ -393,7 +399,6 @@ std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k) {
   if (!ctrl || !cbw || !fcw) throw std::runtime_error("fractional mode: the preload must write CTRL, CB and FC_BASE");
   w.push_back({0x07, k});
   calibrated_writes(fit, k, w);
-  w.push_back({0x09, 0});
   return w;
 }
 
@@ -409,6 +414,7 @@ struct Pll::Impl {
   DcoNoise dco_noise;
   Rng div_rng;
 
+  int frac_run_ctrl = -1;              // --frac: CTRL with loop_en, written in cycle 0
   std::vector<BusEvent> bus;
   size_t next_bus = 0, preload_end = 0;
   double t_bus = 0;                    // next register-bus event
@@ -437,7 +443,7 @@ struct Pll::Impl {
 
   Impl(const Fit& f, const Stimulus& s, uint64_t seed)
       : fit(f), ref(f, seed), dco(f), tdc(f, seed), dco_noise(f, seed), div_rng(seed, stream_div),
-        bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k) : f.preload)) {
+        bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
     preload_end = bus.size();
     k_first = ref.first_after(t_reset);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
@@ -445,6 +451,7 @@ struct Pll::Impl {
       ref.step(ref.t_ref(k_first + cycle0_rise) + s.step_at / fit.f_ref, s.phase_step, s.freq_step_ppm);
     }
     std::vector<Stimulus::Write> writes = s.writes;
+    if (s.frac_k && frac_run_ctrl >= 0) writes.insert(writes.begin(), {0, 0x00, frac_run_ctrl});
     if (s.switch_k) {
       if (s.frac_k) throw std::runtime_error("a mode switch starts from the preload's integer mode, not --frac");
       if (s.switch_k < 1 || s.switch_k > 63) throw std::runtime_error("the switch's k must be 1..63");

@@ -48,9 +48,10 @@ cycle 0's rise. The logic's fc changes the DCO at the REF_CK rise that registers
 - `--seed S`: the seed of every random source (default 1).
 - `--frac K`: fractional mode N = 31 + K/64 (K = 1..63) from the start, canceller and its
   sign-LMS on, dither and configuration modulator as the preload sets them: the preload with
-  frac_en, canc_en and canc_lms set in CTRL, cb and FC_BASE for (31 + K/64) f_ref from the
-  fit's DCO, INTEG 0, KFRAC = K, CG = T_dco / LSB, BSTEP = kcb_hz / kdco_hz and KN = 0 (the DCO
-  starts where the switch into fractional mode would step it).
+  frac_en, canc_en and canc_lms set and loop_en cleared in CTRL, cb and FC_BASE for
+  (31 + K/64) f_ref from the fit's DCO, INTEG 0, KFRAC = K, CG = T_dco / LSB,
+  KN = f_ref / 64 / kdco_hz and BSTEP = kcb_hz / kdco_hz; the held loop takes the ratio at
+  once, and CTRL with loop_en is written in cycle 0 (when the preload sets it).
 - `--switch K:IN:OUT`: from the preload's integer mode, fractional mode K requested in cycle IN
   (CG, KN = f_ref / 64 / kdco_hz, BSTEP, KFRAC, then CTRL with frac_en, canc_en, canc_lms) and
   integer mode requested again in cycle OUT (CTRL without frac_en).
