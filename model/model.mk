@@ -2,6 +2,7 @@
 # model/include/hatch/pll.hpp) and the driver build/hatch_model. g++ -std=c++17 -O2, no -march.
 #   make model        build
 #   make bench        the long run in lock: prints rate = REF cycles/s on one core
+#   make bench-noise  the same with every noise source on
 #   make model-test   the model's C++ tests, the comparison's and the noise measurements' Python tests
 
 MODEL_CXX      := g++
@@ -13,7 +14,7 @@ VLIBS          := $(VOBJ)/libVhatch_model_top.a $(VOBJ)/libverilated.a
 MODEL_INC      := -Imodel/include -isystem $(VOBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 MODEL_OBJ      := build/model/fit.o build/model/pll.o
 
-.PHONY: model bench model-test
+.PHONY: model bench bench-noise model-test
 
 model: build/hatch_model build/libhatch.a
 
@@ -51,6 +52,9 @@ build/model/test_model.o: model/test/test_model.cpp model/include/hatch/pll.hpp
 
 bench: build/hatch_model
 	build/hatch_model tests/cases/fit_nominal.fit --cycles 3000000 --quiet --rate
+
+bench-noise: build/hatch_model
+	build/hatch_model tests/cases/fit_nominal_noise.fit --cycles 3000000 --quiet --rate
 
 model-test: build/hatch_model build/model_tests
 	build/model_tests

@@ -32,7 +32,9 @@ constexpr int cycle0_rise = 3;   // cycle 0: the fourth REF_CK rise after the re
 constexpr double phi_sample = 20;
 
 // Random numbers: xoshiro256** seeded through splitmix64 from (seed, stream), one stream a
-// source, so that one source's draws never move another's; Gaussians by Marsaglia's polar method.
+// source, so that one source's draws never move another's; Gaussians by the ziggurat of
+// Marsaglia and Tsang (128 layers; the layer from the low 7 bits, the value from the top 32,
+// so the two are independent).
 uint64_t splitmix64(uint64_t& s) {
   uint64_t z = (s += 0x9E3779B97F4A7C15ull);
   z = (z ^ (z >> 30)) * 0xBF58476D1CE4E5B9ull;
@@ -41,6 +43,55 @@ uint64_t splitmix64(uint64_t& s) {
 }
 
 double unit_open(uint64_t r) { return (static_cast<double>(r >> 11) + 0.5) * 0x1.0p-53; }  // (0, 1)
+
+class Ziggurat {
+ public:
+  Ziggurat() {
+    const double m1 = 2147483648.0, vn = 9.91256303526217e-3;
+    double dn = r_, tn = dn;
+    const double q = vn / std::exp(-0.5 * dn * dn);
+    k_[0] = static_cast<uint32_t>((dn / q) * m1);
+    k_[1] = 0;
+    w_[0] = q / m1;
+    w_[127] = dn / m1;
+    f_[0] = 1;
+    f_[127] = std::exp(-0.5 * dn * dn);
+    for (int i = 126; i >= 1; --i) {
+      dn = std::sqrt(-2 * std::log(vn / dn + std::exp(-0.5 * dn * dn)));
+      k_[i + 1] = static_cast<uint32_t>((dn / tn) * m1);
+      tn = dn;
+      f_[i] = std::exp(-0.5 * dn * dn);
+      w_[i] = dn / m1;
+    }
+  }
+  template <class Next>
+  double operator()(Next&& next) const {
+    for (;;) {
+      const uint64_t r = next();
+      const int32_t hz = static_cast<int32_t>(r >> 32);
+      const int iz = static_cast<int>(r & 127);
+      const uint32_t mag = hz < 0 ? 0u - static_cast<uint32_t>(hz) : static_cast<uint32_t>(hz);
+      const double x = hz * w_[iz];
+      if (mag < k_[iz]) return x;
+      if (iz == 0) {                                  // the tail beyond r
+        double t, y;
+        do {
+          t = -std::log(unit_open(next())) / r_;
+          y = -std::log(unit_open(next()));
+        } while (y + y < t * t);
+        return hz > 0 ? r_ + t : -r_ - t;
+      }
+      if (f_[iz] + unit_open(next()) * (f_[iz - 1] - f_[iz]) < std::exp(-0.5 * x * x)) return x;
+    }
+  }
+
+ private:
+  static constexpr double r_ = 3.442619855899;
+  uint32_t k_[128];
+  double w_[128], f_[128];
+};
+
+const Ziggurat ziggurat;
 
 class Rng {
  public:
@@ -54,29 +105,19 @@ class Rng {
     return out;
   }
   double gauss() {
-    if (have_) return have_ = false, spare_;
-    double u, v, s;
-    do {
-      u = 2 * unit_open(next()) - 1, v = 2 * unit_open(next()) - 1, s = u * u + v * v;
-    } while (s >= 1 || s == 0);
-    const double m = std::sqrt(-2 * std::log(s) / s);
-    spare_ = v * m, have_ = true;
-    return u * m;
+    return ziggurat([this] { return next(); });
   }
 
  private:
   static uint64_t rotl(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
   uint64_t s_[4];
-  double spare_ = 0;
-  bool have_ = false;
 };
 
 // A Gaussian that depends on (seed, stream, k) only: the reference's jitter of edge k is the
 // same however often edge k is asked for.
 double gauss_at(uint64_t seed, uint64_t stream, long k) {
   uint64_t s = (seed * 0xD1342543DE82EF95ull + stream) ^ (static_cast<uint64_t>(k) * 0x9E3779B97F4A7C15ull);
-  const double u1 = unit_open(splitmix64(s)), u2 = unit_open(splitmix64(s));
-  return std::sqrt(-2 * std::log(u1)) * std::cos(2 * M_PI * u2);
+  return ziggurat([&s] { return splitmix64(s); });
 }
 
 enum Stream : uint64_t { stream_ref = 1, stream_dco = 2, stream_tdc = 3, stream_div = 4 };

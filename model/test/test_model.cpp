@@ -409,11 +409,18 @@ void test_noise() {
     hatch::Pll pll(f, {}, 7);
     Stats s;
     double worst_cycles = 0;
+    int beyond2 = 0, beyond3 = 0;
     for (int k = 0; k < cycles; ++k) {
       const auto c = pll.next();
-      s.add(c.t_ref - (f.ref_delay + f.refbuf_delay + (c.k + 3) * 10e-9));
+      const double j = c.t_ref - (f.ref_delay + f.refbuf_delay + (c.k + 3) * 10e-9);
+      s.add(j);
+      beyond2 += std::fabs(j) > 2 * 300e-15, beyond3 += std::fabs(j) > 3 * 300e-15;
       worst_cycles = std::max(worst_cycles, std::fabs(c.dco_cycles - f.f_dco * 10e-9));
     }
+    // a Gaussian's share beyond 2 and 3 sigma: 4.55 % and 0.27 % (20000 draws: +-0.15 % and +-0.04 % rms)
+    check(std::fabs(beyond2 / double(cycles) - 0.0455) < 0.006 && std::fabs(beyond3 / double(cycles) - 0.0027) < 0.0013,
+          "noise: the jitter is Gaussian: " + std::to_string(beyond2) + " and " + std::to_string(beyond3) +
+              " of 20000 beyond 2 and 3 sigma (910 and 54 expected)");
     const double r = s.rms() / 300e-15;
     check(std::fabs(r - 1) < 0.03 && std::fabs(s.mean) < 10e-15,
           "noise: REF_CK rises off k T_ref by 300 fs rms within 3 % (" + ratio_text(r) + " of it)");
