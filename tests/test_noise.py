@@ -146,13 +146,15 @@ class ModelRun(unittest.TestCase):
     def test_model_dco_noise_end_to_end(self):
         # the model's free-running DCO, -100 dBc/Hz at 1 MHz, corner 200 kHz: at the clock
         # L(f) = -106.02 + 20 log10(1 MHz / f) + 10 log10(1 + 200 kHz / f)
-        run = noise.run_phase(CASES / "fit_open_loop_pn.fit", 2 ** 17, seed=5)
+        # (within 1 dB over bins from 0.8 f to 1.25 f: a 2^18-cycle run's spread is about +-0.6 dB;
+        # twice the white level is 3 dB off, twice the corner 2.7 dB at 30 kHz)
+        run = noise.run_phase(CASES / "fit_open_loop_pn.fit", 2 ** 18, seed=5)
         self.assertIn("dco -100.00 dBc/Hz at 1 MHz, flicker corner 2e+05 Hz", run.header)
         freqs, pn = noise.phase_noise_dbc(run, 2 ** 15)
-        for f in (20e3, 200e3, 2e6):
+        for f in (30e3, 200e3, 2e6):
             lvl = [10 ** (p / 10) / ((1e6 / fr) ** 2 * (1 + 200e3 / fr))
                    for fr, p in zip(freqs, pn) if 0.8 * f <= fr <= 1.25 * f]
-            self.assertAlmostEqual(10 * math.log10(sum(lvl) / len(lvl)), -106.02, delta=0.7, msg=f"at {f} Hz")
+            self.assertAlmostEqual(10 * math.log10(sum(lvl) / len(lvl)), -106.02, delta=1.0, msg=f"at {f} Hz")
 
 
 class Failures(unittest.TestCase):
