@@ -157,6 +157,18 @@ class ModelRun(unittest.TestCase):
             self.assertAlmostEqual(10 * math.log10(sum(lvl) / len(lvl)), -106.02, delta=1.0, msg=f"at {f} Hz")
 
 
+class BySource(unittest.TestCase):
+    def test_fit_with_keeps_only_the_named_noise_fields(self):
+        text = noise.fit_with(CASES / "fit_nominal_noise.fit", ("ref_jitter_fs",))
+        names = [l.split("=")[0].strip() for l in text.split("\n") if "=" in l.split("#")[0]]
+        self.assertIn("ref_jitter_fs", names)
+        for gone in ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "tdc_noise_ps", "div_jitter_fs"):
+            self.assertNotIn(gone, names)
+        self.assertIn("preload", names)
+        with self.assertRaises(noise.NoiseError):
+            noise.fit_with(CASES / "no_such.fit", ())
+
+
 class Failures(unittest.TestCase):
     def test_garbled_output_fails(self):
         for name in ("phase_garbled.txt", "phase_no_header.txt", "phase_gap.txt", "phase_nan.txt"):

@@ -365,3 +365,45 @@ def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, 
         per_k[k] = spurs(run, nperseg)
     k, dbc, f = worst_spur(per_k)
     return {"spur_dbc": dbc, "k": k, "f_hz": f, "per_k": per_k}
+
+
+NOISE_FIELDS = ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs")
+SOURCES = {"quantisation": (), "dco": ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz"), "ref": ("ref_jitter_fs",),
+           "tdc": ("tdc_noise_ps",), "div": ("div_jitter_fs",)}
+
+
+def fit_with(fit_path, keep):
+    """The fit file's text with only the noise fields in `keep` (the others' lines dropped)."""
+    try:
+        lines = Path(fit_path).read_text().split("\n")
+    except OSError as e:
+        raise NoiseError(f"{fit_path}: can't read the fit file ({e.strerror})") from None
+    out = []
+    for line in lines:
+        name = line.split("#", 1)[0].split("=", 1)[0].strip()
+        if name in NOISE_FIELDS and name not in keep:
+            continue
+        out.append(line)
+    return "\n".join(out)
+
+
+def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
+    """jitter_ps of the whole fit and of each source alone with the quantisation ({name: ps}).
+
+    The sources do not add in power: comparator noise whitens the quantisation, which the loop
+    otherwise shapes (on the plan's figures, 1.5 ps of comparator noise moved the jitter from
+    0.68 to 1.10 ps with nothing else on), so the whole is the figure and the parts a guide.
+    """
+    import tempfile
+    fit = read_fit(fit_path)
+    out = {"all": jitter_row(fit_path, cycles, seed, model)["jitter_ps"]}
+    with tempfile.TemporaryDirectory() as tmp:
+        for name, keep in SOURCES.items():
+            path = Path(tmp) / f"{name}.fit"
+            path.write_text(fit_with(fit_path, keep))
+            run = run_phase(path, cycles, seed, model=model)
+            check_locked(run, round(run.n_mean), name)
+            # the DCO's fold only where the DCO's noise is in the run
+            fold_fit = fit if "dco_pn_1mhz_dbc" in keep else {"dco_pn_1mhz_dbc": "-400"}
+            out[name] = jitter(run, fold_fit)["jitter_ps"]
+    return out
