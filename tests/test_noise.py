@@ -4,6 +4,7 @@ Run: python3 -m unittest tests/test_noise.py (the end-to-end case needs make mod
 import math
 import random
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -201,6 +202,18 @@ class Failures(unittest.TestCase):
             noise.check_locked(noise.PhaseRun(FS, [32.0, 32.0001, 32.0]), 32, "case")
         with self.assertRaises(noise.NoiseError):
             noise.check_locked(noise.PhaseRun(FS, [31.0, 31.0]), 31 + 1 / 64, "case")
+
+    def test_spur_row_needs_the_randomisation_on(self):
+        self.assertEqual(noise.preload_ctrl(noise.read_fit(CASES / "fit_nominal.fit")), 0x57)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "plain.fit"                   # CTRL 0x53: the dither off
+            path.write_text((CASES / "fit_nominal.fit").read_text().replace("0x00:0x0057", "0x00:0x0053"))
+            with self.assertRaisesRegex(noise.NoiseError, "dither"):
+                noise.spur_row(path, ks=[1])
+        with self.assertRaises(noise.NoiseError):
+            noise.preload_ctrl({"preload": "0x01:13"})
+        with self.assertRaises(noise.NoiseError):
+            noise.preload_ctrl({"preload": "0x00-13"})
 
     def test_bad_runs_fail(self):
         with self.assertRaises(noise.NoiseError):

@@ -354,9 +354,27 @@ def worst_spur(per_k):
     return best
 
 
+def preload_ctrl(fit):
+    """The last CTRL (address 0) the fit's preload writes."""
+    ctrl = None
+    for pair in fit.get("preload", "").split():
+        try:
+            addr, data = (int(v, 0) for v in pair.split(":"))
+        except ValueError:
+            raise NoiseError(f"fit: preload write {pair!r} is not ADDRESS:DATA") from None
+        if addr == 0:
+            ctrl = data
+    if ctrl is None:
+        raise NoiseError("fit: the preload writes no CTRL")
+    return ctrl
+
+
 def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, nperseg=2 ** 14, model=MODEL):
-    """The worst fractional spur at the sampling clock over k: one run a k (`hatch_model FIT --frac k`),
-    its first `settle` cycles dropped; {spur_dbc, k, f_hz, per_k: {k: [(f_hz, dBc)]}}."""
+    """The worst fractional spur at the sampling clock over k: one run a k (`hatch_model FIT --frac k`,
+    the canceller on), its first `settle` cycles dropped; the preload must turn the randomisation on
+    (CTRL dither_en and dsm_en); {spur_dbc, k, f_hz, per_k: {k: [(f_hz, dBc)]}}."""
+    if preload_ctrl(read_fit(fit_path)) & 0x6 != 0x6:
+        raise NoiseError("fit: the preload's CTRL leaves the dither or the configuration modulator off")
     per_k = {}
     for k in ks:
         run = run_phase(fit_path, settle + cycles, seed, extra=("--frac", str(k)), model=model)
