@@ -112,6 +112,18 @@ class FitText(unittest.TestCase):
         expected = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(table, expected)
 
+    def test_noise_fields_and_four_dither_delays_are_written(self):
+        fields = dict(self.FIELDS, t_dth_ps=(0.0, 3.7, 7.6, 11.2), dco_pn_1mhz_dbc=-111.5,
+                      dco_flicker_corner_hz=150e3, ref_jitter_fs=240.0, tdc_noise_ps=1.2, div_jitter_fs=90.0)
+        text = compare.fit_text(fields)
+        self.assertIn("t_dth_ps = 0.0 3.7 7.6 11.2\n", text)
+        self.assertIn("dco_pn_1mhz_dbc = -111.5\n", text)
+        self.assertIn("tdc_noise_ps = 1.2\n", text)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "tt.fit"
+            path.write_text(text)
+            self.assertEqual(len(compare.run_model(path, cycles=11)), 11)
+
     def test_a_failing_model_run_fails(self):
         with self.assertRaisesRegex(CompareError, "f_dco_hz"):
             compare.run_model(CASES / "fit_garbled_f_dco.fit")
