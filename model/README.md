@@ -8,6 +8,7 @@ compared cycle by cycle.
 
     make model        # Verilator into build/vobj, then g++ -std=c++17 -O2
     make bench        # 3 M REF cycles in lock: prints rate = REF cycles/s on one core
+    make bench-noise  # the same with every noise source on (the plan's figures)
     make model-test   # C++ tests (build/model_tests), then the Python tests of the driver, the
                       # comparison, the noise measurements and the mode switch
 
