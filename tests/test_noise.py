@@ -158,6 +158,22 @@ class ModelRun(unittest.TestCase):
             self.assertAlmostEqual(10 * math.log10(sum(lvl) / len(lvl)), -106.02, delta=1.0, msg=f"at {f} Hz")
 
 
+class DcoFields(unittest.TestCase):
+    def test_from_the_timing_rates(self):
+        # -112 dBc/Hz at 1 MHz from 3.2 GHz: a = 2 L1 (1 MHz)^2 / f0^2; b = 20 a at 10 kHz: corner 200 kHz
+        a = 2 * 10 ** -11.2 * 1e12 / 3.2e9 ** 2
+        got = noise.dco_noise_fields(3.2e9, a, 20 * a, 10e3)
+        self.assertAlmostEqual(got["dco_pn_1mhz_dbc"], -112.0, delta=1e-9)
+        self.assertAlmostEqual(got["dco_flicker_corner_hz"], 200e3, delta=1e-6)
+        self.assertAlmostEqual(noise.dco_noise_fields(3.2e9, 2 * a)["dco_pn_1mhz_dbc"], -108.99, delta=0.01)
+        self.assertNotIn("dco_flicker_corner_hz", noise.dco_noise_fields(3.2e9, a))
+        for bad in ((0, a), (3.2e9, -a), (3.2e9, float("nan"))):
+            with self.assertRaises(noise.NoiseError):
+                noise.dco_noise_fields(*bad)
+        with self.assertRaises(noise.NoiseError):
+            noise.dco_noise_fields(3.2e9, a, a)               # a flicker rate without its frequency
+
+
 class BySource(unittest.TestCase):
     def test_fit_with_keeps_only_the_named_noise_fields(self):
         text = noise.fit_with(CASES / "fit_nominal_noise.fit", ("ref_jitter_fs",))

@@ -316,6 +316,27 @@ def spur_dbc(run, nperseg=NPERSEG):
 
 # ---------------------------------------------------------------- for the pll bench
 
+def dco_noise_fields(f0_hz, white_rate, flicker_rate=0.0, f_flicker_hz=None):
+    """The fit's DCO fields from the free-running DCO's timing spectrum S_x(f) = (a + b(f)) / (2 pi f)^2.
+
+    a (s^2/s): the white timing rate from the ISF and .noise; b(f) = a f_c / f its flicker part,
+    given as flicker_rate = b at f_flicker_hz (0: no flicker). L(f) = (2 pi f0)^2 S_x(f) / 2, so
+        dco_pn_1mhz_dbc       = 10 log10(f0^2 a / (2 (1 MHz)^2))
+        dco_flicker_corner_hz = f_flicker b / a
+    """
+    for name, v in (("f0_hz", f0_hz), ("white_rate", white_rate)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise NoiseError(f"{name} {v!r} is not above 0")
+    if not (isinstance(flicker_rate, (int, float)) and math.isfinite(flicker_rate) and flicker_rate >= 0):
+        raise NoiseError(f"flicker_rate {flicker_rate!r}")
+    fields = {"dco_pn_1mhz_dbc": 10 * math.log10(f0_hz ** 2 * white_rate / (2 * 1e12))}
+    if flicker_rate > 0:
+        if not (isinstance(f_flicker_hz, (int, float)) and f_flicker_hz > 0):
+            raise NoiseError(f"a flicker rate needs its frequency, not {f_flicker_hz!r}")
+        fields["dco_flicker_corner_hz"] = f_flicker_hz * flicker_rate / white_rate
+    return fields
+
+
 LOCK_TOLERANCE = 1e-5           # DCO cycles a REF period: 1 kHz at 100 MHz
 
 
