@@ -27,9 +27,10 @@ module hatch_ctrl (
   //
   // Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
   // q is retimed on the falling edge, decoded here with the configuration and dither of
-  // that conversion and registered at the next rising edge; the PI filter's fine code is
-  // registered at the rise after (two cycles of latency, DR-18), so the decoder has a whole
-  // cycle. frac_acc picks N for the FB period after next.
+  // that conversion, less the canceller's prediction and the offset, and registered at the
+  // next rising edge; the PI filter's fine code is registered at the rise after (two cycles
+  // of latency, DR-18), so the filter has a whole cycle. frac_acc picks N for the FB period
+  // after next and runs the mode switch; lock_det watches the cancelled error and steps cb.
   // loop_en and frac_en cross from pclk through two-flop synchronisers; the other
   // registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
   logic        rst_ref_n, rst_bus_n;          // reset released synchronously in each domain
@@ -46,6 +47,7 @@ module hatch_ctrl (
   logic signed [16:0] band_add;
   logic [ 4:0] cb_reg;
   logic [ 7:0] fc_q;
+  logic        pending;           // a ratio change is under way or waiting
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
   logic signed [7:0] e_q;
   logic        sat;
@@ -57,7 +59,7 @@ module hatch_ctrl (
       .pclk, .rst_n(rst_bus_n), .pwrite, .paddr, .pwdata, .prdata,
       .loop_en, .dither_en, .dsm_en, .cal_zero, .bias_en, .frac_en, .nsel, .cfg_fixed,
       .cb(cb_reg), .fc_base, .integ, .ds, .df, .norm, .kfrac, .canc_en, .canc_lms, .band_auto,
-      .kn, .bstep, .cg, .offs, .flags({band_fail, lock_lost, lock, frac_on}), .cg_run);
+      .kn, .bstep, .cg, .offs, .flags({pending, band_fail, lock_lost, lock, frac_on}), .cg_run);
 
   sync2 #(.WIDTH(2)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({frac_en, loop_en}),
                              .q({frac_run, run}));
@@ -71,7 +73,7 @@ module hatch_ctrl (
 
   frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_run), .k(kfrac), .nsel, .fc(fc_q),
                   .hold(band_busy), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
-                  .room_dn);
+                  .room_dn, .pending);
 
   canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_en), .lms(canc_lms), .res,
                     .cg_seed(cg), .e_q, .offs, .e_c, .cg(cg_run));
