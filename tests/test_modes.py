@@ -52,6 +52,31 @@ class PeakError(unittest.TestCase):
                     modes.read_long((CASES / name).read_text())
 
 
+class ColdStart(unittest.TestCase):
+    @staticmethod
+    def rows_of(locks):
+        return [{"t_ref_ns": 31.75 + 10 * k, "lock": v} for k, v in enumerate(locks)]
+
+    def test_time_to_the_lock_that_holds(self):
+        # lock from cycle 5 on: its rise at 81.75 ns, 0.08155 us after the release at 0.2 ns
+        self.assertAlmostEqual(modes.coldstart_us(self.rows_of([0] * 5 + [1] * 70)), 0.08155, delta=1e-12)
+        # a lock lost and found again counts from the second: cycle 20
+        got = modes.coldstart_us(self.rows_of([0] * 3 + [1] * 10 + [0] * 7 + [1] * 70))
+        self.assertAlmostEqual(got, (31.75 + 200 - 0.2) / 1e3, delta=1e-12)
+        # locked from the start
+        self.assertAlmostEqual(modes.coldstart_us(self.rows_of([1] * 64)), (31.75 - 0.2) / 1e3, delta=1e-12)
+
+    def test_no_lock_fails(self):
+        for locks in ([0] * 100, [0] * 10 + [1] * 63, [1] * 80 + [0], []):
+            with self.subTest(n=len(locks)):
+                with self.assertRaises(modes.ModeError):
+                    modes.coldstart_us(self.rows_of(locks))
+        with self.assertRaises(modes.ModeError):
+            modes.coldstart_us([{"t_ref_ns": 1.0, "lock": None}] * 70)
+        with self.assertRaises(modes.ModeError):
+            modes.coldstart_us([{"t_ref_ns": float("nan"), "lock": 1}] * 70)
+
+
 class ModelSwitch(unittest.TestCase):
     def test_switch_in_and_back_at_two_residues(self):
         got = modes.switch_row(CASES / "fit_nominal.fit", residues=(0, 37))

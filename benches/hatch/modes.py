@@ -1,4 +1,5 @@
-"""The mode switch on the model: integer N = 32 to fractional N = 31 + 63/64 and back.
+"""The mode switch on the model: integer N = 32 to fractional N = 31 + 63/64 and back; the
+cold start's time to lock.
 
 One run a residue r = 0..63 (`hatch_model FIT --switch 63:IN:OUT --long`): the switch into
 fractional mode is requested in cycle IN, the switch back in cycle OUT = IN + HOLD + r, so the
@@ -125,3 +126,33 @@ def switch_row(fit_path, residues=range(64), k=SWITCH_K, first_in=IN, hold=HOLD,
         back[r] = off[0]
     r, ps, at = worst_run(per_r)
     return {"switch_error_ps": ps, "r": r, "cycle": at, "per_r": per_r, "back": back}
+
+
+RESET_RELEASE_NS = 0.2          # the model's reset release (the loop bench's)
+
+
+def coldstart_us(rows, hold=64):
+    """Time from the reset's release to lock, us: the REF_CK rise of the cycle from which the lock
+    detector's output stays 1 to the end of the run, which must hold it for `hold` cycles or more.
+
+    A run that never locks, or whose last lock is shorter than `hold`, raises ModeError.
+    """
+    if not rows:
+        raise ModeError("no cycles")
+    first = None
+    for k, row in enumerate(rows):
+        lock = row.get("lock") if isinstance(row, dict) else None
+        if lock not in (0, 1) or isinstance(lock, float):
+            raise ModeError(f"cycle {k}: lock {lock!r} is not 0 or 1")
+        if lock and first is None:
+            first = k
+        elif not lock:
+            first = None
+    if first is None:
+        raise ModeError("the run ends out of lock")
+    if len(rows) - first < hold:
+        raise ModeError(f"locked for the last {len(rows) - first} cycles only, not {hold}")
+    t = rows[first].get("t_ref_ns")
+    if not isinstance(t, (int, float)) or not math.isfinite(t):
+        raise ModeError(f"cycle {first}: t_ref_ns {t!r}")
+    return (t - RESET_RELEASE_NS) / 1e3

@@ -105,6 +105,10 @@ For a `pll` bench, each from the fit file it writes:
 | `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div}` in ps | as the jitter row |
 | `modes.switch_row(fit)` | r = 0..63, `--switch 63:1000:3000+r --long`, 1000 cycles after | `switch_error_ps` (peak abs(e_c) LSB / 16 from the request in to the end), `r`, `cycle`, `per_r`, `back` | the loop bench's fields; the preload must write CTRL |
 
+`modes.coldstart_us(rows)` measures a `--long` run's time from the reset's release (0.2 ns) to
+the REF_CK rise from which the lock detector stays locked to the end (64 cycles at least); the
+cold-start row waits for the logic's sequencer, band search and calibration.
+
 Jitter: the sampling clock's phase theta_k = pi sum (n_j - mean n) from `dco_cycles`; Welch,
 periodic Hann, segments of 2^15 with half overlap, one-sided density. The samples come once a
 REF cycle, so the band's spectrum holds all the clock's noise above 50 MHz folded into it; the
