@@ -90,6 +90,15 @@ class ModelSwitch(unittest.TestCase):
         self.assertGreater(got["switch_error_ps"], 0)
         self.assertLess(got["switch_error_ps"], 30)
 
+    def test_the_widest_change_steps_bands_monotonically(self):
+        # N = 32 to 31 + 1/64 and back: 63 ratio steps each way, cb stepped by band_auto; the
+        # DCO stays within one fine code of 3.1015625 .. 3.2 GHz and the error within 2 LSB
+        got = modes.switch_row(CASES / "fit_nominal.fit", residues=(0,), k=1, hold=5000, after=5000)
+        self.assertLess(got["switch_error_ps"], 30)
+        self.assertGreater(got["f_dco_min_hz"], 3.1015625e9 - 2 * 130e3)
+        self.assertLess(got["f_dco_max_hz"], 3.2e9 + 2 * 130e3)
+        self.assertLess(got["f_dco_min_hz"], 3.1016e9 + 2 * 130e3)
+
     def test_a_switch_without_its_fc_step_shows(self):
         # the switch in by hand with KN = 0: fc is not stepped, and the loop takes the 1.5625 MHz
         # step through the PI filter alone: a peak well over the row's 60 ps

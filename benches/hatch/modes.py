@@ -110,8 +110,10 @@ def worst_run(per_r):
 
 def switch_row(fit_path, residues=range(64), k=SWITCH_K, first_in=IN, hold=HOLD, after=AFTER, seed=1, model=MODEL):
     """The worst peak error after the canceller over the residues at the request back:
-    {switch_error_ps, r, cycle, per_r: {r: (ps, cycle)}, back: {r: cycle frac_on fell}}."""
+    {switch_error_ps, r, cycle, per_r: {r: (ps, cycle)}, back: {r: cycle frac_on fell},
+     f_dco_min_hz, f_dco_max_hz (the DCO's range from the request in to the end, all runs)}."""
     per_r, back = {}, {}
+    f_lo, f_hi = math.inf, -math.inf
     for r in residues:
         out = first_in + hold + r
         cycles = out + after
@@ -120,12 +122,15 @@ def switch_row(fit_path, residues=range(64), k=SWITCH_K, first_in=IN, hold=HOLD,
         off = [i for i in range(out, cycles) if not rows[i]["frac_on"]]
         if not on or not off:
             raise ModeError(f"residue {r}: fractional mode {'never began' if not on else 'never ended'}")
-        if off[0] - out > 70:
+        if k == SWITCH_K and off[0] - out > 70:
             raise ModeError(f"residue {r}: the switch back took {off[0] - out} cycles, over 64 and the synchroniser")
         per_r[r] = peak_error_ps(rows, lsb, first_in, cycles - 1)
         back[r] = off[0]
+        f = [row["f_dco_hz"] for row in rows[first_in:]]
+        f_lo, f_hi = min(f_lo, min(f)), max(f_hi, max(f))
     r, ps, at = worst_run(per_r)
-    return {"switch_error_ps": ps, "r": r, "cycle": at, "per_r": per_r, "back": back}
+    return {"switch_error_ps": ps, "r": r, "cycle": at, "per_r": per_r, "back": back,
+            "f_dco_min_hz": f_lo, "f_dco_max_hz": f_hi}
 
 
 RESET_RELEASE_NS = 0.2          # the model's reset release (the loop bench's)

@@ -504,10 +504,10 @@ struct Pll::Impl {
       std::vector<std::pair<int, int>> in;
       calibrated_writes(f, s.switch_k, in);
       in.push_back({0x07, s.switch_k});
-      in.push_back({0x00, ctrl | 0x20 | 0x400 | 0x800});
+      in.push_back({0x00, ctrl | 0x20 | 0x400 | 0x800 | 0x1000});   // frac_en, canc_en, canc_lms, band_auto
       std::vector<Stimulus::Write> sw;
       for (const auto& a : in) sw.push_back({s.switch_in, a.first, a.second});
-      sw.push_back({s.switch_out, 0x00, (ctrl & ~0x20) | 0x400 | 0x800});
+      sw.push_back({s.switch_out, 0x00, (ctrl & ~0x20) | 0x400 | 0x800 | 0x1000});
       for (const auto& w : sw) {
         auto at = std::upper_bound(writes.begin(), writes.end(), w.cycle,
                                    [](long c, const Stimulus::Write& x) { return c < x.cycle; });

@@ -73,7 +73,8 @@ struct Stimulus {
   std::vector<Write> writes;             // register writes during the run, in cycle order
   // mode switch: from the preload's integer mode to fractional k = switch_k requested in cycle
   // switch_in (the calibrated canceller and step registers, KFRAC, CTRL with frac_en, canc_en,
-  // canc_lms), and back to integer mode requested in cycle switch_out (CTRL without frac_en)
+  // canc_lms, band_auto), and back to integer mode requested in cycle switch_out (CTRL without
+  // frac_en)
   int switch_k = 0;
   long switch_in = -1, switch_out = -1;
 };

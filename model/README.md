@@ -54,8 +54,9 @@ cycle 0's rise. The logic's fc changes the DCO at the REF_CK rise that registers
   KN = f_ref / 64 / kdco_hz and BSTEP = kcb_hz / kdco_hz; the held loop takes the ratio at
   once, and CTRL with loop_en is written in cycle 0 (when the preload sets it).
 - `--switch K:IN:OUT`: from the preload's integer mode, fractional mode K requested in cycle IN
-  (CG, KN = f_ref / 64 / kdco_hz, BSTEP, KFRAC, then CTRL with frac_en, canc_en, canc_lms) and
-  integer mode requested again in cycle OUT (CTRL without frac_en).
+  (CG, KN = f_ref / 64 / kdco_hz, BSTEP, KFRAC, then CTRL with frac_en, canc_en, canc_lms and
+  band_auto, so that a wide change steps cb) and integer mode requested again in cycle OUT
+  (CTRL without frac_en).
 - `--write CYCLE:ADDR:DATA`: a register write 2.5 ns after cycle CYCLE's REF_CK rise; repeated,
   in cycle order.
 - `--phase`: cycle lines `k dco_cycles` instead (below); `--long`: the cycle lines with five
