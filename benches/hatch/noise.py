@@ -214,7 +214,7 @@ def phase_noise_dbc(run, nperseg=NPERSEG):
 # ---------------------------------------------------------------- the fit's DCO noise
 
 def read_fit(path):
-    """{field: text} of a fit file (format in model/README.md)."""
+    """{field: text} of a fit file (format: the model's README, Fit file)."""
     try:
         text = Path(path).read_text()
     except OSError as e:
