@@ -128,6 +128,16 @@ class Spurs(unittest.TestCase):
             noise.spur_dbc(run, 2 ** 13)       # fewer samples than a segment
 
 
+class ModelSpurs(unittest.TestCase):
+    def test_the_canceller_keeps_the_spurs_down(self):
+        # the nominal fit at k = 3 and 45: under -55 dBc with the canceller (-61.5 dBc when
+        # measured); with canc_en cleared in cycle 0 (CTRL 0x877) the ripple reaches the DCO
+        got = noise.spur_row(CASES / "fit_nominal.fit", ks=(3, 45))
+        self.assertLess(got["spur_dbc"], -55)
+        off = noise.spur_row(CASES / "fit_nominal.fit", ks=(3,), extra=("--write", "0:0x00:0x877"))
+        self.assertGreater(off["spur_dbc"], -40)
+
+
 class WorstSpur(unittest.TestCase):
     def test_worst_over_k_in_both_orders(self):
         a = [(1.5625e6, -52.0), (3.125e6, -61.0)]

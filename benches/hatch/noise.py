@@ -390,7 +390,8 @@ def preload_ctrl(fit):
     return ctrl
 
 
-def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, nperseg=2 ** 14, model=MODEL):
+def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, nperseg=2 ** 14, extra=(),
+             model=MODEL):
     """The worst fractional spur at the sampling clock over k: one run a k (`hatch_model FIT --frac k`,
     the canceller on), its first `settle` cycles dropped; the preload must turn the randomisation on
     (CTRL dither_en and dsm_en); {spur_dbc, k, f_hz, per_k: {k: [(f_hz, dBc)]}}."""
@@ -398,7 +399,7 @@ def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, 
         raise NoiseError("fit: the preload's CTRL leaves the dither or the configuration modulator off")
     per_k = {}
     for k in ks:
-        run = run_phase(fit_path, settle + cycles, seed, extra=("--frac", str(k)), model=model)
+        run = run_phase(fit_path, settle + cycles, seed, extra=("--frac", str(k), *extra), model=model)
         run = PhaseRun(run.f_ref_hz, run.cycles[settle:], run.header)
         check_locked(run, 31 + k / 64, f"k = {k}")
         per_k[k] = spurs(run, nperseg)

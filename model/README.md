@@ -101,7 +101,7 @@ For a `pll` bench, each from the fit file it writes:
 | entry | runs | returns | the fit must hold |
 |---|---|---|---|
 | `noise.jitter_row(fit)` | one run of 2^18 cycles, `--phase` | `jitter_ps` (sampling clock, 10 kHz to 50 MHz), `model_ps`, `dco_fold_ps` | the loop bench's fields and all five noise fields |
-| `noise.spur_row(fit)` | k = 1..63, `--frac k --phase`, 4096 + 65536 cycles each, the first 4096 dropped | `spur_dbc` (worst over k and offsets, sampling clock), `k`, `f_hz`, `per_k` | as above; at ss, `thresholds_ps` (or `cmp_offset_ps`) from the tdc bench; noise fields optional |
+| `noise.spur_row(fit)` | k = 1..63, `--frac k --phase` (and `extra` arguments), 4096 + 65536 cycles each, the first 4096 dropped | `spur_dbc` (worst over k and offsets, sampling clock), `k`, `f_hz`, `per_k` | as above; at ss, `thresholds_ps` (or `cmp_offset_ps`) from the tdc bench; noise fields optional |
 | `noise.dco_noise_fields(f0, a, b, f)` | nothing | `dco_pn_1mhz_dbc`, `dco_flicker_corner_hz` from the DCO's timing spectrum S_x(f) = (a + b(f)) / (2 pi f)^2, b given at f | |
 | `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div}` in ps | as the jitter row |
 | `modes.switch_row(fit)` | r = 0..63, `--switch 63:1000:3000+r --long`, 1000 cycles after | `switch_error_ps` (peak abs(e_c) LSB / 16 from the request in to the end), `r`, `cycle`, `per_r`, `back` | the loop bench's fields; the preload must write CTRL |
