@@ -345,14 +345,16 @@ def check_locked(run, n_expected, what):
     if abs(run.n_mean - n_expected) > LOCK_TOLERANCE:
         raise NoiseError(f"{what}: {run.n_mean:.7f} DCO cycles a REF period, not {n_expected:.7f}: not in lock")
 
-def jitter_row(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
-    """jitter() of one integer-mode run of `cycles` REF cycles on the fit, which must hold the noise fields."""
+def jitter_row(fit_path, cycles=2 ** 18, seed=1, settle=2 ** 12, model=MODEL):
+    """jitter() of one integer-mode run of `cycles` REF cycles after `settle` dropped ones, on the fit,
+    which must hold the noise fields."""
     fit = read_fit(fit_path)
     missing = [f for f in ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps",
                            "div_jitter_fs") if f not in fit]
     if missing:
         raise NoiseError(f"fit: the jitter row needs {', '.join(missing)}")
-    run = run_phase(fit_path, cycles, seed, model=model)
+    run = run_phase(fit_path, settle + cycles, seed, model=model)
+    run = PhaseRun(run.f_ref_hz, run.cycles[settle:], run.header)
     check_locked(run, round(run.n_mean), "integer mode")
     if round(run.n_mean) not in (31, 32):
         raise NoiseError(f"integer mode at N = {round(run.n_mean)}, not 31 or 32")
@@ -441,7 +443,8 @@ def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
         for name, keep in SOURCES.items():
             path = Path(tmp) / f"{name}.fit"
             path.write_text(fit_with(fit_path, keep))
-            run = run_phase(path, cycles, seed, model=model)
+            run = run_phase(path, 2 ** 12 + cycles, seed, model=model)
+            run = PhaseRun(run.f_ref_hz, run.cycles[2 ** 12:], run.header)
             check_locked(run, round(run.n_mean), name)
             # the DCO's fold only where the DCO's noise is in the run
             fold_fit = fit if "dco_pn_1mhz_dbc" in keep else {"dco_pn_1mhz_dbc": "-400"}

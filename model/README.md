@@ -100,7 +100,7 @@ For a `pll` bench, each from the fit file it writes:
 
 | entry | runs | returns | the fit must hold |
 |---|---|---|---|
-| `noise.jitter_row(fit)` | one run of 2^18 cycles, `--phase` | `jitter_ps` (sampling clock, 10 kHz to 50 MHz), `model_ps`, `dco_fold_ps` | the loop bench's fields and all five noise fields |
+| `noise.jitter_row(fit)` | one run of 4096 + 2^18 cycles, `--phase`, the first 4096 dropped | `jitter_ps` (sampling clock, 10 kHz to 50 MHz), `model_ps`, `dco_fold_ps` | the loop bench's fields and all five noise fields |
 | `noise.spur_row(fit)` | k = 1..63, `--frac k --phase` (and `extra` arguments), 4096 + 65536 cycles each, the first 4096 dropped | `spur_dbc` (worst over k and offsets, sampling clock), `k`, `f_hz`, `per_k` | as above; at ss, `thresholds_ps` (or `cmp_offset_ps`) from the tdc bench; noise fields optional |
 | `noise.dco_noise_fields(f0, a, b, f)` | nothing | `dco_pn_1mhz_dbc`, `dco_flicker_corner_hz` from the DCO's timing spectrum S_x(f) = (a + b(f)) / (2 pi f)^2, b given at f | |
 | `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div}` in ps | as the jitter row |
