@@ -195,6 +195,13 @@ class BySource(unittest.TestCase):
         with self.assertRaises(noise.NoiseError):
             noise.fit_with(CASES / "no_such.fit", ())
 
+    def test_each_source_alone_and_all(self):
+        got = noise.jitter_by_source(CASES / "fit_nominal_noise.fit", cycles=2 ** 15)
+        self.assertEqual(sorted(got), ["all", "dco", "div", "quantisation", "ref", "tdc"])
+        for name in ("dco", "ref", "div", "tdc", "all"):
+            self.assertGreater(got[name], got["quantisation"], name)
+        self.assertGreater(got["all"], got["dco"])
+
 
 class Failures(unittest.TestCase):
     def test_garbled_output_fails(self):

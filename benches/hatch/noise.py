@@ -438,7 +438,7 @@ def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
     """
     import tempfile
     fit = read_fit(fit_path)
-    out = {"all": jitter_row(fit_path, cycles, seed, model)["jitter_ps"]}
+    out = {"all": jitter_row(fit_path, cycles, seed, model=model)["jitter_ps"]}
     with tempfile.TemporaryDirectory() as tmp:
         for name, keep in SOURCES.items():
             path = Path(tmp) / f"{name}.fit"
