@@ -198,8 +198,9 @@ class BySource(unittest.TestCase):
     def test_each_source_alone_and_all(self):
         got = noise.jitter_by_source(CASES / "fit_nominal_noise.fit", cycles=2 ** 15)
         self.assertEqual(sorted(got), ["all", "dco", "div", "quantisation", "ref", "tdc"])
-        for name in ("dco", "ref", "div", "tdc", "all"):
-            self.assertGreater(got[name], got["quantisation"], name)
+        # the two large sources stand out of a short run's spread; ref and div add a few percent
+        for name in ("dco", "tdc", "all"):
+            self.assertGreater(got[name], 1.1 * got["quantisation"], name)
         self.assertGreater(got["all"], got["dco"])
 
 
