@@ -26,6 +26,9 @@ module hatch_model_top (
     output logic        lock_lost,
     output logic        band_fail,
     output logic        frac_on,
+    output logic        restart,
+    output logic        cal_fail,
+    output logic        ready,
     output logic [10:0] e_c        // the cancelled error the PI filter takes, LSB/16 (model only)
 );
   logic [51:0] q;
@@ -34,7 +37,7 @@ module hatch_model_top (
 
   hatch_ctrl u_ctrl (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt,
                      .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
-                     .lock, .lock_lost, .band_fail, .frac_on);
+                     .lock, .lock_lost, .band_fail, .frac_on, .restart, .cal_fail, .ready);
 
   assign e_c = u_ctrl.e_c;
 endmodule

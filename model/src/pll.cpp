@@ -359,6 +359,7 @@ class Logic {
   int e_obs() const { return static_cast<int>((top_->e_obs ^ 0x200u) & 0x3FFu) - 0x200; }  // 10-bit signed
   int e_c() const { return static_cast<int>((top_->e_c ^ 0x400u) & 0x7FFu) - 0x400; }        // 11-bit signed
   bool lock() const { return top_->lock; }
+  bool restart() const { return top_->restart; }
   bool frac_on() const { return top_->frac_on; }
 
  private:
@@ -562,6 +563,12 @@ struct Pll::Impl {
   void on_rise(double t) {
     dth_last = logic.dth();            // the start edge's delay: dth changes on falls only
     logic.ref_rise();
+    // what the model does not carry yet stops the run: the counters' restart (band search) and
+    // delay-line codes other than those the fit's thresholds hold at (calibration)
+    if (dco_on && logic.restart()) throw std::runtime_error("the logic restarts the counters: the model does not carry the restart yet");
+    if (dco_on && (logic.ds() != fit.ds || logic.df() != fit.df))
+      throw std::runtime_error("the logic moved ds, df to " + std::to_string(logic.ds()) + ", " + std::to_string(logic.df()) +
+                               "; the fit's thresholds hold at " + std::to_string(fit.ds) + ", " + std::to_string(fit.df));
     t_ref_last = t;
     if (dco_on) {
       dco.tune(t, logic.cb(), logic.fc());

@@ -540,6 +540,19 @@ void test_fractional() {
       check(has(e.what(), "cycle order"), "run writes out of cycle order fail");
     }
   }
+  // what the model does not carry yet stops the run, never a silent figure: the counters'
+  // restart (CTRL.seq_en starts the sequencer's band search) and ds, df moved off the fit's
+  for (const auto& w : {hatch::Stimulus::Write{5, 0x00, 0x2057}, hatch::Stimulus::Write{5, 0x04, 100}}) {
+    hatch::Stimulus cold;
+    cold.writes = {w};
+    const std::string what = w.addr == 0 ? "restart" : "moved ds, df to 100, 324";
+    try {
+      run(fit, cold, 3000);
+      check(false, "a run the model can't carry stops: " + what);
+    } catch (const std::exception& e) {
+      check(has(e.what(), what), "a run the model can't carry stops: " + what);
+    }
+  }
   hatch::Stimulus bad;
   bad.frac_k = 64;
   try {

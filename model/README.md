@@ -106,6 +106,10 @@ For a `pll` bench, each from the fit file it writes:
 | `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div}` in ps | as the jitter row |
 | `modes.switch_row(fit)` | r = 0..63, `--switch 63:1000:3000+r --long`, 1000 cycles after | `switch_error_ps` (peak abs(e_c) LSB / 16 from the request in to the end), `r`, `cycle`, `per_r`, `back` | the loop bench's fields; the preload must write CTRL |
 
+A run that asks for what the model does not carry yet stops with a message (exit 1): the
+counters' restart (the sequencer's band search) and delay-line codes moved off the fit's `ds`,
+`df` (calibration), whose thresholds the fit does not hold.
+
 `modes.coldstart_us(rows)` measures a `--long` run's time from the reset's release (0.2 ns) to
 the REF_CK rise from which the lock detector stays locked to the end (64 cycles at least); the
 cold-start row waits for the logic's sequencer, band search and calibration.
