@@ -1,38 +1,72 @@
-* bias: constant-gm (beta-multiplier) reference on res_high_po for the DCO's PMOS tail
-* Ports: en vbp vdd vss
-* vbp is the gate of a diode-connected pfet_01v8_lvt, L = 0.5, W = 8; the DCO tail (same type
-* and L, W = 800) copies it: ~5.0 mA at 0.4 V across the tail (4.94 tt, 5.00 ss, 5.06 ff).
-* Iref = 1/(2 K'n (W/L)1 R^2) for K = 4, ~58 uA a branch: mobility falls with temperature as
-* the poly resistor rises, so Iref holds over the corners. 0.21 mW at tt.
-* en = vdd runs it (tail at 4 mA within ~0.15 us of en); en = 0 cuts both branches, holds vbp
-* at vdd (tail off) and gn at vss, and draws leakage only (15 nA tt, 0.7 uA ss).
 .subckt bias en vbp vdd vss
-* ---- enable: enb = not en, for the pull-downs and the start-up
-* minimum-size inverter: it drives three small gates only
-XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* ---- PMOS mirror: the output diode and its copy into the NMOS diode branch
-* lvt, L = 0.5 as the tail it sets (1:100 to the tail); W = 8 gives Vsg ~ 0.76 V at 58 uA
-XMPA vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=1.2 ps=1.2
-XMPB gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=1.2 ps=1.2
+* constant-gm (beta-multiplier) reference on res_high_po for the DCO's pfet_01v8_lvt tail
+* (L = 0.5, W = 800, x100 the diode): ~5 mA across 0.4 V. Iref = 1/(2 K'n (W/L)1 R^2), K = 4,
+* ~58 uA a branch: mobility falls with temperature as the poly resistor rises.
+* The DCO pushes ~1 MHz per mV of vbp, so the diode's 5.3 nV/rtHz reaches vbp through ~260 kohm
+* and ~84 pF (corner ~7 kHz); for ~0.5 us after en rises a replica of the diode drives vbp
+* past the resistor, so the tail starts within ~0.3 us, not the filter's ~20 us.
+* en = 0 cuts both branches, holds vbp at vdd (tail off) and gn at vss; leakage only.
+* ---- enable: enb = not en
+* minimum size: it drives small gates only
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- PMOS mirror: diode vg and its copy into the NMOS diode branch
+* lvt, L = 0.5 as the tail (1:100); W = 8 gives Vsg ~0.76 V at 58 uA
+XMPA vg vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMPB gn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * ---- NMOS pair: M1 diode, M2 four times wider with R in its source (K = 4)
-* L = 1 keeps the output resistance high and the pair matched
-XMN1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMN2 vbp gn r vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=10 ps=10
-* R: res_high_po 1.41 um wide (better matched than 0.35), 10.2 um long, ~2.6 kohm with its
-* heads (0.15 V at 57 uA): sets Iref
+* L = 1 for output resistance and matching
+XMN1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 vg gn r vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 1.41 um wide for matching, ~2.6 kohm with heads (0.15 V at 57 uA): sets Iref
 XR r vss vss sky130_fd_pr__res_high_po_1p41 l=10.2
-* ---- start-up: in the zero-current state gn = 0, so MS2 is off, MSU pulls s high and
-* MS1 injects current from vbp into gn; running, gn ~ 0.93 V and MS2 (strong against
-* the long, weak MSU) holds s at ~2 mV, so MS1 is off. Both are cut when en = 0.
-XMSU s enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
-XMS2 s gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMS1 vbp s gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMSD s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* ---- off state: vbp to vdd (DCO tail off), gn to vss. Weak keepers (long L, ~10 uA): they
-* only hold the nodes once disabled, so an enable that arrives a few ns after power-up (or a
-* short glitch) leaves the running loop and the 3.4 pF tail gate on vbp almost untouched;
-* turning off takes ~0.3 us, which nothing needs faster
-XMOFP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
-XMOFN gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+* ---- start-up: at zero current gn = 0, MS2 is off, MSU pulls s high and MS1 injects from
+* vg into gn; running, gn ~0.93 V and MS2 holds s at ~2 mV, MS1 off. All cut when en = 0.
+* MSU long and weak, MS2 strong against it
+XMSU s enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2 s gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1 vg s gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSD s enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- off state: vg to vdd, gn to vss. Weak keepers (long L, ~10 uA): a late enable or a short
+* glitch leaves the running bias and the filter almost untouched; off takes ~0.3 us
+XMOFP vg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOFN gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- filter: vg -> vbp
+* ~260 kohm: its own noise at vbp, sqrt(4kT/R)/(2 pi f C), ~0.5 nV/rtHz at 1 MHz
+XRF vg vbp vss sky130_fd_pr__res_high_po_0p35 l=262
+* ~84 pF of MOS varactor, poly at vdd, n-well at vbp: accumulated by ~0.76 V (8.1 fF/um2);
+* to vdd so the tail's Vsg holds with vdd
+XCF vdd vbp vss sky130_fd_pr__cap_var_lvt w=10 l=10 m=104
+* vbp from the bias to the DCO tail, 150 um: 30 fF
+CW vbp vss 30f
+* ---- start-up: for ~0.5 us after en a replica of the diode, eight times its current at the
+* same density (same Vsg), drives vbp through a switch and charges the filter in ~0.15 us;
+* the bias itself never sees the 84 pF
+* replica: diode x8 on vr, sunk by a copy of MN1 x8 (~0.46 mA, only while rs = 1); the switch
+* sits on the drain side, so the copy's source and gate match MN1's
+XMPR vr vr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XMRS vr rs xr vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMNR xr gn vss vss sky130_fd_pr__nfet_01v8 w=31.5 l=1 nf=8 ad=4.567 as=5.709 pd=33.82 ps=42.27
+* switch vr -> vbp, two in series (T): lvt, on at rsb = 0 with ~1 V of Vsg, ~0.3 kohm
+* against 84 pF; once open, their middle sits at vg, so nothing leaks into the filter
+XSW1 vr rsb sm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XSW2 sm rsb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XSWM sm rs vg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* timer: ed ramps from en through a weak pfet (~1.4 uA) into ~0.8 pF
+XMDP ed enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* discharge on en = 0: weak, so a short enable glitch does not restart the window
+XMDN ed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 19 x 19 um MIM, ~0.8 pF (linear, so the operating point has no steep node here)
+XCD ed vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* three minimum inverters square the ramp: rsb opens the switch, then rs turns the replica off,
+* so vbp is never left on a replica with less current
+XID1N ed1 ed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID1P ed1 ed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XID2N rsb ed1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID2P rsb ed1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XID3N rs rsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID3P rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off state: vbp to vdd through the open window's switch and this keeper, weak as the
+* others (~6 us to turn the tail off through 84 pF)
+XMOFB vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias

@@ -360,10 +360,10 @@ def start_state(corner):
     outputs are 0 at the start (d_cosim sends nothing before an input changes) and the deck
     starts with uic, so without it the tail would start from its off state (~0.15 us)."""
     body = "\n".join(["* bias alone, enabled", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xbias en vbp vdd 0 bias",
-                       ".op", ".control", "run", "print v(vbp) v(xbias.gn)", ".endc"])
+                       ".op", ".control", "run", "print v(vbp) v(xbias.gn) v(xbias.vg) v(xbias.ed) v(xbias.rsb) v(xbias.vr)", ".endc"])
     path = deck(corner, "start_op", body)
     text = ngspice(path)
-    names = ["vbp", "xbias.gn"]
+    names = ["vbp", "xbias.gn", "xbias.vg", "xbias.ed", "xbias.rsb", "xbias.vr"]
     found = dict(re.findall(r"(?m)^v\(([\w.]+)\)\s*=\s*(\S+)", text))
     if not set(names) <= set(found):
         raise BenchError(f"the bias operating point was not printed; see {path.with_suffix('.log')}")
