@@ -67,7 +67,7 @@ XID2N rsb ed1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XID2P rsb ed1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XID3N rs rsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID3P rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* off state: vbp to vdd through the open window's switch and this keeper, weak as the
-* others: L = 4, ~5 uA, so the loop deck's late enable moves vbp by ~0.1 mV (~10 us to turn the tail off)
+* off state: vbp to vdd; weak (L = 4, ~5 uA), so the loop deck's late enable moves vbp by
+* ~0.1 mV. Off takes ~0.3 us at tt: the window reopens and its switch joins vbp to the idle replica
 XMOFB vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias
