@@ -1,6 +1,7 @@
 """The dco bench's measurements on signals with known answers, and on garbled ones that must fail."""
 import math
 import sys
+import types
 import unittest
 from pathlib import Path
 
@@ -53,6 +54,15 @@ class Crossings(unittest.TestCase):
         t, v = sine(3.2e9, 10e-9)
         with self.assertRaises(BenchError):
             dco.frequency_from_crossings(t, v)        # 30 periods after 8 ns need 17.7 ns
+
+    def test_bench_reader(self):
+        corner = types.SimpleNamespace(dir=CASES)
+        with self.assertRaises(BenchError):
+            dco._frequency(corner, "sine_garbled")     # dco_sine_garbled.txt
+        with self.assertRaises(BenchError):
+            dco._frequency(corner, "no_such_run")
+        with self.assertRaises(BenchError):
+            dco._frequency(corner, "sine_3g2")         # 2 ns: too few periods after 8 ns
 
     def test_garbled(self):
         t, v = sine(3.2e9, 20e-9)

@@ -251,7 +251,11 @@ def _run(cb, fc, tag, push_mv=0.0, power=False):
 
 
 def _frequency(corner, tag):
-    t, v = read_table(corner.dir / f"dco_{tag}.txt")[:2]
+    path = corner.dir / f"dco_{tag}.txt"
+    try:
+        t, v = read_table(path)[:2]
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: {error}") from None
     return frequency_from_crossings(t, v)
 
 
