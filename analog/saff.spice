@@ -1,11 +1,9 @@
-* saff: sense-amplifier flip-flop comparator of the Vernier TDC (StrongARM + NAND SR latch)
-* Ports: d ck q qb vdd vss
-* ck comes from a slow-line tap, d from a fast-line tap; both rise at their edge.
-* ck low: sb and rb precharge high and the latch holds. ck rises: the StrongARM decides whether d
-* rose before ck (stop edge leads) and pulls sb low (q = 1) or rb low (q = 0): its reference input
-* is ck itself, so the pair is symmetric and its time offset is set by mismatch alone.
-* Diffusions: 0.29 um drains.
 .subckt saff d ck q qb vdd vss
+* sense-amplifier flip-flop (StrongARM + NAND SR latch): ck from a slow tap, d from a fast tap,
+* both rising at their edge. ck low: sb, rb precharge high and the latch holds. ck rises: q = 1
+* when d rose before ck. The reference input is ck itself, so the pair is symmetric and its
+* time offset is set by mismatch alone.
+* diffusion strips 0.29 um
 * tail: 0.5 um; with the reference and the two precharge gates it is the ck load (~2.8 fF), 8 of which sit on each
 * slow tap, so it is kept small: the slow line's speed at ss is set by this load
 XM0 t ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -17,25 +15,27 @@ XM1 x1 d t vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 * its ramp's level during the evaluation (offsets of -60 to +190 ps inside the TDC)
 XM2 x2 ck t vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cross-coupled NMOS: 0.84 um, regenerates within about 30 ps of ck at tt
-XM3 sb rb x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM4 rb sb x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM3 sb rb x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4 rb sb x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * cross-coupled PMOS: 0.84 um, holds the decided side at vdd against the latch's input load
-XM5 sb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM6 rb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM5 sb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6 rb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * precharge: 0.42 um (minimum) restores sb, rb within the 5 ns low half of ck; small ck load
-XM7 sb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM8 rb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM7 sb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM8 rb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * x1-x2 short: minimum device always on (Nikolic), keeps a DC path so no charge is left from
 * the last decision (no hysteresis between conversions)
-XM9 x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM9 x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND SR latch: q = nand(sb, qb), qb = nand(rb, q); 0.64 um series NMOS, 0.42 um PMOS,
 * equal on both sides so sb and rb carry the same load
-XM10 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM11 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM12 q sb n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XM13 n1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XM14 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM15 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM16 qb rb n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XM17 n2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XM10 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM11 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 q sb n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM13 n1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM14 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 qb rb n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM17 n2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* q to the retiming flop beside it
+Cwq q vss 1f $ 5 um
 .ends saff

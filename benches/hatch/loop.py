@@ -253,16 +253,9 @@ def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run
 
 
 def stop_load():
-    """Pass 1 leaves the TDC out; FB then drives what the TDC's stop input is: its two input
-    inverters with their (held-off) dither loads, as tools/gen_tdc.py draws them."""
-    import sys
-    sys.path.insert(0, str(ROOT / "tools"))
-    import gen_tdc
-    lines = ["* the TDC's stop input as FB's load (pass 1 only)"]
-    for tag in ("b", "d"):
-        for line in gen_tdc.edge_buffer(tag, "fb", "0", "0"):
-            lines.append(line.replace(" vss ", " 0 ").replace(" vss", " 0"))
-    return lines
+    """Pass 1 leaves the TDC out; FB then drives what the TDC's stop input is (tdc.input_load)."""
+    from hatch import tdc
+    return ["* the TDC's stop input as FB's load (pass 1 only)"] + tdc.input_load("stop", "fb")
 
 
 def bus_names():
@@ -399,13 +392,8 @@ def tune(corner, behavioural):
 def ref_edges(corner, ref_delay, t_stop, name, bias=None):
     """REF_CK rising edges of the reference source and buffer alone, started as the loop deck is,
     with the TDC's start input as their load."""
-    import sys
-    sys.path.insert(0, str(ROOT / "tools"))
-    import gen_tdc
-    load = [line.replace(" vss ", " 0 ").replace(" vss", " 0") for tag in ("s", "c")
-            for line in gen_tdc.edge_buffer(tag, "ref_ck", "0", "0")]
-    load += [gen_tdc.fet("MR1N", "r1", "ref_ck", "0", "n", 0.42).replace(" vss ", " 0 "),
-             gen_tdc.fet("MR1P", "r1", "ref_ck", "vdd", "p", 0.84)]
+    from hatch import tdc
+    load = tdc.input_load("start", "ref_ck")
     ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
     body = "\n".join([
         "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay, i_l=i_l),

@@ -1,12 +1,15 @@
 """Bench tdc: delay-line codes, LSB, range and a transfer check of the Vernier TDC on transistors.
 
 line_codes(corner) finds ds and df for tauS = 75 ps and tauF = 60 ps from the tap times of each
-line in short transients (range by four trials, fine code by binary search). main() then runs the
-whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming flops) at those codes,
-measures the tap times with every comparator loading, prints lsb_ps and range_ps, checks the
+line in short transients (range by four trials, fine code by binary search). characterise() then
+runs the whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming flops) at x = 0,
+trims the codes until its tauS and tauF lie within 0.5 ps of the targets (at most two trims), and
+returns what the model's fit reads. main() prints lsb_ps and range_ps from it, checks the
 thermometer of several conversions against the measured thresholds (transfer_errors) and prints
 the power at 100 MHz. INL (comparator offsets) is not measured yet, so inl_lsb is not printed.
 """
+import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -17,12 +20,15 @@ import tdc_map  # noqa: E402
 from hatch.common import BenchError, Corner, deck, figure, measures, ngspice, say  # noqa: E402
 
 TAU_S, TAU_F = 75e-12, 60e-12          # targets: LSB = 15 ps, 5 (tauS - tauF) = tauS
-SLOW_LOAD, FAST_LOAD = 8, 7            # saff inputs on every tap (as tools/gen_tdc.py)
+SLOW_LOAD, FAST_LOAD = 8, 7            # saff inputs on every tap (analog/tdc.spice, dummies included)
+TDC_NETLIST = Path(__file__).resolve().parents[2] / "analog" / "tdc.spice"
 X_PS = (0, -200, -7.5, 7.5, 200)       # transfer check at tt: t_stop - t_start, ps (tap times at the first)
 X_PS_CORNER = (0,)                     # ss, ff: one conversion at x = 0 (tap times and power)
 PERIOD = 10e-9                         # 100 MHz reference
 T0 = 0.5e-9                            # first start edge
 MARGIN_PS = 5.0                        # x within this of a threshold is not judged (comparator offset)
+TRIM_PS = 0.5                          # the full TDC's tauS and tauF kept within this of their targets
+TRIM_RUNS = 2                          # code corrections from full-TDC runs, at most
 
 
 def ref_source(name, node, delay_s):
@@ -39,17 +45,60 @@ def code_sources(tag, prefix, code):
     return [f"V{tag}{k} {prefix}{k} 0 {{{'vdd' if (code >> k) & 1 else 0}}}" for k in range(9)]
 
 
-def edge(name, node, t_rise):
+def edge(name, node, t_rise, high=PERIOD / 2 - 20e-12):
     """Ideal 100 MHz square from t_rise, 20 ps edges (before any TDC path, so its shape is common)."""
-    return f"V{name} {node} 0 pulse(0 {{vdd}} {t_rise:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})"
+    return f"V{name} {node} 0 pulse(0 {{vdd}} {t_rise:.6g} 20p 20p {high:.6g} {PERIOD:.6g})"
 
 
-def loaded_line(tag, kind, code, t_in):
+def tap_wire_ff(kind, text=None):
+    """The wire capacitance (fF) that analog/tdc.spice puts on every tap of the slow ("slow", ts0..ts11)
+    or fast ("fast", tf0..tf11) line: one capacitor a tap to vss, all equal; anything else raises."""
+    if text is None:
+        text = TDC_NETLIST.read_text()
+    prefix = {"slow": "ts", "fast": "tf"}[kind]
+    found = {}
+    for match in re.finditer(rf"^C\w+\s+{prefix}(\d+)\s+vss\s+(\S+)\s*(?:\$.*)?$", text, re.M | re.I):
+        value = match.group(2).lower()
+        if not re.fullmatch(r"\d+(\.\d+)?f", value):
+            raise BenchError(f"tap wire {prefix}{match.group(1)} in analog/tdc.spice: value {value!r} is not in fF")
+        if match.group(1) in found:
+            raise BenchError(f"tap {prefix}{match.group(1)} has two wire capacitors in analog/tdc.spice")
+        found[match.group(1)] = float(value[:-1])
+    if sorted(found, key=int) != [str(k) for k in range(12)]:
+        raise BenchError(f"analog/tdc.spice: wire capacitors on {prefix} taps {sorted(found, key=int)}, not on all 12")
+    if len(set(found.values())) != 1:
+        raise BenchError(f"analog/tdc.spice: unequal wire capacitors on the {kind} taps: {found}")
+    return found["0"]
+
+
+def input_load(port, node, gnd="0", text=None):
+    """SPICE lines of what the TDC's input `port` ("start" or "stop") loads its driver with, read from
+    analog/tdc.spice: the wire capacitor on the port and every transistor whose gate is the port
+    (the input inverters and the retiming clock's first stage), their other nets kept apart under
+    a prefix. For decks that leave the TDC out but keep its load on REF or FB."""
+    if port not in ("start", "stop"):
+        raise BenchError(f"the TDC has no input {port!r}")
+    if text is None:
+        text = TDC_NETLIST.read_text()
+    rename = lambda net: node if net == port else gnd if net == "vss" else "vdd" if net == "vdd" else f"tdc{port}_{net}"
+    lines = [f"* the TDC's {port} input (analog/tdc.spice) on {node}"]
+    for raw in text.split("\n"):
+        f = raw.split("$")[0].split()
+        if len(f) >= 6 and f[0].upper().startswith("X") and "sky130_fd_pr__" in f[5] and f[2] == port:
+            lines.append(" ".join([f"{f[0]}_{port}"] + [rename(n) for n in f[1:5]] + f[5:]))
+        elif len(f) == 4 and f[0].upper().startswith("C") and f[1] == port:
+            lines.append(" ".join([f"{f[0]}_{port}", node, rename(f[2]), f[3]]))
+    if not any(l.startswith("C") for l in lines) or sum(1 for l in lines if l.startswith("X")) < 2:
+        raise BenchError(f"analog/tdc.spice: no wire or fewer than two gates on {port}")
+    return lines
+
+
+def loaded_line(tag, kind, code, t_in, high=PERIOD / 2 - 20e-12):
     """One vdl_line with its tap loads as in the TDC: 8 saff ck inputs (slow) or 7 d inputs (fast),
     as the saff's input devices (tail, reference and two precharge gates; the input NMOS), merged per tap."""
     taps = " ".join(f"{tag}t{k}" for k in range(12))
     ds = " ".join(f"{tag}c{k}" for k in range(9))
-    lines = [edge(f"{tag}in", f"{tag}in", t_in), f"X{tag} {tag}in {tag}out {taps} {ds} vdd 0 vdl_line"]
+    lines = [edge(f"{tag}in", f"{tag}in", t_in, high), f"X{tag} {tag}in {tag}out {taps} {ds} vdd 0 vdl_line"]
     lines += code_sources(f"{tag}c", f"{tag}c", code)
     for k in range(12):
         # a tap's saff inputs merged into one device of their summed width (gate and diffusion)
@@ -71,23 +120,33 @@ def loaded_line(tag, kind, code, t_in):
                          f"ad={0.145 * 3 * n:g} as={0.145 * 3 * n:g} pd={1.58 * 3 * n:g} ps={1.58 * 3 * n:g}")
             lines.append(f"X{tag}h{k} vdd {tag}t{k} vdd 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
                          f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
+    wire = tap_wire_ff(kind)
+    lines += [f"C{tag}w{k} {tag}t{k} 0 {wire:g}f" for k in range(12)]
     lines += [f".meas tran {tag}_t{k} when v({tag}t{k})='vdd/2' rise=1" for k in range(12)]
     return lines
 
 
 def slope(times):
-    """Least-squares delay per cell of tap times t[0..11]."""
+    """Least-squares delay per cell (s) of the tap times t[0..n-1] (s) of one edge down a line.
+    Fewer than three times, a time that is not a finite number, or a slope that is not positive
+    (the edge does not run down the line) raise BenchError."""
+    if len(times) < 3 or any(not isinstance(t, (int, float)) or not math.isfinite(t) for t in times):
+        raise BenchError(f"tap times unusable for a delay per cell: {times}")
     n = len(times)
     km, tm = (n - 1) / 2, sum(times) / n
-    return sum((k - km) * (t - tm) for k, t in enumerate(times)) / sum((k - km) ** 2 for k in range(n))
+    tau = sum((k - km) * (t - tm) for k, t in enumerate(times)) / sum((k - km) ** 2 for k in range(n))
+    if tau <= 0:
+        raise BenchError(f"tap times do not rise along the line (slope {tau:.3g} s a cell)")
+    return tau
 
 
-def run_lines(corner, name, pairs):
-    """Simulate loaded lines: pairs = [(kind, code), ...]; return [tau] in the same order."""
+def run_lines(corner, name, pairs, stop=2.5e-9):
+    """Simulate loaded lines: pairs = [(kind, code), ...]; return [tau] in the same order. The input
+    edge stays high until the run stops at `stop` (s), so a slow code's edge is never caught up."""
     body = ["Vdd vdd 0 {vdd}", ".option method=trap"]
     for i, (kind, code) in enumerate(pairs):
-        body += loaded_line(f"l{i}", kind, code, 100e-12)
-    body += [".tran 2p 2.5n", ".save " + " ".join(f"v(l{i}t{k})" for i in range(len(pairs)) for k in range(12))]
+        body += loaded_line(f"l{i}", kind, code, 100e-12, high=stop)
+    body += [f".tran 2p {stop:.6g}", ".save " + " ".join(f"v(l{i}t{k})" for i in range(len(pairs)) for k in range(12))]
     path = deck(corner, name, "\n".join(body))
     text = ngspice(path)
     names = [f"l{i}_t{k}" for i in range(len(pairs)) for k in range(12)]
@@ -95,38 +154,79 @@ def run_lines(corner, name, pairs):
     return [slope([got[f"l{i}_t{k}"] for k in range(12)]) for i in range(len(pairs))]
 
 
-def line_codes(corner):
-    """(ds, df, tau_s_ps, tau_f_ps) giving tauS = 75 ps and tauF = 60 ps at this corner.
+def search_codes(tau_of, targets, reach=1e-12):
+    """The code of each line nearest its target delay: {kind: (code, tau, largest step)} (s).
 
-    Code = 128 r + f; a larger code is a longer delay within a range, and ranges overlap. Four
-    trials at f = 64 pick each line's range r (tau nearest its target), then seven binary steps on
-    f, both lines in each run; the code nearest the target among those tried is returned."""
-    trial = run_lines(corner, "codes_range", [(kind, 128 * r + 64) for r in range(4) for kind in ("slow", "fast")])
-    tried = {"slow": {}, "fast": {}}
-    for i, (r, kind) in enumerate((r, kind) for r in range(4) for kind in ("slow", "fast")):
-        tried[kind][128 * r + 64] = trial[i]
-    target = {"slow": TAU_S, "fast": TAU_F}
-    base = {kind: 128 * min(range(4), key=lambda r: abs(tried[kind][128 * r + 64] - target[kind]))
-            for kind in ("slow", "fast")}
-    lo = {kind: 0 for kind in base}
-    hi = {kind: 127 for kind in base}
+    tau_of(name, [(kind, code), ...]) returns the delays per cell of those lines, simulated
+    together. Code = 128 r + f; within a range a larger f is a longer delay, and ranges overlap.
+    Four trials at f = 64 pick each line's range r (tau nearest its target), then seven binary
+    steps on f, every line in each run; the code nearest the target among those tried is returned,
+    with the largest step per code between tried codes at most 2 apart in its range. A line whose
+    nearest code misses its target by more than `reach` can't reach it: BenchError."""
+    kinds = list(targets)
+    first = [(kind, 128 * r + 64) for r in range(4) for kind in kinds]
+    tried = {kind: {} for kind in kinds}
+    for (kind, code), tau in zip(first, tau_of("codes_range", first)):
+        tried[kind][code] = tau
+    base = {kind: 128 * min(range(4), key=lambda r: abs(tried[kind][128 * r + 64] - targets[kind])) for kind in kinds}
+    lo = {kind: 0 for kind in kinds}
+    hi = {kind: 127 for kind in kinds}
     for step in range(7):
-        mid = {kind: (lo[kind] + hi[kind] + 1) // 2 for kind in base}
-        taus = run_lines(corner, f"codes_fine{step}", [(kind, base[kind] + mid[kind]) for kind in ("slow", "fast")])
-        for kind, tau in zip(("slow", "fast"), taus):
-            tried[kind][base[kind] + mid[kind]] = tau
-            if tau <= target[kind]:
-                lo[kind] = mid[kind]
+        run = [(kind, base[kind] + (lo[kind] + hi[kind] + 1) // 2) for kind in kinds]
+        for (kind, code), tau in zip(run, tau_of(f"codes_fine{step}", run)):
+            tried[kind][code] = tau
+            if tau <= targets[kind]:
+                lo[kind] = code - base[kind]
             else:
-                hi[kind] = mid[kind] - 1
-    best = {kind: min(tried[kind], key=lambda c: abs(tried[kind][c] - target[kind])) for kind in base}
-    steps = {}
-    for kind in base:
-        near = sorted(c for c in tried[kind] if c // 128 == best[kind] // 128)
-        pairs = [(b - a, tried[kind][b] - tried[kind][a]) for a, b in zip(near, near[1:]) if b - a <= 2]
-        steps[kind] = max((abs(dt) / dc for dc, dt in pairs), default=float("nan"))
-    line_codes.steps_ps = {kind: steps[kind] * 1e12 for kind in steps}
-    return best["slow"], best["fast"], tried["slow"][best["slow"]] * 1e12, tried["fast"][best["fast"]] * 1e12
+                hi[kind] = code - base[kind] - 1
+    out = {}
+    for kind in kinds:
+        best = min(tried[kind], key=lambda c: abs(tried[kind][c] - targets[kind]))
+        if abs(tried[kind][best] - targets[kind]) > reach:
+            raise BenchError(f"the {kind} line can't reach {targets[kind] * 1e12:.1f} ps: nearest code {best} "
+                             f"gives {tried[kind][best] * 1e12:.2f} ps")
+        near = sorted(c for c in tried[kind] if c // 128 == best // 128)
+        steps = [abs(tried[kind][b] - tried[kind][a]) / (b - a) for a, b in zip(near, near[1:]) if b - a <= 2]
+        # local delay per code: secant over the tried codes of the range within 16 codes of the best
+        close = [c for c in near if abs(c - best) <= 16]
+        if len(close) < 2 or close[-1] == close[0]:
+            raise BenchError(f"the {kind} line's search left no codes near {best} for a slope")
+        per_code = (tried[kind][close[-1]] - tried[kind][close[0]]) / (close[-1] - close[0])
+        out[kind] = (best, tried[kind][best], max(steps, default=float("nan")), per_code)
+    return out
+
+
+def trimmed_code(code, tau, target, per_code):
+    """The code that moves a line from tau to target at per_code seconds a code (> 0), its fine part
+    kept within 0..127 of the code's range."""
+    if not per_code > 0:
+        raise BenchError(f"delay per code {per_code} is not positive")
+    fine = (code & 127) + round((target - tau) / per_code)
+    return (code & ~127) + min(127, max(0, fine))
+
+
+def line_codes(corner):
+    """(ds, df, tau_s_ps, tau_f_ps) giving tauS = 75 ps and tauF = 60 ps at this corner, each line
+    loaded as in the TDC (loaded_line); search_codes does the search. The largest fine steps seen
+    near the targets are left in line_codes.steps_ps."""
+    found = search_codes(lambda name, pairs: run_lines(corner, name, pairs), {"slow": TAU_S, "fast": TAU_F})
+    line_codes.steps_ps = {kind: found[kind][2] * 1e12 for kind in found}
+    line_codes.per_code = {kind: found[kind][3] for kind in found}
+    return found["slow"][0], found["fast"][0], found["slow"][1] * 1e12, found["fast"][1] * 1e12
+
+
+def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
+    """Threshold (ps) of every comparator i on the map: q_i = 1 while x = t_stop - t_start < T_i,
+    T_i = (ts[m_i] - t_start) - (tf[n_i] - t_stop) + offset_i, with ts, tf the 12 slow and fast tap
+    times (s) of one conversion whose input edges came at t_start and t_stop (s). offsets_ps is one
+    offset for every comparator or one a comparator (ps): the lag of d behind ck still read as 1."""
+    pairs = pairs or tdc_map.comparators()
+    if len(ts) != 12 or len(tf) != 12:
+        raise BenchError(f"12 tap times a line needed, got {len(ts)} and {len(tf)}")
+    offsets = [offsets_ps] * len(pairs) if isinstance(offsets_ps, (int, float)) else list(offsets_ps)
+    if len(offsets) != len(pairs):
+        raise BenchError(f"{len(offsets)} comparator offsets for {len(pairs)} comparators")
+    return [((ts[m] - t_start) - (tf[n] - t_stop)) * 1e12 + off for (m, n), off in zip(pairs, offsets)]
 
 
 def tdc_deck(corner, ds, df, xs):
@@ -208,11 +308,21 @@ def saff_offset(corner, ramp_ck, ramp_d):
     body += [".tran 1p 3.2n 0 5p", ".save " + " ".join(f"v(q{i})" for i in range(len(lags)))]
     path = deck(corner, "saff_offset", "\n".join(body))
     got = measures(ngspice(path), [f"q{i}" for i in range(len(lags))], path)
-    ones = [lag for i, lag in enumerate(lags) if got[f"q{i}"] > corner.vdd / 2]
-    zeros = [lag for i, lag in enumerate(lags) if got[f"q{i}"] <= corner.vdd / 2]
-    if not ones or not zeros or max(ones) > min(zeros):
-        raise BenchError(f"saff decision is not monotonic in the d - ck lag (ones at {ones})")
-    return (max(ones) + min(zeros)) / 2
+    return offset_from_decisions(lags, [got[f"q{i}"] > corner.vdd / 2 for i in range(len(lags))])
+
+
+def offset_from_decisions(lags, ones):
+    """The saff's offset (ps) from its decisions: ones[i] is True where d lagging ck by lags[i] ps
+    was still read as "d leads". Midway between the largest lag read 1 and the smallest read 0;
+    decisions that are all alike, unequal in number to the lags, or not one step from 1 to 0 as
+    the lag grows raise BenchError."""
+    if len(lags) != len(ones) or not lags:
+        raise BenchError(f"{len(ones)} decisions for {len(lags)} lags")
+    one = [lag for lag, q in zip(lags, ones) if q]
+    zero = [lag for lag, q in zip(lags, ones) if not q]
+    if not one or not zero or max(one) > min(zero):
+        raise BenchError(f"saff decision is not monotonic in the d - ck lag (ones at {one})")
+    return (max(one) + min(zero)) / 2
 
 
 def refbuf_check(corner):
@@ -230,6 +340,94 @@ def refbuf_check(corner):
     return 100 * high / period, 1e-6 / period, -got["ivdd"] * corner.vdd * 1e6
 
 
+def characterise(corner, xs=X_PS_CORNER):
+    """The TDC at this corner as the model's fit reads it, from transistor runs of this call:
+
+        {"ds": int, "df": int,                     delay-line codes (line_codes)
+         "tau_s_ps", "tau_f_ps": float,            delays per cell with every comparator loading
+         "lsb_ps": float,                          tau_s_ps - tau_f_ps
+         "saff_offset_ps": float,                  systematic lag of d behind ck still read as 1
+         "pairs": [(m, n), ...],                   comparator i: slow tap m, fast tap n (tools/tdc_map.py)
+         "thresholds_ps": [float] * 52,            q_i = 1 while t_stop - t_start < thresholds_ps[i]
+         "tap_start_ps", "tap_stop_ps": [float] * 12,  tap times after the start and stop edges
+         "conversions": [(x_ps, [q_i > vdd/2] * 52, [threshold of that conversion] * 52), ...],
+         "power_mw": float}                        supply power over the first REF period
+
+    One full-TDC transient (tdc_deck) converts each x of xs (ps, t_stop - t_start) in turn; the
+    thresholds come from the first conversion's tap times and the saff's offset (saff_offset, the
+    same for every comparator: mismatch offsets are not measured here)."""
+    ds, df, tau_s_line, tau_f_line = line_codes(corner)
+    say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
+        f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
+    say(f"largest fine step seen near the targets: slow {line_codes.steps_ps['slow']:.3f} ps, "
+        f"fast {line_codes.steps_ps['fast']:.3f} ps")
+
+    def full(name, ds, df, xs):
+        t1 = time.time()
+        body, names = tdc_deck(corner, ds, df, xs)
+        path = deck(corner, name, body, includes=["tdc"])
+        got = measures(ngspice(path, minutes=28), names, path)
+        say(f"full TDC deck {name}: ds = {ds}, df = {df}, {len(xs)} conversion(s) at 100 MHz, steps <= 20 ps, "
+            f"in {time.time() - t1:.0f} s")
+        return got
+    # the saffs load a slow tap less once their d has risen (failure note), which the merged loads
+    # of the search can't follow: the codes are trimmed on the full TDC at x = 0, as the logic's
+    # calibration trims them on the chip
+    runs = []
+    for trim in range(TRIM_RUNS + 1):
+        got = full(f"tdc_trim{trim}", ds, df, (0,))
+        runs.append((ds, df, got))
+        t_s = slope([got[f"ts{k}"] for k in range(12)])
+        t_f = slope([got[f"tf{k}"] for k in range(12)])
+        say(f"full TDC at x = 0: tauS = {t_s * 1e12:.2f} ps, tauF = {t_f * 1e12:.2f} ps")
+        if max(abs(t_s - TAU_S), abs(t_f - TAU_F)) <= TRIM_PS * 1e-12 or trim == TRIM_RUNS:
+            break
+        new = (trimmed_code(ds, t_s, TAU_S, line_codes.per_code["slow"]),
+               trimmed_code(df, t_f, TAU_F, line_codes.per_code["fast"]))
+        if new == (ds, df):
+            break
+        ds, df = new
+    ds, df, got = runs[-1]
+    if tuple(xs) != (0,):
+        got = full("tdc_full", ds, df, xs)
+    ts = [got[f"ts{k}"] for k in range(12)]
+    tf = [got[f"tf{k}"] for k in range(12)]
+    ramp_ck = (got["ts5_80"] - got["ts5_20"]) / 0.6
+    ramp_d = (got["tf5_80"] - got["tf5_20"]) / 0.6
+    say(f"tap edges (20-80 %): slow {ramp_ck * 0.6e12:.1f} ps, fast {ramp_d * 0.6e12:.1f} ps")
+    delta = saff_offset(corner, ramp_ck, ramp_d)
+    pairs = tdc_map.comparators()
+    conversions = []
+    for c, x in enumerate(xs):
+        # each conversion's own tap times (the lines are measured again in every REF cycle)
+        tsc = ts if c == 0 else [got[f"ts{k}_c{c}"] - c * PERIOD for k in range(12)]
+        tfc = tf if c == 0 else [got[f"tf{k}_c{c}"] - c * PERIOD for k in range(12)]
+        word = [got[f"q{i}_c{c}"] > corner.vdd / 2 for i in range(len(pairs))]
+        conversions.append((x, word, thresholds(tsc, tfc, T0, T0 + x * 1e-12, delta, pairs)))
+    tau_s, tau_f = slope(ts), slope(tf)
+    return {"ds": ds, "df": df, "tau_s_ps": tau_s * 1e12, "tau_f_ps": tau_f * 1e12,
+            "lsb_ps": (tau_s - tau_f) * 1e12, "saff_offset_ps": delta, "pairs": pairs,
+            "thresholds_ps": conversions[0][2], "conversions": conversions,
+            "tap_start_ps": [(t - T0) * 1e12 for t in ts],
+            "tap_stop_ps": [(t - T0 - xs[0] * 1e-12) * 1e12 for t in tf],
+            "tau_s_line_ps": tau_s_line, "tau_f_line_ps": tau_f_line,
+            "power_mw": -got["ivdd"] * corner.vdd * 1e3}
+
+
+def transfer_errors(x_ps, word, thr, margin_ps=MARGIN_PS):
+    """(wrong, skipped): comparators whose reading q (word[i]) is not (x < thr[i]), and the count
+    of those within margin_ps of their threshold, which are not judged."""
+    if len(word) != len(thr):
+        raise BenchError(f"{len(word)} readings for {len(thr)} thresholds")
+    wrong, skipped = [], 0
+    for i, (q, t) in enumerate(zip(word, thr)):
+        if abs(x_ps - t) < margin_ps:
+            skipped += 1
+        elif bool(q) != (x_ps < t):
+            wrong.append(i)
+    return wrong, skipped
+
+
 def main():
     corner = Corner()
     say(corner.describe())
@@ -243,69 +441,31 @@ def main():
     say(f"refbuf from ref_source: REF_CK at {freq:.2f} MHz")
     figure("refbuf_duty_pct", duty)
     figure("refbuf_power_uw", rb_power)
-    ds, df, tau_s, tau_f = line_codes(corner)
-    say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s:.2f} ps; "
-        f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f:.2f} ps "
-        f"(loads as saff input devices; {time.time() - begin:.0f} s)")
-    say(f"largest fine step seen near the targets: slow {line_codes.steps_ps['slow']:.3f} ps, "
-        f"fast {line_codes.steps_ps['fast']:.3f} ps")
-    figure("ds_code", ds)
-    figure("df_code", df)
-    figure("tau_s_ps", tau_s)
-    figure("tau_f_ps", tau_f)
-
-    t1 = time.time()
-    xs = X_PS if corner.name == "tt" else X_PS_CORNER
-    body, names = tdc_deck(corner, ds, df, xs)
-    path = deck(corner, "tdc_full", body, includes=["tdc"])
-    got = measures(ngspice(path, minutes=28), names, path)
-    say(f"full TDC deck: {len(xs)} conversion(s) at 100 MHz, steps <= 20 ps, in {time.time() - t1:.0f} s")
-    ts = [got[f"ts{k}"] for k in range(12)]
-    tf = [got[f"tf{k}"] for k in range(12)]
-    tau_s_full, tau_f_full = slope(ts), slope(tf)
-    ramp_ck = (got["ts5_80"] - got["ts5_20"]) / 0.6
-    ramp_d = (got["tf5_80"] - got["tf5_20"]) / 0.6
-    delta = saff_offset(corner, ramp_ck, ramp_d)
-    say(f"tap edges (20-80 %): slow {ramp_ck * 0.6e12:.1f} ps, fast {ramp_d * 0.6e12:.1f} ps")
-    figure("saff_offset_ps", delta)
+    fit = characterise(corner, X_PS if corner.name == "tt" else X_PS_CORNER)
+    figure("ds_code", fit["ds"])
+    figure("df_code", fit["df"])
+    figure("tau_s_ps", fit["tau_s_ps"])
+    figure("tau_f_ps", fit["tau_f_ps"])
+    figure("saff_offset_ps", fit["saff_offset_ps"])
     say("q = 1 while d lags ck by less than saff_offset_ps (common to all 52 comparators; offset trim)")
-    say(f"with every comparator loading: tauS = {tau_s_full * 1e12:.2f} ps, tauF = {tau_f_full * 1e12:.2f} ps")
-    # threshold of comparator i: q = 1 while x < (slow tap m - fast tap n) + the saff's offset
-    x0 = xs[0] * 1e-12
-    pairs = tdc_map.comparators()
-    thr = [((ts[m] - T0) - (tf[n] - T0 - x0)) * 1e12 + delta for m, n in pairs]
-    lsb = tau_s_full - tau_f_full
-    figure("lsb_ps", lsb * 1e12)
+    say(f"tau_s_ps, tau_f_ps: with every comparator loading, at x = 0 (the search's merged loads: "
+        f"{fit['tau_s_line_ps']:.2f} and {fit['tau_f_line_ps']:.2f} ps at its codes)")
+    figure("lsb_ps", fit["lsb_ps"])
+    thr, pairs = fit["thresholds_ps"], fit["pairs"]
     codes = common_range(thr)
-    figure("range_ps", codes * lsb * 1e12)
+    figure("range_ps", codes * fit["lsb_ps"])
     say(f"monotonic codes in the worst configuration: {codes} of 32; threshold offset at code 0: "
         f"{thr[pairs.index((4, 5))]:.2f} ps (q16), {thr[pairs.index((8, 10))]:.2f} ps (q45)")
-
-    vdd = corner.vdd
     errors = skipped = 0
-    for c, x in enumerate(xs):
-        # this conversion's own tap times (the lines are measured again in every REF cycle)
-        if c:
-            tsc = [got[f"ts{k}_c{c}"] - c * PERIOD for k in range(12)]
-            tfc = [got[f"tf{k}_c{c}"] - c * PERIOD for k in range(12)]
-            thr = [((tsc[m] - T0) - (tfc[n] - T0 - x * 1e-12)) * 1e12 + delta for m, n in pairs]
-            say(f"conversion {c}: tauS = {slope(tsc) * 1e12:.2f} ps, tauF = {slope(tfc) * 1e12:.2f} ps, "
-                f"slow tap 0 at {(tsc[0] - T0) * 1e12:.1f} ps, fast tap 0 at {(tfc[0] - T0 - x * 1e-12) * 1e12:.1f} ps")
-        word = "".join("1" if got[f"q{i}_c{c}"] > vdd / 2 else "0" for i in range(len(pairs)))
-        bad = []
-        for i in range(len(pairs)):
-            if abs(x - thr[i]) < MARGIN_PS:
-                skipped += 1
-                continue
-            if (got[f"q{i}_c{c}"] > vdd / 2) != (x < thr[i]):
-                bad.append(i)
+    for x, word, thr_c in fit["conversions"]:
+        bad, skip = transfer_errors(x, word, thr_c)
         errors += len(bad)
-        say(f"x = {x:+7.1f} ps: q51..q0 = {word[::-1]}" + (f"  wrong: {bad}" if bad else ""))
+        skipped += skip
+        bits = "".join("1" if q else "0" for q in word)
+        say(f"x = {x:+7.1f} ps: q51..q0 = {bits[::-1]}" + (f"  wrong: {bad}" if bad else ""))
     say(f"{skipped} comparator readings within {MARGIN_PS} ps of their threshold were not judged")
     if corner.name == "tt":
         figure("transfer_errors", errors)
-    power = -got["ivdd"] * vdd * 1e3
-    figure("tdc_power_mw", power)
-
+    figure("tdc_power_mw", fit["power_mw"])
     say("inl_lsb not measured in this version (no comparator offsets yet)")
     say(f"bench time {time.time() - begin:.0f} s on one core")
