@@ -139,26 +139,61 @@ XC48 tf10 ts9 sq48 sqb48 vdd vss saff $ code +5
 XC49 tf9 ts10 sq49 sqb49 vdd vss saff $ code +14
 XC50 tf10 ts10 sq50 sqb50 vdd vss saff $ code +10
 XC51 tf10 ts11 sq51 sqb51 vdd vss saff $ code +15
-* ---- dummies: 8 ck inputs on every slow tap and on fast tap 0, 7 d inputs on every other fast tap
-XDS0 vss ts0 dsq0 dsqb0 vdd vss saff m=6
-XDS1 vss ts1 dsq1 dsqb1 vdd vss saff m=5
-XDS2 vss ts2 dsq2 dsqb2 vdd vss saff m=4
-XDS3 vss ts3 dsq3 dsqb3 vdd vss saff m=3
-XDS4 vss ts4 dsq4 dsqb4 vdd vss saff m=1
-XDS6 vss ts6 dsq6 dsqb6 vdd vss saff m=1
-XDS7 vss ts7 dsq7 dsqb7 vdd vss saff m=2
-XDS8 vss ts8 dsq8 dsqb8 vdd vss saff m=4
-XDS9 vss ts9 dsq9 dsqb9 vdd vss saff m=5
-XDS10 vss ts10 dsq10 dsqb10 vdd vss saff m=6
-XDS11 vss ts11 dsq11 dsqb11 vdd vss saff m=7
-XDF0 vss tf0 dfq0 dfqb0 vdd vss saff m=8 $ tap 0 has no comparator: the slow taps' load, so both input buffers match
-XDF1 tf1 vss dfq1 dfqb1 vdd vss saff m=7
-XDF2 tf2 vss dfq2 dfqb2 vdd vss saff m=7
-XDF3 tf3 vss dfq3 dfqb3 vdd vss saff m=1
-XDF6 tf6 vss dfq6 dfqb6 vdd vss saff m=1
-XDF7 tf7 vss dfq7 dfqb7 vdd vss saff m=1
-XDF8 tf8 vss dfq8 dfqb8 vdd vss saff m=1
-XDF11 tf11 vss dfq11 dfqb11 vdd vss saff m=7
+* ---- dummy loads: 8 saff ck inputs on every slow tap and on fast tap 0, 7 d inputs on every
+* other fast tap, comparators included. A tap's k dummy inputs are merged into one device of
+* each kind, k times the saff's (junctions of k devices): ck = tail and reference NMOS 0.5 um,
+* two precharge PMOS 0.42 um; d = input NMOS 0.5 um, 3/4 with its tail on and 1/4 precharged,
+* as the comparators' d inputs while the stop edge runs. Whole saffs cost 1,400 transistors.
+XDTs0 vss ts0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=9.48 ps=9.48 $ 6 ck inputs
+XDRs0 vdd ts0 vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=9.48 ps=9.48
+XDPs0 vdd ts0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=17.04 ps=17.04
+XDTs1 vss ts1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=7.9 ps=7.9 $ 5 ck inputs
+XDRs1 vdd ts1 vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=7.9 ps=7.9
+XDPs1 vdd ts1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=14.2 ps=14.2
+XDTs2 vss ts2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ 4 ck inputs
+XDRs2 vdd ts2 vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=6.32 ps=6.32
+XDPs2 vdd ts2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XDTs3 vss ts3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ 3 ck inputs
+XDRs3 vdd ts3 vdd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.74 ps=4.74
+XDPs3 vdd ts3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+XDTs4 vss ts4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ck inputs
+XDRs4 vdd ts4 vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPs4 vdd ts4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XDTs6 vss ts6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ck inputs
+XDRs6 vdd ts6 vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPs6 vdd ts6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XDTs7 vss ts7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 2 ck inputs
+XDRs7 vdd ts7 vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XDPs7 vdd ts7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XDTs8 vss ts8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ 4 ck inputs
+XDRs8 vdd ts8 vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=6.32 ps=6.32
+XDPs8 vdd ts8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XDTs9 vss ts9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=7.9 ps=7.9 $ 5 ck inputs
+XDRs9 vdd ts9 vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=7.9 ps=7.9
+XDPs9 vdd ts9 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=14.2 ps=14.2
+XDTs10 vss ts10 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=9.48 ps=9.48 $ 6 ck inputs
+XDRs10 vdd ts10 vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=9.48 ps=9.48
+XDPs10 vdd ts10 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=17.04 ps=17.04
+XDTs11 vss ts11 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=11.06 ps=11.06 $ 7 ck inputs
+XDRs11 vdd ts11 vdd vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=11.06 ps=11.06
+XDPs11 vdd ts11 vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
+XDTf0 vss tf0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=12.64 ps=12.64 $ tap 0 has no comparator: the slow taps' load, so both input buffers match
+XDRf0 vdd tf0 vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=12.64 ps=12.64
+XDPf0 vdd tf0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
+XDL1 vss tf1 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
+XDH1 vdd tf1 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
+XDL2 vss tf2 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
+XDH2 vdd tf2 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
+XDL3 vss tf3 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
+XDH3 vdd tf3 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
+XDL6 vss tf6 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
+XDH6 vdd tf6 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
+XDL7 vss tf7 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
+XDH7 vdd tf7 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
+XDL8 vss tf8 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
+XDH8 vdd tf8 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
+XDL11 vss tf11 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
+XDH11 vdd tf11 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
 * ---- retiming clock: rc rises at the falling edge of start
 XMR1N r1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1P r1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -3,7 +3,8 @@
 Read from the transistor netlist: saff i sits on slow tap m_i (ck) and fast tap n_i (d) and feeds
 retiming flop i, which drives q[i]; every configuration has one comparator for every code -16..+15
 with n in [c+3, c+7]; every slow tap and fast tap 0 carry 8 saff ck inputs and every other fast tap
-7 d inputs, dummies (m = k) included, with equal wires. Each check also runs on a copy of the
+7 d inputs (gate widths, the merged dummy devices included), with equal wires; no instance
+carries a multiplier. Each check also runs on a copy of the
 netlist with one fault written in, which it must find.
 """
 import re
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import tdc_map  # noqa: E402
 
 NETLIST = (ROOT / "analog" / "tdc.spice").read_text()
+SAFF = (ROOT / "analog" / "saff.spice").read_text()
 SLOW_LOAD, FAST_LOAD = 8, 7
 
 
@@ -39,6 +41,21 @@ def instances(rows, cell):
             if words and words[-1] == cell:
                 mult = [int(p.split("=")[1]) for p in params if p.lower().startswith("m=")]
                 out[f[0]] = (words[:-1], mult[0] if mult else 1)
+    return out
+
+
+def width(fields):
+    return float(next(x for x in fields if x.startswith("w="))[2:])
+
+
+def saff_gates(pin):
+    """{"n": W, "p": W} (um) of the saff's transistors whose gate is its port `pin`."""
+    ports, rows = body_of(SAFF, "saff")
+    assert ports[:2] == ["d", "ck"], ports
+    out = Counter()
+    for f in rows:
+        if len(f) > 5 and "sky130_fd_pr__" in f[5] and f[2] == pin:
+            out["p" if "pfet" in f[5] else "n"] += width(f)
     return out
 
 
@@ -71,6 +88,8 @@ def problems(text):
     taps = lambda p: [f"{p}{k}" for k in range(12)]
     if lines.get("XLS", ([],))[0][2:14] != taps("ts") or lines.get("XLF", ([],))[0][2:14] != taps("tf"):
         out.append("the lines' taps are not ts0..ts11 (XLS) and tf0..tf11 (XLF)")
+    if any(mult != 1 for pins, mult in list(saffs.values()) + list(flops.values())):
+        out.append("a multiplier on a saff or retime instance (the kit's devices ignore it)")
     # DR-1: every configuration has exactly one comparator for every code, read from the netlist
     on = Counter()
     for pins, mult in comps.values():
@@ -81,17 +100,28 @@ def problems(text):
             reps = sum(k for (m, n), k in on.items() if 5 * m - 4 * n == t and c + 3 <= n <= c + 7)
             if reps != 1:
                 out.append(f"configuration {c}, code {t:+d}: {reps} comparators")
-    # equal loads: saff inputs (dummies counted by m) and wires on every tap
-    ck, d = Counter(), Counter()
+    # equal loads: the gate width, NMOS and PMOS apart, that each tap drives through the saffs'
+    # inputs and the merged dummy devices: that of 8 saff ck inputs on every slow tap and on fast
+    # tap 0, of 7 d inputs on every other fast tap
+    unit_ck, unit_d = saff_gates("ck"), saff_gates("d")
+    load = {f"{p}{k}": Counter() for p in ("ts", "tf") for k in range(12)}
     for pins, mult in saffs.values():
-        d[pins[0]] += mult
-        ck[pins[1]] += mult
-    for k in range(12):
-        if ck[f"ts{k}"] != SLOW_LOAD or d[f"ts{k}"]:
-            out.append(f"slow tap {k}: {ck[f'ts{k}']} ck and {d[f'ts{k}']} d inputs")
-        want_ck, want_d = (SLOW_LOAD, 0) if k == 0 else (0, FAST_LOAD)
-        if ck[f"tf{k}"] != want_ck or d[f"tf{k}"] != want_d:
-            out.append(f"fast tap {k}: {ck[f'tf{k}']} ck and {d[f'tf{k}']} d inputs")
+        for pin, unit in ((pins[0], unit_d), (pins[1], unit_ck)):
+            if pin in load:
+                for kind, w in unit.items():
+                    load[pin][kind] += w * mult
+    for f in rows:
+        if len(f) > 5 and f[0].upper().startswith("X") and "sky130_fd_pr__" in f[5] and f[2] in load:
+            load[f[2]]["p" if "pfet" in f[5] else "n"] += width(f)
+    rounded = lambda c: {k: round(v, 3) for k, v in c.items() if round(v, 3)}
+    want_ck = rounded(Counter({k: v * SLOW_LOAD for k, v in unit_ck.items()}))
+    want_d = rounded(Counter({k: v * FAST_LOAD for k, v in unit_d.items()}))
+    for tap, c in load.items():
+        want = want_ck if tap.startswith("ts") or tap == "tf0" else want_d
+        if rounded(c) != want:
+            out.append(f"{'slow' if tap.startswith('ts') else 'fast'} tap {tap[2:]}: gates {rounded(c)} um, not {want}")
+    if any(pins[0].startswith("ts") or pins[1].startswith("tf") for pins, _ in saffs.values()):
+        out.append("a saff takes d from a slow tap or ck from a fast tap")
     wires = Counter()
     for f in rows:
         if f[0].upper().startswith("C") and re.fullmatch(r"t[sf]\d+", f[1]):
@@ -126,15 +156,21 @@ class TdcNetlist(unittest.TestCase):
         bad = NETLIST.replace("XC16 tf5 ts4 ", "XC16 tf6 ts4 ")
         found = problems(bad)
         self.assertIn("configuration 0, code +0: 0 comparators", found)
-        self.assertTrue(any(p.startswith("fast tap 5: 0 ck and 6 d") for p in found), found)
+        self.assertIn("fast tap 5: gates {'n': 3.0} um, not {'n': 3.5}", found)
 
     def test_missing_dummy_found(self):
-        bad = re.sub(r"^XDS0 .*$", "", NETLIST, flags=re.M)
+        bad = re.sub(r"^XDPs0 .*$", "", NETLIST, flags=re.M)
         self.assertTrue(any(p.startswith("slow tap 0:") for p in problems(bad)))
 
     def test_unequal_wire_found(self):
         bad = re.sub(r"^(Cwts3 ts3 vss )\S+", r"\g<1>10f", NETLIST, flags=re.M)
         self.assertIn("unequal tap wires", problems(bad))
+
+    def test_multiplier_found(self):
+        # m = k on an instance is ignored by the kit's devices inside it (an m = 4 saff took the
+        # charge of one)
+        bad = NETLIST.replace("XC20 tf9 ts4 sq20 sqb20 vdd vss saff", "XC20 tf9 ts4 sq20 sqb20 vdd vss saff m=2")
+        self.assertIn("a multiplier on a saff or retime instance (the kit's devices ignore it)", problems(bad))
 
     def test_retime_order_found(self):
         bad = NETLIST.replace("XR3 sq3 rc q3 ", "XR3 sq4 rc q3 ")

@@ -350,7 +350,8 @@ def characterise(corner, xs=X_PS_CORNER):
          "pairs": [(m, n), ...],                   comparator i: slow tap m, fast tap n (tools/tdc_map.py)
          "thresholds_ps": [float] * 52,            q_i = 1 while t_stop - t_start < thresholds_ps[i]
          "tap_start_ps", "tap_stop_ps": [float] * 12,  tap times after the start and stop edges
-         "conversions": [(x_ps, [q_i > vdd/2] * 52, [threshold of that conversion] * 52), ...],
+         "conversions": [(x_ps, [q_i > vdd/2] * 52, [threshold of that conversion] * 52,
+                          tauS_ps, tauF_ps of that conversion), ...],
          "power_mw": float}                        supply power over the first REF period
 
     One full-TDC transient (tdc_deck) converts each x of xs (ps, t_stop - t_start) in turn; the
@@ -403,7 +404,8 @@ def characterise(corner, xs=X_PS_CORNER):
         tsc = ts if c == 0 else [got[f"ts{k}_c{c}"] - c * PERIOD for k in range(12)]
         tfc = tf if c == 0 else [got[f"tf{k}_c{c}"] - c * PERIOD for k in range(12)]
         word = [got[f"q{i}_c{c}"] > corner.vdd / 2 for i in range(len(pairs))]
-        conversions.append((x, word, thresholds(tsc, tfc, T0, T0 + x * 1e-12, delta, pairs)))
+        conversions.append((x, word, thresholds(tsc, tfc, T0, T0 + x * 1e-12, delta, pairs),
+                            slope(tsc) * 1e12, slope(tfc) * 1e12))
     tau_s, tau_f = slope(ts), slope(tf)
     return {"ds": ds, "df": df, "tau_s_ps": tau_s * 1e12, "tau_f_ps": tau_f * 1e12,
             "lsb_ps": (tau_s - tau_f) * 1e12, "saff_offset_ps": delta, "pairs": pairs,
@@ -450,6 +452,9 @@ def main():
     say("q = 1 while d lags ck by less than saff_offset_ps (common to all 52 comparators; offset trim)")
     say(f"tau_s_ps, tau_f_ps: with every comparator loading, at x = 0 (the search's merged loads: "
         f"{fit['tau_s_line_ps']:.2f} and {fit['tau_f_line_ps']:.2f} ps at its codes)")
+    for name, key in (("slow", "tap_start_ps"), ("fast", "tap_stop_ps")):
+        t = fit[key]
+        say(f"{name} line at x = 0, delay of each cell (ps): " + " ".join(f"{b - a:.1f}" for a, b in zip(t, t[1:])))
     figure("lsb_ps", fit["lsb_ps"])
     thr, pairs = fit["thresholds_ps"], fit["pairs"]
     codes = common_range(thr)
@@ -457,12 +462,13 @@ def main():
     say(f"monotonic codes in the worst configuration: {codes} of 32; threshold offset at code 0: "
         f"{thr[pairs.index((4, 5))]:.2f} ps (q16), {thr[pairs.index((8, 10))]:.2f} ps (q45)")
     errors = skipped = 0
-    for x, word, thr_c in fit["conversions"]:
+    for x, word, thr_c, t_s, t_f in fit["conversions"]:
         bad, skip = transfer_errors(x, word, thr_c)
         errors += len(bad)
         skipped += skip
         bits = "".join("1" if q else "0" for q in word)
-        say(f"x = {x:+7.1f} ps: q51..q0 = {bits[::-1]}" + (f"  wrong: {bad}" if bad else ""))
+        say(f"x = {x:+7.1f} ps: tauS = {t_s:.2f} ps, tauF = {t_f:.2f} ps, q51..q0 = {bits[::-1]}"
+            + (f"  wrong: {bad}" if bad else ""))
     say(f"{skipped} comparator readings within {MARGIN_PS} ps of their threshold were not judged")
     if corner.name == "tt":
         figure("transfer_errors", errors)
