@@ -143,7 +143,7 @@ XC51 tf10 ts11 sq51 sqb51 vdd vss saff $ code +15
 * other fast tap, comparators included. A tap's k dummy inputs are merged into one device of
 * each kind, k times the saff's (junctions of k devices): ck = tail and reference NMOS 0.5 um,
 * two precharge PMOS 0.42 um; d = input NMOS 0.5 um, 3/4 with its tail on and 1/4 precharged,
-* as the comparators' d inputs while the stop edge runs. Whole saffs cost 1,400 transistors.
+* as the comparators' d inputs while the stop edge runs (a lone one with its tail on). Whole saffs cost 1,400 transistors.
 XDTs0 vss ts0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=9.48 ps=9.48 $ 6 ck inputs
 XDRs0 vdd ts0 vdd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=9.48 ps=9.48
 XDPs0 vdd ts0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=17.04 ps=17.04
@@ -184,14 +184,10 @@ XDL1 vss tf1 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 
 XDH1 vdd tf1 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
 XDL2 vss tf2 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
 XDH2 vdd tf2 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
-XDL3 vss tf3 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
-XDH3 vdd tf3 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
-XDL6 vss tf6 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
-XDH6 vdd tf6 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
-XDL7 vss tf7 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
-XDH7 vdd tf7 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
-XDL8 vss tf8 vss vss sky130_fd_pr__nfet_01v8 w=0.375 l=0.15 ad=0.1087 as=0.1087 pd=1.185 ps=1.185 $ 1 d inputs
-XDH8 vdd tf8 vdd vss sky130_fd_pr__nfet_01v8 w=0.125 l=0.15 ad=0.0362 as=0.0362 pd=0.395 ps=0.395
+XDL3 vss tf3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
+XDL6 vss tf6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
+XDL7 vss tf7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
+XDL8 vss tf8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
 XDL11 vss tf11 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
 XDH11 vdd tf11 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
 * ---- retiming clock: rc rises at the falling edge of start

@@ -88,6 +88,9 @@ def problems(text):
     taps = lambda p: [f"{p}{k}" for k in range(12)]
     if lines.get("XLS", ([],))[0][2:14] != taps("ts") or lines.get("XLF", ([],))[0][2:14] != taps("tf"):
         out.append("the lines' taps are not ts0..ts11 (XLS) and tf0..tf11 (XLF)")
+    narrow = [f[0] for f in rows if len(f) > 5 and "sky130_fd_pr__" in f[5] and width(f) < 0.42]
+    if narrow:
+        out.append(f"transistors under the kit's 0.42 um, which has no model for them: {narrow}")
     if any(mult != 1 for pins, mult in list(saffs.values()) + list(flops.values())):
         out.append("a multiplier on a saff or retime instance (the kit's devices ignore it)")
     # DR-1: every configuration has exactly one comparator for every code, read from the netlist
@@ -171,6 +174,10 @@ class TdcNetlist(unittest.TestCase):
         # charge of one)
         bad = NETLIST.replace("XC20 tf9 ts4 sq20 sqb20 vdd vss saff", "XC20 tf9 ts4 sq20 sqb20 vdd vss saff m=2")
         self.assertIn("a multiplier on a saff or retime instance (the kit's devices ignore it)", problems(bad))
+
+    def test_narrow_device_found(self):
+        bad = NETLIST.replace("XDL3 vss tf3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ", "XDL3 vss tf3 vss vss sky130_fd_pr__nfet_01v8 w=0.375 ")
+        self.assertIn("transistors under the kit's 0.42 um, which has no model for them: ['XDL3']", problems(bad))
 
     def test_retime_order_found(self):
         bad = NETLIST.replace("XR3 sq3 rc q3 ", "XR3 sq4 rc q3 ")
