@@ -3,7 +3,7 @@
 line_codes(corner) finds ds and df for tauS = 75 ps and tauF = 60 ps from the tap times of each
 line in short transients (range by four trials, fine code by binary search). characterise() then
 runs the whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming flops) at x = 0,
-trims the codes until its tauS and tauF lie within 0.5 ps of the targets (at most two trims), and
+trims the codes until its tauS and tauF lie within 0.25 ps of the targets (at most two trims), and
 returns what the model's fit reads. main() prints lsb_ps and range_ps from it, checks the
 thermometer of several conversions against the measured thresholds (transfer_errors) and prints
 the power at 100 MHz. INL (comparator offsets) is not measured yet, so inl_lsb is not printed.
@@ -27,7 +27,7 @@ X_PS_CORNER = (0,)                     # ss, ff: one conversion at x = 0 (tap ti
 PERIOD = 10e-9                         # 100 MHz reference
 T0 = 0.5e-9                            # first start edge
 MARGIN_PS = 5.0                        # x within this of a threshold is not judged (comparator offset)
-TRIM_PS = 0.5                          # the full TDC's tauS and tauF kept within this of their targets
+TRIM_PS = 0.25                         # the full TDC's tauS and tauF kept within this of their targets
 TRIM_RUNS = 2                          # code corrections from full-TDC runs, at most
 
 
