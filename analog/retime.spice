@@ -1,5 +1,5 @@
 .subckt retime d ck q vdd vss
-* static master-slave flop, captures d when ck rises (ck is the REF falling edge, inverted);
+* static master-slave flop, captures d when ck rises (at the falling edge of REF, in the TDC);
 * minimum devices: it has a whole 5 ns half cycle to settle
 * local clock: cb = not ck, cp = ck
 XMC1N cb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
