@@ -14,7 +14,7 @@ export TMPDIR ?= /tmp
 all: loop
 
 tools:
-	@for tool in python3 ngspice verilator yosys signoff; do \
+	@for tool in python3 ngspice verilator iverilog yosys g++ signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool (see README, Tools)"; exit 1; }; done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT must hold sky130A"; exit 1; }
 
@@ -22,23 +22,30 @@ tools:
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
 
-# Tests that need no simulator corner: the TDC comparator map (design review DR-1).
-unit: tools
-	python3 tests/test_tdc_map.py
+# Tests that need no simulator corner: the model's C++ tests, then every Python test of the
+# benches' measurements, the TDC map (design review DR-1), the model and its comparison.
+unit: tools build/hatch_model build/model_tests
+	build/model_tests
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 rtl-lint: tools
 	verilator --lint-only -Wall --top-module hatch_ctrl rtl/tdc_map_pkg.sv $(filter-out rtl/tdc_map_pkg.sv,$(wildcard rtl/*.sv))
 
 # Sign-off: every row of the specification, over its corners; only SIGNOFF PASS is signed off,
 # SIGNOFF OPEN means every failure stands in signoff/pending with its reason.
+# Each configuration in signoff/ in turn: the whole PLL, then the delay line alone.
 signoff: tools
 	@mkdir -p build
-	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
-	@echo "---- signoff/pending: figures not met yet, and parts not built yet ----"
-	@grep -vE '^\s*(#|$$)' signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@status=0; for config in $(CONFIG) signoff/vdl_line.toml; do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; status=1; }; \
+	done; \
+	echo "---- signoff/pending: figures not met yet, and parts not built yet ----"; \
+	grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
 
-test: unit rtl-lint model-test signoff
+test: unit rtl-lint signoff
 
 clean:
 	rm -rf build
