@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  := signoff/hatch.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all loop test tools unit rtl-lint signoff clean
+.PHONY: all loop test tools unit rtl-case rtl-lint signoff clean
 
 all: loop
 
@@ -27,6 +27,19 @@ loop: tools
 unit: tools build/hatch_model build/model_tests
 	build/model_tests
 	python3 -m unittest discover -s tests -p 'test_*.py'
+
+# One case of the logic bench, by name: passes only if the bench prints PASS for it.
+rtl-case: tools
+	@test -n "$(CASE)" || { echo "rtl-case needs CASE=name"; exit 1; }
+	@rm -rf build/rtl-case && mkdir -p build/rtl-case
+	@verilator --binary --timing -j 2 -Wno-fatal --timescale 1ns/1ps --Mdir build/rtl-case \
+	  --top-module tb_hatch -o tb_hatch $(RTL_SV) tests/rtl/tb_hatch.sv > build/rtl-case/build.log 2>&1 \
+	  || { echo "the logic bench did not build; see build/rtl-case/build.log"; exit 1; }
+	@build/rtl-case/tb_hatch > build/rtl-case/sim.log 2>&1; \
+	grep -Eq '^tests = [0-9]+' build/rtl-case/sim.log || { echo "the logic bench did not finish; see build/rtl-case/sim.log"; exit 1; }; \
+	if grep -Eq '^PASS $(CASE)( |:|$$)' build/rtl-case/sim.log; then echo "PASS $(CASE)"; \
+	elif grep -Eq '^FAIL $(CASE)( |:|$$)' build/rtl-case/sim.log; then echo "FAIL $(CASE)"; exit 1; \
+	else echo "no case $(CASE) in the logic bench"; exit 1; fi
 
 rtl-lint: tools
 	verilator --lint-only -Wall --top-module hatch_ctrl rtl/tdc_map_pkg.sv $(filter-out rtl/tdc_map_pkg.sv,$(wildcard rtl/*.sv))
