@@ -1,0 +1,179 @@
+"""Measurements of the loop benches, apart from any simulator: edge pairing, the per-cycle phase
+error, miscounts, the correction of run A, the DCO frequency per cycle, what the logic intends,
+and the model comparison. Every function takes plain lists of seconds (or codes) and raises
+BenchError on an input it can't judge, so a garbled or missing input fails the bench.
+"""
+import math
+
+from .common import BenchError
+
+
+def _finite(name, values):
+    values = list(values)
+    for v in values:
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise BenchError(f"{name}: {v!r} is not a finite number")
+    return values
+
+
+def _ascending(name, times):
+    times = _finite(name, times)
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise BenchError(f"{name}: edge times are not strictly ascending")
+    return times
+
+
+def pair_edges(ref_edges, fb_edges, window):
+    """t_FB - t_REF for each REF edge, with the one FB edge within +-window of it.
+
+    No FB edge in the window, two in it, or one FB edge taken by two REF edges is an error:
+    a missing or extra feedback edge must not be read as a phase error."""
+    ref = _ascending("REF edges", ref_edges)
+    fb = _ascending("FB edges", fb_edges)
+    if not window > 0:
+        raise BenchError("pairing window must be positive")
+    out, used = [], set()
+    for r in ref:
+        near = [i for i, f in enumerate(fb) if abs(f - r) <= window]
+        if len(near) != 1:
+            raise BenchError(f"REF edge at {r * 1e9:.4f} ns has {len(near)} FB edges within "
+                             f"{window * 1e12:.0f} ps")
+        if near[0] in used:
+            raise BenchError(f"FB edge at {fb[near[0]] * 1e9:.4f} ns pairs with two REF edges")
+        used.add(near[0])
+        out.append(fb[near[0]] - r)
+    return out
+
+
+def miscounts(fb_edges, dco_edges, n):
+    """Feedback cycles that are not n DCO periods long: for each pair of consecutive FB edges,
+    the DCO's rising edges (zero crossings of v(p) - v(n)) in [FB_k-1, FB_k) are counted.
+    Returns (number of cycles whose count is not n, the counts)."""
+    fb = _ascending("FB edges", fb_edges)
+    dco = _ascending("DCO edges", dco_edges)
+    if len(fb) < 2:
+        raise BenchError(f"miscounts: {len(fb)} FB edges, at least 2 needed")
+    if not dco or dco[0] > fb[0] or dco[-1] < fb[-1]:
+        raise BenchError("miscounts: the DCO edges do not span the FB edges")
+    counts = [sum(1 for d in dco if a <= d < b) for a, b in zip(fb, fb[1:])]
+    return sum(1 for c in counts if c != n), counts
+
+
+def correction_pct(errors, step_delay, before=5, end=10):
+    """Share of a reference phase step removed by cycle `end`, in %.
+
+    errors[k] = t_FB - t_REF at cycle k; the step delays the reference by step_delay after cycle
+    `before`, which moves the error by -step_delay. Removed = what the error has come back since
+    cycle `before` beyond that move: 0 % for a loop that does nothing, 100 % for the whole step,
+    negative for a correction of the wrong sign."""
+    errors = _finite("errors", errors)
+    if len(errors) <= end:
+        raise BenchError(f"correction: {len(errors)} cycles, cycle {end} needed")
+    if not step_delay or not math.isfinite(step_delay):
+        raise BenchError("correction: the step must be a non-zero number")
+    moved = errors[end] - errors[before]
+    return 100.0 * (moved + step_delay) / step_delay
+
+
+def cycle_frequency(fb_edges, dco_edges):
+    """The DCO's mean frequency over each feedback cycle: the DCO edges counted from the first
+    one at or after FB_k-1 to the first one at or after FB_k, over their time apart."""
+    fb = _ascending("FB edges", fb_edges)
+    dco = _ascending("DCO edges", dco_edges)
+    if len(fb) < 2 or not dco or dco[-1] < fb[-1]:
+        raise BenchError("cycle frequency: too few FB edges, or the DCO edges end before the FB edges")
+    out = []
+    for a, b in zip(fb, fb[1:]):
+        ia = next(i for i, d in enumerate(dco) if d >= a)
+        ib = next(i for i, d in enumerate(dco) if d >= b)
+        if ib - ia < 1:
+            raise BenchError("cycle frequency: no DCO edge within a feedback cycle")
+        out.append((ib - ia) / (dco[ib] - dco[ia]))
+    return out
+
+
+def model_error_pct(model, transistors, first, last=(8, 9, 10)):
+    """Model against transistors (second review, SR-6; design review DR-28): the change since
+    cycle `first` (the first after the step), taken as the mean of the cycles `last`; model
+    minus transistors over the transistors' change, in %. A model that does not move reads -100 %."""
+    model = _finite("model", model)
+    transistors = _finite("transistors", transistors)
+    need = max(max(last), first)
+    if len(model) <= need or len(transistors) <= need:
+        raise BenchError(f"model comparison: cycle {need} missing ({len(model)} model, {len(transistors)} transistor cycles)")
+    d_t = sum(transistors[k] for k in last) / len(last) - transistors[first]
+    d_m = sum(model[k] for k in last) / len(last) - model[first]
+    if d_t == 0:
+        raise BenchError("model comparison: the transistor loop made no change to compare with")
+    return 100.0 * (d_m - d_t) / d_t
+
+
+class PiFilter:
+    """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
+    observed error: I <= sat(I - KI e_q), fc <= sat(floor(FC_base + 1/2 + I - (KP + KI) e_q)),
+    with KP + KI = ((G x 3318 + 32) >> 6) / 2^16 and KI = G x 41 / 2^22 fine codes per LSB/4,
+    G = NORM[15:4] (fine codes per LSB, Q8.4)."""
+    I_MAX = (1 << 24) - 1
+    I_MIN = -(1 << 24)
+
+    def __init__(self, norm, fc_reg, integ=0):
+        if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15):
+            raise BenchError("PI filter: a register value is out of range")
+        g = norm >> 4
+        self.kc = (g * 3318 + 32) >> 6          # 2^-16 fine codes per LSB/4
+        self.ki = g * 41                        # 2^-22 fine codes per LSB/4
+        self.fc_base = fc_reg                   # Q8.8
+        self.i_reg = integ << 8                 # Q9.16
+        self.hold = min(255, max(0, (fc_reg + integ + 128) >> 8))
+
+    def step(self, e_q):
+        """One conversion's error (LSB/4): the fine code registered from it."""
+        if not isinstance(e_q, int):
+            raise BenchError(f"PI filter: error {e_q!r} is not an integer count of LSB/4")
+        fc_q16 = (self.fc_base << 8) + 32768 + self.i_reg - self.kc * e_q
+        i_sum = ((self.i_reg << 6) + 32 - self.ki * e_q) >> 6
+        self.i_reg = min(self.I_MAX, max(self.I_MIN, i_sum))
+        return min(255, max(0, fc_q16 >> 16))
+
+
+def intended_codes(e_q, norm, fc_reg, latency, cycles, integ=0):
+    """Fine code in force in each cycle 0..cycles-1 (from REF edge k to k+1) as the RTL intends:
+    the code from conversion k - latency, the held preload before the first one."""
+    if latency < 1:
+        raise BenchError("latency must be at least one cycle")
+    pi = PiFilter(norm, fc_reg, integ)
+    out = []
+    for k in range(cycles):
+        j = k - latency
+        if j < 0:
+            out.append(pi.hold)
+        else:
+            if j >= len(e_q):
+                raise BenchError(f"intended codes: conversion {j} missing")
+            out.append(pi.step(e_q[j]))
+    return out
+
+
+def signed_bits(bits, threshold):
+    """Two's complement value of bit voltages, MSB first; a bit between the logic levels is an error."""
+    value = 0
+    for v in _finite("bits", bits):
+        if abs(v - threshold) < 0.25 * threshold:
+            raise BenchError(f"a logic bit reads {v:.3f} V, between levels")
+        value = (value << 1) | (1 if v > threshold else 0)
+    n = len(bits)
+    return value - (1 << n) if value >> (n - 1) else value
+
+
+def sample(times, column, at):
+    """The value of a wrdata column at time `at` (the last point at or before it)."""
+    if not times or at < times[0] or at > times[-1]:
+        raise BenchError(f"no sample at {at * 1e9:.3f} ns")
+    lo, hi = 0, len(times) - 1
+    while lo < hi:
+        mid = (lo + hi + 1) // 2
+        if times[mid] <= at:
+            lo = mid
+        else:
+            hi = mid - 1
+    return column[lo]
