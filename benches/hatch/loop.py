@@ -38,6 +38,7 @@ N_DIV = 32
 F_DCO = N_DIV * F_REF
 LSB = 15e-12
 T_MIN, T_MAX = -16, 15
+STEP_MAX = 1 / F_DCO / 50           # every deck that runs the DCO: trap moves its frequency with the step
 T_RESET = 0.2e-9                      # the bus vectors release the logic's reset here
 
 RTL_ORDER = ["tdc_map_pkg.sv"]       # packages first, then every other module
@@ -296,7 +297,7 @@ def tune_deck(corner, behavioural, cb, fc, t_stop=16e-9, name="tune"):
     lines += behavioural_params(behavioural)
     lines += tank_start(behavioural)
     lines += [
-        f".tran {1 / F_DCO / 60:.4g} {t_stop:.4g} 0 {1 / F_DCO / 60:.4g}",
+        f".tran {STEP_MAX:.4g} {t_stop:.4g} 0 {STEP_MAX:.4g}",
         ".control", "run",
         "wrdata tune_tank.txt v(p)-v(n)", "wrdata tune_fb.txt v(fb)",
         ".endc",
@@ -433,12 +434,12 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
     body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l)
     body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias) + ics)
-    step_max = 1 / F_DCO / 50
+    step_max = STEP_MAX
     # uic: the deck starts from its initial conditions (tank, bias) and every other node at 0, as
     # a powered-up chip whose latches hold any state; an operating point of the TDC's 128
     # latches took minutes of gmin stepping. KLU: a third faster than Sparse on this deck.
     body += "\n" + "\n".join([
-        ".options klu",
+        ".options klu bypass=1",
         f".tran {step_max:.4g} {t_stop:.4g} 0 {step_max:.4g} uic",
         ".control", "run", "rusage totiter traniter tranpoints trantime",
         f"wrdata {run}_edges.txt v(ref_ck) v(fb)",
