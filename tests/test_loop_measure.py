@@ -182,30 +182,35 @@ class Intent(unittest.TestCase):
 
     def test_hand_worked_case(self):
         c = self.case
-        got = m.intended_codes(c["e_q"], c["norm"], c["fc_reg"], c["latency"], len(c["fc"]))
+        e = {int(k): v for k, v in c["e_q"].items()}
+        got = m.intended_codes(e, c["norm"], c["fc_reg"], c["latency"], len(c["fc"]), c["first"])
         self.assertEqual(got, c["fc"])
 
     def test_latency_shifts(self):
         c = self.case
-        one = m.intended_codes(c["e_q"], c["norm"], c["fc_reg"], 1, len(c["fc"]))
-        two = m.intended_codes(c["e_q"], c["norm"], c["fc_reg"], 2, len(c["fc"]))
-        self.assertEqual(one[:-1], two[1:])
+        e = {int(k): v for k, v in c["e_q"].items()}
+        e[3] = 0
+        one = m.intended_codes(e, c["norm"], c["fc_reg"], 1, 5, 0)
+        two = m.intended_codes(e, c["norm"], c["fc_reg"], 2, 6, 1)
+        self.assertEqual(one, two[1:])
         self.assertNotEqual(one, two)
 
     def test_sign(self):
         # a late FB (e > 0) lowers the fine code, an early one raises it
-        up = m.intended_codes([40], 36 * 256, 100 << 8, 1, 2)
-        down = m.intended_codes([-40], 36 * 256, 100 << 8, 1, 2)
+        up = m.intended_codes({0: 40}, 36 * 256, 100 << 8, 1, 2)
+        down = m.intended_codes({0: -40}, 36 * 256, 100 << 8, 1, 2)
         self.assertLess(up[1], 100)
         self.assertGreater(down[1], 100)
 
     def test_garbled(self):
         with self.assertRaises(BenchError):
-            m.intended_codes([1.5], 9000, 100 << 8, 1, 2)
+            m.intended_codes({0: 1.5}, 9000, 100 << 8, 1, 2)
         with self.assertRaises(BenchError):
-            m.intended_codes([1], 9000, 100 << 8, 1, 5)
+            m.intended_codes({0: 1}, 9000, 100 << 8, 1, 5)
         with self.assertRaises(BenchError):
-            m.intended_codes([1], 9000, 100 << 8, 0, 1)
+            m.intended_codes({0: 1}, 9000, 100 << 8, 0, 1)
+        with self.assertRaises(BenchError):
+            m.intended_codes({0: 300}, 9000, 100 << 8, 1, 2)
 
     def test_bits(self):
         self.assertEqual(m.signed_bits([1.8, 1.8, 1.8, 0.0], 0.9), -2)

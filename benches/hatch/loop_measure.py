@@ -110,47 +110,47 @@ def model_error_pct(model, transistors, first, last=(8, 9, 10)):
 
 class PiFilter:
     """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
-    observed error: I <= sat(I - KI e_q), fc <= sat(floor(FC_base + 1/2 + I - (KP + KI) e_q)),
-    with KP + KI = ((G x 3318 + 32) >> 6) / 2^16 and KI = G x 41 / 2^22 fine codes per LSB/4,
-    G = NORM[15:4] (fine codes per LSB, Q8.4)."""
+    registered error e_q (LSB/4): p = G e_q in 2^-6 fine codes with G = NORM[15:4] (Q8.4);
+    I <= sat(I + 1/2 - 41 p / 2^16), in Q9.16; fc <= sat(floor(FC_base + 1/2 + I_new - 205 p / 2^12)),
+    alpha = 205 / 2^12, rho = 41 / 2^16."""
     I_MAX = (1 << 24) - 1
     I_MIN = -(1 << 24)
 
     def __init__(self, norm, fc_reg, integ=0):
         if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15):
             raise BenchError("PI filter: a register value is out of range")
-        g = norm >> 4
-        self.kc = (g * 3318 + 32) >> 6          # 2^-16 fine codes per LSB/4
-        self.ki = g * 41                        # 2^-22 fine codes per LSB/4
+        self.g = norm >> 4
         self.fc_base = fc_reg                   # Q8.8
         self.i_reg = integ << 8                 # Q9.16
         self.hold = min(255, max(0, (fc_reg + integ + 128) >> 8))
 
     def step(self, e_q):
-        """One conversion's error (LSB/4): the fine code registered from it."""
-        if not isinstance(e_q, int):
-            raise BenchError(f"PI filter: error {e_q!r} is not an integer count of LSB/4")
-        fc_q16 = (self.fc_base << 8) + 32768 + self.i_reg - self.kc * e_q
-        i_sum = ((self.i_reg << 6) + 32 - self.ki * e_q) >> 6
+        """One registered error (LSB/4): the fine code registered from it."""
+        if not isinstance(e_q, int) or not -128 <= e_q < 128:
+            raise BenchError(f"PI filter: error {e_q!r} is not an 8-bit count of LSB/4")
+        p = self.g * e_q
+        i_sum = ((self.i_reg << 6) + 32 - 41 * p) >> 6
         self.i_reg = min(self.I_MAX, max(self.I_MIN, i_sum))
-        return min(255, max(0, fc_q16 >> 16))
+        fc_q18 = (self.fc_base << 10) + 131072 + (self.i_reg << 2) - 205 * p
+        return min(255, max(0, fc_q18 >> 18))
 
 
-def intended_codes(e_q, norm, fc_reg, latency, cycles, integ=0):
+def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0):
     """Fine code in force in each cycle 0..cycles-1 (from REF edge k to k+1) as the RTL intends:
-    the code from conversion k - latency, the held preload before the first one."""
+    from cycle `first` (the first register update with the loop running) the code from
+    conversion k - latency, before it the held preload. e_q maps conversion index to LSB/4."""
     if latency < 1:
         raise BenchError("latency must be at least one cycle")
     pi = PiFilter(norm, fc_reg, integ)
     out = []
     for k in range(cycles):
-        j = k - latency
-        if j < 0:
+        if k < first:
             out.append(pi.hold)
-        else:
-            if j >= len(e_q):
-                raise BenchError(f"intended codes: conversion {j} missing")
-            out.append(pi.step(e_q[j]))
+            continue
+        j = k - latency
+        if j not in e_q:
+            raise BenchError(f"intended codes: conversion {j} missing")
+        out.append(pi.step(e_q[j]))
     return out
 
 
