@@ -83,6 +83,23 @@ class Miscounts(unittest.TestCase):
         per[3], per[7] = 33, 31
         self.assertEqual(m.miscounts(fb, dco_train(fb, per), 32)[0], 2)
 
+    def test_fb_after_its_dco_edge_with_jitter(self):
+        # FB 0.45 of a DCO period after its edge, +-20 ps of jitter, one cycle of 33
+        dco = [i * TD for i in range(32 * 12 + 40)]
+        trig = [32 * k for k in range(11)]
+        trig[6:] = [t + 1 for t in trig[6:]]
+        jit = [20e-12 * (-1) ** k for k in range(11)]
+        fb = [dco[i] + 0.45 * TD + j for i, j in zip(trig, jit)]
+        bad, counts = m.miscounts(fb, dco, 32)
+        self.assertEqual(bad, 1)
+        self.assertEqual(counts[5], 33)
+
+    def test_fb_not_tied_to_the_dco_fails(self):
+        dco = [i * TD for i in range(32 * 4 + 40)]
+        fb = [dco[0] + 0.05 * TD, dco[32] + 0.55 * TD, dco[64] + 0.05 * TD]
+        with self.assertRaises(BenchError):
+            m.miscounts(fb, dco, 32)
+
     def test_half_rate_is_every_cycle(self):
         _, fb = fb_train([0.0] * 6)
         self.assertEqual(m.miscounts(fb, dco_train(fb, [16] * 5), 32)[0], 5)

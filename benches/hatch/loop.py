@@ -22,6 +22,7 @@ last cycle, so that a model with the wrong loop gain can't pass.
 behavioural models (used while closing the loop, and by the settle bench later); the signoff
 bench sets no such variable, so its deck is all transistors.
 """
+import json
 import math
 import os
 import re
@@ -30,6 +31,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import loop_measure as m
 from .common import (ROOT, BenchError, Corner, crossings, deck, figure, measures, ngspice, read_table, say)
 
 F_REF = 100e6
@@ -39,6 +41,8 @@ F_DCO = N_DIV * F_REF
 LSB = 15e-12
 T_MIN, T_MAX = -16, 15
 STEP_MAX = 1 / F_DCO / 50           # every deck that runs the DCO: trap moves its frequency with the step
+# every deck that runs the DCO, the same: KLU, bypass of devices whose voltages did not move
+OPTIONS = ".options klu bypass=1"
 T_RESET = 0.2e-9                      # the bus vectors release the logic's reset here
 
 RTL_ORDER = ["tdc_map_pkg.sv"]       # packages first, then every other module
@@ -209,7 +213,7 @@ def behavioural_tdc(vdd):
 
 
 def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step=None, with_tdc=True,
-              i_l=None):
+              i_l=None, fstep=None):
     """The whole loop's deck body."""
     vdd = corner.vdd
     h = vdd / 2
@@ -220,7 +224,7 @@ def loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run
         f"* whole loop, run {run}",
         "Vdd vdd 0 {vdd}",
         "* the 100 MHz reference: 0.8 Vpp sine from 50 ohm through a 1 nH bond wire and a 1.5 pF pad",
-        ref_source_lines(ref_delay, step, i_l),
+        ref_source_lines(ref_delay, step, i_l, fstep),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
     ]
     lines += analog_core(behavioural, vdd)
@@ -271,12 +275,16 @@ def bus_names():
            [f"b_pwdata{i}" for i in range(15, -1, -1)]
 
 
-def ref_source_lines(delay, step=None, i_l=None):
-    """Sine source with its 50 ohm, 1 nH and pad; delay shifts its phase; step = (time, seconds) delays it further."""
+def ref_source_lines(delay, step=None, i_l=None, fstep=None):
+    """Sine source with its 50 ohm, 1 nH and pad; delay shifts its phase; step = (time, seconds)
+    delays it further from that time; fstep = (time, ppm) raises its frequency from that time."""
     phase = f"{F_REF}*(time-{delay})"
     if step:
         t_step, dt = step
         phase += f" - {F_REF}*{dt}*u(time-{t_step})"
+    if fstep:
+        t_step, ppm = fstep
+        phase += f" + {F_REF * ppm * 1e-6}*(time-{t_step})*u(time-{t_step})"
     return "\n".join([
         f"Bref refsrc 0 V = {{ 0.4*sin(2*pi*({phase})) }}",
         "Rref refsrc refl 50",
@@ -297,14 +305,15 @@ def tune_deck(corner, behavioural, cb, fc, t_stop=16e-9, name="tune"):
     lines += behavioural_params(behavioural)
     lines += tank_start(behavioural)
     lines += [
+        OPTIONS,
         f".tran {STEP_MAX:.4g} {t_stop:.4g} 0 {STEP_MAX:.4g}",
         ".control", "run",
-        "wrdata tune_tank.txt v(p)-v(n)", "wrdata tune_fb.txt v(fb)",
+        f"wrdata {name}_tank.txt v(p)-v(n)",
         ".endc",
     ]
     path = deck(corner, name, "\n".join(lines), includes=[] if "tdc" in behavioural else [])
     text = ngspice(path)
-    t, v = read_table(corner.dir / "tune_tank.txt")[:2]
+    t, v = read_table(corner.dir / f"{name}_tank.txt")[:2]
     edges = [x for x in crossings(t, v, 0.0) if x > 6e-9]
     if len(edges) < 20:
         raise BenchError(f"the DCO did not oscillate at cb={cb} fc={fc} ({len(edges)} edges); see {path}")
@@ -371,29 +380,48 @@ def start_state(corner):
     return {name: float(found[name]) for name in names}
 
 
+BAND_STEP = 15.5e6                    # a coarse band's frequency step at tt (dco bench), for the first guess
+
+
 def tune(corner, behavioural):
-    """Coarse code by bisection with the fine code mid-scale, then the fine code by interpolation."""
-    lo, hi = 0, 31
+    """Coarse code for 3.2 GHz at mid fine code by secant steps from band 16 (three or four decks),
+    then the fine code from the slope between fc = 128 and fc = 64 or 192, and a last deck at the
+    tuned codes; KDCO is the slope over the fine codes between that deck and the nearer end."""
     f_mid = {}
-    while hi - lo > 1:
-        cb = (lo + hi) // 2
-        f_mid[cb] = tune_deck(corner, behavioural, cb, 128, name=f"tune_cb{cb}")
-        say(f"tune: cb = {cb}, fc = 128: {f_mid[cb] / 1e9:.5f} GHz")
-        if f_mid[cb] > F_DCO:
-            lo = cb
-        else:
-            hi = cb
-    cb = min((lo, hi), key=lambda c: abs(f_mid.get(c, tune_deck(corner, behavioural, c, 128, name=f"tune_cb{c}")) - F_DCO))
-    f_lo = tune_deck(corner, behavioural, cb, 64, name="tune_fc64")
-    f_hi = tune_deck(corner, behavioural, cb, 192, name="tune_fc192")
-    kdco = (f_lo - f_hi) / 128
+
+    def at(cb):
+        if cb not in f_mid:
+            f_mid[cb] = tune_deck(corner, behavioural, cb, 128, name=f"tune_cb{cb}")
+            say(f"tune: cb = {cb}, fc = 128: {f_mid[cb] / 1e9:.5f} GHz")
+        return f_mid[cb]
+
+    cb, slope = 16, -BAND_STEP
+    for _ in range(6):
+        nxt = min(31, max(0, cb + round((at(cb) - F_DCO) / -slope)))
+        if nxt == cb:
+            break
+        f_old = at(cb)
+        slope = (at(nxt) - f_old) / (nxt - cb)
+        if slope >= 0:
+            raise BenchError(f"the coarse bank does not lower the frequency (bands {cb} and {nxt})")
+        cb = nxt
+    # the band that puts 3.2 GHz nearest mid fine code: its neighbour on the far side, if nearer
+    side = cb + (1 if at(cb) > F_DCO else -1)
+    if abs(at(cb) - F_DCO) > -slope / 2 and 0 <= side <= 31 and abs(at(side) - F_DCO) < abs(at(cb) - F_DCO):
+        cb = side
+    fc_end = 64 if at(cb) < F_DCO else 192
+    f_end = tune_deck(corner, behavioural, cb, fc_end, name=f"tune_fc{fc_end}")
+    kdco = (f_end - at(cb)) / (128 - fc_end)
     if kdco <= 0:
         raise BenchError(f"the fine bank does not lower the frequency (KDCO = {kdco:.3g} Hz a code)")
-    fc = round(64 + (f_lo - F_DCO) / kdco)
+    fc = round(128 + (at(cb) - F_DCO) / kdco)
     if not 0 <= fc <= 255:
         raise BenchError(f"3.2 GHz lies outside band {cb}'s fine range (fc would be {fc})")
     f = tune_deck(corner, behavioural, cb, fc, name="tune_final")
-    say(f"tune: cb = {cb}, fc = {fc}: {f / 1e9:.6f} GHz ({(f / F_DCO - 1) * 1e6:+.1f} ppm), KDCO = {kdco / 1e3:.1f} kHz a code")
+    if fc != fc_end:
+        kdco = (f_end - f) / (fc - fc_end)
+    say(f"tune: cb = {cb}, fc = {fc}: {f / 1e9:.6f} GHz ({(f / F_DCO - 1) * 1e6:+.1f} ppm), "
+        f"KDCO = {kdco / 1e3:.1f} kHz a code (fc {fc} to {fc_end}); {len(f_mid) + 2} tune decks")
     return cb, fc, kdco, f
 
 
@@ -422,72 +450,99 @@ def ref_edges(corner, ref_delay, t_stop, name, bias=None):
 
 
 def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, loop_on, step=None, bias=None,
-             with_tdc=True):
+             with_tdc=True, fstep=None):
+    """One loop deck: returns its REF_CK, FB and DCO rising edges, the logic's observed error and
+    fine code as a table, the power and the simulator's counts."""
     cb, fc, kdco, ds, df = codes
     norm = LSB * F_DCO * F_REF / kdco            # fine codes per LSB of phase error
     ctrl = BIAS_EN | NSEL | DITHER_EN | DSM_EN | (LOOP_EN if loop_on else 0)
     # CTRL first: the bias enable reaches the bias within 0.3 ns; the loop's own start waits for
     # four REF_CK edges, long after the other registers are written
-    writes = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256))]
+    regs = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256))]
     vectors = corner.dir / f"bus_{run}.txt"
-    _, t_written = bus_vectors(vectors, writes)
+    _, t_written = bus_vectors(vectors, regs)
     ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
-    body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l)
+    body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l,
+                     fstep)
     body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias) + ics)
-    step_max = STEP_MAX
+    obs = [f"v(obs_e{i})" for i in range(9, -1, -1)] + [f"v(fc{i})" for i in range(7, -1, -1)]
     # uic: the deck starts from its initial conditions (tank, bias) and every other node at 0, as
     # a powered-up chip whose latches hold any state; an operating point of the TDC's 128
     # latches took minutes of gmin stepping. KLU: a third faster than Sparse on this deck.
     body += "\n" + "\n".join([
-        ".options klu bypass=1",
-        f".tran {step_max:.4g} {t_stop:.4g} 0 {step_max:.4g} uic",
+        OPTIONS,
+        f".tran {STEP_MAX:.4g} {t_stop:.4g} 0 {STEP_MAX:.4g} uic",
         ".control", "run", "rusage totiter traniter tranpoints trantime",
-        f"wrdata {run}_edges.txt v(ref_ck) v(fb)",
-        f"wrdata {run}_obs.txt " + " ".join(f"v(obs_e{i})" for i in range(10)) + " v(fc0) v(fc1) v(fc2) v(fc3) v(fc4) v(fc5) v(fc6) v(fc7)",
+        f"wrdata {run}_edges.txt v(ref_ck) v(fb) v(p)-v(n)",
+        f"wrdata {run}_obs.txt " + " ".join(obs),
         f"meas tran idd avg i(vdd) from=2n to={t_stop:.4g}",
         ".endc",
     ])
     path = deck(corner, run, body, includes=["tdc"] if with_tdc and "tdc" not in behavioural else [])
     began = time.time()
     text = ngspice(path, minutes=55)
+    seconds = time.time() - began
     idd = measures(text, ["idd"], path)["idd"]
-    points = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
-    say(f"{run}: {t_stop * 1e9:.1f} ns, {points[1] if points else 'an unreported number of'} time points "
-        f"(at most {step_max * 1e12:.2f} ps apart), {time.time() - began:.0f} s on one core")
+    stats = {}
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                         ("analysis_s", r"Transient analysis time\s*=\s*([\d.]+)")):
+        found = re.search(r"(?im)^\s*" + pattern, text)
+        if not found:
+            raise BenchError(f"{run}: ngspice did not report its {key}; see {path.with_suffix('.log')}")
+        stats[key] = float(found[1])
+    say(f"{run}: {t_stop * 1e9:.1f} ns, {stats['points']:.0f} time points (at most {STEP_MAX * 1e12:.2f} ps apart), "
+        f"{stats['iterations']:.0f} Newton iterations ({stats['iterations'] / stats['points']:.2f} a point), "
+        f"{seconds:.0f} s on one core ({1e3 * seconds / stats['points']:.1f} ms a point)")
     cols = read_table(corner.dir / f"{run}_edges.txt")
-    t, v_ref, v_fb = cols[0], cols[1], cols[3]
-    ref_edges = crossings(t, v_ref, corner.vdd / 2)
-    fb_edges = crossings(t, v_fb, corner.vdd / 2)
-    return ref_edges, fb_edges, -idd * corner.vdd, t_written
-
-
-def pair(ref_edges, fb_edges):
-    """For each reference edge, t_FB - t_REF with the nearest feedback edge."""
-    out = []
-    for r in ref_edges:
-        if fb_edges:
-            f = min(fb_edges, key=lambda x: abs(x - r))
-            out.append((r, f - r))
+    if len(cols) < 6:
+        raise BenchError(f"{run}_edges.txt has {len(cols)} columns, not 6")
+    t = cols[0]
+    out = {
+        "ref": crossings(t, cols[1], corner.vdd / 2),
+        "fb": crossings(t, cols[3], corner.vdd / 2),
+        "dco": crossings(t, cols[5], 0.0),
+        "power": -idd * corner.vdd,
+        "t_written": t_written,
+        "norm": round(norm * 256),
+        "fc_reg": fc << 8,
+        "stats": dict(stats, seconds=seconds),
+    }
+    ocols = read_table(corner.dir / f"{run}_obs.txt")
+    if len(ocols) != 2 * len(obs):
+        raise BenchError(f"{run}_obs.txt has {len(ocols)} columns, not {2 * len(obs)}")
+    out["obs_t"] = ocols[0]
+    out["obs"] = [ocols[2 * i + 1] for i in range(len(obs))]
     return out
 
 
-def main():
-    corner = Corner()
-    say(corner.describe())
-    behavioural = {part for part in os.environ.get("HATCH_LOOP_BEHAVIOURAL", "").split(",") if part}
-    if behavioural - {"dco", "div", "tdc"}:
-        raise BenchError(f"HATCH_LOOP_BEHAVIOURAL may name dco, div, tdc only, not {behavioural}")
-    say("blocks on transistors: " + ("all" if not behavioural else f"all but {', '.join(sorted(behavioural))} (behavioural)"))
+def logic_reads(result, edges, vdd, first, last):
+    """The logic's registered error e_q (LSB/4) and fine code, read 2.5 ns after REF_CK edges:
+    after edge k, e_obs holds conversion k - 1 and fc is the code in force in cycle k."""
+    e_q, fc = {}, {}
+    for k in range(first, last + 1):
+        at = edges[k] + T_REF / 4
+        bits = [m.sample(result["obs_t"], col, at) for col in result["obs"]]
+        e_q[k - 1] = m.signed_bits(bits[:10], vdd / 2)
+        fc[k] = m.signed_bits([0.0] + bits[10:], vdd / 2)
+    return e_q, fc
 
+
+def prepare(corner, behavioural):
+    """Everything a run needs at this corner: codes, start state, the logic, the reference's phase."""
+    say(corner.describe())
+    say("blocks on transistors: " + ("all" if not behavioural else f"all but {', '.join(sorted(behavioural))} (behavioural)"))
+    began = time.time()
     cb, fc, kdco, f_tuned = tune(corner, behavioural)
     if "tdc" in behavioural:
-        ds, df = 0, 0
+        ds, df, tau_s, tau_f = 0, 0, float("nan"), float("nan")
     else:
         from .tdc import line_codes
         ds, df, tau_s, tau_f = line_codes(corner)[:4]
         say(f"delay lines: ds = {ds}, df = {df}: tauS = {tau_s:.2f} ps, tauF = {tau_f:.2f} ps")
     codes = (cb, fc, kdco, ds, df)
-    bias = None if "dco" in behavioural else start_state(corner)
+    # the bias's start state (with a behavioural DCO only the flag that starts the reference
+    # buffer on its periodic steady state, as the transistor deck's)
+    bias = True if "dco" in behavioural else start_state(corner)
     library, ports = build_cosim(corner)
 
     # the reference buffer's delay: REF_CK edges with the source's zero crossings at k T_REF
@@ -501,11 +556,12 @@ def main():
     say(f"reference buffer: REF_CK rises {d_buf * 1e12:.1f} ps after the source's zero crossing")
 
     # pass 1: loop held at the preloaded codes, to find where the feedback edges fall once the
-    # tank and the bias have settled from their start (about 30 ns): the reference is then set
-    # to meet the last feedback edge, close to cycle 0
+    # tank and the bias have settled from their start: the reference is then set to meet the
+    # last feedback edge, close to cycle 0
     t1 = 42e-9
-    _, fb1, _, t_written = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, "pass1", loop_on=False,
-                                   bias=bias, with_tdc=False)
+    p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, "pass1", loop_on=False, bias=bias,
+                  with_tdc=False)
+    fb1 = p1["fb"]
     if len(fb1) < 3 or fb1[-1] < 30e-9:
         raise BenchError(f"pass 1 saw {len(fb1)} feedback edges by {t1 * 1e9:.0f} ns")
     period = fb1[-1] - fb1[-2]
@@ -514,27 +570,138 @@ def main():
         raise BenchError(f"pass 1: the last feedback period is {period * 1e9:.4f} ns, not 10 ns")
     t_fb = fb1[-1]
     ref_delay = (t_fb - d_buf) % T_REF
-    say(f"pass 1: last feedback period {period * 1e9:.4f} ns; source delay {ref_delay * 1e12:.1f} ps")
+    say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from the "
+        f"tuned 3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
+    # the divider's delay: FB after the DCO's last rising zero crossing (modulo a DCO period)
+    d_div = [f - max(d for d in p1["dco"] if d <= f) for f in fb1[-3:]]
 
-    # run A: loop on. The logic's reset synchroniser takes two REF_CK edges and loop_en's
-    # synchroniser two more: cycle 0 is the fourth REF_CK edge, the first at which the loop runs.
-    # edges before the logic's reset releases (0.2 ns) are not counted by it
-    planned = [t for t in ref_edges(corner, ref_delay, 80e-9, "refbuf_run_a", bias) if t > T_RESET]
+    # cycle 0: the logic's reset synchroniser takes two REF_CK edges and loop_en's synchroniser
+    # two more, so the fourth REF_CK edge after the reset's release is the first at which the loop
+    # runs; edges before the release (0.2 ns) are not counted by it
+    planned = [t for t in ref_edges(corner, ref_delay, 60e-9, "refbuf_run", bias) if t > T_RESET]
     if len(planned) < 4:
-        raise BenchError(f"the reference buffer gave {len(planned)} edges in 80 ns")
-    t0 = planned[3]
+        raise BenchError(f"the reference buffer gave {len(planned)} edges in 60 ns")
+    say(f"preparation: {time.time() - began:.0f} s on one core")
+    return {"corner": corner, "behavioural": behavioural, "codes": codes, "f_tuned": f_tuned, "tau": (tau_s, tau_f),
+            "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
+            "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period}
+
+
+CYCLES = 10                          # cycles 0..10 after the loop starts
+LATENCY = 2                          # REF cycles from a conversion to its fine code (rtl/pi_filter.sv)
+FIRST_UPDATE = 1                     # the first cycle whose fine code the running loop registered
+
+
+def run_loop(ctx, run, step=None, fstep=None):
+    """Run the loop deck from its start to just past cycle 10's FB edge; report each cycle."""
+    corner, t0 = ctx["corner"], ctx["t0"]
+    t_stop = t0 + CYCLES * T_REF + 0.5e-9
+    res = loop_run(corner, ctx["behavioural"], ctx["library"], ctx["ports"], ctx["codes"], ctx["ref_delay"], t_stop,
+                   run, True, step=step, bias=ctx["bias"], fstep=fstep)
+    edges = [r for r in res["ref"] if r > T_RESET]
+    if len(edges) < 4 + CYCLES or abs(edges[3] - t0) > 20e-12:
+        raise BenchError(f"{run}: the fourth REF_CK edge is not where the reference buffer alone put it "
+                         f"({t0 * 1e9:.3f} ns); the run saw {len(edges)} edges")
+    cyc = edges[3:4 + CYCLES]
+    errors = m.pair_edges(cyc, res["fb"], T_REF / 4)
+    fb = [r + e for r, e in zip(cyc, errors)]
+    bad, counts = m.miscounts(fb, res["dco"], N_DIV)
+    freq = m.cycle_frequency(fb, res["dco"])
+    # the logic's error and fine code; conversion -1 is the first the running loop uses
+    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + CYCLES - 1)
+    e_q = {k - 3: v for k, v in e_q.items()}
+    fc_seen = {k - 3: v for k, v in fc_seen.items()}
+    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, CYCLES, FIRST_UPDATE)
+    kdco = ctx["codes"][2]
+    say(f"{run}: per cycle, t_FB - t_REF at the TDC's inputs; the logic's registered error e_q (LSB/4, of the "
+        f"conversion before); the fine code in force and what the RTL intends ({LATENCY} cycles of latency); "
+        f"the DCO's mean frequency over the cycle ending at that edge")
+    mismatch = 0
+    for k in range(CYCLES + 1):
+        line = f"cycle {k:2d} at {cyc[k] * 1e9:8.3f} ns: t_FB - t_REF = {errors[k] * 1e12:+8.2f} ps"
+        if k < CYCLES:
+            line += (f", e_q({k - 1:+d}) = {e_q[k - 1]:+4d} ({e_q[k - 1] * LSB / 4 * 1e12:+7.2f} ps), "
+                     f"fc = {fc_seen[k]:3d} (intended {intent[k]:3d})")
+            mismatch += fc_seen[k] != intent[k]
+        if k:
+            line += f", f = {freq[k - 1] / 1e9:.6f} GHz ({(freq[k - 1] / F_DCO - 1) * 1e6:+7.1f} ppm)"
+        say(line)
+    say(f"{run}: {mismatch} of {CYCLES} cycles with a fine code other than the RTL intends; "
+        f"{bad} of {CYCLES} feedback cycles not {N_DIV} DCO periods ({counts})")
+    st = res["stats"]
+    say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")
+    return {"errors": errors, "freq": freq, "miscounts": bad, "power": res["power"], "e_q": e_q, "fc": fc_seen,
+            "intent": intent, "mismatch": mismatch, "kdco": kdco, "fb": fb, "ref": cyc}
+
+
+def write_fit(ctx, run, stimulus):
+    """The model's fit at this corner from this bench's own measurements, beside the decks."""
+    cb, fc, kdco, ds, df = ctx["codes"]
+    fit = {"corner": ctx["corner"].name, "run": run, "n": N_DIV, "f_ref_hz": F_REF, "lsb_s": LSB,
+           "cb": cb, "fc": fc, "ds": ds, "df": df, "f_dco_hz": ctx["f_tuned"], "kdco_hz": kdco,
+           "tau_s_s": ctx["tau"][0] * 1e-12, "tau_f_s": ctx["tau"][1] * 1e-12,
+           "refbuf_delay_s": ctx["d_buf"], "divider_delay_s": ctx["d_div"], "latency_cycles": LATENCY,
+           "norm": round(LSB * F_DCO * F_REF / kdco * 256), "stimulus": stimulus,
+           "max_step_s": STEP_MAX}
+    path = ctx["corner"].dir / f"fit_{run}.json"
+    path.write_text(json.dumps(fit, indent=1) + "\n")
+    return path, fit
+
+
+def model_compare(ctx, run, fit_path, trace, first, kind):
+    """The model's run on the same stimulus, by benches/hatch/compare.py (the model's branch);
+    returns its error in %, or None while the model is not there (the row stays pending)."""
+    try:
+        from . import compare
+    except ImportError:
+        say(f"{run}: model comparison pending: benches/hatch/compare.py is not in this tree; no model figure")
+        return None
+    model = compare.run_model(fit_path, kind, len(trace))
+    return m.model_error_pct(model, trace, first)
+
+
+def main():
+    corner = Corner()
+    behavioural = behavioural_blocks()
+    ctx = prepare(corner, behavioural)
+    t0 = ctx["t0"]
     step_at = t0 + 5 * T_REF + T_REF / 4          # after cycle 5's edge, at the sine's crest
-    t_stop = t0 + 10 * T_REF + 1.5e-9
-    ref2, fb2, power, _ = loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, "run_a", True,
-                                   step=(step_at, 60e-12), bias=bias)
-    edges = [r for r in ref2 if r > T_RESET]
-    if len(edges) < 14 or abs(edges[3] - t0) > 20e-12:
-        raise BenchError(f"run A's fourth REF_CK edge is not where the reference buffer alone put it "
-                         f"({t0 * 1e9:.3f} ns); it saw {len(edges)} edges")
-    errors = pair(edges[3:14], fb2)
-    for k, (t, e) in enumerate(errors):
-        say(f"cycle {k:2d} at {t * 1e9:8.3f} ns: t_FB - t_REF = {e * 1e12:+8.2f} ps")
-    lock_error = max(abs(e) for _, e in errors[1:6])
-    figure("lock_error_ps", lock_error * 1e12)
-    figure("step_response_ps", errors[10][1] * 1e12)
-    figure("power_mw", power * 1e3)
+    r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
+    e = r["errors"]
+    figure("lock_error_ps", max(abs(x) for x in e[1:6]) * 1e12)
+    figure("miscounts", r["miscounts"])
+    figure("correction_pct", m.correction_pct(e, STEP_A))
+    figure("power_mw", r["power"] * 1e3)
+    fit_path, _ = write_fit(ctx, "run_a", {"phase_step_s": STEP_A, "after_cycle": 5})
+    err = model_compare(ctx, "run_a", fit_path, e, 6, "phase_step")
+    if err is not None:
+        figure("phase_step_err_pct", err)
+
+
+def main_b():
+    corner = Corner()
+    behavioural = behavioural_blocks()
+    ctx = prepare(corner, behavioural)
+    t0 = ctx["t0"]
+    step_at = t0 + 2 * T_REF + T_REF / 4          # after cycle 2's edge, at the sine's crest
+    r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM))
+    say(f"run_b: lock error over cycles 1 and 2 {max(abs(x) for x in r['errors'][1:3]) * 1e12:.2f} ps; DCO frequency "
+        f"change since cycle 3, mean of cycles 8 to 10: "
+        f"{(sum(r['freq'][k - 1] for k in (8, 9, 10)) / 3 - r['freq'][2]) / F_DCO * 1e6:+.1f} ppm")
+    # freq[k - 1] is cycle k's frequency; the trace is indexed by cycle (cycle 0 has none: its own)
+    trace = [r["freq"][0]] + r["freq"]
+    fit_path, _ = write_fit(ctx, "run_b", {"freq_step_ppm": STEP_B_PPM, "after_cycle": 2})
+    err = model_compare(ctx, "run_b", fit_path, trace, 3, "freq_step")
+    if err is not None:
+        figure("freq_step_err_pct", err)
+
+
+STEP_A = 60e-12                      # run A: reference phase step after cycle 5
+STEP_B_PPM = 1000.0                  # run B: reference frequency step after cycle 2
+
+
+def behavioural_blocks():
+    behavioural = {part for part in os.environ.get("HATCH_LOOP_BEHAVIOURAL", "").split(",") if part}
+    if behavioural - {"dco", "div", "tdc"}:
+        raise BenchError(f"HATCH_LOOP_BEHAVIOURAL may name dco, div, tdc only, not {behavioural}")
+    return behavioural

@@ -46,16 +46,31 @@ def pair_edges(ref_edges, fb_edges, window):
 
 
 def miscounts(fb_edges, dco_edges, n):
-    """Feedback cycles that are not n DCO periods long: for each pair of consecutive FB edges,
-    the DCO's rising edges (zero crossings of v(p) - v(n)) in [FB_k-1, FB_k) are counted.
-    Returns (number of cycles whose count is not n, the counts)."""
+    """Feedback cycles that are not n DCO periods long, counted on the DCO's own rising edges
+    (zero crossings of v(p) - v(n)). Each FB edge follows a DCO edge by the divider's delay; the
+    cycle's bounds are put half a DCO period after that edge (the median offset of FB from its
+    nearest DCO edge), midway between DCO edges, so an FB edge that falls on a DCO edge is not
+    counted twice or missed. Returns (cycles whose count is not n, the counts)."""
     fb = _ascending("FB edges", fb_edges)
     dco = _ascending("DCO edges", dco_edges)
     if len(fb) < 2:
         raise BenchError(f"miscounts: {len(fb)} FB edges, at least 2 needed")
-    if not dco or dco[0] > fb[0] or dco[-1] < fb[-1]:
+    if len(dco) < 3 or dco[0] > fb[0] or dco[-1] < fb[-1]:
         raise BenchError("miscounts: the DCO edges do not span the FB edges")
-    counts = [sum(1 for d in dco if a <= d < b) for a, b in zip(fb, fb[1:])]
+    periods = sorted(b - a for a, b in zip(dco, dco[1:]))
+    t_dco = periods[len(periods) // 2]
+    # FB's phase after its DCO edge, as a circular mean, and each FB edge's deviation from it
+    phases = [2 * math.pi * ((f - max(d for d in dco if d <= f)) / t_dco % 1.0) for f in fb]
+    mean = math.atan2(sum(math.sin(x) for x in phases), sum(math.cos(x) for x in phases))
+    dev = [(x - mean + math.pi) % (2 * math.pi) - math.pi for x in phases]
+    if max(abs(d) for d in dev) > math.pi / 2:
+        raise BenchError("miscounts: the FB edges do not keep their place on the DCO's edges "
+                         f"(up to {max(abs(d) for d in dev) / (2 * math.pi):.2f} of a DCO period)")
+    offset = (mean / (2 * math.pi) % 1.0) * t_dco
+    bounds = [f - offset + t_dco / 2 for f in fb]
+    if dco[-1] < bounds[-1]:
+        raise BenchError("miscounts: the DCO edges end before the last cycle's bound")
+    counts = [sum(1 for d in dco if a <= d < b) for a, b in zip(bounds, bounds[1:])]
     return sum(1 for c in counts if c != n), counts
 
 
