@@ -25,6 +25,7 @@ loop: tools
 # Tests that need no simulator corner: the TDC comparator map (design review DR-1).
 unit: tools
 	python3 tests/test_tdc_map.py
+	python3 -m unittest tests/test_loop_measure.py
 
 rtl-lint: tools
 	verilator --lint-only -Wall --top-module hatch_ctrl rtl/tdc_map_pkg.sv $(filter-out rtl/tdc_map_pkg.sv,$(wildcard rtl/*.sv))
