@@ -41,8 +41,8 @@ F_DCO = N_DIV * F_REF
 LSB = 15e-12
 T_MIN, T_MAX = -16, 15
 STEP_MAX = 1 / F_DCO / 50           # every deck that runs the DCO: trap moves its frequency with the step
-# every deck that runs the DCO, the same: KLU, bypass of devices whose voltages did not move
-OPTIONS = ".options klu bypass=1"
+# every deck that runs the DCO, the same: KLU. No bypass: it moved the DCO 2 % from its start (failures)
+OPTIONS = ".options klu"
 T_RESET = 0.2e-9                      # the bus vectors release the logic's reset here
 
 RTL_ORDER = ["tdc_map_pkg.sv"]       # packages first, then every other module
@@ -557,10 +557,28 @@ def prepare(corner, behavioural):
 
     # pass 1: loop held at the preloaded codes, to find where the feedback edges fall once the
     # tank and the bias have settled from their start: the reference is then set to meet the
-    # last feedback edge, close to cycle 0
+    # last feedback edge, close to cycle 0. The DCO started as this deck starts it runs off the
+    # frequency of the tune decks (started from their operating point) for tens of ns, by
+    # thousands of ppm at ss and ff: so the fine code is set again from pass 1's own frequency
+    # over its last 14 ns, and pass 1 runs again at the new code (at most twice).
     t1 = 42e-9
-    p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, "pass1", loop_on=False, bias=bias,
-                  with_tdc=False)
+    for attempt in range(3):
+        name = "pass1" if attempt == 0 else f"pass1_{attempt}"
+        p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, name, loop_on=False, bias=bias,
+                      with_tdc=False)
+        window = [d for d in p1["dco"] if d >= t1 - 14e-9]
+        if len(window) < 20:
+            raise BenchError(f"{name}: {len(window)} DCO edges in its last 14 ns")
+        f_pass = (len(window) - 1) / (window[-1] - window[0])
+        shift = round((f_pass - F_DCO) / kdco)
+        say(f"{name}: at cb = {cb}, fc = {fc} the DCO runs at {f_pass / 1e9:.6f} GHz over {(t1 - 14e-9) * 1e9:.0f} to "
+            f"{t1 * 1e9:.0f} ns ({(f_pass / F_DCO - 1) * 1e6:+.0f} ppm; {shift:+d} fine codes)")
+        if shift == 0 or attempt == 2:
+            break
+        fc += shift
+        if not 0 <= fc <= 255:
+            raise BenchError(f"{name}: the fine code for 3.2 GHz in the loop deck would be {fc}, outside 0 to 255")
+        codes = (cb, fc, kdco, ds, df)
     fb1 = p1["fb"]
     if len(fb1) < 3 or fb1[-1] < 30e-9:
         raise BenchError(f"pass 1 saw {len(fb1)} feedback edges by {t1 * 1e9:.0f} ns")
@@ -570,8 +588,8 @@ def prepare(corner, behavioural):
         raise BenchError(f"pass 1: the last feedback period is {period * 1e9:.4f} ns, not 10 ns")
     t_fb = fb1[-1]
     ref_delay = (t_fb - d_buf) % T_REF
-    say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from the "
-        f"tuned 3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
+    say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
+        f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
     # the divider's delay: FB after the DCO's last rising zero crossing (modulo a DCO period)
     d_div = [f - max(d for d in p1["dco"] if d <= f) for f in fb1[-3:]]
 
@@ -582,7 +600,8 @@ def prepare(corner, behavioural):
     if len(planned) < 4:
         raise BenchError(f"the reference buffer gave {len(planned)} edges in 60 ns")
     say(f"preparation: {time.time() - began:.0f} s on one core")
-    return {"corner": corner, "behavioural": behavioural, "codes": codes, "f_tuned": f_tuned, "tau": (tau_s, tau_f),
+    return {"corner": corner, "behavioural": behavioural, "codes": codes, "f_tuned": f_tuned, "f_pass": f_pass,
+            "tau": (tau_s, tau_f),
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
             "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period}
 
@@ -638,7 +657,8 @@ def write_fit(ctx, run, stimulus):
     """The model's fit at this corner from this bench's own measurements, beside the decks."""
     cb, fc, kdco, ds, df = ctx["codes"]
     fit = {"corner": ctx["corner"].name, "run": run, "n": N_DIV, "f_ref_hz": F_REF, "lsb_s": LSB,
-           "cb": cb, "fc": fc, "ds": ds, "df": df, "f_dco_hz": ctx["f_tuned"], "kdco_hz": kdco,
+           "cb": cb, "fc": fc, "ds": ds, "df": df, "f_dco_hz": ctx["f_pass"], "f_dco_tune_hz": ctx["f_tuned"],
+           "kdco_hz": kdco,
            "tau_s_s": ctx["tau"][0] * 1e-12, "tau_f_s": ctx["tau"][1] * 1e-12,
            "refbuf_delay_s": ctx["d_buf"], "divider_delay_s": ctx["d_div"], "latency_cycles": LATENCY,
            "norm": round(LSB * F_DCO * F_REF / kdco * 256), "stimulus": stimulus,
