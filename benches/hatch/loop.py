@@ -1,26 +1,39 @@
-"""loop bench: the whole PLL in ngspice, every analog block on transistors, the logic in d_cosim.
+"""loop and loop_b benches: the whole PLL in ngspice, every analog block on transistors, the logic in d_cosim.
 
 Integer mode, N = 32, started in lock: band, fine code, integrator and delay-line codes are
 preloaded through register writes, the tank starts from an initial condition, and the
-reference's phase is set so that its edges meet the feedback edges at the TDC's inputs.
-Stages, each its own plain deck in $SIGNOFF_DIR:
+reference's phase is set so that its edges meet the feedback edges at the TDC's inputs. Every
+deck that runs the DCO (tune decks, pass 1, the runs) takes the same maximum step,
+1/(3.2 GHz)/50, and the same options (DR-23). Stages, each its own plain deck in $SIGNOFF_DIR:
   1. tune: the DCO and dividers alone (the loop's own netlist without the TDC and the
-     reference), fine and coarse code for 3.2 GHz at this corner, and KDCO;
+     reference), coarse code for 3.2 GHz at mid fine code by secant steps, the fine code
+     and KDCO;
   2. the TDC's delay-line codes for tauS = 75 ps and tauF = 60 ps (the tdc bench's search);
-  3. pass 1: the whole loop deck, loop held at its preloaded codes, to find the feedback
-     edges and the reference buffer's delay;
-  4. run A: the whole loop deck, loop running, a 60 ps reference phase step after cycle 5.
-Prints lock_error_ps (largest abs(t_FB - t_REF) at the TDC's inputs over cycles 1 to 5),
-power_mw (every transistor block, averaged over run A) and the per-cycle errors as comments.
+  3. pass 1: the whole loop deck without the TDC (its input loads instead), loop held at its
+     preloaded codes: the DCO's own frequency as the loop deck starts it, the fine code set
+     again from it (and pass 1 again), then the feedback edges and the reference's phase;
+  4. the run: the whole loop deck, loop running from cycle 0 (the fourth REF_CK edge after the
+     logic's reset: two edges for the reset synchroniser, two for loop_en's), to just past
+     cycle 10's feedback edge. Bench loop (run A): a 60 ps reference phase step after cycle 5.
+     Bench loop_b (run B): a 1000 ppm reference frequency step after cycle 2.
+Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the logic's registered error and
+fine code beside the code that the RTL intends from those errors (rtl/pi_filter.sv, two cycles
+of latency), and the DCO's mean frequency over the cycle (loop_measure.py holds the measures).
+Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), miscounts
+(feedback cycles 0 to 10 not 32 DCO periods long, on the DCO's own edges), correction_pct
+(share of the step removed by cycle 10 against the error at cycle 5; negative for the wrong
+sign) and power_mw (every transistor block, averaged over the run).
 
-Run B (a 1000 ppm reference frequency step) and the model's comparison are not built yet. When
-they are, both runs compare the change that the loop has made since the step (second review,
-SR-6): the model minus the transistor loop, divided by the transistor loop's change at the
-last cycle, so that a model with the wrong loop gain can't pass.
+The model (model/, benches/hatch/compare.py) runs on a fit file written from this bench's own
+measurements at the corner (fit_run_a.fit, fit_run_b.fit) and the same stimulus: the change
+since the first cycle after the step (run A: 6, run B: 3) as the mean of cycles 8 to 10, model
+minus transistors over the transistors' change (second review SR-6; design review DR-28):
+phase_step_err_pct (t_FB - t_REF) and freq_step_err_pct (the DCO frequency). The model is
+built inside $SIGNOFF_DIR.
 
 `python3 benches/pll.py loop` with HATCH_LOOP_BEHAVIOURAL=dco,div,tdc swaps those blocks for
 behavioural models (used while closing the loop, and by the settle bench later); the signoff
-bench sets no such variable, so its deck is all transistors.
+benches set no such variable, so their decks are all transistors.
 """
 import json
 import math
@@ -422,6 +435,7 @@ def tune(corner, behavioural):
         kdco = (f_end - f) / (fc - fc_end)
     say(f"tune: cb = {cb}, fc = {fc}: {f / 1e9:.6f} GHz ({(f / F_DCO - 1) * 1e6:+.1f} ppm), "
         f"KDCO = {kdco / 1e3:.1f} kHz a code (fc {fc} to {fc_end}); {len(f_mid) + 2} tune decks")
+    tune.band_step = -slope
     return cb, fc, kdco, f
 
 
@@ -505,6 +519,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
         "t_written": t_written,
         "norm": round(norm * 256),
         "fc_reg": fc << 8,
+        "regs": regs,
         "stats": dict(stats, seconds=seconds),
     }
     ocols = read_table(corner.dir / f"{run}_obs.txt")
@@ -601,6 +616,7 @@ def prepare(corner, behavioural):
         raise BenchError(f"the reference buffer gave {len(planned)} edges in 60 ns")
     say(f"preparation: {time.time() - began:.0f} s on one core")
     return {"corner": corner, "behavioural": behavioural, "codes": codes, "f_tuned": f_tuned, "f_pass": f_pass,
+            "kcb": tune.band_step,
             "tau": (tau_s, tau_f),
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
             "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period}
@@ -650,34 +666,63 @@ def run_loop(ctx, run, step=None, fstep=None):
     st = res["stats"]
     say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")
     return {"errors": errors, "freq": freq, "miscounts": bad, "power": res["power"], "e_q": e_q, "fc": fc_seen,
-            "intent": intent, "mismatch": mismatch, "kdco": kdco, "fb": fb, "ref": cyc}
+            "intent": intent, "mismatch": mismatch, "kdco": kdco, "fb": fb, "ref": cyc, "regs": res["regs"]}
 
 
-def write_fit(ctx, run, stimulus):
-    """The model's fit at this corner from this bench's own measurements, beside the decks."""
+def write_fit(ctx, run, r):
+    """The model's fit file (model/README.md) from this bench's own measurements at this corner."""
+    from .compare import fit_text
     cb, fc, kdco, ds, df = ctx["codes"]
-    fit = {"corner": ctx["corner"].name, "run": run, "n": N_DIV, "f_ref_hz": F_REF, "lsb_s": LSB,
-           "cb": cb, "fc": fc, "ds": ds, "df": df, "f_dco_hz": ctx["f_pass"], "f_dco_tune_hz": ctx["f_tuned"],
-           "kdco_hz": kdco,
-           "tau_s_s": ctx["tau"][0] * 1e-12, "tau_f_s": ctx["tau"][1] * 1e-12,
-           "refbuf_delay_s": ctx["d_buf"], "divider_delay_s": ctx["d_div"], "latency_cycles": LATENCY,
-           "norm": round(LSB * F_DCO * F_REF / kdco * 256), "stimulus": stimulus,
-           "max_step_s": STEP_MAX}
-    path = ctx["corner"].dir / f"fit_{run}.json"
-    path.write_text(json.dumps(fit, indent=1) + "\n")
-    return path, fit
+    tau_s, tau_f = ctx["tau"]
+    fields = {
+        "corner": ctx["corner"].name, "f_ref_hz": F_REF,
+        "ref_delay_ps": ctx["ref_delay"] * 1e12, "refbuf_delay_ps": ctx["d_buf"] * 1e12,
+        "div_delay_ps": ctx["d_div"] * 1e12, "fb_offset_ps": r["errors"][0] * 1e12,
+        "f_dco_hz": ctx["f_pass"], "f_dco_cb": cb, "f_dco_fc": fc, "kdco_hz": kdco, "kcb_hz": ctx["kcb"],
+        "t_dth_ps": (tau_s - tau_f) / 4, "ds": ds, "df": df, "preload": r["regs"],
+        "tau_s_ps": tau_s, "tau_f_ps": tau_f,
+    }
+    path = ctx["corner"].dir / f"fit_{run}.fit"
+    path.write_text(f"# {run} at corner {ctx['corner'].name}: measured by the loop bench in this folder\n"
+                    + fit_text(fields))
+    return path
 
 
-def model_compare(ctx, run, fit_path, trace, first, kind):
-    """The model's run on the same stimulus, by benches/hatch/compare.py (the model's branch);
-    returns its error in %, or None while the model is not there (the row stays pending)."""
-    try:
-        from . import compare
-    except ImportError:
-        say(f"{run}: model comparison pending: benches/hatch/compare.py is not in this tree; no model figure")
+def build_model(corner):
+    """The model (model/model.mk) built inside $SIGNOFF_DIR: rtl/ and model/ linked there, so that
+    its build/ folder is this run's own."""
+    for name in ("rtl", "model"):
+        link = corner.dir / name
+        if not link.exists():
+            link.symlink_to(ROOT / name)
+    done = subprocess.run(["make", "-f", "model/model.mk", "build/hatch_model"], cwd=corner.dir,
+                          capture_output=True, text=True, timeout=900)
+    (corner.dir / "model_build.log").write_text(done.stdout + done.stderr)
+    binary = corner.dir / "build" / "hatch_model"
+    if done.returncode != 0 or not binary.exists():
+        raise BenchError(f"the model did not build; see {corner.dir / 'model_build.log'}")
+    return binary
+
+
+def model_compare(ctx, run, r, trace, first, key, **stimulus):
+    """The model on the same stimulus with the fit from this run; its error against the
+    transistors' trace (compare.step_error_pct); None while the model is not in this tree."""
+    if not (ROOT / "benches/hatch/compare.py").exists() or not (ROOT / "model/model.mk").exists():
+        say(f"{run}: model comparison pending: the model is not in this tree; no model figure")
         return None
-    model = compare.run_model(fit_path, kind, len(trace))
-    return m.model_error_pct(model, trace, first)
+    from . import compare
+    fit = write_fit(ctx, run, r)
+    binary = build_model(ctx["corner"])
+    try:
+        table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
+        model = [table[k][key] for k in range(CYCLES + 1)]
+        err = compare.step_error_pct(model, trace, first)
+    except compare.CompareError as error:
+        raise BenchError(f"{run}: model comparison: {error}") from None
+    unit, scale = ("ps", 1.0) if key == "dt_ps" else ("GHz", 1e-9)
+    for k in range(CYCLES + 1):
+        say(f"{run}: cycle {k:2d}: transistors {trace[k] * scale:.6f}, model {model[k] * scale:.6f} {unit}")
+    return err
 
 
 def main():
@@ -692,8 +737,8 @@ def main():
     figure("miscounts", r["miscounts"])
     figure("correction_pct", m.correction_pct(e, STEP_A))
     figure("power_mw", r["power"] * 1e3)
-    fit_path, _ = write_fit(ctx, "run_a", {"phase_step_s": STEP_A, "after_cycle": 5})
-    err = model_compare(ctx, "run_a", fit_path, e, 6, "phase_step")
+    err = model_compare(ctx, "run_a", r, [x * 1e12 for x in e], 6, "dt_ps", phase_step_ps=STEP_A * 1e12,
+                        step_at=5.25)
     if err is not None:
         figure("phase_step_err_pct", err)
 
@@ -710,8 +755,7 @@ def main_b():
         f"{(sum(r['freq'][k - 1] for k in (8, 9, 10)) / 3 - r['freq'][2]) / F_DCO * 1e6:+.1f} ppm")
     # freq[k - 1] is cycle k's frequency; the trace is indexed by cycle (cycle 0 has none: its own)
     trace = [r["freq"][0]] + r["freq"]
-    fit_path, _ = write_fit(ctx, "run_b", {"freq_step_ppm": STEP_B_PPM, "after_cycle": 2})
-    err = model_compare(ctx, "run_b", fit_path, trace, 3, "freq_step")
+    err = model_compare(ctx, "run_b", r, trace, 3, "f_dco_hz", freq_step_ppm=STEP_B_PPM, step_at=2.25)
     if err is not None:
         figure("freq_step_err_pct", err)
 
