@@ -549,7 +549,7 @@ def prepare(corner, behavioural):
     began = time.time()
     cb, fc, kdco, f_tuned = tune(corner, behavioural)
     if "tdc" in behavioural:
-        ds, df, tau_s, tau_f = 0, 0, float("nan"), float("nan")
+        ds, df, tau_s, tau_f = 0, 0, 75.0, 60.0           # the behavioural TDC's thresholds: 5 m - 4 n LSB
     else:
         from .tdc import line_codes
         ds, df, tau_s, tau_f = line_codes(corner)[:4]
@@ -572,11 +572,12 @@ def prepare(corner, behavioural):
 
     # pass 1: loop held at the preloaded codes, to find where the feedback edges fall once the
     # tank and the bias have settled from their start: the reference is then set to meet the
-    # last feedback edge, close to cycle 0. The DCO started as this deck starts it runs off the
-    # frequency of the tune decks (started from their operating point) for tens of ns, by
-    # thousands of ppm at ss and ff: so the fine code is set again from pass 1's own frequency
-    # over its last 14 ns, and pass 1 runs again at the new code (at most twice).
-    t1 = 42e-9
+    # feedback edge that cycle 0's REF_CK edge will meet. The DCO started as this deck starts it
+    # runs off the frequency of the tune decks (started from their operating point) and drifts
+    # for tens of ns (at tt from -2,200 ppm at 5 ns to +100 ppm at 55 ns in a tune deck started
+    # so): so the fine code is set again from pass 1's own frequency over 42 to 56 ns (cycles
+    # 1 and 2), and pass 1 runs again at the new code (at most twice).
+    t1 = 56e-9
     for attempt in range(3):
         name = "pass1" if attempt == 0 else f"pass1_{attempt}"
         p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, name, loop_on=False, bias=bias,
@@ -595,13 +596,17 @@ def prepare(corner, behavioural):
             raise BenchError(f"{name}: the fine code for 3.2 GHz in the loop deck would be {fc}, outside 0 to 255")
         codes = (cb, fc, kdco, ds, df)
     fb1 = p1["fb"]
-    if len(fb1) < 3 or fb1[-1] < 30e-9:
+    if len(fb1) < 3 or fb1[-1] < 45e-9:
         raise BenchError(f"pass 1 saw {len(fb1)} feedback edges by {t1 * 1e9:.0f} ns")
     period = fb1[-1] - fb1[-2]
     say(f"pass 1: feedback edges at {', '.join(f'{f * 1e9:.3f}' for f in fb1)} ns")
     if abs(period - T_REF) > 0.01 * T_REF:
         raise BenchError(f"pass 1: the last feedback period is {period * 1e9:.4f} ns, not 10 ns")
-    t_fb = fb1[-1]
+    # cycle 0 is the fourth REF_CK edge after the reset's release: the FB edge it meets
+    t_fb = next((f for f in fb1 if T_RESET + 3 * T_REF < f <= T_RESET + 4 * T_REF), None)
+    if t_fb is None:
+        raise BenchError(f"pass 1 has no feedback edge between {(T_RESET + 3 * T_REF) * 1e9:.1f} and "
+                         f"{(T_RESET + 4 * T_REF) * 1e9:.1f} ns")
     ref_delay = (t_fb - d_buf) % T_REF
     say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
         f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
@@ -711,9 +716,9 @@ def model_compare(ctx, run, r, trace, first, key, **stimulus):
         say(f"{run}: model comparison pending: the model is not in this tree; no model figure")
         return None
     from . import compare
-    fit = write_fit(ctx, run, r)
-    binary = build_model(ctx["corner"])
     try:
+        fit = write_fit(ctx, run, r)
+        binary = build_model(ctx["corner"])
         table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
         err = compare.step_error_pct(model, trace, first)

@@ -125,29 +125,34 @@ def model_error_pct(model, transistors, first, last=(8, 9, 10)):
 
 class PiFilter:
     """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
-    registered error e_q (LSB/4): p = G e_q in 2^-6 fine codes with G = NORM[15:4] (Q8.4);
-    I <= sat(I + 1/2 - 41 p / 2^16), in Q9.16; fc <= sat(floor(FC_base + 1/2 + I_new - 205 p / 2^12)),
-    alpha = 205 / 2^12, rho = 41 / 2^16."""
-    I_MAX = (1 << 24) - 1
-    I_MIN = -(1 << 24)
+    registered error, integer mode with the canceller idle: e_c = 4 e_q - OFFS (LSB/16);
+    p = G e_c in 2^-8 fine codes, G = NORM[13:4] (Q6.4); alpha p = p/16 - p/64 + p/256 - p/1024
+    and rho p = p/8 + p/32 + p/256 (2^-16), each term floored;
+    I <= sat(I - rho p) (Q11.16); fc <= sat(floor(FC_base + floor(I_new / 2^8) - alpha p) / 2^8);
+    held: fc = sat(floor(FC_base + INTEG)), I = INTEG."""
+    I_MAX = (1 << 26) - 1
+    I_MIN = -(1 << 26)
 
-    def __init__(self, norm, fc_reg, integ=0):
-        if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15):
+    def __init__(self, norm, fc_reg, integ=0, offs=0):
+        if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15
+                and -128 <= offs < 128):
             raise BenchError("PI filter: a register value is out of range")
-        self.g = norm >> 4
+        self.g = (norm >> 4) & 0x3FF
         self.fc_base = fc_reg                   # Q8.8
-        self.i_reg = integ << 8                 # Q9.16
-        self.hold = min(255, max(0, (fc_reg + integ + 128) >> 8))
+        self.offs = offs
+        self.i_reg = integ << 8                 # 2^-16
+        self.hold = min(255, max(0, (fc_reg + integ) >> 8))
 
     def step(self, e_q):
         """One registered error (LSB/4): the fine code registered from it."""
         if not isinstance(e_q, int) or not -128 <= e_q < 128:
             raise BenchError(f"PI filter: error {e_q!r} is not an 8-bit count of LSB/4")
-        p = self.g * e_q
-        i_sum = ((self.i_reg << 6) + 32 - 41 * p) >> 6
+        p = self.g * (4 * e_q - self.offs)
+        a8 = (p >> 4) - (p >> 6) + (p >> 8) - (p >> 10)
+        i_sum = self.i_reg - (p >> 3) - (p >> 5) - (p >> 8)
         self.i_reg = min(self.I_MAX, max(self.I_MIN, i_sum))
-        fc_q18 = (self.fc_base << 10) + 131072 + (self.i_reg << 2) - 205 * p
-        return min(255, max(0, fc_q18 >> 18))
+        fc_q8 = self.fc_base + (self.i_reg >> 8) - a8
+        return min(255, max(0, fc_q8 >> 8))
 
 
 def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0):
