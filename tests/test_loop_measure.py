@@ -66,6 +66,22 @@ class PairEdges(unittest.TestCase):
             m.pair_edges(ref, [], 1e-9)
 
 
+class LockError(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        a = [50e-12, 3e-12, -7e-12, 1e-12, 2e-12, 0.0, 90e-12]
+        self.assertAlmostEqual(m.lock_error(a), 7e-12, delta=1e-18)      # cycles 0 and 6 not counted
+        b = [50e-12, -7e-12, 3e-12, 1e-12, 2e-12, 0.0, 90e-12]
+        self.assertAlmostEqual(m.lock_error(b), 7e-12, delta=1e-18)
+        c = [0.0, 6e-12, 1e-12, 1e-12, 1e-12, -6.5e-12]
+        self.assertAlmostEqual(m.lock_error(c), 6.5e-12, delta=1e-18)   # the last cycle counts
+
+    def test_garbled(self):
+        with self.assertRaises(BenchError):
+            m.lock_error([0.0] * 5)
+        with self.assertRaises(BenchError):
+            m.lock_error([0.0, float("inf"), 0.0, 0.0, 0.0, 0.0])
+
+
 class Miscounts(unittest.TestCase):
     def test_all_right(self):
         _, fb = fb_train([0.0] * 11)
@@ -163,35 +179,6 @@ class CycleFrequency(unittest.TestCase):
             m.cycle_frequency([0.0], [0.0, 1e-9])
         with self.assertRaises(BenchError):
             m.cycle_frequency([0.0, 10e-9], [0.0, 5e-9])
-
-
-class ModelError(unittest.TestCase):
-    tr = [0.0] * 6 + [-60.0, -60.0, -57.0, -54.0, -51.0]   # change since 6: mean(8..10) + 60 = 6
-
-    def test_equal_is_zero(self):
-        self.assertAlmostEqual(m.model_error_pct(self.tr, self.tr, 6), 0.0, delta=1e-12)
-
-    def test_dead_model_is_minus_100(self):
-        dead = [0.0] * 6 + [-60.0] * 5
-        self.assertAlmostEqual(m.model_error_pct(dead, self.tr, 6), -100.0, delta=1e-9)
-
-    def test_double_gain_and_order(self):
-        double = [0.0] * 6 + [-60.0, -60.0, -54.0, -48.0, -42.0]
-        self.assertAlmostEqual(m.model_error_pct(double, self.tr, 6), 100.0, delta=1e-9)
-        # swapped: the transistors' change is the reference
-        self.assertAlmostEqual(m.model_error_pct(self.tr, double, 6), -50.0, delta=1e-9)
-
-    def test_offset_does_not_count(self):
-        shifted = [x + 7.0 for x in self.tr]
-        self.assertAlmostEqual(m.model_error_pct(shifted, self.tr, 6), 0.0, delta=1e-9)
-
-    def test_garbled(self):
-        with self.assertRaises(BenchError):
-            m.model_error_pct(self.tr[:10], self.tr, 6)
-        with self.assertRaises(BenchError):
-            m.model_error_pct(self.tr, [0.0] * 11, 6)
-        with self.assertRaises(BenchError):
-            m.model_error_pct(self.tr[:9] + [float("nan")] + self.tr[10:], self.tr, 6)
 
 
 class Intent(unittest.TestCase):

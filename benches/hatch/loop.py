@@ -740,7 +740,7 @@ def main():
     step_at = t0 + 5 * T_REF + T_REF / 4          # after cycle 5's edge, at the sine's crest
     r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
     e = r["errors"]
-    figure("lock_error_ps", max(abs(x) for x in e[1:6]) * 1e12)
+    figure("lock_error_ps", m.lock_error(e) * 1e12)
     figure("miscounts", r["miscounts"])
     figure("correction_pct", m.correction_pct(e, STEP_A))
     figure("power_mw", r["power"] * 1e3)
@@ -757,7 +757,7 @@ def main_b():
     t0 = ctx["t0"]
     step_at = t0 + 2 * T_REF + T_REF / 4          # after cycle 2's edge, at the sine's crest
     r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM))
-    say(f"run_b: lock error over cycles 1 and 2 {max(abs(x) for x in r['errors'][1:3]) * 1e12:.2f} ps; DCO frequency "
+    say(f"run_b: lock error over cycles 1 and 2 {m.lock_error(r['errors'], 1, 2) * 1e12:.2f} ps; DCO frequency "
         f"change since cycle 3, mean of cycles 8 to 10: "
         f"{(sum(r['freq'][k - 1] for k in (8, 9, 10)) / 3 - r['freq'][2]) / F_DCO * 1e6:+.1f} ppm")
     # freq[k - 1] is cycle k's frequency; the trace is indexed by cycle (cycle 0 has none: its own)

@@ -1,6 +1,6 @@
 """Measurements of the loop benches, apart from any simulator: edge pairing, the per-cycle phase
-error, miscounts, the correction of run A, the DCO frequency per cycle, what the logic intends,
-and the model comparison. Every function takes plain lists of seconds (or codes) and raises
+error, miscounts, the correction of run A, the DCO frequency per cycle and what the logic
+intends (the model comparison is benches/hatch/compare.py's). Every function takes plain lists of seconds (or codes) and raises
 BenchError on an input it can't judge, so a garbled or missing input fails the bench.
 """
 import math
@@ -43,6 +43,14 @@ def pair_edges(ref_edges, fb_edges, window):
         used.add(near[0])
         out.append(fb[near[0]] - r)
     return out
+
+
+def lock_error(errors, first=1, last=5):
+    """Largest abs(t_FB - t_REF) over cycles first to last."""
+    errors = _finite("errors", errors)
+    if len(errors) <= last:
+        raise BenchError(f"lock error: {len(errors)} cycles, cycle {last} needed")
+    return max(abs(e) for e in errors[first:last + 1])
 
 
 def miscounts(fb_edges, dco_edges, n):
@@ -105,22 +113,6 @@ def cycle_frequency(fb_edges, dco_edges):
             raise BenchError("cycle frequency: no DCO edge within a feedback cycle")
         out.append((ib - ia) / (dco[ib] - dco[ia]))
     return out
-
-
-def model_error_pct(model, transistors, first, last=(8, 9, 10)):
-    """Model against transistors (second review, SR-6; design review DR-28): the change since
-    cycle `first` (the first after the step), taken as the mean of the cycles `last`; model
-    minus transistors over the transistors' change, in %. A model that does not move reads -100 %."""
-    model = _finite("model", model)
-    transistors = _finite("transistors", transistors)
-    need = max(max(last), first)
-    if len(model) <= need or len(transistors) <= need:
-        raise BenchError(f"model comparison: cycle {need} missing ({len(model)} model, {len(transistors)} transistor cycles)")
-    d_t = sum(transistors[k] for k in last) / len(last) - transistors[first]
-    d_m = sum(model[k] for k in last) / len(last) - model[first]
-    if d_t == 0:
-        raise BenchError("model comparison: the transistor loop made no change to compare with")
-    return 100.0 * (d_m - d_t) / d_t
 
 
 class PiFilter:
