@@ -634,42 +634,43 @@ LATENCY = 2                          # REF cycles from a conversion to its fine 
 FIRST_UPDATE = 1                     # the first cycle whose fine code the running loop registered
 
 
-def run_loop(ctx, run, step=None, fstep=None):
-    """Run the loop deck from its start to just past cycle 10's FB edge; report each cycle."""
+def run_loop(ctx, run, step=None, fstep=None, cycles=None):
+    """Run the loop deck from its start to just past the FB edge of cycle `cycles`; report each cycle."""
+    cycles = cycles or CYCLES
     corner, t0 = ctx["corner"], ctx["t0"]
-    t_stop = t0 + CYCLES * T_REF + 0.5e-9
+    t_stop = t0 + cycles * T_REF + 0.5e-9
     res = loop_run(corner, ctx["behavioural"], ctx["library"], ctx["ports"], ctx["codes"], ctx["ref_delay"], t_stop,
                    run, True, step=step, bias=ctx["bias"], fstep=fstep)
     edges = [r for r in res["ref"] if r > T_RESET]
-    if len(edges) < 4 + CYCLES or abs(edges[3] - t0) > 20e-12:
+    if len(edges) < 4 + cycles or abs(edges[3] - t0) > 20e-12:
         raise BenchError(f"{run}: the fourth REF_CK edge is not where the reference buffer alone put it "
                          f"({t0 * 1e9:.3f} ns); the run saw {len(edges)} edges")
-    cyc = edges[3:4 + CYCLES]
+    cyc = edges[3:4 + cycles]
     errors = m.pair_edges(cyc, res["fb"], T_REF / 4)
     fb = [r + e for r, e in zip(cyc, errors)]
     bad, counts = m.miscounts(fb, res["dco"], N_DIV)
     freq = m.cycle_frequency(fb, res["dco"])
     # the logic's error and fine code; conversion -1 is the first the running loop uses
-    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + CYCLES - 1)
+    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + cycles - 1)
     e_q = {k - 3: v for k, v in e_q.items()}
     fc_seen = {k - 3: v for k, v in fc_seen.items()}
-    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, CYCLES, FIRST_UPDATE)
+    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, cycles, FIRST_UPDATE)
     kdco = ctx["codes"][2]
     say(f"{run}: per cycle, t_FB - t_REF at the TDC's inputs; the logic's registered error e_q (LSB/4, of the "
         f"conversion before); the fine code in force and what the RTL intends ({LATENCY} cycles of latency); "
         f"the DCO's mean frequency over the cycle ending at that edge")
     mismatch = 0
-    for k in range(CYCLES + 1):
+    for k in range(cycles + 1):
         line = f"cycle {k:2d} at {cyc[k] * 1e9:8.3f} ns: t_FB - t_REF = {errors[k] * 1e12:+8.2f} ps"
-        if k < CYCLES:
+        if k < cycles:
             line += (f", e_q({k - 1:+d}) = {e_q[k - 1]:+4d} ({e_q[k - 1] * LSB / 4 * 1e12:+7.2f} ps), "
                      f"fc = {fc_seen[k]:3d} (intended {intent[k]:3d})")
             mismatch += fc_seen[k] != intent[k]
         if k:
             line += f", f = {freq[k - 1] / 1e9:.6f} GHz ({(freq[k - 1] / F_DCO - 1) * 1e6:+7.1f} ppm)"
         say(line)
-    say(f"{run}: {mismatch} of {CYCLES} cycles with a fine code other than the RTL intends; "
-        f"{bad} of {CYCLES} feedback cycles not {N_DIV} DCO periods ({counts})")
+    say(f"{run}: {mismatch} of {cycles} cycles with a fine code other than the RTL intends; "
+        f"{bad} of {cycles} feedback cycles not {N_DIV} DCO periods ({counts})")
     st = res["stats"]
     say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")
     return {"errors": errors, "freq": freq, "miscounts": bad, "power": res["power"], "e_q": e_q, "fc": fc_seen,
@@ -756,12 +757,13 @@ def main_b():
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
     step_at = t0 + 2 * T_REF + T_REF / 4          # after cycle 2's edge, at the sine's crest
-    r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM))
+    # the DCO frequency of cycle k is its mean from FB edge k to k + 1 (as the model's): cycle 10's
+    # needs FB edge 11, so run B runs one cycle longer than run A
+    r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM), cycles=CYCLES + 1)
+    trace = r["freq"][:CYCLES + 1]
     say(f"run_b: lock error over cycles 1 and 2 {m.lock_error(r['errors'], 1, 2) * 1e12:.2f} ps; DCO frequency "
         f"change since cycle 3, mean of cycles 8 to 10: "
-        f"{(sum(r['freq'][k - 1] for k in (8, 9, 10)) / 3 - r['freq'][2]) / F_DCO * 1e6:+.1f} ppm")
-    # freq[k - 1] is cycle k's frequency; the trace is indexed by cycle (cycle 0 has none: its own)
-    trace = [r["freq"][0]] + r["freq"]
+        f"{(sum(trace[k] for k in (8, 9, 10)) / 3 - trace[3]) / F_DCO * 1e6:+.1f} ppm of 3.2 GHz")
     err = model_compare(ctx, "run_b", r, trace, 3, "f_dco_hz", freq_step_ppm=STEP_B_PPM, step_at=2.25)
     if err is not None:
         figure("freq_step_err_pct", err)
