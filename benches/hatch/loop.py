@@ -738,7 +738,7 @@ def main():
     behavioural = behavioural_blocks()
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
-    step_at = t0 + 5 * T_REF + T_REF / 4          # after cycle 5's edge, at the sine's crest
+    step_at = t0 + 5 * T_REF + T_REF / 4          # a quarter period after cycle 5's REF_CK edge (the model: --step-at 5.25)
     r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
     e = r["errors"]
     figure("lock_error_ps", m.lock_error(e) * 1e12)
@@ -756,7 +756,7 @@ def main_b():
     behavioural = behavioural_blocks()
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
-    step_at = t0 + 2 * T_REF + T_REF / 4          # after cycle 2's edge, at the sine's crest
+    step_at = t0 + 2 * T_REF + T_REF / 4          # a quarter period after cycle 2's REF_CK edge (the model: --step-at 2.25)
     # the DCO frequency of cycle k is its mean from FB edge k to k + 1 (as the model's): cycle 10's
     # needs FB edge 11, so run B runs one cycle longer than run A
     r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM), cycles=CYCLES + 1)
