@@ -28,8 +28,9 @@ The model (model/, benches/hatch/compare.py) runs on a fit file written from thi
 measurements at the corner (fit_run_a.fit, fit_run_b.fit) and the same stimulus: the change
 since the first cycle after the step (run A: 6, run B: 3) as the mean of cycles 8 to 10, model
 minus transistors over the transistors' change (second review SR-6; design review DR-28):
-phase_step_err_pct (t_FB - t_REF) and freq_step_err_pct (the DCO frequency). The model is
-built inside $SIGNOFF_DIR.
+phase_step_err_pct (t_FB - t_REF) and freq_step_err_pct (the DCO frequency), printed as the
+error's size for the rows' maximum, with its sign in a comment. The model is built inside
+$SIGNOFF_DIR.
 
 `python3 benches/pll.py loop` with HATCH_LOOP_BEHAVIOURAL=dco,div,tdc swaps those blocks for
 behavioural models (used while closing the loop, and by the settle bench later); the signoff
@@ -748,7 +749,10 @@ def main():
     err = model_compare(ctx, "run_a", r, [x * 1e12 for x in e], 6, "dt_ps", phase_step_ps=STEP_A * 1e12,
                         step_at=5.25)
     if err is not None:
-        figure("phase_step_err_pct", err)
+        # the row holds the size of the error at most 20 %; its sign is said here (a dead model
+        # reads -100 %, one of twice the response +100 %)
+        say(f"run_a: model minus transistors over the transistors' change: {err:+.2f} %")
+        figure("phase_step_err_pct", abs(err))
 
 
 def main_b():
@@ -766,7 +770,8 @@ def main_b():
         f"{(sum(trace[k] for k in (8, 9, 10)) / 3 - trace[3]) / F_DCO * 1e6:+.1f} ppm of 3.2 GHz")
     err = model_compare(ctx, "run_b", r, trace, 3, "f_dco_hz", freq_step_ppm=STEP_B_PPM, step_at=2.25)
     if err is not None:
-        figure("freq_step_err_pct", err)
+        say(f"run_b: model minus transistors over the transistors' change: {err:+.2f} %")
+        figure("freq_step_err_pct", abs(err))
 
 
 STEP_A = 60e-12                      # run A: reference phase step after cycle 5
