@@ -355,6 +355,17 @@ def tank_start(behavioural, bias=None):
     return lines
 
 
+def bank_start(behavioural, cb, vdd):
+    """The coarse bank's plates of the bits at 0 start at vdd, where their 19 kohm resistors
+    hold them: from 0 V (uic) they charge with up to 16 x 38 fF (bit 4, ~12 ns) and the DCO
+    ran 2,200 ppm low at 5 ns and drifted for over 60 ns (a tune deck started as this deck, tt);
+    with these it ran at +205 to +236 ppm of 3.2 GHz from 5 to 60 ns (no loop run with it yet)."""
+    if "dco" in behavioural:
+        return []
+    nodes = [f"v(xdco.{side}{k})={vdd}" for k in range(5) if not (cb >> k) & 1 for side in ("cx", "cy")]
+    return [".ic " + " ".join(nodes)] if nodes else []
+
+
 _PSS = {}
 
 
@@ -481,7 +492,8 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
     body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l,
                      fstep)
-    body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias) + ics)
+    body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias) + ics
+                              + bank_start(behavioural, cb, corner.vdd))
     obs = [f"v(obs_e{i})" for i in range(9, -1, -1)] + [f"v(fc{i})" for i in range(7, -1, -1)]
     # uic: the deck starts from its initial conditions (tank, bias) and every other node at 0, as
     # a powered-up chip whose latches hold any state; an operating point of the TDC's 128
