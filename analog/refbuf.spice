@@ -1,9 +1,5 @@
-* refbuf: reference input buffer, 100 MHz sine (0.8 Vpp at the pad) to REF_CK
-* Ports: in out vdd vss
-* AC coupling into a self-biased inverter (res_high_po feedback holds its input at its own trip
-* point), then a two-inverter squarer. out is REF_CK: three inversions, so it rises at the sine's
-* falling zero crossing plus a fixed delay (~0.3 ns).
 .subckt refbuf in out vdd vss
+* out rises at the sine's falling zero crossing plus ~0.3 ns (three inversions)
 * coupling: MIM 30 x 30 um (~1.8 pF); with the feedback resistor's Miller-reduced ~30 kohm the
 * high-pass corner sits near 3 MHz, far below 100 MHz; the pad's 1.5 pF sees it in parallel
 XC1 in g sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -20,5 +16,7 @@ XMP2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 
 * squarer stage 2 (output): 3 um / 7.5 um drives the TDC's start input and the logic clock
 * buffer (~50 fF) with edges near 40 ps
 XMN3 out y vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP3 out y vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.088 as=1.088 pd=8.08 ps=8.08
+XMP3 out y vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
+* ref_ck to the tdc's start input and the logic's clock buffer, ~150 um
+Cwout out vss 30f
 .ends refbuf

@@ -37,6 +37,27 @@ vdda{tag} vdda{tag} 0 {{vdd}}
 """
 
 
+def duty_pct(t, v, level, start, cycles):
+    """Duty (%) of v at level over `cycles` whole periods from its first rising crossing after
+    start: the mean high time over the mean period (first to last rising edge)."""
+    if len(t) != len(v) or len(t) < 3:
+        raise BenchError(f"duty: {len(t)} times for {len(v)} values")
+    rise = [x for x in crossings(t, v, level, True) if x > start][:cycles + 1]
+    if len(rise) < cycles + 1:
+        raise BenchError(f"duty: {len(rise)} rising crossings after {start * 1e9:g} ns, {cycles + 1} needed")
+    fall = [f for f in crossings(t, v, level, False) if f > rise[0]][:cycles]
+    if len(fall) < cycles or any(not (r < f < r2) for r, f, r2 in zip(rise, fall, rise[1:])):
+        raise BenchError("duty: falling crossings do not alternate with the rising ones")
+    period = (rise[-1] - rise[0]) / cycles
+    high = sum(f - r for r, f in zip(rise, fall)) / cycles
+    return 100 * high / period
+
+
+def worse_duty(dp, dn):
+    """The duty farther from 50 %."""
+    return dp if abs(dp - 50) >= abs(dn - 50) else dn
+
+
 def main():
     corner = Corner()
     say(corner.describe())
@@ -82,18 +103,10 @@ wrdata clkout.txt v(oa) v(oba) v(ob) v(obb)
     complementary("start from both flops at 0", oa, oba)
     complementary("start from both flops at 1", ob_, obb)
 
-    def duty(v):
-        rise, fall = edges(v, True), edges(v, False)
-        rise = rise[:CYCLES + 1]
-        fall = [f for f in fall if f > rise[0]][:CYCLES]
-        period = (rise[-1] - rise[0]) / CYCLES
-        high = sum(f - r for r, f in zip(rise, fall)) / CYCLES
-        return 100 * high / period
-
-    dp, dn = duty(oa), duty(oba)
+    dp, dn = duty_pct(t, oa, half, START, CYCLES), duty_pct(t, oba, half, START, CYCLES)
     rise, fall = edges(oa, True)[:CYCLES], edges(oba, False)
     skew = sum(min(fall, key=lambda f: abs(f - r)) - r for r in rise) / len(rise)
-    figure("duty_pct", dp if abs(dp - 50) >= abs(dn - 50) else dn)
+    figure("duty_pct", worse_duty(dp, dn))
     figure("duty_p_pct", dp)
     figure("duty_n_pct", dn)
     figure("skew_ps", skew * 1e12)

@@ -1,30 +1,36 @@
-"""divsel: prescaler45 -> counters with div_sel toggled within 300 ps of FB (DR-6).
+"""divsel: prescaler45 -> counters: the div_sel race (DR-6), restart (DR-25) and the top frequency.
 
 An ideal square clock (edges 10 % of a period, vdd/0) drives prescaler45's ck; its o clocks
-counters, whose mc drives the prescaler's mc. Three decks a frequency:
-1. start: 36 ns with div_sel = 0 and two more copies started (.ic) in states off the
-   counting rings; each copy must settle to 31 input periods a FB cycle (no reset port).
+counters, whose mc drives the prescaler's mc. Every count is taken edge by edge: the input
+clock's rising edges between two FB rising edges. Decks:
+1. start: 36 ns with div_sel = 0 and restart low, plus two copies started (.ic) in states off
+   the counting rings; each copy must settle to 31 input periods a FB cycle with no restart.
    Copy 0 gives the time of its first FB rising edges.
-2. race (3.2 GHz): the same copy 0 with div_sel driven by a PWL that toggles once every
-   FB cycle, 200 ps before the predicted FB rising edge in even cycles and 200 ps after it
-   in odd ones. The input periods between successive FB rising edges are compared with
-   the rule: N = 31 + div_sel as sampled at program count 4 (the falling FB edge) of that
-   count. The toggles are checked to lie within 300 ps of the measured FB edges.
-3. margin: at 3.5, 3.8, ... 4.7 GHz, runs of ~7 FB cycles after 5 ns of start-up with
-   div_sel toggled every 1.5 FB cycles, counted by the same rule (counts whose sampling edge lies within 300 ps of a toggle are
-   skipped); max_freq_ghz is the highest frequency before the first one that miscounts.
-Prints miscounts, fb_cycles, power_mw (prescaler45 + counters at 3.2 GHz), fin_ghz and
-max_freq_ghz.
+2. race (3.2 GHz): copy 0 with div_sel driven by a PWL that toggles once every FB cycle,
+   200 ps before the predicted FB rising edge in even cycles and 200 ps after it in odd ones.
+   Each FB cycle must last N = 31 + div_sel as sampled at program count 4 (the falling FB
+   edge) of that count. The toggles are checked to lie within 300 ps of the measured FB edges.
+3. restart (3.2 GHz): ten copies, restart raised at different points of the count and released
+   at ten phases spread over one DCO period (the release stands for the REF edge). No FB edge
+   may come during the hold; the delay from the release to the first FB rising edge must
+   spread over no more than one DCO period; the three FB cycles after it must count
+   31 (div_sel = 0, even copies) or 32 (odd copies).
+4. top frequency: divider_top_hz(corner), a bisection of short transients (two copies, N = 31
+   and N = 32, started by a restart) for the highest input frequency at which every FB cycle
+   counts right.
+Prints miscounts, fb_cycles, power_mw (prescaler45 + counters at 3.2 GHz), fin_ghz,
+restart_spread_ps, restart_delay_ps, restart_miscounts and f_div_max_ghz.
 """
+import math
+import time
+
 from .common import BenchError, Corner, crossings, deck, figure, measures, ngspice, read_table, say
 
-FIN = 3.2e9              # race-test clock, Hz
+FIN = 3.2e9              # race and restart clock, Hz
 STEPS = 50               # time steps an input cycle
 RACE_CYCLES = 20         # FB cycles checked in the race run
 OFFSET = 200e-12         # div_sel toggle before / after the FB edge
 WINDOW = 300e-12         # the race window of DR-6
-SEARCH = (3.5, 3.8, 4.1, 4.4, 4.7)   # GHz, margin runs above FIN
-MARGIN_START = 5e-9      # margin runs: start-up allowed before the first counted FB cycle
 START = 36e-9            # start-up deck length
 SETTLE = 8e-9            # every copy must count right after this time
 # States off the rings, as (node, level): prescaler q1 q2b q3, counters a b c d (Q1 -Q2 Q3 -Q4)
@@ -32,14 +38,22 @@ OFF_STATES = (
     {"q1": 1, "q2b": 1, "q3": 1, "a": 1, "b": 0, "c": 1, "d": 0},   # prescaler 101, counter 1111
     {"q1": 0, "q2b": 0, "q3": 0, "a": 0, "b": 0, "c": 0, "d": 0},   # prescaler 010, counter 0101
 )
+PHASES = 10              # restart releases spread over one DCO period
+RS_ASSERT = 1e-9         # restart rises (first copy; later copies step through the count)
+RS_RELEASE = 12e-9       # restart falls (first copy; later copies one phase step later each)
+RS_CYCLES = 3            # FB cycles counted after the first FB following a release
+TOP_LO, TOP_HI = 3.0e9, 6.0e9    # top-frequency bisection bracket, Hz
+TOP_RESOLUTION = 25e6            # bisection stops when the bracket is this narrow, Hz
+TOP_RELEASE = 1e-9               # restart release in the top-frequency decks
+TOP_CYCLES = 3                   # FB cycles counted there after the first FB
 
 
-def copy(tag, ds, ic=None):
+def copy(tag, ds, rs, ic=None):
     """One prescaler45 -> counters pair on its own supply; ic: initial levels of its flops."""
     text = f"""
 vdd{tag} vdd{tag} 0 {{vdd}}
-xps{tag} ck mc{tag} o{tag} vdd{tag} 0 prescaler45
-xcn{tag} o{tag} {ds} fb{tag} mc{tag} g0{tag} g1{tag} vdd{tag} 0 counters
+xps{tag} ck mc{tag} {rs} o{tag} vdd{tag} 0 prescaler45
+xcn{tag} o{tag} {ds} {rs} fb{tag} mc{tag} g0{tag} g1{tag} vdd{tag} 0 counters
 cfb{tag} fb{tag} 0 30f
 """
     if ic:
@@ -54,13 +68,19 @@ def clock(fin):
     return f"vck ck 0 pulse(0 {{vdd}} 0 {0.1 * period:.4g} {0.1 * period:.4g} {0.4 * period:.4g} {period:.4g})\n"
 
 
+def clock_edges(fin, stop):
+    """Mid-swing times of the ideal clock's rising edges up to stop."""
+    period = 1 / fin
+    return [k * period + 0.05 * period for k in range(int(stop * fin) + 2)]
+
+
 def pwl(name, node, toggles, vdd_expr="{vdd}", edge=20e-12):
     """A 0/vdd source that starts at 0 and toggles at the given times."""
     points, level = ["0 0"], 0
     for t in toggles:
-        points.append(f"{t:.5g} {level and vdd_expr or 0}")
+        points.append(f"{t:.6g} {level and vdd_expr or 0}")
         level ^= 1
-        points.append(f"{t + edge:.5g} {level and vdd_expr or 0}")
+        points.append(f"{t + edge:.6g} {level and vdd_expr or 0}")
     return f"{name} {node} 0 pwl({' '.join(points)})\n"
 
 
@@ -83,50 +103,146 @@ wrdata {name}.txt {' '.join(f'v({n})' for n in names)}
     path = deck(corner, name, text)
     log = ngspice(path, minutes=minutes)
     cols = read_table(corner.dir / f"{name}.txt")
+    if len(cols) != len(names) + 1:
+        raise BenchError(f"{name}.txt has {len(cols)} columns, not {len(names) + 1}")
     return log, cols[0], dict(zip(names, cols[1:]))
 
 
+# ---------------------------------------------------------------- measures (tests/test_divsel_measures.py)
+
+def _ordered(name, times):
+    if any(not math.isfinite(x) for x in times) or any(b <= a for a, b in zip(times, times[1:])):
+        raise BenchError(f"{name}: edge times are not finite and increasing")
+
+
+def fb_cycles(ck_edges, fb_rise, fb_fall):
+    """For each FB cycle (one rising edge to the next): (input clock rising edges in (rise_k,
+    rise_k+1], time of the first falling FB edge inside it or None)."""
+    for name, x in (("clock", ck_edges), ("fb rises", fb_rise), ("fb falls", fb_fall)):
+        _ordered(name, x)
+    if len(fb_rise) < 2:
+        raise BenchError(f"{len(fb_rise)} FB rising edges: no whole FB cycle to count")
+    if not ck_edges or ck_edges[0] > fb_rise[0] or ck_edges[-1] < fb_rise[-1]:
+        raise BenchError("the clock edges do not span the FB edges")
+    out = []
+    for a, b in zip(fb_rise, fb_rise[1:]):
+        n = sum(1 for x in ck_edges if a < x <= b)
+        fall = next((f for f in fb_fall if a < f < b), None)
+        out.append((n, fall))
+    return out
+
+
+def miscounts(cycles, expected):
+    """Cycles whose count differs from expected (a number, or one a cycle), or with no falling edge."""
+    if not cycles:
+        raise BenchError("no FB cycle to judge")
+    if not isinstance(expected, (list, tuple)):
+        expected = [expected] * len(cycles)
+    if len(expected) != len(cycles):
+        raise BenchError(f"{len(expected)} expected counts for {len(cycles)} FB cycles")
+    return sum(1 for (n, fall), e in zip(cycles, expected) if fall is None or n != e)
+
+
+def restart_delays(releases, fb_rise_lists):
+    """Delay from each release to the first FB rising edge after it."""
+    if not releases or len(releases) != len(fb_rise_lists):
+        raise BenchError(f"{len(releases)} releases for {len(fb_rise_lists)} FB edge lists")
+    out = []
+    for r, rises in zip(releases, fb_rise_lists):
+        after = [x for x in rises if x > r]
+        if not math.isfinite(r) or not after:
+            raise BenchError(f"no FB rising edge after the release at {r * 1e9:.3f} ns")
+        out.append(after[0] - r)
+    return out
+
+
+def spread(values):
+    """max - min of at least two values."""
+    if len(values) < 2 or any(not math.isfinite(v) for v in values):
+        raise BenchError(f"a spread needs two or more finite values, got {values}")
+    return max(values) - min(values)
+
+
 def count(t, fb, fin, vdd, toggles, begin, skip_near=None):
-    """(checked, wrong, edges): input periods of each FB cycle from begin on, against 31 + div_sel
-    at FB's falling edge."""
+    """(checked, wrong, rises): FB cycles from begin on, each against 31 + div_sel at its falling edge."""
     rise = [x for x in crossings(t, fb, vdd / 2, True) if x > begin - 50e-12]
     fall = crossings(t, fb, vdd / 2, False)
-    checked = wrong = 0
-    for k in range(len(rise) - 1):
-        n_meas = (rise[k + 1] - rise[k]) * fin
-        later = [f for f in fall if f > rise[k]]
-        if not later or later[0] > rise[k + 1]:
-            wrong += 1          # no falling FB edge inside the cycle: not a count at all
-            checked += 1
+    cycles = fb_cycles(clock_edges(fin, t[-1]), rise, fall)
+    keep, expected = [], []
+    for n, f in cycles:
+        if f is not None and skip_near is not None and any(abs(x - f) < skip_near for x in toggles):
             continue
-        sample = later[0]
-        if skip_near is not None and any(abs(x - sample) < skip_near for x in toggles):
-            continue
-        n_rule = 31 + level_at(toggles, sample)
-        checked += 1
-        if abs(n_meas - n_rule) > 0.25:
-            wrong += 1
-    return checked, wrong, rise
+        keep.append((n, f))
+        expected.append(31 + level_at(toggles, f) if f is not None else -1)
+    return len(keep), miscounts(keep, expected), rise
 
+
+# ---------------------------------------------------------------- top frequency
+
+def _top_trial(corner, fin):
+    """True when both copies (div_sel 0 and 1) count every FB cycle right at fin after a restart."""
+    stop = TOP_RELEASE + 4e-9 + (TOP_CYCLES + 1.3) * 32 / fin
+    body = clock(fin) + pwl("vrs", "rs", [0.2e-9, TOP_RELEASE]) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
+    body += copy("0", "ds0", "rs") + copy("1", "ds1", "rs")
+    _, t, v = run(corner, f"divtop_{fin / 1e9:.4f}ghz", body, stop, fin, names=("fb0", "fb1"))
+    ok = True
+    for tag, n in (("0", 31), ("1", 32)):
+        rise = [x for x in crossings(t, v[f"fb{tag}"], corner.vdd / 2, True) if x > TOP_RELEASE]
+        fall = crossings(t, v[f"fb{tag}"], corner.vdd / 2, False)
+        if len(rise) < TOP_CYCLES + 1:
+            ok = False
+            continue
+        cycles = fb_cycles(clock_edges(fin, t[-1]), rise[:TOP_CYCLES + 1], fall)
+        ok = ok and miscounts(cycles, n) == 0
+    return ok
+
+
+def divider_top_hz(corner):
+    """Highest input frequency (Hz) at which prescaler45 and counters count N = 31 and 32 right,
+    by bisection to TOP_RESOLUTION; short transients, restart-started, counted edge by edge."""
+    begin = time.time()
+    lo, hi = TOP_LO, TOP_HI
+    if not _top_trial(corner, lo):
+        say(f"top frequency: miscount at {lo / 1e9:g} GHz, bisecting below it")
+        lo, hi = lo / 2, lo
+        if not _top_trial(corner, lo):
+            raise BenchError(f"the dividers miscount at {lo / 1e9:g} GHz")
+    elif _top_trial(corner, hi):
+        raise BenchError(f"the dividers still count right at {hi / 1e9:g} GHz, the top of the bracket")
+    trials = 2
+    while hi - lo > TOP_RESOLUTION:
+        mid = (lo + hi) / 2
+        ok = _top_trial(corner, mid)
+        trials += 1
+        say(f"top frequency: {mid / 1e9:.4f} GHz {'counts right' if ok else 'miscounts'}")
+        lo, hi = (mid, hi) if ok else (lo, mid)
+    say(f"top frequency: {lo / 1e9:.4f} GHz counts right, {hi / 1e9:.4f} GHz does not; "
+        f"{trials} transients, {(time.time() - begin) / 60:.1f} minutes")
+    return lo
+
+
+# ---------------------------------------------------------------- the bench
 
 def main():
     corner = Corner()
     say(corner.describe())
     vdd = corner.vdd
+    period = 1 / FIN
     say(f"clock: ideal square, 10 % edges, 0 to vdd; {STEPS} time steps an input cycle")
 
-    # 1. start-up from the operating point and from two states off the rings
-    body = clock(FIN) + "vds ds 0 0\n" + copy("0", "ds")
+    # 1. start-up from the operating point and from two states off the rings, restart low
+    body = clock(FIN) + "vds ds 0 0\nvrs rs 0 0\n" + copy("0", "ds", "rs")
     for i, ic in enumerate(OFF_STATES, 1):
-        body += copy(str(i), "ds", ic)
+        body += copy(str(i), "ds", "rs", ic)
     _, t, v = run(corner, "divsel_start", body, START, FIN, names=("fb0", "fb1", "fb2"))
+    edges = clock_edges(FIN, t[-1])
     for i in range(3):
         rise = [x for x in crossings(t, v[f"fb{i}"], vdd / 2, True) if x > SETTLE]
-        gaps = [round((b - a) * FIN, 2) for a, b in zip(rise, rise[1:])]
-        if len(gaps) < 2 or any(abs(g - 31) > 0.25 for g in gaps):
-            raise BenchError(f"start-up copy {i} does not settle to 31 periods a FB cycle: {gaps}")
+        fall = crossings(t, v[f"fb{i}"], vdd / 2, False)
+        cycles = fb_cycles(edges, rise, fall)
+        if len(cycles) < 2 or miscounts(cycles, 31):
+            raise BenchError(f"start-up copy {i} does not settle to 31 periods a FB cycle: {cycles}")
     say(f"start-up: the operating point and both off-ring states count 31 a FB cycle after {SETTLE * 1e9:g} ns")
-    # t0: the first FB edge of copy 0 that starts a regular count (31 periods to the next)
     first = crossings(t, v["fb0"], vdd / 2, True)
     t0 = next((a for a, b in zip(first, first[1:]) if abs((b - a) * FIN - 31) < 0.25), None)
     if t0 is None:
@@ -139,7 +255,7 @@ def main():
         toggles.append(edge - OFFSET if k % 2 == 0 else edge + OFFSET)
         level ^= 1
     stop = edge + 1e-9
-    body = clock(FIN) + pwl("vds", "ds", toggles) + copy("0", "ds")
+    body = clock(FIN) + pwl("vds", "ds", toggles) + "vrs rs 0 0\n" + copy("0", "ds", "rs")
     body += f".meas tran i_div avg i(vdd0) from={t0:.5g} to={stop:.5g}\n"
     body += f".meas tran i_ck avg par('abs(i(vck))') from={t0:.5g} to={stop:.5g}\n"
     log, t, v = run(corner, "divsel_race", body, stop, FIN, names=("fb0", "g00", "g10"), minutes=15)
@@ -165,20 +281,39 @@ def main():
     figure("power_mw", -m["i_div"] * vdd * 1e3)
     figure("fin_ghz", FIN / 1e9)
 
-    # 3. margin: the highest clock that still divides by the rule
-    best = FIN / 1e9 if wrong == 0 else 0.0
-    if wrong == 0:
-        for f_ghz in SEARCH:
-            fin = f_ghz * 1e9
-            period_fb = 31.5 / fin
-            toggles = [MARGIN_START + (0.5 + 1.5 * k) * period_fb for k in range(4)]
-            stop = MARGIN_START + 7.3 * period_fb
-            body = clock(fin) + pwl("vds", "ds", toggles) + copy("0", "ds")
-            _, t, v = run(corner, f"divsel_{f_ghz:g}ghz", body, stop, fin, names=("fb0",))
-            checked, wrong_f, rise = count(t, v["fb0"], fin, vdd, toggles, MARGIN_START, skip_near=WINDOW)
-            ok = wrong_f == 0 and checked >= 4
-            say(f"margin {f_ghz:g} GHz: {checked} FB cycles checked, {wrong_f} wrong -> {'pass' if ok else 'fail'}")
-            if not ok:
-                break
-            best = f_ghz
-    figure("max_freq_ghz", best)
+    # 3. restart: releases at PHASES phases over one DCO period, raised at different counts
+    releases, body = [], clock(FIN)
+    body += "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
+    for j in range(PHASES):
+        assert_at = RS_ASSERT + j * 0.77e-9          # steps through the count (~2.5 DCO periods)
+        release = RS_RELEASE + j * period / PHASES
+        releases.append(release + 10e-12)           # mid-swing of the 20 ps edge
+        body += pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + copy(str(j), f"ds{j % 2}", f"rs{j}")
+    stop = RS_RELEASE + period + 4e-9 + (RS_CYCLES + 1.2) * 32 / FIN
+    _, t, v = run(corner, "divsel_restart", body, stop, FIN, names=[f"fb{j}" for j in range(PHASES)], minutes=15)
+    edges = clock_edges(FIN, t[-1])
+    rises, wrong_rs, held = [], 0, 0
+    for j in range(PHASES):
+        fb = v[f"fb{j}"]
+        rise = crossings(t, fb, vdd / 2, True)
+        fall = crossings(t, fb, vdd / 2, False)
+        assert_at = RS_ASSERT + j * 0.77e-9
+        held += sum(1 for x in rise if assert_at + 4e-9 < x < releases[j])
+        after = [x for x in rise if x > releases[j]][:RS_CYCLES + 1]
+        if len(after) < RS_CYCLES + 1:
+            raise BenchError(f"restart copy {j}: {len(after)} FB rising edges after the release")
+        wrong_rs += miscounts(fb_cycles(edges, after, fall), 31 + j % 2)
+        rises.append(rise)
+    delays = restart_delays(releases, rises)
+    say("restart: release phase / DCO period and delay to the first FB: " +
+        ", ".join(f"{j / PHASES:.1f}: {d * 1e12:.0f} ps" for j, d in enumerate(delays)))
+    if held:
+        raise BenchError(f"{held} FB rising edges during restart holds")
+    say(f"restart: no FB edge during the holds; {PHASES * RS_CYCLES} FB cycles after the releases counted")
+    figure("restart_spread_ps", spread(delays) * 1e12)
+    figure("restart_delay_ps", min(delays) * 1e12)
+    figure("restart_miscounts", wrong_rs)
+    figure("dco_period_ps", period * 1e12)
+
+    # 4. top frequency
+    figure("f_div_max_ghz", divider_top_hz(corner) / 1e9)

@@ -150,8 +150,10 @@ def analog_core(behavioural, vdd):
         ]
     else:
         lines += [
-            "Xpre ckd mc pre_o vdd 0 prescaler45",
-            "Xcnt pre_o div_sel fb mc fbcnt0 fbcnt1 vdd 0 counters",
+            "* restart tied low until the logic drives it",
+            "Vrestart restart 0 0",
+            "Xpre ckd mc restart pre_o vdd 0 prescaler45",
+            "Xcnt pre_o div_sel restart fb mc fbcnt0 fbcnt1 vdd 0 counters",
         ]
     lines += [
         "Xdiv2 ckh d2o d2ob vdd 0 clkdiv2",
