@@ -119,7 +119,13 @@ def read_table(path):
 
 
 def crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation between points)."""
+    """Times where v crosses level (linear interpolation between points); garbled input raises BenchError."""
+    if len(t) != len(v) or len(t) < 2:
+        raise BenchError(f"crossings: {len(t)} times for {len(v)} values")
+    if not all(math.isfinite(x) for x in t) or not all(math.isfinite(x) for x in v) or not math.isfinite(level):
+        raise BenchError("crossings: a time, value or level is not a finite number")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise BenchError("crossings: times go backwards")
     out = []
     for i in range(1, len(t)):
         a, b = v[i - 1] - level, v[i] - level

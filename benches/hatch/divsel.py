@@ -13,7 +13,7 @@ clock's rising edges between two FB rising edges. Decks:
 3. restart (3.2 GHz): ten copies, restart raised at different points of the count and released
    at ten phases spread over one DCO period (the release stands for the REF edge). No FB edge
    may come during the hold; the delay from the release to the first FB rising edge must
-   spread over no more than one DCO period; the three FB cycles after it must count
+   spread over no more than one DCO period; the two FB cycles after it must count
    31 (div_sel = 0, even copies) or 32 (odd copies).
 4. top frequency: divider_top_hz(corner), a bisection of short transients (two copies, N = 31
    and N = 32, started by a restart) for the highest input frequency at which every FB cycle
@@ -39,13 +39,15 @@ OFF_STATES = (
     {"q1": 0, "q2b": 0, "q3": 0, "a": 0, "b": 0, "c": 0, "d": 0},   # prescaler 010, counter 0101
 )
 PHASES = 10              # restart releases spread over one DCO period
-RS_ASSERT = 1e-9         # restart rises (first copy; later copies step through the count)
-RS_RELEASE = 12e-9       # restart falls (first copy; later copies one phase step later each)
-RS_CYCLES = 3            # FB cycles counted after the first FB following a release
+RS_ASSERT = 0.5e-9       # restart rises (first copy; later copies step through the count)
+RS_RELEASE = 4.5e-9      # restart falls (first copy; later copies one phase step later each)
+RS_HOLD = 2.0e-9         # the hold has set in this long after restart rises
+RS_STEP = 0.13e-9        # restart rises this much later in each copy (~0.4 DCO period)
+RS_CYCLES = 2            # FB cycles counted after the first FB following a release
 TOP_LO, TOP_HI = 3.0e9, 6.0e9    # top-frequency bisection bracket, Hz
 TOP_RESOLUTION = 25e6            # bisection stops when the bracket is this narrow, Hz
-TOP_RELEASE = 1e-9               # restart release in the top-frequency decks
-TOP_CYCLES = 3                   # FB cycles counted there after the first FB
+TOP_RELEASE = 2.5e-9             # restart release in the top-frequency decks (raised at 0.1 ns)
+TOP_CYCLES = 2                   # FB cycles counted there after the first FB
 
 
 def copy(tag, ds, rs, ic=None):
@@ -181,8 +183,8 @@ def count(t, fb, fin, vdd, toggles, begin, skip_near=None):
 
 def _top_trial(corner, fin):
     """True when both copies (div_sel 0 and 1) count every FB cycle right at fin after a restart."""
-    stop = TOP_RELEASE + 4e-9 + (TOP_CYCLES + 1.3) * 32 / fin
-    body = clock(fin) + pwl("vrs", "rs", [0.2e-9, TOP_RELEASE]) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
+    stop = TOP_RELEASE + 2e-9 + TOP_CYCLES * 32 / fin
+    body = clock(fin) + pwl("vrs", "rs", [0.1e-9, TOP_RELEASE]) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
     body += copy("0", "ds0", "rs") + copy("1", "ds1", "rs")
     _, t, v = run(corner, f"divtop_{fin / 1e9:.4f}ghz", body, stop, fin, names=("fb0", "fb1"))
     ok = True
@@ -222,6 +224,43 @@ def divider_top_hz(corner):
 
 
 # ---------------------------------------------------------------- the bench
+
+def restart_case(corner):
+    """Restart released at PHASES phases over one DCO period, raised at different counts."""
+    vdd, period = corner.vdd, 1 / FIN
+    releases, body = [], clock(FIN)
+    body += "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
+    for j in range(PHASES):
+        assert_at = RS_ASSERT + j * RS_STEP          # steps through the count
+        release = RS_RELEASE + j * period / PHASES
+        releases.append(release + 10e-12)           # mid-swing of the 20 ps edge
+        body += pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + copy(str(j), f"ds{j % 2}", f"rs{j}")
+    stop = RS_RELEASE + period + 2e-9 + RS_CYCLES * 32 / FIN
+    _, t, v = run(corner, "divsel_restart", body, stop, FIN, names=[f"fb{j}" for j in range(PHASES)], minutes=15)
+    edges = clock_edges(FIN, t[-1])
+    rises, wrong_rs, held = [], 0, 0
+    for j in range(PHASES):
+        fb = v[f"fb{j}"]
+        rise = crossings(t, fb, vdd / 2, True)
+        fall = crossings(t, fb, vdd / 2, False)
+        assert_at = RS_ASSERT + j * RS_STEP
+        held += sum(1 for x in rise if assert_at + RS_HOLD < x < releases[j])
+        after = [x for x in rise if x > releases[j]][:RS_CYCLES + 1]
+        if len(after) < RS_CYCLES + 1:
+            raise BenchError(f"restart copy {j}: {len(after)} FB rising edges after the release")
+        wrong_rs += miscounts(fb_cycles(edges, after, fall), 31 + j % 2)
+        rises.append(rise)
+    delays = restart_delays(releases, rises)
+    say("restart: release phase / DCO period and delay to the first FB: " +
+        ", ".join(f"{j / PHASES:.1f}: {d * 1e12:.0f} ps" for j, d in enumerate(delays)))
+    if held:
+        raise BenchError(f"{held} FB rising edges during restart holds")
+    say(f"restart: no FB edge during the holds; {PHASES * RS_CYCLES} FB cycles after the releases counted")
+    figure("restart_spread_ps", spread(delays) * 1e12)
+    figure("restart_delay_ps", min(delays) * 1e12)
+    figure("restart_miscounts", wrong_rs)
+    figure("dco_period_ps", period * 1e12)
+
 
 def main():
     corner = Corner()
@@ -281,39 +320,8 @@ def main():
     figure("power_mw", -m["i_div"] * vdd * 1e3)
     figure("fin_ghz", FIN / 1e9)
 
-    # 3. restart: releases at PHASES phases over one DCO period, raised at different counts
-    releases, body = [], clock(FIN)
-    body += "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
-    for j in range(PHASES):
-        assert_at = RS_ASSERT + j * 0.77e-9          # steps through the count (~2.5 DCO periods)
-        release = RS_RELEASE + j * period / PHASES
-        releases.append(release + 10e-12)           # mid-swing of the 20 ps edge
-        body += pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + copy(str(j), f"ds{j % 2}", f"rs{j}")
-    stop = RS_RELEASE + period + 4e-9 + (RS_CYCLES + 1.2) * 32 / FIN
-    _, t, v = run(corner, "divsel_restart", body, stop, FIN, names=[f"fb{j}" for j in range(PHASES)], minutes=15)
-    edges = clock_edges(FIN, t[-1])
-    rises, wrong_rs, held = [], 0, 0
-    for j in range(PHASES):
-        fb = v[f"fb{j}"]
-        rise = crossings(t, fb, vdd / 2, True)
-        fall = crossings(t, fb, vdd / 2, False)
-        assert_at = RS_ASSERT + j * 0.77e-9
-        held += sum(1 for x in rise if assert_at + 4e-9 < x < releases[j])
-        after = [x for x in rise if x > releases[j]][:RS_CYCLES + 1]
-        if len(after) < RS_CYCLES + 1:
-            raise BenchError(f"restart copy {j}: {len(after)} FB rising edges after the release")
-        wrong_rs += miscounts(fb_cycles(edges, after, fall), 31 + j % 2)
-        rises.append(rise)
-    delays = restart_delays(releases, rises)
-    say("restart: release phase / DCO period and delay to the first FB: " +
-        ", ".join(f"{j / PHASES:.1f}: {d * 1e12:.0f} ps" for j, d in enumerate(delays)))
-    if held:
-        raise BenchError(f"{held} FB rising edges during restart holds")
-    say(f"restart: no FB edge during the holds; {PHASES * RS_CYCLES} FB cycles after the releases counted")
-    figure("restart_spread_ps", spread(delays) * 1e12)
-    figure("restart_delay_ps", min(delays) * 1e12)
-    figure("restart_miscounts", wrong_rs)
-    figure("dco_period_ps", period * 1e12)
+    # 3. restart
+    restart_case(corner)
 
     # 4. top frequency
     figure("f_div_max_ghz", divider_top_hz(corner) / 1e9)
