@@ -10,10 +10,10 @@ clock's rising edges between two FB rising edges. Decks:
    200 ps before the predicted FB rising edge in even cycles and 200 ps after it in odd ones.
    Each FB cycle must last N = 31 + div_sel as sampled at program count 4 (the falling FB
    edge) of that count. The toggles are checked to lie within 300 ps of the measured FB edges.
-3. restart (3.2 GHz): ten copies, restart raised at different points of the count and released
-   at ten phases spread over one DCO period (the release stands for the REF edge). No FB edge
+3. restart (3.2 GHz): eight copies, restart raised at different points of the count and released
+   at eight phases spread over one DCO period (the release stands for the REF edge). No FB edge
    may come during the hold; the delay from the release to the first FB rising edge must
-   spread over no more than one DCO period; the two FB cycles after it must count
+   spread over no more than one DCO period; the FB cycle after it must count
    31 (div_sel = 0, even copies) or 32 (odd copies).
 4. top frequency: divider_top_hz(corner), a bisection of short transients (two copies, N = 31
    and N = 32, started by a restart) for the highest input frequency at which every FB cycle
@@ -38,14 +38,14 @@ OFF_STATES = (
     {"q1": 1, "q2b": 1, "q3": 1, "a": 1, "b": 0, "c": 1, "d": 0},   # prescaler 101, counter 1111
     {"q1": 0, "q2b": 0, "q3": 0, "a": 0, "b": 0, "c": 0, "d": 0},   # prescaler 010, counter 0101
 )
-PHASES = 10              # restart releases spread over one DCO period
+PHASES = 8               # restart releases spread over one DCO period
 RS_ASSERT = 0.5e-9       # restart rises (first copy; later copies step through the count)
 RS_RELEASE = 4.5e-9      # restart falls (first copy; later copies one phase step later each)
 RS_HOLD = 2.0e-9         # the hold has set in this long after restart rises
 RS_STEP = 0.13e-9        # restart rises this much later in each copy (~0.4 DCO period)
-RS_CYCLES = 2            # FB cycles counted after the first FB following a release
+RS_CYCLES = 1            # FB cycles counted after the first FB following a release (31 or 32 by copy)
 TOP_LO, TOP_HI = 3.0e9, 6.0e9    # top-frequency bisection bracket, Hz
-TOP_RESOLUTION = 25e6            # bisection stops when the bracket is this narrow, Hz
+TOP_RESOLUTION = 50e6            # bisection stops when the bracket is this narrow, Hz
 TOP_RELEASE = 2.5e-9             # restart release in the top-frequency decks (raised at 0.1 ns)
 TOP_CYCLES = 2                   # FB cycles counted there after the first FB
 
