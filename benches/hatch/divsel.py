@@ -45,6 +45,7 @@ RS_HOLD = 2.0e-9         # the hold has set in this long after restart rises
 RS_STEP = 0.13e-9        # restart rises this much later in each copy (~0.4 DCO period)
 RS_CYCLES = 1            # FB cycles counted after the first FB following a release (31 or 32 by copy)
 TOP_LO, TOP_HI = 3.0e9, 6.0e9    # top-frequency bisection bracket, Hz
+TOP_CEILING = 12e9               # no transistor divider of this kit counts above this, Hz
 TOP_RESOLUTION = 50e6            # bisection stops when the bracket is this narrow, Hz
 TOP_RELEASE = 2.5e-9             # restart release in the top-frequency decks (raised at 0.1 ns)
 TOP_CYCLES = 2                   # FB cycles counted there after the first FB
@@ -202,24 +203,31 @@ def _top_trial(corner, fin):
 def divider_top_hz(corner):
     """Highest input frequency (Hz) at which prescaler45 and counters count N = 31 and 32 right,
     by bisection to TOP_RESOLUTION; short transients, restart-started, counted edge by edge."""
-    begin = time.time()
+    begin, trials = time.time(), []
+
+    def trial(fin):
+        trials.append(fin)
+        return _top_trial(corner, fin)
+
     lo, hi = TOP_LO, TOP_HI
-    if not _top_trial(corner, lo):
+    if not trial(lo):
         say(f"top frequency: miscount at {lo / 1e9:g} GHz, bisecting below it")
         lo, hi = lo / 2, lo
-        if not _top_trial(corner, lo):
+        if not trial(lo):
             raise BenchError(f"the dividers miscount at {lo / 1e9:g} GHz")
-    elif _top_trial(corner, hi):
-        raise BenchError(f"the dividers still count right at {hi / 1e9:g} GHz, the top of the bracket")
-    trials = 2
+    else:
+        while trial(hi):
+            say(f"top frequency: {hi / 1e9:g} GHz counts right, bracket raised")
+            if hi >= TOP_CEILING:
+                raise BenchError(f"the dividers still count right at {hi / 1e9:g} GHz")
+            lo, hi = hi, hi * 1.5
     while hi - lo > TOP_RESOLUTION:
         mid = (lo + hi) / 2
-        ok = _top_trial(corner, mid)
-        trials += 1
+        ok = trial(mid)
         say(f"top frequency: {mid / 1e9:.4f} GHz {'counts right' if ok else 'miscounts'}")
         lo, hi = (mid, hi) if ok else (lo, mid)
     say(f"top frequency: {lo / 1e9:.4f} GHz counts right, {hi / 1e9:.4f} GHz does not; "
-        f"{trials} transients, {(time.time() - begin) / 60:.1f} minutes")
+        f"{len(trials)} transients, {(time.time() - begin) / 60:.1f} minutes")
     return lo
 
 
