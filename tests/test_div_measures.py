@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from hatch.clkout import duty_pct, worse_duty  # noqa: E402
 from hatch.common import BenchError, crossings  # noqa: E402
+from hatch import divsel  # noqa: E402
 from hatch.divsel import fb_cycles, miscounts, restart_delays, spread  # noqa: E402
 
 
@@ -196,6 +197,43 @@ class Restart(unittest.TestCase):
             spread([1.0])
         with self.assertRaises(BenchError):
             spread([1.0, float("inf")])
+
+
+class TopFrequency(unittest.TestCase):
+    """divider_top_hz's bisection against a stand-in for the transient: counts right below f_top."""
+
+    def top(self, f_top):
+        calls = []
+
+        def fake(corner, fin):
+            calls.append(fin)
+            return fin <= f_top
+
+        saved, saved_say = divsel._top_trial, divsel.say
+        divsel._top_trial, divsel.say = fake, lambda text: None
+        try:
+            return divsel.divider_top_hz(None), calls
+        finally:
+            divsel._top_trial, divsel.say = saved, saved_say
+
+    def test_finds_the_top_within_the_resolution(self):
+        for f_top in (3.37e9, 4.92e9, 5.99e9, 7.3e9, 2.2e9):
+            got, calls = self.top(f_top)
+            self.assertLessEqual(got, f_top)
+            self.assertGreater(got, f_top - divsel.TOP_RESOLUTION)
+            self.assertLess(len(calls), 12)
+
+    def test_never_reports_a_failing_frequency(self):
+        got, calls = self.top(4.0e9)
+        self.assertLessEqual(got, 4.0e9)
+        got, _ = self.top(4.0e9 - 1)
+        self.assertLess(got, 4.0e9)
+
+    def test_no_top_in_reach_fails(self):
+        with self.assertRaises(BenchError):
+            self.top(1.0e9)           # miscounts everywhere in reach
+        with self.assertRaises(BenchError):
+            self.top(float("inf"))    # counts right everywhere
 
 
 class Netlists(unittest.TestCase):
