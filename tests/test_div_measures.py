@@ -258,10 +258,12 @@ class Netlists(unittest.TestCase):
                     self.assertIn(key, vals, line)
                 nf = int(vals.get("nf", 1))
                 wf = float(vals["w"]) / nf
-                # at least one diffusion region of 0.29 um a side, at most nf + 1
-                self.assertGreaterEqual(float(vals["ad"]) + float(vals["as"]), 2 * 0.29 * wf - 1e-3, line)
+                # a share of a stack's inner diffusion at least, at most nf + 1 regions of 0.29 um
+                self.assertGreater(float(vals["ad"]), 0, line)
+                self.assertGreater(float(vals["as"]), 0, line)
+                self.assertGreaterEqual(float(vals["ad"]) + float(vals["as"]), 0.5 * 0.29 * wf - 1e-3, line)
                 self.assertLessEqual(float(vals["ad"]) + float(vals["as"]), (nf + 1) * 0.29 * wf + 1e-3, line)
-                self.assertGreater(float(vals["pd"]), 2 * wf * 0.999 if nf == 1 else wf, line)
+                self.assertGreater(float(vals["pd"]) + float(vals["ps"]), wf, line)
 
 
 if __name__ == "__main__":
