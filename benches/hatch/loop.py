@@ -171,8 +171,6 @@ def analog_core(behavioural, vdd):
         ]
     else:
         lines += [
-            "* restart tied low until the logic drives it",
-            "Vrestart restart 0 0",
             "Xpre ckd mc restart pre_o vdd 0 prescaler45",
             "Xcnt pre_o div_sel restart fb mc fbcnt0 fbcnt1 vdd 0 counters",
         ]
@@ -309,7 +307,7 @@ def ref_source_lines(delay, step=None, i_l=None, fstep=None):
 def tune_deck(corner, behavioural, cb, fc, t_stop=16e-9, name="tune"):
     vdd = corner.vdd
     lines = ["* DCO and dividers at fixed codes, with the loop's own loads", "Vdd vdd 0 {vdd}",
-             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 {vdd}"]
+             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 {vdd}", "Vrestart restart 0 0"]
     lines += [f"Vcb{i} cb{i} 0 {vdd if (cb >> i) & 1 else 0}" for i in range(5)]
     lines += [f"Vfc{i} fc{i} 0 {vdd if (fc >> i) & 1 else 0}" for i in range(8)]
     lines += analog_core(behavioural, vdd)
