@@ -40,11 +40,12 @@ Scratch decks named here lived outside the repository.
    Cause: self-determined width. Fix: explicit width casts (Verilator's width lint caught it).
 10. **Yosys (slang) refused to elaborate** an unsigned INTEG port on a signed one. Fix: INTEG
     is signed throughout.
-11. **q to fc in half a REF cycle does not close (open).** A rough Yosys and OpenSTA check
+11. **q to fc in half a REF cycle does not close (open, reduced).** A rough Yosys and OpenSTA check
     (ideal clocks, no buffering or sizing; not the project's flow) misses by about 24 ns at
     ss and 10 ns at tt; counting 32 comparators alone takes ~5.5 ns at ss. To be settled with
     the flow: a register after the decoder (two cycles of latency: 14.7 % phase-step
-    undershoot against 14.1 % in a linear model) is the likely fix.
+    undershoot against 14.1 % in a linear model) is the likely fix. Now built (failure 45);
+    the same rough check reads 11.6 ns register to register at tt (failure 52).
 
 ## DCO
 
@@ -58,7 +59,7 @@ Scratch decks named here lived outside the repository.
 15. **Scratch decks read 0.28 % low.** Cause: without signoff's start-up file (ngbehavior=hsa).
     Fix: scratch decks get the same `.spiceinit`.
 16. **`meas ... when v(p,n)=0` fails in a control block.** Fix: `let vd = v(p) - v(n)`.
-17. **Fine step above the 130 kHz budget (open):** 133.5 kHz at tt, 142.9 kHz at ff at 3.2 GHz
+17. **Fine step above the 130 kHz budget (closed by failure 40):** 133.5 kHz at tt, 142.9 kHz at ff at 3.2 GHz
     (dco bench). The unit is already the smallest hvt gate; a fine bank on a node tapped
     through a series MIM would give about 0.85 times.
 
@@ -117,7 +118,7 @@ Scratch decks named here lived outside the repository.
 35. **Run A's cycle 0 was counted one edge early**: the reference buffer gives an edge 9 ps after
     the start, before the logic's reset releases, which the bench counted and the logic does not.
     Fix: both counts start at the reset's release (0.2 ns).
-36. **At ss and ff the loop deck's DCO is off the tuned frequency (open).** The tune decks, at
+36. **At ss and ff the loop deck's DCO is off the tuned frequency (cause found: failure 55).** The tune decks, at
     fixed codes from their operating point, put the DCO within 33 ppm of 3.2 GHz, but pass 1
     of the loop deck (uic start) shows feedback periods of 10.0149 ns at ss and 9.9882 ns at ff
     after 40 ns (1,500 and 1,200 ppm), against 10.0004 ns at tt. At ss run A then reads 34.3 ps
@@ -127,3 +128,111 @@ Scratch decks named here lived outside the repository.
     more time points there (pass 1: 12,510 against 8,551 at tt for the same 42 ns). No row reads
     the loop bench at ff yet (the model rows are pending); the next issue's run B doubles the
     bench, so its time is the first thing to cut (fewer tune decks, a shorter start).
+
+## Parasitics, bias filter and delay line (design review DR-19 to DR-21, DR-27)
+
+38. **Duty at ss rose to 51.72 % with junctions and wire loads** (clkout bench, o 51.72 %, ob
+    50.73 %). Cause: the 40 fF output wires and the junctions moved clkbuf's rise and fall
+    balance, and clkdiv2's 1.5/0.75 um first stages left xb settling late at ss. Fix: clkbuf
+    Wp = 3.0 Wn, clkdiv2 first stages 2/1 um: 49.17 / 50.78 / 49.23 % at tt / ss / ff with no
+    samples (design runs at b67a18f). Power of clkdiv2 and clkbuf rose from 4.52 to 5.16 mW at
+    tt, dco_buf from 1.21 to 1.52 mW.
+39. **The dividers' top frequency at ss fell to 3.19 GHz, under the DCO's 3.29 GHz**, once
+    junctions were counted. Cause: junction capacitance on the first flop's first-stage node
+    behind a 3-device pull-up stack. Fix: stack diffusions shared as laid out, the stack at 4 um,
+    the loop inverter 3/2 um: 4.78 / 3.80 GHz at tt / ss from the divsel bench's bisection
+    (design runs at 949a235; ff's search did not finish there). Driven through dco_buf by a
+    tank-like sine, the pll bench read 2.94 GHz at ss on an earlier merge (2c24473), failure 56.
+40. **Fine step over 130 kHz (failure 17).** Fix: the fine bank sits on taps behind series MIMs
+    (~0.85 pF), held at the tank's DC through res_high_po: KDCO at 3.2 GHz 112.0 / 110.8 /
+    116.2 kHz at tt / ss / ff. Cost: the bank bends 4.4 to 5.2 codes at mid-scale; the model's
+    fit carries the bend. The DCO's range moved down ~23 MHz and its least overlap from 44.3 to
+    36.2 % (ss) (dco design runs at 1b4896c).
+41. **The kit's MOS capacitors read almost nothing with drain tied to source** (a 10 x 10 um
+    lvt pfet: 1.8 fF at 1 MHz against ~0.8 pF), and its varactor kicked vbp to 2.4 V under uic
+    (its charge node starts at 0) and stopped an operating point on a high-impedance node. Fix:
+    MIM capacitors for the bias filter (44 pF) and its start-up timer.
+42. **A plain switch across the filter resistor started the tail too slowly** (4.5 mA after
+    2.3 us), then **vbp stepped 15 mV when the window closed**, then **the open switch leaked
+    6 nA into the filter** (1.5 mV offset). Fix: a x8 replica of the diode drives vbp during
+    the window; the switch opens before the replica turns off; a T switch with its middle held
+    at the diode's node.
+43. **The slow line's fastest code gave 110.7 ps at ss once the tap wires were added.** Cause:
+    23.2 fF of wire doubled the tap load and the cell was limited by its own drive. Fix: timed
+    devices three times wider: 52.65 / 63.00 / 42.89 ps at tt / ss / ff (line bench). The lines
+    then **stopped resetting** (1 um reset devices against the tripled loads, 0.54 ns a cell on
+    the falling edge). Fix: 2 um reset devices (~3 ps of reach at ss). TDC power rose from 1.37
+    to 2.34 mW at tt, over the plan's 2 mW (open).
+44. **An instance multiplier on a saff was ignored**: the kit's transistors are subcircuits
+    inside it, so m = 4 drew the charge of one, the dummies were light, the cells bowed from 64
+    to 75 ps along the line and LSB was 11.95 ps at ss. Fix: merged dummy devices of summed
+    width; the netlist test rejects multipliers. A 0.375 um dummy then had no kit model
+    ("could not find a valid modelname"): lone dummies are 0.5 um, and the test checks widths.
+
+## Logic (start-up, lock, canceller, mode switch)
+
+45. **Two cycles of latency** (failure 11, DR-18): the decoded, cancelled error is registered
+    before the PI filter, and fc registered at the next rise; alpha = 204/4096, rho = 41/65536:
+    1.11 MHz, 68.6 deg, 1.44 dB by a linear-loop calculation.
+46. **The logic with lock detection, canceller and mode switch came to 4923 generic cells.**
+    Cause: wide fixed point, 32-bit shift-add chains, a separate adder for the held fc, a serial
+    multiplier for the fc step. Fix: one product G e, gains at the needed precision, one shared
+    adder, a 1/64 ramp in place of the multiplier: 3795 generic (3099 library) cells. With the
+    sequencer, band search and calibration it is 5345 sky130_fd_sc_hd cells against the plan's
+    4000 (open, a listed miss of the logic bench).
+47. **Canceller gain 0.44 % off with sign-sign LMS** (1.5 ps TDC noise, k = 57); a random
+    threshold on the sign gave 0.40 %. Cause not isolated. Fix: sign-data LMS, 0.197 %.
+48. **The first band-stepping mode switch left the band** (3.0855 to 3.2166 GHz): the whole fc
+    step at once clipped while cb stepped, and a one-cycle skew between cb and its fc preset
+    gave a 14 MHz dip. Fix: cb moves at the edge of its preset; the ratio ramps by 1/64 with
+    band steps made first when fc lacks room: 3.1014 to 3.2002 GHz. The ramp then **ran on
+    while the loop was held** and moved cb at the next start. Fix: with the loop held the
+    ratio is taken at once.
+49. **Held fc read 193 for a negative INTEG** (a zero-extended concatenation). Fix: `$signed`.
+    **Icarus rejects array parameters and an enum ternary.** Fix: flat vectors from the map
+    generator; if/else.
+50. **Band search miscounted** (a 2-bit Gray step widened before its modulo), **raced the
+    plant** (a blocking write of fbcnt), and **its +-1 check picked the wrong band in 4 of 24
+    runs** (scored by where FB starts). Fix: a 2-bit step, a synchroniser on fbcnt, drift rates
+    compared: 24 of 24.
+51. **Independent binary searches of ds and df from mid-code ended at LSB 7 ps**: far from the
+    target the fold codes lose their width and both readings are wrong. Then **LSB settled at
+    14.06 ps with G = 0**: G measures the mean code width, folds included. Fix: one common
+    search from the seeds on G, then LMS with ds on G + D and df on D alone. Open: the fold-hit
+    count gives about +-3 ps a run (``cal_delays_converge`` at N = 32 reads -3.0 ps).
+52. **Timing** (rough Yosys and OpenSTA at tt, no buffering, not the project's flow): 21.7 ns
+    with the held fc feeding the checks, 18.3 ns with start-up selects in front of the
+    multiplier. Fix: registered fc for the checks, registered start-up settings, the trim's
+    zero made in the canceller's register: 11.6 ns register to register (open).
+
+## Model
+
+53. **The model ran at 0.84 to 0.89 M REF cycles/s.** Cause: Verilator re-ran the whole TDC
+    decoder on each of three evaluations a cycle, and its per-evaluation call locks a mutex
+    twice. Fix: the retiming flops in the model's top, so the decoder runs only when its inputs
+    change, and the internal evaluation called directly (a link error, not a silent change, if
+    Verilator renames it). **The divider in the model applied div_sel a count late**: the
+    cancelled error jumped -20 LSB at every wrap. Fix: div_sel sets the count in which it is
+    sampled, as the divsel bench shows. **Noise made it slow** (0.49 to 0.6 M/s, the logarithm of
+    the Gaussian generator). Fix: the ziggurat method.
+54. **Comparator noise whitens the quantisation noise**: without it the loop shapes the
+    quantisation error (0.61 ps); 1.5 ps of comparator noise takes it to 1.01 ps (model with the
+    plan's noise figures). The plan's 0.30 ps line for TDC noise is low.
+
+## Loop benches
+
+55. **The loop deck's DCO drifted +100 to +150 ppm a cycle through run A** (failure 36's cause,
+    and DR-18's missing correction): the coarse bank's off plates start at 0 V under uic and
+    charge through ~19 kohm with up to 16 x 38 fF, ~12 ns. Tune-style decks at tt started as the
+    loop deck went from -2,212 ppm (5 to 10 ns) to +102 ppm (55 to 60 ns); with those plates
+    started at vdd they held at +205 to +236 ppm. Fix: the loop deck starts them at vdd, and
+    pass 1 re-tunes the fine code from the loop deck's own frequency. `.options bypass=1`
+    **moved the DCO** (-19,783 ppm in a tune deck): not used in any DCO deck.
+56. **The dividers miscounted behind dco_buf at ss from 2.98 GHz** (pll bench at ss on 2c24473:
+    the prescaler held in /5), with ckd's edges 88 ps at ss. The divsel bench's fix (failure 39)
+    came after that merge; the CI run's pll bench judges it (row div_margin).
+57. **Phase-noise kicks of both signs disagreed by 17 to 19 %** of the ISF's rms at 6.25 ps.
+    Fix: 3.125 ps in the ISF deck and the mean of + and - kicks. `wrdata` of `onoise_spectrum`
+    after a swept noise analysis wrote nothing: `noise1.onoise_spectrum`, `destroy all` after
+    each run, and a missing spectrum fails the bench. With the unfiltered bias the jitter
+    estimate was 6.12 ps (vbp at 62 nV/rtHz); filtered, the bias line is 0.13 ps.
