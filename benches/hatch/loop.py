@@ -497,7 +497,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     ])
     path = deck(corner, run, body, includes=["tdc"] if with_tdc and "tdc" not in behavioural else [])
     began = time.time()
-    text = ngspice(path, minutes=85)
+    text = ngspice(path, minutes=65)
     seconds = time.time() - began
     idd = measures(text, ["idd"], path)["idd"]
     stats = {}

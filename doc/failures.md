@@ -126,7 +126,7 @@ Scratch decks named here lived outside the repository.
     its initial condition at those corners is the first suspect.
 37. **At ff the loop bench ran past signoff's 60-minute limit (open)** in the CI run: run A takes
     more time points there (pass 1: 12,510 against 8,551 at tt for the same 42 ns). No row reads
-    the loop bench at ff yet (the model rows are pending); the next issue's run B doubles the
+    the loop bench at ff yet (the model rows are pending); run B doubles the
     bench, so its time is the first thing to cut (fewer tune decks, a shorter start).
 
 ## Parasitics, bias filter and delay line (design review DR-19 to DR-21, DR-27)
