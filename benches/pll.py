@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hatch.common import BenchError  # noqa: E402
 
-BENCHES = ("dco", "tdc", "clkout", "divsel", "rtl", "loop")
+BENCHES = ("dco", "tdc", "clkout", "divsel", "rtl", "loop", "pll")
 
 
 def main(argv):
@@ -20,7 +20,7 @@ def main(argv):
         print(f"usage: benches/pll.py BENCH, with BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        importlib.import_module(f"hatch.{argv[0]}").main()
+        importlib.import_module(f"hatch.{ {'pll': 'pllrows'}.get(argv[0], argv[0])}").main()
     except BenchError as error:
         print(f"bench {argv[0]} failed: {error}", file=sys.stderr)
         return 1

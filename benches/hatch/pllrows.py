@@ -1,0 +1,761 @@
+"""pll bench: the rows that the plan gives the pll bench, each from decks of its own at this corner.
+
+Rows built here:
+  div_margin_pct  how far above the DCO's highest frequency at this corner the prescaler and
+                  counters still count N = 31 and N = 32 right: (f_div_max / f_dco_max - 1) x 100.
+                  f_dco_max: the DCO at cb = 0, fc = 0 (its top band, fine code 0) inside the
+                  loop's own netlist (bias, coil, DCO, dco_buf, dividers, clock output), at the
+                  loop deck's step (1/(3.2 GHz)/50 maximum). f_div_max: dco_buf, prescaler45 and
+                  counters driven by a differential sine of the tank's measured swing and common
+                  mode at the top band, every FB cycle counted edge by edge (source periods and
+                  ckd edges between FB rising edges), N = 31 then N = 32, bisected to 0.5 %.
+  jitter_ps       an estimate: integrated jitter of the 1.6 GHz sampling clock, 10 kHz to 50 MHz,
+                  integer mode, each source through the loop's transfer and summed in power:
+                  - DCO: impulse sensitivity of the tank node p and of the tail node t from charge
+                    kicks (one transient, kicks spread over one cycle, beside an unkicked copy on
+                    the same time grid), and .noise of the pair and tail devices frozen at 16 bias
+                    points of the cycle (white part cyclostationary, flicker through the mean of
+                    the effective sensitivity), the coil's losses by .noise at f0;
+                  - the bias: .noise of vbp through the pushing (two copies at vbp +- 2 mV);
+                  - the reference buffer: .noise of its first stage at its trip point over its
+                    slope at the crossing, the part above f_ref/2 folded in white;
+                  - TDC quantisation: LSB 15 ps with the LSB/4 subtractive dither, white,
+                    LSB^2/12 a sample;
+                  - fine-bank quantisation: KDCO of this run's band for 3.2 GHz, white,
+                    KDCO^2/12 a REF cycle of frequency error;
+                  each through the positional PI loop (alpha = 0.05, rho = alpha^2/4,
+                  G = LSB f_dco f_ref / KDCO, two REF cycles of latency). TDC noise and the
+                  dividers' and clock output's noise are not measured yet and are left out (the
+                  plan budgets 0.30 and 0.20 ps for them).
+Rows not built yet (spe_ps, spur_dbc, switch_error_ps, coldstart_us): a note each, no figure.
+"""
+import cmath
+import math
+import re
+from pathlib import Path
+
+from .common import BenchError, Corner, crossings, deck, figure, ngspice, read_table, say
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+F_DCO = 3.2e9                     # integer mode, N = 32
+STEP_LOOP = 1 / F_DCO / 50        # the loop deck's maximum time step
+STEP_ISF = STEP_LOOP / 2          # the sensitivity deck's: + and - kicks then agree twice as well
+LSB = 15e-12                      # the TDC's calibrated LSB
+ALPHA = 0.05
+RHO = ALPHA ** 2 / 4
+LATENCY = 2                       # REF cycles from the TDC's edge to the fine code
+F_LO, F_HI = 10e3, 50e6           # the jitter row's band
+RESOLUTION = 0.015                # div_margin's bisection stops within 1.5 % of f_dco_max
+K_BOLTZ = 1.380649e-23
+
+
+# ======================================================================= measurements (tested)
+
+def margin_pct(f_div_max, f_dco_max):
+    """(f_div_max / f_dco_max - 1) x 100, both in Hz."""
+    for name, value in (("f_div_max", f_div_max), ("f_dco_max", f_dco_max)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{name} must be a positive frequency, not {value!r}")
+    return (f_div_max / f_dco_max - 1) * 100
+
+
+def count_cycles(fb_rise, clock_rise):
+    """Clock edges in each FB cycle: for FB rising edges e0 < e1 < ..., how many clock rising
+    edges fall in [e_k, e_k+1). Both lists sorted; at least two FB edges."""
+    if len(fb_rise) < 2:
+        raise BenchError(f"{len(fb_rise)} FB rising edges: no whole FB cycle to count")
+    if any(b <= a for a, b in zip(fb_rise, fb_rise[1:])) or any(b <= a for a, b in zip(clock_rise, clock_rise[1:])):
+        raise BenchError("edge times are not increasing")
+    out, j = [], 0
+    for a, b in zip(fb_rise, fb_rise[1:]):
+        while j < len(clock_rise) and clock_rise[j] < a:
+            j += 1
+        k = j
+        while k < len(clock_rise) and clock_rise[k] < b:
+            k += 1
+        out.append(k - j)
+    return out
+
+
+def isf_from_kicks(t_ref, t_kick, kicks, dq, period, settle=7, window=4):
+    """Impulse sensitivity from one kicked transient beside an unkicked copy on the same grid.
+
+    t_ref, t_kick: rising zero crossings of the tank voltage, unkicked and kicked copies;
+    kicks: the kick times; dq: the charge of each kick (C); period: the oscillation period.
+    The kicked copy's delay against the reference (mean of d = t_kick - t_ref over `window`
+    crossings that start `settle` periods after a kick, or before the first kick) steps at each
+    kick; the step over dq is h, in seconds of delay a coulomb (positive: the kick delays).
+    Returns [(phase, h)], phase in cycles (0..1) after the reference's rising crossing."""
+    if dq == 0 or not math.isfinite(dq) or period <= 0:
+        raise BenchError(f"kick charge {dq!r} or period {period!r} unusable")
+    if len(t_ref) != len(t_kick) or len(t_ref) < 4:
+        raise BenchError(f"the kicked and reference copies have {len(t_kick)} and {len(t_ref)} crossings")
+    d = [b - a for a, b in zip(t_ref, t_kick)]
+    if max(abs(x) for x in d) > period / 4:
+        raise BenchError("the kicked copy drifted more than a quarter period from the reference: kicks too large")
+
+    def level(t_from):
+        picked = [x for t, x in zip(t_ref, d) if t >= t_from][:window]
+        if len(picked) < window:
+            raise BenchError(f"fewer than {window} crossings after {t_from * 1e9:.3f} ns to measure a kick")
+        return sum(picked) / len(picked)
+
+    out = []
+    prev = level(kicks[0] - (window + 1) * period)
+    for i, tk in enumerate(kicks):
+        now = level(tk + settle * period)
+        nxt = kicks[i + 1] if i + 1 < len(kicks) else None
+        if nxt is not None and tk + (settle + window) * period > nxt:
+            raise BenchError("kicks too close together for the settling and the window")
+        last = max(t for t in t_ref if t <= tk) if any(t <= tk for t in t_ref) else None
+        if last is None:
+            raise BenchError("a kick before the first reference crossing")
+        phase = ((tk - last) / period) % 1.0
+        out.append((phase, (now - prev) / dq))
+        prev = now
+    return sorted(out)
+
+
+def combine_kicks(h_pos, h_neg, limit=0.25):
+    """Mean of the sensitivities from kicks of +dq and -dq at the same phases (each already over
+    its own charge): a drift of the kicked copy that does not follow the kick's sign cancels, and
+    so does the kick's second-order effect. Fails when the two differ by more than `limit` of
+    their rms (the kicks are then not small). Returns (mean, relative rms difference)."""
+    if len(h_pos) != len(h_neg) or not h_pos:
+        raise BenchError("the + and - kicks give unequal numbers of samples")
+    if any(abs(a - b) > 1e-6 for (a, _), (b, _) in zip(h_pos, h_neg)):
+        raise BenchError("the + and - kicks are not at the same phases")
+    mean = [(a, (x + y) / 2) for (a, x), (_, y) in zip(h_pos, h_neg)]
+    rms = math.sqrt(sum(v * v for _, v in mean) / len(mean))
+    diff = math.sqrt(sum((x - y) ** 2 for (_, x), (_, y) in zip(h_pos, h_neg)) / len(mean))
+    if rms == 0:
+        raise BenchError("the kicks moved nothing")
+    if diff / rms > limit:
+        raise BenchError(f"the + and - kicks disagree by {diff / rms:.0%} of their rms: not small kicks")
+    return mean, diff / rms
+
+
+def periodic_interp(samples, phase):
+    """Value at phase (cycles) of a periodic function given as [(phase, value)] sorted by phase."""
+    if not samples:
+        raise BenchError("no samples to interpolate")
+    x = phase % 1.0
+    pts = samples + [(samples[0][0] + 1.0, samples[0][1])]
+    before = [(samples[-1][0] - 1.0, samples[-1][1])] + pts
+    for (x0, y0), (x1, y1) in zip(before, before[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise BenchError(f"phase {phase} outside the samples")
+
+
+def rate_psd(h_eff, s_white, s_flicker):
+    """Low-frequency one-sided PSD (1/Hz) of the DCO's timing rate from one noise source.
+
+    h_eff[j]: sensitivity (s/C) at phase j/M of a source whose current PSD at that phase is
+    s_white[j] + s_flicker[j] (A^2/Hz, one-sided). White cyclostationary noise folds every
+    sideband: mean(h^2 S_w); flicker, a stationary 1/f noise modulated by its bias, enters
+    through the mean of h sqrt(S_fl)."""
+    m = len(h_eff)
+    if m == 0 or len(s_white) != m or len(s_flicker) != m:
+        raise BenchError("sensitivity and noise are not given at the same phases")
+    if any(s < 0 for s in s_white) or any(s < 0 for s in s_flicker):
+        raise BenchError("a negative noise density")
+    white = sum(h * h * s for h, s in zip(h_eff, s_white)) / m
+    flick = (sum(h * math.sqrt(s) for h, s in zip(h_eff, s_flicker)) / m) ** 2
+    return white, flick
+
+
+def loop_gain(f, alpha=ALPHA, rho=RHO, latency=LATENCY, f_ref=F_REF):
+    """Open-loop gain of the sampled loop at offset f: the TDC reads the timing error e, the
+    positional PI moves the DCO's timing by alpha e + rho sum(e) a cycle (fine codes
+    G (alpha c + rho sum c), G = LSB f_dco f_ref / KDCO, c = e / LSB), `latency` cycles later."""
+    zi = cmath.exp(-2j * math.pi * f / f_ref)
+    return zi ** (1 + latency) * (alpha + rho / (1 - zi)) / (1 - zi)
+
+
+def transfers(f, **kw):
+    """(|T_in|^2, |T_dco|^2, |T_fine|^2) at f: a timing error at the TDC's input (reference,
+    TDC) to the DCO's timing, the DCO's own timing noise, and a white timing increment a cycle
+    at the fine code (its accumulated timing), each through the closed loop."""
+    a = loop_gain(f, **kw)
+    f_ref = kw.get("f_ref", F_REF)
+    zi = cmath.exp(-2j * math.pi * f / f_ref)
+    return abs(a / (1 + a)) ** 2, abs(1 / (1 + a)) ** 2, abs(1 / ((1 - zi) * (1 + a))) ** 2
+
+
+def white_sampled_psd(variance, f_ref=F_REF):
+    """One-sided PSD (s^2/Hz, 0..f_ref/2) of independent samples of this variance at f_ref."""
+    if variance < 0 or not math.isfinite(variance):
+        raise BenchError(f"variance {variance!r} unusable")
+    return 2 * variance / f_ref
+
+
+def log_grid(f1, f2, per_decade=200):
+    n = max(2, int(round(math.log10(f2 / f1) * per_decade)) + 1)
+    return [f1 * (f2 / f1) ** (i / (n - 1)) for i in range(n)]
+
+
+def integrate(freqs, psd, f1, f2):
+    """Integral of a one-sided PSD over [f1, f2], trapezoids in f on the points given (which
+    must cover the band), with the band's ends interpolated."""
+    if len(freqs) != len(psd) or len(freqs) < 2:
+        raise BenchError("a PSD needs at least two frequencies and one value each")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise BenchError("frequencies are not increasing")
+    if f1 < freqs[0] * (1 - 1e-9) or f2 > freqs[-1] * (1 + 1e-9) or f2 <= f1:
+        raise BenchError(f"band {f1:g} to {f2:g} Hz not covered by {freqs[0]:g} to {freqs[-1]:g} Hz")
+    if any(not math.isfinite(s) or s < 0 for s in psd):
+        raise BenchError("a PSD value is negative or not finite")
+
+    def at(f):
+        for (x0, y0), (x1, y1) in zip(zip(freqs, psd), zip(freqs[1:], psd[1:])):
+            if x0 <= f <= x1:
+                return y0 + (y1 - y0) * (f - x0) / (x1 - x0)
+        return psd[0] if f < freqs[0] else psd[-1]
+
+    pts = [(f1, at(f1))] + [(f, s) for f, s in zip(freqs, psd) if f1 < f < f2] + [(f2, at(f2))]
+    return sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:]))
+
+
+def interp_loglog(freqs, values, f):
+    """Log-log interpolation of a positive spectrum; constant beyond its ends."""
+    if f <= freqs[0]:
+        return values[0]
+    if f >= freqs[-1]:
+        return values[-1]
+    for (x0, y0), (x1, y1) in zip(zip(freqs, values), zip(freqs[1:], values[1:])):
+        if x0 <= f <= x1:
+            if y0 <= 0 or y1 <= 0:
+                return y0 + (y1 - y0) * (f - x0) / (x1 - x0)
+            u = math.log(f / x0) / math.log(x1 / x0)
+            return math.exp(math.log(y0) + u * math.log(y1 / y0))
+    raise BenchError(f"{f} Hz not in the spectrum")
+
+
+def read_spectrum(path):
+    """An ngspice wrdata file of one noise spectrum: frequency and density (V/rtHz), both
+    positive, frequencies increasing; anything else fails."""
+    rows = []
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no spectrum written")
+    for line in Path(path).read_text().split("\n"):
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            vals = [float(p) for p in parts]
+        except ValueError:
+            raise BenchError(f"{path}: unreadable line {line.strip()[:60]!r}") from None
+        if len(vals) < 2:
+            raise BenchError(f"{path}: a line with fewer than two columns")
+        rows.append((vals[0], vals[1]))
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two frequencies")
+    freqs = [r[0] for r in rows]
+    dens = [r[1] for r in rows]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])) or freqs[0] <= 0:
+        raise BenchError(f"{path}: frequencies not positive and increasing")
+    if any(not math.isfinite(d) or d < 0 for d in dens):
+        raise BenchError(f"{path}: a density is negative or not finite")
+    return freqs, dens
+
+
+def jitter_at_output(sigma_dco_s, f_dco=F_DCO, ratio=2):
+    """(seconds, radians) at the divided output: a clean divide-by-two passes every edge's time
+    unchanged, so the jitter in seconds is the DCO's; in phase it is the DCO's over `ratio`."""
+    phase_dco = 2 * math.pi * f_dco * sigma_dco_s
+    phase_out = phase_dco / ratio
+    return phase_out / (2 * math.pi * f_dco / ratio), phase_out
+
+
+# ======================================================================= decks
+
+
+
+def code_lines(cb, fc, vdd):
+    lines = [f"Vcb{i} cb{i} 0 {vdd if (cb >> i) & 1 else 0}" for i in range(5)]
+    lines += [f"Vfc{i} fc{i} 0 {vdd if (fc >> i) & 1 else 0}" for i in range(8)]
+    return lines
+
+
+def bits(prefix, n):
+    return " ".join(f"{prefix}{i}" for i in range(n))
+
+
+def dco_top(corner):
+    """f_dco_max: cb = 0, fc = 0 in the loop's own netlist at the loop deck's step, 24 ns.
+    Returns (f, p_amplitude, p_mid, n_amplitude, n_mid) of the last 4 ns."""
+    from .loop import analog_core, start_state, tank_start
+    vdd = corner.vdd
+    bias = start_state(corner)
+    t_stop = 24e-9
+    lines = ["* the loop's DCO, dividers and clock output at cb = 0, fc = 0 (the top band)", "Vdd vdd 0 {vdd}",
+             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 0"] + code_lines(0, 0, vdd)
+    lines += analog_core(set(), vdd) + tank_start(set(), bias)
+    lines += [".option method=trap",
+              f".tran {STEP_LOOP:.4g} {t_stop:.4g} 0 {STEP_LOOP:.4g}",
+              ".control", "run", "wrdata dco_top.txt v(p) v(n)", ".endc"]
+    path = deck(corner, "dco_top", "\n".join(lines))
+    ngspice(path, minutes=10)
+    cols = read_table(corner.dir / "dco_top.txt")
+    t, vp, vn = cols[0], cols[1], cols[3]
+    vd = [a - b for a, b in zip(vp, vn)]
+    edges = [x for x in crossings(t, vd, 0.0) if x > 10e-9]
+    if len(edges) < 30:
+        raise BenchError(f"the DCO at cb = 0, fc = 0 gave {len(edges)} rising crossings after 10 ns; see {path}")
+    f = (len(edges) - 1) / (edges[-1] - edges[0])
+    tail = [i for i, x in enumerate(t) if x > t_stop - 4e-9]
+    p = [vp[i] for i in tail]
+    n = [vn[i] for i in tail]
+    return f, (max(p) - min(p)) / 2, (max(p) + min(p)) / 2, (max(n) - min(n)) / 2, (max(n) + min(n)) / 2
+
+
+def divider_run(corner, f_in, swing, tag):
+    """dco_buf -> prescaler45 -> counters from a differential sine at f_in, div_sel tied to
+    fbcnt1 (the counters' Gray count of FB), so N runs 31, 31, 32, 32, ... and every FB cycle
+    after the first is counted. Returns (ok, description)."""
+    from .loop import stop_load
+    vdd = corner.vdd
+    amp_p, mid_p, amp_n, mid_n = swing
+    t_fb = 31.5 / f_in
+    t_stop = 8.6 * t_fb
+    step = 1 / f_in / 50
+    lines = [f"* dividers behind dco_buf, driven at {f_in / 1e9:.4f} GHz like the tank", "Vdd vdd 0 {vdd}",
+             f"Vp p 0 sin({mid_p:.5f} {amp_p:.5f} {f_in:.8g} 0 0 0)",
+             f"Vn n 0 sin({mid_n:.5f} {amp_n:.5f} {f_in:.8g} 0 0 180)",
+             "Xdcobuf p n ckd ckh vdd 0 dco_buf",
+             "* ckh drives clkdiv2 in the loop; its ck load here (ckh does not reach the dividers)",
+             "Cckh ckh 0 30f",
+             "Xpre ckd mc pre_o vdd 0 prescaler45",
+             "* div_sel from fbcnt1: it changes just after FB rises, and the counters sample it mid-count",
+             "Xcnt pre_o fbcnt1 fb mc fbcnt0 fbcnt1 vdd 0 counters"]
+    lines += stop_load()
+    lines += [".option method=trap",
+              f".tran {step:.4g} {t_stop:.5g} 0 {step:.4g}",
+              ".control", "run", f"wrdata div_{tag}.txt v(fb) v(ckd) v(fbcnt1)", ".endc"]
+    path = deck(corner, f"div_{tag}", "\n".join(lines))
+    ngspice(path, minutes=10)
+    cols = read_table(corner.dir / f"div_{tag}.txt")
+    t, fb, ckd, sel = cols[0], cols[1], cols[3], cols[5]
+    fb_rise = crossings(t, fb, vdd / 2)[1:]          # the cycle before the first edge starts anywhere
+    ck_rise = crossings(t, ckd, vdd / 2)
+    # p - n rises through zero at m / f_in
+    src_rise = [m / f_in for m in range(1, int(t_stop * f_in) + 1)]
+    if len(fb_rise) < 7:
+        return False, f"{len(fb_rise)} FB edges after the first"
+    by_src = count_cycles(fb_rise, src_rise)
+    by_ckd = count_cycles(fb_rise, ck_rise)
+    expect = []
+    for a, b in zip(fb_rise, fb_rise[1:]):
+        mid = (a + b) / 2
+        i = next(k for k, x in enumerate(t) if x >= mid)
+        expect.append(31 + (sel[i] > vdd / 2))
+    return judge_sequence(by_src, by_ckd, expect)
+
+
+def judge_sequence(by_src, by_ckd, expect, least=3):
+    """(ok, text): every FB cycle counts as expected (31 + div_sel mid-cycle), in source periods
+    and in ckd edges alike, with at least `least` cycles of each N."""
+    if not (len(by_src) == len(by_ckd) == len(expect)):
+        return False, "counts of unequal length"
+    text = f"source periods {by_src}, ckd edges {by_ckd}, expected {expect}"
+    ok = by_src == expect and by_ckd == expect and expect.count(31) >= least and expect.count(32) >= least
+    return ok, text
+
+
+def div_margin(corner):
+    f_top, amp_p, mid_p, amp_n, mid_n = dco_top(corner)
+    say(f"div_margin: DCO top (cb = 0, fc = 0) {f_top / 1e9:.5f} GHz at a {STEP_LOOP * 1e12:.3f} ps step; "
+        f"tank p {mid_p:.3f} +- {amp_p:.3f} V, n {mid_n:.3f} +- {amp_n:.3f} V")
+    swing = (amp_p, mid_p, amp_n, mid_n)
+
+    def passes(f):
+        ok, text = divider_run(corner, f, swing, f"{f / 1e9:.4f}".replace(".", "g"))
+        say(f"div_margin: {f / 1e9:.4f} GHz: {'counts right' if ok else 'miscounts'} ({text})")
+        return ok
+
+    lo, hi = None, None
+    if passes(f_top):
+        lo = f_top
+        for factor in (1.3, 1.6, 2.0):
+            if passes(f_top * factor):
+                lo = f_top * factor
+            else:
+                hi = f_top * factor
+                break
+        if hi is None:
+            say("div_margin: the dividers count right at twice the DCO's top: reported there (a lower bound)")
+            return f_top, lo
+    else:
+        hi = f_top
+        for factor in (0.9, 0.8, 0.6):
+            if passes(f_top * factor):
+                lo = f_top * factor
+                break
+            hi = f_top * factor
+        if lo is None:
+            raise BenchError("the dividers miscount at 0.6 of the DCO's top frequency")
+    while hi - lo > RESOLUTION * f_top:
+        mid = (lo + hi) / 2
+        if passes(mid):
+            lo = mid
+        else:
+            hi = mid
+    return f_top, lo
+
+
+# ---------------------------------------------------------------- DCO sensitivity and noise
+
+KICKS = 24            # kicks spread over one cycle
+GAP = 12              # periods between kicks (+ 1/KICKS of a period)
+SETTLE = 7            # periods after a kick before its delay is read
+WINDOW = 4            # crossings averaged
+DQ_P = 10e-15         # charge of a kick into p
+DQ_T = 10e-15         # charge of a kick into the tail node
+DV_PUSH = 2e-3        # vbp raised by this in one copy for the pushing
+PHASES = 16           # bias points over the cycle for .noise
+T_START = 12e-9       # start-up before the first kick (and before a tune deck's count)
+T_TUNE = 16e-9        # a tune deck's length: frequency from the crossings after T_START
+
+
+def dco_copy(tag, cb, fc, vbp_node, vdd):
+    """One DCO with its coil and dco_buf (30 fF a buffer output, the prescaler's and clkdiv2's
+    clock loads), its own code sources, started 30 mV apart."""
+    lines = [f"* copy {tag}: cb = {cb}, fc = {fc}, tail gate at {vbp_node}",
+             f"Xl_{tag} p_{tag} n_{tag} 0 coil_pi",
+             f"Xd_{tag} p_{tag} n_{tag} {vbp_node} {bits(f'cb_{tag}_', 5)} {bits(f'fc_{tag}_', 8)} vdd 0 dco",
+             f"Xb_{tag} p_{tag} n_{tag} ckd_{tag} ckh_{tag} vdd 0 dco_buf",
+             f"Cd_{tag} ckd_{tag} 0 30f", f"Ch_{tag} ckh_{tag} 0 30f",
+             f".ic v(p_{tag})={{0.42*vdd+0.015}} v(n_{tag})={{0.42*vdd-0.015}}"]
+    lines += [f"Vcb_{tag}_{i} cb_{tag}_{i} 0 {vdd if (cb >> i) & 1 else 0}" for i in range(5)]
+    lines += [f"Vfc_{tag}_{i} fc_{tag}_{i} 0 {vdd if (fc >> i) & 1 else 0}" for i in range(8)]
+    return lines
+
+
+def copies_deck(corner, name, copies, vbp0, t_stop, extra=(), waves=(), step=STEP_LOOP):
+    """One transient of DCO copies [(tag, cb, fc, vbp_node)] on one grid at the loop's step (or finer);
+    vbp0 on node vbp0. Returns (t, {tag: v(p) - v(n)}, {wave: values})."""
+    vdd = corner.vdd
+    lines = [f"* {name}: DCO copies on one time grid at the loop deck's step", "Vdd vdd 0 {vdd}",
+             f"Vvbp vbp0 0 {vbp0:.6f}"]
+    for tag, cb, fc, node in copies:
+        lines += dco_copy(tag, cb, fc, node, vdd)
+    lines += list(extra)
+    tags = [c[0] for c in copies]
+    lines += [".option method=trap",
+              f".tran {step:.4g} {t_stop:.5g} 0 {step:.4g}",
+              ".control", "run",
+              f"wrdata {name}.txt " + " ".join(f"v(p_{t})-v(n_{t})" for t in tags) + "".join(f" {w}" for w in waves),
+              ".endc"]
+    path = deck(corner, name, "\n".join(lines))
+    ngspice(path, minutes=20)
+    cols = read_table(corner.dir / f"{name}.txt")
+    t = cols[0]
+    diff = {tag: cols[2 * i + 1] for i, tag in enumerate(tags)}
+    other = {w: cols[2 * (len(tags) + i) + 1] for i, w in enumerate(waves)}
+    return t, diff, other
+
+
+def frequency_after(t, v, t_from, name):
+    edges = [x for x in crossings(t, v, 0.0) if x > t_from]
+    if len(edges) < 10:
+        raise BenchError(f"{name}: {len(edges)} rising crossings after {t_from * 1e9:g} ns: no oscillation")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def tune_dco(corner, vbp0, f_target=F_DCO):
+    """Band for f_target by bisection at fc = 128, then the fine code by interpolation between
+    fc = 64 and 192 (whose difference over 128 is KDCO); every deck at the loop's step, the
+    tail gate at the bias's operating point. Returns (cb, fc, kdco)."""
+    def f_at(cb, fcs):
+        copies = [(f"c{fc}", cb, fc, "vbp0") for fc in fcs]
+        t, v, _ = copies_deck(corner, f"tune_cb{cb}_" + "_".join(map(str, fcs)), copies, vbp0, T_TUNE)
+        return [frequency_after(t, v[f"c{fc}"], T_START, f"cb = {cb}, fc = {fc}") for fc in fcs]
+
+    lo, hi, seen = 0, 31, {}
+    while hi - lo > 1:
+        cb = (lo + hi) // 2
+        seen[cb] = f_at(cb, [128])[0]
+        if seen[cb] > f_target:
+            lo = cb
+        else:
+            hi = cb
+    for cb in (lo, hi):
+        if cb not in seen:
+            seen[cb] = f_at(cb, [128])[0]
+    cb = min((lo, hi), key=lambda c: abs(seen[c] - f_target))
+    f_64, f_192 = f_at(cb, [64, 192])
+    kdco = (f_64 - f_192) / 128
+    if kdco <= 0:
+        raise BenchError(f"the fine bank does not lower the frequency in band {cb}")
+    fc = round(64 + (f_64 - f_target) / kdco)
+    if not 0 <= fc <= 255:
+        raise BenchError(f"{f_target / 1e9:g} GHz lies outside band {cb}'s fine range (fc would be {fc})")
+    say(f"jitter: tune: cb = {cb}; fc = 64, 128, 192: {f_64 / 1e9:.5f}, {seen[cb] / 1e9:.5f}, {f_192 / 1e9:.5f} GHz; "
+        f"fc = {fc}, KDCO = {kdco / 1e3:.2f} kHz a code")
+    return cb, fc, kdco
+
+
+def pwl_kicks(times, dq, width=4e-12):
+    """Triangular current pulses of charge dq at the given times."""
+    peak = 2 * dq / width
+    pts = ["0 0"]
+    for t in times:
+        pts += [f"{t - width / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + width / 2:.6e} 0"]
+    return " ".join(pts)
+
+
+def isf_run(corner, cb, fc, vbp0):
+    """One transient of six DCO copies on one grid: r (reference), kp and kpn (kicks of +dq and
+    -dq into p), kt and ktn (the same into the tail node t), up (vbp + dv). Returns the sensitivities, the pushing, f0 and the
+    reference's bias points over its last cycle."""
+    period = 1 / F_DCO
+    kicks = [T_START + k * (GAP + 1 / KICKS) * period for k in range(KICKS)]
+    t_stop = kicks[-1] + (GAP + 1) * period
+    kicked = ("kp", "kpn", "kt", "ktn")
+    copies = [("r", cb, fc, "vbp0")] + [(tag, cb, fc, "vbp0") for tag in kicked] + [("up", cb, fc, "vbpu")]
+    extra = [f"Vvbpu vbpu 0 {vbp0 + DV_PUSH:.6f}",
+             f"Ikp 0 p_kp pwl({pwl_kicks(kicks, DQ_P)})", f"Ikpn 0 p_kpn pwl({pwl_kicks(kicks, -DQ_P)})",
+             f"Ikt 0 xd_kt.t pwl({pwl_kicks(kicks, DQ_T)})", f"Iktn 0 xd_ktn.t pwl({pwl_kicks(kicks, -DQ_T)})"]
+    t, v, w = copies_deck(corner, "dco_isf", copies, vbp0, t_stop, extra, ("v(p_r)", "v(n_r)", "v(xd_r.t)"), STEP_ISF)
+    rise = {tag: [x for x in crossings(t, v[tag], 0.0) if x > T_START - 6 * period] for tag in ("r",) + kicked}
+    f0 = frequency_after(t, v["r"], T_START, "the reference copy")
+    push = (frequency_after(t, v["up"], T_START, "the vbp + dv copy") - f0) / DV_PUSH
+    period = 1 / f0
+    h_p, d_p = combine_kicks(isf_from_kicks(rise["r"], rise["kp"], kicks, DQ_P, period, SETTLE, WINDOW),
+                             isf_from_kicks(rise["r"], rise["kpn"], kicks, -DQ_P, period, SETTLE, WINDOW))
+    h_t, d_t = combine_kicks(isf_from_kicks(rise["r"], rise["kt"], kicks, DQ_T, period, SETTLE, WINDOW),
+                             isf_from_kicks(rise["r"], rise["ktn"], kicks, -DQ_T, period, SETTLE, WINDOW))
+    # bias points: the reference copy's last whole cycle, PHASES points after its rising crossing
+    c0, c1 = rise["r"][-2], rise["r"][-1]
+    points = []
+    for j in range(PHASES):
+        tj = c0 + (c1 - c0) * j / PHASES
+        i = next(k for k, x in enumerate(t) if x >= tj)
+        u = 0 if t[i] == t[i - 1] else (tj - t[i - 1]) / (t[i] - t[i - 1])
+        points.append({node: w[f"v({wave})"][i - 1] + u * (w[f"v({wave})"][i] - w[f"v({wave})"][i - 1])
+                       for node, wave in (("p", "p_r"), ("n", "n_r"), ("t", "xd_r.t"))})
+    return {"f0": f0, "push": push, "h_p": h_p, "h_t": h_t, "points": points, "kicks": kicks,
+            "kick_disagreement": (d_p, d_t)}
+
+
+def device_lines(corner, names):
+    """The DCO's instance lines for the named devices, from the netlist under test."""
+    text = Path(corner.netlist).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(r"(?ims)^\.subckt\s+dco\s.*?^\.ends", text)
+    if not m:
+        raise BenchError("no .subckt dco in the netlist under test")
+    out = {}
+    for line in m.group(0).split("\n"):
+        tok = line.split()
+        if tok and tok[0].lower() in names:
+            out[tok[0].lower()] = tok
+    missing = set(names) - set(out)
+    if missing:
+        raise BenchError(f"dco has no device {', '.join(sorted(missing))}")
+    return out
+
+
+def noise_deck(corner, f0, vbp0, points):
+    """.noise of each pair and tail device frozen at each bias point, of the coil at f0, and of
+    vbp (the bias with the tail's gate as its load). Returns spectra in A^2/Hz or V^2/Hz."""
+    vdd = corner.vdd
+    dev = device_lines(corner, {"xmn1", "xmp1", "xmt"})
+    lines = ["* DCO devices frozen at the cycle's bias points; coil; bias", "Vdd vdd 0 {vdd}"]
+    runs = []
+    for j, pt in enumerate(points):
+        for name, (d, g, s, b) in (("xmn1", (pt["p"], pt["n"], 0.0, 0.0)),
+                                   ("xmp1", (pt["p"], pt["n"], pt["t"], vdd)),
+                                   ("xmt", (pt["t"], vbp0, vdd, vdd))):
+            tag = f"{name[1:]}_{j}"
+            tok = dev[name]
+            lines += [f"Vd_{tag} d_{tag} 0 {d:.6f}", f"Vg_{tag} g_{tag} 0 {g:.6f} ac 1",
+                      f"Vs_{tag} s_{tag} 0 {s:.6f}", f"Vb_{tag} b_{tag} 0 {b:.6f}",
+                      f"Vi_{tag} d_{tag} di_{tag} 0",
+                      f"{tok[0]}_{j} di_{tag} g_{tag} s_{tag} b_{tag} " + " ".join(tok[5:]),
+                      f"Hi_{tag} o_{tag} 0 Vi_{tag} 1", f"Ro_{tag} o_{tag} 0 1e12"]
+            runs.append((tag, f"v(o_{tag})", f"Vg_{tag}", "dec 10 1k 10g"))
+    # coil: p and n held; i_p and i_p + i_n give the p-n (series loss) and p-to-ground parts
+    lines += ["Xcoil cp cn 0 coil_pi", "Vcp cp 0 0 ac 1", "Vcn cn 0 0",
+              "Hcp ocp 0 Vcp 1", "Rocp ocp 0 1e12", "Hcs ocs 0 poly(2) Vcp Vcn 0 1 1", "Rocs ocs 0 1e12"]
+    sweep = f"lin 2 {f0:.6g} {1.01 * f0:.6g}"
+    runs += [("coil_p", "v(ocp)", "Vcp", sweep), ("coil_s", "v(ocs)", "Vcp", sweep)]
+    # vbp: the bias enabled, the tail's gate as its load (tail drain at its cycle mean)
+    t_mean = sum(pt["t"] for pt in points) / len(points)
+    tok = dev["xmt"]
+    lines += ["Ven ben 0 {vdd} ac 1", "Xbias ben vbpn vdd 0 bias", f"Vtd td 0 {t_mean:.6f}",
+              f"{tok[0]}_load td vbpn vdd vdd " + " ".join(tok[5:])]
+    runs.append(("vbp", "v(vbpn)", "Ven", "dec 10 1k 1g"))
+    lines += [".control", "op", "print v(vbpn)", "destroy all"]
+    for tag, out, src, sweep in runs:
+        lines += [f"noise {out} {src} {sweep}", f"wrdata noise_{tag}.txt noise1.onoise_spectrum", "destroy all"]
+    lines += [".endc"]
+    path = deck(corner, "dco_noise", "\n".join(lines))
+    text = ngspice(path, minutes=10)
+    m = re.search(r"(?m)^v\(vbpn\)\s*=\s*(\S+)", text)
+    if not m or abs(float(m.group(1)) - vbp0) > 5e-3:
+        raise BenchError(f"the bias in the noise deck is not at its operating point ({m.group(1) if m else 'vbp not printed'} "
+                         f"against {vbp0:.4f} V); see {path.with_suffix('.log')}")
+    spectra = {}
+    for tag, *_ in runs:
+        freqs, dens = read_spectrum(corner.dir / f"noise_{tag}.txt")
+        spectra[tag] = (freqs, [x * x for x in dens])
+    return spectra
+
+
+def refbuf_noise(corner):
+    """(freqs, S_x / slope^2 in s^2/Hz, slope): the reference buffer's first stage x at its trip
+    point (the operating point, input at the sine's zero) over its rising slope at the crossing."""
+    lines = ["* reference source and buffer: noise at the operating point, slope from a transient",
+             "Vdd vdd 0 {vdd}", f"Vref refsrc 0 dc 0 ac 1 sin(0 0.4 {F_REF:.6g})", "Rref refsrc refl 50",
+             "Lref refl refpad 1n", "Cpad refpad 0 1.5p", "Xrefbuf refpad ref_ck vdd 0 refbuf", "Cld ref_ck 0 50f",
+             ".control", "op", "let vx0 = v(xrefbuf.x)", "print vx0",
+             "noise v(xrefbuf.x) Vref dec 20 1k 100g", "wrdata refbuf_noise.txt noise1.onoise_spectrum", "destroy all",
+             f"tran {T_REF / 2000:.4g} {4 * T_REF:.4g} 0 {T_REF / 2000:.4g}", "wrdata refbuf_tran.txt v(xrefbuf.x)",
+             ".endc"]
+    path = deck(corner, "refbuf_noise", "\n".join(lines))
+    text = ngspice(path, minutes=10)
+    m = re.search(r"(?m)^vx0\s*=\s*(\S+)", text)
+    if not m:
+        raise BenchError(f"the reference buffer's operating point was not printed; see {path.with_suffix('.log')}")
+    vx0 = float(m.group(1))
+    freqs, dens = read_spectrum(corner.dir / "refbuf_noise.txt")
+    t, vx = read_table(corner.dir / "refbuf_tran.txt")[:2]
+    rises = [x for x in crossings(t, vx, vx0) if x > 2 * T_REF]
+    if not rises:
+        raise BenchError("the reference buffer's first stage never crossed its trip point rising")
+    tc = rises[-1]
+    i = next(k for k, x in enumerate(t) if x >= tc)
+    slope = (vx[i] - vx[i - 1]) / (t[i] - t[i - 1])
+    if slope <= 0:
+        raise BenchError("the reference buffer's slope at the crossing is not positive")
+    return freqs, [d * d for d in dens], slope
+
+
+# ======================================================================= bench
+
+def isf_summary(h):
+    """(peak to peak, mean) of a measured sensitivity."""
+    vals = [v for _, v in h]
+    return max(vals) - min(vals), sum(vals) / len(vals)
+
+
+def jitter(corner):
+    from .loop import start_state
+    say("jitter: an estimate from .noise and the DCO's impulse sensitivity, each source through the "
+        "loop's linear transfer; integer mode, N = 32, 10 kHz to 50 MHz")
+    vbp0 = start_state(corner)["vbp"]
+    cb, fc, kdco = tune_dco(corner, vbp0)
+    isf = isf_run(corner, cb, fc, vbp0)
+    f0 = isf["f0"]
+    say(f"jitter: ISF deck at cb = {cb}, fc = {fc}: {f0 / 1e9:.5f} GHz, {KICKS} kicks of {DQ_P * 1e15:g} fC into p and "
+        f"{DQ_T * 1e15:g} fC into the tail node, one transient beside an unkicked copy, step {STEP_ISF * 1e12:.4g} ps")
+    for name in ("h_p", "h_t"):
+        pp, mean = isf_summary(isf[name])
+        say(f"jitter: {name}: {pp * 1e12 / 1e15:.4f} ps/fC peak to peak, mean {mean * 1e12 / 1e15:+.4f} ps/fC "
+            f"({', '.join(f'{ph:.2f}:{v * 1e-3:+.3f}' for ph, v in isf[name])} ps/fC)")
+    say(f"jitter: + and - kicks differ by {isf['kick_disagreement'][0]:.1%} (p) and {isf['kick_disagreement'][1]:.1%} (t) "
+        "of the sensitivity's rms; their mean is used")
+    say(f"jitter: pushing {isf['push'] / 1e9:.3f} MHz/mV (vbp = {vbp0:.4f} V, one copy at +{DV_PUSH * 1e3:g} mV)")
+    spectra = noise_deck(corner, f0, vbp0, isf["points"])
+
+    def h_at(name, phase):
+        return periodic_interp(isf[name], phase)
+
+    m = PHASES
+    freqs = log_grid(F_LO, F_HI)
+    f_white = 1e9
+
+    def split(tag):
+        fr, s = spectra[tag]
+        white = interp_loglog(fr, s, f_white)
+        return white, [max(interp_loglog(fr, s, f) - white, 0.0) for f in freqs]
+
+    # device sources: (h_eff at phase j, white and flicker at phase j); n-side devices are the
+    # p-side ones half a cycle later (the core is symmetric)
+    white_rate = 0.0
+    flick_rate = [0.0] * len(freqs)
+    sources = []
+    for dev, h_of in (("mn1", lambda ph: h_at("h_p", ph)),
+                      ("mp1", lambda ph: h_at("h_p", ph) - h_at("h_t", ph)),
+                      ("mt", lambda ph: h_at("h_t", ph))):
+        split_j = [split(f"{dev}_{j}") for j in range(m)]
+        sources.append((dev, h_of, split_j))
+        if dev != "mt":
+            # the mirror device (mn2, mp2): its bias and its node's sensitivity half a cycle on
+            h_mirror = (lambda ph: h_at("h_p", ph + 0.5)) if dev == "mn1" else \
+                (lambda ph: h_at("h_p", ph + 0.5) - h_at("h_t", ph))
+            sources.append((dev.replace("1", "2"), h_mirror, [split_j[(j + m // 2) % m] for j in range(m)]))
+    for dev, h_of, split_j in sources:
+        h = [h_of(j / m) for j in range(m)]
+        w, _ = rate_psd(h, [s[0] for s in split_j], [0.0] * m)
+        white_rate += w
+        for i in range(len(freqs)):
+            _, fl = rate_psd(h, [0.0] * m, [s[1][i] for s in split_j])
+            flick_rate[i] += fl
+    # coil: S_p = S_series + S_sub, S_sum (i_p + i_n) = 2 S_sub
+    s_p = spectra["coil_p"][1][0]
+    s_sub = spectra["coil_s"][1][0] / 2
+    s_ser = max(s_p - s_sub, 0.0)
+    hp = [h_at("h_p", j / m) for j in range(m)]
+    hn = [h_at("h_p", j / m + 0.5) for j in range(m)]
+    coil_rate = rate_psd([a - b for a, b in zip(hp, hn)], [s_ser] * m, [0.0] * m)[0] + \
+        rate_psd(hp, [s_sub] * m, [0.0] * m)[0] + rate_psd(hn, [s_sub] * m, [0.0] * m)[0]
+    s_x_dco = [(white_rate + coil_rate + fl) / (2 * math.pi * f) ** 2 for f, fl in zip(freqs, flick_rate)]
+    l_1m = 10 * math.log10(0.5 * (2 * math.pi * f0) ** 2 * interp_loglog(freqs, s_x_dco, 1e6))
+    say(f"jitter: DCO free-running phase noise {l_1m:.1f} dBc/Hz at 1 MHz from {f0 / 1e9:.3f} GHz "
+        f"(devices {white_rate:.3g}, coil {coil_rate:.3g} /Hz white timing rate; flicker at 10 kHz {flick_rate[0]:.3g})")
+
+    # the bias through the pushing
+    fr, s_vbp = spectra["vbp"]
+    s_x_bias = [isf["push"] ** 2 * interp_loglog(fr, s_vbp, f) / (f0 ** 2 * (2 * math.pi * f) ** 2) for f in freqs]
+    say(f"jitter: vbp noise {math.sqrt(interp_loglog(fr, s_vbp, 1e6)) * 1e9:.3f} nV/rtHz at 1 MHz")
+    # the reference buffer: baseband part plus everything above f_ref/2 folded white
+    fr_r, s_vx, slope = refbuf_noise(corner)
+    fold = integrate(fr_r, s_vx, F_REF / 2, fr_r[-1]) / slope ** 2
+    s_x_ref = [interp_loglog(fr_r, s_vx, f) / slope ** 2 + white_sampled_psd(fold) for f in freqs]
+    say(f"jitter: reference buffer slope {slope * 1e-9:.3f} V/ns at its trip point; "
+        f"{math.sqrt(fold) * 1e15:.1f} fs rms an edge folded from above {F_REF / 2e6:g} MHz")
+    # quantisation
+    s_x_tdc = [white_sampled_psd(LSB ** 2 / 12)] * len(freqs)
+    step_t = kdco / f0 * T_REF            # a fine code's timing a REF cycle
+    s_x_fine = [white_sampled_psd(step_t ** 2 / 12)] * len(freqs)
+    g = LSB * f0 * F_REF / kdco
+    say(f"jitter: loop: KDCO {kdco / 1e3:.2f} kHz a code, G = LSB f_dco f_ref / KDCO = {g:.3f} fine codes an LSB; "
+        f"alpha {ALPHA}, rho {RHO:.6g}, {LATENCY} REF cycles of latency")
+
+    tf = [transfers(f) for f in freqs]
+    parts = {
+        "jitter_dco_ps": [s * t[1] for s, t in zip(s_x_dco, tf)],
+        "jitter_bias_ps": [s * t[1] for s, t in zip(s_x_bias, tf)],
+        "jitter_ref_ps": [s * t[0] for s, t in zip(s_x_ref, tf)],
+        "jitter_tdcq_ps": [s * t[0] for s, t in zip(s_x_tdc, tf)],
+        "jitter_fine_ps": [s * t[2] for s, t in zip(s_x_fine, tf)],
+    }
+    total = 0.0
+    for name, psd in parts.items():
+        var = integrate(freqs, psd, F_LO, F_HI)
+        total += var
+        figure(name, math.sqrt(var) * 1e12)
+    sigma_s, sigma_rad = jitter_at_output(math.sqrt(total), f0)
+    say("jitter: the divide-by-two passes each edge's time, so the jitter in seconds at 1.6 GHz is the DCO's; "
+        f"in phase it is half the DCO's: {sigma_rad * 1e3:.3f} mrad at {f0 / 2e9:.3f} GHz")
+    say("jitter: TDC noise, the dividers and the clock output are not measured yet: not included")
+    figure("jitter_ps", sigma_s * 1e12)
+
+
+NOT_BUILT = ("spe_ps", "spur_dbc", "switch_error_ps", "coldstart_us")
+
+
+def main():
+    corner = Corner()
+    say(corner.describe())
+    f_top, f_div = div_margin(corner)
+    figure("f_dco_max_ghz", f_top / 1e9)
+    figure("f_div_max_ghz", f_div / 1e9)
+    figure("div_margin_pct", margin_pct(f_div, f_top))
+    jitter(corner)
+    for name in NOT_BUILT:
+        say(f"{name}: not built yet (needs the model); no figure")

@@ -1,0 +1,249 @@
+"""Tests of the pll bench's measurements (benches/hatch/pllrows.py): known answers, both orders
+where a worst is picked, and inputs that must fail. No simulator."""
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from hatch import pllrows as p  # noqa: E402
+from hatch.common import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+class Margin(unittest.TestCase):
+    def test_formula(self):
+        self.assertAlmostEqual(p.margin_pct(4.0e9, 3.2e9), 25.0, places=9)
+        self.assertAlmostEqual(p.margin_pct(3.2e9, 4.0e9), -20.0, places=9)   # a divider below the DCO: negative
+        self.assertEqual(p.margin_pct(3.3e9, 3.3e9), 0.0)
+
+    def test_bad_inputs_fail(self):
+        for a, b in ((0, 3e9), (3e9, 0), (-1e9, 3e9), (float("nan"), 3e9), (3e9, float("inf")), ("4e9", 3e9), (None, 3e9)):
+            with self.assertRaises(BenchError):
+                p.margin_pct(a, b)
+
+
+class Counting(unittest.TestCase):
+    def edges(self, ns, f=4e9, t0=1e-9):
+        """FB rising edges after counts ns of a clock at f, and the clock's edges."""
+        fb, t = [t0], t0
+        for n in ns:
+            t += n / f
+            fb.append(t)
+        clock = [t0 - 5 / f + k / f for k in range(int((t - t0) * f) + 10)]
+        # the clock edge at each FB edge lands a quarter period before it, as a real divider's delay
+        return fb, [c - 0.25 / f for c in clock]
+
+    def test_counts_known(self):
+        fb, ck = self.edges([31, 31, 31, 31, 32, 32, 32, 32])
+        self.assertEqual(p.count_cycles(fb, ck), [31, 31, 31, 31, 32, 32, 32, 32])
+
+    def test_judge_pass_and_fail(self):
+        expect = [31, 31, 32, 32, 31, 31, 32, 32]
+        self.assertTrue(p.judge_sequence(list(expect), list(expect), expect)[0])
+        for k in range(len(expect)):
+            bad = list(expect)
+            bad[k] += 1 if k % 2 else -1          # one miscount anywhere, either way, fails
+            self.assertFalse(p.judge_sequence(bad, list(expect), expect)[0])
+            self.assertFalse(p.judge_sequence(list(expect), bad, expect)[0])   # ckd missed an edge
+
+    def test_too_few_cycles_fail(self):
+        self.assertFalse(p.judge_sequence([31, 31, 32, 32], [31, 31, 32, 32], [31, 31, 32, 32])[0])
+        self.assertFalse(p.judge_sequence([31] * 6, [31] * 6, [31] * 6)[0])     # N = 32 never counted
+        self.assertFalse(p.judge_sequence([31] * 6, [31] * 5, [31] * 6)[0])
+        fb, ck = self.edges([31, 31, 32])
+        with self.assertRaises(BenchError):
+            p.count_cycles([1e-9], ck)
+        with self.assertRaises(BenchError):
+            p.count_cycles([2e-9, 1e-9, 3e-9], ck)
+
+
+class Isf(unittest.TestCase):
+    """A sinusoidal sensitivity of known amplitude and phase, put into synthetic crossings."""
+    period = 1 / 3.2e9
+    dq = 10e-15
+
+    def h_true(self, phase, amp=-0.02e-12 / 1e-15, offset=0.001e-12 / 1e-15):
+        # seconds a coulomb: -0.02 ps/fC x sin + 0.001 ps/fC (a 10 fC kick moves 0.2 ps at most)
+        return amp * math.sin(2 * math.pi * phase) + offset
+
+    def crossings(self, kicks=24, gap=12, jitter_free=True, **kw):
+        T = self.period
+        t_ref = [k * T for k in range(1, 40 + kicks * (gap + 1))]
+        kick_t = [12e-9 + k * (gap + 1 / kicks) * T for k in range(kicks)]
+        delay, t_kick = 0.0, []
+        for t in t_ref:
+            # every kick before this crossing has added its delay (a settled oscillator)
+            delay = sum(self.h_true(((tk - T * math.floor(tk / T)) / T) % 1, **kw) * self.dq for tk in kick_t if tk < t)
+            t_kick.append(t + delay)
+        return t_ref, t_kick, kick_t
+
+    def test_sinusoid_recovered(self):
+        t_ref, t_kick, kicks = self.crossings()
+        h = p.isf_from_kicks(t_ref, t_kick, kicks, self.dq, self.period, settle=7, window=4)
+        self.assertEqual(len(h), 24)
+        for phase, value in h:
+            self.assertAlmostEqual(value / self.h_true(phase), 1.0, delta=1e-6)
+        # amplitude and sign: a kick at a quarter cycle delays less than at three quarters
+        q = min(h, key=lambda x: abs(x[0] - 0.25))
+        self.assertLess(q[1], 0)
+        mean = sum(v for _, v in h) / len(h)
+        self.assertAlmostEqual(mean / (0.001e-12 / 1e-15), 1.0, delta=1e-3)
+
+    def test_sign_follows_charge(self):
+        t_ref, t_kick, kicks = self.crossings()
+        h_pos = p.isf_from_kicks(t_ref, t_kick, kicks, self.dq, self.period)
+        h_neg = p.isf_from_kicks(t_ref, t_kick, kicks, -self.dq, self.period)
+        for (a, x), (b, y) in zip(h_pos, h_neg):
+            self.assertAlmostEqual(x, -y)
+
+    def test_bad_inputs_fail(self):
+        t_ref, t_kick, kicks = self.crossings()
+        with self.assertRaises(BenchError):
+            p.isf_from_kicks(t_ref, t_kick[:-1], kicks, self.dq, self.period)      # unequal crossings
+        with self.assertRaises(BenchError):
+            p.isf_from_kicks(t_ref, t_kick, kicks, 0.0, self.period)               # no charge
+        with self.assertRaises(BenchError):
+            p.isf_from_kicks(t_ref, [t + self.period / 3 for t in t_kick], kicks, self.dq, self.period)
+        with self.assertRaises(BenchError):                                       # kicks too close
+            p.isf_from_kicks(t_ref, t_kick, [k for k in kicks] + [kicks[-1] + 2 * self.period], self.dq, self.period)
+
+
+    def test_plus_minus_kicks(self):
+        # a drift that does not follow the kick's sign cancels in the mean of + and - kicks
+        h = [(j / 8, math.sin(2 * math.pi * j / 8) + 0.2) for j in range(8)]
+        drift = 0.05
+        pos = [(a, v + drift) for a, v in h]
+        neg = [(a, v - drift) for a, v in h]          # over -dq the same drift changes sign
+        mean, diff = p.combine_kicks(pos, neg)
+        for (a, v), (_, w) in zip(mean, h):
+            self.assertAlmostEqual(v, w)
+        self.assertGreater(diff, 0.05)
+        # large disagreement (kicks not small) fails, in either order
+        far = [(a, -v) for a, v in h]
+        with self.assertRaises(BenchError):
+            p.combine_kicks(h, far)
+        with self.assertRaises(BenchError):
+            p.combine_kicks(far, h)
+        with self.assertRaises(BenchError):
+            p.combine_kicks(h, h[:-1])
+
+
+class RatePsd(unittest.TestCase):
+    def test_constant(self):
+        w, f = p.rate_psd([2.0] * 8, [3.0] * 8, [0.0] * 8)
+        self.assertAlmostEqual(w, 12.0)
+        self.assertEqual(f, 0.0)
+
+    def test_flicker_through_mean(self):
+        # a sensitivity of zero mean cancels a stationary flicker; a constant one passes it
+        h = [math.sin(2 * math.pi * j / 16) for j in range(16)]
+        self.assertAlmostEqual(p.rate_psd(h, [0.0] * 16, [4.0] * 16)[1], 0.0, places=12)
+        self.assertAlmostEqual(p.rate_psd([0.5] * 16, [0.0] * 16, [4.0] * 16)[1], 1.0)
+        # white noise folds: mean of h^2 = 1/2 for a unit sinusoid
+        self.assertAlmostEqual(p.rate_psd(h, [2.0] * 16, [0.0] * 16)[0], 1.0)
+
+    def test_bad_inputs_fail(self):
+        with self.assertRaises(BenchError):
+            p.rate_psd([1.0] * 4, [1.0] * 3, [0.0] * 4)
+        with self.assertRaises(BenchError):
+            p.rate_psd([1.0] * 4, [1.0, -1.0, 1.0, 1.0], [0.0] * 4)
+
+
+class Loop(unittest.TestCase):
+    def test_dc_and_far(self):
+        t_in, t_dco, t_fine = p.transfers(1e3)
+        self.assertAlmostEqual(t_in, 1.0, delta=1e-3)           # the loop follows the reference at DC
+        self.assertLess(t_dco, 1e-6)                             # and removes the DCO's drift
+        t_in, t_dco, _ = p.transfers(30e6)
+        self.assertLess(t_in, 0.01)                              # far above the bandwidth
+        self.assertAlmostEqual(t_dco, 1.0, delta=0.1)
+
+    def test_plan_figures(self):
+        # the plan: alpha = 0.05, rho = alpha^2/4, two cycles of latency: 1.14 MHz, 69 deg, 1.4 dB
+        fs = p.log_grid(1e5, 2e7, 4000)
+        f3 = next(f for f in fs if p.transfers(f)[0] < 0.5)
+        self.assertAlmostEqual(f3 / 1e6, 1.14, delta=0.01)
+        peak = max(p.transfers(f)[0] for f in fs)
+        self.assertAlmostEqual(10 * math.log10(peak), 1.4, delta=0.05)
+        fu = next(f for f in fs if abs(p.loop_gain(f)) < 1)
+        pm = 180 + math.degrees(math.atan2(p.loop_gain(fu).imag, p.loop_gain(fu).real))
+        self.assertAlmostEqual(pm, 69, delta=0.5)
+        # one cycle of latency: 1.07 MHz (design review DR-5)
+        f3 = next(f for f in fs if p.transfers(f, latency=1)[0] < 0.5)
+        self.assertAlmostEqual(f3 / 1e6, 1.07, delta=0.01)
+
+    def test_noise_bandwidth(self):
+        # TDC quantisation: white LSB^2/12 through the loop, the plan's 0.85 ps line (noise
+        # bandwidth 1.7 to 2.2 MHz)
+        fs = p.log_grid(1e4, 50e6, 400)
+        psd = [p.white_sampled_psd(15e-12 ** 2 / 12) * p.transfers(f)[0] for f in fs]
+        sigma = math.sqrt(p.integrate(fs, psd, 1e4, 50e6))
+        nbw = p.integrate(fs, [p.transfers(f)[0] for f in fs], 1e4, 50e6)
+        self.assertAlmostEqual(nbw / 1e6, 1.78, delta=0.03)
+        self.assertAlmostEqual(sigma * 1e12, 15 / math.sqrt(12) * math.sqrt(2 * nbw / 1e8), delta=0.01)
+        self.assertGreater(sigma * 1e12, 0.8)
+        self.assertLess(sigma * 1e12, 0.9)
+
+
+class Integrate(unittest.TestCase):
+    def test_white_floor(self):
+        fs = p.log_grid(1e3, 1e8, 50)
+        s0 = 1e-30
+        var = p.integrate(fs, [s0] * len(fs), 1e4, 5e7)
+        self.assertAlmostEqual(var / (s0 * (5e7 - 1e4)), 1.0, places=9)
+
+    def test_one_over_f_squared(self):
+        # S = a/f^2 over [f1, f2] integrates to a (1/f1 - 1/f2); a dense log grid within 0.1 %
+        fs = p.log_grid(1e4, 5e7, 2000)
+        var = p.integrate(fs, [1.0 / f ** 2 for f in fs], 1e4, 5e7)
+        self.assertAlmostEqual(var / (1 / 1e4 - 1 / 5e7), 1.0, delta=1e-3)
+
+    def test_bad_inputs_fail(self):
+        fs = p.log_grid(1e4, 5e7, 10)
+        with self.assertRaises(BenchError):
+            p.integrate(fs, [1.0] * len(fs), 1e3, 5e7)        # band not covered
+        with self.assertRaises(BenchError):
+            p.integrate(fs, [1.0] * (len(fs) - 1), 1e4, 5e7)
+        with self.assertRaises(BenchError):
+            p.integrate(fs, [1.0] * (len(fs) - 1) + [-1.0], 1e4, 5e7)
+        with self.assertRaises(BenchError):
+            p.integrate(list(reversed(fs)), [1.0] * len(fs), 1e4, 5e7)
+
+    def test_white_sampled(self):
+        # independent samples of variance v at f_ref: v spread over 0..f_ref/2
+        self.assertAlmostEqual(p.integrate([1.0, 5e7], [p.white_sampled_psd(4.0)] * 2, 1.0, 5e7) / 4.0, 1.0, delta=1e-6)
+
+
+class Divider(unittest.TestCase):
+    def test_seconds_kept_phase_halved(self):
+        s, rad = p.jitter_at_output(1e-12, 3.2e9)
+        self.assertAlmostEqual(s, 1e-12, delta=1e-24)
+        self.assertAlmostEqual(rad, 2 * math.pi * 3.2e9 * 1e-12 / 2)
+
+
+class Spectra(unittest.TestCase):
+    def test_read(self):
+        f, d = p.read_spectrum(CASES / "noise_good.txt")
+        self.assertEqual(len(f), 4)
+        self.assertAlmostEqual(d[1], 2e-9)
+
+    def test_garbled_fail(self):
+        for name in ("noise_garbled.txt", "noise_empty.txt", "noise_decreasing.txt", "noise_negative.txt",
+                     "noise_missing.txt"):
+            with self.assertRaises(BenchError, msg=name):
+                p.read_spectrum(CASES / name)
+
+    def test_interp(self):
+        f = [1e3, 1e5]
+        self.assertAlmostEqual(p.interp_loglog(f, [1e-10, 1e-14], 1e4), 1e-12, delta=1e-18)
+        h = [(0.0, 0.0), (0.25, 1.0), (0.5, 0.0), (0.75, -1.0)]
+        self.assertAlmostEqual(p.periodic_interp(h, 0.125), 0.5)
+        self.assertAlmostEqual(p.periodic_interp(h, 0.875), -0.5)
+        self.assertAlmostEqual(p.periodic_interp(h, 1.25), 1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
