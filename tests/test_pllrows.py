@@ -224,6 +224,25 @@ class Divider(unittest.TestCase):
         self.assertAlmostEqual(rad, 2 * math.pi * 3.2e9 * 1e-12 / 2)
 
 
+class Ports(unittest.TestCase):
+    class Netlist:
+        netlist = CASES / "cells_ports.spice"
+
+    def test_ports_by_name(self):
+        self.assertEqual(p.subckt_ports(self.Netlist, "counters"),
+                         ["ck", "div_sel", "restart", "fb", "mc", "fbcnt0", "fbcnt1", "vdd", "vss"])
+        line = p.instance(self.Netlist, "coil_pi", "Xl", {"n": "b", "p": "a", "vss": "0"})
+        self.assertEqual(line, "Xl a b 0 coil_pi")
+
+    def test_unconnected_port_fails(self):
+        # a block that gains a port (restart) stops the bench rather than floating it
+        nodes = {"ck": "c", "div_sel": "d", "fb": "f", "mc": "m", "fbcnt0": "g0", "fbcnt1": "g1", "vdd": "vdd", "vss": "0"}
+        with self.assertRaises(BenchError):
+            p.instance(self.Netlist, "counters", "Xc", nodes)
+        with self.assertRaises(BenchError):
+            p.subckt_ports(self.Netlist, "prescaler45")
+
+
 class Spectra(unittest.TestCase):
     def test_read(self):
         f, d = p.read_spectrum(CASES / "noise_good.txt")

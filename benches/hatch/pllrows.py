@@ -283,16 +283,61 @@ def bits(prefix, n):
     return " ".join(f"{prefix}{i}" for i in range(n))
 
 
+def subckt_ports(corner, cell):
+    """The ports of a block in the netlist under test, in order."""
+    text = re.sub(r"\n\+", " ", Path(corner.netlist).read_text())
+    m = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)$", text)
+    if not m:
+        raise BenchError(f"no .subckt {cell} in the netlist under test")
+    return [tok for tok in m.group(1).split() if "=" not in tok]
+
+
+def instance(corner, cell, name, nodes):
+    """An instance line of cell with its ports taken by name from nodes (a dict); every port of
+    the block must be named, so a block that gains a port stops the bench, never floats."""
+    ports = subckt_ports(corner, cell)
+    missing = [p for p in ports if p.lower() not in nodes]
+    if missing:
+        raise BenchError(f"{cell}: the bench connects no node to port {', '.join(missing)}")
+    return f"{name} {' '.join(nodes[p.lower()] for p in ports)} {cell}"
+
+
+def dco_nodes(p, n, vbp, cb, fc, vdd="vdd"):
+    nodes = {"p": p, "n": n, "vbp": vbp, "vdd": vdd, "vss": "0"}
+    nodes.update({f"cb{i}": f"{cb}{i}" for i in range(5)})
+    nodes.update({f"fc{i}": f"{fc}{i}" for i in range(8)})
+    return nodes
+
+
+def divider_lines(corner, ckd, div_sel, fb, fbcnt1, tag=""):
+    """prescaler45 and counters as the loop has them; restart, where the blocks have it, held low."""
+    common = {"vdd": "vdd", "vss": "0", "restart": "0"}
+    return [instance(corner, "prescaler45", f"Xpre{tag}", dict(common, ck=ckd, mc=f"mc{tag}", o=f"pre_o{tag}")),
+            instance(corner, "counters", f"Xcnt{tag}", dict(common, ck=f"pre_o{tag}", div_sel=div_sel, fb=fb,
+                                                            mc=f"mc{tag}", fbcnt0=f"fbcnt0{tag}", fbcnt1=fbcnt1))]
+
+
 def dco_top(corner):
-    """f_dco_max: cb = 0, fc = 0 in the loop's own netlist at the loop deck's step, 24 ns.
-    Returns (f, p_amplitude, p_mid, n_amplitude, n_mid) of the last 4 ns."""
-    from .loop import analog_core, start_state, tank_start
+    """f_dco_max: cb = 0, fc = 0 with the loop's blocks around the DCO (bias, coil, dco_buf,
+    dividers, clkdiv2, clkbuf with the ADC's 150 fF pins) at the loop deck's step, 24 ns.
+    Returns (f, p_amplitude, p_mid, n_amplitude, n_mid) over the last 4 ns."""
+    from .loop import start_state, tank_start
     vdd = corner.vdd
     bias = start_state(corner)
     t_stop = 24e-9
-    lines = ["* the loop's DCO, dividers and clock output at cb = 0, fc = 0 (the top band)", "Vdd vdd 0 {vdd}",
-             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 0"] + code_lines(0, 0, vdd)
-    lines += analog_core(set(), vdd) + tank_start(set(), bias)
+    lines = ["* the DCO at cb = 0, fc = 0 (the top band) with the loop's blocks around it", "Vdd vdd 0 {vdd}",
+             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 0", "Vzero zero 0 0",
+             instance(corner, "bias", "Xbias", {"en": "bias_en", "vbp": "vbp", "vdd": "vdd", "vss": "0"}),
+             instance(corner, "coil_pi", "Xcoil", {"p": "p", "n": "n", "vss": "0"}),
+             instance(corner, "dco", "Xdco", dco_nodes("p", "n", "vbp", "zero_cb", "zero_fc")),
+             instance(corner, "dco_buf", "Xdcobuf", {"p": "p", "n": "n", "ckd": "ckd", "ckh": "ckh", "vdd": "vdd", "vss": "0"})]
+    lines += [f"Vcb{i} zero_cb{i} 0 0" for i in range(5)] + [f"Vfc{i} zero_fc{i} 0 0" for i in range(8)]
+    lines += divider_lines(corner, "ckd", "div_sel", "fb", "fbcnt1")
+    lines += [instance(corner, "clkdiv2", "Xdiv2", {"ck": "ckh", "o": "d2o", "ob": "d2ob", "vdd": "vdd", "vss": "0"}),
+              instance(corner, "clkbuf", "Xclkbuf", {"i": "d2o", "ib": "d2ob", "o": "clk_adc_p", "ob": "clk_adc_n",
+                                                     "vdd": "vdd", "vss": "0"}),
+              "* the ADC's clock pins", "Cadcp clk_adc_p 0 150f", "Cadcn clk_adc_n 0 150f"]
+    lines += tank_start(set(), bias)
     lines += [".option method=trap",
               f".tran {STEP_LOOP:.4g} {t_stop:.4g} 0 {STEP_LOOP:.4g}",
               ".control", "run", "wrdata dco_top.txt v(p) v(n)", ".endc"]
@@ -324,12 +369,11 @@ def divider_run(corner, f_in, swing, tag):
     lines = [f"* dividers behind dco_buf, driven at {f_in / 1e9:.4f} GHz like the tank", "Vdd vdd 0 {vdd}",
              f"Vp p 0 sin({mid_p:.5f} {amp_p:.5f} {f_in:.8g} 0 0 0)",
              f"Vn n 0 sin({mid_n:.5f} {amp_n:.5f} {f_in:.8g} 0 0 180)",
-             "Xdcobuf p n ckd ckh vdd 0 dco_buf",
+             instance(corner, "dco_buf", "Xdcobuf", {"p": "p", "n": "n", "ckd": "ckd", "ckh": "ckh", "vdd": "vdd", "vss": "0"}),
              "* ckh drives clkdiv2 in the loop; its ck load here (ckh does not reach the dividers)",
              "Cckh ckh 0 30f",
-             "Xpre ckd mc pre_o vdd 0 prescaler45",
-             "* div_sel from fbcnt1: it changes just after FB rises, and the counters sample it mid-count",
-             "Xcnt pre_o fbcnt1 fb mc fbcnt0 fbcnt1 vdd 0 counters"]
+             "* div_sel from fbcnt1: it changes just after FB rises, and the counters sample it mid-count"]
+    lines += divider_lines(corner, "ckd", "fbcnt1", "fb", "fbcnt1")
     lines += stop_load()
     lines += [".option method=trap",
               f".tran {step:.4g} {t_stop:.5g} 0 {step:.4g}",
@@ -419,13 +463,14 @@ T_START = 12e-9       # start-up before the first kick (and before a tune deck's
 T_TUNE = 16e-9        # a tune deck's length: frequency from the crossings after T_START
 
 
-def dco_copy(tag, cb, fc, vbp_node, vdd):
+def dco_copy(corner, tag, cb, fc, vbp_node, vdd):
     """One DCO with its coil and dco_buf (30 fF a buffer output, the prescaler's and clkdiv2's
     clock loads), its own code sources, started 30 mV apart."""
     lines = [f"* copy {tag}: cb = {cb}, fc = {fc}, tail gate at {vbp_node}",
-             f"Xl_{tag} p_{tag} n_{tag} 0 coil_pi",
-             f"Xd_{tag} p_{tag} n_{tag} {vbp_node} {bits(f'cb_{tag}_', 5)} {bits(f'fc_{tag}_', 8)} vdd 0 dco",
-             f"Xb_{tag} p_{tag} n_{tag} ckd_{tag} ckh_{tag} vdd 0 dco_buf",
+             instance(corner, "coil_pi", f"Xl_{tag}", {"p": f"p_{tag}", "n": f"n_{tag}", "vss": "0"}),
+             instance(corner, "dco", f"Xd_{tag}", dco_nodes(f"p_{tag}", f"n_{tag}", vbp_node, f"cb_{tag}_", f"fc_{tag}_")),
+             instance(corner, "dco_buf", f"Xb_{tag}", {"p": f"p_{tag}", "n": f"n_{tag}", "ckd": f"ckd_{tag}",
+                                                       "ckh": f"ckh_{tag}", "vdd": "vdd", "vss": "0"}),
              f"Cd_{tag} ckd_{tag} 0 30f", f"Ch_{tag} ckh_{tag} 0 30f",
              f".ic v(p_{tag})={{0.42*vdd+0.015}} v(n_{tag})={{0.42*vdd-0.015}}"]
     lines += [f"Vcb_{tag}_{i} cb_{tag}_{i} 0 {vdd if (cb >> i) & 1 else 0}" for i in range(5)]
@@ -440,7 +485,7 @@ def copies_deck(corner, name, copies, vbp0, t_stop, extra=(), waves=(), step=STE
     lines = [f"* {name}: DCO copies on one time grid at the loop deck's step", "Vdd vdd 0 {vdd}",
              f"Vvbp vbp0 0 {vbp0:.6f}"]
     for tag, cb, fc, node in copies:
-        lines += dco_copy(tag, cb, fc, node, vdd)
+        lines += dco_copy(corner, tag, cb, fc, node, vdd)
     lines += list(extra)
     tags = [c[0] for c in copies]
     lines += [".option method=trap",
@@ -578,14 +623,15 @@ def noise_deck(corner, f0, vbp0, points):
                       f"Hi_{tag} o_{tag} 0 Vi_{tag} 1", f"Ro_{tag} o_{tag} 0 1e12"]
             runs.append((tag, f"v(o_{tag})", f"Vg_{tag}", "dec 10 1k 10g"))
     # coil: p and n held; i_p and i_p + i_n give the p-n (series loss) and p-to-ground parts
-    lines += ["Xcoil cp cn 0 coil_pi", "Vcp cp 0 0 ac 1", "Vcn cn 0 0",
+    lines += [instance(corner, "coil_pi", "Xcoil", {"p": "cp", "n": "cn", "vss": "0"}), "Vcp cp 0 0 ac 1", "Vcn cn 0 0",
               "Hcp ocp 0 Vcp 1", "Rocp ocp 0 1e12", "Hcs ocs 0 poly(2) Vcp Vcn 0 1 1", "Rocs ocs 0 1e12"]
     sweep = f"lin 2 {f0:.6g} {1.01 * f0:.6g}"
     runs += [("coil_p", "v(ocp)", "Vcp", sweep), ("coil_s", "v(ocs)", "Vcp", sweep)]
     # vbp: the bias enabled, the tail's gate as its load (tail drain at its cycle mean)
     t_mean = sum(pt["t"] for pt in points) / len(points)
     tok = dev["xmt"]
-    lines += ["Ven ben 0 {vdd} ac 1", "Xbias ben vbpn vdd 0 bias", f"Vtd td 0 {t_mean:.6f}",
+    lines += ["Ven ben 0 {vdd} ac 1", instance(corner, "bias", "Xbias", {"en": "ben", "vbp": "vbpn", "vdd": "vdd", "vss": "0"}),
+              f"Vtd td 0 {t_mean:.6f}",
               f"{tok[0]}_load td vbpn vdd vdd " + " ".join(tok[5:])]
     runs.append(("vbp", "v(vbpn)", "Ven", "dec 10 1k 1g"))
     lines += [".control", "op", "print v(vbpn)", "destroy all"]
@@ -610,7 +656,9 @@ def refbuf_noise(corner):
     point (the operating point, input at the sine's zero) over its rising slope at the crossing."""
     lines = ["* reference source and buffer: noise at the operating point, slope from a transient",
              "Vdd vdd 0 {vdd}", f"Vref refsrc 0 dc 0 ac 1 sin(0 0.4 {F_REF:.6g})", "Rref refsrc refl 50",
-             "Lref refl refpad 1n", "Cpad refpad 0 1.5p", "Xrefbuf refpad ref_ck vdd 0 refbuf", "Cld ref_ck 0 50f",
+             "Lref refl refpad 1n", "Cpad refpad 0 1.5p",
+             instance(corner, "refbuf", "Xrefbuf", {"in": "refpad", "out": "ref_ck", "vdd": "vdd", "vss": "0"}),
+             "* the TDC's start input and the logic's clock buffer: ~50 fF", "Cld ref_ck 0 50f",
              ".control", "op", "let vx0 = v(xrefbuf.x)", "print vx0",
              "noise v(xrefbuf.x) Vref dec 20 1k 100g", "wrdata refbuf_noise.txt noise1.onoise_spectrum", "destroy all",
              f"tran {T_REF / 2000:.4g} {4 * T_REF:.4g} 0 {T_REF / 2000:.4g}", "wrdata refbuf_tran.txt v(xrefbuf.x)",
