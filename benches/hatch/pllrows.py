@@ -753,19 +753,24 @@ def jitter(corner):
         rate_psd(hp, [s_sub] * m, [0.0] * m)[0] + rate_psd(hn, [s_sub] * m, [0.0] * m)[0]
     s_x_dco = [(white_rate + coil_rate + fl) / (2 * math.pi * f) ** 2 for f, fl in zip(freqs, flick_rate)]
     l_1m = 10 * math.log10(0.5 * (2 * math.pi * f0) ** 2 * interp_loglog(freqs, s_x_dco, 1e6))
-    say(f"jitter: DCO free-running phase noise {l_1m:.1f} dBc/Hz at 1 MHz from {f0 / 1e9:.3f} GHz "
-        f"(devices {white_rate:.3g}, coil {coil_rate:.3g} /Hz white timing rate; flicker at 10 kHz {flick_rate[0]:.3g})")
+    say(f"jitter: DCO free-running phase noise {l_1m:.1f} dBc/Hz at 1 MHz from {f0 / 1e9:.3f} GHz, from the sensitivity "
+        f"and .noise (devices {white_rate:.3g}, coil {coil_rate:.3g} /Hz white timing rate; flicker at 10 kHz {flick_rate[0]:.3g})")
+    figure("dco_pn_1mhz_dbchz", l_1m)
+    figure("pushing_mhz_per_mv", isf["push"] / 1e9)
+    figure("kdco_khz", kdco / 1e3)
 
     # the bias through the pushing
     fr, s_vbp = spectra["vbp"]
     s_x_bias = [isf["push"] ** 2 * interp_loglog(fr, s_vbp, f) / (f0 ** 2 * (2 * math.pi * f) ** 2) for f in freqs]
-    say(f"jitter: vbp noise {math.sqrt(interp_loglog(fr, s_vbp, 1e6)) * 1e9:.3f} nV/rtHz at 1 MHz")
+    figure("vbp_noise_1mhz_nv", math.sqrt(interp_loglog(fr, s_vbp, 1e6)) * 1e9)
     # the reference buffer: baseband part plus everything above f_ref/2 folded white
     fr_r, s_vx, slope = refbuf_noise(corner)
     fold = integrate(fr_r, s_vx, F_REF / 2, fr_r[-1]) / slope ** 2
     s_x_ref = [interp_loglog(fr_r, s_vx, f) / slope ** 2 + white_sampled_psd(fold) for f in freqs]
-    say(f"jitter: reference buffer slope {slope * 1e-9:.3f} V/ns at its trip point; "
-        f"{math.sqrt(fold) * 1e15:.1f} fs rms an edge folded from above {F_REF / 2e6:g} MHz")
+    say(f"jitter: reference buffer: first stage's slope {slope * 1e-9:.3f} V/ns at its trip point; "
+        f"{math.sqrt(fold) * 1e15:.1f} fs rms an edge folded from above {F_REF / 2e6:g} MHz. Its small-signal noise at the "
+        "trip point over its whole bandwidth: an upper estimate, since an edge crosses the linear region faster than "
+        "the stage's time constant")
     # quantisation
     s_x_tdc = [white_sampled_psd(LSB ** 2 / 12)] * len(freqs)
     step_t = kdco / f0 * T_REF            # a fine code's timing a REF cycle
