@@ -25,6 +25,7 @@ loop: tools
 # Tests that need no simulator corner: the TDC comparator map (design review DR-1).
 unit: tools
 	python3 tests/test_tdc_map.py
+	python3 -m unittest tests/test_loop_measure.py
 
 rtl-lint: tools
 	verilator --lint-only -Wall --top-module hatch_ctrl rtl/tdc_map_pkg.sv $(filter-out rtl/tdc_map_pkg.sv,$(wildcard rtl/*.sv))
@@ -38,7 +39,9 @@ signoff: tools
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
 
-test: unit rtl-lint signoff
+test: unit rtl-lint model-test signoff
 
 clean:
 	rm -rf build
+
+include model/model.mk

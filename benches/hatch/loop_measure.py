@@ -1,0 +1,194 @@
+"""Measurements of the loop benches, apart from any simulator: edge pairing, the per-cycle phase
+error, miscounts, the correction of run A, the DCO frequency per cycle, what the logic intends,
+and the model comparison. Every function takes plain lists of seconds (or codes) and raises
+BenchError on an input it can't judge, so a garbled or missing input fails the bench.
+"""
+import math
+
+from .common import BenchError
+
+
+def _finite(name, values):
+    values = list(values)
+    for v in values:
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise BenchError(f"{name}: {v!r} is not a finite number")
+    return values
+
+
+def _ascending(name, times):
+    times = _finite(name, times)
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise BenchError(f"{name}: edge times are not strictly ascending")
+    return times
+
+
+def pair_edges(ref_edges, fb_edges, window):
+    """t_FB - t_REF for each REF edge, with the one FB edge within +-window of it.
+
+    No FB edge in the window, two in it, or one FB edge taken by two REF edges is an error:
+    a missing or extra feedback edge must not be read as a phase error."""
+    ref = _ascending("REF edges", ref_edges)
+    fb = _ascending("FB edges", fb_edges)
+    if not window > 0:
+        raise BenchError("pairing window must be positive")
+    out, used = [], set()
+    for r in ref:
+        near = [i for i, f in enumerate(fb) if abs(f - r) <= window]
+        if len(near) != 1:
+            raise BenchError(f"REF edge at {r * 1e9:.4f} ns has {len(near)} FB edges within "
+                             f"{window * 1e12:.0f} ps")
+        if near[0] in used:
+            raise BenchError(f"FB edge at {fb[near[0]] * 1e9:.4f} ns pairs with two REF edges")
+        used.add(near[0])
+        out.append(fb[near[0]] - r)
+    return out
+
+
+def miscounts(fb_edges, dco_edges, n):
+    """Feedback cycles that are not n DCO periods long, counted on the DCO's own rising edges
+    (zero crossings of v(p) - v(n)). Each FB edge follows a DCO edge by the divider's delay; the
+    cycle's bounds are put half a DCO period after that edge (the median offset of FB from its
+    nearest DCO edge), midway between DCO edges, so an FB edge that falls on a DCO edge is not
+    counted twice or missed. Returns (cycles whose count is not n, the counts)."""
+    fb = _ascending("FB edges", fb_edges)
+    dco = _ascending("DCO edges", dco_edges)
+    if len(fb) < 2:
+        raise BenchError(f"miscounts: {len(fb)} FB edges, at least 2 needed")
+    if len(dco) < 3 or dco[0] > fb[0] or dco[-1] < fb[-1]:
+        raise BenchError("miscounts: the DCO edges do not span the FB edges")
+    periods = sorted(b - a for a, b in zip(dco, dco[1:]))
+    t_dco = periods[len(periods) // 2]
+    # FB's phase after its DCO edge, as a circular mean, and each FB edge's deviation from it
+    phases = [2 * math.pi * ((f - max(d for d in dco if d <= f)) / t_dco % 1.0) for f in fb]
+    mean = math.atan2(sum(math.sin(x) for x in phases), sum(math.cos(x) for x in phases))
+    dev = [(x - mean + math.pi) % (2 * math.pi) - math.pi for x in phases]
+    if max(abs(d) for d in dev) > math.pi / 2:
+        raise BenchError("miscounts: the FB edges do not keep their place on the DCO's edges "
+                         f"(up to {max(abs(d) for d in dev) / (2 * math.pi):.2f} of a DCO period)")
+    offset = (mean / (2 * math.pi) % 1.0) * t_dco
+    bounds = [f - offset + t_dco / 2 for f in fb]
+    if dco[-1] < bounds[-1]:
+        raise BenchError("miscounts: the DCO edges end before the last cycle's bound")
+    counts = [sum(1 for d in dco if a <= d < b) for a, b in zip(bounds, bounds[1:])]
+    return sum(1 for c in counts if c != n), counts
+
+
+def correction_pct(errors, step_delay, before=5, end=10):
+    """Share of a reference phase step removed by cycle `end`, in %.
+
+    errors[k] = t_FB - t_REF at cycle k; the step delays the reference by step_delay after cycle
+    `before`, which moves the error by -step_delay. Removed = what the error has come back since
+    cycle `before` beyond that move: 0 % for a loop that does nothing, 100 % for the whole step,
+    negative for a correction of the wrong sign."""
+    errors = _finite("errors", errors)
+    if len(errors) <= end:
+        raise BenchError(f"correction: {len(errors)} cycles, cycle {end} needed")
+    if not step_delay or not math.isfinite(step_delay):
+        raise BenchError("correction: the step must be a non-zero number")
+    moved = errors[end] - errors[before]
+    return 100.0 * (moved + step_delay) / step_delay
+
+
+def cycle_frequency(fb_edges, dco_edges):
+    """The DCO's mean frequency over each feedback cycle: the DCO edges counted from the first
+    one at or after FB_k-1 to the first one at or after FB_k, over their time apart."""
+    fb = _ascending("FB edges", fb_edges)
+    dco = _ascending("DCO edges", dco_edges)
+    if len(fb) < 2 or not dco or dco[-1] < fb[-1]:
+        raise BenchError("cycle frequency: too few FB edges, or the DCO edges end before the FB edges")
+    out = []
+    for a, b in zip(fb, fb[1:]):
+        ia = next(i for i, d in enumerate(dco) if d >= a)
+        ib = next(i for i, d in enumerate(dco) if d >= b)
+        if ib - ia < 1:
+            raise BenchError("cycle frequency: no DCO edge within a feedback cycle")
+        out.append((ib - ia) / (dco[ib] - dco[ia]))
+    return out
+
+
+def model_error_pct(model, transistors, first, last=(8, 9, 10)):
+    """Model against transistors (second review, SR-6; design review DR-28): the change since
+    cycle `first` (the first after the step), taken as the mean of the cycles `last`; model
+    minus transistors over the transistors' change, in %. A model that does not move reads -100 %."""
+    model = _finite("model", model)
+    transistors = _finite("transistors", transistors)
+    need = max(max(last), first)
+    if len(model) <= need or len(transistors) <= need:
+        raise BenchError(f"model comparison: cycle {need} missing ({len(model)} model, {len(transistors)} transistor cycles)")
+    d_t = sum(transistors[k] for k in last) / len(last) - transistors[first]
+    d_m = sum(model[k] for k in last) / len(last) - model[first]
+    if d_t == 0:
+        raise BenchError("model comparison: the transistor loop made no change to compare with")
+    return 100.0 * (d_m - d_t) / d_t
+
+
+class PiFilter:
+    """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
+    registered error e_q (LSB/4): p = G e_q in 2^-6 fine codes with G = NORM[15:4] (Q8.4);
+    I <= sat(I + 1/2 - 41 p / 2^16), in Q9.16; fc <= sat(floor(FC_base + 1/2 + I_new - 205 p / 2^12)),
+    alpha = 205 / 2^12, rho = 41 / 2^16."""
+    I_MAX = (1 << 24) - 1
+    I_MIN = -(1 << 24)
+
+    def __init__(self, norm, fc_reg, integ=0):
+        if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15):
+            raise BenchError("PI filter: a register value is out of range")
+        self.g = norm >> 4
+        self.fc_base = fc_reg                   # Q8.8
+        self.i_reg = integ << 8                 # Q9.16
+        self.hold = min(255, max(0, (fc_reg + integ + 128) >> 8))
+
+    def step(self, e_q):
+        """One registered error (LSB/4): the fine code registered from it."""
+        if not isinstance(e_q, int) or not -128 <= e_q < 128:
+            raise BenchError(f"PI filter: error {e_q!r} is not an 8-bit count of LSB/4")
+        p = self.g * e_q
+        i_sum = ((self.i_reg << 6) + 32 - 41 * p) >> 6
+        self.i_reg = min(self.I_MAX, max(self.I_MIN, i_sum))
+        fc_q18 = (self.fc_base << 10) + 131072 + (self.i_reg << 2) - 205 * p
+        return min(255, max(0, fc_q18 >> 18))
+
+
+def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0):
+    """Fine code in force in each cycle 0..cycles-1 (from REF edge k to k+1) as the RTL intends:
+    from cycle `first` (the first register update with the loop running) the code from
+    conversion k - latency, before it the held preload. e_q maps conversion index to LSB/4."""
+    if latency < 1:
+        raise BenchError("latency must be at least one cycle")
+    pi = PiFilter(norm, fc_reg, integ)
+    out = []
+    for k in range(cycles):
+        if k < first:
+            out.append(pi.hold)
+            continue
+        j = k - latency
+        if j not in e_q:
+            raise BenchError(f"intended codes: conversion {j} missing")
+        out.append(pi.step(e_q[j]))
+    return out
+
+
+def signed_bits(bits, threshold):
+    """Two's complement value of bit voltages, MSB first; a bit between the logic levels is an error."""
+    value = 0
+    for v in _finite("bits", bits):
+        if abs(v - threshold) < 0.25 * threshold:
+            raise BenchError(f"a logic bit reads {v:.3f} V, between levels")
+        value = (value << 1) | (1 if v > threshold else 0)
+    n = len(bits)
+    return value - (1 << n) if value >> (n - 1) else value
+
+
+def sample(times, column, at):
+    """The value of a wrdata column at time `at` (the last point at or before it)."""
+    if not times or at < times[0] or at > times[-1]:
+        raise BenchError(f"no sample at {at * 1e9:.3f} ns")
+    lo, hi = 0, len(times) - 1
+    while lo < hi:
+        mid = (lo + hi + 1) // 2
+        if times[mid] <= at:
+            lo = mid
+        else:
+            hi = mid - 1
+    return column[lo]
