@@ -3,22 +3,28 @@
 Rows built here:
   div_margin_pct  how far above the DCO's highest frequency at this corner the prescaler and
                   counters still count N = 31 and N = 32 right: (f_div_max / f_dco_max - 1) x 100.
-                  f_dco_max: the DCO at cb = 0, fc = 0 (its top band, fine code 0) inside the
-                  loop's own netlist (bias, coil, DCO, dco_buf, dividers, clock output), at the
-                  loop deck's step (1/(3.2 GHz)/50 maximum). f_div_max: dco_buf, prescaler45 and
-                  counters driven by a differential sine of the tank's measured swing and common
-                  mode at the top band, every FB cycle counted edge by edge (source periods and
-                  ckd edges between FB rising edges), N = 31 then N = 32, bisected to 0.5 %.
+                  f_dco_max: the DCO at cb = 0, fc = 0 (its top band, fine code 0) with the loop's
+                  blocks around it (bias, coil, dco_buf, dividers, clkdiv2, clkbuf and the ADC's
+                  pins), at the loop deck's step (1/(3.2 GHz)/50 maximum). f_div_max: dco_buf,
+                  prescaler45 and counters (restart low) driven by a differential sine of the
+                  tank's swing and common mode measured at the top band, div_sel from the
+                  counters' own fbcnt1 so that N runs 31, 31, 32, 32, ...; every FB cycle after
+                  the first is counted edge by edge, in source periods and in ckd edges, against
+                  31 + div_sel mid-cycle, 50 steps a clock cycle; bisected to 2 % of f_dco_max,
+                  and f_div_max is the highest frequency that counted right (a lower bound).
   jitter_ps       an estimate: integrated jitter of the 1.6 GHz sampling clock, 10 kHz to 50 MHz,
                   integer mode, each source through the loop's transfer and summed in power:
-                  - DCO: impulse sensitivity of the tank node p and of the tail node t from charge
-                    kicks (one transient, kicks spread over one cycle, beside an unkicked copy on
-                    the same time grid), and .noise of the pair and tail devices frozen at 16 bias
+                  - DCO: impulse sensitivity of the tank node p and of the tail node t from 20
+                    charge kicks of +10 fC and of -10 fC spread over one cycle (one transient at
+                    half the loop deck's step, the kicked copies beside an unkicked one on the same
+                    time grid, the mean of + and - taken), and .noise of the pair and tail devices frozen at 16 bias
                     points of the cycle (white part cyclostationary, flicker through the mean of
                     the effective sensitivity), the coil's losses by .noise at f0;
-                  - the bias: .noise of vbp through the pushing (two copies at vbp +- 2 mV);
-                  - the reference buffer: .noise of its first stage at its trip point over its
-                    slope at the crossing, the part above f_ref/2 folded in white;
+                  - the bias: .noise of vbp through the pushing (a copy at vbp + 2 mV in the same
+                    transient);
+                  - the reference buffer (and the source's 50 ohm): .noise of its first stage at its
+                    trip point over its slope at the crossing, the part above f_ref/2 folded in
+                    white: an upper estimate, since an edge crosses faster than the stage settles;
                   - TDC quantisation: LSB 15 ps with the LSB/4 subtractive dither, white,
                     LSB^2/12 a sample;
                   - fine-bank quantisation: KDCO of this run's band for 3.2 GHz, white,
@@ -26,7 +32,8 @@ Rows built here:
                   each through the positional PI loop (alpha = 0.05, rho = alpha^2/4,
                   G = LSB f_dco f_ref / KDCO, two REF cycles of latency). TDC noise and the
                   dividers' and clock output's noise are not measured yet and are left out (the
-                  plan budgets 0.30 and 0.20 ps for them).
+                  plan budgets 0.30 and 0.20 ps for them). The divide-by-two passes each edge's
+                  time: the jitter in seconds at 1.6 GHz is the DCO's (half its phase in radians).
 Rows not built yet (spe_ps, spur_dbc, switch_error_ps, coldstart_us): a note each, no figure.
 """
 import cmath
@@ -46,7 +53,7 @@ ALPHA = 0.05
 RHO = ALPHA ** 2 / 4
 LATENCY = 2                       # REF cycles from the TDC's edge to the fine code
 F_LO, F_HI = 10e3, 50e6           # the jitter row's band
-RESOLUTION = 0.015                # div_margin's bisection stops within 1.5 % of f_dco_max
+RESOLUTION = 0.02                 # div_margin's bisection stops within 2 % of f_dco_max
 K_BOLTZ = 1.380649e-23
 
 
@@ -451,8 +458,8 @@ def div_margin(corner):
 
 # ---------------------------------------------------------------- DCO sensitivity and noise
 
-KICKS = 24            # kicks spread over one cycle
-GAP = 12              # periods between kicks (+ 1/KICKS of a period)
+KICKS = 20            # kicks spread over one cycle (20 to 50 give the sensitivity; the fewest, for the deck's cost)
+GAP = 11              # periods between kicks (+ 1/KICKS of a period): SETTLE + WINDOW
 SETTLE = 7            # periods after a kick before its delay is read
 WINDOW = 4            # crossings averaged
 DQ_P = 10e-15         # charge of a kick into p
@@ -787,6 +794,16 @@ def jitter(corner):
         "jitter_tdcq_ps": [s * t[0] for s, t in zip(s_x_tdc, tf)],
         "jitter_fine_ps": [s * t[2] for s, t in zip(s_x_fine, tf)],
     }
+    # phase noise of the 1.6 GHz clock by source, through the loop: L = S_phi / 2, S_phi = (2 pi f_out)^2 S_x
+    f_out = f0 / 2
+    rows = ["f_hz," + ",".join(name.replace("jitter_", "l_").replace("_ps", "_dbchz") for name in parts) + ",l_total_dbchz"]
+    for i, f in enumerate(freqs[::10]):
+        k = 10 * i
+        vals = [parts[name][k] for name in parts]
+        rows.append(f"{f:.6g}," + ",".join(f"{10 * math.log10(max(0.5 * (2 * math.pi * f_out) ** 2 * v, 1e-30)):.2f}"
+                                            for v in vals + [sum(vals)]))
+    (corner.dir / "phase_noise_by_source.csv").write_text("\n".join(rows) + "\n")
+    say(f"jitter: phase noise of the {f_out / 1e9:.2f} GHz clock by source in $SIGNOFF_DIR/phase_noise_by_source.csv")
     total = 0.0
     for name, psd in parts.items():
         var = integrate(freqs, psd, F_LO, F_HI)
