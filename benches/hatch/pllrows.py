@@ -402,7 +402,13 @@ def divider_run(corner, f_in, swing, tag):
         mid = (a + b) / 2
         i = next(k for k, x in enumerate(t) if x >= mid)
         expect.append(31 + (sel[i] > vdd / 2))
-    return judge_sequence(by_src, by_ckd, expect)
+    ok, text = judge_sequence(by_src, by_ckd, expect)
+    # ckd's rising edges, 10 to 90 %, for the log: a TSPC prescaler needs sharp clock edges
+    lo, hi = crossings(t, ckd, 0.1 * vdd), crossings(t, ckd, 0.9 * vdd)
+    rise = [min(h for h in hi if h > a) - a for a in lo[len(lo) // 2:len(lo) // 2 + 10] if any(h > a for h in hi)]
+    if rise:
+        text += f"; ckd rises 10-90 % in {sum(rise) / len(rise) * 1e12:.0f} ps"
+    return ok, text
 
 
 def judge_sequence(by_src, by_ckd, expect, least=3):
