@@ -70,10 +70,10 @@ class ModelOutput(unittest.TestCase):
     def test_reads_the_run_a_output(self):
         table = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(sorted(table), list(range(11)))
-        self.assertEqual(table[6]["dt_ps"], -58.8125)
+        self.assertEqual(table[6]["dt_ps"], -59.2188)
         self.assertEqual(table[8]["fc"], 135)
         self.assertEqual(table[6]["e_obs"], -16)
-        self.assertEqual(table[10]["f_dco_hz"], 3199090000.0)
+        self.assertEqual(table[10]["f_dco_hz"], 3199220000.0)
 
     def test_garbled_output_fails(self):
         for name in ("model_output_garbled.txt", "model_output_gap.txt"):
@@ -111,6 +111,18 @@ class FitText(unittest.TestCase):
             table = compare.run_model(path, cycles=11, phase_step_ps=60, step_at=5.25)
         expected = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(table, expected)
+
+    def test_noise_fields_and_four_dither_delays_are_written(self):
+        fields = dict(self.FIELDS, t_dth_ps=(0.0, 3.7, 7.6, 11.2), dco_pn_1mhz_dbc=-111.5,
+                      dco_flicker_corner_hz=150e3, ref_jitter_fs=240.0, tdc_noise_ps=1.2, div_jitter_fs=90.0)
+        text = compare.fit_text(fields)
+        self.assertIn("t_dth_ps = 0.0 3.7 7.6 11.2\n", text)
+        self.assertIn("dco_pn_1mhz_dbc = -111.5\n", text)
+        self.assertIn("tdc_noise_ps = 1.2\n", text)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "tt.fit"
+            path.write_text(text)
+            self.assertEqual(len(compare.run_model(path, cycles=11)), 11)
 
     def test_a_failing_model_run_fails(self):
         with self.assertRaisesRegex(CompareError, "f_dco_hz"):

@@ -24,7 +24,8 @@ WINDOW = (8, 9, 10)
 
 FIT_FIELDS = ("corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps", "fb_offset_ps",
               "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "t_dth_ps", "ds", "df", "preload")
-FIT_OPTIONAL = ("tau_s_ps", "tau_f_ps", "thresholds_ps", "cmp_offset_ps")
+FIT_OPTIONAL = ("tau_s_ps", "tau_f_ps", "thresholds_ps", "cmp_offset_ps",
+                "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs")
 COLUMNS = ("t_ref_ns", "dt_ps", "e_obs", "fc", "f_dco_hz")
 
 
@@ -71,7 +72,7 @@ def fit_text(fields):
     for name, value in fields.items():
         if name == "preload":
             text = " ".join(f"0x{a:02X}:0x{d:04X}" for a, d in value)
-        elif name in ("thresholds_ps", "cmp_offset_ps"):
+        elif name in ("thresholds_ps", "cmp_offset_ps") or (name == "t_dth_ps" and isinstance(value, (list, tuple))):
             text = " ".join(repr(float(v)) for v in value)
         elif isinstance(value, float):
             if not math.isfinite(value):

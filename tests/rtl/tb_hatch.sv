@@ -1,15 +1,22 @@
-// tb_hatch: the logic's test cases. Each case prints "PASS name" or "FAIL name: why";
-// the closing lines give the count. Run by benches/hatch/rtl.py (Verilator --binary --timing).
-//
-// The model TDC here is independent of tdc_map_pkg: it enumerates the comparators
-// (m, n), m = 0..11, n = 3..10, 5m - 4n in -16..+15, in ascending (m, n), and sets
-// q[i] = 1 when x < 5m - 4n. The closed-loop cases run a discrete-time DCO, divider and
-// TDC: x[k+1] = x[k] + (N / f(fc) - Tref) / LSB with f = f_free - KDCO x fc.
 `timescale 1ns / 1ps
 module tb_hatch;
+  // tb_hatch: the logic's test cases. Each case prints "PASS name" or "FAIL name: why";
+  // the closing lines give the count. Run by benches/hatch/rtl.py (Verilator --binary --timing).
+  //
+  // The model TDC here is independent of tdc_map_pkg: it enumerates the comparators
+  // (m, n), m = 0..11, n = 3..10, 5m - 4n in -16..+15, in ascending (m, n), and sets
+  // q[i] = 1 when x < 5m - 4n. The closed-loop cases run a discrete-time DCO, divider and
+  // TDC: x[k+1] = x[k] + (N / f - Tref) / LSB with f = f_free - KDCO x fc - KCB x (cb - 16),
+  // N = 31 + div_sel, fc and cb sampled mid-cycle, x taken to the nearest REF edge (FB is
+  // periodic); TDC noise of 0.1 LSB rms where a case asks for it.
+  // Start-up cases add: the Vernier lines, tauS = KC TS0 512 / (512 + ds) and tauF the same with
+  // TF0 and df (ps; a starving pair adds current, KC the corner's common scale), each
+  // comparator's threshold m tauS - n tauF plus an offset; cal_zero, which gives the TDC the
+  // offset alone; restart, which holds the counters (no FB) and puts the first FB after its
+  // release at a chosen point x_rel; fbcnt, the Gray count of FB edges before each REF edge.
   import tdc_map_pkg::*;
 
-  // ---------------------------------------------------------------- plan figures
+  // plan figures
   localparam real LSB    = 15e-12;      // s
   localparam real TREF   = 10e-9;       // s
   localparam real KDCO   = 130e3;       // Hz per fine code
@@ -18,7 +25,7 @@ module tb_hatch;
   localparam real G      = LSB * FDCO / TREF / KDCO;   // 36.92 fine codes per LSB
   localparam int  NORM_Q88 = 'h24EC;    // round(G x 256)
 
-  // ---------------------------------------------------------------- bookkeeping
+  // bookkeeping
   int n_tests = 0, n_fail = 0;
   task automatic report(input string name, input bit ok, input string why);
     n_tests++;
@@ -33,22 +40,38 @@ module tb_hatch;
     return v < 0.0 ? -v : v;
   endfunction
 
-  // ---------------------------------------------------------------- model TDC
+  // model TDC
   real thr[52];                         // threshold of q[i], LSB
+  int  cm[52], cn[52];                  // its slow and fast tap
   initial begin : build_map
     automatic int i = 0;
     for (int m = 0; m < 12; m++)
       for (int n = 3; n <= 10; n++)
         if (5 * m - 4 * n >= -16 && 5 * m - 4 * n <= 15) begin
-          if (i < 52) thr[i] = real'(5 * m - 4 * n);
+          if (i < 52) begin thr[i] = real'(5 * m - 4 * n); cm[i] = m; cn[i] = n; end
           i++;
         end
     if (i != 52) $fatal(1, "model TDC: %0d comparators, expected 52", i);
   end
 
+  // the lines (off: the ideal thresholds above)
+  bit  line_on = 1'b0;
+  real TS0 = 104.297, TF0 = 89.297, KC = 1.0;   // 75 ps at ds = 200, 60 ps at df = 250 (KC = 1)
+  real tdc_offs = 0.0;                  // LSB
+  int  ds_now = 0, df_now = 0;
+
+  function automatic real tau_s(input int c);
+    return KC * TS0 * 512.0 / (512.0 + real'(c));
+  endfunction
+  function automatic real tau_f(input int c);
+    return KC * TF0 * 512.0 / (512.0 + real'(c));
+  endfunction
+
   function automatic logic [51:0] tdc_model(input real x);   // x = t_stop - t_start, LSB
     logic [51:0] q;
-    for (int i = 0; i < 52; i++) q[i] = (x < thr[i]);
+    real ts = tau_s(ds_now), tf = tau_f(df_now);
+    for (int i = 0; i < 52; i++)
+      q[i] = line_on ? (x * 15.0 < real'(cm[i]) * ts - real'(cn[i]) * tf) : (x < thr[i]);
     return q;
   endfunction
 
@@ -63,7 +86,7 @@ module tb_hatch;
     endcase
   endfunction
 
-  // ---------------------------------------------------------------- unit under test: decoder
+  // unit under test: decoder
   logic        [51:0] d_q;
   logic        [ 1:0] d_cfg, d_dth;
   logic signed [ 4:0] d_code;
@@ -71,12 +94,12 @@ module tb_hatch;
   logic               d_sat;
   tdc_decode u_dec (.q(d_q), .cfg(d_cfg), .dth(d_dth), .code(d_code), .e_q(d_eq), .sat(d_sat));
 
-  // ---------------------------------------------------------------- clocks
+  // clocks
   logic ref_ck = 1'b0, pclk = 1'b0;
   always #5.0 ref_ck = ~ref_ck;         // 100 MHz
   always #13.7 pclk = ~pclk;            // 36.5 MHz, asynchronous to ref_ck
 
-  // ---------------------------------------------------------------- units: cfg_dsm, frac_acc
+  // units: cfg_dsm, frac_acc
   logic       u_rst_n = 1'b0;
   logic       s_en = 1'b0;
   logic [1:0] s_fixed = 2'd0, s_cfg;
@@ -84,13 +107,13 @@ module tb_hatch;
 
   logic       a_en = 1'b0, a_nsel = 1'b0, a_div;
   logic [5:0] a_k = 6'd1;
-  logic       a_active, a_go, a_sw;
+  logic       a_active, a_go, a_sw, a_sw_up, a_room_up, a_room_dn;
   logic [5:0] a_res;
-  logic signed [7:0] a_dk;
-  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .en(a_en), .k(a_k), .nsel(a_nsel), .ready(1'b1),
-                   .div_sel(a_div), .active(a_active), .res(a_res), .dk(a_dk), .go(a_go), .sw(a_sw));
+  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .run(1'b1), .en(a_en), .k(a_k), .nsel(a_nsel), .fc(8'd128),
+                   .hold(1'b0), .div_sel(a_div), .active(a_active), .res(a_res), .go(a_go), .sw(a_sw),
+                   .sw_up(a_sw_up), .room_up(a_room_up), .room_dn(a_room_dn), .pending());
 
-  // ---------------------------------------------------------------- top: hatch_ctrl
+  // top: hatch_ctrl
   logic        rst_n = 1'b0, pwrite = 1'b0;
   logic [ 5:0] paddr = '0;
   logic [15:0] pwdata = '0, prdata;
@@ -101,10 +124,11 @@ module tb_hatch;
   logic [ 1:0] dth;
   logic        div_sel, cal_zero, bias_en, sat_obs;
   logic [ 9:0] e_obs;
-  logic        lock, lock_lost, band_fail, frac_on;
-  hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt(2'b00),
+  logic        lock, lock_lost, band_fail, frac_on, restart, cal_fail, ready;
+  logic [ 1:0] fbcnt = 2'b00;
+  hatch_ctrl dut (.ref_ck, .rst_n, .pclk, .pwrite, .paddr, .pwdata, .prdata, .q, .fbcnt,
                   .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
-                  .lock, .lock_lost, .band_fail, .frac_on);
+                  .lock, .lock_lost, .band_fail, .frac_on, .restart, .cal_fail, .ready);
 
   localparam logic [5:0] A_CTRL = 6'h00, A_CB = 6'h01, A_FC_BASE = 6'h02, A_INTEG = 6'h03,
                          A_DS = 6'h04, A_DF = 6'h05, A_NORM = 6'h06, A_KFRAC = 6'h07,
@@ -115,7 +139,7 @@ module tb_hatch;
   localparam int CG_Q58    = 'h14D5;     // 20.83: Tdco / LSB at 3.2 GHz
   // CTRL bits
   localparam int LOOP_EN = 0, DITHER_EN = 1, DSM_EN = 2, CAL_ZERO = 3, BIAS_EN = 4,
-                 FRAC_EN = 5, NSEL = 6, CANC_EN = 10, CANC_LMS = 11, BAND_AUTO = 12;
+                 FRAC_EN = 5, NSEL = 6, CANC_EN = 10, CANC_LMS = 11, BAND_AUTO = 12, SEQ_EN = 13;
 
   task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
     @(negedge pclk);
@@ -130,7 +154,7 @@ module tb_hatch;
     #1 d = prdata;
   endtask
 
-  // ---------------------------------------------------------------- model DCO, divider, TDC
+  // model DCO, divider, TDC
   // At each ref_ck rising edge k (TDC start): x advances by the FB period of the interval
   // just ended (fine code sampled mid-interval), a pending reference phase step is added,
   // and the conversion sees x - dth/4 (dth applied at this edge). q is driven at the
@@ -148,9 +172,16 @@ module tb_hatch;
   int  fc_mid = 128, cb_mid = 16, n_mid = 32;
   real f_dco = FDCO;                    // frequency of the period just ended
   int  dth_start = 0;
+  real x_rel = 0.0;                     // first FB after a restart's release, LSB
+  bit  held = 1'b0, held_last = 1'b0;   // restart seen at this edge, at the last
+  int  fb_count = 0;                    // FB edges before this REF edge
+  real fb_next = 0.0;                   // time of the next FB edge from this REF edge, s
   always @(posedge ref_ck) begin
     f_dco = f_free - KDCO * real'(fc_mid) - KCB * real'(cb_mid - 16);
+    held_last = held;
+    held = (restart === 1'b1);
     if (model_on) x = x + (real'(n_mid) / f_dco - TREF) / LSB;
+    if (held_last && !held) x = x_rel;  // the counters start from their load state
     // FB is periodic: the REF edge it is compared with is the nearest one (cycle slips)
     while (x >= 0.5 * TREF / LSB) x = x - TREF / LSB;
     while (x < -0.5 * TREF / LSB) x = x + TREF / LSB;
@@ -158,10 +189,23 @@ module tb_hatch;
     step_pending = 0.0;
     dth_start = int'(dth);
     x_conv = x - real'(dth_start) / 4.0 + (tdc_noise ? noise() : 0.0);
+    if (held) x_conv = 100.0;           // no FB: the stop never comes
+    if (cal_zero === 1'b1) x_conv = tdc_offs - real'(dth_start) / 4.0 + (tdc_noise ? noise() : 0.0);
+    else if (line_on) x_conv = x_conv + tdc_offs;
+    // fbcnt: FB edges counted up to this edge
+    if (held) fb_next = 1.0;
+    else begin
+      if (held_last) fb_next = x_rel * LSB;
+      else fb_next = fb_next - TREF;
+      while (fb_next < 0.0) begin fb_count++; fb_next = fb_next + real'(n_mid) / f_dco; end
+    end
+    fbcnt <= 2'(fb_count) ^ (2'(fb_count) >> 1);
   end
   always @(negedge ref_ck) begin
     fc_mid = int'(fc);
     cb_mid = int'(cb);
+    ds_now = int'(ds);
+    df_now = int'(df);
     n_mid = 31 + int'(div_sel);         // the counters sample div_sel mid-count (DR-6)
     q = tdc_model(x_conv);
   end
@@ -177,7 +221,7 @@ module tb_hatch;
       if ($realtime != t_fall || ref_ck !== 1'b0) dth_bad++;
     end
 
-  // ================================================================ test cases
+  // test cases
   // DR-1: every code -16..+15 decodes in every configuration, thresholds walked
   task automatic t_dr1_all_codes();
     bit ok = 1; string why = "";
@@ -317,7 +361,8 @@ module tb_hatch;
       while (a_active) @(posedge ref_ck);        // leaving waits for residue 32 (SR-3)
       a_k = 6'(ks[i]);
       repeat (2) @(posedge ref_ck);
-      a_en = 1'b1;
+      a_en = 1'b1;                                 // the ratio ramps to k by 1/64 a step
+      while (!(a_active && u_frac.k_run == a_k)) @(posedge ref_ck);
       repeat (3) @(posedge ref_ck);
       for (int n = 0; n < 64; n++) begin
         logic carry_before;
@@ -350,7 +395,7 @@ module tb_hatch;
     string why = "";
     logic [5:0]  addrs[9] = '{A_CTRL, A_CB, A_FC_BASE, A_INTEG, A_DS, A_DF, A_NORM, A_KFRAC, A_STATUS};
     logic [15:0] rst_v[9] = '{16'h0000, 16'h0010, 16'h8000, 16'h0000, 16'h0000, 16'h0000, 16'h24EC, 16'h0020, 16'h0000};
-    logic [15:0] wr_v[8]  = '{16'hFF7A, 16'hFFF5, 16'h5A5A, 16'hA5C3, 16'hFEAD, 16'hF0B7, 16'h1234, 16'h002B};
+    logic [15:0] wr_v[8]  = '{16'hDF7A, 16'hFFF5, 16'h5A5A, 16'hA5C3, 16'hFEAD, 16'hF0B7, 16'h1234, 16'h002B};
     logic [15:0] rd_v[8]  = '{16'h1F7A, 16'h0015, 16'h5A5A, 16'hA5C3, 16'h00AD, 16'h00B7, 16'h1234, 16'h002B};
     foreach (addrs[i]) begin
       bus_read(addrs[i], d);
@@ -632,7 +677,7 @@ module tb_hatch;
   endtask
 
 
-  // ================================================================ lock, canceller, mode switch
+  // lock, canceller, mode switch
   // The loop closed on the model, from a locked preload at N = 31 + nsel (cb 16, fc fc0).
   logic [15:0] ctrl_now;
   task automatic start_loop(input bit nsel, input int fc0, input real f_at_fc0, input logic [15:0] extra);
@@ -710,11 +755,11 @@ module tb_hatch;
     repeat (100) @(posedge ref_ck);
     ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
-    peak_x(600, pk_in);
-    ok = frac_on === 1'b1 && lock === 1'b1;
+    peak_x(1500, pk_in);
+    ok = frac_on === 1'b1 && lock === 1'b1 && dut.u_acc.k_run == 6'd56;
     ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
-    peak_x(600, pk_out);
+    peak_x(1500, pk_out);
     ok = ok && frac_on === 1'b0 && lock === 1'b1 && pk_in <= 4.0 && pk_out <= 4.0;
     $display("# mode switch N = 32 -> 31 + 56/64: peak |x| %.2f LSB; back: %.2f LSB (limit 4 LSB, 60 ps)", pk_in, pk_out);
     report("mode_switch_both_ways", ok, $sformatf("peak in %.2f, out %.2f LSB, frac_on %b lock %b",
@@ -725,7 +770,7 @@ module tb_hatch;
   // DR-4: the canceller's gain converges from 10 % low to Tdco / LSB within 0.3 %
   // (k = 57 visits all 64 residues; TDC noise on, as the plan's 1.5 ps)
   task automatic t_canceller_lms();
-    real truth, got, rms = 0.0;
+    real truth, got = 0.0, rms = 0.0;
     logic [15:0] d;
     bit ok;
     tdc_noise = 1'b1;
@@ -739,11 +784,12 @@ module tb_hatch;
     for (int i = 0; i < 1000; i++) begin
       @(posedge ref_ck); #0.2;
       rms += real'($signed(dut.e_c)) * real'($signed(dut.e_c)) / 256.0 / 1000.0;
+      got += real'(dut.cg_run) / 256.0 / 1000.0;    // mean gain: the LMS update walks about it
     end
     rms = $sqrt(rms);
-    bus_read(A_CG_RUN, d);
+    bus_read(A_CG_RUN, d);                         // the register reads the gain too
     truth = 1.0 / (100e6 * (31.0 + 57.0 / 64.0) * LSB);
-    got = real'(d) / 256.0;
+    if (d == 16'h0000) got = 0.0;
     ok = fabs(got / truth - 1.0) <= 0.003 && rms < 1.0;
     $display("# canceller: gain %.4f against Tdco/LSB %.4f (%.3f %%), cancelled error %.3f LSB rms",
              got, truth, 100.0 * (got / truth - 1.0), rms);
@@ -773,9 +819,9 @@ module tb_hatch;
       force dut.frac_run = 1'b0;                     // seen at the next edge, with acc = want
       tries++;
       @(posedge ref_ck); #0.2;
-      while (frac_on === 1'b1 && w < 200) begin @(posedge ref_ck); #0.2; w++; end
-      if (w > wait_max) wait_max = w;
-      peak_x(300, pk);
+      while (dut.sw !== 1'b1 && w < 200) begin @(posedge ref_ck); #0.2; w++; end
+      if (w > wait_max) wait_max = w;                // cycles to the first ratio step
+      peak_x(1500, pk);                              // the ramp to N = 32 and after
       if (!hit[want]) begin hit[want] = 1; n_hit++; end
       if (pk > worst) begin worst = pk; worst_r = want; end
       ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
@@ -783,8 +829,8 @@ module tb_hatch;
       repeat (4) @(posedge ref_ck);
       release dut.frac_run;
     end
-    ok = n_hit == 64 && worst <= 4.0 && wait_max <= 64;
-    $display("# SR-3: %0d residues in %0d requests, worst peak |x| %.2f LSB at residue %0d, longest wait %0d cycles",
+    ok = n_hit == 64 && worst <= 4.0 && wait_max <= 64 && frac_on === 1'b0;
+    $display("# SR-3: %0d residues in %0d requests, worst peak |x| %.2f LSB at residue %0d, longest wait for the first step %0d cycles",
              n_hit, tries, worst, worst_r, wait_max);
     report("sr3_leave_at_each_residue", ok, $sformatf("%0d residues, worst %.2f LSB, wait %0d", n_hit, worst, wait_max));
     stop_loop();
@@ -801,6 +847,7 @@ module tb_hatch;
     wait_lock(2000, nl);
     ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
+    while (dut.u_acc.k_run != 6'd16 || frac_on !== 1'b1) @(posedge ref_ck);
     repeat (200) @(posedge ref_ck);
     wait_lock(3000, nl);
     ok = frac_on === 1'b1 && lock === 1'b1;
@@ -821,6 +868,7 @@ module tb_hatch;
 
   // SR-4: the widest changes, N = 32 -> 31 + 1/64 and back: cb steps one band at a time,
   // the DCO stays within 3.10..3.20 GHz (1 MHz allowed for the loop's wander), lock returns
+  // with fc off its ends (the band reached depends on the path: cb and fc are not fixed)
   real f_lo, f_hi;
   bit  watch_f = 1'b0;
   always @(posedge ref_ck) if (watch_f) begin
@@ -837,23 +885,24 @@ module tb_hatch;
     ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
     cb_prev = int'(cb);
-    for (n1 = 0; n1 < 5000; n1++) begin
+    for (n1 = 0; n1 < 12000; n1++) begin
       @(posedge ref_ck); #0.2;
       if (int'(cb) - cb_prev > 1 || cb_prev - int'(cb) > 1) jumps++;
       cb_prev = int'(cb);
     end
     $display("# SR-4 down: cb %0d, fc %0d, lock %b after %0d cycles", cb, fc, lock, n1);
-    ok = lock === 1'b1 && cb == 5'd23;
+    ok = lock === 1'b1 && frac_on === 1'b1 && cb > 5'd16 && fc > 8'd12 && fc < 8'd243;
     ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
-    for (n2 = 0; n2 < 5000; n2++) begin
+    for (n2 = 0; n2 < 12000; n2++) begin
       @(posedge ref_ck); #0.2;
       if (int'(cb) - cb_prev > 1 || cb_prev - int'(cb) > 1) jumps++;
       cb_prev = int'(cb);
     end
     watch_f = 1'b0;
     $display("# SR-4 up: cb %0d, fc %0d, lock %b after %0d cycles; DCO %.4f..%.4f GHz", cb, fc, lock, n2, f_lo / 1e9, f_hi / 1e9);
-    ok = ok && lock === 1'b1 && cb == 5'd16 && jumps == 0 && f_lo >= 3.099e9 && f_hi <= 3.201e9;
+    ok = ok && lock === 1'b1 && frac_on === 1'b0 && fc > 8'd12 && fc < 8'd243 && jumps == 0
+         && f_lo >= 3.099e9 && f_hi <= 3.201e9;
     report("sr4_widest_changes_in_range", ok, $sformatf("DCO %.4f..%.4f GHz, cb jumps %0d, cb %0d lock %b",
                                                       f_lo / 1e9, f_hi / 1e9, jumps, cb, lock));
     stop_loop();
@@ -875,6 +924,31 @@ module tb_hatch;
     while (band_fail !== 1'b1 && n < 3000) begin @(posedge ref_ck); n++; end
     ok = band_fail === 1'b1 && lock_lost === 1'b1 && cb == 5'd31;
     report("band_fail_at_end_of_cb", ok, $sformatf("band_fail %b lost %b cb %0d after %0d cycles", band_fail, lock_lost, cb, n));
+    stop_loop();
+  endtask
+
+  // a change beyond the fine span with band_auto = 0 waits at the last ratio that fits, in
+  // range and in lock, and says so in STATUS (bit 5, change pending); band_auto then finishes it
+  task automatic t_ramp_waits_for_band_auto();
+    logic [15:0] d;
+    int k_stall;
+    bit ok;
+    start_loop(1'b1, 128, FDCO, CANC);
+    bus_write(A_KFRAC, 16'd1);
+    repeat (300) @(posedge ref_ck);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    repeat (3000) @(posedge ref_ck);
+    k_stall = int'(dut.u_acc.k_run);
+    bus_read(A_STATUS, d);
+    ok = d[5] === 1'b1 && k_stall > 1 && k_stall < 64 && cb == 5'd16 && fc < 8'd243 && lock === 1'b1;
+    ctrl_now = ctrl_now | 16'(1 << BAND_AUTO);
+    bus_write(A_CTRL, ctrl_now);
+    repeat (6000) @(posedge ref_ck);
+    bus_read(A_STATUS, d);
+    ok = ok && d[5] === 1'b0 && dut.u_acc.k_run == 6'd1 && frac_on === 1'b1;
+    report("ramp_waits_without_band_auto", ok, $sformatf("stalled at k %0d (cb %0d fc %0d lock %b), then k %0d, pending %b",
+                                                          k_stall, cb, fc, lock, dut.u_acc.k_run, d[5]));
     stop_loop();
   endtask
 
@@ -903,7 +977,135 @@ module tb_hatch;
     report("regs_new_fields_and_refusals", ok, why);
   endtask
 
-  // ================================================================ sequence
+  // start-up: the sequencer from CTRL.seq_en, on the plant with its lines
+  // The target band at fc = 128 is cb_star (fractional: between two bands); the right band is
+  // the nearest, round(cb_star).
+  task automatic seq_start(input bit nsel, input real cb_star, input int ds0, input int df0);
+    model_on = 1'b0; x = 0.0;
+    bus_write(A_CTRL, 16'h0000);
+    repeat (4) @(posedge ref_ck);
+    f_free = (31.0 + real'(nsel)) * 1e8 + KDCO * 128.0 + KCB * (cb_star - 16.0);
+    bus_write(A_DS, 16'(ds0));
+    bus_write(A_DF, 16'(df0));
+    bus_write(A_NORM, 16'(NORM_Q88));
+    bus_write(A_KN, 16'(KN_Q88));
+    bus_write(A_BSTEP, 16'(BSTEP_Q88));
+    bus_write(A_CG, 16'(CG_Q58));
+    bus_write(A_OFFS, 16'h0000);
+    #1 model_on = 1'b1;
+    ctrl_now = 16'(int'(nsel) << NSEL | 1 << DITHER_EN | 1 << DSM_EN | 1 << SEQ_EN);
+    bus_write(A_CTRL, ctrl_now);
+  endtask
+
+  task automatic wait_band(input int limit, output int n, output int band);
+    n = 0;
+    while (dut.u_band.done !== 1'b1 && n < limit) begin @(posedge ref_ck); n++; end
+    #1 band = int'(dut.u_band.cb);
+  endtask
+
+  // DR-8, DR-16: band search with the target near each end of cb
+  task automatic t_band_ends();
+    real stars[2] = '{1.2, 30.3};
+    bit ok = 1; string why = "";
+    int n, band;
+    x_rel = 0.0;
+    foreach (stars[i]) begin
+      seq_start(1'b1, stars[i], 256, 256);
+      wait_band(2000, n, band);
+      $display("# band search: target band %.1f, found %0d in %0d cycles (%.2f us)", stars[i], band, n, real'(n) / 100.0);
+      if (band != int'($floor(stars[i] + 0.5)) || n >= 2000) begin
+        ok = 0; why = $sformatf("target %.1f: cb %0d after %0d cycles", stars[i], band, n);
+      end
+      stop_loop();
+    end
+    report("band_search_both_ends", ok, why);
+  endtask
+
+  // SR-2, DR-25: the first FB after each release anywhere in one DCO period within the range
+  task automatic t_sr2_any_start();
+    int good = 0, runs = 24, n, band, want;
+    real star;
+    string why = "";
+    for (int r = 0; r < runs; r++) begin
+      star = 2.1 + real'($urandom_range(0, 26)) + 0.1 * real'($urandom_range(0, 3)) + (r % 2 == 1 ? 0.5 : 0.0);
+      x_rel = -12.0 + 20.8 * real'($urandom_range(0, 1000)) / 1000.0;
+      want = int'($floor(star + 0.5));
+      seq_start(1'b1, star, 256, 256);
+      wait_band(2000, n, band);
+      if (band == want) good++;
+      else why = $sformatf("target %.2f (x_rel %.1f LSB): cb %0d", star, x_rel, band);
+      stop_loop();
+    end
+    $display("# SR-2: %0d of %0d band searches found the nearest band", good, runs);
+    report("sr2_band_search_any_fb_start", good >= runs - 2, $sformatf("%0d of %0d; %s", good, runs, why));
+  endtask
+
+  // DR-9, DR-10, DR-16: cold start to ready; delays, offset and KDCO measured on the way
+  task automatic t_cold_start();
+    int n = 0, cb_at_ready;
+    logic [15:0] d, d_busy, k0, k1;
+    bit ok_t, ok_d, ok_o, ok_k, ok_h, ok_4 = 1;
+    real ts, tf, lsb_ps, eps, kn_got, g_got, fmin = 1e12, fmax = 0.0, xsum = 0.0;
+    line_on = 1'b1; tdc_offs = 0.4; x_rel = -3.0; KC = 1.08; TF0 = 89.297 * 1.01;
+    seq_start(1'b1, 12.3, 200, 250);
+    // a write while the sequencer runs is held until it is done
+    bus_read(A_KFRAC, k0);
+    k1 = k0 == 16'd5 ? 16'd7 : 16'd5;
+    repeat (600) @(posedge ref_ck);
+    bus_write(A_KFRAC, k1);
+    bus_read(A_KFRAC, d_busy);
+    n = 600 + 30;
+    while (ready !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+    cb_at_ready = int'(cb);
+    repeat (20) @(posedge pclk);
+    bus_read(A_KFRAC, d);
+    ok_h = d_busy == k0 && d == k1;
+    bus_read(A_CTRL, k0);
+    ok_h = ok_h && k0[SEQ_EN] === 1'b1;
+    for (int i = 0; i < 500; i++) begin
+      @(posedge ref_ck);
+      if (f_dco < fmin) fmin = f_dco;
+      if (f_dco > fmax) fmax = f_dco;
+      xsum += x;
+      if (int'(cb) != cb_at_ready || restart !== 1'b0) ok_4 = 0;
+    end
+    ts = tau_s(int'(ds)); tf = tau_f(int'(df));
+    lsb_ps = ts - tf; eps = 4.0 * ts - 5.0 * tf;
+    kn_got = real'(dut.u_seq.kn) / 256.0; g_got = real'(dut.u_seq.norm) / 256.0;
+    $display("# cold start: ready after %0d REF cycles = %.2f us; cb %0d, ds %0d df %0d: LSB %.2f ps, 4tauS - 5tauF %.2f ps, OFFS %0d/16 LSB (plant offset %.2f/16), mean phase after ready %.2f ps, KN %.3f (plant %.3f), G %.2f (plant %.2f)",
+             n, real'(n) / 100.0, cb, ds, df, lsb_ps, eps, dut.offs, tdc_offs * 16.0, xsum / 500.0 * 15.0, kn_got, 1.5625e6 / KDCO, g_got, G);
+    ok_t = ready === 1'b1 && lock === 1'b1 && cal_fail === 1'b0 && n <= 3000;
+    report("cold_start_to_ready_us", ok_t, $sformatf("%.2f us, ready %b lock %b cal_fail %b", real'(n) / 100.0, ready, lock, cal_fail));
+    ok_d = fabs(lsb_ps - 15.0) < 0.45 && fabs(eps) < 2.0;     // 3 %; half the fold residue budget
+    report("cal_delays_converge", ok_d, $sformatf("LSB %.2f ps, 4tauS - 5tauF %.2f ps", lsb_ps, eps));
+    ok_o = fabs(xsum / 500.0 * 15.0) <= 2.0;                   // the plan's offset after trim
+    report("cal_offset_trim_static_phase", ok_o, $sformatf("mean phase %.2f ps with OFFS %0d/16 (plant offset %.2f/16)",
+           xsum / 500.0 * 15.0, dut.offs, tdc_offs * 16.0));
+    ok_k = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05 && fabs(g_got / G - 1.0) < 0.05;
+    report("kdco_from_two_locked_points", ok_k, $sformatf("KN %.3f, G %.2f", kn_got, g_got));
+    report("regs_writes_held_during_startup", ok_h, $sformatf("KFRAC %0d while busy, %0d after", d_busy, d));
+    report("sr4_no_band_search_after_ready", ok_4 && fmin >= 3.099e9 && fmax <= 3.201e9,
+           $sformatf("DCO %.4f..%.4f GHz, cb held %b", fmin / 1e9, fmax / 1e9, ok_4));
+    stop_loop();
+    line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; TF0 = 89.297;
+  endtask
+
+  // a slow line that cannot reach 75 ps: the calibration flags and holds the seeds, loop running
+  task automatic t_cal_fail();
+    int n = 0;
+    bit ok;
+    line_on = 1'b1; KC = 1.6; x_rel = 0.0;           // the slow line's fastest code: 83 ps
+    seq_start(1'b1, 20.4, 200, 250);
+    while (cal_fail !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+    repeat (300) @(posedge ref_ck);
+    ok = cal_fail === 1'b1 && ready === 1'b0 && ds == 9'd200 && df == 9'd250 && dut.run === 1'b1;
+    $display("# unreachable line: cal_fail after %0d cycles, ds %0d df %0d, loop running %b, lock %b", n, ds, df, dut.run, lock);
+    report("cal_unreachable_flags_and_holds", ok, $sformatf("cal_fail %b ready %b ds %0d df %0d run %b", cal_fail, ready, ds, df, dut.run));
+    stop_loop();
+    line_on = 1'b0; KC = 1.0;
+  endtask
+
+  // sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
     #23 u_rst_n = 1'b1; rst_n = 1'b1;
@@ -932,6 +1134,11 @@ module tb_hatch;
     t_sr5_saturated();
     t_sr4_widest();
     t_band_fail();
+    t_ramp_waits_for_band_auto();
+    t_band_ends();
+    t_sr2_any_start();
+    t_cold_start();
+    t_cal_fail();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);

@@ -4,7 +4,7 @@
 // register writes of the preload. Between events the DCO frequency is constant, so
 //   phi_dco(t) = phi_dco(t0) + f_dco(cb, fc) (t - t0)                 [DCO cycles]
 // and FB comes div_delay after phi_dco crosses the next count boundary (N cycles on).
-// The TDC converts x = t_fb - t_ref - dth t_dth against 52 thresholds; the logic sees q from
+// The TDC converts x = t_fb - t_ref - dth_delay[dth] against 52 thresholds; the logic sees q from
 // the REF_CK fall on, as the retiming flops give it. The fit file's format is in model/README.md.
 #pragma once
 
@@ -39,13 +39,24 @@ struct Fit {
   double kdco_hz = 0;                    // frequency falls by this a fine code
   double kcb_hz = 0;                     // frequency falls by this a coarse code
   std::array<double, n_cmp> threshold{}; // q[i] = 1 when x < threshold[i]
-  double t_dth = 0;                      // start-edge delay of one dither step
+  double t_dth = 0;                      // start-edge delay of one dither step (mean, with four delays)
+  std::array<double, 4> dth_delay{};     // start-edge delay at dth = 0..3: dth t_dth, or the fit's four
   int ds = 0, df = 0;                    // delay-line codes at which the thresholds hold
   std::vector<std::pair<int, int>> preload;   // register writes (address, data) in bus order
+
+  // Noise, each optional: a source the fit does not give is left out (0).
+  double dco_pn_1mhz = 0;                // L(1 MHz) of the free-running DCO's white FM part, linear (1/Hz)
+  double dco_flicker_corner = 0;         // Hz where its 1/f^3 part meets the 1/f^2 part
+  double ref_jitter = 0;                 // s rms a REF_CK edge, source and buffer, white
+  double tdc_noise = 0;                  // s rms a comparator and conversion, referred to x
+  double div_jitter = 0;                 // s rms a FB edge, prescaler and counters, white
 
   static Fit read(const std::string& path);        // throws FitError
   static Fit parse(const std::string& text, const std::string& name = "fit");
 };
+
+// "dco -112.0 dBc/Hz at 1 MHz, flicker corner 200 kHz; ref 250 fs; ..." or "none"
+std::string noise_summary(const Fit& fit);
 
 // The reference's step, in source time: from t_step on, the source is delayed by phase_step
 // and its frequency is raised by freq_step_ppm. t_step is given in REF periods after the
@@ -54,6 +65,18 @@ struct Stimulus {
   double phase_step = 0;                 // s, > 0 delays the reference
   double freq_step_ppm = 0;              // > 0 raises the reference frequency
   double step_at = 0;                    // REF periods after cycle 0's REF_CK rise
+  int frac_k = 0;                        // 1..63: fractional mode, N = 31 + k/64, from the preload on
+  struct Write {
+    long cycle;                          // in REF cycle `cycle`, 2.5 ns after its REF_CK rise
+    int addr, data;
+  };
+  std::vector<Write> writes;             // register writes during the run, in cycle order
+  // mode switch: from the preload's integer mode to fractional k = switch_k requested in cycle
+  // switch_in (the calibrated canceller and step registers, KFRAC, CTRL with frac_en, canc_en,
+  // canc_lms, band_auto), and back to integer mode requested in cycle switch_out (CTRL without
+  // frac_en)
+  int switch_k = 0;
+  long switch_in = -1, switch_out = -1;
 };
 
 // One REF cycle k: REF_CK rise k to rise k + 1.
@@ -66,18 +89,27 @@ struct Cycle {
   double f_dco = 0;                      // DCO frequency from this rise to the next, Hz
   int div_sel = 0;                       // the logic's div_sel from this rise to the next
   int n_div = 0;                         // N of the count whose FB this cycle's conversion used
+  double dco_cycles = 0;                 // DCO cycles from ideal rise k to ideal rise k + 1
+  int e_c = 0;                           // the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1
+  bool lock = false, frac_on = false;    // the lock detector and the accumulator, at rise k + 1
+  int cb = 0;                            // coarse band from this rise to the next
 };
 
 struct Comparator {
   int m, n;                              // slow tap m against fast tap n: threshold m tauS - n tauF
 };
 
+// The fit's TDC LSB: tau_s - tau_f, or with thresholds_ps the least-squares slope of the
+// thresholds against their codes 5m - 4n.
+double fit_lsb(const Fit& fit);
+
 // The spiral map of tools/tdc_map.py: q[i] in ascending (m, n).
 std::array<Comparator, n_cmp> comparator_map();
 
 class Pll {
  public:
-  Pll(const Fit& fit, const Stimulus& stim);
+  // seed: every random source of the run (fixed: the same seed gives the same run)
+  Pll(const Fit& fit, const Stimulus& stim, uint64_t seed = 1);
   ~Pll();
   Pll(const Pll&) = delete;
   Pll& operator=(const Pll&) = delete;
