@@ -498,7 +498,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     ])
     path = deck(corner, run, body, includes=["tdc"] if with_tdc and "tdc" not in behavioural else [])
     began = time.time()
-    text = ngspice(path, minutes=55)
+    text = ngspice(path, minutes=85)
     seconds = time.time() - began
     idd = measures(text, ["idd"], path)["idd"]
     stats = {}
@@ -553,7 +553,7 @@ def prepare(corner, behavioural):
     began = time.time()
     cb, fc, kdco, f_tuned = tune(corner, behavioural)
     if "tdc" in behavioural:
-        ds, df, tau_s, tau_f = 0, 0, float("nan"), float("nan")
+        ds, df, tau_s, tau_f = 0, 0, 75.0, 60.0           # the behavioural TDC's thresholds: 5 m - 4 n LSB
     else:
         from .tdc import line_codes
         ds, df, tau_s, tau_f = line_codes(corner)[:4]
@@ -576,11 +576,12 @@ def prepare(corner, behavioural):
 
     # pass 1: loop held at the preloaded codes, to find where the feedback edges fall once the
     # tank and the bias have settled from their start: the reference is then set to meet the
-    # last feedback edge, close to cycle 0. The DCO started as this deck starts it runs off the
-    # frequency of the tune decks (started from their operating point) for tens of ns, by
-    # thousands of ppm at ss and ff: so the fine code is set again from pass 1's own frequency
-    # over its last 14 ns, and pass 1 runs again at the new code (at most twice).
-    t1 = 42e-9
+    # feedback edge that cycle 0's REF_CK edge will meet. The DCO started as this deck starts it
+    # runs off the frequency of the tune decks (started from their operating point) and drifts
+    # for tens of ns (at tt from -2,200 ppm at 5 ns to +100 ppm at 55 ns in a tune deck started
+    # so): so the fine code is set again from pass 1's own frequency over 42 to 56 ns (cycles
+    # 1 and 2), and pass 1 runs again at the new code (at most twice).
+    t1 = 56e-9
     for attempt in range(3):
         name = "pass1" if attempt == 0 else f"pass1_{attempt}"
         p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, name, loop_on=False, bias=bias,
@@ -599,13 +600,17 @@ def prepare(corner, behavioural):
             raise BenchError(f"{name}: the fine code for 3.2 GHz in the loop deck would be {fc}, outside 0 to 255")
         codes = (cb, fc, kdco, ds, df)
     fb1 = p1["fb"]
-    if len(fb1) < 3 or fb1[-1] < 30e-9:
+    if len(fb1) < 3 or fb1[-1] < 45e-9:
         raise BenchError(f"pass 1 saw {len(fb1)} feedback edges by {t1 * 1e9:.0f} ns")
     period = fb1[-1] - fb1[-2]
     say(f"pass 1: feedback edges at {', '.join(f'{f * 1e9:.3f}' for f in fb1)} ns")
     if abs(period - T_REF) > 0.01 * T_REF:
         raise BenchError(f"pass 1: the last feedback period is {period * 1e9:.4f} ns, not 10 ns")
-    t_fb = fb1[-1]
+    # cycle 0 is the fourth REF_CK edge after the reset's release: the FB edge it meets
+    t_fb = next((f for f in fb1 if T_RESET + 3 * T_REF < f <= T_RESET + 4 * T_REF), None)
+    if t_fb is None:
+        raise BenchError(f"pass 1 has no feedback edge between {(T_RESET + 3 * T_REF) * 1e9:.1f} and "
+                         f"{(T_RESET + 4 * T_REF) * 1e9:.1f} ns")
     ref_delay = (t_fb - d_buf) % T_REF
     say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
         f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
@@ -631,42 +636,43 @@ LATENCY = 2                          # REF cycles from a conversion to its fine 
 FIRST_UPDATE = 1                     # the first cycle whose fine code the running loop registered
 
 
-def run_loop(ctx, run, step=None, fstep=None):
-    """Run the loop deck from its start to just past cycle 10's FB edge; report each cycle."""
+def run_loop(ctx, run, step=None, fstep=None, cycles=None):
+    """Run the loop deck from its start to just past the FB edge of cycle `cycles`; report each cycle."""
+    cycles = cycles or CYCLES
     corner, t0 = ctx["corner"], ctx["t0"]
-    t_stop = t0 + CYCLES * T_REF + 0.5e-9
+    t_stop = t0 + cycles * T_REF + 0.5e-9
     res = loop_run(corner, ctx["behavioural"], ctx["library"], ctx["ports"], ctx["codes"], ctx["ref_delay"], t_stop,
                    run, True, step=step, bias=ctx["bias"], fstep=fstep)
     edges = [r for r in res["ref"] if r > T_RESET]
-    if len(edges) < 4 + CYCLES or abs(edges[3] - t0) > 20e-12:
+    if len(edges) < 4 + cycles or abs(edges[3] - t0) > 20e-12:
         raise BenchError(f"{run}: the fourth REF_CK edge is not where the reference buffer alone put it "
                          f"({t0 * 1e9:.3f} ns); the run saw {len(edges)} edges")
-    cyc = edges[3:4 + CYCLES]
+    cyc = edges[3:4 + cycles]
     errors = m.pair_edges(cyc, res["fb"], T_REF / 4)
     fb = [r + e for r, e in zip(cyc, errors)]
     bad, counts = m.miscounts(fb, res["dco"], N_DIV)
     freq = m.cycle_frequency(fb, res["dco"])
     # the logic's error and fine code; conversion -1 is the first the running loop uses
-    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + CYCLES - 1)
+    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + cycles - 1)
     e_q = {k - 3: v for k, v in e_q.items()}
     fc_seen = {k - 3: v for k, v in fc_seen.items()}
-    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, CYCLES, FIRST_UPDATE)
+    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, cycles, FIRST_UPDATE)
     kdco = ctx["codes"][2]
     say(f"{run}: per cycle, t_FB - t_REF at the TDC's inputs; the logic's registered error e_q (LSB/4, of the "
         f"conversion before); the fine code in force and what the RTL intends ({LATENCY} cycles of latency); "
         f"the DCO's mean frequency over the cycle ending at that edge")
     mismatch = 0
-    for k in range(CYCLES + 1):
+    for k in range(cycles + 1):
         line = f"cycle {k:2d} at {cyc[k] * 1e9:8.3f} ns: t_FB - t_REF = {errors[k] * 1e12:+8.2f} ps"
-        if k < CYCLES:
+        if k < cycles:
             line += (f", e_q({k - 1:+d}) = {e_q[k - 1]:+4d} ({e_q[k - 1] * LSB / 4 * 1e12:+7.2f} ps), "
                      f"fc = {fc_seen[k]:3d} (intended {intent[k]:3d})")
             mismatch += fc_seen[k] != intent[k]
         if k:
             line += f", f = {freq[k - 1] / 1e9:.6f} GHz ({(freq[k - 1] / F_DCO - 1) * 1e6:+7.1f} ppm)"
         say(line)
-    say(f"{run}: {mismatch} of {CYCLES} cycles with a fine code other than the RTL intends; "
-        f"{bad} of {CYCLES} feedback cycles not {N_DIV} DCO periods ({counts})")
+    say(f"{run}: {mismatch} of {cycles} cycles with a fine code other than the RTL intends; "
+        f"{bad} of {cycles} feedback cycles not {N_DIV} DCO periods ({counts})")
     st = res["stats"]
     say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")
     return {"errors": errors, "freq": freq, "miscounts": bad, "power": res["power"], "e_q": e_q, "fc": fc_seen,
@@ -715,9 +721,9 @@ def model_compare(ctx, run, r, trace, first, key, **stimulus):
         say(f"{run}: model comparison pending: the model is not in this tree; no model figure")
         return None
     from . import compare
-    fit = write_fit(ctx, run, r)
-    binary = build_model(ctx["corner"])
     try:
+        fit = write_fit(ctx, run, r)
+        binary = build_model(ctx["corner"])
         table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
         err = compare.step_error_pct(model, trace, first)
@@ -734,10 +740,10 @@ def main():
     behavioural = behavioural_blocks()
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
-    step_at = t0 + 5 * T_REF + T_REF / 4          # after cycle 5's edge, at the sine's crest
+    step_at = t0 + 5 * T_REF + T_REF / 4          # a quarter period after cycle 5's REF_CK edge (the model: --step-at 5.25)
     r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
     e = r["errors"]
-    figure("lock_error_ps", max(abs(x) for x in e[1:6]) * 1e12)
+    figure("lock_error_ps", m.lock_error(e) * 1e12)
     figure("miscounts", r["miscounts"])
     figure("correction_pct", m.correction_pct(e, STEP_A))
     figure("power_mw", r["power"] * 1e3)
@@ -752,13 +758,14 @@ def main_b():
     behavioural = behavioural_blocks()
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
-    step_at = t0 + 2 * T_REF + T_REF / 4          # after cycle 2's edge, at the sine's crest
-    r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM))
-    say(f"run_b: lock error over cycles 1 and 2 {max(abs(x) for x in r['errors'][1:3]) * 1e12:.2f} ps; DCO frequency "
+    step_at = t0 + 2 * T_REF + T_REF / 4          # a quarter period after cycle 2's REF_CK edge (the model: --step-at 2.25)
+    # the DCO frequency of cycle k is its mean from FB edge k to k + 1 (as the model's): cycle 10's
+    # needs FB edge 11, so run B runs one cycle longer than run A
+    r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM), cycles=CYCLES + 1)
+    trace = r["freq"][:CYCLES + 1]
+    say(f"run_b: lock error over cycles 1 and 2 {m.lock_error(r['errors'], 1, 2) * 1e12:.2f} ps; DCO frequency "
         f"change since cycle 3, mean of cycles 8 to 10: "
-        f"{(sum(r['freq'][k - 1] for k in (8, 9, 10)) / 3 - r['freq'][2]) / F_DCO * 1e6:+.1f} ppm")
-    # freq[k - 1] is cycle k's frequency; the trace is indexed by cycle (cycle 0 has none: its own)
-    trace = [r["freq"][0]] + r["freq"]
+        f"{(sum(trace[k] for k in (8, 9, 10)) / 3 - trace[3]) / F_DCO * 1e6:+.1f} ppm of 3.2 GHz")
     err = model_compare(ctx, "run_b", r, trace, 3, "f_dco_hz", freq_step_ppm=STEP_B_PPM, step_at=2.25)
     if err is not None:
         figure("freq_step_err_pct", err)
