@@ -39,8 +39,10 @@ Rows not built yet (spe_ps, spur_dbc, switch_error_ps, coldstart_us): a note eac
 import cmath
 import math
 import re
+import time
 from pathlib import Path
 
+from . import noise
 from .common import BenchError, Corner, crossings, deck, figure, ngspice, read_table, say
 
 F_REF = 100e6
@@ -403,6 +405,7 @@ def divider_run(corner, f_in, swing, tag):
         i = next(k for k, x in enumerate(t) if x >= mid)
         expect.append(31 + (sel[i] > vdd / 2))
     ok, text = judge_sequence(by_src, by_ckd, expect)
+    divider_run.delays = [fb - max(s for s in src_rise if s <= fb) for fb in fb_rise[-3:]]
     # ckd's rising edges, 10 to 90 %, for the log: a TSPC prescaler needs sharp clock edges
     lo, hi = crossings(t, ckd, 0.1 * vdd), crossings(t, ckd, 0.9 * vdd)
     rise = [min(h for h in hi if h > a) - a for a in lo[len(lo) // 2:len(lo) // 2 + 10] if any(h > a for h in hi)]
@@ -426,6 +429,7 @@ def div_margin(corner):
     say(f"div_margin: DCO top (cb = 0, fc = 0) {f_top / 1e9:.5f} GHz at a {STEP_LOOP * 1e12:.3f} ps step; "
         f"tank p {mid_p:.3f} +- {amp_p:.3f} V, n {mid_n:.3f} +- {amp_n:.3f} V")
     swing = (amp_p, mid_p, amp_n, mid_n)
+    div_margin.swing = swing
 
     def passes(f):
         ok, text = divider_run(corner, f, swing, f"{f / 1e9:.4f}".replace(".", "g"))
@@ -460,6 +464,19 @@ def div_margin(corner):
         else:
             hi = mid
     return f_top, lo
+
+
+def div_delay(corner, swing, f=F_DCO):
+    """The dividers' delay for the model: FB after the source's rising zero crossing that ends a
+    count (modulo a DCO period, as the loop bench's), mean of the run's last three FB edges, with
+    dco_buf, prescaler45 and counters driven at f by the top band's swing."""
+    ok, text = divider_run(corner, f, swing, "delay")
+    if not ok:
+        raise BenchError(f"div_delay: the dividers miscount at {f / 1e9:.4f} GHz ({text})")
+    d = divider_run.delays
+    say(f"div_delay: FB {', '.join(f'{x * 1e12:.1f}' for x in d)} ps after the source's crossing at "
+        f"{f / 1e9:.4f} GHz (the top band's swing)")
+    return sum(d) / len(d)
 
 
 # ---------------------------------------------------------------- DCO sensitivity and noise
@@ -552,6 +569,12 @@ def tune_dco(corner, vbp0, f_target=F_DCO):
         raise BenchError(f"{f_target / 1e9:g} GHz lies outside band {cb}'s fine range (fc would be {fc})")
     say(f"jitter: tune: cb = {cb}; fc = 64, 128, 192: {f_64 / 1e9:.5f}, {seen[cb] / 1e9:.5f}, {f_192 / 1e9:.5f} GHz; "
         f"fc = {fc}, KDCO = {kdco / 1e3:.2f} kHz a code")
+    # the band step: the bisection's last two bands are adjacent, both at fc = 128
+    kcb = (seen[lo] - seen[hi]) / (hi - lo)
+    if kcb <= 0:
+        raise BenchError(f"the coarse bank does not lower the frequency (bands {lo} and {hi})")
+    say(f"jitter: band step {kcb / 1e6:.3f} MHz (cb = {lo} and {hi} at fc = 128)")
+    tune_dco.measured = {"f_64": f_64, "kcb": kcb}
     return cb, fc, kdco
 
 
@@ -819,19 +842,184 @@ def jitter(corner):
     say("jitter: the divide-by-two passes each edge's time, so the jitter in seconds at 1.6 GHz is the DCO's; "
         f"in phase it is half the DCO's: {sigma_rad * 1e3:.3f} mrad at {f0 / 2e9:.3f} GHz")
     say("jitter: TDC noise, the dividers and the clock output are not measured yet: not included")
-    figure("jitter_ps", sigma_s * 1e12)
+    say("jitter_linear_ps: the linear loop's estimate, a cross-check of the model's jitter_ps")
+    figure("jitter_linear_ps", sigma_s * 1e12)
+
+    # for the model's fit: the DCO's timing rate, white and flicker at 1 MHz, with the bias through
+    # the pushing; the reference's rms jitter an edge over the whole noise spectrum
+    bias_rate = [isf["push"] ** 2 * s / f0 ** 2 for s in s_vbp]
+    bias_white = interp_loglog(fr, bias_rate, F_BIAS_WHITE)
+    bias_flicker = max(interp_loglog(fr, bias_rate, F_FLICKER_FIT) - bias_white, 0.0)
+    ref_var = integrate(fr_r, s_vx, fr_r[0], fr_r[-1]) / slope ** 2
+    tuned = tune_dco.measured
+    return {"f0": f0, "white_rate": white_rate + coil_rate + bias_white,
+            "flicker_rate": interp_loglog(freqs, flick_rate, F_FLICKER_FIT) + bias_flicker,
+            "ref_jitter_s": math.sqrt(ref_var), "cb": cb, "fc": fc, "kdco": kdco,
+            "f_64": tuned["f_64"], "kcb": tuned["kcb"], "vbp0": vbp0}
 
 
-NOT_BUILT = ("spe_ps", "spur_dbc", "switch_error_ps", "coldstart_us")
+
+
+# ======================================================================= the model
+
+F_FLICKER_FIT = 1e6       # the DCO's flicker rate is fitted at 1 MHz, near the loop's bandwidth (~0.8 MHz)
+F_BIAS_WHITE = 50e6       # vbp's white floor read here
+MEASURED = ("corner", "refbuf_delay_s", "div_delay_s", "f_dco_hz", "f_dco_fc", "cb", "fc", "kdco", "kcb",
+            "ds", "df", "f0", "white_rate", "flicker_rate", "ref_jitter_s")
+
+
+def _number(meas, name, positive=False):
+    v = meas.get(name)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or (positive and v <= 0):
+        raise BenchError(f"fit: measurement {name} is {v!r}, not a {'positive ' if positive else ''}number")
+    return v
+
+
+def fit_fields(meas):
+    """The model's fit fields (model/README.md, Fit file) from this run's measurements: a missing,
+    non-finite or (where it must be) non-positive measurement raises BenchError.
+
+    meas: corner; refbuf_delay_s, div_delay_s; f_dco_hz at cb, f_dco_fc (the loop deck's step);
+    fc (the tuned fine code), kdco, kcb (Hz a code); ds, df and tau_s_ps, tau_f_ps, or
+    thresholds_ps (52); f0, white_rate, flicker_rate (at F_FLICKER_FIT), the DCO's timing rates
+    with the bias; ref_jitter_s. The model starts in lock: the source's crossings at k T_ref
+    (ref_delay 0) and FB at REF_CK's rise (fb_offset 0)."""
+    from .loop import BIAS_EN, CB, CTRL, DF, DITHER_EN, DS, DSM_EN, FC, INTEG, LOOP_EN, NORM, NSEL
+    missing = [name for name in MEASURED if name not in meas]
+    if "thresholds_ps" not in meas:
+        missing += [name for name in ("tau_s_ps", "tau_f_ps") if name not in meas]
+    if missing:
+        raise BenchError(f"fit: measurements missing: {', '.join(missing)}")
+    if not isinstance(meas["corner"], str) or not meas["corner"]:
+        raise BenchError(f"fit: corner {meas['corner']!r}")
+    codes = {}
+    for name, top in (("cb", 31), ("fc", 255), ("f_dco_fc", 255), ("ds", 511), ("df", 511)):
+        v = meas[name]
+        if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
+            raise BenchError(f"fit: code {name} is {v!r}, not a whole number 0 to {top}")
+        codes[name] = v
+    kdco = _number(meas, "kdco", True)
+    for name in ("refbuf_delay_s", "div_delay_s", "f_dco_hz", "kcb", "f0", "white_rate", "ref_jitter_s"):
+        _number(meas, name, True)
+    _number(meas, "flicker_rate")
+    norm = LSB * F_DCO * F_REF / kdco
+    fields = {
+        "corner": meas["corner"], "f_ref_hz": F_REF, "ref_delay_ps": 0.0,
+        "refbuf_delay_ps": meas["refbuf_delay_s"] * 1e12, "div_delay_ps": meas["div_delay_s"] * 1e12,
+        "fb_offset_ps": 0.0,
+        "f_dco_hz": float(meas["f_dco_hz"]), "f_dco_cb": codes["cb"], "f_dco_fc": codes["f_dco_fc"],
+        "kdco_hz": float(kdco), "kcb_hz": float(meas["kcb"]),
+        "ds": codes["ds"], "df": codes["df"],
+        "preload": [(CTRL, BIAS_EN | NSEL | DITHER_EN | DSM_EN | LOOP_EN), (CB, codes["cb"]), (FC, codes["fc"] << 8),
+                    (INTEG, 0), (DS, codes["ds"]), (DF, codes["df"]), (NORM, round(norm * 256))],
+    }
+    if "thresholds_ps" in meas:
+        thr = meas["thresholds_ps"]
+        if len(thr) != 52 or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in thr):
+            raise BenchError("fit: thresholds_ps must be 52 numbers")
+        fields["thresholds_ps"] = [float(x) for x in thr]
+        fields["t_dth_ps"] = _number(meas, "t_dth_ps", True)
+    else:
+        tau_s, tau_f = _number(meas, "tau_s_ps", True), _number(meas, "tau_f_ps", True)
+        if tau_s <= tau_f:
+            raise BenchError(f"fit: tauS {tau_s} ps is not above tauF {tau_f} ps")
+        fields.update({"tau_s_ps": float(tau_s), "tau_f_ps": float(tau_f), "t_dth_ps": (tau_s - tau_f) / 4})
+    fields.update(noise.dco_noise_fields(meas["f0"], meas["white_rate"], meas["flicker_rate"], F_FLICKER_FIT))
+    fields["ref_jitter_fs"] = meas["ref_jitter_s"] * 1e15
+    for name in ("tdc_noise_ps", "div_jitter_fs"):
+        if name in meas:
+            fields[name] = _number(meas, name)
+    return fields
+
+
+JITTER_CYCLES, JITTER_SETTLE = 2 ** 18, 2 ** 12
+
+
+def model_jitter(fit_path, fields, binary):
+    """noise.jitter_row when the fit holds every noise field; otherwise the same run and measurement
+    (4096 cycles dropped, 2^18 kept, lock checked) with the sources the fit has, said so."""
+    if all(name in fields for name in noise.NOISE_FIELDS):
+        return noise.jitter_row(fit_path, JITTER_CYCLES, settle=JITTER_SETTLE, model=binary), []
+    left = [name for name in noise.NOISE_FIELDS if name not in fields]
+    run = noise.run_phase(fit_path, JITTER_SETTLE + JITTER_CYCLES, 1, model=binary)
+    run = noise.PhaseRun(run.f_ref_hz, run.cycles[JITTER_SETTLE:], run.header)
+    noise.check_locked(run, round(run.n_mean), "integer mode")
+    if round(run.n_mean) != round(F_DCO / F_REF):
+        raise BenchError(f"the model runs at N = {run.n_mean:.4f}, not {F_DCO / F_REF:g}")
+    return noise.jitter(run, noise.read_fit(fit_path)), left
+
+
+def model_rows(corner, meas):
+    """Fit the model to this run's measurements, then jitter_ps (the row), switch_error_ps and, where
+    the transistor TDC's thresholds are here, spur_dbc."""
+    from . import compare, modes
+    from .loop import build_model
+    began = time.time()
+    try:
+        fields = fit_fields(meas)
+        path = corner.dir / "fit_pll.fit"
+        path.write_text(f"# the pll bench's fit at corner {corner.name}: measured by this bench in this folder\n"
+                        + compare.fit_text(fields))
+    except (compare.CompareError, noise.NoiseError) as error:
+        raise BenchError(f"fit: {error}") from None
+    say(f"model: fit written to $SIGNOFF_DIR/{path.name}: " + ", ".join(
+        f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}" for k, v in fields.items()
+        if k not in ("preload", "thresholds_ps")))
+    binary = build_model(corner)
+    say(f"model: built in $SIGNOFF_DIR/build ({time.time() - began:.0f} s with the fit)")
+    try:
+        t = time.time()
+        got, left = model_jitter(path, fields, binary)
+        say(f"jitter: the model's run, {got['cycles']} REF cycles in integer mode: {got['model_ps']:.4f} ps in the band "
+            f"less {got['dco_fold_ps']:.4f} ps of the free-running DCO's noise folded by the sampling "
+            f"({time.time() - t:.0f} s)")
+        if left:
+            say(f"jitter: {', '.join(left)} not measured in this bench: those sources are left out of the model, "
+                "as of the linear estimate (the plan budgets 0.30 ps for TDC noise and 0.20 ps for the dividers)")
+        say("jitter_ps: an estimate from the model fitted to this run's transistor measurements")
+        figure("jitter_ps", got["jitter_ps"])
+        t = time.time()
+        sw = modes.switch_row(path, model=binary)
+        say(f"switch: integer N = 32 to N = 31 + 63/64 and back at each of 64 residues; worst at r = {sw['r']}, "
+            f"cycle {sw['cycle']}; DCO from {sw['f_dco_min_hz'] / 1e9:.5f} to {sw['f_dco_max_hz'] / 1e9:.5f} GHz "
+            f"({time.time() - t:.0f} s)")
+        say("switch_error_ps: the model's peak error after the canceller, fitted to this run's transistor measurements")
+        figure("switch_error_ps", sw["switch_error_ps"])
+    except (noise.NoiseError, modes.ModeError) as error:
+        raise BenchError(f"model: {error}") from None
+    if "thresholds_ps" not in fields:
+        say("spur_dbc: no figure: the spur row needs the transistor TDC's per-comparator thresholds at this "
+            "corner, and no function in this tree gives them (tauS and tauF alone give the ideal map)")
+    say(f"model: {time.time() - began:.0f} s in all on one core")
 
 
 def main():
     corner = Corner()
     say(corner.describe())
+    began = time.time()
     f_top, f_div = div_margin(corner)
     figure("f_dco_max_ghz", f_top / 1e9)
     figure("f_div_max_ghz", f_div / 1e9)
     figure("div_margin_pct", margin_pct(f_div, f_top))
-    jitter(corner)
-    for name in NOT_BUILT:
-        say(f"{name}: not built yet (needs the model); no figure")
+    say(f"div_margin: {(time.time() - began) / 60:.1f} min")
+    t = time.time()
+    meas = jitter(corner)
+    say(f"jitter (linear): {(time.time() - t) / 60:.1f} min")
+    # the rest of the model's fit: the reference buffer's delay, the dividers' delay, the delay lines
+    from .loop import ref_edges, start_state
+    from .tdc import line_codes
+    t = time.time()
+    edges = ref_edges(corner, 0.0, 60e-9, "refbuf_delay", start_state(corner))
+    if len(edges) < 3:
+        raise BenchError(f"the reference buffer gave {len(edges)} edges in 60 ns")
+    meas["refbuf_delay_s"] = edges[-1] % T_REF
+    say(f"refbuf_delay: REF_CK rises {meas['refbuf_delay_s'] * 1e12:.1f} ps after the source's zero crossing")
+    meas["div_delay_s"] = div_delay(corner, div_margin.swing)
+    ds, df, tau_s, tau_f = line_codes(corner)[:4]
+    say(f"delay lines: ds = {ds}, df = {df}: tauS = {tau_s:.2f} ps, tauF = {tau_f:.2f} ps")
+    meas.update({"corner": corner.name, "f_dco_hz": meas["f_64"], "f_dco_fc": 64, "ds": ds, "df": df,
+                 "tau_s_ps": tau_s, "tau_f_ps": tau_f})
+    say(f"fit measurements: {(time.time() - t) / 60:.1f} min")
+    model_rows(corner, meas)
+    say("spe_ps, coldstart_us: not built yet; no figure")
+    say(f"pll bench: {(time.time() - began) / 60:.1f} min on one core")
