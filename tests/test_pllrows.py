@@ -266,3 +266,83 @@ class Spectra(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Fit(unittest.TestCase):
+    """The model's fit from the bench's measurements (fit_fields)."""
+
+    def meas(self):
+        import json
+        return json.loads((CASES / "pll_measurements.json").read_text())
+
+    def test_known_answer(self):
+        f = p.fit_fields(self.meas())
+        self.assertEqual(f["corner"], "tt")
+        self.assertAlmostEqual(f["refbuf_delay_ps"], 300.0, places=9)
+        self.assertAlmostEqual(f["div_delay_ps"], 150.0, places=9)
+        self.assertEqual((f["f_dco_cb"], f["f_dco_fc"], f["ds"], f["df"]), (15, 64, 200, 150))
+        self.assertAlmostEqual(f["t_dth_ps"], 3.75, places=12)          # (tauS - tauF) / 4
+        self.assertAlmostEqual(f["dco_pn_1mhz_dbc"], 10 * math.log10(3.2e9 ** 2 * 2e-19 / 2e12), places=9)
+        self.assertAlmostEqual(f["dco_flicker_corner_hz"], 1e6 * 1e-19 / 2e-19, places=6)
+        self.assertAlmostEqual(f["ref_jitter_fs"], 1600.0, places=9)
+        # NORM = LSB f_dco f_ref / KDCO in 1/256: 15 ps 3.2 GHz 100 MHz / 120 kHz = 40 -> 10240
+        self.assertEqual(dict(f["preload"])[6], 10240)
+        self.assertEqual(dict(f["preload"])[1], 15)
+        self.assertEqual(dict(f["preload"])[2], 112 << 8)
+        self.assertEqual(dict(f["preload"])[0] & 0x7, 0x7)              # loop, dither and modulator on
+        self.assertNotIn("tdc_noise_ps", f)                             # not measured: not written
+        self.assertNotIn("div_jitter_fs", f)
+
+    def test_factor_of_two(self):
+        m = self.meas()
+        a = p.fit_fields(m)
+        m["kdco"] *= 2
+        m["white_rate"] *= 2
+        b = p.fit_fields(m)
+        self.assertEqual(dict(b["preload"])[6], dict(a["preload"])[6] // 2)
+        self.assertAlmostEqual(b["dco_pn_1mhz_dbc"] - a["dco_pn_1mhz_dbc"], 10 * math.log10(2), places=9)
+        self.assertAlmostEqual(b["dco_flicker_corner_hz"], a["dco_flicker_corner_hz"] / 2, places=6)
+
+    def test_fit_text_accepts_it(self):
+        sys.path.insert(0, str(ROOT / "benches"))
+        from hatch import compare
+        text = compare.fit_text(p.fit_fields(self.meas()))
+        self.assertIn("preload = 0x00:0x0057 0x01:0x000F 0x02:0x7000", text)
+        self.assertIn("tau_s_ps = 75.0", text)
+
+    def test_missing_measurement_fails(self):
+        for name in p.MEASURED + ("tau_s_ps", "tau_f_ps"):
+            m = self.meas()
+            del m[name]
+            with self.assertRaises(BenchError, msg=name):
+                p.fit_fields(m)
+
+    def test_garbled_measurement_fails(self):
+        for name, bad in (("kdco", 0.0), ("kdco", -1.2e5), ("kcb", float("nan")), ("white_rate", "2e-19"),
+                          ("f0", float("inf")), ("ref_jitter_s", None), ("refbuf_delay_s", -1e-12),
+                          ("cb", 32), ("cb", 15.0), ("fc", True), ("fc", -1), ("ds", 512), ("corner", ""),
+                          ("tau_s_ps", 60.0), ("flicker_rate", float("nan"))):
+            m = self.meas()
+            m[name] = bad
+            with self.assertRaises(BenchError, msg=f"{name} = {bad!r}"):
+                p.fit_fields(m)
+
+    def test_swapped_lines_fail(self):
+        m = self.meas()
+        m["tau_s_ps"], m["tau_f_ps"] = m["tau_f_ps"], m["tau_s_ps"]
+        with self.assertRaises(BenchError):
+            p.fit_fields(m)
+
+    def test_thresholds_instead_of_taus(self):
+        m = self.meas()
+        del m["tau_s_ps"], m["tau_f_ps"]
+        m["thresholds_ps"] = [float(i) for i in range(52)]
+        with self.assertRaises(BenchError):           # thresholds need their own dither step
+            p.fit_fields(m)
+        m["t_dth_ps"] = 3.75
+        f = p.fit_fields(m)
+        self.assertEqual(len(f["thresholds_ps"]), 52)
+        self.assertNotIn("tau_s_ps", f)
+        m["thresholds_ps"] = m["thresholds_ps"][:51]
+        with self.assertRaises(BenchError):
+            p.fit_fields(m)
