@@ -12,8 +12,25 @@ Rows built here:
                   the first is counted edge by edge, in source periods and in ckd edges, against
                   31 + div_sel mid-cycle, 50 steps a clock cycle; bisected to 2 % of f_dco_max,
                   and f_div_max is the highest frequency that counted right (a lower bound).
-  jitter_ps       an estimate: integrated jitter of the 1.6 GHz sampling clock, 10 kHz to 50 MHz,
-                  integer mode, each source through the loop's transfer and summed in power:
+  jitter_ps       an estimate from the model (noise.jitter_row: 2^18 REF cycles in integer mode, the
+                  sampling clock's phase, 10 kHz to 50 MHz), the model fitted to this run's own
+                  measurements (below); the TDC's comparator noise and the dividers' jitter are not
+                  measured here and are left out of the fit, so the run has the sources the fit holds.
+  switch_error_ps the model's peak error after the canceller over the 64 residues of the switch from
+                  N = 32 to 31 + 63/64 and back (modes.switch_row), on the same fit.
+  fit             $SIGNOFF_DIR/fit_pll.fit (compare.fit_text): f_dco_hz at the tuned band and fc = 64 and
+                  KDCO from the tune decks (loop deck's step), the band step from the bisection's two
+                  adjacent bands, REF_CK's delay after the source's crossing (the reference buffer
+                  alone, loaded by the TDC's start input), FB's delay after the source's crossing
+                  (dividers behind dco_buf driven at 3.2 GHz by the top band's swing), tauS, tauF, ds
+                  and df (tdc.line_codes), the DCO's noise fields from the rates below with the bias's
+                  noise through the pushing (noise.dco_noise_fields, flicker fitted at 1 MHz), the
+                  reference buffer's rms jitter an edge (its whole .noise spectrum over its slope).
+                  The model starts in lock (source delay 0, FB at REF_CK's rise).
+  spur_dbc        not made: it needs the transistor TDC's per-comparator thresholds at the corner,
+                  which no function in this tree gives.
+  jitter_linear_ps a cross-check: integrated jitter of the 1.6 GHz sampling clock, 10 kHz to 50 MHz,
+                  integer mode, each source through the loop's linear transfer and summed in power:
                   - DCO: impulse sensitivity of the tank node p and of the tail node t from 20
                     charge kicks of +10 fC and of -10 fC spread over one cycle (one transient at
                     half the loop deck's step, the kicked copies beside an unkicked one on the same
@@ -34,7 +51,7 @@ Rows built here:
                   dividers' and clock output's noise are not measured yet and are left out (the
                   plan budgets 0.30 and 0.20 ps for them). The divide-by-two passes each edge's
                   time: the jitter in seconds at 1.6 GHz is the DCO's (half its phase in radians).
-Rows not built yet (spe_ps, spur_dbc, switch_error_ps, coldstart_us): a note each, no figure.
+Rows not built yet (spe_ps, coldstart_us): a note, no figure.
 """
 import cmath
 import math
