@@ -982,6 +982,8 @@ def model_rows(corner, meas):
     say(f"model: fit written to $SIGNOFF_DIR/{path.name}: " + ", ".join(
         f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}" for k, v in fields.items()
         if k not in ("preload", "thresholds_ps")))
+    say(f"model: ref_jitter_fs is the reference buffer's first stage's whole .noise spectrum over its slope, "
+        "white in the model: an upper estimate, as in the linear estimate")
     binary = build_model(corner)
     say(f"model: built in $SIGNOFF_DIR/build ({time.time() - began:.0f} s with the fit)")
     try:

@@ -1,0 +1,51 @@
+"""Tests of the pll bench's model runs (benches/hatch/pllrows.py model_jitter) on build/hatch_model
+(built by make model; a missing model fails). Run: python3 -m unittest tests/test_pllrows_model.py"""
+import json
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from hatch import compare, pllrows as p  # noqa: E402
+from hatch.common import BenchError  # noqa: E402
+from hatch.noise import NoiseError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MODEL = ROOT / "build" / "hatch_model"
+
+
+class ModelJitter(unittest.TestCase):
+    def run_fit(self, meas):
+        if not MODEL.exists():
+            raise AssertionError(f"{MODEL} is not built (make model)")
+        fields = p.fit_fields(meas)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "fit.fit"
+            path.write_text(compare.fit_text(fields))
+            return p.model_jitter(path, fields, MODEL)
+
+    def test_runs_and_names_what_it_left_out(self):
+        meas = json.loads((CASES / "pll_measurements.json").read_text())
+        got, left = self.run_fit(meas)
+        self.assertEqual(left, ["tdc_noise_ps", "div_jitter_fs"])
+        self.assertTrue(0.3 < got["jitter_ps"] < 5.0, got)
+        self.assertEqual(got["cycles"], p.JITTER_CYCLES)
+        # a reference jitter four times larger (16 times the power) raises the figure
+        meas["ref_jitter_s"] *= 4
+        more, _ = self.run_fit(meas)
+        self.assertGreater(more["jitter_ps"], got["jitter_ps"] * 1.2)
+
+    def test_missing_model_fails(self):
+        meas = json.loads((CASES / "pll_measurements.json").read_text())
+        fields = p.fit_fields(meas)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "fit.fit"
+            path.write_text(compare.fit_text(fields))
+            with self.assertRaises((NoiseError, BenchError)):
+                p.model_jitter(path, fields, Path(tmp) / "no_model")
+
+
+if __name__ == "__main__":
+    unittest.main()
