@@ -12,7 +12,7 @@ commit |ci|; **design run** is ``signoff sim signoff/hatch.toml BENCH --corner C
 designing on the commit named. Every figure is from the schematic (no block is drawn yet)
 unless it says model. Parts not built and figures not met stand in ``signoff/pending``.
 
-.. |ci| replace:: CI_COMMIT
+.. |ci| replace:: 0cfd01c (79.4 minutes on 8 cores, 451.8 core-minutes; SIGNOFF OPEN for both configurations)
 
 Severity: **high** breaks a row or the loop; **medium** moves a row's figure or a budget by
 a large share; **low** costs margin or clarity.
@@ -104,19 +104,19 @@ a large share; **low** costs margin or clarity.
      - high
      - two identical toggle flops in opposite states; edge-averaging ``clkbuf``
      - row duty, 30 mismatch samples at tt, ss, ff; clkout bench checks both equal start states come out complementary
-     - DUTY_RESULT
+     - met: 48.61 to 51.31 % over 90 samples (tt 48.61 to 49.43, ss 50.34 to 51.31, ff 48.81 to 49.34) (CI run); both equal start states come out complementary
    * - DR-14
      - spur node unstated; INL tone near -35 dBc at the DCO
      - medium
      - spur judged at clk_adc in the model with the transistor TDC's curves
      - pll bench ``spur_dbc`` (model)
-     - SPUR_RESULT
+     - not measured: the pll bench does not yet feed the model the transistor TDC's thresholds (pending). The model with the plan's figures and 2.5 ps sigma comparator offsets reads -49.2 dBc worst over k (model test case, not a transistor fit)
    * - DR-15
      - transient TDC sweeps and settle runs too slow for CI
      - high
      - separable TDC characterisation; benches' step counts and minutes printed
      - every bench prints its minutes; README's table of jobs
-     - BENCHTIME_RESULT
+     - CI run: 79.4 minutes on 8 cores; longest jobs the loop benches at ff (~61 minutes each); README lists every job
    * - DR-16
      - band-search windows push cold start past 30 us
      - medium
@@ -128,7 +128,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - fine bank on taps behind series MIMs: fine step under 130 kHz
      - dco bench ``kdco_khz``, ``fine_step_khz``; pll bench's jitter by source
-     - KDCO at 3.2 GHz 112.0 / 110.8 / 116.2 kHz at tt / ss / ff (design runs at 1b4896c); JITTER_RESULT
+     - KDCO at 3.2 GHz 112.0 / 110.8 / 116.2 kHz at tt / ss / ff (design runs at 1b4896c); jitter 1.262 ps at tt from the model fitted to the pll bench's transistor measurements (an estimate without TDC comparator noise and divider jitter, pending); the linear-loop estimate of the same run 0.983 ps: TDC quantisation 0.818, fine bank 0.344, reference 0.382, bias 0.131, DCO 0.122 ps (CI run)
    * - SR-1
      - nothing forces the two divide-by-two flops into opposite states
      - high
@@ -164,25 +164,25 @@ a large share; **low** costs margin or clarity.
      - high
      - change since the first cycle after the step (6 for run A, 3 for run B), mean of cycles 8 to 10, model minus transistors over the transistors' change, printed as its size
      - ``benches/hatch/compare.py`` and its tests (a dead model reads 100, a factor of 2 reads 100, the wrong sign 200); rows model_phase_step, model_freq_step
-     - MODEL_RESULT
+     - model_freq_step met: 0.25 / 9.91 / 0.58 % at tt / ss / ff; model_phase_step missed: 285.5 / 268.2 / 28.0 %, since the transistors' change since cycle 6 is only ~0.6 ps at tt and ss and the model (nominal TDC thresholds) differs by 1 to 2 ps a cycle (CI run; pending)
    * - DR-18
      - after run A's 60 ps step the transistor loop removed ~60 % of what the logic intends; a cycle of latency unaccounted for
      - high
      - the logic registers the decoded error: two cycles of latency (1.11 MHz, 68.6 deg, 1.44 dB with the registered gains). The missing correction was found at its cause: the loop benches print each cycle's fine code beside the code the RTL intends (equal in 10 of 10 cycles), and the DCO drifted +100 to +150 ppm a cycle because the coarse bank's off plates started at 0 V under uic and charged with a 12 ns time constant; the loop deck now starts them at vdd and pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop bench run A, rows loop_correction, model_phase_step
-     - CORRECTION_RESULT
+     - fine code equal to the RTL's intent in 10 of 10 cycles at every corner; correction 7.38 / 8.02 / 7.51 % at tt / ss / ff, over the row's 5 % (CI run). Before the coarse-bank start: 2.54 % at tt (design run at db1d34d)
    * - DR-19, DR-27
      - bias diode noise through 1.1 MHz/mV of pushing: -107 dBc/Hz at 1 MHz
      - high
      - vbp through 1.05 Mohm of res_high_po and 44 pF of MIM (corner ~3.5 kHz), a x8 replica drives vbp for ~0.5 us after enable
      - dco bench ``vbp_noise_nv_rthz`` and its split, ``pushing_mhz_per_mv``; pll bench's bias jitter line
-     - resistor 0.43 / 0.41 / 0.46 and bias 0.21 / 0.18 / 0.24 nV/rtHz at tt / ss / ff, each under 0.55 (design runs at 1b4896c); BIAS_RESULT
+     - resistor 0.43 / 0.41 / 0.46 and bias 0.21 / 0.18 / 0.24 nV/rtHz at tt / ss / ff, each under 0.55 (design runs at 1b4896c); bias line of the jitter estimate 0.131 / 0.055 / 0.220 ps at tt / ss / ff, pushing 1.159 / 0.530 / 1.717 MHz/mV (CI run)
    * - DR-20
      - the slow line's fastest code only a few ps under 75 ps at ss; an extracted line runs slower
      - high
      - line devices three times wider, reset devices 2 um
      - row line_reach (configuration ``vdl_line``, bench ``line``)
-     - LINE_RESULT
+     - met on the schematic: 52.65 / 63.00 / 42.89 ps at tt / ss / ff (CI run of ``vdl_line``); on the extracted line once drawn (pending)
    * - DR-21
      - no junction areas in dividers, clock output, some of bias and dco; no wire estimates
      - medium
@@ -194,13 +194,13 @@ a large share; **low** costs margin or clarity.
      - high
      - rows loop_count (miscounts on the DCO's own edges) and loop_correction (negative for the wrong sign) at every corner
      - ``tests/test_loop_measure.py`` (miscounts, correction with known answers and both signs); loop bench
-     - LOOPROWS_RESULT
+     - miscounts 0 and lock error 2.48 / 1.64 / 1.22 ps at tt / ss / ff; correction 7.38 / 8.02 / 7.51 % (CI run)
    * - DR-23
      - tune decks and loop deck simulate different oscillators (time step)
      - high
      - one maximum step, 1/(3.2 GHz)/50, and one set of options in every DCO deck; pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop and loop_b benches at every corner; dco bench states its step
-     - pass 1 found +437 ppm from the tune decks and re-tuned to +20 ppm at tt (design run at db1d34d); STEP_RESULT
+     - pass 1 found +437 ppm from the tune decks and re-tuned to +20 ppm at tt (design run at db1d34d); the loop deck starts within 2 ppm of 3.2 GHz after pass 1 at every corner (CI run)
    * - DR-24
      - the loop bench too slow for runs A and B in one bench
      - high
@@ -218,7 +218,7 @@ a large share; **low** costs margin or clarity.
      - high
      - two benches, ``loop`` and ``loop_b``, each with its own tuning and fit; tuning by secant steps; lead-in only what the logic's reset needs (two synchroniser edges each for reset and loop_en). The TDC's devices are ~90 % of a point's cost; ``.options bypass=1`` moved the DCO by 2 % and is not used
      - every loop run prints its steps, Newton iterations and minutes
-     - LOOPTIME_RESULT
+     - run A at tt: 26,061 steps, 98,708 Newton iterations, 33.7 minutes; the bench 40.7 / 36.0 / ~61 minutes at tt / ss / ff, loop_b 43.4 / 38.2 / ~61 (CI run): over the 35-minute budget (pending)
    * - F-1
      - an instance multiplier on a subcircuit of kit devices is ignored by ngspice
      - high
@@ -238,8 +238,8 @@ a large share; **low** costs margin or clarity.
      - loop benches (pass 1 prints the frequency it found)
      - open (``signoff/pending``)
    * - F-4
-     - the TDC reads 13 to 24 ps below the measured error in 7 of 10 conversions of run A; its transfer check at tt reads 2 comparators wrong
+     - the tdc bench's transfer check at tt reads 2 comparators more than 5 ps off their thresholds
      - medium
      - not found yet
-     - tdc bench transfer check at tt; loop benches print each conversion beside the measured error
-     - open (``signoff/pending``)
+     - tdc bench transfer check at tt; the loop benches print each conversion beside the measured error
+     - 2 comparators off (CI run; pending ``tdc-transfer``); untrimmed, run A's conversions read 2.7 / 0.8 / 5.1 ps below the measured error on average at tt / ss / ff (CI run)

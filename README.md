@@ -5,111 +5,173 @@ mixed-signal receiver chip. An LC DCO runs from 3.10 to 3.20 GHz, and a TSPC div
 and buffer give the ADC a complementary 1.55 to 1.60 GHz sampling clock from a 100 MHz
 reference. The phase detector is a two-dimensional Vernier TDC: two tunable delay lines
 (tauS = 75 ps, tauF = 60 ps, LSB 15 ps), 52 sense-amplifier flip-flop comparators on a spiral
-map, and four folding configurations that a second-order delta-sigma picks each cycle. TSPC
-dividers (a 4/5 prescaler with program and swallow counters) divide by 31 or 32, and the
-logic (SystemVerilog on sky130_fd_sc_hd at 100 MHz) decodes the TDC, filters the phase error
-in a proportional-integral loop near 1 MHz and drives the DCO's banks. Every analog block is
-a hand-written SPICE subcircuit for ngspice.
+map with a retiming flop each, and four folding configurations that a second-order
+delta-sigma picks each cycle. TSPC dividers (a 4/5 prescaler with program and swallow
+counters, both held by a REF-timed restart) divide by 31 or 32. The logic (SystemVerilog on
+sky130_fd_sc_hd at 100 MHz) starts the PLL, searches the DCO's band, calibrates the TDC's
+delays and offset, filters the phase error in a proportional-integral loop near 1.1 MHz with
+two REF cycles of latency, cancels the fractional ripple, detects lock and switches between
+integer and fractional modes without a glitch. Every analog block is a hand-written SPICE
+subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logic.
+
+    make          # the main job: the whole transistor loop at the typical corner (loop bench)
+    make test     # the tests and the sign-off run that CI makes (.ci/run calls it)
+    make model    # the C++ model: build/hatch_model and build/libhatch.a
+    make bench    # the model's speed: REF cycles a second on one core
 
 ## Block diagram
 
 ```
  REF pad -> [refbuf] --REF_CK---------------------------> logic clock (100 MHz)
                           |  start (+ dither dth, LSB/4 steps)
-                          +-> [tdc: vdl_line slow, vdl_line fast, 52 saff, retime] --q[51:0]--> [hatch_ctrl]
-                          |  stop                                                          | | | |
-        +--------FB-------+                                        cb[4:0], fc[7:0] <------+ | | |
- [counters] <- [prescaler45] <- [dco_buf] <- [dco + coil_pi] <------------------------------+ | |
-   ^ div_sel, mc (sampled mid-count)   |          ^ vbp                                        | |
-   +-----------------------------------|----------|------------------ div_sel, fbcnt <---------+ |
-                                       +-> [clkdiv2] -> [clkbuf] -> clk_adc_p/n (1.6 GHz)         |
-                                [bias (res_high_po)] -> vbp        ds[8:0], df[8:0], dth[1:0] <--+
+                          +-> [tdc: vdl_line slow, vdl_line fast, 52 saff, 52 retime] --q[51:0]--> [hatch_ctrl]
+                          |  stop                                                             | | | | |
+        +--------FB-------+                                           cb[4:0], fc[7:0] <------+ | | | |
+ [counters] <- [prescaler45] <- [dco_buf] <- [dco + coil_pi] <---------------------------------+ | | |
+   ^ div_sel (sampled mid-count), restart  |     ^ vbp                                            | | |
+   +---------------------------------------|-----|------------ div_sel, restart, fbcnt <----------+ | |
+                                           +-> [clkdiv2] -> [clkbuf] -> clk_adc_p/n (1.6 GHz)       | |
+                         [bias (res_high_po, filtered vbp)] -> vbp     ds[8:0], df[8:0], dth[1:0] <--+ |
+                                                                       cal_zero, bias_en <-------------+
 ```
 
-`analog/` holds one block a file (ports in `docs/` and at the top of each file), `rtl/` one
-module a file, `benches/pll.py BENCH` every bench, `signoff/hatch.toml` the sign-off
-configuration. `docs/registers.md` is the register map, `docs/review.md` the review table,
-`docs/failures.md` the design failures met and their fixes.
+| folder | what it holds |
+|---|---|
+| `analog/` | one block a file, a hand-written SPICE subcircuit starting at its `.subckt` line |
+| `rtl/` | the logic, one module a file; its ports and registers in `doc/registers.rst` |
+| `model/` | the C++17 model around the Verilated logic (`model/README.md`) |
+| `benches/` | `benches/pll.py BENCH` runs every bench; one module a bench in `benches/hatch/` |
+| `signoff/` | `hatch.toml` (the whole PLL) and `vdl_line.toml` (the delay line alone), each with its locked limits; `pending` |
+| `tests/` | unit tests of every measurement, the logic's test benches, the fault patches |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `registers.rst` |
 
 ## Results
 
-Each row of the specification's table, its limit, the figure and the run that made it.
-`signoff run` is the sign-off run of `signoff/hatch.toml` that CI makes (`make test`).
-Rows not met, and parts not built, stand in `signoff/pending` with their reasons.
+Each row of the specification's table, its limit, the figure, where it comes from and the run
+that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
+commit 0cfd01c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+cores), unless the row names another. No block is drawn yet, so every transistor figure is from
+the schematic; "model" means the C++ model fitted to that bench run's transistor measurements
+at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
+reasons.
 
-The run behind every figure below is the CI run of `signoff run signoff/hatch.toml` on commit
-3d3ee53 (schematic netlists: no block is drawn yet; 70 minutes on 8 cores, verdict SIGNOFF OPEN). "pending" rows stand in `signoff/pending`.
+| row | limit | figure | corners | source | state |
+|---|---|---|---|---|---|
+| dco_low | <= 3.10 GHz | 2.902 / 2.781 / 2.999 GHz | tt / ss / ff | schematic | met |
+| dco_high | >= 3.20 GHz | 3.364 / 3.269 / 3.432 GHz | tt / ss / ff | schematic | met |
+| dco_overlap | >= 20 % | 43.9 / 36.2 / 52.8 % | tt / ss / ff | schematic | met |
+| tdc_lsb | 13.5 to 16.5 ps | 15.12 / 15.08 / 15.14 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
+| tdc_range | >= 360 ps | 483.8 / 482.7 / 484.4 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
+| tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
+| spe | <= 15 ps | none | tt ss ff | - | pending: offsets after trim not measured on transistors yet |
+| duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
+| jitter | <= 1.5 ps | 1.262 ps (estimate; 1.145 at ss, 1.349 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met (without TDC comparator noise and divider jitter, pending) |
+| spur | <= -40 dBc | none | ss | - | pending: TDC thresholds not fed to the model yet |
+| power | <= 90 mW | 18.39 mW (16.47 at ss, 20.38 at ff) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
+| spur_stretch | <= -45 dBc | none | ss | - | stretch, not measured |
+| coldstart | <= 30 us | none (27.98 us in the logic bench's behavioural plant) | tt ss ff | - | stretch, not measured: the model has no restart yet |
+| loop_lock | <= 30 ps | 2.48 ps | tt | schematic, loop run A | met |
+| loop_lock_corners | <= 30 ps | 2.48 / 1.64 / 1.22 ps | tt / ss / ff | schematic, loop run A | met |
+| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
+| loop_correction | >= 5 % | 7.38 / 8.02 / 7.51 % | tt / ss / ff | schematic, loop run A | met |
+| model_phase_step | <= 20 % | 285.5 / 268.2 / 28.0 % | tt / ss / ff | model against schematic, loop run A | missed (pending): the transistors' change since cycle 6 is ~0.6 ps at tt and ss |
+| model_freq_step | <= 20 % | 0.25 / 9.91 / 0.58 % | tt / ss / ff | model against schematic, loop_b run B | met |
+| settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
+| mode_switch | <= 60 ps | 14.99 / 15.95 / 15.00 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met |
+| div_margin | >= 0 % | 28.1 / 3.75 / 58.1 % | tt / ss / ff | schematic (dividers behind dco_buf) | met |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 2 failures of 52 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: two listed misses (5345 library cells against the plan's 4000; calibration fold error -3.0 ps at N = 32) |
+| flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
+| goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
+| line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
+| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met |
 
-| row | limit | figure | corners | state |
-|---|---|---|---|---|
-| dco_low | <= 3.10 GHz | 2.786 (ss) to 3.005 (ff) GHz | tt ss ff | met |
-| dco_high | >= 3.20 GHz | 3.292 (ss) to 3.457 (ff) GHz | tt ss ff | met |
-| dco_overlap | >= 20 % | 44.3 % (ss, least) | tt ss ff | met |
-| tdc_lsb | 13.5 to 16.5 ps | 14.22 (ff) to 14.47 (ss) ps | tt ss ff | met on the schematic; the lines are not drawn yet |
-| tdc_range | >= 360 ps | 455 (ff) to 463 (ss) ps | tt ss ff | met on the schematic; the lines are not drawn yet |
-| tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | none | tt ss ff | pending: pll bench and model not built |
-| duty | 48 to 52 % | 48.90 to 51.17 % | tt ss ff, 30 samples | met |
-| jitter | <= 1.5 ps | none | tt | pending: model not built |
-| spur | <= -40 dBc | none | ss | pending: model and canceller not built |
-| power | <= 90 mW | 16.75 mW (transistor blocks, loop run A) | tt | met (the logic's power waits for the flow: goal pending) |
-| spur_stretch | <= -45 dBc | none | ss | stretch, not measured (no pll bench) |
-| coldstart | <= 30 us | none | tt ss ff | stretch, not measured (no pll bench) |
-| loop_lock | <= 30 ps | 4.54 ps | tt | met (cycles 1 to 5: +3.16, +4.54, +3.91, +2.78, +3.22 ps) |
-| model_phase_step | <= 20 % | none | tt ss ff | pending: model not built |
-| model_freq_step | <= 20 % | none | tt ss ff | pending: run B and model not built |
-| settle | <= 5 us | none | tt | pending: settle bench not built |
-| mode_switch | <= 60 ps | none | tt ss ff | pending: mode switch, canceller, model not built |
-| div_margin | >= 0 % | none | tt ss ff | pending: pll bench not built (divsel bench: the dividers count right up to 3.8 GHz at ss, 4.7 GHz at tt and ff) |
-| rtl_failures, rtl_tests | 0; >= 10 | 0 failures of 27 tests | none (RTL) | met |
-| flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | none | pending: the logic's flow not built |
-| goal total_power_mw | <= 90 mW | none | tt | pending: needs the logic's power from the flow |
-| divsel_race (own row, DR-6) | 0 miscounts | 0 over 20 FB cycles | tt ss ff | met |
+Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
+116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
+bench); DCO phase noise -119.2 dBc/Hz at 1 MHz from 3.2 GHz at tt (pll bench, from the ISF and
+.noise); TDC 2.34 / 2.53 / 2.96 mW (over the plan's 2 mW, pending); dividers count right up to
+4.78 / 3.80 / 6.05 GHz in the divsel bench and 4.31 / 3.39 / 5.43 GHz behind dco_buf in the pll bench;
+restart spread 272.8 / 273.5 / 273.9 ps against a 312.5 ps DCO period, 0 miscounts after release
+(divsel); prescaler and counters 0.61 / 0.57 / 0.66 mW.
 
-Other figures of the same run: DCO core 8.96 mW and tail 4.98 mA at tt, band step 14.6 MHz mean,
-fine step 133.5 kHz at 3.2 GHz (over the plan's 130 kHz, pending); TDC 1.37 mW at tt at 100 MHz,
-its transfer check at tt with 1 comparator reading off by more than 5 ps; clock output
-(clkdiv2, clkbuf, dco_buf) 4.52 mW at tt; prescaler and counters 0.49 mW at tt.
+## Jobs of CI
+
+`.ci/run` runs `make test`: the unit tests (the model's C++ tests and every Python test of the
+benches' measurements), Verilator's lint of the logic, then `signoff run` of each configuration.
+Times are wall minutes of one run on one core, in the CI run above (eight jobs side by side on
+8 cores).
+
+| job | corners | samples | minutes a run (tt / ss / ff) |
+|---|---|---|---|
+| unit tests, lint (before sign-off) | - | - | about 2 in all |
+| dco | tt ss ff | 1 | 4.5 / 4.3 / 6.1 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 9.8 / 3.8 / 4.3 |
+| clkout | tt ss ff | 30 each | 0.4 to 0.7 |
+| divsel | tt ss ff | 1 | 12.9 / 13.5 / 18.2 |
+| pll | tt ss ff | 1 | 13.7 / 13.1 / 15.6 |
+| loop (run A) | tt ss ff | 1 | 40.7 / 36.0 / ~61 |
+| loop_b (run B) | tt ss ff | 1 | 43.4 / 38.2 / ~61 |
+| rtl (no corner) | - | - | 1.0 |
+| fault loss_ignores_saturation | - | - | 1.4 |
+| line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
+
+The whole CI run took 79.4 minutes on 8 cores and used 451.8 core-minutes (printed at the end
+of `.ci/run`); on fewer cores it takes about 452 / cores minutes, but no less than the two
+loop benches at ff (~61 minutes each, after ~20 minutes of other jobs).
 
 ## Tools
 
 The project needs these, all on the design machine: ngspice 45 (with XSPICE d_cosim),
-Verilator 5, Yosys with read_slang, Python 3 (standard library only), the SKY130 kit under
-`$PDK_ROOT`, and **signoff**, the sign-off command. signoff judges every row of the locked
-specification limits (`signoff/hatch.limits.toml`) with the project's benches; its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item
-that failed stands in `signoff/pending` with its reason.
+Verilator 5, Icarus Verilog, Yosys with read_slang, g++ (C++17), Python 3 (standard library
+only), the SKY130 kit under `$PDK_ROOT`, and **signoff**, the sign-off command. signoff judges
+every row of the locked specification limits (`signoff/hatch.limits.toml`,
+`signoff/vdl_line.limits.toml`) with the project's benches; its last line is the verdict, and
+only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item that failed stands in
+`signoff/pending` with its reason. `make tools` checks every tool and stops with the name of
+one that is missing.
 
 ## Use
 
-    make          # the main job: the whole transistor loop at the typical corner (loop bench)
-    make test     # the tests and the sign-off run; .ci/run calls it
+    make                  # the whole transistor loop at tt (bench loop, ~41 minutes on one core)
+    make test             # unit tests, lint, sign-off of both configurations (CI)
+    make unit             # the unit tests alone (about a minute)
+    make model bench      # the model and its speed
+    make rtl-case CASE=x  # one case of the logic bench, by name
 
-`make` and `make test` check the tools first and need no other set-up. While designing, one
-bench at one corner: `signoff sim signoff/hatch.toml BENCH --corner tt`.
+While designing, one bench at one corner: `signoff sim signoff/hatch.toml BENCH --corner tt`
+(benches dco, tdc, clkout, divsel, rtl, loop, loop_b, pll; `line` in `signoff/vdl_line.toml`).
 
-## The loop bench
+## The model
 
-`benches/pll.py loop` (signoff bench `loop`) closes the whole PLL in ngspice: every analog
-block on transistors (refbuf, bias, coil_pi, dco, dco_buf, prescaler45, counters, the TDC with
-both vdl_lines and 52 saffs, clkdiv2, clkbuf with 150 fF ADC loads) and `hatch_ctrl` in
-XSPICE d_cosim (Verilator, through the wrapper `benches/cosim/hatch_cosim.v`). Integer mode,
-N = 32, started in lock: the bench finds the band and fine code for 3.2 GHz (tune decks of the
-DCO and dividers alone), the delay-line codes for 75 and 60 ps (the tdc bench's search), and
-preloads them through register writes on the logic's bus; the tank and the bias start from
-initial conditions, the reference buffer from its periodic steady state. Pass 1 (the deck
-without the TDC, loop held) finds the feedback edges; the reference's phase is then set so
-that its edges meet them at the TDC. Run A: the loop runs from cycle 0 (the fourth REF edge,
-after the logic's reset and loop-enable synchronisers), a 60 ps reference phase step follows
-cycle 5, and the bench prints `lock_error_ps` (largest abs(t_FB - t_REF) at the TDC's inputs
-over cycles 1 to 5), `step_response_ps` (the error at cycle 10) and `power_mw` (every
-transistor block, averaged over the run).
+`model/` holds the event-driven C++17 model around the Verilated `hatch_ctrl` (library
+`build/libhatch.a`, header `model/include/hatch/pll.hpp`, driver `build/hatch_model`; its
+equations and interface are in `model/README.md`). It runs the same logic with the same
+register writes and LFSR states as the transistor loop, evaluated on REF and FB edges. The
+benches fit it from their own transistor measurements at their corner (nothing is stored
+between benches). Speed: `make bench` printed 1.11, 1.35 and 1.40 M REF cycles a second on
+one core of this machine at 17:34 with CI's eight jobs on the other cores (load 8).
 
-Budget and cost at tt, CI run above: the loop bench took 47 minutes at tt on one core (11:29:34 to 12:16:26, with the other benches on the other cores): tune decks 8 runs, delay-line search, reference steady state, pass 1 (42 ns, 8,551 time points, 47 s) and run A (133.2 ns, 27,648 time points, 2,415 s). Run A is transient with trap, KLU and at most
-6.25 ps steps (50 a DCO cycle): 27,648 time points over 133.2 ns in 2,415 s on one core. The issue's budget for the bench is 45 minutes on
-one core; at 47 minutes it is 2 minutes over, and stands in `signoff/pending` (loop-bench-time).
+## The loop benches
 
-Settings for development only: `HATCH_LOOP_BEHAVIOURAL=dco,div,tdc` swaps those blocks for
-behavioural models (a phase-integrating DCO, a divider from its phase, an integrating TDC);
-the signoff bench sets no such variable. The loop was closed that way first, then block by
-block on transistors (docs/failures.md lists what broke on the way).
+`loop` (run A) and `loop_b` (run B) close the whole PLL in ngspice: every analog block on
+transistors (refbuf, bias, coil_pi, dco, dco_buf, prescaler45, counters, the TDC with both
+vdl_lines, 52 saffs and 52 retime flops, clkdiv2, clkbuf with 150 fF ADC loads) and
+`hatch_ctrl` in XSPICE d_cosim (Verilator, through the wrapper `benches/cosim/hatch_cosim.v`),
+the logic's restart driving the prescaler and counters. Integer mode, N = 32, started in lock:
+tune decks of the DCO and dividers alone find the band (secant steps) and fine code for
+3.2 GHz, the tdc bench's search finds the delay-line codes, and the bench preloads them
+through register writes. Every deck that runs the DCO takes the loop deck's own maximum step,
+1/(3.2 GHz)/50, and the same options. The tank, the bias and the coarse bank's off plates
+start from initial conditions, the reference buffer from its periodic steady state. Pass 1
+(the deck with the TDC's input loads in its place, loop held) measures the DCO's own frequency
+as the loop deck starts it, re-tunes the fine code, and finds the feedback edges; the
+reference's phase is set so that its edges meet them. The run: the loop runs from cycle 0, the
+fourth REF edge after reset (two edges each for the reset's and loop_en's synchronisers), to
+cycle 10; run A steps the reference's phase by 60 ps after cycle 5, run B its frequency by
+1000 ppm after cycle 2. Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the
+logic's error and fine code beside the code the RTL intends, and the DCO's frequency. The
+model runs the same stimulus on a fit written from the bench's own measurements, and the
+bench prints the model's error by the metric of the review (change since the first cycle
+after the step, mean of cycles 8 to 10, model minus transistors over the transistors' change).
+
+`HATCH_LOOP_BEHAVIOURAL=dco,div,tdc` swaps those blocks for behavioural models for
+development; the signoff benches set no such variable.
