@@ -3,24 +3,24 @@
 * a code bit at vdd switches its capacitor in: a larger code is a lower frequency
 * cb[4:0]: binary coarse bank, one unit = one band step; fc[7:0]: binary fine bank on taps
 * fp, fn behind series MIMs
-* ---- tail: 5 mA from vbp; L = 0.5 keeps its flicker low; W = 800 (Vdsat ~0.31 V) keeps it
+* tail: 5 mA from vbp; L = 0.5 keeps its flicker low; W = 800 (Vdsat ~0.31 V) keeps it
 * saturated with the ~0.35-0.4 V that the two pairs leave of 1.8 V; lvt for the headroom
 XMT t vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
-* ---- PMOS pair: lvt (pfet_01v8 needs ~1.1 V Vsg at 2.5 mA); L = 0.35 is the lvt minimum;
+* PMOS pair: lvt (pfet_01v8 needs ~1.1 V Vsg at 2.5 mA); L = 0.35 is the lvt minimum;
 * W = 240 takes 2.5 mA at ~0.7 V Vsg, so both pairs fit over the tail; gm 13 mS at balance
 XMP1 p n t vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 XMP2 n p t vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-* ---- NMOS pair: lvt, minimum L for gm per capacitance; W = 90 sets the tank common mode ~0.74 V
+* NMOS pair: lvt, minimum L for gm per capacitance; W = 90 sets the tank common mode ~0.74 V
 * with gm 26 mS: (gmn + gmp)/2 = 20 mS against 3.4 mS of coil loss, ~6x to start at every corner
 XMN1 p n vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 XMN2 n p vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 * tank wires to the banks and the buffers, 120 um a side: 24 fF
 CWP p vss 24f
 CWN n vss 24f
-* ---- fixed tank capacitor p-n: 19.9 x 19.9 um MIM = 804 fF, sets the top band (cb = 0, fc = 0);
+* fixed tank capacitor p-n: 19.9 x 19.9 um MIM = 804 fF, sets the top band (cb = 0, fc = 0);
 * the pairs, the buffers, the coil ends and the banks (off) make up the rest
 XCF p n sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
-* ---- coarse bank: bit k = 2^k units; a unit is a 4.2 x 4.2 um MIM (38 fF) from each tank node
+* coarse bank: bit k = 2^k units; a unit is a 4.2 x 4.2 um MIM (38 fF) from each tank node
 * to its own plate node, and an nfet W = 8 joining the two plates (on: 19 fF differential,
 * Q 29 at 3.2 GHz; off: its junctions leave 1.9 fF, Q 2). res_high_po ~19 k from each plate to
 * the bit's inverse holds the plates at 0 (on) or vdd (off, junctions reverse biased);
@@ -65,7 +65,7 @@ XCN4 n cy4 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=16
 XS4 cx4 cb4 cy4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16
 XRX4 cx4 cbb4 vss sky130_fd_pr__res_high_po_0p35 l=20
 XRY4 cy4 cbb4 vss sky130_fd_pr__res_high_po_0p35 l=20
-* ---- fine bank: bit j = 2^j unit pfet_01v8_hvt MOS capacitors on each tap, W = 0.42,
+* fine bank: bit j = 2^j unit pfet_01v8_hvt MOS capacitors on each tap, W = 0.42,
 * L = 0.15, hvt: the smallest gate; gate on the tap, body at vdd, source and drain on the
 * bit: bit = vdd inverts the channel (cap in), bit = 0 depletes it
 * taps: a series MIM from each tank node scales the fine step and span by (Cs/(Cs + Ctap))^2

@@ -9,7 +9,7 @@
 * REF and FB wires, 150 um each from refbuf and the counters: at this end, as no netlist above holds them
 Cwstart start vss 30f $ 150 um
 Cwstop stop vss 30f $ 150 um
-* ---- input paths: four equal inverters, each with the dither's two switched caps
+* input paths: four equal inverters, each with the dither's two switched caps
 * es: start -> slow line, dithered; eb: stop -> fast line; ec: start -> fast line under cal_zero; ed: stop, dummy
 XMENs es start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one mux leg in ~25 ps
 XMEPs es start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,7 +38,7 @@ XMDC1d vss c1d vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685
 * cal_zero inverter, minimum (static)
 XMZN calb cal_zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZP calb cal_zero vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- zero-input mux: two equal 2:1 muxes of tristate inverters; the slow line's always passes es
+* zero-input mux: two equal 2:1 muxes of tristate inverters; the slow line's always passes es
 XMTPs0 tps0 es vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTPEs0 ins vss tps0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTNEs0 ins vdd tns0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,10 +57,10 @@ XMTNEf1 inf cal_zero tnf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMTNf1 tnf1 ec vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwins ins vss 4f $ 20 um to the slow line
 Cwinf inf vss 4f $ 20 um to the fast line
-* ---- the two lines
+* the two lines
 XLS ins outs ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vdd vss vdl_line
 XLF inf outf tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 df0 df1 df2 df3 df4 df5 df6 df7 df8 vdd vss vdl_line
-* ---- tap wires across the comparator array (sites 8 um wide, 12 um tall): a slow tap runs up
+* tap wires across the comparator array (sites 8 um wide, 12 um tall): a slow tap runs up
 * its column of 8 sites, a fast tap along its row of 12, each 96 um and 20 um from the line
 Cwts0 ts0 vss 23.2f $ 116 um
 Cwts1 ts1 vss 23.2f $ 116 um
@@ -86,7 +86,7 @@ Cwtf8 tf8 vss 23.2f $ 116 um
 Cwtf9 tf9 vss 23.2f $ 116 um
 Cwtf10 tf10 vss 23.2f $ 116 um
 Cwtf11 tf11 vss 23.2f $ 116 um
-* ---- comparators in map order: saff i takes d from fast tap n, ck from slow tap m; code 5m - 4n
+* comparators in map order: saff i takes d from fast tap n, ck from slow tap m; code 5m - 4n
 XC0 tf3 ts0 sq0 sqb0 vdd vss saff $ code -12
 XC1 tf4 ts0 sq1 sqb1 vdd vss saff $ code -16
 XC2 tf3 ts1 sq2 sqb2 vdd vss saff $ code -7
@@ -139,7 +139,7 @@ XC48 tf10 ts9 sq48 sqb48 vdd vss saff $ code +5
 XC49 tf9 ts10 sq49 sqb49 vdd vss saff $ code +14
 XC50 tf10 ts10 sq50 sqb50 vdd vss saff $ code +10
 XC51 tf10 ts11 sq51 sqb51 vdd vss saff $ code +15
-* ---- dummy loads: 8 saff ck inputs on every slow tap and on fast tap 0, 7 d inputs on every
+* dummy loads: 8 saff ck inputs on every slow tap and on fast tap 0, 7 d inputs on every
 * other fast tap, comparators included. A tap's k dummy inputs are merged into one device of
 * each kind, k times the saff's (junctions of k devices): ck = tail and reference NMOS 0.5 um,
 * two precharge PMOS 0.42 um; d = input NMOS 0.5 um, 3/4 with its tail on and 1/4 precharged,
@@ -190,7 +190,7 @@ XDL7 vss tf7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XDL8 vss tf8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
 XDL11 vss tf11 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
 XDH11 vdd tf11 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
-* ---- retiming clock: rc rises at the falling edge of start
+* retiming clock: rc rises at the falling edge of start
 XMR1N r1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1P r1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMR2N rcb r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -203,7 +203,7 @@ XMQ1N r1d stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMQ1P r1d stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMQ2N r2d r1d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMQ2P r2d r1d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* ---- retiming flops in map order
+* retiming flops in map order
 XR0 sq0 rc q0 vdd vss retime
 XR1 sq1 rc q1 vdd vss retime
 XR2 sq2 rc q2 vdd vss retime

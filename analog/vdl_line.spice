@@ -8,7 +8,7 @@
 * off legs' diffusion held more charge than an edge takes.
 * diffusion strips 0.29 um, nf + 1 of them, inner ones shared by two fingers
 *
-* ---- bias DAC: PMOS legs, gate = code bit (on at 0); L = 20 um, the longest the models take, so
+* bias DAC: PMOS legs, gate = code bit (on at 0); L = 20 um, the longest the models take, so
 * a 0.42 um unit gives ~0.4 uA at tt
 * keep-alive leg: 16 units, always on; bounds the longest delay so the line never stops
 XMK vbn vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=2 ad=0.9744 as=1.9488 pd=7.3 ps=14.6
@@ -42,7 +42,7 @@ XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 Cwvbn vbn vss 24f $ 120 um
 Cwvbp vbp vss 24f $ 120 um
 *
-* ---- input buffer: the unit cell's devices, NOT starved, so tap0 = t(in) + d_buf with the same
+* input buffer: the unit cell's devices, NOT starved, so tap0 = t(in) + d_buf with the same
 * d_buf in the slow and the fast line whatever their codes: a starved copy of the cell put one
 * cell of delay (tauS - tauF = 1 LSB, 14 ps in the tdc bench) between the lines' tap0s, an
 * offset of every threshold
@@ -54,7 +54,7 @@ XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMN2b tap0 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2b tap0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 pd=25.74 ps=34.32
 *
-* ---- cell 0: tap0 -> tap1
+* cell 0: tap0 -> tap1
 * inverter 1: LVT NMOS 9.6 um pulls a down fast (rising tap edge); PMOS 2 um, not starved, resets
 * a for the falling edge: with 1 um a falling edge took ~0.54 ns a cell at tt and the next rising
 * edge caught it at tap 10 in the full TDC; 2 um gives ~0.27 ns at tt, 0.35 ns at ss
@@ -70,7 +70,7 @@ XMP20 tap1 a0 p20 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN10 n10 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP20 p20 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 1: tap1 -> tap2
+* cell 1: tap1 -> tap2
 XMN11 a1 tap1 n11 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP11 a1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN21 tap2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -78,7 +78,7 @@ XMP21 tap2 a1 p21 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN11 n11 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP21 p21 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 2: tap2 -> tap3
+* cell 2: tap2 -> tap3
 XMN12 a2 tap2 n12 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP12 a2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN22 tap3 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,7 +86,7 @@ XMP22 tap3 a2 p22 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN12 n12 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP22 p22 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 3: tap3 -> tap4
+* cell 3: tap3 -> tap4
 XMN13 a3 tap3 n13 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP13 a3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN23 tap4 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,7 +94,7 @@ XMP23 tap4 a3 p23 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN13 n13 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP23 p23 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 4: tap4 -> tap5
+* cell 4: tap4 -> tap5
 XMN14 a4 tap4 n14 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP14 a4 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN24 tap5 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,7 +102,7 @@ XMP24 tap5 a4 p24 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN14 n14 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP24 p24 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 5: tap5 -> tap6
+* cell 5: tap5 -> tap6
 XMN15 a5 tap5 n15 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP15 a5 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN25 tap6 a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,7 +110,7 @@ XMP25 tap6 a5 p25 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN15 n15 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP25 p25 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 6: tap6 -> tap7
+* cell 6: tap6 -> tap7
 XMN16 a6 tap6 n16 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP16 a6 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN26 tap7 a6 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -118,7 +118,7 @@ XMP26 tap7 a6 p26 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN16 n16 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP26 p26 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 7: tap7 -> tap8
+* cell 7: tap7 -> tap8
 XMN17 a7 tap7 n17 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP17 a7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN27 tap8 a7 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -126,7 +126,7 @@ XMP27 tap8 a7 p27 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN17 n17 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP27 p27 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 8: tap8 -> tap9
+* cell 8: tap8 -> tap9
 XMN18 a8 tap8 n18 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP18 a8 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN28 tap9 a8 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -134,7 +134,7 @@ XMP28 tap9 a8 p28 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 XMSN18 n18 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP28 p28 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 9: tap9 -> tap10
+* cell 9: tap9 -> tap10
 XMN19 a9 tap9 n19 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP19 a9 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN29 tap10 a9 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -142,7 +142,7 @@ XMP29 tap10 a9 p29 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 
 XMSN19 n19 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP29 p29 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 10: tap10 -> tap11
+* cell 10: tap10 -> tap11
 XMN110 a10 tap10 n110 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP110 a10 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN210 tap11 a10 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -150,7 +150,7 @@ XMP210 tap11 a10 p210 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.
 XMSN110 n110 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP210 p210 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
-* ---- cell 11: tap11 -> out
+* cell 11: tap11 -> out
 XMN111 a11 tap11 n111 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP111 a11 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN211 out a11 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
