@@ -236,3 +236,10 @@ Scratch decks named here lived outside the repository.
     after a swept noise analysis wrote nothing: `noise1.onoise_spectrum`, `destroy all` after
     each run, and a missing spectrum fails the bench. With the unfiltered bias the jitter
     estimate was 6.12 ps (vbp at 62 nV/rtHz); filtered, the bias line is 0.13 ps.
+58. **A circuit fault aimed at the jitter row was not caught (open).** With the bias filter's
+    MIM at m = 2 in place of 24 (a scratch copy, pll bench at tt on b619ccc's tree), vbp's
+    noise at 1 MHz rose from 0.48 to 3.71 nV/rtHz and the linear-loop estimate's bias line from
+    0.13 to 0.92 ps (total 0.98 to 1.34 ps), but the model's jitter read 1.255 ps against 1.262
+    clean: the fit folds the bias noise into the DCO's flicker corner (0.53 to 11.0 MHz), and
+    the model's figure barely moves with it. The fault was not committed; the model's handling
+    of the bias noise is to be found before a circuit fault is aimed at it.
