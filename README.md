@@ -65,7 +65,7 @@ reasons.
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
 | spe | <= 15 ps | none | tt ss ff | - | pending: offsets after trim not measured on transistors yet |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.262 ps (estimate; 1.145 at ss, 1.349 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met (without TDC comparator noise and divider jitter, pending) |
+| jitter | <= 1.5 ps | 1.262 ps (estimate; 1.145 at ss, 1.349 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
 | spur | <= -40 dBc | none | ss | - | pending: TDC thresholds not fed to the model yet |
 | power | <= 90 mW | 18.39 mW (16.47 at ss, 20.38 at ff) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | none | ss | - | stretch, not measured |
