@@ -236,7 +236,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - none in the bias; pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop benches (pass 1 prints the frequency it found)
-     - open (``signoff/pending``)
+     - compensated: the loop deck runs within 2 ppm of 3.2 GHz after pass 1 at every corner (CI run)
    * - F-4
      - the tdc bench's transfer check at tt reads 2 comparators more than 5 ps off their thresholds
      - medium

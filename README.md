@@ -78,7 +78,7 @@ reasons.
 | model_freq_step | <= 20 % | 0.25 / 9.91 / 0.58 % | tt / ss / ff | model against schematic, loop_b run B | met |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.99 / 15.95 / 15.00 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met |
-| div_margin | >= 0 % | 28.1 / 3.75 / 58.1 % | tt / ss / ff | schematic (dividers behind dco_buf) | met |
+| div_margin | >= 0 % | 28.1 / 3.75 / 58.1 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
 | rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 2 failures of 52 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: two listed misses (5345 library cells against the plan's 4000; calibration fold error -3.0 ps at N = 32) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
