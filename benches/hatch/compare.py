@@ -25,7 +25,8 @@ WINDOW = (8, 9, 10)
 FIT_FIELDS = ("corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps", "fb_offset_ps",
               "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "t_dth_ps", "ds", "df", "preload")
 FIT_OPTIONAL = ("tau_s_ps", "tau_f_ps", "thresholds_ps", "cmp_offset_ps",
-                "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs")
+                "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs",
+                "line_s_ps", "line_f_ps", "zero_x_ps")
 COLUMNS = ("t_ref_ns", "dt_ps", "e_obs", "fc", "f_dco_hz")
 
 
@@ -59,7 +60,8 @@ def step_error_pct(model, transistors, first, window=WINDOW):
 
 
 def fit_text(fields):
-    """The model's fit file from {field: value}; lists (thresholds, offsets, preload) as sequences."""
+    """The model's fit file from {field: value}; lists (thresholds, offsets, preload) as sequences,
+    the delay-line tables (line_s_ps, line_f_ps) as sequences of (code, tau_ps) pairs."""
     missing = [f for f in FIT_FIELDS if f not in fields]
     if "thresholds_ps" not in fields:
         missing += [f for f in ("tau_s_ps", "tau_f_ps") if f not in fields]
@@ -72,6 +74,11 @@ def fit_text(fields):
     for name, value in fields.items():
         if name == "preload":
             text = " ".join(f"0x{a:02X}:0x{d:04X}" for a, d in value)
+        elif name in ("line_s_ps", "line_f_ps"):
+            pairs = [(int(c), float(t)) for c, t in value]
+            if len(pairs) < 2 or any(not math.isfinite(t) for _, t in pairs):
+                raise CompareError(f"fit: {name} needs two (code, tau) pairs or more, finite")
+            text = " ".join(f"{c}:{t!r}" for c, t in pairs)
         elif name in ("thresholds_ps", "cmp_offset_ps") or (name == "t_dth_ps" and isinstance(value, (list, tuple))):
             text = " ".join(repr(float(v)) for v in value)
         elif isinstance(value, float):

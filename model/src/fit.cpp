@@ -1,6 +1,6 @@
 // The fit file: one field a line, "name = value", '#' to the end of a line is a comment.
-// Every field is required but cmp_offset_ps and the noise fields, and thresholds come either from tau_s_ps and
-// tau_f_ps or from thresholds_ps; a missing, repeated, unknown or garbled field is an error
+// Every field is required but cmp_offset_ps, the noise fields, the delay-line tables and zero_x_ps,
+// and thresholds come either from tau_s_ps and tau_f_ps or from thresholds_ps; a missing, repeated, unknown or garbled field is an error
 // that names it. The fields are listed in model/README.md.
 #include <cerrno>
 #include <cmath>
@@ -38,7 +38,8 @@ const std::set<std::string> known = {
     "corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps", "fb_offset_ps",
     "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "tau_s_ps", "tau_f_ps",
     "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload",
-    "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs"};
+    "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs",
+    "line_s_ps", "line_f_ps", "zero_x_ps"};
 
 struct Fields {
   std::string name;
@@ -85,6 +86,21 @@ struct Fields {
     std::istringstream in(text(field));
     std::vector<std::string> out;
     for (std::string w; in >> w;) out.push_back(w);
+    return out;
+  }
+  // "code:tau code:tau ...": codes 0..511 strictly rising, delays in ps above 0, two pairs or more
+  std::vector<std::pair<int, double>> line_table(const std::string& field) const {
+    std::vector<std::pair<int, double>> out;
+    for (const auto& pair : words(field)) {
+      const auto colon = pair.find(':');
+      if (colon == std::string::npos) fail(field, "'" + pair + "' is not CODE:TAU");
+      const int code = static_cast<int>(integer(field, pair.substr(0, colon), 0, 511));
+      const double tau = number(field, pair.substr(colon + 1));
+      if (!(tau > 0)) fail(field, "'" + pair + "': the delay must be above 0");
+      if (!out.empty() && code <= out.back().first) fail(field, "'" + pair + "': codes must rise");
+      out.push_back({code, tau * 1e-12});
+    }
+    if (out.size() < 2) fail(field, std::to_string(out.size()) + " pairs, not 2 or more");
     return out;
   }
   std::array<double, n_cmp> list52(const std::string& field) const {
@@ -175,6 +191,18 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
     for (int i = 0; i < n_cmp; ++i) fit.threshold[i] += off[i];
   }
 
+  // delay-line tables: both or neither
+  const bool line_s = f.value.count("line_s_ps"), line_f = f.value.count("line_f_ps");
+  if (line_s != line_f) f.fail(line_s ? "line_s_ps" : "line_f_ps", std::string("given without ") + (line_s ? "line_f_ps" : "line_s_ps"));
+  if (line_s) {
+    fit.line_s = f.line_table("line_s_ps");
+    fit.line_f = f.line_table("line_f_ps");
+  }
+  if (f.value.count("zero_x_ps")) {
+    fit.zero_x = f.real("zero_x_ps") * 1e-12;
+    fit.has_zero_x = true;
+  }
+
   // noise: a field not given leaves its source out
   auto optional_rms = [&](const char* field, double unit) {
     if (!f.value.count(field)) return 0.0;
@@ -205,6 +233,32 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
     fit.preload.push_back({a, d});
   }
   return fit;
+}
+
+double line_tau(const std::vector<std::pair<int, double>>& table, int code) {
+  if (table.size() < 2) throw std::runtime_error("a delay-line table needs two pairs or more");
+  size_t j = 1;                                    // the segment (j - 1, j) holding code, or an end one
+  while (j + 1 < table.size() && code > table[j].first) ++j;
+  const auto& a = table[j - 1];
+  const auto& b = table[j];
+  return a.second + (b.second - a.second) * (code - a.first) / (b.first - a.first);
+}
+
+std::array<double, n_cmp> thresholds_at(const Fit& fit, int ds, int df) {
+  if (ds == fit.ds && df == fit.df) return fit.threshold;
+  if (fit.line_s.empty() || fit.line_f.empty())
+    throw std::runtime_error("the logic moved ds, df to " + std::to_string(ds) + ", " + std::to_string(df) +
+                             "; the fit's thresholds hold at " + std::to_string(fit.ds) + ", " + std::to_string(fit.df) +
+                             " and it gives no line_s_ps, line_f_ps");
+  const double ts = line_tau(fit.line_s, ds), tf = line_tau(fit.line_f, df);
+  if (!(ts > 0) || !(tf > 0))
+    throw std::runtime_error("the delay-line tables give a cell delay not above 0 at ds = " + std::to_string(ds) +
+                             ", df = " + std::to_string(df));
+  const double dts = ts - line_tau(fit.line_s, fit.ds), dtf = tf - line_tau(fit.line_f, fit.df);
+  const auto map = comparator_map();
+  std::array<double, n_cmp> out{};
+  for (int i = 0; i < n_cmp; ++i) out[i] = fit.threshold[i] + map[i].m * dts - map[i].n * dtf;
+  return out;
 }
 
 double fit_lsb(const Fit& fit) {

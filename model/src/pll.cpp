@@ -272,21 +272,25 @@ class Divider {
 
 // Vernier TDC: x = t_fb - t_ref - dth_delay[dth] (the start edge is delayed by the dither);
 // q[i] = 1 when x < threshold[i]; q reaches the logic at the REF_CK fall (retiming flops).
+// Under cal_zero the zero-input mux gives x = zero_x - dth_delay[dth] whatever FB does.
 // Comparator noise: each comparator reads x + n_i, n_i white, tdc_noise rms.
+// Delay-line codes: threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit.ds))
+// - n_i (tauF(df) - tauF(fit.df)), tauS, tauF from the fit's tables (thresholds_at), taken
+// again only when a code changes.
 // The thresholds are kept sorted with the mask of those above each, so a conversion is a
 // binary search; with noise, only the comparators within 7 sigma of x draw.
 class Tdc {
  public:
-  Tdc(const Fit& fit, uint64_t seed) : dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
-    std::array<int, n_cmp> order{};
-    for (int i = 0; i < n_cmp; ++i) order[i] = i;
-    std::sort(order.begin(), order.end(), [&](int a, int b) { return fit.threshold[a] < fit.threshold[b]; });
-    above_[n_cmp] = 0;
-    for (int j = n_cmp - 1; j >= 0; --j) {
-      sorted_[j] = fit.threshold[order[j]];
-      above_[j] = above_[j + 1] | uint64_t{1} << order[j];
-      order_[j] = order[j];
-    }
+  Tdc(const Fit& fit, uint64_t seed)
+      : fit_(fit), ds_(fit.ds), df_(fit.df), dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
+    sort(fit.threshold);
+  }
+  // the lines' codes of the conversions from now on
+  void codes(int ds, int df) {
+    if (ds == ds_ && df == df_) return;
+    sort(thresholds_at(fit_, ds, df));
+    ds_ = ds;
+    df_ = df;
   }
   uint64_t q(double t_fb_ref, int dth) {
     const double x = t_fb_ref - dth_delay_[dth & 3];
@@ -304,6 +308,19 @@ class Tdc {
   }
 
  private:
+  void sort(const std::array<double, n_cmp>& threshold) {
+    std::array<int, n_cmp> order{};
+    for (int i = 0; i < n_cmp; ++i) order[i] = i;
+    std::sort(order.begin(), order.end(), [&](int a, int b) { return threshold[a] < threshold[b]; });
+    above_[n_cmp] = 0;
+    for (int j = n_cmp - 1; j >= 0; --j) {
+      sorted_[j] = threshold[order[j]];
+      above_[j] = above_[j + 1] | uint64_t{1} << order[j];
+      order_[j] = order[j];
+    }
+  }
+  const Fit& fit_;
+  int ds_, df_;
   std::array<double, n_cmp> sorted_{};
   std::array<uint64_t, n_cmp + 1> above_{};
   std::array<int, n_cmp> order_{};
@@ -360,6 +377,8 @@ class Logic {
   int e_c() const { return static_cast<int>((top_->e_c ^ 0x400u) & 0x7FFu) - 0x400; }        // 11-bit signed
   bool lock() const { return top_->lock; }
   bool restart() const { return top_->restart; }
+  bool cal_zero() const { return top_->cal_zero; }
+  bool ready() const { return top_->ready; }
   bool frac_on() const { return top_->frac_on; }
 
  private:
@@ -472,6 +491,8 @@ struct Pll::Impl {
   int n_fb_last = 0, n_fb_prev = 0;    // N of the counts that ended in them
   double t_ref_last = 0;
   int dth_last = 0;
+  int ds_conv = 0, df_conv = 0;        // the lines' codes and cal_zero of the last rise's conversion
+  bool zero_conv = false, conv_on = false;
   double t_now = 0;
   double fb_jitter = 0;                // this count's FB jitter
   double t_kick = 0;                   // the DCO's noise is kicked in up to here
@@ -484,7 +505,7 @@ struct Pll::Impl {
   bool have_rec = false;
 
   Impl(const Fit& f, const Stimulus& s, uint64_t seed)
-      : fit(f), ref(f, seed), dco(f), tdc(f, seed), dco_noise(f, seed), div_rng(seed, stream_div),
+      : fit(f), ref(f, seed), dco(f), tdc(fit, seed), dco_noise(f, seed), div_rng(seed, stream_div),
         bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
     preload_end = bus.size();
     k_first = ref.first_after(t_reset);
@@ -536,7 +557,7 @@ struct Pll::Impl {
   // the DCO starts when the preload is written: f from the logic's codes, phase such that
   // FB meets cycle 0's REF_CK rise fb_offset late, N from div_sel
   void start_dco(double t) {
-    if (logic.ds() != fit.ds || logic.df() != fit.df)
+    if ((logic.ds() != fit.ds || logic.df() != fit.df) && fit.line_s.empty())
       throw std::runtime_error("the preload sets ds = " + std::to_string(logic.ds()) + ", df = " +
                                std::to_string(logic.df()) + "; the fit's thresholds hold at ds = " +
                                std::to_string(fit.ds) + ", df = " + std::to_string(fit.df));
@@ -563,12 +584,13 @@ struct Pll::Impl {
   void on_rise(double t) {
     dth_last = logic.dth();            // the start edge's delay: dth changes on falls only
     logic.ref_rise();
-    // what the model does not carry yet stops the run: the counters' restart (band search) and
-    // delay-line codes other than those the fit's thresholds hold at (calibration)
+    // what the model does not carry yet stops the run: the counters' restart (band search)
     if (dco_on && logic.restart()) throw std::runtime_error("the logic restarts the counters: the model does not carry the restart yet");
-    if (dco_on && (logic.ds() != fit.ds || logic.df() != fit.df))
-      throw std::runtime_error("the logic moved ds, df to " + std::to_string(logic.ds()) + ", " + std::to_string(logic.df()) +
-                               "; the fit's thresholds hold at " + std::to_string(fit.ds) + ", " + std::to_string(fit.df));
+    // this conversion's line codes and zero-input mux, as the logic sets them at this rise
+    ds_conv = logic.ds();
+    df_conv = logic.df();
+    zero_conv = logic.cal_zero();
+    conv_on = dco_on;
     t_ref_last = t;
     if (dco_on) {
       dco.tune(t, logic.cb(), logic.fc());
@@ -594,7 +616,15 @@ struct Pll::Impl {
     if (dco_on && std::fabs(t_cross + fit.div_delay + fb_jitter - t_ref_last) < std::fabs(best - t_ref_last))
       best = t_cross + fit.div_delay + fb_jitter, n_best = div.n_now();
     const double x = best - t_ref_last;
-    logic.ref_fall(tdc.q(std::isfinite(x) ? x : never, dth_last));
+    double x_conv = std::isfinite(x) ? x : never;
+    if (conv_on) {
+      tdc.codes(ds_conv, df_conv);
+      if (zero_conv) {
+        if (!fit.has_zero_x) throw std::runtime_error("a conversion under cal_zero, and the fit gives no zero_x_ps");
+        x_conv = fit.zero_x;
+      }
+    }
+    logic.ref_fall(tdc.q(x_conv, dth_last));
     if (have_rec && rec.t_ref == t_ref_last) {
       rec.t_fb_ref = x;
       rec.n_div = n_best;

@@ -563,6 +563,115 @@ void test_fractional() {
   }
 }
 
+
+// ---------------------------------------------------------------- delay-line codes, cal_zero
+
+// the nominal fit with the two line tables and, when given, zero_x_ps
+std::string with_lines(const std::string& zero_x = "") {
+  return slurp("tests/cases/fit_nominal.fit") + "line_s_ps = 0:98 128:90 256:80 384:75 511:70\n" +
+         "line_f_ps = 0:80 200:66 324:60 511:52\n" + (zero_x.empty() ? "" : "zero_x_ps = " + zero_x + "\n");
+}
+
+void test_line_codes() {
+  const hatch::Fit fit = hatch::Fit::parse(with_lines());
+  check(fit.line_s.size() == 5 && fit.line_f.size() == 4 && !fit.has_zero_x, "lines: both tables read, no zero_x_ps");
+  // interpolation and the end segments: slow 128..256 falls 10 ps, 384..511 falls 5 ps over 127 codes
+  check(std::fabs(hatch::line_tau(fit.line_s, 192) - 85e-12) < 1e-18, "lines: tauS(192) = 85 ps, between 128:90 and 256:80");
+  check(std::fabs(hatch::line_tau(fit.line_s, 128) - 90e-12) < 1e-18, "lines: tauS at a pair is its delay");
+  check(std::fabs(hatch::line_tau(fit.line_f, 511) - 52e-12) < 1e-18 &&
+            std::fabs(hatch::line_tau(fit.line_s, 0) - 98e-12) < 1e-18, "lines: the end pairs hold");
+  {
+    std::vector<std::pair<int, double>> t = {{100, 90e-12}, {200, 80e-12}};
+    check(std::fabs(hatch::line_tau(t, 0) - 100e-12) < 1e-18 && std::fabs(hatch::line_tau(t, 300) - 70e-12) < 1e-18,
+          "lines: codes beyond the table take the end segments (100 ps at 0, 70 ps at 300)");
+  }
+  // thresholds at ds + 1 move by m_i x the slow table's slope, at df + 1 by -n_i x the fast one's
+  const auto map = hatch::comparator_map();
+  const double slope_s = (80e-12 - 90e-12) / 128, slope_f = (52e-12 - 60e-12) / 187;   // ds 197, df 324
+  const auto base = hatch::thresholds_at(fit, fit.ds, fit.df);
+  const auto up_s = hatch::thresholds_at(fit, fit.ds + 1, fit.df);
+  const auto up_f = hatch::thresholds_at(fit, fit.ds, fit.df + 1);
+  double worst_s = 0, worst_f = 0;
+  bool same = true;
+  for (int i = 0; i < hatch::n_cmp; ++i) {
+    same = same && base[i] == fit.threshold[i];
+    worst_s = std::max(worst_s, std::fabs(up_s[i] - base[i] - map[i].m * slope_s));
+    worst_f = std::max(worst_f, std::fabs(up_f[i] - base[i] + map[i].n * slope_f));
+  }
+  check(same, "lines: at the fit's own codes the thresholds are the fit's");
+  check(worst_s < 1e-20, "lines: ds + 1 moves threshold i by m_i x tauS's slope (-78.1 fs a code)");
+  check(worst_f < 1e-20, "lines: df + 1 moves threshold i by -n_i x tauF's slope (+42.8 fs a code x n_i)");
+  // a comparator with m = 11, n = 10 (threshold 15 LSB) at ds = 256: 11 x (80 - 85.39) ps lower
+  int top = -1;
+  for (int i = 0; i < hatch::n_cmp; ++i)
+    if (map[i].m == 11 && map[i].n == 10) top = i;
+  const double want = 11 * (80e-12 - (90e-12 + slope_s * (197 - 128)));
+  check(top >= 0 && std::fabs(hatch::thresholds_at(fit, 256, fit.df)[top] - fit.threshold[top] - want) < 1e-18,
+        "lines: ds = 256 moves the (11, 10) comparator by 11 (tauS(256) - tauS(197)) = -59.3 ps");
+  // without the tables a move still throws
+  try {
+    hatch::thresholds_at(hatch::Fit::read("tests/cases/fit_nominal.fit"), 198, 324);
+    check(false, "lines: a move without the tables throws");
+  } catch (const std::exception& e) {
+    check(has(e.what(), "no line_s_ps, line_f_ps"), "lines: a move without the tables throws");
+  }
+
+  // the tables' failures, each named
+  const std::string nominal = slurp("tests/cases/fit_nominal.fit");
+  check(has(fit_error(nominal + "line_s_ps = 0:98 511:70\n", true), "field line_s_ps: given without line_f_ps"),
+        "lines: one table alone fails");
+  check(has(fit_error(nominal + "line_s_ps = 0:98\nline_f_ps = 0:80 511:52\n", true), "field line_s_ps: 1 pairs, not 2 or more"),
+        "lines: a table of one pair fails");
+  check(has(fit_error(nominal + "line_s_ps = 0:98 128-90\nline_f_ps = 0:80 511:52\n", true), "'128-90' is not CODE:TAU"),
+        "lines: a garbled pair is named");
+  check(has(fit_error(nominal + "line_s_ps = 0:98 128:9O\nline_f_ps = 0:80 511:52\n", true), "'9O' is not a finite number"),
+        "lines: a garbled delay is named");
+  check(has(fit_error(nominal + "line_s_ps = 128:98 128:90\nline_f_ps = 0:80 511:52\n", true), "codes must rise"),
+        "lines: a repeated code fails");
+  check(has(fit_error(nominal + "line_s_ps = 200:98 100:90\nline_f_ps = 0:80 511:52\n", true), "codes must rise"),
+        "lines: falling codes fail");
+  check(has(fit_error(nominal + "line_s_ps = 0:98 512:90\nline_f_ps = 0:80 511:52\n", true), "lies outside 0..511"),
+        "lines: a code beyond 511 fails");
+  check(has(fit_error(nominal + "line_s_ps = 0:98 100:0\nline_f_ps = 0:80 511:52\n", true), "the delay must be above 0"),
+        "lines: a delay of 0 fails");
+  check(has(fit_error(nominal + "zero_x_ps = 3ps\n", true), "field zero_x_ps: '3ps' is not a finite number"),
+        "cal_zero: a garbled zero_x_ps is named");
+
+  // in a run: DS written off the fit's code is carried with the tables, and stops without them
+  hatch::Stimulus move;
+  move.writes = {{20, 0x04, 300}};
+  try {
+    const auto c = run(hatch::Fit::parse(with_lines(), "lines"), move, 200);
+    check(c.back().lock, "lines: ds moved to 300 in lock is carried, the loop stays locked");
+  } catch (const std::exception& e) {
+    check(false, std::string("lines: ds moved to 300 in lock is carried: ") + e.what());
+  }
+}
+
+// cal_zero written in CTRL from cycle 30 (loop held): conversions 31 on read the code of zero_x
+void test_cal_zero() {
+  const std::string open = slurp("tests/cases/fit_open_loop.fit");
+  hatch::Stimulus zero;
+  zero.writes = {{30, 0x00, 0x0056 | 0x08}};
+  // 43 ps less the dither's 0..11.25 ps lies in code 2's bin (30..45 ps): e_obs = 4 x 2 + 2 + dth;
+  // -32 ps less 0..11.25 ps in code -3's (-45..-30 ps): e_obs = -10 + dth
+  for (const auto& z : {std::make_pair(43.0, 10), std::make_pair(-32.0, -10)}) {
+    const auto c = run(hatch::Fit::parse(open + "zero_x_ps = " + std::to_string(z.first) + "\n", "zero"), zero, 80);
+    bool in = true, before = true;
+    for (int k = 31; k < 80; ++k) in = in && c[k].e_obs >= z.second && c[k].e_obs <= z.second + 3;
+    for (int k = 0; k < 30; ++k) before = before && std::fabs(c[k].e_obs * 3.75e-12 - c[k].t_fb_ref) < 7.5e-12 + 1e-15;
+    check(in && before, "cal_zero: zero_x_ps = " + std::to_string(z.first).substr(0, 5) + " reads e_obs " +
+                            std::to_string(z.second) + ".." + std::to_string(z.second + 3) +
+                            " from the conversion after the write, FB's error before it");
+  }
+  try {
+    run(hatch::Fit::read("tests/cases/fit_open_loop.fit"), zero, 80);
+    check(false, "cal_zero: a conversion under cal_zero without zero_x_ps throws");
+  } catch (const std::exception& e) {
+    check(has(e.what(), "cal_zero") && has(e.what(), "zero_x_ps"), "cal_zero: a conversion under cal_zero without zero_x_ps throws");
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -575,6 +684,8 @@ int main() {
     test_repeatable();
     test_noise();
     test_fractional();
+    test_line_codes();
+    test_cal_zero();
   } catch (const std::exception& e) {
     check(false, std::string("a test stopped: ") + e.what());
   }

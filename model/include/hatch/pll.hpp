@@ -42,6 +42,13 @@ struct Fit {
   double t_dth = 0;                      // start-edge delay of one dither step (mean, with four delays)
   std::array<double, 4> dth_delay{};     // start-edge delay at dth = 0..3: dth t_dth, or the fit's four
   int ds = 0, df = 0;                    // delay-line codes at which the thresholds hold
+  // Optional: each line's cell delay against its code, (code, tau in s), codes rising, at least
+  // two; both or neither. With them the thresholds follow the logic's ds, df (thresholds_at).
+  std::vector<std::pair<int, double>> line_s, line_f;
+  // Optional: the x = t_stop - t_start the TDC converts while cal_zero is high (the zero-input
+  // mux), before the dither's start-edge delay.
+  bool has_zero_x = false;
+  double zero_x = 0;
   std::vector<std::pair<int, int>> preload;   // register writes (address, data) in bus order
 
   // Noise, each optional: a source the fit does not give is left out (0).
@@ -105,6 +112,14 @@ double fit_lsb(const Fit& fit);
 
 // The spiral map of tools/tdc_map.py: q[i] in ascending (m, n).
 std::array<Comparator, n_cmp> comparator_map();
+
+// A line's cell delay at a code: linear between the table's pairs, the end segments beyond.
+double line_tau(const std::vector<std::pair<int, double>>& table, int code);
+
+// The thresholds at delay-line codes ds, df: the fit's at its own codes, else
+//   threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit.ds)) - n_i (tauF(df) - tauF(fit.df));
+// codes off the fit's without line_s_ps and line_f_ps, or a delay not above 0, throw.
+std::array<double, n_cmp> thresholds_at(const Fit& fit, int ds, int df);
 
 class Pll {
  public:

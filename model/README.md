@@ -146,7 +146,9 @@ one from a dict.
 | `thresholds_ps` | ps | instead of the two above: 52 thresholds in q order |
 | `cmp_offset_ps` | ps | optional: 52 offsets added to the thresholds, in q order |
 | `t_dth_ps` | ps | start-edge delay of one dither step (LSB/4 by the plan); or four values, the start edge's delays at dth = 0, 1, 2, 3 (the transistor TDC's, rising) |
-| `ds`, `df` | code | delay-line codes at which the thresholds hold; the preload must set them |
+| `ds`, `df` | code | delay-line codes at which the thresholds hold; the preload must set them, unless the two tables below are given |
+| `line_s_ps`, `line_f_ps` | code:ps | optional, both or neither: each line's cell delay with every comparator loading against its code, `code:tau` pairs (code 0..511, strictly rising, two or more), e.g. `0:98.1 128:90.2 256:80.0 384:74.9 511:70.3`; linear between pairs, the end segments beyond. With them the thresholds follow the logic's ds, df: threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)); without them a ds or df off the fit's stops the run |
+| `zero_x_ps` | ps | optional: the input x = t_stop - t_start the TDC converts while cal_zero is high (the zero-input mux feeds the start edge to the fast line), before the dither's start-edge delay; without it a conversion under cal_zero stops the run |
 | `preload` | hex | register writes `ADDRESS:DATA`, in bus order (the loop bench's: CTRL, CB, FC_BASE, INTEG, DS, DF, NORM) |
 | `dco_pn_1mhz_dbc` | dBc/Hz | optional: the free-running DCO's L(1 MHz) from its carrier, the white-FM (1/f^2) part, from the ISF and .noise; left out, no DCO noise |
 | `dco_flicker_corner_hz` | Hz | optional, only with the above: where its 1/f^3 part meets the 1/f^2 part; left out, no flicker |
