@@ -29,7 +29,8 @@ module hatch_model_top (
     output logic        restart,
     output logic        cal_fail,
     output logic        ready,
-    output logic [10:0] e_c        // the cancelled error the PI filter takes, LSB/16 (model only)
+    output logic [10:0] e_c,       // the cancelled error the PI filter takes, LSB/16 (model only)
+    output logic [ 3:0] seq_st     // the sequencer's state, IDLE 0 .. HOLD 11 (model only)
 );
   logic [51:0] q;
 
@@ -39,5 +40,6 @@ module hatch_model_top (
                      .cb, .fc, .ds, .df, .dth, .div_sel, .cal_zero, .bias_en, .e_obs, .sat_obs,
                      .lock, .lock_lost, .band_fail, .frac_on, .restart, .cal_fail, .ready);
 
-  assign e_c = u_ctrl.e_c;
+  assign e_c    = u_ctrl.e_c;
+  assign seq_st = u_ctrl.u_seq.st;
 endmodule

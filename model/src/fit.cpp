@@ -39,7 +39,7 @@ const std::set<std::string> known = {
     "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "tau_s_ps", "tau_f_ps",
     "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload",
     "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs",
-    "line_s_ps", "line_f_ps", "zero_x_ps"};
+    "line_s_ps", "line_f_ps", "zero_x_ps", "restart_delay_ps"};
 
 struct Fields {
   std::string name;
@@ -197,6 +197,11 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
   if (line_s) {
     fit.line_s = f.line_table("line_s_ps");
     fit.line_f = f.line_table("line_f_ps");
+  }
+  if (f.value.count("restart_delay_ps")) {
+    fit.restart_delay = f.real("restart_delay_ps") * 1e-12;
+    if (fit.restart_delay < 0 || fit.restart_delay >= 0.5 / fit.f_ref)
+      f.fail("restart_delay_ps", "must lie in 0 .. half a REF period");
   }
   if (f.value.count("zero_x_ps")) {
     fit.zero_x = f.real("zero_x_ps") * 1e-12;

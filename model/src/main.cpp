@@ -1,7 +1,7 @@
 // hatch_model: runs the model from a fit file and prints one line a REF cycle.
 //   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
-//                   [--frac K | --switch K:IN:OUT] [--write CYCLE:ADDR:DATA]... [--phase | --long]
-//                   [--quiet] [--rate]
+//                   [--frac K | --switch K:IN:OUT | --cold WRITES] [--write CYCLE:ADDR:DATA]...
+//                   [--phase | --long] [--quiet] [--rate]
 //   hatch_model --map
 // Usage and formats: model/README.md.
 #include <chrono>
@@ -19,7 +19,8 @@ int usage(const char* why) {
   std::fprintf(stderr,
                "hatch_model: %s\n"
                "usage: hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] "
-               "[--seed S] [--frac K | --switch K:IN:OUT] [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]\n"
+               "[--seed S] [--frac K | --switch K:IN:OUT | --cold ADDR:DATA[,ADDR:DATA...]] [--write CYCLE:ADDR:DATA]... "
+               "[--phase | --long] [--quiet] [--rate]\n"
                "       hatch_model --map\n",
                why);
   return 2;
@@ -73,6 +74,23 @@ int main(int argc, char** argv) {
       stim.switch_k = static_cast<int>(f[0]);
       stim.switch_in = f[1];
       stim.switch_out = f[2];
+    } else if (a == "--cold") {
+      if (i + 1 >= argc) return usage("--cold needs ADDR:DATA[,ADDR:DATA...]");
+      const std::string w = argv[++i];
+      const char* p = w.c_str();
+      for (;;) {
+        char* end = nullptr;
+        const long addr = std::strtol(p, &end, 0);
+        if (end == p || *end != ':') return usage(("--cold " + w + " is not ADDR:DATA[,ADDR:DATA...]").c_str());
+        p = end + 1;
+        const long data = std::strtol(p, &end, 0);
+        if (end == p || (*end != ',' && *end != '\0')) return usage(("--cold " + w + " is not ADDR:DATA[,ADDR:DATA...]").c_str());
+        if (addr < 0 || addr > 63 || data < 0 || data > 0xFFFF) return usage(("--cold " + w + ": address 0..63, data 0..0xFFFF").c_str());
+        stim.cold_writes.push_back({static_cast<int>(addr), static_cast<int>(data)});
+        if (*end == '\0') break;
+        p = end + 1;
+      }
+      stim.cold = true;
     } else if (a == "--write") {
       if (i + 1 >= argc) return usage("--write needs CYCLE:ADDR:DATA");
       const std::string w = argv[++i];
@@ -117,6 +135,7 @@ int main(int argc, char** argv) {
   if (stim.phase_step != 0 && stim.freq_step_ppm != 0) return usage("one step at a time");
   if (phase && long_lines) return usage("--phase or --long, not both");
   if (stim.frac_k && stim.switch_k) return usage("--frac or --switch, not both");
+  if (stim.cold && (stim.frac_k || stim.switch_k)) return usage("--cold runs the sequencer: no --frac or --switch");
   if ((stim.phase_step != 0 || stim.freq_step_ppm != 0) && !step_at_given)
     return usage("a step needs --step-at");
 
@@ -128,8 +147,10 @@ int main(int argc, char** argv) {
                   fit.f_ref, hatch::fit_lsb(fit) * 1e12, hatch::noise_summary(fit).c_str(),
                   static_cast<unsigned long long>(seed));
       std::printf(phase        ? "# cycle dco_cycles\n"
-                  : long_lines ? "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz e_c_lsb/16 cb lock frac_on "
-                                 "dco_cycles\n"
+                  : long_lines ? (stim.cold ? "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz e_c_lsb/16 cb lock frac_on "
+                                              "dco_cycles ready cal_fail seq ds df\n"
+                                            : "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz e_c_lsb/16 cb lock frac_on "
+                                              "dco_cycles\n")
                                : "# cycle t_ref_ns t_fb-t_ref_ps e_obs_lsb/4 fc f_dco_hz\n");
     }
     const auto began = std::chrono::steady_clock::now();
@@ -137,6 +158,9 @@ int main(int argc, char** argv) {
       const hatch::Cycle c = pll.next();
       if (quiet) continue;
       if (phase) std::printf("%ld %.17g\n", c.k, c.dco_cycles);
+      else if (long_lines && stim.cold)
+        std::printf("%ld %.6f %+.4f %d %d %.3f %d %d %d %d %.17g %d %d %d %d %d\n", c.k, c.t_ref * 1e9, c.t_fb_ref * 1e12,
+                    c.e_obs, c.fc, c.f_dco, c.e_c, c.cb, c.lock, c.frac_on, c.dco_cycles, c.ready, c.cal_fail, c.seq, c.ds, c.df);
       else if (long_lines)
         std::printf("%ld %.6f %+.4f %d %d %.3f %d %d %d %d %.17g\n", c.k, c.t_ref * 1e9, c.t_fb_ref * 1e12, c.e_obs, c.fc,
                     c.f_dco, c.e_c, c.cb, c.lock, c.frac_on, c.dco_cycles);

@@ -253,7 +253,15 @@ class Dco {
 // Prescaler and counters: a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later
 // at the TDC; div_sel is sampled phi_sample cycles into a count and sets that count's N
 // (DR-6): a carry registered at REF edge m, div_sel from edge m + 1, lengthens the count that
-// ends near edge m + 2. fbcnt is the 2-bit Gray count of FB.
+// ends near edge m + 2. fbcnt is the 2-bit Gray count of FB rises.
+// Restart (DR-25): while the logic's restart is high the prescaler and counters sit in their
+// load state (prescaler 000, o low; count 6, fb low): no count ends, no FB, fbcnt holds. The
+// release at REF_CK rise t_rel is retimed on the DCO: the first DCO edge after
+// t_rel + restart_delay frees the prescaler (rs), its o rises two edges later and takes the
+// counters from count 6 to count 0, raising FB; so, with the DCO's edges at whole phi_dco,
+//   FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 3) + div_delay
+// and counts of N = 31 + div_sel follow from FB_first (the partial count has no div_sel
+// sample). The hold sets in at the rise that raises restart.
 class Divider {
  public:
   void start(int n) { n_now_ = n; }
@@ -379,6 +387,8 @@ class Logic {
   bool restart() const { return top_->restart; }
   bool cal_zero() const { return top_->cal_zero; }
   bool ready() const { return top_->ready; }
+  bool cal_fail() const { return top_->cal_fail; }
+  int seq() const { return top_->seq_st; }
   bool frac_on() const { return top_->frac_on; }
 
  private:
@@ -463,6 +473,18 @@ std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k, int& run_ct
   return w;
 }
 
+// a cold start's writes: in bus order, CTRL with seq_en among them
+std::vector<std::pair<int, int>> cold_writes(const Stimulus& s) {
+  if (s.frac_k || s.switch_k) throw std::runtime_error("a cold start runs the sequencer's ratio, not --frac or --switch");
+  bool seq_en = false;
+  for (const auto& w : s.cold_writes) {
+    if (w.first < 0 || w.first > 63 || w.second < 0 || w.second > 0xFFFF) throw std::runtime_error("a cold-start write is beyond the bus");
+    if (w.first == 0x00) seq_en = (w.second & 0x2000) != 0;
+  }
+  if (!seq_en) throw std::runtime_error("a cold start's writes must leave CTRL with seq_en set");
+  return s.cold_writes;
+}
+
 }  // namespace
 
 struct Pll::Impl {
@@ -475,6 +497,7 @@ struct Pll::Impl {
   DcoNoise dco_noise;
   Rng div_rng;
 
+  const bool cold;                     // cold start: the stimulus's writes, the DCO from a count's start
   int frac_run_ctrl = -1;              // --frac: CTRL with loop_en, written in cycle 0
   std::vector<BusEvent> bus;
   size_t next_bus = 0, preload_end = 0;
@@ -487,6 +510,7 @@ struct Pll::Impl {
   double t_sample = never;             // the counters sample div_sel
   double t_fb_pending = never;         // FB reaches the logic
   bool dco_on = false, sampled = false;
+  bool held = false;                   // restart: prescaler and counters in their load state
   double t_fb_last = -never, t_fb_prev = -never;
   int n_fb_last = 0, n_fb_prev = 0;    // N of the counts that ended in them
   double t_ref_last = 0;
@@ -506,7 +530,7 @@ struct Pll::Impl {
 
   Impl(const Fit& f, const Stimulus& s, uint64_t seed)
       : fit(f), ref(f, seed), dco(f), tdc(fit, seed), dco_noise(f, seed), div_rng(seed, stream_div),
-        bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
+        cold(s.cold), bus(bus_events(s.cold ? cold_writes(s) : s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
     preload_end = bus.size();
     k_first = ref.first_after(t_reset);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
@@ -557,7 +581,7 @@ struct Pll::Impl {
   // the DCO starts when the preload is written: f from the logic's codes, phase such that
   // FB meets cycle 0's REF_CK rise fb_offset late, N from div_sel
   void start_dco(double t) {
-    if ((logic.ds() != fit.ds || logic.df() != fit.df) && fit.line_s.empty())
+    if (!cold && (logic.ds() != fit.ds || logic.df() != fit.df) && fit.line_s.empty())
       throw std::runtime_error("the preload sets ds = " + std::to_string(logic.ds()) + ", df = " +
                                std::to_string(logic.df()) + "; the fit's thresholds hold at ds = " +
                                std::to_string(fit.ds) + ", df = " + std::to_string(fit.df));
@@ -565,8 +589,11 @@ struct Pll::Impl {
     const double f = dco.f(logic.cb(), logic.fc());
     const double t_c0 = ref.t_ref(k_first + cycle0_rise) + fit.fb_offset - fit.div_delay;
     const double n = div.n_now();
-    double phi = std::fmod(-(t_c0 - t) * f, n);
-    if (phi < 0) phi += n;
+    double phi = 0;                    // cold: a count starts with the DCO
+    if (!cold) {
+      phi = std::fmod(-(t_c0 - t) * f, n);
+      if (phi < 0) phi += n;
+    }
     dco.start(t, phi, logic.cb(), logic.fc());
     dco_on = true;
     t_kick = t;
@@ -575,8 +602,25 @@ struct Pll::Impl {
     schedule_dco();
   }
 
+  // the counters' restart at the rise at t (the Divider's comment): held from a rise that raises
+  // it; at the release the count ends at the third DCO edge after t + restart_delay
+  void restart_at(double t) {
+    if (logic.restart() == held) return;
+    held = !held;
+    sampled = true;                    // no div_sel sample in a held or partial count
+    if (!held) {
+      const double d = std::floor(dco.phi(t + fit.restart_delay)) + 3 - div.n_now();
+      dco.rebase(d);
+      dco_count += static_cast<int64_t>(d);
+    }
+  }
+
   // (a noise kick that takes the phase past a boundary makes that event now)
   void schedule_dco() {
+    if (held) {
+      t_cross = t_sample = never;
+      return;
+    }
     t_cross = std::max(t_now, dco.time_at(div.n_now()));
     t_sample = sampled ? never : std::max(t_now, dco.time_at(phi_sample));
   }
@@ -584,8 +628,6 @@ struct Pll::Impl {
   void on_rise(double t) {
     dth_last = logic.dth();            // the start edge's delay: dth changes on falls only
     logic.ref_rise();
-    // what the model does not carry yet stops the run: the counters' restart (band search)
-    if (dco_on && logic.restart()) throw std::runtime_error("the logic restarts the counters: the model does not carry the restart yet");
     // this conversion's line codes and zero-input mux, as the logic sets them at this rise
     ds_conv = logic.ds();
     df_conv = logic.df();
@@ -594,6 +636,7 @@ struct Pll::Impl {
     t_ref_last = t;
     if (dco_on) {
       dco.tune(t, logic.cb(), logic.fc());
+      restart_at(t);
       schedule_dco();
     }
   }
@@ -689,6 +732,9 @@ struct Pll::Impl {
           done.e_c = logic.e_c();
           done.lock = logic.lock();
           done.frac_on = logic.frac_on();
+          done.ready = logic.ready();
+          done.cal_fail = logic.cal_fail();
+          done.seq = logic.seq();
         }
         if (k >= 0) {
           if (!dco_on) throw std::runtime_error("cycle 0 comes before the preload is written");
@@ -699,6 +745,10 @@ struct Pll::Impl {
           rec.f_dco = dco.f_dco();
           rec.div_sel = logic.div_sel();
           rec.cb = logic.cb();
+          rec.ds = ds_conv;
+          rec.df = df_conv;
+          rec.zero = zero_conv;
+          rec.restart = logic.restart();
           rec.t_fb_ref = never;
           have_rec = true;
         }

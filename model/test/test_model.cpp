@@ -540,14 +540,14 @@ void test_fractional() {
       check(has(e.what(), "cycle order"), "run writes out of cycle order fail");
     }
   }
-  // what the model does not carry yet stops the run, never a silent figure: the counters'
-  // restart (CTRL.seq_en starts the sequencer's band search) and ds, df moved off the fit's
-  for (const auto& w : {hatch::Stimulus::Write{5, 0x00, 0x2057}, hatch::Stimulus::Write{5, 0x04, 100}}) {
-    hatch::Stimulus cold;
-    cold.writes = {w};
-    const std::string what = w.addr == 0 ? "restart" : "moved ds, df to 100, 324";
+  // what the model does not carry stops the run, never a silent figure: ds, df moved off the
+  // fit's without the delay-line tables
+  {
+    hatch::Stimulus moved;
+    moved.writes = {{5, 0x04, 100}};
+    const std::string what = "moved ds, df to 100, 324";
     try {
-      run(fit, cold, 3000);
+      run(fit, moved, 3000);
       check(false, "a run the model can't carry stops: " + what);
     } catch (const std::exception& e) {
       check(has(e.what(), what), "a run the model can't carry stops: " + what);
@@ -672,6 +672,98 @@ void test_cal_zero() {
   }
 }
 
+// ---------------------------------------------------------------- restart and cold start
+
+// the cold start's writes of the cases: DS, DF seeds, CTRL = seq_en nsel dsm_en dither_en
+hatch::Stimulus cold_stim() {
+  hatch::Stimulus s;
+  s.cold = true;
+  s.cold_writes = {{0x04, 314}, {0x05, 282}, {0x00, 0x2046}};
+  return s;
+}
+
+// The band search's restarts: held, no FB; released at rise R, the first FB is the third DCO
+// edge after R (+ restart_delay), div_delay later: x_R in (2 T + d, 3 T + d], d = div_delay +
+// restart_delay, T the DCO period; then counts of 32: x_{R+j} = x_R + j (32 T - T_ref).
+void test_restart() {
+  for (double rd : {0.0, 120e-12}) {
+    hatch::Fit fit = hatch::Fit::read("tests/cases/fit_cold_band0.fit");
+    fit.restart_delay = rd;
+    hatch::Pll pll(fit, cold_stim());
+    std::vector<hatch::Cycle> c;
+    std::vector<long> fb;
+    for (int k = 0; k < 290; ++k) c.push_back(pll.next()), fb.push_back(pll.fb_edges());
+    int releases = 0, holds = 0, in_window = 0, counted = 0, no_fb = 0, quiet = 0;
+    double lo = 1e9, hi = -1e9;
+    for (int r = 1; r + 16 < 290; ++r) {
+      if (c[r].restart) {
+        ++holds;
+        if (c[r - 1].restart) no_fb += c[r].t_fb_ref < -0.5e-8;             // the second held conversion: no FB near
+        if (c[r - 1].restart) quiet += fb[r] == fb[r - 1];                  // no FB edge from rise r to r + 1
+      }
+      if (!(c[r - 1].restart && !c[r].restart)) continue;
+      ++releases;
+      const double t = 1 / c[r].f_dco, d = fit.div_delay + rd, x = c[r].t_fb_ref;
+      in_window += x > 2 * t + d && x <= 3 * t + d + 1e-16;
+      lo = std::min(lo, (x - d) / t), hi = std::max(hi, (x - d) / t);
+      bool follow = true;
+      // while the FB stays the nearest to its rise (within 4.5 ns)
+      for (int j = 1; j < 16 && std::fabs(x + j * (32 * t - 10e-9)) < 4.5e-9; ++j)
+        follow = follow && std::fabs(c[r + j].t_fb_ref - (x + j * (32 * t - 10e-9))) < 1e-15;
+      counted += follow;
+    }
+    const std::string tag = rd > 0 ? " (restart_delay 120 ps)" : "";
+    check(releases >= 7 && holds == 2 * releases, "restart: " + std::to_string(releases) +
+                                                       " releases in the band search, each after a 2-cycle hold" + tag);
+    check(no_fb == releases && quiet == releases, "restart: no FB edge while held" + tag);
+    check(in_window == releases, "restart: the first FB after each release is the third DCO edge after it, "
+                                 "2 to 3 DCO periods plus div_delay (" + std::to_string(lo).substr(0, 4) + " to " +
+                                 std::to_string(hi).substr(0, 4) + " periods)" + tag);
+    check(counted == releases, "restart: counts of 32 follow from the first FB" + tag);
+  }
+}
+
+// a cold start from reset: the band search, calibration with moving ds, df, the trim under
+// cal_zero, ready; without the tables or zero_x_ps the run stops
+void test_cold() {
+  const hatch::Fit fit = hatch::Fit::read("tests/cases/fit_cold_band0.fit");
+  const auto c = run(fit, cold_stim(), 3200);
+  int ready_at = -1, zero = 0;
+  bool moved = false, kept = true;
+  for (const auto& cy : c) {
+    if (ready_at < 0 && cy.ready) ready_at = static_cast<int>(cy.k);
+    if (ready_at >= 0) kept = kept && cy.ready && cy.lock;
+    zero += cy.zero;
+    moved = moved || cy.ds != 314 || cy.df != 282;
+  }
+  check(ready_at > 2000 && ready_at < 3000 && kept, "cold: ready in cycle " + std::to_string(ready_at) +
+                                                        " (20 to 30 us) and locked to the end");
+  check(moved, "cold: the calibration moved ds, df (" + std::to_string(c.back().ds) + ", " + std::to_string(c.back().df) + ")");
+  check(zero == 260, "cold: 260 conversions under cal_zero (the trim), " + std::to_string(zero));
+  check(c.back().cb == 0 && !c.back().cal_fail && c.back().seq == 10, "cold: band 0, no cal_fail, the sequencer in RUN");
+  for (const char* drop : {"zero_x_ps", "line_s_ps"}) {
+    std::string text;
+    std::istringstream in(slurp("tests/cases/fit_cold_band0.fit"));
+    for (std::string line; std::getline(in, line);)
+      if (line.rfind(drop, 0) != 0 && !(std::string(drop) == "line_s_ps" && line.rfind("line_f_ps", 0) == 0)) text += line + "\n";
+    try {
+      run(hatch::Fit::parse(text, drop), cold_stim(), 3200);
+      check(false, std::string("cold: without ") + drop + " the run stops");
+    } catch (const std::exception& e) {
+      check(has(e.what(), std::string(drop) == "zero_x_ps" ? "zero_x_ps" : "line_s_ps"),
+            std::string("cold: without ") + drop + " the run stops: " + e.what());
+    }
+  }
+  hatch::Stimulus no_seq = cold_stim();
+  no_seq.cold_writes.back().second = 0x0046;
+  try {
+    run(fit, no_seq, 10);
+    check(false, "cold: writes without seq_en fail");
+  } catch (const std::exception& e) {
+    check(has(e.what(), "seq_en"), "cold: writes without seq_en fail");
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -686,6 +778,8 @@ int main() {
     test_fractional();
     test_line_codes();
     test_cal_zero();
+    test_restart();
+    test_cold();
   } catch (const std::exception& e) {
     check(false, std::string("a test stopped: ") + e.what());
   }

@@ -49,6 +49,10 @@ struct Fit {
   // mux), before the dither's start-edge delay.
   bool has_zero_x = false;
   double zero_x = 0;
+  // Optional: the restart's fall reaches the prescaler's retiming flop this long after the
+  // REF_CK rise that releases it (the logic's clock to output and the wire, less the flop's
+  // setup); 0 when not given.
+  double restart_delay = 0;
   std::vector<std::pair<int, int>> preload;   // register writes (address, data) in bus order
 
   // Noise, each optional: a source the fit does not give is left out (0).
@@ -84,6 +88,12 @@ struct Stimulus {
   // frac_en)
   int switch_k = 0;
   long switch_in = -1, switch_out = -1;
+  // cold start: these writes, in bus order, instead of the fit's preload (DS, DF seeds, the
+  // ratio, CG, CTRL with seq_en last); the DCO starts when they are done at the logic's cb and
+  // fc (CB's reset value 16 unless written), at the start of a count, and the logic's
+  // sequencer runs the rest (band search, calibration, trim, ready)
+  bool cold = false;
+  std::vector<std::pair<int, int>> cold_writes;
 };
 
 // One REF cycle k: REF_CK rise k to rise k + 1.
@@ -100,6 +110,11 @@ struct Cycle {
   int e_c = 0;                           // the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1
   bool lock = false, frac_on = false;    // the lock detector and the accumulator, at rise k + 1
   int cb = 0;                            // coarse band from this rise to the next
+  int ds = 0, df = 0;                    // the delay-line codes of this cycle's conversion
+  bool restart = false;                  // the logic's restart from this rise to the next
+  bool zero = false;                     // this cycle's conversion was under cal_zero
+  bool ready = false, cal_fail = false;  // the sequencer's ready and cal_fail, at rise k + 1
+  int seq = 0;                           // the sequencer's state at rise k + 1 (IDLE 0 .. HOLD 11)
 };
 
 struct Comparator {
