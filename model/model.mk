@@ -3,7 +3,8 @@
 #   make model        build
 #   make bench        the long run in lock: prints rate = REF cycles/s on one core
 #   make bench-noise  the same with every noise source on
-#   make model-test   the model's C++ tests, the comparison's and the noise measurements' Python tests
+#   make model-test   the model's C++ tests, the comparison's, the noise measurements' and the cold
+#                     start's Python tests
 
 MODEL_CXX      := g++
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
@@ -62,3 +63,4 @@ model-test: build/hatch_model build/model_tests
 	python3 -m unittest discover -s tests -p 'test_compare.py'
 	python3 -m unittest discover -s tests -p 'test_noise.py'
 	python3 -m unittest discover -s tests -p 'test_modes.py'
+	python3 -m unittest discover -s tests -p 'test_cold.py'
