@@ -164,12 +164,14 @@ class ModelRun(unittest.TestCase):
         self.assertTrue(0 < r["spe_ps"] < 15 / 4, r)
         self.assertEqual(r["cb"], 0)
 
-    def test_wrong_band_never_ready(self):
-        # tt numbers: the first FB after each restart lies ~1 ns late, beyond the TDC's range,
-        # every drift bit reads slow, band 0 is taken against the right 9: no lock, no ready
-        with self.assertRaisesRegex(cold.ColdError, "never ready in 12000 cycles"):
-            cold.cold_row(CASES / "fit_cold_tt.fit")
+    def test_run_too_short_never_ready(self):
+        # 1000 cycles end in the band search's aftermath, long before the sequencer's ready
+        with self.assertRaisesRegex(cold.ColdError, "never ready in 1000 cycles"):
+            cold.cold_row(CASES / "fit_cold_band0.fit", cycles=1000)
 
+    def test_window_past_the_run_fails(self):
+        with self.assertRaisesRegex(cold.ColdError, "before the window's end"):
+            cold.cold_row(CASES / "fit_cold_band0.fit", cycles=5000)
 
 if __name__ == "__main__":
     unittest.main()
