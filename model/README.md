@@ -19,9 +19,9 @@ compared cycle by cycle.
 | `RefSource` | phi_ref(t) = f_ref (t - ref_delay) before t_step; after it, f_ref (t - ref_delay - phase_step) + f_ref dppm (t - t_step); REF_CK rises at phi_ref = k plus refbuf_delay plus j_k (white, `ref_jitter_fs` rms), falls half a period later |
 | `Dco` | f_dco(cb, fc) = f_dco0 - kdco_hz (fc - fc0) - kcb_hz (cb - cb0); phi_dco(t) = phi_dco(t0) + f_dco (t - t0), codes constant between events; at each REF_CK rise the phase takes the kick of `DcoNoise` over the cycle |
 | `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
-| `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB |
-| `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py`; t_fb is the FB edge nearest the REF_CK rise |
-| `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch |
+| `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB rises. Restart (DR-25): from the REF_CK rise that raises the logic's restart no count ends (prescaler and counters in their load state, FB low, fbcnt held); released at rise t_rel, the first DCO edge after t_rel + restart_delay frees the prescaler, its output rises two edges later and takes the counters from count 6 to count 0: FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 3) + div_delay, counts of N from there |
+| `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); under cal_zero x = zero_x - d[dth] (the zero-input mux); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py` at the fit's ds, df; at the logic's ds, df: threshold[i] + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)) from the line tables, re-sorted only when a code changes; the codes and cal_zero of a conversion are the logic's after the rise that starts it; t_fb is the FB edge nearest the REF_CK rise |
+| `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch, the sequencer's state for the cold start |
 
 Every random source has its own generator (xoshiro256** seeded from `--seed` and the source),
 so a run is the same for the same seed, and leaving one source out does not move the others.
@@ -33,13 +33,14 @@ The register bus repeats the loop bench's vectors: reset released at 0.2 ns, a 2
 from 0.25 ns, three idle periods, then the preload's writes in order. Cycle 0 is the fourth
 REF_CK rise after 0.2 ns, as in the loop bench. The DCO starts when the last write is done: its
 frequency from the logic's cb and fc, its phase such that FB reaches the TDC fb_offset after
-cycle 0's rise. The logic's fc changes the DCO at the REF_CK rise that registers it.
+cycle 0's rise (a cold start: at the start of a count). The logic's cb and fc change the DCO
+at the REF_CK rise that registers them.
 
 ## Command line
 
     hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
-                    [--frac K | --switch K:IN:OUT] [--write CYCLE:ADDR:DATA]... [--phase | --long]
-                    [--quiet] [--rate]
+                    [--frac K | --switch K:IN:OUT | --cold ADDR:DATA[,ADDR:DATA...]]
+                    [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]
     hatch_model --map
 
 - `--cycles N`: cycles 0 to N - 1 (default 11: the loop bench's 0 to 10).
@@ -57,6 +58,14 @@ cycle 0's rise. The logic's fc changes the DCO at the REF_CK rise that registers
   (CG, KN = f_ref / 64 / kdco_hz, BSTEP, KFRAC, then CTRL with frac_en, canc_en, canc_lms and
   band_auto, so that a wide change steps cb) and integer mode requested again in cycle OUT
   (CTRL without frac_en).
+- `--cold ADDR:DATA[,ADDR:DATA...]`: a cold start from reset: these writes, in bus order, instead
+  of the fit's preload, CTRL with seq_en among them (for example `0x04:314,0x05:282,0x00:0x2046`:
+  the seeds DS, DF, then seq_en, nsel, dsm_en, dither_en: integer N = 32). The DCO starts when
+  they are done, at the start of a count, at the logic's cb (CB's reset value 16 unless
+  written) and fc; the logic's sequencer runs the rest (bias, band search with the counters'
+  restarts, lock, KN, ramp, delay calibration, offset trim, lock, the wanted ratio, ready).
+  Calibration moves ds, df (the fit's line tables) and the trim converts under cal_zero (the
+  fit's zero_x_ps); without them the run stops. Not with `--frac` or `--switch`.
 - `--write CYCLE:ADDR:DATA`: a register write 2.5 ns after cycle CYCLE's REF_CK rise; repeated,
   in cycle order.
 - `--phase`: cycle lines `k dco_cycles` instead (below); `--long`: the cycle lines with five
@@ -76,6 +85,7 @@ rise k to rise k + 1):
     k t_ref_ns t_fb-t_ref_ps e_obs fc f_dco_hz                                      (default)
     k dco_cycles                                                                   (--phase)
     k t_ref_ns t_fb-t_ref_ps e_obs fc f_dco_hz e_c cb lock frac_on dco_cycles     (--long)
+    ... dco_cycles ready cal_fail seq ds df                                       (--long --cold)
 
 - `t_ref_ns`: REF_CK's rise k, ns; `t_fb-t_ref_ps`: t_fb - t_ref with the nearest FB edge, ps.
 - `e_obs`: the logic's error of conversion k, signed LSB/4 (e_obs = 4 code + 2 + dth), as registered at rise k + 1.
@@ -86,9 +96,13 @@ rise k to rise k + 1):
 - `e_c`: the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1; `cb`: the
   coarse band; `lock`, `frac_on`: the lock detector and the accumulator (fractional mode in
   effect) at rise k + 1.
+- `ready`, `cal_fail`, `seq`: the sequencer's ready, cal_fail and state (IDLE 0, BIAS 1, BAND 2,
+  LOCK1 3, STEP 4, RAMP 5, DCAL 6, TRIM 7, LOCK2 8, FINAL 9, RUN 10, HOLD 11) at rise k + 1;
+  `ds`, `df`: the delay-line codes of conversion k.
 
-The library's `hatch::Cycle` holds the same, plus `div_sel` (from rise k to rise k + 1) and
-`n_div` (N of the count whose FB conversion k used).
+The library's `hatch::Cycle` holds the same, plus `div_sel` (from rise k to rise k + 1),
+`n_div` (N of the count whose FB conversion k used), `restart` (from rise k to rise k + 1) and
+`zero` (conversion k under cal_zero).
 
 `benches/hatch/compare.py` reads this (`read_model`, `run_model`) and compares runs
 (`step_error_pct`): the change since the first cycle after the step (run A: 6; run B: 3), taken
@@ -106,13 +120,28 @@ For a `pll` bench, each from the fit file it writes:
 | `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div}` in ps | as the jitter row |
 | `modes.switch_row(fit)` | r = 0..63, `--switch 63:1000:3000+r --long`, 1000 cycles after | `switch_error_ps` (peak abs(e_c) LSB / 16 from the request in to the end), `r`, `cycle`, `per_r`, `back` | the loop bench's fields; the preload must write CTRL |
 
-A run that asks for what the model does not carry yet stops with a message (exit 1): the
-counters' restart (the sequencer's band search) and delay-line codes moved off the fit's `ds`,
-`df` (calibration), whose thresholds the fit does not hold.
+A run that asks for what the fit does not hold stops with a message (exit 1): delay-line codes
+moved off the fit's `ds`, `df` without `line_s_ps`, `line_f_ps`, and a conversion under
+cal_zero without `zero_x_ps`.
 
 `modes.coldstart_us(rows)` measures a `--long` run's time from the reset's release (0.2 ns) to
-the REF_CK rise from which the lock detector stays locked to the end (64 cycles at least); the
-cold-start row waits for the logic's sequencer, band search and calibration.
+the REF_CK rise from which the lock detector stays locked to the end (64 cycles at least).
+
+## Cold start (`benches/hatch/cold.py`)
+
+`cold.cold_row(fit)` runs `--cold 0x04:DS,0x05:DF,0x00:0x2046 --long` (the seeds are the fit's
+ds, df; integer N = 32) for 12000 cycles and returns
+
+| key | what |
+|---|---|
+| `coldstart_us` | (t_ref(k_ready + 1) - 0.2 ns) / 1 us: k_ready is the first cycle whose line has ready = 1 (registered at rise k_ready + 1); ready must hold to the end |
+| `spe_ps` | mean of t_fb - t_ref over 4096 cycles from k_ready + 1 + 1024, each locked, ready and integer; > 0: FB lags REF |
+| `ready_cycle`, `t_ready_ns`, `spe_window`, `settle_cycles`, `cb`, `ds`, `df`, `lsb_ps`, `cycles`, `model_cpu_s` | what they were measured from |
+
+A run that never reaches ready (the message names the sequencer's last state, cal_fail, cb and
+lock), an unlocked window, a missing model or fit or garbled output raise `cold.ColdError`.
+The trim reads zero_x through the dither in bins of LSB/4, so after it the loop holds FB
+anywhere in the bin that holds zero_x; spe_ps is within LSB/4 of zero_x, not at it.
 
 Jitter: the sampling clock's phase theta_k = pi sum (n_j - mean n) from `dco_cycles`; Welch,
 periodic Hann, segments of 2^15 with half overlap, one-sided density. The samples come once a
@@ -155,6 +184,7 @@ one from a dict.
 | `ref_jitter_fs` | fs | optional: rms jitter of each REF_CK edge, source and buffer, white; left out, none |
 | `tdc_noise_ps` | ps | optional: rms noise of each comparator at each conversion, referred to x; left out, none |
 | `div_jitter_fs` | fs | optional: rms jitter of each FB edge, prescaler, counters and the FB path, white; left out, none |
+| `restart_delay_ps` | ps | optional: the restart's fall reaches the prescaler's retiming flop this long after the REF_CK rise that releases it (the logic's clock to output and the wire, less the flop's setup), 0 .. T_ref / 2; left out, 0 |
 
 Numbers take C syntax (`3.2e9`, `0x24EC`). Example: `tests/cases/fit_nominal.fit`.
 
@@ -173,4 +203,7 @@ What each field is in `benches/hatch/loop.py`'s terms, for a fit written by the 
 | `t_dth_ps` | the dither step of the transistor TDC, or its four start-edge delays; (tau_s - tau_f) / 4 by the plan |
 | `div_delay_ps` | from the tank's zero crossing that ends a count to FB at the TDC (pass 1) |
 | `preload` | `writes` of `loop_run`, in order |
+| `line_s_ps`, `line_f_ps` | the tdc bench's line runs (each line loaded as in the TDC) at codes over 0..511, with pairs on both sides of each range boundary (127/128, 255/256, 383/384: a range step drops the delay) |
+| `zero_x_ps` | the TDC on transistors with cal_zero high: the x whose code it gives (the pll bench) |
+| `restart_delay_ps` | the divsel bench's restart_delay_ps (release to the first FB, the least over one DCO period of release phases) less two DCO periods and div_delay |
 | noise fields | the pll bench's ISF and .noise: L(1 MHz) and flicker corner of the DCO with the bias's noise through the pushing; the refbuf's and the source's jitter; the comparators' noise; the dividers' jitter |
