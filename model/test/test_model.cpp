@@ -636,6 +636,11 @@ void test_line_codes() {
         "lines: a delay of 0 fails");
   check(has(fit_error(nominal + "zero_x_ps = 3ps\n", true), "field zero_x_ps: '3ps' is not a finite number"),
         "cal_zero: a garbled zero_x_ps is named");
+  check(has(fit_error(nominal + "restart_delay_ps = -5\n", true), "field restart_delay_ps: must lie in 0 .. half a REF period") &&
+            has(fit_error(nominal + "restart_delay_ps = 6000\n", true), "field restart_delay_ps: must lie in 0"),
+        "restart: restart_delay_ps below 0 or beyond half a REF period fails");
+  check(std::fabs(hatch::Fit::parse(nominal + "restart_delay_ps = 341\n").restart_delay - 341e-12) < 1e-18,
+        "restart: restart_delay_ps reads in ps");
 
   // in a run: DS written off the fit's code is carried with the tables, and stops without them
   hatch::Stimulus move;

@@ -10,7 +10,7 @@ compared cycle by cycle.
     make bench        # 3 M REF cycles in lock: prints rate = REF cycles/s on one core
     make bench-noise  # the same with every noise source on (the plan's figures)
     make model-test   # C++ tests (build/model_tests), then the Python tests of the driver, the
-                      # comparison, the noise measurements and the mode switch
+                      # comparison, the noise measurements, the mode switch and the cold start
 
 ## Blocks and equations (`model/src/pll.cpp`)
 
