@@ -38,7 +38,7 @@ CTRL_COLD = 0x2046         # seq_en, nsel (N = 32), dsm_en, dither_en
 A_CTRL, A_DS, A_DF = 0x00, 0x04, 0x05
 SETTLE = 1024              # cycles after ready before the spe window
 WINDOW = 4096              # cycles of the spe window
-CYCLES = 12000             # the run: ready by ~3000 leaves room for SETTLE + WINDOW
+CYCLES = 16000             # the run: room for SETTLE + WINDOW after a ready up to ~10000
 
 
 class ColdError(ValueError):

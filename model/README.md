@@ -130,7 +130,7 @@ the REF_CK rise from which the lock detector stays locked to the end (64 cycles 
 ## Cold start (`benches/hatch/cold.py`)
 
 `cold.cold_row(fit)` runs `--cold 0x04:DS,0x05:DF,0x00:0x2046 --long` (the seeds are the fit's
-ds, df; integer N = 32) for 12000 cycles and returns
+ds, df; integer N = 32) for 16000 cycles and returns
 
 | key | what |
 |---|---|
