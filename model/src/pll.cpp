@@ -253,7 +253,15 @@ class Dco {
 // Prescaler and counters: a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later
 // at the TDC; div_sel is sampled phi_sample cycles into a count and sets that count's N
 // (DR-6): a carry registered at REF edge m, div_sel from edge m + 1, lengthens the count that
-// ends near edge m + 2. fbcnt is the 2-bit Gray count of FB.
+// ends near edge m + 2. fbcnt is the 2-bit Gray count of FB rises.
+// Restart (DR-25): while the logic's restart is high the prescaler and counters sit in their
+// load state (prescaler 000, o low; count 6, fb low): no count ends, no FB, fbcnt holds. The
+// release at REF_CK rise t_rel is retimed on the DCO: the first DCO edge after
+// t_rel + restart_delay frees the prescaler (rs), its o rises two edges later and takes the
+// counters from count 6 to count 0, raising FB; so, with the DCO's edges at whole phi_dco,
+//   FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 3) + div_delay
+// and counts of N = 31 + div_sel follow from FB_first (the partial count has no div_sel
+// sample). The hold sets in at the rise that raises restart.
 class Divider {
  public:
   void start(int n) { n_now_ = n; }
@@ -272,21 +280,25 @@ class Divider {
 
 // Vernier TDC: x = t_fb - t_ref - dth_delay[dth] (the start edge is delayed by the dither);
 // q[i] = 1 when x < threshold[i]; q reaches the logic at the REF_CK fall (retiming flops).
+// Under cal_zero the zero-input mux gives x = zero_x - dth_delay[dth] whatever FB does.
 // Comparator noise: each comparator reads x + n_i, n_i white, tdc_noise rms.
+// Delay-line codes: threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit.ds))
+// - n_i (tauF(df) - tauF(fit.df)), tauS, tauF from the fit's tables (thresholds_at), taken
+// again only when a code changes.
 // The thresholds are kept sorted with the mask of those above each, so a conversion is a
 // binary search; with noise, only the comparators within 7 sigma of x draw.
 class Tdc {
  public:
-  Tdc(const Fit& fit, uint64_t seed) : dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
-    std::array<int, n_cmp> order{};
-    for (int i = 0; i < n_cmp; ++i) order[i] = i;
-    std::sort(order.begin(), order.end(), [&](int a, int b) { return fit.threshold[a] < fit.threshold[b]; });
-    above_[n_cmp] = 0;
-    for (int j = n_cmp - 1; j >= 0; --j) {
-      sorted_[j] = fit.threshold[order[j]];
-      above_[j] = above_[j + 1] | uint64_t{1} << order[j];
-      order_[j] = order[j];
-    }
+  Tdc(const Fit& fit, uint64_t seed)
+      : fit_(fit), ds_(fit.ds), df_(fit.df), dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
+    sort(fit.threshold);
+  }
+  // the lines' codes of the conversions from now on
+  void codes(int ds, int df) {
+    if (ds == ds_ && df == df_) return;
+    sort(thresholds_at(fit_, ds, df));
+    ds_ = ds;
+    df_ = df;
   }
   uint64_t q(double t_fb_ref, int dth) {
     const double x = t_fb_ref - dth_delay_[dth & 3];
@@ -304,6 +316,19 @@ class Tdc {
   }
 
  private:
+  void sort(const std::array<double, n_cmp>& threshold) {
+    std::array<int, n_cmp> order{};
+    for (int i = 0; i < n_cmp; ++i) order[i] = i;
+    std::sort(order.begin(), order.end(), [&](int a, int b) { return threshold[a] < threshold[b]; });
+    above_[n_cmp] = 0;
+    for (int j = n_cmp - 1; j >= 0; --j) {
+      sorted_[j] = threshold[order[j]];
+      above_[j] = above_[j + 1] | uint64_t{1} << order[j];
+      order_[j] = order[j];
+    }
+  }
+  const Fit& fit_;
+  int ds_, df_;
   std::array<double, n_cmp> sorted_{};
   std::array<uint64_t, n_cmp + 1> above_{};
   std::array<int, n_cmp> order_{};
@@ -360,6 +385,10 @@ class Logic {
   int e_c() const { return static_cast<int>((top_->e_c ^ 0x400u) & 0x7FFu) - 0x400; }        // 11-bit signed
   bool lock() const { return top_->lock; }
   bool restart() const { return top_->restart; }
+  bool cal_zero() const { return top_->cal_zero; }
+  bool ready() const { return top_->ready; }
+  bool cal_fail() const { return top_->cal_fail; }
+  int seq() const { return top_->seq_st; }
   bool frac_on() const { return top_->frac_on; }
 
  private:
@@ -444,6 +473,18 @@ std::vector<std::pair<int, int>> frac_preload(const Fit& fit, int k, int& run_ct
   return w;
 }
 
+// a cold start's writes: in bus order, CTRL with seq_en among them
+std::vector<std::pair<int, int>> cold_writes(const Stimulus& s) {
+  if (s.frac_k || s.switch_k) throw std::runtime_error("a cold start runs the sequencer's ratio, not --frac or --switch");
+  bool seq_en = false;
+  for (const auto& w : s.cold_writes) {
+    if (w.first < 0 || w.first > 63 || w.second < 0 || w.second > 0xFFFF) throw std::runtime_error("a cold-start write is beyond the bus");
+    if (w.first == 0x00) seq_en = (w.second & 0x2000) != 0;
+  }
+  if (!seq_en) throw std::runtime_error("a cold start's writes must leave CTRL with seq_en set");
+  return s.cold_writes;
+}
+
 }  // namespace
 
 struct Pll::Impl {
@@ -456,6 +497,7 @@ struct Pll::Impl {
   DcoNoise dco_noise;
   Rng div_rng;
 
+  const bool cold;                     // cold start: the stimulus's writes, the DCO from a count's start
   int frac_run_ctrl = -1;              // --frac: CTRL with loop_en, written in cycle 0
   std::vector<BusEvent> bus;
   size_t next_bus = 0, preload_end = 0;
@@ -468,10 +510,13 @@ struct Pll::Impl {
   double t_sample = never;             // the counters sample div_sel
   double t_fb_pending = never;         // FB reaches the logic
   bool dco_on = false, sampled = false;
+  bool held = false;                   // restart: prescaler and counters in their load state
   double t_fb_last = -never, t_fb_prev = -never;
   int n_fb_last = 0, n_fb_prev = 0;    // N of the counts that ended in them
   double t_ref_last = 0;
   int dth_last = 0;
+  int ds_conv = 0, df_conv = 0;        // the lines' codes and cal_zero of the last rise's conversion
+  bool zero_conv = false, conv_on = false;
   double t_now = 0;
   double fb_jitter = 0;                // this count's FB jitter
   double t_kick = 0;                   // the DCO's noise is kicked in up to here
@@ -484,8 +529,8 @@ struct Pll::Impl {
   bool have_rec = false;
 
   Impl(const Fit& f, const Stimulus& s, uint64_t seed)
-      : fit(f), ref(f, seed), dco(f), tdc(f, seed), dco_noise(f, seed), div_rng(seed, stream_div),
-        bus(bus_events(s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
+      : fit(f), ref(f, seed), dco(f), tdc(fit, seed), dco_noise(f, seed), div_rng(seed, stream_div),
+        cold(s.cold), bus(bus_events(s.cold ? cold_writes(s) : s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
     preload_end = bus.size();
     k_first = ref.first_after(t_reset);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
@@ -536,7 +581,7 @@ struct Pll::Impl {
   // the DCO starts when the preload is written: f from the logic's codes, phase such that
   // FB meets cycle 0's REF_CK rise fb_offset late, N from div_sel
   void start_dco(double t) {
-    if (logic.ds() != fit.ds || logic.df() != fit.df)
+    if (!cold && (logic.ds() != fit.ds || logic.df() != fit.df) && fit.line_s.empty())
       throw std::runtime_error("the preload sets ds = " + std::to_string(logic.ds()) + ", df = " +
                                std::to_string(logic.df()) + "; the fit's thresholds hold at ds = " +
                                std::to_string(fit.ds) + ", df = " + std::to_string(fit.df));
@@ -544,8 +589,11 @@ struct Pll::Impl {
     const double f = dco.f(logic.cb(), logic.fc());
     const double t_c0 = ref.t_ref(k_first + cycle0_rise) + fit.fb_offset - fit.div_delay;
     const double n = div.n_now();
-    double phi = std::fmod(-(t_c0 - t) * f, n);
-    if (phi < 0) phi += n;
+    double phi = 0;                    // cold: a count starts with the DCO
+    if (!cold) {
+      phi = std::fmod(-(t_c0 - t) * f, n);
+      if (phi < 0) phi += n;
+    }
     dco.start(t, phi, logic.cb(), logic.fc());
     dco_on = true;
     t_kick = t;
@@ -554,8 +602,25 @@ struct Pll::Impl {
     schedule_dco();
   }
 
+  // the counters' restart at the rise at t (the Divider's comment): held from a rise that raises
+  // it; at the release the count ends at the third DCO edge after t + restart_delay
+  void restart_at(double t) {
+    if (logic.restart() == held) return;
+    held = !held;
+    sampled = true;                    // no div_sel sample in a held or partial count
+    if (!held) {
+      const double d = std::floor(dco.phi(t + fit.restart_delay)) + 3 - div.n_now();
+      dco.rebase(d);
+      dco_count += static_cast<int64_t>(d);
+    }
+  }
+
   // (a noise kick that takes the phase past a boundary makes that event now)
   void schedule_dco() {
+    if (held) {
+      t_cross = t_sample = never;
+      return;
+    }
     t_cross = std::max(t_now, dco.time_at(div.n_now()));
     t_sample = sampled ? never : std::max(t_now, dco.time_at(phi_sample));
   }
@@ -563,15 +628,15 @@ struct Pll::Impl {
   void on_rise(double t) {
     dth_last = logic.dth();            // the start edge's delay: dth changes on falls only
     logic.ref_rise();
-    // what the model does not carry yet stops the run: the counters' restart (band search) and
-    // delay-line codes other than those the fit's thresholds hold at (calibration)
-    if (dco_on && logic.restart()) throw std::runtime_error("the logic restarts the counters: the model does not carry the restart yet");
-    if (dco_on && (logic.ds() != fit.ds || logic.df() != fit.df))
-      throw std::runtime_error("the logic moved ds, df to " + std::to_string(logic.ds()) + ", " + std::to_string(logic.df()) +
-                               "; the fit's thresholds hold at " + std::to_string(fit.ds) + ", " + std::to_string(fit.df));
+    // this conversion's line codes and zero-input mux, as the logic sets them at this rise
+    ds_conv = logic.ds();
+    df_conv = logic.df();
+    zero_conv = logic.cal_zero();
+    conv_on = dco_on;
     t_ref_last = t;
     if (dco_on) {
       dco.tune(t, logic.cb(), logic.fc());
+      restart_at(t);
       schedule_dco();
     }
   }
@@ -594,7 +659,15 @@ struct Pll::Impl {
     if (dco_on && std::fabs(t_cross + fit.div_delay + fb_jitter - t_ref_last) < std::fabs(best - t_ref_last))
       best = t_cross + fit.div_delay + fb_jitter, n_best = div.n_now();
     const double x = best - t_ref_last;
-    logic.ref_fall(tdc.q(std::isfinite(x) ? x : never, dth_last));
+    double x_conv = std::isfinite(x) ? x : never;
+    if (conv_on) {
+      tdc.codes(ds_conv, df_conv);
+      if (zero_conv) {
+        if (!fit.has_zero_x) throw std::runtime_error("a conversion under cal_zero, and the fit gives no zero_x_ps");
+        x_conv = fit.zero_x;
+      }
+    }
+    logic.ref_fall(tdc.q(x_conv, dth_last));
     if (have_rec && rec.t_ref == t_ref_last) {
       rec.t_fb_ref = x;
       rec.n_div = n_best;
@@ -659,6 +732,9 @@ struct Pll::Impl {
           done.e_c = logic.e_c();
           done.lock = logic.lock();
           done.frac_on = logic.frac_on();
+          done.ready = logic.ready();
+          done.cal_fail = logic.cal_fail();
+          done.seq = logic.seq();
         }
         if (k >= 0) {
           if (!dco_on) throw std::runtime_error("cycle 0 comes before the preload is written");
@@ -669,6 +745,10 @@ struct Pll::Impl {
           rec.f_dco = dco.f_dco();
           rec.div_sel = logic.div_sel();
           rec.cb = logic.cb();
+          rec.ds = ds_conv;
+          rec.df = df_conv;
+          rec.zero = zero_conv;
+          rec.restart = logic.restart();
           rec.t_fb_ref = never;
           have_rec = true;
         }
