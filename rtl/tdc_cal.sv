@@ -30,22 +30,27 @@ module tdc_cal (
   //   sS = G + D (slow line), sF = G + 6 D (fast line)              > 0: the line is slow
   // but in sF the G terms nearly cancel (89 dLSB against 109), leaving G's noise: the fast
   // line takes sF = D alone, which has the same zero (D = 0 and sS = 0 give G = 0) and keeps
-  // the loop stable (sF falls with df, its cross term from ds is the smaller).
-  // and a larger code makes a line faster. These hold near the target only: a fold code
-  // more than about an LSB off leaves the TDC non-monotonic and both readings wrong. The
-  // spread of the lines is mostly common (process, supply, temperature scale both), so the
-  // binary search moves both codes from the seeds by one offset o (-256..+255, 9 windows,
-  // each 8 cycles settling and 64 measuring), decided by G alone (the LSB), which keeps the
-  // folds near their width; then 6 windows of sign-LMS on sS and sF, steps of 4, 4, 2, 2, 1, 1.
-  // An offset search that ends at its end, or a code at 0 or 511, missed: fail.
-  // A line that ends at 0 or 511 missed its target: fail, and both take the seeds again.
+  // the loop stable (sF falls as the fast line speeds up, its cross term from ds is the smaller).
+  // A line's code ds = 128 r + f leaves its DAC 431 - j units of current, j = 96 r + f
+  // (vdl_line), so its delay rises with j, 0..415, and the top 32 codes of a range repeat
+  // the bottom of the next: the search and the LMS step j, and the line gets code(j).
+  // These readings hold near the target only: a fold code more than about an LSB off leaves
+  // the TDC non-monotonic and both readings wrong. The corners scale the lines' delays above
+  // their floors by up to ~17 % (ss: the fast line ~5 % more than the slow), so the search
+  // steps each line's current by a share of itself, each line by its own sign, 8 windows of
+  // 8 cycles settling and 64 measuring: 1/4, 1/8 .. 1/512 of the current, and a quarter of
+  // that when the two signs differ, since opposite steps move eps ~5 times as far as the LSB.
+  // Then 12 windows of sign-LMS on sS and sF, steps of 4, 4, 2 (x4), 1 (x6).
+  // A search whose slow-line signs are all alike, or a j at 0 or 415, missed: fail, and
+  // both lines take the seeds again.
   // Trim: cal_zero for 4 + 256 cycles with the dither running; OFFS = mean e_q x 4, LSB/16.
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
   logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0
   logic       [ 8:0] n;          // cycles into the window
-  logic       [ 8:0] ds_t, df_t;
-  logic       [ 7:0] mu;         // this window's step
+  logic       [ 8:0] ds_t, df_t;  // j of each line
+  logic       [ 7:0] mu_s, mu_f; // this window's steps of j
+  logic       [ 3:0] sh;         // the search's step: the current over 2^sh
   logic              up_s, up_f;   // step up: the line is slow
   logic              first_up, one_way;  // the search's first sign, and every sign the same
   logic signed [15:0] s_s;       // sS; also the trim's sum of e_q
@@ -54,10 +59,20 @@ module tdc_cal (
   logic              r_neg, r_mid, fold, nbr, win_end, rail;
   logic              ok;         // the last delay calibration converged
 
-  function automatic logic [8:0] clip9(input logic [9:0] v);   // v = code +- step, wrapped
+  function automatic logic [8:0] clipj(input logic [9:0] v);   // v = j +- step, wrapped
     if (v[9] && v >= 10'd768) return 9'd0;       // below 0
-    else if (v > 10'd511)     return 9'h1FF;
+    else if (v > 10'd415)     return 9'd415;
     else                      return v[8:0];
+  endfunction
+
+  function automatic logic [8:0] j_of(input logic [8:0] c);       // code -> j = 96 r + f
+    return {1'b0, c[8:7], 6'd0} + {2'd0, c[8:7], 5'd0} + {2'd0, c[6:0]};
+  endfunction
+
+  function automatic logic [8:0] code_of(input logic [8:0] j);    // j -> 128 r + f, f < 128
+    logic [1:0] r;
+    r = j >= 9'd288 ? 2'd3 : (j >= 9'd192 ? 2'd2 : (j >= 9'd96 ? 2'd1 : 2'd0));
+    return {r, 7'(j - ({1'b0, r, 6'd0} + {2'd0, r, 5'd0}))};
   endfunction
 
   always_comb begin
@@ -65,11 +80,19 @@ module tdc_cal (
     fold = code == -5'sd8 || code == -5'sd3 || code == 5'sd2 || code == 5'sd7;
     nbr  = code == -5'sd9 || code == -5'sd4 || code == 5'sd1 || code == 5'sd6;
     win_end = n == 9'd71;
-    if (st == SAR) mu = 8'd1 << (step - 4'd1);
-    else           mu = step >= 4'd10 ? 8'd4 : (step >= 4'd6 ? 8'd2 : 8'd1);
     up_s = s_s > 16'sd0;
-    up_f = st == SAR ? up_s : s_f > 9'sd0;
-    rail = one_way || ds_t == 9'd0 || ds_t == 9'h1FF || df_t == 9'd0 || df_t == 9'h1FF;
+    up_f = s_f > 9'sd0;
+    // search: the line's DAC current 431 - j over 2^sh, as the delay above the line's floor
+    // goes as 1/current; LMS: 4, 2, 1 codes of j
+    sh   = 4'd10 - step + (up_s != up_f ? 4'd2 : 4'd0);
+    if (st == SAR) begin
+      mu_s = 8'((9'd431 - ds_t) >> sh);
+      mu_f = 8'((9'd431 - df_t) >> sh);
+    end else begin
+      mu_s = step >= 4'd10 ? 8'd4 : (step >= 4'd6 ? 8'd2 : 8'd1);
+      mu_f = mu_s;
+    end
+    rail = one_way || ds_t == 9'd0 || ds_t == 9'd415 || df_t == 9'd0 || df_t == 9'd415;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -103,8 +126,8 @@ module tdc_cal (
             st     <= SAR;
             step   <= 4'd8;
             one_way <= 1'b1;
-            ds_t   <= ds_seed;
-            df_t   <= df_seed;
+            ds_t   <= j_of(ds_seed);
+            df_t   <= j_of(df_seed);
             fail   <= 1'b0;
             ok     <= 1'b0;
           end else if (start_t) begin
@@ -115,16 +138,16 @@ module tdc_cal (
         SAR, LMS: begin
           n <= n + 9'd1;
           if (n >= 9'd8) begin                 // settled: measure
-            s_s <= s_s + 16'(ge) + ((st == LMS && fold) ? 16'sd1 : ((st == LMS && nbr) ? -16'sd1 : 16'sd0));
+            s_s <= s_s + 16'(ge) + (fold ? 16'sd1 : (nbr ? -16'sd1 : 16'sd0));
             s_f <= s_f + (fold ? 9'sd1 : (nbr ? -9'sd1 : 9'sd0));
           end
           if (win_end) begin
             n   <= '0;
             s_s <= '0;
             s_f <= '0;
-            // a line that is slow (sign > 0) steps to a larger code (faster)
-            ds_t <= clip9(up_s ? 10'(ds_t) + 10'(mu) : 10'(ds_t) - 10'(mu));
-            df_t <= clip9(up_f ? 10'(df_t) + 10'(mu) : 10'(df_t) - 10'(mu));
+            // a line that is slow (sign > 0) steps to a smaller j (faster)
+            ds_t <= clipj(up_s ? 10'(ds_t) - 10'(mu_s) : 10'(ds_t) + 10'(mu_s));
+            df_t <= clipj(up_f ? 10'(df_t) - 10'(mu_f) : 10'(df_t) + 10'(mu_f));
             step <= step - 4'd1;
             if (st == SAR) begin
               if (step == 4'd8) first_up <= up_s;
@@ -161,6 +184,6 @@ module tdc_cal (
 
   assign busy = st != IDLE;
   // the trials while calibrating, the result once converged, else (and after a failure) the seeds
-  assign ds   = (st == SAR || st == LMS || ok) ? ds_t : ds_seed;
-  assign df   = (st == SAR || st == LMS || ok) ? df_t : df_seed;
+  assign ds   = (st == SAR || st == LMS || ok) ? code_of(ds_t) : ds_seed;
+  assign df   = (st == SAR || st == LMS || ok) ? code_of(df_t) : df_seed;
 endmodule

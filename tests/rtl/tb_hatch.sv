@@ -9,8 +9,8 @@ module tb_hatch;
   // TDC: x[k+1] = x[k] + (N / f - Tref) / LSB with f = f_free - KDCO x fc - KCB x (cb - 16),
   // N = 31 + div_sel, fc and cb sampled mid-cycle, x taken to the nearest REF edge (FB is
   // periodic); TDC noise of 0.1 LSB rms where a case asks for it.
-  // Start-up cases add: the Vernier lines, tauS = KC TS0 512 / (512 + ds) and tauF the same with
-  // TF0 and df (ps; a starving pair adds current, KC the corner's common scale), each
+  // Start-up cases add: the Vernier lines, tauS = KC (A + B / (431 - j(ds))) and tauF the same
+  // with the fast line's A, B and MF (ps; vdl_line's DAC law, KC the corner's common scale), each
   // comparator's threshold m tauS - n tauF plus an offset; cal_zero, which gives the TDC the
   // offset alone; restart, which holds the counters (no FB) and puts the first FB after its
   // release at a chosen point x_rel; fbcnt, the Gray count of FB edges before each REF edge.
@@ -56,15 +56,21 @@ module tb_hatch;
 
   // the lines (off: the ideal thresholds above)
   bit  line_on = 1'b0;
-  real TS0 = 104.297, TF0 = 89.297, KC = 1.0;   // 75 ps at ds = 200, 60 ps at df = 250 (KC = 1)
+  // delay A + B / (431 - j), j = 96 r + f of the code ds = 128 r + f (vdl_line's DAC leaves
+  // 431 - j units); A, B fitted to the tdc bench's tt runs of each line loaded as in the TDC
+  // (within 1.5 ps over codes 0..511). 74.5 ps at ds = 314, 59.7 ps at df = 282 (KC = MF = 1)
+  real KC = 1.0, MF = 1.0;              // the corner's common scale, the fast line's own
   real tdc_offs = 0.0;                  // LSB
   int  ds_now = 0, df_now = 0;
 
+  function automatic real j_code(input int c);
+    return real'((c >> 7) * 96 + (c & 127));
+  endfunction
   function automatic real tau_s(input int c);
-    return KC * TS0 * 512.0 / (512.0 + real'(c));
+    return KC * (39.95 + 6251.3 / (431.0 - j_code(c)));
   endfunction
   function automatic real tau_f(input int c);
-    return KC * TF0 * 512.0 / (512.0 + real'(c));
+    return KC * MF * (35.35 + 5192.2 / (431.0 - j_code(c)));
   endfunction
 
   function automatic logic [51:0] tdc_model(input real x);   // x = t_stop - t_start, LSB
@@ -1050,8 +1056,8 @@ module tb_hatch;
     bit ok_t, ok_d, ok_o, ok_k, ok_h, ok_4 = 1;
     real ts, tf, lsb_ps, eps, kn_got, g_got, fmin = 1e12, fmax = 0.0, xsum = 0.0;
     real g_true = G * (31.0 + real'(nsel)) / 32.0;
-    line_on = 1'b1; tdc_offs = offs_lsb; x_rel = xr; KC = kc; TF0 = 89.297 * mf;
-    seq_start(nsel, cb_star, 200, 250);
+    line_on = 1'b1; tdc_offs = offs_lsb; x_rel = xr; KC = kc; MF = mf;
+    seq_start(nsel, cb_star, 314, 282);
     // a write while the sequencer runs is held until it is done
     bus_read(A_KFRAC, k0);
     k1 = k0 == 16'd5 ? 16'd7 : 16'd5;
@@ -1091,18 +1097,18 @@ module tb_hatch;
     report({"sr4_no_band_search_after_ready", sfx}, ok_4 && fmin >= 3.099e9 && fmax <= 3.201e9,
            $sformatf("DCO %.4f..%.4f GHz, cb held %b", fmin / 1e9, fmax / 1e9, ok_4));
     stop_loop();
-    line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; TF0 = 89.297;
+    line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; MF = 1.0;
   endtask
 
   // a slow line that cannot reach 75 ps: the calibration flags and holds the seeds, loop running
   task automatic t_cal_fail();
     int n = 0;
     bit ok;
-    line_on = 1'b1; KC = 1.6; x_rel = 0.0;           // the slow line's fastest code: 83 ps
-    seq_start(1'b1, 20.4, 200, 250);
+    line_on = 1'b1; KC = 1.6; x_rel = 0.0;           // the slow line's fastest code: 87 ps
+    seq_start(1'b1, 20.4, 314, 282);
     while (cal_fail !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
     repeat (300) @(posedge ref_ck);
-    ok = cal_fail === 1'b1 && ready === 1'b0 && ds == 9'd200 && df == 9'd250 && dut.run === 1'b1;
+    ok = cal_fail === 1'b1 && ready === 1'b0 && ds == 9'd314 && df == 9'd282 && dut.run === 1'b1;
     $display("# unreachable line: cal_fail after %0d cycles, ds %0d df %0d, loop running %b, lock %b", n, ds, df, dut.run, lock);
     report("cal_unreachable_flags_and_holds", ok, $sformatf("cal_fail %b ready %b ds %0d df %0d run %b", cal_fail, ready, ds, df, dut.run));
     stop_loop();
@@ -1141,8 +1147,10 @@ module tb_hatch;
     t_ramp_waits_for_band_auto();
     t_band_ends();
     t_sr2_any_start();
-    t_cold_start(1'b1, 12.3, 1.08, 1.01, 0.4, -3.0, "");       // N = 32, slow corner
-    t_cold_start(1'b0, 7.6, 0.92, 0.99, -0.3, 5.0, "_n31");    // N = 31, fast corner
+    // the lines' scales at the corners from the tdc bench's codes there (CI run at main d9330bc:
+    // ss ds 233, df 102; ff ds 354, df 336) on the tt law: ss 1.117 and 1.173, ff 0.890 and 0.882
+    t_cold_start(1'b1, 12.3, 1.117, 1.050, 0.4, -3.0, "");     // N = 32, slow corner
+    t_cold_start(1'b0, 7.6, 0.890, 0.991, -0.3, 5.0, "_n31");  // N = 31, fast corner
     t_cal_fail();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
