@@ -220,13 +220,15 @@ Registers
      - 8:0
      - 0x000
      - rw
-     - slow Vernier line: 2-bit range and 7 binary bits
+     - slow Vernier line: code 128 r + f, 2-bit range r and 7 binary bits f; the line's delay
+       rises with j = 96 r + f (its DAC leaves 431 - j units), so the top 32 codes of a range
+       repeat the bottom of the next; the seed of the delay calibration
    * - 0x05
      - DF
      - 8:0
      - 0x000
      - rw
-     - fast Vernier line: 2-bit range and 7 binary bits
+     - fast Vernier line: as DS
    * - 0x06
      - NORM
      - 15:0
@@ -378,10 +380,11 @@ codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
 5. the mode switch ramps to the odd k nearest the wanted ratio (band_auto and the
    canceller forced on);
 6. delay calibration there, with configuration 0, the dither on and the canceller at CG with
-   its LMS off: 8 windows of binary search moving ds and df together from the seeds, then
-   12 windows of sign-LMS, each line by its own sign (20 windows of 72 cycles, 14.4 us); a
-   search that ran out of range
-   or a code at 0 or 511 sets cal_fail and holds the loop with the seeds;
+   its LMS off: 8 windows of search from the seeds, each line's DAC current stepped by 1/4,
+   1/8 .. of itself by its own sign (a quarter of that when the two signs differ), then 12
+   windows of sign-LMS on j, each line by its own sign (20 windows of 72 cycles, 14.4 us); a
+   search whose slow-line signs were all alike, or a j at 0 or 415, sets cal_fail and holds
+   the loop with the seeds;
 7. offset trim: cal_zero for 260 cycles, the loop's error held at 0, OFFS = the mean of 256
    conversions through the dither, in LSB/16; it replaces OFFS while the sequencer runs;
 8. lock again (lock and 64 cycles, or 1024), then the wanted ratio by the mode switch, lock
