@@ -51,7 +51,7 @@ module hatch_ctrl (
   logic [12:0] cg, cg_run;
   logic signed [ 7:0] offs;
   logic signed [10:0] e_c;
-  logic signed [16:0] band_add;
+  logic        band_up, band_dn;              // lock_det's band step: I -+ BSTEP this cycle
   logic [ 4:0] cb_reg;
   logic [ 7:0] fc_q;
   logic        pending;           // a ratio change is under way or waiting
@@ -146,13 +146,13 @@ module hatch_ctrl (
                     .cg_seed(cg), .e_q, .offs, .zero(trim || trim_r), .e_c, .cg(cg_run));
 
   pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_loop),
-                  .add(sw || band_add != 17'sd0),
-                  .i_add(sw ? (sw_up ? -25'(kn_eff) : 25'(kn_eff)) : 25'(band_add)), .norm(norm_eff),
+                  .add(sw || ((band_up || band_dn) && bstep != 16'd0)), .add_neg(sw ? sw_up : band_up),
+                  .step(sw ? kn_eff : bstep), .norm(norm_eff),
                   .fc_base(fc_base_eff), .integ(integ_eff), .fc, .fc_q, .i_q88);
 
   lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c(e_loop), .sat(sat_loop), .fc(fc_q), .blank(sw), .quiet(go), .room_up, .room_dn,
                    .busy(band_busy),
-                   .band_auto(auto_eff), .cb_reg(cb_in), .bstep, .cb, .i_add(band_add), .lock, .lost(lock_lost),
+                   .band_auto(auto_eff), .cb_reg(cb_in), .cb, .up_q(band_up), .dn_q(band_dn), .lock, .lost(lock_lost),
                    .band_fail);
 
   always_ff @(posedge ref_ck or negedge rst_ref_n)

@@ -12,9 +12,9 @@ module lock_det (
     output logic               busy,      // a band step is under way
     input  logic               band_auto, // CTRL.band_auto: step cb at a band-edge fine code
     input  logic        [ 4:0] cb_reg,    // CB
-    input  logic        [15:0] bstep,     // BSTEP, Q8.8 fine codes per band
     output logic        [ 4:0] cb,        // coarse band to the DCO
-    output logic signed [16:0] i_add,     // integrator preset with a band step, Q8.8
+    output logic               up_q,      // a band step up: the integrator moves by -BSTEP now
+    output logic               dn_q,      // ... down: by +BSTEP
     output logic               lock,
     output logic               lost,      // a loss since the loop was started
     output logic               band_fail  // a band step was needed past cb = 0 or 31
@@ -36,7 +36,6 @@ module lock_det (
   logic [3:0] n_bad;
   logic [4:0] cb_run;
   logic       good, beyond, hi, lo, bad, step_up, step_dn;
-  logic       up_q, dn_q;         // a band step whose preset reaches fc at the next edge
 
   always_comb begin
     good    = !sat && e_c <= E_LOCK && e_c >= -E_LOCK;
@@ -60,7 +59,6 @@ module lock_det (
       lock      <= 1'b0;
       lost      <= 1'b0;
       band_fail <= 1'b0;
-      i_add     <= '0;
       up_q      <= 1'b0;
       dn_q      <= 1'b0;
     end else if (!run) begin
@@ -71,12 +69,11 @@ module lock_det (
       lock      <= 1'b0;
       lost      <= 1'b0;
       band_fail <= 1'b0;
-      i_add     <= '0;
       up_q      <= 1'b0;
       dn_q      <= 1'b0;
     end else begin
-      // cb moves at the edge where the preset reaches fc, so the two change together
-      i_add <= '0;
+      // cb moves at the edge where the preset reaches fc, so the two change together; the
+      // preset itself is +-BSTEP while up_q or dn_q is high (the filter's adder takes it)
       up_q  <= step_up;
       dn_q  <= step_dn;
       if (up_q) cb_run <= cb_run + 5'd1;
@@ -86,8 +83,6 @@ module lock_det (
         n_good  <= '0;
         n_bad   <= '0;
         if (step_up || step_dn) lock <= 1'b0;
-        if (step_up) i_add <= -$signed({1'b0, bstep});
-        if (step_dn) i_add <=  $signed({1'b0, bstep});
       end else if (n_blank != 7'd0) begin
         n_blank <= n_blank - 7'd1;
       end else begin

@@ -3,8 +3,9 @@ module pi_filter (
     input  logic               rst_n,     // async, active low
     input  logic               run,       // CTRL.loop_en, synchronised
     input  logic signed [10:0] e,         // registered (cancelled) phase error, LSB/16
-    input  logic               add,       // a step this cycle: I + i_add instead of the update
-    input  logic signed [24:0] i_add,     // fc step, Q16.8
+    input  logic               add,       // a step this cycle: I +- step instead of the update
+    input  logic               add_neg,   // ... downwards
+    input  logic        [15:0] step,      // its size, Q8.8 fine codes (KN or BSTEP)
     input  logic        [15:0] norm,      // G, Q8.8 fine codes per LSB (bits 3:0 unused)
     input  logic        [15:0] fc_base,   // Q8.8 fine codes
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
@@ -15,7 +16,7 @@ module pi_filter (
   // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
   //
   //   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
-  //   I  <= sat(I - rho G e), or sat(I + i_add)       integrator, fine codes, from p a cycle old
+  //   I  <= sat(I - rho G e), or sat(I +- step)       integrator, fine codes, from p a cycle old
   //   fc <= sat(floor(FC_base + I - alpha G e))       I before this cycle's update
   // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
   // fall, e_c is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
@@ -26,8 +27,8 @@ module pi_filter (
   // code adds capacitance and lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
   // fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
   // the outputs and the loop starts from it.
-  // i_add carries the mode switch's fc step or the band step's preset; in that cycle it
-  // takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
+  // step carries the mode switch's fc step (KN) or the band step's preset (BSTEP); in that
+  // cycle it takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
   // Fixed point (fine codes): G to 1/16 and below 64 (NORM[13:4]; regs refuses more); one product
   // p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
   //   alpha = 204 / 2^12 = 0.0498 (204/4096 = 1/16 - 1/64 + 1/256 - 1/1024), alpha p in 2^-8
@@ -42,12 +43,13 @@ module pi_filter (
 
   logic        [ 9:0] g;           // G, Q6.4
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
-  logic signed [20:0] p_q;         // p of the cycle before, for the integrator
+  logic signed [18:0] r;           // rho p = p/8 + p/32 + p/256, each floored, 2^-16
+  logic signed [18:0] r_q;         // r of the cycle before, for the integrator
   logic signed [16:0] a8;          // alpha p, 2^-8
-  logic signed [27:0] i_sum;       // I - rho p + i_add, 2^-16, before saturation
+  logic signed [27:0] i_sum;       // I - r_q, or I +- step, 2^-16, before saturation
+  logic signed [27:0] i_opd;       // the adder's other operand, inverted to subtract
   logic signed [26:0] i_reg, i_next;
   logic signed [20:0] fc_q8;       // FC_base + I - alpha p (or + INTEG held), 2^-8
-  logic signed [27:0] i_step;      // I + i_add, 2^-16
   logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
   logic        [ 7:0] fc_next, fc_reg;
 
@@ -61,16 +63,21 @@ module pi_filter (
     g       = norm[13:4];
     p       = $signed({1'b0, g}) * e;
     a8      = 17'(p >>> 4) - 17'(p >>> 6) + 17'(p >>> 8) - 17'(p >>> 10);
-    i_step  = 28'(i_reg) + (28'(i_add) <<< 8);
-    if (add) i_sum = i_step;
-    else     i_sum = 28'(i_reg) - 28'(p_q >>> 3) - 28'(p_q >>> 5) - 28'(p_q >>> 8);
+    // rho's three terms summed in the product's own cycle, at 19 bits (|r| < 0.16 x 2^20),
+    // so the integrator's 28-bit adder takes one operand: r_q, or the step
+    r       = 19'(p >>> 3) + 19'(p >>> 5) + 19'(p >>> 8);
+    // one adder for both updates: I + step x 2^8, I - step x 2^8, I - r_q (inverted, carry in)
+    if (add) i_opd = add_neg ? ~{4'd0, step, 8'd0} : {4'd0, step, 8'd0};
+    else     i_opd = ~28'(r_q);
+    i_sum   = 28'(i_reg) + i_opd + 28'(add ? add_neg : 1'b1);
     if (i_sum[27] != i_sum[26]) i_next = i_sum[27] ? I_MIN : I_MAX;   // overflowed
     else                        i_next = i_sum[26:0];
     // one adder serves both: FC_base + I_new - alpha p running, FC_base + INTEG held
-    // The integrator takes G e a cycle after the proportional path (p registered), and fc
+    // The integrator takes G e a cycle after the proportional path (r registered), and fc
     // takes I before that update: the product passes through no sum and saturation of the
     // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
-    i_fc    = add ? 21'(i_step >>> 8) : 21'(i_reg >>> 8);
+    // With a step, fc takes I + step (the sum above, unsaturated).
+    i_fc    = add ? 21'(i_sum >>> 8) : 21'(i_reg >>> 8);
     fc_q8   = $signed({5'b0, fc_base}) + (run ? i_fc - 21'(a8) : 21'(integ));
     fc_next = clip8(13'(fc_q8 >>> 8));
   end
@@ -79,9 +86,9 @@ module pi_filter (
     if (!rst_n) begin
       i_reg  <= '0;
       fc_reg <= '0;
-      p_q    <= '0;
+      r_q    <= '0;
     end else begin
-      p_q <= p;
+      r_q <= r;
       if (run) begin
         i_reg  <= i_next;
         fc_reg <= fc_next;
