@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  := signoff/hatch.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all loop test tools unit rtl-case rtl-lint signoff clean
+.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff clean
 
 all: loop
 
@@ -43,6 +43,28 @@ rtl-case: tools
 
 rtl-lint: tools
 	verilator --lint-only -Wall --top-module hatch_ctrl rtl/tdc_map_pkg.sv $(filter-out rtl/tdc_map_pkg.sv,$(wildcard rtl/*.sv))
+
+# The logic against its state at commit REF, cycle by cycle, on random TDC words and register
+# writes (tests/rtl/tb_equiv.sv): e_q, e_c, fc, cb, dth and div_sel must match in every cycle.
+REF ?= d94b9b7
+rtl-equiv: tools
+	python3 tests/rtl/equiv.py $(REF) build/rtl-equiv +seed=1 +episodes=200
+
+# Setup timing of the logic at tt: Yosys maps hatch_ctrl to sky130_fd_sc_hd as the logic bench
+# does, OpenSTA times it with REF_CK at 10 ns (tools/logic_timing.tcl). Prints the worst paths
+# and ref_ck_wns_ns; the report is build/logic-timing/report.txt.
+LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+logic-timing: tools
+	@test -f $(LIB_TT) || { echo "no liberty file $(LIB_TT)"; exit 1; }
+	@rm -rf build/logic-timing && mkdir -p build/logic-timing
+	@yosys -q -l build/logic-timing/yosys.log -p "read_slang $(RTL_SV) --top hatch_ctrl; synth -top hatch_ctrl; \
+	  dfflibmap -dont_use *lpflow* -liberty $(LIB_TT); abc -dont_use *lpflow* -liberty $(LIB_TT); opt_clean; \
+	  write_verilog -noattr build/logic-timing/netlist.v" > /dev/null \
+	  || { echo "synthesis failed; see build/logic-timing/yosys.log"; exit 1; }
+	@LIB=$(LIB_TT) NETLIST=build/logic-timing/netlist.v OUT=build/logic-timing/report.txt \
+	  sta -no_splash -exit tools/logic_timing.tcl > build/logic-timing/sta.log 2>&1 \
+	  || { echo "OpenSTA failed; see build/logic-timing/sta.log"; exit 1; }
+	@python3 tools/logic_timing.py build/logic-timing/report.txt
 
 # Sign-off: every row of the specification, over its corners; only SIGNOFF PASS is signed off,
 # SIGNOFF OPEN means every failure stands in signoff/pending with its reason.
