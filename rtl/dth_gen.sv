@@ -2,6 +2,8 @@ module dth_gen (
     input  logic       ref_ck,
     input  logic       rst_n,     // async, active low (ref_ck domain)
     input  logic       en,        // CTRL.dither_en; dth = 0 when low
+    input  logic       fix,       // the delay calibration sets dth: fixv
+    input  logic [1:0] fixv,
     output logic [1:0] dth,       // to the TDC, changes on falling edges only
     output logic [1:0] dth_app    // dth as it was at the last rising edge
 );
@@ -27,7 +29,7 @@ module dth_gen (
       dth  <= 2'd0;
     end else begin
       lfsr <= lfsr_next;
-      dth  <= en ? lfsr_next[1:0] : 2'd0;
+      dth  <= fix ? fixv : (en ? lfsr_next[1:0] : 2'd0);
     end
 
   always_ff @(posedge ref_ck or negedge rst_n)

@@ -58,6 +58,7 @@ module hatch_ctrl (
   logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
   logic signed [7:0] e_q;
   logic signed [4:0] code;                    // also in e_q
+  logic signed [4:0] code_q;                  // code of the conversion in e_c and e_obs
   logic        sat;
   // seq, band search, calibration
   logic        seq_en, s_go, own, s_run, s_frac, s_nsel, bs_start, bs_done, cd_start, ct_start;
@@ -72,7 +73,8 @@ module hatch_ctrl (
   logic [ 5:0] k_want;
   logic        dither_eff, dsm_eff, canc_eff, lms_eff, auto_eff;
   logic [ 1:0] cfg_eff;
-  logic [15:0] norm_eff, kn_eff, fc_base_eff;
+  logic [15:0] kn_eff, fc_base_eff;
+  logic [ 9:0] g_eff;                         // G to 1/16: NORM[13:4], the filter's only bits
   logic signed [15:0] integ_eff;
   logic [ 4:0] cb_in;
   logic signed [10:0] e_loop;
@@ -80,6 +82,7 @@ module hatch_ctrl (
   logic        use_offs;                      // registered select
   logic        own_r, s_run_r, s_frac_r, s_nsel_r, calm_r, trim_r;   // seq's, a cycle late
   logic [ 5:0] s_k_r;
+  logic [ 1:0] c_dthw;                        // the delay calibration's dither
 
   sync2 u_rst_ref (.clk(ref_ck), .rst_n, .d(1'b1), .q(rst_ref_n));
   sync2 u_rst_bus (.clk(pclk),   .rst_n, .d(1'b1), .q(rst_bus_n));
@@ -118,7 +121,7 @@ module hatch_ctrl (
     sat_loop    = sat_obs && !trim_r && !trim_q;
   end
 
-  dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_eff), .dth, .dth_app);
+  dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_eff), .fix(c_busy && !c_zero), .fixv(c_dthw), .dth, .dth_app);
 
   cfg_dsm u_dsm (.clk(ref_ck), .rst_n(rst_ref_n), .en(dsm_eff), .cfg_fixed(cfg_eff), .cfg);
 
@@ -133,8 +136,8 @@ module hatch_ctrl (
                       .cb(bs_cb), .restart, .done(bs_done));
 
   tdc_cal u_cal (.clk(ref_ck), .rst_n(rst_ref_n), .start_d(cd_start), .start_t(ct_start),
-                 .ds_seed(ds_reg), .df_seed(df_reg), .res, .code, .e_q, .e_c, .ds(ds_c), .df(df_c),
-                 .offs(c_offs), .zero(c_zero), .busy(c_busy), .done(c_done), .fail(c_fail));
+                 .ds_seed(ds_reg), .df_seed(df_reg), .res, .code_q, .e_q_q(e_obs[7:0]), .e_c, .ds(ds_c), .df(df_c),
+                 .offs(c_offs), .dth_w(c_dthw), .zero(c_zero), .busy(c_busy), .done(c_done), .fail(c_fail));
 
   tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
 
@@ -147,7 +150,7 @@ module hatch_ctrl (
 
   pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_loop),
                   .add(sw || ((band_up || band_dn) && bstep != 16'd0)), .add_neg(sw ? sw_up : band_up),
-                  .step(sw ? kn_eff : bstep), .norm(norm_eff),
+                  .step(sw ? kn_eff : bstep), .g(g_eff),
                   .fc_base(fc_base_eff), .integ(integ_eff), .fc, .fc_q, .i_q88);
 
   lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c(e_loop), .sat(sat_loop), .fc(fc_q), .blank(sw), .quiet(go), .room_up, .room_dn,
@@ -159,8 +162,9 @@ module hatch_ctrl (
     if (!rst_ref_n) begin
       e_obs   <= '0;
       sat_obs <= 1'b0;
+      code_q  <= '0;
       trim_q   <= 1'b0;
-      norm_eff <= '0;
+      g_eff    <= '0;
       kn_eff   <= '0;
       use_offs <= 1'b0;
       own_r    <= 1'b0;
@@ -180,14 +184,15 @@ module hatch_ctrl (
       calm_r   <= calm;
       trim_r   <= trim;
       // a cycle late, registered: G goes straight into the filter's multiplier; quasi-static
-      norm_eff <= (own && kn_ok) ? s_norm : norm;
+      g_eff    <= (own && kn_ok) ? s_norm[13:4] : norm[13:4];
       kn_eff   <= (own && kn_ok) ? s_kn : kn;
       use_offs <= own && trimmed;
       e_obs   <= 10'(e_q);
       sat_obs <= sat;
+      code_q  <= code;
       trim_q   <= trim_r;                              // the conversion after the trim, too
     end
 
-  logic unused_cal;
-  assign unused_cal = c_busy;
+  logic unused_cal;               // G to 1/16 is enough; regs and seq keep it below 64
+  assign unused_cal = ^{norm[15:14], norm[3:0], s_norm[15:14], s_norm[3:0]};
 endmodule

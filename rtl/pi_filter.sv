@@ -6,7 +6,7 @@ module pi_filter (
     input  logic               add,       // a step this cycle: I +- step instead of the update
     input  logic               add_neg,   // ... downwards
     input  logic        [15:0] step,      // its size, Q8.8 fine codes (KN or BSTEP)
-    input  logic        [15:0] norm,      // G, Q8.8 fine codes per LSB (bits 3:0 unused)
+    input  logic        [ 9:0] g,         // G, Q6.4 fine codes per LSB (NORM[13:4])
     input  logic        [15:0] fc_base,   // Q8.8 fine codes
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
     output logic        [ 7:0] fc,        // DCO fine code
@@ -41,7 +41,6 @@ module pi_filter (
   localparam logic signed [26:0] I_MAX = 27'sh3FFFFFF;  // +1024 fine codes - 2^-16
   localparam logic signed [26:0] I_MIN = -27'sh4000000; // -1024 fine codes
 
-  logic        [ 9:0] g;           // G, Q6.4
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
   logic signed [18:0] r;           // rho p = p/8 + p/32 + p/256, each floored, 2^-16
   logic signed [18:0] r_q;         // r of the cycle before, for the integrator
@@ -60,7 +59,6 @@ module pi_filter (
   endfunction
 
   always_comb begin
-    g       = norm[13:4];
     p       = $signed({1'b0, g}) * e;
     a8      = 17'(p >>> 4) - 17'(p >>> 6) + 17'(p >>> 8) - 17'(p >>> 10);
     // rho's three terms summed in the product's own cycle, at 19 bits (|r| < 0.16 x 2^20),
@@ -103,6 +101,4 @@ module pi_filter (
   assign i_q88 = (i_reg[26:23] == 4'b0000 || i_reg[26:23] == 4'b1111) ? i_reg[23:8]
                  : (i_reg[26] ? 16'sh8000 : 16'sh7FFF);
 
-  logic unused_bits;               // G to 1/16 is enough; regs keeps it below 64
-  assign unused_bits = ^{norm[15:14], norm[3:0]};
 endmodule

@@ -6,90 +6,120 @@ module tdc_cal (
     input  logic        [ 8:0] ds_seed,   // DS
     input  logic        [ 8:0] df_seed,   // DF
     input  logic        [ 5:0] res,       // residue of the conversion decoded now
-    input  logic signed [ 4:0] code,      // code of the conversion decoded now (configuration 0)
-    input  logic signed [ 7:0] e_q,       // its error, LSB/4
+    input  logic signed [ 4:0] code_q,    // code of the conversion in e_c (configuration 0)
+    input  logic signed [ 7:0] e_q_q,     // its error, LSB/4
     input  logic signed [10:0] e_c,       // cancelled error (gain CG, the target), LSB/16
     output logic        [ 8:0] ds,
     output logic        [ 8:0] df,
     output logic signed [ 7:0] offs,      // LSB/16
+    output logic        [ 1:0] dth_w,     // the dither while calibrating: a window's own
     output logic               zero,      // drives cal_zero: the trim runs
     output logic               busy,
     output logic               done,      // one cycle: a step finished
     output logic               fail       // the delays could not be calibrated: the seeds hold
 );
-  // tdc_cal: delay calibration by code density over the fractional ramp (DR-9), then the
-  // offset trim (DR-10). The ramp at k = 63 (or 1) passes every phase of one DCO period, so
-  // with the canceller at the target gain CG = Tdco / 15 ps:
-  //   G = sum sign(r) e_c            > 0: the LSB is long          (r = residue - 32)
-  //   D = hits(fold) - hits(fold - 1)  < 0: fold codes narrow, 4 tauS > 5 tauF
-  // over 64 cycles, fold codes 2 mod 5 in -8..7 (configuration 0). The fold code is
-  // LSB - eps wide (eps = 4 tauS - 5 tauF), so tauS - 75 ps = 5 dLSB - eps, tauF - 60 ps =
-  // 4 dLSB - eps. G reads the mean code width, dLSB - 0.19 eps (4 folds in ~21 codes):
-  // G ~ 89 (dLSB - 0.19 eps) / ps with e_c in LSB/4, and D ~ -0.82 eps / ps, so each line's
-  // own error is, summed cycle by cycle,
-  //   sS = G + D (slow line), sF = G + 6 D (fast line)              > 0: the line is slow
-  // but in sF the G terms nearly cancel (89 dLSB against 109), leaving G's noise: the fast
-  // line takes sF = D alone, which has the same zero (D = 0 and sS = 0 give G = 0) and keeps
-  // the loop stable (sF falls with df, its cross term from ds is the smaller).
-  // and a larger code makes a line faster. These hold near the target only: a fold code
-  // more than about an LSB off leaves the TDC non-monotonic and both readings wrong. The
-  // spread of the lines is mostly common (process, supply, temperature scale both), so the
-  // binary search moves both codes from the seeds by one offset o (-256..+255, 9 windows,
-  // each 8 cycles settling and 64 measuring), decided by G alone (the LSB), which keeps the
-  // folds near their width; then 6 windows of sign-LMS on sS and sF, steps of 4, 4, 2, 2, 1, 1.
-  // An offset search that ends at its end, or a code at 0 or 511, missed: fail.
-  // A line that ends at 0 or 511 missed its target: fail, and both take the seeds again.
-  // Trim: cal_zero for 4 + 256 cycles with the dither running; OFFS = mean e_q x 4, LSB/16.
+  // tdc_cal: delay calibration over the fractional ramp (DR-9), then the offset trim (DR-10).
+  // The ramp at k = 63 (or 1) passes every phase of one DCO period in 64 cycles, so with the
+  // canceller at the target gain CG = Tdco / 15 ps, over a window of 64 conversions:
+  //   G = sum sign(r) e_c                   > 0: the LSB is long             (r = residue - 32)
+  //   D = hits(fold) - hits(fold - 1)       < 0: fold codes narrow, eps = 4 tauS - 5 tauF > 0
+  // fold codes 2 mod 5 in -8..7 (configuration 0). The fold code is LSB - eps wide, so
+  // G ~ 89 (dLSB - 0.19 eps) / ps (e_c in LSB/4) and D ~ -0.8 eps / ps.
+  // The dither is a window's own while calibrating: dth_w = 0..3 in turn, one value for a whole
+  // window, so four windows put the ramp's 64 phases at 4 offsets a quarter LSB apart, a
+  // 256-point grid. With the LFSR's dither each conversion lands at random among the four and
+  // D's hits spread by 3.5 a window at the target (120 windows), 4.3 ps of eps; on the grid a
+  // block of four windows reads eps to a fraction of a ps.
+  // First a binary search moves both codes from the seeds by one offset (-255..+255, 8 windows
+  // of 8 cycles settling and 64 measuring, steps 128 down to 1), decided by G alone, which
+  // keeps the folds near their width (the spread of the lines is mostly common: process,
+  // supply, temperature scale both). Then 3 blocks of 4 windows, each ending in a step in
+  // proportion to its sums, to +-31 codes:
+  //   ds += G / 8           ~1 code a code (tauS / (512 + ds) = 0.1 ps a code: 8 in G a block)
+  //   df += D / 2 (D / 4 in the last block) + the step of ds
+  // (D ~1.2 a code of df; the fast line follows the slow one, which moves eps by 4 dtauS, and
+  // takes the rest of eps at about half its gain, so that the grid's residue does not rattle.)
+  // A larger code makes a line faster. These readings hold near the target only: a fold code
+  // more than about an LSB off leaves the TDC non-monotonic and both wrong.
+  // A line that ends at 0 or 511, or a search whose every step went one way: fail, and both
+  // take the seeds again.
+  // Trim: cal_zero for 5 + 256 cycles with the LFSR's dither; OFFS = mean e_q x 4, LSB/16.
+  // Every input is registered (code_q and e_q_q with e_c): no path from q reaches here.
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
-  logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0
+  logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0, blocks of 4
   logic       [ 8:0] n;          // cycles into the window
   logic       [ 8:0] ds_t, df_t;
-  logic       [ 7:0] mu;         // this window's step
-  logic              up_s, up_f;   // step up: the line is slow
+  logic       [ 7:0] mu;         // the search's step
   logic              first_up, one_way;  // the search's first sign, and every sign the same
-  logic signed [15:0] s_s;       // sS; also the trim's sum of e_q
-  logic signed [ 8:0] s_f;       // sF = D
-  logic signed [ 8:0] ge;        // this cycle's sign(r) e_c, LSB/4
-  logic              r_neg, r_mid, fold, nbr, win_end, rail;
+  logic signed [16:0] s_s;       // G of a window or block (+-65536); the trim's sum of e_q
+  logic signed [ 7:0] s_f;       // D of a block: +-64 at most
+  logic signed [ 8:0] ec4;       // e_c, LSB/4
+  logic              r_neg, r_mid, fold, fold_b, win_end, rail, neg_s;
   logic              ok;         // the last delay calibration converged
+  logic signed [ 9:0] f_d;       // df's step, decided at the window's end, made a cycle later
+  logic signed [ 9:0] s_d;       // ds's step at a block's end (LMS)
+  logic              blk_end;    // LMS: the fourth window of a block ends
+  logic       [16:0] x_s;        // this cycle's term of s_s, inverted when it is subtracted
+  logic       [ 8:0] c_in;       // the one code adder: ds at the window's end, df a cycle later
+  logic signed [ 9:0] c_d;
+  logic       [ 8:0] c_out;
 
-  function automatic logic [8:0] clip9(input logic [9:0] v);   // v = code +- step, wrapped
-    if (v[9] && v >= 10'd768) return 9'd0;       // below 0
-    else if (v > 10'd511)     return 9'h1FF;
-    else                      return v[8:0];
+  function automatic logic signed [9:0] sat6(input logic signed [16:0] v);   // to +-31
+    if (v > 17'sd31)       return 10'sd31;
+    else if (v < -17'sd31) return -10'sd31;
+    else                   return 10'(v);
+  endfunction
+
+  function automatic logic [8:0] clip9(input logic [8:0] c, input logic signed [9:0] d);
+    logic signed [10:0] v;
+    v = $signed({2'b0, c}) + 11'(d);
+    if (v < 11'sd0)        return 9'd0;
+    else if (v > 11'sd511) return 9'h1FF;
+    else                   return v[8:0];
   endfunction
 
   always_comb begin
-    ge   = r_mid ? 9'sd0 : (r_neg ? -9'(e_c >>> 2) : 9'(e_c >>> 2));
-    fold = code == -5'sd8 || code == -5'sd3 || code == 5'sd2 || code == 5'sd7;
-    nbr  = code == -5'sd9 || code == -5'sd4 || code == 5'sd1 || code == 5'sd6;
+    ec4     = 9'(e_c >>> 2);
+    fold    = code_q == -5'sd8 || code_q == -5'sd3 || code_q == 5'sd2 || code_q == 5'sd7;
+    fold_b  = code_q == -5'sd9 || code_q == -5'sd4 || code_q == 5'sd1 || code_q == 5'sd6;
     win_end = n == 9'd71;
-    if (st == SAR) mu = 8'd1 << (step - 4'd1);
-    else           mu = step >= 4'd10 ? 8'd4 : (step >= 4'd6 ? 8'd2 : 8'd1);
-    up_s = s_s > 16'sd0;
-    up_f = st == SAR ? up_s : s_f > 9'sd0;
+    mu      = 8'd1 << (step - 4'd1);
+    // sign(r) e_c through the adder's carry: x or ~x + 1
+    neg_s = st != TRIM && r_neg && !r_mid;
+    x_s   = st == TRIM ? 17'(e_q_q) : (r_mid ? 17'd0 : 17'(ec4));
+    x_s   = neg_s ? ~x_s : x_s;
+    // one adder steps ds (at the window's end) and df (the cycle after); a slow line (sum > 0)
+    // steps to a larger code (faster); the search moves df with ds, the blocks by D and ds
+    blk_end = st == LMS && step[1:0] == 2'd0;
+    s_d    = sat6(s_s >>> 3);
+    c_in   = win_end ? ds_t : df_t;
+    if (!win_end)       c_d = f_d;
+    else if (st == SAR) c_d = s_s > 17'sd0 ? 10'(mu) : -10'(mu);
+    else                c_d = blk_end ? s_d : 10'sd0;
+    c_out  = clip9(c_in, c_d);
     rail = one_way || ds_t == 9'd0 || ds_t == 9'h1FF || df_t == 9'd0 || df_t == 9'h1FF;
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st     <= IDLE;
-      step   <= '0;
-      n      <= '0;
+      st       <= IDLE;
+      step     <= '0;
+      n        <= '0;
       first_up <= 1'b0;
-      one_way <= 1'b0;
-      ds_t   <= '0;
-      df_t   <= '0;
-      s_s    <= '0;
-      s_f    <= '0;
-      r_neg  <= 1'b0;
-      r_mid  <= 1'b1;
-      offs   <= '0;
-      zero   <= 1'b0;
-      done   <= 1'b0;
-      fail   <= 1'b0;
-      ok     <= 1'b0;
+      one_way  <= 1'b0;
+      ds_t     <= '0;
+      df_t     <= '0;
+      s_s      <= '0;
+      s_f      <= '0;
+      f_d      <= '0;
+      r_neg    <= 1'b0;
+      r_mid    <= 1'b1;
+      offs     <= '0;
+      zero     <= 1'b0;
+      done     <= 1'b0;
+      fail     <= 1'b0;
+      ok       <= 1'b0;
     end else begin
       done  <= 1'b0;
       r_neg <= !res[5];                       // of the conversion that e_c holds next cycle
@@ -100,59 +130,68 @@ module tdc_cal (
           s_s <= '0;
           s_f <= '0;
           if (start_d) begin
-            st     <= SAR;
-            step   <= 4'd8;
+            st      <= SAR;
+            step    <= 4'd8;
             one_way <= 1'b1;
-            ds_t   <= ds_seed;
-            df_t   <= df_seed;
-            fail   <= 1'b0;
-            ok     <= 1'b0;
+            ds_t    <= ds_seed;
+            df_t    <= df_seed;
+            fail    <= 1'b0;
+            ok      <= 1'b0;
           end else if (start_t) begin
             st   <= TRIM;
             zero <= 1'b1;
+            s_s  <= 17'sd32;                  // half of the divisor below: the mean rounded
           end
         end
         SAR, LMS: begin
           n <= n + 9'd1;
-          if (n >= 9'd8) begin                 // settled: measure
-            s_s <= s_s + 16'(ge) + ((st == LMS && fold) ? 16'sd1 : ((st == LMS && nbr) ? -16'sd1 : 16'sd0));
-            s_f <= s_f + (fold ? 9'sd1 : (nbr ? -9'sd1 : 9'sd0));
+          if (n >= 9'd8) begin                // settled: measure
+            s_s <= s_s + x_s + 17'(neg_s);
+            s_f <= s_f + (fold ? 8'sd1 : (fold_b ? -8'sd1 : 8'sd0));
           end
+          if (n == 9'd0 && step != 4'd8) df_t <= c_out;   // the last window's df step
           if (win_end) begin
-            n   <= '0;
-            s_s <= '0;
-            s_f <= '0;
-            // a line that is slow (sign > 0) steps to a larger code (faster)
-            ds_t <= clip9(up_s ? 10'(ds_t) + 10'(mu) : 10'(ds_t) - 10'(mu));
-            df_t <= clip9(up_f ? 10'(df_t) + 10'(mu) : 10'(df_t) - 10'(mu));
-            step <= step - 4'd1;
+            n      <= '0;
+            if (st == SAR || blk_end) begin
+              s_s <= '0;
+              s_f <= '0;
+            end
+            ds_t   <= c_out;
+            // the search moves df with ds (one offset); LMS steps it at a block's end
+            f_d    <= st == SAR ? c_d : (blk_end ? sat6(17'(s_f >>> (step[3:2] == 2'd0 ? 2 : 1))) + s_d : 10'sd0);
+            step   <= step - 4'd1;
             if (st == SAR) begin
-              if (step == 4'd8) first_up <= up_s;
-              else if (up_s != first_up) one_way <= 1'b0;
+              if (step == 4'd8) first_up <= s_s > 17'sd0;
+              else if ((s_s > 17'sd0) != first_up) one_way <= 1'b0;
               if (step == 4'd1) begin
                 st   <= LMS;
                 step <= 4'd11;
               end
-            end else begin
-              if (step == 4'd0) begin
-                st   <= IDLE;
-                done <= 1'b1;
-                fail <= rail;
-                ok   <= !rail;
-              end
+            end else if (step == 4'd0) begin
+              st <= TRIM;                     // a cycle for df's last step, then done
+              n  <= 9'd511;
             end
           end
         end
         TRIM: begin
           n <= n + 9'd1;
-          if (n >= 9'd4) s_s <= s_s + 16'(e_q);
-          if (n == 9'd259) begin
-            // mean e_q (LSB/4) x 4 = sum / 64, rounded, to LSB/16 within +-8 LSB
-            offs <= (s_s + 16'sd32) >>> 6 > 16'sd127 ? 8'sd127
-                  : ((s_s + 16'sd32) >>> 6 < -16'sd128 ? -8'sd128 : 8'((s_s + 16'sd32) >>> 6));
-            zero <= 1'b0;
+          if (n == 9'd511) begin              // the end of the delay calibration
+            df_t <= c_out;
             st   <= IDLE;
             done <= 1'b1;
+            fail <= rail;
+            ok   <= !rail;
+          end else begin
+            // e_q_q is a cycle late: conversions 4..259 of the trim, as its n counts them
+            if (n >= 9'd5) s_s <= s_s + x_s + 17'(neg_s);
+            if (n == 9'd260) begin
+              // mean e_q (LSB/4) x 4 = (sum + 32) / 64, floored, to LSB/16 within +-8 LSB
+              offs <= s_s[16:13] == 4'b0000 || s_s[16:13] == 4'b1111 ? s_s[13:6]
+                    : (s_s[16] ? -8'sd128 : 8'sd127);
+              zero <= 1'b0;
+              st   <= IDLE;
+              done <= 1'b1;
+            end
           end
         end
         default: st <= IDLE;
@@ -160,7 +199,8 @@ module tdc_cal (
     end
 
   assign busy = st != IDLE;
+  assign dth_w = step[1:0];
   // the trials while calibrating, the result once converged, else (and after a failure) the seeds
-  assign ds   = (st == SAR || st == LMS || ok) ? ds_t : ds_seed;
-  assign df   = (st == SAR || st == LMS || ok) ? df_t : df_seed;
+  assign ds   = (st == SAR || st == LMS || (st == TRIM && n == 9'd511) || ok) ? ds_t : ds_seed;
+  assign df   = (st == SAR || st == LMS || (st == TRIM && n == 9'd511) || ok) ? df_t : df_seed;
 endmodule
