@@ -22,7 +22,7 @@ module band_search (
   // Then the +-1-band check: cb and cb + 1 (the bracket of the target) each get a window, and
   // the one with the smaller drift rate is taken: codes moved over the cycles in range, where
   // FB that leaves the range has moved at least from its first code to that end.
-  typedef enum logic [2:0] {IDLE, HOLD, WIN, CHK} st_t;
+  typedef enum logic [2:0] {IDLE, HOLD, WIN, CHK, CMP} st_t;
   st_t        st;
   logic [4:0] acc, trial;
   logic [2:0] bit_n;              // 4..0 the bits, 7: checking cb + 1 (after cb)
@@ -38,8 +38,10 @@ module band_search (
   logic signed [5:0] drift;
   logic       slow;               // this window says the DCO is slow
   logic       win_end, top, by_cnt, keep;
-  logic [5:0] mv, mv_a;       // codes moved (at least), this window and cb's
+  logic [5:0] mv, mv_a;           // codes moved (at least), this window and cb's
   logic [4:0] cyc, cyc_a;         // over this many cycles
+  logic signed [11:0] cmp;        // mv cyc_a - mv_a cyc (< 31 x 63), MSB first over five cycles
+  logic [2:0] bit_k;              // the bit of cyc and cyc_a that cmp takes now
 
   always_comb begin
     fb_b      = {fb_s[1], ^fb_s};
@@ -51,6 +53,7 @@ module band_search (
     if (out_seen) slow = out_hi;
     else          slow = drift > 6'sd0;
     by_cnt    = top && (cnt >= 6'd34 || cnt <= 6'd30);
+    bit_k     = 3'd4 - n[2:0];
     keep      = by_cnt ? cnt >= 6'd34 : !slow;      // the DCO is fast with the trial bit
     if (!out_seen)       begin mv = drift_mag; cyc = 5'd15; end
     else if (n_in == '0) begin mv = 6'd31;     cyc = 5'd1;  end
@@ -77,8 +80,9 @@ module band_search (
       out_seen <= 1'b0;
       out_hi   <= 1'b0;
       n_in     <= '0;
-      mv_a   <= '0;
+      mv_a     <= '0;
       cyc_a    <= '0;
+      cmp      <= '0;
       restart  <= 1'b0;
       done     <= 1'b0;
     end else begin
@@ -146,11 +150,24 @@ module band_search (
               chk2    <= 1'b1;
               trial   <= acc + 5'd1;
             end else begin
+              // the rates compared as mv cyc_a >= mv_a cyc: shifts and adds over five cycles
+              // (a result wanted once a start-up, in place of two multipliers)
+              // mv and cyc hold: the window's registers stay until the next HOLD
               restart <= 1'b0;
-              st      <= IDLE;
-              done    <= 1'b1;
-              if (11'(mv) * 11'(cyc_a) >= 11'(mv_a) * 11'(cyc)) trial <= acc;
+              cmp     <= '0;
+              n       <= '0;
+              st      <= CMP;
             end
+          end
+        end
+        CMP: begin
+          n     <= n + 6'd1;
+          if (n <= 6'd4)
+            cmp <= (cmp <<< 1) + (cyc_a[bit_k] ? 12'(mv) : 12'sd0) - (cyc[bit_k] ? 12'(mv_a) : 12'sd0);
+          if (n == 6'd5) begin
+            st   <= IDLE;
+            done <= 1'b1;
+            if (cmp >= 12'sd0) trial <= acc;
           end
         end
         default: st <= IDLE;

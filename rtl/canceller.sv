@@ -47,7 +47,7 @@ module canceller (
       r_last <= r;
       if (!en) cg_f <= $signed({1'b0, cg_seed, 2'b0});
       else if (lms && r_last != 6'sd0)
-        cg_f <= cg_sum[16] ? 16'sd0 : (cg_sum > 17'(CG_MAX) ? CG_MAX : cg_sum[15:0]);
+        cg_f <= cg_sum[16] ? 16'sd0 : (cg_sum[15] ? CG_MAX : cg_sum[15:0]);   // to 0..CG_MAX
     end
 
   assign cg = cg_f[14:2];

@@ -42,17 +42,27 @@ module seq (
   st_t         st;
   logic        go_q;
   logic [10:0] n;
-  logic signed [15:0] i_a, dk;
+  logic signed [15:0] i_a;
   logic        r0_hi;              // R0 = 64 (N = 32)
   logic [ 6:0] r1, rcal, ratio;
-  logic [15:0] kn_abs;
+  logic [15:0] a_op, b_op, sum;   // KN and G, once a start-up: one adder over five cycles
+  logic        b_inv;
 
   always_comb begin
     r0_hi  = want >= 7'd32;
     r1     = r0_hi ? 7'd63 : 7'd1;
     rcal   = want == 7'd64 ? 7'd63 : (want | 7'd1);
-    dk     = i_fc - i_a;
-    kn_abs = dk[15] ? 16'(-dk) : 16'(dk);
+    // norm is the adder's accumulator: at n = 195 the difference I - I_a, 196 its magnitude
+    // (KN), 197 KN x 3, 198 + KN / 128, 199 + KN / 16 or - KN / 32 (subtraction: operand
+    // inverted, carry in). KN is I four cycles before the end of STEP's 200, settled.
+    unique case (n[2:0])
+      3'd3:    begin a_op = i_fc;                b_op = i_a;            b_inv = 1'b1;     end
+      3'd4:    begin a_op = 16'd0;               b_op = norm;           b_inv = norm[15]; end
+      3'd5:    begin a_op = {norm[14:0], 1'b0}; b_op = norm;           b_inv = 1'b0;     end
+      3'd6:    begin a_op = norm;                b_op = kn >> 7;        b_inv = 1'b0;     end
+      default: begin a_op = norm;                b_op = r0_hi ? kn >> 4 : kn >> 5; b_inv = !r0_hi; end
+    endcase
+    sum = a_op + (b_inv ? ~b_op : b_op) + 16'(b_inv);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -85,13 +95,14 @@ module seq (
           BAND: if (bs_done) begin st <= LOCK1; n <= '0; end
           LOCK1: if ((lock && n >= 11'd300) || n == 11'd1023) begin st <= STEP; i_a <= i_fc; n <= '0; end
           STEP: if (pending) n <= '0;
-                else if (n == 11'd199) begin
-                  // norm = kn x (3 + 1/16 + 1/128) or x (3 - 1/32 + 1/128)
-                  kn    <= kn_abs;
-                  norm  <= 16'(kn_abs * 2'd3) + (kn_abs >> 7)
-                         + (r0_hi ? (kn_abs >> 4) : -(kn_abs >> 5));
-                  kn_ok <= 1'b1;
-                  st    <= RAMP;
+                else begin
+                  // norm = kn x (3 + 1/16 + 1/128) or x (3 - 1/32 + 1/128), mod 2^16 as one sum
+                  if (n >= 11'd195) norm <= sum;
+                  if (n == 11'd196) kn <= sum;
+                  if (n == 11'd199) begin
+                    kn_ok <= 1'b1;
+                    st    <= RAMP;
+                  end
                 end
           RAMP: if (!pending && n >= 11'd2) begin st <= DCAL; cal_start_d <= 1'b1; end
           DCAL: if (cal_done) begin
