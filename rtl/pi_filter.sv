@@ -46,7 +46,7 @@ module pi_filter (
   logic signed [18:0] r_q;         // r of the cycle before, for the integrator
   logic signed [16:0] a8;          // alpha p, 2^-8
   logic signed [27:0] i_sum;       // I - r_q, or I +- step, 2^-16, before saturation
-  logic signed [27:0] i_opd;       // the adder's other operand, inverted to subtract
+  logic signed [27:0] i_step;      // I +- step, 2^-16
   logic signed [26:0] i_reg, i_next;
   logic signed [20:0] fc_q8;       // FC_base + I - alpha p (or + INTEG held), 2^-8
   logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
@@ -62,20 +62,20 @@ module pi_filter (
     p       = $signed({1'b0, g}) * e;
     a8      = 17'(p >>> 4) - 17'(p >>> 6) + 17'(p >>> 8) - 17'(p >>> 10);
     // rho's three terms summed in the product's own cycle, at 19 bits (|r| < 0.16 x 2^20),
-    // so the integrator's 28-bit adder takes one operand: r_q, or the step
+    // so the integrator's update is one 28-bit subtraction of r_q
     r       = 19'(p >>> 3) + 19'(p >>> 5) + 19'(p >>> 8);
-    // one adder for both updates: I + step x 2^8, I - step x 2^8, I - r_q (inverted, carry in)
-    if (add) i_opd = add_neg ? ~{4'd0, step, 8'd0} : {4'd0, step, 8'd0};
-    else     i_opd = ~28'(r_q);
-    i_sum   = 28'(i_reg) + i_opd + 28'(add ? add_neg : 1'b1);
+    // the step, I +- step x 2^8, in its own adder; the update, I - r_q, in another: the
+    // step's select after both (timing: the select's fan-out stays off the carry chains)
+    i_step  = 28'(i_reg) + (add_neg ? ~{4'd0, step, 8'd0} : {4'd0, step, 8'd0}) + 28'(add_neg);
+    i_sum   = add ? i_step : 28'(i_reg) - 28'(r_q);
     if (i_sum[27] != i_sum[26]) i_next = i_sum[27] ? I_MIN : I_MAX;   // overflowed
     else                        i_next = i_sum[26:0];
     // one adder serves both: FC_base + I_new - alpha p running, FC_base + INTEG held
     // The integrator takes G e a cycle after the proportional path (r registered), and fc
     // takes I before that update: the product passes through no sum and saturation of the
     // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
-    // With a step, fc takes I + step (the sum above, unsaturated).
-    i_fc    = add ? 21'(i_sum >>> 8) : 21'(i_reg >>> 8);
+    // With a step, fc takes I +- step, unsaturated.
+    i_fc    = add ? 21'(i_step >>> 8) : 21'(i_reg >>> 8);
     fc_q8   = $signed({5'b0, fc_base}) + (run ? i_fc - 21'(a8) : 21'(integ));
     fc_next = clip8(13'(fc_q8 >>> 8));
   end

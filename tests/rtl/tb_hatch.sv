@@ -1094,6 +1094,38 @@ module tb_hatch;
     line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; TF0 = 89.297;
   endtask
 
+  // DR-9: the delay calibration over the lines' spread: the common scale kc at 0.92, 1.0 and
+  // 1.08, the fast line's own scale at 0.985 and 1.015 (3 ps of eps before calibration), both
+  // ratios, the start at 12 phases of the LFSRs (a start 37 cycles later each); every run
+  // within the case's limits of cal_delays_converge
+  task automatic t_cal_sweep();
+    real kcs[3] = '{0.92, 1.0, 1.08};
+    real ts, tf, lsb_ps, eps, worst_eps = 0.0, worst_lsb = 0.0;
+    int n, fails = 0;
+    string why = "";
+    for (int i = 0; i < 12; i++) begin
+      repeat (37 * i) @(posedge ref_ck);
+      line_on = 1'b1; tdc_offs = 0.3; x_rel = -6.0 + real'(i); KC = kcs[i % 3];
+      TF0 = 89.297 * (i % 2 == 0 ? 0.985 : 1.015);
+      seq_start(1'((i / 2) % 2), (i / 2) % 2 == 1 ? 12.3 : 7.6, 200, 250);
+      n = 0;
+      while (ready !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+      ts = tau_s(int'(ds)); tf = tau_f(int'(df));
+      lsb_ps = ts - tf; eps = 4.0 * ts - 5.0 * tf;
+      if (fabs(eps) > fabs(worst_eps)) worst_eps = eps;
+      if (fabs(lsb_ps - 15.0) > fabs(worst_lsb)) worst_lsb = lsb_ps - 15.0;
+      if (!(fabs(lsb_ps - 15.0) < 0.45 && fabs(eps) < 2.0) || ready !== 1'b1) begin
+        fails++;
+        why = $sformatf("kc %.2f mf %.3f N %0d: LSB %.2f ps, 4tauS - 5tauF %.2f ps, ready %b",
+                        KC, TF0 / 89.297, 31 + (i / 2) % 2, lsb_ps, eps, ready);
+      end
+      stop_loop();
+    end
+    line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; TF0 = 89.297;
+    $display("# delay calibration over 12 spreads: worst 4tauS - 5tauF %.2f ps, worst LSB error %.2f ps, %0d outside", worst_eps, worst_lsb, fails);
+    report("cal_delays_converge_sweep", fails == 0, $sformatf("%0d of 12 outside; %s", fails, why));
+  endtask
+
   // a slow line that cannot reach 75 ps: the calibration flags and holds the seeds, loop running
   task automatic t_cal_fail();
     int n = 0;
@@ -1144,6 +1176,7 @@ module tb_hatch;
     t_cold_start(1'b1, 12.3, 1.08, 1.01, 0.4, -3.0, "");       // N = 32, slow corner
     t_cold_start(1'b0, 7.6, 0.92, 0.99, -0.3, 5.0, "_n31");    // N = 31, fast corner
     t_cal_fail();
+    t_cal_sweep();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);
