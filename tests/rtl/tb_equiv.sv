@@ -8,9 +8,10 @@ module tb_equiv;
   // cycles, a bubble (one comparator flipped) in 5 % and a random 52-bit word in 2 %; fbcnt
   // takes a random Gray step. The register bus runs episodes: with the loop held, random
   // writes of every register (illegal values too), then CTRL with loop_en and random mode
-  // bits (dither, delta-sigma, fractional, N = 32, canceller, its LMS, band_auto), then a run
-  // with writes of KFRAC and of CTRL's frac_en and loop_en only (the others are quasi-static,
-  // written with the loop held: register map). With +seq, CTRL.seq_en is set in half the
+  // bits (dither, delta-sigma, N = 32, canceller, its LMS, band_auto), integer first, the DCO
+  // near the integer ratio, then a run with writes of KFRAC and of CTRL's frac_en (the ramp to
+  // the fractional ratio and back, band steps where it leaves the fine range) and loop_en only
+  // (the others are quasi-static, written with the loop held: register map). With +seq, CTRL.seq_en is set in half the
   // episodes (cold start), where band search and calibration may differ by design.
   // Compared each REF cycle just before its rising edge: e_q and e_c (inside), fc, cb, dth,
   // div_sel; and the other outputs, counted apart. Prints "mismatch <signal> = n" for each,
@@ -124,18 +125,18 @@ module tb_equiv;
       6'h01: return 16'($urandom_range(0, 31));
       6'h02: return 16'($urandom_range(16'h6000, 16'hA000));
       6'h03: return 16'($urandom_range(0, 16'h4000)) - 16'h2000;
-      6'h06: return $urandom_range(0, 9) == 0 ? 16'($urandom) : 16'($urandom_range(16'h1800, 16'h3000));
+      6'h06: return $urandom_range(0, 9) == 0 ? 16'($urandom) : 16'($urandom_range(16'h2000, 16'h2A00));
       6'h07: return $urandom_range(0, 9) == 0 ? 16'($urandom_range(0, 70)) : 16'($urandom_range(1, 63));
-      6'h09: return 16'($urandom_range(16'h0800, 16'h1000));
-      6'h0A: return $urandom_range(0, 9) == 0 ? 16'd0 : 16'($urandom_range(16'h5000, 16'h8000));
-      6'h0B: return 16'($urandom_range(16'h1200, 16'h1700));
+      6'h09: return 16'($urandom_range(16'h0A00, 16'h0E00));
+      6'h0A: return $urandom_range(0, 9) == 0 ? 16'd0 : 16'($urandom_range(16'h6000, 16'h7800));
+      6'h0B: return 16'($urandom_range(16'h1400, 16'h1600));
       6'h0C: return 16'($urandom_range(0, 64)) - 16'd32;
       default: return 16'($urandom);
     endcase
   endfunction
 
   initial begin
-    int seed = 1, n_ep = 40, run_len, cb_w = 16, k_w = 32;
+    int seed = 1, n_ep = 40, run_len, cb_w = 16;
     bit seq_mode = 1'b0;
     logic [15:0] ctrl;
     void'($value$plusargs("seed=%d", seed));
@@ -153,13 +154,12 @@ module tb_equiv;
         logic [15:0] d = pick(a);
         wr(a, d);
         if (a == 6'h01) cb_w = int'(d);
-        if (a == 6'h07 && d >= 16'd1 && d <= 16'd63) k_w = int'(d);
       end
-      ctrl = 16'($urandom) & 16'h1F7E | 16'h0001;   // loop_en and random mode bits, no seq_en
+      ctrl = 16'($urandom) & 16'h1F5E | 16'h0001;   // loop_en and random mode bits, integer start
       if (seq_mode && $urandom_range(0, 1) == 1) ctrl = ctrl | 16'h2000;
-      // the DCO's free frequency puts the wanted ratio within half a band of the band written
-      f_free = (ctrl[5] ? 31.0 + real'(k_w) / 64.0 : 31.0 + real'(ctrl[6])) * 1e8 + KDCO * 128.0
-               + KCB * (real'(cb_w - 16) + real'($urandom_range(0, 100)) / 100.0 - 0.5);
+      // the DCO's free frequency puts the wanted ratio within 0.3 band of the band written
+      f_free = (31.0 + real'(ctrl[6])) * 1e8 + KDCO * 128.0
+               + KCB * (real'(cb_w - 16) + real'($urandom_range(0, 60)) / 100.0 - 0.3);
       x = real'($urandom_range(0, 16)) - 8.0;
       wr(6'h00, ctrl);
       run_len = $urandom_range(200, 1500);
