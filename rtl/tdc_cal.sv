@@ -28,8 +28,9 @@ module tdc_cal (
   // The dither is a window's own while calibrating: dth_w = 0..3 in turn, one value for a whole
   // window, so four windows put the ramp's 64 phases at 4 offsets a quarter LSB apart, a
   // 256-point grid. With the LFSR's dither each conversion lands at random among the four and
-  // D's hits spread by 3.5 a window at the target (120 windows), 4.3 ps of eps; on the grid a
-  // block of four windows reads eps to a fraction of a ps.
+  // D's hits spread by 3.5 a window at the target (120 windows), 4.3 ps of eps, which sign
+  // steps of one window could not average: the logic bench's 12 spreads of the lines
+  // (cal_delays_converge_sweep) ended up to 4.6 ps from eps = 0 that way, 1.2 ps on the grid.
   // First a binary search moves both codes from the seeds by one offset (-255..+255, 8 windows
   // of 8 cycles settling and 64 measuring, steps 128 down to 1), decided by G alone, which
   // keeps the folds near their width (the spread of the lines is mostly common: process,
