@@ -385,7 +385,7 @@ codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
    windows of sign-LMS on j, each line by its own sign (20 windows of 72 cycles, 14.4 us); a
    search whose slow-line signs were all alike, or a j at 0 or 415, sets cal_fail and holds
    the loop with the seeds;
-7. offset trim: cal_zero for 260 cycles, the loop's error held at 0, OFFS = the mean of 256
+7. offset trim: cal_zero for 261 cycles, the loop's error held at 0, OFFS = the mean of 256
    conversions through the dither, in LSB/16; it replaces OFFS while the sequencer runs;
 8. lock again (lock and 64 cycles, or 1024), then the wanted ratio by the mode switch, lock
    and 200 cycles: ready.

@@ -744,7 +744,7 @@ void test_cold() {
   check(ready_at > 2000 && ready_at < 3000 && kept, "cold: ready in cycle " + std::to_string(ready_at) +
                                                         " (20 to 30 us) and locked to the end");
   check(moved, "cold: the calibration moved ds, df (" + std::to_string(c.back().ds) + ", " + std::to_string(c.back().df) + ")");
-  check(zero == 260, "cold: 260 conversions under cal_zero (the trim), " + std::to_string(zero));
+  check(zero == 261, "cold: 261 conversions under cal_zero (the trim: 5 + 256), " + std::to_string(zero));
   check(c.back().cb == 0 && !c.back().cal_fail && c.back().seq == 10, "cold: band 0, no cal_fail, the sequencer in RUN");
   for (const char* drop : {"zero_x_ps", "line_s_ps"}) {
     std::string text;
