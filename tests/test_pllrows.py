@@ -264,6 +264,74 @@ class Spectra(unittest.TestCase):
         self.assertAlmostEqual(p.periodic_interp(h, 1.25), 1.0)
 
 
+class FitTdc(unittest.TestCase):
+    """The TDC's fields of the fit: thresholds, delay-line tables and the zero-input offset."""
+
+    def meas(self):
+        import json
+        m = json.loads((CASES / "pll_measurements.json").read_text())
+        del m["tau_s_ps"], m["tau_f_ps"]
+        m.update({"thresholds_ps": [-240.0 + 9.5 * i for i in range(52)], "t_dth_ps": 3.8,
+                  "line_s_ps": [(0, 53.0), (127, 60.0), (128, 57.7), (200, 75.0), (511, 365.6)],
+                  "line_f_ps": [(0, 46.8), (150, 60.0), (511, 296.9)], "zero_x_ps": -1.25})
+        return m
+
+    def test_fields(self):
+        f = p.fit_fields(self.meas())
+        self.assertEqual(f["line_s_ps"][3], (200, 75.0))
+        self.assertEqual(len(f["line_f_ps"]), 3)
+        self.assertEqual(f["zero_x_ps"], -1.25)
+        self.assertEqual(f["t_dth_ps"], 3.8)
+        self.assertEqual(len(f["thresholds_ps"]), 52)
+
+    def test_text(self):
+        sys.path.insert(0, str(ROOT / "benches"))
+        from hatch import compare
+        text = p.fit_file_text(p.fit_fields(self.meas()), compare)
+        lines = dict(l.split(" = ", 1) for l in text.strip().split("\n"))
+        self.assertEqual(lines["line_s_ps"], "0:53.000 127:60.000 128:57.700 200:75.000 511:365.600")
+        self.assertEqual(lines["line_f_ps"], "0:46.800 150:60.000 511:296.900")
+        self.assertEqual(float(lines["zero_x_ps"]), -1.25)
+        self.assertEqual(len(lines["thresholds_ps"].split()), 52)
+        # without the new fields the text is compare.fit_text's alone
+        m = self.meas()
+        del m["line_s_ps"], m["line_f_ps"], m["zero_x_ps"]
+        f = p.fit_fields(m)
+        self.assertEqual(p.fit_file_text(f, compare), compare.fit_text(f))
+
+    def test_one_table_alone_fails(self):
+        for name in ("line_s_ps", "line_f_ps"):
+            m = self.meas()
+            del m[name]
+            with self.assertRaises(BenchError, msg=name):
+                p.fit_fields(m)
+
+    def test_garbled_tables_fail(self):
+        bad_tables = ([(0, 53.0)], [], None, [(0, 53.0), (0, 54.0)], [(10, 53.0), (5, 54.0)],
+                      [(0, 53.0), (512, 54.0)], [(-1, 53.0), (5, 54.0)], [(0, 53.0), (5.0, 54.0)],
+                      [(0, 53.0), (5, 0.0)], [(0, 53.0), (5, -2.0)], [(0, 53.0), (5, math.nan)],
+                      [(0, 53.0), (5, "54")], [(0, 53.0), (5, 54.0, 1)], [(0, 53.0), 5],
+                      [(0, 53.0), (True, 54.0)])
+        for table in bad_tables:
+            m = self.meas()
+            m["line_s_ps"] = table
+            with self.assertRaises(BenchError, msg=repr(table)):
+                p.fit_fields(m)
+
+    def test_table_must_hold_the_fit_code(self):
+        m = self.meas()
+        m["line_f_ps"] = [(160, 60.0), (511, 296.9)]     # df = 150 below its first code
+        with self.assertRaises(BenchError):
+            p.fit_fields(m)
+
+    def test_garbled_zero_fails(self):
+        for bad in (math.nan, math.inf, "1.2", None, True):
+            m = self.meas()
+            m["zero_x_ps"] = bad
+            with self.assertRaises(BenchError, msg=repr(bad)):
+                p.fit_fields(m)
+
+
 if __name__ == "__main__":
     unittest.main()
 

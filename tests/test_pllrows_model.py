@@ -47,5 +47,30 @@ class ModelJitter(unittest.TestCase):
                 p.model_jitter(path, fields, Path(tmp) / "no_model")
 
 
+class ModelThresholds(unittest.TestCase):
+    """A fit with 52 thresholds in place of tauS and tauF, as the bench writes it, runs the model in lock."""
+
+    def test_thresholds_fit_locks(self):
+        if not MODEL.exists():
+            raise AssertionError(f"{MODEL} is not built (make model)")
+        sys.path.insert(0, str(ROOT / "tools"))
+        import tdc_map
+        from hatch import noise
+        meas = json.loads((CASES / "pll_measurements.json").read_text())
+        del meas["tau_s_ps"], meas["tau_f_ps"]
+        # thresholds of lines 75 and 60 ps a cell, 2 ps of common offset
+        meas["thresholds_ps"] = [75.0 * m - 60.0 * n + 2.0 for m, n in tdc_map.comparators()]
+        meas["t_dth_ps"] = 3.75
+        fields = p.fit_fields(meas)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "fit.fit"
+            path.write_text(p.fit_file_text(fields, compare))
+            self.assertIn("thresholds_ps", path.read_text())
+            self.assertNotIn("tau_s_ps", path.read_text())
+            run = noise.run_phase(path, 3000, 1, extra=("--frac", "5"), model=MODEL)
+            run = noise.PhaseRun(run.f_ref_hz, run.cycles[1000:], run.header)
+            noise.check_locked(run, 31 + 5 / 64, "k = 5")
+
+
 if __name__ == "__main__":
     unittest.main()

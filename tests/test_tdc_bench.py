@@ -208,5 +208,81 @@ class NetlistReads(unittest.TestCase):
             measures(log, ["l0_t4"])                          # missing
 
 
+class ZeroOffset(unittest.TestCase):
+    """zero_input_offset: the input that the TDC converts under cal_zero, from tap times (ps)."""
+    fast = [20.0 + 60.0 * k for k in range(12)]
+    slow = [20.0 + 75.0 * k for k in range(12)]
+
+    def test_known_shift(self):
+        # the cal path 2.5 ps slower than the stop path: the TDC reads x = +2.5 ps
+        got = tdc.zero_input_offset(self.fast, [t + 2.5 for t in self.fast], self.slow, list(self.slow))
+        self.assertAlmostEqual(got["zero_x_ps"], 2.5, places=9)
+        self.assertAlmostEqual(got["spread_ps"], 0.0, places=9)
+        # the reference conversion at x = 10 ps: its fast taps 10 ps later, the same cal run reads 2.5
+        got = tdc.zero_input_offset([t + 10 for t in self.fast], [t + 2.5 for t in self.fast], self.slow,
+                                    list(self.slow), x_ref_ps=10.0)
+        self.assertAlmostEqual(got["zero_x_ps"], 2.5, places=9)
+
+    def test_sign(self):
+        faster = tdc.zero_input_offset(self.fast, [t - 4.0 for t in self.fast], self.slow, list(self.slow))
+        self.assertAlmostEqual(faster["zero_x_ps"], -4.0, places=9)
+        # swapping the two conversions turns the sign
+        swapped = tdc.zero_input_offset([t - 4.0 for t in self.fast], list(self.fast), self.slow, list(self.slow))
+        self.assertAlmostEqual(swapped["zero_x_ps"], 4.0, places=9)
+
+    def test_slow_line_moves_the_thresholds(self):
+        # the slow line 1 ps later under cal_zero: every threshold 1 ps later, so x reads 1 ps less
+        got = tdc.zero_input_offset(self.fast, [t + 2.5 for t in self.fast], self.slow, [t + 1.0 for t in self.slow])
+        self.assertAlmostEqual(got["zero_x_ps"], 1.5, places=9)
+        self.assertAlmostEqual(got["slow_shift_ps"], 1.0, places=9)
+        self.assertAlmostEqual(got["fast_shift_ps"], 2.5, places=9)
+
+    def test_mean_and_spread(self):
+        cal = [t + (1.0 if k % 2 else 3.0) for k, t in enumerate(self.fast)]
+        got = tdc.zero_input_offset(self.fast, cal, self.slow, list(self.slow))
+        self.assertAlmostEqual(got["zero_x_ps"], 2.0, places=9)
+        self.assertAlmostEqual(got["spread_ps"], 2.0, places=9)
+
+    def test_bad_inputs_fail(self):
+        good = (self.fast, [t + 2.5 for t in self.fast], self.slow, list(self.slow))
+        for i in range(4):
+            for bad in (good[i][:11], good[i] + [900.0], good[i][:11] + [math.nan], good[i][:11] + [None],
+                        good[i][:11] + ["800"], None):
+                args = list(good)
+                args[i] = bad
+                with self.assertRaises(BenchError, msg=f"argument {i}: {bad!r}"):
+                    tdc.zero_input_offset(*args)
+        with self.assertRaises(BenchError):
+            tdc.zero_input_offset(*good, x_ref_ps=math.nan)
+        # one tap from another conversion (10 ns off): not one offset
+        cal = list(good[1])
+        cal[5] += 10000.0
+        with self.assertRaises(BenchError):
+            tdc.zero_input_offset(self.fast, cal, self.slow, list(self.slow))
+
+
+class TableCodes(unittest.TestCase):
+    def test_covers_every_range_and_the_code(self):
+        codes = tdc.table_codes(345)
+        self.assertEqual(codes, sorted(set(codes)))
+        for r in range(4):
+            for f in (0, 64, 127):
+                self.assertIn(128 * r + f, codes)
+        for c in (337, 345, 353):
+            self.assertIn(c, codes)
+        self.assertEqual((codes[0], codes[-1]), (0, 511))
+
+    def test_near_codes_stay_in_range(self):
+        codes = tdc.table_codes(130)                 # 122 lies in range 0: left out
+        self.assertIn(138, codes)
+        self.assertNotIn(122, codes)
+        self.assertEqual(len(tdc.table_codes(511)), 13)   # 503 is in, 519 is not a code
+
+    def test_bad_code_fails(self):
+        for bad in (-1, 512, 3.0, None, True):
+            with self.assertRaises(BenchError):
+                tdc.table_codes(bad)
+
+
 if __name__ == "__main__":
     unittest.main()

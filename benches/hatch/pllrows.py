@@ -946,10 +946,57 @@ def fit_fields(meas):
     for name in ("tdc_noise_ps", "div_jitter_fs"):
         if name in meas:
             fields[name] = _number(meas, name)
+    if ("line_s_ps" in meas) != ("line_f_ps" in meas):
+        raise BenchError("fit: line_s_ps and line_f_ps go together")
+    if "line_s_ps" in meas:
+        for name in ("line_s_ps", "line_f_ps"):
+            fields[name] = line_table(meas[name], name)
+        for name, code in (("line_s_ps", codes["ds"]), ("line_f_ps", codes["df"])):
+            if not fields[name][0][0] <= code <= fields[name][-1][0]:
+                raise BenchError(f"fit: {name} covers codes {fields[name][0][0]} to {fields[name][-1][0]}, "
+                                 f"not the fit's code {code}")
+    if "zero_x_ps" in meas:
+        fields["zero_x_ps"] = float(_number(meas, "zero_x_ps"))
     return fields
 
 
+def line_table(pairs, name="table"):
+    """[(code, tau_ps)] checked: two pairs or more, whole codes 0..511 strictly rising, delays
+    positive finite numbers; anything else raises BenchError."""
+    if not isinstance(pairs, (list, tuple)) or len(pairs) < 2:
+        raise BenchError(f"fit: {name} needs two code:tau pairs or more")
+    out = []
+    for pair in pairs:
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise BenchError(f"fit: {name}: {pair!r} is not a (code, tau) pair")
+        code, tau = pair
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 511:
+            raise BenchError(f"fit: {name}: code {code!r} is not a whole number 0 to 511")
+        if isinstance(tau, bool) or not isinstance(tau, (int, float)) or not math.isfinite(tau) or tau <= 0:
+            raise BenchError(f"fit: {name}: code {code} has delay {tau!r}, not a positive number of ps")
+        if out and code <= out[-1][0]:
+            raise BenchError(f"fit: {name}: codes do not rise ({out[-1][0]} then {code})")
+        out.append((code, float(tau)))
+    return out
+
+
+NEW_FIELDS = ("line_s_ps", "line_f_ps", "zero_x_ps")
+
+
+def fit_file_text(fields, compare):
+    """The fit file: compare.fit_text of the fields it knows, then the delay-line tables as
+    'code:tau' pairs (tau to 0.001 ps) and zero_x_ps."""
+    text = compare.fit_text({k: v for k, v in fields.items() if k not in NEW_FIELDS})
+    for name in NEW_FIELDS:
+        if name in ("line_s_ps", "line_f_ps") and name in fields:
+            text += f"{name} = " + " ".join(f"{c}:{t:.3f}" for c, t in fields[name]) + "\n"
+        elif name in fields:
+            text += f"{name} = {fields[name]!r}\n"
+    return text
+
+
 JITTER_CYCLES, JITTER_SETTLE = 2 ** 18, 2 ** 12
+SPUR_CYCLES, SPUR_SETTLE = 2 ** 16, 2 ** 12     # noise.spur_row's defaults, for the log
 
 
 def model_jitter(fit_path, fields, binary):
@@ -966,22 +1013,29 @@ def model_jitter(fit_path, fields, binary):
     return noise.jitter(run, noise.read_fit(fit_path)), left
 
 
+FIT_NEW_FIELDS = False     # the model reads line_s_ps, line_f_ps and zero_x_ps (else it rejects them as unknown)
+
+
 def model_rows(corner, meas):
-    """Fit the model to this run's measurements, then jitter_ps (the row), switch_error_ps and, where
-    the transistor TDC's thresholds are here, spur_dbc."""
+    """Fit the model to this run's measurements, then jitter_ps (the row), switch_error_ps and
+    spur_dbc on the transistor TDC's thresholds."""
     from . import compare, modes
     from .loop import build_model
     began = time.time()
     try:
         fields = fit_fields(meas)
+        written = fields if FIT_NEW_FIELDS else {k: v for k, v in fields.items() if k not in NEW_FIELDS}
         path = corner.dir / "fit_pll.fit"
         path.write_text(f"# the pll bench's fit at corner {corner.name}: measured by this bench in this folder\n"
-                        + compare.fit_text(fields))
+                        + fit_file_text(written, compare))
     except (compare.CompareError, noise.NoiseError) as error:
         raise BenchError(f"fit: {error}") from None
     say(f"model: fit written to $SIGNOFF_DIR/{path.name}: " + ", ".join(
-        f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}" for k, v in fields.items()
-        if k not in ("preload", "thresholds_ps")))
+        f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}" for k, v in written.items()
+        if k not in ("preload", "thresholds_ps", "line_s_ps", "line_f_ps")))
+    if not FIT_NEW_FIELDS:
+        say("model: line_s_ps, line_f_ps and zero_x_ps are measured and printed but not written to the fit: "
+            "the model in this tree does not read them yet")
     say(f"model: ref_jitter_fs is the reference buffer's first stage's whole .noise spectrum over its slope, "
         "white in the model: an upper estimate, as in the linear estimate")
     binary = build_model(corner)
@@ -1004,11 +1058,21 @@ def model_rows(corner, meas):
             f"({time.time() - t:.0f} s)")
         say("switch_error_ps: the model's peak error after the canceller, fitted to this run's transistor measurements")
         figure("switch_error_ps", sw["switch_error_ps"])
+        t = time.time()
+        sp = noise.spur_row(path, model=binary)
+        worst = sorted(((max(d for _, d in spurs), k) for k, spurs in sp["per_k"].items()), reverse=True)[:5]
+        say(f"spur: k = 1..63 at N = 31 + k/64, canceller, dither and configuration modulator on, "
+            f"{SPUR_CYCLES} REF cycles a k after {SPUR_SETTLE}; worst k = {sp['k']} at {sp['f_hz'] / 1e6:.4f} MHz "
+            f"from the {F_DCO / 2e9:.1f} GHz sampling clock; the five worst k: "
+            + ", ".join(f"k = {k} {d:.2f} dBc" for d, k in worst) + f" ({time.time() - t:.0f} s)")
+        say("spur_dbc: the model fitted to this run's transistor measurements, its TDC the transistor TDC's 52 "
+            "thresholds at this corner's trimmed codes (loaded taps, the saff's systematic offset); not in it: "
+            "comparator mismatch (no offsets measured), TDC comparator noise and the dividers' jitter, the dither's "
+            "own delays (LSB/4 steps by the plan), calibration (the codes stay at the fit's). The noise in the "
+            "spur's three bins counts as spur: an upper bound")
+        figure("spur_dbc", sp["spur_dbc"])
     except (noise.NoiseError, modes.ModeError) as error:
         raise BenchError(f"model: {error}") from None
-    if "thresholds_ps" not in fields:
-        say("spur_dbc: no figure: the spur row needs the transistor TDC's per-comparator thresholds at this "
-            "corner, and no function in this tree gives them (tauS and tauF alone give the ideal map)")
     say(f"model: {time.time() - began:.0f} s in all on one core")
 
 
@@ -1024,9 +1088,8 @@ def main():
     t = time.time()
     meas = jitter(corner)
     say(f"jitter (linear): {(time.time() - t) / 60:.1f} min")
-    # the rest of the model's fit: the reference buffer's delay, the dividers' delay, the delay lines
+    # the rest of the model's fit: the reference buffer's delay, the dividers' delay, the TDC
     from .loop import ref_edges, start_state
-    from .tdc import line_codes
     t = time.time()
     edges = ref_edges(corner, 0.0, 60e-9, "refbuf_delay", start_state(corner))
     if len(edges) < 3:
@@ -1034,11 +1097,48 @@ def main():
     meas["refbuf_delay_s"] = edges[-1] % T_REF
     say(f"refbuf_delay: REF_CK rises {meas['refbuf_delay_s'] * 1e12:.1f} ps after the source's zero crossing")
     meas["div_delay_s"] = div_delay(corner, div_margin.swing)
-    ds, df, tau_s, tau_f = line_codes(corner)[:4]
-    say(f"delay lines: ds = {ds}, df = {df}: tauS = {tau_s:.2f} ps, tauF = {tau_f:.2f} ps")
-    meas.update({"corner": corner.name, "f_dco_hz": meas["f_64"], "f_dco_fc": 64, "ds": ds, "df": df,
-                 "tau_s_ps": tau_s, "tau_f_ps": tau_f})
-    say(f"fit measurements: {(time.time() - t) / 60:.1f} min")
+    say(f"fit measurements (reference buffer, dividers): {(time.time() - t) / 60:.1f} min")
+    meas.update(tdc_measurements(corner))
+    meas.update({"corner": corner.name, "f_dco_hz": meas["f_64"], "f_dco_fc": 64})
     model_rows(corner, meas)
     say("spe_ps, coldstart_us: not built yet; no figure")
     say(f"pll bench: {(time.time() - began) / 60:.1f} min on one core")
+
+
+PLAN_ZERO_PS = 3.0        # the plan's zero-mux asymmetry in the static phase error's budget
+
+
+def tdc_measurements(corner):
+    """The TDC's part of the fit, from transistor runs of this call: tdc.characterise (codes trimmed
+    on the full TDC, 52 thresholds, the zero-input offset from the last trim run's cal_zero
+    conversion) and tdc.line_tables (delay against code of both lines)."""
+    from . import tdc
+    t = time.time()
+    ch = tdc.characterise(corner, zero=True)
+    ds, df, thr = ch["ds"], ch["df"], ch["thresholds_ps"]
+    say(f"tdc: ds = {ds}, df = {df}: tauS = {ch['tau_s_ps']:.2f} ps, tauF = {ch['tau_f_ps']:.2f} ps, LSB "
+        f"{ch['lsb_ps']:.2f} ps in the full TDC at x = 0; saff offset {ch['saff_offset_ps']:+.1f} ps")
+    say("tdc: thresholds_ps from the full TDC's tap times at x = 0 (every comparator and dummy loading its tap) "
+        "plus the saff's systematic offset, the same for all 52; no comparator mismatch (the tdc_inl mismatch "
+        "stage is not built): " + " ".join(f"{x:.2f}" for x in thr))
+    z = ch["zero"]
+    say(f"tdc: under cal_zero the fast line's taps move by {z['fast_shift_ps']:+.2f} ps (spread {z['spread_ps']:.2f} ps "
+        f"over its 12 taps), the slow line's by {z['slow_shift_ps']:+.2f} ps: the TDC converts x = {z['zero_x_ps']:+.2f} ps")
+    wrong, skipped = tdc.transfer_errors(z["zero_x_ps"], ch["zero_word"], ch["zero_thresholds_ps"])
+    say(f"tdc: the cal_zero conversion's word against x = zero_x_ps on the thresholds: {len(wrong)} comparators "
+        f"read otherwise {wrong if wrong else ''}({skipped} within {tdc.MARGIN_PS:g} ps not judged)")
+    if abs(z["zero_x_ps"]) > PLAN_ZERO_PS:
+        say(f"tdc: zero_x_ps is beyond the plan's {PLAN_ZERO_PS:g} ps of zero-mux asymmetry")
+    figure("zero_x_ps", z["zero_x_ps"])
+    say(f"tdc: characterised in {(time.time() - t) / 60:.1f} min")
+    t = time.time()
+    tables = tdc.line_tables(corner, ds, df)
+    for kind, code, full in (("slow", ds, ch["tau_s_ps"]), ("fast", df, ch["tau_f_ps"])):
+        at = dict(tables[kind])[code]
+        say(f"tdc: {kind} line, cell delay (ps) at code, loaded lines (merged saff loads) in one deck: "
+            + " ".join(f"{c}:{x:.2f}" for c, x in tables[kind])
+            + f"; at the fit's code {code}: {at:.2f} ps against {full:.2f} ps in the full TDC (the model takes "
+            "differences from the table)")
+    say(f"tdc: delay tables in {(time.time() - t) / 60:.1f} min")
+    return {"ds": ds, "df": df, "thresholds_ps": thr, "t_dth_ps": ch["lsb_ps"] / 4,
+            "line_s_ps": tables["slow"], "line_f_ps": tables["fast"], "zero_x_ps": z["zero_x_ps"]}

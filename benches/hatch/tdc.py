@@ -140,13 +140,16 @@ def slope(times):
     return tau
 
 
-def run_lines(corner, name, pairs, stop=2.5e-9):
+def run_lines(corner, name, pairs, stop=2.5e-9, max_step=None):
     """Simulate loaded lines: pairs = [(kind, code), ...]; return [tau] in the same order. The input
-    edge stays high until the run stops at `stop` (s), so a slow code's edge is never caught up."""
+    edge stays high until the run stops at `stop` (s), so a slow code's edge is never caught up.
+    Without max_step ngspice takes stop / 50 as its largest step (the search's 50 ps); a longer
+    run that must measure as the search does gives max_step = 50 ps."""
     body = ["Vdd vdd 0 {vdd}", ".option method=trap"]
     for i, (kind, code) in enumerate(pairs):
         body += loaded_line(f"l{i}", kind, code, 100e-12, high=stop)
-    body += [f".tran 2p {stop:.6g}", ".save " + " ".join(f"v(l{i}t{k})" for i in range(len(pairs)) for k in range(12))]
+    body += [f".tran 2p {stop:.6g}" + (f" 0 {max_step:.6g}" if max_step else ""),
+             ".save " + " ".join(f"v(l{i}t{k})" for i in range(len(pairs)) for k in range(12))]
     path = deck(corner, name, "\n".join(body))
     text = ngspice(path)
     names = [f"l{i}_t{k}" for i in range(len(pairs)) for k in range(12)]
@@ -215,6 +218,33 @@ def line_codes(corner):
     return found["slow"][0], found["fast"][0], found["slow"][1] * 1e12, found["fast"][1] * 1e12
 
 
+TABLE_FINE = (0, 64, 127)              # fine codes of every range: its ends and middle (the ranges overlap)
+TABLE_NEAR = (-8, 8)                   # and these about the line's own code, within its range
+TABLE_STOP, TABLE_STEP = 8e-9, 50e-12  # code 511 of the slow line: ~370 ps a cell at tt; the search's step
+
+
+def table_codes(code):
+    """The codes of a line's delay table: every range's TABLE_FINE codes, the line's own code and
+    the TABLE_NEAR codes about it that stay in its range; rising. A code outside 0..511 raises."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 511:
+        raise BenchError(f"delay table: code {code!r} is not 0..511")
+    near = [code + d for d in TABLE_NEAR if (code + d) >> 7 == code >> 7 and 0 <= code + d <= 511]
+    return sorted({128 * r + f for r in range(4) for f in TABLE_FINE} | {code} | set(near))
+
+
+def line_tables(corner, ds, df):
+    """Delay a cell (ps) against the code of each line, loaded as in the TDC (loaded_line), over the
+    whole code space that the logic's delay calibration may visit (table_codes about ds and df),
+    all from one deck (8 ns, 50 ps largest step, as the search's 2.5 ns decks), so that
+    differences between codes share one time grid. Returns {"slow": [(code, tau_ps)], "fast": [...]}."""
+    pairs = [("slow", c) for c in table_codes(ds)] + [("fast", c) for c in table_codes(df)]
+    taus = run_lines(corner, "line_tables", pairs, stop=TABLE_STOP, max_step=TABLE_STEP)
+    out = {"slow": [], "fast": []}
+    for (kind, code), tau in zip(pairs, taus):
+        out[kind].append((code, tau * 1e12))
+    return out
+
+
 def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
     """Threshold (ps) of every comparator i on the map: q_i = 1 while x = t_stop - t_start < T_i,
     T_i = (ts[m_i] - t_start) - (tf[n_i] - t_stop) + offset_i, with ts, tf the 12 slow and fast tap
@@ -229,10 +259,22 @@ def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
     return [((ts[m] - t_start) - (tf[n] - t_stop)) * 1e12 + off for (m, n), off in zip(pairs, offsets)]
 
 
-def tdc_deck(corner, ds, df, xs):
-    """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each."""
+def tdc_deck(corner, ds, df, xs, zero=()):
+    """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each.
+    Conversions whose index is in `zero` run with cal_zero high (it rises 2 ns before their
+    start edge and falls 2 ns before the next conversion's, both lines' inputs low then)."""
     pairs = tdc_map.comparators()
     n_cyc = len(xs)
+    if any(not 0 <= c < n_cyc for c in zero):
+        raise BenchError(f"cal_zero asked for conversions {sorted(zero)} of {n_cyc}")
+    high = 0 in zero
+    cal = ["0 {vdd}" if high else "0 0", f"{T0 / 2:.6g} {{vdd}}" if high else f"{T0 / 2:.6g} 0"]
+    for c in range(1, n_cyc):
+        if (c in zero) != high:
+            t = T0 + c * PERIOD - 2e-9
+            a, b = ("{vdd}", "0") if high else ("0", "{vdd}")
+            cal += [f"{t:.6g} {a}", f"{t + 100e-12:.6g} {b}"]
+            high = not high
     start = ["0 0"]
     stop = ["0 0"]
     for c, x in enumerate(xs):
@@ -242,7 +284,7 @@ def tdc_deck(corner, ds, df, xs):
             wave += [f"{t:.6g} 0", f"{t + 20e-12:.6g} {{vdd}}", f"{t + PERIOD / 2:.6g} {{vdd}}", f"{t + PERIOD / 2 + 20e-12:.6g} 0"]
     body = ["Vdd vdd 0 {vdd}", ".option method=trap",
             f"Vstart start 0 pwl({' '.join(start)})", f"Vstop stop 0 pwl({' '.join(stop)})",
-            "Vcal cal_zero 0 0", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
+            f"Vcal cal_zero 0 pwl({' '.join(cal)})", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
     body += code_sources("ds", "ds", ds) + code_sources("df", "df", df)
     qs = " ".join(f"q{i}" for i in range(len(pairs)))
     body.append(f"XT start stop cal_zero dth0 dth1 {' '.join(f'ds{k}' for k in range(9))} "
@@ -325,6 +367,35 @@ def offset_from_decisions(lags, ones):
     return (max(one) + min(zero)) / 2
 
 
+def zero_input_offset(fast_ref, fast_cal, slow_ref, slow_cal, x_ref_ps=0.0, limit_ps=15.0):
+    """The input x = t_stop - t_start that the TDC converts under cal_zero, from two conversions'
+    tap times (ps, each after its own conversion's start edge): a reference conversion at
+    x_ref_ps with cal_zero low, and one with cal_zero high (the start edge down both lines).
+
+    A fast tap k comes at x + a_k in the reference and at z + a_k under cal_zero, so z_k =
+    fast_cal[k] - fast_ref[k] + x_ref; a slow line that moves by s under cal_zero moves every
+    threshold with it, so the TDC reads x = mean(z_k) - s, s the slow taps' mean shift.
+    Returns {zero_x_ps, spread_ps (max - min of z_k), fast_shift_ps (mean z_k), slow_shift_ps}.
+    Not 12 finite times in each list, or fast shifts spread over more than limit_ps (not one
+    input offset), raise BenchError."""
+    lists = {"fast_ref": fast_ref, "fast_cal": fast_cal, "slow_ref": slow_ref, "slow_cal": slow_cal}
+    for name, times in lists.items():
+        if not isinstance(times, (list, tuple)) or len(times) != 12:
+            raise BenchError(f"zero offset: {name} needs 12 tap times, got {len(times) if isinstance(times, (list, tuple)) else times!r}")
+        if any(isinstance(t, bool) or not isinstance(t, (int, float)) or not math.isfinite(t) for t in times):
+            raise BenchError(f"zero offset: {name} holds a time that is not a finite number")
+    if isinstance(x_ref_ps, bool) or not isinstance(x_ref_ps, (int, float)) or not math.isfinite(x_ref_ps):
+        raise BenchError(f"zero offset: reference input {x_ref_ps!r} ps")
+    z = [c - r + x_ref_ps for r, c in zip(fast_ref, fast_cal)]
+    s = sum(c - r for r, c in zip(slow_ref, slow_cal)) / 12
+    spread = max(z) - min(z)
+    if spread > limit_ps:
+        raise BenchError(f"zero offset: the fast line's shift under cal_zero varies by {spread:.2f} ps along the "
+                         f"line (over {limit_ps:g} ps): not one input offset")
+    fast = sum(z) / 12
+    return {"zero_x_ps": fast - s, "spread_ps": spread, "fast_shift_ps": fast, "slow_shift_ps": s}
+
+
 def refbuf_check(corner):
     """refbuf from ref_source: REF_CK duty, delay and supply power (jitter is not measured here)."""
     body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ref_source("ref", "pad", 0.0) + \
@@ -340,7 +411,7 @@ def refbuf_check(corner):
     return 100 * high / period, 1e-6 / period, -got["ivdd"] * corner.vdd * 1e6
 
 
-def characterise(corner, xs=X_PS_CORNER):
+def characterise(corner, xs=X_PS_CORNER, zero=False):
     """The TDC at this corner as the model's fit reads it, from transistor runs of this call:
 
         {"ds": int, "df": int,                     delay-line codes (line_codes)
@@ -352,31 +423,35 @@ def characterise(corner, xs=X_PS_CORNER):
          "tap_start_ps", "tap_stop_ps": [float] * 12,  tap times after the start and stop edges
          "conversions": [(x_ps, [q_i > vdd/2] * 52, [threshold of that conversion] * 52,
                           tauS_ps, tauF_ps of that conversion), ...],
-         "power_mw": float}                        supply power over the first REF period
+         "power_mw": float,                        supply power over the first REF period
+         with zero: "zero": zero_input_offset's dict, "zero_word": [q_i > vdd/2] * 52 under cal_zero}
 
     One full-TDC transient (tdc_deck) converts each x of xs (ps, t_stop - t_start) in turn; the
     thresholds come from the first conversion's tap times and the saff's offset (saff_offset, the
-    same for every comparator: mismatch offsets are not measured here)."""
+    same for every comparator: mismatch offsets are not measured here). With zero, every trim
+    run converts x = 0 and then once more with cal_zero high, and the last run's pair gives the
+    zero-input offset at the returned codes (zero_input_offset)."""
     ds, df, tau_s_line, tau_f_line = line_codes(corner)
     say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
         f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
     say(f"largest fine step seen near the targets: slow {line_codes.steps_ps['slow']:.3f} ps, "
         f"fast {line_codes.steps_ps['fast']:.3f} ps")
 
-    def full(name, ds, df, xs):
+    def full(name, ds, df, xs, cal=()):
         t1 = time.time()
-        body, names = tdc_deck(corner, ds, df, xs)
+        body, names = tdc_deck(corner, ds, df, xs, cal)
         path = deck(corner, name, body, includes=["tdc"])
         got = measures(ngspice(path, minutes=28), names, path)
-        say(f"full TDC deck {name}: ds = {ds}, df = {df}, {len(xs)} conversion(s) at 100 MHz, steps <= 20 ps, "
-            f"in {time.time() - t1:.0f} s")
+        say(f"full TDC deck {name}: ds = {ds}, df = {df}, {len(xs)} conversion(s) at 100 MHz"
+            + (f" (conversion {', '.join(map(str, cal))} with cal_zero high)" if cal else "")
+            + f", steps <= 20 ps, in {time.time() - t1:.0f} s")
         return got
     # the saffs load a slow tap less once their d has risen (failure note), which the merged loads
     # of the search can't follow: the codes are trimmed on the full TDC at x = 0, as the logic's
     # calibration trims them on the chip
     runs = []
     for trim in range(TRIM_RUNS + 1):
-        got = full(f"tdc_trim{trim}", ds, df, (0,))
+        got = full(f"tdc_trim{trim}", ds, df, (0, 0) if zero else (0,), (1,) if zero else ())
         runs.append((ds, df, got))
         t_s = slope([got[f"ts{k}"] for k in range(12)])
         t_f = slope([got[f"tf{k}"] for k in range(12)])
@@ -389,6 +464,7 @@ def characterise(corner, xs=X_PS_CORNER):
             break
         ds, df = new
     ds, df, got = runs[-1]
+    zero_got = got
     if tuple(xs) != (0,):
         got = full("tdc_full", ds, df, xs)
     ts = [got[f"ts{k}"] for k in range(12)]
@@ -407,7 +483,15 @@ def characterise(corner, xs=X_PS_CORNER):
         conversions.append((x, word, thresholds(tsc, tfc, T0, T0 + x * 1e-12, delta, pairs),
                             slope(tsc) * 1e12, slope(tfc) * 1e12))
     tau_s, tau_f = slope(ts), slope(tf)
-    return {"ds": ds, "df": df, "tau_s_ps": tau_s * 1e12, "tau_f_ps": tau_f * 1e12,
+    extra = {}
+    if zero:
+        rel = lambda line, c: [(zero_got[f"t{line}{k}" + (f"_c{c}" if c else "")] - T0 - c * PERIOD) * 1e12
+                               for k in range(12)]
+        extra["zero"] = zero_input_offset(rel("f", 0), rel("f", 1), rel("s", 0), rel("s", 1), 0.0)
+        extra["zero_word"] = [zero_got[f"q{i}_c1"] > corner.vdd / 2 for i in range(len(pairs))]
+        extra["zero_thresholds_ps"] = thresholds([t * 1e-12 + T0 for t in rel("s", 0)],
+                                                 [t * 1e-12 + T0 for t in rel("f", 0)], T0, T0, delta, pairs)
+    return {**extra, "ds": ds, "df": df, "tau_s_ps": tau_s * 1e12, "tau_f_ps": tau_f * 1e12,
             "lsb_ps": (tau_s - tau_f) * 1e12, "saff_offset_ps": delta, "pairs": pairs,
             "thresholds_ps": conversions[0][2], "conversions": conversions,
             "tap_start_ps": [(t - T0) * 1e12 for t in ts],
