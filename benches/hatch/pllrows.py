@@ -18,17 +18,28 @@ Rows built here:
                   measured here and are left out of the fit, so the run has the sources the fit holds.
   switch_error_ps the model's peak error after the canceller over the 64 residues of the switch from
                   N = 32 to 31 + 63/64 and back (modes.switch_row), on the same fit.
-  fit             $SIGNOFF_DIR/fit_pll.fit (compare.fit_text): f_dco_hz at the tuned band and fc = 64 and
-                  KDCO from the tune decks (loop deck's step), the band step from the bisection's two
+  fit             $SIGNOFF_DIR/fit_pll.fit (compare.fit_text): f_dco_hz at the tuned band and fc = 128 (the
+                  band's middle, where the model centres a ratio's fine code) and KDCO from the tune
+                  decks (loop deck's step), the band step from the bisection's two
                   adjacent bands, REF_CK's delay after the source's crossing (the reference buffer
                   alone, loaded by the TDC's start input), FB's delay after the source's crossing
-                  (dividers behind dco_buf driven at 3.2 GHz by the top band's swing), tauS, tauF, ds
-                  and df (tdc.line_codes), the DCO's noise fields from the rates below with the bias's
-                  noise through the pushing (noise.dco_noise_fields, flicker fitted at 1 MHz), the
-                  reference buffer's rms jitter an edge (its whole .noise spectrum over its slope).
-                  The model starts in lock (source delay 0, FB at REF_CK's rise).
-  spur_dbc        not made: it needs the transistor TDC's per-comparator thresholds at the corner,
-                  which no function in this tree gives.
+                  (dividers behind dco_buf driven at 3.2 GHz by the top band's swing), the TDC from
+                  tdc.characterise: ds and df trimmed on the full TDC, its 52 thresholds at x = 0
+                  (tap times with every comparator loading, plus the saff's systematic offset; no
+                  mismatch), t_dth_ps its LSB / 4 (the plan's dither step, not measured), the DCO's
+                  noise fields from the rates below with the bias's noise through the pushing
+                  (noise.dco_noise_fields, flicker fitted at 1 MHz), the reference buffer's rms jitter
+                  an edge (its whole .noise spectrum over its slope). The model starts in lock
+                  (source delay 0, FB at REF_CK's rise).
+                  For the model's delay calibration, once the model reads them (FIT_NEW_FIELDS):
+                  line_s_ps, line_f_ps, code:tau tables of each line's cell delay over all four
+                  ranges and about the fit's codes (tdc.line_tables, one deck of loaded lines), and
+                  zero_x_ps, the input the TDC converts under cal_zero (printed as a figure; the last
+                  trim run's second conversion, cal_zero high, against its first at x = 0:
+                  tdc.zero_input_offset).
+  spur_dbc        the worst fractional spur at the 1.6 GHz sampling clock over k = 1..63 (noise.spur_row:
+                  one model run a k, canceller, dither and configuration modulator on) on the same fit,
+                  so with the transistor TDC's thresholds; judged at ss, printed at every corner.
   jitter_linear_ps a cross-check: integrated jitter of the 1.6 GHz sampling clock, 10 kHz to 50 MHz,
                   integer mode, each source through the loop's linear transfer and summed in power:
                   - DCO: impulse sensitivity of the tank node p and of the tail node t from 20
@@ -591,7 +602,7 @@ def tune_dco(corner, vbp0, f_target=F_DCO):
     if kcb <= 0:
         raise BenchError(f"the coarse bank does not lower the frequency (bands {lo} and {hi})")
     say(f"jitter: band step {kcb / 1e6:.3f} MHz (cb = {lo} and {hi} at fc = 128)")
-    tune_dco.measured = {"f_64": f_64, "kcb": kcb}
+    tune_dco.measured = {"f_64": f_64, "f_128": seen[cb], "kcb": kcb}
     return cb, fc, kdco
 
 
@@ -872,7 +883,7 @@ def jitter(corner):
     return {"f0": f0, "white_rate": white_rate + coil_rate + bias_white,
             "flicker_rate": interp_loglog(freqs, flick_rate, F_FLICKER_FIT) + bias_flicker,
             "ref_jitter_s": math.sqrt(ref_var), "cb": cb, "fc": fc, "kdco": kdco,
-            "f_64": tuned["f_64"], "kcb": tuned["kcb"], "vbp0": vbp0}
+            "f_64": tuned["f_64"], "f_128": tuned["f_128"], "kcb": tuned["kcb"], "vbp0": vbp0}
 
 
 
@@ -1099,7 +1110,8 @@ def main():
     meas["div_delay_s"] = div_delay(corner, div_margin.swing)
     say(f"fit measurements (reference buffer, dividers): {(time.time() - t) / 60:.1f} min")
     meas.update(tdc_measurements(corner))
-    meas.update({"corner": corner.name, "f_dco_hz": meas["f_64"], "f_dco_fc": 64})
+    # the fit's frequency at the band's middle code: the model centres a ratio's fine code there
+    meas.update({"corner": corner.name, "f_dco_hz": meas["f_128"], "f_dco_fc": 128})
     model_rows(corner, meas)
     say("spe_ps, coldstart_us: not built yet; no figure")
     say(f"pll bench: {(time.time() - began) / 60:.1f} min on one core")
