@@ -42,6 +42,17 @@ struct Fit {
   double t_dth = 0;                      // start-edge delay of one dither step (mean, with four delays)
   std::array<double, 4> dth_delay{};     // start-edge delay at dth = 0..3: dth t_dth, or the fit's four
   int ds = 0, df = 0;                    // delay-line codes at which the thresholds hold
+  // Optional: each line's cell delay against its code, (code, tau in s), codes rising, at least
+  // two; both or neither. With them the thresholds follow the logic's ds, df (thresholds_at).
+  std::vector<std::pair<int, double>> line_s, line_f;
+  // Optional: the x = t_stop - t_start the TDC converts while cal_zero is high (the zero-input
+  // mux), before the dither's start-edge delay.
+  bool has_zero_x = false;
+  double zero_x = 0;
+  // Optional: the restart's fall reaches the prescaler's retiming flop this long after the
+  // REF_CK rise that releases it (the logic's clock to output and the wire, less the flop's
+  // setup); 0 when not given.
+  double restart_delay = 0;
   std::vector<std::pair<int, int>> preload;   // register writes (address, data) in bus order
 
   // Noise, each optional: a source the fit does not give is left out (0).
@@ -77,6 +88,12 @@ struct Stimulus {
   // frac_en)
   int switch_k = 0;
   long switch_in = -1, switch_out = -1;
+  // cold start: these writes, in bus order, instead of the fit's preload (DS, DF seeds, the
+  // ratio, CG, CTRL with seq_en last); the DCO starts when they are done at the logic's cb and
+  // fc (CB's reset value 16 unless written), at the start of a count, and the logic's
+  // sequencer runs the rest (band search, calibration, trim, ready)
+  bool cold = false;
+  std::vector<std::pair<int, int>> cold_writes;
 };
 
 // One REF cycle k: REF_CK rise k to rise k + 1.
@@ -93,6 +110,11 @@ struct Cycle {
   int e_c = 0;                           // the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1
   bool lock = false, frac_on = false;    // the lock detector and the accumulator, at rise k + 1
   int cb = 0;                            // coarse band from this rise to the next
+  int ds = 0, df = 0;                    // the delay-line codes of this cycle's conversion
+  bool restart = false;                  // the logic's restart from this rise to the next
+  bool zero = false;                     // this cycle's conversion was under cal_zero
+  bool ready = false, cal_fail = false;  // the sequencer's ready and cal_fail, at rise k + 1
+  int seq = 0;                           // the sequencer's state at rise k + 1 (IDLE 0 .. HOLD 11)
 };
 
 struct Comparator {
@@ -105,6 +127,14 @@ double fit_lsb(const Fit& fit);
 
 // The spiral map of tools/tdc_map.py: q[i] in ascending (m, n).
 std::array<Comparator, n_cmp> comparator_map();
+
+// A line's cell delay at a code: linear between the table's pairs, the end segments beyond.
+double line_tau(const std::vector<std::pair<int, double>>& table, int code);
+
+// The thresholds at delay-line codes ds, df: the fit's at its own codes, else
+//   threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit.ds)) - n_i (tauF(df) - tauF(fit.df));
+// codes off the fit's without line_s_ps and line_f_ps, or a delay not above 0, throw.
+std::array<double, n_cmp> thresholds_at(const Fit& fit, int ds, int df);
 
 class Pll {
  public:
