@@ -62,7 +62,11 @@ Rows built here:
                   dividers' and clock output's noise are not measured yet and are left out (the
                   plan budgets 0.30 and 0.20 ps for them). The divide-by-two passes each edge's
                   time: the jitter in seconds at 1.6 GHz is the DCO's (half its phase in radians).
-Rows not built yet (spe_ps, coldstart_us): a note, no figure.
+  spe_ps          the static phase error after the logic's delay calibration and offset trim: the model's
+  coldstart_us    cold start from reset on the same fit (cold.cold_row: seeds the fit's ds, df, band
+                  search, lock, calibration on the line tables, trim through zero_x_ps, ready);
+                  spe_ps is the size of the mean t_fb - t_ref in the window after ready, its sign in
+                  the log, coldstart_us the time from the reset's release to ready.
 """
 import cmath
 import math
@@ -1024,7 +1028,7 @@ def model_jitter(fit_path, fields, binary):
     return noise.jitter(run, noise.read_fit(fit_path)), left
 
 
-FIT_NEW_FIELDS = False     # the model reads line_s_ps, line_f_ps and zero_x_ps (else it rejects them as unknown)
+FIT_NEW_FIELDS = True      # the model reads line_s_ps, line_f_ps and zero_x_ps (else it rejects them as unknown)
 
 
 def model_rows(corner, meas):
@@ -1084,7 +1088,35 @@ def model_rows(corner, meas):
         figure("spur_dbc", sp["spur_dbc"])
     except (noise.NoiseError, modes.ModeError) as error:
         raise BenchError(f"model: {error}") from None
+    cold_rows(path, binary)
     say(f"model: {time.time() - began:.0f} s in all on one core")
+
+
+def cold_rows(path, binary):
+    """spe_ps and coldstart_us from the model's cold start on the fit (cold.cold_row)."""
+    from . import cold
+    t = time.time()
+    try:
+        c = cold.cold_row(path, model=binary)
+    except cold.ColdError as error:
+        if not str(error).startswith("never ready"):
+            raise BenchError(f"cold start: {error}") from None
+        # the model ran and the logic never became ready: a result of the design, not a failed run; no
+        # figure, so both rows fail as not measured, and the bench's other figures stand
+        say(f"cold start: {error} ({time.time() - t:.0f} s)")
+        say("spe_ps, coldstart_us: no figure: the model's cold start on this run's fit never became ready; "
+            "both rows fail (not measured)")
+        return
+    say(f"cold start: from reset with the fit's ds, df as seeds, integer N = 32; ready in cycle {c['ready_cycle']} "
+        f"(REF_CK rise at {c['t_ready_ns'] / 1e3:.3f} us); at the end cb = {c['cb']}, ds = {c['ds']}, df = {c['df']}; "
+        f"the model's LSB {c['lsb_ps']:.3f} ps; {c['cycles']} cycles in {time.time() - t:.0f} s")
+    say(f"spe_ps: mean t_fb - t_ref over cycles {c['spe_window'][0]} to {c['spe_window'][1]} ({c['settle_cycles']} "
+        f"after ready), after the logic's delay calibration (the lines' tables) and offset trim (zero_x_ps); "
+        f"its sign: {'FB lags' if c['spe_ps'] > 0 else 'FB leads'} REF_CK at the TDC ({c['spe_ps']:+.3f} ps); "
+        "the row judges its size. No comparator mismatch, TDC noise or divider jitter in the fit")
+    say("spe_ps, coldstart_us: model figures, the model fitted to this run's transistor measurements")
+    figure("spe_ps", abs(c["spe_ps"]))
+    figure("coldstart_us", c["coldstart_us"])
 
 
 def main():
@@ -1113,7 +1145,6 @@ def main():
     # the fit's frequency at the band's middle code: the model centres a ratio's fine code there
     meas.update({"corner": corner.name, "f_dco_hz": meas["f_128"], "f_dco_fc": 128})
     model_rows(corner, meas)
-    say("spe_ps, coldstart_us: not built yet; no figure")
     say(f"pll bench: {(time.time() - began) / 60:.1f} min on one core")
 
 
