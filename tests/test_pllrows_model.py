@@ -72,5 +72,42 @@ class ModelThresholds(unittest.TestCase):
             noise.check_locked(run, 31 + 5 / 64, "k = 5")
 
 
+class ColdRows(unittest.TestCase):
+    """cold_rows: figures from a cold start that becomes ready; none, said so, from one that never does."""
+
+    def run_rows(self, fit, model=MODEL):
+        import contextlib
+        import io
+        if not MODEL.exists():
+            raise AssertionError(f"{MODEL} is not built (make model)")
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            p.cold_rows(CASES / fit, model)
+        return out.getvalue()
+
+    def figures(self, text):
+        return {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in text.split("\n") if l and not l.startswith("#")}
+
+    def test_ready_prints_both(self):
+        from hatch import cold
+        text = self.run_rows("fit_cold_band0.fit")
+        got = self.figures(text)
+        row = cold.cold_row(CASES / "fit_cold_band0.fit", model=MODEL)
+        self.assertAlmostEqual(got["coldstart_us"], row["coldstart_us"], places=4)
+        self.assertAlmostEqual(got["spe_ps"], abs(row["spe_ps"]), places=4)
+        self.assertIn("FB lags" if row["spe_ps"] > 0 else "FB leads", text)
+
+    def test_never_ready_prints_none(self):
+        text = self.run_rows("fit_cold_band0_transistor_lines.fit")
+        self.assertEqual(self.figures(text), {})
+        self.assertIn("never ready", text)
+        self.assertIn("both rows fail", text)
+
+    def test_missing_model_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            with self.assertRaises(BenchError):
+                p.cold_rows(CASES / "fit_cold_band0.fit", Path(tmp) / "no_model")
+
+
 if __name__ == "__main__":
     unittest.main()
