@@ -66,7 +66,9 @@ Rows built here:
   coldstart_us    cold start from reset on the same fit (cold.cold_row: seeds the fit's ds, df, band
                   search, lock, calibration on the line tables, trim through zero_x_ps, ready);
                   spe_ps is the size of the mean t_fb - t_ref in the window after ready, its sign in
-                  the log, coldstart_us the time from the reset's release to ready.
+                  the log, coldstart_us the time from the reset's release to ready. A cold start that
+                  never becomes ready prints neither (both rows fail as not measured) and leaves the
+                  bench's other figures standing; any other failure of the run stops the bench.
 """
 import cmath
 import math
