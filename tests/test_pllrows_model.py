@@ -47,5 +47,67 @@ class ModelJitter(unittest.TestCase):
                 p.model_jitter(path, fields, Path(tmp) / "no_model")
 
 
+class ModelThresholds(unittest.TestCase):
+    """A fit with 52 thresholds in place of tauS and tauF, as the bench writes it, runs the model in lock."""
+
+    def test_thresholds_fit_locks(self):
+        if not MODEL.exists():
+            raise AssertionError(f"{MODEL} is not built (make model)")
+        sys.path.insert(0, str(ROOT / "tools"))
+        import tdc_map
+        from hatch import noise
+        meas = json.loads((CASES / "pll_measurements.json").read_text())
+        del meas["tau_s_ps"], meas["tau_f_ps"]
+        # thresholds of lines 75 and 60 ps a cell, 2 ps of common offset
+        meas["thresholds_ps"] = [75.0 * m - 60.0 * n + 2.0 for m, n in tdc_map.comparators()]
+        meas["t_dth_ps"] = 3.75
+        fields = p.fit_fields(meas)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "fit.fit"
+            path.write_text(p.fit_file_text(fields, compare))
+            self.assertIn("thresholds_ps", path.read_text())
+            self.assertNotIn("tau_s_ps", path.read_text())
+            run = noise.run_phase(path, 3000, 1, extra=("--frac", "5"), model=MODEL)
+            run = noise.PhaseRun(run.f_ref_hz, run.cycles[1000:], run.header)
+            noise.check_locked(run, 31 + 5 / 64, "k = 5")
+
+
+class ColdRows(unittest.TestCase):
+    """cold_rows: figures from a cold start that becomes ready; none, said so, from one that never does."""
+
+    def run_rows(self, fit, model=MODEL):
+        import contextlib
+        import io
+        if not MODEL.exists():
+            raise AssertionError(f"{MODEL} is not built (make model)")
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            p.cold_rows(CASES / fit, model)
+        return out.getvalue()
+
+    def figures(self, text):
+        return {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in text.split("\n") if l and not l.startswith("#")}
+
+    def test_ready_prints_both(self):
+        from hatch import cold
+        text = self.run_rows("fit_cold_band0.fit")
+        got = self.figures(text)
+        row = cold.cold_row(CASES / "fit_cold_band0.fit", model=MODEL)
+        self.assertAlmostEqual(got["coldstart_us"], row["coldstart_us"], places=4)
+        self.assertAlmostEqual(got["spe_ps"], abs(row["spe_ps"]), places=4)
+        self.assertIn("FB lags" if row["spe_ps"] > 0 else "FB leads", text)
+
+    def test_never_ready_prints_none(self):
+        text = self.run_rows("fit_cold_band0_transistor_lines.fit")
+        self.assertEqual(self.figures(text), {})
+        self.assertIn("never ready", text)
+        self.assertIn("both rows fail", text)
+
+    def test_missing_model_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            with self.assertRaises(BenchError):
+                p.cold_rows(CASES / "fit_cold_band0.fit", Path(tmp) / "no_model")
+
+
 if __name__ == "__main__":
     unittest.main()
