@@ -98,7 +98,7 @@ class ColdRows(unittest.TestCase):
         self.assertIn("FB lags" if row["spe_ps"] > 0 else "FB leads", text)
 
     def test_never_ready_prints_none(self):
-        text = self.run_rows("fit_cold_band0_transistor_lines.fit")
+        text = self.run_rows("fit_cold_unreachable_lines.fit")
         self.assertEqual(self.figures(text), {})
         self.assertIn("never ready", text)
         self.assertIn("both rows fail", text)

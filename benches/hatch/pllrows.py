@@ -1099,7 +1099,7 @@ def cold_rows(path, binary):
     from . import cold
     t = time.time()
     try:
-        c = cold.cold_row(path, model=binary)
+        c = cold.cold_row(path, model=binary, writes=cold.cold_writes(*cold.SEEDS))
     except cold.ColdError as error:
         if not str(error).startswith("never ready"):
             raise BenchError(f"cold start: {error}") from None
@@ -1109,7 +1109,8 @@ def cold_rows(path, binary):
         say("spe_ps, coldstart_us: no figure: the model's cold start on this run's fit never became ready; "
             "both rows fail (not measured)")
         return
-    say(f"cold start: from reset with the fit's ds, df as seeds, integer N = 32; ready in cycle {c['ready_cycle']} "
+    say(f"cold start: from reset with DS, DF = {cold.SEEDS[0]}, {cold.SEEDS[1]} as seeds (the lines' tt codes, at every "
+        f"corner), integer N = 32; ready in cycle {c['ready_cycle']} "
         f"(REF_CK rise at {c['t_ready_ns'] / 1e3:.3f} us); at the end cb = {c['cb']}, ds = {c['ds']}, df = {c['df']}; "
         f"the model's LSB {c['lsb_ps']:.3f} ps; {c['cycles']} cycles in {time.time() - t:.0f} s")
     say(f"spe_ps: mean t_fb - t_ref over cycles {c['spe_window'][0]} to {c['spe_window'][1]} ({c['settle_cycles']} "
