@@ -52,18 +52,52 @@ XPO o q2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XNO o q2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * o to the counters, ~20 um
 Cwo o vss 4f
-* restart retiming: rs = restart at the last rising ck edge, so the release is counted in
-* whole ck periods: o rises on the second ck edge after the one that frees rs
+* restart retiming: the release is counted in whole ck periods from the edge that first sees
+* it (e0). rs1, rs2 = restart one and two edges late; rs3b = not(rs2 and mc) one edge later;
+* rs = rs2 or (rs3 and mc). With mc held at not div_sel by the counters' restart, ff1 is freed
+* after e1 (n = 32) or e2 (n = 31) and o rises at e3 or e4: with the counters' 26 + div_sel
+* periods from count 0 the first fb comes 30 periods after e0 at either n, one ref period
+* after the release at 3.2 GHz (the review's DR-25)
 XPRI rb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNRI rb restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* retiming flop, minimum: only one gate (XN1R) on rs
+* flop r1: rs1 = restart, minimum
 XPRA sra rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XPRK xr ck sra vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XNRA xr rb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPRD yr ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRD yr xr srd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XNRE srd ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPRF rs yr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRF rs ck srf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XPRF rs1 yr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRF rs1 ck srf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XNRG srf yr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+* flop r2: rs2b = not rs1, minimum
+XPSA ssa rs1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XPSK xs ck ssa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNSA xs rs1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSD ys ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSD ys xs ssd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNSE ssd ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XPSF rs2b ys vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSF rs2b ck ssf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNSG ssf ys vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XPSI rs2 rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSI rs2 rs2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* flop r3: rs3b = not(rs2 and mc), nand first stage, minimum
+XPTA stb rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.0967 as=0.29 pd=0.86 ps=2.58
+XPTB stb mc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.0967 as=0.29 pd=0.86 ps=2.58
+XPTK xt ck stb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.0967 pd=2.58 ps=0.86
+XNTA xt rs2 stc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNTB stc mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XPTD yt ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTD yt xt std vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNTE std ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XPTF rs3b yt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTF rs3b ck stf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNTG stf yt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+* rs = nand(rs2b, rs3b): a static gate, so ff1 carries only XN1R as before; 1 um drives its
+* gate and falls ~30 ps after rs2b or rs3b rises, inside the half period before ff1 evaluates
+XPNA rs rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XPNB rs rs3b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XNNA rs rs2b snn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XNNB snn rs3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 .ends prescaler45

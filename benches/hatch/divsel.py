@@ -14,12 +14,18 @@ clock's rising edges between two FB rising edges. Decks:
    at eight phases spread over one DCO period (the release stands for the REF edge). No FB edge
    may come during the hold; the delay from the release to the first FB rising edge must
    spread over no more than one DCO period; the FB cycle after it must count
-   31 (div_sel = 0, even copies) or 32 (odd copies).
+   31 (div_sel = 0, even copies) or 32 (odd copies). The first FB is judged against the REF
+   edge one REF period (10 ns) after the release, where band search's first conversion reads
+   it (DR-25): its offset, first FB - release - 10 ns, in ps and in DCO periods; the restart is
+   aligned when the mean offset over the phases lies within half a DCO period (no other
+   whole count of DCO periods puts the first FB nearer that REF edge).
 4. top frequency: divider_top_hz(corner), a bisection of short transients (two copies, N = 31
    and N = 32, started by a restart) for the highest input frequency at which every FB cycle
    counts right.
 Prints miscounts, fb_cycles, power_mw (prescaler45 + counters at 3.2 GHz), fin_ghz,
-restart_spread_ps, restart_delay_ps, restart_miscounts and f_div_max_ghz.
+restart_spread_ps, restart_delay_ps, restart_miscounts, restart_offset_ps, restart_offset_periods,
+restart_early_ps, restart_late_ps, restart_misaligned and f_div_max_ghz. restart_delay(corner,
+div_delay) gives the model's restart_delay from one short transient.
 """
 import math
 import time
@@ -44,6 +50,8 @@ RS_RELEASE = 4.5e-9      # restart falls (first copy; later copies one phase ste
 RS_HOLD = 2.0e-9         # the hold has set in this long after restart rises
 RS_STEP = 0.13e-9        # restart rises this much later in each copy (~0.4 DCO period)
 RS_CYCLES = 1            # FB cycles counted after the first FB following a release (31 or 32 by copy)
+T_REF = 10e-9            # the REF period: the first FB after a release is judged against release + T_REF
+RS_PERIODS = 30          # DCO periods from the edge that first sees the release to the first FB's edge
 TOP_LO, TOP_HI = 3.0e9, 6.0e9    # top-frequency bisection bracket, Hz
 TOP_CEILING = 12e9               # no transistor divider of this kit counts above this, Hz
 TOP_RESOLUTION = 50e6            # bisection stops when the bracket is this narrow, Hz
@@ -166,6 +174,36 @@ def spread(values):
     return max(values) - min(values)
 
 
+def restart_offsets(delays, t_ref):
+    """First FB's offset from the REF edge t_ref after each release: delay - t_ref."""
+    if not delays or any(not math.isfinite(d) or d <= 0 for d in delays):
+        raise BenchError(f"restart delays must be finite and positive, got {delays}")
+    if not (t_ref > 0):
+        raise BenchError(f"the REF period must be positive, got {t_ref}")
+    return [d - t_ref for d in delays]
+
+
+def alignment(offsets, period):
+    """(mean offset, 1 when it lies beyond half a DCO period of the REF edge, else 0)."""
+    if not offsets or any(not math.isfinite(x) for x in offsets) or not (period > 0):
+        raise BenchError(f"no finite offsets to judge ({offsets}, period {period})")
+    mean = sum(offsets) / len(offsets)
+    return mean, int(abs(mean) > period / 2)
+
+
+def model_restart_delay(delays, period, div_delay, periods=RS_PERIODS, t_ref=T_REF):
+    """The model's restart_delay from release-to-first-FB delays over one DCO period of release
+    phases: min(delays) - periods DCO periods - div_delay; it must lie in 0 .. t_ref / 2."""
+    if len(delays) < 2 or any(not math.isfinite(d) for d in delays) or not (period > 0):
+        raise BenchError(f"the model's restart_delay needs two or more finite delays, got {delays}")
+    if spread(delays) >= period:
+        raise BenchError(f"the delays spread {spread(delays) * 1e12:.0f} ps, over one DCO period")
+    rd = min(delays) - periods * period - div_delay
+    if not (0 <= rd < t_ref / 2):
+        raise BenchError(f"restart_delay {rd * 1e12:.0f} ps lies outside 0 .. {t_ref / 2 * 1e12:.0f} ps")
+    return rd
+
+
 def count(t, fb, fin, vdd, toggles, begin, skip_near=None):
     """(checked, wrong, rises): FB cycles from begin on, each against 31 + div_sel at its falling edge."""
     rise = [x for x in crossings(t, fb, vdd / 2, True) if x > begin - 50e-12]
@@ -184,7 +222,7 @@ def count(t, fb, fin, vdd, toggles, begin, skip_near=None):
 
 def _top_trial(corner, fin):
     """True when both copies (div_sel 0 and 1) count every FB cycle right at fin after a restart."""
-    stop = TOP_RELEASE + 2e-9 + TOP_CYCLES * 32 / fin
+    stop = TOP_RELEASE + 2e-9 + (RS_PERIODS + 1 + TOP_CYCLES * 32) / fin
     body = clock(fin) + pwl("vrs", "rs", [0.1e-9, TOP_RELEASE]) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
     body += copy("0", "ds0", "rs") + copy("1", "ds1", "rs")
     _, t, v = run(corner, f"divtop_{fin / 1e9:.4f}ghz", body, stop, fin, names=("fb0", "fb1"))
@@ -233,41 +271,68 @@ def divider_top_hz(corner):
 
 # ---------------------------------------------------------------- the bench
 
-def restart_case(corner):
-    """Restart released at PHASES phases over one DCO period, raised at different counts."""
-    vdd, period = corner.vdd, 1 / FIN
-    releases, body = [], clock(FIN)
+def restart_deck(corner, name, cycles):
+    """Eight copies released at PHASES phases over one DCO period, restart raised at different
+    counts, run to `cycles` FB cycles after the first FB. Returns (releases, asserts, t, fb columns)."""
+    period = 1 / FIN
+    releases, asserts, body = [], [], clock(FIN)
     body += "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
     for j in range(PHASES):
         assert_at = RS_ASSERT + j * RS_STEP          # steps through the count
         release = RS_RELEASE + j * period / PHASES
+        asserts.append(assert_at)
         releases.append(release + 10e-12)           # mid-swing of the 20 ps edge
         body += pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + copy(str(j), f"ds{j % 2}", f"rs{j}")
-    stop = RS_RELEASE + period + 2e-9 + RS_CYCLES * 32 / FIN
-    _, t, v = run(corner, "divsel_restart", body, stop, FIN, names=[f"fb{j}" for j in range(PHASES)], minutes=15)
+    stop = RS_RELEASE + period + 2e-9 + (RS_PERIODS + 1 + cycles * 32) / FIN
+    _, t, v = run(corner, name, body, stop, FIN, names=[f"fb{j}" for j in range(PHASES)], minutes=15)
+    return releases, asserts, t, [v[f"fb{j}"] for j in range(PHASES)]
+
+
+def restart_case(corner):
+    """Restart released at PHASES phases over one DCO period, raised at different counts."""
+    vdd, period = corner.vdd, 1 / FIN
+    releases, asserts, t, fbs = restart_deck(corner, "divsel_restart", RS_CYCLES)
     edges = clock_edges(FIN, t[-1])
     rises, wrong_rs, held = [], 0, 0
-    for j in range(PHASES):
-        fb = v[f"fb{j}"]
+    for j, fb in enumerate(fbs):
         rise = crossings(t, fb, vdd / 2, True)
         fall = crossings(t, fb, vdd / 2, False)
-        assert_at = RS_ASSERT + j * RS_STEP
-        held += sum(1 for x in rise if assert_at + RS_HOLD < x < releases[j])
+        held += sum(1 for x in rise if asserts[j] + RS_HOLD < x < releases[j])
         after = [x for x in rise if x > releases[j]][:RS_CYCLES + 1]
         if len(after) < RS_CYCLES + 1:
             raise BenchError(f"restart copy {j}: {len(after)} FB rising edges after the release")
         wrong_rs += miscounts(fb_cycles(edges, after, fall), 31 + j % 2)
         rises.append(rise)
     delays = restart_delays(releases, rises)
-    say("restart: release phase / DCO period and delay to the first FB: " +
-        ", ".join(f"{j / PHASES:.1f}: {d * 1e12:.0f} ps" for j, d in enumerate(delays)))
+    say("restart: release phase / DCO period, N and delay to the first FB: " +
+        ", ".join(f"{j / PHASES:.3f} N={31 + j % 2}: {d * 1e12:.0f} ps" for j, d in enumerate(delays)))
     if held:
         raise BenchError(f"{held} FB rising edges during restart holds")
     say(f"restart: no FB edge during the holds; {PHASES * RS_CYCLES} FB cycles after the releases counted")
+    off = restart_offsets(delays, T_REF)
+    mean, misaligned = alignment(off, period)
+    say("restart: first FB less release less the REF period " + ", ".join(f"{x * 1e12:+.0f}" for x in off)
+        + f" ps; {min(off) / period:+.3f} to {max(off) / period:+.3f} DCO periods, mean {mean / period:+.3f}"
+        + f" ({'within' if not misaligned else 'beyond'} half a DCO period)")
     figure("restart_spread_ps", spread(delays) * 1e12)
     figure("restart_delay_ps", min(delays) * 1e12)
     figure("restart_miscounts", wrong_rs)
+    figure("restart_offset_ps", mean * 1e12)
+    figure("restart_offset_periods", mean / period)
+    figure("restart_early_ps", min(off) * 1e12)
+    figure("restart_late_ps", max(off) * 1e12)
+    figure("restart_misaligned", misaligned)
     figure("dco_period_ps", period * 1e12)
+
+
+def restart_delay(corner, div_delay):
+    """The model's restart_delay (s) at this corner: the least delay from a release to the first
+    FB over PHASES release phases (one transient, the restart deck up to the first FB), less
+    RS_PERIODS DCO periods and the caller's div_delay (s), as model/README.md's fit table has it.
+    Resolution: one DCO period over PHASES (39 ps), the estimate on the late side."""
+    releases, _, t, fbs = restart_deck(corner, "divsel_restart_delay", 0)
+    rises = [crossings(t, fb, corner.vdd / 2, True) for fb in fbs]
+    return model_restart_delay(restart_delays(releases, rises), 1 / FIN, div_delay)
 
 
 def main():
