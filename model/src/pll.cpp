@@ -30,6 +30,8 @@ constexpr int cycle0_rise = 3;   // cycle 0: the fourth REF_CK rise after the re
 // Divider: div_sel is sampled when the program count reaches 4, four prescaler periods of
 // 5 DCO cycles into a count, and sets that count's modulus (the divsel bench's rule, DR-6).
 constexpr double phi_sample = 20;
+// FB falls when the program count reaches 4: counts 0 to 3 take 5 + 5 + 5 + 4 DCO cycles.
+constexpr double phi_fb_fall = 19;
 
 // Random numbers: xoshiro256** seeded through splitmix64 from (seed, stream), one stream a
 // source, so that one source's draws never move another's; Gaussians by the ziggurat of
@@ -254,14 +256,19 @@ class Dco {
 // at the TDC; div_sel is sampled phi_sample cycles into a count and sets that count's N
 // (DR-6): a carry registered at REF edge m, div_sel from edge m + 1, lengthens the count that
 // ends near edge m + 2. fbcnt is the 2-bit Gray count of FB rises.
-// Restart (DR-25): while the logic's restart is high the prescaler and counters sit in their
-// load state (prescaler 000, o low; count 6, fb low): no count ends, no FB, fbcnt holds. The
-// release at REF_CK rise t_rel is retimed on the DCO: the first DCO edge after
-// t_rel + restart_delay frees the prescaler (rs), its o rises two edges later and takes the
-// counters from count 6 to count 0, raising FB; so, with the DCO's edges at whole phi_dco,
-//   FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 3) + div_delay
-// and counts of N = 31 + div_sel follow from FB_first (the partial count has no div_sel
-// sample). The hold sets in at the rise that raises restart.
+// Restart (DR-25): while the logic's restart is high the prescaler sits in its load state
+// (000, o low) and the counters in count 0 (FB high, mc = not div_sel): no count ends, no FB
+// edge, fbcnt holds; FB rises at the hold's entry when it was low (counts 4 to 6, from
+// phi_fb_fall into a count), about restart_delay + div_delay after that rise (an estimate: band
+// search reads no conversion of the hold). The release at REF_CK rise t_rel is retimed on the
+// DCO: the first DCO edge after t_rel + restart_delay (e0) is the first to see it; the
+// prescaler is freed 2 + mc edges later and its o rises at e(3 + mc), taking the counters from
+// count 0 to count 1; counts 1 to 6 take 26 + div_sel periods. With mc = 1 - div_sel that is a
+// count of N = 31 + div_sel begun at the virtual edge e(mc - 2), and, with the DCO's edges at
+// whole phi_dco and div_sel steady from the release to the count's sample,
+//   FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 31) + div_delay,
+// one REF period after t_rel near 3.2 GHz. The count's div_sel is sampled phi_sample into it as
+// in any count, and counts of N = 31 + div_sel follow from FB_first.
 class Divider {
  public:
   void start(int n) { n_now_ = n; }
@@ -603,15 +610,27 @@ struct Pll::Impl {
   }
 
   // the counters' restart at the rise at t (the Divider's comment): held from a rise that raises
-  // it; at the release the count ends at the third DCO edge after t + restart_delay
+  // it, FB rising then if it was low; at the release a count of 31 + div_sel begins at the
+  // virtual edge floor(phi(t + restart_delay)) - 1 + mc, mc = 1 - div_sel, sampled as any count
   void restart_at(double t) {
     if (logic.restart() == held) return;
     held = !held;
-    sampled = true;                    // no div_sel sample in a held or partial count
-    if (!held) {
-      const double d = std::floor(dco.phi(t + fit.restart_delay)) + 3 - div.n_now();
+    if (held) {
+      sampled = true;                  // no div_sel sample in a held count
+      if (dco.phi(t + fit.restart_delay) >= phi_fb_fall) {
+        t_fb_prev = t_fb_last;
+        t_fb_last = t + fit.restart_delay + fit.div_delay;
+        n_fb_prev = n_fb_last;
+        n_fb_last = 0;                 // no count ended in it
+        t_fb_pending = t_fb_last;
+        div.count_end();
+      }
+    } else {
+      const double mc = logic.div_sel() ? 0 : 1;
+      const double d = std::floor(dco.phi(t + fit.restart_delay)) - 1 + mc;
       dco.rebase(d);
       dco_count += static_cast<int64_t>(d);
+      sampled = dco.phi(t) >= phi_sample;
     }
   }
 

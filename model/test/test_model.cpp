@@ -687,20 +687,25 @@ hatch::Stimulus cold_stim() {
   return s;
 }
 
-// The band search's restarts: held, no FB; released at rise R, the first FB is the third DCO
-// edge after R (+ restart_delay), div_delay later: x_R in (2 T + d, 3 T + d], d = div_delay +
-// restart_delay, T the DCO period; then counts of 32: x_{R+j} = x_R + j (32 T - T_ref).
+// The band search's restarts: held, no FB edge after the hold's first rise; released at rise R,
+// the first FB is the 31st DCO edge after R (+ restart_delay), div_delay later, at N = 31 and
+// 32 alike: x_{R+1} = t_FB - t_{R+1} in (30 T + d - T_ref, 31 T + d - T_ref], d = div_delay +
+// restart_delay, T the DCO period (the conversion of rise R + 1, a REF period after R, reads it);
+// then counts of N: x_{R+1+j} = x_{R+1} + j (N T - T_ref).
 void test_restart() {
+  for (int nsel : {1, 0})
   for (double rd : {0.0, 120e-12}) {
     hatch::Fit fit = hatch::Fit::read("tests/cases/fit_cold_band0.fit");
     fit.restart_delay = rd;
-    hatch::Pll pll(fit, cold_stim());
+    hatch::Stimulus stim = cold_stim();
+    if (!nsel) stim.cold_writes.back().second &= ~0x40;    // CTRL nsel = 0: N = 31
+    hatch::Pll pll(fit, stim);
     std::vector<hatch::Cycle> c;
     std::vector<long> fb;
     for (int k = 0; k < 290; ++k) c.push_back(pll.next()), fb.push_back(pll.fb_edges());
-    int releases = 0, holds = 0, in_window = 0, counted = 0, no_fb = 0, quiet = 0;
+    int releases = 0, holds = 0, in_window = 0, counted = 0, no_fb = 0, quiet = 0, n_right = 0;
     double lo = 1e9, hi = -1e9;
-    for (int r = 1; r + 16 < 290; ++r) {
+    for (int r = 1; r + 17 < 290; ++r) {
       if (c[r].restart) {
         ++holds;
         if (c[r - 1].restart) no_fb += c[r].t_fb_ref < -0.5e-8;             // the second held conversion: no FB near
@@ -708,23 +713,26 @@ void test_restart() {
       }
       if (!(c[r - 1].restart && !c[r].restart)) continue;
       ++releases;
-      const double t = 1 / c[r].f_dco, d = fit.div_delay + rd, x = c[r].t_fb_ref;
-      in_window += x > 2 * t + d && x <= 3 * t + d + 1e-16;
-      lo = std::min(lo, (x - d) / t), hi = std::max(hi, (x - d) / t);
+      const int n = 31 + nsel;
+      const double t = 1 / c[r].f_dco, d = fit.div_delay + rd, x = c[r + 1].t_fb_ref, t_ref = 1 / fit.f_ref;
+      in_window += x > 30 * t + d - t_ref && x <= 31 * t + d - t_ref + 1e-16;
+      lo = std::min(lo, (x - d + t_ref) / t), hi = std::max(hi, (x - d + t_ref) / t);
+      n_right += c[r + 2].n_div == n;
       bool follow = true;
       // while the FB stays the nearest to its rise (within 4.5 ns)
-      for (int j = 1; j < 16 && std::fabs(x + j * (32 * t - 10e-9)) < 4.5e-9; ++j)
-        follow = follow && std::fabs(c[r + j].t_fb_ref - (x + j * (32 * t - 10e-9))) < 1e-15;
+      for (int j = 1; j < 16 && std::fabs(x + j * (n * t - t_ref)) < 4.5e-9; ++j)
+        follow = follow && std::fabs(c[r + 1 + j].t_fb_ref - (x + j * (n * t - t_ref))) < 1e-15;
       counted += follow;
     }
-    const std::string tag = rd > 0 ? " (restart_delay 120 ps)" : "";
+    const std::string tag = std::string(" (N = ") + (nsel ? "32" : "31") + (rd > 0 ? ", restart_delay 120 ps)" : ")");
     check(releases >= 7 && holds == 2 * releases, "restart: " + std::to_string(releases) +
                                                        " releases in the band search, each after a 2-cycle hold" + tag);
     check(no_fb == releases && quiet == releases, "restart: no FB edge while held" + tag);
-    check(in_window == releases, "restart: the first FB after each release is the third DCO edge after it, "
-                                 "2 to 3 DCO periods plus div_delay (" + std::to_string(lo).substr(0, 4) + " to " +
-                                 std::to_string(hi).substr(0, 4) + " periods)" + tag);
-    check(counted == releases, "restart: counts of 32 follow from the first FB" + tag);
+    check(in_window == releases, "restart: the first FB after each release is the 31st DCO edge after it, "
+                                 "30 to 31 DCO periods plus div_delay (" + std::to_string(lo).substr(0, 5) + " to " +
+                                 std::to_string(hi).substr(0, 5) + " periods), read a REF period later" + tag);
+    check(n_right == releases, "restart: the count after the first FB is N" + tag);
+    check(counted == releases, "restart: counts of N follow from the first FB" + tag);
   }
 }
 
