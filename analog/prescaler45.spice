@@ -61,8 +61,8 @@ Cwo o vss 4f
 * the three retiming flops run on ckr, ck through two small inverters: ~2 fF on ck in place of
 * ~15 fF of flop clock gates (ck's edges set the prescaler's top frequency behind dco_buf).
 * restart comes in through a copy of that buffer with the same load, so the release is taken
-* against ck's own edges as with the flop on ck; rs still falls well inside the period before
-* ff1 samples x1
+* against ck's own edges as with the flop on ck (the divsel bench's restart stage: the same
+* delays at tt and ff as with r1 on ck)
 XPCA ckrb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCA ckrb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 3 um / 1.5 um for the flops' 12 um of clock gates
@@ -114,8 +114,9 @@ XNTE std ckr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29
 XPTF rs3b yt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTF rs3b ckr stf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XNTG stf yt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* rs = nand(rs2b, rs3b): a static gate, so ff1 carries only XN1R as before; 1 um drives its
-* gate and falls ~30 ps after rs2b or rs3b rises, inside the half period before ff1 evaluates
+* rs = nand(rs2b, rs3b): a static gate, so ff1 carries only XN1R as before. rs falls ckr's lag,
+* a flop and this gate after a ck edge, within the period before ff1 samples x1 (x1 is
+* transparent while ck is low)
 XPNA rs rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XPNB rs rs3b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XNNA rs rs2b snn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
