@@ -53,72 +53,63 @@ XNO o q2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * o to the counters, ~20 um
 Cwo o vss 4f
 * restart retiming: the release is counted in whole ck periods from the edge that first sees
-* it (e0). rs1, rs2 = restart one and two edges late; rs3b = not(rs2 and mc) one edge later;
-* rs = rs2 or (rs3 and mc). With mc held at not div_sel by the counters' restart, ff1 is freed
-* after e1 (n = 32) or e2 (n = 31) and o rises at e3 or e4: with the counters' 26 + div_sel
-* periods from count 0 the first fb comes 30 periods after e0 at either n, one ref period
-* after the release at 3.2 GHz (the review's DR-25)
-* the three retiming flops run on ckr, ck through two small inverters: ~2 fF on ck in place of
-* ~15 fF of flop clock gates (ck's edges set the prescaler's top frequency behind dco_buf).
-* restart comes in through a copy of that buffer with the same load, so the release is taken
-* against ck's own edges as with the flop on ck (the divsel bench's restart stage: the same
-* delays at tt and ff as with r1 on ck)
-XPCA ckrb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCA ckrb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 3 um / 1.5 um for the flops' 12 um of clock gates
-XPCB ckr ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNCB ckr ckrb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* restart's copy of the buffer
-XPDA rda restart vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDA rda restart vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPDB rdl rda vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNDB rdl rda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* dummy gates on rdl: with rb's inverter, 12 um like ckr's
-XPDX rdx rdl vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XNDX rdx rdl vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XPDY rdy rdl vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XNDY rdy rdl vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XPRI rb rdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNRI rb rdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* flop r1: rs1 = restart, minimum
-XPRA sra rb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPRK xr ckr sra vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNRA xr rb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPRD yr ckr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRD yr xr srd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNRE srd ckr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPRF rs1 yr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRF rs1 ckr srf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNRG srf yr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* flop r2: rs2b = not rs1, minimum
-XPSA ssa rs1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPSK xs ckr ssa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNSA xs rs1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPSD ys ckr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNSD ys xs ssd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNSE ssd ckr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPSF rs2b ys vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNSF rs2b ckr ssf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNSG ssf ys vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPSI rs2 rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNSI rs2 rs2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* flop r3: rs3b = not(rs2 and mc), nand first stage, minimum
-XPTA stb rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.0967 as=0.29 pd=0.86 ps=2.58
-XPTB stb mc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.0967 as=0.29 pd=0.86 ps=2.58
-XPTK xt ckr stb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.0967 pd=2.58 ps=0.86
-XNTA xt rs2 stc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNTB stc mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPTD yt ckr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTD yt xt std vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNTE std ckr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPTF rs3b yt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTF rs3b ckr stf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNTG stf yt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* rs = nand(rs2b, rs3b): a static gate, so ff1 carries only XN1R as before. rs falls ckr's lag,
-* a flop and this gate after a ck edge, within the period before ff1 samples x1 (x1 is
-* transparent while ck is low)
-XPNA rs rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XPNB rs rs3b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XNNA rs rs2b snn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XNNB snn rs3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+* it (e0). rs1, rs2, rs3 = restart one, two and three edges late; rs = rs2 or (rs3 and mc).
+* With mc held at not div_sel by the counters' restart, ff1 is freed after e1 (n = 32) or e2
+* (n = 31) and o rises at e3 or e4: with the counters' 26 + div_sel periods from count 0 the
+* first fb comes 30 periods after e0 at either n, one ref period after the release at 3.2 GHz
+* (the review's DR-25). Each flop holds 0 when idle (first stage low, second stage never
+* discharged): no output glitch at ck's edges and no switching but the clock gates'. A flop
+* holding 1 glitches low at each rising ck edge; on a delayed clock that glitch reached ff1's
+* evaluation and cost the top frequency
+XPRI rb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRI rb restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flop r1: rs1 = restart. Three flops on ck, each with 0.42 um clocked devices: 5 um of clock
+* gate against 4 um for the one 1 um flop before (ck's edges set the top frequency behind
+* dco_buf); nothing after them is fast
+XPR1A sr1a rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR1K xr1 ck sr1a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR1A xr1 rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR1D yr1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR1D yr1 xr1 sr1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR1E sr1d ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR1F rs1 yr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR1F rs1 ck sr1f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR1G sr1f yr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* rs1b for flop r2, whose input must idle high
+XPR1I rs1b rs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR1I rs1b rs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flop r2: rs2 = rs1 one edge late
+XPR2A sr2a rs1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR2K xr2 ck sr2a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR2A xr2 rs1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR2D yr2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR2D yr2 xr2 sr2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR2E sr2d ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR2F rs2 yr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR2F rs2 ck sr2f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR2G sr2f yr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR2I rs2b rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR2I rs2b rs2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flop r3: rs3 = rs2 one edge late
+XPR3A sr3a rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR3K xr3 ck sr3a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR3A xr3 rs2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR3D yr3 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR3D yr3 xr3 sr3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR3E sr3d ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR3F rs3 yr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR3F rs3 ck sr3f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR3G sr3f yr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* rs = rs2 or (rs3 and mc): aoi21 and an inverter, static, so ff1 carries only XN1R as before;
+* rs falls a flop, the aoi and the inverter after a ck edge, inside the period before ff1
+* samples x1 (x1 is transparent while ck is low). 2 um pfets on rs2, rs3: the series pair sets
+* the fall; mc's pair minimum, since mc is static at the release and its load slows the count
+XPAA sab rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.1933 as=0.58 pd=1.5267 ps=4.58
+XPAB rsn rs3 sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.1933 pd=2.29 ps=1.5267
+XPAC rsn mc sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0406 pd=0.71 ps=0.4733
+XNAA rsn rs2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XNAB rsn rs3 san vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XNAC san mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPAI rs rsn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAI rs rsn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends prescaler45
