@@ -58,9 +58,7 @@ Cwo o vss 4f
 * (n = 31) and o rises at e3 or e4: with the counters' 26 + div_sel periods from count 0 the
 * first fb comes 30 periods after e0 at either n, one ref period after the release at 3.2 GHz
 * (the review's DR-25). Each flop holds 0 when idle (first stage low, second stage never
-* discharged): no output glitch at ck's edges and no switching but the clock gates'. A flop
-* holding 1 glitches low at each rising ck edge; on a delayed clock that glitch reached ff1's
-* evaluation and cost the top frequency
+* discharged): no output glitch at ck's edges and no switching but the clock gates'
 XPRI rb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNRI rb restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * flop r1: rs1 = restart. Three flops on ck, each with 0.42 um clocked devices: 5 um of clock
@@ -103,7 +101,8 @@ XNR3G sr3f yr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218
 * rs = rs2 or (rs3 and mc): aoi21 and an inverter, static, so ff1 carries only XN1R as before;
 * rs falls a flop, the aoi and the inverter after a ck edge, inside the period before ff1
 * samples x1 (x1 is transparent while ck is low). 2 um pfets on rs2, rs3: the series pair sets
-* the fall; mc's pair minimum, since mc is static at the release and its load slows the count
+* the fall; mc's pair minimum: mc is static at the release, and each gate on it loads the
+* count's path from the counters to ff1
 XPAA sab rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.1933 as=0.58 pd=1.5267 ps=4.58
 XPAB rsn rs3 sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.1933 pd=2.29 ps=1.5267
 XPAC rsn mc sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0406 pd=0.71 ps=0.4733
