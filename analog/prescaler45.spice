@@ -101,11 +101,11 @@ XNR3G sr3f yr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218
 * rs = rs2 or (rs3 and mc): aoi21 and an inverter, static, so ff1 carries only XN1R as before;
 * rs falls a flop, the aoi and the inverter after a ck edge, inside the period before ff1
 * samples x1 (x1 is transparent while ck is low). 2 um pfets on rs2, rs3: the series pair sets
-* the fall; mc's pair minimum: mc is static at the release, and each gate on it loads the
-* count's path from the counters to ff1
+* the fall (at n = 32 through mc's pfet: at 0.42 um one of eight releases slipped a period at
+* ss); mc's nfet minimum, off the release's path
 XPAA sab rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.1933 as=0.58 pd=1.5267 ps=4.58
 XPAB rsn rs3 sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.1933 pd=2.29 ps=1.5267
-XPAC rsn mc sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0406 pd=0.71 ps=0.4733
+XPAC rsn mc sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.1933 pd=2.29 ps=1.5267
 XNAA rsn rs2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XNAB rsn rs3 san vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XNAC san mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
