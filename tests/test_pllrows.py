@@ -331,6 +331,22 @@ class FitTdc(unittest.TestCase):
             with self.assertRaises(BenchError, msg=repr(bad)):
                 p.fit_fields(m)
 
+    def test_restart_delay(self):
+        sys.path.insert(0, str(ROOT / "benches"))
+        from hatch import compare
+        m = self.meas()
+        m["restart_delay_s"] = 339.45e-12
+        f = p.fit_fields(m)
+        self.assertAlmostEqual(f["restart_delay_ps"], 339.45, places=6)      # seconds to ps, not ns
+        lines = dict(l.split(" = ", 1) for l in p.fit_file_text(f, compare).strip().split("\n"))
+        self.assertAlmostEqual(float(lines["restart_delay_ps"]), 339.45, places=6)
+        self.assertNotIn("restart_delay_ps", p.fit_fields(self.meas()))
+        for bad in (-1e-12, 5e-9, 6e-9, math.nan, math.inf, "3e-10", None, True):
+            m = self.meas()
+            m["restart_delay_s"] = bad
+            with self.assertRaises(BenchError, msg=repr(bad)):
+                p.fit_fields(m)
+
 
 if __name__ == "__main__":
     unittest.main()

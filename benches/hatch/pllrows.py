@@ -36,7 +36,9 @@ Rows built here:
                   ranges and about the fit's codes (tdc.line_tables, one deck of loaded lines), and
                   zero_x_ps, the input the TDC converts under cal_zero (printed as a figure; the last
                   trim run's second conversion, cal_zero high, against its first at x = 0:
-                  tdc.zero_input_offset).
+                  tdc.zero_input_offset); restart_delay_ps, from the divsel bench's restart deck at
+                  this corner (divsel.restart_delay: the least delay from a release to the first FB
+                  over eight release phases, less 30 DCO periods and div_delay).
   spur_dbc        the worst fractional spur at the 1.6 GHz sampling clock over k = 1..63 (noise.spur_row:
                   one model run a k, canceller, dither and configuration modulator on) on the same fit,
                   so with the transistor TDC's thresholds; judged at ss, printed at every corner.
@@ -974,6 +976,11 @@ def fit_fields(meas):
                                  f"not the fit's code {code}")
     if "zero_x_ps" in meas:
         fields["zero_x_ps"] = float(_number(meas, "zero_x_ps"))
+    if "restart_delay_s" in meas:
+        rd = _number(meas, "restart_delay_s")
+        if not 0 <= rd < T_REF / 2:
+            raise BenchError(f"fit: restart_delay_s {rd!r} lies outside 0 .. T_ref / 2")
+        fields["restart_delay_ps"] = rd * 1e12
     return fields
 
 
@@ -1143,7 +1150,12 @@ def main():
     meas["refbuf_delay_s"] = edges[-1] % T_REF
     say(f"refbuf_delay: REF_CK rises {meas['refbuf_delay_s'] * 1e12:.1f} ps after the source's zero crossing")
     meas["div_delay_s"] = div_delay(corner, div_margin.swing)
-    say(f"fit measurements (reference buffer, dividers): {(time.time() - t) / 60:.1f} min")
+    from .divsel import restart_delay
+    meas["restart_delay_s"] = restart_delay(corner, meas["div_delay_s"])
+    say(f"restart_delay: the restart's release reaches the prescaler's retiming {meas['restart_delay_s'] * 1e12:.1f} ps "
+        "after the releasing edge (the divsel bench's restart deck at 3.2 GHz, its least delay to the first FB over "
+        "eight release phases, less 30 DCO periods and div_delay); the logic's own clock-to-restart delay is not in it")
+    say(f"fit measurements (reference buffer, dividers, restart): {(time.time() - t) / 60:.1f} min")
     meas.update(tdc_measurements(corner))
     # the fit's frequency at the band's middle code: the model centres a ratio's fine code there
     meas.update({"corner": corner.name, "f_dco_hz": meas["f_128"], "f_dco_fc": 128})
