@@ -18,6 +18,10 @@ clock's rising edges between two FB rising edges. Decks:
 4. top frequency: divider_top_hz(corner), a bisection of short transients (two copies, N = 31
    and N = 32, started by a restart) for the highest input frequency at which every FB cycle
    counts right.
+5. FB's delay (fb_delay_case): dco_buf on a 3.2 GHz sine of the tank's swing, prescaler45 and
+   counters (N = 32) with the TDC's stop input on FB, 16 FB cycles: FB's delay from the tank's
+   rising zero crossing before it, cycle by cycle, and its spread over the last 8 (two turns of
+   the Gray count, whose flops once loaded FB by their state).
 Prints miscounts, fb_cycles, power_mw (prescaler45 + counters at 3.2 GHz), fin_ghz,
 restart_spread_ps, restart_delay_ps, restart_miscounts and f_div_max_ghz.
 """
@@ -231,6 +235,53 @@ def divider_top_hz(corner):
     return lo
 
 
+# ---------------------------------------------------------------- FB's delay, cycle by cycle
+
+FBD_SWING = 0.7          # the tank's swing a side, V peak (run A at tt: 1.39 V differential)
+FBD_CYCLES = 16          # FB cycles run
+FBD_JUDGED = 8           # the last ones judged: two turns of the Gray count
+FBD_PATTERN = 0.1e-12    # largest spread of FB's delay over them
+
+
+def fb_delay_case(corner):
+    """dco_buf -> prescaler45 -> counters at 3.2 GHz: FB's delay from its DCO edge cycle by cycle."""
+    from .tdc import input_load
+    from .loop_measure import divider_delay
+    vdd, cm = corner.vdd, 0.42 * corner.vdd          # the loop deck's tank starts at 0.42 vdd
+    stop = (FBD_CYCLES + 0.5) * 32 / FIN
+    step = 1 / (STEPS * FIN)
+    lines = ["* the tank as an ideal sine, dco_buf, dividers at N = 32, the TDC's stop input on FB",
+             "vdd vdd 0 {vdd}", f"bp p 0 V = {{ {cm:.4f} + {FBD_SWING}*sin(2*pi*{FIN:.6g}*time) }}",
+             f"bn n 0 V = {{ {cm:.4f} - {FBD_SWING}*sin(2*pi*{FIN:.6g}*time) }}",
+             "vds ds 0 {vdd}", "vrs rs 0 0",
+             "xbuf p n ckd ckh vdd 0 dco_buf",
+             "* the divide-by-two's clock input as ~20 fF",
+             "cckh ckh 0 20f",
+             "xps ckd mc rs o vdd 0 prescaler45",
+             "xcn o ds rs fb mc g0 g1 vdd 0 counters"]
+    lines += input_load("stop", "fb")
+    lines += [".option method=trap", f".tran {step:.4g} {stop:.5g} 0 {step:.4g}", ".control", "set wr_singlescale",
+              "run", "wrdata divsel_fbdelay.txt v(fb) v(p)-v(n)", ".endc"]
+    path = deck(corner, "divsel_fbdelay", "\n".join(lines), includes=["dco_buf"])
+    ngspice(path, minutes=10)
+    cols = read_table(corner.dir / "divsel_fbdelay.txt")
+    if len(cols) != 3:
+        raise BenchError(f"divsel_fbdelay.txt has {len(cols)} columns, not 3")
+    t = cols[0]
+    fb = [x for x in crossings(t, cols[1], vdd / 2) if x > 1 / FIN]
+    dco = crossings(t, cols[2], 0.0)
+    if len(fb) < FBD_JUDGED + 2:
+        raise BenchError(f"divsel_fbdelay: {len(fb)} FB rising edges in {stop * 1e9:.0f} ns")
+    _, each = divider_delay(fb, dco, 0, len(fb) - 1)
+    say("FB delay: FB after the tank's rising zero crossing, FB edge by edge: "
+        + ", ".join(f"{d * 1e12:.2f}" for d in each) + " ps")
+    pattern = spread(each[-FBD_JUDGED:])
+    say(f"FB delay: spread over the last {FBD_JUDGED} FB edges {pattern * 1e12:.3f} ps "
+        f"(at most {FBD_PATTERN * 1e12:.1f} ps)")
+    if pattern > FBD_PATTERN:
+        raise BenchError(f"FB's delay from its DCO edge spreads {pattern * 1e12:.3f} ps over {FBD_JUDGED} cycles")
+
+
 # ---------------------------------------------------------------- the bench
 
 def restart_case(corner):
@@ -333,3 +384,6 @@ def main():
 
     # 4. top frequency
     figure("f_div_max_ghz", divider_top_hz(corner) / 1e9)
+
+    # 5. FB's delay cycle by cycle
+    fb_delay_case(corner)

@@ -446,14 +446,14 @@ def tune(corner, behavioural):
     return cb, fc, kdco, f
 
 
-def ref_edges(corner, ref_delay, t_stop, name, bias=None):
+def ref_edges(corner, ref_delay, t_stop, name, bias=None, step=None):
     """REF_CK rising edges of the reference source and buffer alone, started as the loop deck is,
-    with the TDC's start input as their load."""
+    with the TDC's start input as their load; step as the loop deck's (ref_source_lines)."""
     from hatch import tdc
     load = tdc.input_load("start", "ref_ck")
     ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
     body = "\n".join([
-        "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay, i_l=i_l),
+        "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay, step=step, i_l=i_l),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
         "* the TDC's start input: its two input inverters (dither held off) and the retiming clock's",
         *load, *ics, *([".ic v(vdd)={vdd}"] if bias else []),
@@ -465,10 +465,25 @@ def ref_edges(corner, ref_delay, t_stop, name, bias=None):
     return crossings(t, v, corner.vdd / 2)
 
 
+BUF_NODES = ("xdcobuf.ad", "xdcobuf.bd", "xdcobuf.ah", "xdcobuf.bh")
+BUF_WINDOW = 10e-9                    # the buffer's bias is averaged over a deck's last 10 ns
+
+
+def buffer_start(buf):
+    """.ic of dco_buf's self-biased inputs (the mim caps' inner plates and the first inverters'
+    outputs) at their means under the tank's swing, from an earlier deck. From 0 V (uic) they
+    settle through the 115 kohm with ~11 ns, and FB's delay from its DCO edge went from 28.6 ps at
+    the first FB edge to 46 ps by the fifth (run A, tt)."""
+    if not buf:
+        return []
+    return [".ic " + " ".join(f"v({node})={buf[node]:.6f}" for node in BUF_NODES)]
+
+
 def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, loop_on, step=None, bias=None,
-             with_tdc=True, fstep=None):
+             with_tdc=True, fstep=None, buf=None):
     """One loop deck: returns its REF_CK, FB and DCO rising edges, the logic's observed error and
-    fine code as a table, the power and the simulator's counts."""
+    fine code as a table, the power, the buffer's bias means over the last 10 ns (buffer_start)
+    and the simulator's counts; buf starts dco_buf's inputs there."""
     cb, fc, kdco, ds, df = codes
     norm = LSB * F_DCO * F_REF / kdco            # fine codes per LSB of phase error
     ctrl = BIAS_EN | NSEL | DITHER_EN | DSM_EN | (LOOP_EN if loop_on else 0)
@@ -481,7 +496,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
     body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l,
                      fstep)
     body += "\n" + "\n".join(behavioural_params(behavioural) + tank_start(behavioural, bias) + ics
-                              + bank_start(behavioural, cb, corner.vdd))
+                              + bank_start(behavioural, cb, corner.vdd) + buffer_start(buf))
     obs = [f"v(obs_e{i})" for i in range(9, -1, -1)] + [f"v(fc{i})" for i in range(7, -1, -1)]
     # uic: the deck starts from its initial conditions (tank, bias) and every other node at 0, as
     # a powered-up chip whose latches hold any state; an operating point of the TDC's 128
@@ -493,13 +508,16 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
         f"wrdata {run}_edges.txt v(ref_ck) v(fb) v(p)-v(n)",
         f"wrdata {run}_obs.txt " + " ".join(obs),
         f"meas tran idd avg i(vdd) from=2n to={t_stop:.4g}",
+        *[f"meas tran buf{i} avg v({node}) from={t_stop - BUF_WINDOW:.6g} to={t_stop:.6g}"
+          for i, node in enumerate(BUF_NODES)],
         ".endc",
     ])
     path = deck(corner, run, body, includes=["tdc"] if with_tdc and "tdc" not in behavioural else [])
     began = time.time()
     text = ngspice(path, minutes=65)
     seconds = time.time() - began
-    idd = measures(text, ["idd"], path)["idd"]
+    got = measures(text, ["idd"] + [f"buf{i}" for i in range(len(BUF_NODES))], path)
+    idd = got["idd"]
     stats = {}
     for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("iterations", r"Transient iterations\s*=\s*(\d+)"),
                          ("analysis_s", r"Transient analysis time\s*=\s*([\d.]+)")):
@@ -523,6 +541,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
         "norm": round(norm * 256),
         "fc_reg": fc << 8,
         "regs": regs,
+        "buf": {node: got[f"buf{i}"] for i, node in enumerate(BUF_NODES)},
         "stats": dict(stats, seconds=seconds),
     }
     ocols = read_table(corner.dir / f"{run}_obs.txt")
@@ -579,12 +598,16 @@ def prepare(corner, behavioural):
     # runs off the frequency of the tune decks (started from their operating point) and drifts
     # for tens of ns (at tt from -2,200 ppm at 5 ns to +100 ppm at 55 ns in a tune deck started
     # so): so the fine code is set again from pass 1's own frequency over 42 to 56 ns (cycles
-    # 1 and 2), and pass 1 runs again at the new code (at most twice).
+    # 1 and 2), and pass 1 runs again at the new code (at most twice). It runs again in any case,
+    # started with dco_buf's inputs where the one before left them (buffer_start): the feedback
+    # edges that place the reference, and the run, start with the buffer settled.
     t1 = 56e-9
+    buf = None
     for attempt in range(3):
         name = "pass1" if attempt == 0 else f"pass1_{attempt}"
         p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, name, loop_on=False, bias=bias,
-                      with_tdc=False)
+                      with_tdc=False, buf=buf)
+        buf = p1["buf"]
         window = [d for d in p1["dco"] if d >= t1 - 14e-9]
         if len(window) < 20:
             raise BenchError(f"{name}: {len(window)} DCO edges in its last 14 ns")
@@ -592,7 +615,7 @@ def prepare(corner, behavioural):
         shift = round((f_pass - F_DCO) / kdco)
         say(f"{name}: at cb = {cb}, fc = {fc} the DCO runs at {f_pass / 1e9:.6f} GHz over {(t1 - 14e-9) * 1e9:.0f} to "
             f"{t1 * 1e9:.0f} ns ({(f_pass / F_DCO - 1) * 1e6:+.0f} ppm; {shift:+d} fine codes)")
-        if shift == 0 or attempt == 2:
+        if (shift == 0 and attempt > 0) or attempt == 2:
             break
         fc += shift
         if not 0 <= fc <= 255:
@@ -627,7 +650,7 @@ def prepare(corner, behavioural):
             "kcb": tune.band_step,
             "tau": (tau_s, tau_f),
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
-            "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period}
+            "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period, "buf": buf}
 
 
 CYCLES = 10                          # cycles 0..10 after the loop starts
@@ -641,7 +664,7 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
     corner, t0 = ctx["corner"], ctx["t0"]
     t_stop = t0 + cycles * T_REF + 0.5e-9
     res = loop_run(corner, ctx["behavioural"], ctx["library"], ctx["ports"], ctx["codes"], ctx["ref_delay"], t_stop,
-                   run, True, step=step, bias=ctx["bias"], fstep=fstep)
+                   run, True, step=step, bias=ctx["bias"], fstep=fstep, buf=ctx["buf"])
     edges = [r for r in res["ref"] if r > T_RESET]
     if len(edges) < 4 + cycles or abs(edges[3] - t0) > 20e-12:
         raise BenchError(f"{run}: the fourth REF_CK edge is not where the reference buffer alone put it "
@@ -651,6 +674,7 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
     fb = [r + e for r, e in zip(cyc, errors)]
     bad, counts = m.miscounts(fb, res["dco"], N_DIV)
     freq = m.cycle_frequency(fb, res["dco"])
+    _, d_div = m.divider_delay(fb, res["dco"], 0, cycles)
     # the logic's error and fine code; conversion -1 is the first the running loop uses
     e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + cycles - 1)
     e_q = {k - 3: v for k, v in e_q.items()}
@@ -669,25 +693,44 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
             mismatch += fc_seen[k] != intent[k]
         if k:
             line += f", f = {freq[k - 1] / 1e9:.6f} GHz ({(freq[k - 1] / F_DCO - 1) * 1e6:+7.1f} ppm)"
-        say(line)
+        say(line + f", FB {d_div[k] * 1e12:.2f} ps after its DCO edge")
     say(f"{run}: {mismatch} of {cycles} cycles with a fine code other than the RTL intends; "
         f"{bad} of {cycles} feedback cycles not {N_DIV} DCO periods ({counts})")
     st = res["stats"]
     say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")
     return {"errors": errors, "freq": freq, "miscounts": bad, "power": res["power"], "e_q": e_q, "fc": fc_seen,
-            "intent": intent, "mismatch": mismatch, "kdco": kdco, "fb": fb, "ref": cyc, "regs": res["regs"]}
+            "intent": intent, "mismatch": mismatch, "kdco": kdco, "fb": fb, "ref": cyc, "regs": res["regs"],
+            "dco": res["dco"], "d_div": d_div}
 
 
-def write_fit(ctx, run, r):
-    """The model's fit file (model/README.md) from this bench's own measurements at this corner."""
+def run_fit(ctx, r, last):
+    """The DCO's frequency at the preloaded codes and the divider's delay from the run's own
+    cycles 0 to last - 1 (FB edges 0 to last), all before its step, each printed with its source."""
+    cb, fc, kdco = ctx["codes"][:3]
+    f0 = m.dco_frequency_fit(r["fb"], r["fc"], kdco, N_DIV, 0, last, fc)
+    d_div, each = m.divider_delay(r["fb"], r["dco"], 0, last)
+    say(f"fit: f_dco_hz = {f0:.1f} at cb = {cb}, fc = {fc} ({(f0 / F_DCO - 1) * 1e6:+.2f} ppm of 3.2 GHz): the run's "
+        f"FB edges 0 to {last} ({last} cycles of {N_DIV} DCO periods, fine codes "
+        f"{', '.join(str(r['fc'][k]) for k in range(last))}), KDCO {kdco / 1e3:.2f} kHz a code from the tune decks; "
+        f"pass 1 said {ctx['f_pass']:.1f} ({(ctx['f_pass'] / f0 - 1) * 1e6:+.2f} ppm from it)")
+    say(f"fit: div_delay_ps = {d_div * 1e12:.3f}: the mean of FB after its DCO edge at the run's FB edges 0 to {last} "
+        f"({min(each) * 1e12:.3f} to {max(each) * 1e12:.3f} ps); pass 1 said {ctx['d_div'] * 1e12:.3f}")
+    say(f"fit: fb_offset_ps = {r['errors'][0] * 1e12:.3f}: the run's t_FB - t_REF at cycle 0")
+    return {"f_dco_hz": f0, "d_div": d_div}
+
+
+def write_fit(ctx, run, r, fitted=None):
+    """The model's fit file (model/README.md) from this bench's own measurements at this corner;
+    fitted (run_fit) replaces pass 1's DCO frequency and divider delay."""
     from .compare import fit_text
     cb, fc, kdco, ds, df = ctx["codes"]
     tau_s, tau_f = ctx["tau"]
+    fitted = fitted or {"f_dco_hz": ctx["f_pass"], "d_div": ctx["d_div"]}
     fields = {
         "corner": ctx["corner"].name, "f_ref_hz": F_REF,
         "ref_delay_ps": ctx["ref_delay"] * 1e12, "refbuf_delay_ps": ctx["d_buf"] * 1e12,
-        "div_delay_ps": ctx["d_div"] * 1e12, "fb_offset_ps": r["errors"][0] * 1e12,
-        "f_dco_hz": ctx["f_pass"], "f_dco_cb": cb, "f_dco_fc": fc, "kdco_hz": kdco, "kcb_hz": ctx["kcb"],
+        "div_delay_ps": fitted["d_div"] * 1e12, "fb_offset_ps": r["errors"][0] * 1e12,
+        "f_dco_hz": fitted["f_dco_hz"], "f_dco_cb": cb, "f_dco_fc": fc, "kdco_hz": kdco, "kcb_hz": ctx["kcb"],
         "t_dth_ps": (tau_s - tau_f) / 4, "ds": ds, "df": df, "preload": r["regs"],
         "tau_s_ps": tau_s, "tau_f_ps": tau_f,
     }
@@ -713,7 +756,7 @@ def build_model(corner):
     return binary
 
 
-def model_compare(ctx, run, r, trace, first, key, **stimulus):
+def model_compare(ctx, run, r, trace, first, key, fitted=None, **stimulus):
     """The model on the same stimulus with the fit from this run; its error against the
     transistors' trace (compare.step_error_pct); None while the model is not in this tree."""
     if not (ROOT / "benches/hatch/compare.py").exists() or not (ROOT / "model/model.mk").exists():
@@ -721,7 +764,7 @@ def model_compare(ctx, run, r, trace, first, key, **stimulus):
         return None
     from . import compare
     try:
-        fit = write_fit(ctx, run, r)
+        fit = write_fit(ctx, run, r, fitted)
         binary = build_model(ctx["corner"])
         table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
@@ -740,14 +783,25 @@ def main():
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
     step_at = t0 + 5 * T_REF + T_REF / 4          # a quarter period after cycle 5's REF_CK edge (the model: --step-at 5.25)
+    # the step that REF_CK takes: the reference source and buffer alone with run A's step
+    alone = [t for t in ref_edges(corner, ctx["ref_delay"], t0 + 6 * T_REF + 2e-9, "refbuf_step", ctx["bias"],
+                                  step=(step_at, STEP_A)) if t > T_RESET]
+    if len(alone) < 10 or abs(alone[3] - t0) > 20e-12:
+        raise BenchError(f"refbuf_step: {len(alone)} REF_CK edges, the fourth not at {t0 * 1e9:.3f} ns")
+    step_ck = m.reference_step(alone[3:10], 5)
+    say(f"fit: phase step {step_ck * 1e12:.3f} ps at REF_CK (the source's {STEP_A * 1e12:.0f} ps through the pad and "
+        f"buffer alone, deck refbuf_step: cycle 6's edge against the mean period of cycles 0 to 5)")
     r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
     e = r["errors"]
+    say(f"run_a: REF_CK's step in the run {m.reference_step(r['ref'][:7], 5) * 1e12:.3f} ps (a check of refbuf_step's)")
     figure("lock_error_ps", m.lock_error(e) * 1e12)
     figure("miscounts", r["miscounts"])
     figure("correction_pct", m.correction_pct(e, STEP_A))
     figure("power_mw", r["power"] * 1e3)
-    err = model_compare(ctx, "run_a", r, [x * 1e12 for x in e], 6, "dt_ps", phase_step_ps=STEP_A * 1e12,
-                        step_at=5.25)
+    # the model's DCO and divider from the run's cycles 0 to 4 (FB edges 0 to 5), before the step
+    # and apart from the cycles compared (6 to 10); the step as REF_CK takes it
+    err = model_compare(ctx, "run_a", r, [x * 1e12 for x in e], 6, "dt_ps", fitted=run_fit(ctx, r, 5),
+                        phase_step_ps=step_ck * 1e12, step_at=5.25)
     if err is not None:
         # the row holds the size of the error at most 20 %; its sign is said here (a dead model
         # reads -100 %, one of twice the response +100 %)

@@ -189,3 +189,65 @@ def sample(times, column, at):
         else:
             hi = mid - 1
     return column[lo]
+
+
+def divider_delay(fb_edges, dco_edges, first, last):
+    """FB's delay from the DCO's last rising edge at or before it, for FB edges first to last:
+    (their mean, the list). An FB edge with no DCO edge within a DCO period before it is an error."""
+    fb = _ascending("FB edges", fb_edges)
+    dco = _ascending("DCO edges", dco_edges)
+    if not 0 <= first <= last < len(fb):
+        raise BenchError(f"divider delay: FB edges {first} to {last} asked of {len(fb)}")
+    if len(dco) < 2:
+        raise BenchError("divider delay: fewer than two DCO edges")
+    t_dco = sorted(b - a for a, b in zip(dco, dco[1:]))[(len(dco) - 1) // 2]
+    out = []
+    for f in fb[first:last + 1]:
+        before = [d for d in dco if d <= f]
+        if not before or f - before[-1] > t_dco:
+            raise BenchError(f"divider delay: no DCO edge within a period before the FB edge at {f * 1e9:.4f} ns")
+        out.append(f - before[-1])
+    return sum(out) / len(out), out
+
+
+def dco_frequency_fit(fb_edges, codes, kdco, n, first, last, ref_code):
+    """The DCO's frequency at fine code ref_code from the feedback edges first to last: cycle k
+    (FB edge k to k + 1) is n DCO periods at f0 - kdco (codes[k] - ref_code) (the frequency falls
+    as the code rises), so n sum_k 1 / (f0 - kdco (codes[k] - ref_code)) = t_last - t_first,
+    solved for f0 by Newton's method. codes maps cycle to the fine code in force."""
+    fb = _ascending("FB edges", fb_edges)
+    if not 0 <= first < last < len(fb):
+        raise BenchError(f"DCO frequency: FB edges {first} to {last} asked of {len(fb)}")
+    if not isinstance(n, int) or n < 1:
+        raise BenchError(f"DCO frequency: {n!r} DCO periods a cycle")
+    kdco = _finite("KDCO", [kdco])[0]
+    if kdco <= 0:
+        raise BenchError("DCO frequency: KDCO must be positive")
+    try:
+        steps = [codes[k] - ref_code for k in range(first, last)]
+    except (KeyError, IndexError, TypeError):
+        raise BenchError(f"DCO frequency: a fine code of cycles {first} to {last - 1} is missing") from None
+    _finite("fine codes", steps)
+    span = fb[last] - fb[first]
+    f0 = n * len(steps) / span + kdco * sum(steps) / len(steps)
+    for _ in range(50):
+        fk = [f0 - kdco * d for d in steps]
+        if min(fk) <= 0:
+            raise BenchError("DCO frequency: the codes' frequencies do not stay positive")
+        g = n * sum(1 / f for f in fk) - span
+        dg = -n * sum(1 / f ** 2 for f in fk)
+        move = g / dg
+        f0 -= move
+        if abs(move) < 1e-9 * f0:
+            return f0
+    raise BenchError("DCO frequency: the fit did not converge")
+
+
+def reference_step(ref_edges, before):
+    """How far the reference edge after edge `before` moved against the period of edges 0 to
+    before (their mean): t[before + 1] - t[before] - (t[before] - t[0]) / before, in seconds."""
+    ref = _ascending("REF edges", ref_edges)
+    if not isinstance(before, int) or not 1 <= before < len(ref) - 1:
+        raise BenchError(f"reference step: edge {before!r} and the one after it, of {len(ref)} edges")
+    period = (ref[before] - ref[0]) / before
+    return ref[before + 1] - ref[before] - period
