@@ -223,5 +223,135 @@ class Intent(unittest.TestCase):
             m.signed_bits([0.0, 0.95, 0.0], 0.9)
 
 
+def dco_edges_at(freqs, n, t0=40e-9, delay=46e-12):
+    """A DCO whose cycle k (n periods) runs at freqs[k]: its rising edges, and FB edges `delay`
+    after every n-th one."""
+    dco, t = [], t0
+    for f in freqs:
+        for _ in range(n):
+            dco.append(t)
+            t += 1 / f
+    dco.append(t)
+    dco.append(t + 1 / freqs[-1])
+    fb = [dco[k * n] + delay for k in range(len(freqs) + 1)]
+    return dco, fb
+
+
+class DividerDelay(unittest.TestCase):
+    def test_known_delays_in_both_orders(self):
+        dco, fb = dco_edges_at([3.2e9] * 4, 32)
+        fb = [f + d for f, d in zip(fb, [0, 1e-12, -2e-12, 0, 3e-12])]
+        mean, each = m.divider_delay(fb, dco, 0, 4)
+        self.assertAlmostEqual(mean, 46.4e-12, delta=1e-16)
+        for got, want in zip(each, [46e-12, 47e-12, 44e-12, 46e-12, 49e-12]):
+            self.assertAlmostEqual(got, want, delta=1e-16)
+        # a sub-range: edges 1 to 2 only
+        mean, each = m.divider_delay(fb, dco, 1, 2)
+        self.assertAlmostEqual(mean, 45.5e-12, delta=1e-16)
+        fb[1], fb[2] = fb[1] - 3e-12, fb[2] + 3e-12
+        mean, each = m.divider_delay(fb, dco, 1, 2)
+        self.assertAlmostEqual(each[0], 44e-12, delta=1e-16)
+        self.assertAlmostEqual(each[1], 47e-12, delta=1e-16)
+
+    def test_a_delay_past_a_dco_period_is_the_next_edges(self):
+        dco, fb = dco_edges_at([3.2e9] * 2, 32, delay=46e-12 + 1 / 3.2e9)
+        _, each = m.divider_delay(fb, dco, 0, 2)
+        for d in each:
+            self.assertAlmostEqual(d, 46e-12, delta=1e-16)
+
+    def test_garbled(self):
+        dco, fb = dco_edges_at([3.2e9] * 3, 32)
+        with self.assertRaises(BenchError):
+            m.divider_delay(fb, dco, 0, 4)             # edge 4 of 4
+        with self.assertRaises(BenchError):
+            m.divider_delay(fb, dco, 2, 1)
+        with self.assertRaises(BenchError):
+            m.divider_delay(fb, [], 0, 1)
+        with self.assertRaises(BenchError):
+            m.divider_delay([fb[0], float("nan")], dco, 0, 1)
+        with self.assertRaises(BenchError):
+            m.divider_delay([dco[0] - 1e-9] + fb[1:], dco, 0, 1)      # an FB edge before the DCO's
+        with self.assertRaises(BenchError):
+            m.divider_delay(fb, dco[:40], 0, 2)                        # the DCO edges end before FB 2
+
+
+class DcoFrequencyFit(unittest.TestCase):
+    KDCO = 109e3
+
+    def test_known_frequency_at_steady_code(self):
+        dco, fb = dco_edges_at([3.2e9 + 51.0] * 5, 32)
+        f0 = m.dco_frequency_fit(fb, {k: 156 for k in range(5)}, self.KDCO, 32, 0, 5, 156)
+        self.assertAlmostEqual(f0, 3.2e9 + 51.0, delta=0.01)
+
+    def test_dithered_codes_fall_with_the_code(self):
+        f0 = 3.2e9 + 51.0
+        codes = {0: 156, 1: 157, 2: 156, 3: 157, 4: 155}
+        dco, fb = dco_edges_at([f0 - self.KDCO * (codes[k] - 156) for k in range(5)], 32)
+        self.assertAlmostEqual(m.dco_frequency_fit(fb, codes, self.KDCO, 32, 0, 5, 156), f0, delta=0.01)
+        # the same edges referred to code 157: one step lower
+        self.assertAlmostEqual(m.dco_frequency_fit(fb, codes, self.KDCO, 32, 0, 5, 157), f0 - self.KDCO, delta=0.01)
+        # codes swapped in sign (frequency taken to rise with the code) give another answer
+        flipped = {k: 312 - c for k, c in codes.items()}
+        self.assertGreater(abs(m.dco_frequency_fit(fb, flipped, self.KDCO, 32, 0, 5, 156) - f0), 0.3 * self.KDCO / 5)
+
+    def test_only_its_cycles_count(self):
+        """Cycles after `last` (the step's) do not move the fit; a faster cycle before it does."""
+        f0 = 3.2e9
+        freqs = [f0] * 5 + [f0 + 1e6] * 3
+        dco, fb = dco_edges_at(freqs, 32)
+        codes = {k: 156 for k in range(8)}
+        self.assertAlmostEqual(m.dco_frequency_fit(fb, codes, self.KDCO, 32, 0, 5, 156), f0, delta=0.01)
+        self.assertAlmostEqual(m.dco_frequency_fit(fb, codes, self.KDCO, 32, 5, 8, 156), f0 + 1e6, delta=0.01)
+        self.assertAlmostEqual(m.dco_frequency_fit(fb, codes, self.KDCO, 32, 3, 7, 156), f0 + 0.5e6, delta=1.0e3)
+
+    def test_a_miscount_shows_as_a_wrong_n(self):
+        dco, fb = dco_edges_at([3.2e9] * 5, 32)
+        f = m.dco_frequency_fit(fb, {k: 156 for k in range(5)}, self.KDCO, 31, 0, 5, 156)
+        self.assertAlmostEqual(f / 3.2e9, 31 / 32, delta=1e-9)
+
+    def test_garbled(self):
+        dco, fb = dco_edges_at([3.2e9] * 5, 32)
+        codes = {k: 156 for k in range(5)}
+        for args in ((fb, codes, self.KDCO, 32, 0, 6, 156),        # edge 6 of 6
+                     (fb, codes, self.KDCO, 32, 3, 3, 156),        # no cycle
+                     (fb, {0: 156, 1: 156}, self.KDCO, 32, 0, 5, 156),   # codes missing
+                     (fb, codes, -self.KDCO, 32, 0, 5, 156),
+                     (fb, codes, float("nan"), 32, 0, 5, 156),
+                     (fb, codes, self.KDCO, 0, 0, 5, 156),
+                     (fb, codes, self.KDCO, 32.5, 0, 5, 156),
+                     (fb[::-1], codes, self.KDCO, 32, 0, 5, 156),
+                     (fb, {k: "x" for k in range(5)}, self.KDCO, 32, 0, 5, 156)):
+            with self.assertRaises(BenchError, msg=repr(args[2:])):
+                m.dco_frequency_fit(*args)
+
+
+class ReferenceStep(unittest.TestCase):
+    def test_known_step_both_signs(self):
+        ref = [40e-9 + k * T for k in range(6)] + [40e-9 + 6 * T + 60.57e-12]
+        self.assertAlmostEqual(m.reference_step(ref, 5), 60.57e-12, delta=1e-17)
+        ref[-1] = 40e-9 + 6 * T - 12e-12
+        self.assertAlmostEqual(m.reference_step(ref, 5), -12e-12, delta=1e-17)
+
+    def test_against_the_edges_own_period(self):
+        period = T * (1 + 3e-6)
+        ref = [k * period for k in range(6)] + [6 * period + 60e-12]
+        self.assertAlmostEqual(m.reference_step(ref, 5), 60e-12, delta=1e-17)
+        # the step taken after edge 2 instead
+        ref = [k * period for k in range(3)] + [3 * period + 60e-12 + k * period for k in range(4)]
+        self.assertAlmostEqual(m.reference_step(ref, 2), 60e-12, delta=1e-17)
+        # asked after edge 5, the earlier step is in the period: a fifth of it, the wrong sign
+        self.assertAlmostEqual(m.reference_step(ref, 5), -12e-12, delta=1e-17)
+
+    def test_garbled(self):
+        ref = [k * T for k in range(7)]
+        for before in (0, 6, 7, 2.0, -1):
+            with self.assertRaises(BenchError):
+                m.reference_step(ref, before)
+        with self.assertRaises(BenchError):
+            m.reference_step(ref[:3] + [float("inf")] + ref[4:], 5)
+        with self.assertRaises(BenchError):
+            m.reference_step(ref[::-1], 5)
+
+
 if __name__ == "__main__":
     unittest.main()
