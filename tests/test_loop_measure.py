@@ -353,5 +353,33 @@ class ReferenceStep(unittest.TestCase):
             m.reference_step(ref[::-1], 5)
 
 
+class WidestBestRun(unittest.TestCase):
+    GRID = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+
+    def test_one_run(self):
+        self.assertEqual(m.widest_best_run(self.GRID, [1, 2, 4, 4, 4, 2, 1]), (-1.0, 1.0, 4))
+
+    def test_the_wider_of_two_runs_in_both_orders(self):
+        self.assertEqual(m.widest_best_run(self.GRID, [5, 5, 5, 1, 5, 5, 0]), (-3.0, -1.0, 5))
+        self.assertEqual(m.widest_best_run(self.GRID, [0, 5, 5, 1, 5, 5, 5]), (1.0, 3.0, 5))
+
+    def test_equal_widths_go_to_the_middle(self):
+        self.assertEqual(m.widest_best_run(self.GRID, [3, 1, 3, 3, 1, 3, 3]), (-1.0, 0.0, 3))
+        self.assertEqual(m.widest_best_run(self.GRID, [3, 3, 1, 3, 3, 1, 3]), (0.0, 1.0, 3))
+
+    def test_a_lone_best_point(self):
+        self.assertEqual(m.widest_best_run(self.GRID, [0, 0, 0, 0, 0, 0, 2]), (3.0, 3.0, 2))
+
+    def test_garbled(self):
+        with self.assertRaises(BenchError):
+            m.widest_best_run(self.GRID, [1, 2, 3])
+        with self.assertRaises(BenchError):
+            m.widest_best_run(self.GRID[::-1], [1] * 7)
+        with self.assertRaises(BenchError):
+            m.widest_best_run([], [])
+        with self.assertRaises(BenchError):
+            m.widest_best_run(self.GRID, [1, 2, float("nan"), 1, 1, 1, 1])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -648,7 +648,7 @@ def prepare(corner, behavioural):
     say(f"preparation: {time.time() - began:.0f} s on one core")
     return {"corner": corner, "behavioural": behavioural, "codes": codes, "f_tuned": f_tuned, "f_pass": f_pass,
             "kcb": tune.band_step,
-            "tau": (tau_s, tau_f),
+            "tau": (tau_s, tau_f), "thresholds": None,
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
             "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period, "buf": buf}
 
@@ -703,6 +703,46 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
             "dco": res["dco"], "d_div": d_div}
 
 
+def tdc_thresholds(corner, ds, df):
+    """The 52 comparators' thresholds (ps) of the whole TDC at the loop's codes: the tdc bench's
+    deck (tdc.tdc_deck, one conversion at x = 0 from ideal 20 ps edges) and its tap-time rule
+    (tdc.thresholds), with no comparator offset: the loop fits their common offset (threshold_offset)."""
+    from . import tdc
+    began = time.time()
+    body, names = tdc.tdc_deck(corner, ds, df, (0,))
+    path = deck(corner, "tdc_thresholds", body, includes=["tdc"])
+    got = measures(ngspice(path, minutes=28), names, path)
+    thr = tdc.thresholds([got[f"ts{k}"] for k in range(12)], [got[f"tf{k}"] for k in range(12)], tdc.T0, tdc.T0)
+    say(f"tdc_thresholds: the whole TDC at ds = {ds}, df = {df}, x = 0: thresholds {min(thr):.1f} to {max(thr):.1f} ps "
+        f"in {time.time() - began:.0f} s")
+    return thr
+
+
+OFFSET_GRID = [k / 4 for k in range(-120, 121)]      # the thresholds' common offset tried, ps
+
+
+def threshold_offset(ctx, r, fitted, last, binary, **stimulus):
+    """The common offset (ps) added to tdc_thresholds so that the model's TDC reads the run's own
+    conversions 0 to last (before its step) as the transistor TDC did: the model is run at each
+    offset of OFFSET_GRID and scored by the registered errors it reproduces; the middle of the
+    widest run of best scores is taken. In the loop the TDC's inputs come from the reference
+    buffer and the counters, not the tdc bench's ideal edges, so their offset is the loop's own."""
+    from . import compare
+    scores = []
+    for c in OFFSET_GRID:
+        trial = dict(fitted, thresholds=[t + c for t in ctx["thresholds"]])
+        fit = write_fit(ctx, "run_a_offset", r, trial)
+        table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
+        scores.append(sum(1 for k in range(last + 1) if table[k]["e_obs"] == r["e_q"][k]))
+    lo, hi, best = m.widest_best_run(OFFSET_GRID, scores)
+    c = (lo + hi) / 2
+    seen = ", ".join(f"{r['e_q'][k]:+d}" for k in range(last + 1))
+    say(f"fit: thresholds_ps = the whole TDC's (tdc_thresholds) {c:+.3f} ps: the middle of {lo:+.2f} to {hi:+.2f} ps, "
+        f"where the model reads {best} of the run's conversions 0 to {last} (before the step) as the transistors "
+        f"({seen} LSB/4); {len(OFFSET_GRID)} offsets tried")
+    return [t + c for t in ctx["thresholds"]]
+
+
 def run_fit(ctx, r, last):
     """The DCO's frequency at the preloaded codes and the divider's delay from the run's own
     cycles 0 to last - 1 (FB edges 0 to last), all before its step, each printed with its source."""
@@ -721,7 +761,8 @@ def run_fit(ctx, r, last):
 
 def write_fit(ctx, run, r, fitted=None):
     """The model's fit file (model/README.md) from this bench's own measurements at this corner;
-    fitted (run_fit) replaces pass 1's DCO frequency and divider delay."""
+    fitted (run_fit, threshold_offset) replaces pass 1's DCO frequency and divider delay and the
+    thresholds of the lines' delays, m tauS - n tauF."""
     from .compare import fit_text
     cb, fc, kdco, ds, df = ctx["codes"]
     tau_s, tau_f = ctx["tau"]
@@ -732,8 +773,11 @@ def write_fit(ctx, run, r, fitted=None):
         "div_delay_ps": fitted["d_div"] * 1e12, "fb_offset_ps": r["errors"][0] * 1e12,
         "f_dco_hz": fitted["f_dco_hz"], "f_dco_cb": cb, "f_dco_fc": fc, "kdco_hz": kdco, "kcb_hz": ctx["kcb"],
         "t_dth_ps": (tau_s - tau_f) / 4, "ds": ds, "df": df, "preload": r["regs"],
-        "tau_s_ps": tau_s, "tau_f_ps": tau_f,
     }
+    if fitted.get("thresholds"):
+        fields["thresholds_ps"] = fitted["thresholds"]
+    else:
+        fields.update(tau_s_ps=tau_s, tau_f_ps=tau_f)
     path = ctx["corner"].dir / f"fit_{run}.fit"
     path.write_text(f"# {run} at corner {ctx['corner'].name}: measured by the loop bench in this folder\n"
                     + fit_text(fields))
@@ -764,8 +808,10 @@ def model_compare(ctx, run, r, trace, first, key, fitted=None, **stimulus):
         return None
     from . import compare
     try:
-        fit = write_fit(ctx, run, r, fitted)
         binary = build_model(ctx["corner"])
+        if fitted is not None and ctx["thresholds"]:
+            fitted = dict(fitted, thresholds=threshold_offset(ctx, r, fitted, 4, binary, **stimulus))
+        fit = write_fit(ctx, run, r, fitted)
         table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
         err = compare.step_error_pct(model, trace, first)
@@ -791,6 +837,8 @@ def main():
     step_ck = m.reference_step(alone[3:10], 5)
     say(f"fit: phase step {step_ck * 1e12:.3f} ps at REF_CK (the source's {STEP_A * 1e12:.0f} ps through the pad and "
         f"buffer alone, deck refbuf_step: cycle 6's edge against the mean period of cycles 0 to 5)")
+    if "tdc" not in behavioural:
+        ctx["thresholds"] = tdc_thresholds(corner, *ctx["codes"][3:5])
     r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
     e = r["errors"]
     say(f"run_a: REF_CK's step in the run {m.reference_step(r['ref'][:7], 5) * 1e12:.3f} ps (a check of refbuf_step's)")

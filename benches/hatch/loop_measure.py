@@ -251,3 +251,25 @@ def reference_step(ref_edges, before):
         raise BenchError(f"reference step: edge {before!r} and the one after it, of {len(ref)} edges")
     period = (ref[before] - ref[0]) / before
     return ref[before + 1] - ref[before] - period
+
+
+def widest_best_run(grid, scores):
+    """The grid points where the score is highest, as the widest run of adjacent points: (first,
+    last, best score). grid must be strictly ascending; equal widths go to the run nearest the
+    grid's middle. Used for the TDC's common threshold offset, scored by the conversions it
+    reproduces."""
+    grid = _ascending("grid", grid)
+    scores = _finite("scores", scores)
+    if len(grid) != len(scores) or not grid:
+        raise BenchError(f"{len(grid)} grid points for {len(scores)} scores")
+    best = max(scores)
+    runs, start = [], None
+    for i, s in enumerate(scores + [None]):
+        if s == best and start is None:
+            start = i
+        elif s != best and start is not None:
+            runs.append((start, i - 1))
+            start = None
+    middle = (grid[0] + grid[-1]) / 2
+    a, b = max(runs, key=lambda r: (r[1] - r[0], -abs((grid[r[0]] + grid[r[1]]) / 2 - middle)))
+    return grid[a], grid[b], best
