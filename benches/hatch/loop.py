@@ -25,7 +25,13 @@ Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), misco
 sign) and power_mw (every transistor block, averaged over the run).
 
 The model (model/, benches/hatch/compare.py) runs on a fit file written from this bench's own
-measurements at the corner (fit_run_a.fit, fit_run_b.fit) and the same stimulus: the change
+measurements at the corner (fit_run_a.fit, fit_run_b.fit). Run A's takes nothing from the cycles
+it is compared on: the DCO's frequency at the preloaded codes from the run's cycles 0 to 4 (FB
+edges 0 to 5, 32 DCO periods a cycle, with the fine codes in force and the tune decks' KDCO),
+the divider's delay from the same edges, the 52 thresholds from the whole TDC at the loop's codes
+(tdc_thresholds) with their common offset fitted to the run's conversions 0 to 4, and the step
+that REF_CK takes (the source and buffer alone, deck refbuf_step). Run B's takes pass 1's DCO
+frequency and divider delay and the lines' tauS and tauF. Both compare on the same stimulus: the change
 since the first cycle after the step (run A: 6, run B: 3) as the mean of cycles 8 to 10, model
 minus transistors over the transistors' change (second review SR-6; design review DR-28):
 phase_step_err_pct (t_FB - t_REF) and freq_step_err_pct (the DCO frequency), printed as the
