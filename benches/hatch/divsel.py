@@ -240,7 +240,9 @@ def divider_top_hz(corner):
 FBD_SWING = 0.7          # the tank's swing a side, V peak (run A at tt: 1.39 V differential)
 FBD_CYCLES = 16          # FB cycles run
 FBD_JUDGED = 8           # the last ones judged: two turns of the Gray count
-FBD_PATTERN = 0.1e-12    # largest spread of FB's delay over them
+# largest spread of FB's delay over them: FB clocking the Gray flops spread it 2.1 ps at tt; the
+# Gray count's own clock inverter leaves 0.07 ps at tt, 0.15 ps at ss, 0.04 ps at ff (this deck)
+FBD_PATTERN = 0.25e-12
 
 
 def fb_delay_case(corner):
