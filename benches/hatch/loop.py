@@ -26,8 +26,9 @@ sign) and power_mw (every transistor block, averaged over the run).
 
 The model (model/, benches/hatch/compare.py) runs on a fit file written from this bench's own
 measurements at the corner (fit_run_a.fit, fit_run_b.fit). Run A's takes nothing from the cycles
-it is compared on: the DCO's frequency at the preloaded codes from the run's cycles 0 to 4 (FB
-edges 0 to 5, 32 DCO periods a cycle, with the fine codes in force and the tune decks' KDCO),
+it is compared on: the DCO's frequency at the preloaded codes from the run's cycles 0 to 4 (the
+DCO edges that end the counts at FB edges 0 to 5, 32 DCO periods a cycle, with the fine codes in
+force and the tune decks' KDCO),
 the divider's delay from the same edges, the 52 thresholds from the whole TDC at the loop's codes
 (tdc_thresholds) with their common offset fitted to the run's conversions 0 to 4, and the step
 that REF_CK takes (the source and buffer alone, deck refbuf_step). Run B's takes pass 1's DCO
@@ -604,16 +605,15 @@ def prepare(corner, behavioural):
     # runs off the frequency of the tune decks (started from their operating point) and drifts
     # for tens of ns (at tt from -2,200 ppm at 5 ns to +100 ppm at 55 ns in a tune deck started
     # so): so the fine code is set again from pass 1's own frequency over 42 to 56 ns (cycles
-    # 1 and 2), and pass 1 runs again at the new code (at most twice). It runs again in any case,
-    # started with dco_buf's inputs where the one before left them (buffer_start): the feedback
-    # edges that place the reference, and the run, start with the buffer settled.
+    # 1 and 2), and pass 1 runs again at the new code (at most twice). dco_buf's inputs start at
+    # 0 V, as the run's: started at their settled means (buffer_start), the buffer clocked the
+    # dividers from the first ns and their start, which sets the feedback's phase, differed
+    # between pass 1 and a run at ss by 4 DCO periods.
     t1 = 56e-9
-    buf = None
     for attempt in range(3):
         name = "pass1" if attempt == 0 else f"pass1_{attempt}"
         p1 = loop_run(corner, behavioural, library, ports, codes, 0.0, t1, name, loop_on=False, bias=bias,
-                      with_tdc=False, buf=buf)
-        buf = p1["buf"]
+                      with_tdc=False)
         window = [d for d in p1["dco"] if d >= t1 - 14e-9]
         if len(window) < 20:
             raise BenchError(f"{name}: {len(window)} DCO edges in its last 14 ns")
@@ -621,7 +621,7 @@ def prepare(corner, behavioural):
         shift = round((f_pass - F_DCO) / kdco)
         say(f"{name}: at cb = {cb}, fc = {fc} the DCO runs at {f_pass / 1e9:.6f} GHz over {(t1 - 14e-9) * 1e9:.0f} to "
             f"{t1 * 1e9:.0f} ns ({(f_pass / F_DCO - 1) * 1e6:+.0f} ppm; {shift:+d} fine codes)")
-        if (shift == 0 and attempt > 0) or attempt == 2:
+        if shift == 0 or attempt == 2:
             break
         fc += shift
         if not 0 <= fc <= 255:
@@ -656,7 +656,7 @@ def prepare(corner, behavioural):
             "kcb": tune.band_step,
             "tau": (tau_s, tau_f), "thresholds": None,
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
-            "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period, "buf": buf}
+            "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period, "buf": None}
 
 
 CYCLES = 10                          # cycles 0..10 after the loop starts
@@ -753,10 +753,13 @@ def run_fit(ctx, r, last):
     """The DCO's frequency at the preloaded codes and the divider's delay from the run's own
     cycles 0 to last - 1 (FB edges 0 to last), all before its step, each printed with its source."""
     cb, fc, kdco = ctx["codes"][:3]
-    f0 = m.dco_frequency_fit(r["fb"], r["fc"], kdco, N_DIV, 0, last, fc)
     d_div, each = m.divider_delay(r["fb"], r["dco"], 0, last)
-    say(f"fit: f_dco_hz = {f0:.1f} at cb = {cb}, fc = {fc} ({(f0 / F_DCO - 1) * 1e6:+.2f} ppm of 3.2 GHz): the run's "
-        f"FB edges 0 to {last} ({last} cycles of {N_DIV} DCO periods, fine codes "
+    # the DCO edges that end the counts: FB less its delay, which settles over the first cycles
+    # (dco_buf's inputs start at 0 V)
+    ends = [f - d for f, d in zip(r["fb"], each)]
+    f0 = m.dco_frequency_fit(ends, r["fc"], kdco, N_DIV, 0, last, fc)
+    say(f"fit: f_dco_hz = {f0:.1f} at cb = {cb}, fc = {fc} ({(f0 / F_DCO - 1) * 1e6:+.2f} ppm of 3.2 GHz): the DCO "
+        f"edges that end the run's counts at FB edges 0 to {last} ({last} cycles of {N_DIV} DCO periods, fine codes "
         f"{', '.join(str(r['fc'][k]) for k in range(last))}), KDCO {kdco / 1e3:.2f} kHz a code from the tune decks; "
         f"pass 1 said {ctx['f_pass']:.1f} ({(ctx['f_pass'] / f0 - 1) * 1e6:+.2f} ppm from it)")
     say(f"fit: div_delay_ps = {d_div * 1e12:.3f}: the mean of FB after its DCO edge at the run's FB edges 0 to {last} "
