@@ -243,3 +243,90 @@ Scratch decks named here lived outside the repository.
     clean: the fit folds the bias noise into the DCO's flicker corner (0.53 to 11.0 MHz), and
     the model's figure barely moves with it. The fault was not committed; the model's handling
     of the bias noise is to be found before a circuit fault is aimed at it.
+
+## Cold start in the model
+
+59. **The band search read every drift bit as slow after a restart** (the model's cold start at
+    tt numbers: cb 0 for 9, 29 of 32 starting bands never ready). Cause: the counters loaded
+    count 6, so the first FB came 2 to 3 DCO periods plus the dividers' delay after the release,
+    1.01 to 1.29 ns after the REF edge on transistors; the next FB reached the TDC ~1 ns after
+    the next REF edge, far outside its +-240 ps, and the window's conversions read end codes.
+    The logic bench's plant put the first FB at a chosen point in range, so it never showed.
+    Fix: the counters load count 0 (FB high, mc = not div_sel) and the prescaler's release is
+    retimed by three flops on ck, so the first FB comes 30 DCO periods after the edge that
+    first sees the release at N = 31 and 32 alike: one REF period after the releasing edge.
+    divsel restart stage: mean offset -0.33 / -0.02 / -0.54 DCO period at tt / ss / ff (tt in
+    the bench at dbde647, ss and ff in scratch runs of the stage at 43611b3); the model's cold
+    start reaches ready in its own band from all 32 starting bands with restart_delay_ps 250 to
+    550 ps (339 ps at tt). Open: ff lands half a period early; the logic's own clock-to-restart
+    delay adds to restart_delay and is not in any bench.
+60. **The restart retimer on a buffered clock** moved the window 3/8 of a DCO period early and
+    raised the dividers' power from 0.61 to 1.03 mW at tt. Fix: flops on ck that idle at 0.
+    With mc's pfet in the retimer's aoi at 0.42 um one release in eight slipped a period at ss:
+    2 um. The ideal-clock top frequency at tt fell from 4.781 to 4.734 GHz on the buffered-clock
+    version (prescaler held in /5 at 4.781 GHz); cause not found (open).
+61. **The delay calibration stepped the lines the wrong way.** Cause: vdl_line's DAC leaves
+    431 - j units of current (j = 96 r + f of the code 128 r + f), so a larger code is a longer
+    delay, with a drop at each range boundary; the logic and its bench's plant took a larger
+    code as shorter (tau0 512 / (512 + code)). On the pll bench's measured tables the model's
+    cold start drove ds, df from 314, 282 to about 40 and failed. Fix: the calibration steps j,
+    a slow line to a smaller j, and the lines get code(j); the logic bench's plant is the
+    tdc bench's tt line runs fitted to a + b / (431 - j), its corner cases the ss and ff lines
+    (common scale 1.117 and 0.890, the fast line's own 1.050 and 0.991, from the tdc bench's
+    codes there).
+62. **The common-offset search found the LSB at the wrong scale.** With the real lines at ss
+    the search on G alone stopped at LSB 15 ps with both lines slow (tauS ~88 ps, eps -13 ps),
+    out of the LMS's reach: the LSB alone does not fix the scale. Fix: each line's current is
+    stepped by 1/4, 1/8 .. of itself by its own sign (sS = G + D, sF = D), a quarter of that
+    when the signs differ (opposite steps move eps ~5 times as far as the LSB). Logic bench:
+    ss-like N = 32 LSB 14.84 ps, eps -0.77 ps; ff-like N = 31 14.76 ps, -0.96 ps; the sweep of
+    12 spreads 3 outside (worst eps -2.98 ps, LSB -0.63 ps): a listed miss.
+63. **The fold statistic was too noisy for one-window decisions** (-3.0 ps at N = 32 on the old
+    plant): with the LFSR's dither D's hits spread by 3.5 a window at the target. Fix: a
+    window's own dither (four windows a 256-point grid), then three blocks of four windows with
+    steps in proportion to their sums.
+64. **q reached the calibration's sums combinationally** (9.63 ns after the REF fall at tt).
+    Fix: registered code and error into tdc_cal.
+65. **The logic came to 5345 cells against the plan's 4000** (listed miss). Cuts where the
+    sequence allows (one adder for the integrator's two updates, the rate check by shifts, the
+    band preset from lock_det's flags, narrower delta-sigma terms, KN and G through one adder)
+    took it to 5053; the calibration's per-line search added ~270: 5325 at tt. The rest needs a
+    start-up engine shared by band search, calibration and the sequencer, or looser exactness
+    in the loop's arithmetic (the multipliers of pi_filter and canceller, ~740 cells, must stay
+    bit-exact for the model and the transistor loop). ``make rtl-equiv`` runs the old and new
+    logic side by side: 179,717 cycles identical in lock.
+66. **Register to register, e_c to fc, 12.8 ns at tt** (``make logic-timing``: Yosys to
+    sky130_fd_sc_hd, OpenSTA at 10 ns, no buffering) against 10 ns (open): multiplier, alpha's
+    four terms, fc's sum and clip in one cycle; a fused sum read 10.88 ns at +130 cells.
+
+## Dividers and the loop's model
+
+67. **FB's timing moved +-1 ps in a four-cycle pattern** (the CI run's loop at tt: FB's delay
+    from its DCO edge 46.3, 45.3, 46.4, 47.4 ps repeating): the Gray-count flops were clocked by
+    fb, and loaded it by their state at its rising edge; a 25 MHz pattern in FB and ~1.1 ps of
+    the model's 1.7 ps miss on model_phase_step. Fix: the flops clocked from their own inverter
+    off q4. FB's delay spread 2.1 ps to 0.07 ps at tt (divsel stage 5), 0.15 ps at ss and
+    0.04 ps at ff (the stage run by hand).
+68. **The model's DCO and TDC came from other decks.** Its frequency came from pass 1 (11.5 ppm
+    off the run at tt) and its thresholds were nominal, so conversions 4, 5 and 7 read one code
+    off and the fine codes differed by 2 in cycles 6, 7 and 9 (-42.8 %). Fix: the DCO's
+    frequency from the run's own cycles 0 to 4 (the DCO edges that end the counts), the
+    divider's delay from the run's FB edges 0 to 5, thresholds from the whole TDC at the loop's
+    codes with their common offset fitted on conversions 0 to 4, the step from the reference
+    buffer's own deck: 4.93 % at tt (loop bench at b3cf22f). The offset's best interval is
+    +4.75 to +11.75 ps and conversion 6 flips at its middle: -15.5 % to +4.9 % across it.
+69. **Starting dco_buf settled moved the run's FB 4 DCO periods off pass 1's at ss** (loop at
+    b3cf22f: lock error 1249.85 ps): the dividers' start depends on small differences between
+    the decks. Reverted: dco_buf starts at 0 V and the divider's delay settles over the first
+    FB edges (28.6 to 47 ps at tt), before cycle 0.
+
+## Pll bench
+
+70. **The spur run stopped at k = 7** ("needs cb = 16, fc = 2.9"): the model centres a ratio's
+    fine code on f_dco_fc, and the fit gave the frequency at fc = 64. Fix: at fc = 128.
+71. **Delay-line decks depended on their length** (code 0: 52.65 ps in a 2.5 ns deck, 53.0 ps in
+    8 ns): ngspice's default largest step is the stop time over 50. Fix: the table deck fixes a
+    50 ps largest step, all codes in one deck.
+72. **The zero-input mux is 5.94 ps asymmetric at ss** (1.30 at tt, 2.14 at ff; pll bench)
+    against the plan's 3 ps (open): the trim takes it for the TDC's offset, so it stands in the
+    static phase error.
