@@ -12,7 +12,7 @@ commit |ci|; **design run** is ``signoff sim signoff/hatch.toml BENCH --corner C
 designing on the commit named. Every figure is from the schematic (no block is drawn yet)
 unless it says model. Parts not built and figures not met stand in ``signoff/pending``.
 
-.. |ci| replace:: 0cfd01c (79.4 minutes on 8 cores, 451.8 core-minutes; SIGNOFF OPEN for both configurations)
+.. |ci| replace:: 45276bf (CIMIN minutes on 8 cores, CICORE core-minutes; SIGNOFF CIVERDICT)
 
 Severity: **high** breaks a row or the loop; **medium** moves a row's figure or a budget by
 a large share; **low** costs margin or clarity.
@@ -78,15 +78,15 @@ a large share; **low** costs margin or clarity.
    * - DR-9
      - calibrating at k = 1 rails the fine code; sign-LMS from reset too slow
      - medium
-     - calibrate at the odd k nearest the target in the band found; binary search on G seeds sign-LMS
-     - logic bench cases ``cal_delays_converge`` (N = 32, N = 31)
-     - N = 31 passes (fold error -1.3 ps); N = 32 fails (fold error -3.0 ps against the case's 2 ps): a listed miss (``signoff/pending``)
+     - calibrate at the odd k nearest the target in the band found; a search stepping each line's DAC current by 1/4, 1/8 .. of itself by its own sign (failure 62), then block steps on a window's own dither (failure 63), all on j = 96 r + f in the lines' own direction (failure 61)
+     - logic bench cases ``cal_delays_converge`` (N = 32 at the tdc bench's ss scales, N = 31 at its ff scales), ``cal_delays_converge_sweep`` (12 spreads); the model's cold start on the pll bench's measured line tables at every corner
+     - N = 32: LSB 14.84 ps, fold error -0.77 ps; N = 31: 14.76 ps, -0.96 ps (pass); sweep 3 of 12 outside, worst -2.98 ps (a listed miss); the model's cold start converges at tt, ss, ff (CI run)
    * - DR-10
      - offset trim before delay calibration mixes two code-0 comparators
      - medium
      - ``seq``: calibration, then trim, then lock again
-     - logic bench cases ``cal_offset_trim_static_phase`` (N = 32, 31)
-     - pass: mean phase 0.16 / 1.25 ps after ready (logic bench, CI run)
+     - logic bench cases ``cal_offset_trim_static_phase`` (N = 32, 31); row spe: the model's cold start with the zero-input offset measured on transistors (pll bench)
+     - N = 32 passes, N = 31 reads -2.15 ps against 2 ps (a listed miss); spe 0.60 / 5.96 / 2.46 ps at tt / ss / ff (model, CI run)
    * - DR-11
      - loss of lock on the raw code trips on ripple and planned switches; any loss a cold restart
      - high
@@ -109,8 +109,8 @@ a large share; **low** costs margin or clarity.
      - spur node unstated; INL tone near -35 dBc at the DCO
      - medium
      - spur judged at clk_adc in the model with the transistor TDC's curves
-     - pll bench ``spur_dbc`` (model)
-     - not measured: the pll bench does not yet feed the model the transistor TDC's thresholds (pending). The model with the plan's figures and 2.5 ps sigma comparator offsets reads -49.2 dBc worst over k (model test case, not a transistor fit)
+     - pll bench ``spur_dbc`` (model fitted to the tdc's 52 thresholds measured at the trimmed codes)
+     - -60.94 / -60.58 / -60.27 dBc at tt / ss / ff (CI run), without comparator mismatch (the INL stage is not built: pending). The model with the plan's figures and 2.5 ps sigma comparator offsets reads -49.2 dBc (model test case)
    * - DR-15
      - transient TDC sweeps and settle runs too slow for CI
      - high
@@ -120,9 +120,9 @@ a large share; **low** costs margin or clarity.
    * - DR-16
      - band-search windows push cold start past 30 us
      - medium
-     - 32-cycle windows, TDC drift below, calibration seeded by a binary search
-     - logic bench ``cold_start_to_ready_us`` (N = 32, 31) in its behavioural plant
-     - 27.98 us in the logic bench's plant (CI run); row coldstart (model) not built: the model carries no restart yet
+     - 32-cycle windows, TDC drift below, calibration seeded; the first FB after a restart one REF period after the release (failure 59)
+     - logic bench ``cold_start_to_ready_us`` (N = 32, 31); row coldstart: the model's cold start from reset with the tt seeds, fitted to the pll bench's measurements
+     - 28.03 / 28.04 us in the logic bench's plant; coldstart 27.83 / 27.79 / 27.79 us at tt / ss / ff (model, CI run)
    * - DR-17
      - jitter lines low; fine step above 130 kHz adds 0.38 ps
      - medium
@@ -162,15 +162,15 @@ a large share; **low** costs margin or clarity.
    * - SR-6, DR-28
      - model-match rows pass with a wrong loop gain, and can't fail when counted from cycle 5
      - high
-     - change since the first cycle after the step (6 for run A, 3 for run B), mean of cycles 8 to 10, model minus transistors over the transistors' change, printed as its size
+     - change since the first cycle after the step (6 for run A, 3 for run B), mean of cycles 8 to 10, model minus transistors over the transistors' change, printed as its size; the model fitted from the run's own cycles before the step (F-8)
      - ``benches/hatch/compare.py`` and its tests (a dead model reads 100, a factor of 2 reads 100, the wrong sign 200); rows model_phase_step, model_freq_step
-     - model_freq_step met: 0.25 / 9.91 / 0.58 % at tt / ss / ff; model_phase_step missed: 285.5 / 268.2 / 28.0 %, since the transistors' change since cycle 6 is only ~0.6 ps at tt and ss and the model (nominal TDC thresholds) differs by 1 to 2 ps a cycle (CI run; pending)
+     - model_phase_step 7.82 / 6.04 % at tt / ff, model_freq_step 7.55 % at tt and 31.49 % at ff, missed (CI run: run B's model still takes pass 1's DCO and nominal thresholds); not measured at ss (failure 73, pending)
    * - DR-18
      - after run A's 60 ps step the transistor loop removed ~60 % of what the logic intends; a cycle of latency unaccounted for
      - high
      - the logic registers the decoded error: two cycles of latency (1.11 MHz, 68.6 deg, 1.44 dB with the registered gains). The missing correction was found at its cause: the loop benches print each cycle's fine code beside the code the RTL intends (equal in 10 of 10 cycles), and the DCO drifted +100 to +150 ppm a cycle because the coarse bank's off plates started at 0 V under uic and charged with a 12 ns time constant; the loop deck now starts them at vdd and pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop bench run A, rows loop_correction, model_phase_step
-     - fine code equal to the RTL's intent in 10 of 10 cycles at every corner; correction 7.38 / 8.02 / 7.51 % at tt / ss / ff, over the row's 5 % (CI run). Before the coarse-bank start: 2.54 % at tt (design run at db1d34d)
+     - fine code equal to the RTL's intent in 10 of 10 cycles at ff and 8 of 10 at tt (cause of the two not found yet; 10 of 10 at every corner in the CI run at 0cfd01c); correction 10.24 / 10.53 % at tt / ff, over the row's 5 % (CI run); ss not run (failure 73). Before the coarse-bank start: 2.54 % at tt (design run at db1d34d)
    * - DR-19, DR-27
      - bias diode noise through 1.1 MHz/mV of pushing: -107 dBc/Hz at 1 MHz
      - high
@@ -188,19 +188,19 @@ a large share; **low** costs margin or clarity.
      - medium
      - ad, as, pd, ps on every transistor; wire loads by the plan's rule on every net that leaves a block or crosses an array
      - every block bench at tt, ss, ff; ``tests/test_div_measures.py`` and ``tests/test_tdc_map.py`` check junction areas and tap wires in the netlists
-     - moves recorded in ``doc/failures.md`` (failures 38 to 44); rows met before stay met (CI run)
+     - moves recorded in ``doc/failures.md`` (failures 38 to 44); rows met before stay met at tt and ff; at ss the loop benches stopped in their tuning (failure 73, pending) (CI run)
    * - DR-22
      - loop_lock can't fail for an open loop or a loop of the wrong sign
      - high
      - rows loop_count (miscounts on the DCO's own edges) and loop_correction (negative for the wrong sign) at every corner
      - ``tests/test_loop_measure.py`` (miscounts, correction with known answers and both signs); loop bench
-     - miscounts 0 and lock error 2.48 / 1.64 / 1.22 ps at tt / ss / ff; correction 7.38 / 8.02 / 7.51 % (CI run)
+     - miscounts 0 and lock error 0.98 / 0.72 ps at tt / ff, correction 10.24 / 10.53 % (CI run); not measured at ss, where the loop benches stopped in their tuning (failure 73, pending)
    * - DR-23
      - tune decks and loop deck simulate different oscillators (time step)
      - high
      - one maximum step, 1/(3.2 GHz)/50, and one set of options in every DCO deck; pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop and loop_b benches at every corner; dco bench states its step
-     - pass 1 found +437 ppm from the tune decks and re-tuned to +20 ppm at tt (design run at db1d34d); the loop deck starts within 2 ppm of 3.2 GHz after pass 1 at every corner (CI run)
+     - pass 1 found +437 ppm from the tune decks and re-tuned to +20 ppm at tt (design run at db1d34d); after pass 1 the loop deck runs +3 ppm from 3.2 GHz at tt and +30 ppm at ff (CI run); ss not run (failure 73)
    * - DR-24
      - the loop bench too slow for runs A and B in one bench
      - high
@@ -208,17 +208,17 @@ a large share; **low** costs margin or clarity.
      - see DR-26
      - see DR-26
    * - DR-25
-     - restart held only the counters: first FB anywhere in a prescaler period
+     - restart held only the counters: first FB anywhere in a prescaler period; then the first FB came 1.0 to 1.3 ns after the REF edge, out of the TDC's range at the next one, so band search read every bit slow (failure 59)
      - high
-     - restart holds the prescaler too; its release retimed by a flop on ckd; the logic's ``band_search`` drives it
-     - divsel bench restart stage (8 release phases); logic bench SR-2 case; loop deck wires the logic's restart
-     - spread under one DCO period at tt, ss, ff, 0 miscounts (design runs at 949a235); the model does not carry the restart yet (pending)
+     - restart holds the prescaler too, its release retimed by three flops on ck; the counters load count 0 with mc = not div_sel, so the first FB comes 30 DCO periods after the edge that sees the release at N = 31 and 32; the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
+     - divsel bench restart stage (8 release phases, offset from the REF edge one period later); model ``test_restart``; the model's cold start at every corner
+     - offset -0.33 / -0.01 / -0.55 DCO period, spread 273.5 / 273.4 / 273.7 ps, 0 miscounts at tt / ss / ff; ff beyond half a period (restart_misaligned, pending); the model's cold start ready at every corner (CI run)
    * - DR-26
      - run A costs 87 ms a point; A and B in one bench can't finish
      - high
-     - two benches, ``loop`` and ``loop_b``, each with its own tuning and fit; tuning by secant steps; lead-in only what the logic's reset needs (two synchroniser edges each for reset and loop_en). The TDC's devices are ~90 % of a point's cost; ``.options bypass=1`` moved the DCO by 2 % and is not used
+     - two benches, ``loop`` and ``loop_b``, each with its own tuning and fit; tuning by secant steps; lead-in only what the logic's reset needs. The TDC's devices are ~90 % of a point's cost; ``.options bypass=1`` moved the DCO by 2 % and is not used
      - every loop run prints its steps, Newton iterations and minutes
-     - run A at tt: 26,061 steps, 98,708 Newton iterations, 33.7 minutes; the bench 40.7 / 36.0 / ~61 minutes at tt / ss / ff, loop_b 43.4 / 38.2 / ~61 (CI run): over the 35-minute budget (pending)
+     - run A at tt: 26,271 steps, 99,474 Newton iterations, 34.6 minutes; the bench 44 / 64 minutes at tt / ff, loop_b 45 at tt (CI run): over the 35-minute budget (pending)
    * - F-1
      - an instance multiplier on a subcircuit of kit devices is ignored by ngspice
      - high
@@ -236,10 +236,52 @@ a large share; **low** costs margin or clarity.
      - medium
      - none in the bias; pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop benches (pass 1 prints the frequency it found)
-     - compensated: the loop deck runs within 2 ppm of 3.2 GHz after pass 1 at every corner (CI run)
+     - compensated: the loop deck runs +3 / +30 ppm from 3.2 GHz after pass 1 at tt / ff (CI run); ss not run (failure 73)
    * - F-4
      - the tdc bench's transfer check at tt reads 2 comparators more than 5 ps off their thresholds
      - medium
      - not found yet
      - tdc bench transfer check at tt; the loop benches print each conversion beside the measured error
-     - 2 comparators off (CI run; pending ``tdc-transfer``); untrimmed, run A's conversions read 2.7 / 0.8 / 5.1 ps below the measured error on average at tt / ss / ff (CI run)
+     - 2 comparators off (CI run; pending ``tdc-transfer``); untrimmed, run A's conversions read 2.7 / 0.8 / 5.1 ps below the measured error on average at tt / ss / ff (CI run at 0cfd01c)
+   * - F-5
+     - the delay calibration stepped vdl_line the wrong way: the line's delay rises with j = 96 r + f of its code, the logic and its bench's plant had a larger code faster (failure 61)
+     - high
+     - the calibration steps j, a slow line to a smaller j, the lines get code(j); the logic bench's plant is the tdc bench's tt line runs fitted to a + b / (431 - j), its corner cases the tdc bench's ss and ff scales
+     - logic bench calibration cases; the model's cold start on the pll bench's measured line tables
+     - fixed: ready at every corner (CI run); see DR-9
+   * - F-6
+     - the common-offset search on G found LSB 15 ps with both lines slow at ss (failure 62)
+     - high
+     - each line's current stepped by a share of itself by its own sign
+     - ``cal_delays_converge`` at the ss scales, the sweep
+     - see DR-9
+   * - F-7
+     - FB's delay moved +-1 ps in a four-cycle pattern: the Gray flops clocked by fb loaded it by their state (failure 67)
+     - medium
+     - the Gray flops clocked from their own inverter off q4
+     - divsel stage 5 (FB's delay cycle by cycle)
+     - spread 0.07 ps at tt (design run at aca3d20), 0.15 / 0.04 ps at ss / ff by hand; the loop benches print FB's delay each cycle
+   * - F-8
+     - the model's DCO and TDC came from other decks than the loop run it is judged against (failure 68)
+     - high
+     - the model fitted from the run's own cycles before the step: DCO frequency, divider delay, thresholds from the whole TDC at the loop's codes with a common offset fitted on conversions 0 to 4, the reference buffer's own step
+     - ``tests/test_loop_measure.py`` (each fit with known answers); row model_phase_step
+     - model_phase_step 7.82 / 6.04 % at tt / ff (CI run), 285.5 / 28.0 % in the CI run at 0cfd01c; ss not measured (failure 73)
+   * - F-9
+     - the zero-input mux is 5.94 ps asymmetric at ss against the plan's 3 ps (failure 72)
+     - medium
+     - none yet: it stands in the static phase error, within the row
+     - pll bench ``zero_x_ps``; the patch zero_path_min_inverter (spe through the model's fit: 22.80 against 0.28 ps at tt, design runs on c4fbc67; not in CI for its time, pending ``fault-circuit``)
+     - 1.30 / 5.94 / 2.14 ps at tt / ss / ff (CI run); pending ``tdc-zero-mux``
+   * - F-10
+     - the logic over the plan's cells and its register-to-register time over 10 ns (failures 65, 66)
+     - medium
+     - area cuts that keep the loop's arithmetic bit-exact (``make rtl-equiv``); the rest needs a shared start-up engine
+     - logic bench ``rtl_synth_sky130_hd_cells``; ``make logic-timing``
+     - 5325 cells against 4000 (a listed miss); 12.8 ns at tt (pending ``logic-timing``)
+   * - F-11
+     - a circuit fault of the DCO's coarse bank is not seen by any row
+     - medium
+     - fault coarse_bit4_oversized: bit 4 with 18 unit capacitors
+     - row dco_overlap
+     - caught: -53.2 % at tt with the patch (design run at d9330bc); the CI run's faults check

@@ -49,7 +49,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
-commit 0cfd01c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+commit 45276bf (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores), unless the row names another. No block is drawn yet, so every transistor figure is from
 the schematic; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -60,26 +60,26 @@ reasons.
 | dco_low | <= 3.10 GHz | 2.902 / 2.781 / 2.999 GHz | tt / ss / ff | schematic | met |
 | dco_high | >= 3.20 GHz | 3.364 / 3.269 / 3.432 GHz | tt / ss / ff | schematic | met |
 | dco_overlap | >= 20 % | 43.9 / 36.2 / 52.8 % | tt / ss / ff | schematic | met |
-| tdc_lsb | 13.5 to 16.5 ps | 15.12 / 15.08 / 15.14 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
-| tdc_range | >= 360 ps | 483.8 / 482.7 / 484.4 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
+| tdc_lsb | 13.5 to 16.5 ps | 15.09 / 15.06 / 14.97 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
+| tdc_range | >= 360 ps | 483.0 / 482.0 / 479.2 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | none | tt ss ff | - | pending: offsets after trim not measured on transistors yet |
+| spe | <= 15 ps | 0.60 / 5.96 / 2.46 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim | met (no comparator mismatch, TDC noise or divider jitter in it) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.262 ps (estimate; 1.145 at ss, 1.349 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | none | ss | - | pending: TDC thresholds not fed to the model yet |
-| power | <= 90 mW | 18.39 mW (16.47 at ss, 20.38 at ff) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | none | ss | - | stretch, not measured |
-| coldstart | <= 30 us | none (27.98 us in the logic bench's behavioural plant) | tt ss ff | - | stretch, not measured: the model has no restart yet |
-| loop_lock | <= 30 ps | 2.48 ps | tt | schematic, loop run A | met |
-| loop_lock_corners | <= 30 ps | 2.48 / 1.64 / 1.22 ps | tt / ss / ff | schematic, loop run A | met |
-| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
-| loop_correction | >= 5 % | 7.38 / 8.02 / 7.51 % | tt / ss / ff | schematic, loop run A | met |
-| model_phase_step | <= 20 % | 285.5 / 268.2 / 28.0 % | tt / ss / ff | model against schematic, loop run A | missed (pending): the transistors' change since cycle 6 is ~0.6 ps at tt and ss |
-| model_freq_step | <= 20 % | 0.25 / 9.91 / 0.58 % | tt / ss / ff | model against schematic, loop_b run B | met |
+| jitter | <= 1.5 ps | 1.224 ps (estimate; 1.317 at ss, 1.021 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -60.58 dBc (-60.94 at tt, -60.27 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 measured thresholds | met (without comparator mismatch: pending) |
+| power | <= 90 mW | 18.41 mW (20.39 at ff, not judged) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
+| spur_stretch | <= -45 dBc | -60.58 dBc | ss | as spur | met (stretch) |
+| coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds | met (stretch; the logic's own clock-to-restart delay is not in it: pending) |
+| loop_lock | <= 30 ps | 0.98 ps | tt | schematic, loop run A | met |
+| loop_lock_corners | <= 30 ps | 0.98 / none / 0.72 ps | tt / ss / ff | schematic, loop run A | pending: the loop benches stopped in their tuning at ss (failure 73; 1.64 ps at ss in the CI run at 0cfd01c) |
+| loop_count | 0 | 0 / none / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | pending at ss (failure 73) |
+| loop_correction | >= 5 % | 10.24 / none / 10.53 % | tt / ss / ff | schematic, loop run A | pending at ss (failure 73) |
+| model_phase_step | <= 20 % | 7.82 / none / 6.04 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met at tt and ff; pending at ss (failure 73) |
+| model_freq_step | <= 20 % | 7.55 / none / 31.49 % | tt / ss / ff | model against schematic, loop_b run B | missed at ff (run B's model still takes pass 1's DCO and nominal thresholds), pending at ss (failure 73) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
-| mode_switch | <= 60 ps | 14.99 / 15.95 / 15.00 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met |
-| div_margin | >= 0 % | 28.1 / 3.75 / 58.1 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
-| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 2 failures of 52 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: two listed misses (5345 library cells against the plan's 4000; calibration fold error -3.0 ps at N = 32) |
+| mode_switch | <= 60 ps | 15.96 / 16.88 / 14.95 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met |
+| div_margin | >= 0 % | 26.3 / 3.75 / 58.1 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 3 failures of 53 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: three listed misses (5325 library cells against the plan's 4000; the calibration sweep, 3 of 12 spreads outside; the trim's mean phase at N = 31, -2.15 ps against 2) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
@@ -88,10 +88,12 @@ reasons.
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
 bench); DCO phase noise -119.2 dBc/Hz at 1 MHz from 3.2 GHz at tt (pll bench, from the ISF and
-.noise); TDC 2.34 / 2.53 / 2.96 mW (over the plan's 2 mW, pending); dividers count right up to
-4.78 / 3.80 / 6.05 GHz in the divsel bench and 4.31 / 3.39 / 5.43 GHz behind dco_buf in the pll bench;
-restart spread 272.8 / 273.5 / 273.9 ps against a 312.5 ps DCO period, 0 miscounts after release
-(divsel); prescaler and counters 0.61 / 0.57 / 0.66 mW.
+.noise); TDC 2.34 / 2.54 / 2.97 mW (over the plan's 2 mW, pending), the comparators' common
+offset 14 / 18 / 14 ps (removed by the trim); dividers count right up to 4.73 GHz at tt in the
+divsel bench and 4.25 / 3.39 / 5.43 GHz behind dco_buf in the pll bench; after a restart the
+first FB lands -0.33 / -0.01 / -0.55 DCO period from the REF edge one period after the release,
+spread 273.5 / 273.4 / 273.7 ps, 0 miscounts (divsel); prescaler and counters 0.61 / 0.57 /
+0.66 mW.
 
 ## Jobs of CI
 
@@ -103,15 +105,16 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | job | corners | samples | minutes a run (tt / ss / ff) |
 |---|---|---|---|
 | unit tests, lint (before sign-off) | - | - | about 2 in all |
-| dco | tt ss ff | 1 | 4.5 / 4.3 / 6.1 |
-| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 9.8 / 3.8 / 4.3 |
+| dco | tt ss ff | 1 | about 5 / 5 / 6 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 10.3 / 4.2 / 4.8 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
-| divsel | tt ss ff | 1 | 12.9 / 13.5 / 18.2 |
-| pll | tt ss ff | 1 | 13.7 / 13.1 / 15.6 |
-| loop (run A) | tt ss ff | 1 | 40.7 / 36.0 / ~61 |
-| loop_b (run B) | tt ss ff | 1 | 43.4 / 38.2 / ~61 |
+| divsel | tt ss ff | 1 | 25 / 25 / 26 |
+| pll | tt ss ff | 1 | 29.4 / 29.6 / 32.0 |
+| loop (run A) | tt ss ff | 1 | 44 / stopped in tuning / 64 |
+| loop_b (run B) | tt ss ff | 1 | 45 / stopped in tuning / 65 |
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
+| fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
 
 The whole CI run took 79.4 minutes on 8 cores and used 451.8 core-minutes (printed at the end

@@ -330,3 +330,14 @@ Scratch decks named here lived outside the repository.
 72. **The zero-input mux is 5.94 ps asymmetric at ss** (1.30 at tt, 2.14 at ff; pll bench)
     against the plan's 3 ps (open): the trim takes it for the TDC's offset, so it stands in the
     static phase error.
+73. **The loop benches stopped in their tuning at ss** (CI run at 45276bf: "3.2 GHz lies outside
+    band 4's fine range (fc would be -257)", loop and loop_b alike). The tune decks' operating
+    point now fails at ss (gmin and source stepping, "singular matrix: check node
+    xdcobuf.ah") with the dividers' new restart retimer and Gray clock in the deck, and the
+    transient's own operating point lands elsewhere: band 3 read 3.20945 GHz against 3.19866 in
+    the CI run at 0cfd01c, band 4's fine-code deck gave a fourth of the slope, and the secant
+    tune took band 4. The same band-3 deck run by hand with the cells of the CI run at 0cfd01c
+    converges and holds 3.1937 GHz from 8 to 16 ns; with this run's cells its operating point
+    fails and the DCO drifts from 3.1966 to 3.1923 GHz over those 8 ns. Open: the deck's start
+    state with the new dividers (a nodeset for the retimer's flops, or the op solved without
+    the dividers) and a tune that checks its slope against the dco bench's.
