@@ -12,7 +12,7 @@ commit |ci|; **design run** is ``signoff sim signoff/hatch.toml BENCH --corner C
 designing on the commit named. Every figure is from the schematic (no block is drawn yet)
 unless it says model. Parts not built and figures not met stand in ``signoff/pending``.
 
-.. |ci| replace:: 45276bf (CIMIN minutes on 8 cores, CICORE core-minutes; SIGNOFF CIVERDICT)
+.. |ci| replace:: 45276bf (spec check 85 minutes on 8 cores; the coarse-bank and logic faults caught; the run's zero-input fault, since taken out of the configuration, still running at 100 minutes)
 
 Severity: **high** breaks a row or the loop; **medium** moves a row's figure or a budget by
 a large share; **low** costs margin or clarity.
@@ -116,7 +116,7 @@ a large share; **low** costs margin or clarity.
      - high
      - separable TDC characterisation; benches' step counts and minutes printed
      - every bench prints its minutes; README's table of jobs
-     - CI run: 79.4 minutes on 8 cores; longest jobs the loop benches at ff (~61 minutes each); README lists every job
+     - CI run: spec check 85 minutes on 8 cores; longest jobs the loop benches at ff (64 and 65 minutes); README lists every job
    * - DR-16
      - band-search windows push cold start past 30 us
      - medium

@@ -117,9 +117,14 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
 
-The whole CI run took 79.4 minutes on 8 cores and used 451.8 core-minutes (printed at the end
-of `.ci/run`); on fewer cores it takes about 452 / cores minutes, but no less than the two
-loop benches at ff (~61 minutes each, after ~20 minutes of other jobs).
+In the CI run above, `make test` and the model's build took 4 minutes and sign-off's spec check
+85 minutes (5100 s, eight jobs side by side); the longest jobs were the loop benches at ff (64
+and 65 minutes), which start after ~15 minutes of other jobs. The faults check then reran the
+dco bench at three corners for the coarse-bank fault (caught at every corner: overlap -53.2 /
+-84.1 / -22.8 %) and the logic bench's case for the logic fault (caught); the zero-input fault's
+pll runs were still going at 100 minutes, so that fault is out of the configuration (pending).
+On fewer cores the run takes about its core-minutes over the cores, and no less than the two
+loop benches at ff after the jobs before them.
 
 ## Tools
 
