@@ -12,7 +12,7 @@ commit |ci|; **design run** is ``signoff sim signoff/hatch.toml BENCH --corner C
 designing on the commit named. Every figure is from the schematic (no block is drawn yet)
 unless it says model. Parts not built and figures not met stand in ``signoff/pending``.
 
-.. |ci| replace:: 45276bf (spec check 85 minutes on 8 cores; the coarse-bank and logic faults caught; the run's zero-input fault, since taken out of the configuration, still running at 100 minutes)
+.. |ci| replace:: 45276bf (spec check 85 minutes on 8 cores; the coarse-bank and logic faults caught; the run's zero-input fault, since taken out of the configuration, caught at tt and ss, its ff run still going when the run was stopped at 116 minutes)
 
 Severity: **high** breaks a row or the loop; **medium** moves a row's figure or a budget by
 a large share; **low** costs margin or clarity.

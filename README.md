@@ -122,7 +122,8 @@ In the CI run above, `make test` and the model's build took 4 minutes and sign-o
 and 65 minutes), which start after ~15 minutes of other jobs. The faults check then reran the
 dco bench at three corners for the coarse-bank fault (caught at every corner: overlap -53.2 /
 -84.1 / -22.8 %) and the logic bench's case for the logic fault (caught); the zero-input fault's
-pll runs were still going at 100 minutes, so that fault is out of the configuration (pending).
+pll runs moved spe to 23.26 / 44.12 ps at tt / ss, but its ff run was still going at 116 minutes,
+so the run was stopped there and that fault is out of the configuration (pending).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
