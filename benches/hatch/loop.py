@@ -311,10 +311,26 @@ def ref_source_lines(delay, step=None, i_l=None, fstep=None):
 
 # ---------------------------------------------------------------- stages
 
+TUNE_FROM = 6e-9                      # a tune deck's frequency: its DCO edges from here to its end
+TUNE_DRIFT_PPM = 200                  # between a deck's halves (CI run at 45276bf: +35 to +54 at tt and ff, 396 to 5,123 either way at ss)
+RESTART_RELEASE = 0.1e-9              # the tune decks' dividers leave restart here
+
+
 def tune_deck(corner, behavioural, cb, fc, t_stop=16e-9, name="tune"):
+    """The DCO's frequency at (cb, fc) with the loop's own netlist around it, from its operating
+    point. The dividers are held in restart through the operating point and released at 0.1 ns:
+    with the clock standing, a TSPC flop's dynamic nodes have nothing driving them, and at ss the
+    free-running prescaler's ring with its three retimer flops had no operating point (gmin and
+    source stepping failed; ngspice's fallback left the tank's .ic and started the DCO elsewhere).
+    In restart the prescaler's ring is pulled to 000 and the counters loaded, as the logic's
+    restart holds them. A deck whose operating point was not found, or whose DCO drifts more than
+    TUNE_DRIFT_PPM between its halves, stops the bench."""
     vdd = corner.vdd
+    rel = RESTART_RELEASE
     lines = ["* DCO and dividers at fixed codes, with the loop's own loads", "Vdd vdd 0 {vdd}",
-             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 {vdd}", "Vrestart restart 0 0"]
+             f"Vbias_en bias_en 0 {vdd}", "Vdiv_sel div_sel 0 {vdd}",
+             "* dividers in restart through the operating point (their flops have no static state on a standing clock)",
+             f"Vrestart restart 0 PWL(0 {vdd} {rel * 1e9:.4g}n {vdd} {(rel + 50e-12) * 1e9:.4g}n 0)"]
     lines += [f"Vcb{i} cb{i} 0 {vdd if (cb >> i) & 1 else 0}" for i in range(5)]
     lines += [f"Vfc{i} fc{i} 0 {vdd if (fc >> i) & 1 else 0}" for i in range(8)]
     lines += analog_core(behavioural, vdd)
@@ -329,11 +345,22 @@ def tune_deck(corner, behavioural, cb, fc, t_stop=16e-9, name="tune"):
     ]
     path = deck(corner, name, "\n".join(lines), includes=[] if "tdc" in behavioural else [])
     text = ngspice(path)
+    failed = OP_FAILED.search(text)
+    if failed:
+        raise BenchError(f"{name}: no operating point at cb = {cb}, fc = {fc} (ngspice: {failed[0]!r}); "
+                         f"see {path.with_suffix('.log')}")
     t, v = read_table(corner.dir / f"{name}_tank.txt")[:2]
-    edges = [x for x in crossings(t, v, 0.0) if x > 6e-9]
+    edges = [x for x in crossings(t, v, 0.0) if x > TUNE_FROM]
     if len(edges) < 20:
         raise BenchError(f"the DCO did not oscillate at cb={cb} fc={fc} ({len(edges)} edges); see {path}")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    try:
+        return m.deck_frequency(edges, TUNE_FROM, TUNE_DRIFT_PPM)[0]
+    except BenchError as e:
+        raise BenchError(f"tune stopped, {name} at cb = {cb}, fc = {fc}: {e}; see {path}") from None
+
+
+# ngspice gave up on the operating point and fell back to its transient start
+OP_FAILED = re.compile(r"source stepping failed|Transient op started", re.I)
 
 
 def behavioural_params(behavioural):
@@ -408,12 +435,17 @@ def start_state(corner):
 
 
 BAND_STEP = 15.5e6                    # a coarse band's frequency step at tt (dco bench), for the first guess
+KDCO_PLAN = 120e3                     # the plan's fine step (the dco block: at most 130 kHz a code)
+SLOPE_FACTOR = 2.0                    # a tune slope within a factor of 2 of what it should match
 
 
 def tune(corner, behavioural):
     """Coarse code for 3.2 GHz at mid fine code by secant steps from band 16 (three or four decks),
     then the fine code from the slope between fc = 128 and fc = 64 or 192, and a last deck at the
-    tuned codes; KDCO is the slope over the fine codes between that deck and the nearer end."""
+    tuned codes; KDCO is the slope over the fine codes between that deck and the nearer end.
+    The tune checks itself and stops rather than tune to a wrong band: every deck's DCO within
+    TUNE_DRIFT_PPM between its halves (tune_deck), every band step within a factor of 2 of the one
+    measured before it (the first of BAND_STEP), and both KDCOs within a factor of 2 of the plan's."""
     f_mid = {}
 
     def at(cb):
@@ -422,31 +454,44 @@ def tune(corner, behavioural):
             say(f"tune: cb = {cb}, fc = 128: {f_mid[cb] / 1e9:.5f} GHz")
         return f_mid[cb]
 
+    def band_step(a, b, before):
+        """Hz a band from band a to band b at fc = 128, checked against the step before it."""
+        step = (at(b) - at(a)) / (b - a)
+        if step >= 0:
+            raise BenchError(f"the coarse bank does not lower the frequency (bands {a} and {b})")
+        m.within_factor(f"tune stopped: the band step from band {a} to {b} ({at(a) / 1e9:.5f} to {at(b) / 1e9:.5f} GHz) "
+                        f"against the one before it", step, before, SLOPE_FACTOR)
+        return step
+
     cb, slope = 16, -BAND_STEP
     for _ in range(6):
         nxt = min(31, max(0, cb + round((at(cb) - F_DCO) / -slope)))
         if nxt == cb:
             break
-        f_old = at(cb)
-        slope = (at(nxt) - f_old) / (nxt - cb)
-        if slope >= 0:
-            raise BenchError(f"the coarse bank does not lower the frequency (bands {cb} and {nxt})")
+        slope = band_step(cb, nxt, slope)
         cb = nxt
     # the band that puts 3.2 GHz nearest mid fine code: its neighbour on the far side, if nearer
     side = cb + (1 if at(cb) > F_DCO else -1)
-    if abs(at(cb) - F_DCO) > -slope / 2 and 0 <= side <= 31 and abs(at(side) - F_DCO) < abs(at(cb) - F_DCO):
-        cb = side
+    if abs(at(cb) - F_DCO) > -slope / 2 and 0 <= side <= 31:
+        band_step(cb, side, slope)
+        if abs(at(side) - F_DCO) < abs(at(cb) - F_DCO):
+            cb = side
     fc_end = 64 if at(cb) < F_DCO else 192
     f_end = tune_deck(corner, behavioural, cb, fc_end, name=f"tune_fc{fc_end}")
     kdco = (f_end - at(cb)) / (128 - fc_end)
     if kdco <= 0:
         raise BenchError(f"the fine bank does not lower the frequency (KDCO = {kdco:.3g} Hz a code)")
+    m.within_factor(f"tune stopped: KDCO from fc = 128 to {fc_end} in band {cb} ({at(cb) / 1e9:.5f} to "
+                    f"{f_end / 1e9:.5f} GHz) against the plan's fine step", kdco, KDCO_PLAN, SLOPE_FACTOR)
     fc = round(128 + (at(cb) - F_DCO) / kdco)
     if not 0 <= fc <= 255:
         raise BenchError(f"3.2 GHz lies outside band {cb}'s fine range (fc would be {fc})")
     f = tune_deck(corner, behavioural, cb, fc, name="tune_final")
     if fc != fc_end:
+        first = kdco
         kdco = (f_end - f) / (fc - fc_end)
+        m.within_factor(f"tune stopped: KDCO from fc = {fc} to {fc_end} in band {cb} ({f / 1e9:.6f} to "
+                        f"{f_end / 1e9:.6f} GHz) against the one from fc = 128", kdco, first, SLOPE_FACTOR)
     say(f"tune: cb = {cb}, fc = {fc}: {f / 1e9:.6f} GHz ({(f / F_DCO - 1) * 1e6:+.1f} ppm), "
         f"KDCO = {kdco / 1e3:.1f} kHz a code (fc {fc} to {fc_end}); {len(f_mid) + 2} tune decks")
     tune.band_step = -slope

@@ -273,3 +273,38 @@ def widest_best_run(grid, scores):
     middle = (grid[0] + grid[-1]) / 2
     a, b = max(runs, key=lambda r: (r[1] - r[0], -abs((grid[r[0]] + grid[r[1]]) / 2 - middle)))
     return grid[a], grid[b], best
+
+
+def deck_frequency(edges, t_from, drift_ppm):
+    """A tune deck's DCO frequency from its rising zero crossings at or after t_from: (mean
+    frequency, drift in ppm). The drift is the second half's mean frequency over the first
+    half's, minus one (the halves share their middle edge); beyond drift_ppm either way the DCO
+    was still settling or had left its start, and its frequency would tune to a wrong code."""
+    e = [t for t in _ascending("DCO edges", edges) if t >= t_from]
+    if len(e) < 21:
+        raise BenchError(f"DCO frequency: {len(e)} rising crossings after {t_from * 1e9:.2f} ns, fewer than 21")
+    if not drift_ppm > 0:
+        raise BenchError(f"DCO frequency: drift limit {drift_ppm!r} ppm")
+    mid = len(e) // 2
+    first, second = e[:mid + 1], e[mid:]
+    f1 = (len(first) - 1) / (first[-1] - first[0])
+    f2 = (len(second) - 1) / (second[-1] - second[0])
+    drift = (f2 / f1 - 1) * 1e6
+    if abs(drift) > drift_ppm:
+        raise BenchError(f"the DCO drifted {drift:+.0f} ppm within the deck ({f1 / 1e9:.5f} GHz in its first half, "
+                         f"{f2 / 1e9:.5f} GHz in its second), beyond {drift_ppm:g} ppm")
+    return (len(e) - 1) / (e[-1] - e[0]), drift
+
+
+def within_factor(what, value, expected, factor=2.0):
+    """value / expected, which must lie from 1/factor to factor (so of the same sign): a tune
+    slope against the one it should match. Outside that, or not a finite number, is an error
+    whose message says what and both values."""
+    _finite(what, [value, expected, factor])
+    if expected == 0 or not factor > 1:
+        raise BenchError(f"{what}: nothing to judge against (expected {expected!r}, factor {factor!r})")
+    ratio = value / expected
+    if not 1 / factor <= ratio <= factor:
+        raise BenchError(f"{what} is {value:.6g}, {ratio:.3g} times {expected:.6g}: outside 1/{factor:g} to {factor:g} "
+                         f"times")
+    return ratio
