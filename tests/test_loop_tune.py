@@ -1,0 +1,114 @@
+"""Tests of the loop tune's self-checks (benches/hatch/loop_measure.py: deck_frequency and
+within_factor) on numbers, with no simulator: known frequencies and drifts, the failure of the CI
+run at 45276bf at ss (a fine-code slope a fourth of the band's), values in both orders, and
+garbled inputs that must fail.
+Run: python3 -m unittest tests/test_loop_tune.py"""
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from hatch.common import BenchError  # noqa: E402
+from hatch import loop_measure as m  # noqa: E402
+
+
+def edges(f1, f2, t0=6e-9, n=16):
+    """Rising crossings from t0: n periods at f1, then n at f2 (the change at the middle edge)."""
+    out = [t0]
+    for k in range(2 * n):
+        out.append(out[-1] + 1 / (f1 if k < n else f2))
+    return out
+
+
+class DeckFrequency(unittest.TestCase):
+    def test_steady(self):
+        f, drift = m.deck_frequency(edges(3.2e9, 3.2e9), 6e-9, 200)
+        self.assertAlmostEqual(f / 3.2e9, 1, delta=1e-9)
+        self.assertAlmostEqual(drift, 0, delta=1e-3)
+
+    def test_edges_before_the_window_left_out(self):
+        early = [1e-9 + k / 2.9e9 for k in range(10)]
+        f, _ = m.deck_frequency(early + edges(3.2e9, 3.2e9), 6e-9, 200)
+        self.assertAlmostEqual(f / 3.2e9, 1, delta=1e-9)
+
+    def test_drift_sign_and_size(self):
+        # +100 ppm in the second half reads about +100 (the halves share the middle edge)
+        _, up = m.deck_frequency(edges(3.2e9, 3.2e9 * (1 + 100e-6)), 6e-9, 200)
+        _, down = m.deck_frequency(edges(3.2e9 * (1 + 100e-6), 3.2e9), 6e-9, 200)
+        self.assertAlmostEqual(up, 100, delta=0.1)
+        self.assertAlmostEqual(down, -100, delta=0.1)
+
+    def test_drift_beyond_the_limit_fails_both_ways(self):
+        # the CI run's band-3 deck at ss: 3.21798 GHz in its first half, 3.20149 in its second
+        with self.assertRaisesRegex(BenchError, "drifted -5"):
+            m.deck_frequency(edges(3.21798e9, 3.20149e9), 6e-9, 200)
+        with self.assertRaisesRegex(BenchError, r"drifted \+2"):
+            m.deck_frequency(edges(3.2e9, 3.2e9 * (1 + 250e-6)), 6e-9, 200)
+        with self.assertRaisesRegex(BenchError, "drifted -2"):
+            m.deck_frequency(edges(3.2e9 * (1 + 250e-6), 3.2e9), 6e-9, 200)
+
+    def test_within_the_limit_passes(self):
+        # the CI run's decks at tt and ff drifted +35 to +54 ppm
+        m.deck_frequency(edges(3.2e9, 3.2e9 * (1 + 54e-6)), 6e-9, 200)
+        m.deck_frequency(edges(3.2e9, 3.2e9 * (1 + 150e-6)), 6e-9, 200)
+
+    def test_garbled_or_missing_input_fails(self):
+        good = edges(3.2e9, 3.2e9)
+        with self.assertRaises(BenchError):
+            m.deck_frequency(good[:15], 6e-9, 200)          # too few edges
+        with self.assertRaises(BenchError):
+            m.deck_frequency(good, 20e-9, 200)              # none in the window
+        with self.assertRaises(BenchError):
+            m.deck_frequency(list(reversed(good)), 6e-9, 200)
+        with self.assertRaises(BenchError):
+            m.deck_frequency(good[:10] + [float("nan")] + good[10:], 6e-9, 200)
+        with self.assertRaises(BenchError):
+            m.deck_frequency(good, 6e-9, 0)
+        with self.assertRaises(BenchError):
+            m.deck_frequency([], 6e-9, 200)
+
+
+class WithinFactor(unittest.TestCase):
+    def test_ratio(self):
+        self.assertAlmostEqual(m.within_factor("x", -18.1e6, -15.5e6), 18.1 / 15.5)
+        self.assertAlmostEqual(m.within_factor("x", 109.3e3, 120e3), 109.3 / 120)
+
+    def test_the_ci_run_at_ss(self):
+        # band 4's fine-code deck: KDCO = (3.19064 GHz - 3.2 GHz) / (128 - (-257)) ~ 24.3 kHz a code
+        kdco = (3.2e9 - 3.19064e9) / (128 + 257)
+        with self.assertRaisesRegex(BenchError, r"KDCO.*0\.20\d times"):
+            m.within_factor("KDCO", kdco, 120e3)
+
+    def test_the_ci_runs_that_tuned_pass(self):
+        for kdco in (109.3e3, 112.9e3, 118.9e3):              # tt, ss at 0cfd01c, ff
+            m.within_factor("KDCO", kdco, 120e3)
+        for step, before in ((-16.8e6, -15.5e6), (-15.47e6, -16.8e6), (-18.8e6, -15.47e6), (-9.24e6, -15.5e6)):
+            m.within_factor("band step", step, before)
+
+    def test_a_factor_beyond_two_fails_in_both_orders(self):
+        with self.assertRaisesRegex(BenchError, "outside"):
+            m.within_factor("band step", -31.1e6, -15.5e6)
+        with self.assertRaisesRegex(BenchError, "outside"):
+            m.within_factor("band step", -15.5e6, -31.1e6)
+        with self.assertRaisesRegex(BenchError, "outside"):
+            m.within_factor("KDCO", 59e3, 120e3)
+        with self.assertRaisesRegex(BenchError, "outside"):
+            m.within_factor("KDCO", 241e3, 120e3)
+        m.within_factor("KDCO", 61e3, 120e3)
+        m.within_factor("KDCO", 239e3, 120e3)
+
+    def test_wrong_sign_fails(self):
+        with self.assertRaisesRegex(BenchError, "outside"):
+            m.within_factor("band step", 15.5e6, -15.5e6)
+
+    def test_garbled_input_fails(self):
+        for args in ((float("nan"), 1.0), (1.0, float("inf")), (1.0, 0.0), ("1", 1.0), (None, 1.0)):
+            with self.assertRaises(BenchError):
+                m.within_factor("x", *args)
+        with self.assertRaises(BenchError):
+            m.within_factor("x", 1.0, 1.0, factor=1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
