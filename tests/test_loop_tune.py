@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from hatch.common import BenchError  # noqa: E402
 from hatch import loop_measure as m  # noqa: E402
+from hatch.loop import OP_FAILED  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 
 def edges(f1, f2, t0=6e-9, n=16):
@@ -108,6 +111,25 @@ class WithinFactor(unittest.TestCase):
                 m.within_factor("x", *args)
         with self.assertRaises(BenchError):
             m.within_factor("x", 1.0, 1.0, factor=1.0)
+
+
+class OperatingPoint(unittest.TestCase):
+    """tune_deck stops on a log whose operating point fell back to ngspice's transient start."""
+
+    def test_fallback_found(self):
+        # the CI run's band-3 deck at ss: gmin and source stepping failed, then the transient op
+        text = (CASES / "tune_op_fallback.log").read_text()
+        self.assertEqual(len(OP_FAILED.findall(text)), 2)
+
+    def test_gmin_stepping_that_ends_well_passes(self):
+        # the CI run's band-9 deck at tt: dynamic gmin failed, true gmin completed
+        text = (CASES / "tune_op_gmin.log").read_text()
+        self.assertIsNone(OP_FAILED.search(text))
+
+    def test_each_sign_alone(self):
+        self.assertIsNotNone(OP_FAILED.search("Warning: source stepping failed\n"))
+        self.assertIsNotNone(OP_FAILED.search("Note: Transient op started\n"))
+        self.assertIsNone(OP_FAILED.search("Note: Dynamic gmin stepping completed\n"))
 
 
 if __name__ == "__main__":
