@@ -39,7 +39,8 @@ module hatch_ctrl (
   // CTRL.seq_en starts seq (cold start): while it is set, the sequencer drives loop_en, the
   // ratio, bias_en, cb (band search), ds, df (delay calibration), OFFS (trim), KN and NORM
   // (KDCO measured), forces band_auto and the canceller on in fractional mode, and during
-  // calibration the TDC's configuration 0, the dither and a fixed canceller gain.
+  // calibration the TDC's configuration 0 (the trim: the loop's configurations), the dither
+  // and a fixed canceller gain.
   logic        rst_ref_n, rst_bus_n;          // reset released synchronously in each domain
   logic        loop_en, dither_en, dsm_en, frac_en, nsel;
   logic [ 1:0] cfg_fixed, cfg, dth_app;
@@ -83,6 +84,7 @@ module hatch_ctrl (
   logic        own_r, s_run_r, s_frac_r, s_nsel_r, calm_r, trim_r;   // seq's, a cycle late
   logic [ 5:0] s_k_r;
   logic [ 1:0] c_dthw;                        // the delay calibration's dither
+  logic        cal_d;                         // the delay calibration runs (not the trim)
 
   sync2 u_rst_ref (.clk(ref_ck), .rst_n, .d(1'b1), .q(rst_ref_n));
   sync2 u_rst_bus (.clk(pclk),   .rst_n, .d(1'b1), .q(rst_bus_n));
@@ -99,13 +101,16 @@ module hatch_ctrl (
 
   // the sequencer's settings while it owns the loop, else the registers'
   always_comb begin
+    // the delay calibration counts codes in configuration 0; the trim runs the loop's
+    // configurations, so that OFFS is the offset the loop will see
+    cal_d       = calm_r && !trim_r;
     run         = own_r ? s_run_r : loop_run;
     frac_want   = own_r ? s_frac_r : frac_run;
     k_want      = own_r ? s_k_r : kfrac;
     nsel_want   = own_r ? s_nsel_r : nsel;
     dither_eff  = dither_en || calm_r;
-    dsm_eff     = dsm_en && !calm_r;
-    cfg_eff     = calm_r ? 2'd0 : cfg_fixed;
+    dsm_eff     = dsm_en && !cal_d;
+    cfg_eff     = cal_d ? 2'd0 : cfg_fixed;
     canc_eff    = canc_en || own_r;
     lms_eff     = canc_lms && !s_busy;
     auto_eff    = band_auto || own_r;

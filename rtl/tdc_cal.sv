@@ -54,28 +54,44 @@ module tdc_cal (
   logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0, blocks of 4
   logic       [ 8:0] n;          // cycles into the window
   logic       [ 8:0] ds_t, df_t; // j of each line
-  logic       [ 7:0] mu_s, mu_f; // the search's steps of j
+  logic       [ 7:0] mu;         // the search's step of j
   logic       [ 3:0] sh;         // ... the lines' currents over 2^sh
   logic              up_s, up_f; // the search: the line is slow
-  logic signed [16:0] g_d;       // sS = G + D at a search window's end
   logic              first_up, one_way;  // the search's first sign, and every sign the same
   logic signed [16:0] s_s;       // G of a window or block (+-65536); the trim's sum of e_q
   logic signed [ 7:0] s_f;       // D of a block: +-64 at most
   logic signed [ 8:0] ec4;       // e_c, LSB/4
   logic              r_neg, r_mid, fold, fold_b, win_end, rail, neg_s;
   logic              ok;         // the last delay calibration converged
-  logic signed [ 9:0] f_d;       // df's step, decided at the window's end, made a cycle later
-  logic signed [ 9:0] s_d;       // ds's step at a block's end (LMS)
+  logic signed [ 9:0] f_d;       // df's step, made at the window's second cycle
   logic              blk_end;    // LMS: the fourth window of a block ends
+  logic              blk_q;      // ... a cycle later: df's step is sized now
+  logic signed [10:0] e_s, e_f;  // a block's errors of the slow and fast line
+  logic signed [10:0] e_fq;      // e_f kept for df's step
+  logic signed [10:0] e_in;
+  logic       [ 8:0] i_in;       // the stepped line's current, 431 - j
+  logic       [ 5:0] q_in;       // ~ its square / 2^12
+  logic       [ 5:0] a_in;       // |e| / 4, to 63
+  logic       [11:0] p_in;
+  logic       [12:0] p_rnd;
+  logic signed [ 9:0] lms;       // the step in j
+  logic              g_sh, g_q;  // the block's gain: 1, or 1/2 after the first block
+  logic       [ 3:0] sh_in, sh_q;
+  logic              sar_q, upf_q;  // the search's df step is sized next cycle, its sign
   logic       [16:0] x_s;        // this cycle's term of s_s, inverted when it is subtracted
   logic       [ 8:0] c_in;       // the one code adder: ds at the window's end, df a cycle later
   logic signed [ 9:0] c_d;
   logic       [ 8:0] c_out;
 
-  function automatic logic signed [9:0] sat6(input logic signed [16:0] v);   // to +-31
-    if (v > 17'sd31)       return 10'sd31;
-    else if (v < -17'sd31) return -10'sd31;
-    else                   return 10'(v);
+  function automatic logic signed [10:0] sat10(input logic signed [16:0] v);  // to +-1023
+    if (v > 17'sd1023)       return 11'sd1023;
+    else if (v < -17'sd1023) return -11'sd1023;
+    else                     return 11'(v);
+  endfunction
+
+  function automatic logic [3:0] lead(input logic [9:0] v);       // its leading one, 0 for 0
+    lead = 4'd0;
+    for (int i = 1; i < 10; i++) if (v[i]) lead = 4'(i);
   endfunction
 
   // j - d within 0..415: d > 0 is a slow line's step (a smaller j, faster)
@@ -102,12 +118,14 @@ module tdc_cal (
     fold    = code_q == -5'sd8 || code_q == -5'sd3 || code_q == 5'sd2 || code_q == 5'sd7;
     fold_b  = code_q == -5'sd9 || code_q == -5'sd4 || code_q == 5'sd1 || code_q == 5'sd6;
     win_end = n == 9'd71;
-    g_d     = s_s + 17'(s_f);
-    up_s    = g_d > 17'sd0;
-    up_f    = s_f > 8'sd0;
+    // a block's (or window's) errors of each line's delay, about 71 and 89 a ps in a block
+    // (tauS, tauF too long): dLSB ~ G / 356 - 0.06 D, eps ~ -D / 3.2, and
+    // dtauS = 5 dLSB - eps, dtauF = 4 dLSB - eps
+    e_s     = sat10(s_s + 17'(s_f) + 17'(s_f >>> 3));                          // G + 1.125 D
+    e_f     = sat10(s_s + (17'(s_f) <<< 3) - 17'(s_f) - 17'(s_f >>> 2));       // G + 6.75 D
+    up_s    = !e_s[10] && e_s != 11'sd0;
+    up_f    = !e_f[10] && e_f != 11'sd0;
     sh      = 4'd10 - step + (up_s != up_f ? 4'd2 : 4'd0);
-    mu_s    = 8'((9'd431 - ds_t) >> sh);
-    mu_f    = 8'((9'd431 - df_t) >> sh);
     // sign(r) e_c through the adder's carry: x or ~x + 1
     neg_s = st != TRIM && r_neg && !r_mid;
     x_s   = st == TRIM ? 17'(e_q_q) : (r_mid ? 17'd0 : 17'(ec4));
@@ -116,11 +134,26 @@ module tdc_cal (
     // steps to a smaller j (faster); the search steps each line by its own sign, the blocks
     // by G, and by D and ds's step
     blk_end = st == LMS && step[1:0] == 2'd0;
-    s_d    = sat6(s_s >>> 4);
     c_in   = win_end ? ds_t : df_t;
+    // a line's delay moves by B KC / I^2 a step of j (I = 431 - j): the search steps it by
+    // I / 2^sh, and a block by e I^2 / 2^19, a gain of ~0.85 (0.6 to 1.2 over the corners
+    // and the roundings below), I^2 / 64 as I x round(I / 64); half that after the first
+    // block, for the sums' noise
+    i_in   = 9'd431 - c_in;
+    sh_in  = win_end ? sh : sh_q;
+    mu     = 8'(i_in >> sh_in);
+    e_in   = win_end ? e_s : e_fq;
+    g_sh   = win_end ? step[3:2] != 2'd2 : g_q;
+    q_in   = 6'((12'(i_in) * 12'(3'((i_in + 9'd32) >> 6))) >> 6);
+    a_in   = e_in[10] ? (-e_in > 11'sd252 ? 6'd63 : 6'(-e_in >>> 2)) : (e_in > 11'sd252 ? 6'd63 : 6'(e_in >>> 2));
+    p_in   = 12'(a_in) * 12'(q_in);
+    p_rnd  = 13'(p_in) + (g_sh ? 13'd32 : 13'd16);                        // rounded
+    p_rnd  = g_sh ? p_rnd >> 6 : p_rnd >> 5;
+    lms    = p_rnd > 13'd63 ? 10'sd63 : 10'(p_rnd);
+    lms    = e_in[10] ? -lms : lms;
     if (!win_end)       c_d = f_d;
-    else if (st == SAR) c_d = up_s ? 10'(mu_s) : -10'(mu_s);
-    else                c_d = blk_end ? s_d : 10'sd0;
+    else if (st == SAR) c_d = up_s ? 10'(mu) : -10'(mu);
+    else                c_d = blk_end ? lms : 10'sd0;
     c_out  = clipj(c_in, c_d);
     rail = one_way || ds_t == 9'd0 || ds_t == 9'd415 || df_t == 9'd0 || df_t == 9'd415;
   end
@@ -137,6 +170,12 @@ module tdc_cal (
       s_s      <= '0;
       s_f      <= '0;
       f_d      <= '0;
+      e_fq     <= '0;
+      blk_q    <= 1'b0;
+      g_q      <= '0;
+      sar_q    <= 1'b0;
+      upf_q    <= 1'b0;
+      sh_q     <= '0;
       r_neg    <= 1'b0;
       r_mid    <= 1'b1;
       offs     <= '0;
@@ -173,7 +212,11 @@ module tdc_cal (
             s_s <= s_s + x_s + 17'(neg_s);
             s_f <= s_f + (fold ? 8'sd1 : (fold_b ? -8'sd1 : 8'sd0));
           end
-          if (n == 9'd0 && step != 4'd8) df_t <= c_out;   // the last window's df step
+          blk_q <= 1'b0;
+          sar_q <= 1'b0;
+          if (blk_q) f_d <= lms;                          // sized on df's current
+          if (sar_q) f_d <= upf_q ? 10'(mu) : -10'(mu);
+          if (n == 9'd1 && step != 4'd8) df_t <= c_out;   // the last window's df step
           if (win_end) begin
             n      <= '0;
             if (st == SAR || blk_end) begin
@@ -181,9 +224,14 @@ module tdc_cal (
               s_f <= '0;
             end
             ds_t   <= c_out;
-            // the search steps df by its own sign; LMS at a block's end
-            f_d    <= st == SAR ? (up_f ? 10'(mu_f) : -10'(mu_f))
-                    : (blk_end ? sat6(17'(s_f >>> (step[3:2] == 2'd0 ? 2 : 1))) + s_d : 10'sd0);
+            // the search steps df by its own sign; LMS at a block's end, sized next cycle
+            f_d    <= 10'sd0;
+            sar_q  <= st == SAR;
+            upf_q  <= up_f;
+            sh_q   <= sh;
+            e_fq   <= e_f;
+            blk_q  <= blk_end;
+            g_q    <= g_sh;
             step   <= step - 4'd1;
             if (st == SAR) begin
               if (step == 4'd8) first_up <= up_s;
@@ -193,14 +241,18 @@ module tdc_cal (
                 step <= 4'd11;
               end
             end else if (step == 4'd0) begin
-              st <= TRIM;                     // a cycle for df's last step, then done
-              n  <= 9'd511;
+              st <= TRIM;                     // two cycles for df's last step, then done
+              n  <= 9'd510;
             end
           end
         end
         TRIM: begin
           n <= n + 9'd1;
-          if (n == 9'd511) begin              // the end of the delay calibration
+          blk_q <= 1'b0;
+          sar_q <= 1'b0;
+          if (blk_q) f_d <= lms;
+          if (n == 9'd510) begin
+          end else if (n == 9'd511) begin     // the end of the delay calibration
             df_t <= c_out;
             st   <= IDLE;
             done <= 1'b1;
@@ -226,6 +278,6 @@ module tdc_cal (
   assign busy = st != IDLE;
   assign dth_w = step[1:0];
   // the trials while calibrating, the result once converged, else (and after a failure) the seeds
-  assign ds   = (st == SAR || st == LMS || (st == TRIM && n == 9'd511) || ok) ? code_of(ds_t) : ds_seed;
-  assign df   = (st == SAR || st == LMS || (st == TRIM && n == 9'd511) || ok) ? code_of(df_t) : df_seed;
+  assign ds   = (st == SAR || st == LMS || (st == TRIM && n >= 9'd510) || ok) ? code_of(ds_t) : ds_seed;
+  assign df   = (st == SAR || st == LMS || (st == TRIM && n >= 9'd510) || ok) ? code_of(df_t) : df_seed;
 endmodule
