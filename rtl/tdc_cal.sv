@@ -36,63 +36,56 @@ module tdc_cal (
   // and the line gets code(j). These readings hold near the target only: a fold code more
   // than about an LSB off leaves the TDC non-monotonic and both wrong. The corners scale the
   // lines' delays above their floors by up to ~17 % (ss: the fast line ~5 % more than the
-  // slow), so first a search steps each line's current by a share of itself, each line by its
-  // own sign (sS = G + D, sF = D), 8 windows of 8 cycles settling and 64 measuring: 1/4,
-  // 1/8 .. 1/512 of the current, and a quarter of that when the signs differ, since opposite
-  // steps move eps ~5 times as far as the LSB. Then 3 blocks of 4 windows, each ending in a
-  // step in proportion to its sums, to +-31 codes of j:
-  //   ds: G / 16       (0.12 to 0.31 ps a j at the corners' codes: 13 to 35 in G a block)
-  //   df: D / 2 (D / 4 in the last block) + the step of ds
-  // (the fast line follows the slow one, which moves eps by 4 dtauS, and takes the rest of
-  // eps at about half its gain, so that the grid's residue does not rattle.)
+  // slow), so first a search steps each line's current by a share of itself, each line by the
+  // sign of its own error (e_s, e_f below), 8 windows of 8 cycles settling and 64 measuring:
+  // 1/4, 1/8 .. 1/512 of the current, and a quarter of that when the signs differ, since
+  // opposite steps move eps ~5 times as far as the LSB. Then 3 blocks of 4 windows, each
+  // ending in a step of each line in proportion to its error, scaled by the line's own
+  // gain (e I^2 / 2^19 codes of j, to +-63), half that after the first block. A step in
+  // proportion to G alone, the same for both lines' j, had a loop gain of 0.8 to 2.2 over
+  // the corners (0.12 to 0.31 ps a j) and left 3 of the 12 spreads of the logic bench outside.
   // A line that ends at j = 0 or 415, or a search whose slow-line signs were all alike: fail,
   // and both take the seeds again.
-  // Trim: cal_zero for 5 + 256 cycles with the LFSR's dither; OFFS = mean e_q x 4, LSB/16.
+  // Trim: cal_zero for 5 + 256 cycles with the LFSR's dither and the loop's configurations
+  // (hatch_ctrl); OFFS = mean e_q x 4, LSB/16.
   // Every input is registered (code_q and e_q_q with e_c): no path from q reaches here.
+  localparam int NS = 8;         // search windows
+  localparam int NB = 3;         // blocks of four windows
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
   logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0, blocks of 4
   logic       [ 8:0] n;          // cycles into the window
   logic       [ 8:0] ds_t, df_t; // j of each line
-  logic       [ 7:0] mu;         // the search's step of j
-  logic       [ 3:0] sh;         // ... the lines' currents over 2^sh
-  logic              up_s, up_f; // the search: the line is slow
+  logic       [ 7:0] mu;         // the search's step of j: the current over 2^sh
+  logic       [ 3:0] sh;
   logic              first_up, one_way;  // the search's first sign, and every sign the same
   logic signed [16:0] s_s;       // G of a window or block (+-65536); the trim's sum of e_q
   logic signed [ 7:0] s_f;       // D of a block: +-64 at most
   logic signed [ 8:0] ec4;       // e_c, LSB/4
   logic              r_neg, r_mid, fold, fold_b, win_end, rail, neg_s;
   logic              ok;         // the last delay calibration converged
-  logic signed [ 9:0] f_d;       // df's step, made at the window's second cycle
   logic              blk_end;    // LMS: the fourth window of a block ends
-  logic              blk_q;      // ... a cycle later: df's step is sized now
-  logic signed [10:0] e_s, e_f;  // a block's errors of the slow and fast line
-  logic signed [10:0] e_fq;      // e_f kept for df's step
-  logic signed [10:0] e_in;
-  logic       [ 8:0] i_in;       // the stepped line's current, 431 - j
-  logic       [ 5:0] q_in;       // ~ its square / 2^12
-  logic       [ 5:0] a_in;       // |e| / 4, to 63
-  logic       [11:0] p_in;
-  logic       [12:0] p_rnd;
-  logic signed [ 9:0] lms;       // the step in j
-  logic              g_sh, g_q;  // the block's gain: 1, or 1/2 after the first block
-  logic       [ 3:0] sh_in, sh_q;
-  logic              sar_q, upf_q;  // the search's df step is sized next cycle, its sign
+  logic              post0, post1;        // a window's first two cycles: ds's step, df's
+  logic              sar_q, blk_q, g_q, fin;  // the window that ended: a search step, a block's
+                                          // step (half gain after the first), the last
+  logic       [ 3:0] shb_q, sh_q; // the search's shift, without and with the signs' part
+  logic              ups_q, upf_q;
+  logic       [ 4:0] as_q, af_q;  // |e_s| / 8, |e_f| / 8
+  logic              ns_q, nf_q;  // e_s < 0, e_f < 0
+  logic signed [10:0] s_sat;      // G to +-1023
+  logic signed [11:0] e;          // a line's error: e_s at the window's end, e_f a cycle later
+  logic              e_up;        // e > 0: the line is slow
+  logic       [ 4:0] a_e;         // |e| / 8, rounded, to 31
+  logic       [ 4:0] a_in;
+  logic              n_in;
+  logic       [ 8:0] i_in;        // the stepped line's current, 431 - j
+  logic       [ 5:0] q_in;        // ~ its square / 2^12
+  logic       [10:0] p_in;
+  logic       [ 7:0] lms;         // the size of a block's step in j
   logic       [16:0] x_s;        // this cycle's term of s_s, inverted when it is subtracted
-  logic       [ 8:0] c_in;       // the one code adder: ds at the window's end, df a cycle later
+  logic       [ 8:0] c_in;       // the one code adder: ds in a window's first cycle, df next
   logic signed [ 9:0] c_d;
   logic       [ 8:0] c_out;
-
-  function automatic logic signed [10:0] sat10(input logic signed [16:0] v);  // to +-1023
-    if (v > 17'sd1023)       return 11'sd1023;
-    else if (v < -17'sd1023) return -11'sd1023;
-    else                     return 11'(v);
-  endfunction
-
-  function automatic logic [3:0] lead(input logic [9:0] v);       // its leading one, 0 for 0
-    lead = 4'd0;
-    for (int i = 1; i < 10; i++) if (v[i]) lead = 4'(i);
-  endfunction
 
   // j - d within 0..415: d > 0 is a slow line's step (a smaller j, faster)
   function automatic logic [8:0] clipj(input logic [8:0] c, input logic signed [9:0] d);
@@ -118,43 +111,43 @@ module tdc_cal (
     fold    = code_q == -5'sd8 || code_q == -5'sd3 || code_q == 5'sd2 || code_q == 5'sd7;
     fold_b  = code_q == -5'sd9 || code_q == -5'sd4 || code_q == 5'sd1 || code_q == 5'sd6;
     win_end = n == 9'd71;
-    // a block's (or window's) errors of each line's delay, about 71 and 89 a ps in a block
-    // (tauS, tauF too long): dLSB ~ G / 356 - 0.06 D, eps ~ -D / 3.2, and
-    // dtauS = 5 dLSB - eps, dtauF = 4 dLSB - eps
-    e_s     = sat10(s_s + 17'(s_f) + 17'(s_f >>> 3));                          // G + 1.125 D
-    e_f     = sat10(s_s + (17'(s_f) <<< 3) - 17'(s_f) - 17'(s_f >>> 2));       // G + 6.75 D
-    up_s    = !e_s[10] && e_s != 11'sd0;
-    up_f    = !e_f[10] && e_f != 11'sd0;
-    sh      = 4'd10 - step + (up_s != up_f ? 4'd2 : 4'd0);
+    post0   = n == 9'd0;
+    post1   = n == 9'd1;
+    blk_end = st == LMS && step[1:0] == 2'd0;
+    // a window's (search) or block's errors of each line's delay, about 71 and 89 a ps in a
+    // block (tauS, tauF too long): dLSB ~ G / 356 - 0.06 D, eps ~ -D / 3.2, and
+    // dtauS = 5 dLSB - eps, dtauF = 4 dLSB - eps; one adder, the slow line's at the window's
+    // end, the fast line's in the next cycle, the sums held till then
+    s_sat   = s_s[16:10] == 7'h00 || s_s[16:10] == 7'h7F ? s_s[10:0] : (s_s[16] ? -11'sd1023 : 11'sd1023);
+    e       = 12'(s_sat) + (post0 ? (12'(s_f) <<< 3) - 12'(s_f) - 12'(s_f >>> 2)   // G + 6.75 D
+                                  : 12'(s_f) + 12'(s_f >>> 3));                    // G + 1.125 D
+    e_up    = !e[11] && e != 12'sd0;
+    a_e     = e[11] ? (e < -12'sd251 ? 5'd31 : 5'((-e + 12'sd4) >>> 3))
+                    : (e > 12'sd251 ? 5'd31 : 5'((e + 12'sd4) >>> 3));
+    // a line's delay moves by B KC / I^2 a step of j (I = 431 - j): the search steps it by
+    // I / 2^sh, sh from 2, and by a quarter of that when the lines' signs differ (opposite
+    // steps move eps ~5 times as far as the LSB); a block by e I^2 / 2^19, a gain of ~0.85
+    // (0.6 to 1.2 over the corners and the roundings below), I^2 / 64 as I x round(I / 64);
+    // half that after the first block, for the sums' noise. ds steps in a window's first
+    // cycle, df in its second.
+    c_in    = post0 ? ds_t : df_t;
+    i_in    = 9'd431 - c_in;
+    sh      = post0 ? shb_q + (ups_q != e_up ? 4'd2 : 4'd0) : sh_q;
+    mu      = 8'(i_in >> sh);
+    a_in    = post0 ? as_q : af_q;
+    n_in    = post0 ? ns_q : nf_q;
+    q_in    = 6'((12'(i_in) * 12'(3'((i_in + 9'd32) >> 6))) >> 6);
+    p_in    = 11'(a_in) * 11'(q_in);
+    lms     = g_q ? 8'((p_in + 11'd16) >> 5) : 8'((p_in + 11'd8) >> 4);    // rounded
+    lms     = lms > 8'd63 ? 8'd63 : lms;
+    if (sar_q)      c_d = (post0 ? ups_q : upf_q) ? 10'(mu) : -10'(mu);
+    else if (blk_q) c_d = n_in ? -10'(lms) : 10'(lms);
+    else            c_d = 10'sd0;
+    c_out   = clipj(c_in, c_d);
     // sign(r) e_c through the adder's carry: x or ~x + 1
     neg_s = st != TRIM && r_neg && !r_mid;
     x_s   = st == TRIM ? 17'(e_q_q) : (r_mid ? 17'd0 : 17'(ec4));
     x_s   = neg_s ? ~x_s : x_s;
-    // one adder steps ds (at the window's end) and df (the cycle after); a slow line (sum > 0)
-    // steps to a smaller j (faster); the search steps each line by its own sign, the blocks
-    // by G, and by D and ds's step
-    blk_end = st == LMS && step[1:0] == 2'd0;
-    c_in   = win_end ? ds_t : df_t;
-    // a line's delay moves by B KC / I^2 a step of j (I = 431 - j): the search steps it by
-    // I / 2^sh, and a block by e I^2 / 2^19, a gain of ~0.85 (0.6 to 1.2 over the corners
-    // and the roundings below), I^2 / 64 as I x round(I / 64); half that after the first
-    // block, for the sums' noise
-    i_in   = 9'd431 - c_in;
-    sh_in  = win_end ? sh : sh_q;
-    mu     = 8'(i_in >> sh_in);
-    e_in   = win_end ? e_s : e_fq;
-    g_sh   = win_end ? step[3:2] != 2'd2 : g_q;
-    q_in   = 6'((12'(i_in) * 12'(3'((i_in + 9'd32) >> 6))) >> 6);
-    a_in   = e_in[10] ? (-e_in > 11'sd252 ? 6'd63 : 6'(-e_in >>> 2)) : (e_in > 11'sd252 ? 6'd63 : 6'(e_in >>> 2));
-    p_in   = 12'(a_in) * 12'(q_in);
-    p_rnd  = 13'(p_in) + (g_sh ? 13'd32 : 13'd16);                        // rounded
-    p_rnd  = g_sh ? p_rnd >> 6 : p_rnd >> 5;
-    lms    = p_rnd > 13'd63 ? 10'sd63 : 10'(p_rnd);
-    lms    = e_in[10] ? -lms : lms;
-    if (!win_end)       c_d = f_d;
-    else if (st == SAR) c_d = up_s ? 10'(mu) : -10'(mu);
-    else                c_d = blk_end ? lms : 10'sd0;
-    c_out  = clipj(c_in, c_d);
     rail = one_way || ds_t == 9'd0 || ds_t == 9'd415 || df_t == 9'd0 || df_t == 9'd415;
   end
 
@@ -169,13 +162,18 @@ module tdc_cal (
       df_t     <= '0;
       s_s      <= '0;
       s_f      <= '0;
-      f_d      <= '0;
-      e_fq     <= '0;
-      blk_q    <= 1'b0;
-      g_q      <= '0;
       sar_q    <= 1'b0;
-      upf_q    <= 1'b0;
+      blk_q    <= 1'b0;
+      g_q      <= 1'b0;
+      fin      <= 1'b0;
+      shb_q    <= '0;
       sh_q     <= '0;
+      ups_q    <= 1'b0;
+      upf_q    <= 1'b0;
+      as_q     <= '0;
+      ns_q     <= 1'b0;
+      af_q     <= '0;
+      nf_q     <= 1'b0;
       r_neg    <= 1'b0;
       r_mid    <= 1'b1;
       offs     <= '0;
@@ -194,12 +192,15 @@ module tdc_cal (
           s_f <= '0;
           if (start_d) begin
             st      <= SAR;
-            step    <= 4'd8;
+            step    <= 4'(NS);
             one_way <= 1'b1;
             ds_t    <= j_of(ds_seed);
             df_t    <= j_of(df_seed);
             fail    <= 1'b0;
             ok      <= 1'b0;
+            sar_q   <= 1'b0;
+            blk_q   <= 1'b0;
+            fin     <= 1'b0;
           end else if (start_t) begin
             st   <= TRIM;
             zero <= 1'b1;
@@ -212,48 +213,51 @@ module tdc_cal (
             s_s <= s_s + x_s + 17'(neg_s);
             s_f <= s_f + (fold ? 8'sd1 : (fold_b ? -8'sd1 : 8'sd0));
           end
-          blk_q <= 1'b0;
-          sar_q <= 1'b0;
-          if (blk_q) f_d <= lms;                          // sized on df's current
-          if (sar_q) f_d <= upf_q ? 10'(mu) : -10'(mu);
-          if (n == 9'd1 && step != 4'd8) df_t <= c_out;   // the last window's df step
-          if (win_end) begin
-            n      <= '0;
-            if (st == SAR || blk_end) begin
+          if (post0) begin                    // ds's step; the fast line's error
+            ds_t  <= c_out;
+            upf_q <= e_up;
+            af_q  <= a_e;
+            nf_q  <= e[11];
+            sh_q  <= sh;
+            if (sar_q || blk_q) begin
               s_s <= '0;
               s_f <= '0;
             end
-            ds_t   <= c_out;
-            // the search steps df by its own sign; LMS at a block's end, sized next cycle
-            f_d    <= 10'sd0;
-            sar_q  <= st == SAR;
-            upf_q  <= up_f;
-            sh_q   <= sh;
-            e_fq   <= e_f;
-            blk_q  <= blk_end;
-            g_q    <= g_sh;
-            step   <= step - 4'd1;
+          end
+          if (post1) begin                    // df's step
+            df_t  <= c_out;
+            sar_q <= 1'b0;
+            blk_q <= 1'b0;
+            if (fin) begin
+              st <= TRIM;                     // a cycle more, then done
+              n  <= 9'd511;
+            end
+          end
+          if (win_end) begin                  // the slow line's error
+            n     <= '0;
+            sar_q <= st == SAR;
+            blk_q <= blk_end;
+            g_q   <= step[3:2] != 2'(NB - 1);
+            fin   <= st == LMS && step == 4'd0;
+            shb_q <= 4'(NS + 2) - step;
+            ups_q <= e_up;
+            as_q  <= a_e;
+            ns_q  <= e[11];
+            step  <= step - 4'd1;
             if (st == SAR) begin
-              if (step == 4'd8) first_up <= up_s;
-              else if (up_s != first_up) one_way <= 1'b0;
+              if (step == 4'(NS)) first_up <= e_up;
+              else if (e_up != first_up) one_way <= 1'b0;
               if (step == 4'd1) begin
                 st   <= LMS;
-                step <= 4'd11;
+                step <= 4'(4 * NB - 1);
               end
-            end else if (step == 4'd0) begin
-              st <= TRIM;                     // two cycles for df's last step, then done
-              n  <= 9'd510;
             end
           end
         end
         TRIM: begin
           n <= n + 9'd1;
-          blk_q <= 1'b0;
-          sar_q <= 1'b0;
-          if (blk_q) f_d <= lms;
-          if (n == 9'd510) begin
-          end else if (n == 9'd511) begin     // the end of the delay calibration
-            df_t <= c_out;
+          if (n == 9'd511) begin              // the end of the delay calibration
+            fin  <= 1'b0;
             st   <= IDLE;
             done <= 1'b1;
             fail <= rail;
@@ -278,6 +282,6 @@ module tdc_cal (
   assign busy = st != IDLE;
   assign dth_w = step[1:0];
   // the trials while calibrating, the result once converged, else (and after a failure) the seeds
-  assign ds   = (st == SAR || st == LMS || (st == TRIM && n >= 9'd510) || ok) ? code_of(ds_t) : ds_seed;
-  assign df   = (st == SAR || st == LMS || (st == TRIM && n >= 9'd510) || ok) ? code_of(df_t) : df_seed;
+  assign ds   = (st == SAR || st == LMS || (st == TRIM && n == 9'd511) || ok) ? code_of(ds_t) : ds_seed;
+  assign df   = (st == SAR || st == LMS || (st == TRIM && n == 9'd511) || ok) ? code_of(df_t) : df_seed;
 endmodule
