@@ -41,7 +41,7 @@ module tdc_cal (
   // 1/4, 1/8 .. 1/512 of the current, and a quarter of that when the signs differ, since
   // opposite steps move eps ~5 times as far as the LSB. Then 3 blocks of 4 windows, each
   // ending in a step of each line in proportion to its error, scaled by the line's own
-  // gain (e I^2 / 2^19 codes of j, to +-63), half that after the first block. A step in
+  // gain (e I^2 / 2^19 codes of j, to +-63), half that in the last block. A step in
   // proportion to G alone, the same for both lines' j, had a loop gain of 0.8 to 2.2 over
   // the corners (0.12 to 0.31 ps a j) and left 3 of the 12 spreads of the logic bench outside.
   // A line that ends at j = 0 or 415, or a search whose slow-line signs were all alike: fail,
@@ -51,6 +51,9 @@ module tdc_cal (
   // Every input is registered (code_q and e_q_q with e_c): no path from q reaches here.
   localparam int NS = 8;         // search windows
   localparam int NB = 3;         // blocks of four windows
+  localparam int GM = 0;         // the blocks' gains: 1, 1 / 2^GM .., 1 / 2^GL for the last
+  localparam int GL = 1;         // (over 48 starts of the logic bench's 12 spreads: 1, 1, 1/2
+                                 // left 2 of 576 runs outside, 1, 1/2, 1/2 six, 1, 1, 1 86)
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
   logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0, blocks of 4
@@ -65,9 +68,11 @@ module tdc_cal (
   logic              r_neg, r_mid, fold, fold_b, win_end, rail, neg_s;
   logic              ok;         // the last delay calibration converged
   logic              blk_end;    // LMS: the fourth window of a block ends
-  logic              post0, post1;        // a window's first two cycles: ds's step, df's
-  logic              sar_q, blk_q, g_q, fin;  // the window that ended: a search step, a block's
+  logic              post0, post1, post2; // a window's first cycles: ds's step sized, made
+                                          // with df's sized, df's made
+  logic              sar_q, blk_q, fin;  // the window that ended: a search step, a block's
                                           // step (half gain after the first), the last
+  logic       [ 1:0] g_q;         // the block's gain: 1, 1/2 .. 1/4 for the last
   logic       [ 3:0] shb_q, sh_q; // the search's shift, without and with the signs' part
   logic              ups_q, upf_q;
   logic       [ 4:0] as_q, af_q;  // |e_s| / 8, |e_f| / 8
@@ -83,8 +88,9 @@ module tdc_cal (
   logic       [10:0] p_in;
   logic       [ 7:0] lms;         // the size of a block's step in j
   logic       [16:0] x_s;        // this cycle's term of s_s, inverted when it is subtracted
-  logic       [ 8:0] c_in;       // the one code adder: ds in a window's first cycle, df next
-  logic signed [ 9:0] c_d;
+  logic       [ 8:0] c_in;       // the line whose step is sized: ds, then df
+  logic signed [ 9:0] c_d, d_q;  // the step, and as registered
+  logic       [ 8:0] c_j;        // the one code adder: ds, then df
   logic       [ 8:0] c_out;
 
   // j - d within 0..415: d > 0 is a slow line's step (a smaller j, faster)
@@ -113,6 +119,7 @@ module tdc_cal (
     win_end = n == 9'd71;
     post0   = n == 9'd0;
     post1   = n == 9'd1;
+    post2   = n == 9'd2;
     blk_end = st == LMS && step[1:0] == 2'd0;
     // a window's (search) or block's errors of each line's delay, about 71 and 89 a ps in a
     // block (tauS, tauF too long): dLSB ~ G / 356 - 0.06 D, eps ~ -D / 3.2, and
@@ -128,8 +135,8 @@ module tdc_cal (
     // I / 2^sh, sh from 2, and by a quarter of that when the lines' signs differ (opposite
     // steps move eps ~5 times as far as the LSB); a block by e I^2 / 2^19, a gain of ~0.85
     // (0.6 to 1.2 over the corners and the roundings below), I^2 / 64 as I x round(I / 64);
-    // half that after the first block, for the sums' noise. ds steps in a window's first
-    // cycle, df in its second.
+    // half that in the last block, for the sums' noise. A step is sized in one cycle
+    // and made in the next: ds in a window's second cycle, df in its third (timing).
     c_in    = post0 ? ds_t : df_t;
     i_in    = 9'd431 - c_in;
     sh      = post0 ? shb_q + (ups_q != e_up ? 4'd2 : 4'd0) : sh_q;
@@ -138,12 +145,13 @@ module tdc_cal (
     n_in    = post0 ? ns_q : nf_q;
     q_in    = 6'((12'(i_in) * 12'(3'((i_in + 9'd32) >> 6))) >> 6);
     p_in    = 11'(a_in) * 11'(q_in);
-    lms     = g_q ? 8'((p_in + 11'd16) >> 5) : 8'((p_in + 11'd8) >> 4);    // rounded
+    lms     = 8'((12'(p_in) + (12'd8 << g_q)) >> (3'd4 + 3'(g_q)));          // rounded
     lms     = lms > 8'd63 ? 8'd63 : lms;
     if (sar_q)      c_d = (post0 ? ups_q : upf_q) ? 10'(mu) : -10'(mu);
     else if (blk_q) c_d = n_in ? -10'(lms) : 10'(lms);
     else            c_d = 10'sd0;
-    c_out   = clipj(c_in, c_d);
+    c_j     = post1 ? ds_t : df_t;
+    c_out   = clipj(c_j, d_q);
     // sign(r) e_c through the adder's carry: x or ~x + 1
     neg_s = st != TRIM && r_neg && !r_mid;
     x_s   = st == TRIM ? 17'(e_q_q) : (r_mid ? 17'd0 : 17'(ec4));
@@ -164,10 +172,11 @@ module tdc_cal (
       s_f      <= '0;
       sar_q    <= 1'b0;
       blk_q    <= 1'b0;
-      g_q      <= 1'b0;
+      g_q      <= '0;
       fin      <= 1'b0;
       shb_q    <= '0;
       sh_q     <= '0;
+      d_q      <= '0;
       ups_q    <= 1'b0;
       upf_q    <= 1'b0;
       as_q     <= '0;
@@ -213,8 +222,8 @@ module tdc_cal (
             s_s <= s_s + x_s + 17'(neg_s);
             s_f <= s_f + (fold ? 8'sd1 : (fold_b ? -8'sd1 : 8'sd0));
           end
-          if (post0) begin                    // ds's step; the fast line's error
-            ds_t  <= c_out;
+          d_q <= c_d;
+          if (post0) begin                    // ds's step sized; the fast line's error
             upf_q <= e_up;
             af_q  <= a_e;
             nf_q  <= e[11];
@@ -224,7 +233,8 @@ module tdc_cal (
               s_f <= '0;
             end
           end
-          if (post1) begin                    // df's step
+          if (post1) ds_t <= c_out;           // ds's step; df's sized
+          if (post2) begin                    // df's step
             df_t  <= c_out;
             sar_q <= 1'b0;
             blk_q <= 1'b0;
@@ -237,7 +247,7 @@ module tdc_cal (
             n     <= '0;
             sar_q <= st == SAR;
             blk_q <= blk_end;
-            g_q   <= step[3:2] != 2'(NB - 1);
+            g_q   <= step[3:2] == 2'(NB - 1) ? 2'd0 : (step[3:2] == 2'd0 ? 2'(GL) : 2'(GM));
             fin   <= st == LMS && step == 4'd0;
             shb_q <= 4'(NS + 2) - step;
             ups_q <= e_up;
