@@ -84,7 +84,8 @@ module tdc_cal (
   logic       [ 4:0] a_in;
   logic              n_in;
   logic       [ 8:0] i_in;        // the stepped line's current, 431 - j
-  logic       [ 5:0] q_in;        // ~ its square / 2^12
+  logic       [ 8:0] i_nx;        // the current of the line sized next cycle
+  logic       [ 5:0] q_in;        // ~ its square / 2^12, registered a cycle ahead
   logic       [10:0] p_in;
   logic       [ 7:0] lms;         // the size of a block's step in j
   logic       [16:0] x_s;        // this cycle's term of s_s, inverted when it is subtracted
@@ -117,9 +118,6 @@ module tdc_cal (
     fold    = code_q == -5'sd8 || code_q == -5'sd3 || code_q == 5'sd2 || code_q == 5'sd7;
     fold_b  = code_q == -5'sd9 || code_q == -5'sd4 || code_q == 5'sd1 || code_q == 5'sd6;
     win_end = n == 9'd71;
-    post0   = n == 9'd0;
-    post1   = n == 9'd1;
-    post2   = n == 9'd2;
     blk_end = st == LMS && step[1:0] == 2'd0;
     // a window's (search) or block's errors of each line's delay, about 71 and 89 a ps in a
     // block (tauS, tauF too long): dLSB ~ G / 356 - 0.06 D, eps ~ -D / 3.2, and
@@ -143,7 +141,7 @@ module tdc_cal (
     mu      = 8'(i_in >> sh);
     a_in    = post0 ? as_q : af_q;
     n_in    = post0 ? ns_q : nf_q;
-    q_in    = 6'((12'(i_in) * 12'(3'((i_in + 9'd32) >> 6))) >> 6);
+    i_nx    = 9'd431 - (win_end ? ds_t : df_t);
     p_in    = 11'(a_in) * 11'(q_in);
     lms     = 8'((12'(p_in) + (12'd8 << g_q)) >> (3'd4 + 3'(g_q)));          // rounded
     lms     = lms > 8'd63 ? 8'd63 : lms;
@@ -177,6 +175,10 @@ module tdc_cal (
       shb_q    <= '0;
       sh_q     <= '0;
       d_q      <= '0;
+      post0    <= 1'b0;
+      post1    <= 1'b0;
+      post2    <= 1'b0;
+      q_in     <= '0;
       ups_q    <= 1'b0;
       upf_q    <= 1'b0;
       as_q     <= '0;
@@ -192,6 +194,9 @@ module tdc_cal (
       ok       <= 1'b0;
     end else begin
       done  <= 1'b0;
+      post0 <= win_end && (st == SAR || st == LMS);   // registered: n's decode off the steps
+      post1 <= post0;
+      post2 <= post1;
       r_neg <= !res[5];                       // of the conversion that e_c holds next cycle
       r_mid <= res == 6'd32;
       unique case (st)
@@ -222,7 +227,8 @@ module tdc_cal (
             s_s <= s_s + x_s + 17'(neg_s);
             s_f <= s_f + (fold ? 8'sd1 : (fold_b ? -8'sd1 : 8'sd0));
           end
-          d_q <= c_d;
+          d_q  <= c_d;
+          q_in <= 6'((12'(i_nx) * 12'(3'((i_nx + 9'd32) >> 6))) >> 6);
           if (post0) begin                    // ds's step sized; the fast line's error
             upf_q <= e_up;
             af_q  <= a_e;
