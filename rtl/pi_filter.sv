@@ -44,13 +44,28 @@ module pi_filter (
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
   logic signed [18:0] r;           // rho p = p/8 + p/32 + p/256, each floored, 2^-16
   logic signed [18:0] r_q;         // r of the cycle before, for the integrator
-  logic signed [16:0] a8;          // alpha p, 2^-8
   logic signed [27:0] i_sum;       // I - r_q, or I +- step, 2^-16, before saturation
   logic signed [27:0] i_step;      // I +- step, 2^-16
   logic signed [26:0] i_reg, i_next;
   logic signed [20:0] fc_q8;       // FC_base + I - alpha p (or + INTEG held), 2^-8
   logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
   logic        [ 7:0] fc_next, fc_reg;
+  logic        [20:0] x1, x2, x3, x4, x5, x6, s1, c1, s2, c2, s3, c3, s4, c4;   // fc_q8's terms
+
+  // a + b + cin, 21 bits, Kogge-Stone carries
+  function automatic logic signed [20:0] add_pp(input logic [20:0] a, input logic [20:0] b, input logic cin);
+    logic [20:0] gn, t, h;
+    gn   = a & b;
+    t    = a ^ b;
+    h    = t;
+    gn[0] = gn[0] | (t[0] & cin);
+    for (int d = 1; d < 21; d = d * 2)
+      for (int i = 20; i >= d; i--) begin
+        gn[i] = gn[i] | (h[i] & gn[i - d]);
+        h[i] = h[i] & h[i - d];
+      end
+    return $signed(t ^ {gn[19:0], cin});
+  endfunction
 
   function automatic logic [7:0] clip8(input logic signed [12:0] x);   // to 0..255
     if (x < 13'sd0)        return 8'd0;
@@ -60,7 +75,6 @@ module pi_filter (
 
   always_comb begin
     p       = $signed({1'b0, g}) * e;
-    a8      = 17'(p >>> 4) - 17'(p >>> 6) + 17'(p >>> 8) - 17'(p >>> 10);
     // rho's three terms summed in the product's own cycle, at 19 bits (|r| < 0.16 x 2^20),
     // so the integrator's update is one 28-bit subtraction of r_q
     r       = 19'(p >>> 3) + 19'(p >>> 5) + 19'(p >>> 8);
@@ -76,7 +90,25 @@ module pi_filter (
     // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
     // With a step, fc takes I +- step, unsaturated.
     i_fc    = add ? 21'(i_step >>> 8) : 21'(i_reg >>> 8);
-    fc_q8   = $signed({5'b0, fc_base}) + (run ? i_fc - 21'(a8) : 21'(integ));
+    // fc_q8 = FC_base + I - alpha p as one sum of its six terms (alpha's four shifted copies of
+    // p, each subtracted one as ~x + 1), in carry-save to two words and a parallel-prefix
+    // adder: the same integer as the sum term by term (no term or partial sum leaves 21 bits),
+    // without four ripple carries after the product (timing).
+    x3      = run ? ~21'(p >>> 4) : 21'd0;
+    x4      = run ? 21'(p >>> 6) : 21'd0;
+    x5      = run ? ~21'(p >>> 8) : 21'd0;
+    x6      = run ? 21'(p >>> 10) : 21'd0;
+    x2      = run ? i_fc : 21'(integ);
+    x1      = {5'b0, fc_base};
+    s1      = x1 ^ x2 ^ x3;
+    c1      = {(x1[19:0] & x2[19:0]) | (x1[19:0] & x3[19:0]) | (x2[19:0] & x3[19:0]), run};  // + 1
+    s2      = x4 ^ x5 ^ x6;
+    c2      = {(x4[19:0] & x5[19:0]) | (x4[19:0] & x6[19:0]) | (x5[19:0] & x6[19:0]), 1'b0};
+    s3      = s1 ^ c1 ^ s2;
+    c3      = {(s1[19:0] & c1[19:0]) | (s1[19:0] & s2[19:0]) | (c1[19:0] & s2[19:0]), 1'b0};
+    s4      = s3 ^ c3 ^ c2;
+    c4      = {(s3[19:0] & c3[19:0]) | (s3[19:0] & c2[19:0]) | (c3[19:0] & c2[19:0]), 1'b0};
+    fc_q8   = add_pp(s4, c4, run);                                                  // + 1
     fc_next = clip8(13'(fc_q8 >>> 8));
   end
 
