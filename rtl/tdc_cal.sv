@@ -51,9 +51,6 @@ module tdc_cal (
   // Every input is registered (code_q and e_q_q with e_c): no path from q reaches here.
   localparam int NS = 8;         // search windows
   localparam int NB = 3;         // blocks of four windows
-  localparam int GM = 0;         // the blocks' gains: 1, 1 / 2^GM .., 1 / 2^GL for the last
-  localparam int GL = 1;         // (over 48 starts of the logic bench's 12 spreads: 1, 1, 1/2
-                                 // left 2 of 576 runs outside, 1, 1/2, 1/2 six, 1, 1, 1 86)
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
   logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0, blocks of 4
@@ -71,8 +68,8 @@ module tdc_cal (
   logic              post0, post1, post2; // a window's first cycles: ds's step sized, made
                                           // with df's sized, df's made
   logic              sar_q, blk_q, fin;  // the window that ended: a search step, a block's
-                                          // step (half gain after the first), the last
-  logic       [ 1:0] g_q;         // the block's gain: 1, 1/2 .. 1/4 for the last
+                                          // step (half gain in the last), the last
+  logic              g_q;         // the last block: half the gain
   logic       [ 3:0] shb_q, sh_q; // the search's shift, without and with the signs' part
   logic              ups_q, upf_q;
   logic       [ 4:0] as_q, af_q;  // |e_s| / 8, |e_f| / 8
@@ -143,7 +140,7 @@ module tdc_cal (
     n_in    = post0 ? ns_q : nf_q;
     i_nx    = 9'd431 - (win_end ? ds_t : df_t);
     p_in    = 11'(a_in) * 11'(q_in);
-    lms     = 8'((12'(p_in) + (12'd8 << g_q)) >> (3'd4 + 3'(g_q)));          // rounded
+    lms     = g_q ? 8'((p_in + 11'd16) >> 5) : 8'((p_in + 11'd8) >> 4);    // rounded
     lms     = lms > 8'd63 ? 8'd63 : lms;
     if (sar_q)      c_d = (post0 ? ups_q : upf_q) ? 10'(mu) : -10'(mu);
     else if (blk_q) c_d = n_in ? -10'(lms) : 10'(lms);
@@ -170,7 +167,7 @@ module tdc_cal (
       s_f      <= '0;
       sar_q    <= 1'b0;
       blk_q    <= 1'b0;
-      g_q      <= '0;
+      g_q      <= 1'b0;
       fin      <= 1'b0;
       shb_q    <= '0;
       sh_q     <= '0;
@@ -253,7 +250,7 @@ module tdc_cal (
             n     <= '0;
             sar_q <= st == SAR;
             blk_q <= blk_end;
-            g_q   <= step[3:2] == 2'(NB - 1) ? 2'd0 : (step[3:2] == 2'd0 ? 2'(GL) : 2'(GM));
+            g_q   <= step[3:2] == 2'd0;
             fin   <= st == LMS && step == 4'd0;
             shb_q <= 4'(NS + 2) - step;
             ups_q <= e_up;
