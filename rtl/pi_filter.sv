@@ -42,6 +42,8 @@ module pi_filter (
   localparam logic signed [26:0] I_MIN = -27'sh4000000; // -1024 fine codes
 
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
+  logic        [20:0] pp [10];      // its partial products
+  logic        [20:0] m1 [6], m2 [4], m3 [2], m4 [2], m5 [2];   // ... in carry-save
   logic signed [18:0] r;           // rho p = p/8 + p/32 + p/256, each floored, 2^-16
   logic signed [18:0] r_q;         // r of the cycle before, for the integrator
   logic signed [27:0] i_sum;       // I - r_q, or I +- step, 2^-16, before saturation
@@ -51,6 +53,11 @@ module pi_filter (
   logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
   logic        [ 7:0] fc_next, fc_reg;
   logic        [20:0] x1, x2, x3, x4, x5, x6, s1, c1, s2, c2, s3, c3, s4, c4;   // fc_q8's terms
+
+  // a + b + c as a sum word and a carry word (3:2 compressors), 21 bits
+  function automatic logic [41:0] csa(input logic [20:0] a, input logic [20:0] b, input logic [20:0] c);
+    return {a ^ b ^ c, (a[19:0] & b[19:0]) | (a[19:0] & c[19:0]) | (b[19:0] & c[19:0]), 1'b0};
+  endfunction
 
   // a + b + cin, 21 bits, Kogge-Stone carries
   function automatic logic signed [20:0] add_pp(input logic [20:0] a, input logic [20:0] b, input logic cin);
@@ -74,7 +81,17 @@ module pi_filter (
   endfunction
 
   always_comb begin
-    p       = $signed({1'b0, g}) * e;
+    // p = G e: G's ten rows of e in carry-save, then the parallel-prefix adder (timing)
+    for (int i = 0; i < 10; i++) pp[i] = g[i] ? 21'(e) << i : 21'd0;
+    {m1[0], m1[1]} = csa(pp[0], pp[1], pp[2]);
+    {m1[2], m1[3]} = csa(pp[3], pp[4], pp[5]);
+    {m1[4], m1[5]} = csa(pp[6], pp[7], pp[8]);
+    {m2[0], m2[1]} = csa(m1[0], m1[1], m1[2]);
+    {m2[2], m2[3]} = csa(m1[3], m1[4], m1[5]);
+    {m3[0], m3[1]} = csa(m2[0], m2[1], m2[2]);
+    {m4[0], m4[1]} = csa(m3[0], m3[1], m2[3]);
+    {m5[0], m5[1]} = csa(m4[0], m4[1], pp[9]);
+    p       = add_pp(m5[0], m5[1], 1'b0);
     // rho's three terms summed in the product's own cycle, at 19 bits (|r| < 0.16 x 2^20),
     // so the integrator's update is one 28-bit subtraction of r_q
     r       = 19'(p >>> 3) + 19'(p >>> 5) + 19'(p >>> 8);
@@ -93,22 +110,24 @@ module pi_filter (
     // fc_q8 = FC_base + I - alpha p as one sum of its six terms (alpha's four shifted copies of
     // p, each subtracted one as ~x + 1), in carry-save to two words and a parallel-prefix
     // adder: the same integer as the sum term by term (no term or partial sum leaves 21 bits),
-    // without four ripple carries after the product (timing).
-    x3      = run ? ~21'(p >>> 4) : 21'd0;
-    x4      = run ? 21'(p >>> 6) : 21'd0;
-    x5      = run ? ~21'(p >>> 8) : 21'd0;
-    x6      = run ? 21'(p >>> 10) : 21'd0;
-    x2      = run ? i_fc : 21'(integ);
+    // without four ripple carries after the product (timing). Held, FC_base + INTEG in an
+    // adder of its own, and run picks one at the end: run's fan-out stays off the sum.
     x1      = {5'b0, fc_base};
+    x2      = i_fc;
+    x3      = ~21'(p >>> 4);
+    x4      = 21'(p >>> 6);
+    x5      = ~21'(p >>> 8);
+    x6      = 21'(p >>> 10);
     s1      = x1 ^ x2 ^ x3;
-    c1      = {(x1[19:0] & x2[19:0]) | (x1[19:0] & x3[19:0]) | (x2[19:0] & x3[19:0]), run};  // + 1
+    c1      = {(x1[19:0] & x2[19:0]) | (x1[19:0] & x3[19:0]) | (x2[19:0] & x3[19:0]), 1'b1};  // + 1
     s2      = x4 ^ x5 ^ x6;
     c2      = {(x4[19:0] & x5[19:0]) | (x4[19:0] & x6[19:0]) | (x5[19:0] & x6[19:0]), 1'b0};
     s3      = s1 ^ c1 ^ s2;
     c3      = {(s1[19:0] & c1[19:0]) | (s1[19:0] & s2[19:0]) | (c1[19:0] & s2[19:0]), 1'b0};
     s4      = s3 ^ c3 ^ c2;
     c4      = {(s3[19:0] & c3[19:0]) | (s3[19:0] & c2[19:0]) | (c3[19:0] & c2[19:0]), 1'b0};
-    fc_q8   = add_pp(s4, c4, run);                                                  // + 1
+    fc_q8   = run ? add_pp(s4, c4, 1'b1)                                           // + 1
+                  : $signed({5'b0, fc_base}) + 21'(integ);
     fc_next = clip8(13'(fc_q8 >>> 8));
   end
 
