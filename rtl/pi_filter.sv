@@ -101,7 +101,7 @@ module pi_filter (
     i_sum   = add ? i_step : 28'(i_reg) - 28'(r_q);
     if (i_sum[27] != i_sum[26]) i_next = i_sum[27] ? I_MIN : I_MAX;   // overflowed
     else                        i_next = i_sum[26:0];
-    // one adder serves both: FC_base + I_new - alpha p running, FC_base + INTEG held
+    // running, fc from FC_base + I - alpha p; held, from FC_base + INTEG (below)
     // The integrator takes G e a cycle after the proportional path (r registered), and fc
     // takes I before that update: the product passes through no sum and saturation of the
     // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
