@@ -381,5 +381,43 @@ class WidestBestRun(unittest.TestCase):
             m.widest_best_run(self.GRID, [1, 2, float("nan"), 1, 1, 1, 1])
 
 
+class NearestMatchOffset(unittest.TestCase):
+    GRID = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+
+    @staticmethod
+    def hits(grid, lo, hi):
+        return [lo <= g <= hi for g in grid]
+
+    def test_offsets_that_match_all_are_the_answer(self):
+        rows = [self.hits(self.GRID, -2, 2), self.hits(self.GRID, -1, 3)]
+        self.assertEqual(m.nearest_match_offset(self.GRID, rows), (-1.0, 2.0, 0.0))
+
+    def test_two_that_disagree_give_the_middle_of_their_gap_in_both_orders(self):
+        # conversion a matches from +2 up, b up to -1: the gap -1..+2, middle +0.5, worst 1.5 away there
+        a, b = self.hits(self.GRID, 2, 3), self.hits(self.GRID, -3, -1)
+        for rows in ([a, b], [b, a]):
+            self.assertEqual(m.nearest_match_offset(self.GRID, rows), (0.0, 1.0, 2.0))
+        fine = [k / 4 for k in range(-12, 13)]
+        lo, hi, worst = m.nearest_match_offset(fine, [self.hits(fine, 2, 3), self.hits(fine, -3, -1)])
+        self.assertEqual(((lo + hi) / 2, worst), (0.5, 1.5))
+
+    def test_not_the_count_of_matches(self):
+        # a count would take the plateau -3..+1 where two of three match; the third pulls to its edge
+        rows = [self.hits(self.GRID, -3, 1), self.hits(self.GRID, -3, 1), self.hits(self.GRID, 2, 3)]
+        self.assertEqual(m.nearest_match_offset(self.GRID, rows), (1.0, 2.0, 1.0))
+
+    def test_garbled(self):
+        with self.assertRaises(BenchError):
+            m.nearest_match_offset(self.GRID, [[False] * 7])          # matches nowhere
+        with self.assertRaises(BenchError):
+            m.nearest_match_offset(self.GRID, [[True] * 6])           # a result missing
+        with self.assertRaises(BenchError):
+            m.nearest_match_offset(self.GRID, [])
+        with self.assertRaises(BenchError):
+            m.nearest_match_offset(self.GRID[::-1], [[True] * 7])
+        with self.assertRaises(BenchError):
+            m.nearest_match_offset(self.GRID, [[1, 0, 0, 0, 0, 0, 0]])  # not true or false
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -25,14 +25,14 @@ Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), misco
 sign) and power_mw (every transistor block, averaged over the run).
 
 The model (model/, benches/hatch/compare.py) runs on a fit file written from this bench's own
-measurements at the corner (fit_run_a.fit, fit_run_b.fit). Run A's takes nothing from the cycles
-it is compared on: the DCO's frequency at the preloaded codes from the run's cycles 0 to 4 (the
-DCO edges that end the counts at FB edges 0 to 5, 32 DCO periods a cycle, with the fine codes in
-force and the tune decks' KDCO),
-the divider's delay from the same edges, the 52 thresholds from the whole TDC at the loop's codes
-(tdc_thresholds) with their common offset fitted to the run's conversions 0 to 4, and the step
-that REF_CK takes (the source and buffer alone, deck refbuf_step). Run B's takes pass 1's DCO
-frequency and divider delay and the lines' tauS and tauF. Both compare on the same stimulus: the change
+measurements at the corner (fit_run_a.fit, fit_run_b.fit). Neither takes anything from the cycles
+it is compared on, nor from after its step: the DCO's frequency at the preloaded codes from the
+run's cycles 0 to 4 (run A) or 0 to 2 (run B) (the DCO edges that end the counts at FB edges 0 to 5
+or 0 to 3, 32 DCO periods a cycle, with the fine codes in force and the tune decks' KDCO), the
+divider's delay from the same edges, and the 52 thresholds from the whole TDC at the loop's codes
+(tdc_thresholds) with their common offset fitted to the run's conversions 0 to 4 (run A) or 0 to 2
+(run B); run A's also the step that REF_CK takes (the source and buffer alone, deck refbuf_step).
+Both compare on the same stimulus: the change
 since the first cycle after the step (run A: 6, run B: 3) as the mean of cycles 8 to 10, model
 minus transistors over the transistors' change (second review SR-6; design review DR-28):
 phase_step_err_pct (t_FB - t_REF) and freq_step_err_pct (the DCO frequency), printed as the
@@ -727,31 +727,38 @@ def tdc_thresholds(corner, ds, df):
 OFFSET_GRID = [k / 4 for k in range(-120, 121)]      # the thresholds' common offset tried, ps
 
 
-def threshold_offset(ctx, r, fitted, last, binary, **stimulus):
+def threshold_offset(ctx, r, fitted, last, binary, run, **stimulus):
     """The common offset (ps) added to tdc_thresholds so that the model's TDC reads the run's own
     conversions 0 to last (before its step) as the transistor TDC did: the model is run at each
-    offset of OFFSET_GRID and scored by the registered errors it reproduces; the middle of the
-    widest run of best scores is taken. In the loop the TDC's inputs come from the reference
-    buffer and the counters, not the tdc bench's ideal edges, so their offset is the loop's own."""
+    offset of OFFSET_GRID, and the offset taken is the middle of the widest run where the
+    conversions come nearest the transistors' (loop_measure.nearest_match_offset): where offsets
+    read all of them as the transistors, those; where two disagree, the middle of the gap between
+    them. In the loop the TDC's inputs come from the reference buffer and the counters, not the
+    tdc bench's ideal edges, so their offset is the loop's own."""
     from . import compare
-    scores = []
+    tables = []
     for c in OFFSET_GRID:
         trial = dict(fitted, thresholds=[t + c for t in ctx["thresholds"]])
-        fit = write_fit(ctx, "run_a_offset", r, trial)
-        table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
-        scores.append(sum(1 for k in range(last + 1) if table[k]["e_obs"] == r["e_q"][k]))
-    lo, hi, best = m.widest_best_run(OFFSET_GRID, scores)
+        fit = write_fit(ctx, f"{run}_offset", r, trial)
+        tables.append(compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus))
+    matches = [[table[k]["e_obs"] == r["e_q"][k] for table in tables] for k in range(last + 1)]
+    lo, hi, worst = m.nearest_match_offset(OFFSET_GRID, matches)
     c = (lo + hi) / 2
+    counts = [sum(row[i] for row in matches) for i in range(len(OFFSET_GRID))]
+    alike = min(n for g, n in zip(OFFSET_GRID, counts) if lo <= g <= hi)
     seen = ", ".join(f"{r['e_q'][k]:+d}" for k in range(last + 1))
     say(f"fit: thresholds_ps = the whole TDC's (tdc_thresholds) {c:+.3f} ps: the middle of {lo:+.2f} to {hi:+.2f} ps, "
-        f"where the model reads {best} of the run's conversions 0 to {last} (before the step) as the transistors "
-        f"({seen} LSB/4); {len(OFFSET_GRID)} offsets tried")
+        f"where each of the model's conversions 0 to {last} is within {worst:.2f} ps of an offset at which it reads as "
+        f"the run's (before the step: {seen} LSB/4); {alike} of {last + 1} read alike there, at most {max(counts)} at "
+        f"any offset; {len(OFFSET_GRID)} offsets tried")
     return [t + c for t in ctx["thresholds"]]
 
 
 def run_fit(ctx, r, last):
     """The DCO's frequency at the preloaded codes and the divider's delay from the run's own
-    cycles 0 to last - 1 (FB edges 0 to last), all before its step, each printed with its source."""
+    cycles 0 to last - 1 (FB edges 0 to last), each printed with its source: cycles whose fine
+    codes come from conversions before the step (run A: 0 to 4, run B: 0 to 2; run B's cycles 3
+    and 4 are too, but cycle 3 is its comparison's first)."""
     cb, fc, kdco = ctx["codes"][:3]
     d_div, each = m.divider_delay(r["fb"], r["dco"], 0, last)
     # the DCO edges that end the counts: FB less its delay, which settles over the first cycles
@@ -809,9 +816,10 @@ def build_model(corner):
     return binary
 
 
-def model_compare(ctx, run, r, trace, first, key, fitted=None, **stimulus):
-    """The model on the same stimulus with the fit from this run; its error against the
-    transistors' trace (compare.step_error_pct); None while the model is not in this tree."""
+def model_compare(ctx, run, r, trace, first, key, fitted=None, last_conversion=None, **stimulus):
+    """The model on the same stimulus with the fit from this run (fitted: run_fit's; the thresholds'
+    offset from conversions 0 to last_conversion); its error against the transistors' trace
+    (compare.step_error_pct); None while the model is not in this tree."""
     if not (ROOT / "benches/hatch/compare.py").exists() or not (ROOT / "model/model.mk").exists():
         say(f"{run}: model comparison pending: the model is not in this tree; no model figure")
         return None
@@ -819,7 +827,9 @@ def model_compare(ctx, run, r, trace, first, key, fitted=None, **stimulus):
     try:
         binary = build_model(ctx["corner"])
         if fitted is not None and ctx["thresholds"]:
-            fitted = dict(fitted, thresholds=threshold_offset(ctx, r, fitted, 4, binary, **stimulus))
+            if last_conversion is None:
+                raise BenchError(f"{run}: the thresholds' offset needs the last conversion before the step")
+            fitted = dict(fitted, thresholds=threshold_offset(ctx, r, fitted, last_conversion, binary, run, **stimulus))
         fit = write_fit(ctx, run, r, fitted)
         table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
@@ -858,7 +868,7 @@ def main():
     # the model's DCO and divider from the run's cycles 0 to 4 (FB edges 0 to 5), before the step
     # and apart from the cycles compared (6 to 10); the step as REF_CK takes it
     err = model_compare(ctx, "run_a", r, [x * 1e12 for x in e], 6, "dt_ps", fitted=run_fit(ctx, r, 5),
-                        phase_step_ps=step_ck * 1e12, step_at=5.25)
+                        last_conversion=4, phase_step_ps=step_ck * 1e12, step_at=5.25)
     if err is not None:
         # the row holds the size of the error at most 20 %; its sign is said here (a dead model
         # reads -100 %, one of twice the response +100 %)
@@ -872,6 +882,8 @@ def main_b():
     ctx = prepare(corner, behavioural)
     t0 = ctx["t0"]
     step_at = t0 + 2 * T_REF + T_REF / 4          # a quarter period after cycle 2's REF_CK edge (the model: --step-at 2.25)
+    if "tdc" not in behavioural:
+        ctx["thresholds"] = tdc_thresholds(corner, *ctx["codes"][3:5])
     # the DCO frequency of cycle k is its mean from FB edge k to k + 1 (as the model's): cycle 10's
     # needs FB edge 11, so run B runs one cycle longer than run A
     r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM), cycles=CYCLES + 1)
@@ -879,7 +891,10 @@ def main_b():
     say(f"run_b: lock error over cycles 1 and 2 {m.lock_error(r['errors'], 1, 2) * 1e12:.2f} ps; DCO frequency "
         f"change since cycle 3, mean of cycles 8 to 10: "
         f"{(sum(trace[k] for k in (8, 9, 10)) / 3 - trace[3]) / F_DCO * 1e6:+.1f} ppm of 3.2 GHz")
-    err = model_compare(ctx, "run_b", r, trace, 3, "f_dco_hz", freq_step_ppm=STEP_B_PPM, step_at=2.25)
+    # the model's DCO and divider from the run's cycles 0 to 2 (FB edges 0 to 3), the thresholds'
+    # offset from conversions 0 to 2: what comes before the step and apart from the cycles compared
+    err = model_compare(ctx, "run_b", r, trace, 3, "f_dco_hz", fitted=run_fit(ctx, r, 3), last_conversion=2,
+                        freq_step_ppm=STEP_B_PPM, step_at=2.25)
     if err is not None:
         say(f"run_b: model minus transistors over the transistors' change: {err:+.2f} %")
         figure("freq_step_err_pct", abs(err))

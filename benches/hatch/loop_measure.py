@@ -273,3 +273,32 @@ def widest_best_run(grid, scores):
     middle = (grid[0] + grid[-1]) / 2
     a, b = max(runs, key=lambda r: (r[1] - r[0], -abs((grid[r[0]] + grid[r[1]]) / 2 - middle)))
     return grid[a], grid[b], best
+
+
+def nearest_match_offset(grid, matches):
+    """The thresholds' common offset that puts the model's conversions nearest the transistors':
+    matches[k][i] is true when the model at offset grid[i] reads conversion k as the transistors
+    did. Each conversion's distance at grid[i] is how far the nearest offset is at which it
+    matches (0 where it does); an offset's score is its worst conversion's distance. Returns
+    (first, last, worst distance) of the widest run of best scores (widest_best_run). Where some
+    offsets match every conversion, these are those offsets, as a count of matches would give;
+    where two conversions disagree (no offset matches both) it is the middle of the gap between
+    them, where a count would leave every offset that matches all but one alike. A conversion
+    that matches at no offset tried is an error: it would say nothing of the offset."""
+    grid = _ascending("grid", grid)
+    if not grid:
+        raise BenchError("offset fit: no offsets tried")
+    rows = [list(row) for row in matches]
+    if not rows:
+        raise BenchError("offset fit: no conversions")
+    dist = []
+    for k, row in enumerate(rows):
+        if len(row) != len(grid) or any(not isinstance(x, bool) for x in row):
+            raise BenchError(f"offset fit: conversion {k} has {len(row)} results for {len(grid)} offsets, or one is not true or false")
+        at = [g for g, hit in zip(grid, row) if hit]
+        if not at:
+            raise BenchError(f"offset fit: the model reads conversion {k} as the transistors at no offset tried")
+        dist.append([min(abs(g - a) for a in at) for g in grid])
+    worst = [round(max(d[i] for d in dist), 9) for i in range(len(grid))]
+    lo, hi, best = widest_best_run(grid, [-w for w in worst])
+    return lo, hi, -best
