@@ -183,12 +183,37 @@ class CycleFrequency(unittest.TestCase):
 
 class Intent(unittest.TestCase):
     case = json.loads((CASES / "pi_filter_step.json").read_text())
+    runs = json.loads((CASES / "pi_filter_runs.json").read_text())
 
     def test_hand_worked_case(self):
         c = self.case
         e = {int(k): v for k, v in c["e_q"].items()}
         got = m.intended_codes(e, c["norm"], c["fc_reg"], c["latency"], len(c["fc"]), c["first"])
         self.assertEqual(got, c["fc"])
+
+    def test_what_the_logic_did_in_the_transistor_runs(self):
+        # the RTL in d_cosim: every cycle's code, including run A tt cycles 7 and 8 and run B ff
+        # cycles 8 and 10, which an integrator without r_q's cycle put a code lower
+        c = self.runs
+        for run in c["runs"]:
+            e = {int(k): v for k, v in run["e_q"].items()}
+            got = m.intended_codes(e, run["norm"], run["fc_reg"], c["latency"], len(run["fc"]), c["first"])
+            self.assertEqual(got, run["fc"], run["run"])
+
+    def test_the_integrator_takes_the_conversion_before_the_first_update(self):
+        # e_q(-2) = 100: p = 590 x 400 = 236000, r = 29500 + 7375 + 921 = 37796 enters I at cycle 1's
+        # rise, so cycle 2's fc = (25728 - 148) >> 8 = 99; of the other sign (r = -37797) 101
+        down = m.intended_codes({-2: 100, -1: 0, 0: 0}, 9446, 25728, 2, 3, 1)
+        up = m.intended_codes({-2: -100, -1: 0, 0: 0}, 9446, 25728, 2, 3, 1)
+        self.assertEqual(down, [100, 100, 99])
+        self.assertEqual(up, [100, 100, 101])
+
+    def test_the_integral_path_a_cycle_later(self):
+        # e_q = 30 throughout: p = 70800, alpha p = 3526, r = 11338. fc from I before the rise's
+        # update: (25600 - 3526) >> 8 = 86, then I = -11338: (25600 - 45 - 3526) >> 8 = 86 (with
+        # I updated first, -22676: 85), then 85, 85; the error gone, (25600 - 178) >> 8 = 99
+        e = {-2: 30, -1: 30, 0: 30, 1: 30, 2: 30, 3: 0, 4: 0}
+        self.assertEqual(m.intended_codes(e, 9446, 25600, 2, 7, 1), [100, 86, 86, 85, 85, 99, 99])
 
     def test_latency_shifts(self):
         c = self.case
@@ -201,20 +226,24 @@ class Intent(unittest.TestCase):
 
     def test_sign(self):
         # a late FB (e > 0) lowers the fine code, an early one raises it
-        up = m.intended_codes({0: 40}, 36 * 256, 100 << 8, 1, 2)
-        down = m.intended_codes({0: -40}, 36 * 256, 100 << 8, 1, 2)
+        up = m.intended_codes({-1: 0, 0: 40}, 36 * 256, 100 << 8, 1, 2)
+        down = m.intended_codes({-1: 0, 0: -40}, 36 * 256, 100 << 8, 1, 2)
         self.assertLess(up[1], 100)
         self.assertGreater(down[1], 100)
 
     def test_garbled(self):
         with self.assertRaises(BenchError):
-            m.intended_codes({0: 1.5}, 9000, 100 << 8, 1, 2)
+            m.intended_codes({-1: 0, 0: 1.5}, 9000, 100 << 8, 1, 2)
         with self.assertRaises(BenchError):
-            m.intended_codes({0: 1}, 9000, 100 << 8, 1, 5)
+            m.intended_codes({-1: 0, 0: 1}, 9000, 100 << 8, 1, 5)
         with self.assertRaises(BenchError):
-            m.intended_codes({0: 1}, 9000, 100 << 8, 0, 1)
+            m.intended_codes({0: 1}, 9000, 100 << 8, 1, 2)                # the integrator's first term
         with self.assertRaises(BenchError):
-            m.intended_codes({0: 300}, 9000, 100 << 8, 1, 2)
+            m.intended_codes({-1: 0, 0: 1}, 9000, 100 << 8, 0, 1)
+        with self.assertRaises(BenchError):
+            m.intended_codes({-1: 0, 0: 300}, 9000, 100 << 8, 1, 2)
+        with self.assertRaises(BenchError):
+            m.intended_codes({-1: True, 0: 1}, 9000, 100 << 8, 1, 2)
 
     def test_bits(self):
         self.assertEqual(m.signed_bits([1.8, 1.8, 1.8, 0.0], 0.9), -2)

@@ -681,8 +681,9 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
     bad, counts = m.miscounts(fb, res["dco"], N_DIV)
     freq = m.cycle_frequency(fb, res["dco"])
     _, d_div = m.divider_delay(fb, res["dco"], 0, cycles)
-    # the logic's error and fine code; conversion -1 is the first the running loop uses
-    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 3, 3 + cycles - 1)
+    # the logic's error and fine code; conversion -1 is the first the running loop's proportional
+    # path uses, conversion -2 the first its integrator takes (registered while it was held)
+    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 2, 3 + cycles - 1)
     e_q = {k - 3: v for k, v in e_q.items()}
     fc_seen = {k - 3: v for k, v in fc_seen.items()}
     intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, cycles, FIRST_UPDATE)
@@ -700,7 +701,8 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
         if k:
             line += f", f = {freq[k - 1] / 1e9:.6f} GHz ({(freq[k - 1] / F_DCO - 1) * 1e6:+7.1f} ppm)"
         say(line + f", FB {d_div[k] * 1e12:.2f} ps after its DCO edge")
-    say(f"{run}: {mismatch} of {cycles} cycles with a fine code other than the RTL intends; "
+    say(f"{run}: {mismatch} of {cycles} cycles with a fine code other than the RTL intends (its integrator from "
+        f"e_q(-2) = {e_q[-2]:+d} on); "
         f"{bad} of {cycles} feedback cycles not {N_DIV} DCO periods ({counts})")
     st = res["stats"]
     say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")

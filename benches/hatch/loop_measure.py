@@ -119,13 +119,16 @@ class PiFilter:
     """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
     registered error, integer mode with the canceller idle: e_c = 4 e_q - OFFS (LSB/16);
     p = G e_c in 2^-8 fine codes, G = NORM[13:4] (Q6.4); alpha p = p/16 - p/64 + p/256 - p/1024
-    and rho p = p/8 + p/32 + p/256 (2^-16), each term floored;
-    I <= sat(I - rho p) (Q11.16); fc <= sat(floor(FC_base + floor(I_new / 2^8) - alpha p) / 2^8);
-    held: fc = sat(floor(FC_base + INTEG)), I = INTEG."""
+    (2^-8) and r = rho p = p/8 + p/32 + p/256 (2^-16), each term floored. Each REF rise:
+    fc <= sat(floor(FC_base + floor(I / 2^8) - alpha p) / 2^8) with I before this rise's update;
+    I <= sat(I - r_q) (Q11.16), r_q being the r registered at the rise before, so the integral
+    path is a cycle later than the proportional one; r_q <= r at every rise, the loop running or
+    not. Held: fc = sat(floor(FC_base + INTEG)), I = INTEG. e_prev is the registered error of the
+    rise before the first update: its r enters I at that update."""
     I_MAX = (1 << 26) - 1
     I_MIN = -(1 << 26)
 
-    def __init__(self, norm, fc_reg, integ=0, offs=0):
+    def __init__(self, norm, fc_reg, integ=0, offs=0, e_prev=0):
         if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15
                 and -128 <= offs < 128):
             raise BenchError("PI filter: a register value is out of range")
@@ -134,26 +137,38 @@ class PiFilter:
         self.offs = offs
         self.i_reg = integ << 8                 # 2^-16
         self.hold = min(255, max(0, (fc_reg + integ) >> 8))
+        self.r_q = self._r(self._p(e_prev))
+
+    def _p(self, e_q):
+        if not isinstance(e_q, int) or isinstance(e_q, bool) or not -128 <= e_q < 128:
+            raise BenchError(f"PI filter: error {e_q!r} is not an 8-bit count of LSB/4")
+        return self.g * (4 * e_q - self.offs)
+
+    @staticmethod
+    def _r(p):
+        return (p >> 3) + (p >> 5) + (p >> 8)
 
     def step(self, e_q):
         """One registered error (LSB/4): the fine code registered from it."""
-        if not isinstance(e_q, int) or not -128 <= e_q < 128:
-            raise BenchError(f"PI filter: error {e_q!r} is not an 8-bit count of LSB/4")
-        p = self.g * (4 * e_q - self.offs)
+        p = self._p(e_q)
         a8 = (p >> 4) - (p >> 6) + (p >> 8) - (p >> 10)
-        i_sum = self.i_reg - (p >> 3) - (p >> 5) - (p >> 8)
-        self.i_reg = min(self.I_MAX, max(self.I_MIN, i_sum))
         fc_q8 = self.fc_base + (self.i_reg >> 8) - a8
+        self.i_reg = min(self.I_MAX, max(self.I_MIN, self.i_reg - self.r_q))
+        self.r_q = self._r(p)
         return min(255, max(0, fc_q8 >> 8))
 
 
 def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0):
     """Fine code in force in each cycle 0..cycles-1 (from REF edge k to k+1) as the RTL intends:
     from cycle `first` (the first register update with the loop running) the code from
-    conversion k - latency, before it the held preload. e_q maps conversion index to LSB/4."""
+    conversion k - latency, before it the held preload. e_q maps conversion index to LSB/4, from
+    conversion first - 1 - latency (registered before the loop runs, its rho term enters the
+    integrator at the first update)."""
     if latency < 1:
         raise BenchError("latency must be at least one cycle")
-    pi = PiFilter(norm, fc_reg, integ)
+    if first - 1 - latency not in e_q:
+        raise BenchError(f"intended codes: conversion {first - 1 - latency} missing (the integrator's first term)")
+    pi = PiFilter(norm, fc_reg, integ, e_prev=e_q[first - 1 - latency])
     out = []
     for k in range(cycles):
         if k < first:
