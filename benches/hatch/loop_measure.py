@@ -324,6 +324,7 @@ def within_factor(what, value, expected, factor=2.0):
                          f"times")
     return ratio
 
+
 def nearest_match_offset(grid, matches):
     """The thresholds' common offset that puts the model's conversions nearest the transistors':
     matches[k][i] is true when the model at offset grid[i] reads conversion k as the transistors

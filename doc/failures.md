@@ -338,6 +338,41 @@ Scratch decks named here lived outside the repository.
     the CI run at 0cfd01c, band 4's fine-code deck gave a fourth of the slope, and the secant
     tune took band 4. The same band-3 deck run by hand with the cells of the CI run at 0cfd01c
     converges and holds 3.1937 GHz from 8 to 16 ns; with this run's cells its operating point
-    fails and the DCO drifts from 3.1966 to 3.1923 GHz over those 8 ns. Open: the deck's start
-    state with the new dividers (a nodeset for the retimer's flops, or the op solved without
-    the dividers) and a tune that checks its slope against the dco bench's.
+    fails and the DCO drifts from 3.1966 to 3.1923 GHz over those 8 ns. Cause: in DC dco_buf
+    holds ckd at vdd, so every TSPC flop stands on a held clock with floating dynamic nodes;
+    the prescaler's three retimer flops left the op no solution at ss (the old prescaler with
+    the new counters converged; the new one without its retimer converged; an .ic on the
+    retimer's nodes did not help). Fix: the tune decks hold the dividers in restart through
+    the operating point and release them at 0.1 ns; band 3 at ss then reads 3.19865 GHz
+    (+23 ppm between the deck's halves) and the tune takes cb = 3, fc = 116. The tune now
+    stops on a failed operating point, a deck that drifts over 200 ppm between its halves, a
+    band step outside half to twice the one before it, or a KDCO outside half to twice the
+    plan's 120 kHz (tests/test_loop_tune.py, with excerpts of the CI run's logs). Loop at ss
+    (design run at a1e82c3): lock error 2.27 ps, 0 miscounts, correction 7.42 %, model 1.80 %.
+    Pass 1 and the runs start with uic and solve no operating point, so they were not
+    affected.
+
+## Logic (calibration, trim, timing)
+
+74. **The delay calibration left 3 of 12 spreads outside** (logic bench, CI run at 45276bf):
+    each block moved both lines by the same number of j codes, sized from G alone, at a loop
+    gain of 0.8 to 2.2 over the spreads (a line's delay per code runs 0.05 to 0.31 ps), and the
+    search steered the fast line on D alone. Fix: each line's own error from both sums
+    (e_s = G + 1.125 D, e_f = G + 6.75 D), steps scaled by the line's gain (e I^2 / 2^19 codes,
+    I = 431 - j), block gains 1, 1, 1/2; 0 of 12 outside (logic bench at 9251bad), 2 of 576 in
+    a scratch sweep of 48 starts (123 of 576 before).
+75. **The new step put a 12.1 ns path in the calibration** (two products into the code adder).
+    Fix: each step sized a cycle before it is made, the line's current registered a cycle
+    ahead, the window's first cycles as registered flags: 8.35 ns.
+76. **The trim's mean phase at N = 31 was -2.15 ps** (against 2 ps): the calibration left
+    eps at -0.96 ps, so one nominal threshold built from comparators (m, n) and (m+4, n+5)
+    differed by eps across configurations, and the loop settled inside a step of the mixed
+    configurations' staircase that the configuration-0 trim never read. Fix: the tighter
+    calibration (eps -0.06 ps) and the trim under the loop's own configurations: -1.08 ps
+    (logic bench at 9251bad). A dithered trim without comparator noise resolves the offset
+    to LSB/4 only: up to 2.18 ps over 40 plant offsets in a scratch sweep.
+77. **e_c to fc took 12.8 ns** (make logic-timing): Yosys maps the adders as ripple chains
+    and this flow inserts no buffers. Fix: carry-save sums into parallel-prefix adders, the
+    held fc in its own adder, run's select at the end (with run inside the sum, fanning out to
+    79 loads, one synthesis gave 10.25 ns): 8.73 ns, the same integers (make rtl-equiv,
+    179,717 cycles), ~220 cells more. The logic now has 5,846 cells against the plan's 4,000.
