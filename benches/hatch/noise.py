@@ -190,6 +190,40 @@ def welch(x, fs, nperseg=NPERSEG):
     return freqs, psd
 
 
+def welch_grid(x, fs, nperseg, grid):
+    """welch()'s density at the bins c - 1, c, c + 1 of every c = m nperseg / grid, m = 1 ..
+    grid / 2 - 1: {bin: density}. Each segment's DFT at those bins, not its whole FFT: with the
+    windowed segment s_n, X(m P + d) = sum_b (sum_a s_(grid a + b) e^(-2 pi i d (grid a + b) / nperseg))
+    e^(-2 pi i m b / grid), P = nperseg / grid; the same sums as welch(), about 10 times faster."""
+    if nperseg < 8 or nperseg & (nperseg - 1):
+        raise NoiseError(f"nperseg {nperseg} is not a power of 2 of at least 8")
+    if grid < 4 or nperseg % grid:
+        raise NoiseError(f"nperseg {nperseg} is not a multiple of {grid}: the spurs would fall between bins")
+    if len(x) < nperseg:
+        raise NoiseError(f"{len(x)} samples: fewer than one segment of {nperseg}")
+    if not (fs > 0):
+        raise NoiseError(f"sample rate {fs!r}")
+    w = [0.5 - 0.5 * math.cos(2 * math.pi * i / nperseg) for i in range(nperseg)]
+    norm = fs * math.fsum(v * v for v in w)
+    per, half = nperseg // grid, nperseg // 2
+    shift = {d: [cmath.exp(-2j * math.pi * d * i / nperseg) for i in range(nperseg)] for d in (-1, 1)}
+    ms = range(1, grid // 2)
+    kernel = {m: [cmath.exp(-2j * math.pi * m * b / grid) for b in range(grid)] for m in ms}
+    acc = {m * per + d: 0.0 for m in ms for d in (-1, 0, 1)}
+    segments = 0
+    for start in range(0, len(x) - nperseg + 1, nperseg // 2):
+        seg = x[start:start + nperseg]
+        mean = math.fsum(seg) / nperseg
+        s = [(v - mean) * wi for v, wi in zip(seg, w)]
+        for d in (-1, 0, 1):
+            y = s if d == 0 else [a * e for a, e in zip(s, shift[d])]
+            fold = [sum(y[b::grid]) for b in range(grid)]
+            for m in ms:
+                acc[m * per + d] += abs(sum(f * k for f, k in zip(fold, kernel[m]))) ** 2
+        segments += 1
+    return {j: a / (segments * norm) * (1 if j in (0, half) else 2) for j, a in acc.items()}
+
+
 def integrate(freqs, psd, f_lo, f_hi):
     """Integral of a density over f_lo..f_hi, bin j covering f_j +- df/2 (exact for a flat density)."""
     if not (0 <= f_lo < f_hi):
@@ -298,14 +332,14 @@ def spurs(run, nperseg=NPERSEG, grid=64):
     """[(f_hz, dBc)] at the sampling clock for each multiple m f_ref / grid, m = 1 .. grid / 2 - 1."""
     if nperseg % grid:
         raise NoiseError(f"nperseg {nperseg} is not a multiple of {grid}: the spurs would fall between bins")
-    freqs, psd = welch(clock_phase(run), run.f_ref_hz, nperseg)
-    df = freqs[1] - freqs[0]
+    psd = welch_grid(clock_phase(run), run.f_ref_hz, nperseg, grid)
+    df = run.f_ref_hz / nperseg
     per = nperseg // grid
     out = []
     for m in range(1, grid // 2):
         c = m * per
         p3 = (psd[c - 1] + psd[c] + psd[c + 1]) * df
-        out.append((freqs[c], 10 * math.log10(p3 / 2) if p3 > 0 else -math.inf))
+        out.append((c * df, 10 * math.log10(p3 / 2) if p3 > 0 else -math.inf))
     return out
 
 

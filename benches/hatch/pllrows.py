@@ -10,7 +10,7 @@ Rows built here:
                   tank's swing and common mode measured at the top band, div_sel from the
                   counters' own fbcnt1 so that N runs 31, 31, 32, 32, ...; every FB cycle after
                   the first is counted edge by edge, in source periods and in ckd edges, against
-                  31 + div_sel mid-cycle, 50 steps a clock cycle; bisected to 2 % of f_dco_max,
+                  31 + div_sel mid-cycle, 25 steps a clock cycle; bisected to 2 % of f_dco_max,
                   and f_div_max is the highest frequency that counted right (a lower bound).
   jitter_ps       an estimate from the model (noise.jitter_row: 2^18 REF cycles in integer mode, the
                   sampling clock's phase, 10 kHz to 50 MHz), the model fitted to this run's own
@@ -37,8 +37,9 @@ Rows built here:
                   zero_x_ps, the input the TDC converts under cal_zero (printed as a figure; the last
                   trim run's second conversion, cal_zero high, against its first at x = 0:
                   tdc.zero_input_offset); restart_delay_ps, from the divsel bench's restart deck at
-                  this corner (divsel.restart_delay: the least delay from a release to the first FB
-                  over eight release phases, less 30 DCO periods and div_delay).
+                  this corner, one deck a copy (restart_decks; divsel.model_restart_delay: the least
+                  delay from a release to the first FB over eight release phases, less 30 DCO
+                  periods and div_delay).
   spur_dbc        the worst fractional spur at the 1.6 GHz sampling clock over k = 1..63 (noise.spur_row:
                   one model run a k, canceller, dither and configuration modulator on) on the same fit,
                   so with the transistor TDC's thresholds; judged at ss, printed at every corner.
@@ -92,6 +93,8 @@ RHO = ALPHA ** 2 / 4
 LATENCY = 2                       # REF cycles from the TDC's edge to the fine code
 F_LO, F_HI = 10e3, 50e6           # the jitter row's band
 RESOLUTION = 0.02                 # div_margin's bisection stops within 2 % of f_dco_max
+MARGIN_STEPS = 25                 # its decks' steps a cycle: a count, not a time (at tt the counts and
+#                                   pass or fail at 4.25 and 4.31 GHz as at 50; FB 0.4 ps earlier)
 K_BOLTZ = 1.380649e-23
 
 
@@ -401,16 +404,16 @@ def dco_top(corner):
     return f, (max(p) - min(p)) / 2, (max(p) + min(p)) / 2, (max(n) - min(n)) / 2, (max(n) + min(n)) / 2
 
 
-def divider_run(corner, f_in, swing, tag):
+def divider_run(corner, f_in, swing, tag, steps=50):
     """dco_buf -> prescaler45 -> counters from a differential sine at f_in, div_sel tied to
     fbcnt1 (the counters' Gray count of FB), so N runs 31, 31, 32, 32, ... and every FB cycle
-    after the first is counted. Returns (ok, description)."""
+    after the first is counted; `steps` time steps a cycle of f_in at most. Returns (ok, description)."""
     from .loop import stop_load
     vdd = corner.vdd
     amp_p, mid_p, amp_n, mid_n = swing
     t_fb = 31.5 / f_in
     t_stop = 8.6 * t_fb
-    step = 1 / f_in / 50
+    step = 1 / f_in / steps
     lines = [f"* dividers behind dco_buf, driven at {f_in / 1e9:.4f} GHz like the tank", "Vdd vdd 0 {vdd}",
              f"Vp p 0 sin({mid_p:.5f} {amp_p:.5f} {f_in:.8g} 0 0 0)",
              f"Vn n 0 sin({mid_n:.5f} {amp_n:.5f} {f_in:.8g} 0 0 180)",
@@ -460,6 +463,33 @@ def judge_sequence(by_src, by_ckd, expect, least=3):
     return ok, text
 
 
+def restart_decks(corner):
+    """The divsel bench's restart deck (divsel.restart_deck, cycles = 0) as one deck a copy: the
+    same clock, sources, copy, step and length, copy j alone (releasing at phase j / PHASES of a
+    DCO period). Eight copies in one deck cost 2.7 times eight decks of one: the matrix that they
+    share (the clock's node) factors slowly. Returns (releases, [FB rising edges of each copy])."""
+    from . import divsel as d
+    period = 1 / d.FIN
+    stop = d.RS_RELEASE + period + 2e-9 + (d.RS_PERIODS + 1) / d.FIN
+    releases, rises = [], []
+    for j in range(d.PHASES):
+        assert_at = d.RS_ASSERT + j * d.RS_STEP
+        release = d.RS_RELEASE + j * period / d.PHASES
+        body = d.clock(d.FIN) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
+        body += d.pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + d.copy(str(j), f"ds{j % 2}", f"rs{j}")
+        _, t, v = d.run(corner, f"divsel_restart_delay{j}", body, stop, d.FIN, names=(f"fb{j}",), minutes=15)
+        releases.append(release + 10e-12)            # mid-swing of the 20 ps edge
+        rises.append(crossings(t, v[f"fb{j}"], corner.vdd / 2, True))
+    return releases, rises
+
+
+def restart_delay(corner, div_delay):
+    """The model's restart_delay (s), as divsel.restart_delay gives it, from restart_decks."""
+    from . import divsel as d
+    releases, rises = restart_decks(corner)
+    return d.model_restart_delay(d.restart_delays(releases, rises), 1 / d.FIN, div_delay)
+
+
 def div_margin(corner):
     f_top, amp_p, mid_p, amp_n, mid_n = dco_top(corner)
     say(f"div_margin: DCO top (cb = 0, fc = 0) {f_top / 1e9:.5f} GHz at a {STEP_LOOP * 1e12:.3f} ps step; "
@@ -468,7 +498,7 @@ def div_margin(corner):
     div_margin.swing = swing
 
     def passes(f):
-        ok, text = divider_run(corner, f, swing, f"{f / 1e9:.4f}".replace(".", "g"))
+        ok, text = divider_run(corner, f, swing, f"{f / 1e9:.4f}".replace(".", "g"), MARGIN_STEPS)
         say(f"div_margin: {f / 1e9:.4f} GHz: {'counts right' if ok else 'miscounts'} ({text})")
         return ok
 
@@ -525,7 +555,9 @@ DQ_P = 10e-15         # charge of a kick into p
 DQ_T = 10e-15         # charge of a kick into the tail node
 DV_PUSH = 2e-3        # vbp raised by this in one copy for the pushing
 PHASES = 16           # bias points over the cycle for .noise
-T_START = 12e-9       # start-up before the first kick (and before a tune deck's count)
+T_START = 12e-9       # start-up before a tune deck's count
+ISF_START = 6e-9      # start-up before the first kick: the amplitude settles within 0.05 % by 3 ns
+SETTLED = 2e-3        # the reference copy's swing before the first kick within this of its last
 T_TUNE = 16e-9        # a tune deck's length: frequency from the crossings after T_START
 
 
@@ -614,6 +646,14 @@ def tune_dco(corner, vbp0, f_target=F_DCO):
     return cb, fc, kdco
 
 
+def swing(t, v, t_from, t_to):
+    """max - min of v over t_from <= t <= t_to (at least two points there)."""
+    picked = [x for s, x in zip(t, v) if t_from <= s <= t_to]
+    if len(picked) < 2:
+        raise BenchError(f"fewer than two points between {t_from * 1e9:.3f} and {t_to * 1e9:.3f} ns")
+    return max(picked) - min(picked)
+
+
 def pwl_kicks(times, dq, width=4e-12):
     """Triangular current pulses of charge dq at the given times."""
     peak = 2 * dq / width
@@ -628,7 +668,7 @@ def isf_run(corner, cb, fc, vbp0):
     -dq into p), kt and ktn (the same into the tail node t), up (vbp + dv). Returns the sensitivities, the pushing, f0 and the
     reference's bias points over its last cycle."""
     period = 1 / F_DCO
-    kicks = [T_START + k * (GAP + 1 / KICKS) * period for k in range(KICKS)]
+    kicks = [ISF_START + k * (GAP + 1 / KICKS) * period for k in range(KICKS)]
     t_stop = kicks[-1] + (GAP + 1) * period
     kicked = ("kp", "kpn", "kt", "ktn")
     copies = [("r", cb, fc, "vbp0")] + [(tag, cb, fc, "vbp0") for tag in kicked] + [("up", cb, fc, "vbpu")]
@@ -636,9 +676,14 @@ def isf_run(corner, cb, fc, vbp0):
              f"Ikp 0 p_kp pwl({pwl_kicks(kicks, DQ_P)})", f"Ikpn 0 p_kpn pwl({pwl_kicks(kicks, -DQ_P)})",
              f"Ikt 0 xd_kt.t pwl({pwl_kicks(kicks, DQ_T)})", f"Iktn 0 xd_ktn.t pwl({pwl_kicks(kicks, -DQ_T)})"]
     t, v, w = copies_deck(corner, "dco_isf", copies, vbp0, t_stop, extra, ("v(p_r)", "v(n_r)", "v(xd_r.t)"), STEP_ISF)
-    rise = {tag: [x for x in crossings(t, v[tag], 0.0) if x > T_START - 6 * period] for tag in ("r",) + kicked}
-    f0 = frequency_after(t, v["r"], T_START, "the reference copy")
-    push = (frequency_after(t, v["up"], T_START, "the vbp + dv copy") - f0) / DV_PUSH
+    rise = {tag: [x for x in crossings(t, v[tag], 0.0) if x > ISF_START - 6 * period] for tag in ("r",) + kicked}
+    first, last = swing(t, v["r"], ISF_START - period, ISF_START), swing(t, v["r"], t[-1] - period, t[-1])
+    if abs(first / last - 1) > SETTLED:
+        raise BenchError(f"the DCO's swing before the first kick ({first:.4f} V) is not within {SETTLED:.1%} of its "
+                         f"last ({last:.4f} V): not settled at {ISF_START * 1e9:g} ns")
+    isf_run.settled = (first, last)
+    f0 = frequency_after(t, v["r"], ISF_START, "the reference copy")
+    push = (frequency_after(t, v["up"], ISF_START, "the vbp + dv copy") - f0) / DV_PUSH
     period = 1 / f0
     h_p, d_p = combine_kicks(isf_from_kicks(rise["r"], rise["kp"], kicks, DQ_P, period, SETTLE, WINDOW),
                              isf_from_kicks(rise["r"], rise["kpn"], kicks, -DQ_P, period, SETTLE, WINDOW))
@@ -771,7 +816,9 @@ def jitter(corner):
     isf = isf_run(corner, cb, fc, vbp0)
     f0 = isf["f0"]
     say(f"jitter: ISF deck at cb = {cb}, fc = {fc}: {f0 / 1e9:.5f} GHz, {KICKS} kicks of {DQ_P * 1e15:g} fC into p and "
-        f"{DQ_T * 1e15:g} fC into the tail node, one transient beside an unkicked copy, step {STEP_ISF * 1e12:.4g} ps")
+        f"{DQ_T * 1e15:g} fC into the tail node, one transient beside an unkicked copy, step {STEP_ISF * 1e12:.4g} ps; "
+        f"first kick at {ISF_START * 1e9:g} ns, the swing there {isf_run.settled[0]:.4f} V against {isf_run.settled[1]:.4f} V "
+        "at the end")
     for name in ("h_p", "h_t"):
         pp, mean = isf_summary(isf[name])
         say(f"jitter: {name}: {pp * 1e12 / 1e15:.4f} ps/fC peak to peak, mean {mean * 1e12 / 1e15:+.4f} ps/fC "
@@ -1150,11 +1197,11 @@ def main():
     meas["refbuf_delay_s"] = edges[-1] % T_REF
     say(f"refbuf_delay: REF_CK rises {meas['refbuf_delay_s'] * 1e12:.1f} ps after the source's zero crossing")
     meas["div_delay_s"] = div_delay(corner, div_margin.swing)
-    from .divsel import restart_delay
     meas["restart_delay_s"] = restart_delay(corner, meas["div_delay_s"])
     say(f"restart_delay: the restart's release reaches the prescaler's retiming {meas['restart_delay_s'] * 1e12:.1f} ps "
-        "after the releasing edge (the divsel bench's restart deck at 3.2 GHz, its least delay to the first FB over "
-        "eight release phases, less 30 DCO periods and div_delay); the logic's own clock-to-restart delay is not in it")
+        "after the releasing edge (the divsel bench's restart deck at 3.2 GHz, one deck a copy, its least delay to the "
+        "first FB over eight release phases, less 30 DCO periods and div_delay); the logic's own clock-to-restart delay "
+        "is not in it")
     say(f"fit measurements (reference buffer, dividers, restart): {(time.time() - t) / 60:.1f} min")
     meas.update(tdc_measurements(corner))
     # the fit's frequency at the band's middle code: the model centres a ratio's fine code there
@@ -1172,7 +1219,7 @@ def tdc_measurements(corner):
     conversion) and tdc.line_tables (delay against code of both lines)."""
     from . import tdc
     t = time.time()
-    ch = tdc.characterise(corner, zero=True)
+    ch = tdc.characterise(corner, zero=True, taps_first=True, klu=True)
     ds, df, thr = ch["ds"], ch["df"], ch["thresholds_ps"]
     say(f"tdc: ds = {ds}, df = {df}: tauS = {ch['tau_s_ps']:.2f} ps, tauF = {ch['tau_f_ps']:.2f} ps, LSB "
         f"{ch['lsb_ps']:.2f} ps in the full TDC at x = 0; saff offset {ch['saff_offset_ps']:+.1f} ps")
@@ -1190,7 +1237,7 @@ def tdc_measurements(corner):
     figure("zero_x_ps", z["zero_x_ps"])
     say(f"tdc: characterised in {(time.time() - t) / 60:.1f} min")
     t = time.time()
-    tables = tdc.line_tables(corner, ds, df)
+    tables = tdc.line_tables(corner, ds, df, klu=True)
     for kind, code, full in (("slow", ds, ch["tau_s_ps"]), ("fast", df, ch["tau_f_ps"])):
         at = dict(tables[kind])[code]
         say(f"tdc: {kind} line, cell delay (ps) at code, loaded lines (merged saff loads) in one deck: "

@@ -140,12 +140,13 @@ def slope(times):
     return tau
 
 
-def run_lines(corner, name, pairs, stop=2.5e-9, max_step=None):
+def run_lines(corner, name, pairs, stop=2.5e-9, max_step=None, klu=False):
     """Simulate loaded lines: pairs = [(kind, code), ...]; return [tau] in the same order. The input
     edge stays high until the run stops at `stop` (s), so a slow code's edge is never caught up.
-    Without max_step ngspice takes stop / 50 as its largest step (the search's 50 ps); a longer
-    run that must measure as the search does gives max_step = 50 ps."""
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap"]
+    Without max_step ngspice's largest step is the smaller of the 2 ps tstep and stop / 50 (the
+    search's decks: 2 ps, 1264 points in 2.5 ns); line_tables gives max_step = 50 ps. klu: KLU solves the matrix
+    (the pll bench's decks; on the tt decks it read the same tap times, a third faster)."""
+    body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ([".options klu"] if klu else [])
     for i, (kind, code) in enumerate(pairs):
         body += loaded_line(f"l{i}", kind, code, 100e-12, high=stop)
     body += [f".tran 2p {stop:.6g}" + (f" 0 {max_step:.6g}" if max_step else ""),
@@ -208,11 +209,11 @@ def trimmed_code(code, tau, target, per_code):
     return (code & ~127) + min(127, max(0, fine))
 
 
-def line_codes(corner):
+def line_codes(corner, klu=False):
     """(ds, df, tau_s_ps, tau_f_ps) giving tauS = 75 ps and tauF = 60 ps at this corner, each line
     loaded as in the TDC (loaded_line); search_codes does the search. The largest fine steps seen
     near the targets are left in line_codes.steps_ps."""
-    found = search_codes(lambda name, pairs: run_lines(corner, name, pairs), {"slow": TAU_S, "fast": TAU_F})
+    found = search_codes(lambda name, pairs: run_lines(corner, name, pairs, klu=klu), {"slow": TAU_S, "fast": TAU_F})
     line_codes.steps_ps = {kind: found[kind][2] * 1e12 for kind in found}
     line_codes.per_code = {kind: found[kind][3] for kind in found}
     return found["slow"][0], found["fast"][0], found["slow"][1] * 1e12, found["fast"][1] * 1e12
@@ -232,13 +233,13 @@ def table_codes(code):
     return sorted({128 * r + f for r in range(4) for f in TABLE_FINE} | {code} | set(near))
 
 
-def line_tables(corner, ds, df):
+def line_tables(corner, ds, df, klu=False):
     """Delay a cell (ps) against the code of each line, loaded as in the TDC (loaded_line), over the
     whole code space that the logic's delay calibration may visit (table_codes about ds and df),
     all from one deck (8 ns, 50 ps largest step, as the search's 2.5 ns decks), so that
     differences between codes share one time grid. Returns {"slow": [(code, tau_ps)], "fast": [...]}."""
     pairs = [("slow", c) for c in table_codes(ds)] + [("fast", c) for c in table_codes(df)]
-    taus = run_lines(corner, "line_tables", pairs, stop=TABLE_STOP, max_step=TABLE_STEP)
+    taus = run_lines(corner, "line_tables", pairs, stop=TABLE_STOP, max_step=TABLE_STEP, klu=klu)
     out = {"slow": [], "fast": []}
     for (kind, code), tau in zip(pairs, taus):
         out[kind].append((code, tau * 1e12))
@@ -259,10 +260,17 @@ def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
     return [((ts[m] - t_start) - (tf[n] - t_stop)) * 1e12 + off for (m, n), off in zip(pairs, offsets)]
 
 
-def tdc_deck(corner, ds, df, xs, zero=()):
+TAPS_STOP = 3e-9                       # a taps-only deck stops here: the slow line's last tap ~1.6 ns
+
+
+def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
     """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each.
     Conversions whose index is in `zero` run with cal_zero high (it rises 2 ns before their
-    start edge and falls 2 ns before the next conversion's, both lines' inputs low then)."""
+    start edge and falls 2 ns before the next conversion's, both lines' inputs low then).
+    taps_only: the first conversion's tap times alone (xs must be (0,)), the deck stopping at
+    TAPS_STOP; up to there its sources, steps and so its tap times are the whole deck's."""
+    if taps_only and (tuple(xs) != (0,) or zero):
+        raise BenchError("a taps-only TDC deck converts x = 0 once, cal_zero low")
     pairs = tdc_map.comparators()
     n_cyc = len(xs)
     if any(not 0 <= c < n_cyc for c in zero):
@@ -303,6 +311,10 @@ def tdc_deck(corner, ds, df, xs, zero=()):
             name = f"t{line}5_{lvl}"
             body.append(f".meas tran {name} when v(xt.t{line}5)='vdd*{lvl / 100:g}' rise=1")
             meas.append(name)
+    if taps_only:
+        body.append(f".tran 5p {TAPS_STOP:.6g} 0 20p")
+        body.append(".save " + " ".join(f"v(xt.t{line}{k})" for line in "sf" for k in range(12)))
+        return "\n".join(body), meas
     # q of every conversion, 1 ns after the REF falling edge
     for c in range(n_cyc):
         t_read = T0 + c * PERIOD + PERIOD / 2 + 1e-9
@@ -411,7 +423,7 @@ def refbuf_check(corner):
     return 100 * high / period, 1e-6 / period, -got["ivdd"] * corner.vdd * 1e6
 
 
-def characterise(corner, xs=X_PS_CORNER, zero=False):
+def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False):
     """The TDC at this corner as the model's fit reads it, from transistor runs of this call:
 
         {"ds": int, "df": int,                     delay-line codes (line_codes)
@@ -430,37 +442,45 @@ def characterise(corner, xs=X_PS_CORNER, zero=False):
     thresholds come from the first conversion's tap times and the saff's offset (saff_offset, the
     same for every comparator: mismatch offsets are not measured here). With zero, every trim
     run converts x = 0 and then once more with cal_zero high, and the last run's pair gives the
-    zero-input offset at the returned codes (zero_input_offset)."""
-    ds, df, tau_s_line, tau_f_line = line_codes(corner)
+    zero-input offset at the returned codes (zero_input_offset). With taps_first (the pll
+    bench), the first trim run is a taps-only deck (tdc_deck): it reads the same tap times for
+    the trim at a fifth of the cost, and should its codes need no trim, the whole deck follows
+    at them. klu: the search's decks solved by KLU (run_lines)."""
+    ds, df, tau_s_line, tau_f_line = line_codes(corner, klu)
     say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
         f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
     say(f"largest fine step seen near the targets: slow {line_codes.steps_ps['slow']:.3f} ps, "
         f"fast {line_codes.steps_ps['fast']:.3f} ps")
 
-    def full(name, ds, df, xs, cal=()):
+    def full(name, ds, df, xs, cal=(), taps_only=False):
         t1 = time.time()
-        body, names = tdc_deck(corner, ds, df, xs, cal)
+        body, names = tdc_deck(corner, ds, df, xs, cal, taps_only)
         path = deck(corner, name, body, includes=["tdc"])
         got = measures(ngspice(path, minutes=28), names, path)
         say(f"full TDC deck {name}: ds = {ds}, df = {df}, {len(xs)} conversion(s) at 100 MHz"
             + (f" (conversion {', '.join(map(str, cal))} with cal_zero high)" if cal else "")
+            + (f", the tap times alone (stops at {TAPS_STOP * 1e9:g} ns)" if taps_only else "")
             + f", steps <= 20 ps, in {time.time() - t1:.0f} s")
         return got
     # the saffs load a slow tap less once their d has risen (failure note), which the merged loads
     # of the search can't follow: the codes are trimmed on the full TDC at x = 0, as the logic's
     # calibration trims them on the chip
     runs = []
+    whole = ((0, 0), (1,)) if zero else ((0,), ())
     for trim in range(TRIM_RUNS + 1):
-        got = full(f"tdc_trim{trim}", ds, df, (0, 0) if zero else (0,), (1,) if zero else ())
-        runs.append((ds, df, got))
+        short = taps_first and trim == 0
+        got = full(f"tdc_trim{trim}", ds, df, *(((0,), ()) if short else whole), taps_only=short)
         t_s = slope([got[f"ts{k}"] for k in range(12)])
         t_f = slope([got[f"tf{k}"] for k in range(12)])
         say(f"full TDC at x = 0: tauS = {t_s * 1e12:.2f} ps, tauF = {t_f * 1e12:.2f} ps")
-        if max(abs(t_s - TAU_S), abs(t_f - TAU_F)) <= TRIM_PS * 1e-12 or trim == TRIM_RUNS:
-            break
-        new = (trimmed_code(ds, t_s, TAU_S, line_codes.per_code["slow"]),
-               trimmed_code(df, t_f, TAU_F, line_codes.per_code["fast"]))
-        if new == (ds, df):
+        within = max(abs(t_s - TAU_S), abs(t_f - TAU_F)) <= TRIM_PS * 1e-12 or trim == TRIM_RUNS
+        new = None if within else (trimmed_code(ds, t_s, TAU_S, line_codes.per_code["slow"]),
+                                   trimmed_code(df, t_f, TAU_F, line_codes.per_code["fast"]))
+        last = within or new == (ds, df)
+        if short and last:
+            got = full(f"tdc_trim{trim}_whole", ds, df, *whole)
+        runs.append((ds, df, got))
+        if last:
             break
         ds, df = new
     ds, df, got = runs[-1]
