@@ -463,23 +463,36 @@ def judge_sequence(by_src, by_ckd, expect, least=3):
     return ok, text
 
 
+RESTART_STEPS = 25    # restart decks: steps a 3.2 GHz cycle (the divsel bench's 50); the delay's
+#                       resolution is a DCO period over eight phases, 39 ps
+
+
 def restart_decks(corner):
     """The divsel bench's restart deck (divsel.restart_deck, cycles = 0) as one deck a copy: the
-    same clock, sources, copy, step and length, copy j alone (releasing at phase j / PHASES of a
-    DCO period). Eight copies in one deck cost 2.7 times eight decks of one: the matrix that they
-    share (the clock's node) factors slowly. Returns (releases, [FB rising edges of each copy])."""
+    same clock, sources, copy and length, copy j alone (releasing at phase j / PHASES of a DCO
+    period), RESTART_STEPS steps a clock cycle. Eight copies in one deck cost 2.7 times eight
+    decks of one: the matrix that they share (the clock's node) factors slowly. Returns
+    (releases, [FB rising edges of each copy])."""
     from . import divsel as d
     period = 1 / d.FIN
     stop = d.RS_RELEASE + period + 2e-9 + (d.RS_PERIODS + 1) / d.FIN
+    step = period / RESTART_STEPS
     releases, rises = [], []
     for j in range(d.PHASES):
         assert_at = d.RS_ASSERT + j * d.RS_STEP
         release = d.RS_RELEASE + j * period / d.PHASES
         body = d.clock(d.FIN) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
         body += d.pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + d.copy(str(j), f"ds{j % 2}", f"rs{j}")
-        _, t, v = d.run(corner, f"divsel_restart_delay{j}", body, stop, d.FIN, names=(f"fb{j}",), minutes=15)
+        name = f"divsel_restart_delay{j}"
+        body += (f".option method=trap\n.tran {step:.4g} {stop:.5g} 0 {step:.4g}\n.control\nset wr_singlescale\nrun\n"
+                 f"wrdata {name}.txt v(fb{j})\n.endc\n")
+        path = deck(corner, name, body)
+        ngspice(path, minutes=15)
+        cols = read_table(corner.dir / f"{name}.txt")
+        if len(cols) != 2:
+            raise BenchError(f"{name}.txt has {len(cols)} columns, not 2")
         releases.append(release + 10e-12)            # mid-swing of the 20 ps edge
-        rises.append(crossings(t, v[f"fb{j}"], corner.vdd / 2, True))
+        rises.append(crossings(cols[0], cols[1], corner.vdd / 2, True))
     return releases, rises
 
 
@@ -556,7 +569,7 @@ DQ_T = 10e-15         # charge of a kick into the tail node
 DV_PUSH = 2e-3        # vbp raised by this in one copy for the pushing
 PHASES = 16           # bias points over the cycle for .noise
 T_START = 12e-9       # start-up before a tune deck's count
-ISF_START = 6e-9      # start-up before the first kick: the amplitude settles within 0.05 % by 3 ns
+ISF_START = 4e-9      # start-up before the first kick: the swing settles within 0.05 % by 3 ns
 SETTLED = 2e-3        # the reference copy's swing before the first kick within this of its last
 T_TUNE = 16e-9        # a tune deck's length: frequency from the crossings after T_START
 

@@ -263,12 +263,13 @@ def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
 TAPS_STOP = 3e-9                       # a taps-only deck stops here: the slow line's last tap ~1.6 ns
 
 
-def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
+def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False, klu=False):
     """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each.
     Conversions whose index is in `zero` run with cal_zero high (it rises 2 ns before their
     start edge and falls 2 ns before the next conversion's, both lines' inputs low then).
     taps_only: the first conversion's tap times alone (xs must be (0,)), the deck stopping at
-    TAPS_STOP; up to there its sources, steps and so its tap times are the whole deck's."""
+    TAPS_STOP; up to there its sources, steps and so its tap times are the whole deck's.
+    klu: KLU solves the matrix (the pll bench's decks)."""
     if taps_only and (tuple(xs) != (0,) or zero):
         raise BenchError("a taps-only TDC deck converts x = 0 once, cal_zero low")
     pairs = tdc_map.comparators()
@@ -290,7 +291,7 @@ def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
         tp = ts + x * 1e-12
         for wave, t in ((start, ts), (stop, tp)):
             wave += [f"{t:.6g} 0", f"{t + 20e-12:.6g} {{vdd}}", f"{t + PERIOD / 2:.6g} {{vdd}}", f"{t + PERIOD / 2 + 20e-12:.6g} 0"]
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap",
+    body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ([".options klu"] if klu else []) + [
             f"Vstart start 0 pwl({' '.join(start)})", f"Vstop stop 0 pwl({' '.join(stop)})",
             f"Vcal cal_zero 0 pwl({' '.join(cal)})", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
     body += code_sources("ds", "ds", ds) + code_sources("df", "df", df)
@@ -347,13 +348,13 @@ def common_range(thr):
     return worst
 
 
-def saff_offset(corner, ramp_ck, ramp_d):
+def saff_offset(corner, ramp_ck, ramp_d, klu=False):
     """Systematic time offset of the saff (no mismatch): the largest lag of d behind ck (at their
     vdd/2 crossings) still read as "d leads", from 40 saffs with d - ck from -80 to +76 ps, 4 ps
     apart, driven by ramps as long as the taps' (0-100 %, from their 20-80 % times in the TDC)."""
     lags = [-80 + 4 * k for k in range(40)]
     t_ck = 1e-9 - ramp_ck / 2          # so that ck crosses vdd/2 at 1 ns
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap",
+    body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ([".options klu"] if klu else []) + [
             f"Vck ck 0 pulse(0 {{vdd}} {t_ck:.6g} {ramp_ck:.6g} 40p 4.9n 10n)"]
     for i, lag in enumerate(lags):
         body += [f"Vd{i} d{i} 0 pulse(0 {{vdd}} {1e-9 + lag * 1e-12 - ramp_d / 2:.6g} {ramp_d:.6g} 40p 4.9n 10n)",
@@ -445,7 +446,8 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False
     zero-input offset at the returned codes (zero_input_offset). With taps_first (the pll
     bench), the first trim run is a taps-only deck (tdc_deck): it reads the same tap times for
     the trim at a fifth of the cost, and should its codes need no trim, the whole deck follows
-    at them. klu: the search's decks solved by KLU (run_lines)."""
+    at them. klu: every deck solved by KLU (the pll bench: on the tt decks the lines' tap times
+    came out the same, the full TDC's within 0.07 ps, a third to half the time)."""
     ds, df, tau_s_line, tau_f_line = line_codes(corner, klu)
     say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
         f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
@@ -454,7 +456,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False
 
     def full(name, ds, df, xs, cal=(), taps_only=False):
         t1 = time.time()
-        body, names = tdc_deck(corner, ds, df, xs, cal, taps_only)
+        body, names = tdc_deck(corner, ds, df, xs, cal, taps_only, klu)
         path = deck(corner, name, body, includes=["tdc"])
         got = measures(ngspice(path, minutes=28), names, path)
         say(f"full TDC deck {name}: ds = {ds}, df = {df}, {len(xs)} conversion(s) at 100 MHz"
@@ -492,7 +494,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False
     ramp_ck = (got["ts5_80"] - got["ts5_20"]) / 0.6
     ramp_d = (got["tf5_80"] - got["tf5_20"]) / 0.6
     say(f"tap edges (20-80 %): slow {ramp_ck * 0.6e12:.1f} ps, fast {ramp_d * 0.6e12:.1f} ps")
-    delta = saff_offset(corner, ramp_ck, ramp_d)
+    delta = saff_offset(corner, ramp_ck, ramp_d, klu)
     pairs = tdc_map.comparators()
     conversions = []
     for c, x in enumerate(xs):
