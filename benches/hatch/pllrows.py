@@ -10,7 +10,7 @@ Rows built here:
                   tank's swing and common mode measured at the top band, div_sel from the
                   counters' own fbcnt1 so that N runs 31, 31, 32, 32, ...; every FB cycle after
                   the first is counted edge by edge, in source periods and in ckd edges, against
-                  31 + div_sel mid-cycle, 25 steps a clock cycle; bisected to 2 % of f_dco_max,
+                  31 + div_sel mid-cycle, 50 steps a clock cycle; bisected to 2 % of f_dco_max,
                   and f_div_max is the highest frequency that counted right (a lower bound).
   jitter_ps       an estimate from the model (noise.jitter_row: 2^18 REF cycles in integer mode, the
                   sampling clock's phase, 10 kHz to 50 MHz), the model fitted to this run's own
@@ -93,8 +93,8 @@ RHO = ALPHA ** 2 / 4
 LATENCY = 2                       # REF cycles from the TDC's edge to the fine code
 F_LO, F_HI = 10e3, 50e6           # the jitter row's band
 RESOLUTION = 0.02                 # div_margin's bisection stops within 2 % of f_dco_max
-MARGIN_STEPS = 25                 # its decks' steps a cycle: a count, not a time (at tt the counts and
-#                                   pass or fail at 4.25 and 4.31 GHz as at 50; FB 0.4 ps earlier)
+# its decks keep 50 steps a cycle: at 25 the dividers miscounted at 5.427 GHz at ff, where they count
+# right at 50 (design run on ebd6deb): near their limit the count depends on the step
 K_BOLTZ = 1.380649e-23
 
 
@@ -511,7 +511,7 @@ def div_margin(corner):
     div_margin.swing = swing
 
     def passes(f):
-        ok, text = divider_run(corner, f, swing, f"{f / 1e9:.4f}".replace(".", "g"), MARGIN_STEPS)
+        ok, text = divider_run(corner, f, swing, f"{f / 1e9:.4f}".replace(".", "g"))
         say(f"div_margin: {f / 1e9:.4f} GHz: {'counts right' if ok else 'miscounts'} ({text})")
         return ok
 
