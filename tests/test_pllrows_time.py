@@ -75,7 +75,7 @@ class FakeTdc:
         saved = {name: getattr(tdc, name) for name in ("line_codes", "deck", "ngspice", "measures", "saff_offset")}
         case.addCleanup(lambda: [setattr(tdc, k, v) for k, v in saved.items()])
 
-        def line_codes(corner, klu=False):
+        def line_codes(corner):
             return self.start[0], self.start[1], 75.0, 60.0
         line_codes.steps_ps = {"slow": 0.2, "fast": 0.2}
         line_codes.per_code = {"slow": self.per_code, "fast": self.per_code}
@@ -83,7 +83,7 @@ class FakeTdc:
         tdc.deck = lambda corner, name, body, includes=(): (self.decks.append((name, body)), Path(name + ".sp"))[1]
         tdc.ngspice = lambda path, minutes=30: path.stem
         tdc.measures = self.measures
-        tdc.saff_offset = lambda corner, a, b, klu=False: 14.0
+        tdc.saff_offset = lambda corner, a, b: 14.0
 
     def measures(self, text, names, path):
         body = dict(self.decks)[text]
@@ -156,13 +156,23 @@ class TrimFirstTaps(unittest.TestCase):
         self.assertEqual(got["thresholds_ps"], slow[1]["thresholds_ps"])
         self.assertAlmostEqual(got["zero"]["zero_x_ps"], 1.3, places=6)
 
-    def test_klu_only_when_asked(self):
-        # the tdc bench's decks stay as they were; the pll bench's get KLU
-        for klu in (False, True):
-            body, _ = tdc.tdc_deck(CORNER, 300, 280, (0, 0), (1,), klu=klu)
-            self.assertEqual(".options klu" in body.split("\n"), klu)
-            short, _ = tdc.tdc_deck(CORNER, 300, 280, (0,), taps_only=True, klu=klu)
-            self.assertEqual(".options klu" in short.split("\n"), klu)
+    def test_klu_only_in_the_tables(self):
+        # the full TDC's decks keep the default solver (KLU moved a trim by a code at tt); the
+        # line tables' deck gets KLU when asked, the search's decks never
+        for xs, zero, taps in (((0, 0), (1,), False), ((0,), (), True)):
+            body, _ = tdc.tdc_deck(CORNER, 300, 280, xs, zero, taps_only=taps)
+            self.assertNotIn(".options klu", body.split("\n"))
+        bodies = {}
+        saved = tdc.deck, tdc.ngspice, tdc.measures
+        self.addCleanup(lambda: (setattr(tdc, "deck", saved[0]), setattr(tdc, "ngspice", saved[1]),
+                                 setattr(tdc, "measures", saved[2])))
+        tdc.deck = lambda corner, name, body, includes=(): (bodies.__setitem__(name, body), Path(name))[1]
+        tdc.ngspice = lambda path, minutes=30: ""
+        tdc.measures = lambda text, names, path: {n: 1e-10 + int(n.split("_t")[1]) * 7e-11 for n in names}
+        tdc.run_lines(CORNER, "plain", [("slow", 300)])
+        tdc.line_tables(CORNER, 300, 280, klu=True)
+        self.assertNotIn(".options klu", bodies["plain"].split("\n"))
+        self.assertIn(".options klu", bodies["line_tables"].split("\n"))
 
     def test_taps_only_converts_zero_once(self):
         for xs, zero in (((0, 0), ()), ((0,), (0,)), ((7.5,), ())):

@@ -1232,7 +1232,7 @@ def tdc_measurements(corner):
     conversion) and tdc.line_tables (delay against code of both lines)."""
     from . import tdc
     t = time.time()
-    ch = tdc.characterise(corner, zero=True, taps_first=True, klu=True)
+    ch = tdc.characterise(corner, zero=True, taps_first=True)
     ds, df, thr = ch["ds"], ch["df"], ch["thresholds_ps"]
     say(f"tdc: ds = {ds}, df = {df}: tauS = {ch['tau_s_ps']:.2f} ps, tauF = {ch['tau_f_ps']:.2f} ps, LSB "
         f"{ch['lsb_ps']:.2f} ps in the full TDC at x = 0; saff offset {ch['saff_offset_ps']:+.1f} ps")

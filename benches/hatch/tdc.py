@@ -144,8 +144,9 @@ def run_lines(corner, name, pairs, stop=2.5e-9, max_step=None, klu=False):
     """Simulate loaded lines: pairs = [(kind, code), ...]; return [tau] in the same order. The input
     edge stays high until the run stops at `stop` (s), so a slow code's edge is never caught up.
     Without max_step ngspice's largest step is the smaller of the 2 ps tstep and stop / 50 (the
-    search's decks: 2 ps, 1264 points in 2.5 ns); line_tables gives max_step = 50 ps. klu: KLU solves the matrix
-    (the pll bench's decks; on the tt decks it read the same tap times, a third faster)."""
+    search's decks: 2 ps, 1264 points in 2.5 ns); line_tables gives max_step = 50 ps. klu: KLU
+    solves the matrix (the pll bench's line_tables: the same tap times at tt, within 0.01 ps at
+    ss, a third faster; the search keeps the default solver, as 0.01 ps can move a code)."""
     body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ([".options klu"] if klu else [])
     for i, (kind, code) in enumerate(pairs):
         body += loaded_line(f"l{i}", kind, code, 100e-12, high=stop)
@@ -209,11 +210,11 @@ def trimmed_code(code, tau, target, per_code):
     return (code & ~127) + min(127, max(0, fine))
 
 
-def line_codes(corner, klu=False):
+def line_codes(corner):
     """(ds, df, tau_s_ps, tau_f_ps) giving tauS = 75 ps and tauF = 60 ps at this corner, each line
     loaded as in the TDC (loaded_line); search_codes does the search. The largest fine steps seen
     near the targets are left in line_codes.steps_ps."""
-    found = search_codes(lambda name, pairs: run_lines(corner, name, pairs, klu=klu), {"slow": TAU_S, "fast": TAU_F})
+    found = search_codes(lambda name, pairs: run_lines(corner, name, pairs), {"slow": TAU_S, "fast": TAU_F})
     line_codes.steps_ps = {kind: found[kind][2] * 1e12 for kind in found}
     line_codes.per_code = {kind: found[kind][3] for kind in found}
     return found["slow"][0], found["fast"][0], found["slow"][1] * 1e12, found["fast"][1] * 1e12
@@ -263,13 +264,12 @@ def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
 TAPS_STOP = 3e-9                       # a taps-only deck stops here: the slow line's last tap ~1.6 ns
 
 
-def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False, klu=False):
+def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
     """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each.
     Conversions whose index is in `zero` run with cal_zero high (it rises 2 ns before their
     start edge and falls 2 ns before the next conversion's, both lines' inputs low then).
     taps_only: the first conversion's tap times alone (xs must be (0,)), the deck stopping at
-    TAPS_STOP; up to there its sources, steps and so its tap times are the whole deck's.
-    klu: KLU solves the matrix (the pll bench's decks)."""
+    TAPS_STOP; up to there its sources, steps and so its tap times are the whole deck's."""
     if taps_only and (tuple(xs) != (0,) or zero):
         raise BenchError("a taps-only TDC deck converts x = 0 once, cal_zero low")
     pairs = tdc_map.comparators()
@@ -291,7 +291,7 @@ def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False, klu=False):
         tp = ts + x * 1e-12
         for wave, t in ((start, ts), (stop, tp)):
             wave += [f"{t:.6g} 0", f"{t + 20e-12:.6g} {{vdd}}", f"{t + PERIOD / 2:.6g} {{vdd}}", f"{t + PERIOD / 2 + 20e-12:.6g} 0"]
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ([".options klu"] if klu else []) + [
+    body = ["Vdd vdd 0 {vdd}", ".option method=trap",
             f"Vstart start 0 pwl({' '.join(start)})", f"Vstop stop 0 pwl({' '.join(stop)})",
             f"Vcal cal_zero 0 pwl({' '.join(cal)})", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
     body += code_sources("ds", "ds", ds) + code_sources("df", "df", df)
@@ -348,13 +348,13 @@ def common_range(thr):
     return worst
 
 
-def saff_offset(corner, ramp_ck, ramp_d, klu=False):
+def saff_offset(corner, ramp_ck, ramp_d):
     """Systematic time offset of the saff (no mismatch): the largest lag of d behind ck (at their
     vdd/2 crossings) still read as "d leads", from 40 saffs with d - ck from -80 to +76 ps, 4 ps
     apart, driven by ramps as long as the taps' (0-100 %, from their 20-80 % times in the TDC)."""
     lags = [-80 + 4 * k for k in range(40)]
     t_ck = 1e-9 - ramp_ck / 2          # so that ck crosses vdd/2 at 1 ns
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ([".options klu"] if klu else []) + [
+    body = ["Vdd vdd 0 {vdd}", ".option method=trap",
             f"Vck ck 0 pulse(0 {{vdd}} {t_ck:.6g} {ramp_ck:.6g} 40p 4.9n 10n)"]
     for i, lag in enumerate(lags):
         body += [f"Vd{i} d{i} 0 pulse(0 {{vdd}} {1e-9 + lag * 1e-12 - ramp_d / 2:.6g} {ramp_d:.6g} 40p 4.9n 10n)",
@@ -424,7 +424,7 @@ def refbuf_check(corner):
     return 100 * high / period, 1e-6 / period, -got["ivdd"] * corner.vdd * 1e6
 
 
-def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False):
+def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
     """The TDC at this corner as the model's fit reads it, from transistor runs of this call:
 
         {"ds": int, "df": int,                     delay-line codes (line_codes)
@@ -446,9 +446,8 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False
     zero-input offset at the returned codes (zero_input_offset). With taps_first (the pll
     bench), the first trim run is a taps-only deck (tdc_deck): it reads the same tap times for
     the trim at a fifth of the cost, and should its codes need no trim, the whole deck follows
-    at them. klu: every deck solved by KLU (the pll bench: on the tt decks the lines' tap times
-    came out the same, the full TDC's within 0.07 ps, a third to half the time)."""
-    ds, df, tau_s_line, tau_f_line = line_codes(corner, klu)
+    at them."""
+    ds, df, tau_s_line, tau_f_line = line_codes(corner)
     say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
         f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
     say(f"largest fine step seen near the targets: slow {line_codes.steps_ps['slow']:.3f} ps, "
@@ -456,7 +455,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False
 
     def full(name, ds, df, xs, cal=(), taps_only=False):
         t1 = time.time()
-        body, names = tdc_deck(corner, ds, df, xs, cal, taps_only, klu)
+        body, names = tdc_deck(corner, ds, df, xs, cal, taps_only)
         path = deck(corner, name, body, includes=["tdc"])
         got = measures(ngspice(path, minutes=28), names, path)
         say(f"full TDC deck {name}: ds = {ds}, df = {df}, {len(xs)} conversion(s) at 100 MHz"
@@ -494,7 +493,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, klu=False
     ramp_ck = (got["ts5_80"] - got["ts5_20"]) / 0.6
     ramp_d = (got["tf5_80"] - got["tf5_20"]) / 0.6
     say(f"tap edges (20-80 %): slow {ramp_ck * 0.6e12:.1f} ps, fast {ramp_d * 0.6e12:.1f} ps")
-    delta = saff_offset(corner, ramp_ck, ramp_d, klu)
+    delta = saff_offset(corner, ramp_ck, ramp_d)
     pairs = tdc_map.comparators()
     conversions = []
     for c, x in enumerate(xs):
