@@ -376,3 +376,33 @@ Scratch decks named here lived outside the repository.
     held fc in its own adder, run's select at the end (with run inside the sum, fanning out to
     79 loads, one synthesis gave 10.25 ns): 8.73 ns, the same integers (make rtl-equiv,
     179,717 cycles), ~220 cells more. The logic now has 5,846 cells against the plan's 4,000.
+
+## Loop benches (fit of run B, intended codes)
+
+78. **Run B's model was 31.49 % off at ff** (CI run at 45276bf): its fit took the lines'
+    nominal thresholds (m tauS - n tauF), which read the loop's conversions ~9 ps high, so
+    after the step the model corrected 7.3 fine codes against the transistors' 5.7 (run
+    offline on that run's folder: the run's own DCO alone gave 19.5 %, the whole TDC's
+    thresholds with their offset alone 7.6 %; KDCO from the run's codes was within 0.5 % of the
+    tune decks'). Fix: run B fitted as run A, from its own cycles before the step (DCO and
+    divider from FB edges 0 to 3, the whole TDC's thresholds and their common offset from
+    conversions 0 to 2): 7.58 % at ff, 7.55 % at tt (design runs at 9bd4686). One code in the
+    offset's window is worth ~6 %: at ff the window is a single grid point.
+79. **The intended fine code was one above the logic's in 2 cycles** (run A at tt, run B at
+    ff): the measure's PI filter took fc from the integrator after its update and left out
+    conversion -2, whose rho term the RTL's r_q carries into the first update. Fix: the
+    measure follows pi_filter.sv; 0 mismatches in loop tt, loop_b tt and ff (design runs at
+    9bd4686), the four runs' codes a test case.
+
+## Pll bench time
+
+80. **Divider-margin decks at 25 steps a cycle miscounted at 5.427 GHz at ff** (the margin
+    fell from 58.125 to 56.25 %): near their limit the dividers' count depends on the time
+    step. Fix: the margin decks keep 50 steps a cycle.
+81. **KLU in the whole-TDC decks moved the trim by a code at tt** (tauS 74.71 for 74.70 ps,
+    ds 315 for 316, zero_x 1.84 for 1.30 ps): another solver moves the step choices by
+    0.01 to 0.07 ps and the trim's rounding flipped. Fix: KLU for the line tables only.
+82. **The 8-copy restart deck took 288 s** against 94 s for eight one-copy decks: the clock
+    node shared by every copy makes the matrix slow to factor. Fix: one deck a copy.
+83. **The spur run spent 81 s in a pure-Python FFT** of every segment for 93 bins read. Fix:
+    Welch's density at the spur bins only (welch_grid, equal to the FFT's to 1.5e-13).
