@@ -406,3 +406,19 @@ Scratch decks named here lived outside the repository.
     node shared by every copy makes the matrix slow to factor. Fix: one deck a copy.
 83. **The spur run spent 81 s in a pure-Python FFT** of every segment for 93 bins read. Fix:
     Welch's density at the spur bins only (welch_grid, equal to the FFT's to 1.5e-13).
+
+## Loop benches at ss
+
+84. **Run B's model is 28.22 % off at ss** (CI run at db9278c; 7.55 % at tt and 7.58 % at ff
+    in design runs at 9bd4686), over the row's 20 %. Not the offset: over the whole window
+    where the model reads conversions 0 to 2 as the transistors (+2.25 to +11.75 ps) the
+    figure is +28.18 % (the model rerun by hand on that run's fit, offsets in 0.5 ps steps).
+    Two differences read in that run: (a) the first cycle after the step: t_FB - t_REF moves
+    +6.67 ps in the transistors and +1.19 ps in the model, which takes the step at the
+    source's crossings (REF_CK follows them by 6.19 ns at ss; run A's model gets the step
+    that REF_CK takes from the reference buffer's own deck, run B's does not); (b) after the
+    step the transistor TDC reads 10 to 17 ps below t_FB - t_REF at +35 to +63 ps (e.g. 45.0 ps
+    read as +9, 33.75 ps) where the model's thresholds read near the input (46.9 ps as +14,
+    52.5 ps): the common offset fitted on conversions near zero can't carry that. Open: the
+    reference buffer's own deck with run B's frequency step, and the loop's TDC transfer away
+    from zero (pending tdc-transfer).
