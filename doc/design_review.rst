@@ -260,7 +260,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - the Gray flops clocked from their own inverter off q4
      - divsel stage 5 (FB's delay cycle by cycle)
-     - spread 0.07 ps at tt (design run at aca3d20), 0.15 / 0.04 ps at ss / ff by hand; the loop benches print FB's delay each cycle
+     - spread 0.07 ps at tt (design run at aca3d20), 0.15 / 0.04 ps at ss / ff (the stage run alone); the loop benches print FB's delay each cycle
    * - F-8
      - the model's DCO and TDC came from other decks than the loop run it is judged against (failure 68)
      - high

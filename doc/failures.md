@@ -306,7 +306,7 @@ Scratch decks named here lived outside the repository.
     fb, and loaded it by their state at its rising edge; a 25 MHz pattern in FB and ~1.1 ps of
     the model's 1.7 ps miss on model_phase_step. Fix: the flops clocked from their own inverter
     off q4. FB's delay spread 2.1 ps to 0.07 ps at tt (divsel stage 5), 0.15 ps at ss and
-    0.04 ps at ff (the stage run by hand).
+    0.04 ps at ff (the stage run alone).
 68. **The model's DCO and TDC came from other decks.** Its frequency came from pass 1 (11.5 ppm
     off the run at tt) and its thresholds were nominal, so conversions 4, 5 and 7 read one code
     off and the fine codes differed by 2 in cycles 6, 7 and 9 (-42.8 %). Fix: the DCO's
@@ -336,7 +336,7 @@ Scratch decks named here lived outside the repository.
     xdcobuf.ah") with the dividers' new restart retimer and Gray clock in the deck, and the
     transient's own operating point lands elsewhere: band 3 read 3.20945 GHz against 3.19866 in
     the CI run at 0cfd01c, band 4's fine-code deck gave a fourth of the slope, and the secant
-    tune took band 4. The same band-3 deck run by hand with the cells of the CI run at 0cfd01c
+    tune took band 4. The same band-3 deck run alone with the cells of the CI run at 0cfd01c
     converges and holds 3.1937 GHz from 8 to 16 ns; with this run's cells its operating point
     fails and the DCO drifts from 3.1966 to 3.1923 GHz over those 8 ns. Cause: in DC dco_buf
     holds ckd at vdd, so every TSPC flop stands on a held clock with floating dynamic nodes;
@@ -412,7 +412,7 @@ Scratch decks named here lived outside the repository.
 84. **Run B's model is 28.22 % off at ss** (CI run at db9278c; 7.55 % at tt and 7.58 % at ff
     in design runs at 9bd4686), over the row's 20 %. Not the offset: over the whole window
     where the model reads conversions 0 to 2 as the transistors (+2.25 to +11.75 ps) the
-    figure is +28.18 % (the model rerun by hand on that run's fit, offsets in 0.5 ps steps).
+    figure is +28.18 % (the model rerun on that run's fit by a scratch script, offsets in 0.5 ps steps).
     Two differences read in that run: (a) the first cycle after the step: t_FB - t_REF moves
     +6.67 ps in the transistors and +1.19 ps in the model, which takes the step at the
     source's crossings (REF_CK follows them by 6.19 ns at ss; run A's model gets the step
