@@ -12,7 +12,7 @@ commit |ci|; **design run** is ``signoff sim signoff/hatch.toml BENCH --corner C
 designing on the commit named. Every figure is from the schematic (no block is drawn yet)
 unless it says model. Parts not built and figures not met stand in ``signoff/pending``.
 
-.. |ci| replace:: 45276bf (spec check 85 minutes on 8 cores; the coarse-bank and logic faults caught; the run's zero-input fault, since taken out of the configuration, caught at tt and ss, its ff run still going when the run was stopped at 116 minutes)
+.. |ci| replace:: db9278c (make test 4 minutes, spec check 93 minutes on 8 cores, CI 99.6 minutes; the coarse-bank and logic faults caught)
 
 Severity: **high** breaks a row or the loop; **medium** moves a row's figure or a budget by
 a large share; **low** costs margin or clarity.
@@ -86,7 +86,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - ``seq``: calibration, then trim, then lock again; the trim under the loop's own configurations (failure 76)
      - logic bench cases ``cal_offset_trim_static_phase`` (N = 32, 31); row spe: the model's cold start with the zero-input offset measured on transistors (pll bench)
-     - pass at N = 32 and 31 (N = 31: -1.08 ps against 2 ps; -2.15 ps in the CI run at 45276bf) (logic bench at 9251bad, the same logic as the CI run); spe SPE_FIGS (model, CI run)
+     - pass at N = 32 and 31 (N = 31: -1.08 ps against 2 ps; -2.15 ps in the CI run at 45276bf) (logic bench at 9251bad, the same logic as the CI run); spe 1.35 / 5.44 / 2.05 ps at tt / ss / ff (model, CI run)
    * - DR-11
      - loss of lock on the raw code trips on ripple and planned switches; any loss a cold restart
      - high
@@ -110,7 +110,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - spur judged at clk_adc in the model with the transistor TDC's curves
      - pll bench ``spur_dbc`` (model fitted to the tdc's 52 thresholds measured at the trimmed codes)
-     - -60.94 / -60.58 / -60.27 dBc at tt / ss / ff (CI run), without comparator mismatch (the INL stage is not built: pending). The model with the plan's figures and 2.5 ps sigma comparator offsets reads -49.2 dBc (model test case)
+     - -61.02 / -60.28 / -60.29 dBc at tt / ss / ff (CI run), without comparator mismatch (the INL stage is not built: pending). The model with the plan's figures and 2.5 ps sigma comparator offsets reads -49.2 dBc (model test case)
    * - DR-15
      - transient TDC sweeps and settle runs too slow for CI
      - high
@@ -164,13 +164,13 @@ a large share; **low** costs margin or clarity.
      - high
      - change since the first cycle after the step (6 for run A, 3 for run B), mean of cycles 8 to 10, model minus transistors over the transistors' change, printed as its size; the model fitted from the run's own cycles before the step (F-8)
      - ``benches/hatch/compare.py`` and its tests (a dead model reads 100, a factor of 2 reads 100, the wrong sign 200); rows model_phase_step, model_freq_step
-     - model_phase_step 7.82 / 6.04 % at tt / ff, model_freq_step 7.55 % at tt and 31.49 % at ff, missed (CI run: run B's model still takes pass 1's DCO and nominal thresholds); not measured at ss (failure 73, pending)
+     - model_phase_step 7.81 / 1.80 / 6.12 % at tt / ss / ff, met; model_freq_step 7.56 / 28.22 / 1.56 %, missed at ss (failure 84, pending) (CI run)
    * - DR-18
      - after run A's 60 ps step the transistor loop removed ~60 % of what the logic intends; a cycle of latency unaccounted for
      - high
      - the logic registers the decoded error: two cycles of latency (1.11 MHz, 68.6 deg, 1.44 dB with the registered gains). The missing correction was found at its cause: the loop benches print each cycle's fine code beside the code the RTL intends (equal in 10 of 10 cycles), and the DCO drifted +100 to +150 ppm a cycle because the coarse bank's off plates started at 0 V under uic and charged with a 12 ns time constant; the loop deck now starts them at vdd and pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop bench run A, rows loop_correction, model_phase_step
-     - fine code equal to the RTL's intent in 10 of 10 cycles at ff and 8 of 10 at tt (cause of the two not found yet; 10 of 10 at every corner in the CI run at 0cfd01c); correction 10.24 / 10.53 % at tt / ff, over the row's 5 % (CI run); ss not run (failure 73). Before the coarse-bank start: 2.54 % at tt (design run at db1d34d)
+     - fine code equal to the RTL's intent in every cycle of every run at tt, ss, ff (the measure corrected, F-14); correction 10.24 / 7.42 / 10.54 % at tt / ss / ff, over the row's 5 % (CI run). Before the coarse-bank start: 2.54 % at tt (design run at db1d34d)
    * - DR-19, DR-27
      - bias diode noise through 1.1 MHz/mV of pushing: -107 dBc/Hz at 1 MHz
      - high
@@ -188,19 +188,19 @@ a large share; **low** costs margin or clarity.
      - medium
      - ad, as, pd, ps on every transistor; wire loads by the plan's rule on every net that leaves a block or crosses an array
      - every block bench at tt, ss, ff; ``tests/test_div_measures.py`` and ``tests/test_tdc_map.py`` check junction areas and tap wires in the netlists
-     - moves recorded in ``doc/failures.md`` (failures 38 to 44); rows met before stay met at tt and ff; at ss the loop benches stopped in their tuning (failure 73, pending) (CI run)
+     - moves recorded in ``doc/failures.md`` (failures 38 to 44); rows met before stay met at every corner, the loop benches at ss again after failure 73 (CI run)
    * - DR-22
      - loop_lock can't fail for an open loop or a loop of the wrong sign
      - high
      - rows loop_count (miscounts on the DCO's own edges) and loop_correction (negative for the wrong sign) at every corner
      - ``tests/test_loop_measure.py`` (miscounts, correction with known answers and both signs); loop bench
-     - miscounts 0 and lock error 0.98 / 0.72 ps at tt / ff, correction 10.24 / 10.53 % (CI run); not measured at ss, where the loop benches stopped in their tuning (failure 73, pending)
+     - miscounts 0 and lock error 0.98 / 2.27 / 0.66 ps at tt / ss / ff, correction 10.24 / 7.42 / 10.54 % (CI run)
    * - DR-23
      - tune decks and loop deck simulate different oscillators (time step)
      - high
      - one maximum step, 1/(3.2 GHz)/50, and one set of options in every DCO deck; pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop and loop_b benches at every corner; dco bench states its step
-     - pass 1 found +437 ppm from the tune decks and re-tuned to +20 ppm at tt (design run at db1d34d); after pass 1 the loop deck runs +3 ppm from 3.2 GHz at tt and +30 ppm at ff (CI run); ss not run (failure 73)
+     - pass 1 found +437 ppm from the tune decks and re-tuned to +20 ppm at tt (design run at db1d34d); after pass 1 the loop deck runs +3 / +2 / -8 ppm from 3.2 GHz at tt / ss / ff (CI run)
    * - DR-24
      - the loop bench too slow for runs A and B in one bench
      - high
@@ -236,7 +236,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - none in the bias; pass 1 re-tunes the fine code from the loop deck's own frequency
      - loop benches (pass 1 prints the frequency it found)
-     - compensated: the loop deck runs +3 / +30 ppm from 3.2 GHz after pass 1 at tt / ff (CI run); ss not run (failure 73)
+     - compensated: the loop deck runs +3 / +2 / -8 ppm from 3.2 GHz after pass 1 at tt / ss / ff (CI run)
    * - F-4
      - the tdc bench's transfer check at tt reads 2 comparators more than 5 ps off their thresholds
      - medium
@@ -266,7 +266,7 @@ a large share; **low** costs margin or clarity.
      - high
      - the model fitted from the run's own cycles before the step: DCO frequency, divider delay, thresholds from the whole TDC at the loop's codes with a common offset fitted on conversions 0 to 4, the reference buffer's own step
      - ``tests/test_loop_measure.py`` (each fit with known answers); row model_phase_step
-     - model_phase_step 7.82 / 6.04 % at tt / ff (CI run), 285.5 / 28.0 % in the CI run at 0cfd01c; ss not measured (failure 73)
+     - model_phase_step 7.81 / 1.80 / 6.12 % at tt / ss / ff (CI run), 285.5 / 28.0 % at tt / ff in the CI run at 0cfd01c; run B fitted the same way (F-13)
    * - F-9
      - the zero-input mux is 5.94 ps asymmetric at ss against the plan's 3 ps (failure 72)
      - medium
@@ -290,19 +290,19 @@ a large share; **low** costs margin or clarity.
      - high
      - the dividers held in restart through the tune decks' operating point, released at 0.1 ns; the tune stops on a failed operating point, a deck drifting over 200 ppm between its halves, a band step outside half to twice the one before, a KDCO outside half to twice the plan's
      - ``tests/test_loop_tune.py`` (with excerpts of the CI run's logs at 45276bf); loop and loop_b benches at ss
-     - LOOP_SS_RESULT
+     - the tune takes cb = 3, fc = 116 at ss with every deck converged; loop at ss: lock error 2.27 ps, 0 miscounts, correction 7.42 %, model_phase_step 1.80 % (CI run); tt and ff tune to the same codes as before
    * - F-13
      - run B's model took pass 1's DCO and the lines' nominal thresholds: model_freq_step 31.49 % at ff (failure 78)
      - high
      - run B fitted as run A, from its own cycles before the step (DCO and divider from FB edges 0 to 3, the whole TDC's thresholds with a common offset from conversions 0 to 2, the offset at the middle of the gap where two conversions disagree)
      - ``tests/test_loop_measure.py`` (NearestMatchOffset); row model_freq_step
-     - MFS_RESULT
+     - 7.56 / 28.22 / 1.56 % at tt / ss / ff (CI run; 31.49 % at ff in the CI run at 45276bf): missed at ss (failure 84: the frequency step at REF_CK and the loop TDC's transfer away from zero; pending)
    * - F-14
      - the bench's intended fine code ran one above the logic's in 2 cycles (run A at tt, run B at ff) (failure 79)
      - low
      - the measure's PI filter follows pi_filter.sv: fc before the integrator's update, r_q a cycle behind, conversion -2 read
      - ``tests/test_loop_measure.py`` (Intent, on the four runs' codes in ``tests/cases/pi_filter_runs.json``)
-     - INTENT_RESULT
+     - 0 cycles off the intended code in every loop and loop_b run at tt, ss, ff (CI run)
    * - F-15
      - r_q is registered while the loop is held, so the conversion made before loop_en enters the integrator's first update (+0.21 fine code at tt by arithmetic, up to ~1.3 at G near 64)
      - low
@@ -310,8 +310,8 @@ a large share; **low** costs margin or clarity.
      - ``tests/test_loop_measure.py`` shows today's behaviour
      - open
    * - F-16
-     - the pll bench over the plan's 20 minutes (29.4 / 29.6 / 32.0 at tt / ss / ff, CI run at 45276bf)
+     - the pll bench over the plan's 20 minutes (29.4 / 29.6 / 32.0 at tt / ss / ff in the CI run at 45276bf)
      - medium
      - restart decks one copy a deck (failure 82), a taps-only first trim deck, KLU for the line tables only (failure 81), spur bins without a whole FFT (failure 83), ISF kicks from 4 ns with a settling check; the margin decks keep 50 steps a cycle (failure 80)
      - ``tests/test_pllrows_time.py``; pll bench at every corner
-     - PLL_TIME_RESULT
+     - 24.8 / 24.8 / 27.2 minutes at tt / ss / ff (CI run), over the 20 (pending ``pll-bench-time``); every figure within its own noise of the CI run at 45276bf

@@ -49,7 +49,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
-commit 45276bf (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+commit db9278c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores), unless the row names another. No block is drawn yet, so every transistor figure is from
 the schematic; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -63,23 +63,23 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 15.09 / 15.06 / 14.97 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_range | >= 360 ps | 483.0 / 482.0 / 479.2 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 0.60 / 5.96 / 2.46 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim | met (no comparator mismatch, TDC noise or divider jitter in it) |
+| spe | <= 15 ps | 1.35 / 5.44 / 2.05 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim | met (no comparator mismatch, TDC noise or divider jitter in it) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.224 ps (estimate; 1.317 at ss, 1.021 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -60.58 dBc (-60.94 at tt, -60.27 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 measured thresholds | met (without comparator mismatch: pending) |
+| jitter | <= 1.5 ps | 1.227 ps (estimate; 1.309 at ss, 1.024 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -60.28 dBc (-61.02 at tt, -60.29 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 measured thresholds | met (without comparator mismatch: pending) |
 | power | <= 90 mW | 18.41 mW (20.39 at ff, not judged) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -60.58 dBc | ss | as spur | met (stretch) |
+| spur_stretch | <= -45 dBc | -60.28 dBc | ss | as spur | met (stretch) |
 | coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds | met (stretch; the logic's own clock-to-restart delay is not in it: pending) |
 | loop_lock | <= 30 ps | 0.98 ps | tt | schematic, loop run A | met |
-| loop_lock_corners | <= 30 ps | 0.98 / none / 0.72 ps | tt / ss / ff | schematic, loop run A | pending: the loop benches stopped in their tuning at ss (failure 73; 1.64 ps at ss in the CI run at 0cfd01c) |
-| loop_count | 0 | 0 / none / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | pending at ss (failure 73) |
-| loop_correction | >= 5 % | 10.24 / none / 10.53 % | tt / ss / ff | schematic, loop run A | pending at ss (failure 73) |
-| model_phase_step | <= 20 % | 7.82 / none / 6.04 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met at tt and ff; pending at ss (failure 73) |
-| model_freq_step | <= 20 % | 7.55 / none / 31.49 % | tt / ss / ff | model against schematic, loop_b run B | missed at ff (run B's model still takes pass 1's DCO and nominal thresholds), pending at ss (failure 73) |
+| loop_lock_corners | <= 30 ps | 0.98 / 2.27 / 0.66 ps | tt / ss / ff | schematic, loop run A | met |
+| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
+| loop_correction | >= 5 % | 10.24 / 7.42 / 10.54 % | tt / ss / ff | schematic, loop run A | met |
+| model_phase_step | <= 20 % | 7.81 / 1.80 / 6.12 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met |
+| model_freq_step | <= 20 % | 7.56 / 28.22 / 1.56 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B | missed at ss (failure 84: the model takes the frequency step at the source, not at REF_CK, and the loop's TDC reads low away from zero; pending) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 15.96 / 16.88 / 14.95 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met |
 | div_margin | >= 0 % | 26.3 / 3.75 / 58.1 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
-| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 3 failures of 53 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: three listed misses (5325 library cells against the plan's 4000; the calibration sweep, 3 of 12 spreads outside; the trim's mean phase at N = 31, -2.15 ps against 2) |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 53 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5846 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
@@ -108,22 +108,22 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | dco | tt ss ff | 1 | about 5 / 5 / 6 |
 | tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 10.3 / 4.2 / 4.8 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
-| divsel | tt ss ff | 1 | 25 / 25 / 26 |
-| pll | tt ss ff | 1 | 29.4 / 29.6 / 32.0 |
-| loop (run A) | tt ss ff | 1 | 44 / stopped in tuning / 64 |
-| loop_b (run B) | tt ss ff | 1 | 45 / stopped in tuning / 65 |
+| divsel | tt ss ff | 1 | 30 / 29 / 25 |
+| pll | tt ss ff | 1 | 24.8 / 24.8 / 27.2 |
+| loop (run A) | tt ss ff | 1 | 48 / 42 / 67 |
+| loop_b (run B) | tt ss ff | 1 | 51 / 44 / 68 |
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
 
 In the CI run above, `make test` and the model's build took 4 minutes and sign-off's spec check
-85 minutes (5100 s, eight jobs side by side); the longest jobs were the loop benches at ff (64
-and 65 minutes), which start after ~15 minutes of other jobs. The faults check then reran the
-dco bench at three corners for the coarse-bank fault (caught at every corner: overlap -53.2 /
--84.1 / -22.8 %) and the logic bench's case for the logic fault (caught); the zero-input fault's
-pll runs moved spe to 23.26 / 44.12 ps at tt / ss, but its ff run was still going at 116 minutes,
-so the run was stopped there and that fault is out of the configuration (pending).
+93 minutes (5587 s, eight jobs side by side); the longest jobs were the loop benches at ff (67
+and 68 minutes), which started 17 and 25 minutes in, behind the clkout samples and the pll runs.
+The faults check then reran the dco bench at three corners for the coarse-bank fault and the
+logic bench's case for the logic fault, both caught (282 s). `.ci/run` took 99.6 minutes on 8
+cores, 584.9 core-minutes. The zero-input fault (tests/faults/zero_path_min_inverter.patch) is
+out of the configuration: its three pll runs would follow the spec check (pending).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
@@ -140,7 +140,7 @@ one that is missing.
 
 ## Use
 
-    make                  # the whole transistor loop at tt (bench loop, ~41 minutes on one core)
+    make                  # the whole transistor loop at tt (bench loop, ~48 minutes on one core)
     make test             # unit tests, lint, sign-off of both configurations (CI)
     make unit             # the unit tests alone (about a minute)
     make model bench      # the model and its speed
@@ -168,7 +168,10 @@ vdl_lines, 52 saffs and 52 retime flops, clkdiv2, clkbuf with 150 fF ADC loads) 
 the logic's restart driving the prescaler and counters. Integer mode, N = 32, started in lock:
 tune decks of the DCO and dividers alone find the band (secant steps) and fine code for
 3.2 GHz, the tdc bench's search finds the delay-line codes, and the bench preloads them
-through register writes. Every deck that runs the DCO takes the loop deck's own maximum step,
+through register writes. The tune decks hold the dividers in restart through their operating point
+(TSPC flops have no static state on a standing clock), and the tune stops on a failed
+operating point, a deck whose DCO drifts over 200 ppm between its halves, or a band step or
+KDCO outside half to twice what it should match. Every deck that runs the DCO takes the loop deck's own maximum step,
 1/(3.2 GHz)/50, and the same options. The tank, the bias and the coarse bank's off plates
 start from initial conditions, the reference buffer from its periodic steady state. Pass 1
 (the deck with the TDC's input loads in its place, loop held) measures the DCO's own frequency
@@ -178,7 +181,9 @@ fourth REF edge after reset (two edges each for the reset's and loop_en's synchr
 cycle 10; run A steps the reference's phase by 60 ps after cycle 5, run B its frequency by
 1000 ppm after cycle 2. Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the
 logic's error and fine code beside the code the RTL intends, and the DCO's frequency. The
-model runs the same stimulus on a fit written from the bench's own measurements, and the
+model runs the same stimulus on a fit written from the bench's own measurements (the DCO's
+frequency, the divider's delay and the whole TDC's thresholds with their common offset, all
+from the run's own cycles before the step), and the
 bench prints the model's error by the metric of the review (change since the first cycle
 after the step, mean of cycles 8 to 10, model minus transistors over the transistors' change).
 
