@@ -164,8 +164,9 @@ def _fft(x):
     return x
 
 
-def welch(x, fs, nperseg=NPERSEG):
-    """(frequencies, one-sided density) of x by Welch's method: Hann, half overlap, mean removed."""
+def _hann(x, fs, nperseg):
+    """The Hann window of a segment and the density's normalisation, fs sum(w^2), after
+    checking the segment length and the sample rate."""
     if nperseg < 8 or nperseg & (nperseg - 1):
         raise NoiseError(f"nperseg {nperseg} is not a power of 2 of at least 8")
     if len(x) < nperseg:
@@ -174,6 +175,12 @@ def welch(x, fs, nperseg=NPERSEG):
         raise NoiseError(f"sample rate {fs!r}")
     w = [0.5 - 0.5 * math.cos(2 * math.pi * i / nperseg) for i in range(nperseg)]
     norm = fs * math.fsum(v * v for v in w)
+    return w, norm
+
+
+def welch(x, fs, nperseg=NPERSEG):
+    """(frequencies, one-sided density) of x by Welch's method: Hann, half overlap, mean removed."""
+    w, norm = _hann(x, fs, nperseg)
     half = nperseg // 2
     acc = [0.0] * (half + 1)
     step = nperseg // 2
@@ -195,16 +202,9 @@ def welch_grid(x, fs, nperseg, grid):
     grid / 2 - 1: {bin: density}. Each segment's DFT at those bins, not its whole FFT: with the
     windowed segment s_n, X(m P + d) = sum_b (sum_a s_(grid a + b) e^(-2 pi i d (grid a + b) / nperseg))
     e^(-2 pi i m b / grid), P = nperseg / grid; the same sums as welch(), about 10 times faster."""
-    if nperseg < 8 or nperseg & (nperseg - 1):
-        raise NoiseError(f"nperseg {nperseg} is not a power of 2 of at least 8")
+    w, norm = _hann(x, fs, nperseg)
     if grid < 4 or nperseg % grid:
         raise NoiseError(f"nperseg {nperseg} is not a multiple of {grid}: the spurs would fall between bins")
-    if len(x) < nperseg:
-        raise NoiseError(f"{len(x)} samples: fewer than one segment of {nperseg}")
-    if not (fs > 0):
-        raise NoiseError(f"sample rate {fs!r}")
-    w = [0.5 - 0.5 * math.cos(2 * math.pi * i / nperseg) for i in range(nperseg)]
-    norm = fs * math.fsum(v * v for v in w)
     per, half = nperseg // grid, nperseg // 2
     shift = {d: [cmath.exp(-2j * math.pi * d * i / nperseg) for i in range(nperseg)] for d in (-1, 1)}
     ms = range(1, grid // 2)
