@@ -308,10 +308,22 @@ a large share; **low** costs margin or clarity.
      - low
      - none yet: holding r_q at 0 until run would change every bench's lock path; the measure (F-14) follows the logic as it is
      - ``tests/test_loop_measure.py`` shows today's behaviour
-     - open
+     - open (pending ``rtl-rq-held``)
    * - F-16
      - the pll bench over the plan's 20 minutes (29.4 / 29.6 / 32.0 at tt / ss / ff in the CI run at 45276bf)
      - medium
      - restart decks one copy a deck (failure 82), a taps-only first trim deck, KLU for the line tables only (failure 81), spur bins without a whole FFT (failure 83), ISF kicks from 4 ns with a settling check; the margin decks keep 50 steps a cycle (failure 80)
      - ``tests/test_pllrows_time.py``; pll bench at every corner
      - 24.8 / 24.8 / 27.2 minutes at tt / ss / ff (CI run), over the 20 (pending ``pll-bench-time``); every figure within its own noise of the CI run at 45276bf
+   * - F-17
+     - the pll bench's dco_top deck at ss and its divider decks at ss and ff lose their operating point as the tune decks did (failure 73) and start from ngspice's transient fallback
+     - low
+     - none yet: their figures agree with the other benches (f_dco_max 3.2712 GHz against the dco bench's 3.2689 at ss); the restart hold of the tune decks to be carried over
+     - pll bench logs (gmin and source stepping lines)
+     - open (pending ``pll-op-fallback``; CI run)
+   * - F-18
+     - restart_delay_ps, taken by the model's cold start, is measured with the dividers on an ideal pulse clock, not dco_buf's ckd
+     - low
+     - none yet: the cold start holds with the restart delays measured, 335 / 304 / 52 ps at tt / ss / ff (CI run); the deck to be driven through dco_buf as div_delay is
+     - pll bench restart decks
+     - open (pending ``pll-restart-clock``)
