@@ -1,5 +1,5 @@
 .subckt refbuf in out vdd vss
-* out rises at the sine's falling zero crossing plus ~0.3 ns (three inversions)
+* out rises ~1.19 ns after the sine's falling zero crossing at tt (the loop bench's fit: 6.19 ns after the rising one)
 * coupling: MIM 30 x 30 um (~1.8 pF); with the feedback resistor's Miller-reduced ~30 kohm the
 * high-pass corner sits near 3 MHz, far below 100 MHz; the pad's 1.5 pF sees it in parallel
 XC1 in g sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -3,8 +3,8 @@ Design review table
 
 Every finding of the design reviews of hatch-vernier, in one table: the review of the plan
 (DR-1 to DR-17), the second review of the plan (SR-1 to SR-6), the review of the first loop
-(DR-18 to DR-24) and the revised plan's review (DR-25 to DR-28), and the faults found while
-building. Each line gives the failing case, its severity, the fix or the reason for none, the
+(DR-18 to DR-24), the revised plan's review (DR-25 to DR-28), the review of the logic, model and
+corners (DR-29 to DR-39), and the faults found while building. Each line gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and its latest result with the run that made it.
 
 Runs named here: **CI run** is ``signoff run signoff/hatch.toml`` as ``.ci/run`` makes it on
@@ -37,7 +37,7 @@ a large share; **low** costs margin or clarity.
      - integer-mode limit cycle of the TDC quantisation, ~4.3 ps rms
      - high
      - 2-bit start-edge dither of LSB/4 from an LFSR, subtracted in ``tdc_decode``
-     - logic bench cases "dither subtraction", "dth changes only on falling edges"; the loop benches run with the dither on; the model carries the four measured dither delays
+     - logic bench cases "dither subtraction", "dth changes only on falling edges"; the loop benches run with the dither on; the model takes LSB/4 as the dither step, not a measurement (an earlier line here said it carried four measured delays; DR-34)
      - logic cases pass (CI run); the jitter row's model run treats the quantisation with the dither (model)
    * - DR-3
      - ``cfg_dsm`` of a constant gives 0,1,1,0
@@ -219,6 +219,60 @@ a large share; **low** costs margin or clarity.
      - two benches, ``loop`` and ``loop_b``, each with its own tuning and fit; tuning by secant steps; lead-in only what the logic's reset needs. The TDC's devices are ~90 % of a point's cost; ``.options bypass=1`` moved the DCO by 2 % and is not used
      - every loop run prints its steps, Newton iterations and minutes
      - run A at tt: 26,271 steps, 99,474 Newton iterations, 34.6 minutes; the bench 44 / 64 minutes at tt / ff, loop_b 45 at tt (CI run): over the 35-minute budget (pending)
+   * - DR-29
+     - the fast line's delay follows how many comparators' tails are on, which follows the input; run B at ss reads 45.0 ps as 33.75 ps and errs 10 to 17 ps low from +5 to +63 ps
+     - high
+     - a transfer check of the whole TDC with the reference from refbuf and FB from the counters, held at <= 0.25 LSB against the composed thresholds; each cause mended in the circuit, the taps' loading among them
+     - not built yet
+     - open (pending ``tdc-transfer``; model_freq_step at ss, failure 84)
+   * - DR-30
+     - q retimed at the REF fall leaves decode and cancel 5.0 ns for a 5.96 ns path at tt (about 9 ns at ss)
+     - high
+     - a later-enough retime clock that leaves at least 7 ns at the slow Liberty corner, two cycles of latency kept, the comparators' resolution time stated; or a third cycle
+     - ``make logic-timing`` at the slow corner
+     - open (pending ``logic-timing``)
+   * - DR-31
+     - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
+     - high
+     - a REF_CK flop beside the counters releases the restart; the logic changes restart on the REF fall
+     - not built yet
+     - open (pending ``restart-logic-delay``)
+   * - DR-32
+     - BSTEP is a reset value 29 codes short at tt and ~1,900 ppm short at ss: every band step kicks the loop 150 to 290 ps; the mode switch row never crosses a band
+     - high
+     - BSTEP measured by the logic; the mode switch row over switches that cross a band
+     - not built yet
+     - open (pending ``bstep-measured``)
+   * - DR-33, DR-37
+     - after a loss of lock ready stays high and nothing re-locks; lost clears only with run
+     - high
+     - ready = in RUN and locked; lost sticky until software clears it; a re-lock keeps run, cb and the integrator; repeated failures return to band search with a flag
+     - not built yet
+     - open (pending ``ready-after-loss``)
+   * - DR-34
+     - the jitter estimate leaves out comparator noise, the dither step's error and the dividers and clock output: about 1.48 ps against 1.5
+     - high
+     - every source measured on transistors at each corner and carried by the model
+     - not built yet
+     - open (pending ``pll-tdc-noise``)
+   * - DR-35, DR-39
+     - CI's lines not priced from measured costs; with every row built CI would reach ~740 core-minutes
+     - medium
+     - budgets by core-minutes from each deck's measured seconds a REF cycle, the longest jobs first; the transfer check within 10 minutes a corner; settle priced at its causes
+     - ``.ci/run`` prints its core-minutes; the README's jobs table
+     - open: 99.6 minutes and 584.9 core-minutes (CI run), loop benches over their 60-minute line at ff (pending ``loop-bench-time``)
+   * - DR-36
+     - BSTEP can't come from one band step after the first lock (the next band is out of lock_det's range for most fine codes)
+     - high
+     - BSTEP from band search's drift reading of two adjacent bands or two locks inside the range; refused outside 0.5 to 2 times the reset value
+     - not built yet
+     - open (pending ``bstep-measured``)
+   * - DR-38
+     - the first FB after a restart comes 30 DCO periods after the release at either N: ~300 ps later against REF at N = 31
+     - high
+     - the restart's first count follows N (29 + div_sel periods)
+     - not built yet
+     - open (pending ``restart-first-count``)
    * - F-1
      - an instance multiplier on a subcircuit of kit devices is ignored by ngspice
      - high

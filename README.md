@@ -7,7 +7,7 @@ reference. The phase detector is a two-dimensional Vernier TDC: two tunable dela
 (tauS = 75 ps, tauF = 60 ps, LSB 15 ps), 52 sense-amplifier flip-flop comparators on a spiral
 map with a retiming flop each, and four folding configurations that a second-order
 delta-sigma picks each cycle. TSPC dividers (a 4/5 prescaler with program and swallow
-counters, both held by a REF-timed restart) divide by 31 or 32. The logic (SystemVerilog on
+counters, both held by a restart that a flop of the logic releases after a REF edge) divide by 31 or 32. The logic (SystemVerilog on
 sky130_fd_sc_hd at 100 MHz) starts the PLL, searches the DCO's band, calibrates the TDC's
 delays and offset, filters the phase error in a proportional-integral loop near 1.1 MHz with
 two REF cycles of latency, cancels the fractional ripple, detects lock and switches between
@@ -66,10 +66,10 @@ reasons.
 | spe | <= 15 ps | 1.35 / 5.44 / 2.05 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim | met (no comparator mismatch, TDC noise or divider jitter in it) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
 | jitter | <= 1.5 ps | 1.227 ps (estimate; 1.309 at ss, 1.024 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -60.28 dBc (-61.02 at tt, -60.29 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 measured thresholds | met (without comparator mismatch: pending) |
+| spur | <= -40 dBc | -60.28 dBc (-61.02 at tt, -60.29 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges | met on those terms: without comparator mismatch, with KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32), and on thresholds that the transfer check has not yet confirmed away from zero (DR-29); pending |
 | power | <= 90 mW | 18.41 mW (20.39 at ff, not judged) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | -60.28 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds | met (stretch; the logic's own clock-to-restart delay is not in it: pending) |
+| coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only | met at N = 32 (stretch); not run at a fractional target, which ramps up to 64 cycles a 1/64 step, nor with the logic's own clock-to-restart delay (pending) |
 | loop_lock | <= 30 ps | 0.98 ps | tt | schematic, loop run A | met |
 | loop_lock_corners | <= 30 ps | 0.98 / 2.27 / 0.66 ps | tt / ss / ff | schematic, loop run A | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
@@ -77,7 +77,7 @@ reasons.
 | model_phase_step | <= 20 % | 7.81 / 1.80 / 6.12 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met |
 | model_freq_step | <= 20 % | 7.56 / 28.22 / 1.56 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B | missed at ss (failure 84: the model takes the frequency step at the source, not at REF_CK, and the loop's TDC reads low away from zero; pending) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
-| mode_switch | <= 60 ps | 15.96 / 16.88 / 14.95 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met |
+| mode_switch | <= 60 ps | 15.96 / 16.88 / 14.95 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.3 / 3.75 / 58.1 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
 | rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 53 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5846 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
@@ -156,8 +156,10 @@ While designing, one bench at one corner: `signoff sim signoff/hatch.toml BENCH 
 equations and interface are in `model/README.md`). It runs the same logic with the same
 register writes and LFSR states as the transistor loop, evaluated on REF and FB edges. The
 benches fit it from their own transistor measurements at their corner (nothing is stored
-between benches). Speed: `make bench` printed 1.11, 1.35 and 1.40 M REF cycles a second on
-one core of this machine at 17:34 with CI's eight jobs on the other cores (load 8).
+between benches). Speed: `make bench` printed 0.72, 0.70 and 0.48 M REF cycles a second on
+one core in three runs at ef0cd47 (3 M cycles in 4.3 to 6.4 s a whole process, simulations
+starting on the other cores), under the plan's 1 M (pending `model-speed`); an
+earlier line here gave 1.11 to 1.40 M, which the design review could not reproduce (0.51 M).
 
 ## The loop benches
 
