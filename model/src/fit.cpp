@@ -38,7 +38,7 @@ const std::set<std::string> known = {
     "corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_delay_ps", "fb_offset_ps",
     "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "tau_s_ps", "tau_f_ps",
     "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload",
-    "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs",
+    "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs", "clk_jitter_fs",
     "line_s_ps", "line_f_ps", "zero_x_ps", "restart_delay_ps"};
 
 struct Fields {
@@ -218,6 +218,7 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
   fit.ref_jitter = optional_rms("ref_jitter_fs", 1e-15);
   fit.tdc_noise = optional_rms("tdc_noise_ps", 1e-12);
   fit.div_jitter = optional_rms("div_jitter_fs", 1e-15);
+  fit.clk_jitter = optional_rms("clk_jitter_fs", 1e-15);
   if (f.value.count("dco_pn_1mhz_dbc")) {
     const double l = f.real("dco_pn_1mhz_dbc");
     if (!(l < -40)) f.fail("dco_pn_1mhz_dbc", "must be below -40 dBc/Hz");
@@ -290,6 +291,7 @@ std::string noise_summary(const Fit& fit) {
   if (fit.ref_jitter > 0) std::snprintf(buf, sizeof buf, "ref %.4g fs rms", fit.ref_jitter * 1e15), add(buf);
   if (fit.tdc_noise > 0) std::snprintf(buf, sizeof buf, "tdc %.4g ps rms", fit.tdc_noise * 1e12), add(buf);
   if (fit.div_jitter > 0) std::snprintf(buf, sizeof buf, "div %.4g fs rms", fit.div_jitter * 1e15), add(buf);
+  if (fit.clk_jitter > 0) std::snprintf(buf, sizeof buf, "clk %.4g fs rms", fit.clk_jitter * 1e15), add(buf);
   return out.empty() ? "none" : out;
 }
 

@@ -122,7 +122,7 @@ double gauss_at(uint64_t seed, uint64_t stream, long k) {
   return ziggurat([&s] { return splitmix64(s); });
 }
 
-enum Stream : uint64_t { stream_ref = 1, stream_dco = 2, stream_tdc = 3, stream_div = 4 };
+enum Stream : uint64_t { stream_ref = 1, stream_dco = 2, stream_tdc = 3, stream_div = 4, stream_clk = 5 };
 
 // The DCO's free-running phase noise as phase kicks over each interval tau (a REF cycle):
 //   white FM:   S_df = 2 L(1 MHz) (1 MHz)^2  [Hz^2/Hz, one-sided]  ->  var(dphi) = S_df / 2 tau  [cycles^2]
@@ -495,6 +495,7 @@ std::vector<std::pair<int, int>> cold_writes(const Stimulus& s) {
 }  // namespace
 
 struct Pll::Impl {
+  const uint64_t seed;                 // of every random source
   const Fit fit;
   RefSource ref;
   Dco dco;
@@ -535,8 +536,8 @@ struct Pll::Impl {
   Cycle rec{};                         // the cycle being completed
   bool have_rec = false;
 
-  Impl(const Fit& f, const Stimulus& s, uint64_t seed)
-      : fit(f), ref(f, seed), dco(f), tdc(fit, seed), dco_noise(f, seed), div_rng(seed, stream_div),
+  Impl(const Fit& f, const Stimulus& s, uint64_t seed_)
+      : seed(seed_), fit(f), ref(f, seed), dco(f), tdc(fit, seed), dco_noise(f, seed), div_rng(seed, stream_div),
         cold(s.cold), bus(bus_events(s.cold ? cold_writes(s) : s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
     preload_end = bus.size();
     k_first = ref.first_after(t_reset);
@@ -662,8 +663,17 @@ struct Pll::Impl {
 
   // DCO cycles from the last ideal rise to ideal rise k (this rise, at t, less the reference's
   // jitter and step): the DCO's phase against the clock's own time base
+  // The output chain (clkdiv2, clkbuf) delays the sampling clock's edge near ideal rise k by o_k,
+  // white: the clock's phase there is phi_dco - f_dco o_k. A white edge jitter sigma_clk spreads
+  // over 0..f_clk / 2; sampled once a REF cycle all of a sample's variance lands in 0..f_ref / 2,
+  // so each sample carries the clock's in-band share:
+  //   o_k = sigma_clk sqrt(f_ref / f_clk) g_k,   f_clk = f_dco / 2
+  double clk_delay(long k) const {
+    if (!(fit.clk_jitter > 0)) return 0;
+    return fit.clk_jitter * std::sqrt(fit.f_ref / (fit.f_dco / 2)) * gauss_at(seed, stream_clk, k);
+  }
   double dco_cycles_to(long k, double t) {
-    const double phi = dco.phi(t) - dco.f_dco() * (t - ref.t_ideal(k));
+    const double phi = dco.phi(t) - dco.f_dco() * (t - ref.t_ideal(k)) - dco.f_dco() * clk_delay(k);
     const double n = static_cast<double>(dco_count - count_at_rise) + (phi - phi_at_rise);
     count_at_rise = dco_count;
     phi_at_rise = phi;

@@ -440,6 +440,33 @@ void test_noise() {
           "noise: FB off its place by 400 fs rms within 3 % (" + ratio_text(r) + " of it)");
   }
 
+  // output chain: each REF sample of the clock's phase off by o_k = sigma sqrt(f_ref / f_clk) g_k,
+  // so dco_cycles (a difference of two samples) spreads by f_dco sqrt(2) sigma sqrt(f_ref / f_clk);
+  // 1.6 ps a clk_adc edge at f_clk = 1.6 GHz: 0.4 ps a sample, 1.81e-3 DCO cycles rms
+  {
+    hatch::Fit f = base;
+    f.f_dco = 3.2e9;
+    Stats quiet;
+    {
+      hatch::Pll pll(f, {}, 7);
+      for (int k = 0; k < cycles; ++k) quiet.add(pll.next().dco_cycles);
+    }
+    f.clk_jitter = 1.6e-12;
+    hatch::Pll pll(f, {}, 7);
+    Stats s;
+    for (int k = 0; k < cycles; ++k) s.add(pll.next().dco_cycles);
+    const double want = 3.2e9 * std::sqrt(2.0) * 0.4e-12;
+    const double r = std::sqrt(std::max(s.rms() * s.rms() - quiet.rms() * quiet.rms(), 0.0)) / want;
+    check(std::fabs(r - 1) < 0.03 && std::fabs(s.mean - quiet.mean) < 1e-5,
+          "noise: the output chain's 1.6 ps an edge moves dco_cycles by f_dco sqrt(2) 0.4 ps rms within 3 % (" +
+              ratio_text(r) + " of it)");
+    const hatch::Fit g = hatch::Fit::parse(slurp("tests/cases/fit_nominal.fit") + "clk_jitter_fs = 120\n");
+    check(std::fabs(g.clk_jitter - 120e-15) < 1e-27 && has(hatch::noise_summary(g), "clk 120 fs rms"),
+          "noise: clk_jitter_fs read in fs and named in the header");
+    check(has(fit_error(slurp("tests/cases/fit_nominal.fit") + "clk_jitter_fs = -3\n", true), "clk_jitter_fs"),
+          "noise: a negative clk_jitter_fs is refused by name");
+  }
+
   // comparator noise: x swept slowly over +-100 ps; the error of e_obs against x grows from
   // the LSB's LSB^2 / 12 (dithered, uniform) to about LSB^2 / 12 + sigma^2
   {

@@ -61,6 +61,7 @@ struct Fit {
   double ref_jitter = 0;                 // s rms a REF_CK edge, source and buffer, white
   double tdc_noise = 0;                  // s rms a comparator and conversion, referred to x
   double div_jitter = 0;                 // s rms a FB edge, prescaler and counters, white
+  double clk_jitter = 0;                 // s rms a clk_adc edge, clkdiv2 and clkbuf, white over 0..f_clk / 2
 
   static Fit read(const std::string& path);        // throws FitError
   static Fit parse(const std::string& text, const std::string& name = "fit");

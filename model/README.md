@@ -21,6 +21,7 @@ compared cycle by cycle.
 | `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
 | `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB rises. Restart (DR-25): from the REF_CK rise that raises the logic's restart no count ends (prescaler in its load state, o low; counters in count 0, FB high, mc = not div_sel; fbcnt steps once if FB was low, counts 4 to 6, 19 or more DCO cycles into the count, and then holds); released at rise t_rel, the first DCO edge after t_rel + restart_delay (e0) sees the release, the prescaler's output rises at e(3 + mc) and takes the counters to count 1, and counts 1 to 6 take 26 + div_sel cycles: with mc = 1 - div_sel, FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 31) + div_delay at N = 31 and 32 alike (a count of N begun at the virtual edge e(mc - 2), its div_sel sampled 20 cycles in), one REF period after t_rel near 3.2 GHz; counts of N from there |
 | `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); under cal_zero x = zero_x - d[dth] (the zero-input mux); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py` at the fit's ds, df; at the logic's ds, df: threshold[i] + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)) from the line tables, re-sorted only when a code changes; the codes and cal_zero of a conversion are the logic's after the rise that starts it; t_fb is the FB edge nearest the REF_CK rise |
+| `Output` | the sampling clock's edge near ideal rise k comes o_k late (the output chain, `clk_jitter_fs`): its phase there is phi_dco - f_dco o_k, o_k = clk_jitter sqrt(f_ref / f_clk) g_k with f_clk = f_dco / 2 and g_k white (a white edge jitter spread over 0..f_clk / 2 puts that share in 0..f_ref / 2, where the REF-rate samples hold it all); it is in `dco_cycles` only, not in the loop |
 | `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch, the sequencer's state for the cold start |
 
 Every random source has its own generator (xoshiro256** seeded from `--seed` and the source),
@@ -120,7 +121,7 @@ For a `pll` bench, each from the fit file it writes:
 | `noise.jitter_row(fit)` | one run of 4096 + 2^18 cycles, `--phase`, the first 4096 dropped | `jitter_ps` (sampling clock, 10 kHz to 50 MHz), `model_ps`, `dco_fold_ps` | the loop bench's fields and all five noise fields |
 | `noise.spur_row(fit)` | k = 1..63, `--frac k --phase` (and `extra` arguments), 4096 + 65536 cycles each, the first 4096 dropped | `spur_dbc` (worst over k and offsets, sampling clock), `k`, `f_hz`, `per_k` | as above; at ss, `thresholds_ps` (or `cmp_offset_ps`) from the tdc bench; noise fields optional |
 | `noise.dco_noise_fields(f0, a, b, f)` | nothing | `dco_pn_1mhz_dbc`, `dco_flicker_corner_hz` from the DCO's timing spectrum S_x(f) = (a + b(f)) / (2 pi f)^2, b given at f | |
-| `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div}` in ps | as the jitter row |
+| `noise.jitter_by_source(fit)` | the jitter row's run, then one run a source alone with the quantisation | `{all, quantisation, dco, ref, tdc, div, clk}` in ps, and each run's L(f) | as the jitter row |
 | `modes.switch_row(fit)` | r = 0..63, `--switch 63:1000:3000+r --long`, 1000 cycles after | `switch_error_ps` (peak abs(e_c) LSB / 16 from the request in to the end), `r`, `cycle`, `per_r`, `back` | the loop bench's fields; the preload must write CTRL |
 
 A run that asks for what the fit does not hold stops with a message (exit 1): delay-line codes
@@ -187,6 +188,7 @@ one from a dict.
 | `ref_jitter_fs` | fs | optional: rms jitter of each REF_CK edge, source and buffer, white; left out, none |
 | `tdc_noise_ps` | ps | optional: rms noise of each comparator at each conversion, referred to x; left out, none |
 | `div_jitter_fs` | fs | optional: rms jitter of each FB edge, prescaler, counters and the FB path, white; left out, none |
+| `clk_jitter_fs` | fs | optional: rms jitter of each clk_adc edge from the output chain (clkdiv2, clkbuf), white over 0..f_clk / 2; each REF sample of the clock's phase takes its in-band share, o_k = clk_jitter sqrt(f_ref / f_clk) g_k; left out, none |
 | `restart_delay_ps` | ps | optional: the restart's fall reaches the prescaler's retiming flop this long after the REF_CK rise that releases it (the logic's clock to output and the wire, less the flop's setup), 0 .. T_ref / 2; left out, 0 |
 
 Numbers take C syntax (`3.2e9`, `0x24EC`). Example: `tests/cases/fit_nominal.fit`.
