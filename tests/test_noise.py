@@ -189,7 +189,7 @@ class BySource(unittest.TestCase):
         text = noise.fit_with(CASES / "fit_nominal_noise.fit", ("ref_jitter_fs",))
         names = [l.split("=")[0].strip() for l in text.split("\n") if "=" in l.split("#")[0]]
         self.assertIn("ref_jitter_fs", names)
-        for gone in ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "tdc_noise_ps", "div_jitter_fs"):
+        for gone in ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "tdc_noise_ps", "div_jitter_fs", "clk_jitter_fs"):
             self.assertNotIn(gone, names)
         self.assertIn("preload", names)
         with self.assertRaises(noise.NoiseError):
@@ -197,7 +197,7 @@ class BySource(unittest.TestCase):
 
     def test_each_source_alone_and_all(self):
         got = noise.jitter_by_source(CASES / "fit_nominal_noise.fit", cycles=2 ** 15)
-        self.assertEqual(sorted(got), ["all", "dco", "div", "quantisation", "ref", "tdc"])
+        self.assertEqual(sorted(got), ["all", "clk", "dco", "div", "quantisation", "ref", "tdc"])
         # the two large sources stand out of a short run's spread; ref and div add a few percent
         for name in ("dco", "tdc", "all"):
             self.assertGreater(got[name], 1.1 * got["quantisation"], name)

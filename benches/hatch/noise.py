@@ -47,6 +47,14 @@ NPERSEG = 2 ** 15               # 3.05 kHz bins at 100 MHz: the first full bin a
 CLOCK_DIVIDE = 2                # sampling clock = DCO / 2
 
 
+# the fit's noise fields (model/README.md, Fit file): the DCO with the bias through its pushing, the
+# reference buffer, the comparators, the dividers, the output chain
+NOISE_FIELDS = ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs",
+                "clk_jitter_fs")
+SOURCES = {"quantisation": (), "dco": ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz"), "ref": ("ref_jitter_fs",),
+           "tdc": ("tdc_noise_ps",), "div": ("div_jitter_fs",), "clk": ("clk_jitter_fs",)}
+
+
 class NoiseError(ValueError):
     """A phase run, a fit or a figure that can't be made."""
 
@@ -383,8 +391,7 @@ def jitter_row(fit_path, cycles=2 ** 18, seed=1, settle=2 ** 12, model=MODEL):
     """jitter() of one integer-mode run of `cycles` REF cycles after `settle` dropped ones, on the fit,
     which must hold the noise fields."""
     fit = read_fit(fit_path)
-    missing = [f for f in ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps",
-                           "div_jitter_fs") if f not in fit]
+    missing = [f for f in NOISE_FIELDS if f not in fit]
     if missing:
         raise NoiseError(f"fit: the jitter row needs {', '.join(missing)}")
     run = run_phase(fit_path, settle + cycles, seed, model=model)
@@ -443,9 +450,7 @@ def spur_row(fit_path, ks=range(1, 64), cycles=2 ** 16, settle=2 ** 12, seed=1, 
     return {"spur_dbc": dbc, "k": k, "f_hz": f, "per_k": per_k}
 
 
-NOISE_FIELDS = ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs")
-SOURCES = {"quantisation": (), "dco": ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz"), "ref": ("ref_jitter_fs",),
-           "tdc": ("tdc_noise_ps",), "div": ("div_jitter_fs",)}
+
 
 
 def fit_with(fit_path, keep):
@@ -463,8 +468,10 @@ def fit_with(fit_path, keep):
     return "\n".join(out)
 
 
-def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
+def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL, spectra=None):
     """jitter_ps of the whole fit and of each source alone with the quantisation ({name: ps}).
+    spectra, a dict if given, receives each run's (frequencies, L(f) in dBc/Hz) under the same names:
+    the data of the phase-noise-by-source plot.
 
     The sources do not add in power: comparator noise whitens the quantisation, which the loop
     otherwise shapes (on the plan's figures, 1.5 ps of comparator noise moved the jitter from
@@ -472,9 +479,12 @@ def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
     """
     import tempfile
     fit = read_fit(fit_path)
-    out = {"all": jitter_row(fit_path, cycles, seed, model=model)["jitter_ps"]}
+    missing = [f for f in NOISE_FIELDS if f not in fit]
+    if missing:
+        raise NoiseError(f"fit: the jitter by source needs {', '.join(missing)}")
+    out = {}
     with tempfile.TemporaryDirectory() as tmp:
-        for name, keep in SOURCES.items():
+        for name, keep in [("all", NOISE_FIELDS)] + list(SOURCES.items()):
             path = Path(tmp) / f"{name}.fit"
             path.write_text(fit_with(fit_path, keep))
             run = run_phase(path, 2 ** 12 + cycles, seed, model=model)
@@ -483,4 +493,6 @@ def jitter_by_source(fit_path, cycles=2 ** 18, seed=1, model=MODEL):
             # the DCO's fold only where the DCO's noise is in the run
             fold_fit = fit if "dco_pn_1mhz_dbc" in keep else {"dco_pn_1mhz_dbc": "-400"}
             out[name] = jitter(run, fold_fit)["jitter_ps"]
+            if spectra is not None:
+                spectra[name] = phase_noise_dbc(run)
     return out

@@ -14,8 +14,8 @@ Rows built here:
                   and f_div_max is the highest frequency that counted right (a lower bound).
   jitter_ps       an estimate from the model (noise.jitter_row: 2^18 REF cycles in integer mode, the
                   sampling clock's phase, 10 kHz to 50 MHz), the model fitted to this run's own
-                  measurements (below); the TDC's comparator noise and the dividers' jitter are not
-                  measured here and are left out of the fit, so the run has the sources the fit holds.
+                  measurements (below), with every noise source of the fit; then the jitter by source
+                  (noise.jitter_by_source, one model run a source) as a table and a CSV.
   switch_error_ps the model's peak error after the canceller over the 64 residues of the switch from
                   N = 32 to 31 + 63/64 and back (modes.switch_row), on the same fit.
   fit             $SIGNOFF_DIR/fit_pll.fit (compare.fit_text): f_dco_hz at the tuned band and fc = 128 (the
@@ -26,7 +26,10 @@ Rows built here:
                   (dividers behind dco_buf driven at 3.2 GHz by the top band's swing), the TDC from
                   tdc.characterise: ds and df trimmed on the full TDC, its 52 thresholds at x = 0
                   (tap times with every comparator loading, plus the saff's systematic offset; no
-                  mismatch), t_dth_ps its LSB / 4 (the plan's dither step, not measured), the DCO's
+                  mismatch), t_dth_ps the start edge's four delays at dth = 0..3 as the thresholds
+                  move (tdcnoise: taps-only TDC decks at dth = 1..3), tdc_noise_ps, div_jitter_fs
+                  and clk_jitter_fs (tdcnoise: .noise of the saff and of the dividers' and the clock
+                  output's path devices at their bias points, each method in tdcnoise's text), the DCO's
                   noise fields from the rates below with the bias's noise through the pushing
                   (noise.dco_noise_fields, flicker fitted at 1 MHz), the reference buffer's rms jitter
                   an edge (its whole .noise spectrum over its slope). The model starts in lock
@@ -62,8 +65,8 @@ Rows built here:
                     KDCO^2/12 a REF cycle of frequency error;
                   each through the positional PI loop (alpha = 0.05, rho = alpha^2/4,
                   G = LSB f_dco f_ref / KDCO, two REF cycles of latency). TDC noise and the
-                  dividers' and clock output's noise are not measured yet and are left out (the
-                  plan budgets 0.30 and 0.20 ps for them). The divide-by-two passes each edge's
+                  dividers' and clock output's noise are measured later in the run (tdcnoise) for
+                  the model's figure and are left out of this cross-check. The divide-by-two passes each edge's
                   time: the jitter in seconds at 1.6 GHz is the DCO's (half its phase in radians).
   spe_ps          the static phase error after the logic's delay calibration and offset trim: the model's
   coldstart_us    cold start from reset on the same fit (cold.cold_row: seeds the fit's ds, df, band
@@ -937,7 +940,8 @@ def jitter(corner):
     sigma_s, sigma_rad = jitter_at_output(math.sqrt(total), f0)
     say("jitter: the divide-by-two passes each edge's time, so the jitter in seconds at 1.6 GHz is the DCO's; "
         f"in phase it is half the DCO's: {sigma_rad * 1e3:.3f} mrad at {f0 / 2e9:.3f} GHz")
-    say("jitter: TDC noise, the dividers and the clock output are not measured yet: not included")
+    say("jitter: TDC noise, the dividers and the clock output are measured later in this run for the model's figure; "
+        "this linear cross-check leaves them out")
     say("jitter_linear_ps: the linear loop's estimate, a cross-check of the model's jitter_ps")
     figure("jitter_linear_ps", sigma_s * 1e12)
 
@@ -1014,7 +1018,7 @@ def fit_fields(meas):
         if len(thr) != 52 or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in thr):
             raise BenchError("fit: thresholds_ps must be 52 numbers")
         fields["thresholds_ps"] = [float(x) for x in thr]
-        fields["t_dth_ps"] = _number(meas, "t_dth_ps", True)
+        fields["t_dth_ps"] = dither_field(meas.get("t_dth_ps"))
     else:
         tau_s, tau_f = _number(meas, "tau_s_ps", True), _number(meas, "tau_f_ps", True)
         if tau_s <= tau_f:
@@ -1022,9 +1026,11 @@ def fit_fields(meas):
         fields.update({"tau_s_ps": float(tau_s), "tau_f_ps": float(tau_f), "t_dth_ps": (tau_s - tau_f) / 4})
     fields.update(noise.dco_noise_fields(meas["f0"], meas["white_rate"], meas["flicker_rate"], F_FLICKER_FIT))
     fields["ref_jitter_fs"] = meas["ref_jitter_s"] * 1e15
-    for name in ("tdc_noise_ps", "div_jitter_fs"):
+    for name in ("tdc_noise_ps", "div_jitter_fs", "clk_jitter_fs"):
         if name in meas:
-            fields[name] = _number(meas, name)
+            fields[name] = float(_number(meas, name))
+            if fields[name] < 0:
+                raise BenchError(f"fit: {name} {fields[name]!r} is negative")
     if ("line_s_ps" in meas) != ("line_f_ps" in meas):
         raise BenchError("fit: line_s_ps and line_f_ps go together")
     if "line_s_ps" in meas:
@@ -1042,6 +1048,19 @@ def fit_fields(meas):
             raise BenchError(f"fit: restart_delay_s {rd!r} lies outside 0 .. T_ref / 2")
         fields["restart_delay_ps"] = rd * 1e12
     return fields
+
+
+def dither_field(value):
+    """The fit's t_dth_ps: one positive step (ps), or the start edge's four delays at dth = 0..3 (ps,
+    finite, rising: the transistor TDC's, tdcnoise.dither_delays); anything else raises BenchError."""
+    if isinstance(value, (list, tuple)):
+        if len(value) != 4 or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v)
+                                  for v in value):
+            raise BenchError(f"fit: t_dth_ps {value!r} is not four delays in ps")
+        if not all(b > a for a, b in zip(value, value[1:])):
+            raise BenchError(f"fit: t_dth_ps {value!r}: the delays do not rise with dth")
+        return [float(v) for v in value]
+    return _number({"t_dth_ps": value}, "t_dth_ps", True)
 
 
 def line_table(pairs, name="table"):
@@ -1131,9 +1150,11 @@ def model_rows(corner, meas):
             f"less {got['dco_fold_ps']:.4f} ps of the free-running DCO's noise folded by the sampling "
             f"({time.time() - t:.0f} s)")
         if left:
-            say(f"jitter: {', '.join(left)} not measured in this bench: those sources are left out of the model, "
-                "as of the linear estimate (the plan budgets 0.30 ps for TDC noise and 0.20 ps for the dividers)")
-        say("jitter_ps: an estimate from the model fitted to this run's transistor measurements")
+            say(f"jitter: {', '.join(left)} not measured in this bench: those sources are left out of the model")
+        else:
+            jitter_table(corner, path, binary)
+        say("jitter_ps: an estimate from the model fitted to this run's transistor measurements (the comparators', "
+            "dividers' and output chain's noise from .noise at their bias points, the dither's four measured delays)")
         figure("jitter_ps", got["jitter_ps"])
         t = time.time()
         sw = modes.switch_row(path, model=binary)
@@ -1151,14 +1172,43 @@ def model_rows(corner, meas):
             + ", ".join(f"k = {k} {d:.2f} dBc" for d, k in worst) + f" ({time.time() - t:.0f} s)")
         say("spur_dbc: the model fitted to this run's transistor measurements, its TDC the transistor TDC's 52 "
             "thresholds at this corner's trimmed codes (loaded taps, the saff's systematic offset); not in it: "
-            "comparator mismatch (no offsets measured), TDC comparator noise and the dividers' jitter, the dither's "
-            "own delays (LSB/4 steps by the plan), calibration (the codes stay at the fit's). The noise in the "
+            "comparator mismatch (no offsets measured), calibration (the codes stay at the fit's); in it: the measured "
+            "comparator, divider and output noise and the dither's four measured delays. The noise in the "
             "spur's three bins counts as spur: an upper bound")
         figure("spur_dbc", sp["spur_dbc"])
     except (noise.NoiseError, modes.ModeError) as error:
         raise BenchError(f"model: {error}") from None
     cold_rows(path, binary)
     say(f"model: {time.time() - began:.0f} s in all on one core")
+
+
+PN_PICKS = 40             # frequencies of the by-source table's CSV, log-spaced over the jitter band
+
+
+def jitter_table(corner, path, binary):
+    """The jitter by source (noise.jitter_by_source: the whole fit, then each source alone with the
+    quantisation, one model run each) as a table in the log, and each run's L(f) at the sampling
+    clock in $SIGNOFF_DIR/phase_noise_by_source_model.csv (the phase-noise-by-source plot's data).
+    The sources do not add in power (comparator noise whitens the quantisation): a source's share is
+    given as sqrt(alone^2 - quantisation^2), a guide."""
+    t = time.time()
+    spectra = {}
+    got = noise.jitter_by_source(path, JITTER_CYCLES, model=binary, spectra=spectra)
+    q = got["quantisation"]
+    say("jitter by source (model, 2^18 REF cycles each, 10 kHz to 50 MHz; each source alone with the quantisation; "
+        "share = sqrt(alone^2 - quantisation^2)): " + "; ".join(
+            f"{name} {v:.3f} ps" + ("" if name in ("all", "quantisation") else f" (share {math.sqrt(max(v * v - q * q, 0)):.3f})")
+            for name, v in got.items()) + f" ({time.time() - t:.0f} s)")
+    for name, v in got.items():
+        figure(f"jitter_src_{name}_ps", v)
+    names = list(spectra)
+    freqs = spectra[names[0]][0]
+    picks = sorted({min(range(len(freqs)), key=lambda i: abs(freqs[i] - f)) for f in
+                    [F_LO * (F_HI / F_LO) ** (k / (PN_PICKS - 1)) for k in range(PN_PICKS)]})
+    rows = ["f_hz," + ",".join(f"l_{n}_dbchz" for n in names)]
+    rows += [f"{freqs[i]:.6g}," + ",".join(f"{spectra[n][1][i]:.2f}" for n in names) for i in picks]
+    (corner.dir / "phase_noise_by_source_model.csv").write_text("\n".join(rows) + "\n")
+    say("jitter: the model's phase noise of the sampling clock by source in $SIGNOFF_DIR/phase_noise_by_source_model.csv")
 
 
 def cold_rows(path, binary):
@@ -1183,7 +1233,7 @@ def cold_rows(path, binary):
     say(f"spe_ps: mean t_fb - t_ref over cycles {c['spe_window'][0]} to {c['spe_window'][1]} ({c['settle_cycles']} "
         f"after ready), after the logic's delay calibration (the lines' tables) and offset trim (zero_x_ps); "
         f"its sign: {'FB lags' if c['spe_ps'] > 0 else 'FB leads'} REF_CK at the TDC ({c['spe_ps']:+.3f} ps); "
-        "the row judges its size. No comparator mismatch, TDC noise or divider jitter in the fit")
+        "the row judges its size. No comparator mismatch in the fit")
     say("spe_ps, coldstart_us: model figures, the model fitted to this run's transistor measurements")
     figure("spe_ps", abs(c["spe_ps"]))
     figure("coldstart_us", c["coldstart_us"])
@@ -1217,6 +1267,10 @@ def main():
         "is not in it")
     say(f"fit measurements (reference buffer, dividers, restart): {(time.time() - t) / 60:.1f} min")
     meas.update(tdc_measurements(corner))
+    # the noise sources on transistors: comparators, the dither's delays, dividers, clock output
+    from . import tdcnoise
+    taps0 = meas.pop("taps0")
+    meas.update(tdcnoise.measure(corner, meas["ds"], meas["df"], div_margin.swing, taps0))
     # the fit's frequency at the band's middle code: the model centres a ratio's fine code there
     meas.update({"corner": corner.name, "f_dco_hz": meas["f_128"], "f_dco_fc": 128})
     model_rows(corner, meas)
@@ -1259,4 +1313,5 @@ def tdc_measurements(corner):
             "differences from the table)")
     say(f"tdc: delay tables in {(time.time() - t) / 60:.1f} min")
     return {"ds": ds, "df": df, "thresholds_ps": thr, "t_dth_ps": ch["lsb_ps"] / 4,
+            "taps0": (ch["tap_start_ps"], ch["tap_stop_ps"]),
             "line_s_ps": tables["slow"], "line_f_ps": tables["fast"], "zero_x_ps": z["zero_x_ps"]}

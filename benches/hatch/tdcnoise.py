@@ -1,0 +1,450 @@
+"""The pll bench's noise sources that the TDC's and dividers' decks did not measure: the comparators'
+time noise, the dither's start-edge delays, and the jitter of the dividers and of the clock output.
+Each is an estimate from transistor decks of this run, at this corner; the model's fit takes them
+(tdc_noise_ps, t_dth_ps's four delays, div_jitter_fs, clk_jitter_fs).
+
+Dither (dither_delays): the whole TDC (tdc.tdc_deck, the taps-only deck: both lines, every comparator
+and dummy loading its tap) at the bench's trimmed ds, df, one deck for each dth = 0..3, x = 0. The
+start edge's delay into the slow line at dth is the mean over the 12 slow taps of
+    d[dth] = t_tap(dth) - t_tap(0),
+and the fast line must not move (the stop path's dither caps are off). The model takes the four
+delays (0, d1, d2, d3).
+
+Comparators (comparator_sigma): .noise of one saff at the bias point of a balanced decision, d and ck
+both at vdd / 2 (their edges cross together), the noise at sb - rb referred to d (ngspice's input
+noise). During evaluation the pair integrates its current for t_int, from ck's crossing until the
+winning side of sb, rb crosses vdd / 2 (a transient of the same saff, d leading by DECIDE_PS, the taps'
+own ramps); an integration over t_int passes noise up to B = 1 / (2 t_int), so
+    sigma_v^2 = integral of S_in(f) from the spectrum's start to B,   sigma_t = sigma_v / slope_d,
+slope_d the fast tap's at vdd / 2 (0.6 vdd over its 20-80 % time in the dither deck at dth = 0). The
+latch's own noise enters through the same referral; the flicker part below 1 kHz is left out.
+
+Dividers and clock output (edge_sigma): one transient of dco_buf (driven by a sine of the top band's
+swing at 3.2 GHz), prescaler45 and counters (N = 32, FB loaded by the TDC's stop input), clkdiv2 and
+clkbuf (the ADC's 150 fF pins). Along each edge's path (FB rising; clk_adc_p rising) every node's
+crossing of vdd / 2 is found, back from the path's end. At that instant each transistor whose drain or
+source is on the node is frozen at its terminal voltages and .noise gives its drain current's white
+density S_i (1 GHz); the node charges with the net current I of those devices, at the node's slope
+dv/dt. The noise current integrates over the time the node takes to its crossing at that slope,
+t_w = (vdd / 2) / |dv/dt|, so
+    sigma_t^2 (node) = (sum_i S_i / 2) t_w / I^2
+(a one-sided white density S gives a charge of variance S t_w / 2), and a block's edge jitter is the
+root sum of its nodes'. Series devices below a node, the feedback resistor of dco_buf's first stage
+and flicker are left out: an estimate. dco_buf is counted with the path it drives (ckd with the
+dividers, ckh with the clock output).
+"""
+import math
+import re
+import time
+from pathlib import Path
+
+from .common import BenchError, crossings, deck, figure, measures, ngspice, read_table, say
+
+DITHER_SPREAD_PS = 5.0          # the 52 thresholds' shifts at one dth agree within this (one start-edge delay)
+DECIDE_PS = 20.0                # d leads ck by this in the integration-time transient
+F_WHITE = 1e9                   # devices' white noise read here
+F_DCO = 3.2e9
+ADC_PIN_F = 150                 # fF a clock pin of the ADC
+
+
+# ======================================================================= measurements (tested)
+
+def _times(values, name, count=None):
+    if not isinstance(values, (list, tuple)) or (count is not None and len(values) != count) or not values:
+        raise BenchError(f"{name}: {values!r} is not a list of {count or 'some'} times")
+    for v in values:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise BenchError(f"{name}: {v!r} is not a finite number")
+    return [float(v) for v in values]
+
+
+def dither_delays(slow, fast, pairs=None, spread_ps=DITHER_SPREAD_PS):
+    """The start edge's delay (ps) at dth = 0..3 as the comparators see it: slow[dth], fast[dth] hold
+    the 12 slow and fast taps' times (ps after the start and stop edges, x = 0) of the deck at dth;
+    each comparator's threshold T_i = ts[m_i] - tf[n_i] moves by T_i(dth) - T_i(0) (the fast taps
+    move too: the comparators load them by the slow taps' timing), and
+        d[dth] = mean_i (T_i(dth) - T_i(0)).
+    Returns ([0, d1, d2, d3], [spread over the comparators at dth = 1, 2, 3]). Shifts spread over more
+    than spread_ps (not one delay of the start edge), delays that do not rise with dth (a swapped bit
+    or sign) or garbled times raise BenchError."""
+    from .tdc import tdc_map
+    pairs = pairs or tdc_map.comparators()
+    for name, lists in (("slow", slow), ("fast", fast)):
+        if not isinstance(lists, (list, tuple)) or len(lists) != 4:
+            raise BenchError(f"dither: {name} taps of {len(lists) if isinstance(lists, (list, tuple)) else lists!r} "
+                             "decks, not 4 (dth = 0..3)")
+    ts = [_times(x, f"dither: slow taps at dth = {k}", 12) for k, x in enumerate(slow)]
+    tf = [_times(x, f"dither: fast taps at dth = {k}", 12) for k, x in enumerate(fast)]
+    thr = [[ts[k][m] - tf[k][n] for m, n in pairs] for k in range(4)]
+    out, spreads = [0.0], []
+    for k in (1, 2, 3):
+        shift = [b - a for a, b in zip(thr[0], thr[k])]
+        spread = max(shift) - min(shift)
+        if spread > spread_ps:
+            raise BenchError(f"dither: at dth = {k} the thresholds move by {min(shift):.2f} to {max(shift):.2f} ps: "
+                             "not one delay of the start edge")
+        out.append(sum(shift) / len(shift))
+        spreads.append(spread)
+    if not all(b > a for a, b in zip(out, out[1:])):
+        raise BenchError(f"dither: the start edge's delays {', '.join(f'{d:.2f}' for d in out)} ps do not rise with dth")
+    return out, spreads
+
+
+def noise_bandwidth(t_int):
+    """B = 1 / (2 t_int) (Hz): the noise bandwidth of an integration over t_int seconds."""
+    if isinstance(t_int, bool) or not isinstance(t_int, (int, float)) or not math.isfinite(t_int) or t_int <= 0:
+        raise BenchError(f"integration time {t_int!r} is not a positive time")
+    return 1 / (2 * t_int)
+
+
+def integrated_rms(freqs, dens, f_hi):
+    """sqrt of the integral of dens^2 (dens in V/rtHz) from freqs[0] to f_hi, trapezoids in f with
+    the end interpolated; f_hi beyond the spectrum, or garbled input, raise BenchError."""
+    if len(freqs) != len(dens) or len(freqs) < 2:
+        raise BenchError("a spectrum needs two frequencies or more, one density each")
+    if any(not math.isfinite(x) for x in list(freqs) + list(dens)) or any(d < 0 for d in dens):
+        raise BenchError("a spectrum holds a negative or non-finite value")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])) or freqs[0] <= 0:
+        raise BenchError("a spectrum's frequencies are not positive and rising")
+    if not freqs[0] < f_hi <= freqs[-1]:
+        raise BenchError(f"band to {f_hi:.4g} Hz lies outside the spectrum ({freqs[0]:.4g} to {freqs[-1]:.4g} Hz)")
+    total = 0.0
+    for (f0, d0), (f1, d1) in zip(zip(freqs, dens), zip(freqs[1:], dens[1:])):
+        if f0 >= f_hi:
+            break
+        s0, s1 = d0 * d0, d1 * d1
+        if f1 > f_hi:
+            s1 = s0 + (s1 - s0) * (f_hi - f0) / (f1 - f0)
+            f1 = f_hi
+        total += (f1 - f0) * (s0 + s1) / 2
+    return math.sqrt(total)
+
+
+def decision_time(t, sb, rb, t_ck, vdd):
+    """t_int (s): from ck's crossing t_ck to the first fall of sb or rb through vdd / 2 after it."""
+    falls = [x for w in (sb, rb) for x in crossings(t, w, vdd / 2, rising=False) if x > t_ck]
+    if not falls:
+        raise BenchError("the saff made no decision: neither sb nor rb fell through vdd / 2 after ck")
+    return min(falls) - t_ck
+
+
+def comparator_sigma(freqs, dens, t_int, slope):
+    """(sigma_t s, sigma_v V, B Hz): the input noise density (V/rtHz) integrated to B = 1 / (2 t_int),
+    over the d input's slope (V/s, > 0)."""
+    if isinstance(slope, bool) or not isinstance(slope, (int, float)) or not math.isfinite(slope) or slope <= 0:
+        raise BenchError(f"tap slope {slope!r} is not a positive V/s")
+    b = noise_bandwidth(t_int)
+    v = integrated_rms(freqs, dens, b)
+    return v / slope, v, b
+
+
+def node_sigma(s_white, current, slope, vdd):
+    """sigma_t (s) of one node's crossing: a white current density s_white (A^2/Hz, one-sided) over
+    t_w = (vdd / 2) / |slope|, against the charging current (A): sqrt(s_white t_w / 2) / |current|."""
+    for name, v in (("noise density", s_white), ("current", current), ("slope", slope), ("vdd", vdd)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise BenchError(f"edge noise: {name} {v!r} is not a number")
+    if s_white < 0:
+        raise BenchError(f"edge noise: a negative noise density {s_white!r}")
+    if current == 0 or slope == 0 or vdd <= 0:
+        raise BenchError("edge noise: a node that does not move (no current or no slope)")
+    t_w = vdd / 2 / abs(slope)
+    return math.sqrt(s_white * t_w / 2) / abs(current)
+
+
+def path_times(waves, path, t_end, vdd, window=2e-9):
+    """Crossing of vdd / 2 of each node of an edge's path, the path's end first taken as its last
+    crossing at or before t_end, then back along the path, each node's last crossing in its direction
+    before the next node's and within `window` of it. waves: {node: (t, v)}; path: [(node, rising)]
+    in signal order. Returns [(node, time, slope V/s)] in signal order."""
+    if not path:
+        raise BenchError("an empty path")
+    out = []
+    limit = t_end
+    for node, rising in reversed(path):
+        if node not in waves:
+            raise BenchError(f"edge path: no wave of node {node}")
+        t, v = waves[node]
+        found = [x for x in crossings(t, v, vdd / 2, rising) if x <= limit]
+        if not found or (out and limit - found[-1] > window):
+            raise BenchError(f"edge path: node {node} does not cross vdd / 2 {'rising' if rising else 'falling'} "
+                             f"within {window * 1e9:g} ns before {limit * 1e9:.4f} ns")
+        tc = found[-1]
+        i = next(k for k, x in enumerate(t) if x >= tc)
+        slope = (v[i] - v[i - 1]) / (t[i] - t[i - 1])
+        if (slope > 0) != rising or slope == 0:
+            raise BenchError(f"edge path: node {node}'s slope at its crossing has the wrong sign")
+        out.append((node, tc, slope))
+        limit = tc
+    return out[::-1]
+
+
+def tdc_lsb(slow, fast):
+    """tauS - tauF (ps) from one conversion's 12 slow and fast tap times (least-squares slopes)."""
+    from .tdc import slope
+    return (slope([x * 1e-12 for x in slow]) - slope([x * 1e-12 for x in fast])) * 1e12
+
+
+def root_sum(values):
+    """sqrt(sum of squares) of finite numbers."""
+    if not values or any(not math.isfinite(x) for x in values):
+        raise BenchError(f"root sum of {values!r}")
+    return math.sqrt(sum(x * x for x in values))
+
+
+# ======================================================================= netlist
+
+def block_text(netlist_text, cell):
+    text = re.sub(r"\n\+", " ", netlist_text)
+    m = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)$(.*?)^\.ends", text)
+    if not m:
+        raise BenchError(f"no .subckt {cell} in the netlist under test")
+    ports = [tok.lower() for tok in m.group(1).split() if "=" not in tok]
+    return ports, m.group(2)
+
+
+def node_devices(netlist_text, cell, node):
+    """Transistors of a block whose drain or source is the node: [(name, d, g, s, b, rest)]."""
+    _, body = block_text(netlist_text, cell)
+    out = []
+    for line in body.split("\n"):
+        tok = line.split("$")[0].split()
+        if len(tok) >= 6 and tok[0][0] in "xX" and re.search(r"sky130_fd_pr__[np]fet", tok[5]):
+            d, g, s, b = (x.lower() for x in tok[1:5])
+            if node in (d, s):
+                out.append((tok[0].lower(), d, g, s, b, " ".join(tok[5:])))
+    if not out:
+        raise BenchError(f"{cell}: no transistor drives node {node}")
+    return out
+
+
+# ======================================================================= decks
+
+def dither_decks(corner, ds, df, taps0):
+    """The taps-only TDC deck at ds, df for dth = 1, 2, 3 (dth = 0: taps0 = (slow, fast), the trim's
+    own run at these codes, whose taps the taps-only deck repeats). Returns (slow, fast) tap times
+    (ps after the input edges) of dth = 0..3 and the fast tap 5's 20-80 % time (s) at dth = 1."""
+    from . import tdc
+    slow, fast, ramp = [list(taps0[0])], [list(taps0[1])], None
+    for dth in (1, 2, 3):
+        t1 = time.time()
+        body, names = tdc.tdc_deck(corner, ds, df, (0,), taps_only=True)
+        for bit in (0, 1):
+            line = f"Vdth{bit} dth{bit} 0 0"
+            if line not in body:
+                raise BenchError(f"tdc.tdc_deck no longer holds '{line}': the dither can't be set")
+            body = body.replace(line, f"Vdth{bit} dth{bit} 0 {{vdd}}" if (dth >> bit) & 1 else line)
+        name = f"tdc_dither{dth}"
+        path = deck(corner, name, body, includes=["tdc"])
+        got = measures(ngspice(path, minutes=15), names, path)
+        slow.append([(got[f"ts{k}"] - tdc.T0) * 1e12 for k in range(12)])
+        fast.append([(got[f"tf{k}"] - tdc.T0) * 1e12 for k in range(12)])
+        if dth == 1:
+            ramp = got["tf5_80"] - got["tf5_20"]
+        say(f"dither deck dth = {dth}: the whole TDC's taps at ds = {ds}, df = {df}, x = 0 ({time.time() - t1:.0f} s)")
+    return slow, fast, ramp
+
+
+def comparator_deck(corner, ramp_ck, ramp_d):
+    """.noise of one saff at d = ck = vdd / 2, then its decision transient. Returns (freqs, input
+    noise V/rtHz, t_int)."""
+    vm = corner.vdd / 2
+    t_ck = 1e-9
+    lines = ["* one saff: input noise at a balanced decision's bias point, then its integration time",
+             "Vdd vdd 0 {vdd}", f"Vck ck 0 dc {vm:.4f}", f"Vd d 0 dc {vm:.4f} ac 1",
+             "Xs d ck q qb vdd 0 saff", "Cq q 0 2f", "Cqb qb 0 2f",
+             f"Vckt ckt 0 pulse(0 {{vdd}} {t_ck - ramp_ck / 2:.6g} {ramp_ck:.6g} 40p 4.9n 10n)",
+             f"Vdt dt 0 pulse(0 {{vdd}} {t_ck - DECIDE_PS * 1e-12 - ramp_d / 2:.6g} {ramp_d:.6g} 40p 4.9n 10n)",
+             "Xt dt ckt qt qbt vdd 0 saff", "Cqt qt 0 2f", "Cqbt qbt 0 2f",
+             ".control", "op", "noise v(xs.sb, xs.rb) Vd dec 20 1k 200g",
+             "wrdata cmp_noise.txt noise1.inoise_spectrum", "destroy all",
+             ".option method=trap", "tran 0.2p 1.6n 0 0.5p", "wrdata cmp_decide.txt v(ckt) v(xt.sb) v(xt.rb)", ".endc"]
+    path = deck(corner, "cmp_noise", "\n".join(lines))
+    ngspice(path, minutes=10)
+    from .pllrows import read_spectrum
+    freqs, dens = read_spectrum(corner.dir / "cmp_noise.txt")
+    cols = read_table(corner.dir / "cmp_decide.txt")
+    if len(cols) != 6:
+        raise BenchError(f"cmp_decide.txt has {len(cols)} columns, not 6")
+    t = cols[0]
+    ck = crossings(t, cols[1], vm)
+    if not ck:
+        raise BenchError("the decision transient's ck never crossed vdd / 2")
+    return freqs, dens, decision_time(t, cols[3], cols[5], ck[0], corner.vdd)
+
+
+# the edge paths: (instance, cell, node, rising), in signal order
+DIV_PATH = [("Xdcobuf", "dco_buf", "bd", True), ("Xdcobuf", "dco_buf", "cd", False), ("Xdcobuf", "dco_buf", "ckd", True),
+            ("Xpre", "prescaler45", "q2b", False), ("Xpre", "prescaler45", "o", True),
+            ("Xcnt", "counters", "yd", False), ("Xcnt", "counters", "d", True), ("Xcnt", "counters", "q4", False),
+            ("Xcnt", "counters", "fb", True)]
+CLK_PATH = [("Xdcobuf", "dco_buf", "bh", True), ("Xdcobuf", "dco_buf", "ch", False), ("Xdcobuf", "dco_buf", "ckh", True),
+            ("Xdiv2", "clkdiv2", "ya", False), ("Xdiv2", "clkdiv2", "a", True), ("Xdiv2", "clkdiv2", "ob", False),
+            ("Xclkbuf", "clkbuf", "p1", True), ("Xclkbuf", "clkbuf", "p2", False), ("Xclkbuf", "clkbuf", "o", True)]
+BLOCK_GROUPS = {"div": ("dco_buf", "prescaler45", "counters"), "clk": ("dco_buf", "clkdiv2", "clkbuf")}
+
+
+def edge_decks(corner, swing):
+    """The dividers' and the clock output's edge jitter (s): {"div": ..., "clk": ..., "nodes": [...]}."""
+    from .pllrows import instance
+    from .loop import stop_load
+    vdd = corner.vdd
+    amp_p, mid_p, amp_n, mid_n = swing
+    netlist = Path(corner.netlist).read_text()
+    conns = {"Xdcobuf": {"p": "p", "n": "n", "ckd": "ckd", "ckh": "ckh", "vdd": "vdd", "vss": "0"},
+             "Xpre": {"ck": "ckd", "mc": "mc", "restart": "0", "o": "pre_o", "vdd": "vdd", "vss": "0"},
+             "Xcnt": {"ck": "pre_o", "div_sel": "0", "restart": "0", "fb": "fb", "mc": "mc", "fbcnt0": "fbcnt0",
+                      "fbcnt1": "fbcnt1", "vdd": "vdd", "vss": "0"},
+             "Xdiv2": {"ck": "ckh", "o": "d2o", "ob": "d2ob", "vdd": "vdd", "vss": "0"},
+             "Xclkbuf": {"i": "d2o", "ib": "d2ob", "o": "clk_adc_p", "ob": "clk_adc_n", "vdd": "vdd", "vss": "0"}}
+    cells = {"Xdcobuf": "dco_buf", "Xpre": "prescaler45", "Xcnt": "counters", "Xdiv2": "clkdiv2", "Xclkbuf": "clkbuf"}
+
+    def net(inst, name):
+        """The transient's vector of a block's net."""
+        ports, _ = block_text(netlist, cells[inst])
+        if name in ("vss", "0"):
+            return None
+        if name == "vdd":
+            return "vdd"
+        if name in ports:
+            outer = conns[inst][name]
+            return None if outer == "0" else outer
+        return f"{inst.lower()}.{name}"
+
+    devices, vectors = {}, set()
+    for inst, cell, node, _ in DIV_PATH + CLK_PATH:
+        devs = node_devices(netlist, cell, node)
+        devices[(inst, node)] = devs
+        for _, d, g, s, b, _ in devs:
+            vectors.update(v for v in (net(inst, x) for x in (d, g, s, b)) if v and v != "vdd")
+        vectors.add(net(inst, node))
+    vectors.discard(None)
+    vectors = sorted(vectors)
+    t_stop = 24e-9
+    step = 1 / F_DCO / 50
+    lines = [f"* dividers and clock output behind dco_buf at {F_DCO / 1e9:g} GHz, the top band's swing", "Vdd vdd 0 {vdd}",
+             f"Vp p 0 sin({mid_p:.5f} {amp_p:.5f} {F_DCO:.8g} 0 0 0)",
+             f"Vn n 0 sin({mid_n:.5f} {amp_n:.5f} {F_DCO:.8g} 0 0 180)"]
+    lines += [instance(corner, cells[i], i, conns[i]) for i in ("Xdcobuf", "Xpre", "Xcnt", "Xdiv2", "Xclkbuf")]
+    lines += stop_load() + ["* the ADC's clock pins", f"Cadcp clk_adc_p 0 {ADC_PIN_F}f", f"Cadcn clk_adc_n 0 {ADC_PIN_F}f",
+                            ".option method=trap", f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+                            ".control", "run", "wrdata edge_tran.txt " + " ".join(f"v({v})" for v in vectors), ".endc"]
+    t1 = time.time()
+    path = deck(corner, "edge_tran", "\n".join(lines))
+    ngspice(path, minutes=15)
+    cols = read_table(corner.dir / "edge_tran.txt")
+    if len(cols) != 2 * len(vectors):
+        raise BenchError(f"edge_tran.txt has {len(cols)} columns, not {2 * len(vectors)}")
+    t = cols[0]
+    wave = {v: cols[2 * k + 1] for k, v in enumerate(vectors)}
+    say(f"edge decks: the transient, {t_stop * 1e9:g} ns at {step * 1e12:.3g} ps steps ({time.time() - t1:.0f} s)")
+
+    def value(inst, name, tc):
+        v = net(inst, name)
+        if v is None:
+            return 0.0
+        if v == "vdd":
+            return vdd
+        w = wave[v]
+        i = next(k for k, x in enumerate(t) if x >= tc)
+        return w[i - 1] + (w[i] - w[i - 1]) * (tc - t[i - 1]) / (t[i] - t[i - 1])
+
+    t_end = {"div": t[-1], "clk": t[-1]}
+    frozen = []
+    for group, path_nodes in (("div", DIV_PATH), ("clk", CLK_PATH)):
+        waves = {(i, n): (t, wave[net(i, n)]) for i, _, n, _ in path_nodes}
+        crossed = path_times(waves, [((i, n), r) for i, _, n, r in path_nodes], t_end[group], vdd)
+        for ((inst, node), tc, slope), (_, cell, _, _) in zip(crossed, path_nodes):
+            for dev in devices[(inst, node)]:
+                name, d, g, s, b, rest = dev
+                frozen.append((group, inst, cell, node, slope, name, [value(inst, x, tc) for x in (d, g, s, b)],
+                               rest, 1 if s == node else -1))
+    # one .noise deck: every device frozen at its crossing's terminal voltages
+    lines = ["* path devices frozen at their node's crossing of vdd / 2", "Vdd vdd 0 {vdd}"]
+    runs = []
+    for j, (_, inst, _, node, _, name, (vd, vg, vs, vb), rest, _) in enumerate(frozen):
+        tag = f"e{j}"
+        lines += [f"Vd_{tag} d_{tag} 0 {vd:.6f}", f"Vg_{tag} g_{tag} 0 {vg:.6f} ac 1", f"Vs_{tag} s_{tag} 0 {vs:.6f}",
+                  f"Vb_{tag} b_{tag} 0 {vb:.6f}", f"Vi_{tag} d_{tag} di_{tag} 0",
+                  f"{name}_{tag} di_{tag} g_{tag} s_{tag} b_{tag} {rest}",
+                  f"Hi_{tag} o_{tag} 0 Vi_{tag} 1", f"Ro_{tag} o_{tag} 0 1e12"]
+        runs.append(tag)
+    lines += [".control", "op"] + [f"print i(Vi_{tag})" for tag in runs] + ["destroy all"]
+    for tag in runs:
+        lines += [f"noise v(o_{tag}) Vg_{tag} lin 2 {F_WHITE:.4g} {1.01 * F_WHITE:.4g}",
+                  f"wrdata edge_noise_{tag}.txt noise1.onoise_spectrum", "destroy all"]
+    lines += [".endc"]
+    t1 = time.time()
+    path = deck(corner, "edge_noise", "\n".join(lines))
+    text = ngspice(path, minutes=10)
+    from .pllrows import read_spectrum
+    per_node = {}          # (group, cell, node) -> [white density, net current, slope]
+    for j, (group, inst, cell, node, slope, name, _, _, sign) in enumerate(frozen):
+        tag = f"e{j}"
+        m = re.search(rf"(?im)^i\(vi_{tag}\)\s*=\s*(\S+)", text)
+        if not m:
+            raise BenchError(f"edge noise: the current of {inst}.{name} was not printed; see {path.with_suffix('.log')}")
+        # Vi_ carries the drain current into the device: out of the node at its drain, into it at its source
+        _, dens = read_spectrum(corner.dir / f"edge_noise_{tag}.txt")
+        entry = per_node.setdefault((group, cell, node), [0.0, 0.0, slope])
+        entry[0] += dens[0] ** 2
+        entry[1] += sign * float(m.group(1))
+    say(f"edge decks: {len(frozen)} devices frozen, .noise at {F_WHITE / 1e9:g} GHz ({time.time() - t1:.0f} s)")
+    out = {"nodes": []}
+    for group in ("div", "clk"):
+        sig = {}
+        for (g, cell, node), (s_w, cur, slope) in per_node.items():
+            if g != group:
+                continue
+            if (cur > 0) != (slope > 0):
+                raise BenchError(f"edge noise: {cell}.{node}'s devices carry {cur * 1e6:+.1f} uA into it at its crossing, "
+                                 f"against its slope {slope * 1e-9:+.2f} V/ns")
+            s = node_sigma(s_w, cur, slope, vdd)
+            sig.setdefault(cell, []).append(s)
+            out["nodes"].append((group, cell, node, s, cur, slope))
+        out[group] = root_sum([x for c in BLOCK_GROUPS[group] for x in sig.get(c, [])])
+        out[group + "_blocks"] = {c: root_sum(sig[c]) for c in BLOCK_GROUPS[group] if c in sig}
+    return out
+
+
+# ======================================================================= the pll bench's stage
+
+def measure(corner, ds, df, swing, taps0):
+    """The fit's tdc_noise_ps, t_dth_ps (four delays), div_jitter_fs and clk_jitter_fs, from decks of this
+    call (taps0: the trimmed TDC's slow and fast taps at dth = 0, x = 0, ps); each printed with its
+    method and its cost."""
+    began = time.time()
+    t = time.time()
+    slow, fast, ramp_d = dither_decks(corner, ds, df, taps0)
+    delays, spreads = dither_delays(slow, fast)
+    say("dither: the start edge's delay at dth = 1, 2, 3 against dth = 0 as the 52 thresholds move (mean), the whole "
+        f"TDC on transistors (taps-only decks) at ds = {ds}, df = {df}: " + ", ".join(f"{d:.3f}" for d in delays[1:])
+        + f" ps against the plan's {', '.join(f'{k * (tdc_lsb(slow[0], fast[0]) / 4):.3f}' for k in (1, 2, 3))} "
+        f"(k LSB / 4 of this TDC); the thresholds' shifts spread over {', '.join(f'{x:.2f}' for x in spreads)} ps, "
+        f"which the model's one delay a dth leaves out ({time.time() - t:.0f} s)")
+    for k in (1, 2, 3):
+        figure(f"dither_{k}_ps", delays[k])
+    t = time.time()
+    slope_d = 0.6 * corner.vdd / ramp_d
+    freqs, dens, t_int = comparator_deck(corner, ramp_d, ramp_d)
+    sigma_t, sigma_v, band = comparator_sigma(freqs, dens, t_int, slope_d)
+    say(f"comparator noise: one saff's .noise at d = ck = vdd / 2, sb - rb referred to d, integrated to "
+        f"B = 1 / (2 t_int) = {band / 1e9:.2f} GHz (t_int {t_int * 1e12:.1f} ps from ck's crossing to the decision, "
+        f"d {DECIDE_PS:g} ps ahead): {sigma_v * 1e3:.3f} mV rms, over the fast tap's slope {slope_d * 1e-9:.2f} V/ns: "
+        f"{sigma_t * 1e12:.3f} ps rms an estimate ({time.time() - t:.0f} s)")
+    figure("tdc_noise_ps", sigma_t * 1e12)
+    t = time.time()
+    edges = edge_decks(corner, swing)
+    for group, what in (("div", "FB rising (dco_buf ckd, prescaler45, counters)"),
+                        ("clk", "clk_adc_p rising (dco_buf ckh, clkdiv2, clkbuf)")):
+        nodes = [f"{cell}.{node} {s * 1e15:.1f}" for g, cell, node, s, _, _ in edges["nodes"] if g == group]
+        say(f"edge jitter, {what}: " + ", ".join(f"{c} {v * 1e15:.1f} fs" for c, v in edges[group + '_blocks'].items())
+            + f"; by node (fs): {', '.join(nodes)}")
+    say("edge jitter: each node's frozen devices' white drain noise over the time to its crossing, against their "
+        "net current at the crossing; series devices, dco_buf's feedback resistor and flicker left out: an estimate "
+        f"({time.time() - t:.0f} s)")
+    figure("div_jitter_fs", edges["div"] * 1e15)
+    figure("clk_jitter_fs", edges["clk"] * 1e15)
+    say(f"noise sources: {(time.time() - began) / 60:.1f} min on one core")
+    return {"tdc_noise_ps": sigma_t * 1e12, "t_dth_ps": delays, "div_jitter_fs": edges["div"] * 1e15,
+            "clk_jitter_fs": edges["clk"] * 1e15}
