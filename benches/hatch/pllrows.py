@@ -1156,6 +1156,18 @@ def model_rows(corner, meas):
         say("jitter_ps: an estimate from the model fitted to this run's transistor measurements (the comparators', "
             "dividers' and output chain's noise from .noise at their bias points, the dither's four measured delays)")
         figure("jitter_ps", got["jitter_ps"])
+        if not left and "tdc_noise_upper_ps" in meas:
+            t = time.time()
+            upper = corner.dir / "fit_pll_cmp_upper.fit"
+            upper.write_text(path.read_text().replace(f"tdc_noise_ps = {fields['tdc_noise_ps']!r}",
+                                                      f"tdc_noise_ps = {float(meas['tdc_noise_upper_ps'])!r}"))
+            if upper.read_text() == path.read_text():
+                raise BenchError("fit: tdc_noise_ps not found in the fit to replace by its upper bound")
+            up = noise.jitter_row(upper, JITTER_CYCLES, settle=JITTER_SETTLE, model=binary)
+            say(f"jitter: with the comparators' upper bound ({meas['tdc_noise_upper_ps']:.3f} ps for "
+                f"{fields['tdc_noise_ps']:.3f}), the same run: {up['jitter_ps']:.4f} ps (a bound, not the row; "
+                f"{time.time() - t:.0f} s)")
+            figure("jitter_cmp_upper_ps", up["jitter_ps"])
         t = time.time()
         sw = modes.switch_row(path, model=binary)
         say(f"switch: integer N = 32 to N = 31 + 63/64 and back at each of 64 residues; worst at r = {sw['r']}, "

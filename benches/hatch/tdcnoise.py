@@ -10,14 +10,18 @@ start edge's delay into the slow line at dth is the mean over the 12 slow taps o
 and the fast line must not move (the stop path's dither caps are off). The model takes the four
 delays (0, d1, d2, d3).
 
-Comparators (comparator_sigma): .noise of one saff at the bias point of a balanced decision, d and ck
-both at vdd / 2 (their edges cross together), the noise at sb - rb referred to d (ngspice's input
-noise). During evaluation the pair integrates its current for t_int, from ck's crossing until the
-winning side of sb, rb crosses vdd / 2 (a transient of the same saff, d leading by DECIDE_PS, the taps'
-own ramps); an integration over t_int passes noise up to B = 1 / (2 t_int), so
-    sigma_v^2 = integral of S_in(f) from the spectrum's start to B,   sigma_t = sigma_v / slope_d,
-slope_d the fast tap's at vdd / 2 (0.6 vdd over its 20-80 % time in the dither deck at dth = 0). The
-latch's own noise enters through the same referral; the flicker part below 1 kHz is left out.
+Comparators (comparator_sigma): .noise of one saff at the bias point of a balanced decision in its
+integration phase: d and ck both at vdd / 2 (their edges cross together), sb and rb held at vdd
+(where evaluation starts them), the difference of the currents into sb and rb referred to d
+(ngspice's input noise: the pair, the precharge and the cascoding latch devices). The pair
+integrates its current for t_int, from ck's crossing until the winning side of sb, rb crosses
+vdd / 2 (a transient of the same saff, d leading by DECIDE_PS, the taps' own ramps); an integration
+over t_int passes noise up to B = 1 / (2 t_int), so
+    sigma_v^2 = integral of S_in(f) from 1 kHz to B,   sigma_t = sigma_v / slope_d,
+slope_d the fast tap's at vdd / 2 (0.6 vdd over its 20-80 % time in the dither deck at dth = 1). The
+regeneration that follows amplifies what the integration left, so its own noise is left out. The
+same integral for the whole saff at its own balance point (sb = rb mid-rail, the precharge half on,
+the latch's devices referred through the pair's low gain there) is printed as an upper bound.
 
 Dividers and clock output (edge_sigma): one transient of dco_buf (driven by a sine of the top band's
 swing at 3.2 GHz), prescaler45 and counters (N = 32, FB loaded by the TDC's stop input), clkdiv2 and
@@ -245,24 +249,54 @@ def dither_decks(corner, ds, df, taps0):
     return slow, fast, ramp
 
 
+def saff_flat(netlist_text, hold=("sb", "rb")):
+    """The saff's devices as top-level lines (ports d, ck, q, qb on nets of those names, vss on 0),
+    the nets in `hold` renamed h_<net> so that a bench can hold them."""
+    ports, body = block_text(netlist_text, "saff")
+    if ports != ["d", "ck", "q", "qb", "vdd", "vss"]:
+        raise BenchError(f"saff's ports are {ports}, not d ck q qb vdd vss")
+    rename = lambda n: "0" if n == "vss" else f"h_{n}" if n in hold else n
+    out = []
+    for line in body.split("\n"):
+        tok = line.split("$")[0].split()
+        if not tok or tok[0][0] not in "xXcC":
+            continue
+        k = 5 if tok[0][0] in "xX" else 3
+        out.append(" ".join([f"{tok[0]}_f"] + [rename(n.lower()) for n in tok[1:k]] + tok[k:]))
+    if not any(l.startswith(("XM1_f", "xm1_f")) for l in out) or not any(f"h_{n}" in l for l in out for n in hold):
+        raise BenchError("saff: no input device or no sb, rb nets found")
+    return out
+
+
 def comparator_deck(corner, ramp_ck, ramp_d):
-    """.noise of one saff at d = ck = vdd / 2, then its decision transient. Returns (freqs, input
-    noise V/rtHz, t_int)."""
+    """Two .noise runs of one saff with d = ck = vdd / 2 (a balanced decision at the edges' crossing)
+    and its decision transient. Integration phase: sb and rb held at vdd (where evaluation starts
+    them), the difference of their currents referred to d. Latch at balance: the whole saff's own
+    operating point (sb = rb at the latch's balance, the precharge half on), sb - rb referred to d:
+    an upper bound. Returns (freqs, input noise V/rtHz, freqs, upper bound's, t_int)."""
     vm = corner.vdd / 2
     t_ck = 1e-9
-    lines = ["* one saff: input noise at a balanced decision's bias point, then its integration time",
+    lines = ["* one saff, integration phase: sb and rb held at vdd, d = ck = vdd / 2",
              "Vdd vdd 0 {vdd}", f"Vck ck 0 dc {vm:.4f}", f"Vd d 0 dc {vm:.4f} ac 1",
-             "Xs d ck q qb vdd 0 saff", "Cq q 0 2f", "Cqb qb 0 2f",
-             f"Vckt ckt 0 pulse(0 {{vdd}} {t_ck - ramp_ck / 2:.6g} {ramp_ck:.6g} 40p 4.9n 10n)",
-             f"Vdt dt 0 pulse(0 {{vdd}} {t_ck - DECIDE_PS * 1e-12 - ramp_d / 2:.6g} {ramp_d:.6g} 40p 4.9n 10n)",
-             "Xt dt ckt qt qbt vdd 0 saff", "Cqt qt 0 2f", "Cqbt qbt 0 2f",
-             ".control", "op", "noise v(xs.sb, xs.rb) Vd dec 20 1k 200g",
-             "wrdata cmp_noise.txt noise1.inoise_spectrum", "destroy all",
-             ".option method=trap", "tran 0.2p 1.6n 0 0.5p", "wrdata cmp_decide.txt v(ckt) v(xt.sb) v(xt.rb)", ".endc"]
+             "Vsb h_sb 0 {vdd}", "Vrb h_rb 0 {vdd}", "Cq q 0 2f", "Cqb qb 0 2f"]
+    lines += saff_flat(Path(corner.netlist).read_text())
+    lines += ["Hid oid 0 poly(2) Vsb Vrb 0 1 -1", "Roid oid 0 1e12",
+              "* the same saff whole, at its own balance point",
+              f"Vdu du 0 dc {vm:.4f} ac 1", "Xu du ck qu qbu vdd 0 saff", "Cqu qu 0 2f", "Cqbu qbu 0 2f",
+              "* the decision transient",
+              f"Vckt ckt 0 pulse(0 {{vdd}} {t_ck - ramp_ck / 2:.6g} {ramp_ck:.6g} 40p 4.9n 10n)",
+              f"Vdt dt 0 pulse(0 {{vdd}} {t_ck - DECIDE_PS * 1e-12 - ramp_d / 2:.6g} {ramp_d:.6g} 40p 4.9n 10n)",
+              "Xt dt ckt qt qbt vdd 0 saff", "Cqt qt 0 2f", "Cqbt qbt 0 2f",
+              ".control", "op", "noise v(oid) Vd dec 20 1k 200g",
+              "wrdata cmp_noise.txt noise1.inoise_spectrum", "destroy all",
+              "noise v(xu.sb, xu.rb) Vdu dec 20 1k 200g",
+              "wrdata cmp_noise_latch.txt noise1.inoise_spectrum", "destroy all",
+              ".option method=trap", "tran 0.2p 1.6n 0 0.5p", "wrdata cmp_decide.txt v(ckt) v(xt.sb) v(xt.rb)", ".endc"]
     path = deck(corner, "cmp_noise", "\n".join(lines))
     ngspice(path, minutes=10)
     from .pllrows import read_spectrum
     freqs, dens = read_spectrum(corner.dir / "cmp_noise.txt")
+    freqs_u, dens_u = read_spectrum(corner.dir / "cmp_noise_latch.txt")
     cols = read_table(corner.dir / "cmp_decide.txt")
     if len(cols) != 6:
         raise BenchError(f"cmp_decide.txt has {len(cols)} columns, not 6")
@@ -270,7 +304,7 @@ def comparator_deck(corner, ramp_ck, ramp_d):
     ck = crossings(t, cols[1], vm)
     if not ck:
         raise BenchError("the decision transient's ck never crossed vdd / 2")
-    return freqs, dens, decision_time(t, cols[3], cols[5], ck[0], corner.vdd)
+    return freqs, dens, freqs_u, dens_u, decision_time(t, cols[3], cols[5], ck[0], corner.vdd)
 
 
 # the edge paths: (instance, cell, node, rising), in signal order
@@ -426,13 +460,17 @@ def measure(corner, ds, df, swing, taps0):
         figure(f"dither_{k}_ps", delays[k])
     t = time.time()
     slope_d = 0.6 * corner.vdd / ramp_d
-    freqs, dens, t_int = comparator_deck(corner, ramp_d, ramp_d)
+    freqs, dens, freqs_u, dens_u, t_int = comparator_deck(corner, ramp_d, ramp_d)
     sigma_t, sigma_v, band = comparator_sigma(freqs, dens, t_int, slope_d)
-    say(f"comparator noise: one saff's .noise at d = ck = vdd / 2, sb - rb referred to d, integrated to "
-        f"B = 1 / (2 t_int) = {band / 1e9:.2f} GHz (t_int {t_int * 1e12:.1f} ps from ck's crossing to the decision, "
-        f"d {DECIDE_PS:g} ps ahead): {sigma_v * 1e3:.3f} mV rms, over the fast tap's slope {slope_d * 1e-9:.2f} V/ns: "
-        f"{sigma_t * 1e12:.3f} ps rms an estimate ({time.time() - t:.0f} s)")
+    upper_t, upper_v, _ = comparator_sigma(freqs_u, dens_u, t_int, slope_d)
+    say(f"comparator noise: one saff's .noise at d = ck = vdd / 2 in its integration phase (sb, rb held at vdd, their "
+        f"current difference referred to d), integrated to B = 1 / (2 t_int) = {band / 1e9:.2f} GHz (t_int "
+        f"{t_int * 1e12:.1f} ps from ck's crossing to the decision, d {DECIDE_PS:g} ps ahead): {sigma_v * 1e3:.3f} mV rms, "
+        f"over the fast tap's slope {slope_d * 1e-9:.2f} V/ns: {sigma_t * 1e12:.3f} ps rms, an estimate. The latch at its "
+        f"own balance point instead (sb = rb mid-rail, the precharge half on, the latch's devices referred through the "
+        f"pair's low gain there): {upper_v * 1e3:.2f} mV, {upper_t * 1e12:.3f} ps, an upper bound ({time.time() - t:.0f} s)")
     figure("tdc_noise_ps", sigma_t * 1e12)
+    figure("tdc_noise_upper_ps", upper_t * 1e12)
     t = time.time()
     edges = edge_decks(corner, swing)
     for group, what in (("div", "FB rising (dco_buf ckd, prescaler45, counters)"),
@@ -446,5 +484,5 @@ def measure(corner, ds, df, swing, taps0):
     figure("div_jitter_fs", edges["div"] * 1e15)
     figure("clk_jitter_fs", edges["clk"] * 1e15)
     say(f"noise sources: {(time.time() - began) / 60:.1f} min on one core")
-    return {"tdc_noise_ps": sigma_t * 1e12, "t_dth_ps": delays, "div_jitter_fs": edges["div"] * 1e15,
+    return {"tdc_noise_ps": sigma_t * 1e12, "tdc_noise_upper_ps": upper_t * 1e12, "t_dth_ps": delays, "div_jitter_fs": edges["div"] * 1e15,
             "clk_jitter_fs": edges["clk"] * 1e15}
