@@ -29,7 +29,7 @@ class ModelJitter(unittest.TestCase):
     def test_runs_and_names_what_it_left_out(self):
         meas = json.loads((CASES / "pll_measurements.json").read_text())
         got, left = self.run_fit(meas)
-        self.assertEqual(left, ["tdc_noise_ps", "div_jitter_fs"])
+        self.assertEqual(left, ["tdc_noise_ps", "div_jitter_fs", "clk_jitter_fs"])
         self.assertTrue(0.3 < got["jitter_ps"] < 5.0, got)
         self.assertEqual(got["cycles"], p.JITTER_CYCLES)
         # a reference jitter four times larger (16 times the power) raises the figure
