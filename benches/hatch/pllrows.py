@@ -1213,12 +1213,33 @@ def jitter_table(corner, path, binary):
             for name, v in got.items()) + f" ({time.time() - t:.0f} s)")
     for name, v in got.items():
         figure(f"jitter_src_{name}_ps", v)
+    # the dither's step error: the quantisation run again with the four delays in equal steps of their mean
+    fit = noise.read_fit(path)
+    delays = fit.get("t_dth_ps", "").split()
+    if len(delays) == 4:
+        t = time.time()
+        try:
+            step = (float(delays[3]) - float(delays[0])) / 3
+        except ValueError:
+            raise BenchError(f"fit: t_dth_ps {fit['t_dth_ps']!r} is not four numbers") from None
+        even = corner.dir / "fit_pll_even_dither.fit"
+        lines = [l for l in noise.fit_with(path, ()).split("\n") if l.split("=")[0].strip() != "t_dth_ps"]
+        even.write_text("\n".join(lines) + f"\nt_dth_ps = {step!r}\n")
+        run = noise.run_phase(even, JITTER_SETTLE + JITTER_CYCLES, 1, model=binary)
+        run = noise.PhaseRun(run.f_ref_hz, run.cycles[JITTER_SETTLE:], run.header)
+        noise.check_locked(run, round(run.n_mean), "even dither")
+        q_even = noise.jitter(run, {"dco_pn_1mhz_dbc": "-400"})["jitter_ps"]
+        say(f"jitter: the quantisation alone with the dither in equal steps of {step:.3f} ps (the measured delays' "
+            f"mean step): {q_even:.3f} ps against {q:.3f} ps with the measured delays; the dither's step error's share "
+            f"sqrt(q^2 - q_even^2) = {math.sqrt(max(q * q - q_even * q_even, 0)):.3f} ps ({time.time() - t:.0f} s)")
+        figure("jitter_src_even_dither_ps", q_even)
     names = list(spectra)
     freqs = spectra[names[0]][0]
     picks = sorted({min(range(len(freqs)), key=lambda i: abs(freqs[i] - f)) for f in
                     [F_LO * (F_HI / F_LO) ** (k / (PN_PICKS - 1)) for k in range(PN_PICKS)]})
     rows = ["f_hz," + ",".join(f"l_{n}_dbchz" for n in names)]
-    rows += [f"{freqs[i]:.6g}," + ",".join(f"{spectra[n][1][i]:.2f}" for n in names) for i in picks]
+    rows += [f"{freqs[i]:.6g}," + ",".join(f"{spectra[n][1][i]:.2f}" for n in names) for i in picks
+             if F_LO <= freqs[i] <= F_HI]
     (corner.dir / "phase_noise_by_source_model.csv").write_text("\n".join(rows) + "\n")
     say("jitter: the model's phase noise of the sampling clock by source in $SIGNOFF_DIR/phase_noise_by_source_model.csv")
 
