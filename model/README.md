@@ -205,11 +205,10 @@ What each field is in `benches/hatch/loop.py`'s terms, for a fit written by the 
 | `f_dco_hz`, `f_dco_cb`, `f_dco_fc`, `kdco_hz` | the tuned codes and KDCO of `tune()`; the frequency at the loop deck's own step, for example 32 over pass 1's last feedback period (DR-23) |
 | `kcb_hz` | the band step from the tune decks' f_mid of adjacent bands, or the dco bench's |
 | `tau_s_ps`, `tau_f_ps`, `ds`, `df` | `line_codes()` of the tdc bench; or `thresholds_ps` per comparator |
-| `t_dth_ps` | the dither step of the transistor TDC, or its four start-edge delays; (tau_s - tau_f) / 4 by the plan |
+| `t_dth_ps` | the dither step of the transistor TDC, or its four start-edge delays (the pll bench: the mean shift of the 52 thresholds in taps-only TDC decks at dth = 0..3, `tdcnoise.dither_delays`); (tau_s - tau_f) / 4 by the plan |
 | `div_delay_ps` | from the tank's zero crossing that ends a count to FB at the TDC (pass 1) |
 | `preload` | `writes` of `loop_run`, in order |
 | `line_s_ps`, `line_f_ps` | the tdc bench's line runs (each line loaded as in the TDC) at codes over 0..511, with pairs on both sides of each range boundary (127/128, 255/256, 383/384: a range step drops the delay) |
 | `zero_x_ps` | the TDC on transistors with cal_zero high: the x whose code it gives (the pll bench) |
 | `restart_delay_ps` | the divsel bench's restart_delay_ps (release to the first FB, the least over one DCO period of release phases) less 30 DCO periods and div_delay: `divsel.restart_delay(corner, div_delay)`, one transient of eight copies up to their first FB (16.5 ns simulated; the restart stage's 26.5 ns deck took 4.6 to 6.4 minutes at tt on one core) |
 | noise fields | the pll bench's ISF and .noise: L(1 MHz) and flicker corner of the DCO with the bias's noise through the pushing; the refbuf's and the source's jitter; the comparators' noise (a saff's .noise in its integration phase over the fast tap's slope), the dividers' and the output chain's jitter (their path devices' .noise at each node's crossing): `benches/hatch/tdcnoise.py` |
-| `t_dth_ps` (four) | the pll bench's taps-only TDC decks at dth = 0..3: the mean shift of the 52 thresholds (`tdcnoise.dither_delays`) |
