@@ -65,7 +65,7 @@ reasons.
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
 | spe | <= 15 ps | 1.35 / 5.44 / 2.05 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim | met (no comparator mismatch, TDC noise or divider jitter in it) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.227 ps (estimate; 1.309 at ss, 1.024 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements | met as an estimate: without TDC comparator noise and divider jitter (pending), and the model barely follows the bias noise (failure 58) |
+| jitter | <= 1.5 ps | 1.189 ps (estimate; 1.275 at ss, 1.037 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.226 ps), the dividers' (210 fs) and the clock output's (146 fs) edge jitter and the dither's four measured delays (design runs at bf817d3, `signoff sim signoff/hatch.toml pll --corner tt`, and ss, ff) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point, an upper bound, gives 1.278 ps), the reference buffer's 0.77 ps share is an upper estimate, and the model barely follows the bias noise (failure 58) |
 | spur | <= -40 dBc | -60.28 dBc (-61.02 at tt, -60.29 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 measured thresholds | met (without comparator mismatch: pending) |
 | power | <= 90 mW | 18.41 mW (20.39 at ff, not judged) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | -60.28 dBc | ss | as spur | met (stretch) |

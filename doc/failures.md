@@ -422,3 +422,17 @@ Scratch decks named here lived outside the repository.
     52.5 ps): the common offset fitted on conversions near zero can't carry that. Open: the
     reference buffer's own deck with run B's frequency step, and the loop's TDC transfer away
     from zero (pending tdc-transfer).
+
+## Noise sources on transistors (the design review, DR-34)
+
+85. **The comparators' noise read 1.85 ps at tt** (scratch deck at aa46a66): the whole saff at
+    its own operating point with d = ck = vdd / 2 sits at the latch's balance (sb = rb = 1.26 V,
+    the precharge half on), where the cross-coupled NMOS and the precharge PMOS give 92 % of the
+    noise at 1 GHz and the pair's gain to sb - rb is low; at ss the same point read 0.325 ps.
+    Fix: the integration phase, sb and rb held at vdd and their current difference referred to
+    d (the pair 58 % of it): 0.226 / 0.236 ps at tt / ss; the balance point is printed as an
+    upper bound (jitter 1.278 ps with it at tt; design runs at bf817d3).
+86. **The dither's delays from the slow taps alone spread 1.7 ps along the line at dth = 3**
+    (scratch decks at aa46a66), over the 1 ps check: the fast taps move by up to 1.8 ps with dth,
+    as the comparators load them by the slow taps' timing. Fix: the delay a dth is the mean shift
+    of the 52 thresholds (ts[m] - tf[n]), spread 1.4 to 2.8 ps at tt and 2.9 to 3.6 ps at ss.
