@@ -252,9 +252,9 @@ a large share; **low** costs margin or clarity.
    * - DR-34
      - the jitter estimate leaves out comparator noise, the dither step's error and the dividers and clock output: about 1.48 ps against 1.5
      - high
-     - every source measured on transistors at each corner and carried by the model
-     - not built yet
-     - open (pending ``pll-tdc-noise``)
+     - every source measured on transistors at each corner in the pll bench (``benches/hatch/tdcnoise.py``): the comparators' noise by .noise of the saff's integration phase referred to time, the dither's four start-edge delays from the whole TDC's thresholds, the dividers' and clock output's edge jitter by .noise at each switching node's crossing; the model takes them all and the jitter figure prints its sources
+     - ``tests/test_tdcnoise.py``; pll bench rows jitter, spur at every corner
+     - jitter 1.189 / 1.275 / 1.037 ps at tt / ss / ff (an estimate; 1.278 ps at tt with the comparators' upper bound); comparators 0.226 / 0.236 / 0.204 ps, dividers 210 / 271 / 246 fs, clock output 146 / 189 / 169 fs; dither delays 4.32 / 6.94 / 12.71 ps at tt against 3.77 / 7.55 / 11.32, which move the spur at ff to -53.53 dBc (design runs at bf817d3; pending ``tdc-dither-steps``, ``pll-ref-share``, ``tdc-noise-bound``)
    * - DR-35, DR-39
      - CI's lines not priced from measured costs; with every row built CI would reach ~740 core-minutes
      - medium
