@@ -1,0 +1,195 @@
+"""The transfer bench's measurements on known answers (no simulator).
+
+A comparator's threshold at its own input (the fixed point x = T(x) between bracketing inputs),
+the worst error in LSB, the four configurations' decode against predicted words, the replay of
+FB's recorded edges and the decks' step counts; garbled or missing inputs must fail.
+"""
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+from hatch import transfer  # noqa: E402
+from hatch.common import BenchError  # noqa: E402
+import tdc_map  # noqa: E402
+
+LSB = 15.0
+PAIRS = tdc_map.comparators()
+IDEAL = [(5 * m - 4 * n) * LSB for m, n in PAIRS]
+
+
+class OwnThreshold(unittest.TestCase):
+    def test_linear_known_answer(self):
+        # T(x) = 30 + 0.1 x: x* = 30 / 0.9 = 33.33 ps, whichever pair brackets it
+        xs = [-90.0, 0.0, 90.0, 180.0]
+        self.assertAlmostEqual(transfer.own_threshold(xs, [30 + 0.1 * x for x in xs]), 100 / 3, places=9)
+
+    def test_bracketing_pair_only(self):
+        # T = -60 up to x = 0, then falls: the fixed point lies between 0 and 90 at T(x) = x
+        xs = [-180.0, -90.0, 0.0, 90.0]
+        thr = [-60.0, -60.0, 30.0, 0.0]
+        # between 0 and 90: T = 30 - x / 3 = x gives 22.5
+        self.assertAlmostEqual(transfer.own_threshold(xs, thr), 22.5, places=9)
+
+    def test_sign_of_the_bend(self):
+        # a threshold read 4 ps low at its own input must come out 4 ps low, not high
+        xs = [-100.0, 100.0]
+        self.assertAlmostEqual(transfer.own_threshold(xs, [46.0, 46.0]), 46.0, places=9)
+        self.assertAlmostEqual(transfer.own_threshold(xs, [50.0 - 4.0, 50.0 - 4.0]), 46.0, places=9)
+
+    def test_on_an_input(self):
+        self.assertAlmostEqual(transfer.own_threshold([-90.0, 0.0, 90.0], [10.0, 0.0, -10.0]), 0.0, places=12)
+
+    def test_unbracketed_or_garbled_fails(self):
+        for xs, thr in (([-90.0, 90.0], [200.0, 200.0]),        # beyond the inputs
+                        ([-90.0, 90.0], [-300.0, -300.0]),
+                        ([0.0, -90.0], [0.0, 0.0]),              # not ascending
+                        ([0.0, 0.0], [0.0, 0.0]),
+                        ([0.0], [0.0]), ([0.0, 90.0], [0.0]),    # too few, unequal
+                        ([0.0, math.nan], [0.0, 0.0]), ([0.0, 90.0], [None, 0.0]), ([0.0, 90.0], ["1", 0.0])):
+            with self.assertRaises(BenchError):
+                transfer.own_threshold(xs, thr)
+
+    def test_all_comparators_any_order(self):
+        shift = [0.01 * i for i in range(52)]
+        conv = [(x, [t + s - 0.02 * x for t, s in zip(IDEAL, shift)]) for x in (-270.0, -90.0, 90.0, 270.0, -180.0, 0.0, 180.0)]
+        got = transfer.own_thresholds(conv)
+        for t, s, g in zip(IDEAL, shift, got):
+            self.assertAlmostEqual(g, (t + s) / 1.02, places=9)
+        with self.assertRaises(BenchError):
+            transfer.own_thresholds([(0.0, IDEAL), (90.0, IDEAL[:51])])
+
+
+class Interpolate(unittest.TestCase):
+    def test_known(self):
+        self.assertAlmostEqual(transfer.interpolate([-90.0, 90.0], [1.0, 3.0], 0.0), 2.0, places=12)
+        self.assertAlmostEqual(transfer.interpolate([-90.0, 0.0, 90.0], [1.0, 5.0, 3.0], 45.0), 4.0, places=12)
+
+    def test_outside_or_garbled_fails(self):
+        for args in (([-90.0, 90.0], [1.0, 3.0], 100.0), ([90.0, -90.0], [1.0, 3.0], 0.0),
+                     ([-90.0, 90.0], [1.0], 0.0), ([-90.0, 90.0], [1.0, math.inf], 0.0)):
+            with self.assertRaises(BenchError):
+                transfer.interpolate(*args)
+
+
+class WorstError(unittest.TestCase):
+    def test_known_answer_in_lsb(self):
+        ref = [0.0, 15.0, 30.0]
+        self.assertEqual(transfer.worst_error([0.5, 15.0, 26.25], ref, LSB), (0.25, 2))
+
+    def test_worst_in_both_orders(self):
+        ref = [0.0] * 4
+        a = [1.0, -6.0, 3.0, 0.0]
+        b = [6.5, -1.0, 3.0, 0.0]
+        self.assertEqual(transfer.worst_error(a, ref, 10.0), (0.6, 1))
+        self.assertEqual(transfer.worst_error(b, ref, 10.0), (0.65, 0))
+        self.assertEqual(transfer.worst_error(list(reversed(a)), ref, 10.0), (0.6, 2))
+        # the reference is the subtrahend: swapping got and ref keeps the size
+        self.assertEqual(transfer.worst_error(ref, a, 10.0), (0.6, 1))
+
+    def test_garbled_fails(self):
+        for got, ref, lsb in (([0.0], [0.0, 1.0], LSB), ([], [], LSB), ([0.0], [0.0], 0.0),
+                              ([0.0], [0.0], -15.0), ([math.nan], [0.0], LSB), ([0.0], [0.0], None)):
+            with self.assertRaises(BenchError):
+                transfer.worst_error(got, ref, lsb)
+
+
+class Decode(unittest.TestCase):
+    def test_ideal_thermometer_every_configuration(self):
+        # x in [k, k+1) LSB reads code k in all four configurations
+        for k in range(-16, 16):
+            x = (k + 0.5) * LSB
+            word = transfer.predicted_word(x, IDEAL)
+            for c in range(4):
+                self.assertEqual(transfer.decode(word, c), k, (k, c))
+
+    def test_ends(self):
+        for c in range(4):
+            self.assertEqual(transfer.decode([1] * 52, c), -16)
+            self.assertEqual(transfer.decode([0] * 52, c), 15)
+
+    def test_configurations_use_their_own_comparators(self):
+        # q20 (m 4, n 9, threshold -16) serves configurations 2 and 3 only: read 1 at -200 ps
+        word = transfer.predicted_word(-200.0, IDEAL)      # code -14
+        word[20] = 1
+        self.assertEqual([transfer.decode(word, c) for c in range(4)], [-14, -14, -15, -15])
+
+    def test_garbled_fails(self):
+        for word, c in (([0] * 51, 0), ([2] + [0] * 51, 0), ([0] * 52, 4), ([None] * 52, 1)):
+            with self.assertRaises(BenchError):
+                transfer.decode(word, c)
+
+
+class CodeErrors(unittest.TestCase):
+    def test_agreement_and_one_flip(self):
+        xs = [-232.0, -100.0, 7.0, 80.0, 221.0]
+        conv = [(x, transfer.predicted_word(x, IDEAL), IDEAL) for x in xs]
+        self.assertEqual(transfer.code_errors(conv), [])
+        self.assertEqual(transfer.code_errors(conv, IDEAL), [])
+        # comparator q16 (m 4, n 5, threshold 0) read 1 at x = 7 ps: configurations 0 to 2 use
+        # it (read -1 for 0); 3 takes threshold 0 from q45 (m 8, n 10)
+        word = list(conv[2][1])
+        word[16] = True
+        conv[2] = (7.0, word, IDEAL)
+        self.assertEqual(transfer.code_errors(conv), [(2, 0, -1, 0), (2, 1, -1, 0), (2, 2, -1, 0)])
+
+    def test_reference_against_own_thresholds(self):
+        # thresholds at the input 10 ps lower than the reference: a word read by them differs
+        # from the reference's prediction where x lies within 10 ps below a threshold
+        low = [t - 10.0 for t in IDEAL]
+        x = 40.0                                        # thresholds 45 (code 3) read passed with low
+        conv = [(x, transfer.predicted_word(x, low), low)]
+        self.assertEqual(transfer.code_errors(conv), [])
+        self.assertEqual(transfer.code_errors(conv, IDEAL), [(0, c, 3, 2) for c in range(4)])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            transfer.code_errors([(0.0, [0] * 52, IDEAL[:50])])
+        with self.assertRaises(BenchError):
+            transfer.code_errors([(math.nan, [0] * 52, IDEAL)], IDEAL + [0.0])
+
+
+class Replay(unittest.TestCase):
+    def test_decimate_keeps_a_ramp_as_its_ends(self):
+        pts = [(k * 1e-12, 0.01 * k) for k in range(50)]
+        self.assertEqual(transfer.decimate(pts, 1e-3), [pts[0], pts[-1]])
+
+    def test_decimate_keeps_the_knee(self):
+        pts = [(k * 1e-12, 0.0 if k < 20 else 0.05 * (k - 20)) for k in range(40)]
+        got = transfer.decimate(pts, 1e-3)
+        self.assertIn(pts[20], got)
+        for t, v in pts:          # every sample within tolerance of the kept chords
+            i = max(j for j, (a, _) in enumerate(got) if a <= t)
+            if i + 1 < len(got):
+                (ta, va), (tb, vb) = got[i], got[i + 1]
+                self.assertLessEqual(abs(va + (vb - va) * (t - ta) / (tb - ta) - v), 1e-3 + 1e-12)
+
+    def test_edge_window_and_replay(self):
+        t = [k * 5e-12 for k in range(400)]
+        v = [1.8 / (1 + math.exp(-(x - 1e-9) / 20e-12)) - 1.8 / (1 + math.exp(-(x - 1.6e-9) / 20e-12)) for x in t]
+        rise = transfer.edge_window(t, v, 0.9, 1e-9, 100e-12)
+        fall = transfer.edge_window(t, v, 0.9, 1.6e-9, 100e-12)
+        pts = transfer.replay_pwl(rise, fall, 1e-9, 1.6e-9, [5e-9, 15e-9])
+        # the rising crossing lands on each place
+        for place in (5e-9, 15e-9):
+            seg = [(a, b) for a, b in pts if abs(a - place) < 100e-12]
+            up = [a + (c - a) * (0.9 - va) / (vc - va) for (a, va), (c, vc) in zip(seg, seg[1:]) if va < 0.9 <= vc]
+            self.assertEqual(len(up), 1)
+            self.assertAlmostEqual(up[0], place, delta=0.01e-12)
+        with self.assertRaises(BenchError):                 # places closer than FB's high time
+            transfer.replay_pwl(rise, fall, 1e-9, 1.6e-9, [5e-9, 5.3e-9])
+        with self.assertRaises(BenchError):                 # no crossing in the window
+            transfer.edge_window(t, v, 0.9, 0.5e-9, 100e-12)
+
+    def test_acct_steps(self):
+        log = "Total iterations = 9\nTransient iterations = 10062\n\nTransient timepoints = 5032\n"
+        self.assertEqual(transfer.acct_steps(log), (5032, 10062))
+        with self.assertRaises(BenchError):
+            transfer.acct_steps("Total analysis time (seconds) = 0.02\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
