@@ -269,7 +269,7 @@ def recorded_edge(name, t, v, vdd, take, after=0.0):
 def ref_deck(corner):
     """REF_CK's real edges from deck transfer_ref: the reference source (tdc.ref_source) and refbuf
     from their operating point, the TDC's start input as load, REF_STEP steps (recorded_edge)."""
-    stop = REF_FIRST + (REF_TAKE + 0.5) * tdc.PERIOD + 1e-9
+    stop = (REF_TAKE + 1.8) * tdc.PERIOD              # REF_CK rises ~1 ns after the sine falls through zero
     lines = ["Vdd vdd 0 {vdd}", ".option method=trap", "* reference source and buffer, the TDC's start input as load"]
     lines += tdc.ref_source("ref", "pad", 0.0) + ["Xrb pad ref_ck vdd 0 refbuf"] + tdc.input_load("start", "ref_ck")
     lines += [f".tran {REF_STEP:.4g} {stop:.5g} 0 {REF_STEP:.4g}"]
