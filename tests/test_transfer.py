@@ -152,6 +152,46 @@ class CodeErrors(unittest.TestCase):
             transfer.code_errors([(math.nan, [0] * 52, IDEAL)], IDEAL + [0.0])
 
 
+class OffsetWindow(unittest.TestCase):
+    def test_known_shift_both_ends(self):
+        # decisions made by thresholds 7 ps above the composed ones (q = 1 while x < T + 7): the
+        # window is set by the comparators nearest each input, lo = 5 (x = -100 against -105 and
+        # x = 50 against 45, both read 1) and hi = 10 (x = 130 against 120, read 0)
+        true = [t + 7.0 for t in IDEAL]
+        xs = [-100.0, 3.0, 50.0, 130.0]
+        conv = [(x, transfer.predicted_word(x, true), IDEAL) for x in xs]
+        lo, hi, i_lo, i_hi = transfer.offset_window(conv)
+        self.assertAlmostEqual(lo, 5.0, places=9)
+        self.assertAlmostEqual(hi, 10.0, places=9)
+        self.assertIn(IDEAL[i_lo], (-105.0, 45.0))
+        self.assertEqual(IDEAL[i_hi], 120.0)
+        # the sign: thresholds 7 ps below give a window about -7
+        low = [t - 7.0 for t in IDEAL]
+        lo2, hi2, _, _ = transfer.offset_window([(x, transfer.predicted_word(x, low), IDEAL) for x in xs])
+        self.assertTrue(lo2 < -7.0 < hi2)
+
+    def test_reference_and_range(self):
+        conv = [(52.0, transfer.predicted_word(52.0, IDEAL), [0.0] * 52), (-300.0, [0] * 52, IDEAL)]
+        lo, hi, _, _ = transfer.offset_window(conv, IDEAL)     # -300 ps left out: beyond the range
+        self.assertTrue(lo < 0.0 < hi)
+        with self.assertRaises(BenchError):
+            transfer.offset_window([(-300.0, [0] * 52, IDEAL)])
+
+    def test_contradiction_is_reported(self):
+        word = transfer.predicted_word(52.0, IDEAL)
+        word[21] = False                     # q21 (threshold 195 ps) read passed at 52 ps: s < -143
+        lo, hi, _, i_hi = transfer.offset_window([(52.0, word, IDEAL)])
+        self.assertGreater(lo, hi)
+        self.assertEqual(i_hi, 21)
+        self.assertAlmostEqual(hi, 52.0 - 195.0, places=9)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            transfer.offset_window([(0.0, [0] * 51, IDEAL)])
+        with self.assertRaises(BenchError):
+            transfer.offset_window([(math.nan, [0] * 52, IDEAL)])
+
+
 class Replay(unittest.TestCase):
     def test_decimate_keeps_a_ramp_as_its_ends(self):
         pts = [(k * 1e-12, 0.01 * k) for k in range(50)]

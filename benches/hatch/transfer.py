@@ -66,6 +66,7 @@ FB_COMB = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)
 MAX_STEP = 200e-12             # whole-TDC decks' largest step (the edges take truncation-error steps)
 READ_AFTER_FALL = 1e-9         # q read this long after the start input falls
 LIMIT_LSB = 0.25               # the row's limit, for the log's comparator table
+RANGE_PS = 240                 # decisions judged within the TDC's range (beyond it every code saturates)
 
 
 # ---------------------------------------------------------------- measures (tests/test_transfer.py)
@@ -162,6 +163,33 @@ def code_errors(conversions, thr_ref=None):
             if got != want:
                 out.append((k, c, got, want))
     return out
+
+
+def offset_window(conversions, thr_ref=None, x_limit=RANGE_PS):
+    """The common shift s (ps) of the thresholds that every decision agrees with: q_i = 1 at input
+    x needs x < T_i + s (s > x - T_i), q_i = 0 needs s < x - T_i. conversions [(x_ps, word,
+    thresholds at that input), ...]; thr_ref (one list for all) in place of each conversion's own.
+    Conversions beyond +-x_limit are left out. Returns (lo, hi, the comparator that sets lo, the one
+    that sets hi); lo > hi means that no common shift fits every decision. No conversion within
+    the limit raises BenchError."""
+    lo, hi, i_lo, i_hi = -math.inf, math.inf, None, None
+    judged = 0
+    for x, word, thr in conversions:
+        x = _finite("input", [x])[0]
+        ref = _finite("thresholds", thr if thr_ref is None else thr_ref)
+        if len(word) != len(ref):
+            raise BenchError(f"offset window: {len(word)} decisions for {len(ref)} thresholds")
+        if abs(x) > x_limit:
+            continue
+        judged += 1
+        for i, (q, t) in enumerate(zip(word, ref)):
+            if q and x - t > lo:
+                lo, i_lo = x - t, i
+            elif not q and x - t < hi:
+                hi, i_hi = x - t, i
+    if not judged:
+        raise BenchError(f"offset window: no conversion within +-{x_limit} ps")
+    return lo, hi, i_lo, i_hi
 
 
 def edge_window(t, v, level, center, half):
@@ -434,6 +462,14 @@ def main():
     for tag, errs in (("the x = 0 thresholds predict", e_x0), ("the thresholds at the input predict", e_own)):
         for k, c, got, want in errs:
             say(f"real conversion {k} (x = {convs_real[k][0]:+.2f} ps), configuration {c}: read {got:+d}, {tag} {want:+d}")
+    # the decisions themselves: the common shift of each set of thresholds that they all agree with
+    for tag, ref, name in (("the thresholds composed at each input (saff offset as characterised)", None, "own"),
+                           ("the x = 0 thresholds from ideal edges", thr0, "x0")):
+        lo, hi, i_lo, i_hi = offset_window(convs_real, ref)
+        say(f"real decisions within +-{RANGE_PS} ps agree with {tag} shifted by {lo:+.2f} to {hi:+.2f} ps "
+            f"(set by q{i_lo} and q{i_hi})" + ("" if lo <= hi else ": no common shift fits"))
+        figure(f"transfer_shift_{name}_lo_ps", lo)
+        figure(f"transfer_shift_{name}_hi_ps", hi)
     figure("transfer_code_errors_x0", len(e_x0))
     figure("transfer_code_errors", len(e_own))
     figure("transfer_code_errors_ideal", len(code_errors(convs_ideal)))
