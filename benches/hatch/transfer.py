@@ -311,7 +311,7 @@ def fb_deck(corner):
     (recorded_edge)."""
     vdd = corner.vdd
     cm = 0.42 * vdd                                  # the loop deck's tank starts at 0.42 vdd
-    stop = (FB_TAKE + 1.9) * tdc.PERIOD               # FB first rises 3 to 6 ns in (tt, ss)
+    stop = (FB_TAKE + 1.9) * tdc.PERIOD               # FB first rises 3.8 ns in at tt, 8.3 at ss
     step = 1 / (STEPS * F_DCO)
     lines = ["Vdd vdd 0 {vdd}", ".option method=trap",
              "* the tank as an ideal sine, dco_buf, the dividers at N = 32, the TDC's stop input on FB",
