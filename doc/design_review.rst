@@ -327,3 +327,9 @@ a large share; **low** costs margin or clarity.
      - none yet: the cold start holds with the restart delays measured, 335 / 304 / 52 ps at tt / ss / ff (CI run); the deck to be driven through dco_buf as div_delay is
      - pll bench restart decks
      - open (pending ``pll-restart-clock``)
+   * - DR-29, DR-39
+     - the model's, the spur's and the INL's thresholds are composed at x = 0 from ideal 20 ps edges, while the loop's TDC converts REF_CK from refbuf and FB from the counters at every input: run B at ss read 45.0 ps as 33.75 ps (failure 84); a transfer check on full conversions was priced at ~60 min a corner
+     - high
+     - none in the circuit yet (the taps' buffers and the retime clock are being mended elsewhere); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, six inputs across +-270 ps (five at ff) and three with ideal edges, and splits the error by cause (failure 85); the thresholds should come from the comparators' decisions rather than from an isolated saff's offset
+     - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
+     - missed: 0.650 / 0.893 / 0.280 LSB at tt / ss / ff, mostly the stop path's extra 9 / 13 / 4 ps after FB's slow edge; the decisions agree with the x = 0 thresholds shifted by -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to +12.4 ps; run B's low reading not reproduced open loop; 11.3 / 9.4 / 12.1 minutes a corner, over the 10 (design runs at 0c16ab5 tt and ss, 4766939 ff; pending ``tdc_transfer``, ``transfer-bench-time``)

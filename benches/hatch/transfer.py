@@ -6,15 +6,17 @@ drives it (the design review, DR-29 and DR-39):
 
 1. tdc.characterise(corner, taps_first=True): the line codes, trimmed on the whole TDC, its 52
    thresholds at x = 0 (T0_i) and the saff's offset, as the pll bench finds them.
-2. Deck transfer_sources, no TDC: the reference source and refbuf (the TDC's start input as their
-   load, tdc.input_load) give REF_CK's rising edges; dco_buf on a 3.2 GHz sine of the tank's swing,
-   prescaler45 and counters (N = 32, the TDC's stop input on FB) give FB's real edges, rising and
-   falling, as the loop's dividers make them.
-3. Deck transfer_real: the whole TDC (analog/tdc.spice), start from refbuf driven by the reference
-   source, stop from FB's recorded edge replayed at the TDC's stop port, placed at REF_CK's edge
-   plus x for each input x of INPUTS_PS, one conversion a REF period. x is measured at the ports
-   at vdd/2; every conversion gives every tap time and the 52-bit word.
-4. Deck transfer_ideal: the same TDC with ideal 20 ps edges at the same inputs (the loading alone).
+2. Deck transfer_ref: the reference source (tdc.ref_source) and refbuf, the TDC's start input as
+   their load, give REF_CK's real edges; deck transfer_fb: dco_buf on a 3.2 GHz sine of the tank's
+   swing, prescaler45 and counters (N = 32, the TDC's stop input on FB) give FB's, as the loop's
+   dividers make them. Neither deck holds the TDC.
+3. Deck transfer_real: the whole TDC (analog/tdc.spice) with those recorded edges replayed at its
+   start and stop ports (B sources), start every REF period, stop x later for each input x of
+   INPUTS_PS. x is measured at the ports at vdd/2; every conversion gives every tap time and the
+   52-bit word. Replayed rather than simulated with the TDC: refbuf's sine in the whole deck's
+   200 ps steps moved REF_CK's edge by up to 25 ps and slow tap 0 by up to 18 ps against it
+   (design runs at tt), and the dividers at 3.2 GHz would set the whole deck's step.
+4. Deck transfer_ideal: the same TDC with ideal 20 ps edges at IDEAL_PS (the loading alone).
 5. For each conversion the thresholds composed from its own tap times (tdc.thresholds, the saff
    offset as the tdc bench takes it); for each comparator its threshold at its own input, the
    fixed point x = T_i(x) of T_i interpolated between the two inputs that bracket it.
@@ -22,11 +24,13 @@ drives it (the design review, DR-29 and DR-39):
 Prints transfer_err_lsb (largest |T_i(own input) - T0_i| over the 52, in the corner's LSB), the
 codes of each conversion decoded in each of the four configurations as rtl/tdc_decode.sv does,
 against the codes the x = 0 thresholds predict (transfer_code_errors_x0) and those the thresholds
-at that input predict (transfer_code_errors), and the error split by cause: the real edges at
-x = 0 (transfer_edges_lsb), ideal edges away from 0 (transfer_loading_lsb), the two ideal-edge
-decks at x = 0 against each other (transfer_repeat_lsb) and the saff offset at the real decks'
-tap edge rates (transfer_saff_ps). FB is replayed rather than simulated with the TDC: the
-dividers at 3.2 GHz would set the whole deck's step; the recording carries the TDC's stop input.
+at that input predict (transfer_code_errors), the common shift of either set that every decision
+within the range agrees with (transfer_shift_own_*, transfer_shift_x0_*), and the error split by
+cause: the real edges at x = 0 (transfer_edges_lsb), the real edges' bend from x = 0 to the own
+inputs (transfer_real_bend_lsb), ideal edges away from 0 (transfer_loading_lsb, three inputs
+only), the two ideal-edge decks at x = 0 against each other (transfer_repeat_lsb) and the saff
+offset at the real deck's tap edge rates (transfer_saff_ps). Prints each deck's time points and
+seconds, and the bench's time.
 """
 import math
 import re

@@ -84,6 +84,7 @@ reasons.
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met |
+| tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.650 / 0.893 / 0.280 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench, design runs at 0c16ab5 and 4766939) | missed (failure 85; pending) |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
@@ -116,6 +117,7 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
+| transfer (design runs, not yet in a CI run) | tt ss ff | 1 | 11.3 / 9.4 / 12.1 (characterise 3.5; ~42 / ~36 / ~51 s a whole-TDC conversion, 9 / 9 / 8 conversions) |
 
 In the CI run above, `make test` and the model's build took 4 minutes and sign-off's spec check
 93 minutes (5587 s, eight jobs side by side); the longest jobs were the loop benches at ff (67

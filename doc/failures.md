@@ -422,3 +422,33 @@ Scratch decks named here lived outside the repository.
     52.5 ps): the common offset fitted on conversions near zero can't carry that. Open: the
     reference buffer's own deck with run B's frequency step, and the loop's TDC transfer away
     from zero (pending tdc-transfer).
+
+## Transfer bench
+
+85. **The composed thresholds miss the row with REF_CK's and FB's real edges** (transfer bench,
+    design runs at 0c16ab5 tt and ss, 4766939 ff; `signoff sim signoff/hatch.toml transfer`):
+    every one of the 52 thresholds at its own input lies below the x = 0 thresholds from ideal
+    edges that the model takes, 4.7 to 9.8 ps at tt, 6.7 to 13.5 at ss, up to 4.2 at ff
+    (transfer_err_lsb 0.650 / 0.893 / 0.280 LSB against 0.25). By cause: (a) the edges: the
+    start path to slow tap 0 takes 25 / 36 / 16 ps (tt / ss / ff) longer after REF_CK (~40 ps
+    20-80 %) than after an ideal 20 ps edge, the stop path 34 / 49 / 20 ps longer after FB
+    (~140 ps 20-80 % at tt from the counters' output stage), so the stop path's extra 9 / 13 /
+    4 ps lowers every threshold alike (transfer_edges_lsb 0.65 / 0.77 / 0.23); cal_zero sends
+    REF's edge down both lines and can't see it. (b) The loading: with real edges a threshold at
+    its own input moves at most 3.0 / 5.2 / 3.1 ps from its value at x = 0 (0.20 / 0.34 / 0.20
+    LSB); tauF rises ~0.5 ps a cell from x = -270 to +270 ps at every corner. (c) The saff
+    offset: the tap edges match characterise's within 2 ps and the isolated saff reads the same
+    offset at them (14 / 18 / 14 ps, 4 ps steps), but the comparators' own decisions agree with
+    the composed thresholds only when these are raised a further 6.4 to 9.6 / 1.4 to 7.1 / 1.0
+    to 14.9 ps: the isolated saff's offset is not the one in the TDC. Against the x = 0
+    thresholds the decisions agree with a shift of -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to
+    +12.4 ps, so at tt the two errors cancel (no code differs) and at ss the TDC reads 5.0 to
+    6.5 ps high (5 codes of 24 differ). (d) The decoder at the folds: a code that differs in one
+    configuration only comes from the comparator that serves that code there (ss, x = -162 ps:
+    q0 in configuration 0, q19 in 1); q1 (m 0, n 4) reads 0 below -260 ps in both decks, which
+    costs the saturation flag in configurations 0 and 1 only. Open: run B's 10 to 17 ps low
+    reading at ss (failure 84) is not reproduced here (fixed codes, no dither, open loop); a
+    scratch deck at tt with the dither at x = 45.1 ps read e_q 10, 11, 12, 9 for dth 0 to 3,
+    as the composed thresholds with their common offset predict. Fix: none yet; the taps'
+    buffers and the retime clock are being mended elsewhere, and the thresholds should come from
+    the decisions (bisection) rather than from an isolated saff's offset.
