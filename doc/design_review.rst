@@ -219,12 +219,6 @@ a large share; **low** costs margin or clarity.
      - two benches, ``loop`` and ``loop_b``, each with its own tuning and fit; tuning by secant steps; lead-in only what the logic's reset needs. The TDC's devices are ~90 % of a point's cost; ``.options bypass=1`` moved the DCO by 2 % and is not used
      - every loop run prints its steps, Newton iterations and minutes
      - run A at tt: 26,271 steps, 99,474 Newton iterations, 34.6 minutes; the bench 44 / 64 minutes at tt / ff, loop_b 45 at tt (CI run): over the 35-minute budget (pending)
-   * - DR-29
-     - the fast line's delay follows how many comparators' tails are on, which follows the input; run B at ss reads 45.0 ps as 33.75 ps and errs 10 to 17 ps low from +5 to +63 ps
-     - high
-     - a transfer check of the whole TDC with the reference from refbuf and FB from the counters, held at <= 0.25 LSB against the composed thresholds; each cause mended in the circuit, the taps' loading among them
-     - not built yet
-     - open (pending ``tdc-transfer``; model_freq_step at ss, failure 84)
    * - DR-30
      - q retimed at the REF fall leaves decode and cancel 5.0 ns for a 5.96 ns path at tt (about 9 ns at ss)
      - high
@@ -381,3 +375,9 @@ a large share; **low** costs margin or clarity.
      - none yet: the cold start holds with the restart delays measured, 335 / 304 / 52 ps at tt / ss / ff (CI run); the deck to be driven through dco_buf as div_delay is
      - pll bench restart decks
      - open (pending ``pll-restart-clock``)
+   * - DR-29, DR-39
+     - the model's, the spur's and the INL's thresholds are composed at x = 0 from ideal 20 ps edges, while the loop's TDC converts REF_CK from refbuf and FB from the counters at every input: run B at ss read 45.0 ps as 33.75 ps (failure 84); a transfer check on full conversions was priced at ~60 min a corner
+     - high
+     - the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, six inputs across +-270 ps (five at ff) and three with ideal edges, and splits the error by cause (failure 87); the thresholds should come from the comparators' decisions rather than from an isolated saff's offset
+     - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
+     - missed: 0.650 / 0.893 / 0.280 LSB at tt / ss / ff, mostly the stop path's extra 9 / 13 / 4 ps after FB's slow edge; the decisions agree with the x = 0 thresholds shifted by -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to +12.4 ps; run B's low reading not reproduced open loop; 11.3 / 9.4 / 12.1 minutes a corner, over the 10 (design runs at 0c16ab5 tt and ss, 4766939 ff; pending ``tdc_transfer``, ``transfer-bench-time``)
