@@ -441,7 +441,7 @@ Scratch decks named here lived outside the repository.
     ps (fast), 0.04 / 0.07 / 0.03 ps (slow), thresholds 0.004 / 0.005 / 0.005 LSB; the line
     taps move 0.02 ps or less. The 20 ps deck still reads 3.54 and 2.76 ps at ss, its own
     scatter (its line taps, behind the buffers, move 2.9 ps too), and an LSB up to 0.4 ps
-    below the 1 ps decks'. A first cut of 3/1 and 12/2 um loaded the taps so little that the
+    below the 1 ps decks'. A first cut of 3/1 and 12/2 um (at 9437754) loaded the taps so little that the
     codes fell to the DAC's low currents (slow fine step 0.72 ps at tt) and the line's slow
     ramps added 12 ps to its delay against tap 0's sharp one. Runs at 4f59cea (tdc and line
     benches, tt / ss / ff): lsb_ps 14.82 / 15.01 / 15.05, range_ps 474.3 / 480.4 / 481.6,
