@@ -433,20 +433,20 @@ Scratch decks named here lived outside the repository.
     the fast taps by up to 3.40 ps and the slow by 2.20 ps at ss against an x = 0 conversion of
     the same history (thresholds 0.28 LSB), but a second x = 0 conversion moves them up to 2.6
     ps as well; one conversion a deck at steps of at most 1 ps reads the loading alone, smooth
-    along the line: 0.73 / 0.61 / 0.88 ps (fast taps), 0.53 / 0.58 / 0.41 ps (slow),
-    thresholds 0.026 / 0.027 / 0.053 LSB at tt / ss / ff. Fix: a buffer from each line tap
-    to its comparators, the same two unstarved inverters on all 24 taps (NMOS-strong 12/4 um,
+    along the line: 0.73 / 0.61 / 0.88 ps (fast taps), 0.53 / 0.58 / 0.41 ps (slow), thresholds
+    0.026 / 0.027 / 0.053 LSB at tt / ss / ff. Fix: a buffer from each line tap to its
+    comparators, the same two unstarved inverters on all 24 taps (NMOS-strong 12/4 um,
     PMOS-strong 24/4 um), the 116 um tap wire on its output, 10 um from the tap; every fast
     buffer drives 7 d inputs (tap 0 too). After (scratch decks at 4f59cea): 0.05 / 0.03 / 0.05
     ps (fast), 0.04 / 0.07 / 0.03 ps (slow), thresholds 0.004 / 0.005 / 0.005 LSB; the line
     taps move 0.02 ps or less. The 20 ps deck still reads 3.54 and 2.76 ps at ss, its own
-    scatter (its line taps, behind the buffers, move 2.9 ps too), and an LSB up to 0.4 ps
-    below the 1 ps decks'. A first cut of 3/1 and 12/2 um (at 9437754) loaded the taps so little that the
-    codes fell to the DAC's low currents (slow fine step 0.72 ps at tt) and the line's slow
+    scatter (its line taps, behind the buffers, move 2.9 ps too), and an LSB up to 0.4 ps below
+    the 1 ps decks'. A first cut of 3/1 and 12/2 um (at 9437754) loaded the taps so little that
+    the codes fell to the DAC's low currents (slow fine step 0.72 ps at tt) and the line's slow
     ramps added 12 ps to its delay against tap 0's sharp one. Runs at 4f59cea (tdc and line
     benches, tt / ss / ff): lsb_ps 14.82 / 15.01 / 15.05, range_ps 474.3 / 480.4 / 481.6,
     tdc_power_mw 2.74 / 3.03 / 3.81 (2.34 / 2.54 / 2.97 in the CI run at db9278c),
-    transfer_errors 4 at tt (pending tdc-transfer); slow tap edges 22.5 / 24.4 / 20.2 ps
-    (20-80 %; 70.5 ps at ss before); the slow line's largest fine step near 75 ps 0.47 / 0.29 /
-    0.74 ps (0.28 / 0.14 / 0.48 before; pending vdl-line-steps); line_reach 43.28 / 52.59 /
-    34.95 ps (52.65 / 63.00 / 42.89 before).
+    transfer_errors 4 at tt (pending tdc-transfer); slow tap edges 22.5 / 24.4 / 20.2 ps (20-80
+    %; 70.5 ps at ss before); the slow line's largest fine step near 75 ps 0.47 / 0.29 / 0.74
+    ps (0.28 / 0.14 / 0.48 before; pending vdl-line-steps); line_reach 43.28 / 52.59 / 34.95 ps
+    (52.65 / 63.00 / 42.89 before).
