@@ -36,6 +36,6 @@ XM14 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XM15 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 qb rb n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XM17 n2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* q to the retiming flop beside it
-Cwq q vss 1f $ 5 um
+* qb to the retiming latch beside it (q is not used outside)
+Cwqb qb vss 1f $ 5 um
 .ends saff

@@ -1,8 +1,8 @@
 .subckt tdc start stop cal_zero dth0 dth1 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 df0 df1 df2 df3 df4 df5 df6 df7 df8 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 vdd vss
 * 2-D Vernier TDC: start (REF) runs down the slow line (code ds, tauS), stop (FB) down the fast
 * line (code df, tauF). q[i] = saff(d = fast tap n, ck = slow tap m) is 1 when
-* t_stop - t_start < (5m - 4n) LSB, retimed on the falling edge of start. dth = 0..3 delays the
-* start edge by dth x LSB/4; cal_zero = 1 feeds the start edge to the fast line through a path
+* t_stop - t_start < (5m - 4n) LSB, retimed after the slow line's end (retiming pulse below).
+* dth = 0..3 delays the start edge by dth x LSB/4; cal_zero = 1 feeds the start edge to the fast line through a path
 * matched to the stop path (offset trim). Every slow tap and fast tap 0 carry 8 saff ck inputs,
 * every other fast tap 7 d inputs, dummies included, so every cell of a line sees the same load.
 * diffusion strips 0.29 um
@@ -190,70 +190,91 @@ XDL7 vss tf7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XDL8 vss tf8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
 XDL11 vss tf11 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
 XDH11 vdd tf11 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
-* retiming clock: rc rises at the falling edge of start
-XMR1N r1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR1P r1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR2N rcb r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR2P rcb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMR3N rc rcb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3P rc rcb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cwrc rc vss 172f $ 860 um: eight rows of 96 um and a 96 um spine
-* the same first two stages on stop (dummy), so start and stop carry the same input load
-XMQ1N r1d stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ1P r1d stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMQ2N r2d r1d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMQ2P r2d r1d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* retiming flops in map order
-XR0 sq0 rc q0 vdd vss retime
-XR1 sq1 rc q1 vdd vss retime
-XR2 sq2 rc q2 vdd vss retime
-XR3 sq3 rc q3 vdd vss retime
-XR4 sq4 rc q4 vdd vss retime
-XR5 sq5 rc q5 vdd vss retime
-XR6 sq6 rc q6 vdd vss retime
-XR7 sq7 rc q7 vdd vss retime
-XR8 sq8 rc q8 vdd vss retime
-XR9 sq9 rc q9 vdd vss retime
-XR10 sq10 rc q10 vdd vss retime
-XR11 sq11 rc q11 vdd vss retime
-XR12 sq12 rc q12 vdd vss retime
-XR13 sq13 rc q13 vdd vss retime
-XR14 sq14 rc q14 vdd vss retime
-XR15 sq15 rc q15 vdd vss retime
-XR16 sq16 rc q16 vdd vss retime
-XR17 sq17 rc q17 vdd vss retime
-XR18 sq18 rc q18 vdd vss retime
-XR19 sq19 rc q19 vdd vss retime
-XR20 sq20 rc q20 vdd vss retime
-XR21 sq21 rc q21 vdd vss retime
-XR22 sq22 rc q22 vdd vss retime
-XR23 sq23 rc q23 vdd vss retime
-XR24 sq24 rc q24 vdd vss retime
-XR25 sq25 rc q25 vdd vss retime
-XR26 sq26 rc q26 vdd vss retime
-XR27 sq27 rc q27 vdd vss retime
-XR28 sq28 rc q28 vdd vss retime
-XR29 sq29 rc q29 vdd vss retime
-XR30 sq30 rc q30 vdd vss retime
-XR31 sq31 rc q31 vdd vss retime
-XR32 sq32 rc q32 vdd vss retime
-XR33 sq33 rc q33 vdd vss retime
-XR34 sq34 rc q34 vdd vss retime
-XR35 sq35 rc q35 vdd vss retime
-XR36 sq36 rc q36 vdd vss retime
-XR37 sq37 rc q37 vdd vss retime
-XR38 sq38 rc q38 vdd vss retime
-XR39 sq39 rc q39 vdd vss retime
-XR40 sq40 rc q40 vdd vss retime
-XR41 sq41 rc q41 vdd vss retime
-XR42 sq42 rc q42 vdd vss retime
-XR43 sq43 rc q43 vdd vss retime
-XR44 sq44 rc q44 vdd vss retime
-XR45 sq45 rc q45 vdd vss retime
-XR46 sq46 rc q46 vdd vss retime
-XR47 sq47 rc q47 vdd vss retime
-XR48 sq48 rc q48 vdd vss retime
-XR49 sq49 rc q49 vdd vss retime
-XR50 sq50 rc q50 vdd vss retime
-XR51 sq51 rc q51 vdd vss retime
+* retiming pulse from the slow line's end: outs rises tauS after the last tap ts11, so every
+* comparator has been clocked; p is high (pb low) from ~0.45 ns after outs for ~0.4 ns at tt
+* (0.6 ss, 0.26 ff), and the retime latches hold from its end: q is launched ~2 ns after start
+* at tt, 2.3 ns at ss, and changes next one cycle later, after the logic's rising REF edge
+XMO1N o1 outs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: ~2 fF on outs
+XMO1P o1 outs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cwouts outs vss 4f $ 20 um from the line's end
+XMO2N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO2P o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* width: three inverters at L = 0.5 um (~0.1 ns each at tt); L = 1 um gave 1.2 ns at tt and
+* closed the latches at 3.3 ns at ss
+XMW1N w1 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW1P w1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMW2N w2 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW2P w2 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMW3N w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW3P w3 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* n1 = nand(o2, w3): low from outs' rise until w3 falls; it makes one pulse a cycle, none at outs' fall
+XMNA n1 o2 na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB na w3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPA n1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPB n1 w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMH1N h1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMH1P h1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMH2N l2 h1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2P l2 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drivers: 4/8 um each into 172 fF of wire and 52 x 0.84 um of latch gates; pb leads p by ~0.1 ns,
+* which only overlaps the gate's PMOS with the keeper while d is already still
+XMBN pb h1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP pb h1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDN p l2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP p l2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cwp p vss 172f $ 860 um: eight rows of 96 um and a 96 um spine
+Cwpb pb vss 172f $ 860 um, beside p
+* retiming latches in map order: d = the saff's qb, q = not qb
+XR0 sqb0 p pb q0 vdd vss retime
+XR1 sqb1 p pb q1 vdd vss retime
+XR2 sqb2 p pb q2 vdd vss retime
+XR3 sqb3 p pb q3 vdd vss retime
+XR4 sqb4 p pb q4 vdd vss retime
+XR5 sqb5 p pb q5 vdd vss retime
+XR6 sqb6 p pb q6 vdd vss retime
+XR7 sqb7 p pb q7 vdd vss retime
+XR8 sqb8 p pb q8 vdd vss retime
+XR9 sqb9 p pb q9 vdd vss retime
+XR10 sqb10 p pb q10 vdd vss retime
+XR11 sqb11 p pb q11 vdd vss retime
+XR12 sqb12 p pb q12 vdd vss retime
+XR13 sqb13 p pb q13 vdd vss retime
+XR14 sqb14 p pb q14 vdd vss retime
+XR15 sqb15 p pb q15 vdd vss retime
+XR16 sqb16 p pb q16 vdd vss retime
+XR17 sqb17 p pb q17 vdd vss retime
+XR18 sqb18 p pb q18 vdd vss retime
+XR19 sqb19 p pb q19 vdd vss retime
+XR20 sqb20 p pb q20 vdd vss retime
+XR21 sqb21 p pb q21 vdd vss retime
+XR22 sqb22 p pb q22 vdd vss retime
+XR23 sqb23 p pb q23 vdd vss retime
+XR24 sqb24 p pb q24 vdd vss retime
+XR25 sqb25 p pb q25 vdd vss retime
+XR26 sqb26 p pb q26 vdd vss retime
+XR27 sqb27 p pb q27 vdd vss retime
+XR28 sqb28 p pb q28 vdd vss retime
+XR29 sqb29 p pb q29 vdd vss retime
+XR30 sqb30 p pb q30 vdd vss retime
+XR31 sqb31 p pb q31 vdd vss retime
+XR32 sqb32 p pb q32 vdd vss retime
+XR33 sqb33 p pb q33 vdd vss retime
+XR34 sqb34 p pb q34 vdd vss retime
+XR35 sqb35 p pb q35 vdd vss retime
+XR36 sqb36 p pb q36 vdd vss retime
+XR37 sqb37 p pb q37 vdd vss retime
+XR38 sqb38 p pb q38 vdd vss retime
+XR39 sqb39 p pb q39 vdd vss retime
+XR40 sqb40 p pb q40 vdd vss retime
+XR41 sqb41 p pb q41 vdd vss retime
+XR42 sqb42 p pb q42 vdd vss retime
+XR43 sqb43 p pb q43 vdd vss retime
+XR44 sqb44 p pb q44 vdd vss retime
+XR45 sqb45 p pb q45 vdd vss retime
+XR46 sqb46 p pb q46 vdd vss retime
+XR47 sqb47 p pb q47 vdd vss retime
+XR48 sqb48 p pb q48 vdd vss retime
+XR49 sqb49 p pb q49 vdd vss retime
+XR50 sqb50 p pb q50 vdd vss retime
+XR51 sqb51 p pb q51 vdd vss retime
 .ends tdc

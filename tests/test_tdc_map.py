@@ -82,8 +82,8 @@ def problems(text):
     flops = instances(rows, "retime")
     for i in range(len(pairs)):
         pins, mult = flops.get(f"XR{i}", ([], 0))
-        if pins[:3] != [f"sq{i}", "rc", f"q{i}"] or mult != 1:
-            out.append(f"retime {i}: not d = sq{i}, ck = rc, q = q{i}")
+        if pins[:4] != [f"sqb{i}", "p", "pb", f"q{i}"] or mult != 1:
+            out.append(f"retime {i}: not d = sqb{i}, p, pb, q = q{i}")
     lines = instances(rows, "vdl_line")
     taps = lambda p: [f"{p}{k}" for k in range(12)]
     if lines.get("XLS", ([],))[0][2:14] != taps("ts") or lines.get("XLF", ([],))[0][2:14] != taps("tf"):
@@ -180,8 +180,8 @@ class TdcNetlist(unittest.TestCase):
         self.assertIn("transistors under the kit's 0.42 um, which has no model for them: ['XDL3']", problems(bad))
 
     def test_retime_order_found(self):
-        bad = NETLIST.replace("XR3 sq3 rc q3 ", "XR3 sq4 rc q3 ")
-        self.assertIn("retime 3: not d = sq3, ck = rc, q = q3", problems(bad))
+        bad = NETLIST.replace("XR3 sqb3 p pb q3 ", "XR3 sqb4 p pb q3 ")
+        self.assertIn("retime 3: not d = sqb3, p, pb, q = q3", problems(bad))
 
     def test_garbled_netlist_fails(self):
         with self.assertRaises(ValueError):

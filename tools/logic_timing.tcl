@@ -1,10 +1,13 @@
-# logic_timing.tcl: OpenSTA on hatch_ctrl mapped to sky130_fd_sc_hd at tt (25 C, 1.8 V).
+# logic_timing.tcl: OpenSTA on hatch_ctrl mapped to sky130_fd_sc_hd at the slow Liberty corner
+# (ss, 100 C, 1.60 V: sky130_fd_sc_hd__ss_100C_1v60, signoff's slow corner for sky130hd).
 # Run by `make logic-timing`, which synthesises the netlist first (Yosys, as the logic bench).
 # Environment: LIB (the liberty file), NETLIST (the mapped Verilog), OUT (the report).
 # REF_CK at 100 MHz; pclk at 36.5 MHz (the logic bench's), asynchronous to it: the crossings
 # go through two-flop synchronisers or are quasi-static, so the two clocks are not timed
-# against each other. q comes from the TDC's retiming flops on the REF_CK fall: its input
-# delay is half a period plus a flop's clock to q (0.4 ns). The outputs go to the analog
+# against each other. q comes from the TDC's retiming latches, which close after the slow
+# line's end: its input delay q_launch is the last q change after the REF rise at the TDC's
+# start input at the analog ss corner (2.40 ns, the retiming pulse's end and the latch; see
+# the TDC's retiming pulse), and the report's first line states it. The outputs go to the analog
 # blocks as static controls or at the next edge: not constrained here. The reset's release
 # (recovery) is left to the layout's buffered reset tree: not timed here.
 # Wire load: the library's default (Small). Clocks ideal (no tree), 0.1 ns of uncertainty.
@@ -16,7 +19,8 @@ create_clock -name ref_ck -period 10.0 [get_ports ref_ck]
 create_clock -name pclk -period 27.4 [get_ports pclk]
 set_clock_groups -asynchronous -group {ref_ck} -group {pclk}
 set_clock_uncertainty 0.1 [all_clocks]
-set_input_delay 5.4 -clock ref_ck [get_ports q*]
+set q_launch 2.40
+set_input_delay $q_launch -clock ref_ck [get_ports q*]
 set_input_transition 0.1 [all_inputs]
 set_load 0.01 [all_outputs]
 set_false_path -from [get_ports rst_n]
@@ -37,6 +41,7 @@ proc q_net {pin} {
 }
 
 set out [open $::env(OUT) w]
+puts $out [format "q_launch %.3f ns" $q_launch]
 foreach {label from to} [list \
     reg_to_reg [all_registers -clock ref_ck -clock_pins] [all_registers -clock ref_ck -data_pins] \
     q_to_reg   [get_ports q*]                            [all_registers -clock ref_ck -data_pins]] {
