@@ -37,7 +37,7 @@ Ports
    * - q
      - in
      - 52
-     - TDC comparators, retimed on the REF falling edge
+     - TDC comparators, retimed ~2 ns after the REF rise (2.4 ns at ss), after the slow line's end
    * - fbcnt
      - in
      - 2
@@ -321,7 +321,7 @@ Fixed point in the loop
      - format
    * - TDC code
      - signed, -16..+15 LSB; e_q = 4 code + 2 + dth in LSB/4 (-62..+65), registered at the
-       REF rise after the conversion's falling-edge retiming
+       REF rise after the conversion's retiming
    * - cancelled error e_c
      - 4 e_q + (residue - 32) x CG_RUN / 2^10 (CG_RUN to 1/32 LSB, floored) - OFFS, signed
        LSB/16, registered with e_q

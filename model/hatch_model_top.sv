@@ -1,6 +1,7 @@
-// hatch_model_top: the model's Verilated top, hatch_ctrl behind the TDC's 52 retiming flops.
+// hatch_model_top: the model's Verilated top, hatch_ctrl behind the TDC's 52 retiming latches.
 // The model drives the comparators' outputs q_cmp; the flops capture them on the REF_CK fall,
-// so hatch_ctrl sees q as the transistor TDC delivers it, and its decoder runs only when q,
+// where the TDC's latches (closed ~2 ns after the rise, open again a cycle later) hold the same
+// word, so hatch_ctrl sees q as the transistor TDC delivers it, and its decoder runs only when q,
 // the configuration or the dither change. Model only: the product's top is hatch_ctrl.
 module hatch_model_top (
     input  logic        ref_ck,

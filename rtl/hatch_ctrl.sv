@@ -6,7 +6,7 @@ module hatch_ctrl (
     input  logic [ 5:0] paddr,
     input  logic [15:0] pwdata,
     output logic [15:0] prdata,
-    input  logic [51:0] q,         // TDC comparators, retimed on the ref_ck falling edge
+    input  logic [51:0] q,         // TDC comparators, retimed ~2 ns after the ref_ck rise
     input  logic [ 1:0] fbcnt,     // Gray count of FB (band search)
     output logic [ 4:0] cb,
     output logic [ 7:0] fc,
@@ -29,7 +29,7 @@ module hatch_ctrl (
   // hatch_ctrl: the PLL's logic, top level. REF_CK at 100 MHz; register bus on pclk.
   //
   // Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
-  // q is retimed on the falling edge, decoded here with the configuration and dither of
+  // q is retimed ~2 ns after it (2.4 ns at ss), decoded here with the configuration and dither of
   // that conversion, less the canceller's prediction and the offset, and registered at the
   // next rising edge; the PI filter's fine code is registered at the rise after (two cycles
   // of latency, DR-18), so the filter has a whole cycle. frac_acc picks N for the FB period

@@ -18,9 +18,10 @@ module pi_filter (
   //   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
   //   I  <= sat(I - rho G e), or sat(I +- step)       integrator, fine codes, from p a cycle old
   //   fc <= sat(floor(FC_base + I - alpha G e))       I before this cycle's update
-  // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
-  // fall, e_c is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
-  // the decoder has the half cycle after the fall and this filter a whole cycle. The plan's
+  // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed ~2 ns after
+  // the REF rise (the TDC's retiming latches close after its slow line's end), e_c is registered
+  // in hatch_ctrl at the next rise, and fc here at the rise after, so the decoder has ~7.6 ns
+  // at ss and this filter a whole cycle. The plan's
   // alpha = 0.05, rho = alpha^2/4 with two cycles give 1.14 MHz (-3 dB), 69 deg, 1.4 dB
   // peaking; the linear loop x[n+1] = x[n] + fc[n] / G with this filter's alpha = 0.0498 and
   // the integral a further two cycles late gives 1.11 MHz, 68.6 deg, 1.44 dB. A larger fine

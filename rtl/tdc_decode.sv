@@ -19,7 +19,7 @@ module tdc_decode
   // The start edge was delayed by dth x LSB/4, so x_true = x + dth/4 LSB:
   // e_q  = 4 code + 2 + dth                         (phase error in LSB/4, mid-bin)
   // sat  = (p == 0) or (p == 32)                    (x beyond the range at either end)
-  // Combinational: q is retimed on the REF falling edge and stable until the next.
+  // Combinational: q is retimed ~2 ns after the REF rise and stable for a cycle.
   logic [NTHR-1:0] thr;      // thr[j]: comparator of threshold TMAX - j, this configuration
   logic [     5:0] p;        // thresholds not passed, 0..32
   logic [     1:0] c1 [16];  // the count as a balanced tree: pairs, ...

@@ -78,11 +78,12 @@ def deck(header, lags_ps, ramp_ck, ramp_d, timed):
                   f"X{i} d{i} ck q{i} qb{i} vdd 0 saff", f"Cq{i} q{i} 0 2f", f"Cb{i} qb{i} 0 2f",
                   f".ic v(q{i})=0 v(qb{i})={vdd}"]
         if timed:
-            lines += [f".meas tran s{i} when v(x{i}.sb,x{i}.rb)='vdd/2' cross=1",
-                      f".meas tran r{i} when v(x{i}.rb,x{i}.sb)='vdd/2' cross=1"]
+            lines += [f"Bdd{i} dd{i} 0 v=abs(v(x{i}.sb)-v(x{i}.rb))",
+                      f".meas tran t{i} when v(dd{i})='vdd/2' rise=1"]
         else:
             lines.append(f".meas tran q{i} find v(q{i}) at={T_CK + 2.5e-9:.6g}")
-    lines += [f".tran 1p {T_CK + 3e-9 if timed else T_CK + 2.6e-9:.6g} 0 5p", ".save v(ck)", ".end"]
+    saves = " ".join(f"v(dd{i})" for i in range(len(lags_ps))) if timed else "v(ck)"
+    lines += [f".tran 1p {T_CK + 3e-9 if timed else T_CK + 2.6e-9:.6g} 0 5p", f".save {saves}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -124,11 +125,9 @@ def main(argv):
     got = run(folder / "timed.sp", deck(header, lags, ramp_ck, ramp_d, True))
     points = []
     for i, lag in enumerate(lags):
-        t = [got.get(f"{k}{i}") for k in "sr"]
-        t = [x for x in t if x is not None]
-        if not t:
+        if f"t{i}" not in got:
             raise BenchError(f"lag {lag:.7f} ps: no decision within 3 ns")
-        points.append((abs(lag - offset), min(t) - T_CK))
+        points.append((abs(lag - offset), got[f"t{i}"] - T_CK))
     for e, t in sorted(points):
         print(f"e = {e:8.1e} ps: t_d = {t * 1e12:7.1f} ps")
     t0, tau = fit_log([(e, t) for e, t in points if e <= FIT_MAX_PS])

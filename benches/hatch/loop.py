@@ -507,7 +507,7 @@ def ref_edges(corner, ref_delay, t_stop, name, bias=None, step=None):
     body = "\n".join([
         "* reference source and buffer alone", "Vdd vdd 0 {vdd}", ref_source_lines(ref_delay, step=step, i_l=i_l),
         "Xrefbuf refpad ref_ck vdd 0 refbuf",
-        "* the TDC's start input: its two input inverters (dither held off) and the retiming clock's",
+        "* the TDC's start input: its input inverters (dither held off) and the wire",
         *load, *ics, *([".ic v(vdd)={vdd}"] if bias else []),
         f".tran {T_REF / 2000:.4g} {t_stop:.4g} 0 {T_REF / 2000:.4g}" + (" uic" if bias else ""),
         ".control", "run", f"wrdata {name}.txt v(ref_ck)", ".endc"])

@@ -2,7 +2,7 @@
 
 line_codes(corner) finds ds and df for tauS = 75 ps and tauF = 60 ps from the tap times of each
 line in short transients (range by four trials, fine code by binary search). characterise() then
-runs the whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming flops) at x = 0,
+runs the whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming latches) at x = 0,
 trims the codes until its tauS and tauF lie within 0.25 ps of the targets (at most two trims), and
 returns what the model's fit reads. main() prints lsb_ps and range_ps from it, checks the
 thermometer of several conversions against the measured thresholds (transfer_errors) and prints
@@ -74,7 +74,7 @@ def tap_wire_ff(kind, text=None):
 def input_load(port, node, gnd="0", text=None):
     """SPICE lines of what the TDC's input `port` ("start" or "stop") loads its driver with, read from
     analog/tdc.spice: the wire capacitor on the port and every transistor whose gate is the port
-    (the input inverters and the retiming clock's first stage), their other nets kept apart under
+    (the input inverters), their other nets kept apart under
     a prefix. For decks that leave the TDC out but keep its load on REF or FB."""
     if port not in ("start", "stop"):
         raise BenchError(f"the TDC has no input {port!r}")

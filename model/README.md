@@ -21,7 +21,7 @@ compared cycle by cycle.
 | `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
 | `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB rises. Restart (DR-25): from the REF_CK rise that raises the logic's restart no count ends (prescaler in its load state, o low; counters in count 0, FB high, mc = not div_sel; fbcnt steps once if FB was low, counts 4 to 6, 19 or more DCO cycles into the count, and then holds); released at rise t_rel, the first DCO edge after t_rel + restart_delay (e0) sees the release, the prescaler's output rises at e(3 + mc) and takes the counters to count 1, and counts 1 to 6 take 26 + div_sel cycles: with mc = 1 - div_sel, FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 31) + div_delay at N = 31 and 32 alike (a count of N begun at the virtual edge e(mc - 2), its div_sel sampled 20 cycles in), one REF period after t_rel near 3.2 GHz; counts of N from there |
 | `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); under cal_zero x = zero_x - d[dth] (the zero-input mux); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py` at the fit's ds, df; at the logic's ds, df: threshold[i] + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)) from the line tables, re-sorted only when a code changes; the codes and cal_zero of a conversion are the logic's after the rise that starts it; t_fb is the FB edge nearest the REF_CK rise |
-| `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch, the sequencer's state for the cold start |
+| `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, which read the word that the TDC's retiming latches hold from ~2 ns after the rise to the next cycle's, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch, the sequencer's state for the cold start |
 
 Every random source has its own generator (xoshiro256** seeded from `--seed` and the source),
 so a run is the same for the same seed, and leaving one source out does not move the others.
