@@ -190,10 +190,11 @@ XDL7 vss tf7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XDL8 vss tf8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 d input, tail on
 XDL11 vss tf11 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
 XDH11 vdd tf11 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
-* retiming pulse from the slow line's end: outs rises tauS after the last tap ts11, so every
-* comparator has been clocked; p is high (pb low) from ~0.45 ns after outs for ~0.4 ns at tt
-* (0.6 ss, 0.26 ff), and the retime latches hold from its end: q is launched ~2 ns after start
-* at tt, 2.3 ns at ss, and changes next one cycle later, after the logic's rising REF edge
+* retiming pulse from the slow line's end: outs rises after the last tap ts11 at any code, so
+* every comparator has been clocked. pb falls 0.34 / 0.44 / 0.26 ns after outs (tt / ss / ff),
+* the latches close 1.93 / 2.28 / 1.67 ns after start, 0.87 / 1.17 / 0.66 ns after ts11 (the
+* saff's decision takes 0.19 / 0.28 / 0.13 ns at 1 ps of lag), and q changes 1.80 / 2.04 /
+* 1.61 ns after start, then not until the next cycle's pulse, after the logic's REF rise
 XMO1N o1 outs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: ~2 fF on outs
 XMO1P o1 outs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cwouts outs vss 4f $ 20 um from the line's end

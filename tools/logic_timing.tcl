@@ -5,9 +5,10 @@
 # REF_CK at 100 MHz; pclk at 36.5 MHz (the logic bench's), asynchronous to it: the crossings
 # go through two-flop synchronisers or are quasi-static, so the two clocks are not timed
 # against each other. q comes from the TDC's retiming latches, which close after the slow
-# line's end: its input delay q_launch is the last q change after the REF rise at the TDC's
-# start input at the analog ss corner (2.40 ns, the retiming pulse's end and the latch; see
-# the TDC's retiming pulse), and the report's first line states it. The outputs go to the analog
+# line's end: its input delay q_launch is the latest q change after the REF rise at the TDC's
+# start input at the analog ss corner: the latches close 2.28 ns after start and pass d to q
+# in 0.44 ns (q at 2.04 ns, 0.44 ns after pb falls; scratch decks of the whole TDC at the
+# tdc bench's ss codes, failure note 85), 2.72 ns. The report's first line states it. The outputs go to the analog
 # blocks as static controls or at the next edge: not constrained here. The reset's release
 # (recovery) is left to the layout's buffered reset tree: not timed here.
 # Wire load: the library's default (Small). Clocks ideal (no tree), 0.1 ns of uncertainty.
@@ -19,7 +20,7 @@ create_clock -name ref_ck -period 10.0 [get_ports ref_ck]
 create_clock -name pclk -period 27.4 [get_ports pclk]
 set_clock_groups -asynchronous -group {ref_ck} -group {pclk}
 set_clock_uncertainty 0.1 [all_clocks]
-set q_launch 2.40
+set q_launch 2.72
 set_input_delay $q_launch -clock ref_ck [get_ports q*]
 set_input_transition 0.1 [all_inputs]
 set_load 0.01 [all_outputs]

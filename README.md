@@ -5,7 +5,7 @@ mixed-signal receiver chip. An LC DCO runs from 3.10 to 3.20 GHz, and a TSPC div
 and buffer give the ADC a complementary 1.55 to 1.60 GHz sampling clock from a 100 MHz
 reference. The phase detector is a two-dimensional Vernier TDC: two tunable delay lines
 (tauS = 75 ps, tauF = 60 ps, LSB 15 ps), 52 sense-amplifier flip-flop comparators on a spiral
-map with a retiming flop each, and four folding configurations that a second-order
+map with a retiming latch each, and four folding configurations that a second-order
 delta-sigma picks each cycle. TSPC dividers (a 4/5 prescaler with program and swallow
 counters, both held by a REF-timed restart) divide by 31 or 32. The logic (SystemVerilog on
 sky130_fd_sc_hd at 100 MHz) starts the PLL, searches the DCO's band, calibrates the TDC's
@@ -163,7 +163,7 @@ one core of this machine at 17:34 with CI's eight jobs on the other cores (load 
 
 `loop` (run A) and `loop_b` (run B) close the whole PLL in ngspice: every analog block on
 transistors (refbuf, bias, coil_pi, dco, dco_buf, prescaler45, counters, the TDC with both
-vdl_lines, 52 saffs and 52 retime flops, clkdiv2, clkbuf with 150 fF ADC loads) and
+vdl_lines, 52 saffs and 52 retiming latches, clkdiv2, clkbuf with 150 fF ADC loads) and
 `hatch_ctrl` in XSPICE d_cosim (Verilator, through the wrapper `benches/cosim/hatch_cosim.v`),
 the logic's restart driving the prescaler and counters. Integer mode, N = 32, started in lock:
 tune decks of the DCO and dividers alone find the band (secant steps) and fine code for

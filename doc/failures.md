@@ -422,3 +422,43 @@ Scratch decks named here lived outside the repository.
     52.5 ps): the common offset fitted on conversions near zero can't carry that. Open: the
     reference buffer's own deck with run B's frequency step, and the loop's TDC transfer away
     from zero (pending tdc-transfer).
+
+## Retiming
+
+85. **The logic had half a REF cycle to decode and cancel q** (the design review, DR-30):
+    the 52 retiming flops (static master-slave, 22 devices) took q at the REF fall, and
+    decode and cancel need 5.96 ns at tt (`make logic-timing` at 9251bad); the loop benches'
+    d_cosim has no gate delays, so no run showed it. The flops were also 1,144 of the loop
+    deck's transistors and 39 % of its time a point. Fix: the saff's NAND latch holds its
+    decision for a whole cycle, so it serves as the master, and the retiming element is a
+    static latch of 8 devices on the saff's qb (gate, inverter, clocked keeper: no dynamic
+    node, so it holds q at every corner), opened by a pulse that the TDC makes from the slow
+    line's end `outs` (two inverters, three inverters at L = 0.5 um for the width, a NAND,
+    drivers for p and pb on 860 um each). outs rises after the last tap ts11 at any delay code,
+    so the pulse follows every comparator's clock at every corner. Scratch decks of the whole
+    TDC at the tdc bench's codes (netlists of fc7dccd): the latches close 1.93 /
+    2.28 / 1.67 ns after start (tt / ss / ff), 0.87 / 1.17 / 0.66 ns after ts11; q changes
+    1.80 / 2.04 / 1.61 ns after start and 0.36 / 0.44 / 0.30 ns after pb falls, so q is
+    launched by 2.72 ns at ss at the latest (a bit arriving at the close) and the logic's hold
+    has >= 1.6 ns. Two cycles of latency stay: the word converted at a REF rise is registered
+    at the next. Regeneration (tools/saff_regen.py, d lagging ck near the flip, ck and d
+    ramps of 159 and 109 ps): tau = 30.72 / 41.46 / 21.50 ps, t0 = 191.0 / 282.2 / 132.4 ps in
+    t_d = t0 - tau ln(e / 1 ps), decision times from 0.03 to 1 ps of lag. A comparator is
+    unresolved at the close when e < W = exp((t0 - T) / tau) ps, T its time from its clock to
+    the close less 0.1 ns for its NAND latch and the gate; with the input's density at most
+    1/LSB a comparator and two comparators a code, rate <= f_REF x 2 x 2 W / LSB. For ts11's
+    comparator (T = 0.77 / 1.07 / 0.56 ns): W = 6.1e-9 / 5.3e-9 / 2.8e-9 ps, 0.16 / 0.14 /
+    0.074 a second at 100 MHz; for code 0 on ts8 (in lock) 1.1e-4 / 6.2e-4 / 2.1e-6 a second
+    (at the REF fall the rate was ~1e-31 a second). Such a comparator is within 1e-8 ps of its
+    threshold, so either reading is right to the quantisation; the latch then regenerates
+    within the q paths' slack (its own time constant is not measured). TDC decks: tdc_full
+    (five conversions at tt) 2,729 points in 236 s (86.6 ms a point) against OLD_POINTS points
+    in OLD_S s (OLD_MS ms) with the flops (one deck each, scratch, the machine shared by four
+    helpers); the tdc bench 445 / 190 / 209 s at tt / ss / ff against 554 s at tt with the
+    flops (design runs at fc7dccd, signoff sim tdc); TDC power 1.82 / 2.03 / 2.34 mW (2.34 /
+    2.54 / 2.97 in the CI run at db9278c); lsb_ps, range_ps and the words unchanged
+    (transfer_errors 1 at tt, the flops' run 2: q5 at x = 0, 16 ps from its threshold). Open:
+    `make logic-timing` now runs at the slow Liberty corner (sky130_fd_sc_hd__ss_100C_1v60)
+    with q launched at 2.72 ns: the q paths take 11.20 ns (to e_c), slack -4.19 ns, and
+    register to register 18.34 ns, slack -8.78 ns (+1.54 ns of q slack with the tt Liberty): the mapped logic
+    itself misses 10 ns at ss with no buffering or sizing.
