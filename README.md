@@ -5,9 +5,11 @@ mixed-signal receiver chip. An LC DCO runs from 3.10 to 3.20 GHz, and a TSPC div
 and buffer give the ADC a complementary 1.55 to 1.60 GHz sampling clock from a 100 MHz
 reference. The phase detector is a two-dimensional Vernier TDC: two tunable delay lines
 (tauS = 75 ps, tauF = 60 ps, LSB 15 ps), 52 sense-amplifier flip-flop comparators on a spiral
-map with a retiming latch each, and four folding configurations that a second-order
-delta-sigma picks each cycle. TSPC dividers (a 4/5 prescaler with program and swallow
-counters, both held by a REF-timed restart) divide by 31 or 32. The logic (SystemVerilog on
+map with a retiming latch each (closed by a pulse from the slow line's end, 1.7 to 2.3 ns after
+the REF rise, so the logic decodes a word that holds for the rest of the cycle and the next
+rise registers it), and four folding configurations that a second-order delta-sigma picks each
+cycle. TSPC dividers (a 4/5 prescaler with program and swallow counters, both held by a
+REF-timed restart) divide by 31 or 32. The logic (SystemVerilog on
 sky130_fd_sc_hd at 100 MHz) starts the PLL, searches the DCO's band, calibrates the TDC's
 delays and offset, filters the phase error in a proportional-integral loop near 1.1 MHz with
 two REF cycles of latency, cancels the fractional ripple, detects lock and switches between

@@ -452,8 +452,8 @@ Scratch decks named here lived outside the repository.
     (at the REF fall the rate was ~1e-31 a second). Such a comparator is within 1e-8 ps of its
     threshold, so either reading is right to the quantisation; the latch then regenerates
     within the q paths' slack (its own time constant is not measured). TDC decks: tdc_full
-    (five conversions at tt) 2,729 points in 236 s (86.6 ms a point) against OLD_POINTS points
-    in OLD_S s (OLD_MS ms) with the flops (one deck each, scratch, the machine shared by four
+    (five conversions at tt) 2,729 points in 236 s (86.6 ms a point) against 2,728 points
+    in 332 s (121.8 ms) with the flops, 29 % less (one deck each, scratch, the machine shared by four
     helpers); the tdc bench 445 / 190 / 209 s at tt / ss / ff against 554 s at tt with the
     flops (design runs at fc7dccd, signoff sim tdc); TDC power 1.82 / 2.03 / 2.34 mW (2.34 /
     2.54 / 2.97 in the CI run at db9278c); lsb_ps, range_ps and the words unchanged
