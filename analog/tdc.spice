@@ -193,7 +193,7 @@ XDH11 vdd tf11 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.253
 * retiming pulse from the slow line's end: outs rises after the last tap ts11 at any code, so
 * every comparator has been clocked. pb falls 0.34 / 0.44 / 0.26 ns after outs (tt / ss / ff),
 * the latches close 1.93 / 2.28 / 1.67 ns after start, 0.87 / 1.17 / 0.66 ns after ts11 (the
-* saff's decision takes 0.19 / 0.28 / 0.13 ns at 1 ps of lag), and q changes 1.80 / 2.04 /
+* saff's decision takes 0.19 / 0.27 / 0.14 ns at 1 ps of lag), and q changes 1.80 / 2.04 /
 * 1.61 ns after start, then not until the next cycle's pulse, after the logic's REF rise
 XMO1N o1 outs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: ~2 fF on outs
 XMO1P o1 outs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

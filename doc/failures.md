@@ -439,26 +439,33 @@ Scratch decks named here lived outside the repository.
     TDC at the tdc bench's codes (netlists of fc7dccd): the latches close 1.93 /
     2.28 / 1.67 ns after start (tt / ss / ff), 0.87 / 1.17 / 0.66 ns after ts11; q changes
     1.80 / 2.04 / 1.61 ns after start and 0.36 / 0.44 / 0.30 ns after pb falls, so q is
-    launched by 2.72 ns at ss at the latest (a bit arriving at the close) and the logic's hold
-    has >= 1.6 ns. Two cycles of latency stay: the word converted at a REF rise is registered
-    at the next. Regeneration (tools/saff_regen.py, d lagging ck near the flip, ck and d
-    ramps of 159 and 109 ps): tau = 30.72 / 41.46 / 21.50 ps, t0 = 191.0 / 282.2 / 132.4 ps in
+    launched by 2.72 ns at ss at the latest (a bit arriving at the close), leaving decode and
+    cancel 7.28 ns, and the logic's hold has >= 1.6 ns. Two cycles of latency stay: the word converted at a REF rise is registered
+    at the next. The delay calibration's steps (a share of the line's current) move outs and
+    the launch with the slow line, by ~0.3 ns at a third more delay. Regeneration
+    (tools/saff_regen.py, d lagging ck near the flip, with each corner's tap ramps from the tdc
+    bench): tau = 30.72 / 41.73 / 21.94 ps, t0 = 191.0 / 273.1 / 143.0 ps in
     t_d = t0 - tau ln(e / 1 ps), decision times from 0.03 to 1 ps of lag. A comparator is
     unresolved at the close when e < W = exp((t0 - T) / tau) ps, T its time from its clock to
     the close less 0.1 ns for its NAND latch and the gate; with the input's density at most
     1/LSB a comparator and two comparators a code, rate <= f_REF x 2 x 2 W / LSB. For ts11's
-    comparator (T = 0.77 / 1.07 / 0.56 ns): W = 6.1e-9 / 5.3e-9 / 2.8e-9 ps, 0.16 / 0.14 /
-    0.074 a second at 100 MHz; for code 0 on ts8 (in lock) 1.1e-4 / 6.2e-4 / 2.1e-6 a second
-    (at the REF fall the rate was ~1e-31 a second). Such a comparator is within 1e-8 ps of its
+    comparator (T = 0.77 / 1.07 / 0.56 ns): W = 6.1e-9 / 4.9e-9 / 6.7e-9 ps, 0.16 / 0.13 /
+    0.18 a second at 100 MHz; for code 0 on ts8 (in lock) 1.1e-4 / 5.9e-4 / 6.3e-6 a second
+    (the flops at the REF fall, ~3.9 ns after ts11, gave under 1e-30 a second). Such a comparator is within 1e-8 ps of its
     threshold, so either reading is right to the quantisation; the latch then regenerates
     within the q paths' slack (its own time constant is not measured). TDC decks: tdc_full
     (five conversions at tt) 2,729 points in 236 s (86.6 ms a point) against 2,728 points
-    in 332 s (121.8 ms) with the flops, 29 % less (one deck each, scratch, the machine shared by four
-    helpers); the tdc bench 445 / 190 / 209 s at tt / ss / ff against 554 s at tt with the
+    in 332 s (121.8 ms) with the flops, 29 % less (one scratch deck each, the machine shared
+    by four helpers); the tdc bench 445 / 190 / 209 s at tt / ss / ff against 554 s at tt with the
     flops (design runs at fc7dccd, signoff sim tdc); TDC power 1.82 / 2.03 / 2.34 mW (2.34 /
     2.54 / 2.97 in the CI run at db9278c); lsb_ps, range_ps and the words unchanged
-    (transfer_errors 1 at tt, the flops' run 2: q5 at x = 0, 16 ps from its threshold). Open:
-    `make logic-timing` now runs at the slow Liberty corner (sky130_fd_sc_hd__ss_100C_1v60)
-    with q launched at 2.72 ns: the q paths take 11.20 ns (to e_c), slack -4.19 ns, and
-    register to register 18.34 ns, slack -8.78 ns (+1.54 ns of q slack with the tt Liberty): the mapped logic
-    itself misses 10 ns at ss with no buffering or sizing.
+    (transfer_errors 1 at tt, the flops' run 2: q5 at x = 0, 16 ps from its threshold). The
+    loop at tt (design run at fc7dccd, signoff sim loop): lock_error 1.02 ps, 0 miscounts,
+    correction 10.28 %, phase_step_err 6.40 %, the fine code the RTL's in all 10 cycles; run A
+    26,261 points in 26.9 min (61.5 ms a point), the bench 34.8 min against 48 in the CI run at
+    db9278c. Open: `make logic-timing` now runs at the slow Liberty corner
+    (sky130_fd_sc_hd__ss_100C_1v60) with q launched at 2.72 ns: the q paths take 11.20 ns (to
+    e_c), slack -4.19 ns, and register to register 18.34 ns, slack -8.78 ns (+1.54 ns of q
+    slack with the tt Liberty, make logic-timing at da6fc02): the mapped logic itself misses
+    10 ns at ss with no buffering or sizing, so no retiming time meets it; the third cycle of
+    latency is not taken.
