@@ -55,5 +55,15 @@ class UnresolvedRateTest(unittest.TestCase):
             saff_regen.unresolved_rate(100e-12, 25e-12, 1e-9, lsb_ps=0)
 
 
+class MeasuresTest(unittest.TestCase):
+    def test_read_and_checked(self):
+        log = "t0                  =   1.19100e-09\nt1 = 1.2e-09 targ= 1.2e-09\n"
+        self.assertEqual(saff_regen.measures_of(log, ["t0", "t1"]), {"t0": 1.191e-09, "t1": 1.2e-09})
+        with self.assertRaises(BenchError):
+            saff_regen.measures_of(log, ["t0", "t2"])                   # missing
+        with self.assertRaises(BenchError):
+            saff_regen.measures_of(log + " .meas tran t2 when v(dd2)=0.9 rise=1 failed!\n", ["t0"])
+
+
 if __name__ == "__main__":
     unittest.main()

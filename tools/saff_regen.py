@@ -87,15 +87,26 @@ def deck(header, lags_ps, ramp_ck, ramp_d, timed):
     return "\n".join(lines) + "\n"
 
 
-def run(path, text):
+def run(path, text, names):
+    """Run one deck; {name: value} of its measures `names`, every one checked."""
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
     path.with_suffix(".log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", log):
         raise BenchError(f"ngspice on {path} failed")
+    return measures_of(log, names, path)
+
+
+def measures_of(log, names, where="the log"):
+    """{name: value} of the measures `names` in an ngspice log; a failed or missing one raises BenchError."""
+    if "failed!" in log:
+        raise BenchError(f"a measure failed in {where}")
     vals = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", log)}
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise BenchError(f"measures {missing[:4]} missing in {where}")
     return vals
 
 
@@ -110,7 +121,7 @@ def main(argv):
     lo, hi = -40.0, 40.0
     for step in range(7):
         lags = [lo + (hi - lo) * k / (N - 1) for k in range(N)]
-        got = run(folder / f"bisect{step}.sp", deck(header, lags, ramp_ck, ramp_d, False))
+        got = run(folder / f"bisect{step}.sp", deck(header, lags, ramp_ck, ramp_d, False), [f"q{i}" for i in range(N)])
         ones = [got[f"q{i}"] > vdd / 2 for i in range(N)]     # q = 1: d read as leading
         flips = [k for k in range(N - 1) if ones[k] != ones[k + 1]]
         if len(flips) != 1 and step >= 2:
@@ -122,11 +133,9 @@ def main(argv):
             break
     offset = (lo + hi) / 2
     lags = [offset + s * e for e in EPS_PS if e >= 10 * (hi - lo) for s in (-1, 1)]
-    got = run(folder / "timed.sp", deck(header, lags, ramp_ck, ramp_d, True))
+    got = run(folder / "timed.sp", deck(header, lags, ramp_ck, ramp_d, True), [f"t{i}" for i in range(len(lags))])
     points = []
     for i, lag in enumerate(lags):
-        if f"t{i}" not in got:
-            raise BenchError(f"lag {lag:.7f} ps: no decision within 3 ns")
         points.append((abs(lag - offset), got[f"t{i}"] - T_CK))
     for e, t in sorted(points):
         print(f"e = {e:8.1e} ps: t_d = {t * 1e12:7.1f} ps")
