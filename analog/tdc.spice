@@ -2,9 +2,10 @@
 * 2-D Vernier TDC: start (REF) runs down the slow line (code ds, tauS), stop (FB) down the fast
 * line (code df, tauF). q[i] = saff(d = fast tap n, ck = slow tap m) is 1 when
 * t_stop - t_start < (5m - 4n) LSB, retimed after the slow line's end (retiming pulse below).
-* dth = 0..3 delays the start edge by dth x LSB/4; cal_zero = 1 feeds the start edge to the fast line through a path
-* matched to the stop path (offset trim). Every slow tap and fast tap 0 carry 8 saff ck inputs,
-* every other fast tap 7 d inputs, dummies included, so every cell of a line sees the same load.
+* dth = 0..3 delays the start edge by dth x LSB/4; cal_zero = 1 feeds the start edge to the
+* fast line through a path matched to the stop path (offset trim). Every slow tap and fast
+* tap 0 carry 8 saff ck inputs, every other fast tap 7 d inputs, dummies included, so every
+* cell of a line sees the same load.
 * diffusion strips 0.29 um
 * REF and FB wires, 150 um each from refbuf and the counters: at this end, as no netlist above holds them
 Cwstart start vss 30f $ 150 um
@@ -217,8 +218,8 @@ XMH1N h1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XMH1P h1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMH2N l2 h1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH2P l2 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drivers: 4/8 um each into 172 fF of wire and 52 x 0.84 um of latch gates; pb leads p by ~0.1 ns,
-* which only overlaps the gate's PMOS with the keeper while d is already still
+* drivers: 4/8 um each into 172 fF of wire and 52 x 0.84 um of latch gates; pb leads p by
+* 0.08 to 0.09 ns, so the gate opens on its PMOS and closes on its NMOS
 XMBN pb h1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBP pb h1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDN p l2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
