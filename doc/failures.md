@@ -426,15 +426,15 @@ Scratch decks named here lived outside the repository.
 ## Retiming
 
 85. **The logic had half a REF cycle to decode and cancel q** (the design review, DR-30):
-    the 52 retiming flops (static master-slave, 22 devices) took q at the REF fall, and
+    the 52 retiming flops (static master-slave, 20 devices each) took q at the REF fall, and
     decode and cancel need 5.96 ns at tt (`make logic-timing` at 9251bad); the loop benches'
-    d_cosim has no gate delays, so no run showed it. The flops were also 1,144 of the loop
-    deck's transistors and 39 % of its time a point. Fix: the saff's NAND latch holds its
+    d_cosim has no gate delays, so no run showed it. The flops were also 1,040 of the loop
+    deck's transistors and ~39 % of its time a point. Fix: the saff's NAND latch holds its
     decision for a whole cycle, so it serves as the master, and the retiming element is a
     static latch of 8 devices on the saff's qb (gate, inverter, clocked keeper: no dynamic
     node, so it holds q at every corner), opened by a pulse that the TDC makes from the slow
     line's end `outs` (two inverters, three inverters at L = 0.5 um for the width, a NAND,
-    drivers for p and pb on 860 um each). outs rises after the last tap ts11 at any delay code,
+    drivers for p and pb on 860 um each): 480 devices in place of 1,092. outs rises after the last tap ts11 at any delay code,
     so the pulse follows every comparator's clock at every corner. Scratch decks of the whole
     TDC at the tdc bench's codes (netlists of fc7dccd): the latches close 1.93 /
     2.28 / 1.67 ns after start (tt / ss / ff), 0.87 / 1.17 / 0.66 ns after ts11; q changes
