@@ -463,7 +463,11 @@ Scratch decks named here lived outside the repository.
     loop at tt (design run at fc7dccd, signoff sim loop): lock_error 1.02 ps, 0 miscounts,
     correction 10.28 %, phase_step_err 6.40 %, the fine code the RTL's in all 10 cycles; run A
     26,261 points in 26.9 min (61.5 ms a point), the bench 34.8 min against 48 in the CI run at
-    db9278c. Open: `make logic-timing` now runs at the slow Liberty corner
+    db9278c. At ss (design run at fc7dccd): lock_error 2.27 ps, 0 miscounts, correction
+    7.54 %, the RTL's codes in all 10 cycles, 28.3 min, but phase_step_err 52.21 % (1.80 % in
+    the CI run): the model's fit found no TDC offset reading all five conversions before the
+    step as the run (at most 4), and the transistors moved only +1.93 ps after the step against
+    the model's +2.94 ps; cause not found (pending). Open: `make logic-timing` now runs at the slow Liberty corner
     (sky130_fd_sc_hd__ss_100C_1v60) with q launched at 2.72 ns: the q paths take 11.20 ns (to
     e_c), slack -4.19 ns, and register to register 18.34 ns, slack -8.78 ns (+1.54 ns of q
     slack with the tt Liberty, make logic-timing at da6fc02): the mapped logic itself misses
