@@ -463,7 +463,8 @@ Scratch decks named here lived outside the repository.
     loop at tt (design run at fc7dccd, signoff sim loop): lock_error 1.02 ps, 0 miscounts,
     correction 10.28 %, phase_step_err 6.40 %, the fine code the RTL's in all 10 cycles; run A
     26,261 points in 26.9 min (61.5 ms a point), the bench 34.8 min against 48 in the CI run at
-    db9278c. At ss (design run at fc7dccd): lock_error 2.27 ps, 0 miscounts, correction
+    db9278c; loop_b at tt: freq_step_err 8.67 % (7.56 % in CI), the RTL's codes in all 11
+    cycles, 35.1 min against 51. At ss (design run at fc7dccd): lock_error 2.27 ps, 0 miscounts, correction
     7.54 %, the RTL's codes in all 10 cycles, 28.3 min, but phase_step_err 52.21 % (1.80 % in
     the CI run): the model's fit found no TDC offset reading all five conversions before the
     step as the run (at most 4), and the transistors moved only +1.93 ps after the step against
