@@ -222,9 +222,9 @@ a large share; **low** costs margin or clarity.
    * - DR-30
      - q retimed at the REF fall leaves decode and cancel 5.0 ns for a 5.96 ns path at tt (about 9 ns at ss)
      - high
-     - a later-enough retime clock that leaves at least 7 ns at the slow Liberty corner, two cycles of latency kept, the comparators' resolution time stated; or a third cycle
-     - ``make logic-timing`` at the slow corner
-     - open (pending ``logic-timing``)
+     - tried, not applied: retiming latches of 8 devices closed by a pulse from the slow line's end, q launched by 2.72 ns at ss (7.28 ns for decode and cancel, two cycles kept), saff tau 30.7 / 41.7 / 21.9 ps, unresolved decisions at most 0.18 a second (failure 89)
+     - ``make logic-timing``; loop benches
+     - open: with the latches model_phase_step read 52.21 % at ss (design run at fc7dccd), and at the slow Liberty corner the logic itself takes 18.34 ns register to register (``make logic-timing`` with the ss Liberty at da6fc02); pending ``logic-timing``
    * - DR-31
      - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
      - high
@@ -378,6 +378,6 @@ a large share; **low** costs margin or clarity.
    * - DR-29, DR-39
      - the model's, the spur's and the INL's thresholds are composed at x = 0 from ideal 20 ps edges, while the loop's TDC converts REF_CK from refbuf and FB from the counters at every input: run B at ss read 45.0 ps as 33.75 ps (failure 84); a transfer check on full conversions was priced at ~60 min a corner
      - high
-     - the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, six inputs across +-270 ps (five at ff) and three with ideal edges, and splits the error by cause (failure 87); the thresholds should come from the comparators' decisions rather than from an isolated saff's offset
+     - tap buffers tried, not applied (failure 88: the taps' loading 0.88 ps before, 0.05 ps after; DR-29's 3.5 ps was mostly the 20 ps time step; loop_b at ss 8.44 % with them); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, six inputs across +-270 ps (five at ff) and three with ideal edges, and splits the error by cause (failure 87); the thresholds should come from the comparators' decisions rather than from an isolated saff's offset
      - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
      - missed: 0.650 / 0.893 / 0.280 LSB at tt / ss / ff, mostly the stop path's extra 9 / 13 / 4 ps after FB's slow edge; the decisions agree with the x = 0 thresholds shifted by -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to +12.4 ps; run B's low reading not reproduced open loop; 11.3 / 9.4 / 12.1 minutes a corner, over the 10 (design runs at 0c16ab5 tt and ss, 4766939 ff; pending ``tdc_transfer``, ``transfer-bench-time``)

@@ -466,3 +466,49 @@ Scratch decks named here lived outside the repository.
     as the composed thresholds with their common offset predict. Fix: none yet in this
     failure; the thresholds should come from the decisions (bisection) rather than from an
     isolated saff's offset.
+
+## Tried and not yet applied
+
+Both changes below are recorded in main's history (merges e914b3c and 0e0ee02, whose trees are
+main's own) and are not in main's netlists, because the benches that could show a regression
+were not all run on them.
+
+88. **Tap buffers (the design review, DR-29): the taps' loading removed, not yet verified in
+    every bench** (commits 4f59cea to 7a026d5). A buffer from each line tap to its comparators,
+    the same two unstarved inverters on all 24 taps (12/4 um, then 24/4 um), with the 116 um
+    tap wire on its output. Scratch decks of the whole TDC with ideal edges, one conversion a
+    deck at steps of at most 1 ps, x = -90 / 0 / +90 ps: the fast taps' largest move 0.73 /
+    0.61 / 0.88 ps at tt / ss / ff before (thresholds 0.026 / 0.027 / 0.053 LSB) and 0.05 / 0.03
+    / 0.05 ps after (0.005 LSB or less). The DR-29 figure of 3.5 ps was mostly the 20 ps time
+    step: six conversions in one deck at 20 ps steps read 3.40 ps at ss before and 3.54 after,
+    and a second x = 0 conversion moves the taps up to 2.6 ps, so tap times at 20 ps steps
+    carry about +-1.5 ps of numerical scatter. Design runs at 4f59cea (tdc, line): lsb_ps 14.82
+    / 15.01 / 15.05, range_ps 474.3 / 480.4 / 481.6, line_reach 43.28 / 52.59 / 34.95 ps, all
+    met; TDC power 2.74 / 3.03 / 3.81 mW; the slow line's largest fine step near 75 ps 0.74 ps
+    at ff, over the plan's 0.6; transfer_errors 4 at tt (2 before). loop_b at ss (design run at
+    a1c45b7): freq_step_err_pct 8.44 % against 28.22 % in the CI run at db9278c, its TDC
+    reading +22.7, +32.3, +41.4, +50.2, +58.6 ps as +11.25, +30.00, +33.75, +52.50, +52.50 ps.
+    Not run on it: loop (run A) at any corner, loop_b at tt and ff, the pll bench. With the
+    retiming latches of failure 89 merged in as well (a scratch merge of the two), the transfer
+    bench at ss read 1.25 LSB (0.89
+    without either). Next: those runs, then main.
+89. **Retiming latches from the slow line's end (the design review, DR-30): model_phase_step
+    missed at ss** (commits fc7dccd to 59c3bd2). The 52 master-slave flops at the REF fall
+    became static latches of 8 devices on the saffs' qb (whose NAND latches serve as
+    masters), closed by a pulse made from the slow line's end: they close 1.93 / 2.28 / 1.67 ns
+    after start at tt / ss / ff, q launched by 2.72 ns at ss, so decode and cancel get 7.28 ns
+    with two cycles of latency. The saff regenerates with tau = 30.7 / 41.7 / 21.9 ps; the rate
+    of unresolved decisions at 100 MHz is at most f_REF x 2 x 2 exp((t0 - T) / tau) ps / LSB,
+    0.13 to 0.18 a second for the last tap's comparator and 6e-6 to 6e-4 near code 0. A TDC
+    deck's time point cost 29 % less (86.6 against 121.8 ms, one scratch deck each); loop at
+    tt took 34.8 min (48 in the CI run at db9278c) and met every row (lock_error 1.02 ps,
+    correction 10.28 %, phase_step_err 6.40 %); loop_b at tt 8.67 % in 35.1 min. But loop at ss
+    read phase_step_err_pct 52.21 % (1.80 % in the CI run): the transistor loop matched the CI
+    run (lock_error 2.27 ps, correction 7.54 %, the RTL's codes in every cycle), while the
+    model's fit found no TDC offset that reads all five conversions before the step as the run
+    does, and moved +2.94 ps after the step against the transistors' +1.93. Cause not found.
+    `make logic-timing` with the slow Liberty corner (sky130_fd_sc_hd__ss_100C_1v60, at da6fc02):
+    the q paths 11.20 ns, slack -4.19 ns, and register to register 18.34 ns, slack -8.78 ns,
+    so the mapped logic misses 10 ns at ss whatever the retime time, before any buffering or
+    sizing. Next: the loop at ss with the old netlists and the latches side by side, and the
+    logic's own timing at the slow corner.
