@@ -37,7 +37,7 @@ a large share; **low** costs margin or clarity.
      - integer-mode limit cycle of the TDC quantisation, ~4.3 ps rms
      - high
      - 2-bit start-edge dither of LSB/4 from an LFSR, subtracted in ``tdc_decode``
-     - logic bench cases "dither subtraction", "dth changes only on falling edges"; the loop benches run with the dither on; the model takes LSB/4 as the dither step, not a measurement (an earlier line here said it carried four measured delays; DR-34)
+     - logic bench cases "dither subtraction", "dth changes only on falling edges"; the loop benches run with the dither on; the pll bench's model takes the four start-edge delays measured on transistors (``benches/hatch/tdcnoise.py``, DR-34); an earlier line here said so while the model still took LSB/4
      - logic cases pass (CI run); the jitter row's model run treats the quantisation with the dither (model)
    * - DR-3
      - ``cfg_dsm`` of a constant gives 0,1,1,0
