@@ -49,7 +49,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
-commit db9278c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+commit 44f1e50 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores), unless the row names another. No block is drawn yet, so every transistor figure is from
 the schematic; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -63,13 +63,13 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 15.09 / 15.06 / 14.97 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_range | >= 360 ps | 483.0 / 482.0 / 479.2 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 1.35 / 5.44 / 2.05 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim | met (no comparator mismatch, TDC noise or divider jitter in it) |
+| spe | <= 15 ps | 1.62 / 5.90 / 1.91 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 1.30 / 5.94 / 2.14 ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays | met (no comparator mismatch in it) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.189 ps (estimate; 1.275 at ss, 1.037 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.226 ps), the dividers' (210 fs) and the clock output's (146 fs) edge jitter and the dither's four measured delays (design runs at bf817d3, `signoff sim signoff/hatch.toml pll --corner tt`, and ss, ff) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point, an upper bound, gives 1.278 ps), the reference buffer's 0.77 ps share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -60.28 dBc (-61.02 at tt, -60.29 at ff, not judged; -59.02 at ss and -53.53 at ff with the dither's measured delays, design runs at bf817d3) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges | met on those terms: without comparator mismatch, with KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32), and on thresholds that the transfer check has not yet confirmed away from zero (DR-29); pending |
+| jitter | <= 1.5 ps | 1.189 ps (estimate; 1.275 at ss, 1.037 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.226 ps), the dividers' (210 fs) and the clock output's (146 fs) edge jitter and the dither's four measured delays | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point, an upper bound, gives 1.278 ps), the reference buffer's 0.77 ps share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -59.02 dBc (-58.96 at tt, -53.53 at ff, not judged: the dither's measured, uneven delays cost ~7 dB at ff, pending `tdc-dither-steps`) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges | met on those terms: without comparator mismatch, with KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32), and on thresholds that the transfer check has not yet confirmed away from zero (DR-29); pending |
 | power | <= 90 mW | 18.41 mW (20.39 at ff, not judged) | tt | schematic, loop run A | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -60.28 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only | met at N = 32 (stretch); not run at a fractional target, which ramps up to 64 cycles a 1/64 step, nor with the logic's own clock-to-restart delay (pending) |
+| spur_stretch | <= -45 dBc | -59.02 dBc | ss | as spur | met (stretch) |
+| coldstart | <= 30 us | 27.79 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only | met at N = 32 (stretch); not run at a fractional target, which ramps up to 64 cycles a 1/64 step, nor with the logic's own clock-to-restart delay (pending) |
 | loop_lock | <= 30 ps | 0.98 ps | tt | schematic, loop run A | met |
 | loop_lock_corners | <= 30 ps | 0.98 / 2.27 / 0.66 ps | tt / ss / ff | schematic, loop run A | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
@@ -84,7 +84,7 @@ reasons.
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met |
-| tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.650 / 0.893 / 0.280 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench, design runs at 0c16ab5 and 4766939) | missed (failure 87; pending) |
+| tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.650 / 0.893 / 0.280 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench) | missed (failure 87; pending) |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
@@ -106,25 +106,26 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | job | corners | samples | minutes a run (tt / ss / ff) |
 |---|---|---|---|
 | unit tests, lint (before sign-off) | - | - | about 2 in all |
-| dco | tt ss ff | 1 | about 5 / 5 / 6 |
-| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 10.3 / 4.2 / 4.8 |
+| dco | tt ss ff | 1 | 4 / 4 / 5 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 9 / 3 / 4 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
-| divsel | tt ss ff | 1 | 30 / 29 / 25 |
-| pll | tt ss ff | 1 | 24.8 / 24.8 / 27.2 |
-| loop (run A) | tt ss ff | 1 | 48 / 42 / 67 |
-| loop_b (run B) | tt ss ff | 1 | 51 / 44 / 68 |
+| divsel | tt ss ff | 1 | 23 / 24 / 27 |
+| pll | tt ss ff | 1 | 23 / 23 / 25 |
+| loop (run A) | tt ss ff | 1 | 41 / 37 / 61 |
+| loop_b (run B) | tt ss ff | 1 | 44 / 39 / 64 |
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
-| transfer (design runs, not yet in a CI run) | tt ss ff | 1 | 11.3 / 9.4 / 12.1 (characterise 3.5; ~42 / ~36 / ~51 s a whole-TDC conversion, 9 / 9 / 8 conversions) |
+| transfer | tt ss ff | 1 | 11.9 / 10.8 / 12.5 (its own bench time; characterise ~3.5; 9 / 9 / 8 whole-TDC conversions) |
 
-In the CI run above, `make test` and the model's build took 4 minutes and sign-off's spec check
-93 minutes (5587 s, eight jobs side by side); the longest jobs were the loop benches at ff (67
-and 68 minutes), which started 17 and 25 minutes in, behind the clkout samples and the pll runs.
-The faults check then reran the dco bench at three corners for the coarse-bank fault and the
-logic bench's case for the logic fault, both caught (282 s). `.ci/run` took 99.6 minutes on 8
-cores, 584.9 core-minutes. The zero-input fault (tests/faults/zero_path_min_inverter.patch) is
+In the CI run above, sign-off's spec check took 88 minutes (5261 s, eight jobs side by side);
+the longest jobs were the loop benches at ff (61 and 64 minutes), which started 13 and 23
+minutes in: sign-off starts the runs in the order of the rows that need them, the locked rows
+first, so the dco, tdc, pll and clkout runs go before the loop benches whatever the bench list's
+order. The faults check then reran the dco bench at three corners for the coarse-bank fault and
+the logic bench's case for the logic fault, both caught (411 s). `.ci/run` took 96.2 minutes on
+8 cores, 564.8 core-minutes. The zero-input fault (tests/faults/zero_path_min_inverter.patch) is
 out of the configuration: its three pll runs would follow the spec check (pending).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
