@@ -248,13 +248,13 @@ a large share; **low** costs margin or clarity.
      - high
      - every source measured on transistors at each corner in the pll bench (``benches/hatch/tdcnoise.py``): the comparators' noise by .noise of the saff's integration phase referred to time, the dither's four start-edge delays from the whole TDC's thresholds, the dividers' and clock output's edge jitter by .noise at each switching node's crossing; the model takes them all and the jitter figure prints its sources
      - ``tests/test_tdcnoise.py``; pll bench rows jitter, spur at every corner
-     - jitter 1.189 / 1.275 / 1.037 ps at tt / ss / ff (an estimate; 1.278 ps at tt with the comparators' upper bound); comparators 0.226 / 0.236 / 0.204 ps, dividers 210 / 271 / 246 fs, clock output 146 / 189 / 169 fs; dither delays 4.32 / 6.94 / 12.71 ps at tt against 3.77 / 7.55 / 11.32, which move the spur at ff to -53.53 dBc (design runs at bf817d3; pending ``tdc-dither-steps``, ``pll-ref-share``, ``tdc-noise-bound``)
+     - jitter 1.189 / 1.275 / 1.037 ps at tt / ss / ff (an estimate; 1.278 ps at tt with the comparators' upper bound); comparators 0.226 / 0.236 / 0.204 ps, dividers 210 / 271 / 246 fs, clock output 146 / 189 / 169 fs; dither delays 4.32 / 6.94 / 12.71 ps at tt against 3.77 / 7.55 / 11.32, which move the spur at ff to -53.53 dBc (design runs at bf817d3, the same in the CI run at 44f1e50; pending ``tdc-dither-steps``, ``pll-ref-share``, ``tdc-noise-bound``)
    * - DR-35, DR-39
      - CI's lines not priced from measured costs; with every row built CI would reach ~740 core-minutes
      - medium
      - budgets by core-minutes from each deck's measured seconds a REF cycle, the longest jobs first; the transfer check within 10 minutes a corner; settle priced at its causes
      - ``.ci/run`` prints its core-minutes; the README's jobs table
-     - open: 99.6 minutes and 584.9 core-minutes (CI run), loop benches over their 60-minute line at ff (pending ``loop-bench-time``)
+     - open: 96.2 minutes and 564.8 core-minutes (CI run at 44f1e50; 99.6 and 584.9 at db9278c), loop benches 61 and 64 minutes at ff, over their 60-minute line (pending ``loop-bench-time``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first
    * - DR-36
      - BSTEP can't come from one band step after the first lock (the next band is out of lock_det's range for most fine codes)
      - high
@@ -380,4 +380,4 @@ a large share; **low** costs margin or clarity.
      - high
      - tap buffers tried, not applied (failure 88: the taps' loading 0.88 ps before, 0.05 ps after; DR-29's 3.5 ps was mostly the 20 ps time step; loop_b at ss 8.44 % with them); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, six inputs across +-270 ps (five at ff) and three with ideal edges, and splits the error by cause (failure 87); the thresholds should come from the comparators' decisions rather than from an isolated saff's offset
      - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
-     - missed: 0.650 / 0.893 / 0.280 LSB at tt / ss / ff, mostly the stop path's extra 9 / 13 / 4 ps after FB's slow edge; the decisions agree with the x = 0 thresholds shifted by -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to +12.4 ps; run B's low reading not reproduced open loop; 11.3 / 9.4 / 12.1 minutes a corner, over the 10 (design runs at 0c16ab5 tt and ss, 4766939 ff; pending ``tdc_transfer``, ``transfer-bench-time``)
+     - missed: 0.650 / 0.893 / 0.280 LSB at tt / ss / ff, mostly the stop path's extra 9 / 13 / 4 ps after FB's slow edge; the decisions agree with the x = 0 thresholds shifted by -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to +12.4 ps; run B's low reading not reproduced open loop; 11.3 / 9.4 / 12.1 minutes a corner, over the 10 (design runs at 0c16ab5 tt and ss, 4766939 ff, the same in the CI run at 44f1e50; pending ``tdc_transfer``, ``transfer-bench-time``)
