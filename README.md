@@ -150,7 +150,7 @@ one that is missing.
     make rtl-case CASE=x  # one case of the logic bench, by name
 
 While designing, one bench at one corner: `signoff sim signoff/hatch.toml BENCH --corner tt`
-(benches dco, tdc, clkout, divsel, rtl, loop, loop_b, pll; `line` in `signoff/vdl_line.toml`).
+(benches dco, tdc, transfer, clkout, divsel, rtl, loop, loop_b, pll; `line` in `signoff/vdl_line.toml`).
 
 ## The model
 
