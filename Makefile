@@ -50,18 +50,21 @@ REF ?= d94b9b7
 rtl-equiv: tools
 	python3 tests/rtl/equiv.py $(REF) build/rtl-equiv +seed=1 +episodes=200
 
-# Setup timing of the logic at tt: Yosys maps hatch_ctrl to sky130_fd_sc_hd as the logic bench
-# does, OpenSTA times it with REF_CK at 10 ns (tools/logic_timing.tcl). Prints the worst paths
-# and ref_ck_wns_ns; the report is build/logic-timing/report.txt.
-LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# Setup timing of the logic at the slow Liberty corner (ss, 100 C, 1.60 V): Yosys maps hatch_ctrl
+# to sky130_fd_sc_hd as the logic bench does, OpenSTA times it with REF_CK at 10 ns
+# (tools/logic_timing.tcl). Prints the worst paths, the q paths' slack, ref_ck_wns_ns, and fails
+# on a negative slack; the report is build/logic-timing/report.txt. LIB_TIMING=$(LIB_TT) times tt.
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+LIB_TT := $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+LIB_TIMING ?= $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 logic-timing: tools
-	@test -f $(LIB_TT) || { echo "no liberty file $(LIB_TT)"; exit 1; }
+	@test -f $(LIB_TIMING) || { echo "no liberty file $(LIB_TIMING)"; exit 1; }
 	@rm -rf build/logic-timing && mkdir -p build/logic-timing
 	@yosys -q -l build/logic-timing/yosys.log -p "read_slang $(RTL_SV) --top hatch_ctrl; synth -top hatch_ctrl; \
-	  dfflibmap -dont_use *lpflow* -liberty $(LIB_TT); abc -dont_use *lpflow* -liberty $(LIB_TT); opt_clean; \
+	  dfflibmap -dont_use *lpflow* -liberty $(LIB_TIMING); abc -dont_use *lpflow* -liberty $(LIB_TIMING); opt_clean; \
 	  write_verilog -noattr build/logic-timing/netlist.v" > /dev/null \
 	  || { echo "synthesis failed; see build/logic-timing/yosys.log"; exit 1; }
-	@LIB=$(LIB_TT) NETLIST=build/logic-timing/netlist.v OUT=build/logic-timing/report.txt \
+	@LIB=$(LIB_TIMING) NETLIST=build/logic-timing/netlist.v OUT=build/logic-timing/report.txt \
 	  sta -no_splash -exit tools/logic_timing.tcl > build/logic-timing/sta.log 2>&1 \
 	  || { echo "OpenSTA failed; see build/logic-timing/sta.log"; exit 1; }
 	@python3 tools/logic_timing.py build/logic-timing/report.txt

@@ -46,15 +46,21 @@ XNDE sd3 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 
 XPDF d yd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDF d ck sd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XNDG sd4 yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* q4 feeds flop a, clocks flop s, drives the fb inverter and the gray count's clock inverter (~17 fF)
+* q4 feeds flop a, clocks flop s, drives the fb stage and the gray count's clock inverter (~14 fF)
 XPDI q4 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNDI q4 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fb = not q4: high in counts 0-3, rises into count 0; 4 um / 2 um for the tdc's stop input
-* and the wire (~35 fF), the same at every edge
-XPFB fb q4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNFB fb q4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fb to the tdc's stop input, ~100 um
-Cwfb fb vss 20f
+* fb = not q4: high in counts 0-3, rises into count 0. Three inverters whose last two are
+* refbuf's squarer (2.5 / 1 um, then 7.5 / 3 um) on refbuf's 30 fF of wire, so FB reaches the
+* tdc's stop input with REF_CK's ~40 ps edge: after the old 4 / 2 um inverter's ~140 ps edge the
+* stop path ran 9 to 13 ps slower than the start path, an offset cal_zero can't see
+XPFB0 fbq q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on q4
+XNFB0 fbq q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFB1 fbp fbq vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ refbuf's squarer stage 1
+XNFB1 fbp fbq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFB fb fbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16 $ refbuf's output stage
+XNFB fb fbp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fb to the tdc's stop input, ~150 um as REF_CK's
+Cwfb fb vss 30f
 * flop s: dsrb <- not div_sel on the rise of q4 (count 4, ~5 ns after fb rises): the modulus of
 * this fb cycle never changes near a fb edge (the review's div_sel race)
 XPSA ss1 div_sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58

@@ -1,4 +1,4 @@
-# logic_timing.tcl: OpenSTA on hatch_ctrl mapped to sky130_fd_sc_hd at tt (25 C, 1.8 V).
+# logic_timing.tcl: OpenSTA on hatch_ctrl mapped to sky130_fd_sc_hd at the corner of LIB.
 # Run by `make logic-timing`, which synthesises the netlist first (Yosys, as the logic bench).
 # Environment: LIB (the liberty file), NETLIST (the mapped Verilog), OUT (the report).
 # REF_CK at 100 MHz; pclk at 36.5 MHz (the logic bench's), asynchronous to it: the crossings
