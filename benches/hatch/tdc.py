@@ -281,6 +281,13 @@ def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
 TAPS_STOP = 3e-9                       # a taps-only deck stops here: the slow line's last tap ~1.6 ns
 
 
+
+# options of every whole-TDC transient (tdc_deck, the transfer bench's decks). trtol = 1: with
+# ngspice's default 7, a deck's tap times at steps of at most 20 ps lay up to 8 ps (200 ps: 14 ps)
+# from those at 2 ps steps; with 1 they lie within 0.4 ps of them at 200 ps steps, for 34 % more
+# time (scratch copies of the transfer bench's ideal-edge deck at tt, design run at this change)
+WHOLE_TDC_OPTIONS = ".option method=trap trtol=1"
+
 def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
     """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each.
     Conversions whose index is in `zero` run with cal_zero high (it rises 2 ns before their
@@ -308,7 +315,7 @@ def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
         tp = ts + x * 1e-12
         for wave, t in ((start, ts), (stop, tp)):
             wave += [f"{t:.6g} 0", f"{t + 20e-12:.6g} {{vdd}}", f"{t + PERIOD / 2:.6g} {{vdd}}", f"{t + PERIOD / 2 + 20e-12:.6g} 0"]
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap",
+    body = ["Vdd vdd 0 {vdd}", WHOLE_TDC_OPTIONS,
             f"Vstart start 0 pwl({' '.join(start)})", f"Vstop stop 0 pwl({' '.join(stop)})",
             f"Vcal cal_zero 0 pwl({' '.join(cal)})", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
     body += code_sources("ds", "ds", ds) + code_sources("df", "df", df)

@@ -335,7 +335,7 @@ def conversion_deck(corner, name, ds, df, sources, planned, fall_after):
     crossing at vdd/2, the middle taps' 20-80 % edge, and the word READ_AFTER_FALL after the start
     input falls (fall_after after its rise). Returns a dict a conversion."""
     pairs = tdc_map.comparators()
-    body = ["Vdd vdd 0 {vdd}", ".option method=trap", ".options acct", *sources,
+    body = ["Vdd vdd 0 {vdd}", tdc.WHOLE_TDC_OPTIONS, ".options acct", *sources,
             "Vcal cal_zero 0 0", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
     body += tdc.code_sources("ds", "ds", ds) + tdc.code_sources("df", "df", df)
     qs = " ".join(f"q{i}" for i in range(len(pairs)))
