@@ -372,7 +372,7 @@ def dco_top(corner):
     """f_dco_max: cb = 0, fc = 0 with the loop's blocks around the DCO (bias, coil, dco_buf,
     dividers, clkdiv2, clkbuf with the ADC's 150 fF pins) at the loop deck's step, 24 ns.
     Returns (f, p_amplitude, p_mid, n_amplitude, n_mid) over the last 4 ns."""
-    from .loop import start_state, tank_start
+    from .loop import bank_start, start_state, tank_start
     vdd = corner.vdd
     bias = start_state(corner)
     t_stop = 24e-9
@@ -388,9 +388,12 @@ def dco_top(corner):
               instance(corner, "clkbuf", "Xclkbuf", {"i": "d2o", "ib": "d2ob", "o": "clk_adc_p", "ob": "clk_adc_n",
                                                      "vdd": "vdd", "vss": "0"}),
               "* the ADC's clock pins", "Cadcp clk_adc_p 0 150f", "Cadcn clk_adc_n 0 150f"]
-    lines += tank_start(set(), bias)
+    # started as the tune decks are (uic from the tank's, the bias's and the coarse plates' initial
+    # conditions): at ff the operating point fails gmin and source stepping, and ngspice's
+    # transient fallback ran past 10 minutes (design run at the counters' FB stage change)
+    lines += tank_start(set(), bias) + bank_start(set(), 0, vdd)
     lines += [".option method=trap",
-              f".tran {STEP_LOOP:.4g} {t_stop:.4g} 0 {STEP_LOOP:.4g}",
+              f".tran {STEP_LOOP:.4g} {t_stop:.4g} 0 {STEP_LOOP:.4g} uic",
               ".control", "run", "wrdata dco_top.txt v(p) v(n)", ".endc"]
     path = deck(corner, "dco_top", "\n".join(lines))
     ngspice(path, minutes=10)
