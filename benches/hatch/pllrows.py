@@ -418,7 +418,9 @@ def divider_run(corner, f_in, swing, tag, steps=50):
     vdd = corner.vdd
     amp_p, mid_p, amp_n, mid_n = swing
     t_fb = 31.5 / f_in
-    t_stop = 8.6 * t_fb
+    # nine FB edges: from the operating point's transient fallback (ss, ff) the first comes up to
+    # 9 ns in, and the judge wants three cycles of each N after it
+    t_stop = 9.6 * t_fb
     step = 1 / f_in / steps
     lines = [f"* dividers behind dco_buf, driven at {f_in / 1e9:.4f} GHz like the tank", "Vdd vdd 0 {vdd}",
              f"Vp p 0 sin({mid_p:.5f} {amp_p:.5f} {f_in:.8g} 0 0 0)",
