@@ -45,12 +45,14 @@ from .divsel import FBD_SWING
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import tdc_map  # noqa: E402
 
-# inputs x = t_stop - t_start (ps) by corner, and the ideal-edge deck's fewer: the thresholds span
-# -240..+225 ps, and the ends reach past them so that every comparator's own input is bracketed;
-# the counts keep a corner near 10 minutes on one core (a conversion ~45 s at tt, ff ~1.5 times)
-INPUTS_PS = {"tt": (-270, -162, -54, 54, 162, 270),
-             "ss": (-270, -162, -54, 54, 162, 270),
-             "ff": (-270, -135, 0, 135, 270)}
+# inputs x = t_stop - t_start (ps) by corner, and the ideal-edge deck's: the thresholds span
+# -240..+225 ps, and the ends reach past them so that every comparator's own input is bracketed.
+# Four a corner: with the tap buffers and trtol = 1 a conversion costs 2.4 times the points
+# (~100 s at tt on a loaded machine, CI's design run at b93492d), and six with the ideal deck ran
+# past the bench's time
+INPUTS_PS = {"tt": (-270, -90, 90, 270),
+             "ss": (-270, -90, 90, 270),
+             "ff": (-270, -90, 90, 270)}
 IDEAL_PS = (-260, 0, 260)
 F_DCO = 3.2e9                  # the FB deck's tank: FB every 32 periods, 10 ns
 STEPS = 50                     # the FB deck's steps a DCO period
