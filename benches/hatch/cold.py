@@ -35,9 +35,8 @@ INTS = {"e_obs", "fc", "e_c", "cb", "lock", "frac_on", "ready", "cal_fail", "seq
 SEQ = ("IDLE", "BIAS", "BAND", "LOCK1", "STEP", "RAMP", "DCAL", "TRIM", "LOCK2", "FINAL", "RUN", "HOLD")
 T_RESET_NS = 0.2           # the model's reset release
 CTRL_COLD = 0x2046         # seq_en, nsel (N = 32), dsm_en, dither_en
-SEEDS = (377, 313)         # DS, DF as a user writes them at every corner: the lines' tt codes
-                           # with their tap buffers (the tdc bench's line search at tt, design
-                           # run at b93492d); from the bare lines' 314, 282 calibration fails
+SEEDS = (314, 282)         # DS, DF as a user writes them at every corner: the lines' tt codes
+                           # (the loop bench's line search at tt, CI run at d9330bc)
 A_CTRL, A_DS, A_DF = 0x00, 0x04, 0x05
 SETTLE = 1024              # cycles after ready before the spe window
 WINDOW = 4096              # cycles of the spe window
