@@ -67,7 +67,7 @@ XLF inf outf lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 df0 df1 df2 df3 d
 * PMOS-strong. The few fF by which the comparators' inputs follow their state now move one
 * strong buffer's delay instead of adding up along the starved line
 Cwls0 ls0 vss 2f $ 10 um
-XBts0N1 bs0 ls0 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ LVT 12 um: switches on the line's slow ramp; its gate and the PMOS's (~25 fF with the wire) keep the line's fine steps near 75 ps within 0.47 ps at tt
+XBts0N1 bs0 ls0 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ LVT 12 um: switches on the line's slow ramp; its gate and the PMOS's (~25 fF with the wire) keep the line's code steps near the old loads' (0.29 ps at ss)
 XBts0P1 bs0 ls0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets b for the falling edge, untimed
 XBts0P2 ts0 bs0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=8 l=0.15 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ 116 um of wire and 8 ck or 7 d inputs rise in 24 or 23 ps (20-80 %) at ss: sharp, and alike on both lines
 XBts0N2 ts0 bs0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets the tap for the next conversion, untimed

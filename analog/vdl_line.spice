@@ -49,7 +49,7 @@ Cwvbp vbp vss 24f $ 120 um
 * inverter 1: LVT NMOS 9.6 um pulls a down fast (rising tap edge); PMOS 2 um resets a
 XMN1b ab in vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inverter 2: PMOS 24 um drives the next cell and the tap's buffer (tdc); LVT NMOS 2 um pulls
+* inverter 2: PMOS 24 um drives the tap's 8 saff loads and 116 um of wire; LVT NMOS 2 um pulls
 * the tap down on the falling edge
 XMN2b tap0 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2b tap0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -60,14 +60,13 @@ XMP2b tap0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 p
 * edge caught it at tap 10 in the full TDC; 2 um gives ~0.27 ns at tt, 0.35 ns at ss
 XMN10 a0 tap0 n10 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP10 a0 tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inverter 2: PMOS 24 um, sized when the tap carried its 8 saff loads and 116 um of wire, drives
-* the next cell and the tap's buffer (tdc); LVT NMOS 2 um, not starved, pulls the tap down on the
-* falling edge
+* inverter 2: PMOS 24 um drives the tap's 8 saff loads and 116 um of wire; LVT NMOS 2 um, not
+* starved, pulls the tap down on the falling edge
 XMN20 tap1 a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP20 tap1 a0 p20 vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * starving pair: 48 um NMOS and 120 um PMOS at minimum length, three times the first cut's,
-* so the slow line's fastest code reached 63 ps at ss with the tap wire (twice the minimum
-* length cost 20 % of speed); 52.6 ps behind the tap buffers
+* so the slow line's fastest code reaches 63 ps at ss with the tap wire (twice the minimum
+* length cost 20 % of speed)
 XMSN10 n10 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 nf=12 l=0.15 ad=6.96 as=8.12 pd=51.48 ps=60.06
 XMSP20 p20 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *

@@ -1345,7 +1345,7 @@ def tdc_measurements(corner):
     tables = tdc.line_tables(corner, ds, df, klu=True)
     for kind, code, full in (("slow", ds, ch["tau_s_ps"]), ("fast", df, ch["tau_f_ps"])):
         at = dict(tables[kind])[code]
-        say(f"tdc: {kind} line, cell delay (ps) at code, lines loaded by their tap buffers in one deck: "
+        say(f"tdc: {kind} line, cell delay (ps) at code, loaded lines (merged saff loads) in one deck: "
             + " ".join(f"{c}:{x:.2f}" for c, x in tables[kind])
             + f"; at the fit's code {code}: {at:.2f} ps against {full:.2f} ps in the full TDC (the model takes "
             "differences from the table)")
