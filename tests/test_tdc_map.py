@@ -215,7 +215,7 @@ class TdcNetlist(unittest.TestCase):
         self.assertIn("unequal tap wires", problems(bad))
 
     def test_resized_buffer_found(self):
-        bad = re.sub(r"^(XBtf6P2 \S+ \S+ \S+ \S+ \S+ )w=24 ", r"\g<1>w=20 ", NETLIST, flags=re.M)
+        bad = re.sub(r"^(XBtf6P2 \S+ \S+ \S+ \S+ \S+ )w=12 ", r"\g<1>w=10 ", NETLIST, flags=re.M)
         self.assertNotEqual(bad, NETLIST)
         self.assertIn("unequal tap buffers on ['lf6']", problems(bad))
 
