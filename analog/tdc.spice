@@ -3,10 +3,8 @@
 * line (code df, tauF). q[i] = saff(d = fast tap n, ck = slow tap m) is 1 when
 * t_stop - t_start < (5m - 4n) LSB, retimed on the falling edge of start. dth = 0..3 delays the
 * start edge by dth x LSB/4; cal_zero = 1 feeds the start edge to the fast line through a path
-* matched to the stop path (offset trim). Each line tap drives its comparators through a tap
-* buffer, the same on all 24 taps: a line cell then sees one constant load whatever the
-* comparators' state (their input capacitance follows their tails, so a tap's delay followed x).
-* Every slow buffer drives 8 saff ck inputs, every fast buffer 7 d inputs, dummies included.
+* matched to the stop path (offset trim). Every slow tap and fast tap 0 carry 8 saff ck inputs,
+* every other fast tap 7 d inputs, dummies included, so every cell of a line sees the same load.
 * diffusion strips 0.29 um
 * REF and FB wires, 150 um each from refbuf and the counters: at this end, as no netlist above holds them
 Cwstart start vss 30f $ 150 um
@@ -60,134 +58,10 @@ XMTNf1 tnf1 ec vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Cwins ins vss 4f $ 20 um to the slow line
 Cwinf inf vss 4f $ 20 um to the fast line
 * the two lines
-XLS ins outs ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vdd vss vdl_line
-XLF inf outf lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 df0 df1 df2 df3 df4 df5 df6 df7 df8 vdd vss vdl_line
-* tap buffers: line tap l[sf]k -> b[sf]k -> t[sf]k, beside the line's cell, 10 um from its tap.
-* Two inverters, rising edge timed as in the line: inverter 1 NMOS-strong, inverter 2 PMOS-strong.
-* Unstarved, ~3x the starved cell's drive at the codes, so the few fF by which the comparators'
-* inputs follow their state move one buffer's delay a little instead of adding up along the line
-Cwls0 ls0 vss 2f $ 10 um
-XBts0N1 bs0 ls0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ LVT 3 um pulls b down in ~15 ps at ss; with the PMOS ~6 fF on the line tap, a third of the saff loads'
-XBts0P1 bs0 ls0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets b for the falling edge, untimed (~0.2 ns)
-XBts0P2 ts0 bs0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ drives 116 um of wire and 8 ck or 7 d inputs (~45 fF): ~25 ps rising edges at ss
-XBts0N2 ts0 bs0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the tap for the next conversion, untimed
-Cwls1 ls1 vss 2f $ 10 um
-XBts1N1 bs1 ls1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts1P1 bs1 ls1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts1P2 ts1 bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts1N2 ts1 bs1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls2 ls2 vss 2f $ 10 um
-XBts2N1 bs2 ls2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts2P1 bs2 ls2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts2P2 ts2 bs2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts2N2 ts2 bs2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls3 ls3 vss 2f $ 10 um
-XBts3N1 bs3 ls3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts3P1 bs3 ls3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts3P2 ts3 bs3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts3N2 ts3 bs3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls4 ls4 vss 2f $ 10 um
-XBts4N1 bs4 ls4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts4P1 bs4 ls4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts4P2 ts4 bs4 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts4N2 ts4 bs4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls5 ls5 vss 2f $ 10 um
-XBts5N1 bs5 ls5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts5P1 bs5 ls5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts5P2 ts5 bs5 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts5N2 ts5 bs5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls6 ls6 vss 2f $ 10 um
-XBts6N1 bs6 ls6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts6P1 bs6 ls6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts6P2 ts6 bs6 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts6N2 ts6 bs6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls7 ls7 vss 2f $ 10 um
-XBts7N1 bs7 ls7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts7P1 bs7 ls7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts7P2 ts7 bs7 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts7N2 ts7 bs7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls8 ls8 vss 2f $ 10 um
-XBts8N1 bs8 ls8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts8P1 bs8 ls8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts8P2 ts8 bs8 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts8N2 ts8 bs8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls9 ls9 vss 2f $ 10 um
-XBts9N1 bs9 ls9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts9P1 bs9 ls9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts9P2 ts9 bs9 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts9N2 ts9 bs9 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls10 ls10 vss 2f $ 10 um
-XBts10N1 bs10 ls10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts10P1 bs10 ls10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts10P2 ts10 bs10 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts10N2 ts10 bs10 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwls11 ls11 vss 2f $ 10 um
-XBts11N1 bs11 ls11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBts11P1 bs11 ls11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBts11P2 ts11 bs11 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBts11N2 ts11 bs11 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf0 lf0 vss 2f $ 10 um
-XBtf0N1 bf0 lf0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf0P1 bf0 lf0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf0P2 tf0 bf0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf0N2 tf0 bf0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf1 lf1 vss 2f $ 10 um
-XBtf1N1 bf1 lf1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf1P1 bf1 lf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf1P2 tf1 bf1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf1N2 tf1 bf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf2 lf2 vss 2f $ 10 um
-XBtf2N1 bf2 lf2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf2P1 bf2 lf2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf2P2 tf2 bf2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf2N2 tf2 bf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf3 lf3 vss 2f $ 10 um
-XBtf3N1 bf3 lf3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf3P1 bf3 lf3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf3P2 tf3 bf3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf3N2 tf3 bf3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf4 lf4 vss 2f $ 10 um
-XBtf4N1 bf4 lf4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf4P1 bf4 lf4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf4P2 tf4 bf4 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf4N2 tf4 bf4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf5 lf5 vss 2f $ 10 um
-XBtf5N1 bf5 lf5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf5P1 bf5 lf5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf5P2 tf5 bf5 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf5N2 tf5 bf5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf6 lf6 vss 2f $ 10 um
-XBtf6N1 bf6 lf6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf6P1 bf6 lf6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf6P2 tf6 bf6 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf6N2 tf6 bf6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf7 lf7 vss 2f $ 10 um
-XBtf7N1 bf7 lf7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf7P1 bf7 lf7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf7P2 tf7 bf7 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf7N2 tf7 bf7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf8 lf8 vss 2f $ 10 um
-XBtf8N1 bf8 lf8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf8P1 bf8 lf8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf8P2 tf8 bf8 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf8N2 tf8 bf8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf9 lf9 vss 2f $ 10 um
-XBtf9N1 bf9 lf9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf9P1 bf9 lf9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf9P2 tf9 bf9 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf9N2 tf9 bf9 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf10 lf10 vss 2f $ 10 um
-XBtf10N1 bf10 lf10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf10P1 bf10 lf10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf10P2 tf10 bf10 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf10N2 tf10 bf10 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwlf11 lf11 vss 2f $ 10 um
-XBtf11N1 bf11 lf11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBtf11P1 bf11 lf11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBtf11P2 tf11 bf11 vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=4 l=0.15 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XBtf11N2 tf11 bf11 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tap wires across the comparator array (sites 8 um wide, 12 um tall), from the buffers: a slow
-* tap runs up its column of 8 sites, a fast tap along its row of 12, each 96 um and 20 um to the array
+XLS ins outs ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vdd vss vdl_line
+XLF inf outf tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 df0 df1 df2 df3 df4 df5 df6 df7 df8 vdd vss vdl_line
+* tap wires across the comparator array (sites 8 um wide, 12 um tall): a slow tap runs up
+* its column of 8 sites, a fast tap along its row of 12, each 96 um and 20 um from the line
 Cwts0 ts0 vss 23.2f $ 116 um
 Cwts1 ts1 vss 23.2f $ 116 um
 Cwts2 ts2 vss 23.2f $ 116 um
@@ -265,8 +139,8 @@ XC48 tf10 ts9 sq48 sqb48 vdd vss saff $ code +5
 XC49 tf9 ts10 sq49 sqb49 vdd vss saff $ code +14
 XC50 tf10 ts10 sq50 sqb50 vdd vss saff $ code +10
 XC51 tf10 ts11 sq51 sqb51 vdd vss saff $ code +15
-* dummy loads: 8 saff ck inputs on every slow tap and 7 d inputs on every fast tap,
-* comparators included, so every buffer of a line drives the same load. A tap's k dummy inputs are merged into one device of
+* dummy loads: 8 saff ck inputs on every slow tap and on fast tap 0, 7 d inputs on every
+* other fast tap, comparators included. A tap's k dummy inputs are merged into one device of
 * each kind, k times the saff's (junctions of k devices): ck = tail and reference NMOS 0.5 um,
 * two precharge PMOS 0.42 um; d = input NMOS 0.5 um, 3/4 with its tail on and 1/4 precharged,
 * as the comparators' d inputs while the stop edge runs (a lone one with its tail on). Whole saffs cost 1,400 transistors.
@@ -303,8 +177,9 @@ XDPs10 vdd ts10 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.461
 XDTs11 vss ts11 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=11.06 ps=11.06 $ 7 ck inputs
 XDRs11 vdd ts11 vdd vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=11.06 ps=11.06
 XDPs11 vdd ts11 vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-XDL0 vss tf0 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs (tap 0 has no comparator)
-XDH0 vdd tf0 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
+XDTf0 vss tf0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=12.64 ps=12.64 $ tap 0 has no comparator: the slow taps' load, so both input buffers match
+XDRf0 vdd tf0 vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=12.64 ps=12.64
+XDPf0 vdd tf0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
 XDL1 vss tf1 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs
 XDH1 vdd tf1 vdd vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.765 ps=2.765
 XDL2 vss tf2 vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=8.295 ps=8.295 $ 7 d inputs

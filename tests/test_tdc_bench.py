@@ -186,28 +186,6 @@ class NetlistReads(unittest.TestCase):
         with self.assertRaises(BenchError):
             tdc.tap_wire_ff("slow", bad + "Cwts11 ts11 vss 0.02p\n")  # not in fF
 
-    def test_tap_buffer(self):
-        text = tdc.TDC_NETLIST.read_text()
-        lines = tdc.tap_buffer("fast", 7, "n7", "b7", text=text)
-        fets = [l.split() for l in lines if l.startswith("X")]
-        self.assertEqual(len(fets), 4)
-        self.assertEqual(sorted(f[2] for f in fets), ["b7_bf7", "b7_bf7", "n7", "n7"])   # two gates on the tap
-        self.assertEqual({f[1] for f in fets if f[2] == "b7_bf7"}, {"b7_tf7"})       # driving the buffered tap
-        self.assertTrue(all("lf7" not in l.split()[1:] and "vss" not in l.split() for l in lines))
-        self.assertEqual([l.split()[1:] for l in lines if l.startswith("C")], [["n7", "0", "2f"]])
-        # every tap's buffer the same devices (the map test holds the netlist to it)
-        devices = lambda kind, k: sorted(" ".join(l.split()[5:]) for l in tdc.tap_buffer(kind, k, "n", "b", text=text)
-                                         if l.startswith("X"))
-        self.assertEqual(len({repr(devices(kind, k)) for kind in ("slow", "fast") for k in range(12)}), 1)
-        with self.assertRaises(BenchError):
-            tdc.tap_buffer("slow", 3, "n", "b", text=text.replace("XC9 tf3 ts3 ", "XC9 tf3 ls3 "))  # a comparator on the line tap
-        with self.assertRaises(BenchError):
-            tdc.tap_buffer("slow", 3, "n", "b", text=text.replace("\nCwls3 ", "\n*Cwls3 "))       # no short wire
-        with self.assertRaises(BenchError):
-            tdc.tap_buffer("slow", 3, "n", "b", text=text.replace("XBts3P2 ts3 ", "XBts3P2 ts4 "))  # drives another tap
-        with self.assertRaises(BenchError):
-            tdc.tap_buffer("slow", 0, "n", "b", text=(CASES / "tdc_wires_missing.spice").read_text())
-
     def test_input_load(self):
         text = tdc.TDC_NETLIST.read_text()
         start = tdc.input_load("start", "ref_ck", text=text)

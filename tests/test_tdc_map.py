@@ -2,10 +2,9 @@
 
 Read from the transistor netlist: saff i sits on slow tap m_i (ck) and fast tap n_i (d) and feeds
 retiming flop i, which drives q[i]; every configuration has one comparator for every code -16..+15
-with n in [c+3, c+7]; every line tap (ls, lf) drives one tap buffer, the same devices on all 24, and
-its short wire, nothing else; every buffered slow tap (ts) carries 8 saff ck inputs and every
-buffered fast tap (tf) 7 d inputs (gate widths, the merged dummy devices included), with equal
-wires; no instance carries a multiplier. Each check also runs on a copy of the
+with n in [c+3, c+7]; every slow tap and fast tap 0 carry 8 saff ck inputs and every other fast tap
+7 d inputs (gate widths, the merged dummy devices included), with equal wires; no instance
+carries a multiplier. Each check also runs on a copy of the
 netlist with one fault written in, which it must find.
 """
 import re
@@ -60,49 +59,6 @@ def saff_gates(pin):
     return out
 
 
-def buffer_problems(rows):
-    """How the tap buffers depart from the rule: line tap l[sf]k gates one inverter alone (NMOS and
-    PMOS), whose output gates one more, which drives t[sf]k; the 24 buffers have the same devices
-    (model, sizes, junctions, in order of role); each line tap carries one wire, all equal, and no
-    other device or instance touches it."""
-    out = []
-    fets = [f for f in rows if f[0].upper().startswith("X") and len(f) > 5 and "sky130_fd_pr__" in f[5]]
-    role = lambda f: ("p" if "pfet" in f[5] else "n", f[5], tuple(sorted(x for x in f[6:] if "=" in x)))
-    shapes = {}
-    for side, out_p in (("ls", "ts"), ("lf", "tf")):
-        for k in range(12):
-            tap = f"{side}{k}"
-            first = [f for f in fets if f[2] == tap]
-            mids = {f[1] for f in first}
-            if len(first) != 2 or len(mids) != 1 or sorted(role(f)[0] for f in first) != ["n", "p"]:
-                out.append(f"line tap {tap}: not one inverter's gates")
-                continue
-            mid = mids.pop()
-            second = [f for f in fets if f[2] == mid]
-            if len(second) != 2 or {f[1] for f in second} != {f"{out_p}{k}"} or \
-                    sorted(role(f)[0] for f in second) != ["n", "p"]:
-                out.append(f"line tap {tap}: its buffer does not drive {out_p}{k} through a second inverter")
-                continue
-            shapes[tap] = (sorted(map(role, first)), sorted(map(role, second)))
-            touch = [f[0] for f in rows if tap in f[1:] and f not in first and f[-1] != "vdl_line"
-                     and not f[0].upper().startswith("C")]
-            if touch:
-                out.append(f"line tap {tap}: also on {touch}")
-    if len(set(map(repr, shapes.values()))) > 1:
-        common = Counter(map(repr, shapes.values())).most_common(1)[0][0]
-        out.append(f"unequal tap buffers on {sorted(t for t, s in shapes.items() if repr(s) != common)}")
-    wires = Counter()
-    for f in rows:
-        if f[0].upper().startswith("C") and re.fullmatch(r"l[sf]\d+", f[1]):
-            wires[f[1]] += 1
-            wires[("value", f[2], f[3])] += 1
-    if any(wires[f"{p}{k}"] != 1 for p in ("ls", "lf") for k in range(12)):
-        out.append("not one wire capacitor on every line tap")
-    if len([key for key in wires if isinstance(key, tuple)]) != 1:
-        out.append("unequal line-tap wires")
-    return out
-
-
 def problems(text):
     """Every way the netlist departs from the map and the equal-load rule, as sentences."""
     out = []
@@ -130,9 +86,8 @@ def problems(text):
             out.append(f"retime {i}: not d = sq{i}, ck = rc, q = q{i}")
     lines = instances(rows, "vdl_line")
     taps = lambda p: [f"{p}{k}" for k in range(12)]
-    if lines.get("XLS", ([],))[0][2:14] != taps("ls") or lines.get("XLF", ([],))[0][2:14] != taps("lf"):
-        out.append("the lines' taps are not ls0..ls11 (XLS) and lf0..lf11 (XLF)")
-    out += buffer_problems(rows)
+    if lines.get("XLS", ([],))[0][2:14] != taps("ts") or lines.get("XLF", ([],))[0][2:14] != taps("tf"):
+        out.append("the lines' taps are not ts0..ts11 (XLS) and tf0..tf11 (XLF)")
     narrow = [f[0] for f in rows if len(f) > 5 and "sky130_fd_pr__" in f[5] and width(f) < 0.42]
     if narrow:
         out.append(f"transistors under the kit's 0.42 um, which has no model for them: {narrow}")
@@ -148,9 +103,9 @@ def problems(text):
             reps = sum(k for (m, n), k in on.items() if 5 * m - 4 * n == t and c + 3 <= n <= c + 7)
             if reps != 1:
                 out.append(f"configuration {c}, code {t:+d}: {reps} comparators")
-    # equal loads: the gate width, NMOS and PMOS apart, that each buffered tap drives through the
-    # saffs' inputs and the merged dummy devices: that of 8 saff ck inputs on every slow tap, of 7 d
-    # inputs on every fast tap
+    # equal loads: the gate width, NMOS and PMOS apart, that each tap drives through the saffs'
+    # inputs and the merged dummy devices: that of 8 saff ck inputs on every slow tap and on fast
+    # tap 0, of 7 d inputs on every other fast tap
     unit_ck, unit_d = saff_gates("ck"), saff_gates("d")
     load = {f"{p}{k}": Counter() for p in ("ts", "tf") for k in range(12)}
     for pins, mult in saffs.values():
@@ -165,7 +120,7 @@ def problems(text):
     want_ck = rounded(Counter({k: v * SLOW_LOAD for k, v in unit_ck.items()}))
     want_d = rounded(Counter({k: v * FAST_LOAD for k, v in unit_d.items()}))
     for tap, c in load.items():
-        want = want_ck if tap.startswith("ts") else want_d
+        want = want_ck if tap.startswith("ts") or tap == "tf0" else want_d
         if rounded(c) != want:
             out.append(f"{'slow' if tap.startswith('ts') else 'fast'} tap {tap[2:]}: gates {rounded(c)} um, not {want}")
     if any(pins[0].startswith("ts") or pins[1].startswith("tf") for pins, _ in saffs.values()):
@@ -213,27 +168,6 @@ class TdcNetlist(unittest.TestCase):
     def test_unequal_wire_found(self):
         bad = re.sub(r"^(Cwts3 ts3 vss )\S+", r"\g<1>10f", NETLIST, flags=re.M)
         self.assertIn("unequal tap wires", problems(bad))
-
-    def test_resized_buffer_found(self):
-        bad = re.sub(r"^(XBtf6P2 \S+ \S+ \S+ \S+ \S+ )w=12 ", r"\g<1>w=10 ", NETLIST, flags=re.M)
-        self.assertNotEqual(bad, NETLIST)
-        self.assertIn("unequal tap buffers on ['lf6']", problems(bad))
-
-    def test_comparator_on_line_tap_found(self):
-        bad = NETLIST.replace("XC9 tf3 ts3 ", "XC9 tf3 ls3 ")
-        found = problems(bad)
-        self.assertIn("line tap ls3: also on ['XC9']", found)
-        self.assertIn("slow tap 3: gates {'n': 7.0, 'p': 5.88} um, not {'n': 8.0, 'p': 6.72}", found)
-
-    def test_buffer_to_wrong_tap_found(self):
-        bad = re.sub(r"^XBts2P2 ts2 ", "XBts2P2 ts3 ", NETLIST, flags=re.M)
-        self.assertIn("line tap ls2: its buffer does not drive ts2 through a second inverter", problems(bad))
-
-    def test_missing_line_wire_found(self):
-        bad = re.sub(r"^Cwlf4 .*$", "", NETLIST, flags=re.M)
-        self.assertIn("not one wire capacitor on every line tap", problems(bad))
-        bad = re.sub(r"^(Cwlf4 lf4 vss )\S+", r"\g<1>3f", NETLIST, flags=re.M)
-        self.assertIn("unequal line-tap wires", problems(bad))
 
     def test_multiplier_found(self):
         # m = k on an instance is ignored by the kit's devices inside it (an m = 4 saff took the

@@ -1,8 +1,8 @@
 """Bench line: the Vernier delay line alone, loaded as the slow line of the TDC.
 
-Each tap drives what a line tap drives in analog/tdc.spice, read from it by tdc.loaded_line: the
-short wire to its tap buffer and the buffer itself (the comparators and the wire across the
-array are behind the buffer, and the same on every tap of a line, so not here). One transient
+Each tap drives 8 saff clock inputs (the saff's tail, reference and two precharge gates, merged
+into one device of each kind a tap, as tdc.loaded_line draws them) and the tap's wire across
+the comparator array, the capacitor that analog/tdc.spice puts on a slow tap. One transient
 runs four copies of the line side by side at codes 0 (the fastest), 1, 64 and 127 of range 0;
 tau is the least-squares slope of the 12 tap crossings at vdd/2. Figure: tau_fastest_ps (locked
 row line_reach); the other codes are printed as comments and must give longer delays.
@@ -22,7 +22,7 @@ def main():
         raise BenchError("the line bench has no mismatch figure: run it without samples")
     begin = time.time()
     taus = tdc.run_lines(corner, "line", [("slow", c) for c in CODES])
-    say(f"slow-line load a tap: its tap buffer and {tdc.tap_wire_ff('slow', line_side=True):g} fF of wire (analog/tdc.spice)")
+    say(f"slow-line load a tap: {tdc.SLOW_LOAD} saff ck inputs and {tdc.tap_wire_ff('slow'):g} fF of wire (analog/tdc.spice)")
     for code, tau in zip(CODES, taus):
         say(f"code {code:3d} (range {code >> 7}, fine {code & 127:3d}): tau = {tau * 1e12:7.2f} ps")
     if not all(a < b for a, b in zip(taus, taus[1:])):

@@ -1,11 +1,10 @@
 """Bench tdc: delay-line codes, LSB, range and a transfer check of the Vernier TDC on transistors.
 
 line_codes(corner) finds ds and df for tauS = 75 ps and tauF = 60 ps from the tap times of each
-line in short transients, each tap loaded by its tap buffer as in the TDC (range by four trials,
-fine code by binary search). characterise() then runs the whole TDC (tdc.spice: both lines, their
-24 tap buffers, 52 comparators, dummies and retiming flops) at x = 0, reading the buffered taps
-that the comparators see, trims the codes until its tauS and tauF lie within 0.25 ps of the
-targets (at most two trims), and returns what the model's fit reads. main() prints lsb_ps and range_ps from it, checks the
+line in short transients (range by four trials, fine code by binary search). characterise() then
+runs the whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming flops) at x = 0,
+trims the codes until its tauS and tauF lie within 0.25 ps of the targets (at most two trims), and
+returns what the model's fit reads. main() prints lsb_ps and range_ps from it, checks the
 thermometer of several conversions against the measured thresholds (transfer_errors) and prints
 the power at 100 MHz. INL (comparator offsets) is not measured yet, so inl_lsb is not printed.
 """
@@ -21,6 +20,7 @@ import tdc_map  # noqa: E402
 from hatch.common import BenchError, Corner, deck, figure, measures, ngspice, say  # noqa: E402
 
 TAU_S, TAU_F = 75e-12, 60e-12          # targets: LSB = 15 ps, 5 (tauS - tauF) = tauS
+SLOW_LOAD, FAST_LOAD = 8, 7            # saff inputs on every tap (analog/tdc.spice, dummies included)
 TDC_NETLIST = Path(__file__).resolve().parents[2] / "analog" / "tdc.spice"
 X_PS = (0, -200, -7.5, 7.5, 200)       # transfer check at tt: t_stop - t_start, ps (tap times at the first)
 X_PS_CORNER = (0,)                     # ss, ff: one conversion at x = 0 (tap times and power)
@@ -50,13 +50,12 @@ def edge(name, node, t_rise, high=PERIOD / 2 - 20e-12):
     return f"V{name} {node} 0 pulse(0 {{vdd}} {t_rise:.6g} 20p 20p {high:.6g} {PERIOD:.6g})"
 
 
-def tap_wire_ff(kind, text=None, line_side=False):
-    """The wire capacitance (fF) that analog/tdc.spice puts on every buffered tap of the slow ("slow",
-    ts0..ts11) or fast ("fast", tf0..tf11) line, or with line_side on every line tap (ls0..ls11,
-    lf0..lf11: the short wire to its buffer): one capacitor a tap to vss, all equal; anything else raises."""
+def tap_wire_ff(kind, text=None):
+    """The wire capacitance (fF) that analog/tdc.spice puts on every tap of the slow ("slow", ts0..ts11)
+    or fast ("fast", tf0..tf11) line: one capacitor a tap to vss, all equal; anything else raises."""
     if text is None:
         text = TDC_NETLIST.read_text()
-    prefix = {"slow": "ls" if line_side else "ts", "fast": "lf" if line_side else "tf"}[kind]
+    prefix = {"slow": "ts", "fast": "tf"}[kind]
     found = {}
     for match in re.finditer(rf"^C\w+\s+{prefix}(\d+)\s+vss\s+(\S+)\s*(?:\$.*)?$", text, re.M | re.I):
         value = match.group(2).lower()
@@ -94,51 +93,35 @@ def input_load(port, node, gnd="0", text=None):
     return lines
 
 
-def tap_buffer(kind, k, node, prefix, gnd="0", text=None):
-    """SPICE lines of what line tap k of the slow ("slow", ls[k]) or fast ("fast", lf[k]) line drives in
-    analog/tdc.spice, read from it: the short wire on the tap and the tap buffer, i.e. the inverter
-    whose gates are on the tap and the inverter whose gates are on its output, which must drive the
-    buffered tap ts[k] or tf[k]. The tap becomes `node`, vss `gnd`, other nets are kept apart under
-    `prefix`; the buffer's output keeps its own devices only. For decks of a line loaded as in the
-    TDC. Anything else on the tap (a comparator, a third gate), or a buffer of another shape, raises."""
-    if text is None:
-        text = TDC_NETLIST.read_text()
-    side, out = {"slow": ("ls", "ts"), "fast": ("lf", "tf")}[kind]
-    tap = f"{side}{k}"
-    rows = [raw.split("$")[0].split() for raw in text.split("\n")]
-    rows = [f for f in rows if f and not f[0].startswith("*")]
-    fets = [f for f in rows if f[0].upper().startswith("X") and len(f) >= 6 and "sky130_fd_pr__" in f[5]]
-    others = [f for f in rows if f[0].upper().startswith("X") and f not in fets and f[-1] != "vdl_line" and tap in f[1:]]
-    if others:
-        raise BenchError(f"analog/tdc.spice: {others[0][0]} on line tap {tap}, which drives its tap buffer alone")
-    first = [f for f in fets if f[2] == tap]
-    mids = {f[1] for f in first}
-    if len(first) != 2 or len(mids) != 1 or sorted("pfet" in f[5] for f in first) != [False, True] \
-            or any(tap in (f[1], f[3], f[4]) for f in fets):
-        raise BenchError(f"analog/tdc.spice: line tap {tap} does not drive one inverter's gates alone")
-    mid = mids.pop()
-    second = [f for f in fets if f[2] == mid]
-    if len(second) != 2 or {f[1] for f in second} != {f"{out}{k}"} or sorted("pfet" in f[5] for f in second) != [False, True]:
-        raise BenchError(f"analog/tdc.spice: the buffer on {tap} does not drive {out}{k} through a second inverter")
-    wires = [f for f in rows if f[0].upper().startswith("C") and len(f) >= 4 and f[1] == tap and f[2] == "vss"]
-    if len(wires) != 1:
-        raise BenchError(f"analog/tdc.spice: {len(wires)} wire capacitors on line tap {tap}, not one")
-    rename = lambda net: node if net == tap else gnd if net == "vss" else "vdd" if net == "vdd" else f"{prefix}_{net}"
-    lines = [" ".join([f"{f[0]}_{prefix}"] + [rename(n) for n in f[1:5]] + f[5:]) for f in first + second]
-    return lines + [f"C{wires[0][0][1:]}_{prefix} {node} {gnd} {wires[0][3]}"]
-
-
 def loaded_line(tag, kind, code, t_in, high=PERIOD / 2 - 20e-12):
-    """One vdl_line loaded as in the TDC: every tap drives its short wire and its tap buffer, read
-    from analog/tdc.spice (tap_buffer); the buffers' outputs carry nothing more, as the comparators'
-    loads are behind them."""
+    """One vdl_line with its tap loads as in the TDC: 8 saff ck inputs (slow) or 7 d inputs (fast),
+    as the saff's input devices (tail, reference and two precharge gates; the input NMOS), merged per tap."""
     taps = " ".join(f"{tag}t{k}" for k in range(12))
     ds = " ".join(f"{tag}c{k}" for k in range(9))
     lines = [edge(f"{tag}in", f"{tag}in", t_in, high), f"X{tag} {tag}in {tag}out {taps} {ds} vdd 0 vdl_line"]
     lines += code_sources(f"{tag}c", f"{tag}c", code)
-    text = TDC_NETLIST.read_text()
     for k in range(12):
-        lines += tap_buffer(kind, k, f"{tag}t{k}", f"{tag}b{k}", text=text)
+        # a tap's saff inputs merged into one device of their summed width (gate and diffusion)
+        if kind == "slow" or k == 0:   # ck (fast tap 0 carries the same): tail NMOS (source at vss),
+            #                              reference NMOS, two precharge PMOS (at vdd)
+            n = SLOW_LOAD
+            lines.append(f"X{tag}l{k} 0 {tag}t{k} 0 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
+                         f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
+            # the reference device: its source t is high while ck rises, so it is mostly off
+            lines.append(f"X{tag}r{k} vdd {tag}t{k} vdd 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
+                         f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
+            lines.append(f"X{tag}p{k} vdd {tag}t{k} vdd vdd sky130_fd_pr__pfet_01v8 w={0.84 * n:g} l=0.15 "
+                         f"ad={0.244 * n:g} as={0.244 * n:g} pd={2.84 * n:g} ps={2.84 * n:g}")
+        else:                    # d: input NMOS; while the stop edge runs most comparators' tails are
+            n = FAST_LOAD / 4    # on (channel at vss), the rest precharged (source and drain high):
+            #                      3/4 and 1/4 (in the full TDC at tt, half and half read tauF 0.9 ps
+            #                      slow, all on 1.1 ps fast: LSB 13.48 and 15.47 ps)
+            lines.append(f"X{tag}l{k} 0 {tag}t{k} 0 0 sky130_fd_pr__nfet_01v8 w={0.5 * 3 * n:g} l=0.15 "
+                         f"ad={0.145 * 3 * n:g} as={0.145 * 3 * n:g} pd={1.58 * 3 * n:g} ps={1.58 * 3 * n:g}")
+            lines.append(f"X{tag}h{k} vdd {tag}t{k} vdd 0 sky130_fd_pr__nfet_01v8 w={0.5 * n:g} l=0.15 "
+                         f"ad={0.145 * n:g} as={0.145 * n:g} pd={1.58 * n:g} ps={1.58 * n:g}")
+    wire = tap_wire_ff(kind)
+    lines += [f"C{tag}w{k} {tag}t{k} 0 {wire:g}f" for k in range(12)]
     lines += [f".meas tran {tag}_t{k} when v({tag}t{k})='vdd/2' rise=1" for k in range(12)]
     return lines
 
@@ -324,8 +307,7 @@ def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
                 f"{' '.join(f'df{k}' for k in range(9))} {qs} vdd 0 tdc")
     body += [f"Cq{i} q{i} 0 2f" for i in range(len(pairs))]      # a logic input each
     meas = []
-    # buffered tap times (what the comparators see) of every conversion, every comparator loading
-    # (tsK, tfK: first conversion)
+    # tap times of every conversion, every comparator loading (tsK, tfK: first conversion)
     for c in range(n_cyc):
         for line in ("s", "f"):
             for k in range(12):
@@ -474,7 +456,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
     at them."""
     ds, df, tau_s_line, tau_f_line = line_codes(corner)
     say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
-        f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines loaded by their tap buffers)")
+        f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
     say(f"largest fine step seen near the targets: slow {line_codes.steps_ps['slow']:.3f} ps, "
         f"fast {line_codes.steps_ps['fast']:.3f} ps")
 
@@ -488,9 +470,9 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
             + (f", the tap times alone (stops at {TAPS_STOP * 1e9:g} ns)" if taps_only else "")
             + f", steps <= 20 ps, in {time.time() - t1:.0f} s")
         return got
-    # the search's lines carry their tap buffers but not the comparators and wires behind them, which
-    # still move a buffered tap a little: the codes are trimmed on the full TDC at x = 0, as the
-    # logic's calibration trims them on the chip
+    # the saffs load a slow tap less once their d has risen (failure note), which the merged loads
+    # of the search can't follow: the codes are trimmed on the full TDC at x = 0, as the logic's
+    # calibration trims them on the chip
     runs = []
     whole = ((0, 0), (1,)) if zero else ((0,), ())
     for trim in range(TRIM_RUNS + 1):
@@ -580,7 +562,7 @@ def main():
     figure("tau_f_ps", fit["tau_f_ps"])
     figure("saff_offset_ps", fit["saff_offset_ps"])
     say("q = 1 while d lags ck by less than saff_offset_ps (common to all 52 comparators; offset trim)")
-    say(f"tau_s_ps, tau_f_ps: with every comparator loading, at x = 0 (the search's buffer-loaded lines: "
+    say(f"tau_s_ps, tau_f_ps: with every comparator loading, at x = 0 (the search's merged loads: "
         f"{fit['tau_s_line_ps']:.2f} and {fit['tau_f_line_ps']:.2f} ps at its codes)")
     for name, key in (("slow", "tap_start_ps"), ("fast", "tap_stop_ps")):
         t = fit[key]
