@@ -47,9 +47,9 @@ import tdc_map  # noqa: E402
 
 # inputs x = t_stop - t_start (ps) by corner, and the ideal-edge deck's: the thresholds span
 # -240..+225 ps, and the ends reach past them so that every comparator's own input is bracketed.
-# Four a corner: with the tap buffers and trtol = 1 a conversion costs 2.4 times the points
-# (~100 s at tt on a loaded machine, CI's design run at b93492d), and six with the ideal deck ran
-# past the bench's time
+# Four a corner: at trtol = 1 a conversion cost 2.4 times the points (~100 s at tt on a loaded
+# machine, with tap buffers then tried: CI's design run at b93492d), and six with the ideal deck
+# ran past the bench's time
 INPUTS_PS = {"tt": (-270, -90, 90, 270),
              "ss": (-270, -90, 90, 270),
              "ff": (-270, -90, 90, 270)}
