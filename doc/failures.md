@@ -471,7 +471,7 @@ Scratch decks named here lived outside the repository.
 
 Both changes below are recorded in main's history (merges e914b3c and 0e0ee02, whose trees are
 main's own) and are not in main's netlists, because the benches that could show a regression
-were not all run on them.
+were not all run on them. The tap buffers were tried again with failure 90 and taken out.
 
 88. **Tap buffers (the design review, DR-29): the taps' loading removed, not yet verified in
     every bench** (commits 4f59cea to 7a026d5). A buffer from each line tap to its comparators,
@@ -512,3 +512,33 @@ were not all run on them.
     so the mapped logic misses 10 ns at ss whatever the retime time, before any buffering or
     sizing. Next: the loop at ss with the old netlists and the latches side by side, and the
     logic's own timing at the slow corner.
+
+## The transfer's causes
+
+90. **FB's slow edge and the whole-TDC decks' time step (the design review, DR-29)**
+    (transfer bench; design runs at fcd289d and b93492d; CI run at 083ce99). (a) FB left the
+    counters through a 4 / 2 um inverter with a ~140 ps edge (20-80 %), and the stop path ran
+    9 / 13 / 4 ps slower than the start path after REF_CK's ~40 ps edge (failure 87), an offset
+    that cal_zero can't see. Fix: FB's stage is refbuf's squarer, 2.5 / 1 um then 7.5 / 3 um, on
+    refbuf's 30 fF of wire (analog/counters.spice); the real edges' share of the transfer error
+    fell from 0.65 / 0.77 / 0.23 LSB to 0.30 / 0.16 / 0.30 (transfer_edges_lsb, design runs at
+    fcd289d, tap buffers in). (b) The whole-TDC decks' tap times were numerical: copies of the
+    transfer bench's ideal-edge deck at tt (three conversions) put them up to 14 ps from those at
+    2 ps steps at the bench's 200 ps largest step, and up to 8 ps at characterise's 20 ps, whose
+    thresholds the model takes; with ngspice's trtol at 1 instead of 7 the 200 ps deck came within
+    0.72 ps of the 2 ps one, as did a 5 ps deck (0.82 ps). The transfer bench's deck-to-deck
+    figure (transfer_repeat_lsb, 0.31 to 0.41 LSB) and much of failure 87's split were this
+    error. The loop deck's 6.25 ps steps came within 1.45 ps and are kept. Fix: trtol = 1 in
+    every whole-TDC deck (tdc.WHOLE_TDC_OPTIONS), for 2.4 times the points; the transfer bench
+    converts four inputs a corner, in 30 minutes at most. (c) The tap buffers of failure 88,
+    with (a) and (b): their gain is the loading's, at most 0.05 LSB (failure 88), while loop and
+    loop_b at ff ran past the bench's 75 minutes (CI's design run at b93492d, with one more job on
+    the machine for 45 minutes), the TDC took 2.85 mW at tt, and the cold start failed from the
+    bare lines' seeds; taken out again. (d) With the new FB stage the pll bench's dco_top deck at
+    ff failed gmin and source stepping and ran past 10 minutes in ngspice's transient fallback:
+    it now starts as the tune decks do (uic); the divider decks' first FB edge then came 8.7 ns
+    in at ff, leaving two cycles of N = 31 where the judge wants three: they run nine FB edges.
+    Figures (CI run at 083ce99): transfer_err_lsb @TRANSFER@; model_freq_step at ss
+    @FREQSTEP@ (the third recorded attempt; 4.71 % in CI's design run at b93492d with the tap
+    buffers, 28.22 % in the CI run at db9278c).
+
