@@ -146,6 +146,23 @@ class Counts(unittest.TestCase):
         rise[1] += 1.0
         self.assertEqual([n for n, _ in fb_cycles(self.ck, rise, fall)], [32, 30])
 
+    def test_edge_near_a_clock_edge(self):
+        # FB's delay within a hair of a whole period, a little more in one cycle than the next:
+        # the lengths stay 31, 32, 31 where a count of the edges between reads 32, 31, 32 or 30, 33, 30
+        rise, fall = self.fb([31, 32, 31], delay=0.05)
+        rise = [r + (0.002 if k % 2 else -0.002) for k, r in enumerate(rise)]
+        self.assertEqual([n for n, _ in fb_cycles(self.ck, rise, fall)], [31, 32, 31])
+        rise, fall = self.fb([31, 32, 31], delay=0.05)
+        rise = [r + (-0.002 if k % 2 else 0.002) for k, r in enumerate(rise)]
+        self.assertEqual([n for n, _ in fb_cycles(self.ck, rise, fall)], [31, 32, 31])
+
+    def test_half_period_is_a_miscount(self):
+        rise, fall = self.fb([31, 31])
+        rise[1] += 0.5
+        cycles = fb_cycles(self.ck, rise, fall)
+        self.assertEqual([n for n, _ in cycles], [None, None])
+        self.assertEqual(miscounts(cycles, 31), 2)
+
     def test_missing_fall_is_a_miscount(self):
         rise, fall = self.fb([31, 31])
         cycles = fb_cycles(self.ck, rise, fall[1:])

@@ -131,24 +131,31 @@ def _ordered(name, times):
 
 
 def fb_cycles(ck_edges, fb_rise, fb_fall):
-    """For each FB cycle (one rising edge to the next): (input clock rising edges in (rise_k,
-    rise_k+1], time of the first falling FB edge inside it or None)."""
+    """For each FB cycle (one rising edge to the next): (its length in input clock periods, or None
+    when the length lies more than a quarter period from a whole number; time of the first falling
+    FB edge inside it or None). Its length, not the clock edges between FB's edges: at ff FB's
+    delay from its clock edge lies within ~1 ps of a whole period with the counters' output stage,
+    and the count of edges between flipped by one from cycle to cycle (31 and 32 read as 30 and
+    33, divsel bench at ff, CI run at 083ce99)."""
     for name, x in (("clock", ck_edges), ("fb rises", fb_rise), ("fb falls", fb_fall)):
         _ordered(name, x)
     if len(fb_rise) < 2:
         raise BenchError(f"{len(fb_rise)} FB rising edges: no whole FB cycle to count")
-    if not ck_edges or ck_edges[0] > fb_rise[0] or ck_edges[-1] < fb_rise[-1]:
+    if len(ck_edges) < 2 or ck_edges[0] > fb_rise[0] or ck_edges[-1] < fb_rise[-1]:
         raise BenchError("the clock edges do not span the FB edges")
+    period = (ck_edges[-1] - ck_edges[0]) / (len(ck_edges) - 1)
     out = []
     for a, b in zip(fb_rise, fb_rise[1:]):
-        n = sum(1 for x in ck_edges if a < x <= b)
+        x = (b - a) / period
+        n = round(x)
         fall = next((f for f in fb_fall if a < f < b), None)
-        out.append((n, fall))
+        out.append((n if abs(x - n) <= 0.25 else None, fall))
     return out
 
 
 def miscounts(cycles, expected):
-    """Cycles whose count differs from expected (a number, or one a cycle), or with no falling edge."""
+    """Cycles whose count differs from expected (a number, or one a cycle), or is None (no whole
+    number of periods), or with no falling edge."""
     if not cycles:
         raise BenchError("no FB cycle to judge")
     if not isinstance(expected, (list, tuple)):
