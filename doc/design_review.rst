@@ -164,7 +164,7 @@ a large share; **low** costs margin or clarity.
      - high
      - change since the first cycle after the step (6 for run A, 3 for run B), mean of cycles 8 to 10, model minus transistors over the transistors' change, printed as its size; the model fitted from the run's own cycles before the step (F-8)
      - ``benches/hatch/compare.py`` and its tests (a dead model reads 100, a factor of 2 reads 100, the wrong sign 200); rows model_phase_step, model_freq_step
-     - model_phase_step 7.81 / 1.80 / 6.12 % at tt / ss / ff, met; model_freq_step 7.56 / 28.22 / 1.56 %, missed at ss (failure 84, pending) (CI run)
+     - model_phase_step 8.50 / 17.13 / 2.63 % at tt / ss / ff, met; model_freq_step 2.51 / 6.22 / 1.92 %, met (CI run at 083ce99; 28.22 % at ss at 44f1e50, before the TDC's mend, failures 84 and 90)
    * - DR-18
      - after run A's 60 ps step the transistor loop removed ~60 % of what the logic intends; a cycle of latency unaccounted for
      - high
@@ -212,7 +212,7 @@ a large share; **low** costs margin or clarity.
      - high
      - restart holds the prescaler too, its release retimed by three flops on ck; the counters load count 0 with mc = not div_sel, so the first FB comes 30 DCO periods after the edge that sees the release at N = 31 and 32; the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
      - divsel bench restart stage (8 release phases, offset from the REF edge one period later); model ``test_restart``; the model's cold start at every corner
-     - offset -0.33 / -0.01 / -0.55 DCO period, spread 273.5 / 273.4 / 273.7 ps, 0 miscounts at tt / ss / ff; ff beyond half a period (restart_misaligned, pending); the model's cold start ready at every corner (CI run)
+     - offset -0.19 / +0.19 / -0.45 DCO period, spread 273.9 / 274.0 / 273.9 ps, 0 miscounts at tt / ss / ff, within half a period at every corner since FB leaves the counters through refbuf's squarer (failure 90); the model's cold start ready at every corner (CI run at 083ce99)
    * - DR-26
      - run A costs 87 ms a point; A and B in one bench can't finish
      - high
@@ -248,13 +248,13 @@ a large share; **low** costs margin or clarity.
      - high
      - every source measured on transistors at each corner in the pll bench (``benches/hatch/tdcnoise.py``): the comparators' noise by .noise of the saff's integration phase referred to time, the dither's four start-edge delays from the whole TDC's thresholds, the dividers' and clock output's edge jitter by .noise at each switching node's crossing; the model takes them all and the jitter figure prints its sources
      - ``tests/test_tdcnoise.py``; pll bench rows jitter, spur at every corner
-     - jitter 1.189 / 1.275 / 1.037 ps at tt / ss / ff (an estimate; 1.278 ps at tt with the comparators' upper bound); comparators 0.226 / 0.236 / 0.204 ps, dividers 210 / 271 / 246 fs, clock output 146 / 189 / 169 fs; dither delays 4.32 / 6.94 / 12.71 ps at tt against 3.77 / 7.55 / 11.32, which move the spur at ff to -53.53 dBc (design runs at bf817d3, the same in the CI run at 44f1e50; pending ``tdc-dither-steps``, ``pll-ref-share``, ``tdc-noise-bound``)
+     - jitter 1.234 / 1.220 / 1.035 ps at tt / ss / ff (an estimate; 1.298 ps at tt with the comparators' upper bound); comparators 0.230 / 0.240 / 0.207 ps, dividers 202 / 261 / 239 fs, clock output 146 / 189 / 169 fs; dither delays 3.44 / 7.12 / 11.74 ps at tt against 3.71 / 7.43 / 11.14, the spur at ff -54.86 dBc (CI run at 083ce99; pending ``tdc-dither-steps``, ``pll-ref-share``, ``tdc-noise-bound``)
    * - DR-35, DR-39
      - CI's lines not priced from measured costs; with every row built CI would reach ~740 core-minutes
      - medium
      - budgets by core-minutes from each deck's measured seconds a REF cycle, the longest jobs first; the transfer check within 10 minutes a corner; settle priced at its causes
      - ``.ci/run`` prints its core-minutes; the README's jobs table
-     - open: 96.2 minutes and 564.8 core-minutes (CI run at 44f1e50; 99.6 and 584.9 at db9278c), loop benches 61 and 64 minutes at ff, over their 60-minute line (pending ``loop-bench-time``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first
+     - open: 105.1 minutes and 642.0 core-minutes (CI run at 083ce99; 96.2 and 564.8 at 44f1e50): the whole-TDC decks at trtol = 1 lengthen the tdc, pll and transfer benches, loop_b at ff started 31 minutes in and took 70 minutes against its 75-minute stop (pending ``loop-bench-time``, ``ci-order``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first
    * - DR-36
      - BSTEP can't come from one band step after the first lock (the next band is out of lock_det's range for most fine codes)
      - high
@@ -344,7 +344,7 @@ a large share; **low** costs margin or clarity.
      - high
      - run B fitted as run A, from its own cycles before the step (DCO and divider from FB edges 0 to 3, the whole TDC's thresholds with a common offset from conversions 0 to 2, the offset at the middle of the gap where two conversions disagree)
      - ``tests/test_loop_measure.py`` (NearestMatchOffset); row model_freq_step
-     - 7.56 / 28.22 / 1.56 % at tt / ss / ff (CI run; 31.49 % at ff in the CI run at 45276bf): missed at ss (failure 84: the frequency step at REF_CK and the loop TDC's transfer away from zero; pending)
+     - 2.51 / 6.22 / 1.92 % at tt / ss / ff, met (CI run at 083ce99); 28.22 % at ss at 44f1e50 (failure 84) before FB's edge and the thresholds' time step were mended (failure 90); 31.49 % at ff in the CI run at 45276bf
    * - F-14
      - the bench's intended fine code ran one above the logic's in 2 cycles (run A at tt, run B at ff) (failure 79)
      - low
@@ -378,6 +378,6 @@ a large share; **low** costs margin or clarity.
    * - DR-29, DR-39
      - the model's, the spur's and the INL's thresholds are composed at x = 0 from ideal 20 ps edges, while the loop's TDC converts REF_CK from refbuf and FB from the counters at every input: run B at ss read 45.0 ps as 33.75 ps (failure 84); a transfer check on full conversions was priced at ~60 min a corner
      - high
-     - tap buffers tried, not applied (failure 88: the taps' loading 0.88 ps before, 0.05 ps after; DR-29's 3.5 ps was mostly the 20 ps time step; loop_b at ss 8.44 % with them); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, six inputs across +-270 ps (five at ff) and three with ideal edges, and splits the error by cause (failure 87); the thresholds should come from the comparators' decisions rather than from an isolated saff's offset
+     - FB leaves the counters through refbuf's squarer, so both ports see REF_CK's ~40 ps edge; every whole-TDC deck at trtol = 1, since tap times at the default were up to 8 ps off (failure 90); tap buffers tried and taken out again (failures 88, 90); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, four inputs across +-270 ps and three with ideal edges, and splits the error by cause (failure 87)
      - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
-     - missed: 0.650 / 0.893 / 0.280 LSB at tt / ss / ff, mostly the stop path's extra 9 / 13 / 4 ps after FB's slow edge; the decisions agree with the x = 0 thresholds shifted by -1.5 to +2.9 / -6.5 to -5.0 / -0.8 to +12.4 ps; run B's low reading not reproduced open loop; 11.3 / 9.4 / 12.1 minutes a corner, over the 10 (design runs at 0c16ab5 tt and ss, 4766939 ff, the same in the CI run at 44f1e50; pending ``tdc_transfer``, ``transfer-bench-time``)
+     - met: 0.158 / 0.133 / 0.225 LSB at tt / ss / ff; the conversions agree with the x = 0 thresholds under a common shift, +2.0 ps or more at tt (8 of 16 codes), none needed at ss and ff; model_freq_step at ss 6.22 %, met at the third attempt; 15.8 / 15.1 / 16.8 minutes a corner, over the 10 (CI run at 083ce99; pending ``tdc-transfer``, ``transfer-bench-time``)

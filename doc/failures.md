@@ -513,6 +513,21 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     sizing. Next: the loop at ss with the old netlists and the latches side by side, and the
     logic's own timing at the slow corner.
 
+92. **A third cycle of latency (the design review, DR-30): not run in the loop benches**
+    (branch pipe, 2c70278 to d49dc80, on the tap buffers' netlists of failure 90). The
+    configuration's 32 bits are counted in four groups of eight and registered at the REF rise
+    with the conversion's dither; code, error and cancel follow in the next cycle, the
+    canceller's settings registered with their conversion; the sequencer's KN and G take five
+    steps of three cycles; the model reads a cycle's e_obs and e_c two rises later, and the
+    loop benches intend the codes with three cycles. `make logic-timing` at the slow corner
+    (at 9734722): q to the counts 3.74 ns after the REF fall, slack +1.02 ns; the counts to e_c
+    8.36 ns, +1.24 ns; 22 register pairs still miss, worst 19.45 ns (the filter's product and
+    adders, -9.86 ns). Phase margin 68.6 to 65.7 degrees, bandwidth 1.11 to 1.19 MHz, by the
+    filter's integers. `make rtl-equiv` identical over 179,717 cycles with a delayed compare;
+    the logic bench 53 cases, the cell count 5998. Not run: the loop benches (their runs were
+    stopped to keep the machine for CI). Its own failure note there is numbered 91. Next: the
+    loop benches on it, then main.
+
 ## The transfer's causes
 
 90. **FB's slow edge and the whole-TDC decks' time step (the design review, DR-29)**
@@ -538,7 +553,15 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     ff failed gmin and source stepping and ran past 10 minutes in ngspice's transient fallback:
     it now starts as the tune decks do (uic); the divider decks' first FB edge then came 8.7 ns
     in at ff, leaving two cycles of N = 31 where the judge wants three: they run nine FB edges.
-    Figures (CI run at 083ce99): transfer_err_lsb @TRANSFER@; model_freq_step at ss
-    @FREQSTEP@ (the third recorded attempt; 4.71 % in CI's design run at b93492d with the tap
+    Figures (CI run at 083ce99): transfer_err_lsb 0.158 / 0.133 / 0.225 LSB at tt / ss / ff, met (deck to deck 0.06 / 0.08 / 0.02 LSB); model_freq_step at ss
+    6.22 %, met (2.51 % at tt, 1.92 % at ff; the third recorded attempt; 4.71 % in CI's design run at b93492d with the tap
     buffers, 28.22 % in the CI run at db9278c).
+91. **divsel counted FB's cycles by the clock edges between FB's edges** (divsel bench at ff,
+    CI run at 083ce99): with FB's new output stage (failure 90) FB's delay from its clock edge
+    lies within ~1 ps of a whole period at ff, and the count of ideal-clock edges between two FB
+    rises flipped by one from cycle to cycle: 31 and 32 read as 30 and 33, 19 miscounts of 20
+    while the FB rises lay 31.00 and 32.00 periods apart. Fix: a cycle's count is its length in
+    clock periods, rounded, and a length more than a quarter period from a whole number is a
+    miscount (divsel.fb_cycles, with tests of an edge on either side of a clock edge and of a
+    half-period step). The same run's race decks recounted by it: 0 miscounts at tt, ss and ff.
 
