@@ -83,7 +83,7 @@ reasons.
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
-| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met; at ff the CI run read 19, a fault of the count (31 and 32 read as 30 and 33 with FB's delay within a ps of a whole DCO period); the same run's decks recounted by the mended count read 0 (failure 91) |
+| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met; at ff the CI run read 19, a fault of the count (31 and 32 read as 30 and 33 with FB's delay within a ps of a whole DCO period); the same run's decks recounted by the mended count read 0, and the bench at ff and tt read 0 in design runs at 034ef33 (failure 91) |
 | tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.158 / 0.133 / 0.225 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench) | met (failure 90); the conversions agree with the x = 0 thresholds under a common shift, +2.0 ps or more at tt (pending `tdc-transfer`) |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /

@@ -563,5 +563,6 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     while the FB rises lay 31.00 and 32.00 periods apart. Fix: a cycle's count is its length in
     clock periods, rounded, and a length more than a quarter period from a whole number is a
     miscount (divsel.fb_cycles, with tests of an edge on either side of a clock edge and of a
-    half-period step). The same run's race decks recounted by it: 0 miscounts at tt, ss and ff.
+    half-period step). The same run's race decks recounted by it: 0 miscounts at tt, ss and ff; the bench at ff and
+    tt read 0 (design runs at 034ef33).
 
