@@ -46,7 +46,7 @@ XNDE sd3 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 
 XPDF d yd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDF d ck sd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XNDG sd4 yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* q4 feeds flop a, clocks flop s, drives the fb stage and the gray count's clock inverter (~14 fF)
+* q4 feeds flop a, clocks flop s, drives the fb stage and the gray count's clock inverter
 XPDI q4 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNDI q4 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * fb = not q4: high in counts 0-3, rises into count 0. Three inverters whose last two are
@@ -54,11 +54,11 @@ XNDI q4 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * tdc's stop input with REF_CK's ~40 ps edge: after the old 4 / 2 um inverter's ~140 ps edge the
 * stop path ran 9 to 13 ps slower than the start path, an offset cal_zero can't see
 XPFB0 fbq q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on q4
-XNFB0 fbq q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFB0 fbq q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1, trip near vdd/2
 XPFB1 fbp fbq vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ refbuf's squarer stage 1
-XNFB1 fbp fbq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFB1 fbp fbq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:2.5 as refbuf's
 XPFB fb fbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16 $ refbuf's output stage
-XNFB fb fbp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNFB fb fbp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um: FB's fall, untimed
 * fb to the tdc's stop input, ~150 um as REF_CK's
 Cwfb fb vss 30f
 * flop s: dsrb <- not div_sel on the rise of q4 (count 4, ~5 ns after fb rises): the modulus of

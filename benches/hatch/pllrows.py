@@ -390,7 +390,7 @@ def dco_top(corner):
               "* the ADC's clock pins", "Cadcp clk_adc_p 0 150f", "Cadcn clk_adc_n 0 150f"]
     # started as the tune decks are (uic from the tank's, the bias's and the coarse plates' initial
     # conditions): at ff the operating point fails gmin and source stepping, and ngspice's
-    # transient fallback ran past 10 minutes (design run at the counters' FB stage change)
+    # transient fallback ran past 10 minutes (CI's design run at b93492d)
     lines += tank_start(set(), bias) + bank_start(set(), 0, vdd)
     lines += [".option method=trap",
               f".tran {STEP_LOOP:.4g} {t_stop:.4g} 0 {STEP_LOOP:.4g} uic",
@@ -418,8 +418,8 @@ def divider_run(corner, f_in, swing, tag, steps=50):
     vdd = corner.vdd
     amp_p, mid_p, amp_n, mid_n = swing
     t_fb = 31.5 / f_in
-    # nine FB edges: from the operating point's transient fallback (ss, ff) the first comes up to
-    # 9 ns in, and the judge wants three cycles of each N after it
+    # nine FB edges: from the operating point's transient fallback the first came 8.7 ns in at ff
+    # (design run at 7bcf19c), and the judge wants three cycles of each N after it
     t_stop = 9.6 * t_fb
     step = 1 / f_in / steps
     lines = [f"* dividers behind dco_buf, driven at {f_in / 1e9:.4f} GHz like the tank", "Vdd vdd 0 {vdd}",

@@ -264,12 +264,13 @@ def thresholds(ts, tf, t_start, t_stop, offsets_ps=0.0, pairs=None):
 TAPS_STOP = 3e-9                       # a taps-only deck stops here: the slow line's last tap ~1.6 ns
 
 
-
 # options of every whole-TDC transient (tdc_deck, the transfer bench's decks). trtol = 1: with
 # ngspice's default 7, a deck's tap times at steps of at most 20 ps lay up to 8 ps (200 ps: 14 ps)
-# from those at 2 ps steps; with 1 they lie within 0.4 ps of them at 200 ps steps, for 34 % more
-# time (scratch copies of the transfer bench's ideal-edge deck at tt, design run at this change)
+# from those at 2 ps steps; with 1 they lie within 0.72 ps of them at 200 ps steps (copies of the
+# transfer bench's ideal-edge deck at tt, three conversions, at b93492d), for 2.4 times the points
+# in the transfer bench's decks (CI's design run at b93492d)
 WHOLE_TDC_OPTIONS = ".option method=trap trtol=1"
+
 
 def tdc_deck(corner, ds, df, xs, zero=(), taps_only=False):
     """The whole TDC at codes ds, df: one conversion per entry of xs (ps), one REF period each.
