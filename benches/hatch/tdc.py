@@ -432,7 +432,7 @@ def refbuf_check(corner):
     return 100 * high / period, 1e-6 / period, -got["ivdd"] * corner.vdd * 1e6
 
 
-def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
+def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, whole=True):
     """The TDC at this corner as the model's fit reads it, from transistor runs of this call:
 
         {"ds": int, "df": int,                     delay-line codes (line_codes)
@@ -451,10 +451,17 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
     thresholds come from the first conversion's tap times and the saff's offset (saff_offset, the
     same for every comparator: mismatch offsets are not measured here). With zero, every trim
     run converts x = 0 and then once more with cal_zero high, and the last run's pair gives the
-    zero-input offset at the returned codes (zero_input_offset). With taps_first (the pll
-    bench), the first trim run is a taps-only deck (tdc_deck): it reads the same tap times for
-    the trim at a fifth of the cost, and should its codes need no trim, the whole deck follows
-    at them."""
+    zero-input offset at the returned codes (zero_input_offset). With taps_first, every trim
+    run is a taps-only deck (tdc_deck): it reads the same tap times for the trim at a fifth of
+    the cost, and once the codes need no further trim one whole deck follows at them, converting
+    every x of xs (xs[0] must then be 0: the thresholds come from its tap times). With taps_first
+    and not whole (the transfer bench, which converts in decks of its own), no whole deck follows:
+    the thresholds come from the last taps-only deck, "conversions" holds x = 0 with no word
+    (None) and "power_mw" is None."""
+    if not whole and (not taps_first or zero or tuple(xs) != (0,)):
+        raise BenchError("characterise without a whole deck reads the taps at x = 0 alone (taps_first, no zero)")
+    if xs[0] != 0:
+        raise BenchError(f"the first conversion must be at x = 0 (its tap times give the thresholds), not {xs[0]}")
     ds, df, tau_s_line, tau_f_line = line_codes(corner)
     say(f"line codes: ds = {ds} (range {ds >> 7}, fine {ds & 127}), tauS = {tau_s_line:.2f} ps; "
         f"df = {df} (range {df >> 7}, fine {df & 127}), tauF = {tau_f_line:.2f} ps (lines with merged saff loads)")
@@ -475,10 +482,12 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
     # of the search can't follow: the codes are trimmed on the full TDC at x = 0, as the logic's
     # calibration trims them on the chip
     runs = []
-    whole = ((0, 0), (1,)) if zero else ((0,), ())
+    last_xs = ((0, 0), (1,)) if zero else ((0,), ())
+    if taps_first and not zero and tuple(xs) != (0,):
+        last_xs = (tuple(xs), ())     # the trimmed codes' one whole deck converts every x
     for trim in range(TRIM_RUNS + 1):
-        short = taps_first and trim == 0
-        got = full(f"tdc_trim{trim}", ds, df, *(((0,), ()) if short else whole), taps_only=short)
+        short = taps_first
+        got = full(f"tdc_trim{trim}", ds, df, *(((0,), ()) if short else last_xs), taps_only=short)
         t_s = slope([got[f"ts{k}"] for k in range(12)])
         t_f = slope([got[f"tf{k}"] for k in range(12)])
         say(f"full TDC at x = 0: tauS = {t_s * 1e12:.2f} ps, tauF = {t_f * 1e12:.2f} ps")
@@ -486,15 +495,15 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
         new = None if within else (trimmed_code(ds, t_s, TAU_S, line_codes.per_code["slow"]),
                                    trimmed_code(df, t_f, TAU_F, line_codes.per_code["fast"]))
         last = within or new == (ds, df)
-        if short and last:
-            got = full(f"tdc_trim{trim}_whole", ds, df, *whole)
+        if short and last and whole:
+            got = full(f"tdc_trim{trim}_whole", ds, df, *last_xs)
         runs.append((ds, df, got))
         if last:
             break
         ds, df = new
     ds, df, got = runs[-1]
     zero_got = got
-    if tuple(xs) != (0,):
+    if tuple(xs) != (0,) and last_xs != (tuple(xs), ()):
         got = full("tdc_full", ds, df, xs)
     ts = [got[f"ts{k}"] for k in range(12)]
     tf = [got[f"tf{k}"] for k in range(12)]
@@ -508,7 +517,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
         # each conversion's own tap times (the lines are measured again in every REF cycle)
         tsc = ts if c == 0 else [got[f"ts{k}_c{c}"] - c * PERIOD for k in range(12)]
         tfc = tf if c == 0 else [got[f"tf{k}_c{c}"] - c * PERIOD for k in range(12)]
-        word = [got[f"q{i}_c{c}"] > corner.vdd / 2 for i in range(len(pairs))]
+        word = [got[f"q{i}_c{c}"] > corner.vdd / 2 for i in range(len(pairs))] if whole else None
         conversions.append((x, word, thresholds(tsc, tfc, T0, T0 + x * 1e-12, delta, pairs),
                             slope(tsc) * 1e12, slope(tfc) * 1e12))
     tau_s, tau_f = slope(ts), slope(tf)
@@ -526,7 +535,7 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False):
             "tap_start_ps": [(t - T0) * 1e12 for t in ts],
             "tap_stop_ps": [(t - T0 - xs[0] * 1e-12) * 1e12 for t in tf],
             "tau_s_line_ps": tau_s_line, "tau_f_line_ps": tau_f_line,
-            "power_mw": -got["ivdd"] * corner.vdd * 1e3}
+            "power_mw": -got["ivdd"] * corner.vdd * 1e3 if whole else None}
 
 
 def transfer_errors(x_ps, word, thr, margin_ps=MARGIN_PS):
@@ -556,7 +565,7 @@ def main():
     say(f"refbuf from ref_source: REF_CK at {freq:.2f} MHz")
     figure("refbuf_duty_pct", duty)
     figure("refbuf_power_uw", rb_power)
-    fit = characterise(corner, X_PS if corner.name == "tt" else X_PS_CORNER)
+    fit = characterise(corner, X_PS if corner.name == "tt" else X_PS_CORNER, taps_first=True)
     figure("ds_code", fit["ds"])
     figure("df_code", fit["df"])
     figure("tau_s_ps", fit["tau_s_ps"])

@@ -4,8 +4,9 @@ The model, the spur and the INL figures take thresholds composed at x = 0 from i
 (tdc.characterise, as the pll bench calls it). This bench holds them against the TDC as the loop
 drives it (the design review, DR-29 and DR-39):
 
-1. tdc.characterise(corner, taps_first=True): the line codes, trimmed on the whole TDC, its 52
-   thresholds at x = 0 (T0_i) and the saff's offset, as the pll bench finds them.
+1. tdc.characterise(corner, taps_first=True, whole=False): the line codes, trimmed on the whole
+   TDC, its 52 thresholds at x = 0 (T0_i) and the saff's offset, as the pll bench finds them,
+   from the tap times of the last taps-only deck.
 2. Deck transfer_ref: the reference source (tdc.ref_source) and refbuf, the TDC's start input as
    their load, give REF_CK's real edges; deck transfer_fb: dco_buf on a 3.2 GHz sine of the tank's
    swing, prescaler45 and counters (N = 32, the TDC's stop input on FB) give FB's, as the loop's
@@ -403,7 +404,7 @@ def main():
     begin = time.time()
     xs = INPUTS_PS[corner.name]
     pairs = tdc_map.comparators()
-    fit = tdc.characterise(corner, taps_first=True)
+    fit = tdc.characterise(corner, taps_first=True, whole=False)
     ds, df, lsb, delta = fit["ds"], fit["df"], fit["lsb_ps"], fit["saff_offset_ps"]
     thr0 = fit["thresholds_ps"]
     say(f"x = 0, ideal edges (tdc.characterise): LSB {lsb:.3f} ps, saff offset {delta:.1f} ps, "
