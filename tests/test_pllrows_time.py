@@ -124,7 +124,9 @@ class TrimFirstTaps(unittest.TestCase):
         slow = self.run_case(False, (0.3e-12, 0.5e-12))
         fake, got = self.run_case(True, (0.3e-12, 0.5e-12))
         self.assertEqual([n for n, _ in slow[0].decks], ["tdc_trim0", "tdc_trim1"])
-        self.assertEqual([n for n, _ in fake.decks], ["tdc_trim0", "tdc_trim1"])
+        # every trim taps-only, then the whole deck at the trimmed codes
+        self.assertEqual([n for n, _ in fake.decks], ["tdc_trim0", "tdc_trim1", "tdc_trim1_whole"])
+        self.assertIn(f".tran 5p {tdc.TAPS_STOP:.6g} 0 20p", fake.decks[1][1])
         short = fake.decks[0][1]
         self.assertIn(f".tran 5p {tdc.TAPS_STOP:.6g} 0 20p", short)
         self.assertNotIn("cal_zero 0 pwl(0 0 0.25n 0 8.5e-09", short)
@@ -155,6 +157,45 @@ class TrimFirstTaps(unittest.TestCase):
         slow = self.run_case(False, (0.1e-12, -0.1e-12))
         self.assertEqual(got["thresholds_ps"], slow[1]["thresholds_ps"])
         self.assertAlmostEqual(got["zero"]["zero_x_ps"], 1.3, places=6)
+
+    def test_inputs_in_the_one_whole_deck(self):
+        # the tdc bench's inputs: converted in the whole deck that follows the trims, no further deck
+        fake = FakeTdc(300, 280, off=(0.3e-12, 0.5e-12))
+        fake.install(self)
+        xs = (0, -200, 7.5)
+        got = tdc.characterise(CORNER, xs, taps_first=True)
+        self.assertEqual([n for n, _ in fake.decks], ["tdc_trim0", "tdc_trim1", "tdc_trim1_whole"])
+        self.assertEqual(fake.decks[2][1].count(".meas tran q0_c"), 3)
+        self.assertEqual([c[0] for c in got["conversions"]], list(xs))
+        self.assertEqual(got["conversions"][1][1], [bool(i % 2) for i in range(52)])
+        self.assertAlmostEqual(got["power_mw"], 1.8)
+        plain = FakeTdc(300, 280, off=(0.3e-12, 0.5e-12))
+        plain.install(self)
+        ref = tdc.characterise(CORNER, xs)
+        self.assertEqual([n for n, _ in plain.decks], ["tdc_trim0", "tdc_trim1", "tdc_full"])
+        self.assertEqual(got["conversions"], ref["conversions"])
+        self.assertEqual(got["thresholds_ps"], ref["thresholds_ps"])
+
+    def test_taps_alone_without_the_whole_deck(self):
+        fake = FakeTdc(300, 280, off=(0.3e-12, 0.5e-12))
+        fake.install(self)
+        got = tdc.characterise(CORNER, taps_first=True, whole=False)
+        self.assertEqual([n for n, _ in fake.decks], ["tdc_trim0", "tdc_trim1"])
+        self.assertIsNone(got["power_mw"])
+        self.assertIsNone(got["conversions"][0][1])
+        full = FakeTdc(300, 280, off=(0.3e-12, 0.5e-12))
+        full.install(self)
+        ref = tdc.characterise(CORNER, taps_first=True)
+        self.assertEqual(got["thresholds_ps"], ref["thresholds_ps"])
+        self.assertEqual((got["ds"], got["df"], got["lsb_ps"]), (ref["ds"], ref["df"], ref["lsb_ps"]))
+
+    def test_refused_combinations(self):
+        FakeTdc(300, 280).install(self)
+        for kw in ({"whole": False}, {"whole": False, "taps_first": True, "zero": True},
+                   {"whole": False, "taps_first": True, "xs": (0, 7.5)}, {"xs": (7.5, 0)},
+                   {"xs": (7.5, 0), "taps_first": True}):
+            with self.assertRaises(BenchError, msg=str(kw)):
+                tdc.characterise(CORNER, **kw)
 
     def test_klu_only_in_the_tables(self):
         # the full TDC's decks keep the default solver (KLU moved a trim by a code at tt); the
