@@ -566,3 +566,24 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     half-period step). The same run's race decks recounted by it: 0 miscounts at tt, ss and ff; the bench at ff and
     tt read 0 (design runs at 034ef33).
 
+
+## The retiming flop and the benches' time
+
+93. **The loop benches near their stop, and the TDC's benches over their minutes** (CI run at
+    083ce99: loop and loop_b at ff 69 and 70 minutes of the bench's 75, the tdc bench 13.6
+    minutes at tt, transfer 15.8 / 15.1 / 16.8). The 52 static retiming flops, 22 devices each,
+    were 39 % of a loop time point ("Tool notes: signoff, ngspice and the kit", on where a loop time point goes). Fix: retime is a
+    true single-phase clock flop of 11 devices (analog/retime.spice). On a copy of CI's x = 0
+    deck of the tdc bench at tt (083ce99), the whole TDC's taps and its word are unchanged (the
+    last slow tap 1560.70 against 1560.73 ps) and the deck took 48.2 s against 67.5. In scratch
+    decks of 53 copies on the retiming clock's driver and wire, at tt / ss / ff: clock to q
+    0.24 / 0.30 / 0.19 ns; through both clock edges a held 0 rises by at most 17 / 19 / 24 mV
+    and a held 1 falls by under 1 mV; the flops and their driver take 0.18 / 0.17 / 0.20 mW against 0.52 / 0.54 /
+    0.57 mW. The TDC takes 1.81 / 2.22 / 2.67 mW against 2.18 / 2.51 / 2.96 (tdc bench, design
+    runs at 10cf679). Second, the whole-TDC trims: every trim deck is taps-only (44 s against a whole
+    conversion's 56 s at tt), then one whole deck at the trimmed codes converts every input the
+    bench asks for; the transfer bench takes its x = 0 thresholds from the last taps-only deck
+    and runs no whole deck of its own there. The tdc bench took 571 / 252 / 269 s at tt / ss /
+    ff, the same codes, lsb and the same one wrong reading at x = -200 ps as before; transfer
+    765 / 699 / 845 s, transfer_err_lsb 0.158 / 0.128 / 0.217 LSB (design runs at 10cf679, eight
+    jobs on the machine; the run at tt still had the whole deck, 56 s).
