@@ -222,9 +222,9 @@ a large share; **low** costs margin or clarity.
    * - DR-30
      - q retimed at the REF fall leaves decode and cancel 5.0 ns for a 5.96 ns path at tt (about 9 ns at ss)
      - high
-     - tried, not applied: retiming latches closed from the slow line's end (failure 89: 7.28 ns for decode and cancel at ss, model_phase_step 52.21 % at ss); a third cycle of latency on branch ``pipe`` (the configuration's 32 bits counted in four groups of eight and registered at the REF rise with the dither, code and cancel in the next cycle; phase margin 68.6 to 65.7 degrees by the filter's integers), whose loop benches have not run
+     - tried, not applied: retiming latches closed from the slow line's end (failure 89: 7.28 ns for decode and cancel at ss, model_phase_step 52.21 % at ss); a third cycle of latency on branch ``pipe`` (the configuration's 32 bits counted in four groups of eight and registered at the REF rise with the dither, code and cancel in the next cycle; phase margin 68.6 to 65.7 degrees by the filter's integers; the loop benches' cycle 0 a REF edge later, failure 94), on which model_phase_step misses at ss (failure 92)
      - ``make logic-timing``, now at the slow Liberty corner; loop benches
-     - open: q to e_c 11.60 ns after the REF fall, slack -6.87 ns, register to register 18.34 ns, slack -8.78 ns at ss (``make logic-timing`` at fcd289d); on branch ``pipe`` at 9734722 the q paths meet (+1.02 and +1.24 ns) and 22 register pairs miss, worst 19.45 ns (-9.86 ns); pending ``logic-timing``
+     - open: q to e_c 11.60 ns after the REF fall, slack -6.87 ns, register to register 18.34 ns, slack -8.78 ns at ss (``make logic-timing`` at fcd289d); on branch ``pipe`` the q paths meet (+1.02 and +1.24 ns at 9734722), 22 register pairs miss, worst 19.45 ns (-9.86 ns), and the loop benches read lock_error 2.16 / 2.79 ps, model_freq_step 5.38 / 1.36 % and model_phase_step -19.6 / -28.8 % at tt / ss (design runs at 3f432f1, model figures recomputed on their fits, failure 92); pending ``logic-timing``
    * - DR-31
      - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
      - high

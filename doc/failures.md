@@ -513,7 +513,7 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     sizing. Next: the loop at ss with the old netlists and the latches side by side, and the
     logic's own timing at the slow corner.
 
-92. **A third cycle of latency (the design review, DR-30): not run in the loop benches**
+92. **A third cycle of latency (the design review, DR-30): model_phase_step at ss misses on it**
     (branch pipe, 2c70278 to d49dc80, on the tap buffers' netlists of failure 90). The
     configuration's 32 bits are counted in four groups of eight and registered at the REF rise
     with the conversion's dither; code, error and cancel follow in the next cycle, the
@@ -524,9 +524,19 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     8.36 ns, +1.24 ns; 22 register pairs still miss, worst 19.45 ns (the filter's product and
     adders, -9.86 ns). Phase margin 68.6 to 65.7 degrees, bandwidth 1.11 to 1.19 MHz, by the
     filter's integers. `make rtl-equiv` identical over 179,717 cycles with a delayed compare;
-    the logic bench 53 cases, the cell count 5998. Not run: the loop benches (their runs were
-    stopped to keep the machine for CI). Its own failure note there is numbered 91. Next: the
-    loop benches on it, then main.
+    the logic bench 53 cases, the cell count 5998 (signoff sim rtl at 2b94cfb). Rebased on the
+    11-device retiming flop (failure 93) and run on the loop benches (design runs, eight jobs on
+    the machine): with cycle 0 at the fourth REF_CK edge the first running cycle took the deck's
+    second conversion (failure 94); with cycle 0 at the fifth edge (at 3f432f1; the
+    model figures recomputed on those runs' own fit files with loop_en set in the preload, which
+    the bench had left clear, mended at 1b7a4d9) lock_error 2.16 / 2.79 ps at tt / ss,
+    correction 8.58 / 9.46 %, miscounts 0, model_freq_step 5.38 / 1.36 %, and model_phase_step
+    -19.6 / -28.8 %, a miss at ss. With three cycles the transistors' change from cycle 6 to the
+    mean of cycles 8 to 10 is 2.97 ps at ss, against 4.89 ps with two (CI run at 083ce99), and
+    the model's drift before the step, about 0.2 ps a cycle under the transistors' in both, is
+    29 % of it (17 % with two). ff was not run with the fifth edge. Not applied: model_phase_step,
+    met with two cycles, would miss at ss; the model's drift before the step is the next cause to
+    mend. Its own failure note on the branch is numbered 91.
 
 ## The transfer's causes
 
@@ -587,3 +597,18 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     ff, the same codes, lsb and the same one wrong reading at x = -200 ps as before; transfer
     765 / 699 / 845 s, transfer_err_lsb 0.158 / 0.128 / 0.217 LSB (design runs at 10cf679, eight
     jobs on the machine; the run at tt still had the whole deck, 56 s).
+## The loop deck's start with three cycles of latency
+
+94. **The loop deck's second conversion in the first running cycle** (loop benches on branch
+    pipe with three cycles of latency, design runs at 2b94cfb). With cycle 0 at the fourth
+    REF_CK edge after the logic's reset, the conversion at edge 1, 19.2 ns into the deck at ss,
+    is in the pipeline when the loop starts. It read -217.5 ps (e_q -58) while FB came 8 ps
+    early: FB's edge there followed a first pulse of the counters after the uic start by 2.8 ns,
+    its low edge by 1.3 ns. With two cycles of latency only the integrator's first update took
+    that conversion (about 0.4 fine code at ss; pending rtl-rq-held); with three the first
+    running cycle's proportional path did, 30 fine codes for one cycle: lock_error 10.49 ps and
+    model_phase_step 43.7 % at ss, model_freq_step 27.9 % at ss, lock_error 8.48 ps at tt. Fix
+    (branch pipe, 3f432f1): cycle 0 is the fifth edge, loop_en written 2.5 ns after the third;
+    the model's --start-rise 4 writes it as the deck does, with a test that the loop then runs
+    from cycle 0 as at the fourth rise and that a loop started two cycles late is told apart.
+    Lock error 2.16 / 2.79 ps at tt / ss after it (failure 92 for the rest).
