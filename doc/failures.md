@@ -534,9 +534,12 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     -19.6 / -28.8 %, a miss at ss. With three cycles the transistors' change from cycle 6 to the
     mean of cycles 8 to 10 is 2.97 ps at ss, against 4.89 ps with two (CI run at 083ce99), and
     the model's drift before the step, about 0.2 ps a cycle under the transistors' in both, is
-    29 % of it (17 % with two). ff was not run with the fifth edge. Not applied: model_phase_step,
-    met with two cycles, would miss at ss; the model's drift before the step is the next cause to
-    mend. Its own failure note on the branch is numbered 91.
+    29 % of it (17 % with two). At ss the deck's conversions at edges 2 and 3 (29 and 39 ns in)
+    read -10 and -9 LSB/4 where the model's read -6 and -4, so the deck's first running codes were
+    125 against the model's 123 (at tt they agree): the deck's start has not settled there. ff was
+    not run with the fifth edge. Not applied: model_phase_step, met with two cycles, would miss at
+    ss; the deck's start and the model's drift before the step are the next causes to mend. Its
+    own failure note on the branch is numbered 91.
 
 ## The transfer's causes
 
