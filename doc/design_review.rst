@@ -254,7 +254,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - budgets by core-minutes from each deck's measured seconds a REF cycle, the longest jobs first; the transfer check within 10 minutes a corner; settle priced at its causes
      - ``.ci/run`` prints its core-minutes; the README's jobs table
-     - open: 105.1 minutes and 642.0 core-minutes (CI run at 083ce99; 96.2 and 564.8 at 44f1e50): the whole-TDC decks at trtol = 1 lengthen the tdc, pll and transfer benches, loop_b at ff started 31 minutes in and took 70 minutes against its 75-minute stop (pending ``loop-bench-time``, ``ci-order``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first
+     - open: 81.5 minutes and 496.2 core-minutes, within 100 and 700, with the 11-device retiming flop (failure 93; CI run at fb4951c; 105.1 and 642.0 at 083ce99); the loop benches 234.7 core-minutes for six, none over 60 minutes, but 49.4 and 48.0 minutes at ff against 35 a run; pll 27 to 30 minutes against 15 and divsel 19 to 21 against 10 (pending ``loop-bench-time``, ``pll-bench-time``, ``ci-order``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first; the transfer check 8.2 / 7.9 / 9.1 minutes a corner and the tdc bench 9.3 / 4.5 / 4.9, within their 10
    * - DR-36
      - BSTEP can't come from one band step after the first lock (the next band is out of lock_det's range for most fine codes)
      - high
@@ -380,4 +380,4 @@ a large share; **low** costs margin or clarity.
      - high
      - FB leaves the counters through refbuf's squarer, so both ports see REF_CK's ~40 ps edge; every whole-TDC deck at trtol = 1, since tap times at the default were up to 8 ps off (failure 90); tap buffers tried and taken out again (failures 88, 90); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, four inputs across +-270 ps and three with ideal edges, and splits the error by cause (failure 87)
      - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
-     - met: 0.158 / 0.133 / 0.225 LSB at tt / ss / ff; the conversions agree with the x = 0 thresholds under a common shift, +2.0 ps or more at tt (8 of 16 codes), none needed at ss and ff; model_freq_step at ss 6.22 %, met at the third attempt; 15.8 / 15.1 / 16.8 minutes a corner, over the 10 (CI run at 083ce99; pending ``tdc-transfer``, ``transfer-bench-time``)
+     - met: 0.158 / 0.128 / 0.217 LSB at tt / ss / ff; the conversions agree with the x = 0 thresholds under a common shift, +1.9 ps or more at tt (8 of 16 codes), none needed at ss and ff; model_freq_step 2.08 / 6.13 / 2.05 %, met since its third attempt; 8.2 / 7.9 / 9.1 minutes a corner, within the 10 (CI run at fb4951c; pending ``tdc-transfer``)

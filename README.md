@@ -49,7 +49,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
-commit 083ce99 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+commit fb4951c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores), unless the row names another. No block is drawn yet, so every transistor figure is from
 the schematic; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -61,21 +61,21 @@ reasons.
 | dco_high | >= 3.20 GHz | 3.364 / 3.269 / 3.432 GHz | tt / ss / ff | schematic | met |
 | dco_overlap | >= 20 % | 43.9 / 36.2 / 52.8 % | tt / ss / ff | schematic | met |
 | tdc_lsb | 13.5 to 16.5 ps | 14.85 / 15.00 / 15.08 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
-| tdc_range | >= 360 ps | 475.3 / 480.1 / 482.5 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
+| tdc_range | >= 360 ps | 475.1 / 480.0 / 482.6 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 4.31 / 6.11 / 0.84 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 2.99 / 4.93 / 1.62 ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays | met (no comparator mismatch in it) |
+| spe | <= 15 ps | 3.24 / 5.31 / 0.70 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 3.02 / 4.86 / 1.56 ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays | met (no comparator mismatch in it) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.234 ps (estimate; 1.220 at ss, 1.035 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' (202 fs) and the clock output's (146 fs) edge jitter and the dither's four measured delays | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point, an upper bound, gives 1.298 ps), the reference buffer's 0.75 ps share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -56.72 dBc (-58.86 at tt, -54.86 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the transfer check holds within 0.25 LSB at every corner | met on those terms: without comparator mismatch, and with KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32); pending |
-| power | <= 90 mW | 18.42 mW | tt | schematic, loop run A | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -56.72 dBc | ss | as spur | met (stretch) |
+| jitter | <= 1.5 ps | 1.237 ps (estimate; 1.233 at ss, 1.043 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' (202 fs) and the clock output's (146 fs) edge jitter and the dither's four measured delays | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point, an upper bound, gives 1.316 ps), the reference buffer's 0.75 ps share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -56.78 dBc (-59.05 at tt, -54.71 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the transfer check holds within 0.25 LSB at every corner | met on those terms: without comparator mismatch, and with KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32); pending |
+| power | <= 90 mW | 18.36 mW | tt | schematic, loop run A | met (the logic's power waits for the flow) |
+| spur_stretch | <= -45 dBc | -56.78 dBc | ss | as spur | met (stretch) |
 | coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only | met at N = 32 (stretch); not run at a fractional target, which ramps up to 64 cycles a 1/64 step, nor with the logic's own clock-to-restart delay (pending) |
 | loop_lock | <= 30 ps | 3.13 ps | tt | schematic, loop run A | met |
-| loop_lock_corners | <= 30 ps | 3.13 / 2.25 / 2.04 ps | tt / ss / ff | schematic, loop run A | met |
+| loop_lock_corners | <= 30 ps | 3.13 / 2.26 / 2.10 ps | tt / ss / ff | schematic, loop run A | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
-| loop_correction | >= 5 % | 13.73 / 14.72 / 12.91 % | tt / ss / ff | schematic, loop run A | met |
-| model_phase_step | <= 20 % | 8.50 / 17.13 / 2.63 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met |
-| model_freq_step | <= 20 % | 2.51 / 6.22 / 1.92 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B | met (28.22 % at ss before the TDC's mend, failure 90) |
+| loop_correction | >= 5 % | 13.73 / 14.72 / 13.01 % | tt / ss / ff | schematic, loop run A | met |
+| model_phase_step | <= 20 % | 8.54 / 17.13 / 0.74 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met |
+| model_freq_step | <= 20 % | 2.08 / 6.13 / 2.05 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B | met (28.22 % at ss before the TDC's mend, failure 90) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.97 / 16.88 / 14.99 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
@@ -83,13 +83,13 @@ reasons.
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
-| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met; at ff the CI run read 19, a fault of the count (31 and 32 read as 30 and 33 with FB's delay within a ps of a whole DCO period); the same run's decks recounted by the mended count read 0, and the bench at ff and tt read 0 in design runs at 034ef33 (failure 91) |
-| tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.158 / 0.133 / 0.225 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench) | met (failure 90); the conversions agree with the x = 0 thresholds under a common shift, +2.0 ps or more at tt (pending `tdc-transfer`) |
+| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
+| tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.158 / 0.128 / 0.217 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench) | met (failure 90); the conversions agree with the x = 0 thresholds under a common shift, +1.9 ps or more at tt (pending `tdc-transfer`) |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
 bench); DCO phase noise -119.2 dBc/Hz at 1 MHz from 3.2 GHz at tt (pll bench, from the ISF and
-.noise); TDC 2.18 / 2.51 / 2.96 mW (over the plan's 2 mW, pending), the comparators' common
+.noise); TDC 1.81 / 2.22 / 2.67 mW (within the plan's 2 mW at tt, with the 11-device retiming flop of failure 93), the comparators' common
 offset 14 / 18 / 14 ps (removed by the trim); dividers count right up to 4.73 GHz at tt in the
 divsel bench and 4.25 / 3.39 / 5.36 GHz behind dco_buf in the pll bench; after a restart the
 first FB lands -0.19 / +0.19 / -0.45 DCO period from the REF edge one period after the release,
@@ -106,28 +106,28 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | job | corners | samples | minutes a run (tt / ss / ff) |
 |---|---|---|---|
 | unit tests, lint (before sign-off) | - | - | about 2 in all |
-| dco | tt ss ff | 1 | 5 / 5 / 6 |
-| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 13.6 / 5.0 / 5.4 |
+| dco | tt ss ff | 1 | 5.4 / 4.9 / 6.4 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 9.3 / 4.5 / 4.9 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
-| divsel | tt ss ff | 1 | 28.5 / 28.7 / 28.2 |
-| pll | tt ss ff | 1 | 29.6 / 30.4 / 33.1 |
-| loop (run A) | tt ss ff | 1 | 48 / 43 / 69 |
-| loop_b (run B) | tt ss ff | 1 | 50 / 44 / 70 |
+| divsel | tt ss ff | 1 | 21.2 / 19.0 / 20.9 |
+| pll | tt ss ff | 1 | 27.1 / 27.1 / 29.8 |
+| loop (run A) | tt ss ff | 1 | 35.6 / 31.8 / 49.4 |
+| loop_b (run B) | tt ss ff | 1 | 36.4 / 33.5 / 48.0 |
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
-| transfer | tt ss ff | 1 | 15.8 / 15.1 / 16.8 (its own bench time; 4 whole-TDC conversions with real edges and 3 with ideal ones, at trtol = 1) |
+| transfer | tt ss ff | 1 | 8.2 / 7.9 / 9.1 (4 whole-TDC conversions with real edges and 3 with ideal ones, at trtol = 1) |
 
-In the CI run above, sign-off's spec check took 100 minutes (5979 s, eight jobs side by side);
-the longest job was loop_b at ff (70 minutes), which started 31 minutes in, when the pll bench
-at tt ended: sign-off starts the runs in the order of the rows that need them, the locked rows
-first, so the dco, tdc, pll and clkout runs go before the loop benches whatever the bench list's
-order. The faults check then reran the dco bench at three corners for the coarse-bank fault and
-the logic bench's case for the logic fault, both caught (223 s). `.ci/run` took 105.1 minutes on
-8 cores, 642.0 core-minutes, over the plan's 100 (pending `ci-order`, `loop-bench-time`). In
-that run divsel_race read 19 miscounts at ff, a fault of the bench's count since mended (failure
-91); the same run's decks recounted read 0. The zero-input fault
+In the CI run above, sign-off's spec check took 75 minutes (4523 s, eight jobs side by side);
+the longest job was loop at ff (49 minutes), and loop_b at ff started 29 minutes in, when the pll
+bench at tt ended: sign-off starts the runs in the order of the rows that need them, the locked
+rows first, so the dco, tdc, pll and clkout runs go before the loop benches whatever the bench
+list's order (pending `ci-order`). The faults check then reran the dco bench at three corners
+for the coarse-bank fault and the logic bench's case for the logic fault, both caught (264 s).
+`.ci/run` took 81.5 minutes on 8 cores and 496.2 core-minutes, within the plan's 100 and 700;
+the 11-device retiming flop (failure 93) cut the loop benches by about a quarter against the CI
+run at 083ce99 (105.1 minutes, 642.0 core-minutes). The zero-input fault
 (tests/faults/zero_path_min_inverter.patch) is out of the configuration: its three pll runs
 would follow the spec check (pending).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two

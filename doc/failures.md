@@ -599,7 +599,11 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     and runs no whole deck of its own there. The tdc bench took 571 / 252 / 269 s at tt / ss /
     ff, the same codes, lsb and the same one wrong reading at x = -200 ps as before; transfer
     765 / 699 / 845 s, transfer_err_lsb 0.158 / 0.128 / 0.217 LSB (design runs at 10cf679, eight
-    jobs on the machine; the run at tt still had the whole deck, 56 s).
+    jobs on the machine; the run at tt still had the whole deck, 56 s). In the CI run at fb4951c:
+    loop 35.6 / 31.8 / 49.4 and loop_b 36.4 / 33.5 / 48.0 minutes at tt / ss / ff, the loop rows
+    within 0.05 of that run's at tt and ss (lock_error 3.13 / 2.26 ps, model_phase_step 8.54 /
+    17.13 %); tdc 9.3 / 4.5 / 4.9 minutes, transfer 8.2 / 7.9 / 9.1, pll 27.1 / 27.1 /
+    29.8; `.ci/run` 81.5 minutes and 496.2 core-minutes against 105.1 and 642.0.
 ## The loop deck's start with three cycles of latency
 
 94. **The loop deck's second conversion in the first running cycle** (loop benches on branch
