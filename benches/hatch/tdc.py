@@ -452,8 +452,9 @@ def characterise(corner, xs=X_PS_CORNER, zero=False, taps_first=False, whole=Tru
     same for every comparator: mismatch offsets are not measured here). With zero, every trim
     run converts x = 0 and then once more with cal_zero high, and the last run's pair gives the
     zero-input offset at the returned codes (zero_input_offset). With taps_first, every trim
-    run is a taps-only deck (tdc_deck): it reads the same tap times for the trim at a fifth of
-    the cost, and once the codes need no further trim one whole deck follows at them, converting
+    run is a taps-only deck (tdc_deck): it reads the same tap times for the trim for less (44 s
+    against a whole conversion's 56 s at tt, design run at 10cf679), and once the codes need no
+    further trim one whole deck follows at them, converting
     every x of xs (xs[0] must then be 0: the thresholds come from its tap times). With taps_first
     and not whole (the transfer bench, which converts in decks of its own), no whole deck follows:
     the thresholds come from the last taps-only deck, "conversions" holds x = 0 with no word
