@@ -536,8 +536,11 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     the model's drift before the step, about 0.2 ps a cycle under the transistors' in both, is
     29 % of it (17 % with two). At ss the deck's conversions at edges 2 and 3 (29 and 39 ns in)
     read -10 and -9 LSB/4 where the model's read -6 and -4, so the deck's first running codes were
-    125 against the model's 123 (at tt they agree): the deck's start has not settled there. ff was
-    not run with the fifth edge. Not applied: model_phase_step, met with two cycles, would miss at
+    125 against the model's 123 (at tt they agree): the deck's start has not settled there. With
+    cycle 0 at the sixth edge (pipe at 38ab542, a trial): lock_error 1.42 / 3.06 ps, correction
+    6.29 / 11.86 %, model_phase_step 15.73 / 20.29 % at tt / ss, model_freq_step 0.82 % at ss; the
+    deck's conversion 39 ns in still read -9 LSB/4 at ss, where the settled ones read -4 to -6.
+    ff was not run with the fifth or sixth edge. Not applied: model_phase_step, met with two cycles, would miss at
     ss; the deck's start and the model's drift before the step are the next causes to mend. Its
     own failure note on the branch is numbered 91.
 
