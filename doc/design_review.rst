@@ -254,7 +254,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - budgets by core-minutes from each deck's measured seconds a REF cycle, the longest jobs first; the transfer check within 10 minutes a corner; settle priced at its causes
      - ``.ci/run`` prints its core-minutes; the README's jobs table
-     - open: 81.5 minutes and 496.2 core-minutes, within 100 and 700, with the 11-device retiming flop (failure 93; CI run at fb4951c; 105.1 and 642.0 at 083ce99); the loop benches 234.7 core-minutes for six, none over 60 minutes, but 49.4 and 48.0 minutes at ff against 35 a run; pll 27 to 30 minutes against 15 and divsel 19 to 21 against 10 (pending ``loop-bench-time``, ``pll-bench-time``, ``divsel-bench-time``, ``ci-order``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first; the transfer check 8.2 / 7.9 / 9.1 minutes a corner and the tdc bench 9.3 / 4.5 / 4.9, within their 10
+     - open: 81.5 minutes and 496.2 core-minutes, within 100 and 700, with the 11-device retiming flop (failure 93; CI run at fb4951c; 105.1 and 642.0 at 083ce99); the loop benches 234.7 core-minutes for six, none over 60 minutes, but 49.4 and 48.0 minutes at ff against 35 a run; pll 27 to 30 minutes against 15 and divsel 19 to 21 against 10 (pending ``loop-bench-time``, ``pll-bench-time``, ``divsel-bench-time``, ``tdc-ci-line``, ``ci-order``); sign-off orders its runs by the rows, so the configuration can't start the loop benches first; the transfer check 8.2 / 7.9 / 9.1 minutes a corner and the tdc bench 9.3 / 4.5 / 4.9, within their 10
    * - DR-36
      - BSTEP can't come from one band step after the first lock (the next band is out of lock_det's range for most fine codes)
      - high
