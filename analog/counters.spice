@@ -49,18 +49,20 @@ XNDG sd4 yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 
 * q4 feeds flop a, clocks flop s, drives the fb stage and the gray count's clock inverter
 XPDI q4 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNDI q4 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fb = not q4: high in counts 0-3, rises into count 0. Three inverters whose last two are
-* refbuf's squarer (2.5 / 1 um, then 7.5 / 3 um) on refbuf's 30 fF of wire, so FB reaches the
-* tdc's stop input with REF_CK's ~40 ps edge: after the old 4 / 2 um inverter's ~140 ps edge the
-* stop path ran 9 to 13 ps slower than the start path, an offset cal_zero can't see
+* fb = not q4: high in counts 0-3, rises into count 0. Three inverters whose last two are sized so
+* that FB reaches the TDC's stop input with REF_CK's edge at its start input (the design review,
+* DR-42), each on its own input and wire: FB rises in 57 / 67 / 50 ps (20-80 %) at tt / ss / ff
+* against REF_CK's 57 / 67 / 50 ps, falls in 50 / 69 / 39 ps against 50 / 62 / 43 (FB's fall is
+* untimed; scratch decks at 74131ac with these stages). With both former stages (refbuf's 3 / 7.5 um
+* on 30 fF of wire each) FB rose in 81 / 96 / 69 ps, REF_CK in 88 / 104 / 76 ps
 XPFB0 fbq q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on q4
 XNFB0 fbq q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1, trip near vdd/2
-XPFB1 fbp fbq vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ refbuf's squarer stage 1
-XNFB1 fbp fbq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:2.5 as refbuf's
-XPFB fb fbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16 $ refbuf's output stage
-XNFB fb fbp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um: FB's fall, untimed
-* fb to the tdc's stop input, ~150 um as REF_CK's
-Cwfb fb vss 30f
+XPFB1 fbp fbq vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ refbuf's squarer stage 1
+XNFB1 fbp fbq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1:2.5 as refbuf's
+XPFB fb fbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 0.88 of refbuf's: FB's rise on REF_CK's
+XNFB fb fbp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.8 of refbuf's: fall on REF_CK's at tt
+* fb to the counters' pin, ~10 um; the ~150 um route to the TDC's stop input is the TDC's Cwstop
+Cwfb fb vss 2f
 * flop s: dsrb <- not div_sel on the rise of q4 (count 4, ~5 ns after fb rises): the modulus of
 * this fb cycle never changes near a fb edge (the review's div_sel race)
 XPSA ss1 div_sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58

@@ -6,7 +6,7 @@
 * matched to the stop path (offset trim). Every slow tap and fast tap 0 carry 8 saff ck inputs,
 * every other fast tap 7 d inputs, dummies included, so every cell of a line sees the same load.
 * diffusion strips 0.29 um
-* REF and FB wires, 150 um each from refbuf and the counters: at this end, as no netlist above holds them
+* REF and FB routes, 150 um each from refbuf and the counters: at this end (those blocks carry their ~10 um to their pins)
 Cwstart start vss 30f $ 150 um
 Cwstop stop vss 30f $ 150 um
 * input paths: four equal inverters, each with the dither's two switched caps

@@ -791,12 +791,14 @@ def noise_deck(corner, f0, vbp0, points):
 
 def refbuf_noise(corner):
     """(freqs, S_x / slope^2 in s^2/Hz, slope): the reference buffer's first stage x at its trip
-    point (the operating point, input at the sine's zero) over its rising slope at the crossing."""
+    point (the operating point, input at the sine's zero) over its rising slope at the crossing.
+    REF_CK carries the TDC's start input alone: the logic's clock has its own buffer in refbuf."""
+    from .tdc import input_load as tdc_input_load
     lines = ["* reference source and buffer: noise at the operating point, slope from a transient",
              "Vdd vdd 0 {vdd}", f"Vref refsrc 0 dc 0 ac 1 sin(0 0.4 {F_REF:.6g})", "Rref refsrc refl 50",
              "Lref refl refpad 1n", "Cpad refpad 0 1.5p",
              instance(corner, "refbuf", "Xrefbuf", {"in": "refpad", "out": "ref_ck", "vdd": "vdd", "vss": "0"}),
-             "* the TDC's start input and the logic's clock buffer: ~50 fF", "Cld ref_ck 0 50f",
+             *tdc_input_load("start", "ref_ck"),
              ".control", "op", "let vx0 = v(xrefbuf.x)", "print vx0",
              "noise v(xrefbuf.x) Vref dec 20 1k 100g", "wrdata refbuf_noise.txt noise1.onoise_spectrum", "destroy all",
              f"tran {T_REF / 2000:.4g} {4 * T_REF:.4g} 0 {T_REF / 2000:.4g}", "wrdata refbuf_tran.txt v(xrefbuf.x)",

@@ -418,9 +418,10 @@ def zero_input_offset(fast_ref, fast_cal, slow_ref, slow_cal, x_ref_ps=0.0, limi
 
 
 def refbuf_check(corner):
-    """refbuf from ref_source: REF_CK duty, delay and supply power (jitter is not measured here)."""
+    """refbuf from ref_source: REF_CK duty, delay and supply power (jitter is not measured here).
+    REF_CK carries the TDC's start input alone (input_load): the logic's clock buffer is inside refbuf."""
     body = ["Vdd vdd 0 {vdd}", ".option method=trap"] + ref_source("ref", "pad", 0.0) + \
-           ["Xrb pad refck vdd 0 refbuf", "Cl refck 0 50f",
+           ["Xrb pad refck vdd 0 refbuf"] + input_load("start", "refck") + [
             ".meas tran tr1 when v(refck)='vdd/2' rise=2", ".meas tran tf1 when v(refck)='vdd/2' fall=3",
             ".meas tran tr2 when v(refck)='vdd/2' rise=3",
             ".meas tran ivdd avg i(Vdd) from=20n to=40n",
