@@ -378,6 +378,6 @@ a large share; **low** costs margin or clarity.
    * - DR-29, DR-39
      - the model's, the spur's and the INL's thresholds are composed at x = 0 from ideal 20 ps edges, while the loop's TDC converts REF_CK from refbuf and FB from the counters at every input: run B at ss read 45.0 ps as 33.75 ps (failure 84); a transfer check on full conversions was priced at ~60 min a corner
      - high
-     - FB leaves the counters through refbuf's squarer, so both ports see REF_CK's ~40 ps edge; every whole-TDC deck at trtol = 1, since tap times at the default were up to 8 ps off (failure 90); tap buffers tried and taken out again (failures 88, 90); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, four inputs across +-270 ps and three with ideal edges, and splits the error by cause (failure 87)
+     - FB leaves the counters through a copy of refbuf's squarer, and the two edges still differed (DR-42 matches them); every whole-TDC deck at trtol = 1, since tap times at the default were up to 8 ps off (failure 90); tap buffers tried and taken out again (failures 88, 90); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, four inputs across +-270 ps and three with ideal edges, and splits the error by cause (failure 87)
      - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
      - met: 0.158 / 0.128 / 0.217 LSB at tt / ss / ff; the conversions agree with the x = 0 thresholds under a common shift, +1.9 ps or more at tt (8 of 16 codes), none needed at ss and ff; model_freq_step 2.08 / 6.13 / 2.05 %, met since its third attempt; 8.2 / 7.9 / 9.1 minutes a corner, within the 10 (CI run at fb4951c; pending ``tdc-transfer``)

@@ -444,8 +444,8 @@ Scratch decks named here lived outside the repository.
     every one of the 52 thresholds at its own input lies below the x = 0 thresholds from ideal
     edges that the model takes, 4.7 to 9.8 ps at tt, 6.7 to 13.5 at ss, up to 4.2 at ff
     (transfer_err_lsb 0.650 / 0.893 / 0.280 LSB against 0.25). By cause: (a) the edges: the
-    start path to slow tap 0 takes 25 / 36 / 16 ps (tt / ss / ff) longer after REF_CK (~40 ps
-    20-80 %) than after an ideal 20 ps edge, the stop path 34 / 49 / 20 ps longer after FB
+    start path to slow tap 0 takes 25 / 36 / 16 ps (tt / ss / ff) longer after REF_CK (88 / 104 / 76 ps
+    rise, 20-80 %, at tt / ss / ff with the TDC's load, scratch decks at 74131ac) than after an ideal 20 ps edge, the stop path 34 / 49 / 20 ps longer after FB
     (~140 ps 20-80 % at tt from the counters' output stage), so the stop path's extra 9 / 13 /
     4 ps lowers every threshold alike (transfer_edges_lsb 0.65 / 0.77 / 0.23); cal_zero sends
     REF's edge down both lines and can't see it. (b) The loading: with real edges a threshold at
@@ -549,7 +549,7 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
 90. **FB's slow edge and the whole-TDC decks' time step (the design review, DR-29)**
     (transfer bench; design runs at fcd289d and b93492d; CI run at 083ce99). (a) FB left the
     counters through a 4 / 2 um inverter with a ~140 ps edge (20-80 %), and the stop path ran
-    9 / 13 / 4 ps slower than the start path after REF_CK's ~40 ps edge (failure 87), an offset
+    9 / 13 / 4 ps slower than the start path after REF_CK's edge (88 / 104 / 76 ps rise at tt / ss / ff with the TDC's load, scratch decks at 74131ac; failure 87), an offset
     that cal_zero can't see. Fix: FB's stage is refbuf's squarer, 2.5 / 1 um then 7.5 / 3 um, on
     refbuf's 30 fF of wire (analog/counters.spice); the real edges' share of the transfer error
     fell from 0.65 / 0.77 / 0.23 LSB to 0.30 / 0.16 / 0.30 (transfer_edges_lsb, design runs at
@@ -594,7 +594,8 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     last slow tap 1560.70 against 1560.73 ps) and the deck took 48.2 s against 67.5. In scratch
     decks of 53 copies on the retiming clock's driver and wire, at tt / ss / ff: clock to q
     0.24 / 0.30 / 0.19 ns; through both clock edges a held 0 rises by at most 17 / 19 / 24 mV
-    and a held 1 falls by under 1 mV; the flops and their driver take 0.18 / 0.17 / 0.20 mW against 0.52 / 0.54 /
+    and a held 1 falls by under 1 mV at q (inside the flop its node z sags to 0.85 to 0.95 V at
+    every clock rise, and q moves up to 85 mV at ff, 125 C: the design review, DR-44); the flops and their driver take 0.18 / 0.17 / 0.20 mW against 0.52 / 0.54 /
     0.57 mW. The TDC takes 1.81 / 2.22 / 2.67 mW against 2.18 / 2.51 / 2.96 (tdc bench, design
     runs at 10cf679). Second, the whole-TDC trims: every trim deck is taps-only (44 s against a whole
     conversion's 56 s at tt), then one whole deck at the trimmed codes converts every input the
@@ -622,3 +623,20 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     the model's --start-rise 4 writes it as the deck does, with a test that the loop then runs
     from cycle 0 as at the fourth rise and that a loop started two cycles late is told apart.
     Lock error 2.16 / 2.79 ps at tt / ss after it (failure 92 for the rest).
+
+## The TDC's two input edges
+
+95. **REF_CK's edge carried the logic's clock, and the comments gave ~40 ps** (the design review,
+    DR-42; scratch decks copying the transfer bench's REF and FB decks with each block's real
+    load, at 74131ac and 77c0139). REF_CK fed the TDC's start input and the logic's clock; its
+    rise was 88 / 104 / 76 ps (20-80 %) at tt / ss / ff with the TDC's load, slower than FB's
+    81 / 96 / 69 ps, and the start path's extra delay is an offset that cal_zero can't see. The
+    REF and FB routes were also counted twice, in refbuf or the counters and again in the TDC.
+    Fix (analog/refbuf.spice, analog/counters.spice): the logic's clock takes its own 2 / 5 um
+    stage from the squarer's first stage, so REF_CK carries only the TDC's start input and its
+    150 um route (held in the TDC); the squarer 1.5 / 3.75 um then 4.5 / 11.25 um, FB's stage
+    3.75 / 1.5 um then 6.6 / 2.4 um. Rises 57.0 / 66.6 / 50.0 ps (REF_CK) against 57.4 / 66.8 /
+    49.6 ps (FB); falls 49.7 / 61.6 / 42.9 against 49.8 / 68.9 / 38.9 ps (FB's fall times
+    nothing). refbuf 54.9 / 51.7 / 60.6 uW, duty 49.16 / 49.31 / 49.01 % (tdc bench's refbuf
+    deck); lsb_ps 14.848, range_ps 475.14 and the TDC's 1.813 mW unchanged (design run tdc at
+    77c0139, tt).
