@@ -46,6 +46,8 @@ rtl-lint: tools
 
 # The logic against its state at commit REF, cycle by cycle, on random TDC words and register
 # writes (tests/rtl/tb_equiv.sv): e_q, e_c, fc, cb, dth and div_sel must match in every cycle.
+# REF has two cycles of latency and the logic three: the loop's signals (e_q, e_c, fc, cb) are
+# compared with the reference's a cycle before, dth and div_sel in the same cycle.
 REF ?= d94b9b7
 rtl-equiv: tools
 	python3 tests/rtl/equiv.py $(REF) build/rtl-equiv +seed=1 +episodes=200

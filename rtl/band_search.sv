@@ -3,7 +3,7 @@ module band_search (
     input  logic              rst_n,    // async, active low
     input  logic              start,    // one cycle: search from cb = 0
     input  logic       [ 1:0] fbcnt,    // Gray count of FB
-    input  logic signed [4:0] code,     // TDC code of the conversion decoded now
+    input  logic signed [4:0] code,     // TDC code decoded now: of the conversion a rise back
     input  logic              sat,      // ... an end code
     output logic       [ 4:0] cb,       // trial band, then the band found
     output logic              restart,  // holds the prescaler and counters in their load state
@@ -14,6 +14,9 @@ module band_search (
   // while the DCO is still fast.
   // Each trial: restart for 2 REF cycles (the DCO settles on its new band, the counters sit
   // in their load state), then a window from the release, so FB starts within the TDC's range.
+  // The window's cycle n decodes the conversion made at its rise n - 1 (q is registered raw at
+  // the rise after its conversion, hatch_ctrl): the first FB after the release is decoded at
+  // n = 2, the drift's last conversion at n = 17, and the drift window ends at n = 18.
   //   cb[4:3]: FB edges in 32 cycles from fbcnt (100 MHz of DCO a count): 34 or more is fast,
   //            30 or less slow; between, the first FB may fall either side of a REF edge, so
   //            the drift below decides.
@@ -49,7 +52,7 @@ module band_search (
     drift     = 6'(c_last) - 6'(c_first);
     drift_mag = drift[5] ? 6'(-drift) : drift;
     top       = bit_n == 3'd4 || bit_n == 3'd3;
-    win_end   = (st == WIN && top) ? n == 6'd36 : n == 6'd17;
+    win_end   = (st == WIN && top) ? n == 6'd36 : n == 6'd18;
     if (out_seen) slow = out_hi;
     else          slow = drift > 6'sd0;
     by_cnt    = top && (cnt >= 6'd34 || cnt <= 6'd30);
@@ -110,19 +113,19 @@ module band_search (
           end
         end
         WIN, CHK: begin
-          // the conversion at n = 1 is the first FB after the release
+          // the conversion decoded at n = 2 is the first FB after the release (made at n = 1)
           n   <= n + 6'd1;
           if (n >= 6'd4) cnt <= cnt + {4'd0, fb_d};   // 32 FB periods from the release
-          if (n == 6'd1) begin
+          if (n == 6'd2) begin
             c_first <= code;
             c_last  <= code;
             n_in    <= '0;
             if (sat) begin out_seen <= 1'b1; out_hi <= !code[4]; end
-          end else if (n >= 6'd2 && n <= 6'd16 && !out_seen) begin
+          end else if (n >= 6'd3 && n <= 6'd17 && !out_seen) begin
             if (sat) begin
               out_seen <= 1'b1;
               out_hi   <= !code[4];
-              n_in     <= 5'(n - 6'd1);
+              n_in     <= 5'(n - 6'd2);
             end else c_last <= code;
           end
           if (win_end) begin

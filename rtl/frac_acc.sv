@@ -5,11 +5,11 @@ module frac_acc (
     input  logic        en,        // CTRL.frac_en, synchronised: fractional mode wanted
     input  logic [ 5:0] k,         // KFRAC, 1..63 (regs refuses 0)
     input  logic        nsel,      // integer mode: 0 -> N = 31, 1 -> N = 32
-    input  logic [ 7:0] fc,        // fine code now, for the room a ratio step needs
-    input  logic        hold,      // a band step is under way
+    input  logic [ 7:0] fc,        // the fine code registered at the next rise, for the room a ratio step needs
+    input  logic        hold,      // a band step is under way from the next rise
     output logic        div_sel,   // 1 -> N = 32
     output logic        active,    // the accumulator runs
-    output logic [ 5:0] res,       // residue of the conversion decoded now, 1/64 Tdco
+    output logic [ 5:0] res,       // residue of this cycle's conversion, 1/64 Tdco
     output logic        go,        // a ratio step takes effect at the next edge
     output logic        sw,        // a ratio step took effect at the last edge: step fc now
     output logic        sw_up,     // ... and it raised the ratio (fc steps down by KN)
@@ -22,7 +22,8 @@ module frac_acc (
   //
   // Fractional: {carry, acc} <= acc + k; div_sel = carry one cycle later. The counters
   // sample div_sel mid-count (DR-6), so the FB edge at REF edge m is late by
-  // -(acc[m-2] - 32)/64 Tdco plus a constant: res is acc two edges back, for the canceller.
+  // -(acc[m-2] - 32)/64 Tdco plus a constant: res is acc two edges back, for the canceller
+  // (hatch_ctrl registers it once more, for the decode in the cycle after the conversion).
   // The running ratio moves towards the wanted one (KFRAC, or 64 nsel in integer mode) by
   // 1/64 a step, each at an edge where acc = 32, so the prediction is 0 across it (SR-3:
   // leaving or changing k waits up to 64 cycles for that residue) and fc steps by KN, well

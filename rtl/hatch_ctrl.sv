@@ -16,8 +16,8 @@ module hatch_ctrl (
     output logic        div_sel,
     output logic        cal_zero,
     output logic        bias_en,
-    output logic [ 9:0] e_obs,     // e_q of the last conversion, LSB/4, signed
-    output logic        sat_obs,   // saturation flag of the last conversion
+    output logic [ 9:0] e_obs,     // e_q of conversion m, registered at rise m + 2, LSB/4, signed
+    output logic        sat_obs,   // its saturation flag, with it
     output logic        lock,      // lock detector: in lock
     output logic        lock_lost, // lock detector: a loss since the loop started
     output logic        band_fail, // a band step was needed past the end of cb
@@ -28,12 +28,26 @@ module hatch_ctrl (
 );
   // hatch_ctrl: the PLL's logic, top level. REF_CK at 100 MHz; register bus on pclk.
   //
-  // Each REF cycle: the TDC starts at the ref_ck rising edge (start edge delayed by dth),
-  // q is retimed on the falling edge, decoded here with the configuration and dither of
-  // that conversion, less the canceller's prediction and the offset, and registered at the
-  // next rising edge; the PI filter's fine code is registered at the rise after (two cycles
-  // of latency, DR-18), so the filter has a whole cycle. frac_acc picks N for the FB period
-  // after next and runs the mode switch; lock_det watches the cancelled error and steps cb.
+  // Three REF cycles of latency (DR-18, DR-30, DR-41). The TDC converts at the ref_ck rise
+  // m (start edge delayed by dth) and its flops retime q at the fall m + 1/2; here
+  //   rise m + 1: q registered raw (q_r), with the configuration and the dither of that
+  //               conversion (cfg_r, dth_r);
+  //   cycle m + 1: decode, the canceller's prediction (the residue of conversion m, res_q)
+  //               and the offset;
+  //   rise m + 2: e_c, e_obs, sat_obs and code_q registered;
+  //   rise m + 3: the PI filter's fine code registered, so the filter has a whole cycle.
+  // q is registered raw, not counted in groups first: q leaves the retiming flops ~0.84 ns
+  // after the REF fall at ss, 125 C, and a raw register leaves it the rest of the half cycle;
+  // the decode and cancel then have a whole cycle from a register (make logic-timing).
+  // Every consumer of a conversion takes it with that conversion's settings: the canceller's
+  // residue, enable, gain and offset, and the loop's settings (run, the switch's and band
+  // steps, G, KN, BSTEP, FC_BASE, INTEG, CB, band_auto) are registered once more, so the filter
+  // and the lock detector act on each conversion as the two-cycle logic did, one cycle later.
+  // The accumulator (div_sel) is not delayed: its room and hold take the fine code and the
+  // band step that the filter and lock_det register at the next rise (fc_d, busy_d), which is
+  // the fc and the band step the two-cycle logic had at that edge.
+  // frac_acc picks N for the FB period after next and runs the mode switch; lock_det watches
+  // the cancelled error and steps cb.
   // loop_en and frac_en cross from pclk through two-flop synchronisers; the other
   // registers are quasi-static. No delays and no initial blocks: d_cosim compiles this.
   // CTRL.seq_en starts seq (cold start): while it is set, the sequencer drives loop_en, the
@@ -81,6 +95,20 @@ module hatch_ctrl (
   logic signed [10:0] e_loop;
   logic        sat_loop, trim_q;
   logic        use_offs;                      // registered select
+  // the third cycle: q and its conversion's settings, then the loop's settings a cycle late
+  logic [51:0] q_r;                           // q, registered raw at the rise after its conversion
+  logic [ 1:0] cfg_r, dth_r;                  // ... its configuration and dither
+  logic [ 5:0] res_q;                         // ... its residue (the canceller, tdc_cal)
+  logic        canc_on_q, lms_q, zero_q;      // the canceller's settings for that conversion
+  logic [12:0] cg_q;
+  logic signed [ 7:0] offs_q;
+  logic        run_q, sw_q, sw_up_q, go_q, room_up_q, room_dn_q, auto_q, trim_q2;
+  logic [ 4:0] cb_in_q;
+  logic [ 9:0] g_q;
+  logic [15:0] kn_q, bstep_q, fc_base_q;
+  logic signed [15:0] integ_q;
+  logic [ 7:0] fc_d;                          // the fine code registered at the next rise
+  logic        busy_d;                        // a band step registered at the next rise
   logic        own_r, s_run_r, s_frac_r, s_nsel_r, calm_r, trim_r;   // seq's, a cycle late
   logic [ 5:0] s_k_r;
   logic [ 1:0] c_dthw;                        // the delay calibration's dither
@@ -123,7 +151,7 @@ module hatch_ctrl (
     cal_zero    = cal_zero_reg || c_zero;
     bias_en     = bias_reg || own;
     e_loop      = e_c;                                // 0 for the trim's conversions (canceller)
-    sat_loop    = sat_obs && !trim_r && !trim_q;
+    sat_loop    = sat_obs && !trim_q && !trim_q2;   // trim_r and trim_q a cycle late
   end
 
   dth_gen u_dth (.ref_ck, .rst_n(rst_ref_n), .en(dither_eff), .fix(c_busy && !c_zero), .fixv(c_dthw), .dth, .dth_app);
@@ -141,26 +169,26 @@ module hatch_ctrl (
                       .cb(bs_cb), .restart, .done(bs_done));
 
   tdc_cal u_cal (.clk(ref_ck), .rst_n(rst_ref_n), .start_d(cd_start), .start_t(ct_start),
-                 .ds_seed(ds_reg), .df_seed(df_reg), .res, .code_q, .e_q_q(e_obs[7:0]), .e_c, .ds(ds_c), .df(df_c),
+                 .ds_seed(ds_reg), .df_seed(df_reg), .res(res_q), .code_q, .e_q_q(e_obs[7:0]), .e_c, .ds(ds_c), .df(df_c),
                  .offs(c_offs), .dth_w(c_dthw), .zero(c_zero), .busy(c_busy), .done(c_done), .fail(c_fail));
 
-  tdc_decode u_dec (.q, .cfg, .dth(dth_app), .code, .e_q, .sat);
+  tdc_decode u_dec (.q(q_r), .cfg(cfg_r), .dth(dth_r), .code, .e_q, .sat);
 
-  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_want), .k(k_want), .nsel(nsel_want), .fc(fc_q),
-                  .hold(band_busy), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
+  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_want), .k(k_want), .nsel(nsel_want), .fc(fc_d),
+                  .hold(busy_d), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
                   .room_dn, .pending);
 
-  canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(frac_on && canc_eff), .lms(lms_eff), .res,
-                    .cg_seed(cg), .e_q, .offs, .zero(trim || trim_r), .e_c, .cg(cg_run));
+  canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(canc_on_q), .lms(lms_q), .res(res_q),
+                    .cg_seed(cg_q), .e_q, .offs(offs_q), .zero(zero_q), .e_c, .cg(cg_run));
 
-  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e(e_loop),
-                  .add(sw || ((band_up || band_dn) && bstep != 16'd0)), .add_neg(sw ? sw_up : band_up),
-                  .step(sw ? kn_eff : bstep), .g(g_eff),
-                  .fc_base(fc_base_eff), .integ(integ_eff), .fc, .fc_q, .i_q88);
+  pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run(run_q), .e(e_loop),
+                  .add(sw_q || ((band_up || band_dn) && bstep_q != 16'd0)), .add_neg(sw_q ? sw_up_q : band_up),
+                  .step(sw_q ? kn_q : bstep_q), .g(g_q),
+                  .fc_base(fc_base_q), .integ(integ_q), .fc, .fc_q, .fc_d, .i_q88);
 
-  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run, .e_c(e_loop), .sat(sat_loop), .fc(fc_q), .blank(sw), .quiet(go), .room_up, .room_dn,
-                   .busy(band_busy),
-                   .band_auto(auto_eff), .cb_reg(cb_in), .cb, .up_q(band_up), .dn_q(band_dn), .lock, .lost(lock_lost),
+  lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run(run_q), .e_c(e_loop), .sat(sat_loop), .fc(fc_q), .blank(sw_q), .quiet(go_q),
+                   .room_up(room_up_q), .room_dn(room_dn_q), .busy(band_busy), .busy_d,
+                   .band_auto(auto_q), .cb_reg(cb_in_q), .cb, .up_q(band_up), .dn_q(band_dn), .lock, .lost(lock_lost),
                    .band_fail);
 
   always_ff @(posedge ref_ck or negedge rst_ref_n)
@@ -179,7 +207,56 @@ module hatch_ctrl (
       s_k_r    <= '0;
       calm_r   <= 1'b0;
       trim_r   <= 1'b0;
+      q_r       <= '0;
+      cfg_r     <= '0;
+      dth_r     <= '0;
+      res_q     <= 6'd32;
+      canc_on_q <= 1'b0;
+      lms_q     <= 1'b0;
+      zero_q    <= 1'b0;
+      cg_q      <= '0;
+      offs_q    <= '0;
+      run_q     <= 1'b0;
+      sw_q      <= 1'b0;
+      sw_up_q   <= 1'b0;
+      go_q      <= 1'b0;
+      room_up_q <= 1'b0;
+      room_dn_q <= 1'b0;
+      auto_q    <= 1'b0;
+      trim_q2   <= 1'b0;
+      cb_in_q   <= '0;
+      g_q       <= '0;
+      kn_q      <= '0;
+      bstep_q   <= '0;
+      fc_base_q <= '0;
+      integ_q   <= '0;
     end else begin
+      // the rise after a conversion: q raw, with that conversion's configuration and dither
+      q_r       <= q;
+      cfg_r     <= cfg;
+      dth_r     <= dth_app;
+      // the settings of the conversion decoded in the next cycle
+      res_q     <= res;
+      canc_on_q <= frac_on && canc_eff;
+      lms_q     <= lms_eff;
+      zero_q    <= trim || trim_r;
+      cg_q      <= cg;
+      offs_q    <= offs;
+      // the loop's settings a cycle late, with the error it takes
+      run_q     <= run;
+      sw_q      <= sw;
+      sw_up_q   <= sw_up;
+      go_q      <= go;
+      room_up_q <= room_up;
+      room_dn_q <= room_dn;
+      auto_q    <= auto_eff;
+      trim_q2   <= trim_q;
+      cb_in_q   <= cb_in;
+      g_q       <= g_eff;
+      kn_q      <= kn_eff;
+      bstep_q   <= bstep;
+      fc_base_q <= fc_base_eff;
+      integ_q   <= integ_eff;
       // the sequencer's settings a cycle late: its state's decode stays off the loop's paths
       own_r    <= own;
       s_run_r  <= s_run;
@@ -199,5 +276,5 @@ module hatch_ctrl (
     end
 
   logic unused_cal;               // G to 1/16 is enough; regs and seq keep it below 64
-  assign unused_cal = ^{norm[15:14], norm[3:0], s_norm[15:14], s_norm[3:0]};
+  assign unused_cal = ^{norm[15:14], norm[3:0], s_norm[15:14], s_norm[3:0], band_busy};  // busy_d serves
 endmodule

@@ -10,6 +10,7 @@ module lock_det (
     input  logic               room_up,   // a ratio step waits for cb + 1 (fc near its top)
     input  logic               room_dn,   // a ratio step waits for cb - 1 (fc near its bottom)
     output logic               busy,      // a band step is under way
+    output logic               busy_d,    // ... from the next rise (busy's next value)
     input  logic               band_auto, // CTRL.band_auto: step cb at a band-edge fine code
     input  logic        [ 4:0] cb_reg,    // CB
     output logic        [ 4:0] cb,        // coarse band to the DCO
@@ -101,4 +102,5 @@ module lock_det (
     end
 
   assign cb = run ? cb_run : cb_reg;
+  assign busy_d = run && (step_up || step_dn);
 endmodule

@@ -11,6 +11,7 @@ module pi_filter (
     input  logic signed [15:0] integ,     // integrator preload, signed Q8.8 fine codes
     output logic        [ 7:0] fc,        // DCO fine code
     output logic        [ 7:0] fc_q,      // fc as registered, for checks inside the logic
+    output logic        [ 7:0] fc_d,      // fc_q's next value, registered at the next rise
     output logic signed [15:0] i_q88      // integrator, Q8.8 (saturates at +-128), for KDCO
 );
   // pi_filter: positional proportional-integral filter to the DCO fine code (DR-5).
@@ -18,12 +19,17 @@ module pi_filter (
   //   e   = e_c / 16                                  phase error in LSB (+ = FB late, DCO slow)
   //   I  <= sat(I - rho G e), or sat(I +- step)       integrator, fine codes, from p a cycle old
   //   fc <= sat(floor(FC_base + I - alpha G e))       I before this cycle's update
-  // G = NORM, fine codes per LSB. Two REF cycles of latency (DR-18): q is retimed on the REF
-  // fall, e_c is registered in hatch_ctrl at the next rise, and fc here at the rise after, so
-  // the decoder has the half cycle after the fall and this filter a whole cycle. The plan's
-  // alpha = 0.05, rho = alpha^2/4 with two cycles give 1.14 MHz (-3 dB), 69 deg, 1.4 dB
-  // peaking; the linear loop x[n+1] = x[n] + fc[n] / G with this filter's alpha = 0.0498 and
-  // the integral a further two cycles late gives 1.11 MHz, 68.6 deg, 1.44 dB. A larger fine
+  // G = NORM, fine codes per LSB. Three REF cycles of latency (DR-18, DR-30, DR-41): the TDC
+  // converts at rise m, q is retimed on the REF fall and registered raw at rise m + 1, e_c is
+  // registered in hatch_ctrl at rise m + 2, and fc here at rise m + 3, so the decoder and the
+  // canceller have a whole cycle from a register and this filter a whole cycle. run, add, step,
+  // G, FC_base and INTEG come registered with the error they act on (hatch_ctrl). The linear
+  // loop x[n+1] = x[n] + fc[n] / G, with fc[n] = -alpha G x[n-3] - rho G sum x[k] over k <= n-5
+  // (the integral a further two cycles late), by this filter's integers alpha = 0.0498 and
+  // rho = 0.000626: open-loop crossover 0.80 MHz, 65.7 deg of phase margin, 1.18 MHz (-3 dB)
+  // and 1.50 dB of peaking, against 68.6 deg, 1.11 MHz and 1.44 dB with two cycles (the plan's
+  // alpha = 0.05, rho = alpha^2/4 give 65.8 deg and 1.19 MHz with three): alpha and rho are
+  // kept. A larger fine
   // code adds capacitance and lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
   // fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
   // the outputs and the loop starts from it.
@@ -149,6 +155,7 @@ module pi_filter (
 
   assign fc   = run ? fc_reg : fc_next;
   assign fc_q = fc_reg;           // = fc while running; keeps the held path out of the checks
+  assign fc_d = fc_next;          // the accumulator's room: the fc of the next cycle
   assign i_q88 = (i_reg[26:23] == 4'b0000 || i_reg[26:23] == 4'b1111) ? i_reg[23:8]
                  : (i_reg[26] ? 16'sh8000 : 16'sh7FFF);
 

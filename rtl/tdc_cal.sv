@@ -5,7 +5,7 @@ module tdc_cal (
     input  logic               start_t,   // one cycle: offset trim
     input  logic        [ 8:0] ds_seed,   // DS
     input  logic        [ 8:0] df_seed,   // DF
-    input  logic        [ 5:0] res,       // residue of the conversion decoded now
+    input  logic        [ 5:0] res,       // residue of the conversion decoded now (a rise back)
     input  logic signed [ 4:0] code_q,    // code of the conversion in e_c (configuration 0)
     input  logic signed [ 7:0] e_q_q,     // its error, LSB/4
     input  logic signed [10:0] e_c,       // cancelled error (gain CG, the target), LSB/16
@@ -46,9 +46,14 @@ module tdc_cal (
   // the corners (0.12 to 0.31 ps a j) and left 3 of the 12 spreads of the logic bench outside.
   // A line that ends at j = 0 or 415, or a search whose slow-line signs were all alike: fail,
   // and both take the seeds again.
-  // Trim: cal_zero for 5 + 256 cycles with the LFSR's dither and the loop's configurations
+  // Trim: cal_zero for 6 + 256 cycles with the LFSR's dither and the loop's configurations
   // (hatch_ctrl); OFFS = mean e_q x 4, LSB/16.
   // Every input is registered (code_q and e_q_q with e_c): no path from q reaches here.
+  // e_c, code_q and e_q_q of conversion m are registered at rise m + 2 (three cycles of
+  // latency, hatch_ctrl): a window's sums take the conversions made at its cycles 6 to 69
+  // (one earlier than the two-cycle logic's, still three or more after its lines' steps at
+  // its rises 2 and 3), and the trim counts the conversions made at its cycles 4 to 258, as
+  // the two-cycle logic did (its cal_zero a cycle longer).
   localparam int NS = 8;         // search windows
   localparam int NB = 3;         // blocks of four windows
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
@@ -276,9 +281,9 @@ module tdc_cal (
             fail <= rail;
             ok   <= !rail;
           end else begin
-            // e_q_q is a cycle late: conversions 4..259 of the trim, as its n counts them
-            if (n >= 9'd5) s_s <= s_s + x_s + 17'(neg_s);
-            if (n == 9'd260) begin
+            // e_q_q is two cycles late: conversions 4..258 of the trim, as its n counts them
+            if (n >= 9'd6) s_s <= s_s + x_s + 17'(neg_s);
+            if (n == 9'd261) begin
               // mean e_q (LSB/4) x 4 = (sum + 32) / 64, floored, to LSB/16 within +-8 LSB
               offs <= s_s[16:13] == 4'b0000 || s_s[16:13] == 4'b1111 ? s_s[13:6]
                     : (s_s[16] ? -8'sd128 : 8'sd127);

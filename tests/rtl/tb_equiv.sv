@@ -14,7 +14,15 @@ module tb_equiv;
   // (the others are quasi-static, written with the loop held: register map). With +seq, CTRL.seq_en is set in half the
   // episodes (cold start), where band search and calibration may differ by design.
   // Compared each REF cycle just before its rising edge: e_q and e_c (inside), fc, cb, dth,
-  // div_sel; and the other outputs, counted apart. Prints "mismatch <signal> = n" for each,
+  // div_sel; and the other outputs, counted apart. The logic has three REF cycles of latency
+  // and a reference with two (make rtl-equiv's REF) has its loop a cycle ahead, so the compare
+  // is delayed: each of the loop's signals of the logic in cycle n (e_q, e_c, fc, cb; e_obs,
+  // sat_obs, lock, lock_lost and band_fail among the others) against the reference's in
+  // cycle n - 1, the values the reference had at the compare before; the TDC's and the
+  // divider's side (dth, div_sel; ds, df, cal_zero, bias_en, frac_on, restart, cal_fail,
+  // ready) and prdata in the same cycle (STATUS's and CG_RUN's reads counted apart: their
+  // loop flags and gain reach the bus a REF cycle later). +nodelay compares every signal in the same cycle
+  // (a reference with three cycles). Prints "mismatch <signal> = n" for each,
   // "cycles = n", "episodes = n", and the cycles in which the reference ran, locked, ran
   // fractional, stepped the ratio or the band. Fixed seed (+seed=n, 1 by default).
   logic        ref_ck = 1'b0, pclk = 1'b0, rst_n = 1'b0, pwrite = 1'b0;
@@ -85,23 +93,52 @@ module tb_equiv;
   end
 
   // comparison, just before each rising edge
-  localparam int NSIG = 8;
-  string names[NSIG] = '{"e_q", "e_c", "fc", "cb", "dth", "div_sel", "other_outputs", "prdata"};
+  localparam int NSIG = 9;
+  string names[NSIG] = '{"e_q", "e_c", "fc", "cb", "dth", "div_sel", "other_outputs", "prdata",
+                         "prdata_status_cg_run"};
   int mism[NSIG] = '{default: 0};
   int cycles = 0, episodes = 0;
   int cov_run = 0, cov_lock = 0, cov_frac = 0, cov_switch = 0, cov_band = 0, cov_sat = 0, cov_lms = 0;
-  bit comparing = 1'b0;
+  bit comparing = 1'b0, have_last = 1'b0, nodelay = 1'b0;
+  // the reference's loop signals at the last compare (the delayed compare)
+  logic [ 7:0] e_q_l;
+  logic [10:0] e_c_l;
+  logic [ 7:0] fc_l;
+  logic [ 4:0] cb_l;
+  logic [ 9:0] e_obs_l;
+  logic [ 4:0] lp_l;       // sat_obs lock lock_lost band_fail, 0
+  localparam logic [11:0] LOOP_FL = 12'b0001_1110_0000;   // fl's sat_obs lock lock_lost band_fail
   always @(posedge ref_ck) if (comparing) begin
     #9.9;
-    cycles++;
-    if (dut.e_q !== ref0.e_q) mism[0]++;
-    if (dut.e_c !== ref0.e_c) mism[1]++;
-    if (fc_n !== fc_r) mism[2]++;
-    if (cb_n !== cb_r) mism[3]++;
-    if (dth_n !== dth_r) mism[4]++;
-    if (fl_n[11] !== fl_r[11]) mism[5]++;
-    if (ds_n !== ds_r || df_n !== df_r || e_obs_n !== e_obs_r || fl_n[10:0] !== fl_r[10:0]) mism[6]++;
-    if (prdata_n !== prdata_r) mism[7]++;
+    if (nodelay || !have_last) begin       // the reference's values of this cycle
+      e_q_l   = ref0.e_q;
+      e_c_l   = ref0.e_c;
+      fc_l    = fc_r;
+      cb_l    = cb_r;
+      e_obs_l = e_obs_r;
+      lp_l    = {fl_r[8:5], 1'b0};
+    end
+    if (have_last || nodelay) begin
+      cycles++;
+      if (dut.e_q !== e_q_l) mism[0]++;
+      if (dut.e_c !== e_c_l) mism[1]++;
+      if (fc_n !== fc_l) mism[2]++;
+      if (cb_n !== cb_l) mism[3]++;
+      if (dth_n !== dth_r) mism[4]++;
+      if (fl_n[11] !== fl_r[11]) mism[5]++;
+      if (ds_n !== ds_r || df_n !== df_r || e_obs_n !== e_obs_l || {fl_n[8:5], 1'b0} !== lp_l
+          || (fl_n[10:0] & ~LOOP_FL[10:0]) !== (fl_r[10:0] & ~LOOP_FL[10:0])) mism[6]++;
+      // STATUS's loop flags and CG_RUN come through the bus's synchroniser, a REF cycle later
+      // with three cycles: counted apart
+      if (prdata_n !== prdata_r) mism[(paddr == 6'h08 || paddr == 6'h0D) && !nodelay ? 8 : 7]++;
+    end
+    have_last = 1'b1;
+    e_q_l   = ref0.e_q;                    // for the next cycle's compare
+    e_c_l   = ref0.e_c;
+    fc_l    = fc_r;
+    cb_l    = cb_r;
+    e_obs_l = e_obs_r;
+    lp_l    = {fl_r[8:5], 1'b0};
     // what the reference did: the loop running, locked, fractional, mode-switch and band steps
     cov_run    += int'(ref0.run);
     cov_lock   += int'(fl_r[7]);
@@ -142,6 +179,7 @@ module tb_equiv;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("episodes=%d", n_ep));
     seq_mode = $test$plusargs("seq");
+    nodelay  = $test$plusargs("nodelay");
     void'($urandom(seed));
     #23 rst_n = 1'b1;
     repeat (4) @(posedge ref_ck);
