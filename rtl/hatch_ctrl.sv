@@ -40,9 +40,11 @@ module hatch_ctrl (
   // after the REF fall at ss, 125 C, and a raw register leaves it the rest of the half cycle;
   // the decode and cancel then have a whole cycle from a register (make logic-timing).
   // Every consumer of a conversion takes it with that conversion's settings: the canceller's
-  // residue, enable, gain and offset, and the loop's settings (run, the switch's and band
-  // steps, G, KN, BSTEP, FC_BASE, INTEG, CB, band_auto) are registered once more, so the filter
-  // and the lock detector act on each conversion as the two-cycle logic did, one cycle later.
+  // residue, enable, LMS and offset, and the loop's run and its steps (the mode switch's, the
+  // room's) are registered once more, so the filter and the lock detector act on each
+  // conversion as the two-cycle logic did, one cycle later. The quasi-static settings (G, KN,
+  // BSTEP, CG, FC_BASE, INTEG, CB, band_auto; written with the loop held) are not: a held
+  // loop's fc and cb follow FC_BASE + INTEG and CB at once, before the first REF edge too.
   // The accumulator (div_sel) is not delayed: its room and hold take the fine code and the
   // band step that the filter and lock_det register at the next rise (fc_d, busy_d), which is
   // the fc and the band step the two-cycle logic had at that edge.
@@ -100,13 +102,8 @@ module hatch_ctrl (
   logic [ 1:0] cfg_r, dth_r;                  // ... its configuration and dither
   logic [ 5:0] res_q;                         // ... its residue (the canceller, tdc_cal)
   logic        canc_on_q, lms_q, zero_q;      // the canceller's settings for that conversion
-  logic [12:0] cg_q;
   logic signed [ 7:0] offs_q;
-  logic        run_q, sw_q, sw_up_q, go_q, room_up_q, room_dn_q, auto_q, trim_q2;
-  logic [ 4:0] cb_in_q;
-  logic [ 9:0] g_q;
-  logic [15:0] kn_q, bstep_q, fc_base_q;
-  logic signed [15:0] integ_q;
+  logic        run_q, sw_q, sw_up_q, go_q, room_up_q, room_dn_q, trim_q2;
   logic [ 7:0] fc_d;                          // the fine code registered at the next rise
   logic        busy_d;                        // a band step registered at the next rise
   logic        own_r, s_run_r, s_frac_r, s_nsel_r, calm_r, trim_r;   // seq's, a cycle late
@@ -179,16 +176,16 @@ module hatch_ctrl (
                   .room_dn, .pending);
 
   canceller u_canc (.clk(ref_ck), .rst_n(rst_ref_n), .en(canc_on_q), .lms(lms_q), .res(res_q),
-                    .cg_seed(cg_q), .e_q, .offs(offs_q), .zero(zero_q), .e_c, .cg(cg_run));
+                    .cg_seed(cg), .e_q, .offs(offs_q), .zero(zero_q), .e_c, .cg(cg_run));
 
   pi_filter u_pi (.clk(ref_ck), .rst_n(rst_ref_n), .run(run_q), .e(e_loop),
-                  .add(sw_q || ((band_up || band_dn) && bstep_q != 16'd0)), .add_neg(sw_q ? sw_up_q : band_up),
-                  .step(sw_q ? kn_q : bstep_q), .g(g_q),
-                  .fc_base(fc_base_q), .integ(integ_q), .fc, .fc_q, .fc_d, .i_q88);
+                  .add(sw_q || ((band_up || band_dn) && bstep != 16'd0)), .add_neg(sw_q ? sw_up_q : band_up),
+                  .step(sw_q ? kn_eff : bstep), .g(g_eff),
+                  .fc_base(fc_base_eff), .integ(integ_eff), .fc, .fc_q, .fc_d, .i_q88);
 
   lock_det u_lock (.clk(ref_ck), .rst_n(rst_ref_n), .run(run_q), .e_c(e_loop), .sat(sat_loop), .fc(fc_q), .blank(sw_q), .quiet(go_q),
                    .room_up(room_up_q), .room_dn(room_dn_q), .busy(band_busy), .busy_d,
-                   .band_auto(auto_q), .cb_reg(cb_in_q), .cb, .up_q(band_up), .dn_q(band_dn), .lock, .lost(lock_lost),
+                   .band_auto(auto_eff), .cb_reg(cb_in), .cb, .up_q(band_up), .dn_q(band_dn), .lock, .lost(lock_lost),
                    .band_fail);
 
   always_ff @(posedge ref_ck or negedge rst_ref_n)
@@ -214,7 +211,6 @@ module hatch_ctrl (
       canc_on_q <= 1'b0;
       lms_q     <= 1'b0;
       zero_q    <= 1'b0;
-      cg_q      <= '0;
       offs_q    <= '0;
       run_q     <= 1'b0;
       sw_q      <= 1'b0;
@@ -222,14 +218,7 @@ module hatch_ctrl (
       go_q      <= 1'b0;
       room_up_q <= 1'b0;
       room_dn_q <= 1'b0;
-      auto_q    <= 1'b0;
       trim_q2   <= 1'b0;
-      cb_in_q   <= '0;
-      g_q       <= '0;
-      kn_q      <= '0;
-      bstep_q   <= '0;
-      fc_base_q <= '0;
-      integ_q   <= '0;
     end else begin
       // the rise after a conversion: q raw, with that conversion's configuration and dither
       q_r       <= q;
@@ -240,23 +229,15 @@ module hatch_ctrl (
       canc_on_q <= frac_on && canc_eff;
       lms_q     <= lms_eff;
       zero_q    <= trim || trim_r;
-      cg_q      <= cg;
       offs_q    <= offs;
-      // the loop's settings a cycle late, with the error it takes
+      // the loop's run and steps a cycle late, with the error they act on
       run_q     <= run;
       sw_q      <= sw;
       sw_up_q   <= sw_up;
       go_q      <= go;
       room_up_q <= room_up;
       room_dn_q <= room_dn;
-      auto_q    <= auto_eff;
       trim_q2   <= trim_q;
-      cb_in_q   <= cb_in;
-      g_q       <= g_eff;
-      kn_q      <= kn_eff;
-      bstep_q   <= bstep;
-      fc_base_q <= fc_base_eff;
-      integ_q   <= integ_eff;
       // the sequencer's settings a cycle late: its state's decode stays off the loop's paths
       own_r    <= own;
       s_run_r  <= s_run;

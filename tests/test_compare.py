@@ -70,8 +70,8 @@ class ModelOutput(unittest.TestCase):
     def test_reads_the_run_a_output(self):
         table = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(sorted(table), list(range(11)))
-        self.assertEqual(table[6]["dt_ps"], -59.2188)
-        self.assertEqual(table[8]["fc"], 135)
+        self.assertEqual(table[6]["dt_ps"], -59.2046)
+        self.assertEqual(table[9]["fc"], 135)
         self.assertEqual(table[6]["e_obs"], -16)
         self.assertEqual(table[10]["f_dco_hz"], 3199220000.0)
 

@@ -64,7 +64,7 @@ Rows built here:
                   - fine-bank quantisation: KDCO of this run's band for 3.2 GHz, white,
                     KDCO^2/12 a REF cycle of frequency error;
                   each through the positional PI loop (alpha = 0.05, rho = alpha^2/4,
-                  G = LSB f_dco f_ref / KDCO, two REF cycles of latency). TDC noise and the
+                  G = LSB f_dco f_ref / KDCO, three REF cycles of latency). TDC noise and the
                   dividers' and clock output's noise are measured later in the run (tdcnoise) for
                   the model's figure and are left out of this cross-check. The divide-by-two passes each edge's
                   time: the jitter in seconds at 1.6 GHz is the DCO's (half its phase in radians).
@@ -93,7 +93,7 @@ STEP_ISF = STEP_LOOP / 2          # the sensitivity deck's: + and - kicks then a
 LSB = 15e-12                      # the TDC's calibrated LSB
 ALPHA = 0.05
 RHO = ALPHA ** 2 / 4
-LATENCY = 2                       # REF cycles from the TDC's edge to the fine code
+LATENCY = 3                       # REF cycles from the TDC's edge to the fine code (rtl/hatch_ctrl.sv)
 F_LO, F_HI = 10e3, 50e6           # the jitter row's band
 RESOLUTION = 0.02                 # div_margin's bisection stops within 2 % of f_dco_max
 # its decks keep 50 steps a cycle: at 25 the dividers miscounted at 5.427 GHz at ff, where they count

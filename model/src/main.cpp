@@ -1,7 +1,7 @@
 // hatch_model: runs the model from a fit file and prints one line a REF cycle.
 //   hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
 //                   [--frac K | --switch K:IN:OUT | --cold WRITES] [--write CYCLE:ADDR:DATA]...
-//                   [--phase | --long] [--quiet] [--rate]
+//                   [--start-rise N] [--phase | --long] [--quiet] [--rate]
 //   hatch_model --map
 // Usage and formats: model/README.md.
 #include <chrono>
@@ -20,7 +20,7 @@ int usage(const char* why) {
                "hatch_model: %s\n"
                "usage: hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] "
                "[--seed S] [--frac K | --switch K:IN:OUT | --cold ADDR:DATA[,ADDR:DATA...]] [--write CYCLE:ADDR:DATA]... "
-               "[--phase | --long] [--quiet] [--rate]\n"
+               "[--start-rise N] [--phase | --long] [--quiet] [--rate]\n"
                "       hatch_model --map\n",
                why);
   return 2;
@@ -110,6 +110,10 @@ int main(int argc, char** argv) {
       if (!has_value || v < 1 || v > 63 || v != std::floor(v)) return usage("--frac needs k, 1..63");
       ++i;
       stim.frac_k = static_cast<int>(v);
+    } else if (a == "--start-rise") {
+      if (!has_value || v < 3 || v > 1000 || v != std::floor(v)) return usage("--start-rise needs a whole number, 3 or above");
+      ++i;
+      stim.start_rise = static_cast<int>(v);
     } else if (a == "--seed") {
       if (!has_value || v < 0 || v != std::floor(v) || v > 9e15) return usage("--seed needs a whole number, 0 or above");
       ++i;
@@ -136,6 +140,7 @@ int main(int argc, char** argv) {
   if (phase && long_lines) return usage("--phase or --long, not both");
   if (stim.frac_k && stim.switch_k) return usage("--frac or --switch, not both");
   if (stim.cold && (stim.frac_k || stim.switch_k)) return usage("--cold runs the sequencer: no --frac or --switch");
+  if (stim.cold && stim.start_rise >= 0) return usage("--cold runs the sequencer: no --start-rise");
   if ((stim.phase_step != 0 || stim.freq_step_ppm != 0) && !step_at_given)
     return usage("a step needs --step-at");
 

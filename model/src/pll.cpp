@@ -25,7 +25,7 @@ constexpr double never = std::numeric_limits<double>::infinity();
 constexpr double t_reset = 0.2e-9;
 constexpr double t_bus0 = 0.25e-9;
 constexpr double t_pclk = 0.05e-9;
-constexpr int cycle0_rise = 3;   // cycle 0: the fourth REF_CK rise after the reset release
+constexpr int cycle0_default = 3;   // cycle 0: the fourth REF_CK rise after the reset release
 
 // Divider: div_sel is sampled when the program count reaches 4, four prescaler periods of
 // 5 DCO cycles into a count, and sets that count's modulus (the divsel bench's rule, DR-6).
@@ -447,6 +447,31 @@ void calibrated_writes(const Fit& fit, int k, std::vector<std::pair<int, int>>& 
     if (a.second < 0 || a.second > 0xFFFF) throw std::runtime_error("a calibrated register is beyond 16 bits");
 }
 
+// The decks' start (Stimulus::start_rise from 3 on): the preload's last CTRL write with loop_en
+// cleared; `ctrl` takes CTRL with loop_en, to be written 2.5 ns after rise start_rise - 2, when
+// the preload sets loop_en (--frac's own CTRL write in cycle 0, `run_ctrl`, moves there too).
+std::vector<std::pair<int, int>> deck_start(std::vector<std::pair<int, int>> w, const Stimulus& s, int& run_ctrl,
+                                            int& ctrl) {
+  ctrl = -1;
+  if (s.start_rise < 0) return w;
+  if (s.start_rise < 3) throw std::runtime_error("the start rise must be 3 or later (loop_en's synchroniser)");
+  if (s.cold) throw std::runtime_error("a cold start runs the sequencer: no start rise");
+  if (run_ctrl >= 0) {
+    ctrl = run_ctrl;
+    run_ctrl = -1;
+    return w;
+  }
+  for (auto it = w.rbegin(); it != w.rend(); ++it)
+    if (it->first == 0x00) {
+      if (it->second & 1) {
+        ctrl = it->second;
+        it->second &= ~1;
+      }
+      break;
+    }
+  return w;
+}
+
 // Fractional mode from the start: the preload's writes with frac_en, canc_en and canc_lms set
 // and loop_en cleared in CTRL, KFRAC = k and the calibrated registers appended, and the DCO's
 // codes for N = 31 + k/64 (cb the band nearest to fc = f_dco_fc, fc to 1/256 in FC_BASE,
@@ -506,7 +531,9 @@ struct Pll::Impl {
   Rng div_rng;
 
   const bool cold;                     // cold start: the stimulus's writes, the DCO from a count's start
+  const int cycle0_rise;               // cycle 0's REF_CK rise after the reset release (0: the first)
   int frac_run_ctrl = -1;              // --frac: CTRL with loop_en, written in cycle 0
+  int deck_ctrl = -1;                  // start_rise: CTRL with loop_en, written after rise start_rise - 2
   std::vector<BusEvent> bus;
   size_t next_bus = 0, preload_end = 0;
   double t_bus = 0;                    // next register-bus event
@@ -533,14 +560,20 @@ struct Pll::Impl {
   double phi_at_rise = 0;
 
   long fb_evals = 0;
-  Cycle rec{};                         // the cycle being completed
+  Cycle rec{};                         // the cycle being completed: its conversion and codes
   bool have_rec = false;
+  Cycle rec2{};                        // the cycle before: waits for its e_obs and e_c (rise k + 2)
+  bool have_rec2 = false;
 
   Impl(const Fit& f, const Stimulus& s, uint64_t seed_)
       : seed(seed_), fit(f), ref(f, seed), dco(f), tdc(fit, seed), dco_noise(f, seed), div_rng(seed, stream_div),
-        cold(s.cold), bus(bus_events(s.cold ? cold_writes(s) : s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload)) {
+        cold(s.cold), cycle0_rise(s.start_rise < 0 ? cycle0_default : s.start_rise),
+        bus(bus_events(deck_start(s.cold ? cold_writes(s) : s.frac_k ? frac_preload(f, s.frac_k, frac_run_ctrl) : f.preload,
+                                  s, frac_run_ctrl, deck_ctrl))) {
     preload_end = bus.size();
     k_first = ref.first_after(t_reset);
+    if (deck_ctrl >= 0)                // loop_en as the decks write it: 2.5 ns after rise start_rise - 2
+      bus_write(bus, std::max(ref.t_ideal(k_first + cycle0_rise - 2) + 2.5e-9, bus.back().t + t_pclk / 4), 0x00, deck_ctrl);
     if (s.phase_step != 0 || s.freq_step_ppm != 0) {
       if (!(s.step_at > 0)) throw std::runtime_error("the step must come after cycle 0's REF_CK rise");
       ref.step(ref.t_ref(k_first + cycle0_rise) + s.step_at / fit.f_ref, s.phase_step, s.freq_step_ppm);
@@ -753,17 +786,25 @@ struct Pll::Impl {
         on_rise(t);
         t_rise = ref.t_ref(++kr);
         Cycle done{};
-        const bool complete = have_rec && k == rec.k + 1;
+        // three cycles of latency: conversion k's q is registered raw at rise k + 1, its e_obs
+        // and e_c at rise k + 2; the cycle's other fields are read at rise k + 1
+        const bool complete = have_rec2 && k == rec2.k + 2;
         if (complete) {
-          done = rec;
-          done.e_obs = logic.e_obs();  // registered at this rise from the last conversion
-          done.dco_cycles = cycles;
+          done = rec2;
+          done.e_obs = logic.e_obs();  // registered at this rise from the conversion two rises back
           done.e_c = logic.e_c();
-          done.lock = logic.lock();
-          done.frac_on = logic.frac_on();
-          done.ready = logic.ready();
-          done.cal_fail = logic.cal_fail();
-          done.seq = logic.seq();
+          have_rec2 = false;
+        }
+        if (have_rec && k == rec.k + 1) {
+          rec2 = rec;
+          rec2.dco_cycles = cycles;
+          rec2.lock = logic.lock();
+          rec2.frac_on = logic.frac_on();
+          rec2.ready = logic.ready();
+          rec2.cal_fail = logic.cal_fail();
+          rec2.seq = logic.seq();
+          have_rec2 = true;
+          have_rec = false;
         }
         if (k >= 0) {
           if (!dco_on) throw std::runtime_error("cycle 0 comes before the preload is written");

@@ -205,7 +205,7 @@ void test_divider() {
 // f(fc) over each REF cycle, x[k+1] = x[k] + N / f - T_ref(k).
 struct Linear {
   double alpha = 0.05, rho = 0.05 * 0.05 / 4;
-  int latency = 2;
+  int latency = 3;                       // rtl/hatch_ctrl.sv: q, then e_c, then fc
   double sign = 1;
 
   std::vector<double> response(const hatch::Fit& fit, const std::vector<double>& t_ref_step, int cycles) const {
@@ -260,7 +260,7 @@ void test_phase_step() {
     const double gap = worst_gap(model, plan.response(fit, period, span));
     const std::string tag = "phase step " + std::to_string(int(step_ps)) + " ps: ";
     const double tol = 0.02 * std::fabs(step);
-    check(gap < tol, tag + "the mean of 32 runs follows the linear loop, two cycles of latency, within 2 % "
+    check(gap < tol, tag + "the mean of 32 runs follows the linear loop, three cycles of latency, within 2 % "
                            "of the step over 40 cycles (worst " + std::to_string(gap * 1e12) + " ps)");
     // the same comparison tells a wrong loop apart
     auto apart = [&](const Linear& wrong, const std::string& what) {
@@ -272,10 +272,10 @@ void test_phase_step() {
     wrong.rho = 4 * plan.rho;
     apart(wrong, "a loop of twice the gain");
     wrong = plan;
-    wrong.latency = 1;
-    apart(wrong, "a latency of one cycle");
-    wrong.latency = 3;
-    apart(wrong, "a latency of three cycles");
+    wrong.latency = 2;
+    apart(wrong, "a latency of two cycles");
+    wrong.latency = 4;
+    apart(wrong, "a latency of four cycles");
     wrong = plan;
     wrong.sign = -1;
     apart(wrong, "the wrong sign");
@@ -324,6 +324,53 @@ void test_repeatable() {
   for (size_t k = 0; k < a.size(); ++k)
     same = same && a[k].e_obs == h[k].e_obs && std::fabs(a[k].t_fb_ref - h[k].t_fb_ref) < 1e-16 && a[k].fc == h[k].fc;
   check(same, "model: REF_CK high at t = 0 gives the same cycles, cycle 0 at the fourth rise");
+}
+
+// The decks' start (failure 94): cycle 0 at the fifth REF_CK rise, loop_en written 2.5 ns after
+// the third (--start-rise 4). Without dither, configuration modulator or noise, the loop from
+// 40 ps off its lock point runs from cycle 0 as with cycle 0 at the fourth rise and loop_en in
+// the preload: the same cycles, each REF_CK rise a period later. A loop whose loop_en is written
+// two cycles late (in cycle 0, cycle 0 at the fourth rise) is told apart.
+void test_start_rise() {
+  hatch::Fit fit = hatch::Fit::read("tests/cases/fit_nominal.fit");
+  fit.fb_offset = 40e-12;
+  for (auto& w : fit.preload)
+    if (w.first == 0x00) w.second = 0x51;            // loop_en, bias_en, nsel: no dither_en, dsm_en
+  const int n = 60;
+  const auto a = run(fit, {}, n);
+  hatch::Stimulus deck;
+  deck.start_rise = 4;
+  const auto b = run(fit, deck, n);
+  hatch::Fit held = fit;
+  for (auto& w : held.preload)
+    if (w.first == 0x00) w.second = 0x50;            // the loop held in the preload
+  hatch::Stimulus late;
+  late.writes.push_back({0, 0x00, 0x51});            // loop_en in cycle 0: the loop two cycles late
+  const auto c = run(held, late, n);
+  bool same = true, moved = false, apart = false;
+  int first = -1;
+  for (int k = 0; k < n; ++k) {
+    same = same && a[k].e_obs == b[k].e_obs && a[k].e_c == b[k].e_c && a[k].fc == b[k].fc &&
+           std::fabs(a[k].t_fb_ref - b[k].t_fb_ref) < 1e-15 && std::fabs(b[k].t_ref - a[k].t_ref - 10e-9) < 1e-15;
+    if (first < 0 && a[k].fc != a[0].fc) first = k;
+    moved = moved || a[k].fc != a[0].fc;
+    apart = apart || a[k].fc != c[k].fc || std::fabs(a[k].t_fb_ref - c[k].t_fb_ref) > 1e-13;
+  }
+  check(same && moved, "start rise 4: the loop runs from cycle 0 as with cycle 0 at the fourth rise (first fc move in cycle " +
+                           std::to_string(first) + ")");
+  check(first == 2, "start rise: the first fc move in cycle 2, from the conversion of cycle -1 (three cycles of latency)");
+  check(apart, "start rise: a loop started two cycles late is told apart");
+  // the decks' start is not before the third rise, nor with a cold start
+  for (int r : {0, 2}) {
+    hatch::Stimulus bad;
+    bad.start_rise = r;
+    try {
+      run(fit, bad, 2);
+      check(false, "start rise " + std::to_string(r) + " fails");
+    } catch (const std::exception& e) {
+      check(has(e.what(), "3 or later"), "start rise " + std::to_string(r) + " fails");
+    }
+  }
 }
 
 
@@ -736,7 +783,8 @@ void test_restart() {
       if (c[r].restart) {
         ++holds;
         if (c[r - 1].restart) no_fb += c[r].t_fb_ref < -0.5e-8;             // the second held conversion: no FB near
-        if (c[r - 1].restart) quiet += fb[r] == fb[r - 1];                  // no FB edge from rise r to r + 1
+        // no FB edge from rise r to r + 1 (cycle j is returned at rise j + 2: e_c's)
+        if (c[r - 1].restart) quiet += r >= 2 && fb[r - 1] == fb[r - 2];
       }
       if (!(c[r - 1].restart && !c[r].restart)) continue;
       ++releases;
@@ -779,7 +827,7 @@ void test_cold() {
   check(ready_at > 2000 && ready_at < 3000 && kept, "cold: ready in cycle " + std::to_string(ready_at) +
                                                         " (20 to 30 us) and locked to the end");
   check(moved, "cold: the calibration moved ds, df (" + std::to_string(c.back().ds) + ", " + std::to_string(c.back().df) + ")");
-  check(zero == 261, "cold: 261 conversions under cal_zero (the trim: 5 + 256), " + std::to_string(zero));
+  check(zero == 262, "cold: 262 conversions under cal_zero (the trim: 6 + 256), " + std::to_string(zero));
   check(c.back().cb == 0 && !c.back().cal_fail && c.back().seq == 10, "cold: band 0, no cal_fail, the sequencer in RUN");
   for (const char* drop : {"zero_x_ps", "line_s_ps"}) {
     std::string text;
@@ -814,6 +862,7 @@ int main() {
     test_phase_step();
     test_freq_step();
     test_repeatable();
+    test_start_rise();
     test_noise();
     test_fractional();
     test_line_codes();

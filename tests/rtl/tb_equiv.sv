@@ -18,7 +18,9 @@ module tb_equiv;
   // and a reference with two (make rtl-equiv's REF) has its loop a cycle ahead, so the compare
   // is delayed: each of the loop's signals of the logic in cycle n (e_q, e_c, fc, cb; e_obs,
   // sat_obs, lock, lock_lost and band_fail among the others) against the reference's in
-  // cycle n - 1, the values the reference had at the compare before; the TDC's and the
+  // cycle n - 1, the values the reference had at the compare before, but fc and cb in the
+  // same cycle while the logic's loop is held (its run a cycle late, dut.run_q = 0): a held
+  // loop's fc and cb are FC_BASE + INTEG and CB at once in both; the TDC's and the
   // divider's side (dth, div_sel; ds, df, cal_zero, bias_en, frac_on, restart, cal_fail,
   // ready) and prdata in the same cycle (STATUS's and CG_RUN's reads counted apart: their
   // loop flags and gain reach the bus a REF cycle later). +nodelay compares every signal in the same cycle
@@ -122,8 +124,8 @@ module tb_equiv;
       cycles++;
       if (dut.e_q !== e_q_l) mism[0]++;
       if (dut.e_c !== e_c_l) mism[1]++;
-      if (fc_n !== fc_l) mism[2]++;
-      if (cb_n !== cb_l) mism[3]++;
+      if (fc_n !== (dut.run_q || nodelay ? fc_l : fc_r)) mism[2]++;
+      if (cb_n !== (dut.run_q || nodelay ? cb_l : cb_r)) mism[3]++;
       if (dth_n !== dth_r) mism[4]++;
       if (fl_n[11] !== fl_r[11]) mism[5]++;
       if (ds_n !== ds_r || df_n !== df_r || e_obs_n !== e_obs_l || {fl_n[8:5], 1'b0} !== lp_l

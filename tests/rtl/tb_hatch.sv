@@ -535,7 +535,8 @@ module tb_hatch;
         @(posedge ref_ck); #0.2;
         dd = dth_start;                            // applied at this start edge
         expect_eq = 4 * int'($floor(xs[i] - real'(dd) / 4.0)) + 2 + dd;
-        @(posedge ref_ck); #0.2;                   // registered at the next rising edge
+        @(posedge ref_ck);                         // q registered raw at the next rising edge,
+        @(posedge ref_ck); #0.2;                   // e_obs at the one after (three cycles)
         if (int'($signed(e_obs)) != expect_eq) begin
           ok = 0; why = $sformatf("x %.2f dth %0d: e_obs %0d, expected %0d", xs[i], dd, $signed(e_obs), expect_eq);
         end
@@ -607,9 +608,10 @@ module tb_hatch;
     report("pi_integrator_preload_no_step", ok, why);
   endtask
 
-  // DR-18: a step in the error reaches fc two rising edges after the conversion that saw it
+  // DR-18, DR-41: a step in the error reaches fc three rising edges after the conversion that
+  // saw it (q registered raw, then e_c, then fc)
   task automatic t_latency();
-    int f0, at1, at2;
+    int f0, at1, at2, at3;
     bit ok;
     model_on = 1'b0; x = -0.5;                     // e = -0.5 LSB, dither off
     bus_write(A_CTRL, 16'(1 << NSEL));
@@ -621,10 +623,11 @@ module tb_hatch;
     repeat (6) @(posedge ref_ck);
     #1 step_pending = 6.0;                         // converted at the next rising edge n
     @(posedge ref_ck); #0.2 f0 = int'(fc);     // edge n
-    @(posedge ref_ck); #0.2 at1 = int'(fc);        // edge n + 1: e registered
-    @(posedge ref_ck); #0.2 at2 = int'(fc);        // edge n + 2: fc moves by -alpha G 6 = -11
-    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - at1 <= -9 && at2 - at1 >= -13;
-    report("pi_latency_two_cycles", ok, $sformatf("fc %0d, %0d, %0d at edges n, n+1, n+2", f0, at1, at2));
+    @(posedge ref_ck); #0.2 at1 = int'(fc);        // edge n + 1: q registered
+    @(posedge ref_ck); #0.2 at2 = int'(fc);        // edge n + 2: e registered
+    @(posedge ref_ck); #0.2 at3 = int'(fc);        // edge n + 3: fc moves by -alpha G 6 = -11
+    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - f0 >= -1 && at2 - f0 <= 1 && at3 - at2 <= -9 && at3 - at2 >= -13;
+    report("pi_latency_three_cycles", ok, $sformatf("fc %0d, %0d, %0d, %0d at edges n, n+1, n+2, n+3", f0, at1, at2, at3));
     bus_write(A_CTRL, 16'(1 << NSEL));
   endtask
 

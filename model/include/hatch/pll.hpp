@@ -95,20 +95,27 @@ struct Stimulus {
   // sequencer runs the rest (band search, calibration, trim, ready)
   bool cold = false;
   std::vector<std::pair<int, int>> cold_writes;
+  // cycle 0 at REF_CK rise start_rise after the reset release (0: the first), as the loop decks
+  // place it; -1: the fourth (3), with loop_en as the preload writes it. From 3 on: the preload's
+  // CTRL is written with loop_en clear and, when the preload sets it, CTRL with loop_en 2.5 ns
+  // after rise start_rise - 2 (as the decks write it), so that the logic's loop_en reaches the
+  // loop at cycle 0's rise (its two-flop synchroniser), as with the fourth rise and the preload.
+  int start_rise = -1;
 };
 
 // One REF cycle k: REF_CK rise k to rise k + 1.
 struct Cycle {
-  long k = 0;                            // 0 = the fourth REF_CK rise after the reset release
+  long k = 0;                            // 0 = the fourth REF_CK rise after the reset release (or start_rise's)
   double t_ref = 0;                      // REF_CK rise, s
   double t_fb_ref = 0;                   // t_fb - t_ref with the nearest FB, s
-  int e_obs = 0;                         // the logic's error of this conversion, LSB/4
+  int e_obs = 0;                         // the logic's error of this conversion, LSB/4, as registered at rise k + 2
   int fc = 0;                            // fine code from this rise to the next
   double f_dco = 0;                      // DCO frequency from this rise to the next, Hz
   int div_sel = 0;                       // the logic's div_sel from this rise to the next
   int n_div = 0;                         // N of the count whose FB this cycle's conversion used
   double dco_cycles = 0;                 // DCO cycles from ideal rise k to ideal rise k + 1
-  int e_c = 0;                           // the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1
+  int e_c = 0;                           // the cancelled error of this conversion, LSB/16, as registered at rise k + 2
+                                         // (q at rise k + 1, decode and cancel in cycle k + 1: three cycles of latency)
   bool lock = false, frac_on = false;    // the lock detector and the accumulator, at rise k + 1
   int cb = 0;                            // coarse band from this rise to the next
   int ds = 0, df = 0;                    // the delay-line codes of this cycle's conversion

@@ -32,7 +32,7 @@ sources it has.
 
 The register bus repeats the loop bench's vectors: reset released at 0.2 ns, a 20 GHz pclk
 from 0.25 ns, three idle periods, then the preload's writes in order. Cycle 0 is the fourth
-REF_CK rise after 0.2 ns, as in the loop bench. The DCO starts when the last write is done: its
+REF_CK rise after 0.2 ns, as in the loop bench, or the rise that `--start-rise` names. The DCO starts when the last write is done: its
 frequency from the logic's cb and fc, its phase such that FB reaches the TDC fb_offset after
 cycle 0's rise (a cold start: at the start of a count). The logic's cb and fc change the DCO
 at the REF_CK rise that registers them.
@@ -41,7 +41,7 @@ at the REF_CK rise that registers them.
 
     hatch_model FIT [--cycles N] [--phase-step PS | --freq-step PPM] [--step-at T] [--seed S]
                     [--frac K | --switch K:IN:OUT | --cold ADDR:DATA[,ADDR:DATA...]]
-                    [--write CYCLE:ADDR:DATA]... [--phase | --long] [--quiet] [--rate]
+                    [--write CYCLE:ADDR:DATA]... [--start-rise N] [--phase | --long] [--quiet] [--rate]
     hatch_model --map
 
 - `--cycles N`: cycles 0 to N - 1 (default 11: the loop bench's 0 to 10).
@@ -72,6 +72,14 @@ at the REF_CK rise that registers them.
   band reaches ready in its own band for restart_delay_ps 250 to 550 ps and 5 of 32 at 0.
 - `--write CYCLE:ADDR:DATA`: a register write 2.5 ns after cycle CYCLE's REF_CK rise; repeated,
   in cycle order.
+- `--start-rise N`: cycle 0 is REF_CK rise N after the reset's release (0 the first; N >= 3;
+  without it, 3), as the loop decks place it (failure 94: N = 4, the fifth rise). The preload's
+  CTRL is written with loop_en clear and, when the preload sets loop_en, CTRL with it 2.5 ns
+  after rise N - 2, as the decks write it; the logic's two-flop synchroniser then starts the
+  loop at cycle 0's rise, as with cycle 0 at the fourth rise and loop_en in the preload
+  (`--frac`'s CTRL write in cycle 0 moves there too). Not with `--cold`. The model's tests
+  check that the cycles are the same as at the fourth rise (no dither, configuration modulator
+  or noise) and that a loop started two cycles late is told apart.
 - `--phase`: cycle lines `k dco_cycles` instead (below); `--long`: the cycle lines with five
   columns more.
 - `--quiet`: no cycle lines; `--rate`: prints `rate = R` (REF cycles per second of the run on one core) at the end.
@@ -92,12 +100,14 @@ rise k to rise k + 1):
     ... dco_cycles ready cal_fail seq ds df                                       (--long --cold)
 
 - `t_ref_ns`: REF_CK's rise k, ns; `t_fb-t_ref_ps`: t_fb - t_ref with the nearest FB edge, ps.
-- `e_obs`: the logic's error of conversion k, signed LSB/4 (e_obs = 4 code + 2 + dth), as registered at rise k + 1.
+- `e_obs`: the logic's error of conversion k, signed LSB/4 (e_obs = 4 code + 2 + dth), as registered at rise k + 2
+  (three cycles of latency: q is registered raw at rise k + 1, decoded and cancelled in cycle k + 1,
+  e_obs and e_c registered at rise k + 2, the fine code at rise k + 3).
 - `fc`, `f_dco_hz`: the fine code and the DCO frequency from rise k to rise k + 1.
 - `dco_cycles`: the DCO cycles from the ideal rise k to the ideal rise k + 1, the ideal rises at
   k T_ref + ref_delay + refbuf_delay (no jitter, no step): the DCO's phase against the clock's
   own time base, printed to 17 digits.
-- `e_c`: the cancelled error the PI filter takes, LSB/16, as registered at rise k + 1; `cb`: the
+- `e_c`: the cancelled error of conversion k that the PI filter takes, LSB/16, as registered at rise k + 2; `cb`: the
   coarse band; `lock`, `frac_on`: the lock detector and the accumulator (fractional mode in
   effect) at rise k + 1.
 - `ready`, `cal_fail`, `seq`: the sequencer's ready, cal_fail and state (IDLE 0, BIAS 1, BAND 2,
