@@ -30,15 +30,19 @@ module hatch_ctrl (
   //
   // Three REF cycles of latency (DR-18, DR-30, DR-41). The TDC converts at the ref_ck rise
   // m (start edge delayed by dth) and its flops retime q at the fall m + 1/2; here
-  //   rise m + 1: q registered raw (q_r), with the configuration and the dither of that
-  //               conversion (cfg_r, dth_r);
-  //   cycle m + 1: decode, the canceller's prediction (the residue of conversion m, res_q)
-  //               and the offset;
+  //   fall to rise m + 1: tdc_count takes the configuration's 32 comparators of q in four
+  //               groups of eight; the counts registered at rise m + 1 (n8_r), with the
+  //               conversion's dither (dth_r);
+  //   cycle m + 1: the counts' sum, code, error (tdc_decode), the canceller's prediction (the
+  //               residue of conversion m, res_q) and the offset;
   //   rise m + 2: e_c, e_obs, sat_obs and code_q registered;
   //   rise m + 3: the PI filter's fine code registered, so the filter has a whole cycle.
-  // q is registered raw, not counted in groups first: q leaves the retiming flops ~0.84 ns
-  // after the REF fall at ss, 125 C, and a raw register leaves it the rest of the half cycle;
-  // the decode and cancel then have a whole cycle from a register (make logic-timing).
+  // q is counted in groups of eight before the register, not registered raw: with q raw
+  // (52 flops, the configuration with it) the whole decode and cancel took 12.98 ns from the
+  // register at the slow corner, slack -3.25 ns against the cycle, while the selection and
+  // the eights fit in the half cycle after q leaves the retiming flops (~0.84 ns after the
+  // REF fall at ss, 125 C), and the sums and the cancel in the next cycle (make logic-timing,
+  // sky130_fd_sc_hd__ss_100C_1v60; the figures in tools/logic_timing.tcl).
   // Every consumer of a conversion takes it with that conversion's settings: the canceller's
   // residue, enable, LMS and offset, and the loop's run and its steps (the mode switch's, the
   // room's) are registered once more, so the filter and the lock detector act on each
@@ -98,8 +102,8 @@ module hatch_ctrl (
   logic        sat_loop, trim_q;
   logic        use_offs;                      // registered select
   // the third cycle: q and its conversion's settings, then the loop's settings a cycle late
-  logic [51:0] q_r;                           // q, registered raw at the rise after its conversion
-  logic [ 1:0] cfg_r, dth_r;                  // ... its configuration and dither
+  logic [15:0] n8, n8_r;                      // q's counts in groups of eight, and at the next rise
+  logic [ 1:0] dth_r;                         // ... with the conversion's dither
   logic [ 5:0] res_q;                         // ... its residue (the canceller, tdc_cal)
   logic        canc_on_q, lms_q, zero_q;      // the canceller's settings for that conversion
   logic signed [ 7:0] offs_q;
@@ -169,7 +173,9 @@ module hatch_ctrl (
                  .ds_seed(ds_reg), .df_seed(df_reg), .res(res_q), .code_q, .e_q_q(e_obs[7:0]), .e_c, .ds(ds_c), .df(df_c),
                  .offs(c_offs), .dth_w(c_dthw), .zero(c_zero), .busy(c_busy), .done(c_done), .fail(c_fail));
 
-  tdc_decode u_dec (.q(q_r), .cfg(cfg_r), .dth(dth_r), .code, .e_q, .sat);
+  tdc_count u_cnt (.q, .cfg, .n8);
+
+  tdc_decode u_dec (.n8(n8_r), .dth(dth_r), .code, .e_q, .sat);
 
   frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_want), .k(k_want), .nsel(nsel_want), .fc(fc_d),
                   .hold(busy_d), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
@@ -204,8 +210,7 @@ module hatch_ctrl (
       s_k_r    <= '0;
       calm_r   <= 1'b0;
       trim_r   <= 1'b0;
-      q_r       <= '0;
-      cfg_r     <= '0;
+      n8_r      <= '0;
       dth_r     <= '0;
       res_q     <= 6'd32;
       canc_on_q <= 1'b0;
@@ -220,9 +225,8 @@ module hatch_ctrl (
       room_dn_q <= 1'b0;
       trim_q2   <= 1'b0;
     end else begin
-      // the rise after a conversion: q raw, with that conversion's configuration and dither
-      q_r       <= q;
-      cfg_r     <= cfg;
+      // the rise after a conversion: q's counts in this configuration, with its dither
+      n8_r      <= n8;
       dth_r     <= dth_app;
       // the settings of the conversion decoded in the next cycle
       res_q     <= res;

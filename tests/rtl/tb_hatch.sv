@@ -98,7 +98,9 @@ module tb_hatch;
   logic signed [ 4:0] d_code;
   logic signed [ 7:0] d_eq;
   logic               d_sat;
-  tdc_decode u_dec (.q(d_q), .cfg(d_cfg), .dth(d_dth), .code(d_code), .e_q(d_eq), .sat(d_sat));
+  logic [15:0] d_n8;
+  tdc_count  u_cnt (.q(d_q), .cfg(d_cfg), .n8(d_n8));
+  tdc_decode u_dec (.n8(d_n8), .dth(d_dth), .code(d_code), .e_q(d_eq), .sat(d_sat));
 
   // clocks
   logic ref_ck = 1'b0, pclk = 1'b0;
