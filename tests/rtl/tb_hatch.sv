@@ -755,6 +755,145 @@ module tb_hatch;
     stop_loop();
   endtask
 
+  // DR-47: the lock detector's windows at their edges, both signs. The TDC's input x held (no
+  // plant), integer mode, no dither or canceller, so the cancelled error is exact:
+  //   e_c = 4 e_q - OFFS = 16 code + 8 - OFFS  (LSB/16),  code = floor(x)
+  // and OFFS places it on either side of each edge: lock within +-2 LSB (|e_c| <= 32), loss
+  // beyond +-12 LSB (|e_c| > 192).
+  task automatic run_held_x(input real xv, input int offs_v, input logic [15:0] fcb, input logic [15:0] extra);
+    model_on = 1'b0; x = xv;
+    bus_write(A_CTRL, 16'(1 << NSEL));
+    bus_write(A_CB, 16'd16);
+    bus_write(A_FC_BASE, fcb);
+    bus_write(A_INTEG, 16'h0000);
+    bus_write(A_NORM, 16'(NORM_Q88));
+    bus_write(A_BSTEP, 16'(BSTEP_Q88));
+    bus_write(A_OFFS, 16'(offs_v));
+    repeat (4) @(posedge ref_ck);
+    bus_write(A_CTRL, 16'(1 << NSEL | 1 << LOOP_EN) | extra);
+  endtask
+
+  task automatic end_held_x();
+    bus_write(A_CTRL, 16'(1 << NSEL));
+    bus_write(A_OFFS, 16'h0000);
+    bus_write(A_FC_BASE, 16'h8000);
+    repeat (4) @(posedge ref_ck);
+  endtask
+
+  // cycles until lock within a limit (limit + 1: none), and whether lost was seen
+  task automatic count_lock(input int limit, output int n, output bit lost_seen);
+    n = 0; lost_seen = 1'b0;
+    while (n <= limit) begin
+      @(posedge ref_ck); #0.2;
+      if (lock_lost === 1'b1) lost_seen = 1'b1;
+      if (lock === 1'b1) break;
+      n++;
+    end
+  endtask
+
+  task automatic t_lock_window();
+    // (x, OFFS, e_c, inside): e_c = +32 / -32 inside, +33 / -33 outside
+    real xs[4] = '{1.5, 1.5, -2.5, -2.5};
+    int  os[4] = '{-8, -9, -8, -7};
+    int  ec[4] = '{32, 33, -32, -33};
+    bit  in[4] = '{1'b1, 1'b0, 1'b1, 1'b0};
+    bit ok = 1, lost_seen;
+    string why = "";
+    int n;
+    foreach (xs[i]) begin
+      run_held_x(xs[i], os[i], 16'h8000, 16'h0000);
+      count_lock(400, n, lost_seen);
+      if (dut.e_c !== 11'(ec[i])) begin ok = 0; why = $sformatf("e_c %0d, wanted %0d", $signed(dut.e_c), ec[i]); end
+      else if (in[i] && !(n >= 64 && n <= 80)) begin ok = 0; why = $sformatf("e_c %0d: lock after %0d cycles", ec[i], n); end
+      else if (!in[i] && n <= 400) begin ok = 0; why = $sformatf("e_c %0d: lock after %0d cycles", ec[i], n); end
+      $display("# lock window: e_c %0d LSB/16, %s", ec[i], n <= 400 ? $sformatf("lock after %0d cycles", n) : "no lock in 400 cycles");
+      end_held_x();
+    end
+    report("dr47_lock_window_edges_both_signs", ok, why);
+  endtask
+
+  task automatic t_loss_window();
+    // e_c = +192 / -192 inside, +193 / -193 beyond: 8 cycles in a row beyond is a loss
+    real xs[4] = '{11.5, 11.5, -12.5, -12.5};
+    int  os[4] = '{-8, -9, -8, -7};
+    int  ec[4] = '{192, 193, -192, -193};
+    bit  in[4] = '{1'b1, 1'b0, 1'b1, 1'b0};
+    bit ok = 1, lost_seen;
+    string why = "";
+    int n_lost;
+    foreach (xs[i]) begin
+      run_held_x(xs[i], os[i], 16'h8000, 16'h0000);
+      n_lost = -1;
+      for (int n = 0; n < 60; n++) begin
+        @(posedge ref_ck); #0.2;
+        if (lock_lost === 1'b1 && n_lost < 0) n_lost = n;
+      end
+      if (dut.e_c !== 11'(ec[i]) || sat_obs !== 1'b0) begin
+        ok = 0; why = $sformatf("e_c %0d sat %b, wanted %0d", $signed(dut.e_c), sat_obs, ec[i]);
+      end else if (in[i] && n_lost >= 0) begin ok = 0; why = $sformatf("e_c %0d: lost after %0d cycles", ec[i], n_lost); end
+      else if (!in[i] && !(n_lost >= 8 && n_lost <= 16)) begin ok = 0; why = $sformatf("e_c %0d: lost after %0d cycles", ec[i], n_lost); end
+      $display("# loss window: e_c %0d LSB/16, %s", ec[i], n_lost >= 0 ? $sformatf("lost after %0d cycles", n_lost) : "no loss in 60 cycles");
+      end_held_x();
+    end
+    report("dr47_loss_window_edges_both_signs", ok, why);
+  endtask
+
+  task automatic t_lock_transient();
+    // e_c = 0 held, then a transient of 5 LSB of each sign for two cycles 40 cycles into the
+    // wait: lock only 64 good cycles after it
+    real xt[2] = '{5.5, -4.5};                     // e_c +80 and -80 with OFFS = 8
+    bit ok = 1, lost_seen;
+    string why = "";
+    int n, n0;
+    run_held_x(0.5, 8, 16'h8000, 16'h0000);
+    count_lock(200, n0, lost_seen);                // with no transient
+    end_held_x();
+    foreach (xt[i]) begin
+      run_held_x(0.5, 8, 16'h8000, 16'h0000);
+      repeat (40) @(posedge ref_ck);
+      #1 x = xt[i];
+      repeat (2) @(posedge ref_ck);
+      #1 x = 0.5;
+      count_lock(300, n, lost_seen);
+      // the transient's two conversions reach e_c 2 cycles later: lock 64 cycles after them
+      if (!(n + 42 >= 40 + 2 + 64 && n + 42 <= 40 + 2 + 64 + 8) || lost_seen) begin
+        ok = 0; why = $sformatf("transient %.1f LSB: lock %0d cycles after it (lost %b)", xt[i] - 0.5, n, lost_seen);
+      end
+      $display("# lock wait: %0d cycles with no transient; a transient of %.0f LSB 40 cycles in: lock %0d cycles after its end",
+               n0, xt[i] - 0.5, n);
+      end_held_x();
+    end
+    if (!(n0 >= 64 && n0 <= 80)) begin ok = 0; why = $sformatf("no transient: lock after %0d cycles", n0); end
+    report("dr47_transient_during_lock_wait_each_sign", ok, why);
+  endtask
+
+  task automatic t_band_edge_codes();
+    // e_c = 0 (x 0.5, OFFS 8): fc = FC_BASE while running. fc >= 243 or <= 12 for 8 cycles
+    // steps cb (up at the top, down at the bottom); 242 and 13 do not
+    logic [15:0] fcb[4] = '{16'hF300, 16'hF200, 16'h0C00, 16'h0D00};   // 243, 242, 12, 13
+    int  cb_want[4] = '{17, 16, 15, 16};
+    bit ok = 1;
+    string why = "";
+    int n_step;
+    foreach (fcb[i]) begin
+      run_held_x(0.5, 8, fcb[i], 16'(1 << BAND_AUTO));
+      n_step = -1;
+      for (int n = 0; n < 100; n++) begin
+        @(posedge ref_ck); #0.2;
+        if (int'(cb) != 16 && n_step < 0) n_step = n;
+      end
+      if (int'(cb) != cb_want[i] || lock_lost !== 1'b0 || band_fail !== 1'b0) begin
+        ok = 0; why = $sformatf("fc %0d: cb %0d (wanted %0d), lost %b, band_fail %b", fcb[i] >> 8, cb, cb_want[i], lock_lost, band_fail);
+      end else if (cb_want[i] != 16 && !(n_step >= 8 && n_step <= 16)) begin
+        ok = 0; why = $sformatf("fc %0d: band step after %0d cycles", fcb[i] >> 8, n_step);
+      end
+      $display("# band edge: fc %0d, cb %0d after 100 cycles%s", fcb[i] >> 8, cb,
+               n_step >= 0 ? $sformatf(" (stepped after %0d cycles, fc now %0d)", n_step, fc) : "");
+      end_held_x();
+    end
+    report("dr47_band_edge_fine_code_both_ends", ok, why);
+  endtask
+
   // DR-4: into fractional mode (k = 56, fc 128 -> ~224) and back, peak error of each switch
   task automatic t_mode_switch();
     real pk_in, pk_out;
@@ -1176,6 +1315,10 @@ module tb_hatch;
     t_freq_step();
     t_regs_new();
     t_lock_loss();
+    t_lock_window();
+    t_loss_window();
+    t_lock_transient();
+    t_band_edge_codes();
     t_mode_switch();
     t_canceller_lms();
     t_sr3_leave_residues();
