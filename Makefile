@@ -54,8 +54,11 @@ rtl-equiv: tools
 
 # Setup timing of the logic at the slow Liberty corner (ss, 100 C, 1.60 V): Yosys maps hatch_ctrl
 # to sky130_fd_sc_hd as the logic bench does, OpenSTA times it with REF_CK at 10 ns
-# (tools/logic_timing.tcl). Prints the worst paths, the q paths' slack, ref_ck_wns_ns, and fails
-# on a negative slack; the report is build/logic-timing/report.txt. LIB_TIMING=$(LIB_TT) times tt.
+# (tools/logic_timing.tcl; q's input delay from tools/retime_clk_q.py). Prints the worst paths from q,
+# from q's counts' registers and register to register, q_slack_ns and reg_to_reg_slack_ns, and fails
+# when a q path's slack is negative; the register-to-register paths (the filter's product and adders)
+# are left to the logic's flow and printed only. The report is build/logic-timing/report.txt.
+# LIB_TIMING=$(LIB_TT) times tt.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 LIB_TT := $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 LIB_TIMING ?= $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -2,16 +2,26 @@
 
     python3 tools/logic_timing.py REPORT
 
-Prints the worst REF_CK path register to register and from the TDC's q, each register named
-by its bus (bits merged), the slack against the 10 ns period, and
-ref_ck_reg_to_reg_ns = the worst path's data arrival (clock to q and logic) and
-ref_ck_q_to_reg_ns = the same from q's launch on the falling edge. Exits 1 when the report
-has no such line (a failed run is never a pass) and 3 when a path misses its clock.
+Prints the worst REF_CK paths register to register, from the TDC's q, and from q's counts'
+registers (the decode and cancel), each register named by its bus (bits merged), the slack
+against the 10 ns period, and the figures
+  ref_ck_q_to_reg_ns   the worst path from q, from q's launch at the REF_CK fall (5 ns)
+  ref_ck_q_stage_ns    the worst path from q's counts' registers (clock to q and logic)
+  ref_ck_reg_to_reg_ns the worst path register to register
+  q_slack_ns           the q paths' worst slack (the two above from q)
+  reg_to_reg_slack_ns  the worst slack register to register.
+Exits 1 when the report lacks any of the three kinds (a failed run is never a pass) and 3 when
+a q path misses its clock. The register-to-register paths (the filter's product and adders, and
+what hangs off them) are left to the logic's flow: their slack is printed as a figure and does
+not fail the target on its own.
 """
 import re
 import sys
 
-LINE = re.compile(r"^(reg_to_reg|q_to_reg) \d+: (\S+) -> (\S+)  arrival (-?[\d.]+) ns  slack (-?[\d.]+) ns$")
+LINE = re.compile(r"^(reg_to_reg|q_to_reg|q_stage) \d+: (\S+) -> (\S+)  arrival (-?[\d.]+) ns  slack (-?[\d.]+) ns$")
+KINDS = (("q_to_reg", "from q (launched at the REF_CK fall, 5 ns)", 5.0),
+         ("q_stage", "from q's counts' registers (decode and cancel)", 0.0),
+         ("reg_to_reg", "register to register (left to the flow)", 0.0))
 
 
 def bus(name):
@@ -19,8 +29,8 @@ def bus(name):
 
 
 def parse(text):
-    """{kind: [(start bus, end bus, arrival, slack), ...]} in the report's order, worst first."""
-    paths = {"reg_to_reg": [], "q_to_reg": []}
+    """{kind: [(start bus, end bus, arrival, slack), ...]}, worst first."""
+    paths = {kind: [] for kind, _, _ in KINDS}
     for line in text.splitlines():
         m = LINE.match(line)
         if m:
@@ -43,8 +53,7 @@ def main(argv):
     except (OSError, ValueError) as err:
         print(f"logic_timing: {err}")
         return 1
-    for kind, label, launch in (("reg_to_reg", "register to register", 0.0),
-                                ("q_to_reg", "from q (launched at the REF_CK fall, 5 ns)", 5.0)):
+    for kind, label, launch in KINDS:
         seen = set()
         print(f"worst paths {label}:")
         for start, end, arrival, slack in paths[kind]:
@@ -53,9 +62,14 @@ def main(argv):
             seen.add((start, end))
             if len(seen) <= 6:
                 print(f"  {start} -> {end}: {arrival - launch:.3f} ns, slack {slack:.3f} ns")
-        worst = paths[kind][0]
-        print(f"ref_ck_{kind}_ns = {worst[2] - launch:.3f}")
-    return 3 if min(p[0][3] for p in paths.values()) < 0 else 0
+        print(f"ref_ck_{kind}_ns = {paths[kind][0][2] - launch:.3f}")
+    q_slack = min(paths["q_to_reg"][0][3], paths["q_stage"][0][3])
+    print(f"q_slack_ns = {q_slack:.3f}")
+    print(f"reg_to_reg_slack_ns = {paths['reg_to_reg'][0][3]:.3f}")
+    if q_slack < 0:
+        print("logic_timing: a q path misses the REF_CK period")
+        return 3
+    return 0
 
 
 if __name__ == "__main__":
