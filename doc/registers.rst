@@ -37,7 +37,8 @@ Ports
    * - q
      - in
      - 52
-     - TDC comparators, retimed on the REF falling edge
+     - TDC comparators, retimed on the REF falling edge; counted in the half cycle after it
+       and registered at the next rise (three REF cycles of latency, below)
    * - fbcnt
      - in
      - 2
@@ -74,11 +75,12 @@ Ports
    * - e_obs
      - out
      - 10
-     - raw phase error of the last conversion, signed, LSB/4: e_q = 4 code + 2 + dth
+     - raw phase error of a conversion, signed, LSB/4: e_q = 4 code + 2 + dth; the conversion
+       started at REF rise m reads here from rise m + 2, with e_c
    * - sat_obs
      - out
      - 1
-     - the last conversion gave an end code (all or none of the 32 thresholds passed)
+     - the conversion in e_obs gave an end code (all or none of the 32 thresholds passed)
    * - lock
      - out
      - 1
@@ -306,7 +308,10 @@ Clock domains
 -------------
 
 loop_en and frac_en enter the ``ref_ck`` domain through two-flop synchronisers: a change
-reaches the loop at the second ``ref_ck`` rising edge after the ``pclk`` edge that wrote it.
+reaches the loop at the second ``ref_ck`` rising edge after the ``pclk`` edge that wrote it
+(the accumulator and the held fc and cb then; the filter and the lock detector, which take
+it with the error of the conversion before, at the rise after: the first fc update comes a
+further rise later, from the conversion made at the rise before loop_en reached the loop).
 All other fields are quasi-static: write them while the loop is held, or, for canc_en,
 canc_lms, band_auto, KN, BSTEP and OFFS, while no mode switch is under way.
 
@@ -319,9 +324,17 @@ Fixed point in the loop
 
    * - quantity
      - format
+   * - pipeline
+     - three REF cycles of latency (DR-18, DR-30, DR-41): the conversion started at REF rise
+       m is retimed at the fall, its configuration's 32 comparators counted in four groups
+       of eight and registered with its dither at rise m + 1; code, e_q and e_c follow in
+       that cycle and are registered at rise m + 2; fc at rise m + 3. The canceller takes
+       the residue, enable, LMS and offset of the conversion; the filter and the lock
+       detector take run, the ratio step and the room's band step a cycle late, with the
+       error they act on
    * - TDC code
      - signed, -16..+15 LSB; e_q = 4 code + 2 + dth in LSB/4 (-62..+65), registered at the
-       REF rise after the conversion's falling-edge retiming
+       second REF rise after the conversion (e_obs)
    * - cancelled error e_c
      - 4 e_q + (residue - 32) x CG_RUN / 2^10 (CG_RUN to 1/32 LSB, floored) - OFFS, signed
        LSB/16, registered with e_q
@@ -335,7 +348,9 @@ Fixed point in the loop
        mode-switch fc step (+-KN) or band preset (+-BSTEP) replaces one cycle's update
    * - fc
      - floor(FC_BASE + integrator - alpha G e), clipped to 0..255, registered at the REF rise
-       after e_c: two REF cycles from conversion to fc (DR-18)
+       after e_c: three REF cycles from conversion to fc; the integrator takes rho G e a
+       cycle after the proportional path. By the linear loop with these integers: 65.7 deg
+       of phase margin, 1.18 MHz (-3 dB), 1.50 dB of peaking (68.6 deg, 1.11 MHz with two)
 
 Lock detection
 --------------
@@ -353,8 +368,9 @@ Mode switch
 The wanted ratio is KFRAC/64 above 31 with frac_en = 1, or 64 nsel/64 with frac_en = 0. With
 the loop running, the running ratio moves towards it by 1/64 a step, each at a REF edge
 where the accumulator's residue is 32/64, so the canceller's prediction is 0 across it (at
-most 64 cycles of wait a step, SR-3). Each step moves fc by KN at the edge after, when the
-new ratio reaches the counters. A step that would leave fc within 13 codes of an end first
+most 64 cycles of wait a step, SR-3). Each step moves fc by KN two edges after, with the
+error of the conversions made at the old ratio (three cycles of latency); whether a step has
+room is judged on the fc registered at the step's edge. A step that would leave fc within 13 codes of an end first
 gets a band step (cb by one, fc preset by BSTEP), so the DCO moves monotonically within
 3.10..3.20 GHz and no trial band is run on the live clock (SR-4). With band_auto = 0 the
 ramp waits at the last ratio that fits, with STATUS.pending set; a band step needed past
@@ -385,7 +401,7 @@ codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
    windows of sign-LMS on j, each line by its own sign (20 windows of 72 cycles, 14.4 us); a
    search whose slow-line signs were all alike, or a j at 0 or 415, sets cal_fail and holds
    the loop with the seeds;
-7. offset trim: cal_zero for 261 cycles, the loop's error held at 0, OFFS = the mean of 256
+7. offset trim: cal_zero for 262 cycles, the loop's error held at 0, OFFS = the mean of 256
    conversions through the dither, in LSB/16; it replaces OFFS while the sequencer runs;
 8. lock again (lock and 64 cycles, or 1024), then the wanted ratio by the mode switch, lock
    and 200 cycles: ready.
