@@ -88,7 +88,7 @@ signoff: tools
 	grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: unit rtl-lint signoff
+test: unit rtl-lint logic-timing signoff
 
 clean:
 	rm -rf build

@@ -542,7 +542,8 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     deck's conversion 39 ns in still read -9 LSB/4 at ss, where the settled ones read -4 to -6.
     ff was not run with the fifth or sixth edge. Not applied: model_phase_step, met with two cycles, would miss at
     ss; the deck's start and the model's drift before the step are the next causes to mend. Its
-    own failure note on the branch is numbered 91.
+    own failure note on the branch is numbered 91. The branch was not
+    recovered into main's history; the third cycle was rebuilt from this note (failure 96).
 
 ## The transfer's causes
 
@@ -640,3 +641,23 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     nothing). refbuf 54.9 / 51.7 / 60.6 uW, duty 49.16 / 49.31 / 49.01 % (tdc bench's refbuf
     deck); lsb_ps 14.848, range_ps 475.14 and the TDC's 1.813 mW unchanged (design run tdc at
     77c0139, tt).
+
+## The third cycle of latency, rebuilt
+
+96. **q registered raw at the rise after its conversion left decode and cancel too little time**
+    (the design review, DR-41; branch pipe3, rebuilt from failure 92, merged at dd214ae). With the
+    52 bits, their configuration and dither registered raw at REF's rise, the decode and cancel
+    took 12.98 ns from that register at ss, slack -3.25 ns (`make logic-timing` on the branch).
+    Fix (rtl/tdc_count.sv): the configuration's 32 comparators are counted in four groups of eight
+    in the half cycle after the REF fall, and the counts are registered at rise m + 1 with the
+    dither; e_c at m + 2, fc at m + 3. With the retiming flop's clock to q at ss, 125 C on its
+    driver (tools/retime_clk_q.py: 0.797 ns after the fall, input delay 5.80 ns): q to the counts
+    4.205 ns after the fall, slack +0.541 ns; the counts to e_c 9.251 ns, +0.347 ns; register to
+    register 26.173 ns, -16.615 ns (g_eff to the fractional accumulator through the room and hold
+    lookahead, kept because without it 3014 div_sel cycles differ from the reference; 19.14 ns
+    without it), left to the flow (`make logic-timing` at f514fc7). `make rtl-equiv` identical over
+    179,716 cycles with the delayed compare; phase margin 65.7 degrees and 1.18 MHz by the
+    filter's integers; the logic bench 57 cases, one listed miss (5964 cells; design run rtl at
+    8404a85). The loop benches were not realigned with it, and CI's run of 8404a85 stopped on them
+    (failure 97).
+
