@@ -661,3 +661,20 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     8404a85). The loop benches were not realigned with it, and CI's run of 8404a85 stopped on them
     (failure 97).
 
+
+## The cold start at ff
+
+98. **Band search takes band 17 at ff, where the DCO can't reach 3.2 GHz** (the model's cold
+    start on the fit of design run pll at ff, 8404a85: ready in cycle 6851, coldstart_us 68.56
+    against the row's 30). After refbuf took the logic's clock stage (failure 95), REF_CK rises
+    6149.8 ps after the source's zero crossing at ff, against 6089.4 before, and the restart's
+    release reaches the prescaler 57 ps after its edge, outside the 250 to 550 ps in which band
+    search holds (failure 59). After the restart at band 16 (3.184 GHz, FB slipping +50 ps a
+    cycle) the first FB came 216 ps early, and the search read the band as fast twice, stepping
+    to band 24 and ending in 17 (3.1725 GHz at fc 109). LOCK1 ran out unlocked and the sequence
+    went on: the delay calibration ran on an unlocked loop and left ds, df at 196, 135 against
+    the transistor trim's 355, 338, and LOCK2 walked the fine code to the band's edge twice, band
+    17 to 16 to 15, before lock. spe_ps read 2.87 ps after it. Not mended here: the restart
+    released in the analog with the logic's real delays, and a band search that holds for any
+    restart delay, are the restart's own work (the design review, DR-31, DR-38); pending
+    `hatch:spec:coldstart`.
