@@ -219,12 +219,12 @@ a large share; **low** costs margin or clarity.
      - two benches, ``loop`` and ``loop_b``, each with its own tuning and fit; tuning by secant steps; lead-in only what the logic's reset needs. The TDC's devices are ~90 % of a point's cost; ``.options bypass=1`` moved the DCO by 2 % and is not used
      - every loop run prints its steps, Newton iterations and minutes
      - run A at tt: 26,271 steps, 99,474 Newton iterations, 34.6 minutes; the bench 44 / 64 minutes at tt / ff, loop_b 45 at tt (CI run): over the 35-minute budget (pending)
-   * - DR-30
-     - q retimed at the REF fall leaves decode and cancel 5.0 ns for a 5.96 ns path at tt (about 9 ns at ss)
+   * - DR-30, DR-41
+     - q retimed at the REF fall leaves decode and cancel 5.0 ns for a 5.96 ns path at tt (about 9 ns at ss); the retiming flop's clock to q on its driver at ss, 125 C is ~0.84 ns after the fall, not the 0.4 ns that ``make logic-timing`` assumed
      - high
-     - tried, not applied: retiming latches closed from the slow line's end (failure 89: 7.28 ns for decode and cancel at ss, model_phase_step 52.21 % at ss); a third cycle of latency on branch ``pipe`` (the configuration's 32 bits counted in four groups of eight and registered at the REF rise with the dither, code and cancel in the next cycle; phase margin 68.6 to 65.7 degrees by the filter's integers; the loop benches' cycle 0 a REF edge later, failure 94), on which model_phase_step misses at ss (failure 92)
-     - ``make logic-timing``, now at the slow Liberty corner; loop benches
-     - open: q to e_c 11.60 ns after the REF fall, slack -6.87 ns, register to register 18.34 ns, slack -8.78 ns at ss (``make logic-timing`` at fcd289d); on branch ``pipe`` the q paths meet (+1.02 and +1.24 ns at 9734722), 22 register pairs miss, worst 19.45 ns (-9.86 ns), and the loop benches read lock_error 2.16 / 2.79 ps, model_freq_step 5.38 / 1.36 % and model_phase_step -19.6 / -28.8 % at tt / ss (design runs at 3f432f1, model figures recomputed on their fits, failure 92); pending ``logic-timing``
+     - three REF cycles of latency (failures 92, 96): the configuration's 32 comparators counted in four groups of eight in the half cycle after the REF fall and registered at the next rise with the dither, e_c a cycle later, fc the cycle after; the loop benches realigned; q's input delay 5.80 ns from ``tools/retime_clk_q.py`` (0.797 ns after the fall at ss, 125 C). Tried before and not applied: retiming latches closed from the slow line's end (failure 89), the first third-cycle branch ``pipe`` (failure 92). The register-to-register paths are left to the flow
+     - ``make logic-timing`` in ``make test`` (fails on a negative q slack); ``make rtl-equiv``; loop benches
+     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; loop benches: LOOPRESULT
    * - DR-31
      - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
      - high
@@ -381,3 +381,21 @@ a large share; **low** costs margin or clarity.
      - FB leaves the counters through a copy of refbuf's squarer, and the two edges still differed (DR-42 matches them); every whole-TDC deck at trtol = 1, since tap times at the default were up to 8 ps off (failure 90); tap buffers tried and taken out again (failures 88, 90); the transfer bench measures the thresholds at their own inputs with REF_CK's and FB's real edges replayed at the TDC's ports, four inputs across +-270 ps and three with ideal edges, and splits the error by cause (failure 87)
      - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py``
      - met: 0.158 / 0.128 / 0.217 LSB at tt / ss / ff; the conversions agree with the x = 0 thresholds under a common shift, +1.9 ps or more at tt (8 of 16 codes), none needed at ss and ff; model_freq_step 2.08 / 6.13 / 2.05 %, met since its third attempt; 8.2 / 7.9 / 9.1 minutes a corner, within the 10 (CI run at fb4951c; pending ``tdc-transfer``)
+   * - DR-42
+     - REF_CK drove the TDC's start input and the logic's clock buffer, a load no transfer or loop deck carried; its edge slower than FB's; comments gave ~40 ps
+     - medium
+     - the logic's clock takes its own stage from refbuf's squarer; REF_CK's squarer and FB's output stage resized so the two edges match at the TDC's inputs; the REF and FB routes counted once, in the TDC (failure 95)
+     - scratch decks copying the transfer bench's REF and FB decks with each block's load (at 77c0139); the tdc bench's edge figures
+     - rises 57.0 / 66.6 / 50.0 ps (REF_CK) against 57.4 / 66.8 / 49.6 ps (FB) at tt / ss / ff (failure 95); EDGERESULT
+   * - DR-44
+     - the retiming flop's held-0 output leaks to 0.515 V over a 5 ns REF-high half at ff, 125 C; a held 1 sags to 0.85 to 0.95 V inside the flop at every clock rise
+     - medium
+     - none yet: no bench runs the TDC at ff, 125 C or at the reference's duty limits, and the datasheet that would state the reference's high-time limit is not written
+     - scratch decks of 53 flops on the retiming clock's driver (failure 93)
+     - open (pending ``retime-hold``)
+   * - DR-47
+     - the logic bench's lock cases tested neither sign at the window's edges: a one-sign lock detector passed
+     - medium
+     - lock and loss cases at +-32 / 33 LSB/16 and +-192 / 193 at both signs, a transient of each sign in the wait for lock, the band-edge fine code 243 / 242 and 12 / 13, on the three-cycle logic
+     - logic bench (``rtl_failures``, ``rtl_tests``); each one-sign slip of ``lock_det`` applied to a copy and caught
+     - 57 cases, one listed miss (5964 cells against 4000), the new cases pass (design run rtl at 8404a85)
