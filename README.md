@@ -79,7 +79,7 @@ reasons.
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.97 / 16.88 / 14.99 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
-| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 53 cases; 0 unknown outputs | RTL | logic bench | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5846 library cells against the plan's 4000) |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 57 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 8404a85) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5964 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
@@ -99,13 +99,13 @@ spread 273.9 / 274.0 / 273.9 ps, 0 miscounts (divsel); prescaler and counters 0.
 ## Jobs of CI
 
 `.ci/run` runs `make test`: the unit tests (the model's C++ tests and every Python test of the
-benches' measurements), Verilator's lint of the logic, then `signoff run` of each configuration.
+benches' measurements), Verilator's lint of the logic, the logic's setup timing at the slow corner (`make logic-timing`, which fails on a negative q slack), then `signoff run` of each configuration.
 Times are wall minutes of one run on one core, in the CI run above (eight jobs side by side on
 8 cores).
 
 | job | corners | samples | minutes a run (tt / ss / ff) |
 |---|---|---|---|
-| unit tests, lint (before sign-off) | - | - | about 2 in all |
+| unit tests, lint, `make logic-timing` (before sign-off) | - | - | about 2 in all (logic timing 0.1) |
 | dco | tt ss ff | 1 | 5.4 / 4.9 / 6.4 |
 | tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 9.3 / 4.5 / 4.9 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
