@@ -27,9 +27,12 @@ Rows built here:
                   tdc.characterise: ds and df trimmed on the full TDC, its 52 thresholds at x = 0
                   (tap times with every comparator loading, plus the saff's systematic offset; no
                   mismatch), t_dth_ps the start edge's four delays at dth = 0..3 as the thresholds
-                  move (tdcnoise: taps-only TDC decks at dth = 1..3), tdc_noise_ps, div_jitter_fs
+                  move (tdcnoise: taps-only TDC decks at dth = 1..3; each step's signed error against
+                  k LSB / 4 printed, and the quantisation run again at k LSB / 4 for the error's
+                  signed share of the jitter), tdc_noise_ps, div_jitter_fs
                   and clk_jitter_fs (tdcnoise: .noise of the saff and of the dividers' and the clock
-                  output's path devices at their bias points, each method in tdcnoise's text), the DCO's
+                  output's path devices at their bias points, the paths read from the netlist under
+                  test, each method in tdcnoise's text), the DCO's
                   noise fields from the rates below with the bias's noise through the pushing
                   (noise.dco_noise_fields, flicker fitted at 1 MHz), the reference buffer's rms jitter
                   an edge (its whole .noise spectrum over its slope). The model starts in lock
@@ -1159,7 +1162,7 @@ def model_rows(corner, meas):
         if left:
             say(f"jitter: {', '.join(left)} not measured in this bench: those sources are left out of the model")
         else:
-            jitter_table(corner, path, binary)
+            jitter_table(corner, path, binary, meas.get("dth_lsb_ps"))
         say("jitter_ps: an estimate from the model fitted to this run's transistor measurements (the comparators', "
             "dividers' and output chain's noise from .noise at their bias points, the dither's four measured delays)")
         figure("jitter_ps", got["jitter_ps"])
@@ -1204,42 +1207,58 @@ def model_rows(corner, meas):
 PN_PICKS = 40             # frequencies of the by-source table's CSV, log-spaced over the jitter band
 
 
-def jitter_table(corner, path, binary):
+def signed_share(total, rest):
+    """A source's share of a jitter, signed (ps): sign(total - rest) sqrt(|total^2 - rest^2|), total
+    the jitter with the source and rest without it (both ps, finite, not negative); negative when the
+    source lowers the jitter. Anything else raises BenchError."""
+    for name, v in (("total", total), ("rest", rest)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise BenchError(f"share: {name} {v!r} is not a jitter in ps")
+    return math.copysign(math.sqrt(abs(total * total - rest * rest)), total - rest)
+
+
+def jitter_table(corner, path, binary, lsb_ps=None):
     """The jitter by source (noise.jitter_by_source: the whole fit, then each source alone with the
     quantisation, one model run each) as a table in the log, and each run's L(f) at the sampling
     clock in $SIGNOFF_DIR/phase_noise_by_source_model.csv (the phase-noise-by-source plot's data).
     The sources do not add in power (comparator noise whitens the quantisation): a source's share is
-    given as sqrt(alone^2 - quantisation^2), a guide."""
+    given signed as signed_share(alone, quantisation), a guide. With the fit's four dither delays, the
+    quantisation is run again with the delays at k LSB / 4 (lsb_ps, the TDC's LSB): the dither's step
+    error's share, signed."""
     t = time.time()
     spectra = {}
     got = noise.jitter_by_source(path, JITTER_CYCLES, model=binary, spectra=spectra)
     q = got["quantisation"]
     say("jitter by source (model, 2^18 REF cycles each, 10 kHz to 50 MHz; each source alone with the quantisation; "
-        "share = sqrt(alone^2 - quantisation^2)): " + "; ".join(
-            f"{name} {v:.3f} ps" + ("" if name in ("all", "quantisation") else f" (share {math.sqrt(max(v * v - q * q, 0)):.3f})")
+        "share = sign(alone - quantisation) sqrt(|alone^2 - quantisation^2|)): " + "; ".join(
+            f"{name} {v:.3f} ps" + ("" if name in ("all", "quantisation") else f" (share {signed_share(v, q):+.3f})")
             for name, v in got.items()) + f" ({time.time() - t:.0f} s)")
     for name, v in got.items():
         figure(f"jitter_src_{name}_ps", v)
-    # the dither's step error: the quantisation run again with the four delays in equal steps of their mean
+    # the dither's step error: the quantisation run again with the start edge's delays at k LSB / 4
     fit = noise.read_fit(path)
     delays = fit.get("t_dth_ps", "").split()
     if len(delays) == 4:
+        from .tdcnoise import even_delays
+        if lsb_ps is None:
+            raise BenchError("jitter: the fit holds four dither delays but no LSB was measured to set their even steps")
         t = time.time()
-        try:
-            step = (float(delays[3]) - float(delays[0])) / 3
-        except ValueError:
-            raise BenchError(f"fit: t_dth_ps {fit['t_dth_ps']!r} is not four numbers") from None
-        even = corner.dir / "fit_pll_even_dither.fit"
+        even = even_delays(lsb_ps)
+        even_path = corner.dir / "fit_pll_even_dither.fit"
         lines = [l for l in noise.fit_with(path, ()).split("\n") if l.split("=")[0].strip() != "t_dth_ps"]
-        even.write_text("\n".join(lines) + f"\nt_dth_ps = {step!r}\n")
-        run = noise.run_phase(even, JITTER_SETTLE + JITTER_CYCLES, 1, model=binary)
+        even_path.write_text("\n".join(lines) + "\nt_dth_ps = " + " ".join(repr(x) for x in even) + "\n")
+        run = noise.run_phase(even_path, JITTER_SETTLE + JITTER_CYCLES, 1, model=binary)
         run = noise.PhaseRun(run.f_ref_hz, run.cycles[JITTER_SETTLE:], run.header)
         noise.check_locked(run, round(run.n_mean), "even dither")
         q_even = noise.jitter(run, {"dco_pn_1mhz_dbc": "-400"})["jitter_ps"]
-        say(f"jitter: the quantisation alone with the dither in equal steps of {step:.3f} ps (the measured delays' "
-            f"mean step): {q_even:.3f} ps against {q:.3f} ps with the measured delays; the dither's step error's share "
-            f"sqrt(q^2 - q_even^2) = {math.sqrt(max(q * q - q_even * q_even, 0)):.3f} ps ({time.time() - t:.0f} s)")
+        share = signed_share(q, q_even)
+        say(f"jitter: the quantisation alone with the dither in even steps of LSB / 4 = {lsb_ps / 4:.3f} ps (delays "
+            + " ".join(f"{x:.3f}" for x in even) + f" ps, this TDC's LSB {lsb_ps:.3f} ps): {q_even:.3f} ps, against "
+            f"{q:.3f} ps with the measured delays ({' '.join(delays)} ps); the dither's step error's share, signed, "
+            f"sign(q - q_even) sqrt(|q^2 - q_even^2|) = {share:+.3f} ps (- the measured steps quantise better than even "
+            f"ones; {time.time() - t:.0f} s)")
         figure("jitter_src_even_dither_ps", q_even)
+        figure("jitter_src_dither_err_ps", share)
     names = list(spectra)
     freqs = spectra[names[0]][0]
     picks = sorted({min(range(len(freqs)), key=lambda i: abs(freqs[i] - f)) for f in

@@ -25,7 +25,9 @@ the latch's devices referred through the pair's low gain there) is printed as an
 
 Dividers and clock output (edge_sigma): one transient of dco_buf (driven by a sine of the top band's
 swing at 3.2 GHz), prescaler45 and counters (N = 32, FB loaded by the TDC's stop input), clkdiv2 and
-clkbuf (the ADC's 150 fF pins). Along each edge's path (FB rising; clk_adc_p rising) every node's
+clkbuf (the ADC's 150 fF pins). Each edge's path (FB rising; clk_adc_p rising) is read from the
+netlist under test between named nodes of each block (edge_path: the one shortest chain of stages,
+each inverting), so the counters' three-inverter FB stage counts as built; along it every node's
 crossing of vdd / 2 is found, back from the path's end. At that instant each transistor whose drain or
 source is on the node is frozen at its terminal voltages and .noise gives its drain current's white
 density S_i (1 GHz); the node charges with the net current I of those devices, at the node's slope
@@ -92,6 +94,27 @@ def dither_delays(slow, fast, pairs=None, spread_ps=DITHER_SPREAD_PS):
     if not all(b > a for a, b in zip(out, out[1:])):
         raise BenchError(f"dither: the start edge's delays {', '.join(f'{d:.2f}' for d in out)} ps do not rise with dth")
     return out, spreads
+
+
+def even_delays(lsb_ps):
+    """The dither's plan: the start edge delayed by k LSB / 4 at dth = k, [0, L/4, L/2, 3L/4] (ps) for
+    the TDC's LSB L (ps, positive)."""
+    if isinstance(lsb_ps, bool) or not isinstance(lsb_ps, (int, float)) or not math.isfinite(lsb_ps) or lsb_ps <= 0:
+        raise BenchError(f"dither: LSB {lsb_ps!r} is not a positive number of ps")
+    return [k * lsb_ps / 4 for k in range(4)]
+
+
+def dither_step_errors(delays, lsb_ps):
+    """Each measured start-edge delay against its even step, signed (ps): d[k] - k LSB / 4 for
+    dth = k = 1, 2, 3 (delays: the four of dither_delays, d[0] = 0). Positive: the start edge later
+    than the plan. Four finite numbers from 0 are needed; anything else raises BenchError."""
+    if (not isinstance(delays, (list, tuple)) or len(delays) != 4
+            or any(isinstance(d, bool) or not isinstance(d, (int, float)) or not math.isfinite(d) for d in delays)):
+        raise BenchError(f"dither: {delays!r} is not four delays in ps")
+    if delays[0] != 0:
+        raise BenchError(f"dither: the delay at dth = 0 is {delays[0]!r}, not 0 (delays are taken against dth = 0)")
+    even = even_delays(lsb_ps)
+    return [delays[k] - even[k] for k in (1, 2, 3)]
 
 
 def noise_bandwidth(t_int):
@@ -222,6 +245,54 @@ def node_devices(netlist_text, cell, node):
     return out
 
 
+SUPPLIES = ("vdd", "vss", "0")
+
+
+def stage_path(netlist_text, cell, start, end):
+    """The nodes of a block's edge path from node start to node end, read from its netlist: a
+    transistor gated by a node drives the nodes on its drain and source (supplies aside), and the
+    path is the one shortest chain of such steps (each a stage). Returns [start, ..., end]. A cell
+    or node that is not there, no chain, or two chains of the same length raise BenchError."""
+    _, body = block_text(netlist_text, cell)
+    drives = {}
+    for line in body.split("\n"):
+        tok = line.split("$")[0].split()
+        if len(tok) >= 6 and tok[0][0] in "xX" and re.search(r"sky130_fd_pr__[np]fet", tok[5]):
+            d, g, s = (x.lower() for x in tok[1:4])
+            drives.setdefault(g, set()).update(n for n in (d, s) if n not in SUPPLIES and n != g)
+    start, end = start.lower(), end.lower()
+    if start not in drives:
+        raise BenchError(f"{cell}: node {start} gates no transistor")
+    # breadth first, counting the shortest chains to each node
+    ways, back, layer = {start: 1}, {start: None}, [start]
+    while layer and end not in ways:
+        nxt = {}
+        for node in layer:
+            for out in sorted(drives.get(node, ())):
+                if out in back and out not in nxt:
+                    continue
+                nxt[out] = nxt.get(out, 0) + ways[node]
+                back.setdefault(out, node)
+        ways.update(nxt)
+        layer = sorted(nxt)
+    if end not in ways:
+        raise BenchError(f"{cell}: no chain of stages from {start} to {end}")
+    if ways[end] != 1:
+        raise BenchError(f"{cell}: {ways[end]} chains of stages from {start} to {end} of the same length")
+    path = [end]
+    while path[-1] != start:
+        path.append(back[path[-1]])
+    return path[::-1]
+
+
+def edge_path(netlist_text, segments, rising_end=True):
+    """An edge's path through blocks, each segment (instance, cell, first node, last node) read from
+    the netlist (stage_path); every stage inverts, so the edges alternate back from the end's
+    (rising_end). Returns [(instance, cell, node, rising)] in signal order."""
+    nodes = [(inst, cell, n) for inst, cell, a, b in segments for n in stage_path(netlist_text, cell, a, b)]
+    return [(inst, cell, n, rising_end == ((len(nodes) - 1 - k) % 2 == 0)) for k, (inst, cell, n) in enumerate(nodes)]
+
+
 # ======================================================================= decks
 
 def dither_decks(corner, ds, df, taps0):
@@ -307,14 +378,11 @@ def comparator_deck(corner, ramp_ck, ramp_d):
     return freqs, dens, freqs_u, dens_u, decision_time(t, cols[3], cols[5], ck[0], corner.vdd)
 
 
-# the edge paths: (instance, cell, node, rising), in signal order
-DIV_PATH = [("Xdcobuf", "dco_buf", "bd", True), ("Xdcobuf", "dco_buf", "cd", False), ("Xdcobuf", "dco_buf", "ckd", True),
-            ("Xpre", "prescaler45", "q2b", False), ("Xpre", "prescaler45", "o", True),
-            ("Xcnt", "counters", "yd", False), ("Xcnt", "counters", "d", True), ("Xcnt", "counters", "q4", False),
-            ("Xcnt", "counters", "fb", True)]
-CLK_PATH = [("Xdcobuf", "dco_buf", "bh", True), ("Xdcobuf", "dco_buf", "ch", False), ("Xdcobuf", "dco_buf", "ckh", True),
-            ("Xdiv2", "clkdiv2", "ya", False), ("Xdiv2", "clkdiv2", "a", True), ("Xdiv2", "clkdiv2", "ob", False),
-            ("Xclkbuf", "clkbuf", "p1", True), ("Xclkbuf", "clkbuf", "p2", False), ("Xclkbuf", "clkbuf", "o", True)]
+# the edge paths: (instance, cell, first node, last node) a block, in signal order; the nodes between
+# are read from the netlist under test (edge_path), so the path follows the circuit as built
+DIV_SEGMENTS = [("Xdcobuf", "dco_buf", "bd", "ckd"), ("Xpre", "prescaler45", "q2b", "o"), ("Xcnt", "counters", "yd", "fb")]
+CLK_SEGMENTS = [("Xdcobuf", "dco_buf", "bh", "ckh"), ("Xdiv2", "clkdiv2", "ya", "ob"), ("Xclkbuf", "clkbuf", "p1", "o")]
+FB_STAGE = ("counters", "q4", "fb")   # the counters' FB stage: its inner nodes are printed apart
 BLOCK_GROUPS = {"div": ("dco_buf", "prescaler45", "counters"), "clk": ("dco_buf", "clkdiv2", "clkbuf")}
 
 
@@ -345,8 +413,9 @@ def edge_decks(corner, swing):
             return None if outer == "0" else outer
         return f"{inst.lower()}.{name}"
 
+    paths = {"div": edge_path(netlist, DIV_SEGMENTS), "clk": edge_path(netlist, CLK_SEGMENTS)}
     devices, vectors = {}, set()
-    for inst, cell, node, _ in DIV_PATH + CLK_PATH:
+    for inst, cell, node, _ in paths["div"] + paths["clk"]:
         devs = node_devices(netlist, cell, node)
         devices[(inst, node)] = devs
         for _, d, g, s, b, _ in devs:
@@ -385,7 +454,7 @@ def edge_decks(corner, swing):
 
     t_end = {"div": t[-1], "clk": t[-1]}
     frozen = []
-    for group, path_nodes in (("div", DIV_PATH), ("clk", CLK_PATH)):
+    for group, path_nodes in paths.items():
         waves = {(i, n): (t, wave[net(i, n)]) for i, _, n, _ in path_nodes}
         crossed = path_times(waves, [((i, n), r) for i, _, n, r in path_nodes], t_end[group], vdd)
         for ((inst, node), tc, slope), (_, cell, _, _) in zip(crossed, path_nodes):
@@ -424,7 +493,7 @@ def edge_decks(corner, swing):
         entry[0] += dens[0] ** 2
         entry[1] += sign * float(m.group(1))
     say(f"edge decks: {len(frozen)} devices frozen, .noise at {F_WHITE / 1e9:g} GHz ({time.time() - t1:.0f} s)")
-    out = {"nodes": []}
+    out = {"nodes": [], "paths": paths}
     for group in ("div", "clk"):
         sig = {}
         for (g, cell, node), (s_w, cur, slope) in per_node.items():
@@ -451,13 +520,19 @@ def measure(corner, ds, df, swing, taps0):
     t = time.time()
     slow, fast, ramp_d = dither_decks(corner, ds, df, taps0)
     delays, spreads = dither_delays(slow, fast)
+    lsb = tdc_lsb(slow[0], fast[0])
+    errors = dither_step_errors(delays, lsb)
     say("dither: the start edge's delay at dth = 1, 2, 3 against dth = 0 as the 52 thresholds move (mean), the whole "
         f"TDC on transistors (taps-only decks) at ds = {ds}, df = {df}: " + ", ".join(f"{d:.3f}" for d in delays[1:])
-        + f" ps against the plan's {', '.join(f'{k * (tdc_lsb(slow[0], fast[0]) / 4):.3f}' for k in (1, 2, 3))} "
-        f"(k LSB / 4 of this TDC); the thresholds' shifts spread over {', '.join(f'{x:.2f}' for x in spreads)} ps, "
+        + f" ps against the plan's {', '.join(f'{x:.3f}' for x in even_delays(lsb)[1:])} (k LSB / 4 of this TDC, LSB "
+        f"{lsb:.3f} ps); the thresholds' shifts spread over {', '.join(f'{x:.2f}' for x in spreads)} ps, "
         f"which the model's one delay a dth leaves out ({time.time() - t:.0f} s)")
+    say("dither: each step's error against k LSB / 4, signed (+ the start edge later than the plan): "
+        + ", ".join(f"dth = {k} {e:+.3f} ps" for k, e in zip((1, 2, 3), errors))
+        + "; the model takes the four measured delays, so its quantisation and spurs follow the real steps")
     for k in (1, 2, 3):
         figure(f"dither_{k}_ps", delays[k])
+        figure(f"dither_err_{k}_ps", errors[k - 1])
     t = time.time()
     slope_d = 0.6 * corner.vdd / ramp_d
     freqs, dens, freqs_u, dens_u, t_int = comparator_deck(corner, ramp_d, ramp_d)
@@ -478,11 +553,20 @@ def measure(corner, ds, df, swing, taps0):
         nodes = [f"{cell}.{node} {s * 1e15:.1f}" for g, cell, node, s, _, _ in edges["nodes"] if g == group]
         say(f"edge jitter, {what}: " + ", ".join(f"{c} {v * 1e15:.1f} fs" for c, v in edges[group + '_blocks'].items())
             + f"; by node (fs): {', '.join(nodes)}")
+    cell, first, last = FB_STAGE
+    inner = stage_path(Path(corner.netlist).read_text(), cell, first, last)[1:-1]
+    without = root_sum([s for g, c, node, s, _, _ in edges["nodes"] if g == "div" and not (c == cell and node in inner)])
+    say("edge jitter: the dividers' path read from the netlist under test: "
+        + " ".join(f"{c}.{n}{'+' if r else '-'}" for _, c, n, r in edges["paths"]["div"])
+        + f"; {edges['div'] * 1e15:.1f} fs with the {cell}' FB stage's inner nodes ({', '.join(inner)}), "
+        f"{without * 1e15:.1f} fs without them ({first} straight to {last})")
+    figure("div_jitter_q4_fb_fs", without * 1e15)
     say("edge jitter: each node's frozen devices' white drain noise over the time to its crossing, against their "
         "net current at the crossing; series devices, dco_buf's feedback resistor and flicker left out: an estimate "
         f"({time.time() - t:.0f} s)")
     figure("div_jitter_fs", edges["div"] * 1e15)
     figure("clk_jitter_fs", edges["clk"] * 1e15)
     say(f"noise sources: {(time.time() - began) / 60:.1f} min on one core")
-    return {"tdc_noise_ps": sigma_t * 1e12, "tdc_noise_upper_ps": upper_t * 1e12, "t_dth_ps": delays, "div_jitter_fs": edges["div"] * 1e15,
+    return {"tdc_noise_ps": sigma_t * 1e12, "tdc_noise_upper_ps": upper_t * 1e12, "t_dth_ps": delays, "dth_lsb_ps": lsb,
+            "div_jitter_fs": edges["div"] * 1e15,
             "clk_jitter_fs": edges["clk"] * 1e15}
