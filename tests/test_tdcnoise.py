@@ -263,3 +263,76 @@ def pllrows_pairs():
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StepErrors(unittest.TestCase):
+    """The dither's step errors against k LSB / 4, signed, and their signed share of the jitter."""
+
+    def test_known_errors_signed(self):
+        # LSB 15 ps: even steps 3.75, 7.5, 11.25 ps; an early step is negative, a late one positive
+        got = tn.dither_step_errors([0.0, 3.45, 7.18, 11.83], 15.0)
+        for a, b in zip(got, (-0.30, -0.32, +0.58)):
+            self.assertAlmostEqual(a, b, places=9)
+
+    def test_against_lsb_over_4_not_the_mean_step(self):
+        # steps even among themselves but short of LSB / 4: every error negative, the largest at dth = 3
+        got = tn.dither_step_errors([0.0, 3.0, 6.0, 9.0], 15.0)
+        self.assertEqual([round(x, 9) for x in got], [-0.75, -1.5, -2.25])
+
+    def test_half_or_double_lsb_told_apart(self):
+        self.assertAlmostEqual(tn.dither_step_errors([0.0, 3.75, 7.5, 11.25], 30.0)[2], -11.25, places=9)
+        self.assertAlmostEqual(tn.dither_step_errors([0.0, 3.75, 7.5, 11.25], 7.5)[2], 5.625, places=9)
+
+    def test_garbled_fails(self):
+        for delays, lsb in (([0.0, 3.75, 7.5], 15.0), ([0.0, 3.75, float("nan"), 11.25], 15.0),
+                            ([1.0, 3.75, 7.5, 11.25], 15.0), ([0.0, 3.75, 7.5, 11.25], 0.0),
+                            ([0.0, 3.75, 7.5, 11.25], -15.0), ("0 3.75 7.5 11.25", 15.0), ([0.0, 3.75, 7.5, 11.25], None)):
+            with self.subTest(delays=delays, lsb=lsb):
+                with self.assertRaises(BenchError):
+                    tn.dither_step_errors(delays, lsb)
+
+    def test_even_delays(self):
+        self.assertEqual(tn.even_delays(15.0), [0.0, 3.75, 7.5, 11.25])
+
+    def test_signed_share(self):
+        self.assertAlmostEqual(pllrows.signed_share(1.25, 0.75), 1.0, places=12)
+        self.assertAlmostEqual(pllrows.signed_share(0.75, 1.25), -1.0, places=12)
+        self.assertEqual(pllrows.signed_share(0.5, 0.5), 0.0)
+
+    def test_signed_share_garbled_fails(self):
+        for a, b in ((-0.1, 0.5), (0.5, float("inf")), (None, 0.5), (0.5, "0.4")):
+            with self.subTest(a=a, b=b):
+                with self.assertRaises(BenchError):
+                    pllrows.signed_share(a, b)
+
+
+class PathFromNetlist(unittest.TestCase):
+    """The edge path read from a netlist: the FB stage's three inverters, not q4 straight to fb."""
+
+    def setUp(self):
+        self.text = (CASES / "fb_stage.spice").read_text()
+
+    def test_fb_stage_three_inverters(self):
+        self.assertEqual(tn.stage_path(self.text, "fbchain", "q4", "fb"), ["q4", "fbq", "fbp", "fb"])
+        self.assertEqual(tn.stage_path(self.text, "fbchain", "d", "fb"), ["d", "q4", "fbq", "fbp", "fb"])
+
+    def test_edges_alternate_back_from_the_end(self):
+        path = tn.edge_path(self.text, [("X", "fbchain", "q4", "fb")])
+        self.assertEqual([(n, r) for _, _, n, r in path], [("q4", False), ("fbq", True), ("fbp", False), ("fb", True)])
+        path = tn.edge_path(self.text, [("X", "fbchain", "q4", "fb")], rising_end=False)
+        self.assertEqual([r for *_, r in path], [True, False, True, False])
+
+    def test_product_counters_fb_stage(self):
+        text = (ROOT / "analog" / "counters.spice").read_text()
+        self.assertEqual(tn.stage_path(text, "counters", "q4", "fb"), ["q4", "fbq", "fbp", "fb"])
+
+    def test_no_path_missing_node_or_cell_fails(self):
+        for cell, a, b in (("fbchain", "fb", "q4"), ("fbchain", "nowhere", "fb"), ("fbchain", "q4", "nowhere"),
+                           ("nocell", "q4", "fb")):
+            with self.subTest(cell=cell, a=a, b=b):
+                with self.assertRaises(BenchError):
+                    tn.stage_path(self.text, cell, a, b)
+
+    def test_two_paths_of_one_length_fail(self):
+        with self.assertRaises(BenchError):
+            tn.stage_path(self.text, "twoways", "a", "o")
