@@ -399,3 +399,9 @@ a large share; **low** costs margin or clarity.
      - lock and loss cases at +-32 / 33 LSB/16 and +-192 / 193 at both signs, a transient of each sign in the wait for lock, the band-edge fine code 243 / 242 and 12 / 13, on the three-cycle logic
      - logic bench (``rtl_failures``, ``rtl_tests``); each one-sign slip of ``lock_det`` applied to a copy and caught
      - 57 cases, one listed miss (5964 cells against 4000), the new cases pass (design run rtl at 8404a85)
+   * - DR-43
+     - the dither's step error entered the jitter clipped at zero, against the mean step rather than LSB / 4; the dividers' noise path left out two of FB's three inverters
+     - low
+     - the steps held against k LSB / 4 and their share carried signed (failure 99); each edge's noise path read from the netlist (failure 100)
+     - pll bench (``dither_err_*_ps``, ``jitter_src_dither_err_ps``, ``div_jitter_fs``); ``tests/test_tdcnoise.py``
+     - step errors -0.30 / -0.32 / +0.58 ps at tt, up to +3.71 at ss and -2.12 at ff; signed share -0.230 / -0.506 / -0.115 ps; dividers 213.4 / 275.6 / 254.7 fs; jitter 1.287 / 1.272 / 1.076 ps (design runs pll at 48c2d9c; pending ``tdc-dither-steps``)

@@ -678,3 +678,24 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     released in the analog with the logic's real delays, and a band search that holds for any
     restart delay, are the restart's own work (the design review, DR-31, DR-38); pending
     `hatch:spec:coldstart`.
+
+## The jitter's sources (the design review, DR-43)
+
+99. **The dither's step error was a clipped figure against the mean step** (pll bench at
+    8404a85: "0.000 ps at every corner"). Its share entered the jitter as
+    sqrt(max(q^2 - q_even^2, 0)) against even steps of the measured mean step, so steps quantising
+    better than even ones read zero, and an uneven mean was never seen. Fix
+    (benches/hatch/tdcnoise.py, pllrows.py): the steps are held against k LSB / 4 of the TDC under
+    test and printed signed (dither_err_1/2/3_ps), and the share is sign(q - q_even) sqrt(|q^2 -
+    q_even^2|) against LSB / 4 steps: -0.230 / -0.506 / -0.115 ps at tt / ss / ff, step errors
+    -0.30 / -0.32 / +0.58 ps at tt (design runs pll at 48c2d9c). The model took the four measured
+    delays already.
+
+100. **The dividers' noise path left out two of FB's three inverters** (pll bench at 8404a85: 201
+    fs at tt). DIV_PATH was a hand list from q4 straight to fb, written before FB's output stage
+    grew to three inverters (failure 95). Fix (benches/hatch/tdcnoise.py): each edge's path is read
+    from the netlist under test, the one shortest chain of stages between named nodes, failing
+    where there is none or two; the clock output's path read so is the old list. Dividers'
+    jitter 213.4 / 275.6 / 254.7 fs at tt / ss / ff against 201.3 / 259.9 / 239.8 by the old path
+    (design runs pll at 48c2d9c).
+
