@@ -268,6 +268,93 @@ def acct_steps(log):
     return int(pts.group(1)), int(its.group(1))
 
 
+def edge_20_80(t, v, vdd, center, rising=True, half=EDGE_HALF):
+    """The 20-80 % time (s) of the edge of a recorded 0/vdd signal (t, v) that crosses vdd/2 at
+    center: from its last crossing of the first level before center to its first crossing of the
+    second after it, within half of center. Fewer samples or no crossing raise BenchError."""
+    pts = edge_window(t, v, vdd / 2, center, half)
+    ts, vs = [a for a, _ in pts], [b for _, b in pts]
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+    first = [x for x in crossings(ts, vs, lo, rising) if x <= center]
+    second = [x for x in crossings(ts, vs, hi, rising) if x >= center]
+    if not first or not second:
+        raise BenchError(f"edge at {center * 1e9:.4f} ns: no 20-80 % crossings within {half * 1e12:.0f} ps")
+    return second[0] - first[-1]
+
+
+def decision_inputs(thr0, lsb_ps, count, table=None):
+    """count inputs x (ps) placed near the x = 0 thresholds of comparators spread over the range:
+    input k sits at the threshold that configuration k mod 4 uses for code -15 + 30 k / (count - 1)
+    (rounded), plus (k / count - 1/2) LSB, so that the inputs less the thresholds of all 52
+    comparators fall on a grid finer than an LSB and every configuration's comparators are met."""
+    thr0 = _finite("thresholds", thr0)
+    table = table or tdc_map.table()
+    if len(thr0) != len(tdc_map.comparators()) or not count >= 2:
+        raise BenchError(f"decision inputs: {len(thr0)} thresholds, {count} inputs")
+    out = []
+    for k in range(count):
+        code = round(-15 + 30 * k / (count - 1))
+        out.append(thr0[table[k % 4][code - tdc_map.T_MIN]] + (k / count - 0.5) * lsb_ps)
+    return out
+
+
+def decision_shift(decisions, thr0):
+    """The common shift s (ps) of the x = 0 thresholds thr0 that minimises the worst decision
+    misplacement, and each comparator's misplacement after it. decisions [(x_ps, word), ...]: q_i = 1
+    at input x says x < T0_i + s, q_i = 0 says x >= T0_i + s. A decision's misplacement is how far s
+    would have to move for it to agree: q = 1: max(0, x - T0_i - s); q = 0: max(0, s - (x - T0_i)).
+    With L the largest x - T0_i read 1 and H the smallest read 0, the worst misplacement
+    max(L - s, s - H, 0) is least at s = (L + H) / 2: zero when L <= H (every decision agrees
+    within the window L..H, whose width sizes s), else (L - H) / 2.
+    Returns {shift_ps, lo_ps (L), hi_ps (H), window_ps (H - L), worst_ps, worst_i,
+    misplaced_ps [52], lo_i, hi_i (comparators that set L and H), ones [52], zeros [52]}.
+    No decision read 1 or none read 0, unequal words or garbled values raise BenchError."""
+    thr0 = _finite("thresholds", thr0)
+    if not decisions:
+        raise BenchError("decision shift: no conversions")
+    lo = hi = None
+    for x, word in decisions:
+        x = _finite("input", [x])[0]
+        if len(word) != len(thr0) or any(q not in (0, 1, True, False) for q in word):
+            raise BenchError(f"decision shift: a word of {len(word)} decisions for {len(thr0)} thresholds")
+        for i, (q, t) in enumerate(zip(word, thr0)):
+            d = x - t
+            if q and (lo is None or d > lo[0]):
+                lo = (d, i)
+            if not q and (hi is None or d < hi[0]):
+                hi = (d, i)
+    if lo is None or hi is None:
+        raise BenchError("decision shift: every decision alike (all 1 or all 0): no shift can be sized")
+    s = (lo[0] + hi[0]) / 2
+    mis = [0.0] * len(thr0)
+    ones, zeros = [0] * len(thr0), [0] * len(thr0)
+    for x, word in decisions:
+        for i, (q, t) in enumerate(zip(word, thr0)):
+            m = max(0.0, x - t - s) if q else max(0.0, s - (x - t))
+            mis[i] = max(mis[i], m)
+            ones[i] += bool(q)
+            zeros[i] += not q
+    worst = max(range(len(mis)), key=lambda k: mis[k])
+    return {"shift_ps": s, "lo_ps": lo[0], "hi_ps": hi[0], "window_ps": hi[0] - lo[0], "worst_ps": mis[worst],
+            "worst_i": worst, "misplaced_ps": mis, "lo_i": lo[1], "hi_i": hi[1], "ones": ones, "zeros": zeros}
+
+
+def real_zero(pairs_by_step):
+    """The real-edge zero of the trimmed TDC: {step: zero_input_offset's dict} for each dither step
+    from its pair (real conversion, cal_zero conversion), each a dict of tap times "ts", "tf" (s),
+    "t_start" (s) and "x_ps" (the real conversion's input at the ports). The input at which step d
+    reads as its cal_zero conversion reads is z_d (tdc.zero_input_offset); the trim takes the mean
+    of the four cal_zero readings, so the trimmed TDC reads zero, over the dither's cycle, at the
+    mean of z_d. Returns (mean z_d, {step: dict}); steps not 0..3 each once raise BenchError."""
+    if sorted(pairs_by_step) != [0, 1, 2, 3]:
+        raise BenchError(f"real-edge zero: dither steps {sorted(pairs_by_step)}, not 0..3")
+    out = {}
+    for d, (real, cal) in sorted(pairs_by_step.items()):
+        rel = lambda c, line: [(t - c["t_start"]) * 1e12 for t in c[line]]
+        out[d] = tdc.zero_input_offset(rel(real, "tf"), rel(cal, "tf"), rel(real, "ts"), rel(cal, "ts"), real["x_ps"])
+    return sum(z["zero_x_ps"] for z in out.values()) / 4, out
+
+
 # ---------------------------------------------------------------- decks
 
 def _run(corner, name, lines, columns, minutes=10):
@@ -296,9 +383,15 @@ def recorded_edge(name, t, v, vdd, take, after=0.0):
         raise BenchError(f"{name}: no fall within the deck after rising edge {take}")
     f = down[0]
     rise, fall = (decimate(edge_window(t, v, vdd / 2, e, EDGE_HALF), EDGE_TOL) for e in (r, f))
+    recorded_edge.edges[name] = (edge_20_80(t, v, vdd, r), edge_20_80(t, v, vdd, f, rising=False))
+    say(f"{name} at the TDC's input: rise {recorded_edge.edges[name][0] * 1e12:.1f} ps, fall "
+        f"{recorded_edge.edges[name][1] * 1e12:.1f} ps (20-80 %)")
     say(f"{name}: rising edge {take} at {r * 1e9:.4f} ns replayed ({len(rise)} and {len(fall)} PWL points), "
         f"high {(f - r) * 1e9:.3f} ns" + (f", after a cycle of {(r - up[take - 1]) * 1e9:.4f} ns" if take else ""))
     return rise, fall, r, f
+
+
+recorded_edge.edges = {}
 
 
 def ref_deck(corner):
@@ -331,15 +424,36 @@ def fb_deck(corner):
     return recorded_edge("FB", t, fb, vdd, FB_TAKE)
 
 
-def conversion_deck(corner, name, ds, df, sources, planned, fall_after):
+def control_sources(planned, modes):
+    """PWL sources of cal_zero, dth0 and dth1 (SPICE lines): conversion c takes modes[c] = (dither
+    step 0..3, cal_zero), each set 2 ns before its start edge (both inputs low then)."""
+    if len(planned) != len(modes) or any(d not in (0, 1, 2, 3) or cal not in (0, 1) for d, cal in modes):
+        raise BenchError(f"conversion modes {modes!r} for {len(planned)} conversions")
+    lines = []
+    for name, bit in (("cal_zero", lambda d, cal: cal), ("dth0", lambda d, cal: d & 1), ("dth1", lambda d, cal: d >> 1)):
+        level = bit(*modes[0])
+        pts = [f"0 {'{vdd}' if level else 0}"]
+        for t, m in zip(planned[1:], modes[1:]):
+            new = bit(*m)
+            if new != level:
+                t0 = t - 2e-9
+                pts += [f"{t0:.6g} {'{vdd}' if level else 0}", f"{t0 + 100e-12:.6g} {'{vdd}' if new else 0}"]
+                level = new
+        lines.append(f"V{name} {name} 0 pwl({' '.join(pts)})")
+    return lines
+
+
+def conversion_deck(corner, name, ds, df, sources, planned, fall_after, modes=None):
     """The whole TDC at codes ds, df, its start and stop inputs driven by `sources` (SPICE lines
-    on nodes start and stop). planned: the start edges' times (s), one conversion each; every
-    measure of conversion c looks from 1 ns before planned[c]: the ports' and every tap's rising
-    crossing at vdd/2, the middle taps' 20-80 % edge, and the word READ_AFTER_FALL after the start
-    input falls (fall_after after its rise). Returns a dict a conversion."""
+    on nodes start and stop), KLU. planned: the start edges' times (s), one conversion each; modes:
+    (dither step, cal_zero) of each conversion (control_sources; default step 0, cal_zero low);
+    every measure of conversion c looks from 0.5 ns before planned[c]: the ports' and every tap's
+    rising crossing at vdd/2, the middle taps' 20-80 % edge, and the word READ_AFTER_FALL after
+    the start input falls (fall_after after its rise). Returns a dict a conversion."""
     pairs = tdc_map.comparators()
-    body = ["Vdd vdd 0 {vdd}", tdc.WHOLE_TDC_OPTIONS, ".options acct", *sources,
-            "Vcal cal_zero 0 0", "Vdth0 dth0 0 0", "Vdth1 dth1 0 0"]
+    modes = modes or [(0, 0)] * len(planned)
+    body = ["Vdd vdd 0 {vdd}", tdc.WHOLE_TDC_OPTIONS, ".options klu", ".options acct", *sources,
+            *control_sources(planned, modes)]
     body += tdc.code_sources("ds", "ds", ds) + tdc.code_sources("df", "df", df)
     qs = " ".join(f"q{i}" for i in range(len(pairs)))
     body.append(f"XT start stop cal_zero dth0 dth1 {' '.join(f'ds{k}' for k in range(9))} "
@@ -355,9 +469,11 @@ def conversion_deck(corner, name, ds, df, sources, planned, fall_after):
             for k in range(12):
                 body.append(f".meas tran t{line}{k}_c{c} when v(xt.t{line}{k})='vdd/2' rise=1 {td}")
                 names.append(f"t{line}{k}_c{c}")
-            for lvl in (20, 80):
-                body.append(f".meas tran t{line}5_{lvl}_c{c} when v(xt.t{line}5)='vdd*{lvl / 100:g}' rise=1 {td}")
-                names.append(f"t{line}5_{lvl}_c{c}")
+            for tap in (0, 5):
+                for lvl in (20, 80):
+                    body.append(f".meas tran t{line}{tap}_{lvl}_c{c} when v(xt.t{line}{tap})='vdd*{lvl / 100:g}' "
+                                f"rise=1 {td}")
+                    names.append(f"t{line}{tap}_{lvl}_c{c}")
         for i in range(len(pairs)):
             body.append(f".meas tran q{i}_c{c} find v(q{i}) at={t + fall_after + READ_AFTER_FALL:.6g}")
             names.append(f"q{i}_c{c}")
@@ -375,10 +491,11 @@ def conversion_deck(corner, name, ds, df, sources, planned, fall_after):
     for c in range(len(planned)):
         ts = [got[f"ts{k}_c{c}"] for k in range(12)]
         tf = [got[f"tf{k}_c{c}"] for k in range(12)]
-        out.append({"t_start": got[f"st_c{c}"], "t_stop": got[f"sp_c{c}"],
+        edge = lambda line, tap: got[f"t{line}{tap}_80_c{c}"] - got[f"t{line}{tap}_20_c{c}"]
+        out.append({"t_start": got[f"st_c{c}"], "t_stop": got[f"sp_c{c}"], "mode": modes[c],
                     "x_ps": (got[f"sp_c{c}"] - got[f"st_c{c}"]) * 1e12, "ts": ts, "tf": tf,
-                    "ramp_ck": (got[f"ts5_80_c{c}"] - got[f"ts5_20_c{c}"]) / 0.6,
-                    "ramp_d": (got[f"tf5_80_c{c}"] - got[f"tf5_20_c{c}"]) / 0.6,
+                    "ramp_ck": edge("s", 5) / 0.6, "ramp_d": edge("f", 5) / 0.6,
+                    "edge_ts0": edge("s", 0), "edge_tf0": edge("f", 0),
                     "word": [got[f"q{i}_c{c}"] > corner.vdd / 2 for i in range(len(pairs))]})
     return out
 
@@ -396,89 +513,94 @@ def ideal_sources(starts, xs):
 
 # ---------------------------------------------------------------- the bench
 
+DECISIONS = 10                 # decision conversions a corner (deck transfer_decide, after a warm-up)
+WARM_X_PS = 0.0                # the warm-up conversion's input: the first from the operating point is not judged
+ZERO_X_PS = 0.0                # the real conversions' input in the zero deck
+
+
+def real_sources(edges, starts, xs):
+    """B sources replaying REF_CK's edge at each start (s) and FB's x (ps) later, with their comb."""
+    (ref_rise, ref_fall, ref_r, ref_f), (fb_rise, fb_fall, fb_r, fb_f) = edges
+    stops = [t + x * 1e-12 for t, x in zip(starts, xs)]
+    return b_pwl("start", "start", replay_pwl(ref_rise, ref_fall, ref_r, ref_f, starts)) + \
+        b_pwl("stop", "stop", replay_pwl(fb_rise, fb_fall, fb_r, fb_f, stops)) + \
+        comb([t + o for t in starts for o in REF_COMB] + [t + o for t in stops for o in FB_COMB])
+
+
+def zero_deck(corner, ds, df, edges):
+    """Deck transfer_zero: a warm-up, then for each dither step d a real conversion at ZERO_X_PS and a
+    cal_zero conversion (REF_CK's real edge on both lines, FB still arriving ZERO_X_PS after it);
+    returns (mean z_d, {d: zero_input_offset dict}, the deck's conversions) (real_zero)."""
+    modes = [(0, 0)] + [m for d in range(4) for m in ((d, 0), (d, 1))]
+    starts = [T_FIRST + c * tdc.PERIOD for c in range(len(modes))]
+    convs = conversion_deck(corner, "transfer_zero", ds, df, real_sources(edges, starts, [ZERO_X_PS] * len(modes)),
+                            starts, edges[0][3] - edges[0][2], modes)
+    mean, by_step = real_zero({d: (convs[1 + 2 * d], convs[2 + 2 * d]) for d in range(4)})
+    for d, z in by_step.items():
+        say(f"real edges, dither step {d}: the cal_zero conversion reads as a real conversion at "
+            f"{z['zero_x_ps']:+.2f} ps (fast taps {z['fast_shift_ps']:+.2f} ps, spread {z['spread_ps']:.2f}, "
+            f"slow taps {z['slow_shift_ps']:+.2f} ps)")
+    return mean, by_step, convs
+
+
 def main():
     corner = Corner()
     say(corner.describe())
-    if corner.name not in INPUTS_PS:
-        raise BenchError(f"no inputs for corner {corner.name}")
     begin = time.time()
-    xs = INPUTS_PS[corner.name]
     pairs = tdc_map.comparators()
     fit = tdc.characterise(corner, taps_first=True, whole=False)
     ds, df, lsb, delta = fit["ds"], fit["df"], fit["lsb_ps"], fit["saff_offset_ps"]
     thr0 = fit["thresholds_ps"]
     say(f"x = 0, ideal edges (tdc.characterise): LSB {lsb:.3f} ps, saff offset {delta:.1f} ps, "
         f"in {time.time() - begin:.0f} s")
+    t1 = time.time()
+    edges = (ref_deck(corner), fb_deck(corner))
+    for tag, key in (("ref", "REF_CK"), ("fb", "FB")):
+        figure(f"{tag}_rise_ps", recorded_edge.edges[key][0] * 1e12)
+        figure(f"{tag}_fall_ps", recorded_edge.edges[key][1] * 1e12)
+    say(f"edge decks in {time.time() - t1:.0f} s")
 
-    ref_rise, ref_fall, ref_r, ref_f = ref_deck(corner)
-    fb_rise, fb_fall, fb_r, fb_f = fb_deck(corner)
+    # 1. decisions: the whole TDC's words at inputs near the composed thresholds, against T0
+    xs = [WARM_X_PS] + decision_inputs(thr0, lsb, DECISIONS)
     starts = [T_FIRST + c * tdc.PERIOD for c in range(len(xs))]
-    stops = [t + x * 1e-12 for t, x in zip(starts, xs)]
-    real_src = b_pwl("start", "start", replay_pwl(ref_rise, ref_fall, ref_r, ref_f, starts)) + \
-        b_pwl("stop", "stop", replay_pwl(fb_rise, fb_fall, fb_r, fb_f, stops)) + \
-        comb([t + o for t in starts for o in REF_COMB] + [t + o for t in stops for o in FB_COMB])
-    real = conversion_deck(corner, "transfer_real", ds, df, real_src, starts, ref_f - ref_r)
-    istarts = [T_FIRST + c * tdc.PERIOD for c in range(len(IDEAL_PS))]
-    ideal = conversion_deck(corner, "transfer_ideal", ds, df, ideal_sources(istarts, IDEAL_PS), istarts,
-                            tdc.PERIOD / 2)
-
-    def composed(convs):
-        return [(c["x_ps"], tdc.thresholds(c["ts"], c["tf"], c["t_start"], c["t_stop"], delta, pairs)) for c in convs]
-    thr_real, thr_ideal = composed(real), composed(ideal)
-    for tag, convs, thr in (("real", real, thr_real), ("ideal", ideal, thr_ideal)):
-        for c, (x, t) in zip(convs, thr):
-            say(f"{tag} x = {x:+8.2f} ps: tauS {tdc.slope(c['ts']) * 1e12:.2f}, tauF {tdc.slope(c['tf']) * 1e12:.2f} ps, "
-                f"slow tap 0 {(c['ts'][0] - c['t_start']) * 1e12:.2f} ps after start, fast tap 0 "
-                f"{(c['tf'][0] - c['t_stop']) * 1e12:.2f} ps after stop, tap edges slow {c['ramp_ck'] * 0.6e12:.1f} / "
-                f"fast {c['ramp_d'] * 0.6e12:.1f} ps (20-80 %), "
-                f"q51..q0 = {''.join('1' if q else '0' for q in reversed(c['word']))}")
-
-    own_real, own_ideal = own_thresholds(thr_real), own_thresholds(thr_ideal)
-    xr = [x for x, _ in sorted(thr_real)]
-    xi = [x for x, _ in sorted(thr_ideal)]
-    at0_real = [interpolate(xr, [t[i] for _, t in sorted(thr_real)], 0.0) for i in range(len(pairs))]
-    at0_ideal = [interpolate(xi, [t[i] for _, t in sorted(thr_ideal)], 0.0) for i in range(len(pairs))]
-    err, worst = worst_error(own_real, thr0, lsb)
-    say("q (m, n) code: T0 (x = 0, ideal, characterise) | real edges: own input, at x = 0 | "
-        "ideal edges: own input, at x = 0 | own real - T0 (ps)")
+    convs = conversion_deck(corner, "transfer_decide", ds, df, real_sources(edges, starts, xs), starts,
+                            edges[0][3] - edges[0][2])[1:]
+    for c in convs:
+        say(f"real x = {c['x_ps']:+8.2f} ps: tauS {tdc.slope(c['ts']) * 1e12:.2f}, tauF {tdc.slope(c['tf']) * 1e12:.2f} ps, "
+            f"tap edges (20-80 %) slow 0 / 5 {c['edge_ts0'] * 1e12:.1f} / {c['ramp_ck'] * 0.6e12:.1f} ps, fast 0 / 5 "
+            f"{c['edge_tf0'] * 1e12:.1f} / {c['ramp_d'] * 0.6e12:.1f} ps, codes (configurations 0..3) "
+            f"{[decode(c['word'], k) for k in range(4)]}, q51..q0 = {''.join('1' if q else '0' for q in reversed(c['word']))}")
+    fitd = decision_shift([(c["x_ps"], c["word"]) for c in convs], thr0)
+    s = fitd["shift_ps"]
+    say(f"decisions against T0 (x = 0, ideal edges, characterise) shifted by s: q = 1 needs s > x - T0_i, q = 0 "
+        f"s <= x - T0_i; largest x - T0 read 1 {fitd['lo_ps']:+.2f} ps (q{fitd['lo_i']}), smallest read 0 "
+        f"{fitd['hi_ps']:+.2f} ps (q{fitd['hi_i']}): common shift {s:+.2f} ps, "
+        + (f"every decision agrees within a window of {fitd['window_ps']:.2f} ps ({fitd['window_ps'] / lsb:.3f} LSB)"
+           if fitd["window_ps"] >= 0 else f"no shift fits every decision (they overlap by {-fitd['window_ps']:.2f} ps)"))
+    say("q (m, n) code: T0 (ps) | decisions read 1 / 0 | misplacement after the common shift (ps, LSB)")
     for i, (m, n) in enumerate(pairs):
-        mark = "  over" if abs(own_real[i] - thr0[i]) > LIMIT_LSB * lsb else ""
-        say(f"q{i:2d} ({m:2d},{n:2d}) {5 * m - 4 * n:+3d}: {thr0[i]:+8.2f} | {own_real[i]:+8.2f} {at0_real[i]:+8.2f} "
-            f"| {own_ideal[i]:+8.2f} {at0_ideal[i]:+8.2f} | {own_real[i] - thr0[i]:+6.2f}{mark}")
-    say(f"worst: q{worst} {pairs[worst]}: {own_real[worst] - thr0[worst]:+.2f} ps; "
-        f"{sum(1 for a, b in zip(own_real, thr0) if abs(a - b) > LIMIT_LSB * lsb)} comparators over {LIMIT_LSB} LSB")
-    figure("transfer_err_lsb", err)
-    say("by cause (largest over the 52, LSB): the real edges at x = 0 against T0; ideal edges at their own "
-        "inputs against ideal edges at x = 0 (the loading); the ideal deck at x = 0 against T0 (deck to deck)")
-    figure("transfer_edges_lsb", worst_error(at0_real, thr0, lsb)[0])
-    figure("transfer_loading_lsb", worst_error(own_ideal, at0_ideal, lsb)[0])
-    figure("transfer_real_bend_lsb", worst_error(own_real, at0_real, lsb)[0])
-    figure("transfer_repeat_lsb", worst_error(at0_ideal, thr0, lsb)[0])
-    # the saff's offset at the tap edge rates the real deck's conversions show
-    ramps_d = [c["ramp_d"] for c in real]
-    ramp_ck = sum(c["ramp_ck"] for c in real) / len(real)
-    offs = [tdc.saff_offset(corner, ramp_ck, r) for r in (min(ramps_d), max(ramps_d))]
-    say(f"saff offset at the real deck's fast tap edges {min(ramps_d) * 0.6e12:.1f} and {max(ramps_d) * 0.6e12:.1f} ps "
-        f"(20-80 %), slow {ramp_ck * 0.6e12:.1f} ps: {offs[0]:.1f} and {offs[1]:.1f} ps against {delta:.1f} ps "
-        f"(40 lags 4 ps apart)")
-    figure("transfer_saff_ps", max(abs(o - delta) for o in offs))
+        mis = fitd["misplaced_ps"][i]
+        mark = "  over" if mis > LIMIT_LSB * lsb else ""
+        stuck = "  never 1" if not fitd["ones"][i] else "  never 0" if not fitd["zeros"][i] else ""
+        say(f"q{i:2d} ({m:2d},{n:2d}) {5 * m - 4 * n:+3d}: {thr0[i]:+8.2f} | {fitd['ones'][i]:2d} / {fitd['zeros'][i]:2d} "
+            f"| {mis:6.2f} {mis / lsb:.3f}{mark}{stuck}")
+    others = max(v for k, v in enumerate(fitd["misplaced_ps"]) if k != fitd["worst_i"])
+    say(f"worst: q{fitd['worst_i']} {pairs[fitd['worst_i']]}: {fitd['worst_ps']:.2f} ps; the next worst "
+        f"{others:.2f} ps ({others / lsb:.3f} LSB); {sum(1 for v in fitd['misplaced_ps'] if v > LIMIT_LSB * lsb)} "
+        f"comparators over {LIMIT_LSB} LSB")
+    figure("transfer_err_lsb", fitd["worst_ps"] / lsb)
+    figure("transfer_shift_ps", s)
+    figure("transfer_shift_window_lsb", fitd["window_ps"] / lsb)
+    if fitd["window_ps"] > LIMIT_LSB * lsb:
+        say(f"miss: the decisions size the common shift only within {fitd['window_ps'] / lsb:.3f} LSB, not {LIMIT_LSB}")
+    figure("transfer_conversions", len(convs))
 
-    convs_real = [(c["x_ps"], c["word"], t) for c, (_, t) in zip(real, thr_real)]
-    convs_ideal = [(c["x_ps"], c["word"], t) for c, (_, t) in zip(ideal, thr_ideal)]
-    e_x0, e_own = code_errors(convs_real, thr0), code_errors(convs_real)
-    for tag, errs in (("the x = 0 thresholds predict", e_x0), ("the thresholds at the input predict", e_own)):
-        for k, c, got, want in errs:
-            say(f"real conversion {k} (x = {convs_real[k][0]:+.2f} ps), configuration {c}: read {got:+d}, {tag} {want:+d}")
-    # the decisions themselves: the common shift of each set of thresholds that they all agree with
-    for tag, ref, name in (("the thresholds composed at each input (saff offset as characterised)", None, "own"),
-                           ("the x = 0 thresholds from ideal edges", thr0, "x0")):
-        lo, hi, i_lo, i_hi = offset_window(convs_real, ref)
-        say(f"real decisions within +-{RANGE_PS} ps agree with {tag} shifted by {lo:+.2f} to {hi:+.2f} ps "
-            f"(set by q{i_lo} and q{i_hi})" + ("" if lo <= hi else ": no common shift fits"))
-        figure(f"transfer_shift_{name}_lo_ps", lo)
-        figure(f"transfer_shift_{name}_hi_ps", hi)
-    figure("transfer_code_errors_x0", len(e_x0))
-    figure("transfer_code_errors", len(e_own))
-    figure("transfer_code_errors_ideal", len(code_errors(convs_ideal)))
-    figure("transfer_conversions", len(real))
+    # 2. the real-edge zero of the trimmed TDC against its cal_zero conversions
+    mean, by_step, _ = zero_deck(corner, ds, df, edges)
+    for d, z in by_step.items():
+        figure(f"real_zero_step{d}_ps", z["zero_x_ps"])
+    say("real_zero_offset_ps: t_stop - t_start at the ports (vdd/2) at which the trimmed TDC reads zero over the "
+        "dither's cycle with REF_CK's and FB's real edges, against its cal_zero conversions: the offset the trim "
+        "can't remove")
+    figure("real_zero_offset_ps", mean)
     say(f"bench time {time.time() - begin:.0f} s on one core")
