@@ -233,3 +233,120 @@ class Replay(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+class DecisionShift(unittest.TestCase):
+    """tests/cases/transfer_decisions.json: decisions of thresholds T0 - 20 ps with comparator 0
+    stuck at 0, at eleven inputs."""
+
+    def setUp(self):
+        import json
+        case = json.loads((CASES / "transfer_decisions.json").read_text())
+        self.thr = case["thresholds_ps"]
+        self.dec = [(d["x_ps"], d["word"]) for d in case["decisions"]]
+
+    def test_shift_sign_and_size(self):
+        # thresholds read 20 ps low: the shift is negative, near -20 ps, and within the window
+        good = [(x, [1 if x < t - 20.0 else 0 for t in self.thr]) for x, _ in self.dec]
+        got = transfer.decision_shift(good, self.thr)
+        self.assertLessEqual(got["lo_ps"], -20.0)
+        self.assertGreaterEqual(got["hi_ps"], -20.0)
+        self.assertAlmostEqual(got["shift_ps"], (got["lo_ps"] + got["hi_ps"]) / 2, places=12)
+        self.assertLess(abs(got["shift_ps"] + 20.0), 3.0)
+        self.assertEqual(got["worst_ps"], 0.0)
+
+    def test_stuck_comparator_is_worst(self):
+        got = transfer.decision_shift(self.dec, self.thr)
+        self.assertEqual(got["worst_i"], 0)
+        self.assertEqual(got["ones"][0], 0)
+        # q0's threshold T0 = -12 LSB = -180 ps; read 0 at x = -232.5 and -186 and -181: it says the shift is
+        # at most -181 + 180 = -1 below... the smallest x - T0 read 0 is q0's (-232.5 + 180 = -52.5 ps)
+        self.assertAlmostEqual(got["hi_ps"], -52.5, places=9)
+        self.assertEqual(got["hi_i"], 0)
+        self.assertAlmostEqual(got["worst_ps"], (got["lo_ps"] - got["hi_ps"]) / 2, places=9)
+        self.assertAlmostEqual(got["misplaced_ps"][0], got["worst_ps"], places=9)
+
+    def test_known_answer_two_decisions(self):
+        thr = [0.0] * 52
+        # q = 1 at x = 10 (s > 10) and q = 0 at x = 4 (s <= 4): s = 7, worst 3 ps, both orders
+        a = [(10.0, [1] * 52), (4.0, [0] * 52)]
+        for dec in (a, list(reversed(a))):
+            got = transfer.decision_shift(dec, thr)
+            self.assertAlmostEqual(got["shift_ps"], 7.0, places=12)
+            self.assertAlmostEqual(got["worst_ps"], 3.0, places=12)
+        # comparator 5 reads 1 up to x = 20, the others change between 0 and 6: L = 20 (q5), H = 6, s = 13,
+        # worst 7 ps; in either order of the conversions
+        q5 = [1 if i == 5 else 0 for i in range(52)]
+        b = [(0.0, [1] * 52), (6.0, q5), (20.0, q5)]
+        for dec in (b, list(reversed(b))):
+            got = transfer.decision_shift(dec, thr)
+            self.assertEqual(got["lo_i"], 5)
+            self.assertAlmostEqual(got["shift_ps"], 13.0, places=12)
+            self.assertAlmostEqual(got["misplaced_ps"][5], 7.0, places=12)
+            self.assertAlmostEqual(got["worst_ps"], 7.0, places=12)
+
+    def test_garbled_fails(self):
+        for dec in ([], [(0.0, [1] * 52)], [(0.0, [1] * 51), (1.0, [0] * 52)], [(math.nan, [1] * 52), (1.0, [0] * 52)],
+                    [(0.0, [2] * 52), (1.0, [0] * 52)]):
+            with self.assertRaises(BenchError):
+                transfer.decision_shift(dec, [0.0] * 52)
+
+
+class DecisionInputs(unittest.TestCase):
+    def test_spread_and_grid(self):
+        xs = transfer.decision_inputs(IDEAL, LSB, 10)
+        self.assertEqual(len(xs), 10)
+        self.assertLess(xs[0], -200.0)
+        self.assertGreater(xs[-1], 200.0)
+        frac = sorted(((x / LSB) % 1.0) for x in xs)
+        self.assertEqual(len({round(f, 6) for f in frac}), 10)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            transfer.decision_inputs(IDEAL[:50], LSB, 10)
+        with self.assertRaises(BenchError):
+            transfer.decision_inputs(IDEAL, LSB, 1)
+
+
+class Edge2080(unittest.TestCase):
+    def setUp(self):
+        rows = [l.split() for l in (CASES / "edge_ramp.txt").read_text().split("\n") if l.strip()]
+        self.t = [float(a) for a, _ in rows]
+        self.v = [float(b) for _, b in rows]
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(transfer.edge_20_80(self.t, self.v, 1.8, 1e-9) * 1e12, 60.0, places=6)
+        self.assertAlmostEqual(transfer.edge_20_80(self.t, self.v, 1.8, 3e-9, rising=False) * 1e12, 30.0, places=6)
+
+    def test_wrong_edge_fails(self):
+        with self.assertRaises(BenchError):
+            transfer.edge_20_80(self.t, self.v, 1.8, 2e-9)
+        with self.assertRaises(BenchError):
+            transfer.edge_20_80(self.t[:3], self.v[:3], 1.8, 1e-9)
+
+
+class RealZero(unittest.TestCase):
+    def conv(self, t_start, x_ps, fast_ps, slow_ps):
+        return {"t_start": t_start, "x_ps": x_ps, "tf": [t_start + (x_ps + a) * 1e-12 for a in fast_ps],
+                "ts": [t_start + a * 1e-12 for a in slow_ps]}
+
+    def test_known_answer(self):
+        fast = [100.0 + 60 * k for k in range(12)]
+        slow = [100.0 + 75 * k for k in range(12)]
+        pairs = {}
+        for d, z in enumerate((2.0, -1.0, 3.0, 4.0)):
+            real = self.conv(1e-9 + 20e-9 * d, 0.5, fast, [s + 3.75 * d for s in slow])
+            # under cal_zero the fast taps come as a real conversion's at x = z
+            cal = self.conv(11e-9 + 20e-9 * d, z, fast, [s + 3.75 * d for s in slow])
+            cal["x_ps"] = 0.0
+            pairs[d] = (real, cal)
+        mean, by = transfer.real_zero(pairs)
+        self.assertAlmostEqual(mean, 2.0, places=6)
+        self.assertAlmostEqual(by[1]["zero_x_ps"], -1.0, places=6)
+
+    def test_missing_step_fails(self):
+        with self.assertRaises(BenchError):
+            transfer.real_zero({0: None, 1: None, 2: None})

@@ -565,6 +565,16 @@ def main():
     begin = time.time()
     duty, freq, rb_power = refbuf_check(corner)
     say(f"refbuf from ref_source: REF_CK at {freq:.2f} MHz")
+    # REF_CK's and FB's edges at the TDC's inputs, each with the TDC's input as its load (the design
+    # review, DR-42): the transfer bench's decks, refbuf from the source and dco_buf with the dividers
+    from hatch import transfer
+    t1 = time.time()
+    transfer.ref_deck(corner)
+    transfer.fb_deck(corner)
+    for tag, key in (("ref", "REF_CK"), ("fb", "FB")):
+        figure(f"{tag}_rise_ps", transfer.recorded_edge.edges[key][0] * 1e12)
+        figure(f"{tag}_fall_ps", transfer.recorded_edge.edges[key][1] * 1e12)
+    say(f"edge decks in {time.time() - t1:.0f} s")
     figure("refbuf_duty_pct", duty)
     figure("refbuf_power_uw", rb_power)
     fit = characterise(corner, X_PS if corner.name == "tt" else X_PS_CORNER, taps_first=True)

@@ -1,37 +1,26 @@
-"""Bench transfer: the whole TDC's thresholds at their own inputs, with REF from refbuf and FB's real edge.
+"""Bench transfer: the whole TDC's decisions with REF from refbuf and FB's real edge.
 
 The model, the spur and the INL figures take thresholds composed at x = 0 from ideal 20 ps edges
-(tdc.characterise, as the pll bench calls it). This bench holds them against the TDC as the loop
-drives it (the design review, DR-29 and DR-39):
+(tdc.characterise, as the pll bench calls it: T0_i). This bench holds the whole TDC's own
+decisions against them as the loop drives it (the design review, DR-29, DR-39 and DR-40):
 
-1. tdc.characterise(corner, taps_first=True, whole=False): the line codes, trimmed on the whole
-   TDC, its 52 thresholds at x = 0 (T0_i) and the saff's offset, as the pll bench finds them,
-   from the tap times of the last taps-only deck.
-2. Deck transfer_ref: the reference source (tdc.ref_source) and refbuf, the TDC's start input as
-   their load, give REF_CK's real edges; deck transfer_fb: dco_buf on a 3.2 GHz sine of the tank's
-   swing, prescaler45 and counters (N = 32, the TDC's stop input on FB) give FB's, as the loop's
-   dividers make them. Neither deck holds the TDC.
-3. Deck transfer_real: the whole TDC (analog/tdc.spice) with those recorded edges replayed at its
-   start and stop ports (B sources), start every REF period, stop x later for each input x of
-   INPUTS_PS. x is measured at the ports at vdd/2; every conversion gives every tap time and the
-   52-bit word. Replayed rather than simulated with the TDC: refbuf's sine in the whole deck's
-   200 ps steps moved REF_CK's edge by up to 25 ps and slow tap 0 by up to 18 ps against it
-   (design runs at tt), and the dividers at 3.2 GHz would set the whole deck's step.
-4. Deck transfer_ideal: the same TDC with ideal 20 ps edges at IDEAL_PS (the loading alone).
-5. For each conversion the thresholds composed from its own tap times (tdc.thresholds, the saff
-   offset as the tdc bench takes it); for each comparator its threshold at its own input, the
-   fixed point x = T_i(x) of T_i interpolated between the two inputs that bracket it.
+1. tdc.characterise(corner, taps_first=True, whole=False): the trimmed line codes, T0_i and the
+   saff's offset, from the last taps-only deck.
+2. Deck transfer_ref: the reference source and refbuf, the TDC's start input as load, give
+   REF_CK's real edge; deck transfer_fb: dco_buf on a 3.2 GHz sine, prescaler45 and counters
+   (N = 32, the TDC's stop input on FB) give FB's. Their 20-80 % rise and fall are printed.
+3. Deck transfer_decide: the whole TDC (analog/tdc.spice, KLU) with those edges replayed at its
+   start and stop ports (B sources), a warm-up conversion and DECISIONS conversions at inputs
+   near the T0 of comparators spread over the range, a configuration each in turn, at fractions of
+   an LSB apart (decision_inputs). Every conversion decides all 52 comparators; decision_shift
+   finds the common shift of T0 that minimises the worst decision misplacement, and
+   transfer_err_lsb is that worst misplacement in the corner's LSB; each comparator's is printed.
+4. Deck transfer_zero: a warm-up, then for each dither step a real conversion and a cal_zero
+   conversion (REF_CK's real edge down both lines); real_zero gives the input at which each step
+   reads as its cal_zero conversion, and real_zero_offset_ps, their mean: t_stop - t_start at the
+   ports where the trimmed TDC reads zero, the offset the trim can't remove.
 
-Prints transfer_err_lsb (largest |T_i(own input) - T0_i| over the 52, in the corner's LSB), the
-codes of each conversion decoded in each of the four configurations as rtl/tdc_decode.sv does,
-against the codes the x = 0 thresholds predict (transfer_code_errors_x0) and those the thresholds
-at that input predict (transfer_code_errors), the common shift of either set that every decision
-within the range agrees with (transfer_shift_own_*, transfer_shift_x0_*), and the error split by
-cause: the real edges at x = 0 (transfer_edges_lsb), the real edges' bend from x = 0 to the own
-inputs (transfer_real_bend_lsb), ideal edges away from 0 (transfer_loading_lsb, three inputs
-only), the two ideal-edge decks at x = 0 against each other (transfer_repeat_lsb) and the saff
-offset at the real deck's tap edge rates (transfer_saff_ps). Prints each deck's time points and
-seconds, and the bench's time.
+Prints each deck's time points and seconds, and the bench's time.
 """
 import math
 import re
