@@ -114,9 +114,13 @@ def read_model(text):
     return out
 
 
-def run_model(fit_path, cycles=11, phase_step_ps=None, freq_step_ppm=None, step_at=None, model=MODEL):
-    """Run the model (built by `make model`) on a fit file; returns read_model's table."""
+def run_model(fit_path, cycles=11, phase_step_ps=None, freq_step_ppm=None, step_at=None, model=MODEL,
+              start_rise=None):
+    """Run the model (built by `make model`) on a fit file; returns read_model's table. start_rise:
+    cycle 0 at that REF_CK rise after the reset's release, loop_en written as the decks write it."""
     args = [str(model), str(fit_path), "--cycles", str(cycles)]
+    if start_rise is not None:
+        args += ["--start-rise", str(int(start_rise))]
     if phase_step_ps is not None:
         args += ["--phase-step", repr(float(phase_step_ps))]
     if freq_step_ppm is not None:

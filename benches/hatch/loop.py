@@ -110,7 +110,7 @@ def port_nodes():
     }
 
 
-def bus_vectors(path, writes, t0=0.25e-9, period=0.05e-9):
+def bus_vectors(path, writes, t0=0.25e-9, period=0.05e-9, timed=()):
     """d_source file: reset, then one register write a pclk period (a 20 GHz bus clock: the
     logic in d_cosim has no delays, and the preload must land before the bias and tank move).
     Times are written as nanoseconds with the suffix n (d_source misreads 1e-10), and the first
@@ -133,6 +133,14 @@ def bus_vectors(path, writes, t0=0.25e-9, period=0.05e-9):
         lines.append(row(t + 3 * period / 4, 1, 0, 1, addr, data & 0xFFFF))
         t += period
     lines.append(row(t, 1, 0, 0, 0, 0))
+    # timed writes (loop_en after the third REF_CK edge): the pclk edge at the time given
+    for at, addr, data in timed:
+        t = max(at - period / 4, t + period)
+        lines.append(row(t, 1, 0, 1, addr, data & 0xFFFF))
+        lines.append(row(t + period / 4, 1, 1, 1, addr, data & 0xFFFF))
+        lines.append(row(t + 3 * period / 4, 1, 0, 1, addr, data & 0xFFFF))
+        t += period
+        lines.append(row(t, 1, 0, 0, 0, 0))
     path.write_text("\n".join(lines) + "\n")
     return names, t
 
@@ -532,18 +540,22 @@ def buffer_start(buf):
 
 
 def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, loop_on, step=None, bias=None,
-             with_tdc=True, fstep=None, buf=None):
+             with_tdc=True, fstep=None, buf=None, t_en=None):
     """One loop deck: returns its REF_CK, FB and DCO rising edges, the logic's observed error and
     fine code as a table, the power, the buffer's bias means over the last 10 ns (buffer_start)
     and the simulator's counts; buf starts dco_buf's inputs there."""
     cb, fc, kdco, ds, df = codes
     norm = LSB * F_DCO * F_REF / kdco            # fine codes per LSB of phase error
-    ctrl = BIAS_EN | NSEL | DITHER_EN | DSM_EN | (LOOP_EN if loop_on else 0)
-    # CTRL first: the bias enable reaches the bias within 0.3 ns; the loop's own start waits for
-    # four REF_CK edges, long after the other registers are written
+    ctrl = BIAS_EN | NSEL | DITHER_EN | DSM_EN
+    # CTRL first: the bias enable reaches the bias within 0.3 ns; loop_en is written again
+    # 2.5 ns after the third REF_CK edge (t_en), so its synchroniser lets the loop run from the
+    # fifth edge, cycle 0 (the model's --start-rise 4 writes it so)
     regs = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256))]
+    if loop_on and t_en is None:
+        raise BenchError(f"{run}: the loop runs, but no time for loop_en's write")
+    timed = [(t_en, CTRL, ctrl | LOOP_EN)] if loop_on else []
     vectors = corner.dir / f"bus_{run}.txt"
-    _, t_written = bus_vectors(vectors, regs)
+    _, t_written = bus_vectors(vectors, regs, timed=timed)
     ics, i_l = ref_start(corner, ref_delay) if bias else ([], None)
     body = loop_deck(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, vectors, step, with_tdc, i_l,
                      fstep)
@@ -592,7 +604,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
         "t_written": t_written,
         "norm": round(norm * 256),
         "fc_reg": fc << 8,
-        "regs": regs,
+        "regs": regs + [(CTRL, ctrl | LOOP_EN)] if loop_on else regs,
         "buf": {node: got[f"buf{i}"] for i, node in enumerate(BUF_NODES)},
         "stats": dict(stats, seconds=seconds),
     }
@@ -606,12 +618,13 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
 
 def logic_reads(result, edges, vdd, first, last):
     """The logic's registered error e_q (LSB/4) and fine code, read 2.5 ns after REF_CK edges:
-    after edge k, e_obs holds conversion k - 1 and fc is the code in force in cycle k."""
+    after edge k, e_obs holds conversion k - 2 (three cycles of latency: e_obs of the conversion
+    at rise m is registered at rise m + 2) and fc is the code in force in cycle k."""
     e_q, fc = {}, {}
     for k in range(first, last + 1):
         at = edges[k] + T_REF / 4
         bits = [m.sample(result["obs_t"], col, at) for col in result["obs"]]
-        e_q[k - 1] = m.signed_bits(bits[:10], vdd / 2)
+        e_q[k - 2] = m.signed_bits(bits[:10], vdd / 2)
         fc[k] = m.signed_bits([0.0] + bits[10:], vdd / 2)
     return e_q, fc
 
@@ -679,34 +692,36 @@ def prepare(corner, behavioural):
     say(f"pass 1: feedback edges at {', '.join(f'{f * 1e9:.3f}' for f in fb1)} ns")
     if abs(period - T_REF) > 0.01 * T_REF:
         raise BenchError(f"pass 1: the last feedback period is {period * 1e9:.4f} ns, not 10 ns")
-    # cycle 0 is the fourth REF_CK edge after the reset's release: the FB edge it meets
-    t_fb = next((f for f in fb1 if T_RESET + 3 * T_REF < f <= T_RESET + 4 * T_REF), None)
+    # cycle 0 is the fifth REF_CK edge after the reset's release: the FB edge it meets
+    t_fb = next((f for f in fb1 if T_RESET + 4 * T_REF < f <= T_RESET + 5 * T_REF), None)
     if t_fb is None:
-        raise BenchError(f"pass 1 has no feedback edge between {(T_RESET + 3 * T_REF) * 1e9:.1f} and "
-                         f"{(T_RESET + 4 * T_REF) * 1e9:.1f} ns")
+        raise BenchError(f"pass 1 has no feedback edge between {(T_RESET + 4 * T_REF) * 1e9:.1f} and "
+                         f"{(T_RESET + 5 * T_REF) * 1e9:.1f} ns")
     ref_delay = (t_fb - d_buf) % T_REF
     say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
         f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
     # the divider's delay: FB after the DCO's last rising zero crossing (modulo a DCO period)
     d_div = [f - max(d for d in p1["dco"] if d <= f) for f in fb1[-3:]]
 
-    # cycle 0: the logic's reset synchroniser takes two REF_CK edges and loop_en's synchroniser
-    # two more, so the fourth REF_CK edge after the reset's release is the first at which the loop
-    # runs; edges before the release (0.2 ns) are not counted by it
+    # cycle 0: loop_en is written 2.5 ns after the third REF_CK edge after the reset's release and
+    # its synchroniser takes two more, so the fifth edge is the first at which the loop runs
+    # (failure 94: with the fourth, the first running cycle took the deck's unsettled second
+    # conversion); edges before the release (0.2 ns) are not counted
     planned = [t for t in ref_edges(corner, ref_delay, 60e-9, "refbuf_run", bias) if t > T_RESET]
-    if len(planned) < 4:
+    if len(planned) < 5:
         raise BenchError(f"the reference buffer gave {len(planned)} edges in 60 ns")
     say(f"preparation: {time.time() - began:.0f} s on one core")
     return {"corner": corner, "behavioural": behavioural, "codes": codes, "f_tuned": f_tuned, "f_pass": f_pass,
             "kcb": tune.band_step,
             "tau": (tau_s, tau_f), "thresholds": None,
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
-            "ref_delay": ref_delay, "t0": planned[3], "pass1_period": period, "buf": None}
+            "ref_delay": ref_delay, "t0": planned[START], "t_en": planned[START - 2] + 2.5e-9, "pass1_period": period, "buf": None}
 
 
 CYCLES = 10                          # cycles 0..10 after the loop starts
-LATENCY = 2                          # REF cycles from a conversion to its fine code (rtl/pi_filter.sv)
-FIRST_UPDATE = 1                     # the first cycle whose fine code the running loop registered
+LATENCY = 3                          # REF cycles from a conversion to its fine code (the register map, pipeline)
+FIRST_UPDATE = 2                     # the first cycle whose fine code the running loop registered
+START = 4                            # cycle 0: REF_CK edge 4 after the reset's release (0 the first; the model's --start-rise)
 
 
 def run_loop(ctx, run, step=None, fstep=None, cycles=None):
@@ -715,32 +730,33 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
     corner, t0 = ctx["corner"], ctx["t0"]
     t_stop = t0 + cycles * T_REF + 0.5e-9
     res = loop_run(corner, ctx["behavioural"], ctx["library"], ctx["ports"], ctx["codes"], ctx["ref_delay"], t_stop,
-                   run, True, step=step, bias=ctx["bias"], fstep=fstep, buf=ctx["buf"])
+                   run, True, step=step, bias=ctx["bias"], fstep=fstep, buf=ctx["buf"], t_en=ctx["t_en"])
     edges = [r for r in res["ref"] if r > T_RESET]
-    if len(edges) < 4 + cycles or abs(edges[3] - t0) > 20e-12:
-        raise BenchError(f"{run}: the fourth REF_CK edge is not where the reference buffer alone put it "
+    if len(edges) < START + 1 + cycles or abs(edges[START] - t0) > 20e-12:
+        raise BenchError(f"{run}: the fifth REF_CK edge is not where the reference buffer alone put it "
                          f"({t0 * 1e9:.3f} ns); the run saw {len(edges)} edges")
-    cyc = edges[3:4 + cycles]
+    cyc = edges[START:START + 1 + cycles]
     errors = m.pair_edges(cyc, res["fb"], T_REF / 4)
     fb = [r + e for r, e in zip(cyc, errors)]
     bad, counts = m.miscounts(fb, res["dco"], N_DIV)
     freq = m.cycle_frequency(fb, res["dco"])
     _, d_div = m.divider_delay(fb, res["dco"], 0, cycles)
     # the logic's error and fine code; conversion -1 is the first the running loop's proportional
-    # path uses, conversion -2 the first its integrator takes (registered while it was held)
-    e_q, fc_seen = logic_reads(res, edges, corner.vdd, 2, 3 + cycles - 1)
-    e_q = {k - 3: v for k, v in e_q.items()}
-    fc_seen = {k - 3: v for k, v in fc_seen.items()}
+    # path uses (at cycle 2), conversion -2 the first its integrator takes (registered while it
+    # was held); read at edges START - 1 to START + cycles - 1: conversions -3 to cycles - 3
+    e_q, fc_seen = logic_reads(res, edges, corner.vdd, START - 1, START + cycles - 1)
+    e_q = {k - START: v for k, v in e_q.items()}
+    fc_seen = {k - START: v for k, v in fc_seen.items()}
     intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, cycles, FIRST_UPDATE)
     kdco = ctx["codes"][2]
     say(f"{run}: per cycle, t_FB - t_REF at the TDC's inputs; the logic's registered error e_q (LSB/4, of the "
-        f"conversion before); the fine code in force and what the RTL intends ({LATENCY} cycles of latency); "
+        f"conversion two before, as e_obs holds it at the edge); the fine code in force and what the RTL intends ({LATENCY} cycles of latency); "
         f"the DCO's mean frequency over the cycle ending at that edge")
     mismatch = 0
     for k in range(cycles + 1):
         line = f"cycle {k:2d} at {cyc[k] * 1e9:8.3f} ns: t_FB - t_REF = {errors[k] * 1e12:+8.2f} ps"
         if k < cycles:
-            line += (f", e_q({k - 1:+d}) = {e_q[k - 1]:+4d} ({e_q[k - 1] * LSB / 4 * 1e12:+7.2f} ps), "
+            line += (f", e_q({k - 2:+d}) = {e_q[k - 2]:+4d} ({e_q[k - 2] * LSB / 4 * 1e12:+7.2f} ps), "
                      f"fc = {fc_seen[k]:3d} (intended {intent[k]:3d})")
             mismatch += fc_seen[k] != intent[k]
         if k:
@@ -787,7 +803,7 @@ def threshold_offset(ctx, r, fitted, last, binary, run, **stimulus):
     for c in OFFSET_GRID:
         trial = dict(fitted, thresholds=[t + c for t in ctx["thresholds"]])
         fit = write_fit(ctx, f"{run}_offset", r, trial)
-        tables.append(compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus))
+        tables.append(compare.run_model(fit, cycles=CYCLES + 1, model=binary, start_rise=START, **stimulus))
     matches = [[table[k]["e_obs"] == r["e_q"][k] for table in tables] for k in range(last + 1)]
     lo, hi, worst = m.nearest_match_offset(OFFSET_GRID, matches)
     c = (lo + hi) / 2
@@ -878,7 +894,7 @@ def model_compare(ctx, run, r, trace, first, key, fitted=None, last_conversion=N
                 raise BenchError(f"{run}: the thresholds' offset needs the last conversion before the step")
             fitted = dict(fitted, thresholds=threshold_offset(ctx, r, fitted, last_conversion, binary, run, **stimulus))
         fit = write_fit(ctx, run, r, fitted)
-        table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, **stimulus)
+        table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, start_rise=START, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
         err = compare.step_error_pct(model, trace, first)
     except compare.CompareError as error:
@@ -898,9 +914,9 @@ def main():
     # the step that REF_CK takes: the reference source and buffer alone with run A's step
     alone = [t for t in ref_edges(corner, ctx["ref_delay"], t0 + 6 * T_REF + 2e-9, "refbuf_step", ctx["bias"],
                                   step=(step_at, STEP_A)) if t > T_RESET]
-    if len(alone) < 10 or abs(alone[3] - t0) > 20e-12:
-        raise BenchError(f"refbuf_step: {len(alone)} REF_CK edges, the fourth not at {t0 * 1e9:.3f} ns")
-    step_ck = m.reference_step(alone[3:10], 5)
+    if len(alone) < START + 7 or abs(alone[START] - t0) > 20e-12:
+        raise BenchError(f"refbuf_step: {len(alone)} REF_CK edges, the fifth not at {t0 * 1e9:.3f} ns")
+    step_ck = m.reference_step(alone[START:START + 7], 5)
     say(f"fit: phase step {step_ck * 1e12:.3f} ps at REF_CK (the source's {STEP_A * 1e12:.0f} ps through the pad and "
         f"buffer alone, deck refbuf_step: cycle 6's edge against the mean period of cycles 0 to 5)")
     if "tdc" not in behavioural:
@@ -909,6 +925,10 @@ def main():
     e = r["errors"]
     say(f"run_a: REF_CK's step in the run {m.reference_step(r['ref'][:7], 5) * 1e12:.3f} ps (a check of refbuf_step's)")
     figure("lock_error_ps", m.lock_error(e) * 1e12)
+    # the transistor loop's static phase error (the design review, DR-45): the row holds its size
+    spe = m.static_phase_error(e) * 1e12
+    say(f"run_a: mean t_FB - t_REF over cycles 1 to 5: {spe:+.3f} ps")
+    figure("spe_loop_ps", abs(spe))
     figure("miscounts", r["miscounts"])
     figure("correction_pct", m.correction_pct(e, STEP_A))
     figure("power_mw", r["power"] * 1e3)

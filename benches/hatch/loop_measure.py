@@ -53,6 +53,17 @@ def lock_error(errors, first=1, last=5):
     return max(abs(e) for e in errors[first:last + 1])
 
 
+def static_phase_error(errors, first=1, last=5):
+    """Mean t_FB - t_REF over cycles first to last: the loop's static phase error, signed."""
+    errors = _finite("errors", errors)
+    if not 0 <= first <= last:
+        raise BenchError(f"static phase error: cycles {first} to {last}")
+    if len(errors) <= last:
+        raise BenchError(f"static phase error: {len(errors)} cycles, cycle {last} needed")
+    span = errors[first:last + 1]
+    return sum(span) / len(span)
+
+
 def miscounts(fb_edges, dco_edges, n):
     """Feedback cycles that are not n DCO periods long, counted on the DCO's own rising edges
     (zero crossings of v(p) - v(n)). Each FB edge follows a DCO edge by the divider's delay; the
