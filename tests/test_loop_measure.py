@@ -448,5 +448,21 @@ class NearestMatchOffset(unittest.TestCase):
             m.nearest_match_offset(self.GRID, [[1, 0, 0, 0, 0, 0, 0]])  # not true or false
 
 
+class StaticPhaseErrorTest(unittest.TestCase):
+    def test_mean_of_cycles_one_to_five_signed(self):
+        # cycle 0 and cycle 6 are left out; a sign slip or a max in place of the mean is caught
+        e = [9e-12, 1e-12, -3e-12, 2e-12, 4e-12, 1e-12, 50e-12]
+        self.assertAlmostEqual(m.static_phase_error(e), 1e-12, delta=1e-18)
+        self.assertAlmostEqual(m.static_phase_error([-x for x in e]), -1e-12, delta=1e-18)
+
+    def test_too_few_or_garbled_fail(self):
+        with self.assertRaises(BenchError):
+            m.static_phase_error([0.0] * 5)
+        with self.assertRaises(BenchError):
+            m.static_phase_error([0.0, float("nan")] + [0.0] * 5)
+        with self.assertRaises(BenchError):
+            m.static_phase_error([0.0] * 7, first=4, last=2)
+
+
 if __name__ == "__main__":
     unittest.main()
