@@ -12,14 +12,16 @@ deck that runs the DCO (tune decks, pass 1, the runs) takes the same maximum ste
   3. pass 1: the whole loop deck without the TDC (its input loads instead), loop held at its
      preloaded codes: the DCO's own frequency as the loop deck starts it, the fine code set
      again from it (and pass 1 again), then the feedback edges and the reference's phase;
-  4. the run: the whole loop deck, loop running from cycle 0 (the fourth REF_CK edge after the
-     logic's reset: two edges for the reset synchroniser, two for loop_en's), to just past
+  4. the run: the whole loop deck, loop running from cycle 0 (the fifth REF_CK edge after the
+     logic's reset: loop_en written 2.5 ns after the third, two edges for its synchroniser; the
+     model's --start-rise 4), to just past
      cycle 10's feedback edge. Bench loop (run A): a 60 ps reference phase step after cycle 5.
      Bench loop_b (run B): a 1000 ppm reference frequency step after cycle 2.
 Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the logic's registered error and
-fine code beside the code that the RTL intends from those errors (rtl/pi_filter.sv, two cycles
-of latency), and the DCO's mean frequency over the cycle (loop_measure.py holds the measures).
-Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), miscounts
+fine code beside the code that the RTL intends from those errors (rtl/pi_filter.sv, three cycles
+of latency, the first update at cycle 2), and the DCO's mean frequency over the cycle (loop_measure.py holds the measures).
+Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), spe_loop_ps (the size
+of their mean, the static phase error; its sign in the log), miscounts
 (feedback cycles 0 to 10 not 32 DCO periods long, on the DCO's own edges), correction_pct
 (share of the step removed by cycle 10 against the error at cycle 5; negative for the wrong
 sign) and power_mw (every transistor block, averaged over the run).
