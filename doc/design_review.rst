@@ -405,3 +405,15 @@ a large share; **low** costs margin or clarity.
      - the steps held against k LSB / 4 and their share carried signed (failure 99); each edge's noise path read from the netlist (failure 100)
      - pll bench (``dither_err_*_ps``, ``jitter_src_dither_err_ps``, ``div_jitter_fs``); ``tests/test_tdcnoise.py``
      - step errors -0.30 / -0.32 / +0.58 ps at tt, up to +3.71 at ss and -2.12 at ff; signed share -0.230 / -0.506 / -0.115 ps; dividers 213.4 / 275.6 / 254.7 fs; jitter 1.287 / 1.272 / 1.076 ps (design runs pll at 48c2d9c; pending ``tdc-dither-steps``)
+   * - DR-40
+     - row tdc_transfer held thresholds composed from tap times against thresholds composed the same way at x = 0, while the whole TDC's decisions disagreed with them; no zero-input conversion was made with real edges, so the offset the trim can't remove never reached spe
+     - high
+     - the transfer bench judges the whole TDC's decisions (ten conversions with REF_CK's and FB's real edges, placed near the composed thresholds of comparators spread over the range in each configuration): the largest misplacement after the common shift that minimises it; the same bench converts with cal_zero set and finds the real-edge zero through the dither's four steps. Not yet: the real-edge offset in the model's spe (pending ``spe-real-edge``), q0's fault (failure 101)
+     - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py`` (the shift and misplacement, the input placement, the real-edge zero)
+     - 1.905 / 1.990 / 1.564 LSB at tt / ss / ff, a miss: q0 never reads 1; common shift -25.2 / -28.3 / -23.5 ps; real-edge zero -1.66 / -1.25 / -1.84 ps against cal_zero (design runs at 007522e; pending ``hatch:spec:tdc_transfer``)
+   * - DR-45
+     - the loop benches leave OFFS at 0, so the logic reads -5 LSB/4 at t_FB - t_REF near zero and the loop pulls toward a point ~18 ps away; no run shows the transistor loop's static phase error
+     - medium
+     - none yet: bench loop prints spe_loop_ps (the mean t_FB - t_REF over cycles 1 to 5) on the three-cycle start; the OFFS trim deck and the reference's phase at the trimmed lock point are not built, and the row spe_loop waits for them
+     - bench loop (``spe_loop_ps``, no row); ``tests/test_loop_measure.py`` (the mean)
+     - open (pending ``loop-offs-trim``)

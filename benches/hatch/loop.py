@@ -21,7 +21,8 @@ Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the logic's regist
 fine code beside the code that the RTL intends from those errors (rtl/pi_filter.sv, three cycles
 of latency, the first update at cycle 2), and the DCO's mean frequency over the cycle (loop_measure.py holds the measures).
 Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), spe_loop_ps (the size
-of their mean, the static phase error; its sign in the log), miscounts
+of their mean; its sign in the log: with OFFS still 0 in the preload it is the start of a pull-in
+toward the untrimmed lock point, not yet the static phase error, and no row judges it), miscounts
 (feedback cycles 0 to 10 not 32 DCO periods long, on the DCO's own edges), correction_pct
 (share of the step removed by cycle 10 against the error at cycle 5; negative for the wrong
 sign) and power_mw (every transistor block, averaged over the run).
@@ -927,7 +928,7 @@ def main():
     e = r["errors"]
     say(f"run_a: REF_CK's step in the run {m.reference_step(r['ref'][:7], 5) * 1e12:.3f} ps (a check of refbuf_step's)")
     figure("lock_error_ps", m.lock_error(e) * 1e12)
-    # the transistor loop's static phase error (the design review, DR-45): the row holds its size
+    # mean over cycles 1 to 5 (the design review, DR-45); the static phase error once OFFS is trimmed
     spe = m.static_phase_error(e) * 1e12
     say(f"run_a: mean t_FB - t_REF over cycles 1 to 5: {spe:+.3f} ps")
     figure("spe_loop_ps", abs(spe))

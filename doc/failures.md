@@ -662,6 +662,18 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     (failure 97).
 
 
+97. **The loop benches ran the three-cycle logic with two cycles' start and intent** (CI run of
+    8404a85: loop and loop_b exited 1 at tt, every loop row without a value, the CI run red after
+    36.9 minutes). The logic had moved to three cycles (failure 96) while the benches still
+    started the loop at the fourth REF_CK edge, intended fine codes two cycles after their
+    conversion and read e_obs as the conversion one edge before. Fix (benches/hatch/loop.py,
+    branch loop-trim at 7d592fa, merged): cycle 0 at the fifth REF_CK edge, CTRL preloaded without
+    loop_en and loop_en written 2.5 ns after the third edge, LATENCY 3 with the first update at
+    cycle 2, e_obs at edge k read as conversion k - 2, the model run with --start-rise 4. An
+    earlier branch of the same name, which also wrote OFFS from a trim deck and started dco_buf's
+    inputs at settled means, was lost before it was merged and is not in main's history; its
+    figures are not cited here.
+
 ## The cold start at ff
 
 98. **Band search takes band 17 at ff, where the DCO can't reach 3.2 GHz** (the model's cold
@@ -698,4 +710,19 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     where there is none or two; the clock output's path read so is the old list. Dividers'
     jitter 213.4 / 275.6 / 254.7 fs at tt / ss / ff against 201.3 / 259.9 / 239.8 by the old path
     (design runs pll at 48c2d9c).
+
+## The transfer judged on decisions
+
+101. **Comparator q0 never reads 1 with real edges** (transfer bench on the whole TDC's decisions,
+    design runs at 007522e: 1.905 / 1.990 / 1.564 LSB at tt / ss / ff, the row's limit 0.25).
+    q0 compares slow tap 0 with fast tap 3; in ten conversions placed near the thresholds it never
+    read 1, and the shift that minimises the worst misplacement (-25.2 / -28.3 / -23.5 ps) sits
+    between q0 (-53.5 ps at tt) and the other 51 (+3.1 ps at most), so 23 to 28 comparators read
+    over 0.25 LSB. Cause, not yet confirmed by a fix: slow tap 0 is the line's unstarved input
+    buffer, its edge 26 ps (20-80 %) against 66 to 97 ps on the starved taps, and the saff's
+    input pair takes ck's and d's gate voltages, so a fast ck edge shifts q0's threshold. Open: the
+    input buffer's edge matched to the cells' (both lines, so the tap 0s stay equal), then the
+    transfer, tdc, pll and loop benches again. The thresholds composed from tap times, which the
+    row held before, read 0.158 / 0.128 / 0.217 LSB (CI run at fb4951c) and hid it. Pending
+    `hatch:spec:tdc_transfer`.
 
