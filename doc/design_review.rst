@@ -386,7 +386,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - the logic's clock takes its own stage from refbuf's squarer; REF_CK's squarer and FB's output stage resized so the two edges match at the TDC's inputs; the REF and FB routes counted once, in the TDC (failure 95)
      - scratch decks copying the transfer bench's REF and FB decks with each block's load (at 77c0139); the tdc bench's edge figures
-     - rises 57.0 / 66.6 / 50.0 ps (REF_CK) against 57.4 / 66.8 / 49.6 ps (FB) at tt / ss / ff (failure 95); EDGERESULT
+     - rises 57.0 / 66.6 / 50.0 ps (REF_CK) against 57.4 / 66.8 / 49.6 ps (FB) at tt / ss / ff (failure 95); the transfer bench prints them at every corner, the same to 0.1 ps (design runs at 007522e), and the tdc bench prints them too
    * - DR-44
      - the retiming flop's held-0 output leaks to 0.515 V over a 5 ns REF-high half at ff, 125 C; a held 1 sags to 0.85 to 0.95 V inside the flop at every clock rise
      - medium
