@@ -63,13 +63,13 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 14.85 / 15.00 / 15.08 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_range | >= 360 ps | 475.1 / 480.0 / 482.6 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 3.24 / 5.31 / 0.70 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset 3.02 / 4.86 / 1.56 ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays | met (no comparator mismatch in it) |
+| spe | <= 15 ps | 3.18 / 5.88 / 2.91 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays (design runs pll at 48c2d9c) | met in the model, without two parts: the real-edge offset that the trim can't remove (the transfer bench's real-edge zero, -1.66 / -1.25 / -1.84 ps against its cal_zero conversion, is not yet added; pending `spe-real-edge`) and comparator mismatch; no transistor run shows the loop's static phase error yet (pending `loop-offs-trim`) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.237 ps (estimate; 1.233 at ss, 1.043 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' (202 fs) and the clock output's (146 fs) edge jitter and the dither's four measured delays | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point, an upper bound, gives 1.316 ps), the reference buffer's 0.75 ps share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -56.78 dBc (-59.05 at tt, -54.71 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the transfer check holds within 0.25 LSB at every corner | met on those terms: without comparator mismatch, and with KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32); pending |
+| jitter | <= 1.5 ps | 1.287 ps (estimate; 1.272 at ss, 1.076 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage (213 fs), the clock output's (146 fs), and the dither's four measured delays (design runs pll at 48c2d9c) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -56.84 dBc (-58.48 at tt, -54.48 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges (design runs pll at 48c2d9c) | met on those terms: the whole TDC's decisions with real edges misplace up to 1.9 LSB against those thresholds (comparator q0, failure 101), and the figure has no comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
 | power | <= 90 mW | 18.36 mW | tt | schematic, loop run A | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | -56.78 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.83 / 27.79 / 27.79 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only | met at N = 32 (stretch); not run at a fractional target, which ramps up to 64 cycles a 1/64 step, nor with the logic's own clock-to-restart delay (pending) |
+| coldstart | <= 30 us | 27.84 / 27.84 / 68.56 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only (design runs pll at 48c2d9c) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz (failure 98; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
 | loop_lock | <= 30 ps | 3.13 ps | tt | schematic, loop run A | met |
 | loop_lock_corners | <= 30 ps | 3.13 / 2.26 / 2.10 ps | tt / ss / ff | schematic, loop run A | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
@@ -84,7 +84,7 @@ reasons.
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
-| tdc_transfer (own row, DR-29) | <= 0.25 LSB | 0.158 / 0.128 / 0.217 LSB | tt / ss / ff | schematic, whole TDC with REF_CK's and FB's real edges replayed at its ports (transfer bench) | met (failure 90); the conversions agree with the x = 0 thresholds under a common shift, +1.9 ps or more at tt (pending `tdc-transfer`) |
+| tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 1.905 / 1.990 / 1.564 LSB | tt / ss / ff | schematic: the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it (transfer bench, design runs at 007522e) | missed: comparator q0 never reads 1 (failure 101; pending) |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
