@@ -726,3 +726,16 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     row held before, read 0.158 / 0.128 / 0.217 LSB (CI run at fb4951c) and hid it. Pending
     `hatch:spec:tdc_transfer`.
 
+
+## The loop benches on three cycles
+
+102. **model_freq_step misses at tt on the three-cycle loop** (CI run at 0ae9943, loop_b at tt:
+    21.58 % against 20; 2.09 % at ss). Run B's DCO has moved +232 ppm of its 1000 ppm step by
+    cycle 10, against a faster move with two cycles, so the judged change (cycle 3 to the mean of
+    cycles 8 to 10) is small; at cycle 8 the model's fine code is two below the transistors'
+    (3.200051 against 3.200298 GHz), and one code is 34 ppm. The benches leave OFFS at 0, so the
+    conversions before the step read -4 to -6 LSB/4 and the model's thresholds take an offset fit
+    (+18.25 ps) in that region only. Open: the OFFS trim and a start at the trimmed lock point
+    (pending loop-offs-trim), then a window that the three-cycle response reaches. Attempts on
+    three cycles: the first third-cycle branch (failure 92, 5.38 % at tt), a lost branch (37.8 %
+    at tt), this one.
