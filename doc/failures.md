@@ -736,6 +736,5 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     (3.200051 against 3.200298 GHz), and one code is 34 ppm. The benches leave OFFS at 0, so the
     conversions before the step read -4 to -6 LSB/4 and the model's thresholds take an offset fit
     (+18.25 ps) in that region only. Open: the OFFS trim and a start at the trimmed lock point
-    (pending loop-offs-trim), then a window that the three-cycle response reaches. Attempts on
-    three cycles: the first third-cycle branch (failure 92, 5.38 % at tt), a lost branch (37.8 %
-    at tt), this one.
+    (pending loop-offs-trim), then a window that the three-cycle response reaches. Runs of the row on
+    three cycles: branch pipe (failure 92: 5.38 % at tt, cycle 0 at the fifth edge) and this one.
