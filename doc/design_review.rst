@@ -224,7 +224,7 @@ a large share; **low** costs margin or clarity.
      - high
      - three REF cycles of latency (failures 92, 96): the configuration's 32 comparators counted in four groups of eight in the half cycle after the REF fall and registered at the next rise with the dither, e_c a cycle later, fc the cycle after; the loop benches realigned; q's input delay 5.80 ns from ``tools/retime_clk_q.py`` (0.797 ns after the fall at ss, 125 C). Tried before and not applied: retiming latches closed from the slow line's end (failure 89), the first third-cycle branch ``pipe`` (failure 92). The register-to-register paths are left to the flow
      - ``make logic-timing`` in ``make test`` (fails on a negative q slack); ``make rtl-equiv``; loop benches
-     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; loop benches: LOOPRESULT
+     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; loop benches on three cycles: lock_error 0.92 / 2.79 / 1.02 ps, correction 6.83 / 7.46 / 6.98 %, model_phase_step 4.42 / 0.76 / 5.15 %, model_freq_step 21.58 / 2.09 / 29.76 % at tt / ss / ff, a miss at tt and ff (CI run at 0ae9943, failure 102; pending)
    * - DR-31
      - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
      - high

@@ -63,19 +63,19 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 14.85 / 15.00 / 15.08 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_range | >= 360 ps | 475.1 / 480.0 / 482.6 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 3.18 / 5.88 / 2.91 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays (design runs pll at 48c2d9c) | met in the model, without two parts: the real-edge offset that the trim can't remove (the transfer bench's real-edge zero, -1.66 / -1.25 / -1.84 ps against its cal_zero conversion, is not yet added; pending `spe-real-edge`) and comparator mismatch; no transistor run shows the loop's static phase error yet (pending `loop-offs-trim`) |
+| spe | <= 15 ps | 3.18 / 5.88 / 2.91 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | met in the model, without two parts: the real-edge offset that the trim can't remove (the transfer bench's real-edge zero, -1.66 / -1.25 / -1.84 ps against its cal_zero conversion, is not yet added; pending `spe-real-edge`) and comparator mismatch; no transistor run shows the loop's static phase error yet (pending `loop-offs-trim`) |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.287 ps (estimate; 1.272 at ss, 1.076 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage (213 fs), the clock output's (146 fs), and the dither's four measured delays (design runs pll at 48c2d9c) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -56.84 dBc (-58.48 at tt, -54.48 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges (design runs pll at 48c2d9c) | met on those terms: the whole TDC's decisions with real edges misplace up to 1.9 LSB against those thresholds (comparator q0, failure 101), and the figure has no comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
-| power | <= 90 mW | 18.36 mW | tt | schematic, loop run A | met (the logic's power waits for the flow) |
+| jitter | <= 1.5 ps | 1.287 ps (estimate; 1.272 at ss, 1.076 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage (213 fs), the clock output's (146 fs), and the dither's four measured delays (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -56.84 dBc (-58.48 at tt, -54.48 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | met on those terms: the whole TDC's decisions with real edges misplace up to 1.9 LSB against those thresholds (comparator q0, failure 101), and the figure has no comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
+| power | <= 90 mW | 18.35 mW | tt | schematic, loop run A (CI run at 0ae9943) | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | -56.78 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.84 / 27.84 / 68.56 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only (design runs pll at 48c2d9c) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz (failure 98; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
-| loop_lock | <= 30 ps | 3.13 ps | tt | schematic, loop run A | met |
-| loop_lock_corners | <= 30 ps | 3.13 / 2.26 / 2.10 ps | tt / ss / ff | schematic, loop run A | met |
-| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges) | met |
-| loop_correction | >= 5 % | 13.73 / 14.72 / 13.01 % | tt / ss / ff | schematic, loop run A | met |
-| model_phase_step | <= 20 % | 8.54 / 17.13 / 0.74 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A | met |
-| model_freq_step | <= 20 % | 2.08 / 6.13 / 2.05 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B | met (28.22 % at ss before the TDC's mend, failure 90) |
+| coldstart | <= 30 us | 27.84 / 27.84 / 68.56 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz (failure 98; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
+| loop_lock | <= 30 ps | 0.92 ps | tt | schematic, loop run A, three cycles of latency (CI run at 0ae9943) | met; OFFS is not trimmed in the run (pending `loop-offs-trim`) |
+| loop_lock_corners | <= 30 ps | 0.92 / 2.79 / 1.02 ps | tt / ss / ff | schematic, loop run A (CI run at 0ae9943) | met |
+| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges; CI run at 0ae9943) | met |
+| loop_correction | >= 5 % | 6.83 / 7.46 / 6.98 % | tt / ss / ff | schematic, loop run A (CI run at 0ae9943) | met |
+| model_phase_step | <= 20 % | 4.42 / 0.76 / 5.15 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A (CI run at 0ae9943) | met |
+| model_freq_step | <= 20 % | 21.58 / 2.09 / 29.76 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B (CI run at 0ae9943) | missed at tt and ff on three cycles of latency (failure 102; pending) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.97 / 16.88 / 14.99 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
