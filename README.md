@@ -107,17 +107,17 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 |---|---|---|---|
 | unit tests, lint, `make logic-timing` (before sign-off) | - | - | about 2 in all (logic timing 0.1) |
 | dco | tt ss ff | 1 | 5.4 / 4.9 / 6.4 |
-| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 9.3 / 4.5 / 4.9 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 3.2 / 1.9 / 1.9 (CI run at 0ae9943) |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
 | divsel | tt ss ff | 1 | 21.2 / 19.0 / 20.9 |
-| pll | tt ss ff | 1 | 27.1 / 27.1 / 29.8 |
-| loop (run A) | tt ss ff | 1 | 35.6 / 31.8 / 49.4 |
-| loop_b (run B) | tt ss ff | 1 | 36.4 / 33.5 / 48.0 |
+| pll | tt ss ff | 1 | 10.2 / 10.4 / 11.9 (CI run at 0ae9943) |
+| loop (run A) | tt ss ff | 1 | 16.1 / 14.4 / 22.4 for the run, after 2 to 4 of preparation (CI run at 0ae9943) |
+| loop_b (run B) | tt ss ff | 1 | 16.9 / 15.0 / 22.6 for the run, after 2 to 4 of preparation (CI run at 0ae9943) |
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
-| transfer | tt ss ff | 1 | 8.2 / 7.9 / 9.1 (4 whole-TDC conversions with real edges and 3 with ideal ones, at trtol = 1) |
+| transfer | tt ss ff | 1 | 6.6 / 6.3 / 7.4 (a warm-up and ten whole-TDC decisions with real edges, then four cal_zero and four real conversions; CI run at 0ae9943) |
 
 In the CI run above, sign-off's spec check took 75 minutes (4523 s, eight jobs side by side);
 the longest job was loop at ff (49 minutes), and loop_b at ff started 29 minutes in, when the pll
