@@ -73,11 +73,22 @@ Rows built here:
                   time: the jitter in seconds at 1.6 GHz is the DCO's (half its phase in radians).
   spe_ps          the static phase error after the logic's delay calibration and offset trim: the model's
   coldstart_us    cold start from reset on the same fit (cold.cold_row: seeds the fit's ds, df, band
-                  search, lock, calibration on the line tables, trim through zero_x_ps, ready);
-                  spe_ps is the size of the mean t_fb - t_ref in the window after ready, its sign in
-                  the log, coldstart_us the time from the reset's release to ready. A cold start that
-                  never becomes ready prints neither (both rows fail as not measured) and leaves the
-                  bench's other figures standing; any other failure of the run stops the bench.
+                  search, lock, calibration on the line tables, trim through zero_x_ps, ready), and
+                  the offset of the real edges that the trim can't remove (spe_at_ports):
+                      spe = spe_model + (real_zero_ps - zero_x_ps)
+                  spe_model the model's mean t_fb - t_ref in the window after ready; zero_x_ps the
+                  input at which its TDC reads as its cal_zero conversion (ideal 20 ps edges);
+                  real_zero_ps the same on transistors with REF_CK's and FB's real edges, at the fit's
+                  codes (the transfer bench's decks transfer_ref, transfer_fb and transfer_zero, its
+                  real_zero_offset_ps: real_edge_zero). To first order a real edge's extra delay into
+                  a line shifts the thresholds at the ports and that zero alike (cal_zero feeds REF_CK
+                  down both lines and sees none of it), and a common shift of the TDC's input moves
+                  the trimmed loop's lock point by as much; only the LSB/4 bin that the trim leaves,
+                  spe_model - zero_x_ps, is the ideal edges'. spe_ps is the size of spe, its
+                  sign and terms in the log (> 0: FB lags REF_CK at the TDC's ports); coldstart_us
+                  the time from the reset's release to ready. A cold start that never becomes ready
+                  prints neither (both rows fail as not measured) and leaves the bench's other
+                  figures standing; any other failure of the run stops the bench.
 """
 import cmath
 import math
@@ -1131,7 +1142,8 @@ FIT_NEW_FIELDS = True      # the model reads line_s_ps, line_f_ps and zero_x_ps 
 
 def model_rows(corner, meas):
     """Fit the model to this run's measurements, then jitter_ps (the row), switch_error_ps and
-    spur_dbc on the transistor TDC's thresholds."""
+    spur_dbc on the transistor TDC's thresholds, and spe_ps and coldstart_us (cold_rows, with
+    meas's real_zero_ps)."""
     from . import compare, modes
     from .loop import build_model
     began = time.time()
@@ -1200,7 +1212,7 @@ def model_rows(corner, meas):
         figure("spur_dbc", sp["spur_dbc"])
     except (noise.NoiseError, modes.ModeError) as error:
         raise BenchError(f"model: {error}") from None
-    cold_rows(path, binary)
+    cold_rows(path, binary, meas.get("real_zero_ps"))
     say(f"model: {time.time() - began:.0f} s in all on one core")
 
 
@@ -1270,9 +1282,60 @@ def jitter_table(corner, path, binary, lsb_ps=None):
     say("jitter: the model's phase noise of the sampling clock by source in $SIGNOFF_DIR/phase_noise_by_source_model.csv")
 
 
-def cold_rows(path, binary):
-    """spe_ps and coldstart_us from the model's cold start on the fit (cold.cold_row)."""
+def real_edge_zero(corner, ds, df):
+    """The trimmed TDC's zero with REF_CK's and FB's real edges at the codes ds, df, from the transfer
+    bench's decks: transfer_ref (refbuf from the source), transfer_fb (dco_buf, prescaler45, counters)
+    and transfer_zero (the whole TDC, a warm-up, then a real conversion at x = 0 and a cal_zero
+    conversion at each dither step). Returns real_zero_offset_ps (transfer.real_zero): t_stop -
+    t_start at the ports where the trimmed TDC reads as its cal_zero conversions over the dither's cycle."""
+    from . import transfer
+    t = time.time()
+    edges = (transfer.ref_deck(corner), transfer.fb_deck(corner))
+    mean, _, _ = transfer.zero_deck(corner, ds, df, edges)
+    say(f"real_zero_offset_ps: t_stop - t_start at the ports (vdd/2) at which the TDC at ds = {ds}, df = {df} reads "
+        f"as its cal_zero conversions over the dither's four steps, REF_CK's and FB's real edges "
+        f"({(time.time() - t) / 60:.1f} min)")
+    figure("real_zero_offset_ps", mean)
+    return mean
+
+
+def _ps(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"spe: {name} {value!r} is not a time in ps")
+    return float(value)
+
+
+def spe_at_ports(spe_model_ps, zero_x_ps, real_zero_ps):
+    """The loop's static phase error at the TDC's ports (ps, > 0: FB lags REF_CK) with real edges:
+    spe_model_ps + (real_zero_ps - zero_x_ps). spe_model_ps: the model's mean t_fb - t_ref after
+    its trim, whose TDC reads zero at zero_x_ps (ideal edges); real_zero_ps: where the trimmed
+    transistor TDC reads zero with REF_CK's and FB's real edges. Anything not a finite number
+    raises BenchError."""
+    return _ps("the model's t_fb - t_ref", spe_model_ps) + \
+        (_ps("the real-edge zero", real_zero_ps) - _ps("zero_x_ps", zero_x_ps))
+
+
+def fit_zero_x(path):
+    """The fit's zero_x_ps (ps); a fit without one, or a garbled one, raises BenchError."""
+    try:
+        text = noise.read_fit(path).get("zero_x_ps")
+    except noise.NoiseError as error:
+        raise BenchError(f"spe: {error}") from None
+    if text is None:
+        raise BenchError(f"spe: the fit {Path(path).name} holds no zero_x_ps")
+    try:
+        return _ps("zero_x_ps", float(text))
+    except ValueError:
+        raise BenchError(f"spe: the fit's zero_x_ps {text!r} is not a number") from None
+
+
+def cold_rows(path, binary, real_zero_ps):
+    """spe_ps and coldstart_us from the model's cold start on the fit (cold.cold_row); spe_ps with
+    the real edges' offset (spe_at_ports), real_zero_ps the trimmed TDC's real-edge zero at the
+    fit's codes (real_edge_zero)."""
     from . import cold
+    zero_x = fit_zero_x(path)
+    _ps("the real-edge zero", real_zero_ps)
     t = time.time()
     try:
         c = cold.cold_row(path, model=binary, writes=cold.cold_writes(*cold.SEEDS))
@@ -1289,12 +1352,22 @@ def cold_rows(path, binary):
         f"corner), integer N = 32; ready in cycle {c['ready_cycle']} "
         f"(REF_CK rise at {c['t_ready_ns'] / 1e3:.3f} us); at the end cb = {c['cb']}, ds = {c['ds']}, df = {c['df']}; "
         f"the model's LSB {c['lsb_ps']:.3f} ps; {c['cycles']} cycles in {time.time() - t:.0f} s")
-    say(f"spe_ps: mean t_fb - t_ref over cycles {c['spe_window'][0]} to {c['spe_window'][1]} ({c['settle_cycles']} "
-        f"after ready), after the logic's delay calibration (the lines' tables) and offset trim (zero_x_ps); "
-        f"its sign: {'FB lags' if c['spe_ps'] > 0 else 'FB leads'} REF_CK at the TDC ({c['spe_ps']:+.3f} ps); "
-        "the row judges its size. No comparator mismatch in the fit")
-    say("spe_ps, coldstart_us: model figures, the model fitted to this run's transistor measurements")
-    figure("spe_ps", abs(c["spe_ps"]))
+    model = c["spe_ps"]
+    spe = spe_at_ports(model, zero_x, real_zero_ps)
+    say(f"spe: the model's mean t_fb - t_ref over cycles {c['spe_window'][0]} to {c['spe_window'][1]} "
+        f"({c['settle_cycles']} after ready), after the logic's delay calibration (the lines' tables) and offset "
+        f"trim: {model:+.3f} ps; its TDC reads zero at zero_x_ps = {zero_x:+.3f} ps (ideal edges, cal_zero at the "
+        f"fit's codes), so the trim's LSB/4 bin leaves {model - zero_x:+.3f} ps")
+    say(f"spe: with REF_CK's and FB's real edges the trimmed TDC reads zero at {real_zero_ps:+.3f} ps "
+        f"(real_zero_offset_ps), {real_zero_ps - zero_x:+.3f} ps from zero_x_ps: an offset of the edges that "
+        f"cal_zero can't see and the trim can't remove. spe = spe_model + (real_zero - zero_x_ps) = {model:+.3f} + "
+        f"({real_zero_ps:+.3f} - {zero_x:+.3f}) = {spe:+.3f} ps: {'FB lags' if spe > 0 else 'FB leads'} REF_CK at "
+        "the TDC's ports; the row judges its size. No comparator mismatch in the fit")
+    say("spe_ps, coldstart_us: the model fitted to this run's transistor measurements; spe_ps with the real-edge "
+        "zero from this run's whole-TDC deck")
+    figure("spe_model_ps", model)
+    figure("real_edge_offset_ps", real_zero_ps - zero_x)
+    figure("spe_ps", abs(spe))
     figure("coldstart_us", c["coldstart_us"])
 
 
@@ -1326,6 +1399,7 @@ def main():
         "is not in it")
     say(f"fit measurements (reference buffer, dividers, restart): {(time.time() - t) / 60:.1f} min")
     meas.update(tdc_measurements(corner))
+    meas["real_zero_ps"] = real_edge_zero(corner, meas["ds"], meas["df"])
     # the noise sources on transistors: comparators, the dither's delays, dividers, clock output
     from . import tdcnoise
     taps0 = meas.pop("taps0")
