@@ -359,6 +359,68 @@ if __name__ == "__main__":
     unittest.main()
 
 
+class SpeAtPorts(unittest.TestCase):
+    """spe = the model's t_fb - t_ref + (the real-edge zero - zero_x_ps), and the fit's zero_x_ps."""
+
+    def test_known_answer(self):
+        # the spe-real-edge estimate's arithmetic at tt: 3.18 + (-1.66 - 3.02)
+        self.assertAlmostEqual(p.spe_at_ports(3.18, 3.02, -1.66), -1.50, places=9)
+        # unequal terms: a factor of 2 on any term, or the offset's sign swapped, moves the answer
+        self.assertAlmostEqual(p.spe_at_ports(2.0, 5.0, -1.0), -4.0, places=9)
+        self.assertAlmostEqual(p.spe_at_ports(-2.0, 5.0, -1.0), -8.0, places=9)
+
+    def test_zero_and_real_zero_in_both_orders(self):
+        self.assertAlmostEqual(p.spe_at_ports(2.0, 5.0, -1.0), -4.0, places=9)
+        self.assertAlmostEqual(p.spe_at_ports(2.0, -1.0, 5.0), 8.0, places=9)
+        # real edges that read zero where the ideal ones do leave the model's figure
+        self.assertEqual(p.spe_at_ports(1.25, -0.5, -0.5), 1.25)
+
+    def test_garbled_fails(self):
+        for bad in (None, math.nan, math.inf, "1.2", True):
+            for args in ((bad, 1.0, 2.0), (1.0, bad, 2.0), (1.0, 2.0, bad)):
+                with self.assertRaises(BenchError, msg=repr(args)):
+                    p.spe_at_ports(*args)
+
+    def test_fit_zero_x(self):
+        import tempfile
+        self.assertEqual(p.fit_zero_x(CASES / "fit_cold_band0_transistor_lines.fit"), 1.2975)
+        with self.assertRaises(BenchError):
+            p.fit_zero_x(CASES / "fit_nominal.fit")            # no zero_x_ps
+        with self.assertRaises(BenchError):
+            p.fit_zero_x(CASES / "no_such.fit")
+        with tempfile.TemporaryDirectory() as tmp:
+            for bad in ("3ps", "nan", ""):
+                path = Path(tmp) / "fit.fit"
+                path.write_text((CASES / "fit_nominal.fit").read_text() + f"zero_x_ps = {bad}\n")
+                with self.assertRaises(BenchError, msg=bad):
+                    p.fit_zero_x(path)
+
+
+class RealEdgeZero(unittest.TestCase):
+    """real_edge_zero: transfer's decks at the bench's codes, their real zero as the figure (decks faked)."""
+
+    def test_codes_reach_the_zero_deck(self):
+        import contextlib
+        import io
+        from hatch import transfer
+        seen = {}
+        saved = {name: getattr(transfer, name) for name in ("ref_deck", "fb_deck", "zero_deck")}
+        self.addCleanup(lambda: [setattr(transfer, k, v) for k, v in saved.items()])
+        transfer.ref_deck = lambda corner: "ref"
+        transfer.fb_deck = lambda corner: "fb"
+
+        def zero_deck(corner, ds, df, edges):
+            seen.update(corner=corner, ds=ds, df=df, edges=edges)
+            return -1.66, {}, []
+        transfer.zero_deck = zero_deck
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            got = p.real_edge_zero("tt", 301, 275)
+        self.assertEqual(got, -1.66)
+        self.assertEqual(seen, {"corner": "tt", "ds": 301, "df": 275, "edges": ("ref", "fb")})
+        self.assertIn("real_zero_offset_ps = -1.66\n", out.getvalue())
+
+
 class Fit(unittest.TestCase):
     """The model's fit from the bench's measurements (fit_fields)."""
 

@@ -1,6 +1,7 @@
 """Tests of the pll bench's model runs (benches/hatch/pllrows.py model_jitter) on build/hatch_model
 (built by make model; a missing model fails). Run: python3 -m unittest tests/test_pllrows_model.py"""
 import json
+import math
 import sys
 import tempfile
 import unittest
@@ -75,14 +76,14 @@ class ModelThresholds(unittest.TestCase):
 class ColdRows(unittest.TestCase):
     """cold_rows: figures from a cold start that becomes ready; none, said so, from one that never does."""
 
-    def run_rows(self, fit, model=MODEL):
+    def run_rows(self, fit, model=MODEL, real_zero=-2.0):
         import contextlib
         import io
         if not MODEL.exists():
             raise AssertionError(f"{MODEL} is not built (make model)")
         out = io.StringIO()
         with contextlib.redirect_stdout(out):
-            p.cold_rows(CASES / fit, model)
+            p.cold_rows(CASES / fit, model, real_zero)
         return out.getvalue()
 
     def figures(self, text):
@@ -90,12 +91,31 @@ class ColdRows(unittest.TestCase):
 
     def test_ready_prints_both(self):
         from hatch import cold
-        text = self.run_rows("fit_cold_band0.fit")
-        got = self.figures(text)
         row = cold.cold_row(CASES / "fit_cold_band0.fit", model=MODEL)
-        self.assertAlmostEqual(got["coldstart_us"], row["coldstart_us"], places=4)
-        self.assertAlmostEqual(got["spe_ps"], abs(row["spe_ps"]), places=4)
-        self.assertIn("FB lags" if row["spe_ps"] > 0 else "FB leads", text)
+        # the fit's zero_x_ps is 3.0: a real-edge zero 5 ps below it (FB earlier), then 5 ps above it
+        for real_zero, offset in ((-2.0, -5.0), (8.0, 5.0)):
+            with self.subTest(real_zero=real_zero):
+                text = self.run_rows("fit_cold_band0.fit", real_zero=real_zero)
+                got = self.figures(text)
+                spe = row["spe_ps"] + offset
+                self.assertAlmostEqual(got["coldstart_us"], row["coldstart_us"], places=4)
+                self.assertAlmostEqual(got["spe_model_ps"], row["spe_ps"], places=4)
+                self.assertAlmostEqual(got["real_edge_offset_ps"], offset, places=9)
+                self.assertAlmostEqual(got["spe_ps"], abs(spe), places=4)
+                self.assertIn("FB lags" if spe > 0 else "FB leads", text)
+
+    def test_missing_or_garbled_real_zero_fails(self):
+        for bad in (None, math.nan, "-1.66"):
+            with self.assertRaises(BenchError, msg=repr(bad)):
+                self.run_rows("fit_cold_band0.fit", real_zero=bad)
+
+    def test_fit_without_zero_x_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            path = Path(tmp) / "fit.fit"
+            path.write_text("\n".join(l for l in (CASES / "fit_cold_band0.fit").read_text().split("\n")
+                                       if not l.startswith("zero_x_ps")))
+            with self.assertRaises(BenchError):
+                p.cold_rows(path, MODEL, -2.0)
 
     def test_never_ready_prints_none(self):
         text = self.run_rows("fit_cold_unreachable_lines.fit")
@@ -106,7 +126,7 @@ class ColdRows(unittest.TestCase):
     def test_missing_model_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             with self.assertRaises(BenchError):
-                p.cold_rows(CASES / "fit_cold_band0.fit", Path(tmp) / "no_model")
+                p.cold_rows(CASES / "fit_cold_band0.fit", Path(tmp) / "no_model", -2.0)
 
 
 if __name__ == "__main__":
