@@ -57,9 +57,10 @@ XMTNEf1 inf cal_zero tnf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMTNf1 tnf1 ec vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwins ins vss 4f $ 20 um to the slow line
 Cwinf inf vss 4f $ 20 um to the fast line
-* the two lines
-XLS ins outs ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vdd vss vdl_line
-XLF inf outf tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 df0 df1 df2 df3 df4 df5 df6 df7 df8 vdd vss vdl_line
+* the two lines; both input buffers starved from the slow line's PMOS bias (vdl_line)
+XLS ins outs ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vbps vbps vdd vss vdl_line
+XLF inf outf tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 df0 df1 df2 df3 df4 df5 df6 df7 df8 vbpf vbps vdd vss vdl_line
+Cwvbps vbps vss 8f $ 40 um from the slow line's input end to the fast line's
 * tap wires across the comparator array (sites 8 um wide, 12 um tall): a slow tap runs up
 * its column of 8 sites, a fast tap along its row of 12, each 96 um and 20 um from the line
 Cwts0 ts0 vss 23.2f $ 116 um

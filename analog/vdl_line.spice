@@ -1,4 +1,4 @@
-.subckt vdl_line in out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vdd vss
+.subckt vdl_line in out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 vbp bufbp vdd vss
 * Vernier delay line, used twice: slow line (start edge, tauS = 75 ps, code ds) and fast line
 * (stop edge, tauF = 60 ps, code df). tap k is the input of cell k, out the output of cell 11.
 * Only the rising edge is timed: inverter 1 of a cell is NMOS-strong, inverter 2 PMOS-strong.
@@ -42,17 +42,20 @@ XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 Cwvbn vbn vss 24f $ 120 um
 Cwvbp vbp vss 24f $ 120 um
 *
-* input buffer: the unit cell's devices, NOT starved, so tap0 = t(in) + d_buf with the same
-* d_buf in the slow and the fast line whatever their codes: a starved copy of the cell put one
-* cell of delay (tauS - tauF = 1 LSB, 14 ps in the tdc bench) between the lines' tap0s, an
-* offset of every threshold
-* inverter 1: LVT NMOS 9.6 um pulls a down fast (rising tap edge); PMOS 2 um resets a
+* input buffer: inverter 2 starved as a cell's, from bufbp: the slow line's vbp in both lines
+* (its own in the line alone), so tap0 = t(in) + d_buf with the same d_buf in the slow and the
+* fast line whatever the fast line's code, and slow tap 0 rises as the starved taps do. Unstarved,
+* its 26 ps edge (20-80 %) against the starved taps' 96 ps at tt moved the saffs' offset on slow
+* tap 0 by ~40 ps. Starved by the line's own bias, it put the lines' starved delays apart
+* between their tap0s, an offset of every threshold
+* inverter 1: LVT NMOS 9.6 um pulls ab down fast, not starved; PMOS 2 um resets ab
 XMN1b ab in vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inverter 2: PMOS 24 um drives the tap's 8 saff loads and 116 um of wire; LVT NMOS 2 um pulls
-* the tap down on the falling edge
+* inverter 2: the cells' PMOS 24 um and starving PMOS 120 um drive the tap's 8 saff loads and 116 um
+* of wire; LVT NMOS 2 um, not starved, pulls the tap down on the falling edge
 XMN2b tap0 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2b tap0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMP2b tap0 ab p2b vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=0.15 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMSP2b p2b bufbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=30 l=0.15 ad=17.4 as=18.56 pd=128.7 ps=137.28
 *
 * cell 0: tap0 -> tap1
 * inverter 1: LVT NMOS 9.6 um pulls a down fast (rising tap edge); PMOS 2 um, not starved, resets

@@ -95,10 +95,11 @@ def input_load(port, node, gnd="0", text=None):
 
 def loaded_line(tag, kind, code, t_in, high=PERIOD / 2 - 20e-12):
     """One vdl_line with its tap loads as in the TDC: 8 saff ck inputs (slow) or 7 d inputs (fast),
-    as the saff's input devices (tail, reference and two precharge gates; the input NMOS), merged per tap."""
+    as the saff's input devices (tail, reference and two precharge gates; the input NMOS), merged per tap.
+    Its input buffer is starved from its own PMOS bias, as the slow line's in the TDC."""
     taps = " ".join(f"{tag}t{k}" for k in range(12))
     ds = " ".join(f"{tag}c{k}" for k in range(9))
-    lines = [edge(f"{tag}in", f"{tag}in", t_in, high), f"X{tag} {tag}in {tag}out {taps} {ds} vdd 0 vdl_line"]
+    lines = [edge(f"{tag}in", f"{tag}in", t_in, high), f"X{tag} {tag}in {tag}out {taps} {ds} {tag}bp {tag}bp vdd 0 vdl_line"]
     lines += code_sources(f"{tag}c", f"{tag}c", code)
     for k in range(12):
         # a tap's saff inputs merged into one device of their summed width (gate and diffusion)
