@@ -2,9 +2,11 @@
 * Vernier delay line, used twice: slow line (start edge, tauS = 75 ps, code ds) and fast line
 * (stop edge, tauF = 60 ps, code df). tap k is the input of cell k, out the output of cell 11.
 * Only the rising edge is timed: inverter 1 of a cell is NMOS-strong, inverter 2 PMOS-strong.
+* vbp: the line's PMOS bias (out); bufbp: the input buffer's PMOS bias (in), the slow line's vbp
+* in both lines of the TDC, the line's own when alone.
 * A code bit = 1 switches its DAC leg off (longer delay):
 *   I_dac = I_u x (16 + 96 (3 - r) + (127 - f)),  r = 2 ds8 + ds7,  f = ds6..ds0
-* One DAC biases all 24 timed inverters: per-cell switched legs hardly starved, as their
+* One DAC biases the cells' 24 timed inverters: per-cell switched legs hardly starved, as their
 * off legs' diffusion held more charge than an edge takes.
 * diffusion strips 0.29 um, nf + 1 of them, inner ones shared by two fingers
 *
@@ -42,13 +44,12 @@ XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 Cwvbn vbn vss 24f $ 120 um
 Cwvbp vbp vss 24f $ 120 um
 *
-* input buffer: inverter 2 starved as a cell's, from bufbp: the slow line's vbp in both lines
-* (its own in the line alone), so tap0 = t(in) + d_buf with the same d_buf in the slow and the
-* fast line whatever the fast line's code, and slow tap 0 rises as the starved taps do. Unstarved,
-* its 26 ps edge (20-80 %) against the starved taps' 96 ps at tt moved the saffs' offset on slow
-* tap 0 by ~40 ps. Starved by the line's own bias, it put the lines' starved delays apart
-* between their tap0s, an offset of every threshold
-* inverter 1: LVT NMOS 9.6 um pulls ab down fast, not starved; PMOS 2 um resets ab
+* input buffer: a cell's inverter 2 starved from bufbp, inverter 1 not starved. Both lines take
+* the slow line's vbp, so tap0 = t(in) + d_buf with one d_buf in both whatever their codes (a copy
+* starved by each line's own bias put one cell, tauS - tauF, between the lines' tap0s), and slow
+* tap 0 rises as the starved taps do (95 against 98 ps, 20-80 %, at tt). Unstarved, its 26 ps edge
+* moved the offset of the saffs clocked by slow tap 0 by 40 to 55 ps at tt: q0 never read 1.
+* inverter 1: LVT NMOS 9.6 um pulls ab down fast; PMOS 2 um resets ab
 XMN1b ab in vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * inverter 2: the cells' PMOS 24 um and starving PMOS 120 um drive the tap's 8 saff loads and 116 um
