@@ -3,8 +3,8 @@
 Read from the transistor netlist: saff i sits on slow tap m_i (ck) and fast tap n_i (d) and feeds
 retiming flop i, which drives q[i]; every configuration has one comparator for every code -16..+15
 with n in [c+3, c+7]; every slow tap and fast tap 0 carry 8 saff ck inputs and every other fast tap
-7 d inputs (gate widths, the merged dummy devices included), with equal wires; no instance
-carries a multiplier. Each check also runs on a copy of the
+7 d inputs (gate widths, the merged dummy devices included), with equal wires; both lines' input
+buffers take the slow line's PMOS bias (equal tap 0s); no instance carries a multiplier. Each check also runs on a copy of the
 netlist with one fault written in, which it must find.
 """
 import re
@@ -19,6 +19,7 @@ import tdc_map  # noqa: E402
 
 NETLIST = (ROOT / "analog" / "tdc.spice").read_text()
 SAFF = (ROOT / "analog" / "saff.spice").read_text()
+LINE = (ROOT / "analog" / "vdl_line.spice").read_text()
 SLOW_LOAD, FAST_LOAD = 8, 7
 
 
@@ -88,6 +89,12 @@ def problems(text):
     taps = lambda p: [f"{p}{k}" for k in range(12)]
     if lines.get("XLS", ([],))[0][2:14] != taps("ts") or lines.get("XLF", ([],))[0][2:14] != taps("tf"):
         out.append("the lines' taps are not ts0..ts11 (XLS) and tf0..tf11 (XLF)")
+    line_ports = body_of(LINE, "vdl_line")[0]
+    pin = lambda inst, port: dict(zip(line_ports, lines.get(inst, ([],))[0])).get(port)
+    slow_bias = pin("XLS", "vbp")
+    if slow_bias is None or pin("XLS", "bufbp") != slow_bias or pin("XLF", "bufbp") != slow_bias \
+            or pin("XLF", "vbp") == slow_bias:
+        out.append("the lines' input buffers do not both take the slow line's vbp")
     narrow = [f[0] for f in rows if len(f) > 5 and "sky130_fd_pr__" in f[5] and width(f) < 0.42]
     if narrow:
         out.append(f"transistors under the kit's 0.42 um, which has no model for them: {narrow}")
@@ -182,6 +189,14 @@ class TdcNetlist(unittest.TestCase):
     def test_retime_order_found(self):
         bad = NETLIST.replace("XR3 sq3 rc q3 ", "XR3 sq4 rc q3 ")
         self.assertIn("retime 3: not d = sq3, ck = rc, q = q3", problems(bad))
+
+    def test_buffer_bias_found(self):
+        # the fast line's buffer on its own bias: the tap 0s part by the lines' starved delays
+        bad = NETLIST.replace("df8 vbpf vbps vdd vss vdl_line", "df8 vbpf vbpf vdd vss vdl_line")
+        self.assertIn("the lines' input buffers do not both take the slow line's vbp", problems(bad))
+        # both buffers on the fast line's bias
+        bad = NETLIST.replace("ds8 vbps vbps vdd", "ds8 vbps vbpf vdd").replace("df8 vbpf vbps vdd", "df8 vbpf vbpf vdd")
+        self.assertIn("the lines' input buffers do not both take the slow line's vbp", problems(bad))
 
     def test_garbled_netlist_fails(self):
         with self.assertRaises(ValueError):
