@@ -47,8 +47,9 @@ Cwvbp vbp vss 24f $ 120 um
 * input buffer: a cell's inverter 2 starved from bufbp, inverter 1 not starved. Both lines take
 * the slow line's vbp, so tap0 = t(in) + d_buf with one d_buf in both whatever their codes (a copy
 * starved by each line's own bias put one cell, tauS - tauF, between the lines' tap0s), and slow
-* tap 0 rises as the starved taps do (95 against 98 ps, 20-80 %, at tt). Unstarved, its 26 ps edge
-* moved the offset of the saffs clocked by slow tap 0 by 40 to 55 ps at tt: q0 never read 1.
+* tap 0 rises as the starved taps do: 70 / 95 / 125 ps against tap 5's 72 / 98 / 128 (20-80 %) at
+* ss / tt / ff. Unstarved, its 26 ps edge at tt moved the offset of the saffs clocked by slow tap 0
+* by 40 to 55 ps: q0 never read 1.
 * inverter 1: LVT NMOS 9.6 um pulls ab down fast; PMOS 2 um resets ab
 XMN1b ab in vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 nf=3 l=0.15 ad=1.856 as=1.856 pd=13.96 ps=13.96
 XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
