@@ -738,3 +738,18 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     (+18.25 ps) in that region only. Open: the OFFS trim and a start at the trimmed lock point
     (pending loop-offs-trim), then a window that the three-cycle response reaches. Runs of the row on
     three cycles: branch pipe (failure 92: 5.38 % at tt, cycle 0 at the fifth edge) and this one.
+
+103. **Slow tap 0's fast edge set q0's threshold** (transfer bench; failure 101's cause, confirmed
+    and mended on branch q0-edge, merged at f2db39d). The line's unstarved input buffer drove slow
+    tap 0 with a 26 ps edge (20-80 %) against 96 ps on the starved taps at tt, and the saff
+    compares ck's and d's gate voltages, so its offset follows ck's edge: -26 / +14 ps for ck
+    edges of 26 / 96 ps with linear ramps on one saff; the taps replayed from the whole TDC's deck
+    gave -41 ps on slow tap 0 against fast tap 3 and +13 ps on slow tap 5 against fast tap 5. A
+    weaker fixed buffer can't follow the starved taps, whose edges are 71 / 96 / 127 ps at ss / tt
+    / ff, slowest at ff. Fix (analog/vdl_line.spice, analog/tdc.spice): the buffer's second
+    inverter is a cell's starved stage, and both lines' buffers take the slow line's PMOS bias, so
+    the two tap 0s stay equal whatever the fast code; slow tap 0 rises in 70 / 95 / 125 ps against
+    tap 5's 72 / 98 / 128. tdc_transfer 0.019 / 0 / 0 LSB at tt / ss / ff (design runs at
+    1852bb2, 1.905 at tt before); lsb_ps 15.11 / 14.90 / 14.86, range_ps 483 / 477 / 476,
+    line_reach 52.8 / 63.2 / 43.0 ps, the transfer decks' time points unchanged (7,551 against
+    7,566 at tt).
