@@ -1,17 +1,23 @@
 """loop and loop_b benches: the whole PLL in ngspice, every analog block on transistors, the logic in d_cosim.
 
-Integer mode, N = 32, started in lock: band, fine code, integrator and delay-line codes are
-preloaded through register writes, the tank starts from an initial condition, and the
-reference's phase is set so that its edges meet the feedback edges at the TDC's inputs. Every
+Integer mode, N = 32, started in lock at its trimmed lock point: band, fine code, integrator,
+delay-line codes and the TDC's offset OFFS are preloaded through register writes, the tank starts
+from an initial condition, and the reference's phase is set so that t_FB - t_REF at the TDC's
+inputs is the lock point at cycle 0. Every
 deck that runs the DCO (tune decks, pass 1, the runs) takes the same maximum step,
 1/(3.2 GHz)/50, and the same options (DR-23). Stages, each its own plain deck in $SIGNOFF_DIR:
   1. tune: the DCO and dividers alone (the loop's own netlist without the TDC and the
      reference), coarse code for 3.2 GHz at mid fine code by secant steps, the fine code
      and KDCO;
   2. the TDC's delay-line codes for tauS = 75 ps and tauF = 60 ps (the tdc bench's search);
+  2a. the offset trim (offset_trim): the whole TDC at those codes, REF_CK's and FB's real edges,
+     a real and a cal_zero conversion at each dither step (deck trim_zero); OFFS as the logic's
+     trim averages the cal_zero conversions (rtl/tdc_cal.sv), and the lock point x_lock, where
+     the real conversions' mean 4 e_q - OFFS is zero;
   3. pass 1: the whole loop deck without the TDC (its input loads instead), loop held at its
      preloaded codes: the DCO's own frequency as the loop deck starts it, the fine code set
-     again from it (and pass 1 again), then the feedback edges and the reference's phase;
+     again from it (and pass 1 again), then the feedback edges and the reference's phase (REF_CK
+     x_lock before FB);
   4. the run: the whole loop deck, loop running from cycle 0 (the fifth REF_CK edge after the
      logic's reset: loop_en written 2.5 ns after the third, two edges for its synchroniser; the
      model's --start-rise 4), to just past
@@ -21,8 +27,8 @@ Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the logic's regist
 fine code beside the code that the RTL intends from those errors (rtl/pi_filter.sv, three cycles
 of latency, the first update at cycle 2), and the DCO's mean frequency over the cycle (loop_measure.py holds the measures).
 Run A prints lock_error_ps (largest abs(t_FB - t_REF) over cycles 1 to 5), spe_loop_ps (the size
-of their mean; its sign in the log: with OFFS still 0 in the preload it is the start of a pull-in
-toward the untrimmed lock point, not yet the static phase error, and no row judges it), miscounts
+of their mean, the transistor loop's static phase error from its trimmed lock point; its sign in
+the log; row spe_loop, the design review, DR-45), miscounts
 (feedback cycles 0 to 10 not 32 DCO periods long, on the DCO's own edges), correction_pct
 (share of the step removed by cycle 10 against the error at cycle 5; negative for the wrong
 sign) and power_mw (every transistor block, averaged over the run).
@@ -543,17 +549,18 @@ def buffer_start(buf):
 
 
 def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run, loop_on, step=None, bias=None,
-             with_tdc=True, fstep=None, buf=None, t_en=None):
+             with_tdc=True, fstep=None, buf=None, t_en=None, offs=0):
     """One loop deck: returns its REF_CK, FB and DCO rising edges, the logic's observed error and
     fine code as a table, the power, the buffer's bias means over the last 10 ns (buffer_start)
-    and the simulator's counts; buf starts dco_buf's inputs there."""
+    and the simulator's counts; buf starts dco_buf's inputs there; offs is written to OFFS."""
     cb, fc, kdco, ds, df = codes
     norm = LSB * F_DCO * F_REF / kdco            # fine codes per LSB of phase error
     ctrl = BIAS_EN | NSEL | DITHER_EN | DSM_EN
     # CTRL first: the bias enable reaches the bias within 0.3 ns; loop_en is written again
     # 2.5 ns after the third REF_CK edge (t_en), so its synchroniser lets the loop run from the
     # fifth edge, cycle 0 (the model's --start-rise 4 writes it so)
-    regs = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256))]
+    regs = [(CTRL, ctrl), (CB, cb), (FC, fc << 8), (INTEG, 0), (DS, ds), (DF, df), (NORM, round(norm * 256)),
+            (OFFS, offs & 0xFF)]
     if loop_on and t_en is None:
         raise BenchError(f"{run}: the loop runs, but no time for loop_en's write")
     timed = [(t_en, CTRL, ctrl | LOOP_EN)] if loop_on else []
@@ -607,6 +614,7 @@ def loop_run(corner, behavioural, library, ports, codes, ref_delay, t_stop, run,
         "t_written": t_written,
         "norm": round(norm * 256),
         "fc_reg": fc << 8,
+        "offs": offs,
         "regs": regs + [(CTRL, ctrl | LOOP_EN)] if loop_on else regs,
         "buf": {node: got[f"buf{i}"] for i, node in enumerate(BUF_NODES)},
         "stats": dict(stats, seconds=seconds),
@@ -630,6 +638,48 @@ def logic_reads(result, edges, vdd, first, last):
         e_q[k - 2] = m.signed_bits(bits[:10], vdd / 2)
         fc[k] = m.signed_bits([0.0] + bits[10:], vdd / 2)
     return e_q, fc
+
+
+def offset_trim(corner, ds, df, lsb_ps):
+    """OFFS as the logic's trim finds it on the loop's own TDC at its codes, and the loop's lock
+    point with it. The transfer bench's decks at this corner: REF_CK's real edge from the reference
+    source and refbuf, FB's from dco_buf and the dividers (each with the TDC's input as load), and
+    deck trim_zero (transfer.zero_deck), the whole TDC at ds, df: a warm-up, then for each dither
+    step a real conversion (FB at the ports with REF_CK) and a cal_zero conversion (REF_CK's edge
+    down both lines). Each conversion decides all 52 comparators, so its e_q = 4 code + 2 + dth
+    is read in each of the four configurations (rtl/tdc_decode.sv). The logic's trim (rtl/tdc_cal.sv)
+    sums e_q over 256 cal_zero conversions with the LFSR's dither and the modulator's
+    configurations and takes OFFS = (sum + 32) / 64 floored: the mean e_q x 4 rounded half up,
+    here each pair by its share of the logic's sequences (loop_measure.offs_trim). The loop's
+    mean e_c = 4 e_q - OFFS is zero at x_lock: the real conversions' mean input less their mean
+    4 e_q - OFFS, an LSB/16 each (loop_measure.lock_point). Returns (OFFS, x_lock in ps)."""
+    from . import transfer
+    began = time.time()
+    edges = (transfer.ref_deck(corner), transfer.fb_deck(corner))
+    _, by_step, convs = transfer.zero_deck(corner, ds, df, edges, name="trim_zero")
+    real, cal = {}, {}
+    for d in range(4):
+        real[d], cal[d] = convs[1 + 2 * d], convs[2 + 2 * d]
+        if real[d]["mode"] != (d, 0) or cal[d]["mode"] != (d, 1):
+            raise BenchError(f"trim_zero: conversions {1 + 2 * d} and {2 + 2 * d} are not dither step {d}'s real "
+                             f"and cal_zero conversions")
+    e_zero = {(d, c): 4 * transfer.decode(cal[d]["word"], c) + 2 + d for d in range(4) for c in range(4)}
+    e_real = {(d, c): 4 * transfer.decode(real[d]["word"], c) + 2 + d for d in range(4) for c in range(4)}
+    shares = m.trim_shares()
+    offs = m.offs_trim(e_zero, shares)
+    x_lock = m.lock_point({d: real[d]["x_ps"] for d in range(4)}, e_real, offs, shares, lsb_ps)
+    say("trim: shares of the configurations 0..3 in the logic's sequence " + ", ".join(
+        f"{float(sum(shares[(d, c)] for d in range(4))):.4f}" for c in range(4)) + "; of the dither steps " + ", ".join(
+        f"{float(sum(shares[(d, c)] for c in range(4))):.4f}" for d in range(4)))
+    for d in range(4):
+        say(f"trim: dither step {d}: cal_zero e_q in configurations 0..3 "
+            f"{', '.join(f'{e_zero[(d, c)]:+d}' for c in range(4))}; real conversion at {real[d]['x_ps']:+.2f} ps: "
+            f"{', '.join(f'{e_real[(d, c)]:+d}' for c in range(4))} LSB/4 (reads as its cal_zero at "
+            f"{by_step[d]['zero_x_ps']:+.2f} ps by the taps)")
+    say(f"trim: mean 4 e_q of the cal_zero conversions {float(m.mean_e16(e_zero, shares)):+.3f} LSB/16: OFFS = {offs:+d}; "
+        f"of the real conversions {float(m.mean_e16(e_real, shares)):+.3f}; LSB {lsb_ps:.3f} ps; the loop's lock point "
+        f"t_FB - t_REF = {x_lock:+.2f} ps; {time.time() - began:.0f} s")
+    return offs, x_lock
 
 
 def prepare(corner, behavioural):
@@ -700,9 +750,16 @@ def prepare(corner, behavioural):
     if t_fb is None:
         raise BenchError(f"pass 1 has no feedback edge between {(T_RESET + 4 * T_REF) * 1e9:.1f} and "
                          f"{(T_RESET + 5 * T_REF) * 1e9:.1f} ns")
-    ref_delay = (t_fb - d_buf) % T_REF
+    # OFFS and the lock point from the TDC at the loop's codes; the reference is set so that
+    # t_FB - t_REF at the TDC's ports is x_lock at cycle 0
+    if "tdc" in behavioural:
+        offs, x_lock = 0, 0.0
+        say("trim: the behavioural TDC has no offset: OFFS = 0, lock point 0 ps")
+    else:
+        offs, x_lock = offset_trim(corner, ds, df, tau_s - tau_f)
+    ref_delay = (t_fb - x_lock * 1e-12 - d_buf) % T_REF
     say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
-        f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps")
+        f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps (REF_CK {x_lock:+.2f} ps before FB)")
     # the divider's delay: FB after the DCO's last rising zero crossing (modulo a DCO period)
     d_div = [f - max(d for d in p1["dco"] if d <= f) for f in fb1[-3:]]
 
@@ -718,7 +775,7 @@ def prepare(corner, behavioural):
             "kcb": tune.band_step,
             "tau": (tau_s, tau_f), "thresholds": None,
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
-            "ref_delay": ref_delay, "t0": planned[START], "t_en": planned[START - 2] + 2.5e-9, "pass1_period": period, "buf": None}
+            "ref_delay": ref_delay, "offs": offs, "x_lock": x_lock, "t0": planned[START], "t_en": planned[START - 2] + 2.5e-9, "pass1_period": period, "buf": None}
 
 
 CYCLES = 10                          # cycles 0..10 after the loop starts
@@ -733,7 +790,8 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
     corner, t0 = ctx["corner"], ctx["t0"]
     t_stop = t0 + cycles * T_REF + 0.5e-9
     res = loop_run(corner, ctx["behavioural"], ctx["library"], ctx["ports"], ctx["codes"], ctx["ref_delay"], t_stop,
-                   run, True, step=step, bias=ctx["bias"], fstep=fstep, buf=ctx["buf"], t_en=ctx["t_en"])
+                   run, True, step=step, bias=ctx["bias"], fstep=fstep, buf=ctx["buf"], t_en=ctx["t_en"],
+                   offs=ctx["offs"])
     edges = [r for r in res["ref"] if r > T_RESET]
     if len(edges) < START + 1 + cycles or abs(edges[START] - t0) > 20e-12:
         raise BenchError(f"{run}: the fifth REF_CK edge is not where the reference buffer alone put it "
@@ -750,17 +808,18 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
     e_q, fc_seen = logic_reads(res, edges, corner.vdd, START - 1, START + cycles - 1)
     e_q = {k - START: v for k, v in e_q.items()}
     fc_seen = {k - START: v for k, v in fc_seen.items()}
-    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, cycles, FIRST_UPDATE)
+    intent = m.intended_codes(e_q, res["norm"], res["fc_reg"], LATENCY, cycles, FIRST_UPDATE, offs=res["offs"])
     kdco = ctx["codes"][2]
-    say(f"{run}: per cycle, t_FB - t_REF at the TDC's inputs; the logic's registered error e_q (LSB/4, of the "
-        f"conversion two before, as e_obs holds it at the edge); the fine code in force and what the RTL intends ({LATENCY} cycles of latency); "
-        f"the DCO's mean frequency over the cycle ending at that edge")
+    say(f"{run}: per cycle, t_FB - t_REF at the TDC's inputs (the trimmed lock point {ctx['x_lock']:+.2f} ps); the "
+        f"logic's registered error e_q (LSB/4, of the conversion two before, as e_obs holds it at the edge) and "
+        f"e_c = 4 e_q - OFFS (LSB/16, OFFS = {res['offs']:+d}); the fine code in force and what the RTL intends "
+        f"({LATENCY} cycles of latency); the DCO's mean frequency over the cycle ending at that edge")
     mismatch = 0
     for k in range(cycles + 1):
         line = f"cycle {k:2d} at {cyc[k] * 1e9:8.3f} ns: t_FB - t_REF = {errors[k] * 1e12:+8.2f} ps"
         if k < cycles:
-            line += (f", e_q({k - 2:+d}) = {e_q[k - 2]:+4d} ({e_q[k - 2] * LSB / 4 * 1e12:+7.2f} ps), "
-                     f"fc = {fc_seen[k]:3d} (intended {intent[k]:3d})")
+            line += (f", e_q({k - 2:+d}) = {e_q[k - 2]:+4d} ({e_q[k - 2] * LSB / 4 * 1e12:+7.2f} ps, "
+                     f"e_c {4 * e_q[k - 2] - res['offs']:+4d}), fc = {fc_seen[k]:3d} (intended {intent[k]:3d})")
             mismatch += fc_seen[k] != intent[k]
         if k:
             line += f", f = {freq[k - 1] / 1e9:.6f} GHz ({(freq[k - 1] / F_DCO - 1) * 1e6:+7.1f} ppm)"
@@ -928,9 +987,11 @@ def main():
     e = r["errors"]
     say(f"run_a: REF_CK's step in the run {m.reference_step(r['ref'][:7], 5) * 1e12:.3f} ps (a check of refbuf_step's)")
     figure("lock_error_ps", m.lock_error(e) * 1e12)
-    # mean over cycles 1 to 5 (the design review, DR-45); the static phase error once OFFS is trimmed
+    # mean over cycles 1 to 5 from the trimmed lock point: the transistor loop's static phase error
+    # (the design review, DR-45)
     spe = m.static_phase_error(e) * 1e12
-    say(f"run_a: mean t_FB - t_REF over cycles 1 to 5: {spe:+.3f} ps")
+    say(f"run_a: mean t_FB - t_REF over cycles 1 to 5: {spe:+.3f} ps (started at {e[0] * 1e12:+.2f} ps, the trimmed "
+        f"lock point {ctx['x_lock']:+.2f} ps, OFFS = {ctx['offs']:+d})")
     figure("spe_loop_ps", abs(spe))
     figure("miscounts", r["miscounts"])
     figure("correction_pct", m.correction_pct(e, STEP_A))

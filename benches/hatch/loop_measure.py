@@ -169,7 +169,7 @@ class PiFilter:
         return min(255, max(0, fc_q8 >> 8))
 
 
-def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0):
+def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0, offs=0):
     """Fine code in force in each cycle 0..cycles-1 (from REF edge k to k+1) as the RTL intends:
     from cycle `first` (the first register update with the loop running) the code from
     conversion k - latency, before it the held preload. e_q maps conversion index to LSB/4, from
@@ -179,7 +179,7 @@ def intended_codes(e_q, norm, fc_reg, latency, cycles, first=1, integ=0):
         raise BenchError("latency must be at least one cycle")
     if first - 1 - latency not in e_q:
         raise BenchError(f"intended codes: conversion {first - 1 - latency} missing (the integrator's first term)")
-    pi = PiFilter(norm, fc_reg, integ, e_prev=e_q[first - 1 - latency])
+    pi = PiFilter(norm, fc_reg, integ, offs, e_prev=e_q[first - 1 - latency])
     out = []
     for k in range(cycles):
         if k < first:
@@ -363,3 +363,100 @@ def nearest_match_offset(grid, matches):
     worst = [round(max(d[i] for d in dist), 9) for i in range(len(grid))]
     lo, hi, best = widest_best_run(grid, [-w for w in worst])
     return lo, hi, -best
+
+
+# ---------------------------------------------------------------- the offset trim (rtl/tdc_cal.sv)
+
+def dither_steps(cycles):
+    """dth_gen's dither, one step a REF cycle from the logic's reset with the dither on: a
+    17-bit LFSR (x^17 + x^14 + 1, seed 0x1B2C5) stepped twice a cycle, its two low bits."""
+    lfsr, out = 0x1B2C5, []
+    for _ in range(cycles):
+        for _ in range(2):
+            lfsr = ((lfsr << 1) & 0x1FFFF) | (((lfsr >> 16) ^ (lfsr >> 13)) & 1)
+        out.append(lfsr & 3)
+    return out
+
+
+def dsm_configs(cycles):
+    """cfg_dsm's configuration, one a REF cycle from the logic's reset with the modulator on:
+    v = 1.5 + (2 r + 1) / 256 + 2 e[n-1] - e[n-2] (1/256 units), r the signed low four bits of
+    a 23-bit LFSR (x^23 + x^18 + 1, seed 0x5A3C1F) stepped four times a cycle, y = round(v)
+    within 0..3, e = v - y."""
+    lfsr, e1, e2, out = 0x5A3C1F, 0, 0, []
+    for _ in range(cycles):
+        for _ in range(4):
+            lfsr = ((lfsr << 1) & 0x7FFFFF) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)
+        r = lfsr & 0xF
+        v = 384 + 2 * (r - 16 if r & 8 else r) + 1 + 2 * e1 - e2
+        y = 0 if v < 128 else 1 if v < 384 else 2 if v < 640 else 3
+        e1, e2 = v - 256 * y, e1
+        out.append(y)
+    return out
+
+
+SHARE_CYCLES = 1 << 17               # the shares over about one period of the dither's LFSR
+
+
+def trim_shares(cycles=SHARE_CYCLES):
+    """{(dither step, configuration): share} of the trim's conversions: the logic's trim runs
+    cal_zero with the LFSR's dither and the loop's configurations (the modulator), two
+    independent sequences, so each pair takes the product of their shares over `cycles`."""
+    if not isinstance(cycles, int) or cycles < 256:
+        raise BenchError(f"trim shares over {cycles!r} cycles: 256 at least")
+    from fractions import Fraction
+    d, c = dither_steps(cycles), dsm_configs(cycles)
+    pd = {k: Fraction(d.count(k), cycles) for k in range(4)}
+    pc = {k: Fraction(c.count(k), cycles) for k in range(4)}
+    return {(a, b): pd[a] * pc[b] for a in range(4) for b in range(4)}
+
+
+def _e_q_table(e_q):
+    """A table {(dither step, configuration): e_q (LSB/4)} with all 16 pairs, integers in -62..65."""
+    if not isinstance(e_q, dict) or sorted(e_q) != [(a, b) for a in range(4) for b in range(4)]:
+        raise BenchError(f"the trim needs e_q at every dither step and configuration, not {sorted(e_q) if isinstance(e_q, dict) else e_q!r}")
+    for k, v in e_q.items():
+        if not isinstance(v, int) or isinstance(v, bool) or not -62 <= v <= 65:
+            raise BenchError(f"e_q {v!r} at dither step and configuration {k} is not a count of LSB/4 in -62..65")
+    return e_q
+
+
+def _shares(shares):
+    if not isinstance(shares, dict) or sorted(shares) != [(a, b) for a in range(4) for b in range(4)]:
+        raise BenchError("trim shares: not one for each of the 16 pairs")
+    _finite("trim shares", [float(s) for s in shares.values()])
+    if any(s < 0 for s in shares.values()) or abs(sum(shares.values()) - 1) > 1e-9:
+        raise BenchError("trim shares: not 16 pairs of shares that sum to 1")
+    return shares
+
+
+def mean_e16(e_q, shares):
+    """The mean of 4 e_q (LSB/16) over the trim's conversions: each pair's e_q by its share (exact)."""
+    e_q, shares = _e_q_table(e_q), _shares(shares)
+    return sum(4 * e_q[k] * shares[k] for k in e_q)
+
+
+def offs_trim(e_q, shares):
+    """OFFS (LSB/16) as the logic's trim finds it from cal_zero conversions that read e_q[(dither
+    step, configuration)]: the mean e_q x 4 rounded half up (tdc_cal.sv: (sum + 32) / 64 over 256
+    conversions, floored), within -128..127."""
+    import math as _m
+    value = _m.floor(mean_e16(e_q, shares) + 1 / 2)
+    return max(-128, min(127, value))
+
+
+def lock_point(x_ps, e_q, offs, shares, lsb_ps):
+    """t_FB - t_REF (ps) at which the loop's mean e_c = 4 e_q - OFFS is zero, from real conversions
+    at inputs x_ps[d] (ps, one a dither step) that read e_q[(d, configuration)]: their mean input
+    (by the dither's shares) less their mean 4 e_q - OFFS, at one LSB/16 of lsb_ps each."""
+    e_q, shares = _e_q_table(e_q), _shares(shares)
+    if not isinstance(x_ps, dict) or sorted(x_ps) != [0, 1, 2, 3]:
+        raise BenchError(f"lock point: an input for each dither step 0..3, not {x_ps!r}")
+    _finite("inputs", x_ps.values())
+    lsb = _finite("LSB", [lsb_ps])[0]
+    if not 5 < lsb < 50:
+        raise BenchError(f"lock point: an LSB of {lsb!r} ps")
+    if isinstance(offs, bool) or not isinstance(offs, int) or not -128 <= offs <= 127:
+        raise BenchError(f"lock point: OFFS {offs!r}")
+    x_mean = sum(float(shares[(d, c)]) * x_ps[d] for d in range(4) for c in range(4))
+    return x_mean - float(mean_e16(e_q, shares) - offs) * lsb / 16
