@@ -145,6 +145,30 @@ class LockPoint(unittest.TestCase):
                 m.lock_point(*args)
 
 
+class RunLockPoint(unittest.TestCase):
+    def test_known_answers_and_sign(self):
+        # an ideal TDC (e_q LSB/4 = x, mid-bin) with OFFS -10 locks at -10 LSB/16
+        x = {k: v for k, v in enumerate((-30.0, -15.0, 0.0, 15.0, 30.0))}
+        e = {k: round(v / 3.75) for k, v in x.items()}
+        self.assertAlmostEqual(m.run_lock_point(x, e, -10, 15.0), -10 * 15.0 / 16, places=9)
+        self.assertAlmostEqual(m.run_lock_point(x, e, 10, 15.0), 10 * 15.0 / 16, places=9)
+        # a TDC that reads 12 ps low locks 12 ps later
+        low = {k: round((v - 11.25) / 3.75) for k, v in x.items()}
+        self.assertAlmostEqual(m.run_lock_point(x, low, 0, 15.0), 11.25, places=9)
+        # unequal conversions in both orders give the same mean
+        a = m.run_lock_point({0: 1.0, 1: 9.0}, {0: 0, 1: 4}, 0, 15.0)
+        b = m.run_lock_point({0: 9.0, 1: 1.0}, {0: 4, 1: 0}, 0, 15.0)
+        self.assertAlmostEqual(a, b, places=12)
+        self.assertAlmostEqual(a, (1.0 + 9.0 - 15.0) / 2, places=12)
+
+    def test_garbled_fail(self):
+        for args in (({}, {}, 0, 15.0), ({0: 1.0}, {1: 0}, 0, 15.0), ({0: float("nan")}, {0: 0}, 0, 15.0),
+                     ({0: 1.0}, {0: 0.5}, 0, 15.0), ({0: 1.0}, {0: 70}, 0, 15.0), ({0: 1.0}, {0: 0}, 0, 0.0),
+                     ({0: 1.0}, {0: 0}, 300, 15.0)):
+            with self.assertRaises(BenchError):
+                m.run_lock_point(*args)
+
+
 class IntendedWithOffs(unittest.TestCase):
     def test_offs_is_taken_off_the_error(self):
         e0 = {-4: 0, -3: 0, -2: 0, -1: 0, 0: 0, 1: 0}

@@ -759,7 +759,7 @@ def prepare(corner, behavioural):
         offs, x_lock = offset_trim(corner, ds, df, tau_s - tau_f)
     ref_delay = (t_fb - x_lock * 1e-12 - d_buf) % T_REF
     say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
-        f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps (REF_CK {x_lock:+.2f} ps before FB)")
+        f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps (t_FB - t_REF = {x_lock:+.2f} ps at cycle 0)")
     # the divider's delay: FB after the DCO's last rising zero crossing (modulo a DCO period)
     d_div = [f - max(d for d in p1["dco"] if d <= f) for f in fb1[-3:]]
 
@@ -775,7 +775,8 @@ def prepare(corner, behavioural):
             "kcb": tune.band_step,
             "tau": (tau_s, tau_f), "thresholds": None,
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
-            "ref_delay": ref_delay, "offs": offs, "x_lock": x_lock, "t0": planned[START], "t_en": planned[START - 2] + 2.5e-9, "pass1_period": period, "buf": None}
+            "ref_delay": ref_delay, "offs": offs, "x_lock": x_lock,
+            "lsb_ps": None if "tdc" in behavioural else tau_s - tau_f, "t0": planned[START], "t_en": planned[START - 2] + 2.5e-9, "pass1_period": period, "buf": None}
 
 
 CYCLES = 10                          # cycles 0..10 after the loop starts
@@ -829,6 +830,13 @@ def run_loop(ctx, run, step=None, fstep=None, cycles=None):
         f"{bad} of {cycles} feedback cycles not {N_DIV} DCO periods ({counts})")
     st = res["stats"]
     say(f"{run}: {st['points']:.0f} steps, {st['iterations']:.0f} Newton iterations, {st['seconds'] / 60:.1f} min on one core")
+    # the lock point that the run's own conversions 0 to cycles - 3 read, against the trim's
+    if ctx["lsb_ps"]:
+        seen = {k: errors[k] * 1e12 for k in range(cycles - 2)}
+        x_run = m.run_lock_point(seen, {k: e_q[k] for k in seen}, res["offs"], ctx["lsb_ps"])
+        say(f"{run}: the run's conversions 0 to {cycles - 3} read the loop's lock point (mean e_c zero) at t_FB - t_REF = "
+            f"{x_run:+.2f} ps, against the trim's {ctx['x_lock']:+.2f} ps")
+        figure("lock_point_run_ps", x_run)
     return {"errors": errors, "freq": freq, "miscounts": bad, "power": res["power"], "e_q": e_q, "fc": fc_seen,
             "intent": intent, "mismatch": mismatch, "kdco": kdco, "fb": fb, "ref": cyc, "regs": res["regs"],
             "dco": res["dco"], "d_div": d_div}

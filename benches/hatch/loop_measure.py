@@ -460,3 +460,22 @@ def lock_point(x_ps, e_q, offs, shares, lsb_ps):
         raise BenchError(f"lock point: OFFS {offs!r}")
     x_mean = sum(float(shares[(d, c)]) * x_ps[d] for d in range(4) for c in range(4))
     return x_mean - float(mean_e16(e_q, shares) - offs) * lsb / 16
+
+
+def run_lock_point(x_ps, e_q, offs, lsb_ps):
+    """The lock point that a run's own conversions read: conversion k made at t_FB - t_REF = x_ps[k]
+    (ps) read e_q[k] (LSB/4, e_c = 4 e_q - OFFS in LSB/16); at unit gain each says the loop's mean
+    e_c is zero at x_k - e_c,k LSB/16, and their mean is returned. Conversions spread over the
+    dither's steps and inputs average the quantisation out; a check of the trim's lock point."""
+    if not isinstance(x_ps, dict) or not isinstance(e_q, dict) or not x_ps or sorted(x_ps) != sorted(e_q):
+        raise BenchError("run lock point: inputs and errors of the same conversions, at least one")
+    _finite("inputs", x_ps.values())
+    for k, v in e_q.items():
+        if not isinstance(v, int) or isinstance(v, bool) or not -62 <= v <= 65:
+            raise BenchError(f"run lock point: e_q {v!r} of conversion {k} is not a count of LSB/4 in -62..65")
+    lsb = _finite("LSB", [lsb_ps])[0]
+    if not 5 < lsb < 50:
+        raise BenchError(f"run lock point: an LSB of {lsb!r} ps")
+    if isinstance(offs, bool) or not isinstance(offs, int) or not -128 <= offs <= 127:
+        raise BenchError(f"run lock point: OFFS {offs!r}")
+    return sum(x_ps[k] - (4 * e_q[k] - offs) * lsb / 16 for k in x_ps) / len(x_ps)
