@@ -23,6 +23,9 @@ deck that runs the DCO (tune decks, pass 1, the runs) takes the same maximum ste
      model's --start-rise 4), to just past
      cycle 10's feedback edge. Bench loop (run A): a 60 ps reference phase step after cycle 5.
      Bench loop_b (run B): a 1000 ppm reference frequency step after cycle 2.
+Both runs print lock_point_run_ps, where their own conversions 0 to 7 (run A) or 0 to 8 (run B)
+read the loop's mean e_c as zero (loop_measure.run_lock_point), a check of the trim's lock point
+that no row judges.
 Each cycle the bench prints t_FB - t_REF at the TDC's inputs, the logic's registered error and
 fine code beside the code that the RTL intends from those errors (rtl/pi_filter.sv, three cycles
 of latency, the first update at cycle 2), and the DCO's mean frequency over the cycle (loop_measure.py holds the measures).
