@@ -647,9 +647,11 @@ def offset_trim(corner, ds, df, lsb_ps):
     """OFFS as the logic's trim finds it on the loop's own TDC at its codes, and the loop's lock
     point with it. The transfer bench's decks at this corner: REF_CK's real edge from the reference
     source and refbuf, FB's from dco_buf and the dividers (each with the TDC's input as load), and
-    deck trim_zero (transfer.zero_deck), the whole TDC at ds, df: a warm-up, then for each dither
-    step a real conversion (FB at the ports with REF_CK) and a cal_zero conversion (REF_CK's edge
-    down both lines). Each conversion decides all 52 comparators, so its e_q = 4 code + 2 + dth
+    deck trim_zero (transfer.conversion_deck), the whole TDC at ds, df: a real warm-up, a real
+    conversion at each dither step (FB at the ports with REF_CK), a cal_zero warm-up, and a
+    cal_zero conversion at each step (REF_CK's edge down both lines). The real conversions come in
+    a run, as the loop's do: one right after a cal_zero conversion read a code higher than the
+    loop's at the same input and step (scratch loop deck at tt). Each conversion decides all 52 comparators, so its e_q = 4 code + 2 + dth
     is read in each of the four configurations (rtl/tdc_decode.sv). The logic's trim (rtl/tdc_cal.sv)
     sums e_q over 256 cal_zero conversions with the LFSR's dither and the modulator's
     configurations and takes OFFS = (sum + 32) / 64 floored: the mean e_q x 4 rounded half up,
@@ -658,14 +660,20 @@ def offset_trim(corner, ds, df, lsb_ps):
     4 e_q - OFFS, an LSB/16 each (loop_measure.lock_point). Returns (OFFS, x_lock in ps)."""
     from . import transfer
     began = time.time()
+    from . import tdc
     edges = (transfer.ref_deck(corner), transfer.fb_deck(corner))
-    _, by_step, convs = transfer.zero_deck(corner, ds, df, edges, name="trim_zero")
+    modes = [(0, 0)] + [(d, 0) for d in range(4)] + [(0, 1)] + [(d, 1) for d in range(4)]
+    starts = [transfer.T_FIRST + c * tdc.PERIOD for c in range(len(modes))]
+    convs = transfer.conversion_deck(corner, "trim_zero", ds, df,
+                                     transfer.real_sources(edges, starts, [transfer.ZERO_X_PS] * len(modes)),
+                                     starts, edges[0][3] - edges[0][2], modes)
     real, cal = {}, {}
     for d in range(4):
-        real[d], cal[d] = convs[1 + 2 * d], convs[2 + 2 * d]
+        real[d], cal[d] = convs[1 + d], convs[6 + d]
         if real[d]["mode"] != (d, 0) or cal[d]["mode"] != (d, 1):
-            raise BenchError(f"trim_zero: conversions {1 + 2 * d} and {2 + 2 * d} are not dither step {d}'s real "
+            raise BenchError(f"trim_zero: conversions {1 + d} and {6 + d} are not dither step {d}'s real "
                              f"and cal_zero conversions")
+    _, by_step = transfer.real_zero({d: (real[d], cal[d]) for d in range(4)})
     e_zero = {(d, c): 4 * transfer.decode(cal[d]["word"], c) + 2 + d for d in range(4) for c in range(4)}
     e_real = {(d, c): 4 * transfer.decode(real[d]["word"], c) + 2 + d for d in range(4) for c in range(4)}
     shares = m.trim_shares()

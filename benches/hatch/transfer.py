@@ -516,13 +516,13 @@ def real_sources(edges, starts, xs):
         comb([t + o for t in starts for o in REF_COMB] + [t + o for t in stops for o in FB_COMB])
 
 
-def zero_deck(corner, ds, df, edges, name="transfer_zero"):
-    """Deck transfer_zero (or name): a warm-up, then for each dither step d a real conversion at ZERO_X_PS and a
+def zero_deck(corner, ds, df, edges):
+    """Deck transfer_zero: a warm-up, then for each dither step d a real conversion at ZERO_X_PS and a
     cal_zero conversion (REF_CK's real edge on both lines, FB still arriving ZERO_X_PS after it);
     returns (mean z_d, {d: zero_input_offset dict}, the deck's conversions) (real_zero)."""
     modes = [(0, 0)] + [m for d in range(4) for m in ((d, 0), (d, 1))]
     starts = [T_FIRST + c * tdc.PERIOD for c in range(len(modes))]
-    convs = conversion_deck(corner, name, ds, df, real_sources(edges, starts, [ZERO_X_PS] * len(modes)),
+    convs = conversion_deck(corner, "transfer_zero", ds, df, real_sources(edges, starts, [ZERO_X_PS] * len(modes)),
                             starts, edges[0][3] - edges[0][2], modes)
     mean, by_step = real_zero({d: (convs[1 + 2 * d], convs[2 + 2 * d]) for d in range(4)})
     for d, z in by_step.items():
