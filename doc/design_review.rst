@@ -408,12 +408,12 @@ a large share; **low** costs margin or clarity.
    * - DR-40
      - row tdc_transfer held thresholds composed from tap times against thresholds composed the same way at x = 0, while the whole TDC's decisions disagreed with them; no zero-input conversion was made with real edges, so the offset the trim can't remove never reached spe
      - high
-     - the transfer bench judges the whole TDC's decisions (ten conversions with REF_CK's and FB's real edges, placed near the composed thresholds of comparators spread over the range in each configuration): the largest misplacement after the common shift that minimises it; the same bench converts with cal_zero set and finds the real-edge zero through the dither's four steps. Not yet: the real-edge offset in the model's spe (pending ``spe-real-edge``), q0's fault (failure 101)
-     - row ``tdc_transfer`` (transfer bench, tt ss ff); ``tests/test_transfer.py`` (the shift and misplacement, the input placement, the real-edge zero)
-     - 1.905 / 1.990 / 1.564 LSB at tt / ss / ff, a miss: q0 never reads 1; common shift -25.2 / -28.3 / -23.5 ps; real-edge zero -1.66 / -1.25 / -1.84 ps against cal_zero (design runs at 007522e; pending ``hatch:spec:tdc_transfer``)
+     - the transfer bench judges the whole TDC's decisions (ten conversions with REF_CK's and FB's real edges, placed near the composed thresholds of comparators spread over the range in each configuration): the largest misplacement after the common shift that minimises it; the same bench converts with cal_zero set and finds the real-edge zero through the dither's four steps, and the pll bench runs those decks at its own codes and adds the real-edge offset to the model's spe. q0's fault (failure 101) was slow tap 0's fast edge: both lines' input buffers are now starved from the slow line's bias (failure 103)
+     - row ``tdc_transfer`` (transfer bench, tt ss ff); row ``spe`` (pll bench, ``real_zero_offset_ps``); ``tests/test_transfer.py`` (the shift and misplacement, the input placement, the real-edge zero); ``tests/test_tdc_map.py`` (both buffers on the slow line's bias)
+     - tdc_transfer 0.019 / 0 / 0 LSB at tt / ss / ff, met (design runs at 1852bb2; 1.905 / 1.990 / 1.564 at 007522e before failure 103); spe 1.51 / 1.31 / 1.16 ps with the real-edge offset (real zero against zero_x_ps) -4.60 / -5.82 / -3.44 ps in it, FB leading (design runs pll at 323c216), met
    * - DR-45
      - the loop benches leave OFFS at 0, so the logic reads -5 LSB/4 at t_FB - t_REF near zero and the loop pulls toward a point ~18 ps away; no run shows the transistor loop's static phase error
      - medium
-     - none yet: bench loop prints spe_loop_ps (the mean t_FB - t_REF over cycles 1 to 5) on the three-cycle start; the OFFS trim deck and the reference's phase at the trimmed lock point are not built, and the row spe_loop waits for them
-     - bench loop (``spe_loop_ps``, no row); ``tests/test_loop_measure.py`` (the mean)
-     - open (pending ``loop-offs-trim``)
+     - the loop benches' trim deck (``trim_zero``) converts with cal_zero set and with real edges at each dither step on the loop's own TDC, OFFS is what the logic's trim would average from them, written in the preload, and the reference is placed at the trimmed lock point; run A's mean t_FB - t_REF over cycles 1 to 5 is the project's row ``spe_loop``
+     - row ``spe_loop`` (bench loop, tt ss ff); ``tests/test_loop_trim.py`` (OFFS as the logic rounds it, the lock point, the dither and configuration sequences); ``tests/rtl/tb_trim_seq.sv`` (the sequences against the RTL)
+     - spe_loop 1.16 / 6.34 / 2.85 ps at tt / ss / ff, met; OFFS -4 / -12 / -2; the run's own conversions read their zero at +8.13 / -0.65 / +4.34 ps against the trim's +1.96 / -3.77 / +3.84 (design runs loop at 323c216). The trimmed start took away the pull-in that had carried loop_correction (failure 104)

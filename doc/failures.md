@@ -739,6 +739,8 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     (pending loop-offs-trim), then a window that the three-cycle response reaches. Runs of the row on
     three cycles: branch pipe (failure 92: 5.38 % at tt, cycle 0 at the fifth edge) and this one.
 
+## The TDC's input buffer
+
 103. **Slow tap 0's fast edge set q0's threshold** (transfer bench; failure 101's cause, confirmed
     and mended on branch q0-edge, merged at f2db39d). The line's unstarved input buffer drove slow
     tap 0 with a 26 ps edge (20-80 %) against 96 ps on the starved taps at tt, and the saff
