@@ -54,7 +54,7 @@ a large share; **low** costs margin or clarity.
    * - DR-5
      - "fine code += alpha e + rho sum(e)" oscillates
      - high
-     - positional PI, alpha = 204/4096, rho = 41/65536
+     - positional PI, alpha = 1/16, rho = 1/1024 (204/4096 and 41/65536 before failure 104)
      - logic bench closed-loop cases; model tests (phase steps follow the linear loop with two cycles of latency within 2 % of the step, and tell apart twice the gain, one or three cycles and the wrong sign)
      - pass (CI run). The earlier line of this table said the first transistor loop agreed with a one-cycle linear model; DR-18 showed it did not (see there)
    * - DR-6

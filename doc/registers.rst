@@ -341,16 +341,16 @@ Fixed point in the loop
    * - G (NORM)
      - used as Q6.4
    * - alpha G e, rho G e
-     - one product p = G e_c (2^-8 fine codes), then shifts and adds: alpha = 204/2^12 =
-       0.0498, rho = 41/2^16 = 0.000626
+     - one product p = G e_c (2^-8 fine codes), then shifts: alpha = 1/16 (p/16), rho =
+       1/1024 = alpha^2/4 (p/4 in 2^-16)
    * - integrator
      - signed Q11.16 fine codes, saturating at -1024..+1024; loaded with INTEG while held; a
        mode-switch fc step (+-KN) or band preset (+-BSTEP) replaces one cycle's update
    * - fc
      - floor(FC_BASE + integrator - alpha G e), clipped to 0..255, registered at the REF rise
        after e_c: three REF cycles from conversion to fc; the integrator takes rho G e a
-       cycle after the proportional path. By the linear loop with these integers: 65.7 deg
-       of phase margin, 1.18 MHz (-3 dB), 1.50 dB of peaking (68.6 deg, 1.11 MHz with two)
+       cycle after the proportional path. By the linear loop with these integers: 63.2 deg
+       of phase margin, 1.57 MHz (-3 dB), 1.57 dB of peaking
 
 Lock detection
 --------------

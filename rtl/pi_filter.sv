@@ -25,11 +25,12 @@ module pi_filter (
   // canceller have a whole cycle from a register and this filter a whole cycle. run, add, step,
   // G, FC_base and INTEG come registered with the error they act on (hatch_ctrl). The linear
   // loop x[n+1] = x[n] + fc[n] / G, with fc[n] = -alpha G x[n-3] - rho G sum x[k] over k <= n-5
-  // (the integral a further two cycles late), by this filter's integers alpha = 0.0498 and
-  // rho = 0.000626: open-loop crossover 0.80 MHz, 65.7 deg of phase margin, 1.18 MHz (-3 dB)
-  // and 1.50 dB of peaking, against 68.6 deg, 1.11 MHz and 1.44 dB with two cycles (the plan's
-  // alpha = 0.05, rho = alpha^2/4 give 65.8 deg and 1.19 MHz with three): alpha and rho are
-  // kept. A larger fine
+  // (the integral a further two cycles late), by this filter's integers alpha = 1/16 and
+  // rho = 1/1024 = alpha^2/4: open-loop crossover 1.00 MHz, 63.2 deg of phase margin, 1.57 MHz
+  // (-3 dB) and 1.57 dB of peaking. With three cycles only cycle 10's move follows a step after
+  // cycle 5, alpha of it: the plan's alpha = 0.05 removes 4.98 %, under loop_correction's 5 %
+  // (failure 104); 1/16 removes 6.25 % for 1.12 ps of linear jitter at tt against 1.00.
+  // A larger fine
   // code adds capacitance and lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
   // fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
   // the outputs and the loop starts from it.
@@ -37,10 +38,10 @@ module pi_filter (
   // cycle it takes the place of the integrator's update (one cycle's rho G e, ~0.01 fine codes).
   // Fixed point (fine codes): G to 1/16 and below 64 (NORM[13:4]; regs refuses more); one product
   // p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
-  //   alpha = 204 / 2^12 = 0.0498 (204/4096 = 1/16 - 1/64 + 1/256 - 1/1024), alpha p in 2^-8
-  //   rho   =  41 / 2^16 = 0.000626 (41/256 = 1/8 + 1/32 + 1/256; 0.05^2/4 + 0.1 %), in 2^-16
-  // The shifted terms are floored: at most 3 x 2^-16 fine codes a cycle into the integrator,
-  // which the loop takes up as an error of ~0.001 LSB, and 6 x 2^-8 in fc before its floor. fc is floored, not rounded: the
+  //   alpha = 1/16: alpha p = p/16, in 2^-8
+  //   rho = 1/1024: r = p/4, in 2^-16
+  // Each shift is floored: under 2^-16 fine codes a cycle into the integrator and 2^-8 in fc
+  // before its floor. fc is floored, not rounded: the
   // integrator takes up the half code, and the held fc = floor(FC_base + INTEG) matches it.
   // The integrator is Q11.16 (-1024..+1024), wider than the fine range so that a mode
   // switch beyond it is kept while cb steps band by band.
@@ -50,7 +51,7 @@ module pi_filter (
   logic signed [20:0] p;           // G e_c, 2^-8 fine codes
   logic        [20:0] pp [10];      // its partial products
   logic        [20:0] m1 [6], m2 [4], m3 [2], m4 [2], m5 [2];   // ... in carry-save
-  logic signed [18:0] r;           // rho p = p/8 + p/32 + p/256, each floored, 2^-16
+  logic signed [18:0] r;           // rho p = p/4, floored, 2^-16 (|p| < 2^20)
   logic signed [18:0] r_q;         // r of the cycle before, for the integrator
   logic signed [27:0] i_sum;       // I - r_q, or I +- step, 2^-16, before saturation
   logic signed [27:0] i_step;      // I +- step, 2^-16
@@ -58,7 +59,7 @@ module pi_filter (
   logic signed [20:0] fc_q8;       // FC_base + I - alpha p (or + INTEG held), 2^-8
   logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
   logic        [ 7:0] fc_next, fc_reg;
-  logic        [20:0] x1, x2, x3, x4, x5, x6, s1, c1, s2, c2, s3, c3, s4, c4;   // fc_q8's terms
+  logic        [20:0] x1, x2, x3, s1, c1;   // fc_q8's terms
 
   // a + b + c as a sum word and a carry word (3:2 compressors), 21 bits
   function automatic logic [41:0] csa(input logic [20:0] a, input logic [20:0] b, input logic [20:0] c);
@@ -98,9 +99,8 @@ module pi_filter (
     {m4[0], m4[1]} = csa(m3[0], m3[1], m2[3]);
     {m5[0], m5[1]} = csa(m4[0], m4[1], pp[9]);
     p       = add_pp(m5[0], m5[1], 1'b0);
-    // rho's three terms summed in the product's own cycle, at 19 bits (|r| < 0.16 x 2^20),
-    // so the integrator's update is one 28-bit subtraction of r_q
-    r       = 19'(p >>> 3) + 19'(p >>> 5) + 19'(p >>> 8);
+    // rho p by a shift, registered, so the integrator's update is one 28-bit subtraction of r_q
+    r       = 19'(p >>> 2);
     // the step, I +- step x 2^8, in its own adder; the update, I - r_q, in another: the
     // step's select after both (timing: the select's fan-out stays off the carry chains)
     i_step  = 28'(i_reg) + (add_neg ? ~{4'd0, step, 8'd0} : {4'd0, step, 8'd0}) + 28'(add_neg);
@@ -113,26 +113,15 @@ module pi_filter (
     // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
     // With a step, fc takes I +- step, unsaturated.
     i_fc    = add ? 21'(i_step >>> 8) : 21'(i_reg >>> 8);
-    // fc_q8 = FC_base + I - alpha p as one sum of its six terms (alpha's four shifted copies of
-    // p, each subtracted one as ~x + 1), in carry-save to two words and a parallel-prefix
-    // adder: the same integer as the sum term by term (no term or partial sum leaves 21 bits),
-    // without four ripple carries after the product (timing). Held, FC_base + INTEG in an
+    // fc_q8 = FC_base + I - alpha p as one sum of its three terms (alpha p subtracted as ~x + 1),
+    // in carry-save to two words and a parallel-prefix adder (timing). Held, FC_base + INTEG in an
     // adder of its own, and run picks one at the end: run's fan-out stays off the sum.
     x1      = {5'b0, fc_base};
     x2      = i_fc;
     x3      = ~21'(p >>> 4);
-    x4      = 21'(p >>> 6);
-    x5      = ~21'(p >>> 8);
-    x6      = 21'(p >>> 10);
     s1      = x1 ^ x2 ^ x3;
     c1      = {(x1[19:0] & x2[19:0]) | (x1[19:0] & x3[19:0]) | (x2[19:0] & x3[19:0]), 1'b1};  // + 1
-    s2      = x4 ^ x5 ^ x6;
-    c2      = {(x4[19:0] & x5[19:0]) | (x4[19:0] & x6[19:0]) | (x5[19:0] & x6[19:0]), 1'b0};
-    s3      = s1 ^ c1 ^ s2;
-    c3      = {(s1[19:0] & c1[19:0]) | (s1[19:0] & s2[19:0]) | (c1[19:0] & s2[19:0]), 1'b0};
-    s4      = s3 ^ c3 ^ c2;
-    c4      = {(s3[19:0] & c3[19:0]) | (s3[19:0] & c2[19:0]) | (c3[19:0] & c2[19:0]), 1'b0};
-    fc_q8   = run ? add_pp(s4, c4, 1'b1)                                           // + 1
+    fc_q8   = run ? add_pp(s1, c1, 1'b0)
                   : $signed({5'b0, fc_base}) + 21'(integ);
     fc_next = clip8(13'(fc_q8 >>> 8));
   end

@@ -70,10 +70,10 @@ class ModelOutput(unittest.TestCase):
     def test_reads_the_run_a_output(self):
         table = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(sorted(table), list(range(11)))
-        self.assertEqual(table[6]["dt_ps"], -59.2046)
-        self.assertEqual(table[9]["fc"], 135)
+        self.assertEqual(table[6]["dt_ps"], -60.0170)
+        self.assertEqual(table[9]["fc"], 137)
         self.assertEqual(table[6]["e_obs"], -16)
-        self.assertEqual(table[10]["f_dco_hz"], 3199220000.0)
+        self.assertEqual(table[10]["f_dco_hz"], 3198960000.0)
 
     def test_garbled_output_fails(self):
         for name in ("model_output_garbled.txt", "model_output_gap.txt"):

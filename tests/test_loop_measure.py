@@ -201,19 +201,20 @@ class Intent(unittest.TestCase):
             self.assertEqual(got, run["fc"], run["run"])
 
     def test_the_integrator_takes_the_conversion_before_the_first_update(self):
-        # e_q(-2) = 100: p = 590 x 400 = 236000, r = 29500 + 7375 + 921 = 37796 enters I at cycle 1's
-        # rise, so cycle 2's fc = (25728 - 148) >> 8 = 99; of the other sign (r = -37797) 101
+        # e_q(-2) = 100: p = 590 x 400 = 236000, r = p/4 = 59000 enters I at cycle 1's rise, so
+        # cycle 2's fc = (25728 - 231) >> 8 = 99; of the other sign (r = -59000) (25728 + 230) >> 8 = 101
         down = m.intended_codes({-2: 100, -1: 0, 0: 0}, 9446, 25728, 2, 3, 1)
         up = m.intended_codes({-2: -100, -1: 0, 0: 0}, 9446, 25728, 2, 3, 1)
         self.assertEqual(down, [100, 100, 99])
         self.assertEqual(up, [100, 100, 101])
 
     def test_the_integral_path_a_cycle_later(self):
-        # e_q = 30 throughout: p = 70800, alpha p = 3526, r = 11338. fc from I before the rise's
-        # update: (25600 - 3526) >> 8 = 86, then I = -11338: (25600 - 45 - 3526) >> 8 = 86 (with
-        # I updated first, -22676: 85), then 85, 85; the error gone, (25600 - 178) >> 8 = 99
-        e = {-2: 30, -1: 30, 0: 30, 1: 30, 2: 30, 3: 0, 4: 0}
-        self.assertEqual(m.intended_codes(e, 9446, 25600, 2, 7, 1), [100, 86, 86, 85, 85, 99, 99])
+        # e_q = 24 throughout: p = 56640, alpha p = 3540, r = 14160. fc from I before the rise's
+        # update: (25600 - 3540) >> 8 = 86 (with I updated first, -14160: (25600 - 56 - 3540) >> 8
+        # = 85), then I = -14160: (25600 - 56 - 3540) >> 8 = 85, then 85, 85; the error gone,
+        # (25600 - 222) >> 8 = 99 (I = -56640), then (25600 - 277) >> 8 = 98
+        e = {-2: 24, -1: 24, 0: 24, 1: 24, 2: 24, 3: 0, 4: 0}
+        self.assertEqual(m.intended_codes(e, 9446, 25600, 2, 7, 1), [100, 86, 85, 85, 85, 99, 98])
 
     def test_latency_shifts(self):
         c = self.case

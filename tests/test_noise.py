@@ -198,9 +198,11 @@ class BySource(unittest.TestCase):
     def test_each_source_alone_and_all(self):
         got = noise.jitter_by_source(CASES / "fit_nominal_noise.fit", cycles=2 ** 15)
         self.assertEqual(sorted(got), ["all", "clk", "dco", "div", "quantisation", "ref", "tdc"])
-        # the two large sources stand out of a short run's spread; ref and div add a few percent
-        for name in ("dco", "tdc", "all"):
+        # the comparators' noise and all sources stand out of a short run's spread; the DCO's, which
+        # the 1.6 MHz loop suppresses more than the 1.2 MHz one did, adds ~5 %; ref and div a few
+        for name in ("tdc", "all"):
             self.assertGreater(got[name], 1.1 * got["quantisation"], name)
+        self.assertGreater(got["dco"], 1.03 * got["quantisation"])
         self.assertGreater(got["all"], got["dco"])
 
 

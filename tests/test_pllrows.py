@@ -162,37 +162,47 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(t_dco, 1.0, delta=0.1)
 
     def test_plan_figures(self):
-        # the plan: alpha = 0.05, rho = alpha^2/4, three cycles of latency (the integral with the
-        # proportional path here): 1.22 MHz, 66.1 deg, 1.44 dB
+        # the logic: alpha = 1/16, rho = alpha^2/4, three cycles of latency (the integral with the
+        # proportional path here): 1.62 MHz, 63.6 deg, 1.50 dB
         fs = p.log_grid(1e5, 2e7, 4000)
         f3 = next(f for f in fs if p.transfers(f)[0] < 0.5)
-        self.assertAlmostEqual(f3 / 1e6, 1.22, delta=0.01)
+        self.assertAlmostEqual(f3 / 1e6, 1.62, delta=0.01)
         peak = max(p.transfers(f)[0] for f in fs)
-        self.assertAlmostEqual(10 * math.log10(peak), 1.44, delta=0.03)
+        self.assertAlmostEqual(10 * math.log10(peak), 1.50, delta=0.03)
         fu = next(f for f in fs if abs(p.loop_gain(f)) < 1)
         pm = 180 + math.degrees(math.atan2(p.loop_gain(fu).imag, p.loop_gain(fu).real))
+        self.assertAlmostEqual(pm, 63.6, delta=0.5)
+        # the plan's alpha = 0.05 (failure 104): 1.22 MHz, 66.1 deg, 1.44 dB
+        plan = dict(alpha=0.05, rho=0.05 ** 2 / 4)
+        f3 = next(f for f in fs if p.transfers(f, **plan)[0] < 0.5)
+        self.assertAlmostEqual(f3 / 1e6, 1.22, delta=0.01)
+        peak = max(p.transfers(f, **plan)[0] for f in fs)
+        self.assertAlmostEqual(10 * math.log10(peak), 1.44, delta=0.03)
+        fu = next(f for f in fs if abs(p.loop_gain(f, **plan)) < 1)
+        pm = 180 + math.degrees(math.atan2(p.loop_gain(fu, **plan).imag, p.loop_gain(fu, **plan).real))
         self.assertAlmostEqual(pm, 66.1, delta=0.5)
         # two cycles: 1.14 MHz, 69 deg, 1.4 dB
-        f3 = next(f for f in fs if p.transfers(f, latency=2)[0] < 0.5)
+        f3 = next(f for f in fs if p.transfers(f, latency=2, **plan)[0] < 0.5)
         self.assertAlmostEqual(f3 / 1e6, 1.14, delta=0.01)
-        fu = next(f for f in fs if abs(p.loop_gain(f, latency=2)) < 1)
-        pm = 180 + math.degrees(math.atan2(p.loop_gain(fu, latency=2).imag, p.loop_gain(fu, latency=2).real))
+        fu = next(f for f in fs if abs(p.loop_gain(f, latency=2, **plan)) < 1)
+        pm = 180 + math.degrees(math.atan2(p.loop_gain(fu, latency=2, **plan).imag, p.loop_gain(fu, latency=2, **plan).real))
         self.assertAlmostEqual(pm, 69, delta=0.5)
         # one cycle of latency: 1.07 MHz (design review DR-5)
-        f3 = next(f for f in fs if p.transfers(f, latency=1)[0] < 0.5)
+        f3 = next(f for f in fs if p.transfers(f, latency=1, **plan)[0] < 0.5)
         self.assertAlmostEqual(f3 / 1e6, 1.07, delta=0.01)
 
     def test_noise_bandwidth(self):
-        # TDC quantisation: white LSB^2/12 through the loop, the plan's 0.85 ps line (noise
-        # bandwidth 1.7 to 2.2 MHz; 1.89 MHz with three cycles of latency)
+        # TDC quantisation: white LSB^2/12 through the loop (noise bandwidth 2.49 MHz with
+        # alpha = 1/16 and three cycles of latency, 1.89 MHz with the plan's 0.05): 0.96 ps
+        # against the plan's 0.85 ps line, within its 1.0 ps budget with the comparators' noise
         fs = p.log_grid(1e4, 50e6, 400)
         psd = [p.white_sampled_psd(15e-12 ** 2 / 12) * p.transfers(f)[0] for f in fs]
         sigma = math.sqrt(p.integrate(fs, psd, 1e4, 50e6))
         nbw = p.integrate(fs, [p.transfers(f)[0] for f in fs], 1e4, 50e6)
-        self.assertAlmostEqual(nbw / 1e6, 1.89, delta=0.03)
+        self.assertAlmostEqual(nbw / 1e6, 2.49, delta=0.03)
         self.assertAlmostEqual(sigma * 1e12, 15 / math.sqrt(12) * math.sqrt(2 * nbw / 1e8), delta=0.01)
-        self.assertGreater(sigma * 1e12, 0.8)
-        self.assertLess(sigma * 1e12, 0.9)
+        self.assertGreater(sigma * 1e12, 0.93)
+        self.assertLess(sigma * 1e12, 0.99)
 
 
 class Integrate(unittest.TestCase):

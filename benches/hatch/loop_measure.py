@@ -129,8 +129,8 @@ def cycle_frequency(fb_edges, dco_edges):
 class PiFilter:
     """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
     registered error, integer mode with the canceller idle: e_c = 4 e_q - OFFS (LSB/16);
-    p = G e_c in 2^-8 fine codes, G = NORM[13:4] (Q6.4); alpha p = p/16 - p/64 + p/256 - p/1024
-    (2^-8) and r = rho p = p/8 + p/32 + p/256 (2^-16), each term floored. Each REF rise:
+    p = G e_c in 2^-8 fine codes, G = NORM[13:4] (Q6.4); alpha p = p/16 (2^-8) and
+    r = rho p = p/4 (2^-16), each floored. Each REF rise:
     fc <= sat(floor(FC_base + floor(I / 2^8) - alpha p) / 2^8) with I before this rise's update;
     I <= sat(I - r_q) (Q11.16), r_q being the r registered at the rise before, so the integral
     path is a cycle later than the proportional one; r_q <= r at every rise, the loop running or
@@ -157,12 +157,12 @@ class PiFilter:
 
     @staticmethod
     def _r(p):
-        return (p >> 3) + (p >> 5) + (p >> 8)
+        return p >> 2
 
     def step(self, e_q):
         """One registered error (LSB/4): the fine code registered from it."""
         p = self._p(e_q)
-        a8 = (p >> 4) - (p >> 6) + (p >> 8) - (p >> 10)
+        a8 = p >> 4
         fc_q8 = self.fc_base + (self.i_reg >> 8) - a8
         self.i_reg = min(self.I_MAX, max(self.I_MIN, self.i_reg - self.r_q))
         self.r_q = self._r(p)

@@ -66,7 +66,7 @@ Rows built here:
                     LSB^2/12 a sample;
                   - fine-bank quantisation: KDCO of this run's band for 3.2 GHz, white,
                     KDCO^2/12 a REF cycle of frequency error;
-                  each through the positional PI loop (alpha = 0.05, rho = alpha^2/4,
+                  each through the positional PI loop (alpha = 1/16, rho = alpha^2/4,
                   G = LSB f_dco f_ref / KDCO, three REF cycles of latency). TDC noise and the
                   dividers' and clock output's noise are measured later in the run (tdcnoise) for
                   the model's figure and are left out of this cross-check. The divide-by-two passes each edge's
@@ -105,8 +105,8 @@ F_DCO = 3.2e9                     # integer mode, N = 32
 STEP_LOOP = 1 / F_DCO / 50        # the loop deck's maximum time step
 STEP_ISF = STEP_LOOP / 2          # the sensitivity deck's: + and - kicks then agree twice as well
 LSB = 15e-12                      # the TDC's calibrated LSB
-ALPHA = 0.05
-RHO = ALPHA ** 2 / 4
+ALPHA = 1 / 16                    # rtl/pi_filter.sv: alpha p = p/16
+RHO = ALPHA ** 2 / 4              # r = p/4, 1/1024
 LATENCY = 3                       # REF cycles from the TDC's edge to the fine code (rtl/hatch_ctrl.sv)
 F_LO, F_HI = 10e3, 50e6           # the jitter row's band
 RESOLUTION = 0.02                 # div_margin's bisection stops within 2 % of f_dco_max

@@ -200,11 +200,11 @@ void test_divider() {
 
 // ---------------------------------------------------------------- closed loop
 
-// The linear loop of the plan, with no quantisation: e[k] = x[k] / LSB, fc registered `latency`
-// rises after the conversion, fc = FC_base + I - alpha G e with I -= rho G e; the DCO at
-// f(fc) over each REF cycle, x[k+1] = x[k] + N / f - T_ref(k).
+// The linear loop of the logic (rtl/pi_filter.sv), with no quantisation: e[k] = x[k] / LSB, fc
+// registered `latency` rises after the conversion, fc = FC_base + I - alpha G e with I -= rho G e;
+// the DCO at f(fc) over each REF cycle, x[k+1] = x[k] + N / f - T_ref(k).
 struct Linear {
-  double alpha = 0.05, rho = 0.05 * 0.05 / 4;
+  double alpha = 1.0 / 16, rho = 1.0 / 1024;
   int latency = 3;                       // rtl/hatch_ctrl.sv: q, then e_c, then fc
   double sign = 1;
 

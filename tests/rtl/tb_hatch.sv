@@ -627,8 +627,8 @@ module tb_hatch;
     @(posedge ref_ck); #0.2 f0 = int'(fc);     // edge n
     @(posedge ref_ck); #0.2 at1 = int'(fc);        // edge n + 1: q registered
     @(posedge ref_ck); #0.2 at2 = int'(fc);        // edge n + 2: e registered
-    @(posedge ref_ck); #0.2 at3 = int'(fc);        // edge n + 3: fc moves by -alpha G 6 = -11
-    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - f0 >= -1 && at2 - f0 <= 1 && at3 - at2 <= -9 && at3 - at2 >= -13;
+    @(posedge ref_ck); #0.2 at3 = int'(fc);        // edge n + 3: fc moves by -alpha G 6 = -14
+    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - f0 >= -1 && at2 - f0 <= 1 && at3 - at2 <= -12 && at3 - at2 >= -16;
     report("pi_latency_three_cycles", ok, $sformatf("fc %0d, %0d, %0d, %0d at edges n, n+1, n+2, n+3", f0, at1, at2, at3));
     bus_write(A_CTRL, 16'(1 << NSEL));
   endtask

@@ -9,7 +9,7 @@ map with a retiming flop each, and four folding configurations that a second-ord
 delta-sigma picks each cycle. TSPC dividers (a 4/5 prescaler with program and swallow
 counters, both held by a restart that a flop of the logic releases after a REF edge) divide by 31 or 32. The logic (SystemVerilog on
 sky130_fd_sc_hd at 100 MHz) starts the PLL, searches the DCO's band, calibrates the TDC's
-delays and offset, filters the phase error in a proportional-integral loop near 1.1 MHz with
+delays and offset, filters the phase error in a proportional-integral loop near 1.6 MHz with
 three REF cycles of latency, cancels the fractional ripple, detects lock and switches between
 integer and fractional modes without a glitch. Every analog block is a hand-written SPICE
 subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logic.
