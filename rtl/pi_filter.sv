@@ -29,7 +29,11 @@ module pi_filter (
   // rho = 0.000626: open-loop crossover 0.80 MHz, 65.7 deg of phase margin, 1.18 MHz (-3 dB)
   // and 1.50 dB of peaking, against 68.6 deg, 1.11 MHz and 1.44 dB with two cycles (the plan's
   // alpha = 0.05, rho = alpha^2/4 give 65.8 deg and 1.19 MHz with three): alpha and rho are
-  // kept. A larger fine
+  // kept. With three cycles only cycle 10 follows a step after cycle 5, alpha of it: 4.98 %
+  // against loop_correction's 5 % (failure 104). A gear takes a second alpha' = 1/16 into the
+  // proportional path while |e| >= 3 LSB (45 ps; the locked loop reads within ~1.5 LSB, its
+  // jitter ~1.3 ps rms): 11.2 % of a 60 ps step by cycle 10, the locked loop unchanged.
+  // A larger fine
   // code adds capacitance and lowers the frequency, so e > 0 lowers fc. While run = 0: I = INTEG and
   // fc = sat(floor(FC_base + INTEG)), at once (combinational), so a preloaded state appears at
   // the outputs and the loop starts from it.
@@ -39,6 +43,7 @@ module pi_filter (
   // p = G e_c in 2^-8 fine codes, then the two gains by shifts and adds:
   //   alpha = 204 / 2^12 = 0.0498 (204/4096 = 1/16 - 1/64 + 1/256 - 1/1024), alpha p in 2^-8
   //   rho   =  41 / 2^16 = 0.000626 (41/256 = 1/8 + 1/32 + 1/256; 0.05^2/4 + 0.1 %), in 2^-16
+  //   gear: alpha' p = p/16 more in fc while |e_c| >= 48 (3 LSB), from the registered e_c
   // The shifted terms are floored: at most 3 x 2^-16 fine codes a cycle into the integrator,
   // which the loop takes up as an error of ~0.001 LSB, and 6 x 2^-8 in fc before its floor. fc is floored, not rounded: the
   // integrator takes up the half code, and the held fc = floor(FC_base + INTEG) matches it.
@@ -58,7 +63,8 @@ module pi_filter (
   logic signed [20:0] fc_q8;       // FC_base + I - alpha p (or + INTEG held), 2^-8
   logic signed [20:0] i_fc;        // I as fc takes it, 2^-8
   logic        [ 7:0] fc_next, fc_reg;
-  logic        [20:0] x1, x2, x3, x4, x5, x6, s1, c1, s2, c2, s3, c3, s4, c4;   // fc_q8's terms
+  logic        [20:0] x1, x2, x3, x4, x5, x6, x7, s1, c1, s2, c2, s3, c3, s4, c4, s5, c5;   // fc_q8's terms
+  logic               geared;        // the gear: |e| >= 3 LSB
 
   // a + b + c as a sum word and a carry word (3:2 compressors), 21 bits
   function automatic logic [41:0] csa(input logic [20:0] a, input logic [20:0] b, input logic [20:0] c);
@@ -113,10 +119,11 @@ module pi_filter (
     // integrator on its way to fc (timing), at one more cycle of latency in rho's path only.
     // With a step, fc takes I +- step, unsaturated.
     i_fc    = add ? 21'(i_step >>> 8) : 21'(i_reg >>> 8);
-    // fc_q8 = FC_base + I - alpha p as one sum of its six terms (alpha's four shifted copies of
-    // p, each subtracted one as ~x + 1), in carry-save to two words and a parallel-prefix
-    // adder: the same integer as the sum term by term (no term or partial sum leaves 21 bits),
-    // without four ripple carries after the product (timing). Held, FC_base + INTEG in an
+    // fc_q8 = FC_base + I - alpha p - gear as one sum of its seven terms (alpha's four shifted
+    // copies of p and the gear's, each subtracted one as ~x + 1), in carry-save to two words and
+    // a parallel-prefix adder: the same integer as the sum term by term (no term or partial sum
+    // leaves 21 bits), without ripple carries after the product (timing). The gear's select
+    // comes from e, a register, beside the product. Held, FC_base + INTEG in an
     // adder of its own, and run picks one at the end: run's fan-out stays off the sum.
     x1      = {5'b0, fc_base};
     x2      = i_fc;
@@ -132,7 +139,11 @@ module pi_filter (
     c3      = {(s1[19:0] & c1[19:0]) | (s1[19:0] & s2[19:0]) | (c1[19:0] & s2[19:0]), 1'b0};
     s4      = s3 ^ c3 ^ c2;
     c4      = {(s3[19:0] & c3[19:0]) | (s3[19:0] & c2[19:0]) | (c3[19:0] & c2[19:0]), 1'b0};
-    fc_q8   = run ? add_pp(s4, c4, 1'b1)                                           // + 1
+    geared   = e >= 11'sd48 || e <= -11'sd48;
+    x7      = geared ? ~21'(p >>> 4) : 21'd0;
+    s5      = s4 ^ c4 ^ x7;
+    c5      = {(s4[19:0] & c4[19:0]) | (s4[19:0] & x7[19:0]) | (c4[19:0] & x7[19:0]), geared};  // + 1
+    fc_q8   = run ? add_pp(s5, c5, 1'b1)                                           // + 1
                   : $signed({5'b0, fc_base}) + 21'(integ);
     fc_next = clip8(13'(fc_q8 >>> 8));
   end

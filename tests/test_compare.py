@@ -71,9 +71,9 @@ class ModelOutput(unittest.TestCase):
         table = compare.read_model((CASES / "model_output_run_a.txt").read_text())
         self.assertEqual(sorted(table), list(range(11)))
         self.assertEqual(table[6]["dt_ps"], -59.2046)
-        self.assertEqual(table[9]["fc"], 135)
+        self.assertEqual(table[9]["fc"], 144)
         self.assertEqual(table[6]["e_obs"], -16)
-        self.assertEqual(table[10]["f_dco_hz"], 3199220000.0)
+        self.assertEqual(table[10]["f_dco_hz"], 3198050000.0)
 
     def test_garbled_output_fails(self):
         for name in ("model_output_garbled.txt", "model_output_gap.txt"):

@@ -209,11 +209,23 @@ class Intent(unittest.TestCase):
         self.assertEqual(up, [100, 100, 101])
 
     def test_the_integral_path_a_cycle_later(self):
-        # e_q = 30 throughout: p = 70800, alpha p = 3526, r = 11338. fc from I before the rise's
-        # update: (25600 - 3526) >> 8 = 86, then I = -11338: (25600 - 45 - 3526) >> 8 = 86 (with
-        # I updated first, -22676: 85), then 85, 85; the error gone, (25600 - 178) >> 8 = 99
-        e = {-2: 30, -1: 30, 0: 30, 1: 30, 2: 30, 3: 0, 4: 0}
-        self.assertEqual(m.intended_codes(e, 9446, 25600, 2, 7, 1), [100, 86, 86, 85, 85, 99, 99])
+        # e_q = 8 throughout (e_c = 32, under the gear), G = 1023/16: p = 32736, alpha p = 2046 - 511
+        # + 127 - 31 = 1631, r = 4092 + 1023 + 127 = 5242. fc from I before the rise's update:
+        # (25696 - 1631) >> 8 = 94 (with I updated first, -5242: (25696 - 21 - 1631) >> 8 = 93),
+        # then I = -5242: (25696 - 21 - 1631) >> 8 = 93, then 93, 93; the error gone,
+        # (25696 - 82) >> 8 = 100 (I = -20968), then (25696 - 103) >> 8 = 99
+        e = {-2: 8, -1: 8, 0: 8, 1: 8, 2: 8, 3: 0, 4: 0}
+        self.assertEqual(m.intended_codes(e, 16368, 25696, 2, 7, 1), [100, 94, 93, 93, 93, 100, 99])
+
+    def test_the_gear_from_three_lsb(self):
+        # e_q = 12 (e_c = 48, 3 LSB): p = 590 x 48 = 28320, alpha p = 1770 - 442 + 110 - 27 = 1411
+        # and the gear's 1770: (25600 - 3181) >> 8 = 87; e_q = 11 (e_c = 44): p = 25960, alpha p
+        # = 1622 - 405 + 101 - 25 = 1293, no gear: (25600 - 1293) >> 8 = 94. OFFS = -4 moves the
+        # threshold: e_q = 11 gives e_c = 48, the gear on: p = 28320, (25600 - 3181) >> 8 = 87
+        for e_q, offs, want in ((12, 0, 87), (11, 0, 94), (-12, 0, 112), (11, -4, 87)):
+            with self.subTest(e_q=e_q, offs=offs):
+                got = m.intended_codes({-1: 0, 0: e_q}, 9446, 25600, 1, 2, 1, offs=offs)
+                self.assertEqual(got, [100, want])
 
     def test_latency_shifts(self):
         c = self.case

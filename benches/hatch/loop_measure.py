@@ -130,7 +130,8 @@ class PiFilter:
     """The logic's PI filter (pi_filter.sv) in integers, to say what the RTL intends for each
     registered error, integer mode with the canceller idle: e_c = 4 e_q - OFFS (LSB/16);
     p = G e_c in 2^-8 fine codes, G = NORM[13:4] (Q6.4); alpha p = p/16 - p/64 + p/256 - p/1024
-    (2^-8) and r = rho p = p/8 + p/32 + p/256 (2^-16), each term floored. Each REF rise:
+    (2^-8), and p/16 more while |e_c| >= 48 (the gear, 3 LSB), and r = rho p = p/8 + p/32 + p/256
+    (2^-16), each term floored. Each REF rise:
     fc <= sat(floor(FC_base + floor(I / 2^8) - alpha p) / 2^8) with I before this rise's update;
     I <= sat(I - r_q) (Q11.16), r_q being the r registered at the rise before, so the integral
     path is a cycle later than the proportional one; r_q <= r at every rise, the loop running or
@@ -138,6 +139,7 @@ class PiFilter:
     rise before the first update: its r enters I at that update."""
     I_MAX = (1 << 26) - 1
     I_MIN = -(1 << 26)
+    GEAR = 48                                   # |e_c| from which the gear adds p/16 (3 LSB)
 
     def __init__(self, norm, fc_reg, integ=0, offs=0, e_prev=0):
         if not (0 <= norm < 1 << 16 and 0 <= fc_reg < 1 << 16 and -(1 << 15) <= integ < 1 << 15
@@ -163,6 +165,8 @@ class PiFilter:
         """One registered error (LSB/4): the fine code registered from it."""
         p = self._p(e_q)
         a8 = (p >> 4) - (p >> 6) + (p >> 8) - (p >> 10)
+        if abs(4 * e_q - self.offs) >= self.GEAR:
+            a8 += p >> 4
         fc_q8 = self.fc_base + (self.i_reg >> 8) - a8
         self.i_reg = min(self.I_MAX, max(self.I_MIN, self.i_reg - self.r_q))
         self.r_q = self._r(p)

@@ -200,11 +200,11 @@ void test_divider() {
 
 // ---------------------------------------------------------------- closed loop
 
-// The linear loop of the plan, with no quantisation: e[k] = x[k] / LSB, fc registered `latency`
-// rises after the conversion, fc = FC_base + I - alpha G e with I -= rho G e; the DCO at
-// f(fc) over each REF cycle, x[k+1] = x[k] + N / f - T_ref(k).
+// The loop of the logic with no quantisation: e[k] = x[k] / LSB, fc registered `latency` rises
+// after the conversion, fc = FC_base + I - alpha G e (alpha + gear while |e| >= 3 LSB) with
+// I -= rho G e; the DCO at f(fc) over each REF cycle, x[k+1] = x[k] + N / f - T_ref(k).
 struct Linear {
-  double alpha = 0.05, rho = 0.05 * 0.05 / 4;
+  double alpha = 0.05, rho = 0.05 * 0.05 / 4, gear = 1.0 / 16, gear_lsb = 3;
   int latency = 3;                       // rtl/hatch_ctrl.sv: q, then e_c, then fc
   double sign = 1;
 
@@ -215,7 +215,8 @@ struct Linear {
     for (int k = 0; k + 1 < cycles; ++k) {
       const double e = sign * x[k] / lsb;
       integ -= rho * g * e;
-      fc[k + latency] = fit.f_dco_fc + integ - alpha * g * e;
+      const double a = std::fabs(e) >= gear_lsb ? alpha + gear : alpha;
+      fc[k + latency] = fit.f_dco_fc + integ - a * g * e;
       const double f = fit.f_dco - fit.kdco_hz * (fc[k] - fit.f_dco_fc);
       x[k + 1] = x[k] + 32 / f - t_ref_step[k];
     }
@@ -271,6 +272,9 @@ void test_phase_step() {
     wrong.alpha = 2 * plan.alpha;
     wrong.rho = 4 * plan.rho;
     apart(wrong, "a loop of twice the gain");
+    wrong = plan;
+    wrong.gear = 0;
+    apart(wrong, "a loop without the gear");
     wrong = plan;
     wrong.latency = 2;
     apart(wrong, "a latency of two cycles");

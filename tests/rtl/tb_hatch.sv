@@ -611,8 +611,8 @@ module tb_hatch;
   endtask
 
   // DR-18, DR-41: a step in the error reaches fc three rising edges after the conversion that
-  // saw it (q registered raw, then e_c, then fc)
-  task automatic t_latency();
+  // saw it (q registered raw, then e_c, then fc); the gear adds 1/16 G e to fc's move from 3 LSB
+  task automatic t_latency(input real step, input int lo, input int hi, input string name);
     int f0, at1, at2, at3;
     bit ok;
     model_on = 1'b0; x = -0.5;                     // e = -0.5 LSB, dither off
@@ -623,13 +623,13 @@ module tb_hatch;
     repeat (4) @(posedge ref_ck);
     bus_write(A_CTRL, 16'(1 << NSEL | 1 << LOOP_EN));
     repeat (6) @(posedge ref_ck);
-    #1 step_pending = 6.0;                         // converted at the next rising edge n
+    #1 step_pending = step;                        // converted at the next rising edge n
     @(posedge ref_ck); #0.2 f0 = int'(fc);     // edge n
     @(posedge ref_ck); #0.2 at1 = int'(fc);        // edge n + 1: q registered
     @(posedge ref_ck); #0.2 at2 = int'(fc);        // edge n + 2: e registered
-    @(posedge ref_ck); #0.2 at3 = int'(fc);        // edge n + 3: fc moves by -alpha G 6 = -11
-    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - f0 >= -1 && at2 - f0 <= 1 && at3 - at2 <= -9 && at3 - at2 >= -13;
-    report("pi_latency_three_cycles", ok, $sformatf("fc %0d, %0d, %0d, %0d at edges n, n+1, n+2, n+3", f0, at1, at2, at3));
+    @(posedge ref_ck); #0.2 at3 = int'(fc);        // edge n + 3: fc moves
+    ok = at1 - f0 >= -1 && at1 - f0 <= 1 && at2 - f0 >= -1 && at2 - f0 <= 1 && at3 - at2 <= hi && at3 - at2 >= lo;
+    report(name, ok, $sformatf("fc %0d, %0d, %0d, %0d at edges n, n+1, n+2, n+3", f0, at1, at2, at3));
     bus_write(A_CTRL, 16'(1 << NSEL));
   endtask
 
@@ -1310,7 +1310,10 @@ module tb_hatch;
     t_dither_alignment();
     t_pi_sign();
     t_integ_preload();
-    t_latency();
+    // e from -0.5 to +1.5 LSB, under the gear: -alpha G 2 = -3.7
+    t_latency(2.0, -5, -2, "pi_latency_three_cycles");
+    // to +5.5 LSB, the gear on: -alpha G 6 - 1/16 G 5.5 = -11.0 - 12.7
+    t_latency(6.0, -27, -21, "pi_gear_from_three_lsb");
     t_phase_step();
     t_freq_step();
     t_regs_new();
