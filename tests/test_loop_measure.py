@@ -192,12 +192,13 @@ class Intent(unittest.TestCase):
         self.assertEqual(got, c["fc"])
 
     def test_what_the_logic_did_in_the_transistor_runs(self):
-        # the RTL in d_cosim: every cycle's code, including run A tt cycles 7 and 8 and run B ff
-        # cycles 8 and 10, which an integrator without r_q's cycle put a code lower
+        # the RTL in d_cosim: every cycle's code of runs A and B at two corners, run A's geared
+        # code at cycle 9 among them (tools/pi_filter_runs.py wrote the case from their logs)
         c = self.runs
         for run in c["runs"]:
             e = {int(k): v for k, v in run["e_q"].items()}
-            got = m.intended_codes(e, run["norm"], run["fc_reg"], c["latency"], len(run["fc"]), c["first"])
+            got = m.intended_codes(e, run["norm"], run["fc_reg"], c["latency"], len(run["fc"]), c["first"],
+                                   offs=run["offs"])
             self.assertEqual(got, run["fc"], run["run"])
 
     def test_the_integrator_takes_the_conversion_before_the_first_update(self):
