@@ -54,7 +54,7 @@ a large share; **low** costs margin or clarity.
    * - DR-5
      - "fine code += alpha e + rho sum(e)" oscillates
      - high
-     - positional PI, alpha = 204/4096, rho = 41/65536
+     - positional PI, alpha = 204/4096, rho = 41/65536; from 3 LSB of error a gear adds 1/16 G e (failure 104)
      - logic bench closed-loop cases; model tests (phase steps follow the linear loop with two cycles of latency within 2 % of the step, and tell apart twice the gain, one or three cycles and the wrong sign)
      - pass (CI run). The earlier line of this table said the first transistor loop agreed with a one-cycle linear model; DR-18 showed it did not (see there)
    * - DR-6
@@ -224,7 +224,7 @@ a large share; **low** costs margin or clarity.
      - high
      - three REF cycles of latency (failures 92, 96): the configuration's 32 comparators counted in four groups of eight in the half cycle after the REF fall and registered at the next rise with the dither, e_c a cycle later, fc the cycle after; the loop benches realigned; q's input delay 5.80 ns from ``tools/retime_clk_q.py`` (0.797 ns after the fall at ss, 125 C). Tried before and not applied: retiming latches closed from the slow line's end (failure 89), the first third-cycle branch ``pipe`` (failure 92). The register-to-register paths are left to the flow
      - ``make logic-timing`` in ``make test`` (fails on a negative q slack); ``make rtl-equiv``; loop benches
-     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; loop benches on three cycles: lock_error 0.92 / 2.79 / 1.02 ps, correction 6.83 / 7.46 / 6.98 %, model_phase_step 4.42 / 0.76 / 5.15 %, model_freq_step 21.58 / 2.09 / 29.76 % at tt / ss / ff, a miss at tt and ff (CI run at 0ae9943, failure 102; pending)
+     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; q paths +0.154 / +0.351 ns with the filter's gear (at eb2fde9); loop benches on three cycles from the trimmed lock point with the gear: lock_error 1.53 / 6.58 / 2.94 ps, correction 11.67 / 9.45 / 9.06 %, model_phase_step 16.30 / 1.60 / 28.33 % (a miss at ff, failure 105; pending), model_freq_step 3.93 / 17.33 / 19.43 % at tt / ss / ff (design runs loop and loop_b at eb2fde9)
    * - DR-31
      - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
      - high

@@ -342,7 +342,8 @@ Fixed point in the loop
      - used as Q6.4
    * - alpha G e, rho G e
      - one product p = G e_c (2^-8 fine codes), then shifts and adds: alpha = 204/2^12 =
-       0.0498, rho = 41/2^16 = 0.000626
+       0.0498, rho = 41/2^16 = 0.000626; the gear adds p/16 (1/16 G e) to fc's proportional term
+       while abs(e_c) >= 48 (3 LSB), which the locked loop never reads
    * - integrator
      - signed Q11.16 fine codes, saturating at -1024..+1024; loaded with INTEG while held; a
        mode-switch fc step (+-KN) or band preset (+-BSTEP) replaces one cycle's update

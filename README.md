@@ -9,8 +9,8 @@ map with a retiming flop each, and four folding configurations that a second-ord
 delta-sigma picks each cycle. TSPC dividers (a 4/5 prescaler with program and swallow
 counters, both held by a restart that a flop of the logic releases after a REF edge) divide by 31 or 32. The logic (SystemVerilog on
 sky130_fd_sc_hd at 100 MHz) starts the PLL, searches the DCO's band, calibrates the TDC's
-delays and offset, filters the phase error in a proportional-integral loop near 1.1 MHz with
-three REF cycles of latency, cancels the fractional ripple, detects lock and switches between
+delays and offset, filters the phase error in a proportional-integral loop near 1.2 MHz with
+three REF cycles of latency (from 3 LSB of error a gear adds 1/16 to its proportional gain of 0.05), cancels the fractional ripple, detects lock and switches between
 integer and fractional modes without a glitch. Every analog block is a hand-written SPICE
 subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logic.
 
@@ -63,28 +63,29 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 14.85 / 15.00 / 15.08 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_range | >= 360 ps | 475.1 / 480.0 / 482.6 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 3.18 / 5.88 / 2.91 ps (FB lags) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, the comparators' noise and the dither's measured delays (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | met in the model, without two parts: the real-edge offset that the trim can't remove (the transfer bench's real-edge zero, -1.66 / -1.25 / -1.84 ps against its cal_zero conversion, is not yet added; pending `spe-real-edge`) and comparator mismatch; no transistor run shows the loop's static phase error yet (pending `loop-offs-trim`) |
+| spe | <= 15 ps | 1.21 / 1.65 / 2.41 ps (FB leads) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (the trimmed TDC's zero with REF_CK's and FB's real edges against zero_x_ps: -4.60 / -5.82 / -3.44 ps) (design runs pll at eb2fde9) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.287 ps (estimate; 1.272 at ss, 1.076 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.230 ps), the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage (213 fs), the clock output's (146 fs), and the dither's four measured delays (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -56.84 dBc (-58.48 at tt, -54.48 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | met on those terms: the whole TDC's decisions with real edges misplace up to 1.9 LSB against those thresholds (comparator q0, failure 101), and the figure has no comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
-| power | <= 90 mW | 18.35 mW | tt | schematic, loop run A (CI run at 0ae9943) | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -56.78 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.84 / 27.84 / 68.56 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only (design runs pll at 48c2d9c; the CI run at 0ae9943 read the same) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz (failure 98; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
-| loop_lock | <= 30 ps | 0.92 ps | tt | schematic, loop run A, three cycles of latency (CI run at 0ae9943) | met; OFFS is not trimmed in the run (pending `loop-offs-trim`) |
-| loop_lock_corners | <= 30 ps | 0.92 / 2.79 / 1.02 ps | tt / ss / ff | schematic, loop run A (CI run at 0ae9943) | met |
-| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges; CI run at 0ae9943) | met |
-| loop_correction | >= 5 % | 6.83 / 7.46 / 6.98 % | tt / ss / ff | schematic, loop run A (CI run at 0ae9943) | met |
-| model_phase_step | <= 20 % | 4.42 / 0.76 / 5.15 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A (CI run at 0ae9943) | met |
-| model_freq_step | <= 20 % | 21.58 / 2.09 / 29.76 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B (CI run at 0ae9943) | missed at tt and ff on three cycles of latency (failure 102; pending) |
+| jitter | <= 1.5 ps | 1.246 ps (estimate; 1.277 at ss, 1.074 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.228 ps), the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage (213 fs), the clock output's (146 fs), and the dither's four measured delays (design runs pll at eb2fde9; 1.246 ps at 323c216 before the gear, which the locked loop never engages) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -56.03 dBc (-58.24 at tt, -55.11 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges now follow within 0.019 LSB (row tdc_transfer) (design runs pll at eb2fde9) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
+| power | <= 90 mW | 18.34 mW | tt | schematic, loop run A (design run loop at eb2fde9) | met (the logic's power waits for the flow) |
+| spur_stretch | <= -45 dBc | -56.03 dBc | ss | as spur | met (stretch) |
+| coldstart | <= 30 us | 28.84 / 27.84 / 35.07 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only (design runs pll at eb2fde9) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz, and the sequence steps down to band 15 (failure 98; 69.09 us before the filter's gear, failure 104; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
+| loop_lock | <= 30 ps | 1.53 ps | tt | schematic, loop run A from the trimmed lock point, three cycles of latency (design run loop at eb2fde9) | met |
+| loop_lock_corners | <= 30 ps | 1.53 / 6.58 / 2.94 ps | tt / ss / ff | schematic, loop run A (design runs loop at eb2fde9) | met |
+| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges; design runs loop at eb2fde9) | met |
+| loop_correction | >= 5 % | 11.67 / 9.45 / 9.06 % | tt / ss / ff | schematic, loop run A from the trimmed lock point (design runs loop at eb2fde9) | met with the filter's gear (failure 104: alpha alone gives 4.98 % with three cycles of latency) |
+| model_phase_step | <= 20 % | 16.30 / 1.60 / 28.33 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A (design runs loop at eb2fde9) | missed at ff: one conversion after the step read a whole LSB apart by the model and the transistors (failure 105; pending); three recorded attempts on three cycles |
+| model_freq_step | <= 20 % | 3.93 / 17.33 / 19.43 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B (design runs loop_b at eb2fde9) | met, with little margin at ss and ff (three fine codes apart at one cycle of the window move it by ~15 %; failure 102) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
-| mode_switch | <= 60 ps | 14.97 / 16.88 / 14.99 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
+| mode_switch | <= 60 ps | 15.00 / 16.85 / 14.06 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements (design runs pll at eb2fde9) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
-| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 57 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 8404a85) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5964 library cells against the plan's 4000) |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 58 cases; 0 unknown outputs | RTL | logic bench (design run rtl at eb2fde9) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5968 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
-| tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 1.905 / 1.990 / 1.564 LSB | tt / ss / ff | schematic: the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it (transfer bench, design runs at 007522e) | missed: comparator q0 never reads 1 (failure 101; pending) |
+| tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0.019 / 0 / 0 LSB | tt / ss / ff | schematic: the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it (transfer bench, design runs at 1852bb2) | met (both lines' input buffers starved from the slow line's bias, failure 103) |
+| spe_loop (own row, DR-45) | <= 15 ps | 1.16 / 6.34 / 2.85 ps | tt / ss / ff | schematic, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -4 / -12 / -2; design runs loop at eb2fde9) | met |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco

@@ -755,3 +755,36 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     1852bb2, 1.905 at tt before); lsb_ps 15.11 / 14.90 / 14.86, range_ps 483 / 477 / 476,
     line_reach 52.8 / 63.2 / 43.0 ps, the transfer decks' time points unchanged (7,551 against
     7,566 at tt).
+
+## The step response on three cycles
+
+104. **loop_correction missed once the loop started at its trimmed lock point** (loop benches at
+    323c216, the trim merged: 4.70 / 3.69 / 2.73 % at tt / ss / ff against 5). With three cycles
+    of latency the conversion at cycle 6 sets fc at rise 9, so only cycle 10 moves the error, by
+    alpha of the step: 4.98 % with alpha = 204/4096, under the row before any quantisation. The
+    untrimmed start of the CI run at 0ae9943 (6.83 / 7.46 / 6.98 %) had the loop pulling toward its
+    untrimmed point in the step's direction. The locked loop's own motion (the TDC's quantisation
+    through alpha G, a code or two a cycle, ~0.35 ps a code) moves the figure by about 1 %.
+    Tried and not applied (branch alpha16, recorded in main): alpha = 1/16, rho = 1/1024 by single
+    shifts, 6.80 / 4.69 / 3.83 % (design runs at be381db): the motion grows with alpha as the
+    correction does. Fix (branch gear, merged at 697a18f): pi_filter adds 1/16 G e to fc while
+    |e_c| >= 3 LSB, an error the locked loop never reads: 11.67 / 9.45 / 9.06 %, the logic bench's
+    10 LSB step undershooting 0.85 LSB against 1.6, jitter and spur unchanged (1.246 / 1.277 / 1.074
+    ps, -58.24 / -56.03 / -55.11 dBc), coldstart 28.84 / 27.84 / 35.07 us (27.84 / 27.84 / 69.09
+    without it; design runs loop, loop_b and pll at eb2fde9).
+
+105. **model_phase_step misses at ff: one conversion read apart** (loop at eb2fde9: 16.30 / 1.60
+    / 28.33 % at tt / ss / ff against 20). The judged change runs from cycle 6 to the mean of
+    cycles 8 to 10, and with three cycles only cycle 10 carries the response, the correction from
+    conversion 6; model and transistors agree within 0.08 ps to cycle 9 and part by 1.26 ps at
+    cycle 10: the transistor TDC read conversion 6 (t_FB - t_REF = -58.32 ps, 62.7 ps from the run's
+    lock point) as -19 LSB/4 (-71.25 ps) and the model as -15 (-56.25 ps), a whole LSB apart,
+    one comparator's decision; the model's fine code at cycle 9 is 155 against 159 (the model rerun
+    on the run's fit_run_a.fit).
+    At tt the model's cycle 6 sits 0.58 ps off the transistors' after one fine code apart at cycle
+    4. Recorded attempts on three cycles: the trimmed start (323c216: 33.80 / 8.27 / 64.51 %),
+    alpha = 1/16 (be381db: 24.25 / 4.16 / 41.67 %) and the gear (eb2fde9, above). The row waits on
+    a model whose TDC reads each conversion as the transistors' do at -60 ps, as well as near zero
+    where its offset is fitted. Pending `hatch:spec:model_phase_step`. model_freq_step, failure
+    102's row, reads 3.93 / 17.33 / 19.43 % at tt / ss / ff on the gear (met; 3.93 / 18.58 /
+    19.43 % at 323c216 before it).
