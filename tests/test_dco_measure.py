@@ -224,3 +224,59 @@ class Fitting(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CarryDnl(unittest.TestCase):
+    U = 110e3
+
+    def test_binary_bank_has_no_dnl(self):
+        # binary weights: every carry steps by one unit, each weight is 2^k units
+        dnl, worst, k, mono, w = dco.carry_dnl([self.U] * 8, [self.U] * 8)
+        self.assertEqual(dnl, [0.0] * 8)
+        self.assertEqual((worst, k, mono), (0.0, 0, True))
+        self.assertEqual([round(x / self.U) for x in w], [1, 2, 4, 8, 16, 32, 64, 128])
+
+    def test_a_bit_twice_its_weight(self):
+        # bit 3 of 16 units for 8: its carry steps 16 - 7 = 9 units (DNL +8), every carry above it
+        # 2^m - 23 - (2^m - 16) = -7 units (DNL -8, not monotonic); the lower order named on the tie
+        u = self.U
+        w = [u * (1 << k) for k in range(8)]
+        w[3] = 16 * u
+        steps = [w[k] - sum(w[:k]) for k in range(8)]
+        dnl, worst, k, mono, weights = dco.carry_dnl(steps, [u] * 8)
+        self.assertAlmostEqual(dnl[3], 8.0, places=9)
+        self.assertAlmostEqual(dnl[5], -8.0, places=9)
+        self.assertAlmostEqual(worst, 8.0, places=9)
+        self.assertEqual(k, 3)
+        self.assertFalse(mono)
+        self.assertAlmostEqual(weights[3] / u, 16.0, places=9)
+
+    def test_worst_in_both_orders(self):
+        u = self.U
+        steps = [u, 1.3 * u, u, 0.6 * u]
+        _, worst, k, mono, _ = dco.carry_dnl(steps, [u] * 4)
+        self.assertAlmostEqual(worst, 0.4, places=9)
+        self.assertEqual(k, 3)
+        self.assertTrue(mono)
+        _, worst, k, _, _ = dco.carry_dnl(list(reversed(steps)), [u] * 4)
+        self.assertAlmostEqual(worst, 0.4, places=9)
+        self.assertEqual(k, 0)
+
+    def test_local_mean_step(self):
+        # a compressed bank: the same step is +10 % against a local mean of 100 kHz, -8.3 % at 120
+        dnl, _, _, _, _ = dco.carry_dnl([110e3, 110e3], [100e3, 120e3])
+        self.assertAlmostEqual(dnl[0], 0.1, places=9)
+        self.assertAlmostEqual(dnl[1], 110 / 120 - 1, places=9)
+
+    def test_a_step_of_the_wrong_sign_is_not_monotonic(self):
+        _, worst, k, mono, _ = dco.carry_dnl([self.U, -self.U], [self.U] * 2)
+        self.assertFalse(mono)
+        self.assertAlmostEqual(worst, 2.0, places=9)
+        self.assertEqual(k, 1)
+
+    def test_garbled_fails(self):
+        for steps, means in (([], []), ([1.0], [1.0, 1.0]), ([float("nan")], [1.0]), ([1.0], [0.0]),
+                             ([1.0], [-1.0]), ([1.0], [float("inf")])):
+            with self.subTest(steps=steps, means=means):
+                with self.assertRaises(BenchError):
+                    dco.carry_dnl(steps, means)

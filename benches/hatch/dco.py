@@ -17,6 +17,10 @@ Deck 2 (dco_push): first a .noise of vbp at 1 MHz (default sparse solver: KLU br
 every device's share printed; then in the band nearest 3.2 GHz at fc = 128, vbp moved by -2, 0
 and +2 mV, and cb = 16, fc = 128 for the power.
 
+Decks 3 (dco_carry_K, one a fine bit): in the band nearest 3.2 GHz, fc = 2^K - 1 and 2^K, the
+fine code's step at its major carry K; its DNL against the local mean step of the fitted band (the
+bow included), and the bit weights that the steps imply (w_K = step_K + the lower weights).
+
 Figures: f_low_ghz, f_high_ghz (any band), overlap_pct (least overlap of adjacent bands, % of the
 narrower band), coarse_step_mhz (mean) and coarse_step_max_mhz, fine_step_khz (largest mean fine
 step of any band), fine_span_steps (least fine span over the neighbouring band step), cb_3g2 (the
@@ -25,7 +29,10 @@ fine_bow_codes (fc = 128 measured minus the straight line between the band's end
 mean steps), pushing_mhz_per_mv (df/dvbp, signed, from vbp moved both ways), vbp_noise_nv_rthz
 (total at 1 MHz) with vbp_noise_res_nv_rthz (the filter resistor) and vbp_noise_bias_nv_rthz (the
 rest), and at cb = 16, fc = 128: f_mid_hz, power_mw and tail_ma of the DCO core (its vdd pin
-carries the tail only) and bias_mw. The band ends are left in $SIGNOFF_DIR/dco_table.csv.
+carries the tail only) and bias_mw; fine_dnl_steps (the largest DNL over the eight major carries,
+in local mean steps: every step of the code is a carry of one of these orders), fine_dnl_carry
+(its order) and fine_monotonic (1 if every carry lowers the frequency). The band ends are left in
+$SIGNOFF_DIR/dco_table.csv.
 """
 import math
 import re
@@ -41,6 +48,7 @@ T_STOP = "20n"
 T_STEP = "6.25p"         # the loop deck's step, 1/(3.2 GHz)/50 (DR-23)
 PUSH_MV = 2.0            # vbp moved by +-2 mV for the pushing
 F_TARGET = 3.2e9
+FINE_BITS = 8
 NOISE_RES = "onoise_r.xb.xrf."   # the bias's filter resistor in the noise deck's names
 
 
@@ -98,6 +106,26 @@ def pushing(f_minus, f_plus, dv_mv):
     if not (math.isfinite(f_minus) and math.isfinite(f_plus)) or f_minus <= 0 or f_plus <= 0:
         raise BenchError(f"pushing needs two positive frequencies, not {f_minus} and {f_plus}")
     return (f_plus - f_minus) / (2 * dv_mv) / 1e6
+
+
+def carry_dnl(steps, means):
+    """The fine code's steps at its major carries against the local mean step: steps[k] and
+    means[k] in Hz, positive for a code that lowers the frequency, k = 0..n-1 the carry from
+    2^k - 1 to 2^k. Returns (dnl, worst, k_worst, monotonic, weights): dnl[k] = steps[k] / means[k]
+    - 1; worst the largest |dnl| and k_worst its order (the lower on a tie); monotonic if every step
+    is positive; weights[k] = steps[k] + sum(weights[:k]), each bit's weight as the carries imply."""
+    if len(steps) != len(means) or not steps:
+        raise BenchError(f"carry DNL needs one mean step a step, not {len(steps)} and {len(means)}")
+    if any(not math.isfinite(x) for x in list(steps) + list(means)):
+        raise BenchError("carry DNL: a step that is not finite")
+    if any(m <= 0 for m in means):
+        raise BenchError("carry DNL: a mean step that does not lower the frequency")
+    dnl = [a / m - 1 for a, m in zip(steps, means)]
+    k_worst = max(range(len(dnl)), key=lambda k: (abs(dnl[k]), -k))
+    weights = []
+    for a in steps:
+        weights.append(a + sum(weights))
+    return dnl, abs(dnl[k_worst]), k_worst, all(a > 0 for a in steps), weights
 
 
 _NOISE_LINE = re.compile(r"^\s*(onoise[\w.#]*)\s*=\s*(\S+)\s*$", re.M)
@@ -311,6 +339,19 @@ def push_and_noise(corner, cb):
     return f, got, parse_noise(text)
 
 
+def fine_carries(corner, cb, bits=FINE_BITS):
+    """Decks 3: one short deck a fine bit K, fc = 2^K - 1 and 2^K in band cb. Returns the steps
+    f(2^K - 1) - f(2^K) in Hz, K = 0..bits-1."""
+    steps = []
+    for k in range(bits):
+        lo, hi = (1 << k) - 1, 1 << k
+        body = _circuit() + [".control", "save v(p) v(n)"] + _run(cb, lo, f"c{k}_lo") + _run(cb, hi, f"c{k}_hi")
+        path = deck(corner, f"dco_carry_{k}", "\n".join(body + [".endc"]))
+        ngspice(path, minutes=5)
+        steps.append(_frequency(corner, f"c{k}_lo") - _frequency(corner, f"c{k}_hi"))
+    return steps
+
+
 def main():
     corner = Corner()
     say(corner.describe())
@@ -349,6 +390,16 @@ def main():
     figure("vbp_noise_res_nv_rthz", res * 1e9)
     figure("vbp_noise_bias_nv_rthz", rest * 1e9)
     figure("f_mid_hz", fp["mid"])
+    steps = fine_carries(corner, cb32)
+    means = [-fit.slope(cb32, (1 << k) - 0.5) for k in range(FINE_BITS)]
+    dnl, worst, k_worst, mono, weights = carry_dnl(steps, means)
+    for k in range(FINE_BITS):
+        say(f"fine carry {k} (fc {(1 << k) - 1} to {1 << k}) in band {cb32}: step {steps[k] / 1e3:.1f} kHz against the "
+            f"local mean {means[k] / 1e3:.1f} kHz, DNL {dnl[k]:+.3f} steps; bit {k}'s weight {weights[k] / 1e3:.1f} kHz "
+            f"({weights[k] / means[k]:.2f} local steps, {1 << k} nominal)")
+    figure("fine_dnl_steps", worst)
+    figure("fine_dnl_carry", k_worst)
+    figure("fine_monotonic", 1 if mono else 0)
     figure("power_mw", current * corner.vdd * 1e3)
     figure("tail_ma", current * 1e3)
     figure("bias_mw", -got["ib_mid"] * corner.vdd * 1e3)
