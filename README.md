@@ -86,6 +86,7 @@ reasons.
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
 | tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0.019 / 0 / 0 LSB | tt / ss / ff | schematic: the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it (transfer bench, design runs at 1852bb2) | met (both lines' input buffers starved from the slow line's bias, failure 103) |
 | spe_loop (own row, DR-45) | <= 15 ps | 1.16 / 6.34 / 2.85 ps | tt / ss / ff | schematic, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -4 / -12 / -2; design runs loop at eb2fde9) | met |
+| dco_fine_dnl (own row) | <= 0.5 steps | 0.104 / 0.047 / 0.060 steps, monotonic | tt / ss / ff | schematic: the fine code's step at its eight major carries in the band nearest 3.2 GHz against the fitted band's local mean step (dco bench, design runs at 2ed254b) | met; the fitted band with its bow is within that of every carry, so the model keeps it rather than bit weights |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
 116.2 kHz, pushing 1.16 / 0.53 / 1.72 MHz/mV, vbp noise at 1 MHz 0.48 / 0.45 / 0.52 nV/rtHz (dco
@@ -117,6 +118,7 @@ Times are wall minutes of one run on one core, in the CI run above (eight jobs s
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
+| fault fine_bit3_extra_unit (dco bench) | tt ss ff | 1 | as dco |
 | line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
 | transfer | tt ss ff | 1 | 6.6 / 6.3 / 7.4 (a warm-up and ten whole-TDC decisions with real edges, then four cal_zero and four real conversions; CI run at 0ae9943) |
 
