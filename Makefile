@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  := signoff/hatch.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff clean
+.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff crossings clean
 
 all: loop
 
@@ -73,6 +73,11 @@ logic-timing: tools
 	  sta -no_splash -exit tools/logic_timing.tcl > build/logic-timing/sta.log 2>&1 \
 	  || { echo "OpenSTA failed; see build/logic-timing/sta.log"; exit 1; }
 	@python3 tools/logic_timing.py build/logic-timing/report.txt
+
+# The corner crossings, outside CI: each block's shortest bench at four more corners, and the
+# table doc/crossings.rst written from them (tools/crossings.py).
+crossings: tools
+	python3 tools/crossings.py
 
 # Sign-off: every row of the specification, over its corners; only SIGNOFF PASS is signed off,
 # SIGNOFF OPEN means every failure stands in signoff/pending with its reason.
