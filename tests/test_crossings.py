@@ -23,3 +23,11 @@ class Rows(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Figures(unittest.TestCase):
+    def test_the_bench_and_corner_line(self):
+        text = "row x, met on the schematic: 1 (at most 2) at ss_cold\nclkout ss_cold: duty_pct=46.6, skew_ps=-16.3\n"
+        self.assertEqual(crossings.figures_of(text, "clkout", "ss_cold"), "duty_pct=46.6, skew_ps=-16.3")
+        self.assertEqual(crossings.figures_of(text, "clkout", "ff_hot"), "")
+        self.assertEqual(crossings.figures_of(text, "dco", "ss_cold"), "")

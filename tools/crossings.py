@@ -2,9 +2,10 @@
 crossings/*.toml, run side by side with signoff sim, and the table doc/crossings.md written from
 what each run printed (its rows, met or missed, and the runs that failed).
 
-    python3 tools/crossings.py [-j CORES] [--out DIR]
+    python3 tools/crossings.py [-j CORES] [--out DIR] [--from-runs]
 
-Runs outside CI. The table is generated: rerun the tool rather than edit it."""
+Runs outside CI. Each run's output is kept in DIR/BENCH-CORNER.txt; --from-runs writes the table
+from those files without running. The table is generated: rerun the tool rather than edit it."""
 import argparse
 import concurrent.futures
 import re
@@ -32,6 +33,15 @@ BENCHES = (
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.+?) \((at (?:most|least) [^)]*)\) at (\S+)$")
 
 
+def figures_of(text, bench, corner):
+    """The figures line that signoff sim printed for the bench at the corner ('' if none)."""
+    head = f"{bench} {corner}"
+    for line in text.splitlines():
+        if line.startswith(head) and ": " in line:
+            return line.split(": ", 1)[1].strip()
+    return ""
+
+
 def rows_of(text):
     """The rows that a signoff sim run printed: [(name, met, figure, limit)]."""
     out = []
@@ -42,18 +52,35 @@ def rows_of(text):
     return out
 
 
+def judged(bench, corner, text, returncode, minutes):
+    rows = rows_of(text)
+    error = ""
+    if returncode != 0 and not rows:
+        tail = [l for l in text.splitlines() if l.strip()][-3:]
+        error = " / ".join(tail) or f"exit {returncode}"
+    return bench, corner, rows, error, minutes, figures_of(text, bench, corner)
+
+
 def run(cfg, bench, corner, out):
     folder = out / f"{bench}-{corner}"
     began = time.time()
     done = subprocess.run(["signoff", "sim", cfg, bench, "--corner", corner, "--samples", "0", "--out", str(folder),
                            "-j", "1"], cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    rows = rows_of(text)
-    error = ""
-    if done.returncode != 0 and not rows:
-        tail = [l for l in text.splitlines() if l.strip()][-3:]
-        error = " / ".join(tail) or f"exit {done.returncode}"
-    return bench, corner, rows, error, (time.time() - began) / 60
+    minutes = (time.time() - began) / 60
+    (out / f"{bench}-{corner}.txt").write_text(f"# exit {done.returncode}, {minutes:.2f} minutes\n" + text)
+    return judged(bench, corner, text, done.returncode, minutes)
+
+
+def from_file(bench, corner, out):
+    path = out / f"{bench}-{corner}.txt"
+    if not path.exists():
+        return bench, corner, [], f"no run ({path.name} missing)", 0.0, ""
+    text = path.read_text()
+    m = re.match(r"# exit (-?\d+), ([0-9.]+) minutes", text)
+    if not m:
+        return bench, corner, [], f"{path.name} has no exit line", 0.0, ""
+    return judged(bench, corner, text, int(m.group(1)), float(m.group(2)))
 
 
 def table(results, commit):
@@ -65,23 +92,25 @@ def table(results, commit):
         "this file. Each block's shortest bench at four corners beyond the specification's three, with "
         "``signoff sim`` of ``crossings/hatch.toml`` or ``crossings/vdl_line.toml`` (the project's "
         "configurations with these corners), every row that the bench's figures feed judged there; mismatch "
-        "samples left out (``--samples 0``).",
+        "samples left out (``--samples 0``), so a sampled row (duty) is not judged and its nominal figure "
+        "stands in the figures column, as signoff sim printed it.",
         "",
     ]
     for c in CORNERS:
         lines += [f"- ``{c}``: {ABOUT[c]}"]
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
-              "   * - bench (blocks)", "     - corner", "     - rows", "     - minutes"]
+              "   * - bench (blocks)", "     - corner", "     - rows", "     - figures", "     - minutes"]
     for cfg, bench, blocks in BENCHES:
         for c in CORNERS:
-            _, _, rows, error, minutes = results[bench, c]
+            _, _, rows, error, minutes, figs = results[bench, c]
             if error:
                 cell = f"run failed: {error}"
             elif not rows:
                 cell = "no row printed"
             else:
                 cell = "; ".join(f"{n} {'met' if ok else 'MISSED'}: {fig} ({lim})" for n, ok, fig, lim in rows)
-            lines += [f"   * - {bench} ({blocks})", f"     - {c}", f"     - {cell}", f"     - {minutes:.1f}"]
+            lines += [f"   * - {bench} ({blocks})", f"     - {c}", f"     - {cell}", f"     - {figs or '-'}",
+                      f"     - {minutes:.1f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -90,6 +119,7 @@ def main(argv):
     ap.add_argument("-j", type=int, default=8)
     ap.add_argument("--out", default=str(ROOT / "build/crossings"))
     ap.add_argument("--table", default=str(ROOT / "doc/crossings.rst"))
+    ap.add_argument("--from-runs", action="store_true")
     a = ap.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -99,11 +129,15 @@ def main(argv):
     # the longest benches first
     jobs.sort(key=lambda j: 0 if j[1] == "divsel" else 1)
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=a.j) as pool:
-        for r in pool.map(lambda j: run(j[0], j[1], j[2], out), jobs):
-            results[r[0], r[1]] = r
-            print(f"{r[0]} {r[1]}: {len(r[2])} rows, {sum(not ok for _, ok, _, _ in r[2])} missed"
-                  + (f", run failed: {r[3]}" if r[3] else "") + f" ({r[4]:.1f} min)", flush=True)
+    if a.from_runs:
+        for cfg, bench, c in jobs:
+            results[bench, c] = from_file(bench, c, out)
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=a.j) as pool:
+            for r in pool.map(lambda j: run(j[0], j[1], j[2], out), jobs):
+                results[r[0], r[1]] = r
+                print(f"{r[0]} {r[1]}: {len(r[2])} rows, {sum(not ok for _, ok, _, _ in r[2])} missed"
+                      + (f", run failed: {r[3]}" if r[3] else "") + f" ({r[4]:.1f} min)", flush=True)
     Path(a.table).write_text(table(results, commit))
     print(f"table written to {a.table}")
 
