@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  := signoff/hatch.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff clean
+.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff layout clean
 
 all: loop
 
@@ -89,6 +89,14 @@ signoff: tools
 	exit $$status
 
 test: unit rtl-lint logic-timing signoff
+
+# The delay line's layout from the kit's device generators (layout/vdl_line.tcl): Magic in batch
+# writes build/layout/vdl_line.mag, its device cells and build/vdl_line.gds. Not part of make test.
+layout: tools
+	@rm -rf build/layout build/vdl_line.gds && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdl_line.tcl \
+	  > build/layout/magic.log 2>&1 || { echo "magic failed; see build/layout/magic.log"; exit 1; }
+	@test -f build/layout/vdl_line.mag -a -f build/vdl_line.gds || { echo "no layout written; see build/layout/magic.log"; exit 1; }
 
 clean:
 	rm -rf build
