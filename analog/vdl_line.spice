@@ -40,9 +40,6 @@ XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=
 * bias decoupling: 4 x 4 um gate caps (~0.15 pF) hold vbn, vbp against the cells' gate kick
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bias rails along the 12 cells (12 x 10 um)
-Cwvbn vbn vss 24f $ 120 um
-Cwvbp vbp vss 24f $ 120 um
 *
 * input buffer: a cell's inverter 2 starved from bufbp, inverter 1 not starved. Both lines take
 * the slow line's vbp, so tap0 = t(in) + d_buf with one d_buf in both whatever their codes (a copy
