@@ -27,14 +27,16 @@ proc pin {name layer x y} { global pin; if {![info exists pin($name)]} { set pin
 
 # --- devices ---
 # generator geometry, centred on (x, y): strips at pitch p, pads at w/2 + 0.32 (p) or 0.275 (n),
-# guard ring at w/2 + 0.83 (p) or 0.785 (n)
+# guard ring at w/2 + 0.83 (p) or 0.785 (n); split strips (half) put even strips' metal low and odd
+# strips' high, so that the drain and source columns barely face each other
+set half {viasrc -40 viadrn +40}
 proc pitch {l} { if {$l < 0.26} { return 0.48 } else { return [expr {$l + 0.29}] } }
 proc sx {x l nf i} { expr {$x + ($i - $nf/2.0)*[pitch $l]} }
 proc gx {x l nf j} { expr {$x + ($j - ($nf-1)/2.0)*[pitch $l]} }
-proc dev {name type x y w l nf} {
+proc dev {name type x y w l nf args} {
     if {[string match *pfet* $type]} { set ring {viagt 100} } else { set ring {viagb 100} }
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 {*}$ring
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 {*}$ring {*}$args
     select cell $name
     set b [box values]
     set hw [expr {[magic::i2u [expr {[lindex $b 2]-[lindex $b 0]}]]/2.0}]
@@ -68,15 +70,15 @@ set yvss -3.55; set yvbn -4.75
 set cw 27.0
 
 proc cell {name buf} {
-    global yp ytap yvdd yvbp yvss yvbn cw
+    global yp ytap yvdd yvbp yvss yvbn cw half
     load $name -silent
     # pmos row: starving pmos 120/30, reset pmos 2, output pmos 24/6
-    dev msp2 pfet_01v8 8.74 $yp 4 0.15 30
+    dev msp2 pfet_01v8 8.74 $yp 4 0.15 30 {*}$half
     dev mp1 pfet_01v8 19.23 $yp 2 0.15 1
     dev mp2 pfet_01v8 23.96 $yp 4 0.15 6
     # nmos row: starving nmos 48/12 (not in the buffer), lvt 9.6/3 pull-down, lvt 2 output
-    if {!$buf} { dev msn1 nfet_01v8 8.74 0 4 0.15 12 }
-    dev mn1 nfet_01v8_lvt 19.23 0 3.2 0.15 3
+    if {!$buf} { dev msn1 nfet_01v8 12.56 0 4 0.15 12 {*}$half }
+    dev mn1 nfet_01v8_lvt 19.23 0 3.2 0.15 3 {*}$half
     dev mn2 nfet_01v8_lvt 23.96 0 2 0.15 1
 
     # rails across the cell, abutting the next
@@ -110,7 +112,7 @@ proc cell {name buf} {
 
     # a: reset pmos drain, pull-down drain, output gates
     sd 19.23 0.15 1 1 [expr {$yp-0.6}] 22.0
-    sd 19.23 0.15 3 1 -1.1 22.0
+    sd 19.23 0.15 3 0 -1.1 22.0
     gbar 23.96 0.15 6 [expr {$yp+2.32}] 22.0; gbar 23.96 0.15 6 [expr {$yp-2.32}] 22.0
     gbar 23.96 0.15 1 1.275 22.0; gbar 23.96 0.15 1 -1.275 24.16
     foreach y [list [expr {$yp+2.32}] [expr {$yp-2.32}] 1.275] { v12 22.0 $y }
@@ -125,20 +127,20 @@ proc cell {name buf} {
 
     # n1 and vss
     if {!$buf} {
-        sd 8.74 0.15 12 1 1.1
-        sd 19.23 0.15 3 0 1.1 8.74
-        sd 8.74 0.15 12 0 -1.1
-        foreach x {8.5 11.38} {
+        sd 12.56 0.15 12 1 1.1
+        sd 19.23 0.15 3 1 1.1 12.56
+        sd 12.56 0.15 12 0 -1.1
+        foreach x {12.32 15.2} {
             v2 $x -1.1; v12 $x -2.785; col $x -1.1 $yvss; v3 $x $yvss
         }
         # vbn: starving nmos gate
-        gbar 8.74 0.15 12 2.275; gbar 8.74 0.15 12 -2.275
-        foreach x {6.58 10.42} {
+        gbar 12.56 0.15 12 2.275; gbar 12.56 0.15 12 -2.275
+        foreach x {10.4 14.24} {
             v12 $x 2.275; v12 $x -2.275; col $x 2.275 $yvbn; v3 $x $yvbn
         }
     } else {
         # buffer: pull-down source on vss
-        sd 19.23 0.15 3 0 1.1 15.0
+        sd 19.23 0.15 3 1 1.1 15.0
         v2 15.0 1.1; col 15.0 1.1 $yvss; v3 15.0 $yvss
     }
     v12 18.4 -2.385; col 18.4 -2.385 $yvss; v3 18.4 $yvss
