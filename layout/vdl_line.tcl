@@ -74,12 +74,12 @@ proc cell {name buf} {
     load $name -silent
     # pmos row: starving pmos 120/30, reset pmos 2, output pmos 24/6
     dev msp2 pfet_01v8 8.74 $yp 4 0.15 30 {*}$half
-    dev mp1 pfet_01v8 19.23 $yp 2 0.15 1
-    dev mp2 pfet_01v8 23.96 $yp 4 0.15 6
+    dev mp1 pfet_01v8 19.23 $yp 2 0.15 1 {*}$half
+    dev mp2 pfet_01v8 23.96 $yp 4 0.15 6 viasrc +40 viadrn -40
     # nmos row: starving nmos 48/12 (not in the buffer), lvt 9.6/3 pull-down, lvt 2 output
     if {!$buf} { dev msn1 nfet_01v8 12.56 0 4 0.15 12 {*}$half }
     dev mn1 nfet_01v8_lvt 19.23 0 3.2 0.15 3 {*}$half
-    dev mn2 nfet_01v8_lvt 23.96 0 2 0.15 1
+    dev mn2 nfet_01v8_lvt 23.96 0 2 0.15 1 {*}$half
 
     # rails across the cell, abutting the next
     rail $yvbp 0 $cw; rail $yvdd 0 $cw; rail $yvss 0 $cw; rail $yvbn 0 $cw
@@ -92,8 +92,8 @@ proc cell {name buf} {
     foreach x {2.5 7.3 12.1} {
         v2 $x [expr {$yp-1.5}]; v12 $x [expr {$yp+2.83}]; col $x [expr {$yp-1.5}] $yvdd; v3 $x $yvdd
     }
-    sd 19.23 0.15 1 0 [expr {$yp+0.6}]
-    v2 18.99 [expr {$yp+0.6}]; v12 18.99 [expr {$yp+1.83}]; col 18.99 [expr {$yp+0.6}] $yvdd; v3 18.99 $yvdd
+    sd 19.23 0.15 1 0 [expr {$yp-0.6}]
+    v2 18.99 [expr {$yp-0.6}]; v12 18.99 [expr {$yp+1.83}]; col 18.99 [expr {$yp-0.6}] $yvdd; v3 18.99 $yvdd
     v12 24.5 [expr {$yp+2.83}]; col 24.5 [expr {$yp+2.83}] $yvdd; v3 24.5 $yvdd
     # starving pmos gate: vbp, or bufbp in the buffer (strap above the rails)
     gbar 8.74 0.15 30 [expr {$yp+2.32}]; gbar 8.74 0.15 30 [expr {$yp-2.32}]
@@ -111,12 +111,12 @@ proc cell {name buf} {
     v3 19.23 $ytap; rail $ytap 0 19.43 0.2
 
     # a: reset pmos drain, pull-down drain, output gates
-    sd 19.23 0.15 1 1 [expr {$yp-0.6}] 22.0
+    sd 19.23 0.15 1 1 [expr {$yp+0.6}] 22.0
     sd 19.23 0.15 3 0 -1.1 22.0
     gbar 23.96 0.15 6 [expr {$yp+2.32}] 22.0; gbar 23.96 0.15 6 [expr {$yp-2.32}] 22.0
     gbar 23.96 0.15 1 1.275 22.0; gbar 23.96 0.15 1 -1.275 24.16
     foreach y [list [expr {$yp+2.32}] [expr {$yp-2.32}] 1.275] { v12 22.0 $y }
-    foreach y [list [expr {$yp-0.6}] -1.1] { v2 22.0 $y }
+    foreach y [list [expr {$yp+0.6}] -1.1] { v2 22.0 $y }
     col 22.0 [expr {$yp+2.32}] -1.1
 
     # out: output drains to the next cell's input
