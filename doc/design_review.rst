@@ -182,7 +182,7 @@ a large share; **low** costs margin or clarity.
      - high
      - line devices three times wider, reset devices 2 um
      - row line_reach (configuration ``vdl_line``, bench ``line``)
-     - met on the schematic: 52.65 / 63.00 / 42.89 ps at tt / ss / ff (CI run of ``vdl_line``); on the extracted line once drawn (pending)
+     - met on the schematic: 52.65 / 63.00 / 42.89 ps at tt / ss / ff (CI run of ``vdl_line``). Drawn (``layout/vdl_line.tcl``, DRC 0 in both decks, LVS 92 devices matched at aa325d3): the extracted line reads 61.63 / 74.36 / 49.50 ps, missed at ss (failure 106; pending), and is not yet in the configurations
    * - DR-21
      - no junction areas in dividers, clock output, some of bias and dco; no wire estimates
      - medium

@@ -43,7 +43,9 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 | `benches/` | `benches/pll.py BENCH` runs every bench; one module a bench in `benches/hatch/` |
 | `signoff/` | `hatch.toml` (the whole PLL) and `vdl_line.toml` (the delay line alone), each with its locked limits; `pending` |
 | `tests/` | unit tests of every measurement, the logic's test benches, the fault patches |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `registers.rst` |
+| `layout/` | `vdl_line.tcl`, the delay line drawn in Magic from the kit's generators (`make layout` builds it into `build/`; plot `doc/vdl_line_layout.png`): DRC clean in both decks, LVS matched, 17,067 um2, extracted line_reach 61.63 / 74.36 / 49.50 ps at tt / ss / ff, missed at ss and so in no configuration yet (failure 106) |
+| `crossings/` | the project's configurations at four more corners; `make crossings` (outside CI) runs each block's shortest bench there and writes `doc/crossings.rst` |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `registers.rst`, `crossings.rst` (the corner crossings' table) |
 
 ## Results
 

@@ -788,3 +788,17 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     where its offset is fitted. Pending `hatch:spec:model_phase_step`. model_freq_step, failure
     102's row, reads 3.93 / 17.33 / 19.43 % at tt / ss / ff on the gear (met; 3.93 / 18.58 /
     19.43 % at 323c216 before it).
+
+## The delay line drawn
+
+106. **The extracted line misses line_reach at ss** (line bench on `signoff extract`'s netlist of the
+    drawn line, branch vdl-layout at aa325d3: 61.63 / 74.36 / 49.50 ps at tt / ss / ff against 67.5;
+    52.80 / 63.20 ps at tt / ss on the schematic). The layout (layout/vdl_line.tcl: twelve arrayed
+    27 um cells, the buffer, the mirror and the DAC in four rows) is DRC clean in both decks and
+    matches the schematic, every tap with the same 8.4 fF; but each cell's internal node a (7.2
+    fF), n1 (7.3) and p2 (18.3) and its tap carry wire that the schematic has not, and both timed
+    edges are starved, so each fF costs ~1 ps at ss: the extracted netlist with the a nodes' wire
+    removed reads 66.85 ps, with the taps' removed 67.27. Tried: drain and source metal split on
+    the starving pair, the pull-down and the output pair, the starving NMOS beside the pull-down
+    (75.74 to 74.36 ps). Open: the extracted loads in the schematic and the cell resized for them,
+    or less wire on a. Pending `vdl_line:spec:line_reach`, `vdl_line-layout`.
