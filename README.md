@@ -52,8 +52,9 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
 commit fb4951c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
-cores), unless the row names another. No block is drawn yet, so every transistor figure is from
-the schematic; "model" means the C++ model fitted to that bench run's transistor measurements
+cores), unless the row names another. The delay line is drawn (`layout/`) but no configuration
+simulates it yet, so every transistor figure is from the schematic, but the layout's figures
+named as extracted; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
 reasons.
 
