@@ -51,8 +51,9 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
-commit fb4951c (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
-cores), unless the row names another. The delay line is drawn (`layout/`) but no configuration
+commit e842a54 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+cores), unless the row names another; where a row names design runs, that CI run read the same
+figures. The delay line is drawn (`layout/`) but no configuration
 simulates it yet, so every transistor figure is from the schematic, but the layout's figures
 named as extracted; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -63,8 +64,8 @@ reasons.
 | dco_low | <= 3.10 GHz | 2.902 / 2.781 / 2.999 GHz | tt / ss / ff | schematic | met |
 | dco_high | >= 3.20 GHz | 3.364 / 3.269 / 3.432 GHz | tt / ss / ff | schematic | met |
 | dco_overlap | >= 20 % | 43.9 / 36.2 / 52.8 % | tt / ss / ff | schematic | met |
-| tdc_lsb | 13.5 to 16.5 ps | 14.85 / 15.00 / 15.08 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
-| tdc_range | >= 360 ps | 475.1 / 480.0 / 482.6 ps | tt / ss / ff | schematic (lines not drawn yet) | met on the schematic |
+| tdc_lsb | 13.5 to 16.5 ps | 15.11 / 14.90 / 14.86 ps | tt / ss / ff | schematic (the drawn line in no configuration yet) | met on the schematic |
+| tdc_range | >= 360 ps | 483.4 / 476.9 / 475.6 ps | tt / ss / ff | schematic (the drawn line in no configuration yet) | met on the schematic |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
 | spe | <= 15 ps | 1.21 / 1.65 / 2.41 ps (FB leads) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (the trimmed TDC's zero with REF_CK's and FB's real edges against zero_x_ps: -4.60 / -5.82 / -3.44 ps) (design runs pll at eb2fde9) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
@@ -85,7 +86,7 @@ reasons.
 | rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 58 cases; 0 unknown outputs | RTL | logic bench (design run rtl at eb2fde9) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5968 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
-| line_reach (vdl_line) | <= 67.5 ps | 52.65 / 63.00 / 42.89 ps | tt / ss / ff | schematic | met on the schematic; the layout is pending |
+| line_reach (vdl_line) | <= 67.5 ps | 52.81 / 63.21 / 42.97 ps | tt / ss / ff | schematic; the drawn line extracted reads 61.63 / 74.36 / 49.50 ps (line bench at aa325d3) | met on the schematic; missed at ss on the extracted line (failure 106; pending) |
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
 | tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0.019 / 0 / 0 LSB | tt / ss / ff | schematic: the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it (transfer bench, design runs at 1852bb2) | met (both lines' input buffers starved from the slow line's bias, failure 103) |
 | spe_loop (own row, DR-45) | <= 15 ps | 1.16 / 6.34 / 2.85 ps | tt / ss / ff | schematic, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -4 / -12 / -2; design runs loop at eb2fde9) | met |
@@ -140,6 +141,10 @@ the 11-device retiming flop (failure 93) cut the loop benches by about a quarter
 run at 083ce99 (105.1 minutes, 642.0 core-minutes). The zero-input fault
 (tests/faults/zero_path_min_inverter.patch) is out of the configuration: its three pll runs
 would follow the spec check (pending).
+The newest CI run, at e842a54 (the filter's gear, the loop's trim, the fine bank's row and its
+fault), took 66.0 minutes on 8 cores and 373.0 core-minutes: the spec check 57 minutes (3430 s),
+the faults check 472 s (three faults, all caught), loop and loop_b 22.2 and 22.7 minutes for the
+run at tt on one core.
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
