@@ -8,7 +8,7 @@ cd $out/layout
 snap internal
 drc off
 
-# --- drawing helpers ---
+# drawing helpers
 proc f {v} { return [format %.3f $v] }
 proc bx {x1 y1 x2 y2} { box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um }
 proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
@@ -25,7 +25,7 @@ proc lab {name layer x y} { bx [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [
 # a port's place, labelled in port order at the end
 proc pin {name layer x y} { global pin; if {![info exists pin($name)]} { set pin($name) [list $layer $x $y] } }
 
-# --- devices ---
+# devices
 # generator geometry, centred on (x, y): strips at pitch p, pads at w/2 + 0.32 (p) or 0.275 (n),
 # guard ring at w/2 + 0.83 (p) or 0.785 (n); split strips (half) put even strips' metal low and odd
 # strips' high, so that the drain and source columns barely face each other
@@ -62,7 +62,7 @@ proc gbar {x l nf y {x2 {}}} {
     rect m1 $a [expr {$y-0.115}] $b [expr {$y+0.115}]
 }
 
-# --- delay cell: 27 um pitch, nmos row at y = 0, pmos row at y = 8.15 ---
+# delay cell: 27 um pitch, nmos row at y = 0, pmos row at y = 8.15
 set yp 8.15
 set ytap 4.05
 set yvdd [expr {$yp+3.5}]; set yvbp [expr {$yp+4.7}]
@@ -152,7 +152,7 @@ proc cell {name buf} {
 cell vdl_cell 0
 cell vdl_buf 1
 
-# --- top: buffer, 12 cells, bias at the left, DAC rows below ---
+# top: buffer, 12 cells, bias at the left, DAC rows below
 load vdl_line -silent
 getcell vdl_buf child 0 0 parent 0 0
 for {set k 0} {$k < 12} {incr k} {
