@@ -390,9 +390,9 @@ a large share; **low** costs margin or clarity.
    * - DR-44
      - the retiming flop's held-0 output leaks to 0.515 V over a 5 ns REF-high half at ff, 125 C; a held 1 sags to 0.85 to 0.95 V inside the flop at every clock rise
      - medium
-     - none yet: no bench runs the TDC at ff, 125 C or at the reference's duty limits, and the datasheet that would state the reference's high-time limit is not written
-     - scratch decks of 53 flops on the retiming clock's driver (failure 93)
-     - open (pending ``retime-hold``)
+     - none yet: the corner crossings run the tdc bench at ff, 1.71 V, 125 C (``make crossings``), but no bench watches the held node through the REF-high half or runs the reference's duty limits, and the datasheet that would state the reference's high-time limit is not written
+     - scratch decks of 53 flops on the retiming clock's driver (failure 93); ``doc/crossings.rst``
+     - open (pending ``retime-hold``, ``crossing-ref-duty``); tdc_lsb and tdc_range met at ff, 1.71 V, 125 C at 50 % duty (crossings at 70176e1)
    * - DR-47
      - the logic bench's lock cases tested neither sign at the window's edges: a one-sign lock detector passed
      - medium

@@ -135,8 +135,9 @@ for the coarse-bank fault and the logic bench's case for the logic fault, both c
 `.ci/run` took 81.5 minutes on 8 cores and 496.2 core-minutes, within the plan's 100 and 700;
 by the plan's CI table the loop benches are within their line (234.7 core-minutes against 240),
 while the tdc bench with the transfer check (18.7 and 25.2, 43.9 against 30), pll (84.0 against
-45) and divsel (61.1 against 30) are over theirs (pending `tdc-ci-line`, `pll-bench-time`,
-`divsel-bench-time`);
+45) and divsel (61.1 against 30) were over theirs; in the CI run at e842a54 tdc with the transfer
+check (38.8 against 30), pll (46.3 against 45) and divsel still are (pending `tdc-ci-line`,
+`pll-bench-time`, `divsel-bench-time`);
 the 11-device retiming flop (failure 93) cut the loop benches by about a quarter against the CI
 run at 083ce99 (105.1 minutes, 642.0 core-minutes). The zero-input fault
 (tests/faults/zero_path_min_inverter.patch) is out of the configuration: its three pll runs
