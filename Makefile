@@ -82,7 +82,7 @@ crossings: tools
 # Sign-off: every row of the specification, over its corners; only SIGNOFF PASS is signed off,
 # SIGNOFF OPEN means every failure stands in signoff/pending with its reason.
 # Each configuration in signoff/ in turn: the whole PLL, then the delay line alone.
-signoff: tools
+signoff: tools layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIG) signoff/vdl_line.toml; do \
 	  name=$$(basename $$config .toml); \
@@ -93,10 +93,11 @@ signoff: tools
 	grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: unit rtl-lint logic-timing signoff
+test: unit rtl-lint logic-timing layout signoff
 
 # The delay line's layout from the kit's device generators (layout/vdl_line.tcl): Magic in batch
-# writes build/layout/vdl_line.mag, its device cells and build/vdl_line.gds. Not part of make test.
+# writes build/layout/vdl_line.mag, its device cells and build/vdl_line.gds, which both
+# configurations take.
 layout: tools
 	@rm -rf build/layout build/vdl_line.gds && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdl_line.tcl \

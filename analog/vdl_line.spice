@@ -32,17 +32,15 @@ XMF6 vbn ds6 vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=20 nf=8 ad=3.8976 as=4.87
 XMR7 vbn ds7 vdd vdd sky130_fd_pr__pfet_01v8 w=40.32 l=20 nf=12 ad=5.8464 as=6.8208 pd=43.8 ps=51.1
 * range bit 8: 192 units
 XMR8 vbn ds8 vdd vdd sky130_fd_pr__pfet_01v8 w=80.64 l=20 nf=22 ad=11.6928 as=12.7558 pd=87.02 ps=94.931
-* NMOS diode: 2.4 um against 48 um of starving NMOS a cell: up to 20x the DAC current
-XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* mirror to the PMOS side: same as the diode; PMOS diode 6 um against 120 um of starving PMOS
+* NMOS diode: 1.2 um against 48 um of starving NMOS a cell: up to 40x the DAC current (2.4 um,
+* 20x, left the drawn line's fastest code at 74.4 ps at ss against the 67.5 ps row)
+XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.78 ps=2.78
+* mirror to the PMOS side: twice the diode; PMOS diode 4 um against 120 um of starving PMOS
 XMNM vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * bias decoupling: 4 x 4 um gate caps (~0.15 pF) hold vbn, vbp against the cells' gate kick
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bias rails along the 12 cells (12 x 10 um)
-Cwvbn vbn vss 24f $ 120 um
-Cwvbp vbp vss 24f $ 120 um
 *
 * input buffer: a cell's inverter 2 starved from bufbp, inverter 1 not starved. Both lines take
 * the slow line's vbp, so tap0 = t(in) + d_buf with one d_buf in both whatever their codes (a copy

@@ -162,39 +162,38 @@ set xr [expr {13*$cw}]
 set xl -14.0
 rail $yvbp $xl 0; rail $yvdd $xl 0; rail $yvss $xl 0; rail $yvbn $xl 0
 
-# mirror: nmos diode 2.4, mirror nmos 2.4, pmos diode 6/2, gate caps 4x4
-dev mdn nfet_01v8 -5.5 0 2.4 0.15 1
+# mirror: nmos diode 1.2, mirror nmos 2.4, pmos diode 4/2, gate caps 4x4
+dev mdn nfet_01v8 -5.5 0 1.2 0.15 1
 dev mnm nfet_01v8 -2.5 0 2.4 0.15 1
 dev mcn nfet_01v8 -10.5 0 4 4 1
-dev mdp pfet_01v8 -3.0 $yp 3 0.15 2
+dev mdp pfet_01v8 -3.0 $yp 2 0.15 2
 dev mcp pfet_01v8 -9.0 $yp 4 4 1
 # vss: sources, cap, rings
-foreach x {-5.74 -2.74} {
-    v12 $x -0.5; v12 $x -1.985; col $x -0.5 $yvss; v3 $x $yvss
-}
+v12 -5.74 -0.3; v12 -5.74 -1.385; col -5.74 -0.3 $yvss; v3 -5.74 $yvss
+v12 -2.74 -0.5; v12 -2.74 -1.985; col -2.74 -0.5 $yvss; v3 -2.74 $yvss
 foreach x {-12.645 -8.355} {
     v12 $x -1.0; v12 $x -2.785; col $x -1.0 $yvss; v3 $x $yvss
 }
-# vbn: diode drain and gates
-sd -5.5 0.15 1 1 0.5 -4.3
-rect m1 -5.645 -1.59 -2.355 -1.36
-gbar -5.5 0.15 1 1.475 -5.3; gbar -2.5 0.15 1 1.475 -2.3
-v12 -4.3 -1.475; v2 -4.3 0.5; col -4.3 0.5 $yvbn; v3 -4.3 $yvbn
+# vbn: diode drain, its bottom gate and the mirror's top gate on one column
+sd -5.5 0.15 1 1 0.3 -4.3
+gbar -5.5 0.15 1 0.875 -5.3; gbar -5.5 0.15 1 -0.875 -4.3
+gbar -2.5 0.15 1 1.475 -4.3; gbar -2.5 0.15 1 -1.475 -2.3
+v12 -4.3 -0.875; v12 -4.3 1.475; v2 -4.3 0.3; col -4.3 1.475 $yvbn; v3 -4.3 $yvbn
 gbar -10.5 4 1 -2.275
 v12 -10.5 -2.275; col -10.5 -2.275 $yvbn; v3 -10.5 $yvbn
 # vbp: mirror drain, pmos diode, cap
 sd -2.5 0.15 1 1 0.5 -1.6
-sd -3.0 0.15 2 1 [expr {$yp-1.0}] -1.6
-gbar -3.0 0.15 2 [expr {$yp+1.82}] -1.6; gbar -3.0 0.15 2 [expr {$yp-1.82}] -1.6
-foreach y [list [expr {$yp+1.82}] [expr {$yp-1.82}]] { v12 -1.6 $y }
-foreach y [list 0.5 [expr {$yp-1.0}]] { v2 -1.6 $y }
+sd -3.0 0.15 2 1 [expr {$yp-0.6}] -1.6
+gbar -3.0 0.15 2 [expr {$yp+1.32}] -1.6; gbar -3.0 0.15 2 [expr {$yp-1.32}] -1.6
+foreach y [list [expr {$yp+1.32}] [expr {$yp-1.32}]] { v12 -1.6 $y }
+foreach y [list 0.5 [expr {$yp-0.6}]] { v2 -1.6 $y }
 col -1.6 0.5 $yvbp; v3 -1.6 $yvbp
 gbar -9.0 4 1 [expr {$yp+2.32}]
 v12 -9.0 [expr {$yp+2.32}]; col -9.0 [expr {$yp+2.32}] $yvbp; v3 -9.0 $yvbp
 # vdd: pmos diode sources, cap, rings
-sd -3.0 0.15 2 0 [expr {$yp+1.0}]
+sd -3.0 0.15 2 0 [expr {$yp+0.6}]
 foreach x {-3.48 -2.52} {
-    v2 $x [expr {$yp+1.0}]; v12 $x [expr {$yp+2.33}]; col $x [expr {$yp+1.0}] $yvdd; v3 $x $yvdd
+    v2 $x [expr {$yp+0.6}]; v12 $x [expr {$yp+1.83}]; col $x [expr {$yp+0.6}] $yvdd; v3 $x $yvdd
 }
 foreach x {-11.145 -6.855} {
     v12 $x [expr {$yp+1.0}]; v12 $x [expr {$yp+2.83}]; col $x [expr {$yp+1.0}] $yvdd; v3 $x $yvdd
