@@ -96,13 +96,16 @@ signoff: tools layout
 test: unit rtl-lint logic-timing layout signoff
 
 # The delay line's layout from the kit's device generators (layout/vdl_line.tcl): Magic in batch
-# writes build/layout/vdl_line.mag, its device cells and build/vdl_line.gds, which both
-# configurations take.
+# writes build/layout/vdl_line.mag, its device cells and build/vdl_line.gds; signoff extract
+# writes its C-only netlist, whose fingers tools/merge_fingers.py merges into the devices that
+# both configurations simulate (build/extracted/vdl_line_merged.spice).
 layout: tools
 	@rm -rf build/layout build/vdl_line.gds && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdl_line.tcl \
 	  > build/layout/magic.log 2>&1 || { echo "magic failed; see build/layout/magic.log"; exit 1; }
 	@test -f build/layout/vdl_line.mag -a -f build/vdl_line.gds || { echo "no layout written; see build/layout/magic.log"; exit 1; }
+	signoff extract layout/extract.toml vdl_line > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/vdl_line.spice build/extracted/vdl_line_merged.spice
 
 clean:
 	rm -rf build
