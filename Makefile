@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  := signoff/hatch.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff crossings layout clean
+.PHONY: all loop test tools unit rtl-case rtl-lint rtl-equiv logic-timing signoff crossings layout layout-draw clean
 
 all: loop
 
@@ -99,13 +99,16 @@ test: unit rtl-lint logic-timing layout signoff
 # writes build/layout/vdl_line.mag, its device cells and build/vdl_line.gds; signoff extract
 # writes its C-only netlist, whose fingers tools/merge_fingers.py merges into the devices that
 # both configurations simulate (build/extracted/vdl_line_merged.spice).
-layout: tools
+layout: layout-draw
+	signoff extract layout/extract.toml vdl_line > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/vdl_line.spice build/extracted/vdl_line_merged.spice
+
+# the drawing alone (the layout fault's build: a layout that fails LVS can't be extracted)
+layout-draw: tools
 	@rm -rf build/layout build/vdl_line.gds && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdl_line.tcl \
 	  > build/layout/magic.log 2>&1 || { echo "magic failed; see build/layout/magic.log"; exit 1; }
 	@test -f build/layout/vdl_line.mag -a -f build/vdl_line.gds || { echo "no layout written; see build/layout/magic.log"; exit 1; }
-	signoff extract layout/extract.toml vdl_line > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	python3 tools/merge_fingers.py build/extracted/vdl_line.spice build/extracted/vdl_line_merged.spice
 
 clean:
 	rm -rf build
