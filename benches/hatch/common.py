@@ -41,8 +41,20 @@ class Corner:
 
     def describe(self):
         sample = f", mismatch sample {self.seed}" if self.seed else ""
+        drawn = extracted_cells(self.netlist.read_text()) if self.netlist.is_file() else []
+        views = f"; extracted layout: {', '.join(drawn)}, the other blocks schematics" if drawn else "; schematics"
         return (f"ran at corner {self.name}: process {self.process}, {self.vdd:.2f} V, {self.temp:g} C, "
-                f"res {self.res or 'typ'}, cap {self.cap or 'typ'}{sample}")
+                f"res {self.res or 'typ'}, cap {self.cap or 'typ'}{sample}{views}")
+
+
+def extracted_cells(text):
+    """The cells of a signoff netlist that come from an extracted layout: signoff heads each such
+    subcircuit with '* CELL, extracted by ...'. A heading whose cell has no .subckt raises."""
+    cells = re.findall(r"^\*\s*(\w+), extracted by\b", text, re.M)
+    for cell in cells:
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
+            raise BenchError(f"the netlist says {cell} is extracted but holds no .subckt {cell}")
+    return cells
 
 
 def say(text):
