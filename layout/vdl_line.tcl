@@ -62,23 +62,24 @@ proc gbar {x l nf y {x2 {}}} {
     rect m1 $a [expr {$y-0.115}] $b [expr {$y+0.115}]
 }
 
-# delay cell: 27 um pitch, nmos row at y = 0, pmos row at y = 8.15
-set yp 8.15
-set ytap 4.05
-set yvdd [expr {$yp+3.5}]; set yvbp [expr {$yp+4.7}]
-set yvss -3.55; set yvbn -4.75
+# delay cell: 27 um pitch, nmos row at y = 0, pmos row at y = 10.1; 6 um fingers in the starving
+# pair and the output pmos, 4.8 um in the pull-down
+set yp 10.1
+set ytap 5.0
+set yvdd [expr {$yp+4.5}]; set yvbp [expr {$yp+5.7}]
+set yvss -4.55; set yvbn -5.75
 set cw 27.0
 
 proc cell {name buf} {
     global yp ytap yvdd yvbp yvss yvbn cw half
     load $name -silent
-    # pmos row: starving pmos 120/30, reset pmos 2, output pmos 24/6
-    dev msp2 pfet_01v8 8.74 $yp 4 0.15 30 {*}$half
+    # pmos row: starving pmos 180/30, reset pmos 2, output pmos 36/6
+    dev msp2 pfet_01v8 8.74 $yp 6 0.15 30 {*}$half
     dev mp1 pfet_01v8 19.23 $yp 2 0.15 1 {*}$half
-    dev mp2 pfet_01v8 23.96 $yp 4 0.15 6 viasrc +40 viadrn -40
-    # nmos row: starving nmos 48/12 (not in the buffer), lvt 9.6/3 pull-down, lvt 2 output
-    if {!$buf} { dev msn1 nfet_01v8 12.56 0 4 0.15 12 {*}$half }
-    dev mn1 nfet_01v8_lvt 19.23 0 3.2 0.15 3 {*}$half
+    dev mp2 pfet_01v8 23.96 $yp 6 0.15 6 viasrc +40 viadrn -40
+    # nmos row: starving nmos 72/12 (not in the buffer), lvt 14.4/3 pull-down, lvt 2 output
+    if {!$buf} { dev msn1 nfet_01v8 12.56 0 6 0.15 12 {*}$half }
+    dev mn1 nfet_01v8_lvt 19.23 0 4.8 0.15 3 {*}$half
     dev mn2 nfet_01v8_lvt 23.96 0 2 0.15 1 {*}$half
 
     # rails across the cell, abutting the next
@@ -90,34 +91,34 @@ proc cell {name buf} {
     # vdd: starving pmos source and pmos rings
     sd 8.74 0.15 30 0 [expr {$yp-1.5}]
     foreach x {2.5 7.3 12.1} {
-        v2 $x [expr {$yp-1.5}]; v12 $x [expr {$yp+2.83}]; col $x [expr {$yp-1.5}] $yvdd; v3 $x $yvdd
+        v2 $x [expr {$yp-1.5}]; v12 $x [expr {$yp+3.83}]; col $x [expr {$yp-1.5}] $yvdd; v3 $x $yvdd
     }
     sd 19.23 0.15 1 0 [expr {$yp-0.6}]
     v2 18.99 [expr {$yp-0.6}]; v12 18.99 [expr {$yp+1.83}]; col 18.99 [expr {$yp-0.6}] $yvdd; v3 18.99 $yvdd
-    v12 24.5 [expr {$yp+2.83}]; col 24.5 [expr {$yp+2.83}] $yvdd; v3 24.5 $yvdd
+    v12 24.5 [expr {$yp+3.83}]; col 24.5 [expr {$yp+3.83}] $yvdd; v3 24.5 $yvdd
     # starving pmos gate: vbp, or bufbp in the buffer (strap above the rails)
-    gbar 8.74 0.15 30 [expr {$yp+2.32}]; gbar 8.74 0.15 30 [expr {$yp-2.32}]
+    gbar 8.74 0.15 30 [expr {$yp+3.32}]; gbar 8.74 0.15 30 [expr {$yp-3.32}]
     set ytop [expr {$buf ? $yvbp+1.2 : $yvbp}]
     foreach x {4.9 9.7 14.5} {
-        v12 $x [expr {$yp-2.32}]; v12 $x [expr {$yp+2.32}]; col $x [expr {$yp-2.32}] $ytop; v3 $x $ytop
+        v12 $x [expr {$yp-3.32}]; v12 $x [expr {$yp+3.32}]; col $x [expr {$yp-3.32}] $ytop; v3 $x $ytop
     }
     if {$buf} { rail $ytop 4.5 14.9 }
 
     # in: reset pmos gate (bottom contact) and pull-down gate
     gbar 19.23 0.15 1 [expr {$yp-1.32}]; gbar 19.23 0.15 1 [expr {$yp+1.32}] 19.43
-    gbar 19.23 0.15 3 1.875; gbar 19.23 0.15 3 -1.875
-    foreach y [list [expr {$yp-1.32}] 1.875 -1.875] { v12 19.23 $y }
-    col 19.23 [expr {$yp-1.32}] -1.875
+    gbar 19.23 0.15 3 2.675; gbar 19.23 0.15 3 -2.675
+    foreach y [list [expr {$yp-1.32}] 2.675 -2.675] { v12 19.23 $y }
+    col 19.23 [expr {$yp-1.32}] -2.675
     v3 19.23 $ytap; rail $ytap 0 19.43 0.2
 
     # a: reset pmos drain, pull-down drain, output gates
     sd 19.23 0.15 1 1 [expr {$yp+0.6}] 22.0
     sd 19.23 0.15 3 0 -1.1 22.0
-    gbar 23.96 0.15 6 [expr {$yp+2.32}] 22.0; gbar 23.96 0.15 6 [expr {$yp-2.32}] 22.0
+    gbar 23.96 0.15 6 [expr {$yp+3.32}] 22.0; gbar 23.96 0.15 6 [expr {$yp-3.32}] 22.0
     gbar 23.96 0.15 1 1.275 22.0; gbar 23.96 0.15 1 -1.275 24.16
-    foreach y [list [expr {$yp+2.32}] [expr {$yp-2.32}] 1.275] { v12 22.0 $y }
+    foreach y [list [expr {$yp+3.32}] [expr {$yp-3.32}] 1.275] { v12 22.0 $y }
     foreach y [list [expr {$yp+0.6}] -1.1] { v2 22.0 $y }
-    col 22.0 [expr {$yp+2.32}] -1.1
+    col 22.0 [expr {$yp+3.32}] -1.1
 
     # out: output drains to the next cell's input
     sd 23.96 0.15 6 1 [expr {$yp-1.5}]
@@ -131,19 +132,19 @@ proc cell {name buf} {
         sd 19.23 0.15 3 1 1.1 12.56
         sd 12.56 0.15 12 0 -1.1
         foreach x {12.32 15.2} {
-            v2 $x -1.1; v12 $x -2.785; col $x -1.1 $yvss; v3 $x $yvss
+            v2 $x -1.1; v12 $x -3.785; col $x -1.1 $yvss; v3 $x $yvss
         }
         # vbn: starving nmos gate
-        gbar 12.56 0.15 12 2.275; gbar 12.56 0.15 12 -2.275
+        gbar 12.56 0.15 12 3.275; gbar 12.56 0.15 12 -3.275
         foreach x {10.4 14.24} {
-            v12 $x 2.275; v12 $x -2.275; col $x 2.275 $yvbn; v3 $x $yvbn
+            v12 $x 3.275; v12 $x -3.275; col $x 3.275 $yvbn; v3 $x $yvbn
         }
     } else {
         # buffer: pull-down source on vss
         sd 19.23 0.15 3 1 1.1 15.0
         v2 15.0 1.1; col 15.0 1.1 $yvss; v3 15.0 $yvss
     }
-    v12 18.4 -2.385; col 18.4 -2.385 $yvss; v3 18.4 $yvss
+    v12 18.4 -3.185; col 18.4 -3.185 $yvss; v3 18.4 $yvss
     sd 23.96 0.15 1 0 -0.6 23.3
     v2 23.3 -0.6; v12 23.3 -1.785; col 23.3 -0.6 $yvss; v3 23.3 $yvss
     save $name
@@ -162,38 +163,39 @@ set xr [expr {13*$cw}]
 set xl -14.0
 rail $yvbp $xl 0; rail $yvdd $xl 0; rail $yvss $xl 0; rail $yvbn $xl 0
 
-# mirror: nmos diode 1.2, mirror nmos 2.4, pmos diode 4/2, gate caps 4x4
-dev mdn nfet_01v8 -5.5 0 1.2 0.15 1
+# mirror: nmos diode 2.4, mirror nmos 2.4, pmos diode 6/2, gate caps 4x4
+dev mdn nfet_01v8 -5.5 0 2.4 0.15 1
 dev mnm nfet_01v8 -2.5 0 2.4 0.15 1
 dev mcn nfet_01v8 -10.5 0 4 4 1
-dev mdp pfet_01v8 -3.0 $yp 2 0.15 2
+dev mdp pfet_01v8 -3.0 $yp 3 0.15 2
 dev mcp pfet_01v8 -9.0 $yp 4 4 1
 # vss: sources, cap, rings
-v12 -5.74 -0.3; v12 -5.74 -1.385; col -5.74 -0.3 $yvss; v3 -5.74 $yvss
-v12 -2.74 -0.5; v12 -2.74 -1.985; col -2.74 -0.5 $yvss; v3 -2.74 $yvss
+foreach x {-5.74 -2.74} {
+    v12 $x -0.5; v12 $x -1.985; col $x -0.5 $yvss; v3 $x $yvss
+}
 foreach x {-12.645 -8.355} {
     v12 $x -1.0; v12 $x -2.785; col $x -1.0 $yvss; v3 $x $yvss
 }
-# vbn: diode drain, its bottom gate and the mirror's top gate on one column
-sd -5.5 0.15 1 1 0.3 -4.3
-gbar -5.5 0.15 1 0.875 -5.3; gbar -5.5 0.15 1 -0.875 -4.3
-gbar -2.5 0.15 1 1.475 -4.3; gbar -2.5 0.15 1 -1.475 -2.3
-v12 -4.3 -0.875; v12 -4.3 1.475; v2 -4.3 0.3; col -4.3 1.475 $yvbn; v3 -4.3 $yvbn
+# vbn: diode drain and gates
+sd -5.5 0.15 1 1 0.5 -4.3
+rect m1 -5.645 -1.59 -2.355 -1.36
+gbar -5.5 0.15 1 1.475 -5.3; gbar -2.5 0.15 1 1.475 -2.3
+v12 -4.3 -1.475; v2 -4.3 0.5; col -4.3 0.5 $yvbn; v3 -4.3 $yvbn
 gbar -10.5 4 1 -2.275
 v12 -10.5 -2.275; col -10.5 -2.275 $yvbn; v3 -10.5 $yvbn
 # vbp: mirror drain, pmos diode, cap
 sd -2.5 0.15 1 1 0.5 -1.6
-sd -3.0 0.15 2 1 [expr {$yp-0.6}] -1.6
-gbar -3.0 0.15 2 [expr {$yp+1.32}] -1.6; gbar -3.0 0.15 2 [expr {$yp-1.32}] -1.6
-foreach y [list [expr {$yp+1.32}] [expr {$yp-1.32}]] { v12 -1.6 $y }
-foreach y [list 0.5 [expr {$yp-0.6}]] { v2 -1.6 $y }
+sd -3.0 0.15 2 1 [expr {$yp-1.0}] -1.6
+gbar -3.0 0.15 2 [expr {$yp+1.82}] -1.6; gbar -3.0 0.15 2 [expr {$yp-1.82}] -1.6
+foreach y [list [expr {$yp+1.82}] [expr {$yp-1.82}]] { v12 -1.6 $y }
+foreach y [list 0.5 [expr {$yp-1.0}]] { v2 -1.6 $y }
 col -1.6 0.5 $yvbp; v3 -1.6 $yvbp
 gbar -9.0 4 1 [expr {$yp+2.32}]
 v12 -9.0 [expr {$yp+2.32}]; col -9.0 [expr {$yp+2.32}] $yvbp; v3 -9.0 $yvbp
 # vdd: pmos diode sources, cap, rings
-sd -3.0 0.15 2 0 [expr {$yp+0.6}]
+sd -3.0 0.15 2 0 [expr {$yp+1.0}]
 foreach x {-3.48 -2.52} {
-    v2 $x [expr {$yp+0.6}]; v12 $x [expr {$yp+1.83}]; col $x [expr {$yp+0.6}] $yvdd; v3 $x $yvdd
+    v2 $x [expr {$yp+1.0}]; v12 $x [expr {$yp+2.33}]; col $x [expr {$yp+1.0}] $yvdd; v3 $x $yvdd
 }
 foreach x {-11.145 -6.855} {
     v12 $x [expr {$yp+1.0}]; v12 $x [expr {$yp+2.83}]; col $x [expr {$yp+1.0}] $yvdd; v3 $x $yvdd
@@ -209,7 +211,7 @@ set rows {
     {{f6 3.36 8 ds6}}
 }
 set xvdd -0.5; set xvbn [expr {$xr-6.0}]
-set yrow -8.4
+set yrow -9.9
 set ylow 0
 foreach row $rows {
     set ys [expr {$yrow+2.51}]; set yb [expr {$yrow-2.51}]
