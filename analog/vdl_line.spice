@@ -47,24 +47,25 @@ XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * tap 0 rises as the starved taps do: 70 / 95 / 125 ps against tap 5's 72 / 98 / 128 (20-80 %) at
 * ss / tt / ff. Unstarved, its 26 ps edge at tt moved the offset of the saffs clocked by slow tap 0
 * by 40 to 55 ps: q0 never read 1.
-* inverter 1: LVT NMOS 14.4 um pulls ab down fast; PMOS 2 um resets ab
+* inverter 1: LVT NMOS 14.4 um pulls ab down fast; PMOS 3 um resets ab
 XMN1b ab in vss vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1b ab in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * inverter 2: the cells' PMOS 36 um and starving PMOS 180 um drive the tap's 8 saff loads and 116 um
-* of wire; LVT NMOS 2 um, not starved, pulls the tap down on the falling edge
-XMN2b tap0 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* of wire; LVT NMOS 3 um, not starved, pulls the tap down on the falling edge
+XMN2b tap0 ab vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2b tap0 ab p2b vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSP2b p2b bufbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 0: tap0 -> tap1
-* inverter 1: LVT NMOS 14.4 um pulls a down fast (rising tap edge); PMOS 2 um, not starved, resets
+* inverter 1: LVT NMOS 14.4 um pulls a down fast (rising tap edge); PMOS 3 um, not starved, resets
 * a for the falling edge: with 1 um a falling edge took ~0.54 ns a cell at tt and the next rising
-* edge caught it at tap 10 in the full TDC; 2 um gives ~0.27 ns at tt, 0.35 ns at ss
+* edge caught it at tap 10 in the full TDC; 2 um gave ~0.27 ns at tt, 0.35 ns at ss, until the
+* output PMOS grew to 36 um
 XMN10 a0 tap0 n10 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP10 a0 tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inverter 2: PMOS 36 um drives the tap's 8 saff loads and 116 um of wire; LVT NMOS 2 um, not
+XMP10 a0 tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* inverter 2: PMOS 36 um drives the tap's 8 saff loads and 116 um of wire; LVT NMOS 3 um, not
 * starved, pulls the tap down on the falling edge
-XMN20 tap1 a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN20 tap1 a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP20 tap1 a0 p20 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 * starving pair: 72 um NMOS and 180 um PMOS at minimum length, with the inverters 1.5 times
 * the schematic's first sizes, as the drawn cell's wire (~7 fF on a, n1 and the tap) slowed the
@@ -75,88 +76,88 @@ XMSP20 p20 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.
 *
 * cell 1: tap1 -> tap2
 XMN11 a1 tap1 n11 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP11 a1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN21 tap2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP11 a1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN21 tap2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP21 tap2 a1 p21 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN11 n11 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP21 p21 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 2: tap2 -> tap3
 XMN12 a2 tap2 n12 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP12 a2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN22 tap3 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP12 a2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN22 tap3 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP22 tap3 a2 p22 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN12 n12 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP22 p22 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 3: tap3 -> tap4
 XMN13 a3 tap3 n13 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP13 a3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN23 tap4 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP13 a3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN23 tap4 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP23 tap4 a3 p23 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN13 n13 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP23 p23 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 4: tap4 -> tap5
 XMN14 a4 tap4 n14 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP14 a4 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN24 tap5 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP14 a4 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN24 tap5 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP24 tap5 a4 p24 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN14 n14 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP24 p24 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 5: tap5 -> tap6
 XMN15 a5 tap5 n15 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP15 a5 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN25 tap6 a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP15 a5 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN25 tap6 a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP25 tap6 a5 p25 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN15 n15 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP25 p25 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 6: tap6 -> tap7
 XMN16 a6 tap6 n16 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP16 a6 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN26 tap7 a6 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP16 a6 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN26 tap7 a6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP26 tap7 a6 p26 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN16 n16 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP26 p26 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 7: tap7 -> tap8
 XMN17 a7 tap7 n17 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP17 a7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN27 tap8 a7 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP17 a7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN27 tap8 a7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP27 tap8 a7 p27 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN17 n17 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP27 p27 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 8: tap8 -> tap9
 XMN18 a8 tap8 n18 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP18 a8 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN28 tap9 a8 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP18 a8 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN28 tap9 a8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP28 tap9 a8 p28 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN18 n18 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP28 p28 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 9: tap9 -> tap10
 XMN19 a9 tap9 n19 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP19 a9 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN29 tap10 a9 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP19 a9 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN29 tap10 a9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP29 tap10 a9 p29 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN19 n19 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP29 p29 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 10: tap10 -> tap11
 XMN110 a10 tap10 n110 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP110 a10 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN210 tap11 a10 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP110 a10 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN210 tap11 a10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP210 tap11 a10 p210 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN110 n110 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP210 p210 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28
 *
 * cell 11: tap11 -> out
 XMN111 a11 tap11 n111 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 nf=3 l=0.15 ad=2.784 as=2.784 pd=20.36 ps=20.36
-XMP111 a11 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN211 out a11 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP111 a11 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN211 out a11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP211 out a11 p211 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMSN111 n111 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP211 p211 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28

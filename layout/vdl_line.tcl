@@ -73,14 +73,14 @@ set cw 27.0
 proc cell {name buf} {
     global yp ytap yvdd yvbp yvss yvbn cw half
     load $name -silent
-    # pmos row: starving pmos 180/30, reset pmos 2, output pmos 36/6
+    # pmos row: starving pmos 180/30, reset pmos 3, output pmos 36/6
     dev msp2 pfet_01v8 8.74 $yp 6 0.15 30 {*}$half
-    dev mp1 pfet_01v8 19.23 $yp 2 0.15 1 {*}$half
+    dev mp1 pfet_01v8 19.23 $yp 3 0.15 1 {*}$half
     dev mp2 pfet_01v8 23.96 $yp 6 0.15 6 viasrc +40 viadrn -40
-    # nmos row: starving nmos 72/12 (not in the buffer), lvt 14.4/3 pull-down, lvt 2 output
+    # nmos row: starving nmos 72/12 (not in the buffer), lvt 14.4/3 pull-down, lvt 3 output
     if {!$buf} { dev msn1 nfet_01v8 12.56 0 6 0.15 12 {*}$half }
     dev mn1 nfet_01v8_lvt 19.23 0 4.8 0.15 3 {*}$half
-    dev mn2 nfet_01v8_lvt 23.96 0 2 0.15 1 {*}$half
+    dev mn2 nfet_01v8_lvt 23.96 0 3 0.15 1 {*}$half
 
     # rails across the cell, abutting the next
     rail $yvbp 0 $cw; rail $yvdd 0 $cw; rail $yvss 0 $cw; rail $yvbn 0 $cw
@@ -94,7 +94,7 @@ proc cell {name buf} {
         v2 $x [expr {$yp-1.5}]; v12 $x [expr {$yp+3.83}]; col $x [expr {$yp-1.5}] $yvdd; v3 $x $yvdd
     }
     sd 19.23 0.15 1 0 [expr {$yp-0.6}]
-    v2 18.99 [expr {$yp-0.6}]; v12 18.99 [expr {$yp+1.83}]; col 18.99 [expr {$yp-0.6}] $yvdd; v3 18.99 $yvdd
+    v2 18.99 [expr {$yp-0.6}]; v12 18.99 [expr {$yp+2.33}]; col 18.99 [expr {$yp-0.6}] $yvdd; v3 18.99 $yvdd
     v12 24.5 [expr {$yp+3.83}]; col 24.5 [expr {$yp+3.83}] $yvdd; v3 24.5 $yvdd
     # starving pmos gate: vbp, or bufbp in the buffer (strap above the rails)
     gbar 8.74 0.15 30 [expr {$yp+3.32}]; gbar 8.74 0.15 30 [expr {$yp-3.32}]
@@ -105,18 +105,18 @@ proc cell {name buf} {
     if {$buf} { rail $ytop 4.5 14.9 }
 
     # in: reset pmos gate (bottom contact) and pull-down gate
-    gbar 19.23 0.15 1 [expr {$yp-1.32}]; gbar 19.23 0.15 1 [expr {$yp+1.32}] 19.43
+    gbar 19.23 0.15 1 [expr {$yp-1.82}]; gbar 19.23 0.15 1 [expr {$yp+1.82}] 19.43
     gbar 19.23 0.15 3 2.675; gbar 19.23 0.15 3 -2.675
-    foreach y [list [expr {$yp-1.32}] 2.675 -2.675] { v12 19.23 $y }
-    col 19.23 [expr {$yp-1.32}] -2.675
+    foreach y [list [expr {$yp-1.82}] 2.675 -2.675] { v12 19.23 $y }
+    col 19.23 [expr {$yp-1.82}] -2.675
     v3 19.23 $ytap; rail $ytap 0 19.43 0.2
 
     # a: reset pmos drain, pull-down drain, output gates
     sd 19.23 0.15 1 1 [expr {$yp+0.6}] 22.0
     sd 19.23 0.15 3 0 -1.1 22.0
     gbar 23.96 0.15 6 [expr {$yp+3.32}] 22.0; gbar 23.96 0.15 6 [expr {$yp-3.32}] 22.0
-    gbar 23.96 0.15 1 1.275 22.0; gbar 23.96 0.15 1 -1.275 24.16
-    foreach y [list [expr {$yp+3.32}] [expr {$yp-3.32}] 1.275] { v12 22.0 $y }
+    gbar 23.96 0.15 1 1.775 22.0; gbar 23.96 0.15 1 -1.775 24.16
+    foreach y [list [expr {$yp+3.32}] [expr {$yp-3.32}] 1.775] { v12 22.0 $y }
     foreach y [list [expr {$yp+0.6}] -1.1] { v2 22.0 $y }
     col 22.0 [expr {$yp+3.32}] -1.1
 
@@ -146,7 +146,7 @@ proc cell {name buf} {
     }
     v12 18.4 -3.185; col 18.4 -3.185 $yvss; v3 18.4 $yvss
     sd 23.96 0.15 1 0 -0.6 23.3
-    v2 23.3 -0.6; v12 23.3 -1.785; col 23.3 -0.6 $yvss; v3 23.3 $yvss
+    v2 23.3 -0.6; v12 23.3 -2.285; col 23.3 -0.6 $yvss; v3 23.3 $yvss
     save $name
 }
 
