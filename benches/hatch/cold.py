@@ -35,8 +35,8 @@ INTS = {"e_obs", "fc", "e_c", "cb", "lock", "frac_on", "ready", "cal_fail", "seq
 SEQ = ("IDLE", "BIAS", "BAND", "LOCK1", "STEP", "RAMP", "DCAL", "TRIM", "LOCK2", "FINAL", "RUN", "HOLD")
 T_RESET_NS = 0.2           # the model's reset release
 CTRL_COLD = 0x2046         # seq_en, nsel (N = 32), dsm_en, dither_en
-SEEDS = (347, 298)         # DS, DF as a user writes them at every corner: the lines' tt codes
-                           # of the drawn line (the tdc bench's line search at tt, design run at bc4c30f)
+SEEDS = (333, 245)         # DS, DF as a user writes them at every corner: the lines' tt codes
+                           # of the drawn line (the tdc bench's line search at tt, design run at e7b4ba6)
 A_CTRL, A_DS, A_DF = 0x00, 0x04, 0x05
 SETTLE = 1024              # cycles after ready before the spe window
 WINDOW = 4096              # cycles of the spe window
