@@ -802,3 +802,30 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     the starving pair, the pull-down and the output pair, the starving NMOS beside the pull-down
     (75.74 to 74.36 ps). Open: the extracted loads in the schematic and the cell resized for them,
     or less wire on a. Pending `vdl_line:spec:line_reach`, `vdl_line-layout`.
+    Fixed by failure 109's cell (e7b4ba6): 51.96 / 62.75 / 41.96 ps extracted at tt / ss / ff
+    (line bench, design runs).
+107. **A halved bias diode: line_reach met, the lines' calibration lost** (a27961c, a4e5ccf). The
+    mirror's NMOS diode 1.2 um (40x the DAC current to the starving NMOS) and its PMOS diode 4 um
+    (60x to the starving PMOS) made the fastest code 50.82 / 63.97 / 39.22 ps extracted. But the
+    cells' floor stayed where the devices put it: the fast line's fastest code at ss was 58.9 ps,
+    so 60 ps lay 1.8 % above it at 0.02 ps a code (df = 153, 310 of 431 units), and the lines'
+    currents at ss against tt grew to 1.58 (slow) and 2.72 (fast) times, against 1.28 and 1.49 on
+    the schematic. The model's cold start ended in HOLD with cal_fail at tt, ss and ff (pll bench,
+    design runs): the delay calibration's search from the seeds reaches about 1.6 times a line's
+    current. The transfer bench read 0.2512 LSB at ff (q4 read 0 at x = -218 ps, 7.34 ps beyond
+    its composed threshold). Fix: failure 109's cell, the mirror back at 2.4 / 6 um.
+108. **Magic's fingers as instances: 4.9 GB a deck** (a27961c). signoff extract writes each finger
+    of a multi-finger transistor as its own instance: 739 in the line against the schematic's 92
+    devices, and the kit's device subcircuits take ~0.8 MB an instance in ngspice, so the tdc and
+    transfer benches' eight-line search decks took 4.9 GB each and six side by side were killed
+    for memory. Fix: tools/merge_fingers.py merges fingers that share gate, bulk, model, length
+    and their two nets into one device (w summed, nf their count, each net's junction area and
+    perimeter summed on its side) and both configurations simulate that netlist through their
+    extracted key; line_reach moved by 0.3 % (64.31 to 63.97 ps at ss).
+109. **The falling edge caught again** (bc4c30f). The cell 1.5 times wider (starving pair 72 /
+    180 um, pull-down 14.4 um, output PMOS 36 um, the mirror at 2.4 / 6 um) read 50.23 / 60.64 /
+    40.59 ps extracted and spread the lines' currents as the schematic did (ss / tt 1.32 and
+    1.42 in the line bench), but the transfer bench's runs of conversions failed at tt and ss:
+    slow tap 10 and fast tap 11 never rose in the decide deck, the old failure of the 1 um reset
+    PMOS (node a's reset too slow, so the next rising edge caught the falling one). Fix: the reset
+    PMOS and the output's LVT NMOS 3 um (e7b4ba6): 51.96 / 62.75 / 41.96 ps.
