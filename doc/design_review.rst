@@ -180,9 +180,9 @@ a large share; **low** costs margin or clarity.
    * - DR-20
      - the slow line's fastest code only a few ps under 75 ps at ss; an extracted line runs slower
      - high
-     - line devices three times wider, reset devices 2 um
-     - row line_reach (configuration ``vdl_line``, bench ``line``)
-     - met on the schematic: 52.65 / 63.00 / 42.89 ps at tt / ss / ff (CI run of ``vdl_line``). Drawn (``layout/vdl_line.tcl``, DRC 0 in both decks, LVS 92 devices matched at aa325d3): the extracted line reads 61.63 / 74.36 / 49.50 ps, missed at ss (failure 106; pending), and is not yet in the configurations
+     - line devices three times wider, reset devices 2 um; drawn and extracted, the cell 1.5 times wider again (starving pair 72 / 180 um, pull-down 14.4 um, output PMOS 36 um, reset devices 3 um), the lines' currents over the corners kept as on the schematic (failures 106 to 109)
+     - row line_reach (configuration ``vdl_line``, bench ``line``, on the extracted line); the tdc, transfer, pll and loop benches on the extracted line (both configurations' layout key); the layout fault ``dac_bit8_row_unjoined`` (LVS)
+     - met on the extracted line: 51.96 / 62.75 / 41.96 ps at tt / ss / ff (line bench, design runs at e7b4ba6), DRC 0 in both decks, LVS 92 devices matched, 18,692 um2; tdc_transfer 0 / 0 / 0 LSB, tdc_lsb 14.91 / 14.74 / 14.74 ps on it (design runs at e7b4ba6). The first drawn cell read 61.63 / 74.36 / 49.50 ps (failure 106); a halved bias diode met the row but lost the calibration (failure 107)
    * - DR-21
      - no junction areas in dividers, clock output, some of bias and dco; no wire estimates
      - medium
