@@ -829,3 +829,37 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     slow tap 10 and fast tap 11 never rose in the decide deck, the old failure of the 1 um reset
     PMOS (node a's reset too slow, so the next rising edge caught the falling one). Fix: the reset
     PMOS and the output's LVT NMOS 3 um (e7b4ba6): 51.96 / 62.75 / 41.96 ps.
+
+## The TDC's mismatch run and the comparator's memory (tried, not applied)
+
+Both branches below are recorded in main's history (merged with their trees left out) and are
+not in main's benches or netlists.
+
+110. **The INL stage: built, not held to the TDC's decisions** (branch tdc-inl, 20db6f8, on the
+    halved-diode line of failure 107). A mismatch sample calibrates its own whole TDC (one tap
+    transient a step, every comparator loading the taps), bisects the 52 comparators' offsets
+    with independent ramp pairs in four decks, composes each configuration's thresholds and
+    takes the worst deviation after a least-squares offset, the gain being the sample's own
+    tauS - tauF. The decks keep one mismatch draw order (ngspice draws per instance in deck order:
+    the comparators first, checked by their input devices' delvto in every deck). Samples read
+    0.641 to 0.985 LSB at tt and ff (5 and 4 samples), 1.113 at ss (one sample, recomputed); but
+    the one full sweep at tt (53 whole-TDC conversions, sample 1) disagrees with its composed
+    thresholds by up to 6.44 ps (0.43 LSB) after the best common shift, with a trend along the
+    slow line (+12 ps at tap 0, -4 ps at tap 11), cause open; tt sample 5 stops on comparator
+    q28, whose decisions are not monotonic in the lag; the comparators' offset sigma is 4.4 to
+    6.8 ps a sample against the plan's 2.5 ps; and a sample takes 3 to 8 minutes on one core
+    against 2 (the calibration's whole-TDC steps), so 60 samples would take 3 to 5 core-hours
+    against CI's 60 core-minutes. Referring INL to code 0's own threshold let one comparator
+    (q16) move every code (1.57 LSB at ss) before the least-squares offset. Not applied: the
+    figure is not validated and its cost is over the plan's; pending `hatch:spec:tdc_inl`.
+111. **The comparator's latch remembers its last decision** (branch line-b, 9fc1c9d, on the same
+    line). On the halved-diode line tdc_transfer read 0.2512 LSB at ff: q4, the one comparator
+    judged after an opposite decision, read 0 at x = -218 ps, 7.34 ps beyond its threshold. The
+    saff's NAND latch sits on sb and rb and still holds the last decision when the next
+    evaluation starts: a lone saff's flip point moves 6 / 12 / 6 ps toward its last decision at
+    tt / ss / ff (two conversions, 0.5 ps steps). Two minimum inverters on sb and rb and a NOR
+    latch remove it (12 to 14 ps both ways; the bench's common offset 10 ps in place of 14),
+    and the transfer read 0 / 0.144 / 0 LSB at tt / ss / ff with it. Not applied: the line of
+    failure 109 reads 0 / 0 / 0 LSB with the NAND latch (transfer at e7b4ba6), and the pll and
+    loop benches were not run on the new comparator. The same memory may be failure 87's gap
+    between the lone saff's offset and the TDC's (not checked).
