@@ -43,7 +43,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 | `benches/` | `benches/pll.py BENCH` runs every bench; one module a bench in `benches/hatch/` |
 | `signoff/` | `hatch.toml` (the whole PLL) and `vdl_line.toml` (the delay line alone), each with its locked limits; `pending` |
 | `tests/` | unit tests of every measurement, the logic's test benches, the fault patches |
-| `layout/` | `vdl_line.tcl`, the delay line drawn in Magic from the kit's generators (`make layout` builds it into `build/`; plot `doc/vdl_line_layout.png`): DRC clean in both decks, LVS matched, 17,067 um2, extracted line_reach 61.63 / 74.36 / 49.50 ps at tt / ss / ff, missed at ss and so in no configuration yet (failure 106) |
+| `layout/` | `vdl_line.tcl`, the delay line drawn in Magic from the kit's generators, and `extract.toml`, the configuration that `signoff extract` reads: `make layout` draws it into `build/`, extracts it (C only) and merges each transistor's fingers (`tools/merge_fingers.py`) into the netlist that both configurations simulate; plot `doc/vdl_line_layout.png`. DRC clean in both decks, LVS matched, 18,692 um2 (design run at e7b4ba6) |
 | `crossings/` | the project's configurations at four more corners; `make crossings` (outside CI) runs each block's shortest bench there and writes `doc/crossings.rst` |
 | `doc/` | `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `registers.rst`, `crossings.rst` (the corner crossings' table) |
 
@@ -53,9 +53,9 @@ Each row of the specification's table, its limit, the figure, where it comes fro
 that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
 commit e842a54 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores), unless the row names another; where a row names design runs, that CI run read the same
-figures. The delay line is drawn (`layout/`) but no configuration
-simulates it yet, so every transistor figure is from the schematic, but the layout's figures
-named as extracted; "model" means the C++ model fitted to that bench run's transistor measurements
+figures. The delay line is drawn (`layout/`) and both configurations simulate its extracted
+netlist: the rows of the TDC, the pll and the loop name it as the extracted line, the other blocks
+being schematics; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
 reasons.
 
@@ -64,32 +64,32 @@ reasons.
 | dco_low | <= 3.10 GHz | 2.902 / 2.781 / 2.999 GHz | tt / ss / ff | schematic | met |
 | dco_high | >= 3.20 GHz | 3.364 / 3.269 / 3.432 GHz | tt / ss / ff | schematic | met |
 | dco_overlap | >= 20 % | 43.9 / 36.2 / 52.8 % | tt / ss / ff | schematic | met |
-| tdc_lsb | 13.5 to 16.5 ps | 15.11 / 14.90 / 14.86 ps | tt / ss / ff | schematic (the drawn line in no configuration yet) | met on the schematic |
-| tdc_range | >= 360 ps | 483.4 / 476.9 / 475.6 ps | tt / ss / ff | schematic (the drawn line in no configuration yet) | met on the schematic |
-| tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: comparator offsets not measured yet |
-| spe | <= 15 ps | 1.21 / 1.65 / 2.41 ps (FB leads) | tt / ss / ff | model fitted to the pll bench's transistor measurements (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (the trimmed TDC's zero with REF_CK's and FB's real edges against zero_x_ps: -4.60 / -5.82 / -3.44 ps) (design runs pll at eb2fde9) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
+| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line |
+| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line |
+| tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: the INL stage tried on a branch (0.64 to 0.99 LSB over 9 samples at tt and ff) is not held to the TDC's decisions (0.43 LSB at tt) and costs 3 to 8 minutes a sample (failure 110) |
+| spe | <= 15 ps | 0.57 / 0.91 / 1.58 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.44 / -0.98 / -1.58 ps) (design runs pll at 2846dbc) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.61 to 51.31 % (worst 48.61 at tt, 51.31 at ss) | tt ss ff, 30 samples each | schematic | met |
-| jitter | <= 1.5 ps | 1.246 ps (estimate; 1.277 at ss, 1.074 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements with every source: the comparators' noise (0.228 ps), the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage (213 fs), the clock output's (146 fs), and the dither's four measured delays (design runs pll at eb2fde9; 1.246 ps at 323c216 before the gear, which the locked loop never engages) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -56.03 dBc (-58.24 at tt, -55.11 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges now follow within 0.019 LSB (row tdc_transfer) (design runs pll at eb2fde9) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
-| power | <= 90 mW | 18.34 mW | tt | schematic, loop run A (design run loop at eb2fde9) | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -56.03 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 28.84 / 27.84 / 35.07 us | tt / ss / ff | model fitted to the pll bench's transistor measurements, from reset with the tt seeds, at N = 32 only (design runs pll at eb2fde9) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz, and the sequence steps down to band 15 (failure 98; 69.09 us before the filter's gear, failure 104; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
-| loop_lock | <= 30 ps | 1.53 ps | tt | schematic, loop run A from the trimmed lock point, three cycles of latency (design run loop at eb2fde9) | met |
-| loop_lock_corners | <= 30 ps | 1.53 / 6.58 / 2.94 ps | tt / ss / ff | schematic, loop run A (design runs loop at eb2fde9) | met |
-| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | schematic, loop run A (DCO's own edges; design runs loop at eb2fde9) | met |
-| loop_correction | >= 5 % | 11.67 / 9.45 / 9.06 % | tt / ss / ff | schematic, loop run A from the trimmed lock point (design runs loop at eb2fde9) | met with the filter's gear (failure 104: alpha alone gives 4.98 % with three cycles of latency) |
-| model_phase_step | <= 20 % | 16.30 / 1.60 / 28.33 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop run A (design runs loop at eb2fde9) | missed at ff: one conversion after the step read a whole LSB apart by the model and the transistors (failure 105; pending); three recorded attempts on three cycles |
+| jitter | <= 1.5 ps | 1.270 ps (estimate; 1.272 at ss, 1.066 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements on the extracted line with every source: the comparators' noise, the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage, the clock output's, and the dither's four measured delays (design runs pll at 2846dbc) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -56.11 dBc (-58.54 at tt, -54.29 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (design runs pll at 2846dbc) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
+| power | <= 90 mW | 18.80 mW | tt | extracted line, loop run A (design run loop at e7b4ba6) | met (the logic's power waits for the flow) |
+| spur_stretch | <= -45 dBc | -56.11 dBc | ss | as spur | met (stretch) |
+| coldstart | <= 30 us | 28.84 / 27.84 / 35.07 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 only (design runs pll at 2846dbc) | missed at ff: band search ends in band 17, which can't reach 3.2 GHz, and the sequence steps down to band 15 (failure 98; pending); not run at a fractional target, nor with the logic's own clock-to-restart delay |
+| loop_lock | <= 30 ps | 8.91 ps | tt | extracted line, loop run A from the trimmed lock point, three cycles of latency (design run loop at e7b4ba6) | met |
+| loop_lock_corners | <= 30 ps | 8.91 / 10.95 / 1.49 ps | tt / ss / ff | extracted line, loop run A (design runs loop at e7b4ba6) | met |
+| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; design runs loop at e7b4ba6) | met |
+| loop_correction | >= 5 % | 11.78 / 12.05 / 10.32 % | tt / ss / ff | extracted line, loop run A from the trimmed lock point (design runs loop at e7b4ba6) | met with the filter's gear (failure 104) |
+| model_phase_step | <= 20 % | 16.76 / 19.31 / 23.65 % | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop run A (design runs loop at e7b4ba6) | missed at ff: one conversion after the step read a whole LSB apart by the model and the transistors (failure 105; pending); three recorded attempts on three cycles |
 | model_freq_step | <= 20 % | 3.93 / 17.33 / 19.43 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B (design runs loop_b at eb2fde9) | met, with little margin at ss and ff (three fine codes apart at one cycle of the window move it by ~15 %; failure 102) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
-| mode_switch | <= 60 ps | 15.00 / 16.85 / 14.06 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements (design runs pll at eb2fde9) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
+| mode_switch | <= 60 ps | 14.96 / 16.82 / 14.03 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at 2846dbc) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
 | rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 58 cases; 0 unknown outputs | RTL | logic bench (design run rtl at eb2fde9) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (5968 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
-| line_reach (vdl_line) | <= 67.5 ps | 52.81 / 63.21 / 42.97 ps | tt / ss / ff | schematic; the drawn line extracted reads 61.63 / 74.36 / 49.50 ps (line bench at aa325d3) | met on the schematic; missed at ss on the extracted line (failure 106; pending) |
+| line_reach (vdl_line) | <= 67.5 ps | 51.96 / 62.75 / 41.96 ps | tt / ss / ff | the drawn line extracted (Magic, C only, fingers merged), loaded as the slow line (line bench, design runs at e7b4ba6) | met on the extracted line (the first drawn cell read 74.36 ps at ss, failures 106 to 109) |
 | divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
-| tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0.019 / 0 / 0 LSB | tt / ss / ff | schematic: the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it (transfer bench, design runs at 1852bb2) | met (both lines' input buffers starved from the slow line's bias, failure 103) |
-| spe_loop (own row, DR-45) | <= 15 ps | 1.16 / 6.34 / 2.85 ps | tt / ss / ff | schematic, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -4 / -12 / -2; design runs loop at eb2fde9) | met |
+| tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic): the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it; every decision agrees within a window of 0.10 / 0.10 / 0.06 LSB (transfer bench, design runs at e7b4ba6) | met on the extracted line |
+| spe_loop (own row, DR-45) | <= 15 ps | 8.31 / 10.48 / 1.04 ps | tt / ss / ff | extracted line, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -18 / -18 / -6; design runs loop at e7b4ba6) | met; 1.16 / 6.34 / 2.85 ps on the schematic line: the trim's cal_zero conversions and the real ones now read 0.5 LSB apart at tt |
 | dco_fine_dnl (own row) | <= 0.5 steps | 0.104 / 0.047 / 0.060 steps, monotonic | tt / ss / ff | schematic: the fine code's step at its eight major carries in the band nearest 3.2 GHz against the fitted band's local mean step (dco bench, design runs at 2ed254b) | met; the fitted band with its bow is within that of every carry, so the model keeps it rather than bit weights |
 
 Other figures of the same run: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.8 /
