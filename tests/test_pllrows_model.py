@@ -91,7 +91,8 @@ class ColdRows(unittest.TestCase):
 
     def test_ready_prints_both(self):
         from hatch import cold
-        row = cold.cold_row(CASES / "fit_cold_band0.fit", model=MODEL)
+        # cold_rows starts from the seeds DS, DF as a user writes them, not the fit's codes
+        row = cold.cold_row(CASES / "fit_cold_band0.fit", model=MODEL, writes=cold.cold_writes(*cold.SEEDS))
         # the fit's zero_x_ps is 3.0: a real-edge zero 5 ps below it (FB earlier), then 5 ps above it
         for real_zero, offset in ((-2.0, -5.0), (8.0, 5.0)):
             with self.subTest(real_zero=real_zero):
