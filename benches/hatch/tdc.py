@@ -6,7 +6,8 @@ runs the whole TDC (tdc.spice: both lines, 52 comparators, dummies and retiming 
 trims the codes until its tauS and tauF lie within 0.25 ps of the targets (at most two trims), and
 returns what the model's fit reads. main() prints lsb_ps and range_ps from it, checks the
 thermometer of several conversions against the measured thresholds (transfer_errors) and prints
-the power at 100 MHz. INL (comparator offsets) is not measured yet, so inl_lsb is not printed.
+the power at 100 MHz. On a mismatch sample (SIGNOFF_SEED set) it runs tdc_inl.main instead: the
+sample's own calibration, comparator offsets and composed thresholds give inl_lsb (row tdc_inl).
 """
 import math
 import re
@@ -559,10 +560,11 @@ def main():
     corner = Corner()
     say(corner.describe())
     if corner.seed:
-        # a mismatch sample is run for the tdc_inl row alone, and INL needs the comparators'
-        # offsets, which this bench does not measure yet: fail at once rather than spend the
-        # sample's minutes on figures that no sampled row reads (the row stands in signoff/pending)
-        raise BenchError("inl_lsb is not measured yet (no comparator-offset stage): mismatch sample not run")
+        # a mismatch sample is run for the tdc_inl row alone: its INL by the separable
+        # characterisation (benches/hatch/tdc_inl.py), and no nominal figure
+        from hatch import tdc_inl
+        tdc_inl.main(corner)
+        return
     begin = time.time()
     duty, freq, rb_power = refbuf_check(corner)
     say(f"refbuf from ref_source: REF_CK at {freq:.2f} MHz")
@@ -608,5 +610,5 @@ def main():
     if corner.name == "tt":
         figure("transfer_errors", errors)
     figure("tdc_power_mw", fit["power_mw"])
-    say("inl_lsb not measured in this version (no comparator offsets yet)")
+    say("inl_lsb: mismatch samples only (benches/hatch/tdc_inl.py)")
     say(f"bench time {time.time() - begin:.0f} s on one core")
