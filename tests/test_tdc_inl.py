@@ -270,6 +270,24 @@ class Calibration(unittest.TestCase):
         self.assertEqual(tdc_inl.best_j([(1, 75.3), (2, 74.8)], 75.0), (2, 74.8))
         self.assertEqual(tdc_inl.best_j([(2, 74.8), (1, 75.3)], 75.0), (2, 74.8))
 
+    def test_search_from_a_first_step_on_target(self):
+        # the slow line's first code already on its target: the second step still moves it, by one
+        lines = {"slow": lambda j: 75.0 + 0.5 * (j - 352), "fast": lambda j: 60.0 + 0.3 * (j - 320)}
+        calls = []
+
+        def fake(corner, name, ds, df, text, stop=None):
+            js, jf = tdc_inl.j_of(ds), tdc_inl.j_of(df)
+            calls.append((js, jf))
+            return {"tau_s_ps": lines["slow"](js), "tau_f_ps": lines["fast"](jf), "seconds": 0.0}
+        saved = tdc_inl.taps_deck
+        tdc_inl.taps_deck = fake
+        try:
+            ds, df, got, steps = tdc_inl.calibrate(None, "")
+        finally:
+            tdc_inl.taps_deck = saved
+        self.assertEqual((tdc_inl.j_of(ds), tdc_inl.j_of(df)), (352, 320))
+        self.assertNotEqual(calls[1][0], 352)
+
     def test_search_on_model_lines(self):
         # calibrate() with taps_deck replaced by two model lines of unlike gains (the fast line's
         # slope in u half the slow one's): it must end on the steps nearest the targets

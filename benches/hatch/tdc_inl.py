@@ -240,6 +240,9 @@ def calibrate(corner, tdc_text):
         last = (dict(js), got)
         if step == 0:
             js = shared_guess(points["slow"][0], points["fast"][0])
+            for kind in js:           # a second code a line, for the secant: one step toward the target
+                if js[kind] == points[kind][0][0]:
+                    js[kind] += 1 if tau[kind] < TARGETS[kind] and js[kind] < J_TOP else -1
             continue
         sec = {kind: secant_j(points[kind], TARGETS[kind]) for kind in points}
         nxt = {kind: sec[kind][0] for kind in points}
