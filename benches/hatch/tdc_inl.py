@@ -37,10 +37,14 @@ instance is that copy, and the offset deck instantiates the 52 saffs first, in m
 comparators then draw the same values in both, and the lines the same values in every TDC deck.
 Each deck prints delvto of every comparator's input pair, and the bench fails unless the offset
 deck's equal the last calibration step's (same_devices). The composed thresholds are thus those
-of one circuit, the reordered TDC; a whole-TDC check deck built from the same copy sees the same
-devices (sweep_check). The line-code search of the nominal bench (bare lines, other draws) is not
-used: the lines of one sample differ by up to ~10 % from the nominal delay (two samples at tt at
-one code: +1 % and +14 % on the slow line), so each sample is calibrated on its own TDC.
+of one circuit, the reordered TDC, and a whole-TDC deck that checks them against real decisions
+must be built from the same copy to see the same devices (no such check deck is written yet).
+The line-code search of the nominal bench (bare lines, other draws) is not used: one sample's
+lines lie up to ~20 % from the nominal delay at one code (the slow line at j = 352 at tt: 77.3 ps
+nominal, 74.8 to 93.2 ps in the samples run here), so each sample is calibrated on its own TDC.
+
+The figure holds only where the whole TDC's decisions agree with thresholds composed this way:
+row tdc_transfer (the transfer bench) judges that at each corner; a bench reads no other's result.
 
 inl_lsb is printed only when every stage ran; any failure raises BenchError.
 """
