@@ -338,6 +338,26 @@ class Netlist(unittest.TestCase):
                 tdc_inl.tdc_first(bad)
 
 
+class SweepInputs(unittest.TestCase):
+    def test_midpoints_bracket_every_threshold(self):
+        thr = tdc_inl.compose(ideal_taps(), tdc_inl.read_offsets((CASES / "inl_offsets.txt").read_text()))
+        xs = tdc_inl.sweep_inputs(thr, 15.0)
+        self.assertEqual(len(xs), 53)
+        t = sorted(thr)
+        self.assertAlmostEqual(xs[0], t[0] - 7.5, places=9)
+        self.assertAlmostEqual(xs[-1], t[-1] + 7.5, places=9)
+        for k, x in enumerate(xs[1:-1]):
+            self.assertAlmostEqual(x, (t[k] + t[k + 1]) / 2, places=9)
+        for v in thr:                                  # an input below and one above each
+            self.assertTrue(any(x < v for x in xs) and any(x > v for x in xs))
+
+    def test_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            tdc_inl.sweep_inputs([0.0] * 51, 15.0)
+        with self.assertRaises(BenchError):
+            tdc_inl.sweep_inputs([0.0] * 51 + [math.nan], 15.0)
+
+
 class SameDevices(unittest.TestCase):
     def test_equal_and_unequal(self):
         a = {f"dvt{i}_{k}": 0.01 * i - 0.002 * k for i in range(52) for k in (1, 2)}

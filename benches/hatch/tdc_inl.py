@@ -462,10 +462,92 @@ def sample(corner):
     return {"ds": ds, "df": df, "taps": taps, "offsets": offs, "thresholds": thr, "inl": got, "text": text}
 
 
+# ---------------------------------------------------------------- the check against whole conversions
+
+SWEEP_ENV = "HATCH_TDC_SWEEP"          # set (to 1): the sample goes on to sweep_check (make tdc-sweep)
+SWEEP_DECK = 14                        # conversions a check deck
+SWEEP_READ = 3e-9                      # the comparators' outputs read this long after each start edge
+
+
+def sweep_inputs(thr, lsb_ps):
+    """Inputs x (ps) of the check: midway between each pair of neighbouring composed thresholds
+    (sorted), and half an LSB outside the lowest and the highest, so that every comparator is
+    judged just below and just above its threshold, by the margin of half the gap to its
+    neighbours. Thresholds not 52 finite numbers raise BenchError."""
+    inl(thr, lsb_ps)                                  # the same checks of its input
+    t = sorted(thr)
+    return [t[0] - lsb_ps / 2] + [(a + b) / 2 for a, b in zip(t, t[1:])] + [t[-1] + lsb_ps / 2]
+
+
+def sweep_deck(corner, name, ds, df, xs, tdc_text):
+    """Whole conversions of the reordered TDC (tdc_first: comparators first, so the same devices as
+    the sample's decks) at codes ds, df, one a REF period at each x (ps), ideal 20 ps edges as
+    tdc.tdc_deck, KLU; every comparator's own output (the retiming flops are out) read SWEEP_READ
+    after each start edge, with the conversion's tap times; a warm-up conversion at x = 0 first,
+    not returned. Returns [(x, [q] * 52, ts, tf)]. It runs past the bench's 30 minutes in signoff
+    (~60 conversions): run it as tdc_inl's own check, benches/pll.py tdc with a sample run's
+    SIGNOFF_* settings and HATCH_TDC_SWEEP=1."""
+    xs = [0.0] + list(xs)            # a warm-up conversion: the first from the operating point is not judged
+    body, names = tdc.tdc_deck(corner, ds, df, tuple(xs))
+    body = re.sub(r"(?m)^(XT .* vdd 0) tdc$", rf"\1 {NAME}", body)
+    body = body.replace(tdc.WHOLE_TDC_OPTIONS, tdc.WHOLE_TDC_OPTIONS + "\n.options klu")
+    n = len(tdc_map.comparators())
+    for c in range(len(xs)):
+        for i in range(n):
+            body, hits = re.subn(rf"(?m)^\.meas tran q{i}_c{c} find v\(q{i}\) at=\S+$",
+                                 f".meas tran q{i}_c{c} find v(xt.sq{i}) at={tdc.T0 + c * tdc.PERIOD + SWEEP_READ:.6g}", body)
+            if hits != 1:
+                raise BenchError(f"the check deck's read of q{i} in conversion {c} was not found")
+    body = body.replace(".save ", ".save " + " ".join(f"v(xt.sq{i})" for i in range(n)) + " ", 1)
+    path = deck(corner, name, tdc_text + "\n" + body)
+    t1 = time.time()
+    got = measures(ngspice(path, minutes=60), names, path)
+    out = []
+    for c, x in enumerate(xs):
+        tag = "" if c == 0 else f"_c{c}"
+        ts = [got[f"ts{k}{tag}"] - c * tdc.PERIOD for k in range(12)]
+        tf = [got[f"tf{k}{tag}"] - c * tdc.PERIOD for k in range(12)]
+        out.append((x, [got[f"q{i}_c{c}"] > corner.vdd / 2 for i in range(n)], ts, tf))
+    say(f"check deck {name}: {len(xs)} conversions (the first a warm-up) in {time.time() - t1:.0f} s")
+    return out[1:]
+
+
+def sweep_check(corner, done):
+    """The sample's composed thresholds against its whole TDC's own decisions (sweep_inputs, decks
+    of SWEEP_DECK conversions): transfer.decision_shift gives the common shift that fits them best
+    and each comparator's misplacement after it; prints sweep_err_lsb (the worst), sweep_shift_ps,
+    sweep_window_lsb and the conversions' count."""
+    from . import transfer
+    thr, lsb = done["thresholds"], done["taps"]["tau_s_ps"] - done["taps"]["tau_f_ps"]
+    xs = sweep_inputs(thr, lsb)
+    convs = []
+    for k in range(0, len(xs), SWEEP_DECK):
+        convs += sweep_deck(corner, f"inl_sweep{k // SWEEP_DECK}", done["ds"], done["df"], xs[k:k + SWEEP_DECK],
+                            done["text"])
+    for x, word, ts, tf in convs:
+        say(f"x = {x:+8.2f} ps: tauS {tdc.slope(ts) * 1e12:.2f}, tauF {tdc.slope(tf) * 1e12:.2f} ps, "
+            f"q51..q0 = {''.join('1' if q else '0' for q in reversed(word))}")
+    fit = transfer.decision_shift([(x, word) for x, word, _, _ in convs], thr)
+    pairs = tdc_map.comparators()
+    for i in sorted(range(len(thr)), key=lambda i: thr[i]):
+        say(f"q{i:2d} {pairs[i]}: composed {thr[i]:+8.2f} ps, read 1 / 0 in {fit['ones'][i]} / {fit['zeros'][i]}, "
+            f"misplaced {fit['misplaced_ps'][i]:.2f} ps after the common shift")
+    say(f"common shift {fit['shift_ps']:+.2f} ps (decisions agree within a window of {fit['window_ps']:.2f} ps); "
+        f"worst q{fit['worst_i']} {fit['worst_ps']:.2f} ps")
+    figure("sweep_conversions", len(convs))
+    figure("sweep_shift_ps", fit["shift_ps"])
+    figure("sweep_window_lsb", fit["window_ps"] / lsb)
+    figure("sweep_err_lsb", fit["worst_ps"] / lsb)
+
+
 def main(corner):
-    """The tdc bench on a mismatch sample (tdc.main hands it over when SIGNOFF_SEED is set)."""
+    """The tdc bench on a mismatch sample (tdc.main hands it over when SIGNOFF_SEED is set); with
+    HATCH_TDC_SWEEP set, the check against the sample's whole conversions follows."""
+    import os
     say(corner.describe())
-    sample(corner)
+    done = sample(corner)
+    if os.environ.get(SWEEP_ENV):
+        sweep_check(corner, done)
 
 
 def write_offsets(path, offs, seed):
