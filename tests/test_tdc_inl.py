@@ -78,12 +78,11 @@ class Inl(unittest.TestCase):
         self.assertAlmostEqual(got["offset_ps"], 7.0, places=9)
 
     def test_known_pattern(self):
-        # thresholds k x 15 ps + the case's offsets: the trim takes the mean of code 0's comparators
-        # over the configurations (q16 in 0..2, q45 in 3); deviations are the rest, in LSB
+        # thresholds k x 15 ps + the case's offsets: one offset, the mean over the four
+        # configurations' 128 thresholds (a comparator in two configurations counts twice)
         offs = self.offsets()
         got = tdc_inl.inl(tdc_inl.compose(ideal_taps(), offs), 15.0)
-        o = (3 * offs[index(0, 0)] + offs[index(3, 0)]) / 4
-        self.assertEqual((index(0, 0), index(3, 0)), (16, 45))
+        o = sum(offs[i] for c in range(4) for i in TABLE[c]) / 128
         self.assertAlmostEqual(got["offset_ps"], o, places=9)
         for c in range(4):
             want = max(abs(offs[i] - o) for i in TABLE[c]) / 15.0
@@ -91,44 +90,53 @@ class Inl(unittest.TestCase):
         self.assertAlmostEqual(got["inl_lsb"], max(got["by_config"]), places=12)
         self.assertAlmostEqual(max(abs(o_ - o) for o_ in offs) / 15.0,
                                max(got["by_config"]), places=9)
+        self.assertAlmostEqual(got["inl_lsb"], 0.412057291666667, places=9)   # by hand from the case file
 
     def test_one_threshold_known_value(self):
-        # one comparator of configuration 3 alone (code +15's, q51) 6 ps late: 0.4 LSB in 3, 0 elsewhere
+        # one comparator of configuration 3 alone (code +15's, q51) 12.8 ps late: the offset moves by
+        # 12.8 / 128 = 0.1 ps, so it deviates by 12.7 ps (0.84667 LSB) and every other by -0.1 ps
         offs = [0.0] * 52
         i = index(3, 15)
         self.assertEqual([c for c in range(4) if i in TABLE[c]], [3])
-        offs[i] = 6.0
+        offs[i] = 12.8
         got = tdc_inl.inl(tdc_inl.compose(ideal_taps(), offs), 15.0)
-        self.assertAlmostEqual(got["by_config"][3], 0.4, places=9)
+        self.assertAlmostEqual(got["offset_ps"], 0.1, places=9)
+        self.assertAlmostEqual(got["by_config"][3], 12.7 / 15.0, places=9)
         for c in range(3):
-            self.assertAlmostEqual(got["by_config"][c], 0.0, places=12)
+            self.assertAlmostEqual(got["by_config"][c], 0.1 / 15.0, places=9)
         self.assertEqual(got["worst"], (3, 15, i))
-        self.assertAlmostEqual(got["deviations_lsb"][3][15 - tdc_map.T_MIN], +0.4, places=9)
+        self.assertAlmostEqual(got["deviations_lsb"][3][15 - tdc_map.T_MIN], 12.7 / 15.0, places=9)
 
     def test_late_and_early_have_signs(self):
         offs = [0.0] * 52
-        offs[index(3, 15)] = -6.0
+        offs[index(3, 15)] = -12.8
         got = tdc_inl.inl(tdc_inl.compose(ideal_taps(), offs), 15.0)
-        self.assertAlmostEqual(got["deviations_lsb"][3][15 - tdc_map.T_MIN], -0.4, places=9)
-        self.assertAlmostEqual(got["inl_lsb"], 0.4, places=9)
+        self.assertAlmostEqual(got["deviations_lsb"][3][15 - tdc_map.T_MIN], -12.7 / 15.0, places=9)
+        self.assertAlmostEqual(got["inl_lsb"], 12.7 / 15.0, places=9)
+
+    def test_common_offset_is_no_inl(self):
+        # every threshold 40 ps late (a common offset, the trim's): no INL, whatever code 0 reads
+        got = tdc_inl.inl(tdc_inl.compose(ideal_taps(), [40.0] * 52), 15.0)
+        self.assertAlmostEqual(got["inl_lsb"], 0.0, places=9)
+        self.assertAlmostEqual(got["offset_ps"], 40.0, places=9)
 
     def test_worst_configuration_either_order(self):
         # configuration 0 alone holds q0 (code -12), configuration 3 alone q51: the larger wins, both ways
-        for a, b, worst in ((3.0, 9.0, 3), (9.0, 3.0, 0)):
+        for a, b, worst in ((3.2, 9.6, 3), (9.6, 3.2, 0)):
             offs = [0.0] * 52
             offs[index(0, -12)], offs[index(3, 15)] = a, b
             self.assertEqual([c for c in range(4) if index(0, -12) in TABLE[c]], [0])
             got = tdc_inl.inl(tdc_inl.compose(ideal_taps(), offs), 15.0)
             self.assertEqual(got["worst"][0], worst)
-            self.assertAlmostEqual(got["inl_lsb"], 9.0 / 15.0, places=9)
+            self.assertAlmostEqual(got["inl_lsb"], (9.6 - 0.1) / 15.0, places=9)
 
     def test_gain_from_the_lines(self):
         # tauS = 76.25, tauF = 61: LSB 15.25 ps, tauS = 5 LSB and tauF = 4 LSB: no INL at that gain,
-        # but judged at 15 ps the thresholds would bend by up to 16 x 0.25 ps
+        # but judged at 15 ps they would bend by up to 16 x 0.25 ps less the fitted offset
         taps = ideal_taps(76.25, 61.0)
         thr = tdc_inl.compose(taps, [0.0] * 52)
         self.assertAlmostEqual(tdc_inl.inl(thr, 15.25)["inl_lsb"], 0.0, places=9)
-        self.assertAlmostEqual(tdc_inl.inl(thr, 15.0)["inl_lsb"], 16 * 0.25 / 15.0, places=9)
+        self.assertAlmostEqual(tdc_inl.inl(thr, 15.0)["inl_lsb"], (16 * 0.25 - 0.125) / 15.0, places=9)   # offset: mean of 0.25 k
 
     def test_fold_error_stays(self):
         # tauS 0.5 ps long at tauF = 60 (LSB 15.5): threshold 5m - 4n reads m (75.5) - 60 n, so the

@@ -17,10 +17,14 @@ judges), not 15 ps: the delay calibration sets the mean code width by code densi
 DCO period and the canceller adapts its gain to what is left, so a residual gain is a loop-gain
 error, not a bend of the transfer; judged against 15 ps the code's step (up to 0.6 ps a cell,
 ~9 ps at code 15) would pass for INL. The fold error (4 tauS - 5 tauF), which the calibration
-nulls only to its code step, stays in. Offset: the mean over the four configurations of code 0's
-threshold, the transition that the offset trim reads (cal_zero at zero input through the
-dither's four steps and the loop's configurations, OFFS = the mean reading), so every other
-threshold is judged from the trimmed zero, as the loop sees it.
+nulls only to its code step, stays in. Offset: one for all four configurations, as the trim's
+OFFS is one for the loop's mix of them, placed at the mean of the 128 thresholds' deviations
+from k LSB (a least-squares fit with the gain held). The trim reads the mean conversion at zero
+input through the dither and the configurations, so it sees the thresholds near code 0 alone;
+what it leaves there is the static phase error's (row spe), not a bend of the transfer.
+Referred to code 0's own threshold instead, one comparator's mismatch at code 0 (q16, in three
+configurations) moved every other code by as much: at ss, sample 2, code 0 lay 18 ps below the
+thresholds' mean and the worst code read 1.57 LSB against 1.15 or so from the mean.
 
 Mismatch, as ngspice and the kit draw it (runs at tt with the signoff header's tt_mm section and
 .option seed): every kit transistor is a subcircuit whose parameters call AGAUSS, evaluated when
@@ -389,9 +393,9 @@ def offsets(corner, ramp_ck, ramp_d):
 # ---------------------------------------------------------------- composition and INL
 
 def inl(thr, lsb_ps, table=None):
-    """INL of the composed thresholds thr (ps, one a comparator in map order) with gain lsb_ps, after
-    the offset trim: o = the mean over the four configurations of code 0's threshold; a code k's
-    threshold in configuration c deviates by T - o - k lsb. Returns {"inl_lsb": worst over the four,
+    """INL of the composed thresholds thr (ps, one a comparator in map order) with gain lsb_ps and
+    one offset o for the four configurations, the mean of T - k lsb over their 128 thresholds; a
+    code k's threshold in configuration c deviates by T - o - k lsb. Returns {"inl_lsb": worst over the four,
     "by_config": [largest |deviation| / lsb] * 4, "offset_ps": o, "worst": (config, code, comparator),
     "deviations_lsb": {c: [deviation / lsb for codes -16..15]}}. Thresholds not 52 finite numbers or
     an LSB that is not a positive number raise BenchError."""
@@ -405,8 +409,7 @@ def inl(thr, lsb_ps, table=None):
     if isinstance(lsb_ps, bool) or not isinstance(lsb_ps, (int, float)) or not (math.isfinite(lsb_ps) and lsb_ps > 0):
         raise BenchError(f"INL: LSB {lsb_ps!r} ps")
     codes = list(range(tdc_map.T_MIN, tdc_map.T_MAX + 1))
-    zero = codes.index(0)
-    o = sum(thr[table[c][zero]] for c in range(4)) / 4
+    o = sum(thr[table[c][k]] - code * lsb_ps for c in range(4) for k, code in enumerate(codes)) / (4 * len(codes))
     dev = {c: [(thr[table[c][k]] - o - code * lsb_ps) / lsb_ps for k, code in enumerate(codes)] for c in range(4)}
     by = [max(abs(v) for v in dev[c]) for c in range(4)]
     c = max(range(4), key=lambda c: by[c])
@@ -449,8 +452,10 @@ def sample(corner):
     thr = compose(taps, offs)
     got = inl(thr, lsb)
     c, code, i = got["worst"]
-    say(f"gain {lsb:.3f} ps (tauS - tauF), offset {got['offset_ps']:.2f} ps (code 0's threshold over the four "
-        f"configurations); worst: configuration {c}, code {code:+d}, q{i} {tdc_map.comparators()[i]}, "
+    zero = [thr[tdc_map.table()[k][-tdc_map.T_MIN]] for k in range(4)]
+    say(f"gain {lsb:.3f} ps (tauS - tauF), offset {got['offset_ps']:.2f} ps (the thresholds' mean less k LSB; "
+        f"code 0's threshold {sum(zero) / 4:.2f} ps over the configurations); worst: configuration {c}, code {code:+d}, "
+        f"q{i} {tdc_map.comparators()[i]}, "
         f"{got['deviations_lsb'][c][code - tdc_map.T_MIN]:+.3f} LSB")
     for k in range(4):
         say(f"configuration {k}, deviation by code -16..15 (LSB): "
