@@ -280,25 +280,16 @@ def taps_deck(corner, name, ds, df, tdc_text, stop=TAPS_STOP):
     body, hits = re.subn(r"(?m)^\.tran 5p \S+ 0 20p$", f".tran 5p {stop:.6g} 0 20p", body)
     if hits != 1:
         raise BenchError("the taps deck's .tran line was not found")
-    edges = []                       # every tap's 20-80 % edge: the comparators' own ramps
-    for line in "sf":
-        for k in range(12):
-            for lvl in (20, 80):
-                if f"t{line}{k}_{lvl}" not in names:
-                    body += f"\n.meas tran t{line}{k}_{lvl} when v(xt.t{line}{k})='vdd*{lvl / 100:g}' rise=1"
-                    edges.append(f"t{line}{k}_{lvl}")
     dv, dv_names = delvto_lines("xt.xc")
     text = tdc_text + "\n" + body + "\n.control\nrun\n" + "\n".join(dv) + "\n.endc"
     path = deck(corner, name, text)
     t1 = time.time()
-    got = measures(ngspice(path, minutes=10), names + edges + dv_names, path)
+    got = measures(ngspice(path, minutes=10), names + dv_names, path)
     ts = [got[f"ts{k}"] for k in range(12)]
     tf = [got[f"tf{k}"] for k in range(12)]
     return {"ts": ts, "tf": tf, "t_start": tdc.T0, "t_stop": tdc.T0,
             "tau_s_ps": tdc.slope(ts) * 1e12, "tau_f_ps": tdc.slope(tf) * 1e12,
             "ramp_ck": (got["ts5_80"] - got["ts5_20"]) / 0.6, "ramp_d": (got["tf5_80"] - got["tf5_20"]) / 0.6,
-            "ramps_s": [(got[f"ts{k}_80"] - got[f"ts{k}_20"]) / 0.6 for k in range(12)],
-            "ramps_f": [(got[f"tf{k}_80"] - got[f"tf{k}_20"]) / 0.6 for k in range(12)],
             "delvto": {k: got[k] for k in dv_names}, "seconds": time.time() - t1}
 
 
@@ -335,8 +326,7 @@ def narrow(lo, hi, lags, ones):
 
 def bank_deck(corner, name, lags, ramp_ck, ramp_d):
     """The 52 saffs in map order, first in the deck (so they draw what the TDC copy's comparators
-    draw), each with its own ck and d sources: ideal ramps of ramp_ck and ramp_d (0-100 %, s; one
-    for all or one a comparator), a
+    draw), each with its own ck and d sources: ideal ramps of ramp_ck and ramp_d (0-100 %, s), a
     decision every BANK_PERIOD, the first at WARM_LAG_PS (not judged), then comparator i at
     lags[i][k] (ps, d - ck at vdd/2). Returns ([[q read 1] * K] * 52, delvto dict)."""
     n = len(tdc_map.comparators())
@@ -347,12 +337,7 @@ def bank_deck(corner, name, lags, ramp_ck, ramp_d):
     body += [f"XC{i} d{i} ck{i} q{i} qb{i} vdd 0 saff" for i in range(n)]
     body += [f"Cq{i} q{i} 0 2f" for i in range(n)]       # the retiming flop's input
     high = BANK_PERIOD / 2
-    ramps_ck = list(ramp_ck) if isinstance(ramp_ck, (list, tuple)) else [ramp_ck] * n
-    ramps_d = list(ramp_d) if isinstance(ramp_d, (list, tuple)) else [ramp_d] * n
-    if len(ramps_ck) != n or len(ramps_d) != n or not all(r > 0 for r in ramps_ck + ramps_d):
-        raise BenchError("bank deck: ramps not one positive time a comparator")
     for i in range(n):
-        ramp_ck, ramp_d = ramps_ck[i], ramps_d[i]
         ck, d = ["0 0"], ["0 0"]
         for c, lag in enumerate([WARM_LAG_PS] + list(lags[i])):
             t = BANK_T0 + c * BANK_PERIOD
@@ -455,10 +440,7 @@ def sample(corner):
         t = taps[key]
         say(f"{kind} line, delay of each cell (ps): " + " ".join(f"{(b - a) * 1e12:.1f}" for a, b in zip(t, t[1:])))
     t_cal = time.time() - begin
-    pairs = tdc_map.comparators()
-    say("tap edges (20-80 %, ps), slow: " + " ".join(f"{r * 0.6e12:.1f}" for r in taps["ramps_s"])
-        + "; fast: " + " ".join(f"{r * 0.6e12:.1f}" for r in taps["ramps_f"]))
-    offs, brackets, dv = offsets(corner, [taps["ramps_s"][m] for m, _ in pairs], [taps["ramps_f"][n] for _, n in pairs])
+    offs, brackets, dv = offsets(corner, taps["ramp_ck"], taps["ramp_d"])
     checked = same_devices(taps["delvto"], dv)
     say(f"the offset decks and the last calibration step drew the same {checked} delvto values "
         "(every comparator's input pair)")
