@@ -50,6 +50,15 @@ nominal, 74.8 to 93.2 ps in the samples run here), so each sample is calibrated 
 The figure holds only where the whole TDC's decisions agree with thresholds composed this way:
 row tdc_transfer (the transfer bench) judges that at each corner; a bench reads no other's result.
 
+Checked once against whole conversions (sweep_check, at e7f6d3e, signoff's mismatch sample 1 at
+tt, run outside signoff's bench limit): 53 conversions midway between neighbouring composed
+thresholds; no common shift fits every decision (they conflict by 12.9 ps), and after the best
+one (+4.0 ps) the worst comparator is misplaced by 6.4 ps (0.43 LSB), 22 of 52 by more than 1 ps,
+with a trend along the slow line (the decisions' thresholds above the composed ones by ~12 ps at
+slow tap 0, ~-4 ps at tap 11, each to the inputs' half-gaps of ~4.5 ps). Composing at each
+conversion's own tap times (the taps' move with x, DR-29) left 7.3 ps, each comparator's own
+taps' edges in the bisection 6.7 ps. So inl_lsb is not yet held to the decisions.
+
 inl_lsb is printed only when every stage ran; any failure raises BenchError.
 """
 import math
