@@ -458,6 +458,7 @@ def sample(corner):
     say(f"comparator offsets (lag of d behind ck still read 1): mean {mean:.2f} ps, sigma {sd:.2f} ps, "
         f"{min(offs):+.2f} to {max(offs):+.2f} ps; brackets <= {max(h - l for l, h in brackets):.3f} ps")
     say("offsets (ps, q0..q51): " + " ".join(f"{o:.2f}" for o in offs))
+    write_offsets(corner.dir / "inl_offsets.txt", offs, corner.seed)
     thr = compose(taps, offs)
     got = inl(thr, lsb)
     c, code, i = got["worst"]
