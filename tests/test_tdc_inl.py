@@ -166,6 +166,14 @@ class OffsetFile(unittest.TestCase):
         self.assertEqual(len(offs), 52)
         self.assertAlmostEqual(offs[0], -0.57, places=9)
 
+    def test_written_and_read(self):
+        import tempfile
+        offs = [0.125 * i - 3.0 for i in range(52)]
+        with tempfile.TemporaryDirectory() as d:
+            path = Path(d) / "inl_offsets.txt"
+            tdc_inl.write_offsets(path, offs, "7")
+            self.assertEqual(tdc_inl.read_offsets(path.read_text()), offs)
+
     def test_garbled_or_short_fails(self):
         for name in ("inl_offsets_garbled.txt", "inl_offsets_short.txt"):
             with self.assertRaises(BenchError):
