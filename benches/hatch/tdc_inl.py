@@ -388,7 +388,10 @@ def offsets(corner, ramp_ck, ramp_d):
         else:
             same_devices(dv, got_dv)
         for i in range(n):
-            lo[i], hi[i] = narrow(lo[i], hi[i], lags[i], ones[i])
+            try:
+                lo[i], hi[i] = narrow(lo[i], hi[i], lags[i], ones[i])
+            except BenchError as error:
+                raise BenchError(f"comparator q{i} {tdc_map.comparators()[i]}, bank deck {step}: {error}") from None
         if step == 0:
             bad = [i for i in range(n) if math.isinf(lo[i]) or math.isinf(hi[i])]
             if bad:
