@@ -1,5 +1,5 @@
 .subckt saff d ck q qb vdd vss
-* sense-amplifier flip-flop (StrongARM + NAND SR latch): ck from a slow tap, d from a fast tap,
+* sense-amplifier flip-flop (StrongARM, inverters, NOR SR latch): ck from a slow tap, d from a fast tap,
 * both rising at their edge. ck low: sb, rb precharge high and the latch holds. ck rises: q = 1
 * when d rose before ck. The reference input is ck itself, so the pair is symmetric and its
 * time offset is set by mismatch alone.
@@ -26,16 +26,23 @@ XM8 rb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * x1-x2 short: minimum device always on (Nikolic), keeps a DC path so no charge is left from
 * the last decision (no hysteresis between conversions)
 XM9 x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND SR latch: q = nand(sb, qb), qb = nand(rb, q); 0.64 um series NMOS, 0.42 um PMOS,
-* equal on both sides so sb and rb carry the same load
-XM10 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM11 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM12 q sb n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XM13 n1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XM14 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM16 qb rb n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XM17 n2 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* output inverters: minimum, the one load on sb and rb, the same whichever way the latch holds.
+* The NAND latch on sb, rb before them held the last decision there: the side that had to flip
+* the latch fought its Miller charge, and the threshold moved 6 ps toward the last decision
+* (15.25 ps after a 1, 9.25 after a 0: lone saff at ff, the taps' 97 / 64 ps edges, scratch deck at c190a5e)
+XMIS sbb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIPS sbb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIR rbb rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIPR rbb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NOR SR latch: q = nor(rbb, qb), qb = nor(sbb, q); 0.84 um series PMOS, 0.42 um NMOS
+XM10 n1 rbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM11 q qb n1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM12 q rbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM13 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 n2 sbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM15 qb q n2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM16 qb sbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM17 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * q to the retiming flop beside it
 Cwq q vss 1f $ 5 um
 .ends saff
