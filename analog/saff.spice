@@ -27,9 +27,10 @@ XM8 rb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * the last decision (no hysteresis between conversions)
 XM9 x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output inverters: minimum, the one load on sb and rb, the same whichever way the latch holds.
-* The NAND latch on sb, rb before them held the last decision there: the side that had to flip
-* the latch fought its Miller charge, and the threshold moved 6 ps toward the last decision
-* (15.25 ps after a 1, 9.25 after a 0: lone saff at ff, the taps' 97 / 64 ps edges, scratch deck at c190a5e)
+* A NAND latch on sb, rb held the last decision there: the side that had to flip it fought its
+* Miller charge, and the threshold moved toward the last decision by 6 / 12 / 6 ps at tt / ss / ff
+* (lone saff on the taps' edges, two conversions, 0.5 ps steps; scratch decks at c190a5e); none
+* with these inverters (the same decks at 9fc1c9d)
 XMIS sbb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIPS sbb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIR rbb rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
