@@ -79,7 +79,7 @@ reasons.
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; design runs loop at e7b4ba6) | met |
 | loop_correction | >= 5 % | 11.78 / 12.05 / 10.32 % | tt / ss / ff | extracted line, loop run A from the trimmed lock point (design runs loop at e7b4ba6) | met with the filter's gear (failure 104) |
 | model_phase_step | <= 20 % | 16.76 / 19.31 / 23.65 % | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop run A (design runs loop at e7b4ba6) | missed at ff: one conversion after the step read a whole LSB apart by the model and the transistors (failure 105; pending); three recorded attempts on three cycles |
-| model_freq_step | <= 20 % | 3.93 / 17.33 / 19.43 % | tt / ss / ff | model fitted to the run's own cycles before the step, against schematic, loop_b run B (design runs loop_b at eb2fde9) | met, with little margin at ss and ff (three fine codes apart at one cycle of the window move it by ~15 %; failure 102) |
+| model_freq_step | <= 20 % | 13.11 / 28.72 % (ff: see pending) | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop_b run B (design runs loop_b at e7b4ba6) | missed at ss: the transistor TDC read one conversion after the step a whole LSB below the model (failure 112; pending); 3.93 / 17.33 / 19.43 % on the schematic line |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.96 / 16.82 / 14.03 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at 2846dbc) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
