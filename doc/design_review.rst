@@ -116,7 +116,7 @@ a large share; **low** costs margin or clarity.
      - high
      - separable TDC characterisation; benches' step counts and minutes printed
      - every bench prints its minutes; README's table of jobs
-     - CI run: spec check 85 minutes on 8 cores; longest jobs the loop benches at ff (64 and 65 minutes); README lists every job
+     - CI run: spec check 85 minutes on 8 cores; longest jobs the loop benches at ff (64 and 65 minutes); README lists every job. The separable INL stage, tried on branch tdc-inl (20db6f8, not applied, failure 110): 3 to 8 minutes a mismatch sample on one core against 2, and its composed thresholds 0.43 LSB from the TDC's decisions in its one full sweep at tt (pending ``hatch:spec:tdc_inl``)
    * - DR-16
      - band-search windows push cold start past 30 us
      - medium
