@@ -16,6 +16,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
     make          # the main job: the whole transistor loop at the typical corner (loop bench)
     make test     # the tests and the sign-off run that CI makes (.ci/run calls it)
+    make layout   # the delay line drawn in Magic, extracted and its fingers merged (make test runs it)
     make model    # the C++ model: build/hatch_model and build/libhatch.a
     make bench    # the model's speed: REF cycles a second on one core
 
