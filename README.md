@@ -51,10 +51,12 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 ## Results
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
-that made it. The run behind every figure is the CI run of `.ci/run` on a clean clone of
-commit e842a54 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
-cores), unless the row names another; where a row names design runs, that CI run read the same
-figures. The delay line is drawn (`layout/`) and both configurations simulate its extracted
+that made it. Every figure below was read again by the CI run of `.ci/run` on a clean clone of
+commit d9ec247 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+cores, 68.2 minutes; SIGNOFF OPEN for hatch with every failure pending, SIGNOFF PASS for
+vdl_line); each row names the design runs that first made it, which that CI run matched. The
+CI run at e842a54 made the rows on the schematic line that this one replaced, still quoted where a
+row compares. The delay line is drawn (`layout/`) and both configurations simulate its extracted
 netlist: the rows of the TDC, the pll and the loop name it as the extracted line, the other blocks
 being schematics; "model" means the C++ model fitted to that bench run's transistor measurements
 at the same corner. Rows not met, and parts not built, stand in `signoff/pending` with their
@@ -80,7 +82,7 @@ reasons.
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; design runs loop at e7b4ba6) | met |
 | loop_correction | >= 5 % | 11.78 / 12.05 / 10.32 % | tt / ss / ff | extracted line, loop run A from the trimmed lock point (design runs loop at e7b4ba6) | met with the filter's gear (failure 104) |
 | model_phase_step | <= 20 % | 16.76 / 19.31 / 23.65 % | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop run A (design runs loop at e7b4ba6) | missed at ff: one conversion after the step read a whole LSB apart by the model and the transistors (failure 105; pending); three recorded attempts on three cycles |
-| model_freq_step | <= 20 % | 13.11 / 28.72 % (ff: see pending) | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop_b run B (design runs loop_b at e7b4ba6) | missed at ss: the transistor TDC read one conversion after the step a whole LSB below the model (failure 112; pending); 3.93 / 17.33 / 19.43 % on the schematic line |
+| model_freq_step | <= 20 % | 13.11 / 28.72 / 38.06 % | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop_b run B (design runs loop_b at e7b4ba6 at tt and ss, the CI run at d9ec247 at ff) | missed at ss and ff: the transistor TDC read a conversion after the step a whole LSB below the model (failure 112; pending); 3.93 / 17.33 / 19.43 % on the schematic line |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.96 / 16.82 / 14.03 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at 2846dbc) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 26.25 / 3.75 / 56.25 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top | met |
@@ -107,27 +109,29 @@ spread 273.9 / 274.0 / 273.9 ps, 0 miscounts (divsel); prescaler and counters 0.
 
 `.ci/run` runs `make test`: the unit tests (the model's C++ tests and every Python test of the
 benches' measurements), Verilator's lint of the logic, the logic's setup timing at the slow corner (`make logic-timing`, which fails on a negative q slack), then `signoff run` of each configuration.
-Times are wall minutes of one run on one core, in the CI run above (eight jobs side by side on
-8 cores).
+Times are wall minutes of one run on one core, in the CI run at d9ec247 (eight jobs side by side on
+8 cores; whole minutes from the run folders' times where the bench prints none); `make layout` (Magic,
+signoff extract and the fingers' merge) takes under a minute before sign-off.
 
 | job | corners | samples | minutes a run (tt / ss / ff) |
 |---|---|---|---|
 | unit tests, lint, `make logic-timing` (before sign-off) | - | - | about 2 in all (logic timing 0.1) |
-| dco | tt ss ff | 1 | 5.4 / 4.9 / 6.4 |
-| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage yet) | 3.2 / 1.9 / 1.9 (CI run at 0ae9943) |
+| dco | tt ss ff | 1 | 3 / 3 / 4 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage in main) | 4.7 / 2.3 / 2.5 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
-| divsel | tt ss ff | 1 | 21.2 / 19.0 / 20.9 |
-| pll | tt ss ff | 1 | 10.2 / 10.4 / 11.9 (CI run at 0ae9943) |
-| loop (run A) | tt ss ff | 1 | 16.1 / 14.4 / 22.4 for the run, after 2 to 4 of preparation (CI run at 0ae9943) |
-| loop_b (run B) | tt ss ff | 1 | 16.9 / 15.0 / 22.6 for the run, after 2 to 4 of preparation (CI run at 0ae9943) |
+| divsel | tt ss ff | 1 | 11 / 12 / 15 |
+| pll | tt ss ff | 1 | 15 / 15 / 17 |
+| loop (run A) | tt ss ff | 1 | 29 / 25 / 39 with its preparation |
+| loop_b (run B) | tt ss ff | 1 | 29 / 25 / 42 with its preparation |
 | rtl (no corner) | - | - | 1.0 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | fault fine_bit3_extra_unit (dco bench) | tt ss ff | 1 | as dco |
-| line (configuration vdl_line) | tt ss ff | 1 | under 0.5 |
-| transfer | tt ss ff | 1 | 6.6 / 6.3 / 7.4 (a warm-up and ten whole-TDC decisions with real edges, then four cal_zero and four real conversions; CI run at 0ae9943) |
+| fault dac_bit8_row_unjoined (configuration vdl_line: the layout redrawn, LVS) | - | - | 0.2 |
+| line (configuration vdl_line), with the drawn line's drc, lvs and pex (16, 14, 13 s) and its layout fault (13 s) | tt ss ff | 1 | under 0.5 |
+| transfer | tt ss ff | 1 | 10.0 / 9.1 / 11.0 (a warm-up and ten whole-TDC decisions with real edges, then four cal_zero and four real conversions) |
 
-In the CI run above, sign-off's spec check took 75 minutes (4523 s, eight jobs side by side);
+In the CI run at 0ae9943, sign-off's spec check took 75 minutes (4523 s, eight jobs side by side);
 the longest job was loop at ff (49 minutes), and loop_b at ff started 29 minutes in, when the pll
 bench at tt ended: sign-off starts the runs in the order of the rows that need them, the locked
 rows first, so the dco, tdc, pll and clkout runs go before the loop benches whatever the bench
@@ -143,10 +147,15 @@ the 11-device retiming flop (failure 93) cut the loop benches by about a quarter
 run at 083ce99 (105.1 minutes, 642.0 core-minutes). The zero-input fault
 (tests/faults/zero_path_min_inverter.patch) is out of the configuration: its three pll runs
 would follow the spec check (pending).
-The newest CI run, at e842a54 (the filter's gear, the loop's trim, the fine bank's row and its
-fault), took 66.0 minutes on 8 cores and 373.0 core-minutes: the spec check 57 minutes (3430 s),
-the faults check 472 s (three faults, all caught), loop and loop_b 22.2 and 22.7 minutes for the
-run at tt on one core.
+The CI run at e842a54 (the filter's gear, the loop's trim, the fine bank's row and its
+fault) took 66.0 minutes on 8 cores and 373.0 core-minutes. The newest, at d9ec247 (the drawn
+line in both configurations), took 68.2 minutes on 8 cores and 381.4 core-minutes: the spec
+check 58 minutes (3503 s), the faults check 477 s (three faults, all caught), the vdl_line
+configuration about a minute (SIGNOFF PASS); the longest jobs were loop_b and loop at ff (42
+and 39 minutes). By the plan's CI table the loop benches take about 189 core-minutes against
+240, while the tdc bench with the transfer check (39.6 against 30), pll (about 47 against 45)
+and divsel (about 38 against 30) are over theirs (pending `tdc-ci-line`, `pll-bench-time`,
+`divsel-bench-time`).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
