@@ -829,8 +829,9 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     slow tap 10 and fast tap 11 never rose in the decide deck, the old failure of the 1 um reset
     PMOS (node a's reset too slow, so the next rising edge caught the falling one). Fix: the reset
     PMOS and the output's LVT NMOS 3 um (e7b4ba6): 51.96 / 62.75 / 41.96 ps.
-112. **model_freq_step misses at ss on the extracted line** (loop_b at e7b4ba6: 13.11 / 28.72 % at
-    tt / ss against 20; 3.93 / 17.33 % on the schematic line at eb2fde9). Run B at ss: the
+112. **model_freq_step misses at ss and ff on the extracted line** (loop_b at e7b4ba6: 13.11 / 28.72 %
+    at tt / ss, and 38.06 % at ff in the CI run at d9ec247, against 20; 3.93 / 17.33 / 19.43 % on the
+    schematic line at eb2fde9). Run B at ss: the
     conversions before the step (x = t_FB - t_REF = -10.4 to -10.2 ps) read -6, -4, -5 LSB/4 and
     the model's thresholds take an offset fit there (+13.25 ps, the middle of a 7.5 ps window);
     after the step the transistor TDC read x = -3.70, +6.18, +15.75, +25.51, +35.04 ps as -3,
