@@ -40,6 +40,8 @@ XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=
 * bias decoupling: 4 x 4 um gate caps (~0.15 pF) hold vbn, vbp against the cells' gate kick
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* no wire estimates here: the line is drawn (layout/vdl_line.tcl), and every deck simulates its
+* extraction; the taps' wire across the comparator array stands in analog/tdc.spice
 *
 * input buffer: a cell's inverter 2 starved from bufbp, inverter 1 not starved. Both lines take
 * the slow line's vbp, so tap0 = t(in) + d_buf with one d_buf in both whatever their codes (a copy
@@ -67,9 +69,9 @@ XMP10 a0 tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * starved, pulls the tap down on the falling edge
 XMN20 tap1 a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP20 tap1 a0 p20 vdd sky130_fd_pr__pfet_01v8 w=36 nf=6 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32
-* starving pair: 72 um NMOS and 180 um PMOS at minimum length, with the inverters 1.5 times
-* the schematic's first sizes, as the drawn cell's wire (~7 fF on a, n1 and the tap) slowed the
-* fastest code to 74 ps at ss; the fast line then reached 60 ps at ss 6 % above its floor
+* starving pair: 72 um NMOS and 180 um PMOS at minimum length, the cell 1.5 times the first
+* drawn one, whose wire (~7 fF on a, n1 and the tap) slowed the fastest code to 74 ps at ss;
+* even so the fast line's 60 ps at ss lies only 2.5 % above its fastest code, 58.5 ps
 * (twice the minimum length cost 20 % of speed)
 XMSN10 n10 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 nf=12 l=0.15 ad=10.44 as=12.18 pd=75.48 ps=88.06
 XMSP20 p20 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 nf=30 l=0.15 ad=26.1 as=27.84 pd=188.7 ps=201.28

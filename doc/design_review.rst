@@ -392,7 +392,7 @@ a large share; **low** costs margin or clarity.
      - medium
      - none yet: the corner crossings run the tdc bench at ff, 1.71 V, 125 C (``make crossings``), but no bench watches the held node through the REF-high half or runs the reference's duty limits, and the datasheet that would state the reference's high-time limit is not written
      - scratch decks of 53 flops on the retiming clock's driver (failure 93); ``doc/crossings.rst``
-     - open (pending ``retime-hold``, ``crossing-ref-duty``); tdc_lsb and tdc_range met at ff, 1.71 V, 125 C at 50 % duty (crossings at 70176e1)
+     - open (pending ``retime-hold``, ``crossing-ref-duty``); tdc_lsb and tdc_range met at ff, 1.71 V, 125 C at 50 % duty (crossings at 70176e1, and on the extracted line at d54d887); at ss, 1.71 V, -40 C the extracted line reads 74.48 ps and the tdc bench can't reach 60 ps (pending ``crossing-line-cold``, ``crossing-tdc-cold``)
    * - DR-47
      - the logic bench's lock cases tested neither sign at the window's edges: a one-sign lock detector passed
      - medium
@@ -410,10 +410,10 @@ a large share; **low** costs margin or clarity.
      - high
      - the transfer bench judges the whole TDC's decisions (ten conversions with REF_CK's and FB's real edges, placed near the composed thresholds of comparators spread over the range in each configuration): the largest misplacement after the common shift that minimises it; the same bench converts with cal_zero set and finds the real-edge zero through the dither's four steps, and the pll bench runs those decks at its own codes and adds the real-edge offset to the model's spe. q0's fault (failure 101) was slow tap 0's fast edge: both lines' input buffers are now starved from the slow line's bias (failure 103)
      - row ``tdc_transfer`` (transfer bench, tt ss ff); row ``spe`` (pll bench, ``real_zero_offset_ps``); ``tests/test_transfer.py`` (the shift and misplacement, the input placement, the real-edge zero); ``tests/test_tdc_map.py`` (both buffers on the slow line's bias)
-     - tdc_transfer 0.019 / 0 / 0 LSB at tt / ss / ff, met (design runs at 1852bb2; 1.905 / 1.990 / 1.564 at 007522e before failure 103); spe 1.51 / 1.31 / 1.16 ps with the real-edge offset (real zero against zero_x_ps) -4.60 / -5.82 / -3.44 ps in it, FB leading (design runs pll at 323c216), met
+     - tdc_transfer 0 / 0 / 0 LSB on the extracted line (design runs at e7b4ba6, the CI run at d9ec247); 0.019 / 0 / 0 LSB on the schematic line (design runs at 1852bb2; 1.905 / 1.990 / 1.564 at 007522e before failure 103); spe 1.51 / 1.31 / 1.16 ps with the real-edge offset (real zero against zero_x_ps) -4.60 / -5.82 / -3.44 ps in it, FB leading (design runs pll at 323c216), met
    * - DR-45
      - the loop benches leave OFFS at 0, so the logic reads -5 LSB/4 at t_FB - t_REF near zero and the loop pulls toward a point ~18 ps away; no run shows the transistor loop's static phase error
      - medium
      - the loop benches' trim deck (``trim_zero``) converts with cal_zero set and with real edges at each dither step on the loop's own TDC, OFFS is what the logic's trim would average from them, written in the preload, and the reference is placed at the trimmed lock point; run A's mean t_FB - t_REF over cycles 1 to 5 is the project's row ``spe_loop``
      - row ``spe_loop`` (bench loop, tt ss ff); ``tests/test_loop_trim.py`` (OFFS as the logic rounds it, the lock point, the dither and configuration sequences); ``tests/rtl/tb_trim_seq.sv`` (the sequences against the RTL)
-     - spe_loop 1.16 / 6.34 / 2.85 ps at tt / ss / ff, met; OFFS -4 / -12 / -2; the run's own conversions read their zero at +8.13 / -0.65 / +4.34 ps against the trim's +1.96 / -3.77 / +3.84 (design runs loop at 323c216). The trimmed start took away the pull-in that had carried loop_correction (failure 104)
+     - spe_loop 8.31 / 10.48 / 1.04 ps on the extracted line, met, OFFS -18 / -18 / -6 (design runs loop at e7b4ba6, the CI run at d9ec247); on the schematic line 1.16 / 6.34 / 2.85 ps at tt / ss / ff, met; OFFS -4 / -12 / -2; the run's own conversions read their zero at +8.13 / -0.65 / +4.34 ps against the trim's +1.96 / -3.77 / +3.84 (design runs loop at 323c216). The trimmed start took away the pull-in that had carried loop_correction (failure 104)

@@ -828,7 +828,10 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     1.42 in the line bench), but the transfer bench's runs of conversions failed at tt and ss:
     slow tap 10 and fast tap 11 never rose in the decide deck, the old failure of the 1 um reset
     PMOS (node a's reset too slow, so the next rising edge caught the falling one). Fix: the reset
-    PMOS and the output's LVT NMOS 3 um (e7b4ba6): 51.96 / 62.75 / 41.96 ps.
+    PMOS and the output's LVT NMOS 3 um (e7b4ba6): 51.96 / 62.75 / 41.96 ps. Their load narrowed
+    the fast line's margin again: at ss it calibrates to df = 70, 60.0 ps, 2.5 % above its fastest
+    code (58.5 ps), at 1.66 times its tt current (df = 245); the cold start still calibrates at
+    tt, ss and ff (pll bench at 2846dbc, the CI run at d9ec247), but with little room.
 112. **model_freq_step misses at ss and ff on the extracted line** (loop_b at e7b4ba6: 13.11 / 28.72 %
     at tt / ss, and 38.06 % at ff in the CI run at d9ec247, against 20; 3.93 / 17.33 / 19.43 % on the
     schematic line at eb2fde9). Run B at ss: the
