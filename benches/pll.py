@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hatch.common import BenchError  # noqa: E402
 
-BENCHES = ("dco", "tdc", "line", "clkout", "divsel", "rtl", "loop", "loop_b", "pll", "transfer")
+BENCHES = ("dco", "tdc", "line", "clkout", "divsel", "rtl", "loop", "loop_b", "pll", "transfer", "divbuf")
 
 
 def main(argv):

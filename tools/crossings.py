@@ -31,6 +31,7 @@ BENCHES = (
     ("crossings/hatch.toml", "dco", "bias, coil_pi, dco, dco_buf"),
     ("crossings/hatch.toml", "tdc", "refbuf, vdl_line, saff, retime, dco_buf, prescaler45, counters"),
     ("crossings/hatch.toml", "divsel", "prescaler45, counters"),
+    ("crossings/hatch.toml", "divbuf", "bias, coil_pi, dco, dco_buf, prescaler45, counters, clkdiv2, clkbuf"),
 )
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.+?) \((at (?:most|least) [^)]*)\) at (\S+)$")
 

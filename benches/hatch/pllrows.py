@@ -466,6 +466,7 @@ def divider_run(corner, f_in, swing, tag, steps=50):
         i = next(k for k, x in enumerate(t) if x >= mid)
         expect.append(31 + (sel[i] > vdd / 2))
     ok, text = judge_sequence(by_src, by_ckd, expect)
+    divider_run.counts = (by_src, by_ckd, expect)
     divider_run.delays = [fb - max(s for s in src_rise if s <= fb) for fb in fb_rise[-3:]]
     # ckd's rising edges, 10 to 90 %, for the log: a TSPC prescaler needs sharp clock edges
     lo, hi = crossings(t, ckd, 0.1 * vdd), crossings(t, ckd, 0.9 * vdd)
