@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from hatch.clkout import duty_pct, worse_duty  # noqa: E402
+from hatch.clkout import complementary, duty_pct, worse_duty  # noqa: E402
 from hatch.common import BenchError, crossings  # noqa: E402
 from hatch import divsel  # noqa: E402
 from hatch.divsel import fb_cycles, miscounts, restart_delays, spread  # noqa: E402
@@ -35,6 +35,39 @@ def square(period, duty, cycles, points=200, delay=0.0, edge=0.05, vdd=1.8):
         t.append(x)
         v.append(y * vdd)
     return t, v
+
+
+class Complementary(unittest.TestCase):
+    """clkout.complementary: o against ob, with edge pairs that straddle the start."""
+    TOUT = 625e-12
+
+    def pair(self, delay_o, delay_ob, cycles=24):
+        t, o = square(self.TOUT, 0.5, cycles, delay=delay_o)
+        _, ob = square(self.TOUT, 0.5, cycles, delay=delay_ob)
+        return t, o, ob
+
+    def test_complementary_with_a_pair_straddling_start(self):
+        # ob falls half a period after its rise, o rises 5 ps after that fall; start between them
+        t, o, ob = self.pair(0.5 * self.TOUT + 5e-12, 0.0)
+        start = 8.525 * self.TOUT + 2e-12          # mid-swing of the fall, then 2 ps
+        period, worst = complementary("x", t, o, ob, 0.9, start, cycles=10, tout=self.TOUT)
+        self.assertAlmostEqual(period, self.TOUT, delta=0.5e-12)
+        self.assertAlmostEqual(worst, 5e-12, delta=0.5e-12)
+
+    def test_in_phase_outputs_fail(self):
+        t, o, ob = self.pair(0.0, 0.0)
+        with self.assertRaises(BenchError):
+            complementary("x", t, o, ob, 0.9, 2e-9, cycles=10, tout=self.TOUT)
+
+    def test_wrong_period_fails(self):
+        t, o, ob = self.pair(0.5 * self.TOUT, 0.0)
+        with self.assertRaises(BenchError):
+            complementary("x", t, o, ob, 0.9, 2e-9, cycles=10, tout=2 * self.TOUT)
+
+    def test_too_few_edges_fails(self):
+        t, o, ob = self.pair(0.5 * self.TOUT, 0.0, cycles=6)
+        with self.assertRaises(BenchError):
+            complementary("x", t, o, ob, 0.9, 0.0, cycles=10, tout=self.TOUT)
 
 
 class Crossings(unittest.TestCase):

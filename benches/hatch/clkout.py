@@ -58,6 +58,24 @@ def worse_duty(dp, dn):
     return dp if abs(dp - 50) >= abs(dn - 50) else dn
 
 
+def complementary(name, t, o, ob, level, start, cycles=CYCLES, tout=TOUT):
+    """(period, worst): o toggles at 1 / tout after start, and every o rise after start has an ob
+    fall within a quarter cycle, that fall before start or after it (an edge pair may straddle
+    start). Raises BenchError otherwise."""
+    rise = [x for x in crossings(t, o, level, True) if x > start]
+    fall = crossings(t, ob, level, False)
+    if len(rise) < cycles or len([f for f in fall if f > start]) < cycles:
+        raise BenchError(f"{name}: {len(rise)} o rises, {len([f for f in fall if f > start])} ob falls after "
+                         f"{start * 1e9:g} ns")
+    period = (rise[-1] - rise[0]) / (len(rise) - 1)
+    if abs(period / tout - 1) > 0.01:
+        raise BenchError(f"{name}: o period {period * 1e12:.1f} ps, not {tout * 1e12:.1f} ps")
+    worst = max(min(abs(f - r) for f in fall) for r in rise)
+    if worst > tout / 4:
+        raise BenchError(f"{name}: o and ob not complementary (an o rise is {worst * 1e12:.0f} ps from any ob fall)")
+    return period, worst
+
+
 def main():
     corner = Corner()
     say(corner.describe())
@@ -84,27 +102,13 @@ wrdata clkout.txt v(oa) v(oba) v(ob) v(obb)
     t, oa, oba, ob_, obb = read_table(corner.dir / "clkout.txt")
     half = corner.vdd / 2
 
-    def edges(v, rising):
-        return [x for x in crossings(t, v, half, rising) if x > START]
-
-    def complementary(name, o, ob):
-        """o and ob toggle at fout and every o rise has an ob fall within a quarter cycle."""
-        rise, fall = edges(o, True), edges(ob, False)
-        if len(rise) < CYCLES or len(fall) < CYCLES:
-            raise BenchError(f"{name}: {len(rise)} o rises, {len(fall)} ob falls after {START * 1e9:g} ns")
-        period = (rise[-1] - rise[0]) / (len(rise) - 1)
-        if abs(period / TOUT - 1) > 0.01:
-            raise BenchError(f"{name}: o period {period * 1e12:.1f} ps, not {TOUT * 1e12:.1f} ps")
-        worst = max(min(abs(f - r) for f in fall) for r in rise)
-        if worst > TOUT / 4:
-            raise BenchError(f"{name}: o and ob not complementary (an o rise is {worst * 1e12:.0f} ps from any ob fall)")
+    for name, o, ob in (("start from both flops at 0", oa, oba), ("start from both flops at 1", ob_, obb)):
+        period, worst = complementary(name, t, o, ob, half, START)
         say(f"{name}: o and ob complementary, period {period * 1e12:.1f} ps, o rise to ob fall within {worst * 1e12:.1f} ps")
 
-    complementary("start from both flops at 0", oa, oba)
-    complementary("start from both flops at 1", ob_, obb)
-
     dp, dn = duty_pct(t, oa, half, START, CYCLES), duty_pct(t, oba, half, START, CYCLES)
-    rise, fall = edges(oa, True)[:CYCLES], edges(oba, False)
+    rise = [x for x in crossings(t, oa, half, True) if x > START][:CYCLES]
+    fall = crossings(t, oba, half, False)          # all of them: a pair may straddle START
     skew = sum(min(fall, key=lambda f: abs(f - r)) - r for r in rise) / len(rise)
     figure("duty_pct", worse_duty(dp, dn))
     figure("duty_p_pct", dp)
