@@ -7,15 +7,14 @@
 XCD p ad sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * self-bias at the trip point: xhigh_po 0.35 x 20 um (~115 k), tau ~11 ns >> 0.31 ns
 XRD ad bd vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-* input inverter, 2 / 4 um: at 1 / 2 um its slow edge left ckd rising in 62 ps at ss, 1.71 V,
-* -40 C, and the prescaler stuck dividing by 5 (35 periods a FB cycle at 3.2 GHz)
+* input inverter, 2 / 4 um: from the partial swing its edge sets ckd's, and the tspc prescaler
+* needs clock edges under ~35 ps at ss, 1.71 V, -40 C
 XND1 bd ad vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD1 bd ad vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * squares the swing, x2
 XND2 cd bd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD2 cd bd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* drives the prescaler's clock (~30 fF) and the wire: ~30 ps 20-80 % edges at ss, -40 C; the
-* tspc prescaler wants <~35 ps there (40 ps edges missed 3.3 GHz from an ideal source)
+* drives the prescaler's clock (~30 fF) and the wire: ~30 ps 20-80 % at ss, 1.71 V, -40 C
 XND3 ckd cd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XPD3 ckd cd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * ckd to the prescaler, ~50 um

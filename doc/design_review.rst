@@ -417,3 +417,9 @@ a large share; **low** costs margin or clarity.
      - the loop benches' trim deck (``trim_zero``) converts with cal_zero set and with real edges at each dither step on the loop's own TDC, OFFS is what the logic's trim would average from them, written in the preload, and the reference is placed at the trimmed lock point; run A's mean t_FB - t_REF over cycles 1 to 5 is the project's row ``spe_loop``
      - row ``spe_loop`` (bench loop, tt ss ff); ``tests/test_loop_trim.py`` (OFFS as the logic rounds it, the lock point, the dither and configuration sequences); ``tests/rtl/tb_trim_seq.sv`` (the sequences against the RTL)
      - spe_loop 8.31 / 10.48 / 1.04 ps on the extracted line, met, OFFS -18 / -18 / -6 (design runs loop at e7b4ba6, the CI run at d9ec247); on the schematic line 1.16 / 6.34 / 2.85 ps at tt / ss / ff, met; OFFS -4 / -12 / -2; the run's own conversions read their zero at +8.13 / -0.65 / +4.34 ps against the trim's +1.96 / -3.77 / +3.84 (design runs loop at 323c216). The trimmed start took away the pull-in that had carried loop_correction (failure 104)
+   * - DR-48
+     - ss, 1.71 V, -40 C: ckd rose in 62 ps; the prescaler divided by 5
+     - high
+     - dco_buf widened; ckd rises in ~30 ps (failure 113)
+     - crossings row ``div_count_buf``
+     - 0 miscounts, seven corners (design runs at af51915)

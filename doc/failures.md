@@ -879,3 +879,28 @@ not in main's benches or netlists.
     failure 109 reads 0 / 0 / 0 LSB with the NAND latch (transfer at e7b4ba6), and the pll and
     loop benches were not run on the new comparator. The same memory may be failure 87's gap
     between the lone saff's offset and the TDC's (not checked).
+
+## The dividers behind dco_buf at ss, 1.71 V, -40 C
+
+113. **The prescaler divides by 5 behind dco_buf at ss, 1.71 V, -40 C** (the crossings' divbuf
+    bench at 7a6fad2: 8 of 8 FB cycles 35 DCO periods long at 3.20 GHz, none wrong at 3.10 GHz;
+    the tank at 3.197 and 3.12 GHz counted 35 too). Cause: ckd rose in 62 ps 20-80 % (fell in 37,
+    duty 46 %): dco_buf's 1 / 2 um input inverter, fed ~0.59 V a side through the coupling
+    capacitor, gave its 2 / 4 um stage a slow, partial swing, and the TSPC flops, at their
+    limit cold and slow, need the clock's edges under ~35 ps there (from an ideal source 25 ps
+    edges counted right at 3.4 GHz at 45 to 50 % duty, 40 ps edges missed 3.3 GHz). Stages 2
+    and 3 alone widened (up to 6 / 16 um) counted 3.20 GHz at 54 to 56 % duty but missed 3.30,
+    and two of them missed 3.20 with 37 to 42 ps rises at 57 to 59 % duty. The divsel bench
+    drives the dividers from an ideal 31 ps clock, and the pll bench's div_margin runs dco_buf
+    only at tt, ss and ff (125 C). Fix: both of dco_buf's buffers 2 / 4, 4 / 8, 8 / 20 um (tank
+    load ~6 fF a node by .ac at tt, ~3 before); ckd rises in 30.5 ps and falls in 23.8 at 50.5 %
+    duty at ss, 1.71 V, -40 C, and every FB cycle counts right at 3.10 and 3.20 GHz at tt, ss,
+    ff and the four crossings (design runs divbuf at af51915; 3.35 GHz counted right cold in a
+    scratch deck without ckh's load). The faster ckh put a pair of clkout's copy-B edges astride
+    the bench's 5 ns start at ff: the copy check now reads ob's falls before the start too.
+    The buffers moved FB's delay after the tank's crossing (35.7 / 169.8 / 246.4 ps at tt / ss /
+    ff, pll bench) and the rows that hang on it (design runs at af51915): coldstart at ff met
+    (27.84 us; the restart's delay moved with it), model_freq_step 2.05 / 31.88 / 20.56 %, and
+    model_phase_step 21.22 % at tt (16.76 before): the model read conversion 6 at -70.06 ps as
+    -19 LSB/4 and reads -23, the transistors' reading, from -70.10 ps, so the conversion lies on
+    one of its thresholds (failure 105's cause; pending).
