@@ -52,8 +52,8 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 
 Each row of the specification's table, its limit, the figure, where it comes from and the run
 that made it. Every figure below was read again by the CI run of `.ci/run` on a clean clone of
-commit d9ec247 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
-cores, 68.2 minutes; SIGNOFF OPEN for hatch with every failure pending, SIGNOFF PASS for
+commit ed436c8 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
+cores, 64.1 minutes; SIGNOFF OPEN for hatch with every failure pending, SIGNOFF PASS for
 vdl_line); each row names the design runs that first made it, which that CI run matched. The
 CI run at e842a54 made the rows on the schematic line that this one replaced, still quoted where a
 row compares. The delay line is drawn (`layout/`) and both configurations simulate its extracted
@@ -111,27 +111,27 @@ spread 273.9 / 274.0 / 273.9 ps, 0 miscounts (divsel); prescaler and counters 0.
 
 `.ci/run` runs `make test`: the unit tests (the model's C++ tests and every Python test of the
 benches' measurements), Verilator's lint of the logic, the logic's setup timing at the slow corner (`make logic-timing`, which fails on a negative q slack), then `signoff run` of each configuration.
-Times are wall minutes of one run on one core, in the CI run at d9ec247 (eight jobs side by side on
+Times are wall minutes of one run on one core, in the CI run at ed436c8 (eight jobs side by side on
 8 cores; whole minutes from the run folders' times where the bench prints none); `make layout` (Magic,
 signoff extract and the fingers' merge) takes under a minute before sign-off.
 
 | job | corners | samples | minutes a run (tt / ss / ff) |
 |---|---|---|---|
 | unit tests, lint, `make logic-timing` (before sign-off) | - | - | about 2 in all (logic timing 0.1) |
-| dco | tt ss ff | 1 | 3 / 3 / 4 |
-| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage in main) | 4.7 / 2.3 / 2.5 |
+| dco | tt ss ff | 1 | 3 / 3 / 3 |
+| tdc | tt ss ff | 1, and 20 mismatch samples each (stopped at once: no INL stage in main) | 3.4 / 1.6 / 1.7 |
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
-| divsel | tt ss ff | 1 | 11 / 12 / 15 |
-| pll | tt ss ff | 1 | 15 / 15 / 17 |
-| loop (run A) | tt ss ff | 1 | 29 / 25 / 39 with its preparation |
-| loop_b (run B) | tt ss ff | 1 | 29 / 25 / 42 with its preparation |
-| rtl (no corner) | - | - | 1.0 |
+| divsel | tt ss ff | 1 | 12 / 12 / 14 |
+| pll | tt ss ff | 1 | 14 / 14 / 17 |
+| loop (run A) | tt ss ff | 1 | 28 / 24 / 39 with its preparation |
+| loop_b (run B) | tt ss ff | 1 | 28 / 25 / 42 with its preparation |
+| rtl (no corner) | - | - | 0.5 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
 | fault fine_bit3_extra_unit (dco bench) | tt ss ff | 1 | as dco |
 | fault dac_bit8_row_unjoined (configuration vdl_line: the layout redrawn, LVS) | - | - | 0.2 |
 | line (configuration vdl_line), with the drawn line's drc, lvs and pex (16, 14, 13 s) and its layout fault (13 s) | tt ss ff | 1 | under 0.5 |
-| transfer | tt ss ff | 1 | 10.0 / 9.1 / 11.0 (a warm-up and ten whole-TDC decisions with real edges, then four cal_zero and four real conversions) |
+| transfer | tt ss ff | 1 | 9.3 / 8.4 / 10.1 (a warm-up and ten whole-TDC decisions with real edges, then four cal_zero and four real conversions) |
 
 In the CI run at 0ae9943, sign-off's spec check took 75 minutes (4523 s, eight jobs side by side);
 the longest job was loop at ff (49 minutes), and loop_b at ff started 29 minutes in, when the pll
@@ -157,7 +157,10 @@ configuration about a minute (SIGNOFF PASS); the longest jobs were loop_b and lo
 and 39 minutes). By the plan's CI table the loop benches take about 189 core-minutes against
 240, while the tdc bench with the transfer check (39.6 against 30), pll (about 47 against 45)
 and divsel (about 38 against 30) are over theirs (pending `tdc-ci-line`, `pll-bench-time`,
-`divsel-bench-time`).
+`divsel-bench-time`). The CI run at ed436c8 (dco_buf's repair, failure 113) took 64.1 minutes on 8
+cores and 354.5 core-minutes: the spec check 55 minutes (3322 s), the faults check 428 s (three
+faults, all caught), vdl_line SIGNOFF PASS; the longest jobs were loop_b and loop at ff (42 and
+39 minutes).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
