@@ -1,20 +1,27 @@
-"""divbuf: the dividers behind dco_buf inside the DCO's range (the corner crossings' row div_count_buf).
+"""divbuf: the dividers behind the tank and dco_buf inside the DCO's range (the corner crossings'
+row div_count_buf).
 
-dco_buf is driven at p, n by a differential sine of the tank's swing and common mode, measured
-as the pll bench's div_margin measures them (pllrows.dco_top: cb = 0, fc = 0 with the loop's
-blocks around the DCO); its ckd drives prescaler45 and counters as in the loop, FB loaded as
-the TDC's stop input, ckh 30 fF. div_sel follows fbcnt1, so N runs 31, 31, 32, 32, ... and
-every FB cycle after the first is counted in source periods and in ckd edges against 31 +
-div_sel (pllrows.divider_run). Runs at 3.10 and 3.20 GHz, the ends of the DCO's range.
+The DCO on transistors (bias, coil_pi, dco, dco_buf) is tuned to 3.10 and then to 3.20 GHz, the
+ends of its range (pllrows.tune_dco: band by bisection, fine code by interpolation, at the loop
+deck's step). At each, one transient holds the tank with its codes, dco_buf's ckd driving
+prescaler45 and counters as in the loop (FB loaded as the TDC's stop input), and ckh driving
+clkdiv2 and clkbuf with the ADC's 150 fF on each pin. The dividers' restart is held until
+RELEASE, after the tank has settled, and released with a 50 ps edge. div_sel follows fbcnt1,
+so N runs 31, 31, 32, 32, ...; every FB cycle after the first FB past the release is counted
+in the tank's rising zero crossings and in ckd's edges against 31 + div_sel (pllrows.fb_counts).
 Prints miscounts (FB cycles counted wrong at either frequency), fb_cycles (cycles judged) and,
-as comments, ckd's 20-80 % edges and duty.
+as comments, the tank's frequency from its zero crossings and ckd's 20-80 % edges and duty.
 """
 import time
 
-from .common import BenchError, Corner, crossings, figure, read_table, say
-from .pllrows import dco_top, divider_run
+from .common import BenchError, Corner, crossings, deck, figure, ngspice, read_table, say
+from .loop import bank_start, start_state, stop_load, tank_start
+from .pllrows import STEP_LOOP, dco_nodes, fb_counts, instance, tune_dco
 
-FREQS = (3.10e9, 3.20e9)
+TARGETS = (3.10e9, 3.20e9)
+RELEASE = 25e-9            # the dividers' restart released after the tank has settled
+EDGE = 50e-12              # the release's edge
+FB_CYCLES = 8              # whole FB cycles after the first FB past the release
 
 
 def miscounted(by_src, by_ckd, expect):
@@ -41,29 +48,74 @@ def edges_pct(t, v, vdd, lo=0.2, hi=0.8):
     return sum(rise) / len(rise), sum(fall) / len(fall), 100 * sum(highs) / len(highs) / period
 
 
+def tank_run(corner, bias, cb, fc, tag):
+    """The tank at (cb, fc) driving the dividers and the clock output; returns
+    (t, p - n, fb, ckd, fbcnt1) from RELEASE on."""
+    vdd = corner.vdd
+    t_stop = RELEASE + (FB_CYCLES + 2.5) * 32 / 3.0e9
+    common = {"vdd": "vdd", "vss": "0", "restart": "rst"}
+    lines = [f"* the tank at cb = {cb}, fc = {fc} driving the dividers and the clock output", "Vdd vdd 0 {vdd}",
+             f"Vbias_en bias_en 0 {vdd}",
+             f"Vrst rst 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + EDGE:.6g} 0)",
+             instance(corner, "bias", "Xbias", {"en": "bias_en", "vbp": "vbp", "vdd": "vdd", "vss": "0"}),
+             instance(corner, "coil_pi", "Xcoil", {"p": "p", "n": "n", "vss": "0"}),
+             instance(corner, "dco", "Xdco", dco_nodes("p", "n", "vbp", "code_cb", "code_fc")),
+             instance(corner, "dco_buf", "Xdcobuf", {"p": "p", "n": "n", "ckd": "ckd", "ckh": "ckh", "vdd": "vdd", "vss": "0"}),
+             "* div_sel from fbcnt1: it changes just after FB rises, and the counters sample it mid-count",
+             instance(corner, "prescaler45", "Xpre", dict(common, ck="ckd", mc="mc", o="pre_o")),
+             instance(corner, "counters", "Xcnt", dict(common, ck="pre_o", div_sel="fbcnt1", fb="fb", mc="mc",
+                                                       fbcnt0="fbcnt0", fbcnt1="fbcnt1")),
+             instance(corner, "clkdiv2", "Xdiv2", {"ck": "ckh", "o": "d2o", "ob": "d2ob", "vdd": "vdd", "vss": "0"}),
+             instance(corner, "clkbuf", "Xclkbuf", {"i": "d2o", "ib": "d2ob", "o": "clk_adc_p", "ob": "clk_adc_n",
+                                                    "vdd": "vdd", "vss": "0"}),
+             "* the ADC's clock pins", "Cadcp clk_adc_p 0 150f", "Cadcn clk_adc_n 0 150f"]
+    lines += [f"Vcb{i} code_cb{i} 0 {vdd if (cb >> i) & 1 else 0}" for i in range(5)]
+    lines += [f"Vfc{i} code_fc{i} 0 {vdd if (fc >> i) & 1 else 0}" for i in range(8)]
+    lines += stop_load()
+    lines += tank_start(set(), bias) + bank_start(set(), cb, vdd)
+    lines += [".option method=trap",
+              f".tran {STEP_LOOP:.4g} {t_stop:.5g} 0 {STEP_LOOP:.4g} uic",
+              ".control", "run", f"wrdata divbuf_{tag}.txt v(p)-v(n) v(fb) v(ckd) v(fbcnt1)", ".endc"]
+    path = deck(corner, f"divbuf_{tag}", "\n".join(lines))
+    ngspice(path, minutes=20)
+    cols = read_table(corner.dir / f"divbuf_{tag}.txt")
+    if len(cols) != 8:
+        raise BenchError(f"divbuf_{tag}.txt has {len(cols)} columns, not 8")
+    keep = [i for i, x in enumerate(cols[0]) if x >= RELEASE]
+    return tuple([cols[k][i] for i in keep] for k in (0, 1, 3, 5, 7))
+
+
 def main():
     corner = Corner()
     say(corner.describe())
     if corner.seed:
         raise BenchError("the divbuf bench has no mismatch figure: run it without samples")
     began = time.time()
-    f_top, amp_p, mid_p, amp_n, mid_n = dco_top(corner)
-    say(f"tank at cb = 0, fc = 0: {f_top / 1e9:.5f} GHz, p {mid_p:.3f} +- {amp_p:.3f} V, n {mid_n:.3f} +- {amp_n:.3f} V")
-    swing = (amp_p, mid_p, amp_n, mid_n)
+    vdd = corner.vdd
+    bias = start_state(corner)
     wrong = judged = 0
-    for f in FREQS:
-        tag = f"buf{f / 1e9:.2f}".replace(".", "g")
-        ok, text = divider_run(corner, f, swing, tag)
-        if text.endswith("FB edges after the first"):
-            raise BenchError(f"{f / 1e9:.2f} GHz: {text}")
-        by_src, by_ckd, expect = divider_run.counts
+    for target in TARGETS:
+        cb, fc, _ = tune_dco(corner, bias["vbp"], target, label="divbuf")
+        tag = f"{target / 1e9:.2f}".replace(".", "g")
+        t, vd, fb, ckd, sel = tank_run(corner, bias, cb, fc, tag)
+        src_rise = crossings(t, vd, 0.0)
+        if len(src_rise) < 20:
+            raise BenchError(f"{target / 1e9:.2f} GHz: {len(src_rise)} rising zero crossings of the tank after the release")
+        f_dco = (len(src_rise) - 1) / (src_rise[-1] - src_rise[0])
+        fb_rise = crossings(t, fb, vdd / 2)
+        if len(fb_rise) < FB_CYCLES + 1:
+            raise BenchError(f"{target / 1e9:.2f} GHz: {len(fb_rise)} FB rising edges after the release, "
+                             f"{FB_CYCLES + 1} needed")
+        by_src, by_ckd, expect = fb_counts(t, fb_rise, ckd, sel, src_rise, vdd)
         bad = miscounted(by_src, by_ckd, expect)
         wrong += bad
         judged += len(expect)
-        cols = read_table(corner.dir / f"div_{tag}.txt")
-        rise, fall, duty = edges_pct(cols[0], cols[3], corner.vdd)
-        say(f"{f / 1e9:.2f} GHz: {bad} of {len(expect)} FB cycles miscounted ({text}); ckd 20-80 % rise "
-            f"{rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, duty {duty:.1f} %")
+        rise, fall, duty = edges_pct(t, ckd, vdd)
+        say(f"{target / 1e9:.2f} GHz: the tank at cb = {cb}, fc = {fc} runs at {f_dco / 1e9:.4f} GHz; {bad} of "
+            f"{len(expect)} FB cycles miscounted (tank periods {by_src}, ckd edges {by_ckd}, expected {expect}); "
+            f"ckd 20-80 % rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, duty {duty:.1f} %")
+        if min(expect.count(31), expect.count(32)) < 3:
+            raise BenchError(f"{target / 1e9:.2f} GHz: fewer than three FB cycles of each N ({expect})")
     figure("miscounts", wrong)
     figure("fb_cycles", judged)
     say(f"bench time {time.time() - began:.0f} s on one core")

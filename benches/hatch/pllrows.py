@@ -453,20 +453,12 @@ def divider_run(corner, f_in, swing, tag, steps=50):
     cols = read_table(corner.dir / f"div_{tag}.txt")
     t, fb, ckd, sel = cols[0], cols[1], cols[3], cols[5]
     fb_rise = crossings(t, fb, vdd / 2)[1:]          # the cycle before the first edge starts anywhere
-    ck_rise = crossings(t, ckd, vdd / 2)
     # p - n rises through zero at m / f_in
     src_rise = [m / f_in for m in range(1, int(t_stop * f_in) + 1)]
     if len(fb_rise) < 7:
         return False, f"{len(fb_rise)} FB edges after the first"
-    by_src = count_cycles(fb_rise, src_rise)
-    by_ckd = count_cycles(fb_rise, ck_rise)
-    expect = []
-    for a, b in zip(fb_rise, fb_rise[1:]):
-        mid = (a + b) / 2
-        i = next(k for k, x in enumerate(t) if x >= mid)
-        expect.append(31 + (sel[i] > vdd / 2))
+    by_src, by_ckd, expect = fb_counts(t, fb_rise, ckd, sel, src_rise, vdd)
     ok, text = judge_sequence(by_src, by_ckd, expect)
-    divider_run.counts = (by_src, by_ckd, expect)
     divider_run.delays = [fb - max(s for s in src_rise if s <= fb) for fb in fb_rise[-3:]]
     # ckd's rising edges, 10 to 90 %, for the log: a TSPC prescaler needs sharp clock edges
     lo, hi = crossings(t, ckd, 0.1 * vdd), crossings(t, ckd, 0.9 * vdd)
@@ -474,6 +466,20 @@ def divider_run(corner, f_in, swing, tag, steps=50):
     if rise:
         text += f"; ckd rises 10-90 % in {sum(rise) / len(rise) * 1e12:.0f} ps"
     return ok, text
+
+
+def fb_counts(t, fb_rise, ckd, sel, src_rise, vdd):
+    """(by_src, by_ckd, expect) for the FB cycles between the rising edges fb_rise: the source's
+    rising edges and ckd's rising crossings of vdd / 2 in each, and 31 + div_sel (sel read at the
+    cycle's middle) as the count expected."""
+    by_src = count_cycles(fb_rise, src_rise)
+    by_ckd = count_cycles(fb_rise, crossings(t, ckd, vdd / 2))
+    expect = []
+    for a, b in zip(fb_rise, fb_rise[1:]):
+        mid = (a + b) / 2
+        i = next(k for k, x in enumerate(t) if x >= mid)
+        expect.append(31 + (sel[i] > vdd / 2))
+    return by_src, by_ckd, expect
 
 
 def judge_sequence(by_src, by_ckd, expect, least=3):
@@ -643,7 +649,7 @@ def frequency_after(t, v, t_from, name):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def tune_dco(corner, vbp0, f_target=F_DCO):
+def tune_dco(corner, vbp0, f_target=F_DCO, label="jitter"):
     """Band for f_target by bisection at fc = 128, then the fine code by interpolation between
     fc = 64 and 192 (whose difference over 128 is KDCO); every deck at the loop's step, the
     tail gate at the bias's operating point. Returns (cb, fc, kdco)."""
@@ -671,13 +677,13 @@ def tune_dco(corner, vbp0, f_target=F_DCO):
     fc = round(64 + (f_64 - f_target) / kdco)
     if not 0 <= fc <= 255:
         raise BenchError(f"{f_target / 1e9:g} GHz lies outside band {cb}'s fine range (fc would be {fc})")
-    say(f"jitter: tune: cb = {cb}; fc = 64, 128, 192: {f_64 / 1e9:.5f}, {seen[cb] / 1e9:.5f}, {f_192 / 1e9:.5f} GHz; "
+    say(f"{label}: tune: cb = {cb}; fc = 64, 128, 192: {f_64 / 1e9:.5f}, {seen[cb] / 1e9:.5f}, {f_192 / 1e9:.5f} GHz; "
         f"fc = {fc}, KDCO = {kdco / 1e3:.2f} kHz a code")
     # the band step: the bisection's last two bands are adjacent, both at fc = 128
     kcb = (seen[lo] - seen[hi]) / (hi - lo)
     if kcb <= 0:
         raise BenchError(f"the coarse bank does not lower the frequency (bands {lo} and {hi})")
-    say(f"jitter: band step {kcb / 1e6:.3f} MHz (cb = {lo} and {hi} at fc = 128)")
+    say(f"{label}: band step {kcb / 1e6:.3f} MHz (cb = {lo} and {hi} at fc = 128)")
     tune_dco.measured = {"f_64": f_64, "f_128": seen[cb], "kcb": kcb}
     return cb, fc, kdco
 
