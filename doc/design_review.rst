@@ -422,4 +422,4 @@ a large share; **low** costs margin or clarity.
      - high
      - dco_buf widened; ckd rises in ~30 ps (failure 113)
      - crossings row ``div_count_buf``
-     - 0 miscounts, seven corners (design runs at af51915)
+     - 0 miscounts, seven corners (design runs at 3c3dac4)

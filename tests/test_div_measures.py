@@ -18,18 +18,21 @@ from hatch import divsel  # noqa: E402
 from hatch.divsel import fb_cycles, miscounts, restart_delays, spread  # noqa: E402
 
 
-def square(period, duty, cycles, points=200, delay=0.0, edge=0.05, vdd=1.8):
-    """A trapezoid clock: rises at k*period + delay, falls duty*period later, linear edges."""
+def square(period, duty, cycles, points=200, delay=0.0, edge=0.05, vdd=1.8, fall=None):
+    """A trapezoid clock: rises at k*period + delay over edge (a share of the period), falls over
+    fall (edge if None) so that its mid-swing high time is duty*period, linear edges."""
+    fall = edge if fall is None else fall
+    down = duty + (edge - fall) / 2             # the fall's start
     t, v = [], []
     for i in range(cycles * points + 1):
         x = i * period / points
         phase = ((x - delay) % period) / period
         if phase < edge:
             y = phase / edge
-        elif phase < duty:
+        elif phase < down:
             y = 1.0
-        elif phase < duty + edge:
-            y = 1 - (phase - duty) / edge
+        elif phase < down + fall:
+            y = 1 - (phase - down) / fall
         else:
             y = 0.0
         t.append(x)

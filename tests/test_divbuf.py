@@ -7,29 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from hatch.common import BenchError  # noqa: E402
 from hatch.divbuf import edges_pct, miscounted  # noqa: E402
-
-
-def trapezoid(period, duty, rise, fall, cycles, points=400, vdd=1.8):
-    """0 to vdd, rising over `rise` from each k * period, falling over `fall` from k * period +
-    duty * period - fall / 2 (so the mid-swing high time is duty * period)."""
-    t, v = [], []
-    start = 0.2 * period
-    for i in range(cycles * points + 1):
-        x = i * period / points
-        p = (x - start) % period
-        r_mid = rise / 2
-        f_start = r_mid + duty * period - fall / 2
-        if p < rise:
-            y = p / rise
-        elif p < f_start:
-            y = 1.0
-        elif p < f_start + fall:
-            y = 1 - (p - f_start) / fall
-        else:
-            y = 0.0
-        t.append(x)
-        v.append(y * vdd)
-    return t, v
+sys.path.insert(0, str(ROOT / "tests"))
+from test_div_measures import square  # noqa: E402
 
 
 class Miscounted(unittest.TestCase):
@@ -48,7 +27,7 @@ class Miscounted(unittest.TestCase):
 class Edges(unittest.TestCase):
     def test_known_rise_fall_duty(self):
         period = 312.5e-12
-        t, v = trapezoid(period, 0.46, 100e-12, 60e-12, 20)
+        t, v = square(period, 0.46, 20, points=400, edge=100e-12 / period, fall=60e-12 / period)
         rise, fall, duty = edges_pct(t, v, 1.8)
         self.assertAlmostEqual(rise * 1e12, 60.0, delta=1.0)     # 20 to 80 % of a 100 ps ramp
         self.assertAlmostEqual(fall * 1e12, 36.0, delta=1.0)
@@ -56,7 +35,7 @@ class Edges(unittest.TestCase):
 
     def test_rise_and_fall_not_swapped(self):
         period = 312.5e-12
-        t, v = trapezoid(period, 0.5, 50e-12, 100e-12, 20)
+        t, v = square(period, 0.5, 20, points=400, edge=50e-12 / period, fall=100e-12 / period)
         rise, fall, duty = edges_pct(t, v, 1.8)
         self.assertLess(rise, fall)
         self.assertAlmostEqual(duty, 50.0, delta=0.5)

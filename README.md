@@ -102,7 +102,8 @@ the ISF and .noise); TDC 2.33 / 2.76 / 3.21 mW on the extracted line, over the p
 (pending `tdc-power`), the comparators' common offset 14 / 18 / 14 ps (removed by the trim) (tdc
 bench, design runs at af51915); dividers count right up to 4.73 GHz at tt in the divsel bench and
 4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (design runs at af51915), and at 3.10 and
-3.20 GHz at the four corner crossings (row div_count_buf, `doc/crossings.rst`); after a restart the
+3.20 GHz behind the transistor tank at tt, ss, ff and the four corner crossings (row div_count_buf,
+`doc/crossings.rst`, design runs at 3c3dac4); after a restart the
 first FB lands -0.19 / +0.19 / -0.45 DCO period from the REF edge one period after the release,
 spread 273.9 / 274.0 / 273.9 ps, 0 miscounts (divsel); prescaler and counters 0.62 / 0.58 /
 0.67 mW.
@@ -160,7 +161,10 @@ and divsel (about 38 against 30) are over theirs (pending `tdc-ci-line`, `pll-be
 `divsel-bench-time`). The CI run at ed436c8 (dco_buf's repair, failure 113) took 64.1 minutes on 8
 cores and 354.5 core-minutes: the spec check 55 minutes (3322 s), the faults check 428 s (three
 faults, all caught), vdl_line SIGNOFF PASS; the longest jobs were loop_b and loop at ff (42 and
-39 minutes).
+39 minutes, over the plan's 35 a run). By the plan's CI table the loop benches take 184.3
+core-minutes against 240 and pll 44.7 against 45 (16.9 minutes at ff against 15 a run), while the
+tdc bench with the transfer check (34.5 against 30) and divsel (37.3 against 30) are over theirs
+(pending `loop-run-time`, `pll-bench-time`, `tdc-ci-line`, `divsel-bench-time`).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 

@@ -883,8 +883,9 @@ not in main's benches or netlists.
 ## The dividers behind dco_buf at ss, 1.71 V, -40 C
 
 113. **The prescaler divides by 5 behind dco_buf at ss, 1.71 V, -40 C** (the crossings' divbuf
-    bench at 7a6fad2: 8 of 8 FB cycles 35 DCO periods long at 3.20 GHz, none wrong at 3.10 GHz;
-    the tank at 3.197 and 3.12 GHz counted 35 too). Cause: ckd rose in 62 ps 20-80 % (fell in 37,
+    bench at 7a6fad2, dco_buf from a sine of the tank's swing: 8 of 8 FB cycles 35 DCO periods
+    long at 3.20 GHz, none wrong at 3.10 GHz; the bench driven by the transistor tank at 3c3dac4,
+    run on a scratch copy with the old dco_buf: 9 of 9 at 3.2012 GHz, none at 3.1013 GHz). Cause: ckd rose in 62 ps 20-80 % (fell in 37,
     duty 46 %): dco_buf's 1 / 2 um input inverter, fed ~0.59 V a side through the coupling
     capacitor, gave its 2 / 4 um stage a slow, partial swing, and the TSPC flops, at their
     limit cold and slow, need the clock's edges under ~35 ps there (from an ideal source 25 ps
@@ -894,9 +895,9 @@ not in main's benches or netlists.
     drives the dividers from an ideal 31 ps clock, and the pll bench's div_margin runs dco_buf
     only at tt, ss and ff (125 C). Fix: both of dco_buf's buffers 2 / 4, 4 / 8, 8 / 20 um (tank
     load ~6 fF a node by .ac at tt, ~3 before); ckd rises in 30.5 ps and falls in 23.8 at 50.5 %
-    duty at ss, 1.71 V, -40 C, and every FB cycle counts right at 3.10 and 3.20 GHz at tt, ss,
-    ff and the four crossings (design runs divbuf at af51915; 3.35 GHz counted right cold in a
-    scratch deck without ckh's load). The faster ckh put a pair of clkout's copy-B edges astride
+    duty at ss, 1.71 V, -40 C, and every FB cycle counts right behind the tank at 3.10 and 3.20
+    GHz at tt, ss, ff and the four crossings (design runs divbuf at 3c3dac4; 3.35 GHz counted
+    right cold in a scratch deck from a sine, without ckh's load). The faster ckh put a pair of clkout's copy-B edges astride
     the bench's 5 ns start at ff: the copy check now reads ob's falls before the start too.
     The buffers moved FB's delay after the tank's crossing (35.7 / 169.8 / 246.4 ps at tt / ss /
     ff, pll bench) and the rows that hang on it (design runs at af51915): coldstart at ff met
