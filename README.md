@@ -164,7 +164,9 @@ faults, all caught), vdl_line SIGNOFF PASS; the longest jobs were loop_b and loo
 39 minutes, over the plan's 35 a run). By the plan's CI table the loop benches take 184.3
 core-minutes against 240 and pll 44.7 against 45 (16.9 minutes at ff against 15 a run), while the
 tdc bench with the transfer check (34.5 against 30) and divsel (37.3 against 30) are over theirs
-(pending `loop-run-time`, `pll-bench-time`, `tdc-ci-line`, `divsel-bench-time`).
+(pending `loop-run-time`, `pll-bench-time`, `tdc-ci-line`, `divsel-bench-time`). The CI run at 1737b53
+(the divbuf bench driven by the tank, outside CI; the same rows' figures) took 60.6 minutes on 8
+cores and 335.4 core-minutes, hatch SIGNOFF OPEN with every failure pending, vdl_line SIGNOFF PASS.
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 

@@ -894,7 +894,7 @@ not in main's benches or netlists.
     and two of them missed 3.20 with 37 to 42 ps rises at 57 to 59 % duty. The divsel bench
     drives the dividers from an ideal 31 ps clock, and the pll bench's div_margin runs dco_buf
     only at tt, ss and ff (125 C). Fix: both of dco_buf's buffers 2 / 4, 4 / 8, 8 / 20 um (tank
-    load ~6 fF a node by .ac at tt, ~3 before); ckd rises in 30.5 ps and falls in 23.8 at 50.5 %
+    load ~6 fF a node by .ac at tt, ~3 before); ckd rises in 30.8 ps and falls in 24.6 at 50.3 %
     duty at ss, 1.71 V, -40 C, and every FB cycle counts right behind the tank at 3.10 and 3.20
     GHz at tt, ss, ff and the four crossings (design runs divbuf at 3c3dac4; 3.35 GHz counted
     right cold in a scratch deck from a sine, without ckh's load). The faster ckh put a pair of clkout's copy-B edges astride
