@@ -479,3 +479,81 @@ class StaticPhaseErrorTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TrimMatches(unittest.TestCase):
+    """The trim deck's real conversions as rows of the loop's threshold fit (loop.threshold_offset)."""
+    GRID = [float(g) for g in range(-15, 16)]
+
+    @classmethod
+    def setUpClass(cls):
+        sys.path.insert(0, str(ROOT / "tools"))
+        import tdc_map
+        from hatch import transfer
+        cls.decode = staticmethod(transfer.decode)
+        # ideal thresholds: (5 m - 4 n) LSB of 15 ps
+        cls.thr = [(5 * mm - 4 * n) * 15.0 for mm, n in tdc_map.comparators()]
+        # a conversion at x = -20 ps read with the thresholds 4 ps up: the comparators at -15 ps read 1,
+        # those at -30 ps read 0
+        cls.word = [-20.0 < t + 4.0 for t in cls.thr]
+
+    def window(self, dth=0, delays=(0.0, 3.0, 7.0, 10.0), memory=0.0, last=False, config=0):
+        rows = m.trim_matches(self.GRID, self.thr, list(delays), memory,
+                              [(-20.0, dth, self.word, [last] * len(self.thr))], self.decode)
+        self.assertEqual(len(rows), 4)
+        return [g for g, hit in zip(self.GRID, rows[config]) if hit]
+
+    def test_known_window_in_every_configuration(self):
+        # read alike while -15 + g > -20 and -30 + g <= -20: g from -4 to 10
+        for c in range(4):
+            self.assertEqual(self.window(config=c), [float(g) for g in range(-4, 11)])
+
+    def test_dither_moves_the_window_down_by_its_delay(self):
+        self.assertEqual(self.window(dth=2), [float(g) for g in range(-11, 4)])
+
+    def test_memory_sign_after_a_one_and_a_zero(self):
+        # after a 1 the thresholds sit 3 ps up (the window 3 ps down); after a 0, 3 ps down
+        self.assertEqual(self.window(memory=6.0, last=True), [float(g) for g in range(-7, 8)])
+        self.assertEqual(self.window(memory=6.0, last=False), [float(g) for g in range(-1, 14)])
+
+    def test_garbled_fails(self):
+        conv = [(-20.0, 0, self.word, [False] * len(self.thr))]
+        with self.assertRaises(BenchError):
+            m.trim_matches(self.GRID, self.thr, [0.0, 3.0, 7.0, 10.0], -1.0, conv, self.decode)
+        with self.assertRaises(BenchError):
+            m.trim_matches(self.GRID, self.thr, [0.0, 3.0, 7.0], 0.0, conv, self.decode)
+        with self.assertRaises(BenchError):
+            m.trim_matches(self.GRID, self.thr, [0.0, 3.0, 7.0, 10.0], 0.0, [(-20.0, 4, self.word, self.word)],
+                           self.decode)
+        with self.assertRaises(BenchError):
+            m.trim_matches(self.GRID, self.thr, [0.0, 3.0, 7.0, 10.0], 0.0, [(-20.0, 0, self.word[:51], self.word)],
+                           self.decode)
+        with self.assertRaises(BenchError):
+            m.trim_matches(self.GRID, self.thr, [0.0, 3.0, 7.0, 10.0], 0.0, [(float("nan"), 0, self.word, self.word)],
+                           self.decode)
+
+
+class MemoryChoice(unittest.TestCase):
+    """The comparators' memory and the offset (loop.threshold_offset): windows as ss gave them at
+    af51915 (design run loop, the fit rerun on its folder)."""
+    SS = {0: (17.75, 18.0, 2.5), 4: (17.75, 18.0, 0.5), 5: (17.75, 18.0, 0.0), 6: (17.25, 18.5, 0.0),
+          8: (16.5, 19.5, 0.0), 9: (17.0, 20.0, 0.0), 12: (18.5, 21.5, 0.0)}
+
+    def test_the_least_memory_of_the_widest_window(self):
+        self.assertEqual(m.memory_choice(self.SS), (8, 18.0, (16.5, 19.5, 0.0)))
+
+    def test_in_either_order(self):
+        self.assertEqual(m.memory_choice(dict(reversed(list(self.SS.items())))), (8, 18.0, (16.5, 19.5, 0.0)))
+
+    def test_a_wider_window_with_a_worse_distance_loses(self):
+        fits = {0: (0.0, 10.0, 0.25), 3: (1.0, 2.0, 0.0)}
+        self.assertEqual(m.memory_choice(fits), (3, 1.5, (1.0, 2.0, 0.0)))
+
+    def test_every_memory_alike_takes_none(self):
+        self.assertEqual(m.memory_choice({h: (11.0, 13.0, 0.0) for h in range(5)})[:2], (0, 12.0))
+
+    def test_garbled_fails(self):
+        for fits in ({}, {0: (2.0, 1.0, 0.0)}, {0: (1.0, 2.0, -1.0)}, {-1: (1.0, 2.0, 0.0)},
+                     {0: (float("nan"), 2.0, 0.0)}, {0: (1.0, None, 0.0)}):
+            with self.assertRaises(BenchError):
+                m.memory_choice(fits)

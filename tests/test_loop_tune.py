@@ -1,7 +1,7 @@
-"""Tests of the loop tune's self-checks (benches/hatch/loop_measure.py: deck_frequency and
-within_factor) on numbers, with no simulator: known frequencies and drifts, the failure of the CI
-run at 45276bf at ss (a fine-code slope a fourth of the band's), values in both orders, and
-garbled inputs that must fail.
+"""Tests of the loop tune's self-checks and the model's DCO fit (benches/hatch/loop_measure.py:
+deck_frequency, within_factor, fine_slope, model_fb_offset) on numbers, with no simulator: known
+frequencies and drifts, the failure of the CI run at 45276bf at ss (a fine-code slope a fourth of
+the band's), values in both orders, and garbled inputs that must fail.
 Run: python3 -m unittest tests/test_loop_tune.py"""
 import sys
 import unittest
@@ -134,3 +134,43 @@ class OperatingPoint(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FineSlope(unittest.TestCase):
+    """The model's KDCO about the lock code (loop.fit_kdco)."""
+
+    def test_known_slope_either_order(self):
+        # 64 codes apart, 7.0 MHz lower at the higher code: 109.375 kHz a code
+        self.assertAlmostEqual(m.fine_slope(112, 3.2035e9, 176, 3.1965e9), 109375.0, places=3)
+        self.assertAlmostEqual(m.fine_slope(176, 3.1965e9, 112, 3.2035e9), 109375.0, places=3)
+
+    def test_half_the_span_doubles_it(self):
+        self.assertAlmostEqual(m.fine_slope(144, 3.2035e9, 176, 3.1965e9), 218750.0, places=3)
+
+    def test_rising_frequency_fails(self):
+        with self.assertRaises(BenchError):
+            m.fine_slope(112, 3.1965e9, 176, 3.2035e9)
+
+    def test_equal_codes_or_garbled_fail(self):
+        for args in ((144, 3.2e9, 144, 3.1e9), (112, float("nan"), 176, 3.1e9), (112, None, 176, 3.1e9),
+                     (112, 3.2e9, 176, float("inf"))):
+            with self.assertRaises(BenchError):
+                m.fine_slope(*args)
+
+
+class ModelFbOffset(unittest.TestCase):
+    """Cycle 0's t_FB - t_REF for the model, whose divider delay is the settled one (loop.run_fit)."""
+
+    def test_known_answer(self):
+        # tt at af51915: -8.081 ps with FB 31.487 ps after its DCO edge, settled 31.752: -7.816 ps
+        self.assertAlmostEqual(m.model_fb_offset(-8.081e-12, 31.752e-12, 31.487e-12) * 1e12, -7.816, places=6)
+
+    def test_sign_of_each_delay(self):
+        # a later settled delay moves the model's FB later; a later first one moves it earlier
+        self.assertGreater(m.model_fb_offset(0.0, 32e-12, 31e-12), 0)
+        self.assertLess(m.model_fb_offset(0.0, 31e-12, 32e-12), 0)
+
+    def test_garbled_or_negative_fails(self):
+        for args in ((float("nan"), 31e-12, 31e-12), (0.0, None, 31e-12), (0.0, 31e-12, -1e-12), (0.0, -1e-12, 1e-12)):
+            with self.assertRaises(BenchError):
+                m.model_fb_offset(*args)

@@ -26,7 +26,7 @@ FIT_FIELDS = ("corner", "f_ref_hz", "ref_delay_ps", "refbuf_delay_ps", "div_dela
               "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "t_dth_ps", "ds", "df", "preload")
 FIT_OPTIONAL = ("tau_s_ps", "tau_f_ps", "thresholds_ps", "cmp_offset_ps",
                 "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs",
-                "clk_jitter_fs", "line_s_ps", "line_f_ps", "zero_x_ps", "restart_delay_ps")
+                "clk_jitter_fs", "line_s_ps", "line_f_ps", "zero_x_ps", "restart_delay_ps", "cmp_memory_ps")
 COLUMNS = ("t_ref_ns", "dt_ps", "e_obs", "fc", "f_dco_hz")
 
 

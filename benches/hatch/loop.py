@@ -40,10 +40,14 @@ The model (model/, benches/hatch/compare.py) runs on a fit file written from thi
 measurements at the corner (fit_run_a.fit, fit_run_b.fit). Neither takes anything from the cycles
 it is compared on, nor from after its step: the DCO's frequency at the preloaded codes from the
 run's cycles 0 to 4 (run A) or 0 to 2 (run B) (the DCO edges that end the counts at FB edges 0 to 5
-or 0 to 3, 32 DCO periods a cycle, with the fine codes in force and the tune decks' KDCO), the
-divider's delay from the same edges, and the 52 thresholds from the whole TDC at the loop's codes
-(tdc_thresholds) with their common offset fitted to the run's conversions 0 to 4 (run A) or 0 to 2
-(run B); run A's also the step that REF_CK takes (the source and buffer alone, deck refbuf_step).
+or 0 to 3, 32 DCO periods a cycle, with the fine codes in force), the divider's delay from the same
+edges and cycle 0's phase from its DCO edge (model_fb_offset), the fine bank's slope over the lock
+code +- 32 (fit_kdco: two tune decks; the tune's KDCO stays NORM's), the 52 thresholds from the
+whole TDC at the loop's codes (tdc_thresholds), the dither's four delays from the trim deck's real
+conversions (dither_delays), and the thresholds' common offset with the comparators' memory
+(threshold_offset) fitted to the run's conversions 0 to 4 (run A) or 0 to 2 (run B) and the trim
+deck's four real conversions; run A's also the step that REF_CK takes (the source and buffer
+alone, deck refbuf_step).
 Both compare on the same stimulus: the change
 since the first cycle after the step (run A: 6, run B: 3) as the mean of cycles 8 to 10, model
 minus transistors over the transistors' change (second review SR-6; design review DR-28):
@@ -690,7 +694,10 @@ def offset_trim(corner, ds, df, lsb_ps):
     say(f"trim: mean 4 e_q of the cal_zero conversions {float(m.mean_e16(e_zero, shares)):+.3f} LSB/16: OFFS = {offs:+d}; "
         f"of the real conversions {float(m.mean_e16(e_real, shares)):+.3f}; LSB {lsb_ps:.3f} ps; the loop's lock point "
         f"t_FB - t_REF = {x_lock:+.2f} ps; {time.time() - began:.0f} s")
-    return offs, x_lock
+    trim = [{"x_ps": real[d]["x_ps"], "dth": d, "word": real[d]["word"], "last": convs[d]["word"],
+             "ts": real[d]["ts"], "tf": real[d]["tf"], "t_start": real[d]["t_start"], "t_stop": real[d]["t_stop"]}
+            for d in range(4)]
+    return offs, x_lock, trim
 
 
 def prepare(corner, behavioural):
@@ -764,10 +771,10 @@ def prepare(corner, behavioural):
     # OFFS and the lock point from the TDC at the loop's codes; the reference is set so that
     # t_FB - t_REF at the TDC's ports is x_lock at cycle 0
     if "tdc" in behavioural:
-        offs, x_lock = 0, 0.0
+        offs, x_lock, trim = 0, 0.0, None
         say("trim: the behavioural TDC has no offset: OFFS = 0, lock point 0 ps")
     else:
-        offs, x_lock = offset_trim(corner, ds, df, tau_s - tau_f)
+        offs, x_lock, trim = offset_trim(corner, ds, df, tau_s - tau_f)
     ref_delay = (t_fb - x_lock * 1e-12 - d_buf) % T_REF
     say(f"pass 1: last feedback period {period * 1e9:.4f} ns ({(T_REF / period - 1) * 1e6:+.0f} ppm from "
         f"3.2 GHz / 32); source delay {ref_delay * 1e12:.1f} ps (t_FB - t_REF = {x_lock:+.2f} ps at cycle 0)")
@@ -786,7 +793,7 @@ def prepare(corner, behavioural):
             "kcb": tune.band_step,
             "tau": (tau_s, tau_f), "thresholds": None,
             "bias": bias, "library": library, "ports": ports, "d_buf": d_buf, "d_div": sum(d_div) / len(d_div),
-            "ref_delay": ref_delay, "offs": offs, "x_lock": x_lock,
+            "ref_delay": ref_delay, "offs": offs, "x_lock": x_lock, "trim": trim,
             "lsb_ps": None if "tdc" in behavioural else tau_s - tau_f, "t0": planned[START], "t_en": planned[START - 2] + 2.5e-9, "pass1_period": period, "buf": None}
 
 
@@ -868,34 +875,82 @@ def tdc_thresholds(corner, ds, df):
     return thr
 
 
+def dither_delays(trim, lsb_ps):
+    """The start edge's four delays at dth = 0..3 (ps) as the 52 thresholds move, from the trim
+    deck's real conversions (offset_trim: the whole TDC at the loop's codes, REF_CK's and FB's real
+    edges, the dither set 2 ns before each start edge, each step after the one below it), by
+    tdcnoise.dither_delays on their taps. The model takes them in place of the plan's k LSB / 4."""
+    from . import tdcnoise
+    slow = [[(t - c["t_start"]) * 1e12 for t in c["ts"]] for c in trim]
+    fast = [[(t - c["t_stop"]) * 1e12 for t in c["tf"]] for c in trim]
+    delays, spreads = tdcnoise.dither_delays(slow, fast)
+    say(f"fit: t_dth_ps = {' '.join(f'{d:.3f}' for d in delays)}: the start edge's delay at dth = 0..3 as the 52 "
+        f"thresholds move (their mean; spread {', '.join(f'{x:.2f}' for x in spreads)} ps), the trim deck's real "
+        f"conversions; the plan's k LSB / 4: {' '.join(f'{d:.3f}' for d in tdcnoise.even_delays(lsb_ps))}")
+    return delays
+
+
+FIT_SPAN = 32                        # the model's KDCO: the fine bank's slope over the lock code +- this
+
+
+def fit_kdco(ctx):
+    """The fine bank's slope about the run's own fine code (Hz a code): tune decks at fc - FIT_SPAN and
+    fc + FIT_SPAN in the loop's band. The tune's KDCO (from fc = 128 to an end of the bank) sets NORM
+    and stays the logic's; the model's DCO takes this one, the slope across the codes the loop moves
+    through after its steps."""
+    corner, (cb, fc, kdco) = ctx["corner"], ctx["codes"][:3]
+    lo, hi = max(0, fc - FIT_SPAN), min(255, fc + FIT_SPAN)
+    began = time.time()
+    f_lo = tune_deck(corner, ctx["behavioural"], cb, lo, name=f"fit_fc{lo}")
+    f_hi = tune_deck(corner, ctx["behavioural"], cb, hi, name=f"fit_fc{hi}")
+    slope = m.fine_slope(lo, f_lo, hi, f_hi)
+    m.within_factor(f"fit: the fine bank's slope from fc = {lo} to {hi} in band {cb} against the tune's KDCO", slope,
+                    kdco, SLOPE_FACTOR)
+    say(f"fit: kdco_hz = {slope:.1f}: the fine bank's slope from fc = {lo} to {hi} in band {cb} ({f_lo / 1e9:.6f} to "
+        f"{f_hi / 1e9:.6f} GHz), against the tune's {kdco:.1f} (fc {fc}, NORM's) ({time.time() - began:.0f} s)")
+    return slope
+
+
 OFFSET_GRID = [k / 4 for k in range(-120, 121)]      # the thresholds' common offset tried, ps
+MEMORY_GRID = list(range(0, 17))                      # the comparators' memory tried, ps
 
 
 def threshold_offset(ctx, r, fitted, last, binary, run, **stimulus):
-    """The common offset (ps) added to tdc_thresholds so that the model's TDC reads the run's own
-    conversions 0 to last (before its step) as the transistor TDC did: the model is run at each
-    offset of OFFSET_GRID, and the offset taken is the middle of the widest run where the
-    conversions come nearest the transistors' (loop_measure.nearest_match_offset): where offsets
-    read all of them as the transistors, those; where two disagree, the middle of the gap between
-    them. In the loop the TDC's inputs come from the reference buffer and the counters, not the
-    tdc bench's ideal edges, so their offset is the loop's own."""
-    from . import compare
-    tables = []
-    for c in OFFSET_GRID:
-        trial = dict(fitted, thresholds=[t + c for t in ctx["thresholds"]])
-        fit = write_fit(ctx, f"{run}_offset", r, trial)
-        tables.append(compare.run_model(fit, cycles=CYCLES + 1, model=binary, start_rise=START, **stimulus))
-    matches = [[table[k]["e_obs"] == r["e_q"][k] for table in tables] for k in range(last + 1)]
-    lo, hi, worst = m.nearest_match_offset(OFFSET_GRID, matches)
-    c = (lo + hi) / 2
-    counts = [sum(row[i] for row in matches) for i in range(len(OFFSET_GRID))]
-    alike = min(n for g, n in zip(OFFSET_GRID, counts) if lo <= g <= hi)
+    """The common offset (ps) added to tdc_thresholds and the comparators' memory (ps: a
+    comparator's threshold sits memory / 2 above its own after it read 1, below after 0; the
+    saff's latch holds its last decision, failure 111) with which the model's TDC reads the
+    TDC's own conversions outside the compared cycles as the transistor TDC did: the run's
+    conversions 0 to last (before its step, compared on e_q) and the trim deck's four real
+    conversions (offset_trim, compared on the code each configuration decodes;
+    loop_measure.trim_matches). For each memory of MEMORY_GRID the model is run at each offset of
+    OFFSET_GRID and the offsets where the conversions come nearest the transistors' found
+    (loop_measure.nearest_match_offset); loop_measure.memory_choice takes the memory and the
+    offset, the middle of its window. In the loop the TDC's inputs come from the reference buffer
+    and the counters, not the tdc bench's ideal edges, so their offset is the loop's own.
+    Returns (thresholds with the offset, memory)."""
+    from . import compare, transfer
+    fits, counts = {}, {}
+    for h in MEMORY_GRID:
+        tables = []
+        for c in OFFSET_GRID:
+            trial = dict(fitted, thresholds=[t + c for t in ctx["thresholds"]], memory=h)
+            fit = write_fit(ctx, f"{run}_offset", r, trial)
+            tables.append(compare.run_model(fit, cycles=CYCLES + 1, model=binary, start_rise=START, **stimulus))
+        rows = [[table[k]["e_obs"] == r["e_q"][k] for table in tables] for k in range(last + 1)]
+        rows += m.trim_matches(OFFSET_GRID, ctx["thresholds"], ctx["dth_delays"], h,
+                               [(c["x_ps"], c["dth"], c["word"], c["last"]) for c in ctx["trim"]], transfer.decode)
+        fits[h] = m.nearest_match_offset(OFFSET_GRID, rows)
+        counts[h] = len(rows)
+    h, c, (lo, hi, worst) = m.memory_choice(fits)
     seen = ", ".join(f"{r['e_q'][k]:+d}" for k in range(last + 1))
-    say(f"fit: thresholds_ps = the whole TDC's (tdc_thresholds) {c:+.3f} ps: the middle of {lo:+.2f} to {hi:+.2f} ps, "
-        f"where each of the model's conversions 0 to {last} is within {worst:.2f} ps of an offset at which it reads as "
-        f"the run's (before the step: {seen} LSB/4); {alike} of {last + 1} read alike there, at most {max(counts)} at "
-        f"any offset; {len(OFFSET_GRID)} offsets tried")
-    return [t + c for t in ctx["thresholds"]]
+    say("fit: the windows by memory (ps: offset window, worst distance): " + "; ".join(
+        f"{g} {w[0]:+.2f}..{w[1]:+.2f} {w[2]:.2f}" for g, w in fits.items()))
+    say(f"fit: cmp_memory_ps = {h}, thresholds_ps = the whole TDC's (tdc_thresholds) {c:+.3f} ps: the middle of "
+        f"{lo:+.2f} to {hi:+.2f} ps, where each of the model's conversions is within {worst:.2f} ps of an offset at "
+        f"which it reads as the transistor TDC's ({counts[h]} readings: the run's conversions 0 to {last}, before the "
+        f"step: {seen} LSB/4, and the trim deck's four real conversions in each of the four configurations); the "
+        f"least memory whose window is the widest; {len(OFFSET_GRID)} offsets and {len(MEMORY_GRID)} memories tried")
+    return [t + c for t in ctx["thresholds"]], h
 
 
 def run_fit(ctx, r, last):
@@ -903,7 +958,8 @@ def run_fit(ctx, r, last):
     cycles 0 to last - 1 (FB edges 0 to last), each printed with its source: cycles whose fine
     codes come from conversions before the step (run A: 0 to 4, run B: 0 to 2; run B's cycles 3
     and 4 are too, but cycle 3 is its comparison's first)."""
-    cb, fc, kdco = ctx["codes"][:3]
+    cb, fc = ctx["codes"][:2]
+    kdco = ctx.get("kdco_fit") or ctx["codes"][2]
     d_div, each = m.divider_delay(r["fb"], r["dco"], 0, last)
     # the DCO edges that end the counts: FB less its delay, which settles over the first cycles
     # (dco_buf's inputs start at 0 V)
@@ -911,12 +967,17 @@ def run_fit(ctx, r, last):
     f0 = m.dco_frequency_fit(ends, r["fc"], kdco, N_DIV, 0, last, fc)
     say(f"fit: f_dco_hz = {f0:.1f} at cb = {cb}, fc = {fc} ({(f0 / F_DCO - 1) * 1e6:+.2f} ppm of 3.2 GHz): the DCO "
         f"edges that end the run's counts at FB edges 0 to {last} ({last} cycles of {N_DIV} DCO periods, fine codes "
-        f"{', '.join(str(r['fc'][k]) for k in range(last))}), KDCO {kdco / 1e3:.2f} kHz a code from the tune decks; "
+        f"{', '.join(str(r['fc'][k]) for k in range(last))}), KDCO {kdco / 1e3:.2f} kHz a code; "
         f"pass 1 said {ctx['f_pass']:.1f} ({(ctx['f_pass'] / f0 - 1) * 1e6:+.2f} ppm from it)")
     say(f"fit: div_delay_ps = {d_div * 1e12:.3f}: the mean of FB after its DCO edge at the run's FB edges 0 to {last} "
         f"({min(each) * 1e12:.3f} to {max(each) * 1e12:.3f} ps); pass 1 said {ctx['d_div'] * 1e12:.3f}")
-    say(f"fit: fb_offset_ps = {r['errors'][0] * 1e12:.3f}: the run's t_FB - t_REF at cycle 0")
-    return {"f_dco_hz": f0, "d_div": d_div}
+    # the model's FB follows its DCO edge by d_div from cycle 0 on; the run's own FB edge 0 came
+    # each[0] after its DCO edge, before the divider's delay had settled
+    fb_offset = m.model_fb_offset(r["errors"][0], d_div, each[0])
+    say(f"fit: fb_offset_ps = {fb_offset * 1e12:.3f}: the run's DCO edge that ends cycle 0's count, plus div_delay_ps, "
+        f"against REF_CK (the run's t_FB - t_REF at cycle 0 {r['errors'][0] * 1e12:+.3f} ps, FB {each[0] * 1e12:.3f} ps "
+        f"after that DCO edge)")
+    return {"f_dco_hz": f0, "d_div": d_div, "fb_offset": fb_offset}
 
 
 def write_fit(ctx, run, r, fitted=None):
@@ -930,14 +991,17 @@ def write_fit(ctx, run, r, fitted=None):
     fields = {
         "corner": ctx["corner"].name, "f_ref_hz": F_REF,
         "ref_delay_ps": ctx["ref_delay"] * 1e12, "refbuf_delay_ps": ctx["d_buf"] * 1e12,
-        "div_delay_ps": fitted["d_div"] * 1e12, "fb_offset_ps": r["errors"][0] * 1e12,
-        "f_dco_hz": fitted["f_dco_hz"], "f_dco_cb": cb, "f_dco_fc": fc, "kdco_hz": kdco, "kcb_hz": ctx["kcb"],
-        "t_dth_ps": (tau_s - tau_f) / 4, "ds": ds, "df": df, "preload": r["regs"],
+        "div_delay_ps": fitted["d_div"] * 1e12, "fb_offset_ps": fitted.get("fb_offset", r["errors"][0]) * 1e12,
+        "f_dco_hz": fitted["f_dco_hz"], "f_dco_cb": cb, "f_dco_fc": fc, "kdco_hz": ctx.get("kdco_fit") or kdco,
+        "kcb_hz": ctx["kcb"], "t_dth_ps": ctx.get("dth_delays") or (tau_s - tau_f) / 4, "ds": ds, "df": df,
+        "preload": r["regs"],
     }
     if fitted.get("thresholds"):
         fields["thresholds_ps"] = fitted["thresholds"]
     else:
         fields.update(tau_s_ps=tau_s, tau_f_ps=tau_f)
+    if fitted.get("memory"):
+        fields["cmp_memory_ps"] = float(fitted["memory"])
     path = ctx["corner"].dir / f"fit_{run}.fit"
     path.write_text(f"# {run} at corner {ctx['corner'].name}: measured by the loop bench in this folder\n"
                     + fit_text(fields))
@@ -973,7 +1037,8 @@ def model_compare(ctx, run, r, trace, first, key, fitted=None, last_conversion=N
         if fitted is not None and ctx["thresholds"]:
             if last_conversion is None:
                 raise BenchError(f"{run}: the thresholds' offset needs the last conversion before the step")
-            fitted = dict(fitted, thresholds=threshold_offset(ctx, r, fitted, last_conversion, binary, run, **stimulus))
+            thresholds, memory = threshold_offset(ctx, r, fitted, last_conversion, binary, run, **stimulus)
+            fitted = dict(fitted, thresholds=thresholds, memory=memory)
         fit = write_fit(ctx, run, r, fitted)
         table = compare.run_model(fit, cycles=CYCLES + 1, model=binary, start_rise=START, **stimulus)
         model = [table[k][key] for k in range(CYCLES + 1)]
@@ -984,6 +1049,16 @@ def model_compare(ctx, run, r, trace, first, key, fitted=None, last_conversion=N
     for k in range(CYCLES + 1):
         say(f"{run}: cycle {k:2d}: transistors {trace[k] * scale:.6f}, model {model[k] * scale:.6f} {unit}")
     return err
+
+
+def model_tdc(ctx):
+    """What the model's TDC and DCO take from decks other than the run at this corner: the 52
+    thresholds at x = 0 (tdc_thresholds), the dither's four delays from the trim deck
+    (dither_delays) and the fine bank's slope about the lock code (fit_kdco)."""
+    corner, (ds, df) = ctx["corner"], ctx["codes"][3:5]
+    ctx["thresholds"] = tdc_thresholds(corner, ds, df)
+    ctx["dth_delays"] = dither_delays(ctx["trim"], ctx["lsb_ps"])
+    ctx["kdco_fit"] = fit_kdco(ctx)
 
 
 def main():
@@ -1001,7 +1076,7 @@ def main():
     say(f"fit: phase step {step_ck * 1e12:.3f} ps at REF_CK (the source's {STEP_A * 1e12:.0f} ps through the pad and "
         f"buffer alone, deck refbuf_step: cycle 6's edge against the mean period of cycles 0 to 5)")
     if "tdc" not in behavioural:
-        ctx["thresholds"] = tdc_thresholds(corner, *ctx["codes"][3:5])
+        model_tdc(ctx)
     r = run_loop(ctx, "run_a", step=(step_at, STEP_A))
     e = r["errors"]
     say(f"run_a: REF_CK's step in the run {m.reference_step(r['ref'][:7], 5) * 1e12:.3f} ps (a check of refbuf_step's)")
@@ -1033,7 +1108,7 @@ def main_b():
     t0 = ctx["t0"]
     step_at = t0 + 2 * T_REF + T_REF / 4          # a quarter period after cycle 2's REF_CK edge (the model: --step-at 2.25)
     if "tdc" not in behavioural:
-        ctx["thresholds"] = tdc_thresholds(corner, *ctx["codes"][3:5])
+        model_tdc(ctx)
     # the DCO frequency of cycle k is its mean from FB edge k to k + 1 (as the model's): cycle 10's
     # needs FB edge 11, so run B runs one cycle longer than run A
     r = run_loop(ctx, "run_b", fstep=(step_at, STEP_B_PPM), cycles=CYCLES + 1)

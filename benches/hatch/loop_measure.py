@@ -340,6 +340,76 @@ def within_factor(what, value, expected, factor=2.0):
     return ratio
 
 
+def fine_slope(code_a, f_a, code_b, f_b):
+    """The fine bank's slope (Hz a code, positive: the frequency falls as the code rises) between
+    two decks at fine codes code_a and code_b (either order) and their frequencies (Hz). Equal
+    codes, a frequency that rises with the code or garbled values raise BenchError."""
+    _finite("fine slope", [code_a, f_a, code_b, f_b])
+    if code_a == code_b:
+        raise BenchError(f"fine slope: both decks at fine code {code_a}")
+    slope = (f_a - f_b) / (code_b - code_a)
+    if not slope > 0:
+        raise BenchError(f"fine slope: {f_a:.6g} Hz at fc = {code_a} and {f_b:.6g} Hz at fc = {code_b}: the frequency "
+                         "does not fall as the code rises")
+    return slope
+
+
+def trim_matches(grid, thresholds, delays, memory, conversions, decode, configurations=4):
+    """Rows for nearest_match_offset from real conversions of the whole TDC outside the run (the
+    trim deck's): conversions [(x_ps, dth, word, last word)], word and last word the 52 decisions
+    of the conversion and of the one before it. At each offset g of grid the model's TDC reads
+    q_i = 1 when x - delays[dth] < thresholds[i] + g + memory / 2 (after a 1) or - memory / 2
+    (after a 0); one row a conversion and configuration, true where decode(q, configuration) is
+    decode(word, configuration), as the logic reads it. Garbled or unequal inputs raise."""
+    grid = _ascending("grid", grid)
+    thresholds = _finite("thresholds", thresholds)
+    _finite("dither delays", delays)
+    _finite("memory", [memory])
+    if len(delays) != 4 or memory < 0:
+        raise BenchError(f"trim rows: {len(delays)} dither delays, memory {memory!r} (four delays, a memory >= 0)")
+    rows = []
+    for k, (x, dth, word, last) in enumerate(conversions):
+        _finite(f"trim conversion {k}", [x])
+        if dth not in (0, 1, 2, 3) or len(word) != len(thresholds) or len(last) != len(thresholds):
+            raise BenchError(f"trim conversion {k}: dither {dth!r}, {len(word)} and {len(last)} decisions for "
+                             f"{len(thresholds)} thresholds")
+        x_eff = x - delays[dth]
+        for c in range(configurations):
+            seen = decode(list(word), c)
+            rows.append([decode([x_eff < t + g + (0.5 if b else -0.5) * memory for t, b in zip(thresholds, last)], c)
+                         == seen for g in grid])
+    return rows
+
+
+def memory_choice(fits):
+    """The comparators' memory and the thresholds' offset from {memory: (lo, hi, worst)}, each the
+    offset window that nearest_match_offset found with that memory: among the memories whose worst
+    distance is the least, those whose window is the widest, and of them the least memory (the
+    least the decisions need); the offset is the middle of its window. Returns (memory, offset,
+    (lo, hi, worst)). An empty or garbled table raises."""
+    if not fits:
+        raise BenchError("memory fit: no memories tried")
+    for h, w in fits.items():
+        _finite("memory fit", [h, *w])
+        if w[1] < w[0] or w[2] < 0 or h < 0:
+            raise BenchError(f"memory fit: memory {h!r} with window {w!r}")
+    least = min(w[2] for w in fits.values())
+    widest = max(w[1] - w[0] for w in fits.values() if w[2] == least)
+    h = min(h for h, w in fits.items() if w[2] == least and w[1] - w[0] == widest)
+    lo, hi, worst = fits[h]
+    return h, (lo + hi) / 2, (lo, hi, worst)
+
+
+def model_fb_offset(first_error, d_settled, d_first):
+    """t_FB - t_REF at cycle 0 (s) for a model whose FB follows its DCO edge by the settled divider
+    delay d_settled from the first cycle: the run's own first_error, whose FB came d_first after
+    its DCO edge, moved by d_settled - d_first."""
+    _finite("model FB offset", [first_error, d_settled, d_first])
+    if d_settled < 0 or d_first < 0:
+        raise BenchError(f"model FB offset: a divider delay below zero ({d_settled!r}, {d_first!r})")
+    return first_error + d_settled - d_first
+
+
 def nearest_match_offset(grid, matches):
     """The thresholds' common offset that puts the model's conversions nearest the transistors':
     matches[k][i] is true when the model at offset grid[i] reads conversion k as the transistors

@@ -39,7 +39,7 @@ const std::set<std::string> known = {
     "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "tau_s_ps", "tau_f_ps",
     "thresholds_ps", "cmp_offset_ps", "t_dth_ps", "ds", "df", "preload",
     "dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "ref_jitter_fs", "tdc_noise_ps", "div_jitter_fs", "clk_jitter_fs",
-    "line_s_ps", "line_f_ps", "zero_x_ps", "restart_delay_ps"};
+    "line_s_ps", "line_f_ps", "zero_x_ps", "restart_delay_ps", "cmp_memory_ps"};
 
 struct Fields {
   std::string name;
@@ -217,6 +217,7 @@ Fit Fit::parse(const std::string& text, const std::string& name) {
   };
   fit.ref_jitter = optional_rms("ref_jitter_fs", 1e-15);
   fit.tdc_noise = optional_rms("tdc_noise_ps", 1e-12);
+  fit.cmp_memory = optional_rms("cmp_memory_ps", 1e-12);
   fit.div_jitter = optional_rms("div_jitter_fs", 1e-15);
   fit.clk_jitter = optional_rms("clk_jitter_fs", 1e-15);
   if (f.value.count("dco_pn_1mhz_dbc")) {

@@ -297,7 +297,7 @@ class Divider {
 class Tdc {
  public:
   Tdc(const Fit& fit, uint64_t seed)
-      : fit_(fit), ds_(fit.ds), df_(fit.df), dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), rng_(seed, stream_tdc) {
+      : fit_(fit), ds_(fit.ds), df_(fit.df), dth_delay_(fit.dth_delay), sigma_(fit.tdc_noise), memory_(fit.cmp_memory), rng_(seed, stream_tdc) {
     sort(fit.threshold);
   }
   // the lines' codes of the conversions from now on
@@ -309,6 +309,18 @@ class Tdc {
   }
   uint64_t q(double t_fb_ref, int dth) {
     const double x = t_fb_ref - dth_delay_[dth & 3];
+    if (memory_ > 0) {
+      // each comparator's latch holds its last decision: its threshold sits memory/2 above
+      // its own after a 1, memory/2 below after a 0
+      uint64_t q = 0;
+      for (int j = 0; j < n_cmp; ++j) {
+        const int i = order_[j];
+        const double t = sorted_[j] + ((last_ >> i & 1) ? 0.5 : -0.5) * memory_;
+        if (x + (sigma_ > 0 ? sigma_ * rng_.gauss() : 0.0) < t) q |= uint64_t{1} << i;
+      }
+      last_ = q;
+      return q;
+    }
     if (!(sigma_ > 0)) {
       // first sorted threshold above x: it and all above it read 1
       const int j = static_cast<int>(std::upper_bound(sorted_.begin(), sorted_.end(), x) - sorted_.begin());
@@ -341,6 +353,8 @@ class Tdc {
   std::array<int, n_cmp> order_{};
   std::array<double, 4> dth_delay_;
   double sigma_;
+  double memory_;
+  uint64_t last_ = 0;
   Rng rng_;
 };
 

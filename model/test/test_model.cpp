@@ -166,6 +166,40 @@ void test_open_loop() {
   check(std::fabs(e[0].t_ref - (0.1e-9 + 4 * t_ref)) < 1e-16, "open loop: a rise before 0.2 ns is not counted");
 }
 
+// the comparators' memory (cmp_memory_ps): with x falling 0.9999 ps a cycle, no dither and one
+// configuration, every comparator starts at 0 and turns 1 at x < threshold - memory / 2, so a
+// memory of 6 x 0.9999 ps reads each conversion as the memoryless TDC read the one 3 cycles before
+void test_memory() {
+  hatch::Fit fit = hatch::Fit::read("tests/cases/fit_open_loop.fit");
+  for (auto& w : fit.preload)
+    if (w.first == 0x00) w.second = 0x0050;          // CTRL: bias_en nsel (no dither, no modulator)
+  const auto plain = run(fit, {}, 60);
+  hatch::Fit mem = fit;
+  mem.cmp_memory = 6 * 0.99990e-12;
+  const auto held = run(mem, {}, 60);
+  bool shifted = true;
+  int changes = 0;
+  for (int k = 3; k < 60; ++k) {
+    shifted = shifted && held[k].e_obs == plain[k - 3].e_obs;
+    changes += plain[k].e_obs != plain[k - 1].e_obs;
+  }
+  check(changes >= 3, "memory: the memoryless TDC's reading changes at least 3 times over the ramp (" +
+                          std::to_string(changes) + ")");
+  check(shifted, "memory: with 6 x 0.9999 ps each conversion reads as the memoryless TDC's 3 cycles before");
+  bool never_below = true, once_above = false;
+  for (int k = 0; k < 60; ++k) {
+    never_below = never_below && held[k].e_obs >= plain[k].e_obs;
+    once_above = once_above || held[k].e_obs > plain[k].e_obs;
+  }
+  check(never_below && once_above, "memory: a comparator that last read 0 needs x memory / 2 below its threshold "
+                                   "(the reading lags the falling ramp, never leads it)");
+  const std::string nominal = slurp("tests/cases/fit_nominal.fit");
+  check(std::fabs(hatch::Fit::parse(nominal + "cmp_memory_ps = 6.5\n").cmp_memory - 6.5e-12) < 1e-24,
+        "memory: cmp_memory_ps read in ps");
+  check(has(fit_error(nominal + "cmp_memory_ps = -1\n", true), "cmp_memory_ps"), "memory: a negative memory is refused by name");
+  check(has(fit_error(nominal + "cmp_memory_ps = 6x\n", true), "cmp_memory_ps"), "memory: a garbled memory is refused by name");
+}
+
 // the divider: N from div_sel as sampled in the count (DR-6)
 void test_divider() {
   // integer mode, nsel = 0: N = 31, and at 3.1 GHz FB keeps its phase
@@ -862,6 +896,7 @@ int main() {
   try {
     test_fit_file();
     test_open_loop();
+    test_memory();
     test_divider();
     test_phase_step();
     test_freq_step();

@@ -60,6 +60,7 @@ struct Fit {
   double dco_flicker_corner = 0;         // Hz where its 1/f^3 part meets the 1/f^2 part
   double ref_jitter = 0;                 // s rms a REF_CK edge, source and buffer, white
   double tdc_noise = 0;                  // s rms a comparator and conversion, referred to x
+  double cmp_memory = 0;                 // s: a comparator's threshold after it read 1 less after it read 0
   double div_jitter = 0;                 // s rms a FB edge, prescaler and counters, white
   double clk_jitter = 0;                 // s rms a clk_adc edge, clkdiv2 and clkbuf, white over 0..f_clk / 2
 

@@ -20,7 +20,7 @@ compared cycle by cycle.
 | `Dco` | f_dco(cb, fc) = f_dco0 - kdco_hz (fc - fc0) - kcb_hz (cb - cb0); phi_dco(t) = phi_dco(t0) + f_dco (t - t0), codes constant between events; at each REF_CK rise the phase takes the kick of `DcoNoise` over the cycle |
 | `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
 | `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB rises. Restart (DR-25): from the REF_CK rise that raises the logic's restart no count ends (prescaler in its load state, o low; counters in count 0, FB high, mc = not div_sel; fbcnt steps once if FB was low, counts 4 to 6, 19 or more DCO cycles into the count, and then holds); released at rise t_rel, the first DCO edge after t_rel + restart_delay (e0) sees the release, the prescaler's output rises at e(3 + mc) and takes the counters to count 1, and counts 1 to 6 take 26 + div_sel cycles: with mc = 1 - div_sel, FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 31) + div_delay at N = 31 and 32 alike (a count of N begun at the virtual edge e(mc - 2), its div_sel sampled 20 cycles in), one REF period after t_rel near 3.2 GHz; counts of N from there |
-| `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); under cal_zero x = zero_x - d[dth] (the zero-input mux); q[i] = 1 when x + n_i < threshold[i], n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py` at the fit's ds, df; at the logic's ds, df: threshold[i] + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)) from the line tables, re-sorted only when a code changes; the codes and cal_zero of a conversion are the logic's after the rise that starts it; t_fb is the FB edge nearest the REF_CK rise |
+| `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); under cal_zero x = zero_x - d[dth] (the zero-input mux); q[i] = 1 when x + n_i < threshold[i] (+ h/2 when comparator i last read 1, - h/2 when it last read 0: the latch's memory h, `cmp_memory_ps`), n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py` at the fit's ds, df; at the logic's ds, df: threshold[i] + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)) from the line tables, re-sorted only when a code changes; the codes and cal_zero of a conversion are the logic's after the rise that starts it; t_fb is the FB edge nearest the REF_CK rise |
 | `Output` | the sampling clock's edge near ideal rise k comes o_k late (the output chain, `clk_jitter_fs`): its phase there is phi_dco - f_dco o_k, o_k = clk_jitter sqrt(f_ref / f_clk) g_k with f_clk = f_dco / 2 and g_k white (a white edge jitter spread over 0..f_clk / 2 puts that share in 0..f_ref / 2, where the REF-rate samples hold it all); it is in `dco_cycles` only, not in the loop |
 | `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch, the sequencer's state for the cold start |
 
@@ -188,6 +188,7 @@ one from a dict.
 | `tau_s_ps`, `tau_f_ps` | ps | slow and fast line delays a cell: threshold of (m, n) = m tauS - n tauF |
 | `thresholds_ps` | ps | instead of the two above: 52 thresholds in q order |
 | `cmp_offset_ps` | ps | optional: 52 offsets added to the thresholds, in q order |
+| `cmp_memory_ps` | ps | optional: each comparator's threshold sits this much higher after it read 1 than after it read 0 (the saff's latch holds its last decision); every comparator starts as if it last read 0; left out, none |
 | `t_dth_ps` | ps | start-edge delay of one dither step (LSB/4 by the plan); or four values, the start edge's delays at dth = 0, 1, 2, 3 (the transistor TDC's, rising) |
 | `ds`, `df` | code | delay-line codes at which the thresholds hold; the preload must set them, unless the two tables below are given |
 | `line_s_ps`, `line_f_ps` | code:ps | optional, both or neither: each line's cell delay with every comparator loading against its code, `code:tau` pairs (code 0..511, strictly rising, two or more), e.g. `0:98.1 128:90.2 256:80.0 384:74.9 511:70.3`; linear between pairs, the end segments beyond. With them the thresholds follow the logic's ds, df: threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)); without them a ds or df off the fit's stops the run |
