@@ -423,3 +423,9 @@ a large share; **low** costs margin or clarity.
      - dco_buf widened; ckd rises in ~30 ps (failure 113)
      - crossings row ``div_count_buf``
      - 0 miscounts, seven corners (design runs at 3c3dac4)
+   * - DR-49
+     - the loop's model took the plan's dither steps and no comparator memory; one LSB misread at tt
+     - medium
+     - memory, offset and dither fitted to the loop's TDC; KDCO about the lock code (failure 114)
+     - rows ``model_phase_step``, ``model_freq_step``
+     - 16.25 / 0.31 / 5.07 %; 15.69 / 3.96 / 15.19 % (design runs at f601f1f)

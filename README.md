@@ -81,8 +81,8 @@ reasons.
 | loop_lock_corners | <= 30 ps | 9.03 / 10.91 / 1.70 ps | tt / ss / ff | extracted line, loop run A (design runs loop at af51915) | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; design runs loop at af51915) | met |
 | loop_correction | >= 5 % | 7.47 / 12.08 / 9.86 % | tt / ss / ff | extracted line, loop run A from the trimmed lock point (design runs loop at af51915) | met with the filter's gear (failure 104) |
-| model_phase_step | <= 20 % | 21.22 / 19.53 / 27.45 % | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop run A (design runs loop at af51915) | missed at tt and ff: the conversion after the step read a whole LSB apart by the model and the transistors (failure 105; at tt since failure 113; pending); three recorded attempts on three cycles |
-| model_freq_step | <= 20 % | 2.05 / 31.88 / 20.56 % | tt / ss / ff | model fitted to the run's own cycles before the step, against the extracted line's loop_b run B (design runs loop_b at af51915) | missed at ss and ff: at e7b4ba6 the transistor TDC read a conversion after the step a whole LSB below the model (failure 112; pending), not analysed again at af51915; 3.93 / 17.33 / 19.43 % on the schematic line |
+| model_phase_step | <= 20 % | 16.25 / 0.31 / 5.07 % | tt / ss / ff | model fitted to the run's own cycles before the step and to the loop's own TDC outside the run (the trim deck's real conversions give the dither's four delays and, with the run's conversions before the step, the thresholds' offset and the comparators' memory; two tune decks the fine bank's slope about the lock code), against the extracted line's loop run A (design runs loop at f601f1f) | met (failure 114) |
+| model_freq_step | <= 20 % | 15.69 / 3.96 / 15.19 % | tt / ss / ff | as model_phase_step, against the extracted line's loop_b run B (design runs loop_b at f601f1f) | met (failure 114) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at af51915) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, design runs at af51915) | met |

@@ -788,6 +788,7 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     where its offset is fitted. Pending `hatch:spec:model_phase_step`. model_freq_step, failure
     102's row, reads 3.93 / 17.33 / 19.43 % at tt / ss / ff on the gear (met; 3.93 / 18.58 /
     19.43 % at 323c216 before it).
+    Mended by failure 114 (16.25 / 0.31 / 5.07 %, design runs loop at f601f1f).
 
 ## The delay line drawn
 
@@ -845,6 +846,7 @@ were not all run on them. The tap buffers were tried again with failure 90 and t
     composed thresholds within 0.10 LSB at ss, so the loop's sequence of conversions (the dither's
     and the configurations' order, the DCO's edges) is the next place to look. Pending
     `hatch:spec:model_freq_step`.
+    Mended by failure 114 (15.69 / 3.96 / 15.19 %, design runs loop_b at f601f1f).
 
 ## The TDC's mismatch run and the comparator's memory (tried, not applied)
 
@@ -904,4 +906,37 @@ not in main's benches or netlists.
     (27.84 us; the restart's delay moved with it), model_freq_step 2.05 / 31.88 / 20.56 %, and
     model_phase_step 21.22 % at tt (16.76 before): the model read conversion 6 at -70.06 ps as
     -19 LSB/4 and reads -23, the transistors' reading, from -70.10 ps, so the conversion lies on
-    one of its thresholds (failure 105's cause; pending).
+    one of its thresholds (failure 105's cause; mended by failure 114).
+
+## The model's TDC against the transistor loop
+
+114. **The model's TDC left out the comparators' memory and the dither's real steps**
+    (model_phase_step 21.22 / 19.53 / 27.45 % and model_freq_step 2.05 / 31.88 / 20.56 % at tt /
+    ss / ff, design runs at af51915). Four faults of the loop benches' fit, each shown on the
+    runs' own folders:
+    the model took the plan's dither steps, 3.77 / 7.53 / 11.30 ps at tt, where the trim deck's
+    real conversions move the 52 thresholds by 3.29 / 6.40 / 10.63 ps (4.10 / 7.92 / 12.92 at
+    ss, 2.99 / 5.61 / 9.12 at ff); the saff's latch holds its last decision (failure 111), so
+    one common offset read every conversion before the step at no offset at ss and ff (the best
+    within 1.75 and 1.25 ps); the tune's KDCO came from fc = 127 to 64 (114.1 kHz a code at tt)
+    where the step moves fc from 143 to 165 (110.8 over the lock code +- 32); and the model's FB
+    kept the settled divider delay from cycle 0, whose own FB came 0.26 ps sooner after its DCO
+    edge at tt, so every cycle after it sat 0.2 to 0.35 ps early. With the conversion after
+    the step read right and the tune's KDCO, tt read +21.63 % (the model rerun on the run's folder).
+    Tried: the dither from taps-only decks, each at its own dth from the operating point (3.48 /
+    7.30 / 11.81 ps at tt: the dither's switched caps start settled there, and the loop switches
+    them 5 ns before each start edge); the memory of a lone saff with the taps' ramps, two
+    decisions 10 ns apart at 1 ps steps (3.0 / 5.0 / 1.0 ps at tt / ss / ff; the TDC's own
+    decisions need 5 ps or more at ss, as the saff's taps are driven by the line's cells, not
+    ideal sources; 2.6 minutes a corner). At tt a real-edge probe of the whole TDC put the
+    comparator that decides conversion 6 (q6 at dth = 3, after a 0) between -70.6 and -69.8 ps,
+    where the loop read it at -69.85 ps: only a fit of the loop's own decisions reads it.
+    Fix (f601f1f): the dither's four delays from the trim deck's real conversions; the
+    thresholds' offset and the comparators' memory (each threshold memory / 2 up after a 1,
+    down after a 0; `cmp_memory_ps`) fitted together on the run's conversions before the step
+    and the trim deck's four real conversions in each configuration, the least memory whose
+    offset window is the widest (0 / 8 / 4 ps at tt / ss / ff); the model's KDCO from two tune
+    decks at the lock code +- 32 (NORM keeps the tune's); cycle 0's phase from its DCO edge.
+    model_phase_step 16.25 / 0.31 / 5.07 %, model_freq_step 15.69 / 3.96 / 15.19 % (design runs
+    loop and loop_b at f601f1f); the transistor runs' rows unchanged. The pll bench's model
+    (spur, jitter, coldstart, mode switch) is not fitted this way and keeps no memory.
