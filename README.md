@@ -54,7 +54,8 @@ Each row of the specification's table, its limit, the figure, where it comes fro
 that made it. Every figure below was read again by the CI run of `.ci/run` on a clean clone of
 commit ed436c8 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores, 64.1 minutes; SIGNOFF OPEN for hatch with every failure pending, SIGNOFF PASS for
-vdl_line); each row names the design runs that first made it, which that CI run matched. The
+vdl_line); each row names the design runs that first made it, which that CI run matched; the
+rows model_phase_step and model_freq_step were read again by the CI run at dce222c. The
 CI run at e842a54 made the rows on the schematic line that this one replaced, still quoted where a
 row compares. The delay line is drawn (`layout/`) and both configurations simulate its extracted
 netlist: the rows of the TDC, the pll and the loop name it as the extracted line, the other blocks
@@ -124,8 +125,8 @@ signoff extract and the fingers' merge) takes under a minute before sign-off.
 | clkout | tt ss ff | 30 each | 0.4 to 0.7 |
 | divsel | tt ss ff | 1 | 12 / 12 / 14 |
 | pll | tt ss ff | 1 | 14 / 14 / 17 |
-| loop (run A) | tt ss ff | 1 | 28 / 24 / 39 with its preparation |
-| loop_b (run B) | tt ss ff | 1 | 28 / 25 / 42 with its preparation |
+| loop (run A) | tt ss ff | 1 | 28 / 24 / 39 with its preparation (25 / 22 / 34 in the CI run at dce222c) |
+| loop_b (run B) | tt ss ff | 1 | 28 / 25 / 42 with its preparation (26 / 23 / 33 in the CI run at dce222c) |
 | rtl (no corner) | - | - | 0.5 |
 | fault loss_ignores_saturation | - | - | 1.4 |
 | fault coarse_bit4_oversized (dco bench) | tt ss ff | 1 | as dco |
@@ -167,6 +168,10 @@ tdc bench with the transfer check (34.5 against 30) and divsel (37.3 against 30)
 (pending `loop-run-time`, `pll-bench-time`, `tdc-ci-line`, `divsel-bench-time`). The CI run at 1737b53
 (the divbuf bench driven by the tank, outside CI; the same rows' figures) took 60.6 minutes on 8
 cores and 335.4 core-minutes, hatch SIGNOFF OPEN with every failure pending, vdl_line SIGNOFF PASS.
+The CI run at dce222c (the loop benches' model fit of failure 114) took 56.3 minutes on 8 cores and
+327.5 core-minutes, hatch SIGNOFF OPEN with every failure pending, vdl_line SIGNOFF PASS; it read
+model_phase_step and model_freq_step as the design runs at f601f1f did, and loop and loop_b took
+25 / 22 / 34 and 26 / 23 / 33 minutes at tt / ss / ff from their run folders' times.
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
