@@ -546,11 +546,16 @@ class MemoryChoice(unittest.TestCase):
         self.assertEqual(m.memory_choice(dict(reversed(list(self.SS.items())))), (8, 18.0, (16.5, 19.5, 0.0)))
 
     def test_a_wider_window_with_a_worse_distance_loses(self):
-        fits = {0: (0.0, 10.0, 0.25), 3: (1.0, 2.0, 0.0)}
+        fits = {0: (0.0, 10.0, 0.25), 3: (1.0, 2.0, 0.0), 6: (1.0, 1.5, 0.0)}
         self.assertEqual(m.memory_choice(fits), (3, 1.5, (1.0, 2.0, 0.0)))
 
     def test_every_memory_alike_takes_none(self):
         self.assertEqual(m.memory_choice({h: (11.0, 13.0, 0.0) for h in range(5)})[:2], (0, 12.0))
+
+    def test_a_choice_at_the_largest_memory_tried_fails(self):
+        with self.assertRaises(BenchError):
+            m.memory_choice({0: (1.0, 2.0, 0.5), 4: (1.0, 2.0, 0.25), 8: (1.0, 3.0, 0.0)})
+        self.assertEqual(m.memory_choice({8: (1.0, 3.0, 0.0)})[0], 8)
 
     def test_garbled_fails(self):
         for fits in ({}, {0: (2.0, 1.0, 0.0)}, {0: (1.0, 2.0, -1.0)}, {-1: (1.0, 2.0, 0.0)},

@@ -386,7 +386,8 @@ def memory_choice(fits):
     offset window that nearest_match_offset found with that memory: among the memories whose worst
     distance is the least, those whose window is the widest, and of them the least memory (the
     least the decisions need); the offset is the middle of its window. Returns (memory, offset,
-    (lo, hi, worst)). An empty or garbled table raises."""
+    (lo, hi, worst)). An empty or garbled table raises, and so does a choice at the largest memory
+    tried when a smaller one was tried too: the memories tried did not bracket it."""
     if not fits:
         raise BenchError("memory fit: no memories tried")
     for h, w in fits.items():
@@ -396,6 +397,8 @@ def memory_choice(fits):
     least = min(w[2] for w in fits.values())
     widest = max(w[1] - w[0] for w in fits.values() if w[2] == least)
     h = min(h for h, w in fits.items() if w[2] == least and w[1] - w[0] == widest)
+    if len(fits) > 1 and h == max(fits):
+        raise BenchError(f"memory fit: the choice is the largest memory tried ({h!r} ps): widen the memories tried")
     lo, hi, worst = fits[h]
     return h, (lo + hi) / 2, (lo, hi, worst)
 

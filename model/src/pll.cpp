@@ -289,6 +289,7 @@ class Divider {
 // q[i] = 1 when x < threshold[i]; q reaches the logic at the REF_CK fall (retiming flops).
 // Under cal_zero the zero-input mux gives x = zero_x - dth_delay[dth] whatever FB does.
 // Comparator noise: each comparator reads x + n_i, n_i white, tdc_noise rms.
+// Comparator memory (cmp_memory): each threshold moves memory/2 toward its comparator's last decision.
 // Delay-line codes: threshold_i(ds, df) = threshold_i + m_i (tauS(ds) - tauS(fit.ds))
 // - n_i (tauF(df) - tauF(fit.df)), tauS, tauF from the fit's tables (thresholds_at), taken
 // again only when a code changes.
