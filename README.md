@@ -165,15 +165,16 @@ faults, all caught), vdl_line SIGNOFF PASS; the longest jobs were loop_b and loo
 39 minutes, over the plan's 35 a run). By the plan's CI table the loop benches take 184.3
 core-minutes against 240 and pll 44.7 against 45 (16.9 minutes at ff against 15 a run), while the
 tdc bench with the transfer check (34.5 against 30) and divsel (37.3 against 30) are over theirs
-(pending `pll-bench-time`, `tdc-ci-line`, `divsel-bench-time`; the loop benches were within theirs in
-the CI run at dce222c, below). The CI run at 1737b53
+(pending `loop-run-time`, `pll-bench-time`, `tdc-ci-line`, `divsel-bench-time`). The CI run at 1737b53
 (the divbuf bench driven by the tank, outside CI; the same rows' figures) took 60.6 minutes on 8
 cores and 335.4 core-minutes, hatch SIGNOFF OPEN with every failure pending, vdl_line SIGNOFF PASS.
 The CI run at dce222c (the loop benches' model fit of failure 114) took 56.3 minutes on 8 cores and
 327.5 core-minutes, hatch SIGNOFF OPEN with every failure pending, vdl_line SIGNOFF PASS; it read
 model_phase_step and model_freq_step as the design runs at f601f1f did, and loop and loop_b took
-25 / 22 / 34 and 26 / 23 / 33 minutes at tt / ss / ff from their run folders' times, within the
-plan's 35 a run (33.7 and 32.5 at ff).
+25 / 22 / 34 and 26 / 23 / 33 minutes at tt / ss / ff from their run folders' times. The CI run
+at 2fec689 (the same benches) took 57.4 minutes and 324.7 core-minutes, with the same signoff
+results and model figures; loop_b at ff took 35.4 minutes there, over the plan's 35 a run
+(pending `loop-run-time`).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 
