@@ -1292,6 +1292,54 @@ module tb_hatch;
     line_on = 1'b0; KC = 1.0;
   endtask
 
+  // SR-3, SR-4: after a cold start to ready at N = 32 (seq_en kept at 1), the wanted ratio to
+  // 31 + 1/64, across 31.5, for 5000 cycles and back to N = 32 for 5000: the running ratio ramps
+  // from where it is. Lock is held (no 8 cycles in a row beyond 12 LSB or at an end code) and
+  // the DCO stays within 3.10..3.20 GHz, both ways; each way ends at its ratio, locked.
+  task automatic watch_switch(input int cycles, inout int run_max, inout real fmin, inout real fmax);
+    int run_now = 0;
+    for (int i = 0; i < cycles; i++) begin
+      @(posedge ref_ck); #0.2;
+      if (dut.sat_loop === 1'b1 || dut.e_loop > 11'sd192 || dut.e_loop < -11'sd192) run_now++;
+      else run_now = 0;
+      if (run_now > run_max) run_max = run_now;
+      if (f_dco < fmin) fmin = f_dco;
+      if (f_dco > fmax) fmax = f_dco;
+    end
+  endtask
+
+  task automatic t_switch_across_half();
+    int n = 0, run_in = 0, run_out = 0;
+    real fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
+    bit ok_in, ok_out;
+    line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
+    seq_start(1'b1, 12.3, 314, 282);
+    while (ready !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+    bus_write(A_KFRAC, 16'd1);
+    ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
+    bus_write(A_CTRL, ctrl_now);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    watch_switch(5000, run_in, fmin_in, fmax_in);
+    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == 6'd1 &&
+            run_in < 8 && fmin_in >= 3.099e9 && fmax_in <= 3.201e9;
+    $display("# switch after a cold start, N = 32 -> 31 + 1/64: ready after %0d cycles; %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; k_run %0d, frac_on %b, lock %b, cb %0d",
+             n, run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, cb);
+    report("switch_across_half_in", ok_in, $sformatf("%0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, k_run %0d frac_on %b lock %b ready %b",
+           run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, ready));
+    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    watch_switch(5000, run_out, fmin_out, fmax_out);
+    ok_out = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b0 && div_sel === 1'b1 &&
+             run_out < 8 && fmin_out >= 3.099e9 && fmax_out <= 3.201e9;
+    $display("# and back to N = 32: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; frac_on %b, div_sel %b, lock %b, cb %0d",
+             run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, cb);
+    report("switch_across_half_out", ok_out, $sformatf("%0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, frac_on %b div_sel %b lock %b ready %b",
+           run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, ready));
+    stop_loop();
+    line_on = 1'b0;
+  endtask
+
   // sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
@@ -1337,6 +1385,7 @@ module tb_hatch;
     t_cold_start(1'b0, 7.6, 0.890, 0.991, -0.3, 5.0, "_n31");  // N = 31, fast corner
     t_cal_fail();
     t_cal_sweep();
+    t_switch_across_half();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);
