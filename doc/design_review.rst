@@ -429,3 +429,9 @@ a large share; **low** costs margin or clarity.
      - memory, offset and dither fitted to the loop's TDC; KDCO about the lock code (failure 114)
      - rows ``model_phase_step``, ``model_freq_step``
      - 16.25 / 0.31 / 5.07 %; 15.69 / 3.96 / 15.19 % (design runs at f601f1f)
+   * - DR-50
+     - after a cold start, a wanted ratio across 31.5 jumped N 32 to 31; lock lost, DCO to 3.30 GHz
+     - high
+     - the idle accumulator ramps from the integer side it last reached (failure 115)
+     - logic bench ``switch_across_half_in``, ``_out``
+     - pass, 0 cycles beyond 12 LSB, DCO 3.1013..3.2000 GHz (design run rtl)

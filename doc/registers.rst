@@ -312,8 +312,10 @@ reaches the loop at the second ``ref_ck`` rising edge after the ``pclk`` edge th
 (the accumulator and the held fc and cb then; the filter and the lock detector, which take
 it with the error of the conversion before, at the rise after: the first fc update comes a
 further rise later, from the conversion made at the rise before loop_en reached the loop).
-All other fields are quasi-static: write them while the loop is held, or, for canc_en,
-canc_lms, band_auto, KN, BSTEP and OFFS, while no mode switch is under way.
+nsel sets a held loop's ratio at once, and reaches the sequencer's wanted ratio through the
+same synchronisers, with seq_en. All other fields are quasi-static: write them while the loop
+is held, or, for canc_en, canc_lms, band_auto, KN, BSTEP and OFFS, while no mode switch is
+under way.
 
 Fixed point in the loop
 -----------------------
@@ -376,7 +378,11 @@ gets a band step (cb by one, fc preset by BSTEP), so the DCO moves monotonically
 3.10..3.20 GHz and no trial band is run on the live clock (SR-4). With band_auto = 0 the
 ramp waits at the last ratio that fits, with STATUS.pending set; a band step needed past
 cb = 0 or 31 sets band_fail. With the loop held the ratio is taken at once. frac_on is high
-while the ratio is fractional.
+while the ratio is fractional. After a cold start, with CTRL.seq_en kept at 1, the wanted
+ratio follows frac_en, KFRAC and nsel as written, and the running ratio ramps from where it
+is to any of them, across 31.5 too (31 + 1/64 and back to 32 in the logic bench's
+``switch_across_half_in`` and ``_out``); without the sequencer, nsel is written with the loop
+held.
 
 Cold start (sequencer)
 ----------------------

@@ -5,6 +5,7 @@ module frac_acc (
     input  logic        en,        // CTRL.frac_en, synchronised: fractional mode wanted
     input  logic [ 5:0] k,         // KFRAC, 1..63 (regs refuses 0)
     input  logic        nsel,      // integer mode: 0 -> N = 31, 1 -> N = 32
+    input  logic        follow,    // nsel is taken at once (the registers'): else it ramps while running
     input  logic [ 7:0] fc,        // the fine code registered at the next rise, for the room a ratio step needs
     input  logic        hold,      // a band step is under way from the next rise
     output logic        div_sel,   // 1 -> N = 32
@@ -32,20 +33,24 @@ module frac_acc (
   // band is run (SR-4). The period after the step edge still runs at the old ratio; sw is
   // high in the cycle after it, so the PI filter steps fc at the next edge, with the new one.
   // While the loop is held (run = 0) the ratio takes the wanted value at the next acc = 32.
-  // Integer mode: acc held at 32, div_sel = nsel at once, with no REF edge needed: the
-  // counters sample div_sel mid-count, so the ratio is set from the register write on,
-  // before the logic's reset synchroniser has seen any REF edge. nsel is written with the
-  // loop held; it is not ramped.
+  // Integer mode: acc held at 32. With the loop held, div_sel = nsel at once, with no REF
+  // edge needed: the counters sample div_sel mid-count, so the ratio is set from the register
+  // write on, before the logic's reset synchroniser has seen any REF edge; the registers'
+  // nsel is written with the loop held (follow = 1) and is not ramped. The sequencer's nsel
+  // follows its wanted ratio (follow = 0): with the loop running the integer side is n_run,
+  // the one the ramp last reached, so a wanted ratio across 31.5 ramps from there.
   logic       carry;
   logic [5:0] acc, k_run, r1;
   logic [6:0] want, cur, next, nxt;  // ratios in 1/64 above 31: 0..64
   logic       nxt_frac;
   logic       sel_q, drain;     // sel_q holds a fractional carry while drain = 1
+  logic       n_run, n_int;     // integer side while running; in effect
   logic       change, up, room;
 
   always_comb begin
+    n_int   = (run && !follow) ? n_run : nsel;
     want    = en ? {1'b0, k} : {nsel, 6'd0};
-    cur     = active ? {1'b0, k_run} : {nsel, 6'd0};
+    cur     = active ? {1'b0, k_run} : {n_int, 6'd0};
     change  = want != cur;
     up      = want > cur;
     next    = up ? cur + 7'd1 : cur - 7'd1;
@@ -65,12 +70,15 @@ module frac_acc (
       active       <= 1'b0;
       sel_q        <= 1'b0;
       drain        <= 1'b0;
+      n_run        <= 1'b0;
       r1           <= 6'd32;
       res          <= 6'd32;
       sw           <= 1'b0;
       sw_up        <= 1'b0;
     end else begin
-      sel_q <= active ? carry : nsel;
+      sel_q <= active ? carry : n_int;
+      if (!run || follow) n_run <= nsel;
+      else if (go && !nxt_frac) n_run <= nxt[6];
       drain <= active;
       r1    <= acc;
       res   <= r1;
@@ -86,5 +94,5 @@ module frac_acc (
         {carry, acc} <= {1'b0, 6'd32};
     end
 
-  assign div_sel = drain ? sel_q : nsel;
+  assign div_sel = drain ? sel_q : n_int;
 endmodule

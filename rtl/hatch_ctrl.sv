@@ -76,7 +76,7 @@ module hatch_ctrl (
   logic [ 4:0] cb_reg;
   logic [ 7:0] fc_q;
   logic        pending;           // a ratio change is under way or waiting
-  logic        run, frac_run;                 // loop_en, frac_en in the ref_ck domain
+  logic        run, frac_run, nsel_run;       // loop_en, frac_en, nsel in the ref_ck domain
   logic signed [7:0] e_q;
   logic signed [4:0] code;                    // also in e_q
   logic signed [4:0] code_q;                  // code of the conversion in e_c and e_obs
@@ -125,8 +125,9 @@ module hatch_ctrl (
       .canc_en, .canc_lms, .band_auto, .kn, .bstep, .cg, .offs(offs_reg),
       .flags({ready, cal_fail, pending, band_fail, lock_lost, lock, frac_on}), .busy(s_busy), .cg_run);
 
-  sync2 #(.WIDTH(3)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({seq_en, frac_en, loop_en}),
-                             .q({s_go, frac_run, loop_run}));
+  // nsel also enters raw (nsel_want): a held loop's ratio follows the register write at once
+  sync2 #(.WIDTH(4)) u_sync (.clk(ref_ck), .rst_n(rst_ref_n), .d({seq_en, frac_en, loop_en, nsel}),
+                             .q({s_go, frac_run, loop_run, nsel_run}));
 
   // the sequencer's settings while it owns the loop, else the registers'
   always_comb begin
@@ -160,7 +161,7 @@ module hatch_ctrl (
   cfg_dsm u_dsm (.clk(ref_ck), .rst_n(rst_ref_n), .en(dsm_eff), .cfg_fixed(cfg_eff), .cfg);
 
   seq u_seq (.clk(ref_ck), .rst_n(rst_ref_n), .go(s_go),
-             .want(frac_run ? {1'b0, kfrac} : {nsel, 6'd0}), .lock, .pending, .i_fc(i_q88),
+             .want(frac_run ? {1'b0, kfrac} : {nsel_run, 6'd0}), .lock, .pending, .i_fc(i_q88),
              .bs_done, .cal_done(c_done), .cal_fail(c_fail), .own, .run(s_run), .frac(s_frac),
              .k(s_k), .nsel(s_nsel), .bs_start, .cal_start_d(cd_start), .cal_start_t(ct_start),
              .calm, .trim, .trimmed, .kn_ok, .kn(s_kn), .norm(s_norm), .busy(s_busy), .ready,
@@ -177,7 +178,7 @@ module hatch_ctrl (
 
   tdc_decode u_dec (.n8(n8_r), .dth(dth_r), .code, .e_q, .sat);
 
-  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_want), .k(k_want), .nsel(nsel_want), .fc(fc_d),
+  frac_acc u_acc (.clk(ref_ck), .rst_n(rst_ref_n), .run, .en(frac_want), .k(k_want), .nsel(nsel_want), .follow(!own_r), .fc(fc_d),
                   .hold(busy_d), .div_sel, .active(frac_on), .res, .go, .sw, .sw_up, .room_up,
                   .room_dn, .pending);
 
@@ -243,7 +244,7 @@ module hatch_ctrl (
       room_dn_q <= room_dn;
       trim_q2   <= trim_q;
       // the sequencer's settings a cycle late: its state's decode stays off the loop's paths
-      own_r    <= own;
+      own_r    <= own && s_go;                     // handed back with the wanted ratio's change
       s_run_r  <= s_run;
       s_frac_r <= s_frac;
       s_nsel_r <= s_nsel;

@@ -83,7 +83,7 @@ module tb_equiv;
     while (x >= 0.5 * TREF / LSB) x = x - TREF / LSB;
     while (x < -0.5 * TREF / LSB) x = x + TREF / LSB;
     if ($urandom_range(0, 499) == 0) x = x + real'($urandom_range(0, 48)) - 24.0;
-    if ($test$plusargs("trace") && cycles < 3000 && cycles % 25 == 0) $display("# t %0d x %.2f fc %0d cb %0d n %0d run %b ctrl %h ffree %.4g e_c %0d norm %h fcb %h fc %0d/%0d/%0d i %h", cycles, x, fc_m, cb_m, n_m, ref0.run, ref0.u_regs.ctrl, f_free, ref0.e_c, ref0.norm_eff, ref0.fc_base_eff, fc_r, ref0.u_pi.fc_reg, ref0.u_pi.fc_next, ref0.u_pi.i_reg);
+    if ($test$plusargs("trace") && cycles < 3000 && cycles % 25 == 0) $display("# t %0d x %.2f fc %0d cb %0d n %0d run %b ctrl %h ffree %.4g e_c %0d norm %h fcb %h fc %0d/%0d/%0d i %h", cycles, x, fc_m, cb_m, n_m, ref0.run, ref0.u_regs.ctrl, f_free, ref0.e_c, ref0.norm, ref0.fc_base_eff, fc_r, ref0.u_pi.fc_reg, ref0.u_pi.fc_next, ref0.u_pi.i_reg);
     w = tdc(x - real'(int'(dth_r)) / 4.0 + noise());
     if ($urandom_range(0, 19) == 0) w[$urandom_range(0, 51)] ^= 1'b1;
     if ($urandom_range(0, 199) == 0) w = {$urandom, $urandom};

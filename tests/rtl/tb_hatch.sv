@@ -117,7 +117,7 @@ module tb_hatch;
   logic [5:0] a_k = 6'd1;
   logic       a_active, a_go, a_sw, a_sw_up, a_room_up, a_room_dn;
   logic [5:0] a_res;
-  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .run(1'b1), .en(a_en), .k(a_k), .nsel(a_nsel), .fc(8'd128),
+  frac_acc u_frac (.clk(ref_ck), .rst_n(u_rst_n), .run(1'b1), .en(a_en), .k(a_k), .nsel(a_nsel), .follow(1'b1), .fc(8'd128),
                    .hold(1'b0), .div_sel(a_div), .active(a_active), .res(a_res), .go(a_go), .sw(a_sw),
                    .sw_up(a_sw_up), .room_up(a_room_up), .room_dn(a_room_dn), .pending());
 

@@ -940,3 +940,24 @@ not in main's benches or netlists.
     model_phase_step 16.25 / 0.31 / 5.07 %, model_freq_step 15.69 / 3.96 / 15.19 % (design runs
     loop and loop_b at f601f1f); the transistor runs' rows unchanged. The pll bench's model
     (spur, jitter, coldstart, mode switch) is not fitted this way and keeps no memory.
+
+## The mode switch across 31.5 after a cold start
+
+115. **A switch after a cold start jumped N when the wanted ratio crossed 31.5** (the logic
+    bench's `switch_across_half_in` and `_out` at f7b89cf: cold start to ready at N = 32, then
+    31 + 1/64 for 5000 cycles and back; 34 and 104 cycles in a row beyond 12 LSB, the DCO at
+    3.3028 GHz on the way back). Cause: while the sequencer owns the loop, frac_acc takes its
+    nsel, which follows the wanted ratio's side of 31.5 (r0_hi); with the accumulator idle its
+    running ratio was {nsel, 0}, so it moved from 64 to 0 in one cycle and the ramp started
+    from the wrong end. Fix: with the loop running and the sequencer's nsel (follow = 0), the
+    idle accumulator's integer side is n_run, the one the ramp last reached; the registers' nsel
+    is still taken at once (follow = 1). Tried first: n_run for both, which turned the stop
+    write (CTRL = 0: nsel and loop_en at once) into a ramp step, since nsel reaches the loop two
+    cycles before loop_en: four other cases of the bench failed. The sequencer's wanted ratio
+    now takes nsel through the synchroniser with seq_en, and its hand-back (own_r) falls with
+    seq_en, so a write that clears seq_en and changes nsel starts no step. Both cases pass, 0
+    cycles beyond 12 LSB, the DCO 3.1013 to 3.2000 GHz. `tests/rtl/equiv.py` (+nodelay)
+    against f7b89cf without the sequencer: identical over 179,717 cycles. With it (+seq), against
+    a scratch commit of the fix with follow = 1 everywhere, and the episodes counted by a scratch
+    copy of tb_equiv: every differing episode (50 of 200 at seed 1, 73 at seed 3) follows a jump
+    of that reference's ratio (the bench's frac_en toggles during start-up).
