@@ -224,7 +224,7 @@ a large share; **low** costs margin or clarity.
      - high
      - three REF cycles of latency (failures 92, 96): the configuration's 32 comparators counted in four groups of eight in the half cycle after the REF fall and registered at the next rise with the dither, e_c a cycle later, fc the cycle after; the loop benches realigned; q's input delay 5.80 ns from ``tools/retime_clk_q.py`` (0.797 ns after the fall at ss, 125 C). Tried before and not applied: retiming latches closed from the slow line's end (failure 89), the first third-cycle branch ``pipe`` (failure 92). The register-to-register paths are left to the flow
      - ``make logic-timing`` in ``make test`` (fails on a negative q slack); ``make rtl-equiv``; loop benches
-     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; q paths +0.154 / +0.351 ns with the filter's gear (at eb2fde9); loop benches on three cycles from the trimmed lock point with the gear: lock_error 1.53 / 6.58 / 2.94 ps, correction 11.67 / 9.45 / 9.06 %, model_phase_step 16.30 / 1.60 / 28.33 % (a miss at ff, failure 105; pending), model_freq_step 3.93 / 17.33 / 19.43 % at tt / ss / ff (design runs loop and loop_b at eb2fde9)
+     - q paths met at ss: q to the counts +0.541 ns, the counts to e_c +0.347 ns; register to register 26.173 ns, slack -16.615 ns, printed only (``make logic-timing`` at 8404a85; pending ``logic-reg-to-reg``); ``make rtl-equiv`` identical over 179,716 cycles; q paths +0.154 / +0.351 ns with the filter's gear (at eb2fde9), +0.154 / +0.087 ns and register to register 27.811 ns at 263efcb; loop benches on three cycles from the trimmed lock point with the gear: lock_error 1.53 / 6.58 / 2.94 ps, correction 11.67 / 9.45 / 9.06 %, model_phase_step 16.30 / 1.60 / 28.33 % (a miss at ff, failure 105; pending), model_freq_step 3.93 / 17.33 / 19.43 % at tt / ss / ff (design runs loop and loop_b at eb2fde9)
    * - DR-31
      - the restart is released by a logic flop behind its clock tree; the cold start holds only for restart delays of 250 to 550 ps
      - high
@@ -434,4 +434,4 @@ a large share; **low** costs margin or clarity.
      - high
      - the idle accumulator ramps from the integer side it last reached (failure 115)
      - logic bench ``switch_across_half_in``, ``_out``
-     - pass, 0 cycles beyond 12 LSB, DCO 3.1013..3.2000 GHz (design run rtl)
+     - pass, 0 cycles beyond 12 LSB, DCO 3.1013..3.2000 GHz (design run rtl at 263efcb)
