@@ -171,9 +171,94 @@ class ModelRun(unittest.TestCase):
         with self.assertRaisesRegex(cold.ColdError, "never ready in 1000 cycles"):
             cold.cold_row(CASES / "fit_cold_band0.fit", cycles=1000)
 
+    def test_cold_low_runs(self):
+        # eight runs, two ratios at four restart delays, written beside the fit's copy
+        import shutil
+        import tempfile
+        with tempfile.TemporaryDirectory() as tmp:
+            fit = Path(tmp) / "fit.fit"
+            shutil.copy(CASES / "fit_cold_tt.fit", fit)
+            r = cold.cold_low_row(fit)
+            self.assertEqual(len(r["runs"]), 2 * cold.LOW_STEPS)
+            self.assertEqual(r["misses"], sum(run["miss"] for run in r["runs"]))
+            self.assertEqual([run["added_ps"] for run in r["runs"][::2]], [j * 312.5 / 8 for j in range(cold.LOW_STEPS)])
+            text = (Path(tmp) / "fit_cold_low_3.fit").read_text()
+            self.assertIn("restart_delay_ps = 456.637", text)               # 339.45 + 3 x 39.0625
+        with self.assertRaises(cold.ColdError):
+            cold.cold_low_row(CASES / "fit_empty.fit")
+
     def test_window_past_the_run_fails(self):
         with self.assertRaisesRegex(cold.ColdError, "before the window's end"):
             cold.cold_row(CASES / "fit_cold_band0.fit", cycles=5000)
+
+
+# a fit's DCO and restart fields (the pll bench's fit at tt in the CI run at 586678d)
+FIT_LOW = ("f_ref_hz = 100000000.0\nf_dco_hz = 3199976172.8789864\nf_dco_cb = 9\nf_dco_fc = 128\n"
+           "kdco_hz = 111653.27126784995\nkcb_hz = 15858293.545542717\nrestart_delay_ps = 368.7774371185709\n")
+
+
+def seq_text(states, ready_from=None):
+    """One line a cycle with the given sequencer states and cb = 10 + cycle."""
+    out = []
+    for k, st in enumerate(states):
+        r = 1 if ready_from is not None and k >= ready_from else 0
+        out.append(f"{k} {T0 + 10 * k:.6f} +0.0000 0 128 3200000000.000 0 {10 + k} 1 0 32 {r} 0 {st} 333 245")
+    return HEADER + "\n".join(out) + "\n"
+
+
+class LowStart(unittest.TestCase):
+    def test_right_bands_known_answer(self):
+        # x = 9 + 99,976,173 / 15,858,294 = 15.304: bands 15 and 16 (3.10 GHz at fc = 128)
+        x, bands = cold.right_bands(cold.fit_values(FIT_LOW))
+        self.assertAlmostEqual(x, 9 + 99976172.8789864 / 15858293.545542717, places=9)
+        self.assertEqual(bands, [15, 16])
+        # N = 32 sits at band 8.9985: 8 and 9; f_dco - 32 f_ref with its sign swapped gives 9.0015
+        self.assertEqual(cold.right_bands(cold.fit_values(FIT_LOW), n=32)[1], [8, 9])
+        # fc0 above 128 raises f at fc = 128, so the band moves up
+        moved = FIT_LOW.replace("f_dco_fc = 128", "f_dco_fc = 270")
+        self.assertEqual(cold.right_bands(cold.fit_values(moved))[1], [16, 17])
+
+    def test_right_bands_clipped(self):
+        low = FIT_LOW.replace("f_dco_cb = 9", "f_dco_cb = 30")
+        self.assertEqual(cold.right_bands(cold.fit_values(low))[1], [31])
+        self.assertEqual(cold.right_bands(cold.fit_values(FIT_LOW.replace("f_dco_cb = 9", "f_dco_cb = -9")))[1], [0])
+
+    def test_fit_values_garbled_or_missing_fails(self):
+        for bad in (FIT_LOW.replace("kcb_hz = ", "kcb_hz = x"), FIT_LOW.replace("f_dco_cb = 9\n", ""),
+                    FIT_LOW + "f_dco_cb = 9\n", FIT_LOW.replace("kcb_hz = 15858293.545542717", "kcb_hz = nan"),
+                    FIT_LOW.replace("kcb_hz = 15858293.545542717", "kcb_hz = -1")):
+            with self.assertRaises(cold.ColdError):
+                cold.fit_values(bad)
+
+    def test_cg_code(self):
+        self.assertEqual(cold.cg_code(32, 1e8), 0x14D5)                 # 20.83, the register's reset value
+        self.assertEqual(cold.cg_code(31, 1e8), round(256 * 322.58064516 / 15))
+        self.assertGreater(cold.cg_code(31, 1e8), cold.cg_code(32, 1e8))
+        with self.assertRaises(cold.ColdError):
+            cold.cg_code(0, 1e8)
+
+    def test_low_writes(self):
+        n31 = dict(cold.low_writes(333, 245, None, 1e8))
+        self.assertEqual(n31[cold.A_CTRL], 0x2006)                        # seq_en dsm_en dither_en, nsel 0
+        self.assertNotIn(cold.A_KFRAC, n31)
+        k20 = cold.low_writes(333, 245, 20, 1e8)
+        self.assertEqual(k20[-1], (cold.A_CTRL, 0x2026))                  # frac_en, and CTRL last
+        self.assertEqual(dict(k20)[cold.A_KFRAC], 20)
+        self.assertEqual(dict(k20)[cold.A_CG], cold.cg_code(31 + 20 / 64, 1e8))
+        with self.assertRaises(cold.ColdError):
+            cold.low_writes(333, 245, 64, 1e8)
+
+    def test_band_and_outcome(self):
+        # states BIAS BAND BAND LOCK1 LOCK1 ... RUN: band search's band is cb in the first LOCK1
+        states = [1, 2, 2, 3, 3, 4, 10, 10, 10, 10]
+        _, rows = cold.read_cold(seq_text(states, ready_from=6))
+        self.assertEqual(cold.band_searched(rows), 13)
+        self.assertEqual(cold.low_outcome(rows, [13, 14]), (13, True, False))
+        self.assertEqual(cold.low_outcome(rows, [11, 12]), (13, True, True))    # off the bands
+        _, never = cold.read_cold(seq_text(states))
+        self.assertEqual(cold.low_outcome(never, [13, 14]), (13, False, True))  # never ready
+        _, no_lock1 = cold.read_cold(seq_text([1, 2, 2, 2]))
+        self.assertEqual(cold.low_outcome(no_lock1, [13]), (None, False, True))
 
 if __name__ == "__main__":
     unittest.main()

@@ -193,3 +193,116 @@ def cold_row(fit_path, model=MODEL, cycles=CYCLES, settle=SETTLE, window=WINDOW,
         "cycles": cycles,
         "model_cpu_s": cpu,
     }
+
+
+# ---- cold starts below 31.5 (the design review, DR-38)
+# The model's cold start from the same seeds to a ratio below 31.5, where band search runs at
+# N = 31: integer N = 31 and fractional N = 31 + 20/64, CG each ratio's Tdco / 15 ps. Each runs at
+# the fit's restart_delay_ps and LOW_STEPS - 1 steps of a DCO period / 8 later (the logic's
+# clock-to-restart delay, which restart_delay_ps leaves out). A run is a miss when it never
+# becomes ready, or when band search ends off the two bands whose fine-code middle (fc = 128)
+# brackets f_ref x 31:
+#     x = f_dco_cb + (f_dco_hz - kdco_hz (128 - f_dco_fc) - 31 f_ref_hz) / kcb_hz
+#     right bands: floor(x), ceil(x)
+# band search's band: cb in the first cycle of LOCK1 (seq = 3).
+A_KFRAC, A_CG = 0x07, 0x0B
+LOW_RATIOS = (("N = 31", None), ("N = 31 + 20/64", 20))
+LOW_STEPS = 4
+LOW_CYCLES = 12000
+LOCK1 = SEQ.index("LOCK1")
+FIT_KEYS = ("f_ref_hz", "f_dco_hz", "f_dco_cb", "f_dco_fc", "kdco_hz", "kcb_hz", "restart_delay_ps")
+
+
+def fit_values(text):
+    """The numbers FIT_KEYS of a fit's text; each must be there once and finite."""
+    found = {}
+    for line in text.split("\n"):
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line.split("#")[0])
+        if m and m.group(1) in FIT_KEYS:
+            if m.group(1) in found:
+                raise ColdError(f"the fit gives {m.group(1)} twice")
+            try:
+                found[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise ColdError(f"the fit's {m.group(1)} = {m.group(2)!r} is not a number") from None
+            if not math.isfinite(found[m.group(1)]):
+                raise ColdError(f"the fit's {m.group(1)} is not finite")
+    missing = [k for k in FIT_KEYS if k not in found]
+    if missing:
+        raise ColdError(f"the fit has no {', '.join(missing)}")
+    if found["kcb_hz"] <= 0 or found["f_ref_hz"] <= 0:
+        raise ColdError("the fit's kcb_hz and f_ref_hz must be positive")
+    return found
+
+
+def right_bands(values, n=31):
+    """The two bands whose fc = 128 brackets n x f_ref (one when it sits on a band), within 0..31."""
+    x = values["f_dco_cb"] + (values["f_dco_hz"] - values["kdco_hz"] * (128 - values["f_dco_fc"])
+                              - n * values["f_ref_hz"]) / values["kcb_hz"]
+    bands = sorted({min(31, max(0, math.floor(x))), min(31, max(0, math.ceil(x)))})
+    return x, bands
+
+
+def cg_code(ratio, f_ref_hz, lsb_ps=15.0):
+    """CG for a ratio: Tdco / 15 ps with 8 fraction bits (0x14D5 at N = 32)."""
+    if not (ratio > 0 and f_ref_hz > 0):
+        raise ColdError(f"no CG for ratio {ratio!r} at f_ref {f_ref_hz!r}")
+    return round(256 * 1e12 / (ratio * f_ref_hz) / lsb_ps)
+
+
+def low_writes(ds, df, k, f_ref_hz):
+    """The cold start's writes to integer N = 31 (k None) or fractional 31 + k/64: seeds, CG,
+    KFRAC, then CTRL with seq_en, dsm_en, dither_en (and frac_en), nsel = 0."""
+    writes = cold_writes(ds, df)[:2]
+    ratio = 31 + (k or 0) / 64
+    writes.append((A_CG, cg_code(ratio, f_ref_hz)))
+    if k is not None:
+        if not 1 <= k <= 63:
+            raise ColdError(f"KFRAC {k!r} is not 1..63")
+        writes.append((A_KFRAC, k))
+    writes.append((A_CTRL, (CTRL_COLD & ~0x40) | (0x20 if k is not None else 0)))
+    return writes
+
+
+def band_searched(rows):
+    """cb in the first cycle of LOCK1 (band search's band), or None when LOCK1 never comes."""
+    return next((r["cb"] for r in rows if r["seq"] == LOCK1), None)
+
+
+def low_outcome(rows, bands):
+    """(band, ready, miss) of one run: miss when never ready (or ready fell) or off bands."""
+    band = band_searched(rows)
+    try:
+        ready_cycle(rows)
+        ready = True
+    except ColdError:
+        ready = False
+    return band, ready, (not ready) or band not in bands
+
+
+def cold_low_row(fit_path, model=MODEL, steps=LOW_STEPS, cycles=LOW_CYCLES, seed=1, work=None):
+    """The cold starts below 31.5 on a fit: one run a ratio and restart delay. Returns a dict with
+    the runs (ratio, added delay ps, band, ready, miss), the right bands and the misses."""
+    try:
+        text = Path(fit_path).read_text()
+    except OSError as e:
+        raise ColdError(f"can't read the fit {fit_path}: {e}") from None
+    values = fit_values(text)
+    ds, df = SEEDS
+    x, bands = right_bands(values)
+    period_ps = 1e12 / (32 * values["f_ref_hz"])
+    work = Path(work) if work else Path(fit_path).parent
+    runs = []
+    for j in range(steps):
+        added = j * period_ps / 8
+        lines = [re.sub(r"^\s*restart_delay_ps\s*=.*$", f"restart_delay_ps = {values['restart_delay_ps'] + added:.3f}", ln)
+                 for ln in text.split("\n")]
+        path = work / f"fit_cold_low_{j}.fit"
+        path.write_text("\n".join(lines))
+        for name, k in LOW_RATIOS:
+            writes = low_writes(ds, df, k, values["f_ref_hz"])
+            _, rows, _ = run_cold(path, cycles, writes, seed, model)
+            band, ready, miss = low_outcome(rows, bands)
+            runs.append({"ratio": name, "added_ps": added, "band": band, "ready": ready, "miss": miss,
+                         "cal_fail": bool(rows[-1]["cal_fail"]), "state": _state(rows[-1])})
+    return {"x": x, "bands": bands, "runs": runs, "misses": sum(r["miss"] for r in runs)}

@@ -89,6 +89,10 @@ Rows built here:
                   the time from the reset's release to ready. A cold start that never becomes ready
                   prints neither (both rows fail as not measured) and leaves the bench's other
                   figures standing; any other failure of the run stops the bench.
+  coldstart_low_misses  the model's cold starts from the same seeds to N = 31 and 31 + 20/64, where
+                  band search runs at N = 31, each at restart_delay_ps and three steps of a DCO
+                  period / 8 later (cold.cold_low_row): the runs that never become ready or whose
+                  band search ends off the two bands around f_ref x 31 at fc = 128, of 8.
 """
 import cmath
 import math
@@ -1220,6 +1224,7 @@ def model_rows(corner, meas):
     except (noise.NoiseError, modes.ModeError) as error:
         raise BenchError(f"model: {error}") from None
     cold_rows(path, binary, meas.get("real_zero_ps"))
+    cold_low_rows(path, binary)
     say(f"model: {time.time() - began:.0f} s in all on one core")
 
 
@@ -1376,6 +1381,25 @@ def cold_rows(path, binary, real_zero_ps):
     figure("real_edge_offset_ps", real_zero_ps - zero_x)
     figure("spe_ps", abs(spe))
     figure("coldstart_us", c["coldstart_us"])
+
+
+def cold_low_rows(path, binary):
+    """coldstart_low_misses: the model's cold starts below 31.5 on the fit (cold.cold_low_row)."""
+    from . import cold
+    t = time.time()
+    try:
+        r = cold.cold_low_row(path, model=binary)
+    except cold.ColdError as error:
+        raise BenchError(f"cold start below 31.5: {error}") from None
+    say(f"cold start below 31.5: from reset with DS, DF = {cold.SEEDS[0]}, {cold.SEEDS[1]}, CG each ratio's Tdco / 15 ps; "
+        f"band search at N = 31, where f_ref x 31 lies at band {r['x']:.2f} at fc = 128 (bands "
+        f"{' or '.join(str(b) for b in r['bands'])} right); restart_delay_ps and {cold.LOW_STEPS - 1} steps of "
+        f"a DCO period / 8 later; {len(r['runs'])} runs in {time.time() - t:.0f} s")
+    for run in r["runs"]:
+        say(f"cold start {run['ratio']}, restart +{run['added_ps']:.0f} ps: band search ends in band {run['band']}, "
+            f"{'ready' if run['ready'] else 'never ready'} (ends in {run['state']}{', cal_fail' if run['cal_fail'] else ''})"
+            f"{': a miss' if run['miss'] else ''}")
+    figure("coldstart_low_misses", r["misses"])
 
 
 def main():
