@@ -124,20 +124,17 @@ XNG3 fbcnt0 g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * fbcnt0, fbcnt1 to the logic, ~100 um each
 Cwg0 fbcnt0 vss 20f
 Cwg1 fbcnt1 vss 20f
-* restart: load state count 0 (q1..q4 = 0000, fb high, mc = not div_sel), so the first fb
-* after the release ends counts 1 to 6 (26 + div_sel periods) and mc sets the prescaler's start
-* (3 + mc periods): 30 periods either way. fb rises at the hold's entry when it was low; no
-* fb edge in the hold. The prescaler holds ck low, which leaves every output stage off:
-* minimum devices set the outputs with no fight
+* restart: load state count 0 (q1..q4 = 0000, fb high, mc low), so the prescaler starts in 3
+* periods and counts 1 to 6 take 26 + div_sel: the first fb comes 29 + div_sel periods after
+* the release is seen, at the same place against REF at N = 31 as at N = 32 (DR-38). fb rises
+* at the hold's entry when it was low; no fb edge in the hold. The prescaler holds ck low,
+* which leaves every output stage off: minimum devices set the outputs with no fight
 XPRI rsb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNRI rsb restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRA a restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRB b rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRC c restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRD d rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mc = not div_sel in the hold: a tristate inverter; mc keeps it on its node until o's first rise
-XPRM srm div_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XPRN mc rsb srm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-XNRM mc restart snm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-XNRN snm div_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* mc low in the hold; mc keeps it on its node until o's first rise
+XNRM mc restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counters

@@ -101,7 +101,9 @@ Ports
      - out
      - 1
      - band search: holds the prescaler and counters in their load state; set and cleared at
-       REF rising edges; its release is retimed by a flop on ckd in the counters
+       REF rising edges; its release is retimed by two flops on ckd in the prescaler, and the
+       first FB comes 29 + div_sel DCO periods later, a REF period after the release at N = 31
+       and at N = 32
    * - cal_fail
      - out
      - 1

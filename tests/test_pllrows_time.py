@@ -272,9 +272,10 @@ class RestartOneCopyADeck(unittest.TestCase):
 
     def test_delay_from_the_copies(self):
         self.capture()
-        # first FB 9.7 ns + j ps after each release: the least is copy 0's
+        # first FB 9.7 ns + j ps after each release; less 29 periods of 3.1 GHz (N = 31, even copies)
+        # or 30 of 3.2 GHz (N = 32, odd): the least path is copy 1's, 20.2 ps under copy 0's
         rd = p.restart_delay(CORNER, 50e-12)
-        self.assertAlmostEqual(rd, 9.7e-9 - divsel.RS_PERIODS / divsel.FIN - 50e-12, delta=5.1e-12)
+        self.assertAlmostEqual(rd, 9.7e-9 + 1e-12 - 30 / divsel.FIN - 50e-12, delta=5.1e-12)
 
     def test_no_fb_after_a_release_fails(self):
         calls, decks = self.capture()

@@ -10,15 +10,18 @@ clock's rising edges between two FB rising edges. Decks:
    200 ps before the predicted FB rising edge in even cycles and 200 ps after it in odd ones.
    Each FB cycle must last N = 31 + div_sel as sampled at program count 4 (the falling FB
    edge) of that count. The toggles are checked to lie within 300 ps of the measured FB edges.
-3. restart (3.2 GHz): eight copies, restart raised at different points of the count and released
-   at eight phases spread over one DCO period (the release stands for the REF edge). No FB edge
-   may come during the hold; the delay from the release to the first FB rising edge must
-   spread over no more than one DCO period; the FB cycle after it must count
-   31 (div_sel = 0, even copies) or 32 (odd copies). The first FB is judged against the REF
-   edge one REF period (10 ns) after the release, where band search's first conversion reads
-   it (DR-25): its offset, first FB - release - 10 ns, in ps and in DCO periods; the restart is
-   aligned when the mean offset over the phases lies within half a DCO period (no other
-   whole count of DCO periods puts the first FB nearer that REF edge).
+3. restart: eight copies, restart raised at different points of the count and released
+   at eight phases spread over one 3.2 GHz period (the release stands for the REF edge); the
+   even copies divide by 31 (div_sel = 0) on a 3.1 GHz clock, the odd ones by 32 on 3.2 GHz,
+   each N at its DCO frequency. No FB edge may come during the hold; the FB cycle after the
+   first FB must count 31 or 32. The first FB comes 29 + div_sel periods after the edge that
+   first sees the release (DR-38): each copy's path, its delay from the release to the first
+   FB less those periods, must spread over less than one DCO period. The first FB is judged
+   against the REF edge one REF period (10 ns) after the release, where band search's first
+   conversion reads it (DR-25): its offset, first FB - release - 10 ns, in ps and in DCO
+   periods; the restart is aligned when each N's mean offset lies within half its DCO period
+   (no other whole count of DCO periods puts the first FB nearer that REF edge), and the two
+   N's means are printed side by side.
 4. top frequency: divider_top_hz(corner), a bisection of short transients (two copies, N = 31
    and N = 32, started by a restart) for the highest input frequency at which every FB cycle
    counts right.
@@ -28,8 +31,9 @@ clock's rising edges between two FB rising edges. Decks:
    the Gray count, whose flops once loaded FB by their state).
 Prints miscounts, fb_cycles, power_mw (prescaler45 + counters at 3.2 GHz), fin_ghz,
 restart_spread_ps, restart_delay_ps, restart_miscounts, restart_offset_ps, restart_offset_periods,
-restart_early_ps, restart_late_ps, restart_misaligned and f_div_max_ghz. restart_delay(corner,
-div_delay) gives the model's restart_delay from one short transient.
+restart_offset_n31_ps, restart_offset_n32_ps, restart_early_ps, restart_late_ps,
+restart_misaligned and f_div_max_ghz. restart_delay(corner, div_delay) gives the model's
+restart_delay from one short transient.
 """
 import math
 import time
@@ -37,6 +41,7 @@ import time
 from .common import BenchError, Corner, crossings, deck, figure, measures, ngspice, read_table, say
 
 FIN = 3.2e9              # race and restart clock, Hz
+FIN31 = 3.1e9            # the restart decks' clock of the N = 31 copies, Hz
 STEPS = 50               # time steps an input cycle
 RACE_CYCLES = 20         # FB cycles checked in the race run
 OFFSET = 200e-12         # div_sel toggle before / after the FB edge
@@ -55,7 +60,6 @@ RS_HOLD = 2.0e-9         # the hold has set in this long after restart rises
 RS_STEP = 0.13e-9        # restart rises this much later in each copy (~0.4 DCO period)
 RS_CYCLES = 1            # FB cycles counted after the first FB following a release (31 or 32 by copy)
 T_REF = 10e-9            # the REF period: the first FB after a release is judged against release + T_REF
-RS_PERIODS = 30          # DCO periods from the edge that first sees the release to the first FB's edge
 TOP_LO, TOP_HI = 3.0e9, 6.0e9    # top-frequency bisection bracket, Hz
 TOP_CEILING = 12e9               # no transistor divider of this kit counts above this, Hz
 TOP_RESOLUTION = 50e6            # bisection stops when the bracket is this narrow, Hz
@@ -63,11 +67,11 @@ TOP_RELEASE = 2.5e-9             # restart release in the top-frequency decks (r
 TOP_CYCLES = 2                   # FB cycles counted there after the first FB
 
 
-def copy(tag, ds, rs, ic=None):
+def copy(tag, ds, rs, ic=None, ck="ck"):
     """One prescaler45 -> counters pair on its own supply; ic: initial levels of its flops."""
     text = f"""
 vdd{tag} vdd{tag} 0 {{vdd}}
-xps{tag} ck mc{tag} {rs} o{tag} vdd{tag} 0 prescaler45
+xps{tag} {ck} mc{tag} {rs} o{tag} vdd{tag} 0 prescaler45
 xcn{tag} o{tag} {ds} {rs} fb{tag} mc{tag} g0{tag} g1{tag} vdd{tag} 0 counters
 cfb{tag} fb{tag} 0 30f
 """
@@ -78,9 +82,9 @@ cfb{tag} fb{tag} 0 30f
     return text
 
 
-def clock(fin):
+def clock(fin, node="ck"):
     period = 1 / fin
-    return f"vck ck 0 pulse(0 {{vdd}} 0 {0.1 * period:.4g} {0.1 * period:.4g} {0.4 * period:.4g} {period:.4g})\n"
+    return f"v{node} {node} 0 pulse(0 {{vdd}} 0 {0.1 * period:.4g} {0.1 * period:.4g} {0.4 * period:.4g} {period:.4g})\n"
 
 
 def clock_edges(fin, stop):
@@ -202,14 +206,52 @@ def alignment(offsets, period):
     return mean, int(abs(mean) > period / 2)
 
 
-def model_restart_delay(delays, period, div_delay, periods=RS_PERIODS, t_ref=T_REF):
-    """The model's restart_delay from release-to-first-FB delays over one DCO period of release
-    phases: min(delays) - periods DCO periods - div_delay; it must lie in 0 .. t_ref / 2."""
-    if len(delays) < 2 or any(not math.isfinite(d) for d in delays) or not (period > 0):
-        raise BenchError(f"the model's restart_delay needs two or more finite delays, got {delays}")
-    if spread(delays) >= period:
-        raise BenchError(f"the delays spread {spread(delays) * 1e12:.0f} ps, over one DCO period")
-    rd = min(delays) - periods * period - div_delay
+def first_periods(n):
+    """DCO periods from the edge that first sees a release to the first FB: 29 + div_sel (DR-38)."""
+    if n not in (31, 32):
+        raise BenchError(f"no divide ratio {n!r}: 31 or 32")
+    return n - 2
+
+
+def copy_n(j):
+    """The restart decks' copy j divides by 31 (even, ds0 = 0) or 32 (odd, ds1 = vdd)."""
+    return 31 + j % 2
+
+
+def copy_fin(j):
+    """... on a clock at its DCO frequency: FIN31 for N = 31, FIN for N = 32."""
+    return FIN31 if copy_n(j) == 31 else FIN
+
+
+def restart_paths(delays, ns, fins):
+    """Each copy's path from its release to the edge that sees it: delay - (29 + div_sel) periods."""
+    if not delays or not (len(delays) == len(ns) == len(fins)):
+        raise BenchError(f"{len(delays)} delays for {len(ns)} ratios and {len(fins)} clocks")
+    if any(not math.isfinite(d) or d <= 0 for d in delays) or any(not (f > 0) for f in fins):
+        raise BenchError(f"restart delays must be finite and positive, got {delays}")
+    return [d - first_periods(n) / f for d, n, f in zip(delays, ns, fins)]
+
+
+def restart_stop(cycles):
+    """The restart decks' length: the last copy's release, its first FB and `cycles` counts."""
+    period = 1 / FIN
+    return RS_RELEASE + period + 2e-9 + max((first_periods(n) + 1 + cycles * 32) / f
+                                            for n, f in ((31, FIN31), (32, FIN)))
+
+
+def restart_clocks():
+    """The restart decks' two clocks: ck (3.2 GHz, N = 32) and ck31 (3.1 GHz, N = 31)."""
+    return clock(FIN) + clock(FIN31, "ck31")
+
+
+def model_restart_delay(paths, period, div_delay, t_ref=T_REF):
+    """The model's restart_delay from the copies' paths (restart_paths) over one DCO period of
+    release phases: min(paths) - div_delay; it must lie in 0 .. t_ref / 2."""
+    if len(paths) < 2 or any(not math.isfinite(d) for d in paths) or not (period > 0):
+        raise BenchError(f"the model's restart_delay needs two or more finite paths, got {paths}")
+    if spread(paths) >= period:
+        raise BenchError(f"the paths spread {spread(paths) * 1e12:.0f} ps, over one DCO period")
+    rd = min(paths) - div_delay
     if not (0 <= rd < t_ref / 2):
         raise BenchError(f"restart_delay {rd * 1e12:.0f} ps lies outside 0 .. {t_ref / 2 * 1e12:.0f} ps")
     return rd
@@ -233,7 +275,7 @@ def count(t, fb, fin, vdd, toggles, begin, skip_near=None):
 
 def _top_trial(corner, fin):
     """True when both copies (div_sel 0 and 1) count every FB cycle right at fin after a restart."""
-    stop = TOP_RELEASE + 2e-9 + (RS_PERIODS + 1 + TOP_CYCLES * 32) / fin
+    stop = TOP_RELEASE + 2e-9 + (first_periods(32) + 1 + TOP_CYCLES * 32) / fin
     body = clock(fin) + pwl("vrs", "rs", [0.1e-9, TOP_RELEASE]) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
     body += copy("0", "ds0", "rs") + copy("1", "ds1", "rs")
     _, t, v = run(corner, f"divtop_{fin / 1e9:.4f}ghz", body, stop, fin, names=("fb0", "fb1"))
@@ -332,18 +374,20 @@ def fb_delay_case(corner):
 # ---------------------------------------------------------------- the bench
 
 def restart_deck(corner, name, cycles):
-    """Eight copies released at PHASES phases over one DCO period, restart raised at different
-    counts, run to `cycles` FB cycles after the first FB. Returns (releases, asserts, t, fb columns)."""
+    """Eight copies released at PHASES phases over one 3.2 GHz period, restart raised at different
+    counts, N = 31 on ck31, N = 32 on ck (copy_n, copy_fin), run to `cycles` FB cycles after the
+    first FB. Returns (releases, asserts, t, fb columns)."""
     period = 1 / FIN
-    releases, asserts, body = [], [], clock(FIN)
+    releases, asserts, body = [], [], restart_clocks()
     body += "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
     for j in range(PHASES):
         assert_at = RS_ASSERT + j * RS_STEP          # steps through the count
         release = RS_RELEASE + j * period / PHASES
         asserts.append(assert_at)
         releases.append(release + 10e-12)           # mid-swing of the 20 ps edge
-        body += pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + copy(str(j), f"ds{j % 2}", f"rs{j}")
-    stop = RS_RELEASE + period + 2e-9 + (RS_PERIODS + 1 + cycles * 32) / FIN
+        body += pwl(f"vrs{j}", f"rs{j}", [assert_at, release])
+        body += copy(str(j), f"ds{j % 2}", f"rs{j}", ck="ck31" if copy_n(j) == 31 else "ck")
+    stop = restart_stop(cycles)
     _, t, v = run(corner, name, body, stop, FIN, names=[f"fb{j}" for j in range(PHASES)], minutes=15)
     return releases, asserts, t, [v[f"fb{j}"] for j in range(PHASES)]
 
@@ -352,7 +396,8 @@ def restart_case(corner):
     """Restart released at PHASES phases over one DCO period, raised at different counts."""
     vdd, period = corner.vdd, 1 / FIN
     releases, asserts, t, fbs = restart_deck(corner, "divsel_restart", RS_CYCLES)
-    edges = clock_edges(FIN, t[-1])
+    ns = [copy_n(j) for j in range(PHASES)]
+    fins = [copy_fin(j) for j in range(PHASES)]
     rises, wrong_rs, held = [], 0, 0
     for j, fb in enumerate(fbs):
         rise = crossings(t, fb, vdd / 2, True)
@@ -361,24 +406,34 @@ def restart_case(corner):
         after = [x for x in rise if x > releases[j]][:RS_CYCLES + 1]
         if len(after) < RS_CYCLES + 1:
             raise BenchError(f"restart copy {j}: {len(after)} FB rising edges after the release")
-        wrong_rs += miscounts(fb_cycles(edges, after, fall), 31 + j % 2)
+        wrong_rs += miscounts(fb_cycles(clock_edges(fins[j], t[-1]), after, fall), ns[j])
         rises.append(rise)
     delays = restart_delays(releases, rises)
-    say("restart: release phase / DCO period, N and delay to the first FB: " +
-        ", ".join(f"{j / PHASES:.3f} N={31 + j % 2}: {d * 1e12:.0f} ps" for j, d in enumerate(delays)))
+    say("restart: release phase / 3.2 GHz period, N and delay to the first FB: " +
+        ", ".join(f"{j / PHASES:.3f} N={n}: {d * 1e12:.0f} ps" for j, (n, d) in enumerate(zip(ns, delays))))
     if held:
         raise BenchError(f"{held} FB rising edges during restart holds")
     say(f"restart: no FB edge during the holds; {PHASES * RS_CYCLES} FB cycles after the releases counted")
+    paths = restart_paths(delays, ns, fins)
     off = restart_offsets(delays, T_REF)
-    mean, misaligned = alignment(off, period)
+    mean, _ = alignment(off, period)
+    means, misaligned = {}, 0
+    for n in (31, 32):
+        mine = [x for x, m in zip(off, ns) if m == n]
+        means[n], bad = alignment(mine, 1 / (FIN31 if n == 31 else FIN))
+        misaligned = max(misaligned, bad)
     say("restart: first FB less release less the REF period " + ", ".join(f"{x * 1e12:+.0f}" for x in off)
-        + f" ps; {min(off) / period:+.3f} to {max(off) / period:+.3f} DCO periods, mean {mean / period:+.3f}"
-        + f" ({'within' if not misaligned else 'beyond'} half a DCO period)")
-    figure("restart_spread_ps", spread(delays) * 1e12)
-    figure("restart_delay_ps", min(delays) * 1e12)
+        + f" ps; mean at N = 31 {means[31] * 1e12:+.1f} ps ({means[31] * FIN31:+.3f} of its period), at N = 32 "
+        + f"{means[32] * 1e12:+.1f} ps ({means[32] * FIN:+.3f}), N = 31 less N = 32 {(means[31] - means[32]) * 1e12:+.1f} ps"
+        + f" ({'each within' if not misaligned else 'beyond'} half a DCO period); paths (delay less 29 + div_sel "
+        + "periods) " + ", ".join(f"{x * 1e12:.0f}" for x in paths) + " ps")
+    figure("restart_spread_ps", spread(paths) * 1e12)
+    figure("restart_delay_ps", min(d for d, n in zip(delays, ns) if n == 32) * 1e12)
     figure("restart_miscounts", wrong_rs)
     figure("restart_offset_ps", mean * 1e12)
     figure("restart_offset_periods", mean / period)
+    figure("restart_offset_n31_ps", means[31] * 1e12)
+    figure("restart_offset_n32_ps", means[32] * 1e12)
     figure("restart_early_ps", min(off) * 1e12)
     figure("restart_late_ps", max(off) * 1e12)
     figure("restart_misaligned", misaligned)
@@ -386,13 +441,16 @@ def restart_case(corner):
 
 
 def restart_delay(corner, div_delay):
-    """The model's restart_delay (s) at this corner: the least delay from a release to the first
-    FB over PHASES release phases (one transient, the restart deck up to the first FB), less
-    RS_PERIODS DCO periods and the caller's div_delay (s), as model/README.md's fit table has it.
-    Resolution: one DCO period over PHASES (39 ps), the estimate on the late side."""
+    """The model's restart_delay (s) at this corner: the least path from a release to the edge
+    that sees it over PHASES release phases (one transient, the restart deck up to the first FB:
+    each delay less 29 + div_sel DCO periods), less the caller's div_delay (s), as
+    model/README.md's fit table has it. Resolution: a DCO period over PHASES / 2 for each N,
+    the two N's phases interleaved; the estimate on the late side."""
     releases, _, t, fbs = restart_deck(corner, "divsel_restart_delay", 0)
     rises = [crossings(t, fb, corner.vdd / 2, True) for fb in fbs]
-    return model_restart_delay(restart_delays(releases, rises), 1 / FIN, div_delay)
+    paths = restart_paths(restart_delays(releases, rises), [copy_n(j) for j in range(PHASES)],
+                          [copy_fin(j) for j in range(PHASES)])
+    return model_restart_delay(paths, 1 / FIN, div_delay)
 
 
 def main():

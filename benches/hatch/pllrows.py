@@ -44,8 +44,8 @@ Rows built here:
                   trim run's second conversion, cal_zero high, against its first at x = 0:
                   tdc.zero_input_offset); restart_delay_ps, from the divsel bench's restart deck at
                   this corner, one deck a copy (restart_decks; divsel.model_restart_delay: the least
-                  delay from a release to the first FB over eight release phases, less 30 DCO
-                  periods and div_delay).
+                  delay from a release to the first FB over eight release phases, each less 29 +
+                  div_sel DCO periods, N = 31 at 3.1 GHz and N = 32 at 3.2 GHz, less div_delay).
   spur_dbc        the worst fractional spur at the 1.6 GHz sampling clock over k = 1..63 (noise.spur_row:
                   one model run a k, canceller, dither and configuration modulator on) on the same fit,
                   so with the transistor TDC's thresholds; judged at ss, printed at every corner.
@@ -508,14 +508,15 @@ def restart_decks(corner):
     (releases, [FB rising edges of each copy])."""
     from . import divsel as d
     period = 1 / d.FIN
-    stop = d.RS_RELEASE + period + 2e-9 + (d.RS_PERIODS + 1) / d.FIN
+    stop = d.restart_stop(0)
     step = period / RESTART_STEPS
     releases, rises = [], []
     for j in range(d.PHASES):
         assert_at = d.RS_ASSERT + j * d.RS_STEP
         release = d.RS_RELEASE + j * period / d.PHASES
-        body = d.clock(d.FIN) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
-        body += d.pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + d.copy(str(j), f"ds{j % 2}", f"rs{j}")
+        ck = "ck31" if d.copy_n(j) == 31 else "ck"
+        body = d.clock(d.copy_fin(j), ck) + "vds0 ds0 0 0\nvds1 ds1 0 {vdd}\n"
+        body += d.pwl(f"vrs{j}", f"rs{j}", [assert_at, release]) + d.copy(str(j), f"ds{j % 2}", f"rs{j}", ck=ck)
         name = f"divsel_restart_delay{j}"
         body += (f".option method=trap\n.tran {step:.4g} {stop:.5g} 0 {step:.4g}\n.control\nset wr_singlescale\nrun\n"
                  f"wrdata {name}.txt v(fb{j})\n.endc\n")
@@ -533,7 +534,9 @@ def restart_delay(corner, div_delay):
     """The model's restart_delay (s), as divsel.restart_delay gives it, from restart_decks."""
     from . import divsel as d
     releases, rises = restart_decks(corner)
-    return d.model_restart_delay(d.restart_delays(releases, rises), 1 / d.FIN, div_delay)
+    paths = d.restart_paths(d.restart_delays(releases, rises), [d.copy_n(j) for j in range(d.PHASES)],
+                            [d.copy_fin(j) for j in range(d.PHASES)])
+    return d.model_restart_delay(paths, 1 / d.FIN, div_delay)
 
 
 def div_margin(corner):
@@ -1425,8 +1428,9 @@ def main():
     meas["div_delay_s"] = div_delay(corner, div_margin.swing)
     meas["restart_delay_s"] = restart_delay(corner, meas["div_delay_s"])
     say(f"restart_delay: the restart's release reaches the prescaler's retiming {meas['restart_delay_s'] * 1e12:.1f} ps "
-        "after the releasing edge (the divsel bench's restart deck at 3.2 GHz, one deck a copy, its least delay to the "
-        "first FB over eight release phases, less 30 DCO periods and div_delay); the logic's own clock-to-restart delay "
+        "after the releasing edge (the divsel bench's restart deck, N = 31 at 3.1 GHz and N = 32 at 3.2 GHz, one deck a "
+        "copy, its least delay to the first FB over eight release phases, each less 29 + div_sel DCO periods, less "
+        "div_delay); the logic's own clock-to-restart delay "
         "is not in it")
     say(f"fit measurements (reference buffer, dividers, restart): {(time.time() - t) / 60:.1f} min")
     meas.update(tdc_measurements(corner))

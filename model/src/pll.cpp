@@ -256,18 +256,18 @@ class Dco {
 // at the TDC; div_sel is sampled phi_sample cycles into a count and sets that count's N
 // (DR-6): a carry registered at REF edge m, div_sel from edge m + 1, lengthens the count that
 // ends near edge m + 2. fbcnt is the 2-bit Gray count of FB rises.
-// Restart (DR-25): while the logic's restart is high the prescaler sits in its load state
-// (000, o low) and the counters in count 0 (FB high, mc = not div_sel): no count ends, no FB
+// Restart (DR-25, DR-38): while the logic's restart is high the prescaler sits in its load
+// state (000, o low) and the counters in count 0 (FB high, mc low): no count ends, no FB
 // edge, fbcnt holds; FB rises at the hold's entry when it was low (counts 4 to 6, from
 // phi_fb_fall into a count), about restart_delay + div_delay after that rise (an estimate: band
 // search reads no conversion of the hold). The release at REF_CK rise t_rel is retimed on the
 // DCO: the first DCO edge after t_rel + restart_delay (e0) is the first to see it; the
-// prescaler is freed 2 + mc edges later and its o rises at e(3 + mc), taking the counters from
-// count 0 to count 1; counts 1 to 6 take 26 + div_sel periods. With mc = 1 - div_sel that is a
-// count of N = 31 + div_sel begun at the virtual edge e(mc - 2), and, with the DCO's edges at
-// whole phi_dco and div_sel steady from the release to the count's sample,
-//   FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 31) + div_delay,
-// one REF period after t_rel near 3.2 GHz. The count's div_sel is sampled phi_sample into it as
+// prescaler is freed 2 edges later and its o rises at e3, taking the counters from count 0 to
+// count 1; counts 1 to 6 take 26 + div_sel periods. That is a count of N = 31 + div_sel begun
+// at the virtual edge e(-2), and, with the DCO's edges at whole phi_dco and div_sel steady
+// from the release to the count's sample,
+//   FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 30 + div_sel) + div_delay,
+// one REF period after t_rel at either N. The count's div_sel is sampled phi_sample into it as
 // in any count, and counts of N = 31 + div_sel follow from FB_first.
 class Divider {
  public:
@@ -660,7 +660,7 @@ struct Pll::Impl {
 
   // the counters' restart at the rise at t (the Divider's comment): held from a rise that raises
   // it, FB rising then if it was low; at the release a count of 31 + div_sel begins at the
-  // virtual edge floor(phi(t + restart_delay)) - 1 + mc, mc = 1 - div_sel, sampled as any count
+  // virtual edge floor(phi(t + restart_delay)) - 1, sampled as any count
   void restart_at(double t) {
     if (logic.restart() == held) return;
     held = !held;
@@ -675,8 +675,7 @@ struct Pll::Impl {
         div.count_end();
       }
     } else {
-      const double mc = logic.div_sel() ? 0 : 1;
-      const double d = std::floor(dco.phi(t + fit.restart_delay)) - 1 + mc;
+      const double d = std::floor(dco.phi(t + fit.restart_delay)) - 1;
       dco.rebase(d);
       dco_count += static_cast<int64_t>(d);
       sampled = dco.phi(t) >= phi_sample;

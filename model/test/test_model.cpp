@@ -800,8 +800,8 @@ hatch::Stimulus cold_stim() {
 }
 
 // The band search's restarts: held, no FB edge after the hold's first rise; released at rise R,
-// the first FB is the 31st DCO edge after R (+ restart_delay), div_delay later, at N = 31 and
-// 32 alike: x_{R+1} = t_FB - t_{R+1} in (30 T + d - T_ref, 31 T + d - T_ref], d = div_delay +
+// the first FB is the (N - 1)th DCO edge after R (+ restart_delay), div_delay later (DR-38):
+// x_{R+1} = t_FB - t_{R+1} in ((N - 2) T + d - T_ref, (N - 1) T + d - T_ref], d = div_delay +
 // restart_delay, T the DCO period (the conversion of rise R + 1, a REF period after R, reads it);
 // then counts of N: x_{R+1+j} = x_{R+1} + j (N T - T_ref).
 void test_restart() {
@@ -828,7 +828,7 @@ void test_restart() {
       ++releases;
       const int n = 31 + nsel;
       const double t = 1 / c[r].f_dco, d = fit.div_delay + rd, x = c[r + 1].t_fb_ref, t_ref = 1 / fit.f_ref;
-      in_window += x > 30 * t + d - t_ref && x <= 31 * t + d - t_ref + 1e-16;
+      in_window += x > (n - 2) * t + d - t_ref && x <= (n - 1) * t + d - t_ref + 1e-16;
       lo = std::min(lo, (x - d + t_ref) / t), hi = std::max(hi, (x - d + t_ref) / t);
       n_right += c[r + 2].n_div == n;
       bool follow = true;
@@ -841,8 +841,8 @@ void test_restart() {
     check(releases >= 7 && holds == 2 * releases, "restart: " + std::to_string(releases) +
                                                        " releases in the band search, each after a 2-cycle hold" + tag);
     check(no_fb == releases && quiet == releases, "restart: no FB edge while held" + tag);
-    check(in_window == releases, "restart: the first FB after each release is the 31st DCO edge after it, "
-                                 "30 to 31 DCO periods plus div_delay (" + std::to_string(lo).substr(0, 5) + " to " +
+    check(in_window == releases, "restart: the first FB after each release is the (N - 1)th DCO edge after it, "
+                                 "N - 2 to N - 1 DCO periods plus div_delay (" + std::to_string(lo).substr(0, 5) + " to " +
                                  std::to_string(hi).substr(0, 5) + " periods), read a REF period later" + tag);
     check(n_right == releases, "restart: the count after the first FB is N" + tag);
     check(counted == releases, "restart: counts of N follow from the first FB" + tag);

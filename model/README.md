@@ -19,7 +19,7 @@ compared cycle by cycle.
 | `RefSource` | phi_ref(t) = f_ref (t - ref_delay) before t_step; after it, f_ref (t - ref_delay - phase_step) + f_ref dppm (t - t_step); REF_CK rises at phi_ref = k plus refbuf_delay plus j_k (white, `ref_jitter_fs` rms), falls half a period later |
 | `Dco` | f_dco(cb, fc) = f_dco0 - kdco_hz (fc - fc0) - kcb_hz (cb - cb0); phi_dco(t) = phi_dco(t0) + f_dco (t - t0), codes constant between events; at each REF_CK rise the phase takes the kick of `DcoNoise` over the cycle |
 | `DcoNoise` | white FM: S_df = 2 L1 (1 MHz)^2, var(dphi) = S_df tau / 2 cycles^2 over tau; flicker FM: S_df f_c / f from 16 Ornstein-Uhlenbeck frequency processes, poles 100 Hz to 21.5 MHz, three a decade, each of variance S_df f_c ln(10^(1/3)) (1/f within 0.2 dB from 1 kHz to 1 MHz) |
-| `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB rises. Restart (DR-25): from the REF_CK rise that raises the logic's restart no count ends (prescaler in its load state, o low; counters in count 0, FB high, mc = not div_sel; fbcnt steps once if FB was low, counts 4 to 6, 19 or more DCO cycles into the count, and then holds); released at rise t_rel, the first DCO edge after t_rel + restart_delay (e0) sees the release, the prescaler's output rises at e(3 + mc) and takes the counters to count 1, and counts 1 to 6 take 26 + div_sel cycles: with mc = 1 - div_sel, FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 31) + div_delay at N = 31 and 32 alike (a count of N begun at the virtual edge e(mc - 2), its div_sel sampled 20 cycles in), one REF period after t_rel near 3.2 GHz; counts of N from there |
+| `Divider` | a count of N = 31 + div_sel DCO cycles ends in FB, div_delay later (+ white jitter, `div_jitter_fs` rms) at the TDC; div_sel is sampled 20 DCO cycles into a count (program count 4) and sets that count's N (the divsel bench's rule, DR-6): a carry registered at REF edge m lengthens the count that ends near edge m + 2, as the canceller predicts; fbcnt is the 2-bit Gray count of FB rises. Restart (DR-25, DR-38): from the REF_CK rise that raises the logic's restart no count ends (prescaler in its load state, o low; counters in count 0, FB high, mc low; fbcnt steps once if FB was low, counts 4 to 6, 19 or more DCO cycles into the count, and then holds); released at rise t_rel, the first DCO edge after t_rel + restart_delay (e0) sees the release, the prescaler's output rises at e3 and takes the counters to count 1, and counts 1 to 6 take 26 + div_sel cycles: FB_first = t(phi_dco = floor(phi_dco(t_rel + restart_delay)) + 30 + div_sel) + div_delay (a count of N begun at the virtual edge e(-2), its div_sel sampled 20 cycles in), one REF period after t_rel at N = 31 and at N = 32; counts of N from there |
 | `Tdc` | x = t_fb - t_ref - d[dth] (the start edge is delayed by the dither: d[dth] = dth t_dth, or the fit's four delays); under cal_zero x = zero_x - d[dth] (the zero-input mux); q[i] = 1 when x + n_i < threshold[i] (+ h/2 when comparator i last read 1, - h/2 when it last read 0: the latch's memory h, `cmp_memory_ps`), n_i white (`tdc_noise_ps` rms, each comparator and conversion), threshold[i] = m_i tauS - n_i tauF (+ offset_i) on the map of `tools/tdc_map.py` at the fit's ds, df; at the logic's ds, df: threshold[i] + m_i (tauS(ds) - tauS(fit ds)) - n_i (tauF(df) - tauF(fit df)) from the line tables, re-sorted only when a code changes; the codes and cal_zero of a conversion are the logic's after the rise that starts it; t_fb is the FB edge nearest the REF_CK rise |
 | `Output` | the sampling clock's edge near ideal rise k comes o_k late (the output chain, `clk_jitter_fs`): its phase there is phi_dco - f_dco o_k, o_k = clk_jitter sqrt(f_ref / f_clk) g_k with f_clk = f_dco / 2 and g_k white (a white edge jitter spread over 0..f_clk / 2 puts that share in 0..f_ref / 2, where the REF-rate samples hold it all); it is in `dco_cycles` only, not in the loop |
 | `Logic` | `model/hatch_model_top.sv`: hatch_ctrl behind 52 retiming flops clocked on the REF_CK fall, so the logic sees q as the transistor TDC delivers it; evaluated at each REF_CK rise and fall, each FB edge (DR-12) and each register-bus change; the cancelled error e_c is brought out for the mode switch, the sequencer's state for the cold start |
@@ -221,5 +221,5 @@ What each field is in `benches/hatch/loop.py`'s terms, for a fit written by the 
 | `preload` | `writes` of `loop_run`, in order |
 | `line_s_ps`, `line_f_ps` | the tdc bench's line runs (each line loaded as in the TDC) at codes over 0..511, with pairs on both sides of each range boundary (127/128, 255/256, 383/384: a range step drops the delay) |
 | `zero_x_ps` | the TDC on transistors with cal_zero high: the x whose code it gives (the pll bench) |
-| `restart_delay_ps` | the divsel bench's restart_delay_ps (release to the first FB, the least over one DCO period of release phases) less 30 DCO periods and div_delay: `divsel.restart_delay(corner, div_delay)`, one transient of eight copies up to their first FB (16.5 ns simulated; the restart stage's 26.5 ns deck took 4.6 to 6.4 minutes at tt on one core) |
+| `restart_delay_ps` | the divsel bench's restart deck (release to the first FB over one DCO period of release phases, N = 31 at 3.1 GHz and N = 32 at 3.2 GHz), the least of each delay less 29 + div_sel DCO periods, less div_delay: `divsel.restart_delay(corner, div_delay)`, one transient of eight copies up to their first FB; the pll bench runs the same copies one deck a copy (`pllrows.restart_delay`) |
 | noise fields | the pll bench's ISF and .noise: L(1 MHz) and flicker corner of the DCO with the bias's noise through the pushing; the refbuf's and the source's jitter; the comparators' noise (a saff's .noise in its integration phase over the fast tap's slope), the dividers' and the output chain's jitter (their path devices' .noise at each node's crossing): `benches/hatch/tdcnoise.py` |
