@@ -88,7 +88,9 @@ Ports
    * - lock_lost
      - out
      - 1
-     - a loss of lock since the loop was started (cleared while loop_en = 0)
+     - a loss of lock since the loop was started (cleared while loop_en = 0). After a cold
+       start it reads 1: the sequencer's own start-up sets it, and while the sequencer owns
+       the loop loop_en = 0 does not clear it, so after ready it reports no loss
    * - band_fail
      - out
      - 1
@@ -226,7 +228,8 @@ Registers
      - rw
      - slow Vernier line: code 128 r + f, 2-bit range r and 7 binary bits f; the line's delay
        rises with j = 96 r + f (its DAC leaves 431 - j units), so the top 32 codes of a range
-       repeat the bottom of the next; the seed of the delay calibration
+       repeat the bottom of the next; the seed of the delay calibration: write the drawn
+       line's tt codes, 333 (DS) and 245 (DF); from the reset values the calibration fails
    * - 0x05
      - DF
      - 8:0
@@ -258,7 +261,8 @@ Registers
      - 0
      - r
      - ready, cal_fail, pending (a ratio change under way or waiting), band_fail,
-       lock_lost, lock, frac_on, through a two-flop synchroniser into pclk
+       lock_lost, lock, frac_on, through a two-flop synchroniser into pclk; lock_lost reads 1
+       after a cold start (see the lock_lost port)
    * - 0x09
      - KN
      - 15:0
@@ -390,7 +394,8 @@ Cold start (sequencer)
 ----------------------
 
 With CTRL.seq_en going 0 to 1 (ratio from frac_en, nsel, KFRAC as written; DS, DF the seed
-codes; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
+codes, the drawn line's tt codes 333 and 245, since from the reset values the calibration
+fails; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
 
 1. bias and DCO: bias_en, 100 cycles (1 us);
 2. band search at the integer N nearest the wanted ratio, loop held, fc = 128 (FC_BASE and

@@ -68,8 +68,8 @@ reasons.
 | dco_low | <= 3.10 GHz | 2.901 / 2.780 / 2.998 GHz | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
 | dco_high | >= 3.20 GHz | 3.362 / 3.267 / 3.430 GHz | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
 | dco_overlap | >= 20 % | 44.0 / 36.2 / 52.8 % | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
-| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line |
-| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line |
+| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
+| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: the INL stage tried on a branch (0.64 to 0.99 LSB over 9 samples at tt and ff) is not held to the TDC's decisions (0.43 LSB at tt) and costs 3 to 8 minutes a sample (failure 110) |
 | spe | <= 15 ps | 1.99 / 1.82 / 1.47 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.50 / -0.98 / -1.47 ps) (design runs pll at af51915) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.64 to 51.07 % (worst 48.64 at tt, 51.07 at ss) | tt ss ff, 30 samples each | schematic (clkout bench, design runs at af51915) | met |
