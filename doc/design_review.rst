@@ -210,9 +210,9 @@ a large share; **low** costs margin or clarity.
    * - DR-25
      - restart held only the counters: first FB anywhere in a prescaler period; then the first FB came 1.0 to 1.3 ns after the REF edge, out of the TDC's range at the next one, so band search read every bit slow (failure 59)
      - high
-     - restart holds the prescaler too, its release retimed by three flops on ck; the counters load count 0 with mc = not div_sel, so the first FB comes 30 DCO periods after the edge that sees the release at N = 31 and 32; the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
+     - restart holds the prescaler too, its release retimed by two flops on ck; the counters load count 0 with mc low, so the first FB comes 29 + div_sel DCO periods after the edge that sees the release (DR-38); the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
      - divsel bench restart stage (8 release phases, offset from the REF edge one period later); model ``test_restart``; the model's cold start at every corner
-     - offset -0.19 / +0.19 / -0.45 DCO period, spread 273.9 / 274.0 / 273.9 ps, 0 miscounts at tt / ss / ff, within half a period at every corner since FB leaves the counters through refbuf's squarer (failure 90); the model's cold start ready at every corner (CI run at 083ce99)
+     - offset at N = 31 (3.1 GHz) / N = 32 (3.2 GHz): -0.40 / -0.21, -0.07 / +0.14, -0.64 / -0.45 of a DCO period at tt / ss / ff (four phases each; N = 31 beyond half a period at ff), 0 miscounts (design runs divsel at 3e91b82); the model's cold start ready at every corner (design runs pll at 3e91b82)
    * - DR-26
      - run A costs 87 ms a point; A and B in one bench can't finish
      - high
@@ -264,9 +264,9 @@ a large share; **low** costs margin or clarity.
    * - DR-38
      - the first FB after a restart comes 30 DCO periods after the release at either N: ~300 ps later against REF at N = 31
      - high
-     - the restart's first count follows N (29 + div_sel periods)
-     - not built yet
-     - open (pending ``restart-first-count``)
+     - the restart's first count follows N (29 + div_sel periods): mc held low in the hold (failure 116)
+     - row ``coldstart_low``; divsel bench restart stage; model test
+     - 0 / 0 / 0 of 8 runs missed (7 / 6 / 1 before); design runs at 3e91b82
    * - F-1
      - an instance multiplier on a subcircuit of kit devices is ignored by ngspice
      - high

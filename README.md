@@ -71,13 +71,13 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
 | tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: the INL stage tried on a branch (0.64 to 0.99 LSB over 9 samples at tt and ff) is not held to the TDC's decisions (0.43 LSB at tt) and costs 3 to 8 minutes a sample (failure 110) |
-| spe | <= 15 ps | 1.99 / 1.82 / 1.47 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.50 / -0.98 / -1.47 ps) (design runs pll at af51915) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
+| spe | <= 15 ps | 2.37 / 0.94 / 1.40 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.45 / -0.96 / -1.41 ps) (design runs pll at 3e91b82) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.64 to 51.07 % (worst 48.64 at tt, 51.07 at ss) | tt ss ff, 30 samples each | schematic (clkout bench, design runs at af51915) | met |
-| jitter | <= 1.5 ps | 1.038 ps (estimate; 1.246 at ss, 1.524 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements on the extracted line with every source: the comparators' noise, the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage, the clock output's, and the dither's four measured delays (design runs pll at af51915) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -57.42 dBc (-59.17 at tt, -53.07 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (design runs pll at af51915) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
+| jitter | <= 1.5 ps | 1.041 ps (estimate; 1.242 at ss, 1.513 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements on the extracted line with every source: the comparators' noise, the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage, the clock output's, and the dither's four measured delays (design runs pll at 3e91b82) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -57.32 dBc (-59.13 at tt, -53.07 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (design runs pll at 3e91b82) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
 | power | <= 90 mW | 19.65 mW | tt | extracted line, loop run A (design run loop at af51915) | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -57.42 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.84 / 28.30 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 only (design runs pll at af51915) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); not run at a fractional target, nor with the logic's own clock-to-restart delay |
+| spur_stretch | <= -45 dBc | -57.32 dBc | ss | as spur | met (stretch) |
+| coldstart | <= 30 us | 27.84 / 28.22 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (design runs pll at 3e91b82) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay |
 | loop_lock | <= 30 ps | 9.03 ps | tt | extracted line, loop run A from the trimmed lock point, three cycles of latency (design run loop at af51915) | met |
 | loop_lock_corners | <= 30 ps | 9.03 / 10.91 / 1.70 ps | tt / ss / ff | extracted line, loop run A (design runs loop at af51915) | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; design runs loop at af51915) | met |
@@ -85,13 +85,14 @@ reasons.
 | model_phase_step | <= 20 % | 16.25 / 0.31 / 5.07 % | tt / ss / ff | model fitted to the run's own cycles before the step and to the loop's own TDC outside the run (the trim deck's real conversions give the dither's four delays and, with the run's conversions before the step, the thresholds' offset and the comparators' memory; two tune decks the fine bank's slope about the lock code), against the extracted line's loop run A (design runs loop at f601f1f) | met (failure 114) |
 | model_freq_step | <= 20 % | 15.69 / 3.96 / 15.19 % | tt / ss / ff | as model_phase_step, against the extracted line's loop_b run B (design runs loop_b at f601f1f) | met (failure 114) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
-| mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at af51915) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
-| div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, design runs at af51915) | met |
+| mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at 3e91b82) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
+| div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, design runs at 3e91b82) | met |
 | rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 60 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 263efcb) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (6066 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 51.96 / 62.75 / 41.96 ps | tt / ss / ff | the drawn line extracted (Magic, C only, fingers merged), loaded as the slow line (line bench, design runs at e7b4ba6) | met on the extracted line (the first drawn cell read 74.36 ps at ss, failures 106 to 109) |
-| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
+| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic (divsel bench, design runs at 3e91b82) | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
+| coldstart_low (own row, DR-38) | 0 runs missed | 0 / 0 / 0 of 8 | tt / ss / ff | model fitted to the pll bench's transistor measurements: cold starts from the documented seeds to N = 31 and 31 + 20/64 at restart_delay_ps and three steps of a DCO period / 8 later, judged on ready and band search's band (design runs pll at 3e91b82; 7 / 6 / 1 missed with the restart's first count of 30 periods at either N, b7fe9a9) | met |
 | tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic): the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it; every decision agrees within a window of 0.10 / 0.10 / 0.06 LSB (transfer bench, design runs at e7b4ba6) | met on the extracted line |
 | spe_loop (own row, DR-45) | <= 15 ps | 8.36 / 10.42 / 1.10 ps | tt / ss / ff | extracted line, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -18 / -18 / -6; design runs loop at af51915) | met; 1.16 / 6.34 / 2.85 ps on the schematic line: the trim's cal_zero conversions and the real ones now read 0.5 LSB apart at tt |
 | dco_fine_dnl (own row) | <= 0.5 steps | 0.052 / 0.026 / 0.053 steps, monotonic | tt / ss / ff | schematic: the fine code's step at its eight major carries in the band nearest 3.2 GHz against the fitted band's local mean step (dco bench, design runs at af51915) | met; the fitted band with its bow is within that of every carry, so the model keeps it rather than bit weights |
@@ -101,13 +102,15 @@ Other figures: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.7 / 116.0 
 at af51915); DCO phase noise -119.1 dBc/Hz at 1 MHz from 3.2 GHz at tt (pll bench at af51915, from
 the ISF and .noise); TDC 2.33 / 2.76 / 3.21 mW on the extracted line, over the plan's 2 mW at tt
 (pending `tdc-power`), the comparators' common offset 14 / 18 / 14 ps (removed by the trim) (tdc
-bench, design runs at af51915); dividers count right up to 4.73 GHz at tt in the divsel bench and
-4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (design runs at af51915), and at 3.10 and
+bench, design runs at af51915); dividers count right up to 4.73 / 3.80 / 6.05 GHz in the divsel bench and
+4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (design runs at 3e91b82), and at 3.10 and
 3.20 GHz behind the transistor tank at tt, ss, ff and the four corner crossings (row div_count_buf,
-`doc/crossings.rst`, design runs at 3c3dac4); after a restart the
-first FB lands -0.19 / +0.19 / -0.45 DCO period from the REF edge one period after the release,
-spread 273.9 / 274.0 / 273.9 ps, 0 miscounts (divsel); prescaler and counters 0.62 / 0.58 /
-0.67 mW.
+`doc/crossings.rst`, design runs at 3c3dac4); after a restart the first FB comes 29 + div_sel
+DCO periods after the edge that sees the release and lands, over four release phases each, -130 /
+-21 / -205 ps (N = 31 at 3.1 GHz) and -64 / +44 / -139 ps (N = 32 at 3.2 GHz) from the REF edge a
+period after the release at tt / ss / ff, beyond half a DCO period at ff for N = 31 (-0.64 of it;
+all eight copies at 3.2 GHz read -0.51 there in the CI run at 586678d), 0 miscounts; prescaler and counters 0.61 /
+0.57 / 0.66 mW (divsel, design runs at 3e91b82).
 
 ## Jobs of CI
 

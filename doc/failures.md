@@ -961,3 +961,22 @@ not in main's benches or netlists.
     a scratch commit of the fix with follow = 1 everywhere, and the episodes counted by a scratch
     copy of tb_equiv: every differing episode (50 of 200 at seed 1, 73 at seed 3) follows a jump
     of that reference's ratio (the bench's frac_en toggles during start-up).
+
+## The restart's first count at N = 31
+
+116. **A cold start to any ratio below 31.5 failed** (row coldstart_low at b7fe9a9, on the pll
+    bench's fits of the CI run at 586678d: 7 / 6 / 1 of 8 runs missed at tt / ss / ff; band
+    search ended in band 14 or 10 at tt where 15 or 16 is right, in 7, 4 or 3 at ss where 8 or 9
+    is, with cal_fail). Cause: the counters' restart held mc = not div_sel, so the prescaler
+    started in 3 + mc periods and the first FB came 30 DCO periods after the release was seen at
+    either N: ~300 ps later against REF at N = 31, where band search's first conversions read an
+    end code as a slow DCO (DR-38). Fix (3e91b82): the restart holds mc low, so the first FB comes
+    29 + div_sel periods after that edge; the prescaler's flop r3 and aoi, which only
+    lengthened the start with mc high, go (rs = rs2 through two inverters). The divsel bench now
+    runs N = 31 at 3.1 GHz: its first FB lands -130 / -21 / -205 ps from the REF edge (N = 32:
+    -64 / +44 / -139 ps; four release phases each, whose grids differ by up to an eighth of a
+    period), 0 miscounts, top frequency 4.73 / 3.80 / 6.05 GHz; at ff N = 31's mean lies beyond
+    half a DCO period, as the eight copies at 3.2 GHz did before (-0.51). coldstart_low 0 / 0 / 0;
+    coldstart 27.84 / 28.22 / 27.84 us, spe 2.37 / 0.94 / 1.40 ps, spur -57.32 dBc at ss,
+    mode_switch and div_margin unchanged (design runs divsel and pll at 3e91b82). The model's
+    restart_delay_ps moved by -12 to -13 ps (the least path now over both N's copies).
