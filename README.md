@@ -105,7 +105,8 @@ the ISF and .noise); TDC 2.33 / 2.76 / 3.21 mW on the extracted line, over the p
 bench, design runs at af51915); dividers count right up to 4.73 / 3.80 / 6.05 GHz in the divsel bench and
 4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (design runs at 3e91b82), and at 3.10 and
 3.20 GHz behind the transistor tank at tt, ss, ff and the four corner crossings (row div_count_buf,
-`doc/crossings.rst`, design runs at 3c3dac4); after a restart the first FB comes 29 + div_sel
+`doc/crossings.rst`, design runs at 3c3dac4; 0 miscounts at the four crossings again with the
+restart of DR-38, design runs divbuf at aabd577); after a restart the first FB comes 29 + div_sel
 DCO periods after the edge that sees the release and lands, over four release phases each, -130 /
 -21 / -205 ps (N = 31 at 3.1 GHz) and -64 / +44 / -139 ps (N = 32 at 3.2 GHz) from the REF edge a
 period after the release at tt / ss / ff, beyond half a DCO period at ff for N = 31 (-0.64 of it;

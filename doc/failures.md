@@ -978,5 +978,6 @@ not in main's benches or netlists.
     period), 0 miscounts, top frequency 4.73 / 3.80 / 6.05 GHz; at ff N = 31's mean lies beyond
     half a DCO period, as the eight copies at 3.2 GHz did before (-0.51). coldstart_low 0 / 0 / 0;
     coldstart 27.84 / 28.22 / 27.84 us, spe 2.37 / 0.94 / 1.40 ps, spur -57.32 dBc at ss,
-    mode_switch and div_margin unchanged (design runs divsel and pll at 3e91b82). The model's
-    restart_delay_ps moved by -12 to -13 ps (the least path now over both N's copies).
+    mode_switch and div_margin unchanged (design runs divsel and pll at 3e91b82); div_count_buf 0
+    at the four crossings (design runs divbuf at aabd577). The model's restart_delay_ps moved by
+    -12 to -13 ps (the least path now over both N's copies).
