@@ -53,15 +53,16 @@ XNO o q2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * o to the counters, ~20 um
 Cwo o vss 4f
 * restart retiming: the release is counted in whole ck periods from the edge that first sees
-* it (e0). rs1, rs2 = restart one and two edges late; rs = rs2, made static. ff1 is freed after
-* e1 and o rises at e3 (mc is held low by the counters' restart): with the counters' 26 +
-* div_sel periods from count 0 the first fb comes 29 + div_sel periods after e0, one ref period
-* after the release at either n (DR-25, DR-38). Each flop holds 0 when idle (first stage low,
-* second stage never discharged): no output glitch at ck's edges and no switching but the
-* clock gates'
+* it (e0). rs1, rs2, rs3 = restart one, two and three edges late; rs = rs2 or (rs3 and mc).
+* The counters' restart holds mc low, so ff1 is freed after e1 and o rises at e3: with the
+* counters' 26 + div_sel periods from count 0 the first fb comes 29 + div_sel periods after
+* e0, one ref period after the release at either n (DR-25, DR-38). rs3's term no longer acts;
+* flop r3 and the aoi stay, since taking them out moved the loop benches' model rows (failure
+* 117). Each flop holds 0 when idle (first stage low, second stage never discharged): no
+* output glitch at ck's edges and no switching but the clock gates'
 XPRI rb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNRI rb restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* flop r1: rs1 = restart. Two flops on ck, each with 0.42 um clocked devices: 3.4 um of clock
+* flop r1: rs1 = restart. Three flops on ck, each with 0.42 um clocked devices: 5 um of clock
 * gate against 4 um for the one 1 um flop before (ck's edges set the top frequency behind
 * dco_buf); nothing after them is fast
 XPR1A sr1a rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
@@ -88,8 +89,27 @@ XNR2F rs2 ck sr2f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 
 XNR2G sr2f yr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XPR2I rs2b rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNR2I rs2b rs2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* rs = not rs2b: static, so ff1 carries only XN1R as before; rs falls two inverters after
-* rs2, inside the period before ff1 samples x1 (x1 is transparent while ck is low)
-XPAI rs rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNAI rs rs2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* flop r3: rs3 = rs2 one edge late
+XPR3A sr3a rs2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR3K xr3 ck sr3a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR3A xr3 rs2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR3D yr3 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR3D yr3 xr3 sr3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR3E sr3d ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPR3F rs3 yr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR3F rs3 ck sr3f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XNR3G sr3f yr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* rs = rs2 or (rs3 and mc): aoi21 and an inverter, static, so ff1 carries only XN1R as before;
+* rs falls a flop, the aoi and the inverter after a ck edge, inside the period before ff1
+* samples x1 (x1 is transparent while ck is low). 2 um pfets on rs2, rs3: the series pair sets
+* the fall (at n = 32 through mc's pfet: at 0.42 um one of eight releases slipped a period at
+* ss); mc's nfet minimum, off the release's path
+XPAA sab rs2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.1933 as=0.58 pd=1.5267 ps=4.58
+XPAB rsn rs3 sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.1933 pd=2.29 ps=1.5267
+XPAC rsn mc sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.1933 pd=2.29 ps=1.5267
+XNAA rsn rs2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XNAB rsn rs3 san vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XNAC san mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XPAI rs rsn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAI rs rsn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends prescaler45

@@ -210,7 +210,7 @@ a large share; **low** costs margin or clarity.
    * - DR-25
      - restart held only the counters: first FB anywhere in a prescaler period; then the first FB came 1.0 to 1.3 ns after the REF edge, out of the TDC's range at the next one, so band search read every bit slow (failure 59)
      - high
-     - restart holds the prescaler too, its release retimed by two flops on ck; the counters load count 0 with mc low, so the first FB comes 29 + div_sel DCO periods after the edge that sees the release (DR-38); the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
+     - restart holds the prescaler too, its release retimed by flops on ck; the counters load count 0 with mc low, so the first FB comes 29 + div_sel DCO periods after the edge that sees the release (DR-38); the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
      - divsel bench restart stage (8 release phases, offset from the REF edge one period later); model ``test_restart``; the model's cold start at every corner
      - offset at N = 31 (3.1 GHz) / N = 32 (3.2 GHz): -0.40 / -0.21, -0.07 / +0.14, -0.64 / -0.45 of a DCO period at tt / ss / ff (four phases each; N = 31 beyond half a period at ff), 0 miscounts (design runs divsel at 3e91b82); the model's cold start ready at every corner (design runs pll at 3e91b82)
    * - DR-26
@@ -264,7 +264,7 @@ a large share; **low** costs margin or clarity.
    * - DR-38
      - the first FB after a restart comes 30 DCO periods after the release at either N: ~300 ps later against REF at N = 31
      - high
-     - the restart's first count follows N (29 + div_sel periods): mc held low in the hold (failure 116)
+     - the restart's first count follows N (29 + div_sel periods): mc held low in the hold (failures 116, 117)
      - row ``coldstart_low``; divsel bench restart stage; model test
      - 0 / 0 / 0 of 8 runs missed (7 / 6 / 1 before); design runs at 3e91b82
    * - F-1

@@ -971,8 +971,8 @@ not in main's benches or netlists.
     started in 3 + mc periods and the first FB came 30 DCO periods after the release was seen at
     either N: ~300 ps later against REF at N = 31, where band search's first conversions read an
     end code as a slow DCO (DR-38). Fix (3e91b82): the restart holds mc low, so the first FB comes
-    29 + div_sel periods after that edge; the prescaler's flop r3 and aoi, which only
-    lengthened the start with mc high, go (rs = rs2 through two inverters). The divsel bench now
+    29 + div_sel periods after that edge (failure 117 for how: the tristate's input tied high, the
+    prescaler's flop r3 and aoi kept). The divsel bench now
     runs N = 31 at 3.1 GHz: its first FB lands -130 / -21 / -205 ps from the REF edge (N = 32:
     -64 / +44 / -139 ps; four release phases each, whose grids differ by up to an eighth of a
     period), 0 miscounts, top frequency 4.73 / 3.80 / 6.05 GHz; at ff N = 31's mean lies beyond
@@ -981,3 +981,16 @@ not in main's benches or netlists.
     mode_switch and div_margin unchanged (design runs divsel and pll at 3e91b82); div_count_buf 0
     at the four crossings (design runs divbuf at aabd577). The model's restart_delay_ps moved by
     -12 to -13 ps (the least path now over both N's copies).
+
+117. **The loop benches' model rows moved with the dividers' restart** (CI run at 86221c6, red:
+    model_phase_step 20.46 / 1.77 / 32.55 % at tt / ss / ff against 16.25 / 0.31 / 5.07,
+    model_freq_step 16.06 / 2.22 / 19.80 %; at ff loop_lock 3.04 ps, spe_loop 2.89 ps, correction
+    6.57 % against 1.70, 1.10 and 9.86). The change of failure 116 had also taken out the
+    prescaler's flop r3 and aoi (inert with mc low) and held mc low with one nfet. Putting r3
+    and the aoi back (design runs loop and loop_b at tt and ff on that tree): tt 4.11 % and
+    15.73 %, correction 11.07 %; ff model_phase_step 44.91 %. So the 0.3 fF that one nfet takes
+    off mc, where the tristate had two drains, moves the ff figure from 5 to 45 %: the model's
+    agreement rests on conversions that sit at their thresholds (failure 105), and a change of a
+    fraction of a picosecond in FB's path turns them. Fix: the tristate stays with its input
+    tied high and r3 with it, so at N = 32 the dividers are the circuit the loop benches were
+    fitted on. The model rows' sensitivity to the dividers' loads is a finding of its own.
