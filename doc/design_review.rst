@@ -212,7 +212,7 @@ a large share; **low** costs margin or clarity.
      - high
      - restart holds the prescaler too, its release retimed by flops on ck; the counters load count 0 with mc low, so the first FB comes 29 + div_sel DCO periods after the edge that sees the release (DR-38); the model carries the restart (an equation of the circuits) and the pll bench fits restart_delay_ps
      - divsel bench restart stage (8 release phases, offset from the REF edge one period later); model ``test_restart``; the model's cold start at every corner
-     - offset at N = 31 (3.1 GHz) / N = 32 (3.2 GHz): -0.40 / -0.21, -0.07 / +0.14, -0.64 / -0.45 of a DCO period at tt / ss / ff (four phases each; N = 31 beyond half a period at ff), 0 miscounts (design runs divsel at 3e91b82); the model's cold start ready at every corner (design runs pll at 3e91b82)
+     - offset at N = 31 (3.1 GHz) / N = 32 (3.2 GHz): -0.40 / -0.21, -0.07 / +0.14, -0.64 / -0.45 of a DCO period at tt / ss / ff (four phases each; N = 31 beyond half a period at ff), 0 miscounts; the model's cold start ready at every corner (CI run at c7323c6)
    * - DR-26
      - run A costs 87 ms a point; A and B in one bench can't finish
      - high
@@ -266,7 +266,7 @@ a large share; **low** costs margin or clarity.
      - high
      - the restart's first count follows N (29 + div_sel periods): mc held low in the hold (failures 116, 117)
      - row ``coldstart_low``; divsel bench restart stage; model test
-     - 0 / 0 / 0 of 8 runs missed (7 / 6 / 1 before); design runs at 3e91b82
+     - 0 / 0 / 0 of 8 runs missed (7 / 6 / 1 before) (CI run at c7323c6)
    * - F-1
      - an instance multiplier on a subcircuit of kit devices is ignored by ngspice
      - high

@@ -55,7 +55,8 @@ that made it. Every figure below was read again by the CI run of `.ci/run` on a 
 commit ed436c8 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_line.toml`, 8
 cores, 64.1 minutes; SIGNOFF OPEN for hatch with every failure pending, SIGNOFF PASS for
 vdl_line); each row names the design runs that first made it, which that CI run matched; the
-rows model_phase_step and model_freq_step were read again by the CI run at dce222c. The
+rows of the pll, loop, loop_b and divsel benches give the CI run at c7323c6 (the dividers'
+restart of DR-38, failures 116 and 117), which made them. The
 CI run at e842a54 made the rows on the schematic line that this one replaced, still quoted where a
 row compares. The delay line is drawn (`layout/`) and both configurations simulate its extracted
 netlist: the rows of the TDC, the pll and the loop name it as the extracted line, the other blocks
@@ -71,30 +72,30 @@ reasons.
 | tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
 | tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: the INL stage tried on a branch (0.64 to 0.99 LSB over 9 samples at tt and ff) is not held to the TDC's decisions (0.43 LSB at tt) and costs 3 to 8 minutes a sample (failure 110) |
-| spe | <= 15 ps | 2.37 / 0.94 / 1.40 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.45 / -0.96 / -1.41 ps) (design runs pll at 3e91b82) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
+| spe | <= 15 ps | 1.99 / 1.63 / 2.36 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.47 / -0.97 / -1.50 ps) (CI run at c7323c6) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.64 to 51.07 % (worst 48.64 at tt, 51.07 at ss) | tt ss ff, 30 samples each | schematic (clkout bench, design runs at af51915) | met |
-| jitter | <= 1.5 ps | 1.041 ps (estimate; 1.242 at ss, 1.513 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements on the extracted line with every source: the comparators' noise, the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage, the clock output's, and the dither's four measured delays (design runs pll at 3e91b82) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
-| spur | <= -40 dBc | -57.32 dBc (-59.13 at tt, -53.07 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (design runs pll at 3e91b82) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
-| power | <= 90 mW | 19.65 mW | tt | extracted line, loop run A (design run loop at af51915) | met (the logic's power waits for the flow) |
-| spur_stretch | <= -45 dBc | -57.32 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.84 / 28.22 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (design runs pll at 3e91b82) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay |
-| loop_lock | <= 30 ps | 9.03 ps | tt | extracted line, loop run A from the trimmed lock point, three cycles of latency (design run loop at af51915) | met |
-| loop_lock_corners | <= 30 ps | 9.03 / 10.91 / 1.70 ps | tt / ss / ff | extracted line, loop run A (design runs loop at af51915) | met |
-| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; design runs loop at af51915) | met |
-| loop_correction | >= 5 % | 7.47 / 12.08 / 9.86 % | tt / ss / ff | extracted line, loop run A from the trimmed lock point (design runs loop at af51915) | met with the filter's gear (failure 104) |
-| model_phase_step | <= 20 % | 16.25 / 0.31 / 5.07 % | tt / ss / ff | model fitted to the run's own cycles before the step and to the loop's own TDC outside the run (the trim deck's real conversions give the dither's four delays and, with the run's conversions before the step, the thresholds' offset and the comparators' memory; two tune decks the fine bank's slope about the lock code), against the extracted line's loop run A (design runs loop at f601f1f) | met (failure 114) |
-| model_freq_step | <= 20 % | 15.69 / 3.96 / 15.19 % | tt / ss / ff | as model_phase_step, against the extracted line's loop_b run B (design runs loop_b at f601f1f) | met (failure 114) |
+| jitter | <= 1.5 ps | 1.038 ps (estimate; 1.244 at ss, 1.524 at ff, not judged) | tt | model fitted to the pll bench's transistor measurements on the extracted line with every source: the comparators' noise, the dividers' edge jitter on the path read from the netlist through FB's three-inverter stage, the clock output's, and the dither's four measured delays (CI run at c7323c6) | met as an estimate: the comparators' noise is .noise of the integration phase (the latch's balance point is an upper bound), the reference buffer's share is an upper estimate, and the model barely follows the bias noise (failure 58) |
+| spur | <= -40 dBc | -57.31 dBc (-59.17 at tt, -53.07 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (CI run at c7323c6) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
+| power | <= 90 mW | 19.65 mW | tt | extracted line, loop run A (CI run at c7323c6) | met (the logic's power waits for the flow) |
+| spur_stretch | <= -45 dBc | -57.31 dBc | ss | as spur | met (stretch) |
+| coldstart | <= 30 us | 27.84 / 28.30 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (CI run at c7323c6) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay |
+| loop_lock | <= 30 ps | 9.01 ps | tt | extracted line, loop run A from the trimmed lock point, three cycles of latency (CI run at c7323c6) | met |
+| loop_lock_corners | <= 30 ps | 9.01 / 10.92 / 1.59 ps | tt / ss / ff | extracted line, loop run A (CI run at c7323c6) | met |
+| loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; CI run at c7323c6) | met |
+| loop_correction | >= 5 % | 7.47 / 12.06 / 9.66 % | tt / ss / ff | extracted line, loop run A from the trimmed lock point (CI run at c7323c6) | met with the filter's gear (failure 104) |
+| model_phase_step | <= 20 % | 16.27 / 0.65 / 0.83 % | tt / ss / ff | model fitted to the run's own cycles before the step and to the loop's own TDC outside the run (the trim deck's real conversions give the dither's four delays and, with the run's conversions before the step, the thresholds' offset and the comparators' memory; two tune decks the fine bank's slope about the lock code), against the extracted line's loop run A (CI run at c7323c6) | met (failure 114); it moves with a fraction of a picosecond in FB's path (failure 117, pending model-rows-loads) |
+| model_freq_step | <= 20 % | 15.73 / 3.93 / 15.47 % | tt / ss / ff | as model_phase_step, against the extracted line's loop_b run B (CI run at c7323c6) | met (failure 114) |
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
-| mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (design runs pll at 3e91b82) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
-| div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, design runs at 3e91b82) | met |
+| mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (CI run at c7323c6) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
+| div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, CI run at c7323c6) | met |
 | rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 60 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 263efcb) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (6066 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 51.96 / 62.75 / 41.96 ps | tt / ss / ff | the drawn line extracted (Magic, C only, fingers merged), loaded as the slow line (line bench, design runs at e7b4ba6) | met on the extracted line (the first drawn cell read 74.36 ps at ss, failures 106 to 109) |
-| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic (divsel bench, design runs at 3e91b82) | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
-| coldstart_low (own row, DR-38) | 0 runs missed | 0 / 0 / 0 of 8 | tt / ss / ff | model fitted to the pll bench's transistor measurements: cold starts from the documented seeds to N = 31 and 31 + 20/64 at restart_delay_ps and three steps of a DCO period / 8 later, judged on ready and band search's band (design runs pll at 3e91b82; 7 / 6 / 1 missed with the restart's first count of 30 periods at either N, b7fe9a9) | met |
+| divsel_race (own row, DR-6) | 0 miscounts | 0 / 0 / 0 over 20 FB cycles | tt / ss / ff | schematic (divsel bench, CI run at c7323c6) | met (at ff the CI run at 083ce99 read 19, a fault of the count since mended, failure 91) |
+| coldstart_low (own row, DR-38) | 0 runs missed | 0 / 0 / 0 of 8 | tt / ss / ff | model fitted to the pll bench's transistor measurements: cold starts from the documented seeds to N = 31 and 31 + 20/64 at restart_delay_ps and three steps of a DCO period / 8 later, judged on ready and band search's band (CI run at c7323c6; 7 / 6 / 1 missed with the restart's first count of 30 periods at either N, b7fe9a9) | met |
 | tdc_transfer (own row, DR-29, DR-40) | <= 0.25 LSB | 0 / 0 / 0 LSB | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic): the whole TDC's decisions with REF_CK's and FB's real edges, ten conversions a corner, the largest misplacement against the x = 0 thresholds after the common shift that minimises it; every decision agrees within a window of 0.10 / 0.10 / 0.06 LSB (transfer bench, design runs at e7b4ba6) | met on the extracted line |
-| spe_loop (own row, DR-45) | <= 15 ps | 8.36 / 10.42 / 1.10 ps | tt / ss / ff | extracted line, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -18 / -18 / -6; design runs loop at af51915) | met; 1.16 / 6.34 / 2.85 ps on the schematic line: the trim's cal_zero conversions and the real ones now read 0.5 LSB apart at tt |
+| spe_loop (own row, DR-45) | <= 15 ps | 8.35 / 10.44 / 1.00 ps | tt / ss / ff | extracted line, loop run A: the mean t_FB - t_REF over cycles 1 to 5 from the lock point that the trim on the loop's own TDC gives (OFFS -18 / -18 / -6 at af51915; CI run at c7323c6) | met; 1.16 / 6.34 / 2.85 ps on the schematic line: the trim's cal_zero conversions and the real ones now read 0.5 LSB apart at tt |
 | dco_fine_dnl (own row) | <= 0.5 steps | 0.052 / 0.026 / 0.053 steps, monotonic | tt / ss / ff | schematic: the fine code's step at its eight major carries in the band nearest 3.2 GHz against the fitted band's local mean step (dco bench, design runs at af51915) | met; the fitted band with its bow is within that of every carry, so the model keeps it rather than bit weights |
 
 Other figures: DCO 8.97 / 8.05 / 9.99 mW, KDCO at 3.2 GHz 112.0 / 110.7 / 116.0 kHz, pushing
@@ -103,15 +104,16 @@ at af51915); DCO phase noise -119.1 dBc/Hz at 1 MHz from 3.2 GHz at tt (pll benc
 the ISF and .noise); TDC 2.33 / 2.76 / 3.21 mW on the extracted line, over the plan's 2 mW at tt
 (pending `tdc-power`), the comparators' common offset 14 / 18 / 14 ps (removed by the trim) (tdc
 bench, design runs at af51915); dividers count right up to 4.73 / 3.80 / 6.05 GHz in the divsel bench and
-4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (design runs at 3e91b82), and at 3.10 and
+4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (CI run at c7323c6), and at 3.10 and
 3.20 GHz behind the transistor tank at tt, ss, ff and the four corner crossings (row div_count_buf,
 `doc/crossings.rst`, design runs at 3c3dac4; 0 miscounts at the four crossings again with the
-restart of DR-38, design runs divbuf at aabd577); after a restart the first FB comes 29 + div_sel
+restart of DR-38, design runs divbuf at aabd577, whose dividers had the one-nfet hold of
+failure 117); after a restart the first FB comes 29 + div_sel
 DCO periods after the edge that sees the release and lands, over four release phases each, -130 /
 -21 / -205 ps (N = 31 at 3.1 GHz) and -64 / +44 / -139 ps (N = 32 at 3.2 GHz) from the REF edge a
 period after the release at tt / ss / ff, beyond half a DCO period at ff for N = 31 (-0.64 of it;
 all eight copies at 3.2 GHz read -0.51 there in the CI run at 586678d), 0 miscounts; prescaler and counters 0.61 /
-0.57 / 0.66 mW (divsel, design runs at 3e91b82).
+0.57 / 0.66 mW (divsel, CI run at c7323c6).
 
 ## Jobs of CI
 
@@ -178,7 +180,11 @@ model_phase_step and model_freq_step as the design runs at f601f1f did, and loop
 25 / 22 / 34 and 26 / 23 / 33 minutes at tt / ss / ff from their run folders' times. The CI run
 at 2fec689 (the same benches) took 57.4 minutes and 324.7 core-minutes, with the same signoff
 results and model figures; loop_b at ff took 35.4 minutes there, over the plan's 35 a run
-(pending `loop-run-time`).
+(pending `loop-run-time`). The CI run at c7323c6 (the dividers' restart of DR-38, the mode switch
+across 31.5) took 50.8 minutes on 8 cores and 280.8 core-minutes, hatch SIGNOFF OPEN with every
+failure pending, vdl_line SIGNOFF PASS; loop and loop_b took 21.0 / 18.6 / 29.8 and 22.2 / 19.4 /
+31.2 minutes at tt / ss / ff, pll 11.9 / 11.6 / 14.1 and divsel 8.6 / 8.9 / 10.0 (run folders'
+times).
 On fewer cores the run takes about its core-minutes over the cores, and no less than the two
 loop benches at ff after the jobs before them.
 

@@ -993,4 +993,8 @@ not in main's benches or netlists.
     agreement rests on conversions that sit at their thresholds (failure 105), and a change of a
     fraction of a picosecond in FB's path turns them. Fix: the tristate stays with its input
     tied high and r3 with it, so at N = 32 the dividers are the circuit the loop benches were
-    fitted on. The model rows' sensitivity to the dividers' loads is a finding of its own.
+    fitted on. CI run at c7323c6: model_phase_step 16.27 / 0.65 / 0.83 %, model_freq_step 15.73 /
+    3.93 / 15.47 %, loop_lock 9.01 / 10.92 / 1.59 ps, spe_loop 8.35 / 10.44 / 1.00 ps, correction
+    7.47 / 12.06 / 9.66 %; coldstart_low 0 / 0 / 0, coldstart 27.84 / 28.30 / 27.84 us, spe 1.99 /
+    1.63 / 2.36 ps; the first FB after a restart as in failure 116. The model rows' sensitivity to
+    the dividers' loads is a finding of its own (pending model-rows-loads).
