@@ -91,6 +91,35 @@ class MeanError(unittest.TestCase):
             cold.mean_error_ps(rows, 100, 100)
 
 
+class EndCodes(unittest.TestCase):
+    """end_codes: the codes the TDC runs at once the delay calibration has ended."""
+
+    def rows(self, seq, cal_fail=0, ds=314, df=282):
+        _, rows = cold.read_cold(text(3))
+        rows[-1].update(seq=cold.SEQ.index(seq), cal_fail=cal_fail, ds=ds, df=df)
+        return rows
+
+    def test_known_answer(self):
+        self.assertEqual(cold.end_codes(self.rows("RUN", ds=301, df=277)), (301, 277, False))
+        self.assertEqual(cold.end_codes(self.rows("LOCK2", ds=277, df=301)), (277, 301, False))
+        self.assertEqual(cold.end_codes(self.rows("HOLD", cal_fail=1, ds=333, df=245)), (333, 245, True))
+
+    def test_before_the_end_fails(self):
+        for seq in ("BAND", "DCAL", "TRIM"):
+            with self.subTest(seq=seq), self.assertRaises(cold.ColdError):
+                cold.end_codes(self.rows(seq))
+        # a hold that is not the calibration's failure
+        with self.assertRaises(cold.ColdError):
+            cold.end_codes(self.rows("HOLD"))
+
+    def test_garbled_codes_or_no_rows_fail(self):
+        for ds in (-1, 512):
+            with self.subTest(ds=ds), self.assertRaises(cold.ColdError):
+                cold.end_codes(self.rows("RUN", ds=ds))
+        with self.assertRaises(cold.ColdError):
+            cold.end_codes([])
+
+
 class Reading(unittest.TestCase):
     def test_garbled_line_fails(self):
         bad = text(10, ready_from=5).replace("\n3 ", "\n3 x", 1)

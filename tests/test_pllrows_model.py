@@ -76,15 +76,24 @@ class ModelThresholds(unittest.TestCase):
 class ColdRows(unittest.TestCase):
     """cold_rows: figures from a cold start that becomes ready; none, said so, from one that never does."""
 
+    def setUp(self):
+        self.asked = []
+
     def run_rows(self, fit, model=MODEL, real_zero=-2.0):
         import contextlib
         import io
         if not MODEL.exists():
             raise AssertionError(f"{MODEL} is not built (make model)")
         out = io.StringIO()
+        self.asked = []
         with contextlib.redirect_stdout(out):
-            p.cold_rows(CASES / fit, model, real_zero)
+            p.cold_rows(CASES / fit, model, real_zero, self.at_codes)
         return out.getvalue()
+
+    def at_codes(self, ds, df):
+        # a stand-in for the transistor deck: the codes it was asked for are kept
+        self.asked.append((ds, df))
+        return 14.5, 26, 377.0
 
     def figures(self, text):
         return {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in text.split("\n") if l and not l.startswith("#")}
@@ -104,6 +113,10 @@ class ColdRows(unittest.TestCase):
                 self.assertAlmostEqual(got["real_edge_offset_ps"], offset, places=9)
                 self.assertAlmostEqual(got["spe_ps"], abs(spe), places=4)
                 self.assertIn("FB lags" if spe > 0 else "FB leads", text)
+                # the TDC is measured at the codes where the run's calibration ended
+                self.assertEqual(self.asked, [(row["ds"], row["df"])])
+                self.assertEqual((got["cal_ds"], got["cal_df"]), (row["ds"], row["df"]))
+                self.assertEqual((got["cal_lsb_ps"], got["cal_range_ps"], got["cal_fail"]), (14.5, 377.0, 0))
 
     def test_missing_or_garbled_real_zero_fails(self):
         for bad in (None, math.nan, "-1.66"):
@@ -116,18 +129,20 @@ class ColdRows(unittest.TestCase):
             path.write_text("\n".join(l for l in (CASES / "fit_cold_band0.fit").read_text().split("\n")
                                        if not l.startswith("zero_x_ps")))
             with self.assertRaises(BenchError):
-                p.cold_rows(path, MODEL, -2.0)
+                p.cold_rows(path, MODEL, -2.0, self.at_codes)
 
     def test_never_ready_prints_none(self):
         text = self.run_rows("fit_cold_unreachable_lines.fit")
-        self.assertEqual(self.figures(text), {})
+        # the calibration fails: the seeds hold, and the TDC is measured there; no spe or coldstart
+        got = self.figures(text)
+        self.assertEqual(got, {"cal_ds": 333, "cal_df": 245, "cal_fail": 1, "cal_lsb_ps": 14.5, "cal_range_ps": 377.0})
         self.assertIn("never ready", text)
         self.assertIn("both rows fail", text)
 
     def test_missing_model_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             with self.assertRaises(BenchError):
-                p.cold_rows(CASES / "fit_cold_band0.fit", Path(tmp) / "no_model", -2.0)
+                p.cold_rows(CASES / "fit_cold_band0.fit", Path(tmp) / "no_model", -2.0, self.at_codes)
 
 
 if __name__ == "__main__":

@@ -174,9 +174,28 @@ def run_cold(fit_path, cycles=CYCLES, writes=None, seed=1, model=MODEL):
     return lsb, rows, cpu
 
 
+def end_codes(rows):
+    """(ds, df, cal_fail) of a cold start's last cycle: the codes the TDC runs at once the delay
+    calibration has ended (its result, or the seeds after a failure)."""
+    if not rows:
+        raise ColdError("the model printed no cycles")
+    last = rows[-1]
+    for name in ("ds", "df"):
+        if not 0 <= last[name] <= 511:
+            raise ColdError(f"{name} = {last[name]} in the last cycle is not a code 0..511")
+    if not (last["cal_fail"] or _state(last) in ("LOCK2", "FINAL", "RUN")):
+        raise ColdError(f"the run ends in {_state(last)} before the delay calibration ended")
+    return last["ds"], last["df"], bool(last["cal_fail"])
+
+
 def cold_row(fit_path, model=MODEL, cycles=CYCLES, settle=SETTLE, window=WINDOW, seed=1, writes=None):
     """The rows coldstart_us and spe_ps from one cold-start run, with what they were measured from."""
-    lsb, rows, cpu = run_cold(fit_path, cycles, writes, seed, model)
+    return cold_figures(*run_cold(fit_path, cycles, writes, seed, model), settle=settle, window=window)
+
+
+def cold_figures(lsb, rows, cpu, settle=SETTLE, window=WINDOW):
+    """cold_row's figures from a run of run_cold."""
+    cycles = len(rows)
     k = ready_cycle(rows)
     first = k + 1 + settle
     spe = mean_error_ps(rows, first, window)

@@ -89,6 +89,10 @@ Rows built here:
                   the time from the reset's release to ready. A cold start that never becomes ready
                   prints neither (both rows fail as not measured) and leaves the bench's other
                   figures standing; any other failure of the run stops the bench.
+  cal_lsb_ps      the whole TDC on transistors at the codes where the cold start's delay calibration
+  cal_range_ps    ends (its result, or the seeds after cal_fail; cal_ds, cal_df, cal_fail printed):
+                  one taps-only deck at x = 0 (tdc.at_codes), the tdc bench's lsb_ps and range_ps
+                  read there rather than at the bench's own searched codes.
   coldstart_low_misses  the model's cold starts from the same seeds to N = 31 and 31 + 20/64, where
                   band search runs at N = 31, each at restart_delay_ps and three steps of a DCO
                   period / 8 later (cold.cold_low_row): the runs that never become ready or whose
@@ -1226,7 +1230,9 @@ def model_rows(corner, meas):
         figure("spur_dbc", sp["spur_dbc"])
     except (noise.NoiseError, modes.ModeError) as error:
         raise BenchError(f"model: {error}") from None
-    cold_rows(path, binary, meas.get("real_zero_ps"))
+    from . import tdc
+    cold_rows(path, binary, meas.get("real_zero_ps"),
+              lambda ds, df: tdc.at_codes(corner, ds, df, "tdc_cal_end"))
     cold_low_rows(path, binary)
     say(f"model: {time.time() - began:.0f} s in all on one core")
 
@@ -1344,16 +1350,32 @@ def fit_zero_x(path):
         raise BenchError(f"spe: the fit's zero_x_ps {text!r} is not a number") from None
 
 
-def cold_rows(path, binary, real_zero_ps):
+def cold_rows(path, binary, real_zero_ps, at_codes):
     """spe_ps and coldstart_us from the model's cold start on the fit (cold.cold_row); spe_ps with
     the real edges' offset (spe_at_ports), real_zero_ps the trimmed TDC's real-edge zero at the
-    fit's codes (real_edge_zero)."""
+    fit's codes (real_edge_zero). cal_lsb_ps and cal_range_ps: at_codes(ds, df) -> (lsb_ps, codes,
+    range_ps) of the whole TDC at the codes where the run's delay calibration ends (tdc.at_codes)."""
     from . import cold
     zero_x = fit_zero_x(path)
     _ps("the real-edge zero", real_zero_ps)
     t = time.time()
     try:
-        c = cold.cold_row(path, model=binary, writes=cold.cold_writes(*cold.SEEDS))
+        run = cold.run_cold(path, writes=cold.cold_writes(*cold.SEEDS), model=binary)
+        ds, df, failed = cold.end_codes(run[1])
+    except cold.ColdError as error:
+        raise BenchError(f"cold start: {error}") from None
+    say(f"cold start: the delay calibration from DS, DF = {cold.SEEDS[0]}, {cold.SEEDS[1]} ends at ds = {ds}, df = {df}"
+        + (" with cal_fail: the seeds hold" if failed else ""))
+    lsb, codes, span = at_codes(ds, df)
+    say(f"cal_lsb_ps, cal_range_ps: the whole TDC at the codes where the logic's delay calibration ends, {lsb:.2f} ps "
+        f"and {codes} x {lsb:.2f} = {span:.1f} ps (the tdc bench's lsb_ps and range_ps, at its own codes)")
+    figure("cal_ds", ds)
+    figure("cal_df", df)
+    figure("cal_fail", int(failed))
+    figure("cal_lsb_ps", lsb)
+    figure("cal_range_ps", span)
+    try:
+        c = cold.cold_figures(*run)
     except cold.ColdError as error:
         if not str(error).startswith("never ready"):
             raise BenchError(f"cold start: {error}") from None

@@ -357,6 +357,24 @@ def common_range(thr):
     return worst
 
 
+def at_codes(corner, ds, df, name="tdc_at_codes"):
+    """(lsb_ps, codes, range_ps) of the whole TDC at codes ds, df: one taps-only deck (tdc_deck) at
+    x = 0, lsb_ps = tauS - tauF from its tap times' slopes, codes = common_range of its thresholds
+    (the saff's offset, common to all 52, moves no threshold against another and is left out),
+    range_ps = codes x lsb_ps, as the tdc bench reads lsb_ps and range_ps at its own codes."""
+    t = time.time()
+    body, names = tdc_deck(corner, ds, df, (0,), taps_only=True)
+    path = deck(corner, name, body, includes=["tdc"])
+    got = measures(ngspice(path, minutes=28), names, path)
+    ts = [got[f"ts{k}"] for k in range(12)]
+    tf = [got[f"tf{k}"] for k in range(12)]
+    lsb = (slope(ts) - slope(tf)) * 1e12
+    codes = common_range(thresholds(ts, tf, T0, T0))
+    say(f"full TDC deck {name}: ds = {ds}, df = {df}, the tap times alone, in {time.time() - t:.0f} s: tauS = "
+        f"{slope(ts) * 1e12:.2f} ps, tauF = {slope(tf) * 1e12:.2f} ps, LSB {lsb:.2f} ps, {codes} monotonic codes")
+    return lsb, codes, codes * lsb
+
+
 def saff_offset(corner, ramp_ck, ramp_d):
     """Systematic time offset of the saff (no mismatch): the largest lag of d behind ck (at their
     vdd/2 crossings) still read as "d leads", from 40 saffs with d - ck from -80 to +76 ps, 4 ps
