@@ -44,8 +44,12 @@ module tdc_cal (
   // gain (e I^2 / 2^19 codes of j, to +-63), half that in the last block. A step in
   // proportion to G alone, the same for both lines' j, had a loop gain of 0.8 to 2.2 over
   // the corners (0.12 to 0.31 ps a j) and left 3 of the 12 spreads of the logic bench outside.
-  // A line that ends at j = 0 or 415, or a search whose slow-line signs were all alike: fail,
-  // and both take the seeds again.
+  // A search pass reaches 0.58 to 1.59 times its start's current; the lines' currents spread by
+  // ~3.6 (slow) and ~4.4 (fast) over the supply and temperature corners, so a pass whose
+  // slow-line signs were all alike runs again from where it ended, up to NP passes (0.20 to
+  // 4.0 times the seed's current).
+  // A line that ends at j = 0 or 415, or a last pass whose slow-line signs were all alike:
+  // fail, and both take the seeds again.
   // Trim: cal_zero for 6 + 256 cycles with the LFSR's dither and the loop's configurations
   // (hatch_ctrl); OFFS = mean e_q x 4, LSB/16.
   // Every input is registered (code_q and e_q_q with e_c): no path from q reaches here.
@@ -56,6 +60,7 @@ module tdc_cal (
   // the two-cycle logic did (its cal_zero a cycle longer).
   localparam int NS = 8;         // search windows
   localparam int NB = 3;         // blocks of four windows
+  localparam int NP = 3;         // search passes at most
   typedef enum logic [1:0] {IDLE, SAR, LMS, TRIM} st_t;
   st_t               st;
   logic       [ 3:0] step;       // SAR: windows left 8..1; LMS: 11..0, blocks of 4
@@ -64,6 +69,7 @@ module tdc_cal (
   logic       [ 7:0] mu;         // the search's step of j: the current over 2^sh
   logic       [ 3:0] sh;
   logic              first_up, one_way;  // the search's first sign, and every sign the same
+  logic       [ 1:0] pass;       // search passes made before this one
   logic signed [16:0] s_s;       // G of a window or block (+-65536); the trim's sum of e_q
   logic signed [ 7:0] s_f;       // D of a block: +-64 at most
   logic signed [ 8:0] ec4;       // e_c, LSB/4
@@ -166,6 +172,7 @@ module tdc_cal (
       n        <= '0;
       first_up <= 1'b0;
       one_way  <= 1'b0;
+      pass     <= '0;
       ds_t     <= '0;
       df_t     <= '0;
       s_s      <= '0;
@@ -210,6 +217,7 @@ module tdc_cal (
             st      <= SAR;
             step    <= 4'(NS);
             one_way <= 1'b1;
+            pass    <= '0;
             ds_t    <= j_of(ds_seed);
             df_t    <= j_of(df_seed);
             fail    <= 1'b0;
@@ -266,8 +274,15 @@ module tdc_cal (
               if (step == 4'(NS)) first_up <= e_up;
               else if (e_up != first_up) one_way <= 1'b0;
               if (step == 4'd1) begin
-                st   <= LMS;
-                step <= 4'(4 * NB - 1);
+                if (one_way && e_up == first_up && pass != 2'(NP - 1)) begin
+                  // every slow-line sign alike: the target lies beyond this pass's reach, so
+                  // the search runs again from where it ended
+                  step    <= 4'(NS);
+                  pass    <= pass + 2'd1;
+                end else begin
+                  st   <= LMS;
+                  step <= 4'(4 * NB - 1);
+                end
               end
             end
           end

@@ -610,6 +610,7 @@ DV_PUSH = 2e-3        # vbp raised by this in one copy for the pushing
 PHASES = 16           # bias points over the cycle for .noise
 T_START = 12e-9       # start-up before a tune deck's count
 ISF_START = 4e-9      # start-up before the first kick: the swing settles within 0.05 % by 3 ns
+ISF_LATE = 12e-9      # ... and when it had not settled by ISF_START
 SETTLED = 2e-3        # the reference copy's swing before the first kick within this of its last
 T_TUNE = 16e-9        # a tune deck's length: frequency from the crossings after T_START
 
@@ -716,12 +717,17 @@ def pwl_kicks(times, dq, width=4e-12):
     return " ".join(pts)
 
 
-def isf_run(corner, cb, fc, vbp0):
+class Unsettled(BenchError):
+    """The DCO's swing had not settled before the ISF deck's first kick."""
+
+
+def isf_run(corner, cb, fc, vbp0, start=None):
     """One transient of six DCO copies on one grid: r (reference), kp and kpn (kicks of +dq and
     -dq into p), kt and ktn (the same into the tail node t), up (vbp + dv). Returns the sensitivities, the pushing, f0 and the
     reference's bias points over its last cycle."""
+    start = ISF_START if start is None else start
     period = 1 / F_DCO
-    kicks = [ISF_START + k * (GAP + 1 / KICKS) * period for k in range(KICKS)]
+    kicks = [start + k * (GAP + 1 / KICKS) * period for k in range(KICKS)]
     t_stop = kicks[-1] + (GAP + 1) * period
     kicked = ("kp", "kpn", "kt", "ktn")
     copies = [("r", cb, fc, "vbp0")] + [(tag, cb, fc, "vbp0") for tag in kicked] + [("up", cb, fc, "vbpu")]
@@ -729,14 +735,14 @@ def isf_run(corner, cb, fc, vbp0):
              f"Ikp 0 p_kp pwl({pwl_kicks(kicks, DQ_P)})", f"Ikpn 0 p_kpn pwl({pwl_kicks(kicks, -DQ_P)})",
              f"Ikt 0 xd_kt.t pwl({pwl_kicks(kicks, DQ_T)})", f"Iktn 0 xd_ktn.t pwl({pwl_kicks(kicks, -DQ_T)})"]
     t, v, w = copies_deck(corner, "dco_isf", copies, vbp0, t_stop, extra, ("v(p_r)", "v(n_r)", "v(xd_r.t)"), STEP_ISF)
-    rise = {tag: [x for x in crossings(t, v[tag], 0.0) if x > ISF_START - 6 * period] for tag in ("r",) + kicked}
-    first, last = swing(t, v["r"], ISF_START - period, ISF_START), swing(t, v["r"], t[-1] - period, t[-1])
+    rise = {tag: [x for x in crossings(t, v[tag], 0.0) if x > start - 6 * period] for tag in ("r",) + kicked}
+    first, last = swing(t, v["r"], start - period, start), swing(t, v["r"], t[-1] - period, t[-1])
     if abs(first / last - 1) > SETTLED:
-        raise BenchError(f"the DCO's swing before the first kick ({first:.4f} V) is not within {SETTLED:.1%} of its "
-                         f"last ({last:.4f} V): not settled at {ISF_START * 1e9:g} ns")
+        raise Unsettled(f"the DCO's swing before the first kick ({first:.4f} V) is not within {SETTLED:.1%} of its "
+                        f"last ({last:.4f} V): not settled at {start * 1e9:g} ns")
     isf_run.settled = (first, last)
-    f0 = frequency_after(t, v["r"], ISF_START, "the reference copy")
-    push = (frequency_after(t, v["up"], ISF_START, "the vbp + dv copy") - f0) / DV_PUSH
+    f0 = frequency_after(t, v["r"], start, "the reference copy")
+    push = (frequency_after(t, v["up"], start, "the vbp + dv copy") - f0) / DV_PUSH
     period = 1 / f0
     h_p, d_p = combine_kicks(isf_from_kicks(rise["r"], rise["kp"], kicks, DQ_P, period, SETTLE, WINDOW),
                              isf_from_kicks(rise["r"], rise["kpn"], kicks, -DQ_P, period, SETTLE, WINDOW))
@@ -868,11 +874,18 @@ def jitter(corner):
         "loop's linear transfer; integer mode, N = 32, 10 kHz to 50 MHz")
     vbp0 = start_state(corner)["vbp"]
     cb, fc, kdco = tune_dco(corner, vbp0)
-    isf = isf_run(corner, cb, fc, vbp0)
+    start = ISF_START
+    try:
+        isf = isf_run(corner, cb, fc, vbp0)
+    except Unsettled as error:
+        # the tank settles slower at some crossings (ss, 1.71 V, -40 C): once more, its kicks later
+        start = ISF_LATE
+        say(f"jitter: {error}; the ISF deck again with its first kick at {start * 1e9:g} ns")
+        isf = isf_run(corner, cb, fc, vbp0, start)
     f0 = isf["f0"]
     say(f"jitter: ISF deck at cb = {cb}, fc = {fc}: {f0 / 1e9:.5f} GHz, {KICKS} kicks of {DQ_P * 1e15:g} fC into p and "
         f"{DQ_T * 1e15:g} fC into the tail node, one transient beside an unkicked copy, step {STEP_ISF * 1e12:.4g} ps; "
-        f"first kick at {ISF_START * 1e9:g} ns, the swing there {isf_run.settled[0]:.4f} V against {isf_run.settled[1]:.4f} V "
+        f"first kick at {start * 1e9:g} ns, the swing there {isf_run.settled[0]:.4f} V against {isf_run.settled[1]:.4f} V "
         "at the end")
     for name in ("h_p", "h_t"):
         pp, mean = isf_summary(isf[name])
