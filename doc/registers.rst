@@ -229,7 +229,8 @@ Registers
      - slow Vernier line: code 128 r + f, 2-bit range r and 7 binary bits f; the line's delay
        rises with j = 96 r + f (its DAC leaves 431 - j units), so the top 32 codes of a range
        repeat the bottom of the next; the seed of the delay calibration: write the drawn
-       line's tt codes, 333 (DS) and 245 (DF); from the reset values the calibration fails
+       line's tt codes, 333 (DS) and 245 (DF); from the reset values the calibration fails at
+       ss and takes 11.5 us longer at tt and ff
    * - 0x05
      - DF
      - 8:0
@@ -413,8 +414,10 @@ fails; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
    its LMS off: 8 windows of search from the seeds, each line's DAC current stepped by 1/4,
    1/8 .. of itself by its own sign (a quarter of that when the two signs differ), then 12
    windows of sign-LMS on j, each line by its own sign (20 windows of 72 cycles, 14.4 us); a
-   search whose slow-line signs were all alike, or a j at 0 or 415, sets cal_fail and holds
-   the loop with the seeds;
+   search pass reaches 0.58 to 1.59 times the current it starts from, so a pass whose
+   slow-line signs were all alike runs again from where it ended (5.76 us), up to three
+   passes; a third pass still all alike, or a j at 0 or 415, sets cal_fail and holds the loop
+   with the seeds;
 7. offset trim: cal_zero for 262 cycles, the loop's error held at 0, OFFS = the mean of 256
    conversions through the dither, in LSB/16; it replaces OFFS while the sequencer runs;
 8. lock again (lock and 64 cycles, or 1024), then the wanted ratio by the mode switch, lock

@@ -1277,6 +1277,38 @@ module tb_hatch;
     report("cal_delays_converge_sweep", fails == 0, $sformatf("%0d of 12 outside; %s", fails, why));
   endtask
 
+  // the lines' currents at the supply and temperature corners, beyond one search pass from the
+  // seeds: the plant's scales where the slow line needs 0.36 times the seeds' current and the
+  // fast line 0.38 (as at ff, 1.89 V, 125 C: kc 0.52, mf 1.18), and 1.32 and 1.65 times (as at
+  // ss, 1.71 V, 125 C: kc 1.084, mf 1.111); N = 32, from the documented seeds 333 and 245.
+  // Judged on the specification's LSB (15 ps +-10 %) and 4tauS - 5tauF within a quarter LSB:
+  // at kc 0.52 one code of j moves the fast line 0.47 ps and the slow 0.9, so eps steps by
+  // 2.4 and 3.6 ps a code, and cal_delays_converge's 2 ps can't be met there
+  task automatic t_cal_reach();
+    real kcs[2] = '{0.52, 1.084}, mfs[2] = '{1.18, 1.111};
+    real ts, tf, lsb_ps, eps;
+    int n, fails = 0;
+    string why = "";
+    for (int i = 0; i < 2; i++) begin
+      line_on = 1'b1; tdc_offs = 0.3; x_rel = 2.0; KC = kcs[i]; MF = mfs[i];
+      seq_start(1'b1, 12.3, 333, 245);
+      n = 0;
+      while (ready !== 1'b1 && cal_fail !== 1'b1 && n < 6000) begin @(posedge ref_ck); n++; end
+      ts = tau_s(int'(ds)); tf = tau_f(int'(df));
+      lsb_ps = ts - tf; eps = 4.0 * ts - 5.0 * tf;
+      $display("# reach kc %.3f mf %.3f: ready %b cal_fail %b after %0d cycles, ds %0d df %0d, LSB %.2f ps, 4tauS - 5tauF %.2f ps",
+               KC, MF, ready, cal_fail, n, ds, df, lsb_ps, eps);
+      if (!(fabs(lsb_ps - 15.0) <= 1.5 && fabs(eps) <= 3.75) || ready !== 1'b1) begin
+        fails++;
+        why = $sformatf("kc %.3f mf %.3f: LSB %.2f ps, 4tauS - 5tauF %.2f ps, ready %b, cal_fail %b",
+                        KC, MF, lsb_ps, eps, ready, cal_fail);
+      end
+      stop_loop();
+    end
+    line_on = 1'b0; tdc_offs = 0.0; KC = 1.0; MF = 1.0;
+    report("cal_delays_reach_corners", fails == 0, $sformatf("%0d of 2 outside; %s", fails, why));
+  endtask
+
   // a slow line that cannot reach 75 ps: the calibration flags and holds the seeds, loop running
   task automatic t_cal_fail();
     int n = 0;
@@ -1385,6 +1417,7 @@ module tb_hatch;
     t_cold_start(1'b0, 7.6, 0.890, 0.991, -0.3, 5.0, "_n31");  // N = 31, fast corner
     t_cal_fail();
     t_cal_sweep();
+    t_cal_reach();
     t_switch_across_half();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
