@@ -435,3 +435,9 @@ a large share; **low** costs margin or clarity.
      - the idle accumulator ramps from the integer side it last reached (failure 115)
      - logic bench ``switch_across_half_in``, ``_out``
      - pass, 0 cycles beyond 12 LSB, DCO 3.1013..3.2000 GHz (design run rtl at 263efcb)
+   * - DR-51
+     - at ff, 1.89 V, 125 C the delay calibration's search stepped one way and failed: the TDC at the seeds, LSB 8.20 ps
+     - high
+     - a one-way search pass runs again from where it ended, up to three (failure 118)
+     - crossings' rows ``cal_lsb``, ``cal_range``; logic bench ``cal_delays_reach_corners``
+     - 14.68 ps, 469.8 ps there; met at 8 of 12 crossings (make crossings at 1f29c8b); pass (make rtl-case at 90f4598)

@@ -45,7 +45,7 @@ subcircuit for ngspice; an event-driven C++17 model runs the same Verilated logi
 | `signoff/` | `hatch.toml` (the whole PLL) and `vdl_line.toml` (the delay line alone), each with its locked limits; `pending` |
 | `tests/` | unit tests of every measurement, the logic's test benches, the fault patches |
 | `layout/` | `vdl_line.tcl`, the delay line drawn in Magic from the kit's generators, and `extract.toml`, the configuration that `signoff extract` reads: `make layout` draws it into `build/`, extracts it (C only) and merges each transistor's fingers (`tools/merge_fingers.py`) into the netlist that both configurations simulate; plot `doc/vdl_line_layout.png`. DRC clean in both decks, LVS matched, 18,692 um2 (design run at e7b4ba6) |
-| `crossings/` | the project's configurations at four more corners; `make crossings` (outside CI) runs each block's shortest bench there and writes `doc/crossings.rst` |
+| `crossings/` | the project's configurations at four more corners, and eight more for the pll bench's rows cal_lsb and cal_range (the delay calibration's result); `make crossings` (outside CI) runs each block's shortest bench there and writes `doc/crossings.rst` |
 | `doc/` | `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `registers.rst`, `crossings.rst` (the corner crossings' table) |
 
 ## Results
@@ -69,8 +69,8 @@ reasons.
 | dco_low | <= 3.10 GHz | 2.901 / 2.780 / 2.998 GHz | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
 | dco_high | >= 3.20 GHz | 3.362 / 3.267 / 3.430 GHz | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
 | dco_overlap | >= 20 % | 44.0 / 36.2 / 52.8 % | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
-| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
-| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold) |
+| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold); at the codes where the logic's delay calibration ends after the model's cold start from the seeds (the crossings' rows cal_lsb and cal_range, pll bench at 1f29c8b, `doc/crossings.rst`): cal_lsb 13.94 to 15.63 ps and cal_range 446.1 to 500.1 ps met at eight of the twelve supply and temperature crossings (14.68 and 469.8 ps at ff, 1.89 V, 125 C); cal_lsb missed at ff, 1.71 V, 125 C and ff, 1.89 V, -40 C, 13.41 and 13.31 ps (pending crossing-cal-lsb-ff), not measured at 1.71 V, -40 C at tt and ss (pending crossing-tdc-cold) |
+| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold); at the codes where the logic's delay calibration ends after the model's cold start from the seeds (the crossings' rows cal_lsb and cal_range, pll bench at 1f29c8b, `doc/crossings.rst`): as tdc_lsb |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: the INL stage tried on a branch (0.64 to 0.99 LSB over 9 samples at tt and ff) is not held to the TDC's decisions (0.43 LSB at tt) and costs 3 to 8 minutes a sample (failure 110) |
 | spe | <= 15 ps | 1.99 / 1.63 / 2.36 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.47 / -0.97 / -1.50 ps) (CI run at c7323c6) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.64 to 51.07 % (worst 48.64 at tt, 51.07 at ss) | tt ss ff, 30 samples each | schematic (clkout bench, design runs at af51915) | met |
@@ -78,7 +78,7 @@ reasons.
 | spur | <= -40 dBc | -57.31 dBc (-59.17 at tt, -53.07 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (CI run at c7323c6) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
 | power | <= 90 mW | 19.65 mW | tt | extracted line, loop run A (CI run at c7323c6) | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | -57.31 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.84 / 28.30 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (CI run at c7323c6) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay |
+| coldstart | <= 30 us | 27.84 / 28.30 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (CI run at c7323c6) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay; 34.06 / 35.64 / 34.60 / 36.03 us at tt and ss, 1.89 V, 125 C, ff, 1.71 V, -40 C and ff, 1.89 V, 125 C, where the delay calibration runs a second search pass (pending crossing-coldstart-pass) |
 | loop_lock | <= 30 ps | 9.01 ps | tt | extracted line, loop run A from the trimmed lock point, three cycles of latency (CI run at c7323c6) | met |
 | loop_lock_corners | <= 30 ps | 9.01 / 10.92 / 1.59 ps | tt / ss / ff | extracted line, loop run A (CI run at c7323c6) | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; CI run at c7323c6) | met |
@@ -88,7 +88,7 @@ reasons.
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (CI run at c7323c6) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, CI run at c7323c6) | met |
-| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 60 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 263efcb) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (6066 library cells against the plan's 4000) |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 61 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 90f4598) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (6058 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 51.96 / 62.75 / 41.96 ps | tt / ss / ff | the drawn line extracted (Magic, C only, fingers merged), loaded as the slow line (line bench, design runs at e7b4ba6) | met on the extracted line (the first drawn cell read 74.36 ps at ss, failures 106 to 109) |
@@ -106,9 +106,8 @@ the ISF and .noise); TDC 2.33 / 2.76 / 3.21 mW on the extracted line, over the p
 bench, design runs at af51915); dividers count right up to 4.73 / 3.80 / 6.05 GHz in the divsel bench and
 4.56 / 3.64 / 5.79 GHz behind dco_buf in the pll bench (CI run at c7323c6), and at 3.10 and
 3.20 GHz behind the transistor tank at tt, ss, ff and the four corner crossings (row div_count_buf,
-`doc/crossings.rst`, design runs at 3c3dac4; 0 miscounts at the four crossings again with the
-restart of DR-38, design runs divbuf at aabd577, whose dividers had the one-nfet hold of
-failure 117); after a restart the first FB comes 29 + div_sel
+`doc/crossings.rst`: 0 miscounts at the four crossings with the dividers as they are, make
+crossings at 1f29c8b); after a restart the first FB comes 29 + div_sel
 DCO periods after the edge that sees the release and lands, over four release phases each, -130 /
 -21 / -205 ps (N = 31 at 3.1 GHz) and -64 / +44 / -139 ps (N = 32 at 3.2 GHz) from the REF edge a
 period after the release at tt / ss / ff, beyond half a DCO period at ff for N = 31 (-0.64 of it;

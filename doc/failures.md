@@ -998,3 +998,30 @@ not in main's benches or netlists.
     7.47 / 12.06 / 9.66 %; coldstart_low 0 / 0 / 0, coldstart 27.84 / 28.30 / 27.84 us, spe 1.99 /
     1.63 / 2.36 ps; the first FB after a restart as in failure 116. The model rows' sensitivity to
     the dividers' loads is a finding of its own (pending model-rows-loads).
+
+## The delay calibration's reach over supply and temperature
+
+118. **The delay calibration failed at ff, 1.89 V, 125 C** (row cal_lsb of the crossings, the pll
+    bench at 3ab4cfb at corner ff_hv_hot: the model's cold start from the documented seeds ends
+    in HOLD with cal_fail, the TDC at the seeds 333 / 245, LSB 8.20 ps and range 262.3 ps on the
+    whole transistor TDC). Cause: one search pass steps each line's current by 1/4 .. 1/512 of
+    itself, so it reaches 0.58 to 1.59 times the current it starts from, while the lines need
+    about 0.36 times the seeds' current there and 1.32 / 1.65 times at ss, 1.71 V, 125 C; a pass
+    whose slow-line signs were all alike ended the calibration in cal_fail. Fix: such a pass runs
+    again from where it ended, up to three passes (0.20 to 4.0 times the seeds' current),
+    5.76 us a pass; fail only after the third. At ff_hv_hot the cold start now ends at 467 / 446,
+    LSB 14.68 ps, range 469.8 ps (make crossings at 1f29c8b); cal_lsb and cal_range are met at
+    eight of the twelve crossings. At the specification's corners no second pass
+    runs: the model's cold start on the pll fits of the CI run at c7323c6 ends at the same codes
+    with the same coldstart (27.836 / 28.296 / 27.836 us, scratch runs). The logic bench's case
+    cal_delays_reach_corners (kc 0.52, mf 1.18 and kc 1.084, mf 1.111) failed with one pass
+    (cal_fail, LSB 4.53 ps) and passes (LSB 14.41 and 14.58 ps). Tried and left out: line tables
+    with fine codes 0, 16 .. 96, 127 in every range for the model (below): the one deck of 62
+    loaded lines ran past 8 CPU-minutes at ff against 0.5 to 0.9 for 31 (scratch runs on the
+    crossings' fits). Still open: the fast line can't reach 60 ps at 1.71 V, -40 C (67.51 ps at
+    ss, 61.67 ps at tt: no fit, the crossings' cal rows not measured there); at ff, 1.71 V, 125 C
+    and ff, 1.89 V, -40 C cal_lsb reads 13.41 and 13.31 ps, since the model interpolates the
+    line tables linearly between fine codes 0, 64 and 127 of a range where the delay is convex
+    (code 401 at ff reads ~2 ps slow) and its calibration ends where it believes the LSB is
+    15 ps; where a second pass runs (tt, ss and ff at 1.89 V, 125 C; ff at 1.71 V, -40 C)
+    coldstart reads 34.06, 35.64, 36.03 and 34.60 us against 30.
