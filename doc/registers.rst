@@ -230,7 +230,8 @@ Registers
        rises with j = 96 r + f (its DAC leaves 431 - j units), so the top 32 codes of a range
        repeat the bottom of the next; the seed of the delay calibration: write the drawn
        line's tt codes, 333 (DS) and 245 (DF); from the reset values the calibration fails at
-       ss and takes 11.5 us longer at tt and ff
+       ss and takes 11.5 us longer at tt and ff (the model's cold start on the pll fits of the
+       CI run at c7323c6, with the logic at 1f29c8b)
    * - 0x05
      - DF
      - 8:0

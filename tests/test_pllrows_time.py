@@ -221,6 +221,51 @@ class TrimFirstTaps(unittest.TestCase):
                 tdc.tdc_deck(CORNER, 300, 280, xs, zero, taps_only=True)
 
 
+class AtCodes(unittest.TestCase):
+    """tdc.at_codes: the whole TDC's LSB and range at given codes from one taps-only deck."""
+
+    def run_at(self, ts_ps, tf_ps, drop=None):
+        saved = tdc.deck, tdc.ngspice, tdc.measures
+        self.addCleanup(lambda: (setattr(tdc, "deck", saved[0]), setattr(tdc, "ngspice", saved[1]),
+                                 setattr(tdc, "measures", saved[2])))
+        asked = []
+        tdc.deck = lambda corner, name, body, includes=(): (asked.append((name, body)), Path(name))[1]
+        tdc.ngspice = lambda path, minutes=30: ""
+
+        def measures(text, names, path):
+            got = {f"ts{k}": tdc.T0 + t * 1e-12 for k, t in enumerate(ts_ps)}
+            got.update({f"tf{k}": tdc.T0 + t * 1e-12 for k, t in enumerate(tf_ps)})
+            got.update({n: 0.0 for n in names if n not in got})
+            if drop:
+                raise BenchError(f"no measure {drop}")
+            return got
+        tdc.measures = measures
+        return tdc.at_codes(CORNER, 300, 280, "cal_end"), asked
+
+    def test_known_answer(self):
+        # taps 75 ps and 60 ps apart: LSB 15 ps, every code monotonic (32), range 480 ps
+        (lsb, codes, span), asked = self.run_at([75.0 * k for k in range(12)], [60.0 * k for k in range(12)])
+        self.assertAlmostEqual(lsb, 15.0, places=9)
+        self.assertEqual(codes, 32)
+        self.assertAlmostEqual(span, 480.0, places=6)
+        # one taps-only deck at the codes asked
+        self.assertEqual([name for name, _ in asked], ["cal_end"])
+        self.assertIn(f".tran 5p {tdc.TAPS_STOP:.6g}", asked[0][1])
+
+    def test_swapped_lines_or_factor_two(self):
+        # the fast line slower than the slow: a negative LSB and thresholds that fall
+        (lsb, codes, _), _ = self.run_at([60.0 * k for k in range(12)], [75.0 * k for k in range(12)])
+        self.assertAlmostEqual(lsb, -15.0, places=9)
+        self.assertLess(codes, 32)
+        (lsb, _, span), _ = self.run_at([150.0 * k for k in range(12)], [120.0 * k for k in range(12)])
+        self.assertAlmostEqual(lsb, 30.0, places=9)
+        self.assertAlmostEqual(span, 960.0, places=6)
+
+    def test_missing_measure_fails(self):
+        with self.assertRaises(BenchError):
+            self.run_at([75.0 * k for k in range(12)], [60.0 * k for k in range(12)], drop="ts3")
+
+
 class RestartOneCopyADeck(unittest.TestCase):
     def capture(self):
         """divsel.run (the eight-copy deck) and pllrows' deck, ngspice and read_table replaced:
