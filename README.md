@@ -69,8 +69,8 @@ reasons.
 | dco_low | <= 3.10 GHz | 2.901 / 2.780 / 2.998 GHz | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
 | dco_high | >= 3.20 GHz | 3.362 / 3.267 / 3.430 GHz | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
 | dco_overlap | >= 20 % | 44.0 / 36.2 / 52.8 % | tt / ss / ff | schematic (dco bench, design runs at af51915) | met |
-| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold); at the codes where the logic's delay calibration ends after the model's cold start from the seeds (the crossings' rows cal_lsb and cal_range, pll bench at 1f29c8b, `doc/crossings.rst`): cal_lsb 13.94 to 15.63 ps and cal_range 446.1 to 500.1 ps met at eight of the twelve supply and temperature crossings (14.68 and 469.8 ps at ff, 1.89 V, 125 C); cal_lsb missed at ff, 1.71 V, 125 C and ff, 1.89 V, -40 C, 13.41 and 13.31 ps (pending crossing-cal-lsb-ff), not measured at 1.71 V, -40 C at tt and ss (pending crossing-tdc-cold) |
-| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (67.51 ps at its fastest code), the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold); at the codes where the logic's delay calibration ends after the model's cold start from the seeds (the crossings' rows cal_lsb and cal_range, pll bench at 1f29c8b, `doc/crossings.rst`): as tdc_lsb |
+| tdc_lsb | 13.5 to 16.5 ps | 14.91 / 14.74 / 14.74 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at tt and ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (61.67 and 67.51 ps at its fastest code): the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold); at the codes where the logic's delay calibration ends after the model's cold start from the seeds (the crossings' rows cal_lsb and cal_range, pll bench at 1f29c8b, `doc/crossings.rst`): cal_lsb 13.94 to 15.63 ps and cal_range 446.1 to 500.1 ps met at eight of the twelve supply and temperature crossings (14.68 and 469.8 ps at ff, 1.89 V, 125 C); cal_lsb missed at ff, 1.71 V, 125 C and ff, 1.89 V, -40 C, 13.41 and 13.31 ps (pending crossing-cal-lsb-ff); at tt and ss, 1.71 V, -40 C the calibration fails as above |
+| tdc_range | >= 360 ps | 477.2 / 471.7 / 471.8 ps | tt / ss / ff | extracted line (the drawn vdl_line in both lines of the TDC; every other block its schematic) (tdc bench, design runs at e7b4ba6) | met on the extracted line at tt / ss / ff; missed at tt and ss, 1.71 V, -40 C, where the fast line can't reach 60 ps (61.67 and 67.51 ps at its fastest code): the delay calibration fails and the TDC stays at its seeds (pending crossing-tdc-cold); at the codes where the logic's delay calibration ends after the model's cold start from the seeds (the crossings' rows cal_lsb and cal_range, pll bench at 1f29c8b, `doc/crossings.rst`): as tdc_lsb |
 | tdc_inl | <= 1.5 LSB | none | tt ss ff, 20 samples | - | pending: the INL stage tried on a branch (0.64 to 0.99 LSB over 9 samples at tt and ff) is not held to the TDC's decisions (0.43 LSB at tt) and costs 3 to 8 minutes a sample (failure 110) |
 | spe | <= 15 ps | 1.99 / 1.63 / 2.36 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (the TDC's thresholds, the zero-input offset zero_x_ps, the lines' tables), its cold start from the drawn line's tt seeds with the logic's calibration and trim, plus the real-edge offset that the trim can't remove (-1.47 / -0.97 / -1.50 ps) (CI run at c7323c6) | met, without comparator mismatch (tdc_inl's stage); the transistor loop's own static phase error is row spe_loop |
 | duty | 48 to 52 % | 48.64 to 51.07 % (worst 48.64 at tt, 51.07 at ss) | tt ss ff, 30 samples each | schematic (clkout bench, design runs at af51915) | met |
@@ -78,7 +78,7 @@ reasons.
 | spur | <= -40 dBc | -57.31 dBc (-59.17 at tt, -53.07 at ff, not judged) | ss | model fitted to the pll bench's transistor measurements on the extracted line, the TDC's 52 thresholds composed at x = 0 from ideal edges, which the whole TDC's decisions with real edges follow (row tdc_transfer) (CI run at c7323c6) | met, without comparator mismatch; KN, BSTEP and CG written as calibration would set them (the logic does not measure BSTEP yet, the design review DR-32) |
 | power | <= 90 mW | 19.65 mW | tt | extracted line, loop run A (CI run at c7323c6) | met (the logic's power waits for the flow) |
 | spur_stretch | <= -45 dBc | -57.31 dBc | ss | as spur | met (stretch) |
-| coldstart | <= 30 us | 27.84 / 28.30 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (CI run at c7323c6) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay; 34.06 / 35.64 / 34.60 / 36.03 us at tt and ss, 1.89 V, 125 C, ff, 1.71 V, -40 C and ff, 1.89 V, 125 C, where the delay calibration runs a second search pass (pending crossing-coldstart-pass) |
+| coldstart | <= 30 us | 27.84 / 28.30 / 27.84 us | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line, from reset with the drawn line's tt seeds (DS, DF = 333, 245), at N = 32 (CI run at c7323c6) | met; at ff since dco_buf's repair (failure 113), which moved the dividers' delay and the restart's (failure 98 stands for the search's 250 to 550 ps window); below 31.5 the own row coldstart_low; not run with the logic's own clock-to-restart delay; 34.06 / 35.64 / 34.60 / 36.03 us at tt and ss, 1.89 V, 125 C, ff, 1.71 V, -40 C and ff, 1.89 V, 125 C, where the delay calibration runs a second search pass (pending crossing-coldstart-pass); the cold start does not reach ready at tt and ss, 1.71 V, -40 C, where the delay calibration fails and keeps the seeds (pending crossing-tdc-cold) |
 | loop_lock | <= 30 ps | 9.01 ps | tt | extracted line, loop run A from the trimmed lock point, three cycles of latency (CI run at c7323c6) | met |
 | loop_lock_corners | <= 30 ps | 9.01 / 10.92 / 1.59 ps | tt / ss / ff | extracted line, loop run A (CI run at c7323c6) | met |
 | loop_count | 0 | 0 / 0 / 0 | tt / ss / ff | extracted line, loop run A (DCO's own edges; CI run at c7323c6) | met |

@@ -1019,7 +1019,8 @@ not in main's benches or netlists.
     with fine codes 0, 16 .. 96, 127 in every range for the model (below): the one deck of 62
     loaded lines ran past 8 CPU-minutes at ff against 0.5 to 0.9 for 31 (scratch runs on the
     crossings' fits). Still open: the fast line can't reach 60 ps at 1.71 V, -40 C (67.51 ps at
-    ss, 61.67 ps at tt: no fit, the crossings' cal rows not measured there); at ff, 1.71 V, 125 C
+    ss, 61.67 ps at tt: the delay calibration fails there and the TDC keeps its seeds, so the
+    cold start never reaches ready; the pll bench stops before its fit); at ff, 1.71 V, 125 C
     and ff, 1.89 V, -40 C cal_lsb reads 13.41 and 13.31 ps, since the model interpolates the
     line tables linearly between fine codes 0, 64 and 127 of a range where the delay is convex
     (code 401 at ff reads ~2 ps slow) and its calibration ends where it believes the LSB is
