@@ -177,6 +177,7 @@ module tb_hatch;
   endfunction
   real x = 0.0, x_conv = 0.0, step_pending = 0.0;
   real f_free = FDCO + KDCO * 128.0;    // fc = 128, cb = 16 gives 3.2 GHz
+  real f_off = 0.0;                     // the DCO this much slow (the bias settling), Hz
   int  fc_mid = 128, cb_mid = 16, n_mid = 32;
   real f_dco = FDCO;                    // frequency of the period just ended
   int  dth_start = 0;
@@ -185,7 +186,7 @@ module tb_hatch;
   int  fb_count = 0;                    // FB edges before this REF edge
   real fb_next = 0.0;                   // time of the next FB edge from this REF edge, s
   always @(posedge ref_ck) begin
-    f_dco = f_free - KDCO * real'(fc_mid) - KCB * real'(cb_mid - 16);
+    f_dco = f_free - KDCO * real'(fc_mid) - KCB * real'(cb_mid - 16) - f_off;
     held_last = held;
     held = (restart === 1'b1);
     if (model_on) x = x + (real'(n_mid) / f_dco - TREF) / LSB;
@@ -1372,6 +1373,70 @@ module tb_hatch;
     line_on = 1'b0;
   endtask
 
+  // KN with a band step inside STEP's window (the ratio step that measures it). The plant's DCO
+  // runs 10 MHz slow through band search, as with the bias filter still settling, so the search
+  // ends a band low; the offset then decays with 0.4 us before the integer lock ends. At cb_star
+  // 12.97 the lock sits at fc 232, where the ratio step lacks room and its band step comes
+  // first; at 12.91 it sits at fc 226, and the DCO a further 1.1 MHz slow from STEP's 100th
+  // cycle at N = 31 + 63/64 takes fc past 243, so the band edge steps cb. KN is judged as in
+  // kdco_from_two_locked_points: within 5 % of the plant's 12.02 fine codes per 1/64 of N.
+  // After the second start, 31 + 33/64 and back, judged as switch_across_half.
+  task automatic t_kn_band_step();
+    real stars[2] = '{12.97, 12.91};
+    real kn_got, fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
+    int n, n_r1, cb_bs, run_in = 0, run_out = 0, fails = 0;
+    bit ok_in, ok_out, kicked;
+    string why = "";
+    for (int v = 0; v < 2; v++) begin
+      line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
+      seq_start(1'b1, stars[v], 314, 282);
+      f_off = 7e6;
+      n = 0;
+      while (dut.u_band.done !== 1'b1 && n < 2000) begin @(posedge ref_ck); n++; end
+      cb_bs = int'(dut.u_band.cb);
+      n_r1 = 0; kicked = 1'b0;
+      while (ready !== 1'b1 && cal_fail !== 1'b1 && n < 6000) begin
+        @(posedge ref_ck); n++;
+        if (f_off > 0.0 && !kicked) f_off = f_off > 0.035e6 ? f_off - 0.035e6 : 0.0;   // 7 MHz over 2 us
+        if (v == 1 && !kicked) begin
+          n_r1 = (dut.u_acc.active === 1'b1 && dut.u_acc.k_run == 6'd63) ? n_r1 + 1 : 0;
+          if (n_r1 == 100) begin f_off = -1.3e6; kicked = 1'b1; end
+        end
+      end
+      kn_got = real'(dut.u_seq.kn) / 256.0;
+      $display("# KN with a band step in its window, cb_star %.2f: band search cb %0d, cb %0d at ready %b after %0d cycles, KN %.3f (plant %.3f)",
+               stars[v], cb_bs, cb, ready, n, kn_got, 1.5625e6 / KDCO);
+      if (!(fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05) || ready !== 1'b1) begin
+        fails++;
+        why = $sformatf("cb_star %.2f: KN %.3f against %.3f, ready %b; %s", stars[v], kn_got, 1.5625e6 / KDCO, ready, why);
+      end
+      if (v == 0) stop_loop();
+    end
+    report("kn_band_step_in_step", fails == 0, $sformatf("%0d of 2 outside; %s", fails, why));
+    bus_write(A_KFRAC, 16'd33);
+    ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
+    bus_write(A_CTRL, ctrl_now);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    watch_switch(5000, run_in, fmin_in, fmax_in);
+    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == 6'd33 &&
+            run_in < 8 && fmin_in >= 3.099e9 && fmax_in <= 3.201e9;
+    $display("# after it, N = 32 -> 31 + 33/64: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; k_run %0d, frac_on %b, lock %b, cb %0d",
+             run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, cb);
+    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    watch_switch(5000, run_out, fmin_out, fmax_out);
+    ok_out = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b0 && div_sel === 1'b1 &&
+             run_out < 8 && fmin_out >= 3.099e9 && fmax_out <= 3.201e9;
+    $display("# and back to N = 32: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; frac_on %b, div_sel %b, lock %b, cb %0d",
+             run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, cb);
+    report("switch_after_kn_band_step", ok_in && ok_out,
+           $sformatf("in: %0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, k_run %0d; out: %0d cycles, DCO %.4f..%.4f GHz, div_sel %b; lock %b ready %b",
+                     run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, run_out, fmin_out / 1e9, fmax_out / 1e9, div_sel, lock, ready));
+    stop_loop();
+    line_on = 1'b0; f_off = 0.0;
+  endtask
+
   // sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
@@ -1419,6 +1484,7 @@ module tb_hatch;
     t_cal_sweep();
     t_cal_reach();
     t_switch_across_half();
+    t_kn_band_step();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);
