@@ -408,7 +408,9 @@ fails; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
 3. integer lock (lock and 300 cycles, so the integrator has settled, or 1024 cycles);
 4. one ratio step towards the band (k = 63 for N = 32, k = 1 for N = 31), 200 cycles, then
    KN = the integrator's change, NORM = KN x 3.07 (N = 32) or x 2.98 (N = 31): KDCO
-   measured in closed loop; these replace KN and NORM while the sequencer runs;
+   measured in closed loop; these replace KN and NORM while the sequencer runs; a band
+   step within the step's cycles voids the measurement: the ratio returns, and steps 3 and
+   4 run again in the new band (about 5 us), up to three times;
 5. the mode switch ramps to the odd k nearest the wanted ratio (band_auto and the
    canceller forced on);
 6. delay calibration there, with configuration 0, the dither on and the canceller at CG with

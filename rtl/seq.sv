@@ -7,6 +7,7 @@ module seq (
     input  logic               pending,   // a ratio change under way
     input  logic signed [15:0] i_fc,      // integrator, Q8.8 fine codes
     input  logic               bs_done,
+    input  logic               band_step, // lock_det steps cb: the integrator moves by BSTEP now
     input  logic               cal_done,
     input  logic               cal_fail,
     output logic               own,       // the sequencer drives the loop's settings
@@ -35,12 +36,16 @@ module seq (
   // trim; lock again; then the wanted ratio and lock: ready. Band search runs only here,
   // before ready, so no trial band is run on a valid CLK_ADC (SR-4).
   // The integer lock waits 300 cycles at least, so the integrator has settled before KN's
-  // first point. A lock wait gives up after 1024 cycles and goes on; a failed delay calibration holds the
+  // first point. A band step inside STEP (the ratio step's lack of room, or a band-edge fine
+  // code as the DCO drifts) puts a band's worth of fine codes into I - I_a: the measurement is
+  // void, and the sequencer returns to R0, locks again in the new band and repeats STEP, up to
+  // three times; the fourth measurement stands. A lock wait gives up after 1024 cycles and goes on; a failed delay calibration holds the
   // loop where it is with the seed codes, fail set. go = 0 returns the settings to the registers.
   typedef enum logic [3:0] {IDLE, BIAS, BAND, LOCK1, STEP, RAMP, DCAL, TRIM, LOCK2, FINAL, RUN,
                             HOLD} st_t;
   st_t         st;
   logic        go_q;
+  logic [ 1:0] tries;              // STEP's measurements voided by a band step
   logic [10:0] n;
   logic signed [15:0] i_a;
   logic        r0_hi;              // R0 = 64 (N = 32)
@@ -74,6 +79,7 @@ module seq (
       kn          <= '0;
       norm        <= '0;
       kn_ok       <= 1'b0;
+      tries       <= '0;
       bs_start    <= 1'b0;
       cal_start_d <= 1'b0;
       cal_start_t <= 1'b0;
@@ -90,11 +96,15 @@ module seq (
         fail  <= 1'b0;
       end else
         unique case (st)
-          IDLE: if (!go_q) begin st <= BIAS; n <= '0; end
+          IDLE: if (!go_q) begin st <= BIAS; n <= '0; tries <= '0; end
           BIAS: if (n == 11'd99) begin st <= BAND; bs_start <= 1'b1; end
           BAND: if (bs_done) begin st <= LOCK1; n <= '0; end
           LOCK1: if ((lock && n >= 11'd300) || n == 11'd1023) begin st <= STEP; i_a <= i_fc; n <= '0; end
-          STEP: if (pending) n <= '0;
+          STEP: if (band_step && tries != 2'd3) begin
+                  st    <= LOCK1;                // back to R0: ratio and band as they are now
+                  n     <= '0;
+                  tries <= tries + 2'd1;
+                end else if (pending) n <= '0;
                 else begin
                   // norm = kn x (3 + 1/16 + 1/128) or x (3 - 1/32 + 1/128), mod 2^16 as one sum
                   if (n >= 11'd195) norm <= sum;

@@ -1374,11 +1374,11 @@ module tb_hatch;
   endtask
 
   // KN with a band step inside STEP's window (the ratio step that measures it). The plant's DCO
-  // runs 10 MHz slow through band search, as with the bias filter still settling, so the search
-  // ends a band low; the offset then decays with 0.4 us before the integer lock ends. At cb_star
-  // 12.97 the lock sits at fc 232, where the ratio step lacks room and its band step comes
-  // first; at 12.91 it sits at fc 226, and the DCO a further 1.1 MHz slow from STEP's 100th
-  // cycle at N = 31 + 63/64 takes fc past 243, so the band edge steps cb. KN is judged as in
+  // runs 7 MHz slow through band search, as with the bias filter still settling, so the search
+  // ends a band low; the offset then falls to zero over 2 us, within the integer lock. At
+  // cb_star 12.97 the lock sits at fc 232, where the ratio step lacks room and its band step
+  // comes first; at 12.91 it sits at fc 227, and the DCO 1.3 MHz fast from STEP's 100th cycle
+  // at N = 31 + 63/64 takes fc past 243, so the band edge steps cb. KN is judged as in
   // kdco_from_two_locked_points: within 5 % of the plant's 12.02 fine codes per 1/64 of N.
   // After the second start, 31 + 33/64 and back, judged as switch_across_half.
   task automatic t_kn_band_step();
