@@ -1026,3 +1026,22 @@ not in main's benches or netlists.
     (code 401 at ff reads ~2 ps slow) and its calibration ends where it believes the LSB is
     15 ps; where a second pass runs (tt, ss and ff at 1.89 V, 125 C; ff at 1.71 V, -40 C)
     coldstart reads 34.06, 35.64, 36.03 and 34.60 us against 30.
+
+## KN's measurement and band steps
+
+119. **A band step inside STEP entered KN** (ff, 1.89 V, 125 C with the bias generator still
+    settling after bias_en: band search ended a band low, the integer lock sat high in the fine
+    range, and a band-edge fine code stepped cb within STEP's 200 cycles). Cause: seq takes KN as
+    the integrator's change I - I_a over STEP, and nothing voided it when a band step (the ratio
+    step's lack of room, or 8 cycles at a band-edge fine code) moved I by BSTEP and cb by one in
+    that window, so a band's worth of fine codes entered KN and NORM, and every fc step of the
+    next mode switch's ramp. The model's cold start begins with the bias settled, so no model row
+    saw it. Shown on the logic bench (cases at 62e3d9f, logic at 3aa2167): a plant DCO 7 MHz
+    slow through band search gave KN 94.72 and 89.50 fine codes against 12.02, and the switch to
+    31 + 33/64 reached 2.9315 GHz at cb 31, with 167 cycles in a row beyond 12 LSB on the way in
+    and 386 on the way back. Fix: a band step in STEP returns the sequencer to the integer lock
+    at R0 in the new band, and STEP runs again, up to three times (about 5 us each). After: KN
+    12.18 and 12.15, ready at 34.49 and 35.75 us; the switch 0 cycles beyond 12 LSB, DCO 3.1514
+    to 3.2002 GHz (design run rtl at 4a67845). At the specification's corners no band step falls
+    in STEP: the pll bench at tt / ss / ff reads coldstart 27.836 / 28.296 / 27.836 us, and spe,
+    coldstart_low, mode_switch and spur as in the CI run at c7323c6 (design runs pll at 4a67845).
