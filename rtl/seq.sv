@@ -101,7 +101,7 @@ module seq (
           BAND: if (bs_done) begin st <= LOCK1; n <= '0; end
           LOCK1: if ((lock && n >= 11'd300) || n == 11'd1023) begin st <= STEP; i_a <= i_fc; n <= '0; end
           STEP: if (band_step && tries != 2'd3) begin
-                  st    <= LOCK1;                // back to R0: ratio and band as they are now
+                  st    <= LOCK1;                // the integer lock again, at R0 in the new band
                   n     <= '0;
                   tries <= tries + 2'd1;
                 end else if (pending) n <= '0;
