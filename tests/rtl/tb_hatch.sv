@@ -1437,6 +1437,36 @@ module tb_hatch;
     line_on = 1'b0; f_off = 0.0;
   endtask
 
+  // KN when every STEP has a band step: as kn_band_step_in_step at cb_star 12.97, and after each
+  // voided measurement the plant's DCO speeds up by one band (14 MHz, over 200 cycles of the
+  // integer lock), so the lock in the new band sits at fc 232 again and the next ratio step
+  // lacks room too: four band steps, four windows. KN is judged as in kn_band_step_in_step.
+  task automatic t_kn_four_band_steps();
+    real kn_got, f_go = 0.0;
+    int n, tries_q = 0, ramp = 0;
+    bit ok;
+    line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
+    seq_start(1'b1, 12.97, 314, 282);
+    f_off = 7e6;
+    n = 0;
+    while (ready !== 1'b1 && cal_fail !== 1'b1 && n < 9000) begin
+      @(posedge ref_ck); n++;
+      if (f_off > f_go && ramp == 0) f_off = f_off > f_go + 0.035e6 ? f_off - 0.035e6 : f_go;
+      if (int'(dut.u_seq.tries) != tries_q) begin
+        tries_q = int'(dut.u_seq.tries);
+        f_go = f_go - KCB; ramp = 200;
+      end
+      if (ramp > 0) begin f_off = f_off - KCB / 200.0; ramp--; end
+    end
+    kn_got = real'(dut.u_seq.kn) / 256.0;
+    $display("# KN with a band step in four windows: %0d voided, cb %0d at ready %b after %0d cycles, KN %.3f (plant %.3f)",
+             tries_q, cb, ready, n, kn_got, 1.5625e6 / KDCO);
+    ok = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05 && ready === 1'b1 && tries_q == 3;
+    report("kn_four_band_steps", ok, $sformatf("KN %.3f against %.3f, %0d voided, ready %b", kn_got, 1.5625e6 / KDCO, tries_q, ready));
+    stop_loop();
+    line_on = 1'b0; f_off = 0.0;
+  endtask
+
   // sequence
   initial begin
     d_q = '0; d_cfg = '0; d_dth = '0;
@@ -1485,6 +1515,7 @@ module tb_hatch;
     t_cal_reach();
     t_switch_across_half();
     t_kn_band_step();
+    t_kn_four_band_steps();
     $display("tests = %0d", n_tests);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_tests - n_fail, n_fail);
