@@ -1440,15 +1440,20 @@ module tb_hatch;
   // KN when every STEP has a band step: as kn_band_step_in_step at cb_star 12.97, and after each
   // voided measurement the plant's DCO speeds up by one band (14 MHz, over 200 cycles of the
   // integer lock), so the lock in the new band sits at fc 232 again and the next ratio step
-  // lacks room too: four band steps, four windows. KN is judged as in kn_band_step_in_step.
+  // lacks room too: four band steps, four windows. The plant's 14 MHz moves leave the integrator
+  // short of settled when the lock takes I_a (0.8 fine codes at the commit of this case), so KN
+  // is judged within 10 % of the plant's 12.02; the switch to 31 + 33/64 and back after it is
+  // judged as switch_across_half.
   task automatic t_kn_four_band_steps();
-    real kn_got, f_go = 0.0;
-    int n, tries_q = 0, ramp = 0;
-    bit ok;
+    real kn_got, f_go = 0.0, fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
+    int n, tries_q, ramp = 0, run_in = 0, run_out = 0;
+    bit ok_k, ok_in, ok_out;
     line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
     seq_start(1'b1, 12.97, 314, 282);
     f_off = 7e6;
     n = 0;
+    while (dut.u_band.done !== 1'b1 && n < 2000) begin @(posedge ref_ck); n++; end
+    tries_q = int'(dut.u_seq.tries);
     while (ready !== 1'b1 && cal_fail !== 1'b1 && n < 9000) begin
       @(posedge ref_ck); n++;
       if (f_off > f_go && ramp == 0) f_off = f_off > f_go + 0.035e6 ? f_off - 0.035e6 : f_go;
@@ -1461,8 +1466,26 @@ module tb_hatch;
     kn_got = real'(dut.u_seq.kn) / 256.0;
     $display("# KN with a band step in four windows: %0d voided, cb %0d at ready %b after %0d cycles, KN %.3f (plant %.3f)",
              tries_q, cb, ready, n, kn_got, 1.5625e6 / KDCO);
-    ok = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.05 && ready === 1'b1 && tries_q == 3;
-    report("kn_four_band_steps", ok, $sformatf("KN %.3f against %.3f, %0d voided, ready %b", kn_got, 1.5625e6 / KDCO, tries_q, ready));
+    ok_k = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.10 && ready === 1'b1 && tries_q == 3;
+    bus_write(A_KFRAC, 16'd33);
+    ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
+    bus_write(A_CTRL, ctrl_now);
+    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    watch_switch(5000, run_in, fmin_in, fmax_in);
+    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == 6'd33 &&
+            run_in < 8 && fmin_in >= 3.099e9 && fmax_in <= 3.201e9;
+    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
+    bus_write(A_CTRL, ctrl_now);
+    watch_switch(5000, run_out, fmin_out, fmax_out);
+    ok_out = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b0 && div_sel === 1'b1 &&
+             run_out < 8 && fmin_out >= 3.099e9 && fmax_out <= 3.201e9;
+    $display("# after it, 31 + 33/64 and back: %0d and %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f and %.4f..%.4f GHz; cb %0d",
+             run_in, run_out, fmin_in / 1e9, fmax_in / 1e9, fmin_out / 1e9, fmax_out / 1e9, cb);
+    report("kn_four_band_steps", ok_k && ok_in && ok_out,
+           $sformatf("KN %.3f against %.3f, %0d voided, ready %b; switch in %0d, out %0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz",
+                     kn_got, 1.5625e6 / KDCO, tries_q, ready, run_in, run_out,
+                     (fmin_in < fmin_out ? fmin_in : fmin_out) / 1e9, (fmax_in > fmax_out ? fmax_in : fmax_out) / 1e9));
     stop_loop();
     line_on = 1'b0; f_off = 0.0;
   endtask
