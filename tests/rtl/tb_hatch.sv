@@ -1131,6 +1131,7 @@ module tb_hatch;
   // start-up: the sequencer from CTRL.seq_en, on the plant with its lines
   // The target band at fc = 128 is cb_star (fractional: between two bands); the right band is
   // the nearest, round(cb_star).
+  int kn_seed = KN_Q88, norm_seed = NORM_Q88;   // KN and NORM that seq_start writes
   task automatic seq_start(input bit nsel, input real cb_star, input int ds0, input int df0);
     model_on = 1'b0; x = 0.0;
     bus_write(A_CTRL, 16'h0000);
@@ -1138,8 +1139,8 @@ module tb_hatch;
     f_free = (31.0 + real'(nsel)) * 1e8 + KDCO * 128.0 + KCB * (cb_star - 16.0);
     bus_write(A_DS, 16'(ds0));
     bus_write(A_DF, 16'(df0));
-    bus_write(A_NORM, 16'(NORM_Q88));
-    bus_write(A_KN, 16'(KN_Q88));
+    bus_write(A_NORM, 16'(norm_seed));
+    bus_write(A_KN, 16'(kn_seed));
     bus_write(A_BSTEP, 16'(BSTEP_Q88));
     bus_write(A_CG, nsel ? 16'(CG_Q58) : 16'h1583);   // the target Tdco / 15 ps: 21.51 at 3.1 GHz
     bus_write(A_OFFS, 16'h0000);
@@ -1438,17 +1439,18 @@ module tb_hatch;
   endtask
 
   // KN when every STEP has a band step: as kn_band_step_in_step at cb_star 12.97, and after each
-  // voided measurement the plant's DCO speeds up by one band (14 MHz, over 200 cycles of the
-  // integer lock), so the lock in the new band sits at fc 232 again and the next ratio step
-  // lacks room too: four band steps, four windows. The plant's 14 MHz moves leave the integrator
-  // short of settled when the lock takes I_a (0.8 fine codes at the commit of this case), so KN
-  // is judged within 10 % of the plant's 12.02; the switch to 31 + 33/64 and back after it is
-  // judged as switch_across_half.
+  // voided window the plant's DCO speeds up by one band (14 MHz, over 400 cycles of the integer
+  // lock), so the lock in the new band sits at fc 232 again and the next ratio step lacks room
+  // too: four band steps, four windows. KN and NORM are written 11.00 and 33.79, 8.5 % below the
+  // plant's 12.02 and 36.92, so that the values in use show where they came from: the judge is
+  // that they are the registers' (no window measured KN), and that the switch to 31 + 33/64 and
+  // back after ready is clean, judged as switch_across_half.
   task automatic t_kn_four_band_steps();
-    real kn_got, f_go = 0.0, fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
-    int n, tries_q, ramp = 0, run_in = 0, run_out = 0;
+    real f_go = 0.0, fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
+    int n, tries_q, ramp = 0, run_in = 0, run_out = 0, kn_use, g_use;
     bit ok_k, ok_in, ok_out;
     line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
+    kn_seed = 'h0B00; norm_seed = 'h21CA;
     seq_start(1'b1, 12.97, 314, 282);
     f_off = 7e6;
     n = 0;
@@ -1459,14 +1461,15 @@ module tb_hatch;
       if (f_off > f_go && ramp == 0) f_off = f_off > f_go + 0.035e6 ? f_off - 0.035e6 : f_go;
       if (int'(dut.u_seq.tries) != tries_q) begin
         tries_q = int'(dut.u_seq.tries);
-        f_go = f_go - KCB; ramp = 200;
+        if (tries_q <= 3) begin f_go = f_go - KCB; ramp = 400; end
       end
-      if (ramp > 0) begin f_off = f_off - KCB / 200.0; ramp--; end
+      if (ramp > 0) begin f_off = f_off - KCB / 400.0; ramp--; end
     end
-    kn_got = real'(dut.u_seq.kn) / 256.0;
-    $display("# KN with a band step in four windows: %0d voided, cb %0d at ready %b after %0d cycles, KN %.3f (plant %.3f)",
-             tries_q, cb, ready, n, kn_got, 1.5625e6 / KDCO);
-    ok_k = fabs(kn_got / (1.5625e6 / KDCO) - 1.0) < 0.10 && ready === 1'b1 && tries_q == 3;
+    #1 kn_use = int'(dut.kn_eff); g_use = int'(dut.g_eff);
+    $display("# four windows with a band step: windows voided %0d (4: the fourth too), cb %0d at ready %b after %0d cycles, KN in use %.3f, G %.2f (registers %.3f, %.2f; plant %.3f, %.2f)",
+             tries_q, cb, ready, n, real'(kn_use) / 256.0, real'(g_use) / 16.0, real'(kn_seed) / 256.0,
+             real'(norm_seed) / 256.0, 1.5625e6 / KDCO, G);
+    ok_k = ready === 1'b1 && tries_q == 4 && kn_use == kn_seed && g_use == (norm_seed >> 4);
     bus_write(A_KFRAC, 16'd33);
     ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
     bus_write(A_CTRL, ctrl_now);
@@ -1483,11 +1486,11 @@ module tb_hatch;
     $display("# after it, 31 + 33/64 and back: %0d and %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f and %.4f..%.4f GHz; cb %0d",
              run_in, run_out, fmin_in / 1e9, fmax_in / 1e9, fmin_out / 1e9, fmax_out / 1e9, cb);
     report("kn_four_band_steps", ok_k && ok_in && ok_out,
-           $sformatf("KN %.3f against %.3f, %0d voided, ready %b; switch in %0d, out %0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz",
-                     kn_got, 1.5625e6 / KDCO, tries_q, ready, run_in, run_out,
+           $sformatf("voided %0d, KN in use %.3f (registers %.3f), ready %b; switch in %0d, out %0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz",
+                     tries_q, real'(kn_use) / 256.0, real'(kn_seed) / 256.0, ready, run_in, run_out,
                      (fmin_in < fmin_out ? fmin_in : fmin_out) / 1e9, (fmax_in > fmax_out ? fmax_in : fmax_out) / 1e9));
     stop_loop();
-    line_on = 1'b0; f_off = 0.0;
+    line_on = 1'b0; f_off = 0.0; kn_seed = KN_Q88; norm_seed = NORM_Q88;
   endtask
 
   // sequence
