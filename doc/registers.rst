@@ -410,7 +410,9 @@ fails; CG the target Tdco / 15 ps), the sequencer, in the ``ref_ck`` domain:
    KN = the integrator's change, NORM = KN x 3.07 (N = 32) or x 2.98 (N = 31): KDCO
    measured in closed loop; these replace KN and NORM while the sequencer runs; a band
    step within the step's cycles voids the measurement: the ratio returns, and steps 3 and
-   4 run again in the new band (about 5 us), up to three times;
+   4 run again in the new band (about 5 us), up to three times; a band step in a fourth
+   window voids it too: its 200 cycles run again from the step, and KN and NORM stay the
+   registers';
 5. the mode switch ramps to the odd k nearest the wanted ratio (band_auto and the
    canceller forced on);
 6. delay calibration there, with configuration 0, the dither on and the canceller at CG with

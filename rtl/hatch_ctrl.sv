@@ -162,7 +162,7 @@ module hatch_ctrl (
 
   seq u_seq (.clk(ref_ck), .rst_n(rst_ref_n), .go(s_go),
              .want(frac_run ? {1'b0, kfrac} : {nsel_run, 6'd0}), .lock, .pending, .i_fc(i_q88),
-             .bs_done, .band_up, .band_dn, .bstep, .cal_done(c_done), .cal_fail(c_fail), .own, .run(s_run), .frac(s_frac),
+             .bs_done, .band_step(band_busy), .cal_done(c_done), .cal_fail(c_fail), .own, .run(s_run), .frac(s_frac),
              .k(s_k), .nsel(s_nsel), .bs_start, .cal_start_d(cd_start), .cal_start_t(ct_start),
              .calm, .trim, .trimmed, .kn_ok, .kn(s_kn), .norm(s_norm), .busy(s_busy), .ready,
              .fail(cal_fail));
@@ -262,5 +262,5 @@ module hatch_ctrl (
     end
 
   logic unused_cal;               // G to 1/16 is enough; regs and seq keep it below 64
-  assign unused_cal = ^{norm[15:14], norm[3:0], s_norm[15:14], s_norm[3:0], band_busy};  // busy_d serves
+  assign unused_cal = ^{norm[15:14], norm[3:0], s_norm[15:14], s_norm[3:0]};
 endmodule

@@ -7,9 +7,7 @@ module seq (
     input  logic               pending,   // a ratio change under way
     input  logic signed [15:0] i_fc,      // integrator, Q8.8 fine codes
     input  logic               bs_done,
-    input  logic               band_up,   // lock_det steps cb up: the integrator moves by -BSTEP now
-    input  logic               band_dn,   // ... down: by +BSTEP
-    input  logic        [15:0] bstep,     // BSTEP, Q8.8 fine codes
+    input  logic               band_step, // lock_det steps cb: the integrator moves by BSTEP now
     input  logic               cal_done,
     input  logic               cal_fail,
     output logic               own,       // the sequencer drives the loop's settings
@@ -41,14 +39,15 @@ module seq (
   // first point. A band step inside STEP (the ratio step's lack of room, or a band-edge fine
   // code as the DCO drifts) puts a band's worth of fine codes into I - I_a: the measurement is
   // void, and the sequencer returns to R0, locks again in the new band and repeats STEP, up to
-  // three times; in the fourth, I_a moves with the integrator by BSTEP and the 200 cycles start
-  // again, so KN keeps the ratio step's change alone, within BSTEP's error. A lock wait gives up after 1024 cycles and goes on; a failed delay calibration holds the
+  // three times. A band step in the fourth window voids it too: its 200 cycles start again for
+  // the loop to settle, and KN and NORM stay the registers' (BSTEP, the register's value, is
+  // no measure of the DCO's band). A lock wait gives up after 1024 cycles and goes on; a failed delay calibration holds the
   // loop where it is with the seed codes, fail set. go = 0 returns the settings to the registers.
   typedef enum logic [3:0] {IDLE, BIAS, BAND, LOCK1, STEP, RAMP, DCAL, TRIM, LOCK2, FINAL, RUN,
                             HOLD} st_t;
   st_t         st;
   logic        go_q;
-  logic [ 1:0] tries;              // STEP's measurements voided by a band step
+  logic [ 2:0] tries;              // STEP's windows voided by a band step; 4: KN not measured
   logic [10:0] n;
   logic signed [15:0] i_a;
   logic        r0_hi;              // R0 = 64 (N = 32)
@@ -103,20 +102,20 @@ module seq (
           BIAS: if (n == 11'd99) begin st <= BAND; bs_start <= 1'b1; end
           BAND: if (bs_done) begin st <= LOCK1; n <= '0; end
           LOCK1: if ((lock && n >= 11'd300) || n == 11'd1023) begin st <= STEP; i_a <= i_fc; n <= '0; end
-          STEP: if ((band_up || band_dn) && tries != 2'd3) begin
+          STEP: if (band_step && tries < 3'd3) begin
                   st    <= LOCK1;                // the integer lock again, at R0 in the new band
                   n     <= '0;
-                  tries <= tries + 2'd1;
-                end else if (band_up || band_dn) begin
-                  i_a   <= band_up ? i_a - bstep : i_a + bstep;   // mod 2^16, as the difference
+                  tries <= tries + 3'd1;
+                end else if (band_step) begin
                   n     <= '0;
+                  tries <= 3'd4;
                 end else if (pending) n <= '0;
                 else begin
                   // norm = kn x (3 + 1/16 + 1/128) or x (3 - 1/32 + 1/128), mod 2^16 as one sum
                   if (n >= 11'd195) norm <= sum;
                   if (n == 11'd196) kn <= sum;
                   if (n == 11'd199) begin
-                    kn_ok <= 1'b1;
+                    kn_ok <= !tries[2];
                     st    <= RAMP;
                   end
                 end
