@@ -442,8 +442,8 @@ a large share; **low** costs margin or clarity.
      - crossings' rows ``cal_lsb``, ``cal_range``; logic bench ``cal_delays_reach_corners``
      - 14.68 ps, 469.8 ps there; met at 8 of 12 crossings (make crossings at 1f29c8b); pass (make rtl-case at 90f4598)
    * - DR-52
-     - a band step in STEP's window entered KN; the next mode switch took the DCO to 2.93 GHz
+     - a band step inside STEP entered KN; the mode switch then reached 2.93 GHz
      - high
-     - it voids KN: lock and STEP again (failure 119)
-     - logic bench ``kn_band_step_in_step``, ``switch_after_kn_band_step``
-     - pass (design run rtl at 4a67845)
+     - voided: lock and STEP again, thrice, then registers' KN (failures 119, 120)
+     - logic bench ``kn_band_step_in_step``, ``switch_after_kn_band_step``, ``kn_four_band_steps``
+     - pass (design run rtl at 9a80610)

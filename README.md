@@ -88,7 +88,7 @@ reasons.
 | settle, settle_corners | <= 5 us | none | tt; tt ss ff | - | pending: settle bench not built |
 | mode_switch | <= 60 ps | 14.96 / 16.82 / 17.77 ps | tt / ss / ff | model fitted to the pll bench's transistor measurements on the extracted line (CI run at c7323c6) | met on these terms only: BSTEP written as calibration would set it (the logic does not measure it yet) and no switch that crosses a band (the design review DR-32; pending) |
 | div_margin | >= 0 % | 35.63 / 11.25 / 68.75 % | tt / ss / ff | schematic: dco_buf, prescaler and counters driven by a sine of the tank's swing, since the DCO can't reach above its top (pll bench, CI run at c7323c6) | met |
-| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 63 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 4a67845) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (6098 library cells against the plan's 4000) |
+| rtl_failures, rtl_tests, rtl_reset | 0; >= 10; 0 | 1 failure of 64 cases; 0 unknown outputs | RTL | logic bench (design run rtl at 9a80610) | rtl_tests and rtl_reset met; rtl_failures pending: one listed miss (6047 library cells against the plan's 4000) |
 | flow_setup, flow_hold, flow_drc, logic_power | >= 0 ns, >= 0 ns, 0, <= 10 mW | none | - | - | pending: the logic's flow not built |
 | goal total_power_mw | <= 90 mW | none | tt | - | pending: needs the logic's power |
 | line_reach (vdl_line) | <= 67.5 ps | 51.96 / 62.75 / 41.96 ps | tt / ss / ff | the drawn line extracted (Magic, C only, fingers merged), loaded as the slow line (line bench, design runs at e7b4ba6) | met on the extracted line (the first drawn cell read 74.36 ps at ss, failures 106 to 109) |

@@ -1045,3 +1045,17 @@ not in main's benches or netlists.
     to 3.2002 GHz (design run rtl at 4a67845). At the specification's corners no band step falls
     in STEP: the pll bench at tt / ss / ff reads coldstart 27.836 / 28.296 / 27.836 us, and spe,
     coldstart_low, mode_switch and spur as in the CI run at c7323c6 (design runs pll at 4a67845).
+
+120. **A fourth band step in STEP still entered KN.** Cause: after failure 119's fix the fourth
+    window's measurement stood whatever fell in it. Shown on the logic bench (case
+    ``kn_four_band_steps`` at 5854261, logic at f414ad7): a plant DCO that moves one band in each
+    integer lock, so that every ratio step lacks room, gave KN 94.82. Tried (5a8916d): moving
+    I_a with the integrator by BSTEP in the fourth window; KN 12.785 on the bench, whose BSTEP
+    matches its band, but BSTEP is the register's value, 29 codes short of a band at tt
+    (pending bstep-measured), so on the transistors its error would enter KN. Fix (9a80610): a
+    band step in the fourth window voids it too; its 200 cycles run again for the loop to settle,
+    and KN and NORM stay the registers'. After: the registers' KN and G in use (11.000 and 33.75,
+    written 8.5 % below the plant's), and the switch to 31 + 33/64 and back 0 cycles beyond
+    12 LSB, DCO 3.1513 to 3.2001 GHz, where the logic at f414ad7 had 182 and 153 cycles and
+    2.9731 GHz (design run rtl at 9a80610). The pll bench at tt / ss / ff reads coldstart,
+    coldstart_low, spe, mode_switch and spur as at 4a67845 (design runs pll at 9a80610).
