@@ -1342,34 +1342,46 @@ module tb_hatch;
     end
   endtask
 
-  task automatic t_switch_across_half();
-    int n = 0, run_in = 0, run_out = 0;
+  // from N = 32 (ready, locked) to 31 + kf/64 for 5000 cycles and back for 5000, each way judged
+  // as above; prints both ways under the label, and gives each way's verdict and its reasons
+  task automatic switch_and_back(input logic [5:0] kf, input string label, output bit ok_in,
+                                 output bit ok_out, output string why_in, output string why_out);
+    int run_in = 0, run_out = 0;
     real fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
-    bit ok_in, ok_out;
-    line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
-    seq_start(1'b1, 12.3, 314, 282);
-    while (ready !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
-    bus_write(A_KFRAC, 16'd1);
+    bus_write(A_KFRAC, 16'(kf));
     ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
     bus_write(A_CTRL, ctrl_now);
     ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
     watch_switch(5000, run_in, fmin_in, fmax_in);
-    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == 6'd1 &&
+    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == kf &&
             run_in < 8 && fmin_in >= 3.099e9 && fmax_in <= 3.201e9;
-    $display("# switch after a cold start, N = 32 -> 31 + 1/64: ready after %0d cycles; %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; k_run %0d, frac_on %b, lock %b, cb %0d",
-             n, run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, cb);
-    report("switch_across_half_in", ok_in, $sformatf("%0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, k_run %0d frac_on %b lock %b ready %b",
-           run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, ready));
+    why_in = $sformatf("%0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, k_run %0d frac_on %b lock %b ready %b",
+                       run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, ready);
+    $display("# %s, N = 32 -> 31 + %0d/64: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; k_run %0d, frac_on %b, lock %b, cb %0d",
+             label, kf, run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, cb);
     ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
     bus_write(A_CTRL, ctrl_now);
     watch_switch(5000, run_out, fmin_out, fmax_out);
     ok_out = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b0 && div_sel === 1'b1 &&
              run_out < 8 && fmin_out >= 3.099e9 && fmax_out <= 3.201e9;
+    why_out = $sformatf("%0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, frac_on %b div_sel %b lock %b ready %b",
+                        run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, ready);
     $display("# and back to N = 32: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; frac_on %b, div_sel %b, lock %b, cb %0d",
              run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, cb);
-    report("switch_across_half_out", ok_out, $sformatf("%0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, frac_on %b div_sel %b lock %b ready %b",
-           run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, ready));
+  endtask
+
+  task automatic t_switch_across_half();
+    int n = 0;
+    bit ok_in, ok_out;
+    string why_in, why_out;
+    line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
+    seq_start(1'b1, 12.3, 314, 282);
+    while (ready !== 1'b1 && n < 5000) begin @(posedge ref_ck); n++; end
+    $display("# switch after a cold start: ready after %0d cycles", n);
+    switch_and_back(6'd1, "switch after a cold start", ok_in, ok_out, why_in, why_out);
+    report("switch_across_half_in", ok_in, why_in);
+    report("switch_across_half_out", ok_out, why_out);
     stop_loop();
     line_on = 1'b0;
   endtask
@@ -1384,10 +1396,10 @@ module tb_hatch;
   // After the second start, 31 + 33/64 and back, judged as switch_across_half.
   task automatic t_kn_band_step();
     real stars[2] = '{12.97, 12.91};
-    real kn_got, fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
-    int n, n_r1, cb_bs, run_in = 0, run_out = 0, fails = 0;
+    real kn_got;
+    int n, n_r1, cb_bs, fails = 0;
     bit ok_in, ok_out, kicked;
-    string why = "";
+    string why = "", why_in, why_out;
     for (int v = 0; v < 2; v++) begin
       line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
       seq_start(1'b1, stars[v], 314, 282);
@@ -1414,26 +1426,8 @@ module tb_hatch;
       if (v == 0) stop_loop();
     end
     report("kn_band_step_in_step", fails == 0, $sformatf("%0d of 2 outside; %s", fails, why));
-    bus_write(A_KFRAC, 16'd33);
-    ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
-    bus_write(A_CTRL, ctrl_now);
-    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
-    bus_write(A_CTRL, ctrl_now);
-    watch_switch(5000, run_in, fmin_in, fmax_in);
-    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == 6'd33 &&
-            run_in < 8 && fmin_in >= 3.099e9 && fmax_in <= 3.201e9;
-    $display("# after it, N = 32 -> 31 + 33/64: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; k_run %0d, frac_on %b, lock %b, cb %0d",
-             run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, frac_on, lock, cb);
-    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
-    bus_write(A_CTRL, ctrl_now);
-    watch_switch(5000, run_out, fmin_out, fmax_out);
-    ok_out = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b0 && div_sel === 1'b1 &&
-             run_out < 8 && fmin_out >= 3.099e9 && fmax_out <= 3.201e9;
-    $display("# and back to N = 32: %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f GHz; frac_on %b, div_sel %b, lock %b, cb %0d",
-             run_out, fmin_out / 1e9, fmax_out / 1e9, frac_on, div_sel, lock, cb);
-    report("switch_after_kn_band_step", ok_in && ok_out,
-           $sformatf("in: %0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz, k_run %0d; out: %0d cycles, DCO %.4f..%.4f GHz, div_sel %b; lock %b ready %b",
-                     run_in, fmin_in / 1e9, fmax_in / 1e9, dut.u_acc.k_run, run_out, fmin_out / 1e9, fmax_out / 1e9, div_sel, lock, ready));
+    switch_and_back(6'd33, "after it", ok_in, ok_out, why_in, why_out);
+    report("switch_after_kn_band_step", ok_in && ok_out, {"in: ", why_in, "; out: ", why_out});
     stop_loop();
     line_on = 1'b0; f_off = 0.0;
   endtask
@@ -1446,9 +1440,10 @@ module tb_hatch;
   // that they are the registers' (no window measured KN), and that the switch to 31 + 33/64 and
   // back after ready is clean, judged as switch_across_half.
   task automatic t_kn_four_band_steps();
-    real f_go = 0.0, fmin_in = 1e12, fmax_in = 0.0, fmin_out = 1e12, fmax_out = 0.0;
-    int n, tries_q, ramp = 0, run_in = 0, run_out = 0, kn_use, g_use;
+    real f_go = 0.0;
+    int n, tries_q, ramp = 0, kn_use, g_use;
     bit ok_k, ok_in, ok_out;
+    string why_in, why_out;
     line_on = 1'b1; tdc_offs = 0.0; x_rel = 0.0; KC = 1.0; MF = 1.0;
     kn_seed = 'h0B00; norm_seed = 'h21CA;
     seq_start(1'b1, 12.97, 314, 282);
@@ -1470,25 +1465,10 @@ module tb_hatch;
              tries_q, cb, ready, n, real'(kn_use) / 256.0, real'(g_use) / 16.0, real'(kn_seed) / 256.0,
              real'(norm_seed) / 256.0, 1.5625e6 / KDCO, G);
     ok_k = ready === 1'b1 && tries_q == 4 && kn_use == kn_seed && g_use == (norm_seed >> 4);
-    bus_write(A_KFRAC, 16'd33);
-    ctrl_now = ctrl_now | 16'(1 << CANC_LMS);
-    bus_write(A_CTRL, ctrl_now);
-    ctrl_now = ctrl_now | 16'(1 << FRAC_EN);
-    bus_write(A_CTRL, ctrl_now);
-    watch_switch(5000, run_in, fmin_in, fmax_in);
-    ok_in = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b1 && dut.u_acc.k_run == 6'd33 &&
-            run_in < 8 && fmin_in >= 3.099e9 && fmax_in <= 3.201e9;
-    ctrl_now = ctrl_now & ~16'(1 << FRAC_EN);
-    bus_write(A_CTRL, ctrl_now);
-    watch_switch(5000, run_out, fmin_out, fmax_out);
-    ok_out = ready === 1'b1 && lock === 1'b1 && frac_on === 1'b0 && div_sel === 1'b1 &&
-             run_out < 8 && fmin_out >= 3.099e9 && fmax_out <= 3.201e9;
-    $display("# after it, 31 + 33/64 and back: %0d and %0d cycles in a row beyond 12 LSB; DCO %.4f..%.4f and %.4f..%.4f GHz; cb %0d",
-             run_in, run_out, fmin_in / 1e9, fmax_in / 1e9, fmin_out / 1e9, fmax_out / 1e9, cb);
+    switch_and_back(6'd33, "after it", ok_in, ok_out, why_in, why_out);
     report("kn_four_band_steps", ok_k && ok_in && ok_out,
-           $sformatf("voided %0d, KN in use %.3f (registers %.3f), ready %b; switch in %0d, out %0d cycles beyond 12 LSB, DCO %.4f..%.4f GHz",
-                     tries_q, real'(kn_use) / 256.0, real'(kn_seed) / 256.0, ready, run_in, run_out,
-                     (fmin_in < fmin_out ? fmin_in : fmin_out) / 1e9, (fmax_in > fmax_out ? fmax_in : fmax_out) / 1e9));
+           $sformatf("voided %0d, KN in use %.3f (registers %.3f), ready %b; in: %s; out: %s",
+                     tries_q, real'(kn_use) / 256.0, real'(kn_seed) / 256.0, ready, why_in, why_out));
     stop_loop();
     line_on = 1'b0; f_off = 0.0; kn_seed = KN_Q88; norm_seed = NORM_Q88;
   endtask

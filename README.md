@@ -56,7 +56,10 @@ commit ed436c8 (`signoff run signoff/hatch.toml` and `signoff run signoff/vdl_li
 cores, 64.1 minutes; SIGNOFF OPEN for hatch with every failure pending, SIGNOFF PASS for
 vdl_line); each row names the design runs that first made it, which that CI run matched; the
 rows of the pll, loop, loop_b and divsel benches give the CI run at c7323c6 (the dividers'
-restart of DR-38, failures 116 and 117), which made them. The
+restart of DR-38, failures 116 and 117), which made them. The CI run at a2bb6ac (65.6
+minutes, 365.3 core-minutes on 8 cores; SIGNOFF OPEN for hatch with every failure pending,
+SIGNOFF PASS for vdl_line), after the sequencer's change of failures 119 and 120, read those
+rows' figures as given here, and the logic bench's as the design run rtl at 9a80610. The
 CI run at e842a54 made the rows on the schematic line that this one replaced, still quoted where a
 row compares. The delay line is drawn (`layout/`) and both configurations simulate its extracted
 netlist: the rows of the TDC, the pll and the loop name it as the extracted line, the other blocks
